@@ -15,8 +15,32 @@ $(VENV)/.done: requirements.txt
 setup: $(VENV)/.done
 
 # LOGIC FOR D_COSIM
-rtl: setup
-	$(MAKE) -C rtl
+# Build the vvp with the iverilog on PATH (Icarus 13.0, the release of ngspice's libvvp).
+# Debian's /usr/bin/iverilog is 12.0, and ngspice stops on a vvp file of that version.
+ACQUISITION_CODE ?= 5
+TRACKING_CODE ?= 14
+LOGIC_BUILD := build/logic
+SCHEDULE_RTL := rtl/schedule_cosim.sv rtl/schedule.sv
+
+.PHONY: schedule-synth test-schedule FORCE
+
+rtl: $(LOGIC_BUILD)/schedule_cosim.vvp
+
+# The codes file changes only when the codes do, so a new code rebuilds the vvp.
+$(LOGIC_BUILD)/codes: FORCE
+	@mkdir -p $(@D)
+	@echo "$(ACQUISITION_CODE) $(TRACKING_CODE)" | cmp -s - $@ || echo "$(ACQUISITION_CODE) $(TRACKING_CODE)" > $@
+
+$(LOGIC_BUILD)/schedule_cosim.vvp: $(SCHEDULE_RTL) $(LOGIC_BUILD)/codes
+	iverilog -g2012 -DACQUISITION_CODE=$(ACQUISITION_CODE) -DTRACKING_CODE=$(TRACKING_CODE) \
+		-s schedule_cosim -o $@ $(SCHEDULE_RTL)
+
+schedule-synth:
+	@mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/schedule_synth.log -p "read_slang rtl/schedule.sv --top schedule; synth -top schedule; check -assert"
+
+test-schedule: setup
+	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py
 
 # TESTS
 test: rtl

@@ -75,6 +75,17 @@ def reference_pwl(vdd, cycles_before, cycles_after, step):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
+def build_logic(folder):
+    """Compiles the schedule for d_cosim into the run folder, with this bench's table codes."""
+    sources = [str(ROOT / "rtl" / name) for name in ("schedule_cosim.sv", "schedule.sv")]
+    done = subprocess.run(["iverilog", "-g2012", f"-DACQUISITION_CODE={ACQUISITION_CODE}",
+                           f"-DTRACKING_CODE={TRACKING_CODE}", "-s", "schedule_cosim",
+                           "-o", str(folder / "schedule_cosim.vvp"), *sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise LoopError(f"iverilog failed: {done.stderr.strip()}")
+
+
 # PRESET SEARCH
 def preset_deck(env, vint):
     return f"""* ring at its loop loads, fine path at mid-scale
@@ -204,6 +215,8 @@ def analyse(data, vdd, folder):
                                          ref_times[-LAST], ref_times[-1] + T_REF * 0.999),
     }
     codes = gain_codes(data, ref_times, vdd)
+    if not any(codes):
+        raise LoopError("the gain code stayed 0: the schedule logic did not run")
     figures["schedule_changes"] = sum(1 for before, after in zip(codes[CYCLES_BEFORE:], codes[CYCLES_BEFORE + 1:])
                                       if before != after)
     with open(folder / "cycles.csv", "w") as table:
@@ -245,6 +258,7 @@ def main():
     vint = preset_vint(env, folder)
     print(f"vint_preset = {vint:.4f}")
 
+    build_logic(folder)
     deck = folder / "loop.sp"
     deck.write_text(loop_deck(env, vint, STEP_S))
     ngspice(deck, folder, 35)

@@ -1,0 +1,148 @@
+import shutil
+from pathlib import Path
+
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+except ImportError as error:
+    raise ImportError("test_schedule needs cocotb (pip install cocotb)") from error
+
+try:
+    from cocotb_tools.runner import get_results, get_runner
+except ImportError:
+    from cocotb.runner import get_results, get_runner
+
+ROOT = Path(__file__).resolve().parents[1]
+ACQUISITION = 5
+TRACKING = 14
+TESTS = ["reset_value", "acquisition_and_ramp", "outside_during_ramp", "enable_low", "rounding"]
+
+
+def ramp(acquisition, tracking):
+    """Codes after the first three inside samples; division truncates toward zero."""
+    difference = tracking - acquisition
+    return [acquisition + int(difference * step / 3) for step in (1, 2, 3)]
+
+
+# COCOTB TESTS
+
+async def start(dut, acquisition=ACQUISITION, tracking=TRACKING):
+    cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.enable.value = 1
+    dut.high.value = 0
+    dut.low.value = 0
+    dut.acquisition_code.value = acquisition
+    dut.tracking_code.value = tracking
+    await Timer(35, unit="ns")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def cycle(dut, high=0, low=0):
+    """Present one comparator decision and return the code after the edge that samples it."""
+    await FallingEdge(dut.clk)
+    dut.high.value = high
+    dut.low.value = low
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    return int(dut.gain_code.value)
+
+
+@cocotb.test()
+async def reset_value(dut):
+    cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.enable.value = 1
+    dut.high.value = 1
+    dut.low.value = 0
+    dut.acquisition_code.value = ACQUISITION
+    dut.tracking_code.value = TRACKING
+    for _ in range(3):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        assert dut.gain_code.value.is_resolvable, "gain_code unknown in reset"
+        assert int(dut.gain_code.value) == TRACKING, "reset must give the tracking code"
+    await FallingEdge(dut.clk)
+    dut.high.value = 0
+    dut.rst_n.value = 1
+    assert await cycle(dut) == TRACKING
+
+
+@cocotb.test()
+async def acquisition_and_ramp(dut):
+    await start(dut)
+    assert await cycle(dut) == TRACKING
+    assert await cycle(dut, high=1) == ACQUISITION, "sample above the window"
+    assert await cycle(dut, high=1) == ACQUISITION
+    codes = [await cycle(dut) for _ in range(4)]
+    assert codes == [8, 11, 14, 14], f"ramp {codes}"
+    assert await cycle(dut, low=1) == ACQUISITION, "sample below the window"
+    codes = [await cycle(dut) for _ in range(3)]
+    assert codes == ramp(ACQUISITION, TRACKING), f"ramp {codes}"
+
+
+@cocotb.test()
+async def outside_during_ramp(dut):
+    await start(dut)
+    assert await cycle(dut, low=1) == ACQUISITION
+    assert await cycle(dut) == 8
+    assert await cycle(dut, high=1) == ACQUISITION, "outside sample in the first ramp step"
+    assert await cycle(dut) == 8
+    assert await cycle(dut) == 11
+    assert await cycle(dut, high=1, low=1) == ACQUISITION, "outside sample in the second ramp step"
+    codes = [await cycle(dut) for _ in range(3)]
+    assert codes == [8, 11, 14], f"ramp {codes}"
+
+
+@cocotb.test()
+async def enable_low(dut):
+    await start(dut)
+    assert await cycle(dut, high=1) == ACQUISITION
+    await FallingEdge(dut.clk)
+    dut.enable.value = 0
+    await Timer(1, unit="ns")
+    assert int(dut.gain_code.value) == TRACKING, "enable low must give the tracking code at once"
+    assert await cycle(dut, high=1) == TRACKING, "enable low must ignore the comparators"
+    await FallingEdge(dut.clk)
+    dut.enable.value = 1
+    dut.high.value = 0
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    assert int(dut.gain_code.value) == TRACKING, "ramp state must be cleared while disabled"
+
+
+@cocotb.test()
+async def rounding(dut):
+    await start(dut)
+    for acquisition, tracking in [(14, 5), (5, 15), (3, 4), (31, 0), (0, 31), (4, 6), (6, 4), (9, 9)]:
+        await FallingEdge(dut.clk)
+        dut.acquisition_code.value = acquisition
+        dut.tracking_code.value = tracking
+        assert await cycle(dut, high=1) == acquisition
+        codes = [await cycle(dut) for _ in range(3)]
+        assert codes == ramp(acquisition, tracking), f"{acquisition} to {tracking}: {codes}"
+
+
+# PYTEST ENTRY
+
+def test_schedule(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "test_schedule needs Icarus Verilog (iverilog, vvp)"
+    runner = get_runner("icarus")
+    runner.build(
+        sources=[ROOT / "rtl" / "schedule.sv"],
+        hdl_toplevel="schedule",
+        build_dir=tmp_path,
+        timescale=("1ns", "1ps"),
+    )
+    results = runner.test(
+        hdl_toplevel="schedule",
+        test_module="test_schedule",
+        test_dir=Path(__file__).parent,
+        build_dir=tmp_path,
+        results_xml=str(tmp_path / "results.xml"),
+        seed=1,
+    )
+    total, failed = get_results(Path(results))
+    assert total == len(TESTS) and failed == 0, f"{failed} of {total} cocotb tests failed"

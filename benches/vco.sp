@@ -1,0 +1,337 @@
+Ring VCO and output buffer: band sweep, gains, power and duty
+.options method=trap reltol=1e-4
+
+* SUPPLIES
+VRING vdd_ring 0 {vdd}
+VBUF vdd_buf 0 {vdd}
+VLOAD vdd_load 0 {vdd}
+
+* CONTROLS
+VCOARSE vint 0 0.9
+VFINE vfine 0 0.5
+VB0 b0 0 0
+VB1 b1 0 0
+VB2 b2 0 0
+VB3 b3 0 0
+
+* DEVICES UNDER TEST
+XRING vint vfine b0 b1 b2 b3 p1 p2 p3 vdd_ring 0 ring_vco
+XBUF p2 clk_out clk_div vdd_buf 0 out_buffer
+
+* SAMPLER REPLICA INPUTS ON P1
+XRP1 rep1 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRN1 rep1 p1 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+CREP1 rep1 0 5f
+XRP2 rep2 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRN2 rep2 p1 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+CREP2 rep2 0 5f
+
+* OUTPUT LOADS
+CLOAD clk_out 0 200f
+XDIV clk_div 0 0 vdd_load vdd_load div_in sky130_fd_sc_hd__inv_4
+CDIV div_in 0 2f
+
+* One node is held low for the operating point so that the ring leaves its
+* metastable point at once.
+.ic v(p1)=0
+
+.control
+let vsup = 0
+op
+let vsup = v(vdd_ring)
+destroy
+let nvint = 9
+let ftab = vector(16*nvint)
+let fails = 0
+echo "band vint_v f_ghz" > tuning.txt
+
+* BAND AND VINT SWEEP
+let code = 0
+while code < 16
+  let weight = 1
+  let bit = 0
+  while bit < 4
+    let level = vsup*(floor(code/weight) - 2*floor(code/(2*weight)))
+    if bit = 0
+      alter VB0 dc = $&level
+    end
+    if bit = 1
+      alter VB1 dc = $&level
+    end
+    if bit = 2
+      alter VB2 dc = $&level
+    end
+    if bit = 3
+      alter VB3 dc = $&level
+    end
+    let weight = 2*weight
+    let bit = bit + 1
+  end
+  let j = 0
+  while j < nvint
+    let vi = 0.5 + 0.1*j
+    alter VCOARSE dc = $&vi
+    let freq = 0
+    let tstop = 12e-9
+    while tstop lt 40e-9
+      tran 15p $&tstop 0 15p
+      let half = v(vdd_ring)[0]/2
+      let x = v(p1) - half
+      let n = length(x)
+      let x0 = x[0,n-2]
+      let x1 = x[1,n-1]
+      let tt = time
+      let t0 = tt[0,n-2]
+      let t1 = tt[1,n-1]
+      let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
+      let up = (x0 lt 0) and (x1 ge 0) and (t0 gt 3e-9)
+      let nup = mean(up)*length(up)
+      if nup ge 3
+        let tfirst = vecmin(tc*up + (1-up))
+        let tlast = vecmax(tc*up)
+        let freq = (nup-1)/(tlast-tfirst)/1e9
+        let tstop = 40e-9
+      else
+        let tstop = 3*tstop
+      end
+      destroy
+    end
+    if freq le 0
+      let fails = fails + 1
+    end
+    let ftab[code*nvint+j] = freq
+    echo "$&code $&vi $&freq" >> tuning.txt
+    let j = j + 1
+  end
+  let code = code + 1
+end
+
+* BAND EDGES, COVERAGE AND OVERLAP
+let flow = vector(16)
+let fhigh = vector(16)
+let code = 0
+while code < 16
+  let row = ftab[code*nvint,code*nvint+nvint-1]
+  let flow[code] = vecmin(row)
+  let fhigh[code] = vecmax(row)
+  let code = code + 1
+end
+let fmin = vecmin(flow)
+let fmax = vecmax(fhigh)
+
+let unreachable = 0
+let channel = 0
+while channel < 11
+  let fch = 0.5 + 0.05*channel
+  let hit = (flow le fch + 1e-6) and (fhigh ge fch - 1e-6)
+  if vecmax(hit) lt 0.5
+    let unreachable = unreachable + 1
+  end
+  let channel = channel + 1
+end
+
+* Overlap of bands b and b+1 is the share of the slower band's top frequency
+* that the faster band also covers.
+let overlap = vector(15)
+let code = 0
+while code < 15
+  let overlap[code] = 100*(fhigh[code+1] - flow[code])/fhigh[code+1]
+  let code = code + 1
+end
+let overlap_min = vecmin(overlap)
+
+* BAND FOR 1.0 GHZ
+* The band whose interpolated vint for 1.0 GHz lies nearest 0.9 V is taken.
+let target = 1.0
+let best = -1
+let vbest = 0
+let slope_best = 0
+let code = 0
+while code < 16
+  let j = 0
+  while j < nvint - 1
+    let fa = ftab[code*nvint+j]
+    let fb = ftab[code*nvint+j+1]
+    if (fa le target) and (fb gt target) and (fa gt 0)
+      let vcross = 0.5 + 0.1*j + 0.1*(target-fa)/(fb-fa)
+      if (best lt 0) or (abs(vcross-0.9) lt abs(vbest-0.9))
+        let best = code
+        let vbest = vcross
+        let slope_best = (fb-fa)/0.1
+      end
+    end
+    let j = j + 1
+  end
+  let code = code + 1
+end
+
+* Where no band reaches 1.0 GHz, the figures below are taken at the fastest
+* point (band 0, vint = 1.3 V) and reaches_1g is 0.
+let reaches_1g = 1
+if best lt 0
+  let reaches_1g = 0
+  let best = 0
+  let vbest = 1.3
+  let slope_best = 0
+end
+let weight = 1
+let bit = 0
+while bit < 4
+  let level = vsup*(floor(best/weight) - 2*floor(best/(2*weight)))
+  if bit = 0
+    alter VB0 dc = $&level
+  end
+  if bit = 1
+    alter VB1 dc = $&level
+  end
+  if bit = 2
+    alter VB2 dc = $&level
+  end
+  if bit = 3
+    alter VB3 dc = $&level
+  end
+  let weight = 2*weight
+  let bit = bit + 1
+end
+
+* VINT SEARCH, THEN GAINS
+* Runs 0 to 4 step vint towards 1.0 GHz by Newton's rule. Runs 5 to 8 shift
+* vint by 25 mV and vfine by 100 mV either way around the result.
+let vsol = vbest
+let dvint = 0.025
+let dvfine = 0.1
+let fk = vector(4)
+let run = 0
+while run < 9
+  let vi = vsol
+  let vf = 0.5
+  if run = 5
+    let vi = vsol + dvint
+  end
+  if run = 6
+    let vi = vsol - dvint
+  end
+  if run = 7
+    let vf = 0.5 - dvfine
+  end
+  if run = 8
+    let vf = 0.5 + dvfine
+  end
+  alter VCOARSE dc = $&vi
+  alter VFINE dc = $&vf
+  tran 15p 24n 0 15p
+  let half = v(vdd_ring)[0]/2
+  let x = v(p1) - half
+  let n = length(x)
+  let x0 = x[0,n-2]
+  let x1 = x[1,n-1]
+  let tt = time
+  let t0 = tt[0,n-2]
+  let t1 = tt[1,n-1]
+  let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
+  let up = (x0 lt 0) and (x1 ge 0) and (t0 gt 3e-9)
+  let nup = mean(up)*length(up)
+  let freq = 0
+  if nup ge 3
+    let tfirst = vecmin(tc*up + (1-up))
+    let tlast = vecmax(tc*up)
+    let freq = (nup-1)/(tlast-tfirst)/1e9
+  else
+    let fails = fails + 1
+  end
+  if run lt 5
+    if (freq gt 0) and (slope_best gt 0)
+      let vsol = vi + (target - freq)/slope_best
+      if vsol gt 1.3
+        let vsol = 1.3
+      end
+      if vsol lt 0.5
+        let vsol = 0.5
+      end
+    end
+  else
+    let fk[run-5] = freq
+  end
+  destroy
+  let run = run + 1
+end
+let kcoarse = 1000*(fk[0] - fk[1])/(2*dvint)
+let kfine = 1000*(fk[2] - fk[3])/(2*dvfine)
+
+* POWER, DUTY AND SLOPE AT 1.0 GHZ
+alter VCOARSE dc = $&vsol
+alter VFINE dc = 0.5
+tran 15p 24n 0 15p
+let half = v(vdd_ring)[0]/2
+let x = v(p1) - half
+let n = length(x)
+let x0 = x[0,n-2]
+let x1 = x[1,n-1]
+let tt = time
+let t0 = tt[0,n-2]
+let t1 = tt[1,n-1]
+let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
+let up = (x0 lt 0) and (x1 ge 0) and (t0 gt 3e-9)
+let down = (x0 ge 0) and (x1 lt 0) and (t0 gt 3e-9)
+let nup = mean(up)*length(up)
+let ndown = mean(down)*length(down)
+let f1g = 0
+let power = 0
+let power_ring = 0
+let power_buf = 0
+let slope_rise = 0
+let slope_fall = 0
+if (nup ge 3) and (ndown ge 3)
+  let tfirst = vecmin(tc*up + (1-up))
+  let tlast = vecmax(tc*up)
+  let f1g = (nup-1)/(tlast-tfirst)/1e9
+  let edge = (x1-x0)/(t1-t0)/1e9
+  let slope_rise = mean(edge*up)*length(up)/nup
+  let slope_fall = -mean(edge*down)*length(down)/ndown
+  meas tran iring avg i(VRING) from=$&tfirst to=$&tlast > /dev/null
+  meas tran ibuf avg i(VBUF) from=$&tfirst to=$&tlast > /dev/null
+  let power_ring = -iring*2*half*1000
+  let power_buf = -ibuf*2*half*1000
+  let power = power_ring + power_buf
+else
+  let fails = fails + 1
+end
+
+let x = v(clk_out) - half
+let x0 = x[0,n-2]
+let x1 = x[1,n-1]
+let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
+let up = (x0 lt 0) and (x1 ge 0) and (t0 gt 3e-9)
+let down = (x0 ge 0) and (x1 lt 0) and (t0 gt 3e-9)
+let nup = mean(up)*length(up)
+let duty = 0
+if nup ge 3
+  let tfirst = vecmin(tc*up + (1-up))
+  let tlast = vecmax(tc*up)
+  let inside = (tc ge tfirst) and (tc lt tlast)
+  let high = mean(tc*down*inside)*length(tc) - mean(tc*up*inside)*length(tc)
+  let duty = 100*high/(tlast-tfirst)
+else
+  let fails = fails + 1
+end
+
+* FIGURES
+echo "f_band_code_1g = $&best"
+echo "vint_1g = $&vsol"
+echo "reaches_1g = $&reaches_1g"
+echo "f_check_ghz = $&f1g"
+echo "kfine_mhz_v = $&kfine"
+echo "kcoarse_mhz_v = $&kcoarse"
+echo "power_mw = $&power"
+echo "power_ring_mw = $&power_ring"
+echo "power_buffer_mw = $&power_buf"
+echo "duty_pct = $&duty"
+echo "slope_p1_rise_v_ns = $&slope_rise"
+echo "slope_p1_fall_v_ns = $&slope_fall"
+echo "unreachable_channels = $&unreachable"
+echo "band_overlap_min_pct = $&overlap_min"
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+echo "failed_runs = $&fails"
+.endc
+.end

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed twice before design work by reviewers who had only the requirements and the
+plan. Each finding below has its failing case, its severity, the fix that is now in the design, and
+the run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``.
+No requirement was eased for any of them.
+
+Change to the sampling path
+---------------------------
+
+The first plan closed the sampling window with a trip comparator that watched the tracking hold node
+itself. A comparator delay ``td`` then puts the ring crossing at ``t_ref + W0 + (1 + beta) td``, so
+every gain-code change moves the lock point (S1 below). We now sample each reference cycle twice:
+
+- Sampler 1 closes at a fixed delay after the reference edge on ring edge ``m`` and stores
+  ``v1 = V + K_SSPD theta``.
+- Sampler 2 closes one output period later on ring edge ``m + 1``. The trip comparator compares a
+  fixed-slope ramp with ``vmid + g (v1 - vavg)``, so the close moves by ``d = -(g / S_r)(v1 - vavg)``.
+- ``vavg`` is a switched-capacitor average of ``v1``, not of the held voltage.
+
+With ``gamma = g S / S_r`` the held sample is ``K_SSPD theta (1 - gamma)``, which is the law
+``z = 1 - alpha / (1 + beta)`` with ``beta = gamma / (1 - gamma)``. The comparator delay is a fixed
+part of the second close. Because the gain pair pivots on the average of ``v1``, a mismatch ``eps``
+between the second close's base delay and one output period only offsets ``v1`` by ``S eps``.
+Pivoting on the average of the held voltage instead would leave the lock point at
+``eps (1 + beta)`` and bring S1 back. The behavioural loop deck (``make loop-behavioural``) checks the
+law at three gains.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A last delay stage starved from the hold node integrates the hold voltage over its transit,
+       giving ``z = 1 - alpha (1 - beta)``, above 1 for every ``beta > 1``.
+     - blocks lock and settling
+     - The second close is a threshold decision of a fixed-slope ramp against the stored first
+       sample.
+     - ``sample_gain`` bench (dv/dtheta per code with a real ring edge beside ``K_SSPD (1 - gamma)``
+       from the DC delay gain), ``make loop-behavioural``, ``loop``
+   * - R2
+     - The gain DAC pivoted on a fixed ``V_mid``. A held offset of 47 mV moves the lock point by
+       0.21 to 0.32 rad on a code change.
+     - blocks ``settle_pi4`` at a corner
+     - The gain pair pivots on ``vavg``, the average of the first sample.
+     - ``sample_gain.w0_spread_ps`` at ``vavg`` of ``vmid`` +- 50 mV, ``loop`` with a residual
+       frequency offset
+   * - R3
+     - A band search with ``V_int`` at mid-range ends on the wrong side of the target.
+     - blocks ``channel_change``
+     - Count with ``V_int`` at the bottom and pick the fastest band whose bottom lies below the
+       target.
+     - not built yet (``band_search``)
+   * - R4
+     - One 30 ps delay step gives a first sample inside the 30 mV window, so the relock count is 0
+       and trim cannot place z.
+     - blocks the bandwidth rows
+     - Trim takes the ratio of the first two post-step samples by successive approximation over
+       repeated steps. The relock test uses a larger step.
+     - not built yet (``trim``, ``monitor``)
+   * - R5
+     - The schedule shared its window with the monitor's ratchet, so acquisition may never engage.
+     - blocks ``settle_pi4``
+     - A separate schedule comparator pair with a fixed 100 mV window from the bias ladder.
+     - ``loop`` (two ``strongarm`` cells on the first sample)
+   * - R6
+     - ``alpha`` can reach 3.24 at ff, where the reset acquisition entry gives ``z = -1.49``. At
+       0.5 GHz the largest code gives only ``beta = 2.0``.
+     - breaks ``|z| < 1``
+     - Every entry keeps ``1 + beta >= 0.6 alpha``, the reset table keeps ``|z| < 0.9`` for
+       ``alpha`` up to 3.3, and the largest code reaches ``beta >= 1.2 (alpha / 0.45 - 1)``.
+     - not built yet (``panhold:spec:schedule_stability``)
+   * - R7
+     - An NMOS switch near 0.9 V stops passing 0.21 V above ``V_mid`` and slews, losing 0.16 rad.
+     - takes ``model_agreement`` to its limit
+     - Transmission gate with complementary half-size dummies, tracking time constant at most
+       25 ps over ``V_mid`` +- 0.42 V.
+     - ``sampler`` bench (tt in this release; ss and ff through ``signoff run``)
+   * - R8
+     - Lock rows over the last 10 of 12 cycles overlap the settling.
+     - blocks ``lock_typical``
+     - Hold 20 cycles after the step; the lock window is the last 10.
+     - ``loop``
+   * - R9
+     - Band reach read at tt loses N = 20 at ss and N = 10 at ff.
+     - blocks ``band_coverage``
+     - Fastest band at least 1.03 GHz at ss, slowest at most 0.485 GHz at ff.
+     - ``vco`` bench at every corner
+   * - R10
+     - Two comparators on the hold node kick back about 80 mV, a -35 to -39 dBc spur.
+     - takes ``ref_spur`` to its limit
+     - Comparators read the first sample, never the node that drives ``vfine``. The monitor pair
+       will read a buffered copy, strobed within 1 ns of the close.
+     - ``loop.ref_spur_dbc``; monitor not built yet (``monitor``)
+   * - R11
+     - A re-centring pulse through the series resistor kicks the ring by 38 MHz and slips a cycle.
+     - degrades lock hold
+     - Re-centring steps ``V_int`` onto the integral capacitor alone, at most 0.2 MHz a step.
+     - not built yet (``recentring``)
+   * - R12
+     - The sequencer ignored EN, so a burst gap sets loss of lock and searches a stopped ring.
+     - breaks restart after a gap
+     - EN low parks the sequencer with the monitor off.
+     - not built yet (``sequencer``)
+   * - S1
+     - With a trip comparator on the tracking node, a 100 ps comparator delay moves the lock point
+       210 ps (1.3 rad) between ``beta`` of 0.3 and 2.4, and leaves no room in the window at ss.
+     - blocks settling
+     - Two samples per cycle with the gain pair pivoting on the average of the first (above).
+     - ``sample_gain.w0_spread_ps``, ``loop``
+   * - S2
+     - EN high after a temperature change reuses a band whose bottom now lies above the target,
+       and no step selects the next slower band.
+     - blocks relock after a gap
+     - Run the band search whenever the helper or lock times out, or ``V_int`` reaches an end of
+       its range, even with N unchanged. A logic case changes temperature while EN is low.
+     - not built yet (``band_search``, ``logic_cases``)
+   * - S3
+     - Trim from single decisions: 7 ps of jitter gives 0.09 rms error in the measured z, so about
+       a third of trims miss 0.545 to 0.73.
+     - blocks the bandwidth rows
+     - Each threshold decision is a majority over at least 64 repeated steps, and the model injects
+       the estimated jitter while trim runs for the bandwidth rows.
+     - not built yet (``trim``, ``model``)
+   * - S4
+     - A band 1% below the target counts 63 or 64 by phase, so a channel change can pick a band
+       that cold start never trimmed (``z = 0.82``, 1.6 MHz).
+     - blocks ``tracking_bw_low``
+     - Cold start also trims the adjacent band that a one-count difference or drift could select,
+       and the logic bench tests both count results.
+     - not built yet (``trim``, ``logic_cases``)
+   * - S5
+     - The second close's base delay must equal one output period. A fixed delay tuned at 1 GHz is
+       1 ns short at 0.5 GHz, far outside the sampler's linear range.
+     - blocks every channel but 1.0 GHz
+     - A per-channel coarse delay set with N, trimmed so that ``v1`` sits near ``vavg``.
+     - not built yet (``channel_delay``)
+   * - S6
+     - The schedule comparators decide after sampler 1 holds, and the logic applies the code at the
+       next reference edge, so the first cycle after a step runs at the old code.
+     - one extra cycle of settling
+     - Accepted. The model carries the one-cycle latency.
+     - ``loop.settle_cycles_pi4``; ``model`` not built yet

@@ -25,7 +25,7 @@ LAST = 10
 
 # PRESETS
 # Codes that the register block holds after trim at tt; the bench presets them as the sequencer would.
-BAND = 0
+BAND = 1
 DELAY_CODE = 8
 ACQUISITION_CODE = 5
 TRACKING_CODE = 14
@@ -167,11 +167,13 @@ Xhb hold2 clk2 vfine nbias vdd 0 hold_buffer
 Xob p2 clk_out clk_div vdd 0 out_buffer
 Xdiv clk_div {' '.join(bits(N_DIV, 5))} div vdd 0 divider
 Xpfd ref div 0 nbias pbias vint vdd 0 pfd_cp
-Xhigh hold1 vavg vwp vwn clk2 high vdd 0 strongarm
-Xlow vavg hold1 vwp vwn clk2 low vdd 0 strongarm
+* The window comparators strobe when sampler 2 closes, so their kickback lands after the trip decision.
+Xstrobe clk2 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
+Xhigh hold1 vavg vwp vwn strobe high vdd 0 strongarm
+Xlow vavg hold1 vwp vwn strobe low vdd 0 strongarm
 Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic
 
-.ic v(vint)={vint:.4f} v(hold1)={{vdd/2}} v(hold2)={{vdd/2}} v(vavg)={{vdd/2}}
+.ic v(vint)={vint:.4f} v(hold1)={{vdd/2}} v(hold2)={{vdd/2}} v(vavg)={{vdd/2}} v(xhb.g)={{vdd/2}}
 .options method=trap
 .tran 20p {total:.4e} 0 20p
 .control

@@ -1,0 +1,46 @@
+Sampling path
+=============
+
+Replica driving the hold capacitor
+----------------------------------
+
+A ring-stage replica slews the 100 fF hold capacitor and the switch at only about 1 V/ns, and the
+held value carried most of the previous cycle's sample, so K_SSPD came out low. The sampler now has a
+current-steered ramp stage after the replica. The replica's edge steers a 0.9 mA source into the
+ramp node, which the switch resets at the start of each window, so K_SSPD is set by that current and
+the ramp capacitance (about 0.49 V/rad at tt) and no longer by the replica.
+
+Switching the ramp source
+-------------------------
+
+Turning the ramp source on and off kicked its mirror gate and the slope fell 35% during the ramp. The
+source now runs for the whole window and is steered between the ramp and a dump branch, with 400 fF of
+MIM on the mirror gate.
+
+Instance multipliers
+--------------------
+
+``m=`` on a subcircuit instance is ignored here, and the kit's ``mult`` only feeds the mismatch model.
+The DAC units scale their widths and resistor lengths explicitly.
+
+Trip comparator loads
+---------------------
+
+Small PMOS mirror loads let both comparator outputs collapse, and large ones were slow. NMOS cascodes
+with their gates on VDD, a 30 um mirror and a first inverter with a threshold near 1.1 V fixed it.
+
+Dummy gates on vavg
+-------------------
+
+With the DAC's dummy gates on ``vavg`` it fell by about 65 mV in a run. The dummies now sit on
+``vmid``. The active pair-B gates still kick ``vavg`` by about 23 mV over a run, which moves W0 by
+10.6 ps at ``vmid - 50 mV`` and 25.5 ps at ``vmid + 50 mV`` across all 32 codes against 5 ps. The fix
+is a buffered ``v1`` and ``vavg`` or smaller pair-B gates.
+
+Gain per code
+-------------
+
+The pair-A gates (about 60 fF) dominate the 20 fF ramp capacitor, so the ramp falls at about 1 V/ns
+instead of 3 V/ns and gamma rises by about 0.073 a code instead of 0.05. Raising the ramp current to
+400 uA kicked ``nbias`` and slowed every delay stage. A ramp mirror of its own or a smaller pair A
+would fix it. The loop uses the codes as they are.

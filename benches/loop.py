@@ -22,13 +22,14 @@ CYCLES_BEFORE = 12
 CYCLES_AFTER = 20
 STEP_S = 125e-12  # pi/4 at 1 GHz
 LAST = 10
+SKIP = 2  # reference edges while the ring starts
 
 # PRESETS
 # Codes that the register block holds after trim at tt; the bench presets them as the sequencer would.
 BAND = 1
 DELAY_CODE = 8
-ACQUISITION_CODE = 5
-TRACKING_CODE = 14
+ACQUISITION_CODE = 2
+TRACKING_CODE = 7
 REF_EDGE_S = 100e-12
 REF_SOURCE_OHM = 50
 
@@ -174,7 +175,7 @@ Xlow vavg hold1 vwp vwn strobe low vdd 0 strongarm
 Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic
 
 .ic v(vint)={vint:.4f} v(hold1)={{vdd/2}} v(hold2)={{vdd/2}} v(vavg)={{vdd/2}} v(xhb.g)={{vdd/2}}
-.options method=trap
+.options method=trap klu
 .tran 20p {total:.4e} 0 20p
 .control
 set numdgt=15
@@ -206,24 +207,23 @@ def analyse(data, vdd, folder):
     expected = CYCLES_BEFORE + CYCLES_AFTER
     if len(ref_times) != expected:
         raise LoopError(f"{len(ref_times)} reference edges where {expected} were driven")
-    ref_times = measure.centred_reference(ref_times, ring_times, F_OUT, LAST)
+    ref_times = measure.centred_reference(ref_times[SKIP:], ring_times, F_OUT, LAST)
     errors = measure.relative_to_final(measure.nearest_edge_errors(ref_times, ring_times, F_OUT), LAST)
+    locked = data["time"][-1] - LAST * T_REF
     figures = {
         "lock_error_rad": measure.lock_error(errors, LAST),
-        "settle_cycles_pi4": measure.settle_cycles(errors, CYCLES_BEFORE),
-        "power_mw": 1e3 * measure.mean_power(data["time"], data["i(vdd)"], vdd,
-                                             ref_times[-LAST], ref_times[-1] + T_REF * 0.999),
-        "ref_spur_dbc": measure.spur_dbc(data["time"], data["v(clk_out)"], F_OUT, F_REF,
-                                         ref_times[-LAST], ref_times[-1] + T_REF * 0.999),
+        "settle_cycles_pi4": measure.settle_cycles(errors, CYCLES_BEFORE - SKIP),
+        "power_mw": 1e3 * measure.mean_power(data["time"], data["i(vdd)"], vdd, locked, data["time"][-1]),
+        "ref_spur_dbc": measure.spur_dbc(data["time"], data["v(clk_out)"], F_OUT, F_REF, locked, data["time"][-1]),
     }
     codes = gain_codes(data, ref_times, vdd)
     if not any(codes):
         raise LoopError("the gain code stayed 0: the schedule logic did not run")
-    figures["schedule_changes"] = sum(1 for before, after in zip(codes[CYCLES_BEFORE:], codes[CYCLES_BEFORE + 1:])
-                                      if before != after)
+    step = CYCLES_BEFORE - SKIP
+    figures["schedule_changes"] = sum(1 for before, after in zip(codes[step:], codes[step + 1:]) if before != after)
     with open(folder / "cycles.csv", "w") as table:
         table.write("cycle,error_rad,gain_code\n")
-        for cycle, (error, code) in enumerate(zip(errors, codes)):
+        for cycle, (error, code) in enumerate(zip(errors, codes), SKIP):
             table.write(f"{cycle},{error:.5f},{code}\n")
     return figures, errors, codes
 
@@ -233,7 +233,7 @@ def plot(data, errors, codes, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    cycles = np.arange(len(errors)) - CYCLES_BEFORE
+    cycles = np.arange(len(errors)) + SKIP - CYCLES_BEFORE
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
     top.plot(cycles, errors, "o-")
     top.axhspan(-0.05, 0.05, color="0.9")
@@ -263,7 +263,7 @@ def main():
     build_logic(folder)
     deck = folder / "loop.sp"
     deck.write_text(loop_deck(env, vint, STEP_S))
-    ngspice(deck, folder, 35)
+    ngspice(deck, folder, 38)
     data = measure.read_wrdata(folder / "loop.dat", NAMES)
     figures, errors, codes = analyse(data, vdd, folder)
     for name, value in figures.items():

@@ -28,8 +28,10 @@ SKIP = 2  # reference edges while the ring starts
 # Codes that the register block holds after trim at tt; the bench presets them as the sequencer would.
 BAND = 1
 DELAY_CODE = 8
-ACQUISITION_CODE = 2
-TRACKING_CODE = 7
+ACQUISITION_CODE = 1
+TRACKING_CODE = 8
+V1_PRESET = 0.83  # first sample and vavg at lock, tt
+V2_PRESET = 1.0  # second sample at lock, tt
 REF_EDGE_S = 100e-12
 REF_SOURCE_OHM = 50
 
@@ -174,7 +176,7 @@ Xhigh hold1 vavg vwp vwn strobe high vdd 0 strongarm
 Xlow vavg hold1 vwp vwn strobe low vdd 0 strongarm
 Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic
 
-.ic v(vint)={vint:.4f} v(hold1)={{vdd/2}} v(hold2)={{vdd/2}} v(vavg)={{vdd/2}} v(xhb.g)={{vdd/2}}
+.ic v(vint)={vint:.4f} v(hold1)={V1_PRESET} v(vavg)={V1_PRESET} v(hold2)={V2_PRESET} v(xhb.g)={V2_PRESET}
 .options method=trap klu
 .tran 20p {total:.4e} 0 20p
 .control
@@ -263,7 +265,7 @@ def main():
     build_logic(folder)
     deck = folder / "loop.sp"
     deck.write_text(loop_deck(env, vint, STEP_S))
-    ngspice(deck, folder, 38)
+    ngspice(deck, folder, 50)
     data = measure.read_wrdata(folder / "loop.dat", NAMES)
     figures, errors, codes = analyse(data, vdd, folder)
     for name, value in figures.items():

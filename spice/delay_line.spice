@@ -43,9 +43,9 @@ XO1 a0 k1 VSS VSS VDD VDD clk1 sky130_fd_sc_hd__nor2_2
 CW1 a0 VSS 2f $ wire estimate
 
 * RAMP AND SAMPLER 2 WINDOW
-XB rr b0 nbias VDD VSS delay_line_starve w=4 c=3.52 $ ramp start: t2 - t1 = 1.000 ns at delay code 8
+XB rr b0 nbias VDD VSS delay_line_starve w=4 c=3.05 $ ramp start: v1 in pair B's linear range at lock with the samplers' clock loads, delay code 8
 XB3 b0 VSS VSS VDD VDD b1 sky130_fd_sc_hd__inv_1
-XM rr m0i nbias VDD VSS delay_line_starve w=4 c=3.33 $ clk2 rises about 540 ps before t2
+XM rr m0i nbias VDD VSS delay_line_starve w=4 c=2.88 $ clk2 rises about 540 ps before t2, moved with XB
 XM3 m0i VSS VSS VDD VDD m1 sky130_fd_sc_hd__inv_1
 XM4 m1 VSS VSS VDD VDD m0 sky130_fd_sc_hd__inv_1
 XRP ramp b1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge to VDD while the reference is low

@@ -44,3 +44,23 @@ The pair-A gates (about 60 fF) dominate the 20 fF ramp capacitor, so the ramp fa
 instead of 3 V/ns and gamma rises by about 0.073 a code instead of 0.05. Raising the ramp current to
 400 uA kicked ``nbias`` and slowed every delay stage. A ramp mirror of its own or a smaller pair A
 would fix it. The loop uses the codes as they are.
+
+Gain law on a real edge
+-----------------------
+
+The ``sample_gain`` bench at tt (``signoff sim signoff/panhold.toml sample_gain --corner tt``,
+schematic, before the base-delay change of the closed loop) measured a second close 1.158 ns after the
+first against 1.000 ns, a W0 spread of 15.8 ps over the codes, and a sample gain that meets
+``K_SSPD (1 - gamma)`` from the DC delay gain within 2% at codes 0 and 1 but is off by 16% at code 5
+and up to 186% at code 11. Three measured factors make the effective gamma about half the DC one:
+
+- Sampler 1's slope is 0.755 of sampler 2's, because ``v1`` carries pair B, the averaging switch and
+  the window comparators' inputs.
+- Only 0.93 of the held difference of ``v1`` reaches the comparison.
+- The comparator is 0.65 to 0.85 as sensitive to the held ``v1`` as to a stiff source, which points
+  to kickback onto the hold node.
+
+The trip also comes 434 ps after the ramp crosses ``vmid``, when the ramp is near 0 V, so the
+comparator's own dynamics and not the crossing set the decision. The bit weights come out near 0.05,
+0.12, 0.25, 0.57 and 1.40 of gamma instead of a binary series. The fix is a buffered ``v1`` for pair B
+and the comparators, a smaller pair A so that the ramp sets the crossing, and a DAC whose units match.

@@ -29,13 +29,28 @@ doc/design_review.rst explains why the gain pair pivots on the average of the fi
 
 ## Results
 
-Figures are schematic (junction areas and estimated wire loads, nothing drawn yet) unless stated.
+Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
+loads, nothing drawn yet). The loop figures come from `make loop` (`signoff sim signoff/panhold.toml
+loop --corner tt`), the others from the bench named in the last column at the corners given.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| lock_typical | ≤ 0.05 rad | see below | `loop` at tt, transistors |
+| lock_typical | at most 0.05 rad | 0.0099 rad | `loop`, tt |
+| settle_pi4 | at most 8 cycles | 5 cycles at tt; ss and ff not locked yet | `loop` |
+| power | at most 14 mW | 3.14 mW | `loop`, tt, locked, pump off |
+| ref_spur | at most −35 dBc | −57.0 dBc at tt | `loop`, last 10 cycles |
+| schedule_active (own) | at least 1 change | 4 (8, 1, 3, 5, 8) | `loop`, tt |
+| band_coverage | 0 channels | 0 at tt and ff, 2 at ss | `vco` |
+| band_overlap | at least 3% | 18.7% worst (ff) | `vco` |
+| monitor_offset | at most 10 mV | 14.4 mV, worst of 30 samples | `comparator`, tt |
+| sample_gain_law (own) | at most 20% | 186% (code 11) | `sample_gain`, tt |
+| w0_across_codes (own) | at most 5 ps | 15.8 ps | `sample_gain`, tt |
 
-The whole list of what is not met yet, with reasons, is `signoff/pending`, which CI prints.
+![Lock transient](doc/plots/lock_transient.png)
+
+The model, the jitter estimate, the logic bench and the flow are not built yet, so their rows have no
+figure. `signoff/pending` lists every row not met yet and every part not built, with its reason, and
+CI prints it. doc/datasheet.md has the block figures.
 
 ## Use
 

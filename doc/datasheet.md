@@ -26,7 +26,25 @@ transistors at the typical corner only, at 1.0 GHz.
 | A_SF | 0.870 | `hold_buffer` at tt, schematic |
 | K_fine | 20.7 MHz/V at 1 GHz | `vco` at tt, schematic |
 | alpha | about 1.1 | from the three figures above |
-| Acquisition and tracking codes | 2 and 7 | preset in the `loop` bench |
+| Acquisition and tracking codes | 1 and 8 | preset in the `loop` bench |
+
+## Closed loop at 1.0 GHz
+
+The `loop` bench (`signoff sim signoff/panhold.toml loop --corner tt`) runs the whole transistor loop
+with the schedule logic in d_cosim. It locks on preset codes and voltages for 12 reference cycles,
+steps the reference 125 ps late (π/4) and runs 20 more cycles.
+
+| Figure | Value at tt | Limit |
+|---|---|---|
+| Largest phase error from its mean, last 10 cycles | 0.0099 rad | 0.05 rad |
+| Cycles after the π/4 step until the error stays within 0.05 rad | 5 | 8 |
+| Supply power, locked, pump off | 3.14 mW | 14 mW |
+| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −57.0 dBc | −35 dBc |
+| Gain codes after the step | 8, 1, 3, 5, 8 | |
+
+The error after the step goes −0.71, −0.09, +0.34, +0.21, +0.08, +0.05, +0.03 rad. The overshoot in
+the second cycle comes from the acquisition code acting one cycle late and from charge sharing between
+the hold node and the follower's gate. The model, once built, carries both.
 
 ## Blocks
 

@@ -53,7 +53,7 @@ W0_STEP = 0.05
 READ_AFTER = 0.2e-9
 WARM_UP = 10
 PROBE_WARM_UP = 6
-PROBE_OFFSETS = [offset * 1e-12 for offset in range(-160, 161, 80)]
+PROBE_OFFSETS = [offset * 1e-12 for offset in range(-240, 321, 80)]
 MIN_PREDICTION = 0.05
 
 # TIME STEP

@@ -64,3 +64,7 @@ The trip also comes 434 ps after the ramp crosses ``vmid``, when the ramp is nea
 comparator's own dynamics and not the crossing set the decision. The bit weights come out near 0.05,
 0.12, 0.25, 0.57 and 1.40 of gamma instead of a binary series. The fix is a buffered ``v1`` for pair B
 and the comparators, a smaller pair A so that the ramp sets the crossing, and a DAC whose units match.
+
+After the base-delay change of the closed loop, the same bench puts ``v1`` at 0.92 V and ``v2`` at
+0.88 V at the zero phase, with the second close 0.887 ns after the first. The law still misses (190.6%
+worst) and the W0 spread is 15.3 ps, both on the pending list.

@@ -43,8 +43,8 @@ loop --corner tt`), the others from the bench named in the last column at the co
 | band_coverage | 0 channels | 0 at tt and ff, 2 at ss | `vco` |
 | band_overlap | at least 3% | 18.7% worst (ff) | `vco` |
 | monitor_offset | at most 10 mV | 14.4 mV, worst of 30 samples | `comparator`, tt |
-| sample_gain_law (own) | at most 20% | 186% (code 11) | `sample_gain`, tt |
-| w0_across_codes (own) | at most 5 ps | 15.8 ps | `sample_gain`, tt |
+| sample_gain_law (own) | at most 20% | 190.6% | `sample_gain`, tt |
+| w0_across_codes (own) | at most 5 ps | 15.3 ps | `sample_gain`, tt |
 
 ![Lock transient](doc/plots/lock_transient.png)
 

@@ -22,10 +22,10 @@ transistors at the typical corner only, at 1.0 GHz.
 
 | Quantity | Value at tt | Source |
 |---|---|---|
-| K_SSPD | about 0.49 V/rad | `sample_gain` at tt, schematic |
+| K_SSPD | 0.594 V/rad (second sample), 0.390 V/rad (first) | `sample_gain` at tt, schematic |
 | A_SF | 0.870 | `hold_buffer` at tt, schematic |
 | K_fine | 20.7 MHz/V at 1 GHz | `vco` at tt, schematic |
-| alpha | about 1.1 | from the three figures above |
+| alpha | about 1.3 | from the three figures above |
 | Acquisition and tracking codes | 1 and 8 | preset in the `loop` bench |
 
 ## Closed loop at 1.0 GHz
@@ -63,6 +63,9 @@ the hold node and the follower's gate. The model, once built, carries both.
 | | start-up from 0 V | 1.32 us | 1.47 us | 1.18 us | `bias` |
 | strongarm | offset, 30 mismatch samples | worst 14.4 mV | | | `comparator` with samples |
 | | decision time at 1 mV, kickback on 100 fF | 2.4 ns, 18.8 mV | | | `comparator` |
+| sampler, delay_line | second close after the first, W0 spread over codes | 0.887 ns, 15.3 ps | | | `sample_gain` |
+| | ramp slope, trip delay after the ramp crosses vmid | 7.24 V/ns, 456 ps | | | `sample_gain` |
+| | worst dv/dtheta against K_SSPD (1 − gamma) | 190.6% | | | `sample_gain` |
 | hold_buffer | A_SF, vfine at 0.9 V in | 0.870, 0.440 V | 0.861, 0.467 V | 0.877, 0.442 V | `hold_buffer` |
 | | settling to 1% | 2.35 ns | 3.42 ns | 2.05 ns | `hold_buffer` |
 

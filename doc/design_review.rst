@@ -150,3 +150,57 @@ Findings
      - one extra cycle of settling
      - Accepted. The model carries the one-cycle latency.
      - ``loop.settle_cycles_pi4``; ``model`` not built yet
+
+Review of the two-sample sampling path
+--------------------------------------
+
+The change to two closes a cycle was reviewed again against the updated plan. The two-close law, its
+jitter factors, sampler saturation on a π/4 step at ``alpha = 2.5`` and the power of the added
+stages were worked by hand and found sound. The four findings below are fixed in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With a base-delay error ``eps``, lock needs ``v1`` at ``S eps`` from ``v2``, but ``vavg``
+       starts at ``vmid``. While ``vavg`` lags, the loop holds ``v1 - vavg`` at
+       ``-S eps / (1 - gamma)``, outside the schedule window, and a channel change at ss takes
+       10.4 us.
+     - breaks ``channel_change`` at ss, and through the presets the loop rows
+     - After every hand-over and EN restart the averager runs with a time constant of about 8
+       cycles for 30 cycles at the acquisition code. The model and the loop bench's presets carry
+       ``eps`` as measured on transistors.
+     - ``model`` channel changes and EN restarts with ``eps``; ``loop`` started from the lock
+       state that it finds on transistors
+   * - T2
+     - A 30 mV loss-of-lock window on ``v1`` is 1.5 sigma of the in-loop noise, so loss of lock is
+       set within about 8 cycles and the relock repeats. A 0.2 MHz re-centring step leaves a static
+       0.066 rad.
+     - breaks the monitor and lock hold through a burst
+     - Loss of lock after 8 consecutive samples outside three times the in-loop noise (about
+       60 mV at tt, set per corner), relock step of two codes, re-centring steps of at most
+       0.05 MHz.
+     - ``logic`` long locked run with jitter (no loss of lock) and a frequency slip (loss of
+       lock); ``model.relock_count_error_cycles``
+   * - T3
+     - About 1/N of each correction lands a cycle late, so the ratio of the first two post-step
+       samples is ``1 - c (1 - 1/N)``, not the pole. At N = 10 the accepted range maps to 3.4 to
+       6.1 MHz.
+     - breaks ``tracking_bw_high`` at N = 10
+     - Trim takes the ratio of the second and third post-step samples with the schedule frozen.
+       The model carries the split update.
+     - ``model`` bandwidth rows over N = 10 to 20 after trim
+   * - T4
+     - Majorities of 64 leave ``sigma_z`` near 0.034 at 20 mV of noise on ``v1``, so a bandwidth
+       row passes or fails by seed.
+     - makes a bandwidth row depend on the seed
+     - Trim steps two codes (60 ps), decides by majorities of at least 256, and the DAC's gamma
+       steps near the tracking code are at most 0.02.
+     - ``model`` bandwidth rows with trim under injected jitter over three fixed seeds;
+       ``sample_gain`` gamma table

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop at 1.0 GHz: lock on presets, step the reference by pi/4, measure the settling."""
+"""Closed loop at 1.0 GHz: find the lock state, step the reference by pi/4, measure the settling."""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -18,22 +19,34 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 20
 F_OUT = N_DIV * F_REF
-CYCLES_BEFORE = 12
+T_OUT = 1 / F_OUT
+CYCLES_BEFORE = 5
 CYCLES_AFTER = 20
-STEP_S = 125e-12  # pi/4 at 1 GHz
+PI2_CYCLES = 10
+STEP_PI4 = T_OUT / 8
+STEP_PI2 = T_OUT / 4
 LAST = 10
-SKIP = 2  # reference edges while the ring starts
+REF_EDGE_S = 100e-12
+REF_SOURCE_OHM = 50
 
 # PRESETS
-# Codes that the register block holds after trim at tt; the bench presets them as the sequencer would.
-BAND = 1
+# The delay code and the schedule's table codes are what the register block holds after trim at tt.
 DELAY_CODE = 8
 ACQUISITION_CODE = 1
 TRACKING_CODE = 8
-V1_PRESET = 0.83  # first sample and vavg at lock, tt
-V2_PRESET = 1.0  # second sample at lock, tt
-REF_EDGE_S = 100e-12
-REF_SOURCE_OHM = 50
+VINT_BOTTOM = 0.5
+VINT_TOP = 1.3
+BANDS = 16
+
+# LOCK SEARCH
+# The ring is released from a forced state, so it runs from the first nanosecond. The first
+# reference edge comes after the ring has settled into its cycle, and the hold read-out comes
+# after both closes.
+FIRST_EDGE = 6e-9
+READ_AFTER = 5e-9
+SCAN_POINTS = 4
+SECANT_STEPS = 4
+LOCK_TOLERANCE_V = 2e-3
 
 
 class LoopError(RuntimeError):
@@ -68,11 +81,20 @@ def bits(value, count):
     return ["vdd" if value >> index & 1 else "0" for index in range(count)]
 
 
-def reference_pwl(vdd, cycles_before, cycles_after, step):
-    """Reference edges 1 ns into each cycle, late by `step` from the first cycle after the lock."""
+def reference_edges(first, cycles, steps):
+    """Rising edge times; `steps` maps a cycle index to the delay added from that cycle on."""
+    edges = []
+    for cycle in range(cycles):
+        delay = sum(step for start, step in steps.items() if cycle >= start)
+        edges.append(first + cycle * T_REF + delay)
+    return edges
+
+
+def reference_pwl(vdd, edges):
+    """The reference through its edges at 10-90 of REF_EDGE_S, each high for half a period."""
     points = [(0.0, 0.0)]
-    for cycle in range(cycles_before + cycles_after):
-        start = cycle * T_REF + 1e-9 + (step if cycle >= cycles_before else 0.0)
+    for edge in edges:
+        start = edge - REF_EDGE_S / 2
         points += [(start, 0.0), (start + REF_EDGE_S, vdd),
                    (start + T_REF / 2, vdd), (start + T_REF / 2 + REF_EDGE_S, 0.0)]
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
@@ -89,8 +111,26 @@ def build_logic(folder):
         raise LoopError(f"iverilog failed: {done.stderr.strip()}")
 
 
-# PRESET SEARCH
-def preset_deck(env, vint):
+def read_figures(text, names):
+    found = {}
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[1] == "=" and words[0] in names:
+            try:
+                value = float(words[2])
+            except ValueError as error:
+                raise LoopError(f"unreadable {words[0]}: {line.strip()}") from error
+            if not math.isfinite(value):
+                raise LoopError(f"{words[0]} is not a number: {line.strip()}")
+            found[words[0]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LoopError(f"no {', '.join(missing)} in the ngspice output")
+    return found
+
+
+# RING PRESETS
+def ring_deck(env, band, vint):
     return f"""* ring at its loop loads, fine path at mid-scale
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -98,54 +138,78 @@ Vdd vdd 0 {{vdd}}
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
 Xhb vmid 0 vfine nbias vdd 0 hold_buffer
 Vint vint 0 {vint}
-Xvco vint vfine {' '.join(bits(BAND, 4))} p1 p2 p3 vdd 0 ring_vco
+Xvco vint vfine {' '.join(bits(band, 4))} p1 p2 p3 vdd 0 ring_vco
 Xs1 p1 0 hold1 vdd 0 sampler
 Xs2 p1 0 hold2 vdd 0 sampler
 Xob p2 clk_out clk_div vdd 0 out_buffer
 Cload clk_out 0 200f
+.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
 .options method=trap
 .tran 20p 60n 0 20p
-.meas tran t_first when v(p1)={{vdd/2}} rise=10
-.meas tran t_last when v(p1)={{vdd/2}} rise=40
+.meas tran t_first when v(p1)={{vdd/2}} rise=3
+.meas tran t_last when v(p1)={{vdd/2}} rise=13
 .end
 """
 
 
-def ring_frequency(env, folder, vint):
-    deck = folder / f"preset_{vint:.3f}.sp"
-    deck.write_text(preset_deck(env, vint))
-    text = ngspice(deck, folder, 5)
-    found = {}
-    for line in text.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[1] == "=" and words[0] in ("t_first", "t_last"):
-            found[words[0]] = float(words[2])
-    if set(found) != {"t_first", "t_last"}:
-        raise LoopError(f"preset run at vint = {vint:.3f} V gave no ring period")
-    return 30 / (found["t_last"] - found["t_first"])
+def ring_frequency(env, folder, band, vint):
+    deck = folder / f"ring_b{band}_{vint:.3f}.sp"
+    deck.write_text(ring_deck(env, band, vint))
+    found = read_figures(ngspice(deck, folder, 5), ("t_first", "t_last"))
+    return 10 / (found["t_last"] - found["t_first"])
 
 
-def preset_vint(env, folder):
+def search_band(frequency_at_bottom):
+    """Fastest band whose bottom lies below the target, by four binary steps as the logic does.
+
+    Band 0 is the fastest. frequency_at_bottom(band) is the ring frequency with vint at the
+    bottom of its range.
+    """
+    band = 0
+    for weight in (8, 4, 2, 1):
+        trial = band + weight
+        if frequency_at_bottom(trial - 1) > F_OUT:
+            band = trial
+    if frequency_at_bottom(band) > F_OUT:
+        raise LoopError(f"even band {band} runs above {F_OUT / 1e9:.2f} GHz at the bottom of vint")
+    return band
+
+
+def preset_vint(env, folder, band):
     """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps."""
-    points = [(0.8, ring_frequency(env, folder, 0.8)), (1.0, ring_frequency(env, folder, 1.0))]
-    for _ in range(3):
+    points = [(0.8, ring_frequency(env, folder, band, 0.8)), (1.0, ring_frequency(env, folder, band, 1.0))]
+    for _ in range(4):
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise LoopError("ring frequency does not move with vint")
-        guess = min(max(v1 + (F_OUT - f1) * (v1 - v0) / (f1 - f0), 0.3), 1.5)
-        points.append((guess, ring_frequency(env, folder, guess)))
+        guess = min(max(v1 + (F_OUT - f1) * (v1 - v0) / (f1 - f0), VINT_BOTTOM), VINT_TOP)
+        points.append((guess, ring_frequency(env, folder, band, guess)))
         if abs(points[-1][1] - F_OUT) < 0.5e6:
             break
     vint, frequency = points[-1]
     if abs(frequency - F_OUT) > 2e6:
-        raise LoopError(f"no vint puts the ring within 2 MHz of 1 GHz (best {frequency / 1e9:.4f} GHz)")
+        raise LoopError(f"no vint puts band {band} within 2 MHz of 1 GHz (best {frequency / 1e9:.4f} GHz)")
     return vint
 
 
 # CLOSED LOOP
-def loop_deck(env, vint, step):
+def loop_deck(env, presets, edges, stop, closed):
+    """The whole loop. With closed false the gain code is held at 0 and only the holds are read."""
     vdd = float(env["SIGNOFF_VDD"])
-    total = (CYCLES_BEFORE + CYCLES_AFTER) * T_REF
+    if closed:
+        codes = "Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic"
+        control = f"""save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
+run
+wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)"""
+    else:
+        codes = "\n".join(f"Rg{bit} g{bit} 0 1k" for bit in range(5))
+        control = """save v(hold1) v(hold2) v(p1)
+run
+let hold1_end = v(hold1)[length(v(hold1)) - 1]
+let hold2_end = v(hold2)[length(v(hold2)) - 1]
+echo "hold1_end = $&hold1_end"
+echo "hold2_end = $&hold2_end"
+"""
     return f"""* panhold closed loop
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -154,7 +218,7 @@ def loop_deck(env, vint, step):
 
 * SUPPLY AND PORTS
 Vdd vdd 0 {{vdd}}
-Vref refsrc 0 PWL({reference_pwl(vdd, CYCLES_BEFORE, CYCLES_AFTER, step)})
+Vref refsrc 0 PWL({reference_pwl(vdd, edges)})
 Rref refsrc ref {REF_SOURCE_OHM}
 Vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 Rrst rstsrc rst_n 1k
@@ -162,7 +226,7 @@ Cload clk_out 0 200f
 
 * BLOCKS
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
-Xvco vint vfine {' '.join(bits(BAND, 4))} p1 p2 p3 vdd 0 ring_vco
+Xvco vint vfine {' '.join(bits(presets['band'], 4))} p1 p2 p3 vdd 0 ring_vco
 Xs1 p1 clk1 hold1 vdd 0 sampler
 Xs2 p1 clk2 hold2 vdd 0 sampler
 Xdl ref hold1 vavg vmid {' '.join(bits(DELAY_CODE, 4))} g0 g1 g2 g3 g4 clk1 clk2 nbias pbias vdd 0 delay_line
@@ -174,19 +238,82 @@ Xpfd ref div 0 nbias pbias vint vdd 0 pfd_cp
 Xstrobe clk2 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 Xhigh hold1 vavg vwp vwn strobe high vdd 0 strongarm
 Xlow vavg hold1 vwp vwn strobe low vdd 0 strongarm
-Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic
+{codes}
 
-.ic v(vint)={vint:.4f} v(hold1)={V1_PRESET} v(vavg)={V1_PRESET} v(hold2)={V2_PRESET} v(xhb.g)={V2_PRESET}
+* The ring is released from a forced state so that every run starts it on the same cycle.
+.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.4f}
++ v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}
 .options method=trap klu
-.tran 20p {total:.4e} 0 20p
+.tran 20p {stop:.4e} 0 20p
 .control
 set numdgt=15
-save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
-run
-wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
+{control}
 .endc
 .end
 """
+
+
+def hold_values(env, folder, presets, first_edge, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(loop_deck(env, presets, [first_edge], first_edge + READ_AFTER, closed=False))
+    found = read_figures(ngspice(deck, folder, 10), ("hold1_end", "hold2_end"))
+    return found["hold1_end"], found["hold2_end"]
+
+
+def lock_crossing(sample, target, period, points=SCAN_POINTS, steps=SECANT_STEPS, tolerance=LOCK_TOLERANCE_V):
+    """Reference shift in [0, period) at which sampler 2 holds `target` on its rising branch.
+
+    sample(shift) gives the second sample. Over one output period it is a sawtooth: it rises
+    through the sampler's linear range with a later reference and wraps to the foot of the ramp at
+    the next ring edge. The scan brackets the rising crossing, and regula falsi closes in on it.
+    Returns the shift, the sample there and the slope dv/dshift.
+    """
+    shifts = [period * index / points for index in range(points)]
+    values = [sample(shift) for shift in shifts]
+    bracket = None
+    for index in range(points):
+        low, high = index, (index + 1) % points
+        if values[low] < target <= values[high]:
+            upper = shifts[high] + (period if high == 0 else 0.0)
+            bracket = [(shifts[low], values[low]), (upper, values[high])]
+            break
+    if bracket is None:
+        raise LoopError(f"no reference shift brackets the lock sample {target:.3f} V: {values}")
+
+    for _ in range(steps):
+        (left, v_left), (right, v_right) = bracket
+        shift = left + (target - v_left) * (right - left) / (v_right - v_left)
+        value = sample(shift % period)
+        if abs(value - target) <= tolerance:
+            slope = (v_right - v_left) / (right - left)
+            return shift % period, value, slope
+        if value < target:
+            bracket[0] = (shift, value)
+        else:
+            bracket[1] = (shift, value)
+    raise LoopError(f"the lock search ended {value - target:+.4f} V from the target after {steps} steps")
+
+
+def find_lock(env, folder, vdd, band, vint):
+    """Reference shift and hold presets of the locked loop at this corner.
+
+    At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
+    the first sample, which the base delay's error offsets from vmid by S eps. The gain code
+    is held at 0 here, so the second close does not depend on v1 - vavg.
+    """
+    vmid = vdd / 2
+    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid}
+    count = iter(range(100))
+    record = []
+
+    def sample(shift):
+        v1, v2 = hold_values(env, folder, presets, FIRST_EDGE + shift, f"lock_{next(count)}")
+        record.append((shift, v1, v2))
+        return v2
+
+    shift, v2, slope = lock_crossing(sample, vmid, T_OUT)
+    v1 = next(entry[1] for entry in reversed(record) if abs(entry[0] - shift) < 1e-15)
+    return {**presets, "shift": shift, "v1": v1, "v2": v2, "slope": slope, "passes": len(record)}
 
 
 NAMES = ["v(ref)", "v(p1)", "i(vdd)", "v(hold1)", "v(hold2)", "v(vavg)", "v(vfine)", "v(vint)", "v(clk_out)",
@@ -203,50 +330,66 @@ def gain_codes(data, ref_times, vdd):
     return codes
 
 
-def analyse(data, vdd, folder):
+def analyse(data, vdd, folder, cycles_locked):
+    """Figures of the pi/4 step, and of the pi/2 step where the run has one after the locked cycles.
+
+    Every error is taken against the lock offset and mean of the last LAST cycles before the pi/2
+    step, which are also the window of the lock, power and spur figures.
+    """
     ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     ring_times = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
-    expected = CYCLES_BEFORE + CYCLES_AFTER
-    if len(ref_times) != expected:
-        raise LoopError(f"{len(ref_times)} reference edges where {expected} were driven")
-    ref_times = measure.centred_reference(ref_times[SKIP:], ring_times, F_OUT, LAST)
-    errors = measure.relative_to_final(measure.nearest_edge_errors(ref_times, ring_times, F_OUT), LAST)
-    locked = data["time"][-1] - LAST * T_REF
+    end = CYCLES_BEFORE + CYCLES_AFTER
+    if len(ref_times) != end + cycles_locked:
+        raise LoopError(f"{len(ref_times)} reference edges where {end + cycles_locked} were driven")
+    offset = measure.centred_reference(ref_times[:end], ring_times, F_OUT, LAST)[0] - ref_times[0]
+    errors = measure.nearest_edge_errors(ref_times + offset, ring_times, F_OUT)
+    errors = errors - errors[end - LAST:end].mean()
+    locked_from, locked_to = ref_times[end - LAST], ref_times[end - 1] + T_REF
     figures = {
-        "lock_error_rad": measure.lock_error(errors, LAST),
-        "settle_cycles_pi4": measure.settle_cycles(errors, CYCLES_BEFORE - SKIP),
-        "power_mw": 1e3 * measure.mean_power(data["time"], data["i(vdd)"], vdd, locked, data["time"][-1]),
-        "ref_spur_dbc": measure.spur_dbc(data["time"], data["v(clk_out)"], F_OUT, F_REF, locked, data["time"][-1]),
+        "prestep_error_rad": float(np.max(np.abs(errors[:CYCLES_BEFORE]))),
+        "lock_error_rad": measure.lock_error(errors[:end], LAST),
+        "settle_cycles_pi4": measure.settle_cycles(errors[:end], CYCLES_BEFORE),
+        "power_mw": 1e3 * measure.mean_power(data["time"], data["i(vdd)"], vdd, locked_from, locked_to),
+        "ref_spur_dbc": measure.spur_dbc(data["time"], data["v(clk_out)"], F_OUT, F_REF, locked_from, locked_to),
     }
     codes = gain_codes(data, ref_times, vdd)
     if not any(codes):
         raise LoopError("the gain code stayed 0: the schedule logic did not run")
-    step = CYCLES_BEFORE - SKIP
-    figures["schedule_changes"] = sum(1 for before, after in zip(codes[step:], codes[step + 1:]) if before != after)
+    figures["schedule_changes"] = sum(
+        1 for before, after in zip(codes[CYCLES_BEFORE:end], codes[CYCLES_BEFORE + 1:end]) if before != after)
+    if cycles_locked:
+        try:
+            figures["settle_cycles_pi2"] = measure.settle_cycles(errors, end)
+        except measure.MeasureError:
+            # Not settled within the record: the figure is one past the record, which is unmet.
+            print(f"loop: the pi/2 step has not settled within {cycles_locked} cycles", file=sys.stderr)
+            figures["settle_cycles_pi2"] = cycles_locked + 1
+
     with open(folder / "cycles.csv", "w") as table:
         table.write("cycle,error_rad,gain_code\n")
-        for cycle, (error, code) in enumerate(zip(errors, codes), SKIP):
-            table.write(f"{cycle},{error:.5f},{code}\n")
+        for cycle, (error, code) in enumerate(zip(errors, codes)):
+            table.write(f"{cycle - CYCLES_BEFORE},{error:.5f},{code}\n")
     return figures, errors, codes
 
 
-def plot(data, errors, codes, path):
+def plot(data, errors, codes, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    cycles = np.arange(len(errors)) + SKIP - CYCLES_BEFORE
+    cycles = np.arange(len(errors)) - CYCLES_BEFORE
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
     top.plot(cycles, errors, "o-")
     top.axhspan(-0.05, 0.05, color="0.9")
     top.set_ylabel("phase error (rad)")
-    middle.step(cycles, codes, where="post")
+    middle.step(cycles, codes[:len(cycles)], where="post")
     middle.set_ylabel("gain code")
-    hold_time = data["time"] / T_REF - CYCLES_BEFORE - 0.05
+    first_edge = measure.crossings(data["time"], data["v(ref)"], float(np.max(data["v(ref)"])) / 2, "rise")[0]
+    hold_time = (data["time"] - first_edge) / T_REF - CYCLES_BEFORE
     bottom.plot(hold_time, data["v(vfine)"], lw=0.8)
     bottom.set_ylabel("vfine (V)")
     bottom.set_xlabel("reference cycles after the pi/4 step")
-    top.set_title("panhold closed loop, transistors, tt, 1.0 GHz")
+    top.set_title(f"panhold closed loop, transistors, {corner}, 1.0 GHz")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -259,18 +402,32 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    vint = preset_vint(env, folder)
-    print(f"vint_preset = {vint:.4f}")
+    corner = env["SIGNOFF_CORNER"]
 
+    band = search_band(lambda trial: ring_frequency(env, folder, trial, VINT_BOTTOM))
+    vint = preset_vint(env, folder, band)
+    lock = find_lock(env, folder, vdd, band, vint)
+    print(f"band_preset = {band}")
+    print(f"vint_preset = {vint:.4f}")
+    print(f"v1_preset = {lock['v1']:.4f}")
+    print(f"base_offset_mv = {1e3 * (lock['v1'] - lock['v2']):.2f}")
+    print(f"base_delay_error_ps = {1e12 * (lock['v1'] - lock['v2']) / lock['slope']:.2f}")
+    print(f"lock_search_runs = {lock['passes']}")
+
+    cycles_locked = PI2_CYCLES if corner == "tt" else 0
+    steps = {CYCLES_BEFORE: STEP_PI4}
+    if cycles_locked:
+        steps[CYCLES_BEFORE + CYCLES_AFTER] = STEP_PI2
+    edges = reference_edges(FIRST_EDGE + lock["shift"], CYCLES_BEFORE + CYCLES_AFTER + cycles_locked, steps)
     build_logic(folder)
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(env, vint, STEP_S))
+    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF - REF_EDGE_S, closed=True))
     ngspice(deck, folder, 50)
     data = measure.read_wrdata(folder / "loop.dat", NAMES)
-    figures, errors, codes = analyse(data, vdd, folder)
+    figures, errors, codes = analyse(data, vdd, folder, cycles_locked)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    plot(data, errors, codes, arguments.plot or folder / "lock_transient.png")
+    plot(data, errors, codes, arguments.plot or folder / "lock_transient.png", corner)
 
 
 if __name__ == "__main__":

@@ -35,3 +35,21 @@ Simulation time
 
 The whole loop (about 900 transistors, half of them in kit cells) took more than 31 minutes for 640 ns
 with the default sparse solver. KLU brings it to about 26 minutes on one thread at tt.
+
+Presets found by the bench on the first-cut delay line
+------------------------------------------------------
+
+The bench now finds its own lock state: the band by a four-step search with ``vint`` at the
+bottom of its range, ``vint`` for 1.0 GHz with the hold node at ``vmid``, and the reference shift
+at which sampler 2 holds ``vmid`` with the gain code at 0, which also gives ``v1`` at lock. On the
+first-cut delay line at tt this found band 0, ``vint`` = 0.767 V and ``v1`` = 0.697 V, so
+``v1 - v2`` = -203 mV. That base-delay error is twice the 0.1 V that keeps the law linear. Started
+from these presets the loop did not settle. The error cycled with a period of about nine
+reference cycles (-0.13, -0.12, +0.23, -0.06, +0.06 rad) while the schedule moved between codes 1
+and 8, because each code change moved the lock point by about 0.1 rad and brought the sample out
+of the window again. The earlier lock at tt had hand-set presets with ``v1`` 170 mV below ``v2``.
+The fix is the second close's base delay through replica ring stages with a base trim, so that
+``v1`` sits within 0.1 V of ``v2``.
+
+The 35-cycle run (5 locked, 20 after the π/4 step, 10 after a π/2 step) took 27 minutes on one
+thread at tt, and the seven short runs of the lock search about 40 s each.

@@ -22,7 +22,7 @@ F_OUT = N_DIV * F_REF
 T_OUT = 1 / F_OUT
 CYCLES_BEFORE = 5
 CYCLES_AFTER = 20
-PI2_CYCLES = 10
+PI2_CYCLES = 6
 STEP_PI4 = T_OUT / 8
 STEP_PI2 = T_OUT / 4
 LAST = 10
@@ -42,7 +42,7 @@ BANDS = 16
 # The ring is released from a forced state, so it runs from the first nanosecond. The first
 # reference edge comes after the ring has settled into its cycle, and the hold read-out comes
 # after both closes.
-FIRST_EDGE = 6e-9
+FIRST_EDGE = 3e-9
 READ_AFTER = 5e-9
 SCAN_POINTS = 4
 SECANT_STEPS = 4

@@ -8,7 +8,7 @@ VLOAD vdd_load 0 {vdd}
 
 * CONTROLS
 VCOARSE vint 0 0.9
-VFINE vfine 0 0.5
+VFINE vfine 0 0.44
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
@@ -18,13 +18,27 @@ VB3 b3 0 0
 XRING vint vfine b0 b1 b2 b3 p1 p2 p3 vdd_ring 0 ring_vco
 XBUF p2 clk_out clk_div vdd_buf 0 out_buffer
 
-* SAMPLER REPLICA INPUTS ON P1
-XRP1 rep1 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XRN1 rep1 p1 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-CREP1 rep1 0 5f
-XRP2 rep2 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XRN2 rep2 p1 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-CREP2 rep2 0 5f
+* SAMPLER REPLICA STAGES ON P1
+* Each copies the replica stage of the sampler with its starving gates on VDD. Its output r is
+* loaded by a ring-stage input as in the sampler, and rb by the steering gates (about 33 fF).
+XRP1 rep1 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRN1 rep1 p1 rsn1 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRC1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRK1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XLP1 repb1 rep1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XLN1 repb1 rep1 0 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+CREP1 rep1 0 2f
+CREPB1 repb1 0 33f
+XRP2 rep2 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRN2 rep2 p1 rsn2 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRC2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRK2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XLP2 repb2 rep2 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XLN2 repb2 rep2 0 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+CREP2 rep2 0 2f
+CREPB2 repb2 0 33f
 
 * OUTPUT LOADS
 CLOAD clk_out 0 200f
@@ -36,6 +50,7 @@ CDIV div_in 0 2f
 .ic v(p1)=0
 
 .control
+set num_threads=1
 let vsup = 0
 op
 let vsup = v(vdd_ring)
@@ -46,6 +61,10 @@ let fails = 0
 echo "band vint_v f_ghz" > tuning.txt
 
 * BAND AND VINT SWEEP
+* Each run lasts two periods of settling and five and a half of measurement at the guessed frequency, with
+* 60 steps a period. The guess starts high and is divided by 3 when fewer than four rising edges
+* are seen, then follows the last result because frequency rises with vint and falls with the band.
+let fguess = 3
 let code = 0
 while code < 16
   let weight = 1
@@ -72,9 +91,13 @@ while code < 16
     let vi = 0.5 + 0.1*j
     alter VCOARSE dc = $&vi
     let freq = 0
-    let tstop = 12e-9
-    while tstop lt 40e-9
-      tran 15p $&tstop 0 15p
+    let tries = 0
+    while tries < 3
+      let period = 1e-9/fguess
+      let tskip = 1e-9 + 2*period
+      let tstop = tskip + 5.5*period
+      let tstep = period/60
+      tran $&tstep $&tstop 0 $&tstep
       let half = v(vdd_ring)[0]/2
       let x = v(p1) - half
       let n = length(x)
@@ -84,25 +107,32 @@ while code < 16
       let t0 = tt[0,n-2]
       let t1 = tt[1,n-1]
       let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
-      let up = (x0 lt 0) and (x1 ge 0) and (t0 gt 3e-9)
+      let up = (x0 lt 0) and (x1 ge 0) and (t0 gt tskip)
       let nup = mean(up)*length(up)
-      if nup ge 3
+      if nup ge 4
         let tfirst = vecmin(tc*up + (1-up))
         let tlast = vecmax(tc*up)
         let freq = (nup-1)/(tlast-tfirst)/1e9
-        let tstop = 40e-9
+        let tries = 3
       else
-        let tstop = 3*tstop
+        let fguess = fguess/3
+        let tries = tries + 1
       end
       destroy
     end
     if freq le 0
       let fails = fails + 1
+    else
+      let fguess = 1.15*freq
+    end
+    if j = 0
+      let fnext = fguess/1.15
     end
     let ftab[code*nvint+j] = freq
     echo "$&code $&vi $&freq" >> tuning.txt
     let j = j + 1
   end
+  let fguess = fnext
   let code = code + 1
 end
 
@@ -200,11 +230,12 @@ end
 let vsol = vbest
 let dvint = 0.025
 let dvfine = 0.1
+let vfmid = 0.44
 let fk = vector(4)
 let run = 0
 while run < 9
   let vi = vsol
-  let vf = 0.5
+  let vf = vfmid
   if run = 5
     let vi = vsol + dvint
   end
@@ -212,10 +243,10 @@ while run < 9
     let vi = vsol - dvint
   end
   if run = 7
-    let vf = 0.5 - dvfine
+    let vf = vfmid - dvfine
   end
   if run = 8
-    let vf = 0.5 + dvfine
+    let vf = vfmid + dvfine
   end
   alter VCOARSE dc = $&vi
   alter VFINE dc = $&vf
@@ -260,7 +291,7 @@ let kfine = 1000*(fk[2] - fk[3])/(2*dvfine)
 
 * POWER, DUTY AND SLOPE AT 1.0 GHZ
 alter VCOARSE dc = $&vsol
-alter VFINE dc = 0.5
+alter VFINE dc = $&vfmid
 tran 15p 24n 0 15p
 let half = v(vdd_ring)[0]/2
 let x = v(p1) - half

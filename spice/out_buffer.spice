@@ -1,8 +1,8 @@
 .subckt out_buffer in clk_out clk_div VDD VSS
 
 * INPUT STAGE
-XP1 n1 in VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring PMOS size: input load near one ring stage
-XN1 n1 in VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ below ring NMOS: threshold up for 49% duty on clk_out
+XP1 n1 in VDD VDD sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring-stage copy: p2 is loaded like p3 and crosses at the ring's own threshold
+XN1 n1 in VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring-stage copy, unstarved
 CW1 n1 VSS 1f $ wire estimate
 
 * CLOCK OUTPUT

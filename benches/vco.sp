@@ -25,7 +25,7 @@ XRP1 rep1 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as
 XRN1 rep1 p1 rsn1 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRC1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XRK1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRF1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRF1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XLP1 repb1 rep1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XLN1 repb1 rep1 0 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CREP1 rep1 0 2f
@@ -34,7 +34,7 @@ XRP2 rep2 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as
 XRN2 rep2 p1 rsn2 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRC2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XRK2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRF2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRF2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XLP2 repb2 rep2 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XLN2 repb2 rep2 0 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CREP2 rep2 0 2f
@@ -55,15 +55,17 @@ let vsup = 0
 op
 let vsup = v(vdd_ring)
 destroy
-let nvint = 9
+let nvint = 5
+let vstep = 0.2
 let ftab = vector(16*nvint)
 let fails = 0
 echo "band vint_v f_ghz" > tuning.txt
 
 * BAND AND VINT SWEEP
-* Each run lasts two periods of settling and five and a half of measurement at the guessed frequency, with
-* 60 steps a period. The guess starts high and is divided by 3 when fewer than four rising edges
-* are seen, then follows the last result because frequency rises with vint and falls with the band.
+* Each run settles for 0.5 ns and 1.5 periods of the guessed frequency, then looks for four rising
+* edges within 5 periods, at 50 steps a period. The guess starts high and is divided by 3 when
+* fewer edges are seen. It then follows the last result, 5% up for the next vint and 15% down for
+* the next band, because frequency rises with vint and falls with the band.
 let fguess = 3
 let code = 0
 while code < 16
@@ -88,15 +90,15 @@ while code < 16
   end
   let j = 0
   while j < nvint
-    let vi = 0.5 + 0.1*j
+    let vi = 0.5 + vstep*j
     alter VCOARSE dc = $&vi
     let freq = 0
     let tries = 0
     while tries < 3
       let period = 1e-9/fguess
-      let tskip = 1e-9 + 2*period
-      let tstop = tskip + 5.5*period
-      let tstep = period/60
+      let tskip = 0.5e-9 + 1.5*period
+      let tstop = tskip + 5*period
+      let tstep = period/50
       tran $&tstep $&tstop 0 $&tstep
       let half = v(vdd_ring)[0]/2
       let x = v(p1) - half
@@ -123,10 +125,10 @@ while code < 16
     if freq le 0
       let fails = fails + 1
     else
-      let fguess = 1.15*freq
+      let fguess = 1.05*freq
     end
     if j = 0
-      let fnext = fguess/1.15
+      let fnext = 0.85*fguess/1.05
     end
     let ftab[code*nvint+j] = freq
     echo "$&code $&vi $&freq" >> tuning.txt
@@ -148,6 +150,8 @@ while code < 16
 end
 let fmin = vecmin(flow)
 let fmax = vecmax(fhigh)
+let span = 200*(fhigh - flow)/(fhigh + flow)
+let span_min = vecmin(span)
 
 let unreachable = 0
 let channel = 0
@@ -170,6 +174,14 @@ while code < 15
 end
 let overlap_min = vecmin(overlap)
 
+* A sweep run without a frequency leaves a hole in the table, so coverage, overlap and span are
+* failed outright.
+if fails gt 0
+  let unreachable = 11
+  let overlap_min = 0
+  let span_min = 0
+end
+
 * BAND FOR 1.0 GHZ
 * The band whose interpolated vint for 1.0 GHz lies nearest 0.9 V is taken.
 let target = 1.0
@@ -183,11 +195,11 @@ while code < 16
     let fa = ftab[code*nvint+j]
     let fb = ftab[code*nvint+j+1]
     if (fa le target) and (fb gt target) and (fa gt 0)
-      let vcross = 0.5 + 0.1*j + 0.1*(target-fa)/(fb-fa)
+      let vcross = 0.5 + vstep*(j + (target-fa)/(fb-fa))
       if (best lt 0) or (abs(vcross-0.9) lt abs(vbest-0.9))
         let best = code
         let vbest = vcross
-        let slope_best = (fb-fa)/0.1
+        let slope_best = (fb-fa)/vstep
       end
     end
     let j = j + 1
@@ -363,6 +375,7 @@ echo "unreachable_channels = $&unreachable"
 echo "band_overlap_min_pct = $&overlap_min"
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
+echo "vint_span_min_pct = $&span_min"
 echo "failed_runs = $&fails"
 .endc
 .end

@@ -8,37 +8,47 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-DEFAULT_TABLE = "build/signoff/panhold.sim.vco/spec/vco/tt/tuning.txt"
-DEFAULT_IMAGE = "doc/plots/tuning.png"
+BANDS = 16
+HEADER = ["band", "vint_v", "f_ghz"]
+
+
+class TableError(Exception):
+    pass
 
 
 def read_table(path):
+    """Band code to a list of (vint, frequency) pairs, sorted by vint."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != HEADER:
+        raise TableError(f"{path}: no '{' '.join(HEADER)}' header")
+
     bands = {}
-    with open(path) as table:
-        next(table)
-        for line in table:
-            fields = line.split()
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
             if len(fields) != 3:
-                continue
-            band, vint, freq = int(float(fields[0])), float(fields[1]), float(fields[2])
-            bands.setdefault(band, []).append((vint, freq))
-    return bands
+                raise ValueError
+            band, vint, freq = int(fields[0]), float(fields[1]), float(fields[2])
+            if not 0 <= band < BANDS:
+                raise ValueError
+        except ValueError:
+            raise TableError(f"{path}:{number}: cannot read '{line}'") from None
+        if freq <= 0:
+            raise TableError(f"{path}:{number}: band {band} at {vint} V has no frequency")
+        bands.setdefault(band, []).append((vint, freq))
+
+    if sorted(bands) != list(range(BANDS)):
+        raise TableError(f"{path}: bands {sorted(bands)} are not 0 to {BANDS - 1}")
+    return {band: sorted(points) for band, points in bands.items()}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?", default=DEFAULT_TABLE)
-    parser.add_argument("--out", default=DEFAULT_IMAGE)
-    parser.add_argument("--title", default="Ring VCO tuning, schematic, tt, vfine = 0.5 V")
-    args = parser.parse_args()
-
-    bands = read_table(args.table)
-    figure, axes = plt.subplots(figsize=(6.2, 4), dpi=100)
-    colours = plt.cm.viridis
+def plot(bands, title, out, dpi):
+    figure, axes = plt.subplots(figsize=(6.2, 4), dpi=dpi)
     for band, points in sorted(bands.items()):
-        points.sort()
-        axes.plot([p[0] for p in points], [p[1] for p in points],
-                  color=colours(band / 15), linewidth=1, label=str(band))
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", markersize=3,
+                  color=plt.cm.viridis(band / (BANDS - 1)), linewidth=1, label=str(band))
 
     # channels of N = 10 to 20 from the 50 MHz reference
     for channel in range(10, 21):
@@ -46,14 +56,25 @@ def main():
 
     axes.set_xlabel("vint (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(args.title, fontsize=9)
-    axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=1,
-                loc="upper left", bbox_to_anchor=(1.01, 1.0))
-    axes.grid(False)
+    axes.set_title(title, fontsize=9)
+    axes.legend(title="band", fontsize=6, title_fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
 
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.out)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=dpi)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="tuning.txt of one vco run")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", help="default doc/plots/tuning_CORNER.png")
+    parser.add_argument("--dpi", type=int, default=80)
+    args = parser.parse_args()
+
+    title = f"Ring VCO tuning, schematic, {args.corner}, vfine = 0.44 V, grey lines at N = 10 to 20"
+    plot(read_table(args.table), title, args.out or f"doc/plots/tuning_{args.corner}.png", args.dpi)
 
 
 if __name__ == "__main__":

@@ -28,11 +28,65 @@ Bench window at ss
 A fixed 12 ns window missed the slowest bands at ss and left zero frequencies in the table. The
 bench now triples its window until it sees three edges.
 
-Open at first cut
+Reach at ss
+-----------
+
+The first cut used standard-Vt inverters at L = 0.3 um. At ss (1.71 V, 125 C) its fastest band
+reached only 0.92 GHz, so N = 19 and 20 were unreachable. An L = 0.3 um ring with two replica inputs
+on one node tops out near 1.3 GHz at tt whatever its widths, because it loads itself. Scratch runs at
+ss gave 1.17 GHz at L = 0.25 um and 1.59 GHz at L = 0.2 um, both shorter than we want for flicker.
+
+We moved the inverters to low-Vt devices at L = 0.35 um, which is the shortest low-Vt PMOS in the
+kit. With the first-cut bands this ring reached 1.31 GHz at ss. The kit's flicker coefficient for
+the low-Vt PMOS is about a fifth of the standard PMOS's at this length, so the change helps noise as
+well as speed.
+
+Longer channel
+--------------
+
+With L = 0.4 um on both inverter devices, the final bands and the final output buffer, band 0 reached
+0.973 GHz at ss (scratch run), which misses the 1.03 GHz reach. The ring stays at L = 0.35 um, where
+band 0 reaches 1.198 GHz at ss.
+
+Band range at ff
+----------------
+
+The faster ring left band 15 at 0.84 GHz at ff with the first cut's 5.6 fF unit, far above the
+0.485 GHz that N = 10 needs there. The unit is now 14 fF, and band 15 runs down to 0.432 GHz at ff.
+The step from band 0 to band 1 is then about 17%, which the vint span of about 27% still overlaps by
+9 to 11%.
+
+Band switch size
+----------------
+
+Doubling every band switch (R_on C from about 20 ps to 12 ps at tt) cost 10% of the top frequency at
+ss (1.26 to 1.13 GHz) and moved the bottom by 1.4%. The switch's off-capacitance counts in every band
+and its on-resistance hardly matters, so the smaller switches stay.
+
+Output duty cycle
 -----------------
 
-At ss (1.71 V, 125 C) the fastest band reaches only 0.92 GHz, so N = 19 and 20 are unreachable
-(``signoff sim signoff/panhold.toml vco --corner ss``, schematic). An L = 0.3 um ring with two
-replica inputs on one node tops out near 1.3 GHz at tt whatever its widths, because it loads itself.
-Scratch runs at ss gave 1.17 GHz at L = 0.25 um and 1.59 GHz at L = 0.2 um, which trades against
-flicker noise. The row stays pending until that choice is made with the jitter estimate.
+With the new ring the first-cut buffer input (standard-Vt, 7 and 2 um at L = 0.3 um) put CLK_OUT at
+41% duty at tt and 39% at ff, although p2 itself ran at 51%. The input stage is now a copy of the ring
+stage's inverter, unstarved, which crosses at the ring's own threshold. Duty is 48.9% at tt, 51.1% at
+ss and 47.5% at ff.
+
+Fine gain at low vint
+---------------------
+
+With the first cut's 2.8x fine mirror, K_fine at 1 GHz was 38 MHz/V in every band that reaches 1 GHz
+at low vint (band 2 at 0.79 V at tt, band 0 at 0.72 V at ss, band 5 at 0.80 V at ff), close to the
+40 MHz/V limit. In the next band up, where 1 GHz needs high vint, it was only 16 MHz/V (band 3 at
+1.10 V at tt). The starving stack's conductance saturates at high vint, so both gains fall there, and
+K_fine tracks K_coarse within about 20%. A wider fine diode with the same ratio (lower overdrive on
+the fine devices) raised both ends by 14 to 19% and did not flatten the gain. The mirror is now 2.4x,
+which gives 32 MHz/V at 0.80 V and 13 MHz/V at 1.11 V at tt (scratch runs). The band search locks
+N = 20 in the band that needs the lower vint.
+
+Bench time
+----------
+
+The first-cut sweep ran nine vint points per band in a fixed 12 ns window at 15 ps steps and took
+2 min 20 s of CPU at tt, close to the 3 minute limit. Each sweep run now lasts 0.5 ns and 6.5 periods
+of a frequency guessed from the last result, at 50 steps a period, over five vint points. The vco bench
+takes about 1 min 5 s at tt and 1 min 20 s to 1 min 30 s at ss and ff on a loaded machine.

@@ -26,7 +26,8 @@ Bench window at ss
 ------------------
 
 A fixed 12 ns window missed the slowest bands at ss and left zero frequencies in the table. The
-bench now triples its window until it sees three edges.
+bench now lengthens a run's window until it sees four rising edges, and a sweep run that still has
+none fails the coverage and overlap figures.
 
 Reach at ss
 -----------
@@ -44,17 +45,17 @@ well as speed.
 Longer channel
 --------------
 
-With L = 0.4 um on both inverter devices, the final bands and the final output buffer, band 0 reached
-0.973 GHz at ss (scratch run), which misses the 1.03 GHz reach. The ring stays at L = 0.35 um, where
-band 0 reaches 1.198 GHz at ss.
+With L = 0.4 um on both inverter devices (7 um pull-up, 14 fF band unit), band 0 reached 0.973 GHz
+at ss in a scratch run, which misses the 1.03 GHz reach. The ring stays at L = 0.35 um, where band 0
+reaches 1.186 GHz at ss.
 
 Band range at ff
 ----------------
 
 The faster ring left band 15 at 0.84 GHz at ff with the first cut's 5.6 fF unit, far above the
-0.485 GHz that N = 10 needs there. The unit is now 14 fF, and band 15 runs down to 0.432 GHz at ff.
-The step from band 0 to band 1 is then about 17%, which the vint span of about 27% still overlaps by
-9 to 11%.
+0.485 GHz that N = 10 needs there. A 14 fF unit took band 15 down to 0.432 GHz at ff. After the
+pull-up was narrowed (below) the unit is 12 fF, and band 15 reaches 0.440 GHz at ff. The step from
+band 0 to band 1 is about 20%, and the vint span of 25 to 27% overlaps it by 6.8 to 9.0%.
 
 Band switch size
 ----------------
@@ -63,25 +64,36 @@ Doubling every band switch (R_on C from about 20 ps to 12 ps at tt) cost 10% of 
 ss (1.26 to 1.13 GHz) and moved the bottom by 1.4%. The switch's off-capacitance counts in every band
 and its on-resistance hardly matters, so the smaller switches stay.
 
+Pull-up width
+-------------
+
+With a 7 um pull-up the rise at 1 GHz at tt was 1.6 times as fast as the starved fall (6.1 and
+3.8 V/ns), and the ring took 0.86 mW. A 5 um pull-up keeps band 0 at ss within 1%, because the ring
+loads itself, and gives 0.74 mW and slopes of 5.7 and 4.4 V/ns. With the 14 fF unit kept, the
+smaller node capacitance widened the step from band 0 to band 1 and the overlap fell to 4.5% at ss.
+The 12 fF unit brings it back to 6.8%.
+
 Output duty cycle
 -----------------
 
 With the new ring the first-cut buffer input (standard-Vt, 7 and 2 um at L = 0.3 um) put CLK_OUT at
 41% duty at tt and 39% at ff, although p2 itself ran at 51%. The input stage is now a copy of the ring
-stage's inverter, unstarved, which crosses at the ring's own threshold. Duty is 48.9% at tt, 51.1% at
-ss and 47.5% at ff.
+stage's inverter, not starved, which crosses at the ring's own threshold. With the 5 um ring this
+still left 46 to 49% over the channels, so the second stage has a stronger NMOS (2.5 um against a
+4 um PMOS). Duty at 1 GHz is 50.3% at tt, 51.4% at ss and 48.5% at ff, and scratch runs at two
+channels a corner (near 1.0 and 0.5 GHz) gave 47.5 to 51.9%.
 
 Fine gain at low vint
 ---------------------
 
-With the first cut's 2.8x fine mirror, K_fine at 1 GHz was 38 MHz/V in every band that reaches 1 GHz
-at low vint (band 2 at 0.79 V at tt, band 0 at 0.72 V at ss, band 5 at 0.80 V at ff), close to the
-40 MHz/V limit. In the next band up, where 1 GHz needs high vint, it was only 16 MHz/V (band 3 at
-1.10 V at tt). The starving stack's conductance saturates at high vint, so both gains fall there, and
-K_fine tracks K_coarse within about 20%. A wider fine diode with the same ratio (lower overdrive on
-the fine devices) raised both ends by 14 to 19% and did not flatten the gain. The mirror is now 2.4x,
-which gives 32 MHz/V at 0.80 V and 13 MHz/V at 1.11 V at tt (scratch runs). The band search locks
-N = 20 in the band that needs the lower vint.
+With the first cut's 2.8x fine mirror and the 7 um ring, K_fine at 1 GHz was 38 MHz/V in every band
+that reaches 1 GHz at low vint (band 2 at 0.79 V at tt, band 0 at 0.72 V at ss, band 5 at 0.80 V at
+ff), close to the 40 MHz/V limit. In the next band up, where 1 GHz needs high vint, it was only
+16 MHz/V (band 3 at 1.10 V at tt). The starving stack's conductance saturates at high vint, so both
+gains fall there, and K_fine tracks K_coarse within about 20%. A wider fine diode with the same ratio
+(lower overdrive on the fine devices) raised both ends by 14 to 19% and did not flatten the gain.
+The mirror is now 2.4x. K_fine at 1 GHz is 31.1 MHz/V at tt, 30.4 MHz/V at ss and 18.5 MHz/V at ff,
+and 13.9 MHz/V at ss and -40 C, where 1 GHz sits at vint = 1.01 V.
 
 Bench time
 ----------
@@ -89,4 +101,4 @@ Bench time
 The first-cut sweep ran nine vint points per band in a fixed 12 ns window at 15 ps steps and took
 2 min 20 s of CPU at tt, close to the 3 minute limit. Each sweep run now lasts 0.5 ns and 6.5 periods
 of a frequency guessed from the last result, at 50 steps a period, over five vint points. The vco bench
-takes about 1 min 5 s at tt and 1 min 20 s to 1 min 30 s at ss and ff on a loaded machine.
+takes 1 to 1.75 minutes of CPU a corner, depending on the load on the machine.

@@ -17,7 +17,12 @@ T_REF = 20e-9
 T_OUT = 1e-9
 OMEGA = 2 * np.pi / T_OUT
 DELAY_CODE = 8
+DELAY_STEP_CODES = (6, 10)
 CODES = list(range(32))
+TRIM_CODE = 4           # base trim of the gain runs, which centre v1 and v2 by the phase probe
+TRIM_CODES = list(range(8))
+OFFSET_CODES = [0, 8, 16, 20, 24, 28, 31]
+S_EPS = 0.1             # v1 - vavg held by a base-delay error, V
 
 # RING OPERATING POINT
 # Band 1 runs at 1.000 GHz with these controls at tt. The replica stage is starved the same way.
@@ -40,7 +45,7 @@ SLOPE_TOLERANCE = 0.1
 # The zero phase centres v1 and v2 on vmid (VDD/2) at code 0. With t2 - t1 at one output period this
 # is the lock point, and with a base delay error both samplers still stay on their ramps.
 FIRST_EDGE = 1e-9
-PHASE_GUESS = -0.76e-9  # reference edge against the train that centres v1 and v2 on vmid at tt
+PHASE_GUESS = -1.15e-9  # reference edge against the train that centres v1 and v2 on vmid at tt
 REF_EDGE = 100e-12
 REF_OHM = 50
 CODE_OHM = 1000
@@ -51,9 +56,9 @@ SHIFT = 30e-12          # +-0.19 rad: numerical noise is near 1 mV on a held val
 DV1 = 0.05
 W0_STEP = 0.05
 READ_AFTER = 0.2e-9
-WARM_UP = 10
-PROBE_WARM_UP = 6
-PROBE_OFFSETS = [offset * 1e-12 for offset in range(-240, 321, 80)]
+WARM_UP = 4
+PROBE_WARM_UP = 3
+PROBE_OFFSETS = [offset * 1e-12 for offset in range(-480, 481, 80)]
 MIN_PREDICTION = 0.05
 
 # TIME STEP
@@ -62,6 +67,7 @@ MIN_PREDICTION = 0.05
 FINE_HZ = 7.31e9        # about 20 ps steps
 COARSE_HZ = 4.73e9      # about 30 ps steps, for W0 only
 PACE_BEFORE = 0.1e-9
+PACE_LEAD = 1.0e-9      # pacing starts this long before the first close, after the coarse delay
 PROBE_SPAN = 3.5e-9
 READ_MARGIN = 0.45e-9   # after the probe's latest close in the gain run
 CLOSE_MARGIN = 0.15e-9  # the same in the delay line runs
@@ -100,29 +106,44 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def reference_source(edges, vdd):
+def reference_source(edges, vdd, period=T_REF):
     points = [(0.0, 0.0)]
     for edge in edges:
         points += [(edge, 0.0), (edge + REF_EDGE, vdd),
-                   (edge + T_REF / 2, vdd), (edge + T_REF / 2 + REF_EDGE, 0.0)]
+                   (edge + period / 2, vdd), (edge + period / 2 + REF_EDGE, 0.0)]
     return pwl(points)
 
 
-def level_source(levels, edges, edge=100e-12):
+def level_source(levels, edges, edge=100e-12, change=LEVEL_CHANGE):
     points = [(0.0, levels[0])]
     for before, level, start in zip(levels, levels[1:], edges):
         if level != before:
-            points += [(start + LEVEL_CHANGE, before), (start + LEVEL_CHANGE + edge, level)]
+            points += [(start + change, before), (start + change + edge, level)]
     return pwl(points)
 
 
-def code_sources(codes, edges, vdd):
+def code_sources(codes, edges, vdd, delay_codes=None, trim_codes=None, fast=None, change=LEVEL_CHANGE):
+    """Gain code, delay code, base trim and fast mode per cycle, each through its own resistor."""
+    count = len(codes)
+    delay_codes = delay_codes or [DELAY_CODE] * count
+    trim_codes = trim_codes or [TRIM_CODE] * count
+    fast = fast or [0] * count
+    if not len(delay_codes) == len(trim_codes) == len(fast) == count:
+        raise BenchError("code lists of unequal length")
     lines = []
-    for bit in range(5):
-        levels = [vdd * (code >> bit & 1) for code in codes]
-        lines += [f"Vg{bit} gs{bit} 0 {level_source(levels, edges)}", f"Rg{bit} gs{bit} g{bit} {CODE_OHM}"]
-    lines += [f"Vd{bit} d{bit} 0 {vdd * (DELAY_CODE >> bit & 1)}" for bit in range(4)]
+    for prefix, node, width, values in (("Vg", "g", 5, codes), ("Vd", "d", 4, delay_codes),
+                                        ("Vt", "trim", 3, trim_codes), ("Vf", "fast", 1, fast)):
+        for bit in range(width):
+            name = f"{node}{bit}" if width > 1 else node
+            levels = [vdd * (value >> bit & 1) for value in values]
+            lines += [f"{prefix}{bit} {name}s 0 {level_source(levels, edges, change=change)}",
+                      f"R{prefix}{bit} {name}s {name} {CODE_OHM}"]
     return "\n".join(lines)
+
+
+def delay_line(vint="vint", vfine="vfine", bands="b0 b1 b2 b3"):
+    return (f"XDL ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast {vint} {vfine} {bands} "
+            "v1b vavgb clk1 clk2 nbias pbias VDD 0 delay_line")
 
 
 def edge_train(edges, vdd):
@@ -159,8 +180,8 @@ Cpace pace 0 1p
 """
 
 
-def windows(edges, span, frequency):
-    return [(edge - PACE_BEFORE, edge + span, frequency) for edge in edges]
+def windows(edges, span, frequency, start=-PACE_BEFORE):
+    return [(edge + start, edge + span, frequency) for edge in edges]
 
 
 # NETLIST PIECES
@@ -172,11 +193,8 @@ def deck_head(env, title):
 .include {env['SIGNOFF_NETLIST']}
 
 * SUPPLY AND BIAS
-* vmid comes from a source at its DC value: the ladder recovers from the pair-A kicks over
-* microseconds, which would drift W0 through the run.
 VDD VDD 0 {{vdd}}
-XBIAS nbias pbias vmid_ladder vwp vwn VDD 0 bias
-Vmid vmid 0 {{vdd/2}}
+XBIAS nbias pbias vmid vwp vwn VDD 0 bias
 Vint vint 0 {VINT}
 Vfine vfine 0 {VFINE}
 {bands}
@@ -220,9 +238,9 @@ XGN nfine nfine 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 
 HOLD_LOADS = """* HOLD NODE LOADS
-* v1 also drives one input of each window comparator, copied here as the StrongARM's input
-* pair, tail and cascodes with the other input on vavg. The hold buffer's isolation switch on h2
-* is held open, so the read-out holds sampler 2's own charge.
+* The buffered v1b drives one input of each of the four schedule and monitor comparators, copied
+* here as the StrongARM's input pair, tail and cascodes with the other input on vavgb. The hold
+* buffer's isolation switch on h2 is held open, so the read-out holds sampler 2's own charge.
 .subckt window_input inp inn VDD VSS
 XRT VDD nt VSS sky130_fd_pr__res_high_po_0p35 L=200
 XMT0 nt nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -232,8 +250,10 @@ XM2 xb inn ta VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps
 XMCA VDD VDD xa VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCB VDD VDD xb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends window_input
-XWH v1 vavg VDD 0 window_input
-XWL vavg v1 VDD 0 window_input
+XWH v1b vavgb VDD 0 window_input
+XWL vavgb v1b VDD 0 window_input
+XMH v1b vavgb VDD 0 window_input
+XML vavgb v1b VDD 0 window_input
 XHN h2 0 hg 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XHP h2 VDD hg VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 CHG hg 0 2f
@@ -273,6 +293,7 @@ def transient(stop, name, vectors, reltol=None):
     return f""".options method=trap klu{options}
 .tran 20p {stop:.6e} 0 {MAX_STEP:.3e}
 .control
+set num_threads=1
 set numdgt=15
 save {listed}
 run
@@ -292,6 +313,7 @@ XS2 p1 0 h2 VDD 0 sampler
 .options method=trap
 .tran 20p 25n uic
 .control
+set num_threads=1
 set numdgt=15
 save v(p1)
 run
@@ -326,6 +348,7 @@ PATH_VECTORS = ["p1", "clk1", "clk2", "v1", "h2"]
 
 
 def path_deck(env, title, name, edges, codes, vavg, paced):
+    """vavg is one level for the run or one a cycle."""
     vdd = float(env["SIGNOFF_VDD"])
     return deck_head(env, title) + f"""
 {replica_edge(edges, vdd)}
@@ -334,12 +357,12 @@ def path_deck(env, title, name, edges, codes, vavg, paced):
 Vref refs 0 {reference_source(edges, vdd)}
 Rref refs ref {REF_OHM}
 {code_sources(codes, edges, vdd)}
-Vavg vavg 0 {vavg:.6f}
+Vavg vavg 0 {level_source(list(np.broadcast_to(vavg, len(edges))), edges)}
 
 * SAMPLING PATH
 XS1 p1 clk1 v1 VDD 0 sampler
 XS2 p1 clk2 h2 VDD 0 sampler
-XDL ref v1 vavg vmid d0 d1 d2 d3 g0 g1 g2 g3 g4 clk1 clk2 nbias pbias VDD 0 delay_line
+{delay_line()}
 
 {HOLD_LOADS}
 {pacer(paced)}
@@ -347,21 +370,23 @@ XDL ref v1 vavg vmid d0 d1 d2 d3 g0 g1 g2 g3 g4 clk1 clk2 nbias pbias VDD 0 dela
 
 
 # DELAY LINE ALONE
-DELAY_VECTORS = ["clk1", "clk2", "xdl.ramp"]
+DELAY_VECTORS = ["clk1", "clk2", "xdl.xk1.ramp", "xdl.th0"]
 
 
-def delay_deck(env, title, name, edges, codes, levels, paced, reltol=None):
+def delay_deck(env, title, name, edges, codes, levels, paced, reltol=None, delay_codes=None):
     vdd = float(env["SIGNOFF_VDD"])
     return deck_head(env, title) + f"""
 * REFERENCE, CODES AND LEVELS
 Vref refs 0 {reference_source(edges, vdd)}
 Rref refs ref {REF_OHM}
-{code_sources(codes, edges, vdd)}
+{code_sources(codes, edges, vdd, delay_codes)}
 Vv1 v1 0 {level_source([level[0] for level in levels], edges)}
 Vavg vavg 0 {level_source([level[1] for level in levels], edges)}
 
 * DELAY LINE
-XDL ref v1 vavg vmid d0 d1 d2 d3 g0 g1 g2 g3 g4 clk1 clk2 nbias pbias VDD 0 delay_line
+{delay_line()}
+CWB1 v1b 0 100f
+CWB2 vavgb 0 100f
 
 {CLOCK_LOADS}
 {pacer(paced)}
@@ -408,8 +433,197 @@ def samples(data, edges, vdd):
     return rows
 
 
-def reference_edges(phase, offsets):
-    return [FIRST_EDGE + index * T_REF + phase + offset for index, offset in enumerate(offsets)]
+def reference_edges(phase, offsets, period=T_REF):
+    return [FIRST_EDGE + index * period + phase + offset for index, offset in enumerate(offsets)]
+
+
+# BASE DELAY
+# The ring runs at its own loads, and the chain's controls are the ring's. Each cycle has its own trim.
+# The samplers' and the output buffer's inputs load p1 and p2 as in the loop, as in the band search.
+RING_LOADS = """XLA p1 la VDD 0 delay_line_load
+XLB p1 lb VDD 0 delay_line_load
+XLC p2 lc VDD 0 delay_line_load wn=2
+"""
+BASE_VECTORS = ["p1", "clk1", "clk2"]
+
+
+def band_lines(band, vdd):
+    return "\n".join(f"Vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(4))
+
+
+def search_deck(env, bands, vints):
+    """One ring for each band and vint, with the ring's p1 and p2 loads as inverters."""
+    lines = []
+    for band in bands:
+        bits = " ".join("VDD" if band >> bit & 1 else "0" for bit in range(4))
+        for index in range(len(vints)):
+            tag = f"{band}_{index}"
+            lines += [f"XR{tag} vi{index} vfine {bits} p{tag} q{tag} r{tag} VDD 0 ring_vco",
+                      f"XLA{tag} p{tag} la{tag} VDD 0 delay_line_load",
+                      f"XLB{tag} p{tag} lb{tag} VDD 0 delay_line_load",
+                      f"XLC{tag} q{tag} lc{tag} VDD 0 delay_line_load wn=2"]
+    sources = "\n".join(f"Vi{index} vi{index} 0 {vint}" for index, vint in enumerate(vints))
+    tags = [f"{band}_{index}" for band in bands for index in range(len(vints))]
+    saved = " ".join(f"v(p{tag})" for tag in tags)
+    ics = " ".join(f"v(p{tag})=0 v(q{tag})={{vdd}}" for tag in tags)
+    return f"""band search at the corner
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+VDD VDD 0 {{vdd}}
+Vfine vfine 0 {VFINE}
+{sources}
+{chr(10).join(lines)}
+.ic {ics}
+.options method=trap
+.tran 20p {SEARCH_STOP:.3e}
+.control
+set num_threads=1
+set numdgt=15
+save {saved}
+run
+wrdata search.dat {saved}
+.endc
+.end
+"""
+
+
+def ring_settings(periods, bands, vints, targets):
+    """Band and vint for each target frequency. periods[band index][vint index] in s, measured at a few
+    bands, with the band capacitance adding to the period in proportion to the band code. The band is
+    the one whose period at the middle vint lies nearest, and vint comes from that band's curve."""
+    periods = np.asarray(periods, dtype=float)
+    bands = np.asarray(bands, dtype=float)
+    vints = np.asarray(vints, dtype=float)
+    if periods.shape != (len(bands), len(vints)) or len(bands) < 2 or len(vints) < 2:
+        raise BenchError("band curves need two or more bands at two or more vints")
+    if np.any(np.diff(vints) <= 0) or np.any(np.diff(bands) <= 0):
+        raise BenchError("bands and vints must increase")
+    if not np.all(np.isfinite(periods)) or np.any(np.diff(periods, axis=1) >= 0):
+        raise BenchError("a band's period does not fall with vint")
+    codes = np.arange(16)
+    curves = np.array([np.polyval(np.polyfit(bands, periods[:, index], min(2, len(bands) - 1)), codes)
+                       for index in range(len(vints))]).T
+    middle = len(vints) // 2
+    settings = []
+    for target in targets:
+        band = int(np.argmin(np.abs(curves[:, middle] - 1 / target)))
+        vint = float(np.interp(1 / target, curves[band, ::-1], vints[::-1]))
+        settings.append((band, vint))
+    return settings
+
+
+def base_deck(env, name, band, vint, edges, trims):
+    vdd = float(env["SIGNOFF_VDD"])
+    codes = [0] * len(edges)
+    return f"""second close against one output period
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+
+* SUPPLY, BIAS AND RING CONTROLS
+VDD VDD 0 {{vdd}}
+XBIAS nbias pbias vmid vwp vwn VDD 0 bias
+Vint vint 0 {vint:.5f}
+Vfine vfine 0 {VFINE}
+{band_lines(band, vdd)}
+
+* RING
+XR vint vfine b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
+{RING_LOADS}
+* REFERENCE, CODES AND LEVELS
+* v1 and vavg sit at vmid, so the second close is at its base delay.
+Vref refs 0 {reference_source(edges, vdd, BASE_REF)}
+Rref refs ref {REF_OHM}
+{code_sources(codes, edges, vdd, trim_codes=trims, change=0.75 * BASE_REF)}
+Vv1 v1 0 {{vdd/2}}
+Vavg vavg 0 {{vdd/2}}
+{delay_line()}
+CWB1 v1b 0 100f
+CWB2 vavgb 0 100f
+{CLOCK_LOADS}
+.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
+.options method=trap klu
+.tran 20p {edges[-1] + 6e-9:.6e} 0 20p
+.control
+set num_threads=1
+set numdgt=15
+save {" ".join(f"v({vector})" for vector in BASE_VECTORS)}
+run
+wrdata {name}.dat {" ".join(f"v({vector})" for vector in BASE_VECTORS)}
+.endc
+.end
+"""
+
+
+def base_errors(data, edges, vdd):
+    """t2 - t1 less the mean ring period over each window, one a cycle."""
+    rises = measure.crossings(data["time"], data["p1"], vdd / 2, "rise")
+    errors = []
+    for row in closes(data, edges, vdd):
+        inside = rises[(rises > row["edge"] - 2e-9) & (rises < row["t2"] + 2e-9)]
+        if len(inside) < 3:
+            raise BenchError("too few ring edges around a base-delay window")
+        errors.append(row["t2"] - row["t1"] - float(np.mean(np.diff(inside))))
+    return errors, float(np.mean(np.diff(rises[len(rises) // 2:])))
+
+
+def best_trim(errors):
+    """Trim code with the smallest worst |error| over the channels; errors[channel][code]."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.shape[1] != len(TRIM_CODES) or errors.shape[0] < 1:
+        raise BenchError(f"base-delay errors must be channels by {len(TRIM_CODES)} trim codes")
+    if not np.all(np.isfinite(errors)):
+        raise BenchError("a base-delay error is not finite")
+    worst = np.max(np.abs(errors), axis=0)
+    code = int(np.argmin(worst))
+    return code, float(worst[code])
+
+
+# AVERAGE
+AVERAGE_CYCLES = 12
+AVERAGE_STEP = 0.2      # v1 above vavg's starting value, V
+
+
+def average_deck(env, edges, fast):
+    vdd = float(env["SIGNOFF_VDD"])
+    codes = [0] * len(edges)
+    return deck_head(env, "averager time constants") + f"""
+* REFERENCE AND FIRST SAMPLE
+Vref refs 0 {reference_source(edges, vdd)}
+Rref refs ref {REF_OHM}
+{code_sources(codes, edges, vdd, fast=fast)}
+Vv1 v1s 0 {{vdd/2 + {AVERAGE_STEP}}}
+Rv1 v1s v1 10k
+Cv1 v1 0 100f
+{delay_line()}
+CWB1 v1b 0 100f
+CWB2 vavgb 0 100f
+.ic v(vavg)={{vdd/2}}
+.options method=trap klu
+.tran 20p {edges[-1] + T_REF:.6e} 0 {MAX_STEP:.3e}
+.control
+set num_threads=1
+set numdgt=15
+save v(vavg) v(v1b)
+run
+wrdata average.dat v(vavg) v(v1b)
+.endc
+.end
+"""
+
+
+def time_constant(before, after, target):
+    """Time constant in cycles from one value per cycle relaxing towards target."""
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.shape != after.shape or before.size < 2:
+        raise BenchError("the averager needs two or more cycles of before and after values")
+    distance = target - before
+    if np.any(np.abs(distance) < 1e-3):
+        raise BenchError("vavg starts too close to v1 to measure its time constant")
+    kept = (target - after) / distance
+    if not np.all((kept > 0) & (kept < 1)):
+        raise BenchError("vavg does not relax towards v1 in every cycle")
+    return float(-1 / np.log(np.exp(np.mean(np.log(kept)))))
 
 
 # RUNS
@@ -436,51 +650,149 @@ def run_probe(env, folder, vdd):
     fraction = (vdd / 2 - centre[index]) / (centre[index + 1] - centre[index])
     offset = PROBE_OFFSETS[index] + fraction * (PROBE_OFFSETS[index + 1] - PROBE_OFFSETS[index])
     delay = max(row["t2"] - row["edge"] for row in rows)
-    return PHASE_GUESS + offset, v1[index] + fraction * (v1[index + 1] - v1[index]), delay
+    start = min(row["t1"] - row["edge"] for row in rows) - PACE_LEAD
+    return PHASE_GUESS + offset, v1[index] + fraction * (v1[index + 1] - v1[index]), (start, delay)
 
 
-def run_gain(env, folder, vdd, phase, vavg, delay):
-    offsets = [0.0] * WARM_UP + [shift for _ in CODES for shift in (SHIFT, -SHIFT)]
-    codes = [0] * WARM_UP + [code for code in CODES for _ in (0, 1)]
+def run_gain(env, folder, vdd, phase, vavg, timing, part):
+    start, delay = timing
+    chosen = CODES[part::2]
+    name = f"gain{part}"
+    offsets = [0.0] * WARM_UP + [shift for _ in chosen for shift in (SHIFT, -SHIFT)]
+    codes = [0] * WARM_UP + [code for code in chosen for _ in (0, 1)]
     edges = reference_edges(phase, offsets)
     measured = edges[WARM_UP:]
-    data = ngspice(folder, "gain", path_deck(env, "sample gain on the replica edge", "gain", edges, codes, vavg,
-                                             windows(measured, delay + READ_MARGIN, FINE_HZ)), PATH_VECTORS)
+    data = ngspice(folder, name, path_deck(env, "sample gain on the replica edge", name, edges, codes, vavg,
+                                           windows(measured, delay + READ_MARGIN, FINE_HZ, start)), PATH_VECTORS)
     rows = samples(data, measured, vdd)
     replica = edge_figures(data["time"], data["p1"], vdd, [(edge - 1e-9, edge + 3e-9) for edge in measured])
     return rows, replica
 
 
-def run_slope(env, folder, vdd, vavg, delay):
+def run_offset(env, folder, vdd, phase, vavg, timing):
+    start, delay = timing
+    """The same pairs with vavg S_EPS below and above v1's zero value, at a few codes."""
+    plan = [(code, sign) for code in OFFSET_CODES for sign in (-1, 1)]
+    offsets = [0.0] * WARM_UP + [shift for _ in plan for shift in (SHIFT, -SHIFT)]
+    codes = [0] * WARM_UP + [code for code, _ in plan for _ in (0, 1)]
+    levels = [vavg] * WARM_UP + [vavg + sign * S_EPS for _, sign in plan for _ in (0, 1)]
+    edges = reference_edges(phase, offsets)
+    measured = edges[WARM_UP:]
+    data = ngspice(folder, "offset", path_deck(env, "sample gain with v1 off vavg", "offset", edges, codes, levels,
+                                               windows(measured, delay + READ_MARGIN, FINE_HZ, start)), PATH_VECTORS)
+    return plan, samples(data, measured, vdd)
+
+
+def run_slope(env, folder, vdd, vavg, timing):
+    start, delay = timing
     """dt2/dv1 with v1 from a source at vavg + DV1 and vavg - DV1, two cycles a code."""
     levels = [(vavg, vavg)] * WARM_UP + [(vavg + sign * DV1, vavg) for _ in CODES for sign in (1, -1)]
     codes = [0] * WARM_UP + [code for code in CODES for _ in (0, 1)]
     edges = reference_edges(0.0, [0.0] * len(codes))
     measured = edges[WARM_UP:]
     data = ngspice(folder, "slope", delay_deck(env, "delay line gain against v1", "slope", edges, codes, levels,
-                                               windows(measured, delay + CLOSE_MARGIN, FINE_HZ), SLOPE_RELTOL),
+                                               windows(measured, delay + CLOSE_MARGIN, FINE_HZ, start), SLOPE_RELTOL),
                    DELAY_VECTORS)
     rows = closes(data, measured, vdd)
     edge = measured[0]
-    top = one_crossing(data, "xdl.ramp", vdd / 2 + 0.1, "fall", edge, edge + 4e-9)
-    bottom = one_crossing(data, "xdl.ramp", vdd / 2 - 0.1, "fall", edge, edge + 4e-9)
-    middle = one_crossing(data, "xdl.ramp", vdd / 2, "fall", edge, edge + 4e-9)
-    return rows, 0.2 / (bottom - top), rows[0]["t2"] - middle
+    th0 = at(data, "xdl.th0", rows[0]["t1"] - 0.5e-9)
+    top = one_crossing(data, "xdl.xk1.ramp", th0 + 0.1, "fall", edge, rows[0]["t1"])
+    bottom = one_crossing(data, "xdl.xk1.ramp", th0 - 0.1, "fall", edge, rows[0]["t1"])
+    middle = one_crossing(data, "xdl.xk1.ramp", th0, "fall", edge, rows[0]["t1"])
+    return rows, 0.2 / (bottom - top), rows[0]["t1"] - middle
 
 
-def run_w0(env, folder, vdd, delay):
-    """t2 - t1 at v1 = vavg, with vavg at vmid - W0_STEP and vmid + W0_STEP, two cycles a code."""
-    levels = [(vdd / 2, vdd / 2)] * WARM_UP + [(vdd / 2 + sign * W0_STEP,) * 2 for _ in CODES for sign in (-1, 1)]
-    codes = [0] * WARM_UP + [code for code in CODES for _ in (0, 1)]
+def run_w0(env, folder, vdd, timing):
+    """t2 - t1 at v1 = vavg, with vavg at vmid - W0_STEP and vmid + W0_STEP, two cycles a code, then
+    two cycles at other delay codes for the code step."""
+    start, delay = timing
+    levels = ([(vdd / 2, vdd / 2)] * WARM_UP + [(vdd / 2 + sign * W0_STEP,) * 2 for _ in CODES for sign in (-1, 1)]
+              + [(vdd / 2, vdd / 2)] * len(DELAY_STEP_CODES))
+    codes = [0] * WARM_UP + [code for code in CODES for _ in (0, 1)] + [0] * len(DELAY_STEP_CODES)
+    delay_codes = [DELAY_CODE] * (len(codes) - len(DELAY_STEP_CODES)) + list(DELAY_STEP_CODES)
     edges = reference_edges(0.0, [0.0] * len(codes))
     measured = edges[WARM_UP:]
     data = ngspice(folder, "w0", delay_deck(env, "delay line base timing across codes", "w0", edges, codes, levels,
-                                            windows(measured, delay + CLOSE_MARGIN, COARSE_HZ)), DELAY_VECTORS)
-    return closes(data, measured, vdd)
+                                            windows(measured, delay + CLOSE_MARGIN, COARSE_HZ, start),
+                                            delay_codes=delay_codes), DELAY_VECTORS)
+    rows = closes(data, measured, vdd)
+    widths = clock_widths(data, measured, vdd)
+    steps = rows[-len(DELAY_STEP_CODES):]
+    code_step = ((steps[1]["t1"] - steps[1]["edge"]) - (steps[0]["t1"] - steps[0]["edge"])) / (
+        DELAY_STEP_CODES[1] - DELAY_STEP_CODES[0])
+    return rows[:-len(DELAY_STEP_CODES)], code_step, widths
+
+
+def run_search(env, folder, vdd):
+    bands, vints = SEARCH_BANDS, SEARCH_VINTS
+    data = ngspice(folder, "search", search_deck(env, bands, vints),
+                   [f"p{band}_{index}" for band in bands for index in range(len(vints))])
+    periods = np.zeros((len(bands), len(vints)))
+    for row, band in enumerate(bands):
+        for index in range(len(vints)):
+            rises = measure.crossings(data["time"], data[f"p{band}_{index}"], vdd / 2, "rise")
+            rises = rises[rises > SEARCH_STOP / 3]
+            if len(rises) < 3:
+                raise BenchError(f"band {band} at vint {vints[index]} V gave too few edges")
+            periods[row, index] = (rises[-1] - rises[0]) / (len(rises) - 1)
+    return ring_settings(periods, bands, vints, [channel / T_REF for channel in BASE_CHANNELS])
+
+
+BASE_CHANNELS = (10, 15, 20)
+BASE_WARM_UP = 2
+BASE_REF = 12e-9        # shorter reference period: the base runs hold the step at 20 ps for the ring
+RING_TOLERANCE = 0.02
+SEARCH_BANDS = (0, 7, 15)
+SEARCH_VINTS = (0.6, 0.95, 1.3)
+SEARCH_STOP = 15e-9
+
+
+def run_base(env, folder, vdd, channel, band, vint):
+    trims = [TRIM_CODE] * BASE_WARM_UP + TRIM_CODES
+    period = T_REF / channel
+    edges = reference_edges(0.0, [0.0] * len(trims), BASE_REF)
+    name = f"base{channel}"
+    data = ngspice(folder, name, base_deck(env, name, band, vint, edges, trims), BASE_VECTORS)
+    errors, ring_period = base_errors(data, edges[BASE_WARM_UP:], vdd)
+    return errors, ring_period, abs(ring_period / period - 1) > RING_TOLERANCE
+
+
+def run_average(env, folder, vdd):
+    fast = [0] * AVERAGE_CYCLES + [1] * AVERAGE_CYCLES
+    edges = reference_edges(0.0, [0.0] * len(fast))
+    data = ngspice(folder, "average", average_deck(env, edges, fast), ["vavg", "v1b"])
+    before = [at(data, "vavg", edge - 1e-9) for edge in edges]
+    target = at(data, "v1b", edges[-1] - 1e-9)
+    # The first cycle of each mode is left out: fast switches while its sampling capacitor is reading.
+    normal = time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
+    quick = time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)
+    return normal, quick
 
 
 # FIGURES
-def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_rows):
+def gamma_table(slope_rows, s1):
+    """gamma per code from the DC delay gain, with the first sample's slope."""
+    t2 = np.array([row["t2"] - row["edge"] for row in slope_rows])
+    if t2.size != 2 * len(CODES):
+        raise BenchError(f"the slope run has {t2.size} closes where {2 * len(CODES)} were expected")
+    return -s1 * (t2[0::2] - t2[1::2]) / (2 * DV1)
+
+
+def gamma_steps(gamma, low=0.55, high=0.85):
+    """Largest step between neighbouring codes whose gamma lies in [low, high], and the number of
+    codes that fall below their neighbour."""
+    gamma = np.asarray(gamma, dtype=float)
+    if gamma.ndim != 1 or gamma.size < 2 or not np.all(np.isfinite(gamma)):
+        raise BenchError("gamma needs two or more finite codes")
+    steps = np.diff(gamma)
+    inside = (gamma >= low) & (gamma <= high)
+    near = inside[:-1] & inside[1:]
+    if not near.any():
+        raise BenchError(f"no neighbouring codes lie in gamma {low} to {high}")
+    return float(np.max(np.abs(steps[near]))), int(np.sum(steps <= 0))
+
+
+def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_rows, offset):
     ring_period, ring_slope, ring_width = ring
     edge_period, edge_slope, edge_width = replica
     if abs(edge_period / T_OUT - 1) > 1e-3:
@@ -497,20 +809,30 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
     dv2 = np.array([high["v2"] - low["v2"] for high, low in zip(plus, minus)])
     dvdtheta = dv2 / dtheta
     k_sspd = dvdtheta[0]
+    k_sspd1 = float(np.mean(dv1 / dtheta))
+    s1 = k_sspd1 * OMEGA
     close_move = (plus[0]["t2"] - plus[0]["p2"]) - (minus[0]["t2"] - minus[0]["p2"])
-    slope = dv2[0] / close_move
 
-    # t1 does not depend on v1, so t2 is taken from the reference edge and t1's noise stays out
-    t2 = np.array([row["t2"] - row["edge"] for row in slope_rows])
-    dt2dv1 = (t2[0::2] - t2[1::2]) / (2 * DV1)
-    gamma = -slope * dt2dv1
+    # v2 - V = K_SSPD2 theta (1 - gamma) holds with gamma taken on the first sample's slope, because that
+    # slope turns theta into v1 and the second close moves by dt2/dv1 times it.
+    gamma = gamma_table(slope_rows, s1)
     predicted = k_sspd * (1 - gamma)
     usable = predicted > MIN_PREDICTION
     if not usable.any():
         raise BenchError(f"no gain code has a prediction above {MIN_PREDICTION} V/rad")
     error = np.max(np.abs(dvdtheta[usable] / predicted[usable] - 1)) * 100
+    step_max, steps_down = gamma_steps(gamma)
+
+    plan, offset_rows = offset
+    offset_error = 0.0
+    for index, (code, _) in enumerate(plan):
+        high, low = offset_rows[2 * index], offset_rows[2 * index + 1]
+        slope = (high["v2"] - low["v2"]) / (high["theta"] - low["theta"])
+        if predicted[code] > MIN_PREDICTION:
+            offset_error = max(offset_error, abs(slope / predicted[code] - 1) * 100)
 
     w0 = np.array([row["t2"] - row["t1"] for row in w0_rows])
+    t1 = np.array([row["t1"] - row["edge"] for row in w0_rows])
     values = {
         "ring_ghz": 1e-9 / ring_period,
         "ring_slope_v_ns": ring_slope * 1e-9,
@@ -521,22 +843,37 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
         "v1_zero_v": (plus[0]["v1"] + minus[0]["v1"]) / 2,
         "v2_zero_v": (plus[0]["v2"] + minus[0]["v2"]) / 2,
         "k_sspd_v_rad": k_sspd,
-        "k_sspd1_v_rad": float(np.mean(dv1 / dtheta)),
-        "s_v_ns": slope * 1e-9,
+        "k_sspd1_v_rad": k_sspd1,
+        "s1_v_ns": s1 * 1e-9,
+        "s2_v_ns": dv2[0] / close_move * 1e-9,
         "s_r_v_ns": ramp_slope * 1e-9,
         "trip_delay_ps": trip_delay * 1e12,
+        "t1_from_ref_ns": float(np.mean(t1)) * 1e9,
         "t2_minus_t1_ns": np.mean(w0) * 1e9,
         "w0_spread_ps": max(np.ptp(w0[0::2]), np.ptp(w0[1::2])) * 1e12,
         "gain_error_max_pct": error,
+        "law_offset_error_max_pct": offset_error,
+        "gamma_max": float(np.max(gamma)),
+        "gamma_step_max_tracking": step_max,
+        "gamma_steps_down": steps_down,
     }
     for code in CODES:
-        values[f"dvdtheta_c{code:02d}"] = dvdtheta[code]
-        values[f"predicted_c{code:02d}"] = predicted[code]
-        values[f"gamma_c{code:02d}"] = gamma[code]
+        values[f"dvdtheta_code_{code:02d}"] = dvdtheta[code]
+        values[f"predicted_code_{code:02d}"] = predicted[code]
+        values[f"gamma_code_{code:02d}"] = gamma[code]
     bad = [name for name, value in values.items() if not np.isfinite(value)]
     if bad:
         raise BenchError(f"not finite: {', '.join(bad)}")
     return values, gamma, dvdtheta, predicted
+
+
+def clock_widths(data, edges, vdd):
+    widths = []
+    for row in closes(data, edges, vdd):
+        up1 = one_crossing(data, "clk1", vdd / 2, "rise", row["edge"], row["t1"])
+        up2 = one_crossing(data, "clk2", vdd / 2, "rise", row["t1"] - 0.5e-9, row["t2"])
+        widths.append((row["t1"] - up1, row["t2"] - up2))
+    return np.mean(widths, axis=0)
 
 
 def main():
@@ -546,15 +883,47 @@ def main():
 
     # Two ngspice runs at a time: the probe sets the phase, vavg and pacing of the later runs.
     with ThreadPoolExecutor(max_workers=2) as pool:
+        search = pool.submit(run_search, env, folder, vdd)
+        probe = pool.submit(run_probe, env, folder, vdd)
         ring = pool.submit(run_ring, env, folder, vdd)
-        phase, vavg, delay = pool.submit(run_probe, env, folder, vdd).result()
-        gain = pool.submit(run_gain, env, folder, vdd, phase, vavg, delay)
-        slope = pool.submit(run_slope, env, folder, vdd, vavg, delay)
-        w0 = pool.submit(run_w0, env, folder, vdd, delay)
-        pairs, replica = gain.result()
+        phase, vavg, timing = probe.result()
+        gains = [pool.submit(run_gain, env, folder, vdd, phase, vavg, timing, part) for part in (0, 1)]
+        slope = pool.submit(run_slope, env, folder, vdd, vavg, timing)
+        offset = pool.submit(run_offset, env, folder, vdd, phase, vavg, timing)
+        w0 = pool.submit(run_w0, env, folder, vdd, timing)
+        settings = search.result()
+        bases = [pool.submit(run_base, env, folder, vdd, channel, band, vint)
+                 for channel, (band, vint) in zip(BASE_CHANNELS, settings)]
+        average = pool.submit(run_average, env, folder, vdd)
+        parts = [future.result() for future in gains]
+        pairs = [None] * (2 * len(CODES))
+        for part, (rows, _) in enumerate(parts):
+            for index, code in enumerate(CODES[part::2]):
+                pairs[2 * code:2 * code + 2] = rows[2 * index:2 * index + 2]
+        replica = parts[0][1]
         slope_rows, ramp_slope, trip_delay = slope.result()
+        w0_rows, code_step, widths = w0.result()
         values, gamma, dvdtheta, predicted = figures(ring.result(), vavg, pairs, replica, slope_rows,
-                                                     ramp_slope, trip_delay, w0.result())
+                                                     ramp_slope, trip_delay, w0_rows, offset.result())
+        base = [future.result() for future in bases]
+        tau_normal, tau_fast = average.result()
+
+    errors = [errors for errors, _, _ in base]
+    trim, worst = best_trim(errors)
+    values["clk1_width_ps"] = widths[0] * 1e12
+    values["clk2_width_ps"] = widths[1] * 1e12
+    values["delay_code_step_ps"] = code_step * 1e12
+    values["base_trim_code"] = trim
+    values["base_delay_error_max_ps"] = worst * 1e12
+    values["base_trim_step_ps"] = float(np.mean(np.diff(errors[-1]))) * 1e12
+    values["base_channels_off_target"] = sum(off for _, _, off in base)
+    for channel, (band, vint), (channel_errors, period, _) in zip(BASE_CHANNELS, settings, base):
+        values[f"eps_n{channel}_ps"] = channel_errors[trim] * 1e12
+        values[f"ring_n{channel}_ghz"] = 1e-9 / period
+        values[f"band_n{channel}"] = band
+        values[f"vint_n{channel}_v"] = vint
+    values["vavg_tau_cycles"] = tau_normal
+    values["vavg_tau_fast_cycles"] = tau_fast
 
     with open(folder / "gain_codes.csv", "w", newline="") as table:
         writer = csv.writer(table)

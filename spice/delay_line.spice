@@ -1,18 +1,3 @@
-.subckt delay_line_pair inp inn cm dp dn ea ed nbias VSS n=1 lr=12
-* n unit pairs: each side has its own 5 uA tail and the resistor between the sources keeps the pair linear over at least +-0.45 V.
-XMP dp inp sp VSS sky130_fd_pr__nfet_01v8_lvt W={n} L=0.5 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ low Vt: source stays above the tail at inp = 0.5 V
-XMN dn inn sn VSS sky130_fd_pr__nfet_01v8_lvt W={n} L=0.5 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ matched to XMP
-XRD sp sn VSS sky130_fd_pr__res_xhigh_po_0p35 L={lr/n} $ 88 kOhm per unit in pair A, 190 kOhm in pair B
-XQP dp cm qp VSS sky130_fd_pr__nfet_01v8_lvt W={n} L=0.5 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ dummy on vmid: takes the tail when the bit is off
-XQN dn cm qn VSS sky130_fd_pr__nfet_01v8_lvt W={n} L=0.5 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ dummy, other side
-XAP sp ea tp VSS sky130_fd_pr__nfet_01v8 W={n} L=0.15 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ steering switch, 20 mV drop
-XAN sn ea tn VSS sky130_fd_pr__nfet_01v8 W={n} L=0.15 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ steering switch
-XDP qp ed tp VSS sky130_fd_pr__nfet_01v8 W={n} L=0.15 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ steering switch, dummy side
-XDN qn ed tn VSS sky130_fd_pr__nfet_01v8 W={n} L=0.15 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ steering switch, dummy side
-XTP tp nbias VSS VSS sky130_fd_pr__nfet_01v8 W={n} L=1 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ 5 uA per unit from nbias
-XTN tn nbias VSS VSS sky130_fd_pr__nfet_01v8 W={n} L=1 ad={n*0.29} as={n*0.29} pd={2*n+0.58} ps={2*n+0.58} $ 5 uA per unit from nbias
-.ends delay_line_pair
-
 .subckt delay_line_starve in out nbias VDD VSS w=4 c=2
 XP out in VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset while the reference is low
 XN out in ns VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch above the starving source
@@ -20,13 +5,95 @@ XS ns nbias VSS VSS sky130_fd_pr__nfet_01v8 W={w} L=1 ad={w*0.29} as={w*0.29} pd
 XC out VSS sky130_fd_pr__cap_mim_m3_1 W={c} L={c} $ sets the delay with the source current
 .ends delay_line_starve
 
-.subckt delay_line ref v1 vavg vmid d0 d1 d2 d3 g0 g1 g2 g3 g4 clk1 clk2 nbias pbias VDD VSS
+.subckt delay_line_stage in out vint nfine b0 b1 b2 b3 VDD VSS
+* Copy of one ring_vco stage with its band capacitors, so a stage delay follows the ring over band, vint and vfine.
+XMP out in VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring stage pull-up
+XMN out in sn VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage pull-down
+XNC sn vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring coarse starving device on vint
+XNK sn VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring always-on starving device
+XNF sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ring fine starving device
+XC0 out m0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.55 $ ring band unit
+XS0 m0 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring band switch
+XC1 out m1 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=3.25 $ ring band 2x unit
+XS1 m1 b1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ ring band switch
+XC2 out m2 sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.25 $ ring band 4x unit
+XS2 m2 b2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring band switch
+XC3 out m3 sky130_fd_pr__cap_mim_m3_1 W=3.15 L=6.65 $ ring band 8x unit
+XS3 m3 b3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring band switch
+CW out VSS 2f $ wire estimate
+.ends delay_line_stage
+
+.subckt delay_line_load in outb VDD VSS wn=3
+XP out in VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ input of a sampler replica or the output buffer
+XN out in VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.3 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ same NMOS as that input
+XLP outb out VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ next input, for the Miller charge
+XLN outb out VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ next input
+CW out VSS 2f $ wire estimate
+.ends delay_line_load
+
+.subckt delay_line_follower in out nbias VDD VSS
+* Unity-gain OTA for the averager, which reads its copy of v1 while the reference is low.
+XT tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA: settles within the low phase
+XI1 m in tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt keeps the tail in saturation at in = 0.6 V
+XI2 out out tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XI1
+XP1 m m VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
+XP2 out m VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+CW1 m VSS 1f $ wire estimate
+CW2 out VSS 2f $ wire estimate
+CW3 tail VSS 1f $ wire estimate
+.ends delay_line_follower
+
+.subckt delay_line_ramp start window th clk VDD VSS nbias pbias
+* Both closes use this ramp and trip comparator, so their delays are common to clk1 and clk2.
+
+* START AND WINDOW
+XSP sx start VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring-stage input: start sees the load of a ring node
+XSN sx start VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring-stage input
+XS1 sx VSS VSS VDD VDD sy sky130_fd_sc_hd__inv_2
+XS2 sy VSS VSS VDD VDD sz sky130_fd_sc_hd__inv_2
+XW window VSS VSS VDD VDD wn sky130_fd_sc_hd__inv_1
+CW1 sx VSS 1f $ wire estimate
+
+* RAMP CURRENT
+* The PMOS reference copies the sampler's ramp bias, so S_r follows the sampled slope S over corners.
+XBR pr VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.4 $ 32 kOhm as in the sampler
+XBP pr pr VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sampler's diode
+XBQ nr pr VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x: about 38 uA
+XBN nr nr VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink diode
+XBC nr VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF holds nr when the sink's drain collapses after the trip
+XBS k nr VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ about 135 uA: 1.5 V/ns into the ramp
+CW2 k VSS 2f $ wire estimate
+
+* RAMP
+* The sink stays on and is steered to VDD until the start, so the ramp leaves VDD with its full slope.
+XRA ramp sy k VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steers the sink onto the ramp
+XRB VDD sz k VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump branch before the start
+XRP ramp sy VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge to VDD, small to limit the kick at the start
+XRM ramp VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ 75 fF
+CW3 ramp VSS 2f $ wire estimate
+
+* TRIP COMPARATOR
+* ob has a fixed load of half the tail current, so it falls as soon as the ramp passes th.
+XT tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
+XA1 VDD ramp tail VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair A: 14 fF of gate against 95 fF of ramp
+XA2 ob th tail VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair A, threshold side
+XL ob pbias VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short: about half the tail with little drain capacitance
+XOP trip ob VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt: threshold near 1.3 V, close to where ob starts
+XON trip ob VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose, sets the threshold
+CW4 ob VSS 1f $ wire estimate
+CW5 tail VSS 1f $ wire estimate
+
+* WINDOW OUTPUT
+XO wn trip VSS VSS VDD VDD clk sky130_fd_sc_hd__nor2_2
+.ends delay_line_ramp
+
+.subckt delay_line ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD VSS
 
 * REFERENCE BUFFER
 XB1 ref VSS VSS VDD VDD rn sky130_fd_sc_hd__inv_2
 XB2 rn VSS VSS VDD VDD rr sky130_fd_sc_hd__inv_4
 
-* SAMPLER 1 WINDOW
+* COARSE DELAY
 XA rr a0 nbias VDD VSS delay_line_starve w=16 c=2 $ 80 uA: one 2.6 fF code unit is 30 ps
 XSW0 a0 d0 ca0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ code switch, R_on C under 5 ps
 XSW1 a0 d1 ca1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ code switch
@@ -36,77 +103,160 @@ XCA0 ca0 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit
 XCA1 ca1 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=2.15 $ 2 units
 XCA2 ca2 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=4.45 $ 4 units
 XCA3 ca3 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=9.05 $ 8 units
-XA1 a0 VSS VSS VDD VDD a1 sky130_fd_sc_hd__inv_1
-XK a1 k0 nbias VDD VSS delay_line_starve w=4 c=2.2 $ clk1 high for 600 ps
-XK1 k0 VSS VSS VDD VDD k1 sky130_fd_sc_hd__inv_1
-XO1 a0 k1 VSS VSS VDD VDD clk1 sky130_fd_sc_hd__nor2_2
+XA1 a0 VSS VSS VDD VDD t0 sky130_fd_sc_hd__inv_4
 CW1 a0 VSS 2f $ wire estimate
+CW2 t0 VSS 3f $ wire estimate
 
-* RAMP AND SAMPLER 2 WINDOW
-XB rr b0 nbias VDD VSS delay_line_starve w=4 c=3.05 $ ramp start: v1 in pair B's linear range at lock with the samplers' clock loads, delay code 8
-XB3 b0 VSS VSS VDD VDD b1 sky130_fd_sc_hd__inv_1
-XM rr m0i nbias VDD VSS delay_line_starve w=4 c=2.88 $ clk2 rises about 540 ps before t2, moved with XB
-XM3 m0i VSS VSS VDD VDD m1 sky130_fd_sc_hd__inv_1
-XM4 m1 VSS VSS VDD VDD m0 sky130_fd_sc_hd__inv_1
-XRP ramp b1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge to VDD while the reference is low
-XRN ramp b1 rs VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ramp start switch, 40 mV drop
-XRS rs nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA into 20 fF plus about 60 fF of pair A gates
-XRC ramp VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ 20 fF ramp capacitor
-CW2 ramp VSS 2f $ wire estimate
+* REPLICA STAGES
+* Both paths start at t0 through two shaping stages, so clk1 and the chain see the same ring-like edge.
+* The chain's six stages load their nodes as the ring loads p1, p2 and p3, in that order, twice.
+XGP nfine vfine VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the ring's fine bias
+XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the ring's fine diode
+CW3 nfine VSS 3f $ wire estimate
+XH1A t0 s1a vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XH1B s1a s1b vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XH2A t0 s2a vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XH2B s2a s2b vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XR1 s2b r1 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XR2 r1 r2 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XR3 r2 r3 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XR4 r3 r4 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XR5 r4 r5 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XR6 r5 r6 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XL1A r1 l1a VDD VSS delay_line_load $ the two samplers on p1
+XL1B r1 l1b VDD VSS delay_line_load
+XL2 r2 l2 VDD VSS delay_line_load wn=2 $ the output buffer on p2
+XL4A r4 w2 VDD VSS delay_line_load $ its second output opens the clk2 window
+XL4B r4 l4b VDD VSS delay_line_load
+XL5 r5 l5 VDD VSS delay_line_load wn=2
 
-* TRIP COMPARATOR
-XPA ramp vmid vmid pc qc en VSS nbias VSS delay_line_pair n=20 $ pair A: 20 units of twice the pair B unit gain
-XG0 v1 vavg vmid qc pc e0 f0 nbias VSS delay_line_pair n=1 lr=26 $ pair B, bit 0
-XG1 v1 vavg vmid qc pc e1 f1 nbias VSS delay_line_pair n=2 lr=26 $ pair B, bit 1
-XG2 v1 vavg vmid qc pc e2 f2 nbias VSS delay_line_pair n=4 lr=26 $ pair B, bit 2
-XG3 v1 vavg vmid qc pc e3 f3 nbias VSS delay_line_pair n=8 lr=26 $ pair B, bit 3
-XG4 v1 vavg vmid qc pc e4 f4 nbias VSS delay_line_pair n=16 lr=26 $ pair B, bit 4
-XCP p VDD pc VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode hides the pair drains from q
-XCQ q VDD qc VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, q side
-XLD p p VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 260 uA per side
-XLM q p VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ mirror, same size
-XT1P t1 q VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near 1.1 V, where q falls fastest
-XT1N t1 q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose, sets the threshold
-XT2 t1 VSS VSS VDD VDD t2 sky130_fd_sc_hd__inv_1
-CW3 q VSS 2f $ wire estimate
+* BASE TRIM
+* A fixed 5.8 units on s1a put code 4 of the trim on r3 near the ring period at tt, so the trim reaches either side.
+XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 10 ps at 1 GHz
+XTS0 tm0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: off-capacitance counts in every code
+XTC1 r3 tm1 sky130_fd_pr__cap_mim_m3_1 W=1 L=2.15 $ 2 units
+XTS1 tm1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ R_on C under 5 ps
+XTC2 r3 tm2 sky130_fd_pr__cap_mim_m3_1 W=1 L=4.45 $ 4 units
+XTS2 tm2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ R_on C under 5 ps
+XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=6.5 $ 5.8 units
+XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ always on, copies the trim switches
 
-* TRIP LATCH AND CLK2
-* The latch only arms after clk2 has risen, so a start-up glitch of the comparator cannot end the window.
-XT3 t2 m0 VSS VSS VDD VDD set sky130_fd_sc_hd__nor2_1
-XL1 rn lqb VSS VSS VDD VDD lq sky130_fd_sc_hd__nor2_1
-XL2 set lq VSS VSS VDD VDD lqb sky130_fd_sc_hd__nor2_1
-XO2 m0 t1 lq VSS VSS VDD VDD clk2 sky130_fd_sc_hd__nor3_2
+* FIRST SAMPLE AND AVERAGE BUFFERS
+* Native followers keep v1b and vavgb near the level of v1, so the StrongARM inputs and pair B work
+* there. They pull up hard, so v1b is back from the sampler's reset dip well before the second close.
+* While clk1 is high the sampler resets v1 to 0 V. The v1b sink is steered to VDD then, so v1b holds
+* the last sample through the reset instead of following it down, and pair B and th never see the dip.
+XF1 VDD v1 v1b VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ v1 sees about 10 fF
+XF1S fs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 300 uA: falls 1.5 V/ns into 200 fF
+XF1A v1b clk1b fs1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink on while v1 holds
+XF1D VDD clk1 fs1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink to VDD while sampler 1 tracks
+XF1I clk1 VSS VSS VDD VDD clk1b sky130_fd_sc_hd__inv_1
+XF2 VDD vavg vavgb VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XF1
+XF2S fs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to XF1S
+XF2A vavgb VDD fs2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matched to XF1A
+XFB vavgb VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: the follower only sinks 150 uA, and pair B's gate kicks would lift vavgb
+XFA v1 v1a nbias VDD VSS delay_line_follower
+CW13 v1b VSS 3f $ wire estimate
+CW14 vavgb VSS 3f $ wire estimate
 
-* ENABLE AND GAIN CODE
-XEN a0 lq VSS VSS VDD VDD en sky130_fd_sc_hd__nor2_2
-XENB en VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_2
-XNB0 g0 VSS VSS VDD VDD gb0 sky130_fd_sc_hd__inv_1
-XNB1 g1 VSS VSS VDD VDD gb1 sky130_fd_sc_hd__inv_1
-XNB2 g2 VSS VSS VDD VDD gb2 sky130_fd_sc_hd__inv_1
-XNB3 g3 VSS VSS VDD VDD gb3 sky130_fd_sc_hd__inv_1
-XNB4 g4 VSS VSS VDD VDD gb4 sky130_fd_sc_hd__inv_1
-XE0 enb gb0 VSS VSS VDD VDD e0 sky130_fd_sc_hd__nor2_1
-XE1 enb gb1 VSS VSS VDD VDD e1 sky130_fd_sc_hd__nor2_1
-XE2 enb gb2 VSS VSS VDD VDD e2 sky130_fd_sc_hd__nor2_1
-XE3 enb gb3 VSS VSS VDD VDD e3 sky130_fd_sc_hd__nor2_1
-XE4 enb gb4 VSS VSS VDD VDD e4 sky130_fd_sc_hd__nor2_2
-XF0 enb g0 VSS VSS VDD VDD f0 sky130_fd_sc_hd__nor2_1
-XF1 enb g1 VSS VSS VDD VDD f1 sky130_fd_sc_hd__nor2_1
-XF2 enb g2 VSS VSS VDD VDD f2 sky130_fd_sc_hd__nor2_1
-XF3 enb g3 VSS VSS VDD VDD f3 sky130_fd_sc_hd__nor2_1
-XF4 enb g4 VSS VSS VDD VDD f4 sky130_fd_sc_hd__nor2_2
+* GAIN PAIR
+* th = th0 + g (v1b - vavgb), and the falling ramp meets a higher th earlier. At v1b = vavgb no current flows in the degeneration, so th equals th0
+* at every code and the second close at v1 = vavg does not move with the code.
+XGB1 gx v1b gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1b leave the tails 0.9 V
+XGB2 th vavgb gs2 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B, average side
+XGT1 gs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
+XGT2 gs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
+XRL1A VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ four in parallel: 2.8 kOhm, th near VDD - 0.55 V and settling in 100 ps
+XRL1B VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+XRL1C VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+XRL1D VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+XRL2A VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
+XRL2B VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
+XRL2C VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
+XRL2D VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
+CW4 th VSS 2f $ wire estimate
+CW5 gx VSS 2f $ wire estimate
+CW6 gs1 VSS 2f $ wire estimate
+CW7 gs2 VSS 2f $ wire estimate
+
+* ZERO-GAIN COPY
+XGB0 th0 vavgb gs0 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one side of pair B with no degeneration
+XGT0 gs0 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
+XRL0A VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+XRL0B VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+XRL0C VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+XRL0D VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+CW8 th0 VSS 2f $ wire estimate
+CW9 gs0 VSS 2f $ wire estimate
+
+* GAIN DAC
+* Bits 0 to 3 weigh twice as much while g4 is low, so codes 0 to 15 step twice as far as codes 16 to 31.
+* Each unit is split around its switch, which keeps the switch near the middle of the two sources.
+XG4B g4 VSS VSS VDD VDD g4b sky130_fd_sc_hd__inv_1
+XD0R1 gs1 d0a VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ 151 kOhm unit
+XD0S d0a g0 d0b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XD0R2 d0b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ other half
+XE0R1 gs1 e0a VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ coarse share of bit 0
+XE0S e0a g0 e0m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XE0T e0m g4b e0b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
+XE0R2 e0b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ other half
+XD1R1 gs1 d1a VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ 2 units
+XD1S d1a g1 d1b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XD1R2 d1b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ other half
+XE1R1 gs1 e1a VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ coarse share of bit 1
+XE1S e1a g1 e1m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XE1T e1m g4b e1b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
+XE1R2 e1b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ other half
+XD2R1 gs1 d2a VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ 4 units
+XD2S d2a g2 d2b VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on under 1% of the branch
+XD2R2 d2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
+XE2R1 gs1 e2a VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ coarse share of bit 2
+XE2S e2a g2 e2m VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series: twice as wide
+XE2T e2m g4b e2b VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ off while g4 is high
+XE2R2 e2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
+XD3R1 gs1 d3a VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ 8 units
+XD3S d3a g3 d3b VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ R_on under 1% of the branch
+XD3R2 d3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
+XE3R1 gs1 e3a VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ coarse share of bit 3
+XE3S e3a g3 e3m VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ two in series: twice as wide
+XE3T e3m g4b e3b VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ off while g4 is high
+XE3R2 e3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
+XD4R1 gs1 d4a VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ 31 units: code 16 one fine step above code 15
+XD4S d4a g4 d4b VSS sky130_fd_pr__nfet_03v3_nvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ R_on under 2% of the branch
+XD4R2 d4b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ other half
+
+* RAMPS AND TRIP COMPARATORS
+XK1 s1b t0 th0 clk1 VDD VSS nbias pbias delay_line_ramp
+XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
-* ph1 reads v1 while the reference is low, after sampler 1 has held; ph2 shares onto vavg while it is high.
-XP1 rr b1 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
-XP2 rn b0 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
+* ph1 reads v1a while the reference is low, after both closes. ph2 shares onto vavg from the reference
+* edge until t0, three inverters after ph1 ends, so vavgb settles before either ramp starts.
+XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
+XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
+XP0C rd2 VSS VSS VDD VDD rd3 sky130_fd_sc_hd__inv_1
+XP1 rr t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
+XP2 rd3 t0 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
 XP1B ph1 VSS VSS VDD VDD ph1b sky130_fd_sc_hd__inv_1
 XP2B ph2 VSS VSS VDD VDD ph2b sky130_fd_sc_hd__inv_1
-XS1N v1 ph1 cs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: injection sets the vavg offset
-XS1P v1 ph1b cs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XFB fast VSS VSS VDD VDD fastb sky130_fd_sc_hd__inv_1
+XP1F ph1b fastb VSS VSS VDD VDD ph1f sky130_fd_sc_hd__nor2_1
+XP2F ph2b fastb VSS VSS VDD VDD ph2f sky130_fd_sc_hd__nor2_1
+XP1FB ph1f VSS VSS VDD VDD ph1fb sky130_fd_sc_hd__inv_1
+XP2FB ph2f VSS VSS VDD VDD ph2fb sky130_fd_sc_hd__inv_1
+XS1N v1a ph1 cs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: injection sets the vavg offset
+XS1P v1a ph1b cs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2N cs ph2 vavg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9 fF sampling capacitor
-XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF: time constant about 100 reference cycles
+XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9 fF: time constant about 100 reference cycles
+XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 125 fF within the low phase
+XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
+XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles within ph2
+XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
+XCF cf VSS sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 $ 125 fF more in fast mode: about 8 cycles
+XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF
+CW10 cs VSS 1f $ wire estimate
+CW11 cf VSS 2f $ wire estimate
+CW12 vavg VSS 3f $ wire estimate
 
 .ends delay_line

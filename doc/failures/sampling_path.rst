@@ -67,4 +67,62 @@ and the comparators, a smaller pair A so that the ramp sets the crossing, and a 
 
 After the base-delay change of the closed loop, the same bench puts ``v1`` at 0.92 V and ``v2`` at
 0.88 V at the zero phase, with the second close 0.887 ns after the first. The law still misses (190.6%
-worst) and the W0 spread is 15.3 ps, both on the pending list.
+worst) and the W0 spread is 15.3 ps.
+
+Second cut of the delay line
+----------------------------
+
+The second cut moves the gain into a threshold. A degenerated pair B on buffered copies of ``v1``
+and ``vavg`` sets ``th = th0 + g (v1b - vavgb)``, and both closes are made by copies of one falling
+ramp and trip comparator, clk1 against ``th0`` from a zero-gain copy of pair B's average side and
+clk2 against ``th``. At ``v1b = vavgb`` no current flows in the degeneration, so ``th`` equals
+``th0`` at every code. The notes below are the attempts on the way, at tt.
+
+Low-Vt gain pair
+----------------
+
+Pair B on ``nfet_01v8_lvt`` at 100 uA put its sources 0.65 V below ``v1b`` (body effect included),
+which left the tails 0.25 V and in triode. The DC gain ``dth/dv1`` then rose from 0.74 at 0.95 V to
+2.4 at 0.65 V. Pair B, the two followers and the DAC switches are now native ``nfet_03v3_nvt``
+devices, whose sources sit about 40 mV above their gates.
+
+DAC switches at mid-rail
+------------------------
+
+With ``nfet_01v8`` switches in the degeneration, the switch sources sit near 0.95 V and the largest
+code reached 0.23 of the gain that the resistors set. Native switches, twice as wide in the
+two-switch branches, bring the DAC within the pair's own ``2/gm``.
+
+Trip comparator load
+--------------------
+
+A PMOS mirror load tripped 230 ps after the ramp crossed ``th``. A current-source load the size of
+the tail never let ``ob`` fall and tripped 520 ps late. Half the tail current from a short PMOS and a
+low-Vt threshold inverter give 260 ps. This delay is common to both closes and does not move with
+the code, but the ramp is well past ``th`` at the trip.
+
+Time step
+---------
+
+With a 50 ps step limit the second close of a deck with constant inputs moved by up to 20 ps from
+cycle to cycle, and with the 20 ps pacing of the first bench the DC gamma of one code scattered by
+0.1. The measured cycles are now paced at 10 ps (``FINE_HZ``), which repeats within 0.5 ps.
+
+Averager read from the hold node
+--------------------------------
+
+Reading ``v1`` directly shares the sampling capacitor with the 100 fF hold node. The fraction of the
+error that reaches ``vavg`` in a cycle is at most 1/16 at any sampling capacitor, so a time constant
+of 8 cycles cannot be reached that way. The averager now reads ``v1a``, a unity-gain OTA copy of
+``v1``, and fast mode adds 125 fF to the 9 fF sampling capacitor.
+
+Followers and the sampler's reset
+---------------------------------
+
+First with unity-gain OTAs and then with native followers, ``v1b`` followed ``v1`` down during the
+sampler's reset before each close and had not recovered at the second close (0.03 V short after
+0.73 ns). ``th`` carried the rest of that dip, which depends on the previous cycle, so the sampled
+gain came out at 0.4 to 0.6 of the DC gain above code 8 (85% to 1369% error). Pair B's gate kicks
+also lifted ``vavgb``, which now has 1 pF. The ``v1b`` sink is now steered to VDD while clk1 is
+high, so ``v1b`` holds the last sample through the reset, and pair B runs at 200 uA into 2.8 kOhm so
+that ``th`` settles in about 100 ps.

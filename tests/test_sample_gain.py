@@ -1,0 +1,164 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import sample_gain  # noqa: E402
+
+VINTS = [0.6, 0.95, 1.3]
+BANDS = [0, 7, 15]
+
+
+def band_period(band, vint_index):
+    """Period grows by 6% a band code, frequency by 10% a vint step."""
+    return (1 + 0.06 * band) / (1.1e9 * [0.8, 0.9, 1.0][vint_index])
+
+
+def band_periods():
+    return np.array([[band_period(band, index) for index in range(3)] for band in BANDS])
+
+
+# BAND AND VINT
+
+def test_ring_settings_known_band_and_vint():
+    band, vint = sample_gain.ring_settings(band_periods(), BANDS, VINTS, [1 / band_period(5, 1)])[0]
+    assert band == 5
+    assert vint == pytest.approx(0.95)
+
+
+def test_ring_settings_interpolates_vint():
+    target = 1 / (0.5 * (band_period(9, 1) + band_period(9, 2)))
+    band, vint = sample_gain.ring_settings(band_periods(), BANDS, VINTS, [target])[0]
+    assert band == 8
+    assert 0.95 < vint < 1.3
+
+
+def test_ring_settings_slower_target_higher_band():
+    fast, slow = sample_gain.ring_settings(band_periods(), BANDS, VINTS, [1 / band_period(2, 1), 1 / band_period(12, 1)])
+    assert fast[0] == 2 and slow[0] == 12
+
+
+def test_ring_settings_out_of_reach_takes_nearest_end():
+    band, vint = sample_gain.ring_settings(band_periods(), BANDS, VINTS, [3e9])[0]
+    assert band == 0
+    assert vint == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("edit", ["shape", "rising", "nan", "vints"])
+def test_ring_settings_bad_curves(edit):
+    periods, vints = band_periods(), VINTS
+    if edit == "shape":
+        periods = periods[:2]
+    elif edit == "rising":
+        periods = periods[:, ::-1]
+    elif edit == "nan":
+        periods = periods.copy()
+        periods[1, 1] = np.nan
+    else:
+        vints = [0.6, 1.3, 0.95]
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.ring_settings(periods, BANDS, vints, [0.8e9])
+
+
+# BASE TRIM
+
+def test_best_trim_picks_smallest_worst_channel():
+    steps = np.arange(8) * 10e-12
+    errors = [steps - 35e-12, steps - 25e-12, steps - 42e-12]
+    code, worst = sample_gain.best_trim(errors)
+    assert code == 3
+    assert worst == pytest.approx(12e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_trim_either_channel_order(order):
+    errors = [np.arange(8) * 10e-12 - 70e-12, np.arange(8) * 20e-12 - 45e-12][::order]
+    code, worst = sample_gain.best_trim(errors)
+    assert code == 4
+    assert worst == pytest.approx(35e-12)
+
+
+def test_best_trim_sign_matters():
+    code, _ = sample_gain.best_trim([np.arange(8) * -10e-12 + 60e-12])
+    assert code == 6
+
+
+@pytest.mark.parametrize("errors", [[], [[0.0] * 7], [[0.0] * 7 + [np.nan]]])
+def test_best_trim_bad_input(errors):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.best_trim(errors)
+
+
+# AVERAGE
+
+@pytest.mark.parametrize("tau", [8.0, 100.0])
+def test_time_constant_known(tau):
+    values = 1.1 - 0.2 * np.exp(-np.arange(12) / tau)
+    assert sample_gain.time_constant(values[:-1], values[1:], 1.1) == pytest.approx(tau, rel=1e-6)
+
+
+def test_time_constant_from_above():
+    values = 0.7 + 0.2 * np.exp(-np.arange(10) / 8.0)
+    assert sample_gain.time_constant(values[:-1], values[1:], 0.7) == pytest.approx(8.0, rel=1e-6)
+
+
+def test_time_constant_moving_away_raises():
+    values = 1.1 - 0.2 * np.exp(np.arange(6) / 8.0)
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.time_constant(values[:-1], values[1:], 1.1)
+
+
+@pytest.mark.parametrize("before, after", [([0.9], [0.91]), ([0.9, 0.91], [0.91]), ([1.1, 1.1], [1.1, 1.1])])
+def test_time_constant_bad_input(before, after):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.time_constant(before, after, 1.1)
+
+
+# GAMMA
+
+def slope_rows(dt2dv1):
+    rows = []
+    for slope in dt2dv1:
+        for sign in (1, -1):
+            rows.append({"edge": 0.0, "t2": 1e-9 + slope * sign * sample_gain.DV1})
+    return rows
+
+
+def test_gamma_table_known_answer():
+    slopes = -np.linspace(0, 0.3e-9, 32)
+    gamma = sample_gain.gamma_table(slope_rows(slopes), 3e9)
+    assert gamma == pytest.approx(np.linspace(0, 0.9, 32))
+
+
+def test_gamma_table_sign():
+    gamma = sample_gain.gamma_table(slope_rows(np.full(32, 0.1e-9)), 3e9)
+    assert np.all(gamma < 0)
+
+
+def test_gamma_table_wrong_count():
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.gamma_table(slope_rows(np.zeros(31)), 3e9)
+
+
+def test_gamma_steps_near_tracking():
+    gamma = np.concatenate([np.linspace(0, 0.5, 16), 0.62 + 0.018 * np.arange(16)])
+    step, down = sample_gain.gamma_steps(gamma)
+    assert step == pytest.approx(0.018)
+    assert down == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gamma_steps_counts_falls(order):
+    gamma = np.array([0.5, 0.6, 0.58, 0.7, 0.72, 0.8])[::order]
+    step, down = sample_gain.gamma_steps(gamma)
+    assert step == pytest.approx(0.12)
+    assert down == (1 if order == 1 else 4)
+
+
+@pytest.mark.parametrize("gamma", [[0.7], [0.1, 0.2, 0.3], [0.6, np.nan, 0.7]])
+def test_gamma_steps_bad_input(gamma):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.gamma_steps(gamma)

@@ -47,6 +47,10 @@ READ_AFTER = 5e-9
 SCAN_POINTS = 4
 SECANT_STEPS = 4
 LOCK_TOLERANCE_V = 2e-3
+GUESS_SPAN = 60e-12
+TRIM_CODES = range(8)
+TRIM_START = 4
+TRIM_PROBE = 0
 
 
 class LoopError(RuntimeError):
@@ -196,6 +200,7 @@ def preset_vint(env, folder, band):
 def loop_deck(env, presets, edges, stop, closed):
     """The whole loop. With closed false the gain code is held at 0 and only the holds are read."""
     vdd = float(env["SIGNOFF_VDD"])
+    band_bits = " ".join(bits(presets["band"], 4))
     if closed:
         codes = "Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic"
         control = f"""save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
@@ -226,18 +231,19 @@ Cload clk_out 0 200f
 
 * BLOCKS
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
-Xvco vint vfine {' '.join(bits(presets['band'], 4))} p1 p2 p3 vdd 0 ring_vco
+Xvco vint vfine {band_bits} p1 p2 p3 vdd 0 ring_vco
 Xs1 p1 clk1 hold1 vdd 0 sampler
 Xs2 p1 clk2 hold2 vdd 0 sampler
-Xdl ref hold1 vavg vmid {' '.join(bits(DELAY_CODE, 4))} g0 g1 g2 g3 g4 clk1 clk2 nbias pbias vdd 0 delay_line
+Xdl ref hold1 vavg {' '.join(bits(DELAY_CODE, 4))} g0 g1 g2 g3 g4 {' '.join(bits(presets['trim'], 3))} 0
++ vint vfine {band_bits} v1b vavgb clk1 clk2 nbias pbias vdd 0 delay_line
 Xhb hold2 clk2 vfine nbias vdd 0 hold_buffer
 Xob p2 clk_out clk_div vdd 0 out_buffer
 Xdiv clk_div {' '.join(bits(N_DIV, 5))} div vdd 0 divider
 Xpfd ref div 0 nbias pbias vint vdd 0 pfd_cp
 * The window comparators strobe when sampler 2 closes, so their kickback lands after the trip decision.
 Xstrobe clk2 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
-Xhigh hold1 vavg vwp vwn strobe high vdd 0 strongarm
-Xlow vavg hold1 vwp vwn strobe low vdd 0 strongarm
+Xhigh v1b vavgb vwp vwn strobe high vdd 0 strongarm
+Xlow vavgb v1b vwp vwn strobe low vdd 0 strongarm
 {codes}
 
 * The ring is released from a forced state so that every run starts it on the same cycle.
@@ -260,23 +266,31 @@ def hold_values(env, folder, presets, first_edge, name):
     return found["hold1_end"], found["hold2_end"]
 
 
-def lock_crossing(sample, target, period, points=SCAN_POINTS, steps=SECANT_STEPS, tolerance=LOCK_TOLERANCE_V):
+def lock_crossing(sample, target, period, guess=None, points=SCAN_POINTS, steps=SECANT_STEPS,
+                  tolerance=LOCK_TOLERANCE_V):
     """Reference shift in [0, period) at which sampler 2 holds `target` on its rising branch.
 
     sample(shift) gives the second sample. Over one output period it is a sawtooth: it rises
     through the sampler's linear range with a later reference and wraps to the foot of the ramp at
-    the next ring edge. The scan brackets the rising crossing, and regula falsi closes in on it.
-    Returns the shift, the sample there and the slope dv/dshift.
+    the next ring edge. Two samples GUESS_SPAN either side of a guess, or else a scan of the whole
+    period, bracket the rising crossing, and regula falsi closes in on it. Returns the shift, the
+    sample there and the slope dv/dshift.
     """
-    shifts = [period * index / points for index in range(points)]
-    values = [sample(shift) for shift in shifts]
     bracket = None
-    for index in range(points):
-        low, high = index, (index + 1) % points
-        if values[low] < target <= values[high]:
-            upper = shifts[high] + (period if high == 0 else 0.0)
-            bracket = [(shifts[low], values[low]), (upper, values[high])]
-            break
+    if guess is not None:
+        shifts = [guess - GUESS_SPAN, guess + GUESS_SPAN]
+        values = [sample(shift % period) for shift in shifts]
+        if values[0] < target <= values[1]:
+            bracket = [(shifts[0], values[0]), (shifts[1], values[1])]
+    if bracket is None:
+        shifts = [period * index / points for index in range(points)]
+        values = [sample(shift) for shift in shifts]
+        for index in range(points):
+            low, high = index, (index + 1) % points
+            if values[low] < target <= values[high]:
+                upper = shifts[high] + (period if high == 0 else 0.0)
+                bracket = [(shifts[low], values[low]), (upper, values[high])]
+                break
     if bracket is None:
         raise LoopError(f"no reference shift brackets the lock sample {target:.3f} V: {values}")
 
@@ -294,26 +308,50 @@ def lock_crossing(sample, target, period, points=SCAN_POINTS, steps=SECANT_STEPS
     raise LoopError(f"the lock search ended {value - target:+.4f} V from the target after {steps} steps")
 
 
+def best_trim(offset, trim, per_code, codes=TRIM_CODES):
+    """Base trim code that brings v1 - v2 at lock nearest zero.
+
+    offset is v1 - v2 at lock with `trim`, and per_code the change of v2 at a fixed reference
+    shift for one trim code. Relocking with a code moves v1 by that change the other way.
+    """
+    if per_code == 0:
+        raise LoopError("the base trim does not move the second close")
+    return min(codes, key=lambda code: abs(offset - per_code * (code - trim)))
+
+
 def find_lock(env, folder, vdd, band, vint):
-    """Reference shift and hold presets of the locked loop at this corner.
+    """Reference shift, base trim and hold presets of the locked loop at this corner.
 
     At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
-    the first sample, which the base delay's error offsets from vmid by S eps. The gain code
-    is held at 0 here, so the second close does not depend on v1 - vavg.
+    the first sample, which the base delay's error offsets from v2 by S eps. The gain code
+    is held at 0 here, so the second close does not depend on v1 - vavg. The base trim is set as
+    cold start sets it, to bring v1 to v2.
     """
     vmid = vdd / 2
-    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid}
+    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START}
     count = iter(range(100))
     record = []
 
     def sample(shift):
         v1, v2 = hold_values(env, folder, presets, FIRST_EDGE + shift, f"lock_{next(count)}")
-        record.append((shift, v1, v2))
+        record.append((presets["trim"], shift, v1, v2))
         return v2
 
+    def first_sample(shift):
+        return next(entry[2] for entry in reversed(record)
+                    if entry[0] == presets["trim"] and abs(entry[1] - shift) < 1e-15)
+
     shift, v2, slope = lock_crossing(sample, vmid, T_OUT)
-    v1 = next(entry[1] for entry in reversed(record) if abs(entry[0] - shift) < 1e-15)
-    return {**presets, "shift": shift, "v1": v1, "v2": v2, "slope": slope, "passes": len(record)}
+    offset = first_sample(shift) - v2
+    presets["trim"] = TRIM_PROBE
+    per_code = (sample(shift) - v2) / (TRIM_PROBE - TRIM_START)
+    trim = best_trim(offset, TRIM_START, per_code)
+    presets["trim"] = trim
+    if trim != TRIM_START:
+        shift, v2, slope = lock_crossing(sample, vmid, T_OUT, guess=shift - per_code * (trim - TRIM_START) / slope)
+    v1 = first_sample(shift)
+    return {**presets, "shift": shift, "v1": v1, "v2": v2, "slope": slope, "passes": len(record),
+            "trim_step_ps": 1e12 * per_code / slope}
 
 
 NAMES = ["v(ref)", "v(p1)", "i(vdd)", "v(hold1)", "v(hold2)", "v(vavg)", "v(vfine)", "v(vint)", "v(clk_out)",
@@ -410,6 +448,8 @@ def main():
     print(f"band_preset = {band}")
     print(f"vint_preset = {vint:.4f}")
     print(f"v1_preset = {lock['v1']:.4f}")
+    print(f"base_trim_code = {lock['trim']}")
+    print(f"base_trim_step_ps = {lock['trim_step_ps']:.2f}")
     print(f"base_offset_mv = {1e3 * (lock['v1'] - lock['v2']):.2f}")
     print(f"base_delay_error_ps = {1e12 * (lock['v1'] - lock['v2']) / lock['slope']:.2f}")
     print(f"lock_search_runs = {lock['passes']}")

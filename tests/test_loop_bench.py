@@ -102,3 +102,33 @@ def test_environment_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(loop.LoopError, match="not run by signoff"):
         loop.environment()
+
+
+@pytest.mark.parametrize("lock_shift", [100e-12, 700e-12])
+def test_lock_crossing_uses_a_good_guess(lock_shift):
+    calls = []
+    sample = sawtooth(lock_shift)
+
+    def counted(shift):
+        calls.append(shift)
+        return sample(shift)
+
+    shift, _, _ = loop.lock_crossing(counted, 0.9, loop.T_OUT, guess=lock_shift + 20e-12)
+    assert abs(shift - lock_shift) < 1e-12
+    assert len(calls) <= 4
+
+
+def test_lock_crossing_scans_after_a_bad_guess():
+    shift, _, _ = loop.lock_crossing(sawtooth(300e-12), 0.9, loop.T_OUT, guess=800e-12)
+    assert abs(shift - 300e-12) < 1e-12
+
+
+@pytest.mark.parametrize("offset, per_code, expected", [
+    (0.0, 0.03, 4), (0.09, 0.03, 7), (-0.09, 0.03, 1), (0.09, -0.03, 1), (0.5, 0.03, 7), (-0.06, -0.03, 6)])
+def test_best_trim_cancels_the_offset(offset, per_code, expected):
+    assert loop.best_trim(offset, 4, per_code) == expected
+
+
+def test_best_trim_needs_a_working_trim():
+    with pytest.raises(loop.LoopError, match="does not move"):
+        loop.best_trim(0.05, 4, 0.0)

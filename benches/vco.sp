@@ -19,8 +19,9 @@ XRING vint vfine b0 b1 b2 b3 p1 p2 p3 vdd_ring 0 ring_vco
 XBUF p2 clk_out clk_div vdd_buf 0 out_buffer
 
 * SAMPLER REPLICA STAGES ON P1
-* Each copies the replica stage of the sampler with its starving gates on VDD. Its output r is
-* loaded by a ring-stage input as in the sampler, and rb by the steering gates (about 33 fF).
+* Each copies the replica stage of the sampler with its starving gates on VDD. Its output (rep1,
+* rep2) drives a ring-stage input as in the sampler, and the node after it carries an estimate of
+* the steering gates and wire (33 fF).
 XRP1 rep1 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRN1 rep1 p1 rsn1 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRC1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -63,9 +64,10 @@ echo "band vint_v f_ghz" > tuning.txt
 
 * BAND AND VINT SWEEP
 * Each run settles for 0.5 ns and 1.5 periods of the guessed frequency, then looks for four rising
-* edges within 5 periods, at 50 steps a period. The guess starts high and is divided by 3 when
-* fewer edges are seen. It then follows the last result, 5% up for the next vint and 15% down for
-* the next band, because frequency rises with vint and falls with the band.
+* edges within 5 periods. The guess starts high and is divided by 3 when fewer edges are seen. It
+* then follows the last result, 5% up for the next vint and 15% down for the next band, because
+* frequency rises with vint and falls with the band. A guess normally stays within 0.83 to 1.25 times
+* the frequency, so 60 steps a guessed period give at least 50 a real one.
 let fguess = 3
 let code = 0
 while code < 16
@@ -98,7 +100,7 @@ while code < 16
       let period = 1e-9/fguess
       let tskip = 0.5e-9 + 1.5*period
       let tstop = tskip + 5*period
-      let tstep = period/50
+      let tstep = period/60
       tran $&tstep $&tstop 0 $&tstep
       let half = v(vdd_ring)[0]/2
       let x = v(p1) - half

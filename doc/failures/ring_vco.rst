@@ -98,7 +98,7 @@ and 13.9 MHz/V at ss and -40 C, where 1 GHz sits at vint = 1.01 V.
 Bench time
 ----------
 
-The first-cut sweep ran nine vint points per band in a fixed 12 ns window at 15 ps steps and took
-2 min 20 s of CPU at tt, close to the 3 minute limit. Each sweep run now lasts 0.5 ns and 6.5 periods
-of a frequency guessed from the last result, at 60 steps a guessed period, over five vint points. The vco bench
-takes 1 to 1.75 minutes of CPU a corner, depending on the load on the machine.
+The first-cut sweep ran nine vint points per band in a fixed 12 ns window at 15 ps steps and took 2
+min 20 s of CPU at tt, close to the 3 minute limit. Each sweep run now lasts 0.5 ns and 6.5 periods
+of a frequency guessed from the last result, at 60 steps a guessed period, over five vint points.
+The vco bench takes 1 to 1.75 minutes of CPU a corner, depending on the load on the machine.

@@ -11,7 +11,7 @@ XMP1 p1 p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN1 p1 p3 sn1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC1 sn1 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK1 sn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF1 sn1 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.4x mirror of the fine bias: K_fine 18 to 31 MHz/V at 1 GHz
+XNF1 sn1 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x mirror of the fine bias: K_fine 25 MHz/V at 1 GHz at tt
 XC10 p1 m10 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS10 m10 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC11 p1 m11 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -27,7 +27,7 @@ XMP2 p2 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN2 p2 p1 sn2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC2 sn2 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK2 sn2 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF2 sn2 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.4x mirror of the fine bias: K_fine 18 to 31 MHz/V at 1 GHz
+XNF2 sn2 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x mirror of the fine bias: K_fine 25 MHz/V at 1 GHz at tt
 XC20 p2 m20 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS20 m20 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC21 p2 m21 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -43,7 +43,7 @@ XMP3 p3 p2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN3 p3 p2 sn3 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC3 sn3 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK3 sn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF3 sn3 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.4x mirror of the fine bias: K_fine 18 to 31 MHz/V at 1 GHz
+XNF3 sn3 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x mirror of the fine bias: K_fine 25 MHz/V at 1 GHz at tt
 XC30 p3 m30 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS30 m30 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC31 p3 m31 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit

@@ -92,8 +92,17 @@ ff), close to the 40 MHz/V limit. In the next band up, where 1 GHz needs high vi
 16 MHz/V (band 3 at 1.10 V at tt). The starving stack's conductance saturates at high vint, so both
 gains fall there, and K_fine tracks K_coarse within about 20%. A wider fine diode with the same ratio
 (lower overdrive on the fine devices) raised both ends by 14 to 19% and did not flatten the gain.
-The mirror is now 2.4x. K_fine at 1 GHz is 31.1 MHz/V at tt, 30.4 MHz/V at ss and 18.5 MHz/V at ff,
-and 13.9 MHz/V at ss and -40 C, where 1 GHz sits at vint = 1.01 V.
+A 2.4x mirror gave 31, 30 and 19 MHz/V at tt, ss and ff on the bench.
+
+The band search picks the fastest band whose bottom lies below the target, so N = 20 can lock near
+the bottom of a band, where the low-Vt coarse device is barely on and the fine current is the largest
+share of the starving current. At ff that is band 4 at vint = 0.61 V, where a scratch run gave
+44 MHz/V with the 2.4x mirror. The mirror is now 2x. K_fine at 1 GHz is 25.5 MHz/V at tt, 24.7 MHz/V
+at ss and 15.3 MHz/V at ff on the bench, 36 MHz/V in band 4 at ff (scratch), and 11.3 MHz/V at ss
+and -40 C, where the bench takes band 2 at vint = 1.01 V. The gain still varies about 4x with vint
+along the S-shaped tuning curve. Band 3 at tt reaches 1 GHz only at 1.18 V and gives 9.1 MHz/V there
+(scratch). The search never picks it for N = 20 because band 2's bottom lies at 0.87 GHz, but this
+point is below the 10 MHz/V bound and stays open until the fine gain is flattened.
 
 Bench time
 ----------

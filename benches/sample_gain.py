@@ -202,31 +202,16 @@ Vfine vfine 0 {VFINE}
 
 
 def ring_stage(index, inp, out):
-    return f"""XMP{index} {out} {inp} VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMN{index} {out} {inp} sn{index} 0 sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNC{index} sn{index} vint 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XNK{index} sn{index} VDD 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNF{index} sn{index} nfine 0 0 sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XC{index}0 {out} m{index}0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.55
-XS{index}0 m{index}0 b0 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC{index}1 {out} m{index}1 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=3.25
-XS{index}1 m{index}1 b1 0 0 sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XC{index}2 {out} m{index}2 sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.25
-XS{index}2 m{index}2 b2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC{index}3 {out} m{index}3 sky130_fd_pr__cap_mim_m3_1 W=3.15 L=6.65
-XS{index}3 m{index}3 b3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CW{index} {out} 0 2f
-"""
+    """The delay line's copy of a ring stage, so the bench's edge follows the ring that it copies."""
+    return f"XRS{index} {inp} {out} vint nfine b0 b1 b2 b3 VDD 0 delay_line_stage\n"
 
 
-P2_LOAD = """XLP p2x p2 VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XLN p2x p2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
+P2_LOAD = "XLP p2 p2x VDD 0 delay_line_load\n"
 
 
 def replica_edge(edges, vdd):
     return f"""* REPLICA RING EDGE
-* Stages 1 and 2 of ring_vco at the ring's controls. Stage 1 turns an exact 1 GHz pulse train into
+* Two ring stages at the ring's controls. Stage 1 turns an exact 1 GHz pulse train into
 * p1. Stage 2 loads p1 as in the ring and drives the out_buffer input that p2 sees there. The
 * train runs in bursts around each reference edge, because outside the sampling windows the
 * samplers' steering is off and nothing depends on p1.
@@ -442,7 +427,7 @@ def reference_edges(phase, offsets, period=T_REF):
 # The samplers' and the output buffer's inputs load p1 and p2 as in the loop, as in the band search.
 RING_LOADS = """XLA p1 la VDD 0 delay_line_load
 XLB p1 lb VDD 0 delay_line_load
-XLC p2 lc VDD 0 delay_line_load wn=2
+XLC p2 lc VDD 0 delay_line_load
 """
 BASE_VECTORS = ["p1", "clk1", "clk2"]
 
@@ -461,7 +446,7 @@ def search_deck(env, bands, vints):
             lines += [f"XR{tag} vi{index} vfine {bits} p{tag} q{tag} r{tag} VDD 0 ring_vco",
                       f"XLA{tag} p{tag} la{tag} VDD 0 delay_line_load",
                       f"XLB{tag} p{tag} lb{tag} VDD 0 delay_line_load",
-                      f"XLC{tag} q{tag} lc{tag} VDD 0 delay_line_load wn=2"]
+                      f"XLC{tag} q{tag} lc{tag} VDD 0 delay_line_load"]
     sources = "\n".join(f"Vi{index} vi{index} 0 {vint}" for index, vint in enumerate(vints))
     tags = [f"{band}_{index}" for band in bands for index in range(len(vints))]
     saved = " ".join(f"v(p{tag})" for tag in tags)
@@ -876,61 +861,74 @@ def clock_widths(data, edges, vdd):
     return np.mean(widths, axis=0)
 
 
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-
+def gain_bench(env, folder, vdd):
     # Two ngspice runs at a time: the probe sets the phase, vavg and pacing of the later runs.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        search = pool.submit(run_search, env, folder, vdd)
         probe = pool.submit(run_probe, env, folder, vdd)
         ring = pool.submit(run_ring, env, folder, vdd)
         phase, vavg, timing = probe.result()
         gains = [pool.submit(run_gain, env, folder, vdd, phase, vavg, timing, part) for part in (0, 1)]
         slope = pool.submit(run_slope, env, folder, vdd, vavg, timing)
-        offset = pool.submit(run_offset, env, folder, vdd, phase, vavg, timing)
         w0 = pool.submit(run_w0, env, folder, vdd, timing)
-        settings = search.result()
-        bases = [pool.submit(run_base, env, folder, vdd, channel, band, vint)
-                 for channel, (band, vint) in zip(BASE_CHANNELS, settings)]
-        average = pool.submit(run_average, env, folder, vdd)
+        offset = pool.submit(run_offset, env, folder, vdd, phase, vavg, timing)
         parts = [future.result() for future in gains]
         pairs = [None] * (2 * len(CODES))
         for part, (rows, _) in enumerate(parts):
             for index, code in enumerate(CODES[part::2]):
                 pairs[2 * code:2 * code + 2] = rows[2 * index:2 * index + 2]
-        replica = parts[0][1]
         slope_rows, ramp_slope, trip_delay = slope.result()
         w0_rows, code_step, widths = w0.result()
-        values, gamma, dvdtheta, predicted = figures(ring.result(), vavg, pairs, replica, slope_rows,
+        values, gamma, dvdtheta, predicted = figures(ring.result(), vavg, pairs, parts[0][1], slope_rows,
                                                      ramp_slope, trip_delay, w0_rows, offset.result())
-        base = [future.result() for future in bases]
-        tau_normal, tau_fast = average.result()
-
-    errors = [errors for errors, _, _ in base]
-    trim, worst = best_trim(errors)
     values["clk1_width_ps"] = widths[0] * 1e12
     values["clk2_width_ps"] = widths[1] * 1e12
     values["delay_code_step_ps"] = code_step * 1e12
-    values["base_trim_code"] = trim
-    values["base_delay_error_max_ps"] = worst * 1e12
-    values["base_trim_step_ps"] = float(np.mean(np.diff(errors[-1]))) * 1e12
-    values["base_channels_off_target"] = sum(off for _, _, off in base)
-    for channel, (band, vint), (channel_errors, period, _) in zip(BASE_CHANNELS, settings, base):
-        values[f"eps_n{channel}_ps"] = channel_errors[trim] * 1e12
-        values[f"ring_n{channel}_ghz"] = 1e-9 / period
-        values[f"band_n{channel}"] = band
-        values[f"vint_n{channel}_v"] = vint
-    values["vavg_tau_cycles"] = tau_normal
-    values["vavg_tau_fast_cycles"] = tau_fast
-
     with open(folder / "gain_codes.csv", "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(["code", "gamma_dc", "dvdtheta_v_rad", "predicted_v_rad"])
         for code in CODES:
             writer.writerow([code, f"{gamma[code]:.5f}", f"{dvdtheta[code]:.5f}", f"{predicted[code]:.5f}"])
-    for name, value in values.items():
+    return values
+
+
+def base_bench(env, folder, vdd):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        search = pool.submit(run_search, env, folder, vdd)
+        average = pool.submit(run_average, env, folder, vdd)
+        settings = search.result()
+        bases = [pool.submit(run_base, env, folder, vdd, channel, band, vint)
+                 for channel, (band, vint) in zip(BASE_CHANNELS, settings)]
+        base = [future.result() for future in bases]
+        tau_normal, tau_fast = average.result()
+
+    errors = [errors for errors, _, _ in base]
+    trim, worst = best_trim(errors)
+    values = {
+        "base_trim_code": trim,
+        "base_delay_error_max_ps": worst * 1e12,
+        "base_trim_step_ps": float(np.mean(np.diff(errors[-1]))) * 1e12,
+        "base_channels_off_target": sum(off for _, _, off in base),
+    }
+    for channel, (band, vint), (channel_errors, period, _) in zip(BASE_CHANNELS, settings, base):
+        values[f"eps_n{channel}_ps"] = channel_errors[trim] * 1e12
+        values[f"eps_n{channel}_trim0_ps"] = channel_errors[0] * 1e12
+        values[f"ring_n{channel}_ghz"] = 1e-9 / period
+        values[f"band_n{channel}"] = band
+        values[f"vint_n{channel}_v"] = vint
+    values["vavg_tau_cycles"] = tau_normal
+    values["vavg_tau_fast_cycles"] = tau_fast
+    return values
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    modes = {"gain": gain_bench, "base": base_bench}
+    mode = sys.argv[1] if len(sys.argv) > 1 else "gain"
+    if mode not in modes:
+        raise BenchError(f"unknown mode {mode!r}, expected one of {', '.join(modes)}")
+    for name, value in modes[mode](env, folder, vdd).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -7,27 +7,27 @@ XC out VSS sky130_fd_pr__cap_mim_m3_1 W={c} L={c} $ sets the delay with the sour
 
 .subckt delay_line_stage in out vint nfine b0 b1 b2 b3 VDD VSS
 * Copy of one ring_vco stage with its band capacitors, so a stage delay follows the ring over band, vint and vfine.
-XMP out in VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring stage pull-up
-XMN out in sn VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage pull-down
+XMP out in VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ring stage pull-up
+XMN out in sn VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage pull-down
 XNC sn vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring coarse starving device on vint
 XNK sn VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring always-on starving device
-XNF sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ring fine starving device
-XC0 out m0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.55 $ ring band unit
-XS0 m0 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring band switch
-XC1 out m1 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=3.25 $ ring band 2x unit
-XS1 m1 b1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ ring band switch
-XC2 out m2 sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.25 $ ring band 4x unit
-XS2 m2 b2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring band switch
-XC3 out m3 sky130_fd_pr__cap_mim_m3_1 W=3.15 L=6.65 $ ring band 8x unit
-XS3 m3 b3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring band switch
+XNF sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring fine starving device
+XC0 out m0 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ ring band unit
+XS0 m0 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ ring band switch
+XC1 out m1 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ ring band 2x unit
+XS1 m1 b1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring band switch
+XC2 out m2 sky130_fd_pr__cap_mim_m3_1 W=4.75 L=4.75 $ ring band 4x unit
+XS2 m2 b2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring band switch
+XC3 out m3 sky130_fd_pr__cap_mim_m3_1 W=6.78 L=6.78 $ ring band 8x unit
+XS3 m3 b3 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ring band switch
 CW out VSS 2f $ wire estimate
 .ends delay_line_stage
 
-.subckt delay_line_load in outb VDD VSS wn=3
-XP out in VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ input of a sampler replica or the output buffer
-XN out in VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.3 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ same NMOS as that input
-XLP outb out VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ next input, for the Miller charge
-XLN outb out VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ next input
+.subckt delay_line_load in outb VDD VSS
+XP out in VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ring-stage input of a sampler replica or the output buffer
+XN out in VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same NMOS as that input
+XLP outb out VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ next input, for the Miller charge
+XLN outb out VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ next input
 CW out VSS 2f $ wire estimate
 .ends delay_line_load
 
@@ -47,8 +47,8 @@ CW3 tail VSS 1f $ wire estimate
 * Both closes use this ramp and trip comparator, so their delays are common to clk1 and clk2.
 
 * START AND WINDOW
-XSP sx start VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring-stage input: start sees the load of a ring node
-XSN sx start VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring-stage input
+XSP sx start VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ring-stage input: start sees the load of a ring node
+XSN sx start VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring-stage input
 XS1 sx VSS VSS VDD VDD sy sky130_fd_sc_hd__inv_2
 XS2 sy VSS VSS VDD VDD sz sky130_fd_sc_hd__inv_2
 XW window VSS VSS VDD VDD wn sky130_fd_sc_hd__inv_1
@@ -125,10 +125,10 @@ XR5 r4 r5 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
 XR6 r5 r6 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
 XL1A r1 l1a VDD VSS delay_line_load $ the two samplers on p1
 XL1B r1 l1b VDD VSS delay_line_load
-XL2 r2 l2 VDD VSS delay_line_load wn=2 $ the output buffer on p2
+XL2 r2 l2 VDD VSS delay_line_load $ the output buffer on p2
 XL4A r4 w2 VDD VSS delay_line_load $ its second output opens the clk2 window
 XL4B r4 l4b VDD VSS delay_line_load
-XL5 r5 l5 VDD VSS delay_line_load wn=2
+XL5 r5 l5 VDD VSS delay_line_load
 
 * BASE TRIM
 * A fixed 5.8 units on s1a put code 4 of the trim on r3 near the ring period at tt, so the trim reaches either side.
@@ -142,87 +142,99 @@ XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=6.5 $ 5.8 units
 XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ always on, copies the trim switches
 
 * FIRST SAMPLE AND AVERAGE BUFFERS
-* Native followers keep v1b and vavgb near the level of v1, so the StrongARM inputs and pair B work
-* there. They pull up hard, so v1b is back from the sampler's reset dip well before the second close.
-* While clk1 is high the sampler resets v1 to 0 V. The v1b sink is steered to VDD then, so v1b holds
-* the last sample through the reset instead of following it down, and pair B and th never see the dip.
-XF1 VDD v1 v1b VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ v1 sees about 10 fF
-XF1S fs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 300 uA: falls 1.5 V/ns into 200 fF
-XF1A v1b clk1b fs1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink on while v1 holds
-XF1D VDD clk1 fs1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink to VDD while sampler 1 tracks
+* Native followers keep their copies near the level of v1, where the StrongARM inputs and pair B work.
+* Pair B has its own pair (v1g, vavgg), so the comparator inputs on v1b and vavgb do not slow it.
+* While clk1 is high the sampler resets v1 to 0 V. The v1 sinks are steered to VDD then, so v1g and
+* v1b hold the last sample through the reset instead of following it down.
 XF1I clk1 VSS VSS VDD VDD clk1b sky130_fd_sc_hd__inv_1
-XF2 VDD vavg vavgb VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XF1
-XF2S fs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to XF1S
-XF2A vavgb VDD fs2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matched to XF1A
-XFB vavgb VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: the follower only sinks 150 uA, and pair B's gate kicks would lift vavgb
+XF1 VDD v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ v1 sees about 15 fF
+XF1S fs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 600 uA: v1g settles within 0.5 ns of clk1 into 60 fF of pair B
+XF1A v1g clk1b fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink on while v1 holds
+XF1D VDD clk1 fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink to VDD while sampler 1 tracks
+XF2 VDD vavg vavgg VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XF1
+XF2S fs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XF1S
+XF2A vavgg VDD fs2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ always on, matched to XF1A
+XF2C vavgg VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: the follower sinks less than it sources, and pair B's gate kicks would lift vavgg
+XF3 VDD v1 v1b VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy for the comparators
+XF3S fs3 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 300 uA into 150 fF of StrongARM inputs
+XF3A v1b clk1b fs3 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink on while v1 holds
+XF3D VDD clk1 fs3 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink to VDD while sampler 1 tracks
+XF4 VDD vavg vavgb VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XF3
+XF4S fs4 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to XF3S
+XF4A vavgb VDD fs4 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matched to XF3A
+XF4C vavgb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.5 pF takes the strobe kicks of the comparators
 XFA v1 v1a nbias VDD VSS delay_line_follower
 CW13 v1b VSS 3f $ wire estimate
 CW14 vavgb VSS 3f $ wire estimate
+CW15 v1g VSS 3f $ wire estimate
+CW16 vavgg VSS 3f $ wire estimate
 
 * GAIN PAIR
-* th = th0 + g (v1b - vavgb), and the falling ramp meets a higher th earlier. At v1b = vavgb no current flows in the degeneration, so th equals th0
+* th = th0 + g (v1g - vavgg), and the falling ramp meets a higher th earlier. At v1g = vavgg no current
+* flows in the degeneration, so th equals th0
 * at every code and the second close at v1 = vavg does not move with the code.
-XGB1 gx v1b gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1b leave the tails 0.9 V
-XGB2 th vavgb gs2 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B, average side
+XGB1 gx v1g gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1b leave the tails 0.9 V
+XGB2 th vavgg gs2 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B, average side
 XGT1 gs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
 XGT2 gs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
-XRL1A VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ four in parallel: 2.8 kOhm, th near VDD - 0.55 V and settling in 100 ps
-XRL1B VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
-XRL1C VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
-XRL1D VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
-XRL2A VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
-XRL2B VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
-XRL2C VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
-XRL2D VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load, average side
+XRL1A VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ four in parallel: 2.5 kOhm, th near VDD - 0.5 V and settling in 100 ps
+XRL1B VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
+XRL1C VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
+XRL1D VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
+XRL2A VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
+XRL2B VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
+XRL2C VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
+XRL2D VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
 CW4 th VSS 2f $ wire estimate
 CW5 gx VSS 2f $ wire estimate
 CW6 gs1 VSS 2f $ wire estimate
 CW7 gs2 VSS 2f $ wire estimate
 
 * ZERO-GAIN COPY
-XGB0 th0 vavgb gs0 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one side of pair B with no degeneration
+XGB0 th0 vavgg gs0 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one side of pair B with no degeneration
 XGT0 gs0 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
-XRL0A VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
-XRL0B VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
-XRL0C VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
-XRL0D VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.56 $ load
+XRL0A VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
+XRL0B VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
+XRL0C VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
+XRL0D VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 CW8 th0 VSS 2f $ wire estimate
 CW9 gs0 VSS 2f $ wire estimate
 
 * GAIN DAC
 * Bits 0 to 3 weigh twice as much while g4 is low, so codes 0 to 15 step twice as far as codes 16 to 31.
-* Each unit is split around its switch, which keeps the switch near the middle of the two sources.
+* Each switch sits at gs1, where its gate capacitance meets a low impedance. Placed between the
+* resistor halves it formed a 100 to 200 ps RC that slowed bits 0 to 3 at the second close.
 XG4B g4 VSS VSS VDD VDD g4b sky130_fd_sc_hd__inv_1
-XD0R1 gs1 d0a VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ 151 kOhm unit
-XD0S d0a g0 d0b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XD0S gs1 g0 d0a VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XD0R1 d0a d0b VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ 151 kOhm unit
 XD0R2 d0b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ other half
-XE0R1 gs1 e0a VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ coarse share of bit 0
-XE0S e0a g0 e0m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
-XE0T e0m g4b e0b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
+XE0S gs1 g0 e0m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XE0T e0m g4b e0a VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
+XE0R1 e0a e0b VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ coarse share of bit 0
 XE0R2 e0b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.2 $ other half
-XD1R1 gs1 d1a VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ 2 units
-XD1S d1a g1 d1b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XD1S gs1 g1 d1a VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XD1R1 d1a d1b VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ 2 units
 XD1R2 d1b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ other half
-XE1R1 gs1 e1a VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ coarse share of bit 1
-XE1S e1a g1 e1m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
-XE1T e1m g4b e1b VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
+XE1S gs1 g1 e1m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
+XE1T e1m g4b e1a VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
+XE1R1 e1a e1b VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ coarse share of bit 1
 XE1R2 e1b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ other half
-XD2R1 gs1 d2a VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ 4 units
-XD2S d2a g2 d2b VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on under 1% of the branch
+XD2S gs1 g2 d2a VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on under 1% of the branch
+XD2R1 d2a d2b VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ 4 units
 XD2R2 d2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
-XE2R1 gs1 e2a VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ coarse share of bit 2
-XE2S e2a g2 e2m VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series: twice as wide
-XE2T e2m g4b e2b VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ off while g4 is high
+XE2S gs1 g2 e2m VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series: twice as wide
+XE2T e2m g4b e2a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ off while g4 is high
+XE2R1 e2a e2b VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ coarse share of bit 2
 XE2R2 e2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
-XD3R1 gs1 d3a VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ 8 units
-XD3S d3a g3 d3b VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ R_on under 1% of the branch
+XD3S gs1 g3 d3a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ R_on under 1% of the branch
+XD3R1 d3a d3b VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ 8 units
 XD3R2 d3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
-XE3R1 gs1 e3a VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ coarse share of bit 3
-XE3S e3a g3 e3m VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ two in series: twice as wide
-XE3T e3m g4b e3b VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ off while g4 is high
+XE3S gs1 g3 e3m VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ two in series: twice as wide
+XE3T e3m g4b e3a VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ off while g4 is high
+XE3R1 e3a e3b VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ coarse share of bit 3
 XE3R2 e3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
-XD4R1 gs1 d4a VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ 31 units: code 16 one fine step above code 15
-XD4S d4a g4 d4b VSS sky130_fd_pr__nfet_03v3_nvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ R_on under 2% of the branch
+XD4S gs1 g4 d4a VSS sky130_fd_pr__nfet_03v3_nvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ R_on under 2% of the branch
+XD4R1 d4a d4b VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ 31 units: code 16 one fine step above code 15
 XD4R2 d4b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ other half
 
 * RAMPS AND TRIP COMPARATORS

@@ -323,34 +323,39 @@ def find_lock(env, folder, vdd, band, vint):
     """Reference shift, base trim and hold presets of the locked loop at this corner.
 
     At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
-    the first sample, which the base delay's error offsets from v2 by S eps. The gain code
-    is held at 0 here, so the second close does not depend on v1 - vavg. The base trim is set as
-    cold start sets it, to bring v1 to v2.
+    the first sample, which the base delay's error offsets from v2 by S eps. The search runs on
+    the first sample, which depends on neither the gain pair nor the trim: with v1 at vavg the
+    second close sits at its base delay whatever the gain code. The base trim is then set as cold
+    start sets it, to bring v2 to v1, and the lock shift follows from the remaining offset.
     """
     vmid = vdd / 2
     presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START}
     count = iter(range(100))
     record = []
 
-    def sample(shift):
+    def holds(shift):
         v1, v2 = hold_values(env, folder, presets, FIRST_EDGE + shift, f"lock_{next(count)}")
-        record.append((presets["trim"], shift, v1, v2))
-        return v2
+        record.append((dict(presets), shift, v1, v2))
+        return v1, v2
 
-    def first_sample(shift):
-        return next(entry[2] for entry in reversed(record)
-                    if entry[0] == presets["trim"] and abs(entry[1] - shift) < 1e-15)
-
-    shift, v2, slope = lock_crossing(sample, vmid, T_OUT)
-    offset = first_sample(shift) - v2
+    shift, v1, slope = lock_crossing(lambda shift: holds(shift)[0], vmid, T_OUT)
+    v2 = record[-1][3]
     presets["trim"] = TRIM_PROBE
-    per_code = (sample(shift) - v2) / (TRIM_PROBE - TRIM_START)
-    trim = best_trim(offset, TRIM_START, per_code)
+    per_code = (holds(shift)[1] - v2) / (TRIM_PROBE - TRIM_START)
+    trim = best_trim(v1 - v2, TRIM_START, per_code)
     presets["trim"] = trim
-    if trim != TRIM_START:
-        shift, v2, slope = lock_crossing(sample, vmid, T_OUT, guess=shift - per_code * (trim - TRIM_START) / slope)
-    v1 = first_sample(shift)
-    return {**presets, "shift": shift, "v1": v1, "v2": v2, "slope": slope, "passes": len(record),
+    v2 = v2 + per_code * (trim - TRIM_START)
+
+    # With the loop's gain code acting, vavg must sit at the lock's own first sample.
+    for _ in range(SECANT_STEPS):
+        shift = shift + (vmid - v2) / slope
+        presets["v1"] = v1 + (vmid - v2)
+        v1, v2 = holds(shift % T_OUT)
+        if abs(v2 - vmid) <= LOCK_TOLERANCE_V:
+            break
+    else:
+        raise LoopError(f"the lock presets leave v2 {v2 - vmid:+.4f} V from vmid")
+    return {**presets, "shift": shift % T_OUT, "v1": v1, "v2": v2, "slope": slope, "passes": len(record),
             "trim_step_ps": 1e12 * per_code / slope}
 
 

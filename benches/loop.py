@@ -27,6 +27,7 @@ STEP_PI4 = T_OUT / 8
 STEP_PI2 = T_OUT / 4
 LAST = 10
 REF_EDGE_S = 100e-12
+REF_START_FALL = 0.5e-9
 REF_SOURCE_OHM = 50
 
 # PRESETS
@@ -95,8 +96,12 @@ def reference_edges(first, cycles, steps):
 
 
 def reference_pwl(vdd, edges):
-    """The reference through its edges at 10-90 of REF_EDGE_S, each high for half a period."""
-    points = [(0.0, 0.0)]
+    """The reference through its edges at 10-90 of REF_EDGE_S, each high for half a period.
+
+    The reference starts high and falls once before the first edge, because the delay line sets
+    its windows up while the reference is low and its first cycle from power-up closes late.
+    """
+    points = [(0.0, vdd), (REF_START_FALL, vdd), (REF_START_FALL + REF_EDGE_S, 0.0)]
     for edge in edges:
         start = edge - REF_EDGE_S / 2
         points += [(start, 0.0), (start + REF_EDGE_S, vdd),

@@ -34,7 +34,8 @@ def test_reference_falls_half_a_period_later():
     time, value = pwl_waveform(loop.reference_pwl(1.8, loop.reference_edges(1e-9, 2, {})))
     rises = measure.crossings(time, value, 0.9, "rise")
     falls = measure.crossings(time, value, 0.9, "fall")
-    np.testing.assert_allclose(falls - rises, loop.T_REF / 2, atol=1e-15)
+    assert value[0] == 1.8 and falls[0] < 1e-9
+    np.testing.assert_allclose(falls[1:] - rises, loop.T_REF / 2, atol=1e-15)
 
 
 def ring_bottoms(slowest_above):

@@ -2,32 +2,35 @@
 
 * TAIL BIAS
 XRT VDD nt VSS sky130_fd_pr__res_high_po_0p35 L=200 $ about 5 uA into the tail reference
-XMT0 nt nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail reference, unit mirror size
+XMT0 nt nt VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ quarter of a tail
 
 * INPUT PAIRS
+* Each pair takes one input and one reference, so at the trip point both pairs carry the same
+* differential, which is the common-mode difference of the inputs and the references and not the
+* threshold. The match of the two tails then hardly moves the threshold.
 * The tails stay on through reset, so the tail nodes hold still at the strobe and the input gates see no source step.
-XMSA ta nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, 32 um2 so both pairs get the same current
-XMSB tb nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, 32 um2 so both pairs get the same current
-XM1 xa inp ta VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 each for matching
-XM2 xb inn ta VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 each for matching
-XM3 xa refn tb VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 each for matching
-XM4 xb refp tb VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 each for matching
+XMSA ta nt VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 20 uA at low overdrive for headroom, long for output resistance
+XMSB tb nt VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 20 uA at low overdrive for headroom, long for output resistance
+XM1 xa inp ta VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
+XM4 xb refp ta VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
+XM3 xa refn tb VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
+XM2 xb inn tb VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
 
 * CASCODES
 XMCA da VDD xa VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the input drains below VDD - VT
 XMCB db VDD xb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the input drains below VDD - VT
 
 * LATCH
-XMNA outa outb da VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.3 keeps the latch offset small
-XMNB outb outa db VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.3 keeps the latch offset small
-XMPA outa outb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.3 keeps the latch offset small
-XMPB outb outa VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.3 keeps the latch offset small
+XMNA outa outb da VSS sky130_fd_pr__nfet_01v8 W=3 L=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.8 um2: the pairs give the latch a gain of only about 5
+XMNB outb outa db VSS sky130_fd_pr__nfet_01v8 W=3 L=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.8 um2: the pairs give the latch a gain of only about 5
+XMPA outa outb VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.8 um2, as the NMOS
+XMPB outb outa VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.8 um2, as the NMOS
 
 * RESET
 XMRA outa strobe VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within the low phase
 XMRB outb strobe VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within the low phase
-XMRC da strobe VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the 20 uA tail current in reset
-XMRD db strobe VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the 20 uA tail current in reset
+XMRC da strobe VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 20 uA, 10 uA from each pair, in reset
+XMRD db strobe VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 20 uA, 10 uA from each pair, in reset
 
 * SR LATCH
 * Inverters give both latch outputs the same load whatever the stored state, which avoids hysteresis.

@@ -19,60 +19,66 @@ Xbref nref 0 0 VDD VDD ref sky130_fd_sc_hd__clkinv_2
 
 * DIVIDER CLOCKS
 * The div edge trails ref by the named offset (negative: div leads).
-.param tin=0.5n tlag=2n tlead=-2n tbig=6n
-Vdin sdin 0 PULSE({vdd} 0 {10n+tin} 100p 100p 9.9n 20n)
+.param tlag=3n tlead=-3n tlag2=3.5n tlead2=-3.5n
 Vdlag sdlag 0 PULSE({vdd} 0 {10n+tlag} 100p 100p 9.9n 20n)
 Vdlead sdlead 0 PULSE({vdd} 0 {10n+tlead} 100p 100p 9.9n 20n)
-Vdup sdup 0 PULSE({vdd} 0 {10n+tbig} 100p 100p 9.9n 20n)
-Vddn sddn 0 PULSE({vdd} 0 {10n-tbig} 100p 100p 9.9n 20n)
-Rdin sdin ndin 100
+Vdlag2 sdlag2 0 PULSE({vdd} 0 {10n+tlag2} 100p 100p 9.9n 20n)
+Vdlead2 sdlead2 0 PULSE({vdd} 0 {10n+tlead2} 100p 100p 9.9n 20n)
 Rdlag sdlag ndlag 100
 Rdlead sdlead ndlead 100
-Rdup sdup ndup 100
-Rddn sddn nddn 100
-Xbin ndin 0 0 VDD VDD din sky130_fd_sc_hd__clkinv_2
+Rdlag2 sdlag2 ndlag2 100
+Rdlead2 sdlead2 ndlead2 100
 Xblag ndlag 0 0 VDD VDD dlag sky130_fd_sc_hd__clkinv_2
 Xblead ndlead 0 0 VDD VDD dlead sky130_fd_sc_hd__clkinv_2
-Xbup ndup 0 0 VDD VDD dup sky130_fd_sc_hd__clkinv_2
-Xbdn nddn 0 0 VDD VDD ddn sky130_fd_sc_hd__clkinv_2
+Xblag2 ndlag2 0 0 VDD VDD dlag2 sky130_fd_sc_hd__clkinv_2
+Xblead2 ndlead2 0 0 VDD VDD dlead2 sky130_fd_sc_hd__clkinv_2
 
 * PUMPS WITH VINT HELD AT 0.9 V
-Xin ref din VDD nbias pbias vin VDD 0 pfd_cp
 Xlag ref dlag VDD nbias pbias vlag VDD 0 pfd_cp
 Xlead ref dlead VDD nbias pbias vlead VDD 0 pfd_cp
-Xup ref dup VDD nbias pbias vup VDD 0 pfd_cp
-Xdn ref ddn VDD nbias pbias vdn VDD 0 pfd_cp
-Vhin vin 0 0.9
+Xlag2 ref dlag2 VDD nbias pbias vlag2 VDD 0 pfd_cp
+Xlead2 ref dlead2 VDD nbias pbias vlead2 VDD 0 pfd_cp
 Vhlag vlag 0 0.9
 Vhlead vlead 0 0.9
-Vhup vup 0 0.9
-Vhdn vdn 0 0.9
+Vhlag2 vlag2 0 0.9
+Vhlead2 vlead2 0 0.9
 
 * HOLD
-* en is low while the detector still sees a 2 ns error; vint floats from 0.9 V.
+* en is low while the detector still sees a 3 ns error; vint floats from 0.9 V.
 Xhold ref dlag 0 nbias pbias vhold VDD 0 pfd_cp
 .ic v(vhold)=0.9
 
-.tran 20p 130n
+.tran 20p 40n
 
 * MEASURES
-* Pump current counts positive into vint. Charge is summed over four reference cycles between pulses.
-.meas tran qin integ i(Vhin) from=38n to=118n
-.meas tran qlag integ i(Vhlag) from=38n to=118n
-.meas tran qlead integ i(Vhlead) from=38n to=118n
-.meas tran dq_inside_fc param='qin / 4 * 1e15'
-.meas tran dq_lag_fc param='qlag / 4 * 1e15'
-.meas tran dq_lead_fc param='qlead / 4 * 1e15'
-.meas tran iup avg i(Vhup) from=53n to=55n
-.meas tran idn avg i(Vhdn) from=47n to=49n
-.meas tran icp_up_ua param='iup * 1e6'
-.meas tran icp_dn_ua param='-idn * 1e6'
+* Pump current counts positive into vint. Charge is taken over the second reference cycle, between pulses.
+.meas tran qlag integ i(Vhlag) from=18n to=38n
+.meas tran qlead integ i(Vhlead) from=18n to=38n
+.meas tran qlag2 integ i(Vhlag2) from=18n to=38n
+.meas tran qlead2 integ i(Vhlead2) from=18n to=38n
+.meas tran dq_lag_fc param='qlag * 1e15'
+.meas tran dq_lead_fc param='qlead * 1e15'
+
+* PUMP CURRENT AND DEAD ZONE
+* Beyond the dead zone the charge grows with the lag at the pump current, so the line through the
+* charges at 3 and 3.5 ns gives the current from its slope and the dead zone's edge where it meets zero.
+.meas tran icp_up_ua param='(qlag2 - qlag) / 0.5n * 1e6'
+.meas tran icp_dn_ua param='(qlead - qlead2) / 0.5n * 1e6'
 .meas tran icp_ua param='(icp_up_ua + icp_dn_ua) / 2'
-.meas tran trst trig v(xlag.dn) val={vdd/2} rise=3 targ v(xlag.rstb) val={vdd/2} fall=3
+.meas tran dead_zone_up_ns param='3 - 0.5 * qlag / (qlag2 - qlag)'
+.meas tran dead_zone_dn_ns param='3 - 0.5 * qlead / (qlead2 - qlead)'
+.meas tran dead_zone_ns param='min(dead_zone_up_ns, dead_zone_dn_ns)'
+
+* RESET AND HOLD
+.meas tran trst trig v(xlag.dn) val={vdd/2} rise=2 targ v(xlag.rstb) val={vdd/2} fall=2
 .meas tran reset_delay_ps param='trst * 1e12'
-.meas tran vh1 find v(vhold) at=30n
-.meas tran vh2 find v(vhold) at=130n
-.meas tran vint_drift_mv_us param='(vh2 - vh1) / 0.1 * 1e3'
+.meas tran tchain trig v(xlag.up) val={vdd/2} rise=2 targ v(xlag.up8) val={vdd/2} rise=2
+.meas tran chain_delay_ps param='tchain * 1e12'
+.meas tran tupw trig v(xlag.up) val={vdd/2} rise=2 targ v(xlag.up) val={vdd/2} fall=2
+.meas tran up_width_ps param='tupw * 1e12'
+.meas tran vh1 find v(vhold) at=15n
+.meas tran vh2 find v(vhold) at=40n
+.meas tran vint_drift_mv_us param='(vh2 - vh1) / 0.025 * 1e3'
 .meas tran droop_mv_us param='abs(vint_drift_mv_us)'
 
 .end

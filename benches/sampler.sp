@@ -2,6 +2,8 @@ sampler: K_SSPD, tracking time constant, linearity and memory on a replica ring 
 
 .param da=2.585n ta=5.08n db=0 tb=10n vb=0 pw=480p
 VDD VDD 0 {vdd}
+RH1 VDD half 100k
+RH2 half 0 100k
 
 * REPLICA RING EDGE
 * Stages 1 and 2 of ring_vco in band 1 at the controls that run the ring at 1.000 GHz. An exact
@@ -80,11 +82,12 @@ let hv1 = vector(15)
 let ph2 = vector(30)
 let hv2 = vector(30)
 let centre = -1
+let lags = vector(3)
+let taumax = -1
 let move = 0
 let dat = 0
 let da1 = 0
 let db2 = 0
-let taumax = -1
 
 * COARSE SWEEP
 * Eight windows 80 ps apart find the phase that holds vmid.
@@ -127,31 +130,39 @@ if centre < 0
 end
 
 * TRACKING
-* Three 900 ps windows close 760 ps after the ring edge, when the ramp has passed vmid + 0.42 V.
-* The hold node's lag behind the ramp at each level is the tracking time constant there.
+* Three 1.1 ns windows close 1 ns after the ring edge, when the ramp has passed vmid + 0.42 V even at ss.
+* The hold node's lag behind the ramp at each level is the tracking time constant there. vmid is
+* half the supply, read from the divider in the bench.
 let move = centre - ph0[0]
-let dat = 2.585e-9 + 760e-12 - ph0[0] - 300e-12
+let dat = 2.585e-9 + 1000e-12 - ph0[0] - 300e-12
 alterparam da = $&dat
 alterparam ta = 5e-9
-alterparam pw = 780p
+alterparam pw = 1020p
 reset
 tran 10p 17n
 let tc = -1
 meas tran tc when v(clk)=0.9 fall=3
-let tstart = tc - 0.9e-9
-foreach level 0.48 0.9 1.32
+let tstart = tc - 1.1e-9
+let vm = v(half)[0]
+let levels = vector(3)
+let levels[0] = vm - 0.42
+let levels[1] = vm
+let levels[2] = vm + 0.42
+let k = 0
+while k < 3
+  let level = levels[k]
   let to = -1
   let th = -1
-  meas tran to when v(xs1.o)=$level rise=1 from=$&tstart to=$&tc
-  meas tran th when v(hold)=$level rise=1 from=$&to to=$&tc
+  meas tran to when v(xs1.o)=$&level rise=1 from=$&tstart to=$&tc
+  meas tran th when v(hold)=$&level rise=1 from=$&to to=$&tc
   if tc < 0 | to < 0 | th < 0
-    echo "sampler: the ramp does not carry the hold node through $level V before the close"
+    echo "sampler: the ramp does not carry the hold node through $&level V before the close"
     quit 1
   end
-  if th - to > taumax
-    let taumax = th - to
-  end
+  let lags[k] = th - to
+  let k = k + 1
 end
+let taumax = vecmax(lags)
 
 * NEIGHBOUR SWEEP
 * Train a alone, 19 ps a window: each sample follows one 0.12 rad earlier. Two warm-up windows.
@@ -263,6 +274,9 @@ let r2 = w2*abs(c2 - yc - sc*(ph2 - xc))
 
 let k_sspd_v_rad = slope/omega
 let tau_ps = taumax*1e12
+let tau_low_ps = lags[0]*1e12
+let tau_mid_ps = lags[1]*1e12
+let tau_high_ps = lags[2]*1e12
 let worst = vecmax(r1)
 if vecmax(r2) > worst
   let worst = vecmax(r2)
@@ -270,6 +284,6 @@ end
 let linearity_pct = 100*worst/(slope*2*fit)
 let memory_pct = 100*memory
 let centre_ps = centre*1e12
-print k_sspd_v_rad tau_ps linearity_pct memory_pct centre_ps
+print k_sspd_v_rad tau_ps tau_low_ps tau_mid_ps tau_high_ps linearity_pct memory_pct centre_ps
 .endc
 .end

@@ -32,7 +32,45 @@ Offset in mismatch
 ------------------
 
 Eight mismatch samples at tt (``signoff sim ... comparator --corner tt --samples 8``) gave a worst
-offset of 9.5 mV with a sigma of 4.1 mV, so the 30-sample row is expected to fail. The dominant term
-is the match of the two tail currents, amplified by weak-inversion pairs that compress at a 100 mV
-differential. The fix is input pairs that stay linear over +-100 mV with tails matched to about
-0.5%, or degenerated pairs. It stays on the pending list.
+offset of 9.5 mV with a sigma of 4.1 mV, and 30 samples gave 14.4 mV. Two causes were found:
+
+- The kit draws one VT offset for each device instance and divides it by the root of ``W*L*mult``,
+  where ``mult`` is a model parameter and not the instance multiplier. A ``W=4 L=1 m=4`` device
+  therefore matches like a single 4 um2 device, not a 16 um2 one. Every matched device is now one
+  instance with its whole width.
+- Each pair carried the full 100 mV threshold as its own differential, so the match of the two tails
+  was multiplied by the compression of the pairs.
+
+Preamplifier with resistor loads
+--------------------------------
+
+A resistor-loaded preamplifier (about 29 kohm, gain 5) in front of a switched-tail StrongARM gave a
+sigma of 1.0 mV over 10 samples, a 0.7 ns decision and 0.3 mV of kickback. Its output pole is too
+slow, though: after a 0.8 V input step the preamplifier output needed 3.5 ns to settle within 1%,
+and the comparator is strobed within 1 ns of the sampler closing. It was dropped.
+
+Cross-coupled input pairs
+-------------------------
+
+Each pair now takes one input and one reference (``inp`` with ``refp``, ``refn`` with ``inn``). At
+the trip point both pairs then see the common-mode difference of inputs and references, not the
+threshold, and the tail match hardly matters. Split runs with the mismatch of one group of devices
+at a time, 10 samples each, gave these sigmas of the offset:
+
+============================  ========
+Devices with mismatch          Sigma
+============================  ========
+Input devices, 32 um2 each    0.8 mV
+Latch, W = 2 um, L = 0.3 um   2.0 mV
+Latch, W = 3 um, L = 0.6 um   0.6 mV
+Reset devices                 0.3 mV
+============================  ========
+
+The nominal offset depends on the common-mode difference between the inputs and the references,
+because the two pairs then sit at different tail voltages. With ``inn`` at 0.9 V it is -0.1 mV with
+the references centred on ``inn``, -1.5 mV with them 50 mV lower and -5.5 mV with them 100 mV lower.
+
+The 30-sample run (``signoff sim signoff/panhold.toml comparator --corner tt``) gives a worst offset of
+5.39 mV and a sigma of 2.26 mV, so ``monitor_offset`` is met. The larger latch slows the decision to
+3.7 to 4.0 ns at 1 mV of overdrive (2.4 ns before), and the kickback on a 100 kohm, 100 fF source
+is 21 to 26 mV (18.8 mV before). A sample takes about 30 s on one thread.

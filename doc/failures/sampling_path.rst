@@ -68,3 +68,17 @@ and the comparators, a smaller pair A so that the ramp sets the crossing, and a 
 After the base-delay change of the closed loop, the same bench puts ``v1`` at 0.92 V and ``v2`` at
 0.88 V at the zero phase, with the second close 0.887 ns after the first. The law still misses (190.6%
 worst) and the W0 spread is 15.3 ps, both on the pending list.
+
+Track switch tracking time constant
+-----------------------------------
+
+The ``sampler`` bench read the hold node's lag at fixed levels of 0.48, 0.9 and 1.32 V. At ss the
+ramp did not reach 1.32 V before the close, so the bench failed there. The levels are now vmid and
+vmid +- 0.42 V, with vmid read as half the supply, and the windows close 1 ns after the ring edge.
+
+The lag is largest at vmid, where both halves of the gate have the least overdrive: 27.9 ps at tt and
+47.1 ps at ss, against 25 ps (31.4 ps at tt is the worst level, vmid + 0.42 V). Widening the switch
+and its dummies by 1.5 (NMOS 24 um, PMOS 72 um) brought ss only to 39.8 ps, because the added
+junctions load the hold node and the gate drivers were left at their size, and it moved the
+linearity figure at ss from 1.6% to 12%. It was dropped. An lvt PMOS half would help most, but the kit's
+``pfet_01v8_lvt`` needs L = 0.35 um. The row ``sampler_tracking`` stays open.

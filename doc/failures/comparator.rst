@@ -74,3 +74,10 @@ The 30-sample run (``signoff sim signoff/panhold.toml comparator --corner tt``) 
 5.39 mV and a sigma of 2.26 mV, so ``monitor_offset`` is met. The larger latch slows the decision to
 3.7 to 4.0 ns at 1 mV of overdrive (2.4 ns before), and the kickback on a 100 kohm, 100 fF source
 is 21 to 26 mV (18.8 mV before). A sample takes about 30 s on one thread.
+
+Shorter latch devices
+---------------------
+
+A latch of W = 4 um, L = 0.45 um (the same 1.8 um2) decided in 4.85 ns at ss instead of 5.43 ns and
+kicked 29.6 mV instead of 38.8 mV, but 10 mismatch samples gave a sigma of 2.8 mV with a worst of
+5.5 mV, so the W = 3 um, L = 0.6 um latch stays.

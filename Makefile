@@ -22,7 +22,10 @@ TRACKING_CODE ?= 8
 LOGIC_BUILD := build/logic
 SCHEDULE_RTL := rtl/schedule_cosim.sv rtl/schedule.sv
 
-.PHONY: schedule-synth test-schedule FORCE
+.PHONY: schedule-synth test-schedule logic-synth logic-reset test-logic logic-bench FORCE
+LOGIC_RTL := rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/schedule.sv rtl/trim.sv rtl/monitor.sv \
+	rtl/panhold_logic.sv
+LATCHES := t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*
 
 rtl: $(LOGIC_BUILD)/schedule_cosim.vvp
 
@@ -38,6 +41,25 @@ $(LOGIC_BUILD)/schedule_cosim.vvp: $(SCHEDULE_RTL) $(LOGIC_BUILD)/codes
 schedule-synth:
 	@mkdir -p $(LOGIC_BUILD)
 	yosys -q -l $(LOGIC_BUILD)/schedule_synth.log -p "read_slang rtl/schedule.sv --top schedule; synth -top schedule; check -assert"
+
+# WHOLE LOGIC
+logic-synth:
+	@mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/logic_synth.log -p "read_slang $(LOGIC_RTL) --top panhold_logic; \
+		synth -top panhold_logic; check -assert; select -assert-none $(LATCHES); stat"
+
+logic-reset:
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -s logic_reset -o $(LOGIC_BUILD)/logic_reset.vvp benches/logic_reset.sv $(LOGIC_RTL)
+	vvp -n $(LOGIC_BUILD)/logic_reset.vvp | tee $(LOGIC_BUILD)/logic_reset.log
+	grep -q "^reset_unknown_outputs = 0$$" $(LOGIC_BUILD)/logic_reset.log
+
+test-logic: setup
+	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py tests/test_band_search.py tests/test_monitor.py \
+		tests/test_trim.py tests/test_regs.py tests/test_sequencer.py tests/test_harness.py
+
+logic-bench: setup
+	$(RUN) $(PYTHON) benches/logic.py
 
 test-schedule: setup
 	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py

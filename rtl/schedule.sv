@@ -1,14 +1,51 @@
-// Gain schedule that applies the acquisition code outside the window and ramps back to the tracking code over three cycles.
-module schedule (
+// Per-band gain table and the schedule that applies its acquisition and tracking codes.
+module schedule #(
+    // Codes 10 and 16 are gamma of about 0.29 and 0.46 on a DAC of 0.9 over 32 codes, which keeps
+    // |z| below 0.9 for alpha from 0.5 to 2.5. Low codes would not do: code 0 at alpha 2.5 gives z = -1.5.
+    parameter logic [4:0] RESET_ACQUISITION = 5'd10,
+    parameter logic [4:0] RESET_TRACKING    = 5'd16
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       high,              // sample above the window
     input  logic       low,               // sample below the window
-    input  logic [4:0] acquisition_code,
-    input  logic [4:0] tracking_code,
+    input  logic [3:0] band,
+    input  logic       freeze,            // hold gain_code at frozen_code
+    input  logic [4:0] frozen_code,
+    input  logic       write_enable,
+    input  logic [3:0] write_band,
+    input  logic       write_tracking,    // 1 tracking end, 0 acquisition end
+    input  logic [4:0] write_code,
+    input  logic [3:0] read_band,
+    input  logic       read_tracking,
+    output logic [4:0] read_code,
+    output logic [4:0] acquisition_code,  // entries of the band in use
+    output logic [4:0] tracking_code,
     output logic [4:0] gain_code
 );
+
+    // TABLE
+    logic [4:0] acquisition_table [16];
+    logic [4:0] tracking_table [16];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int i = 0; i < 16; i++) begin
+                acquisition_table[i] <= RESET_ACQUISITION;
+                tracking_table[i]    <= RESET_TRACKING;
+            end
+        end else if (write_enable) begin
+            if (write_tracking)
+                tracking_table[write_band] <= write_code;
+            else
+                acquisition_table[write_band] <= write_code;
+        end
+    end
+
+    assign acquisition_code = acquisition_table[band];
+    assign tracking_code    = tracking_table[band];
+    assign read_code        = read_tracking ? tracking_table[read_band] : acquisition_table[read_band];
 
     // STATES
     typedef enum logic [1:0] {
@@ -35,7 +72,7 @@ module schedule (
     // The comparators decide after sampler 1 holds, early in the reference cycle, and hold
     // their outputs until the next strobe, so they are sampled here without a synchroniser.
     always_comb begin
-        if (!enable)
+        if (!enable || freeze)
             phase_next = SETTLED;
         else if (high || low)
             phase_next = ACQUIRE;
@@ -65,6 +102,13 @@ module schedule (
     end
 
     // OUTPUT
-    assign gain_code = (!enable || phase == SETTLED) ? tracking_code : held_code;
+    always_comb begin
+        if (freeze)
+            gain_code = frozen_code;
+        else if (!enable || phase == SETTLED)
+            gain_code = tracking_code;
+        else
+            gain_code = held_code;
+    end
 
 endmodule

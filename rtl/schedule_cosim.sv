@@ -14,14 +14,27 @@ module schedule_cosim (
     output wire [4:0] out_bits   // gain_code[4:0]
 );
 
-    schedule core (
+    schedule #(
+        .RESET_ACQUISITION (5'(`ACQUISITION_CODE)),
+        .RESET_TRACKING    (5'(`TRACKING_CODE))
+    ) core (
         .clk              (in_bits[3]),
         .rst_n            (in_bits[2]),
         .enable           (1'b1),
         .high             (in_bits[1]),
         .low              (in_bits[0]),
-        .acquisition_code (5'(`ACQUISITION_CODE)),
-        .tracking_code    (5'(`TRACKING_CODE)),
+        .band             (4'd0),
+        .freeze           (1'b0),
+        .frozen_code      (5'd0),
+        .write_enable     (1'b0),
+        .write_band       (4'd0),
+        .write_tracking   (1'b0),
+        .write_code       (5'd0),
+        .read_band        (4'd0),
+        .read_tracking    (1'b0),
+        .read_code        (),
+        .acquisition_code (),
+        .tracking_code    (),
         .gain_code        (out_bits)
     );
 

@@ -16,7 +16,7 @@ except ImportError:
 ROOT = Path(__file__).resolve().parents[1]
 ACQUISITION = 5
 TRACKING = 14
-TESTS = ["reset_value", "acquisition_and_ramp", "outside_during_ramp", "enable_low", "rounding"]
+TESTS = ["reset_value", "acquisition_and_ramp", "outside_during_ramp", "enable_low", "rounding", "table_and_freeze"]
 
 
 def ramp(acquisition, tracking):
@@ -27,14 +27,35 @@ def ramp(acquisition, tracking):
 
 # COCOTB TESTS
 
-async def start(dut, acquisition=ACQUISITION, tracking=TRACKING):
+def idle_inputs(dut):
+    dut.band.value = 0
+    dut.freeze.value = 0
+    dut.frozen_code.value = 0
+    dut.write_enable.value = 0
+    dut.write_band.value = 0
+    dut.write_tracking.value = 0
+    dut.write_code.value = 0
+    dut.read_band.value = 0
+    dut.read_tracking.value = 0
+
+
+async def write_entry(dut, band, tracking, code):
+    await FallingEdge(dut.clk)
+    dut.write_enable.value = 1
+    dut.write_band.value = band
+    dut.write_tracking.value = tracking
+    dut.write_code.value = code
+    await FallingEdge(dut.clk)
+    dut.write_enable.value = 0
+
+
+async def start(dut):
     cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
+    idle_inputs(dut)
     dut.rst_n.value = 0
     dut.enable.value = 1
     dut.high.value = 0
     dut.low.value = 0
-    dut.acquisition_code.value = acquisition
-    dut.tracking_code.value = tracking
     await Timer(35, unit="ns")
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
@@ -53,12 +74,11 @@ async def cycle(dut, high=0, low=0):
 @cocotb.test()
 async def reset_value(dut):
     cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
+    idle_inputs(dut)
     dut.rst_n.value = 0
     dut.enable.value = 1
     dut.high.value = 1
     dut.low.value = 0
-    dut.acquisition_code.value = ACQUISITION
-    dut.tracking_code.value = TRACKING
     for _ in range(3):
         await RisingEdge(dut.clk)
         await ReadOnly()
@@ -117,12 +137,42 @@ async def enable_low(dut):
 async def rounding(dut):
     await start(dut)
     for acquisition, tracking in [(14, 5), (5, 15), (3, 4), (31, 0), (0, 31), (4, 6), (6, 4), (9, 9)]:
-        await FallingEdge(dut.clk)
-        dut.acquisition_code.value = acquisition
-        dut.tracking_code.value = tracking
+        await write_entry(dut, 0, 0, acquisition)
+        await write_entry(dut, 0, 1, tracking)
         assert await cycle(dut, high=1) == acquisition
         codes = [await cycle(dut) for _ in range(3)]
         assert codes == ramp(acquisition, tracking), f"{acquisition} to {tracking}: {codes}"
+
+
+@cocotb.test()
+async def table_and_freeze(dut):
+    await start(dut)
+    await write_entry(dut, 3, 0, 2)
+    await write_entry(dut, 3, 1, 20)
+    await FallingEdge(dut.clk)
+    dut.read_band.value = 3
+    dut.read_tracking.value = 1
+    await Timer(1, unit="ns")
+    assert int(dut.read_code.value) == 20, "table read of band 3, tracking end"
+    dut.read_tracking.value = 0
+    await Timer(1, unit="ns")
+    assert int(dut.read_code.value) == 2, "table read of band 3, acquisition end"
+    assert int(dut.acquisition_code.value) == ACQUISITION, "band 0 must keep its reset entry"
+
+    dut.band.value = 3
+    assert await cycle(dut) == 20
+    assert await cycle(dut, high=1) == 2, "band 3 acquisition code"
+    assert await cycle(dut) == 8
+
+    await FallingEdge(dut.clk)
+    dut.freeze.value = 1
+    dut.frozen_code.value = 27
+    assert await cycle(dut, low=1) == 27, "frozen code must hold against an outside sample"
+    assert await cycle(dut) == 27
+    await FallingEdge(dut.clk)
+    dut.freeze.value = 0
+    await Timer(1, unit="ns")
+    assert int(dut.gain_code.value) == 20, "a freeze must leave the ramp settled"
 
 
 # PYTEST ENTRY
@@ -134,6 +184,7 @@ def test_schedule(tmp_path):
         sources=[ROOT / "rtl" / "schedule.sv"],
         hdl_toplevel="schedule",
         build_dir=tmp_path,
+        parameters={"RESET_ACQUISITION": ACQUISITION, "RESET_TRACKING": TRACKING},
         timescale=("1ns", "1ps"),
     )
     results = runner.test(

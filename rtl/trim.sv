@@ -1,0 +1,329 @@
+// Per-band trim of the gain table from the pole measured with repeated delay-code steps.
+module trim #(
+    parameter int STEPS  = 256,  // steps a threshold decision
+    parameter int PERIOD = 16,   // cycles a step, up for the first STEP_UP
+    parameter int STEP_UP = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,            // low returns to idle at once
+    input  logic       start,
+    input  logic       mon_high,
+    input  logic [4:0] reset_acquisition, // entries of the band under trim
+    input  logic [4:0] reset_tracking,
+    output logic       busy,
+    output logic       done,              // one cycle
+    output logic       fail,              // with done, no code in the tracking range
+    output logic       delay_step,
+    output logic [4:0] code,              // frozen gain code
+    output logic [6:0] threshold,         // signed, to mon_threshold
+    output logic       write_enable,
+    output logic       write_tracking,
+    output logic [4:0] write_code
+);
+
+    // SUCCESSIVE APPROXIMATION
+    // Thresholds are offset binary (0 to 127 for -64 to +63 codes) while searching. Three values
+    // run at once: the sample at lock, and two consecutive samples after the step.
+    typedef enum logic [2:0] {
+        IDLE,
+        OFFSET,
+        STEPPING,
+        EVALUATE,
+        WRITE_TRACKING,
+        WRITE_ACQUISITION
+    } state_t;
+
+    state_t     state;
+    logic [6:0] offset_result, first_result, second_result;
+    logic [2:0] bit_index;
+    logic [8:0] step_count;                 // steps or samples in this decision
+    logic [8:0] offset_votes, first_votes, second_votes;
+    logic [4:0] phase;
+    logic       late;                       // third and fourth samples, the second railed
+
+    logic [6:0] bit_mask;
+    logic [6:0] offset_trial, first_trial, second_trial;
+
+    assign bit_mask     = 7'd1 << bit_index;
+    assign offset_trial = offset_result | bit_mask;
+    assign first_trial  = first_result | bit_mask;
+    assign second_trial = second_result | bit_mask;
+
+    // The first sample after a step is seen at phase 0, so the second is seen at phase 1.
+    logic [4:0] first_phase;
+
+    assign first_phase = late ? 5'd2 : 5'd1;
+
+    always_comb begin
+        if (state == OFFSET)
+            threshold = offset_trial ^ 7'h40;
+        else if (phase == first_phase)
+            threshold = first_trial ^ 7'h40;
+        else
+            threshold = second_trial ^ 7'h40;
+    end
+
+    assign delay_step = (state == STEPPING) && (phase < 5'(STEP_UP));
+
+    // SEARCH STATE
+    typedef enum logic [1:0] {
+        LOW,      // z below the accepted range
+        INSIDE,
+        HIGH
+    } class_t;
+
+    logic       tracking_end;               // 1 while trimming the tracking end
+    logic       tried_middle;
+    logic       have_previous;
+    class_t     previous_class;
+    logic [4:0] previous_code;
+    logic signed [7:0] previous_first, previous_second;
+    logic [4:0] tracking_found;
+
+    // MEASURED SAMPLES
+    logic signed [7:0] first_sample, second_sample;
+    logic signed [13:0] scaled_second, limit_low, limit_high;
+    class_t     measured_class;
+    logic       valid;
+
+    assign first_sample  = $signed({1'b0, first_result})  - $signed({1'b0, offset_result});
+    assign second_sample = $signed({1'b0, second_result}) - $signed({1'b0, offset_result});
+    assign scaled_second = 14'sd20 * second_sample;
+    assign limit_low     = 14'sd11 * first_sample;
+    assign limit_high    = 14'sd14 * first_sample;
+    assign valid         = (first_sample > 8'sd2);
+
+    always_comb begin
+        if (scaled_second < limit_low)
+            measured_class = LOW;
+        else if (scaled_second > limit_high)
+            measured_class = HIGH;
+        else
+            measured_class = INSIDE;
+    end
+
+    // |z| of this code below that of the previous one, cross-multiplied
+    logic signed [15:0] second_wide, first_wide, previous_second_wide, previous_first_wide;
+    logic signed [15:0] magnitude_now, magnitude_previous;
+    logic               nearer_now;
+
+    assign second_wide          = 16'(second_sample);
+    assign first_wide           = 16'(first_sample);
+    assign previous_second_wide = 16'(previous_second);
+    assign previous_first_wide  = 16'(previous_first);
+    assign magnitude_now        = (second_wide < 0 ? -second_wide : second_wide) * previous_first_wide;
+    assign magnitude_previous   = (previous_second_wide < 0 ? -previous_second_wide : previous_second_wide)
+                                  * first_wide;
+    assign nearer_now           = magnitude_now <= magnitude_previous;
+
+    // STEP HELPERS
+    function automatic logic [5:0] moved(input logic [4:0] base, input logic up, input logic [1:0] size);
+        moved = up ? 6'(base) + 6'(size) : 6'(base) - 6'(size);
+    endfunction
+
+    logic [5:0] next_code;
+    logic       up_direction;
+
+    // Tracking end: a low pole needs more gain, so a higher code. Acquisition end: a positive
+    // pole needs a lower code.
+    assign up_direction = tracking_end ? (measured_class == LOW) : (second_sample < 0);
+    assign next_code    = moved(code, up_direction, 2'd2);
+
+    // CONTROL
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            offset_result  <= '0;
+            first_result   <= '0;
+            second_result  <= '0;
+            bit_index      <= '0;
+            step_count     <= '0;
+            offset_votes   <= '0;
+            first_votes    <= '0;
+            second_votes   <= '0;
+            phase          <= '0;
+            late           <= 1'b0;
+            tracking_end   <= 1'b1;
+            tried_middle   <= 1'b0;
+            have_previous  <= 1'b0;
+            previous_class <= INSIDE;
+            previous_code  <= '0;
+            previous_first <= '0;
+            previous_second <= '0;
+            tracking_found <= '0;
+            code           <= '0;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+            write_enable   <= 1'b0;
+            write_tracking <= 1'b0;
+            write_code     <= '0;
+        end else begin
+            done         <= 1'b0;
+            write_enable <= 1'b0;
+
+            if (!enable) begin
+                state <= IDLE;
+            end else begin
+                case (state)
+                    IDLE:
+                        if (start) begin
+                            code          <= reset_tracking;
+                            tracking_end  <= 1'b1;
+                            tried_middle  <= 1'b0;
+                            have_previous <= 1'b0;
+                            late          <= 1'b0;
+                            fail          <= 1'b0;
+                            offset_result <= '0;
+                            bit_index     <= 3'd6;
+                            step_count    <= '0;
+                            offset_votes  <= '0;
+                            state         <= OFFSET;
+                        end
+
+                    // Threshold at lock, one sample a cycle with no step
+                    OFFSET: begin
+                        if (mon_high) offset_votes <= offset_votes + 9'd1;
+                        if (step_count == 9'(STEPS - 1)) begin
+                            if (offset_votes + 9'(mon_high) > 9'(STEPS / 2))
+                                offset_result <= offset_trial;
+                            offset_votes <= '0;
+                            step_count   <= '0;
+                            if (bit_index == 0) begin
+                                first_result  <= '0;
+                                second_result <= '0;
+                                first_votes   <= '0;
+                                second_votes  <= '0;
+                                bit_index     <= 3'd6;
+                                phase         <= '0;
+                                state         <= STEPPING;
+                            end else begin
+                                bit_index <= bit_index - 3'd1;
+                            end
+                        end else begin
+                            step_count <= step_count + 9'd1;
+                        end
+                    end
+
+                    // Repeated steps, both samples decided from the same steps
+                    STEPPING: begin
+                        if (phase == first_phase && mon_high)      first_votes  <= first_votes + 9'd1;
+                        if (phase == first_phase + 5'd1 && mon_high) second_votes <= second_votes + 9'd1;
+
+                        if (phase == 5'(PERIOD - 1)) begin
+                            phase <= '0;
+                            if (step_count == 9'(STEPS - 1)) begin
+                                if (first_votes > 9'(STEPS / 2))  first_result  <= first_trial;
+                                if (second_votes > 9'(STEPS / 2)) second_result <= second_trial;
+                                first_votes  <= '0;
+                                second_votes <= '0;
+                                step_count   <= '0;
+                                if (bit_index == 0)
+                                    state <= EVALUATE;
+                                else
+                                    bit_index <= bit_index - 3'd1;
+                            end else begin
+                                step_count <= step_count + 9'd1;
+                            end
+                        end else begin
+                            phase <= phase + 5'd1;
+                        end
+                    end
+
+                    EVALUATE: begin
+                        first_votes  <= '0;
+                        second_votes <= '0;
+                        bit_index    <= 3'd6;
+                        phase        <= '0;
+
+                        // A railed second sample is measured again one sample later
+                        if (first_result == 7'd127 && !late) begin
+                            late          <= 1'b1;
+                            first_result  <= '0;
+                            second_result <= '0;
+                            state         <= STEPPING;
+                        end else begin
+                            late          <= 1'b0;
+                            first_result  <= '0;
+                            second_result <= '0;
+
+                            if (tracking_end) begin
+                                if (!valid) begin
+                                    fail  <= 1'b1;
+                                    done  <= 1'b1;
+                                    state <= IDLE;
+                                end else if (measured_class == INSIDE) begin
+                                    tracking_found <= code;
+                                    tracking_end   <= 1'b0;
+                                    have_previous  <= 1'b0;
+                                    code           <= reset_acquisition;
+                                    state          <= STEPPING;
+                                end else if (have_previous && previous_class != measured_class) begin
+                                    // Stepped across the range: try the code between once
+                                    if (tried_middle) begin
+                                        fail  <= 1'b1;
+                                        done  <= 1'b1;
+                                        state <= IDLE;
+                                    end else begin
+                                        tried_middle <= 1'b1;
+                                        code         <= 5'((6'(code) + 6'(previous_code)) >> 1);
+                                        state        <= STEPPING;
+                                    end
+                                end else if (tried_middle || next_code[5]) begin
+                                    fail  <= 1'b1;
+                                    done  <= 1'b1;
+                                    state <= IDLE;
+                                end else begin
+                                    have_previous  <= 1'b1;
+                                    previous_class <= measured_class;
+                                    previous_code  <= code;
+                                    code           <= next_code[4:0];
+                                    state          <= STEPPING;
+                                end
+                            end else begin
+                                // Acquisition end: nearest code to z = 0
+                                if (!valid) begin
+                                    code  <= have_previous ? previous_code : reset_acquisition;
+                                    state <= WRITE_TRACKING;
+                                end else if (have_previous
+                                             && ((previous_second < 0) != (second_sample < 0))) begin
+                                    if (!nearer_now) code <= previous_code;
+                                    state <= WRITE_TRACKING;
+                                end else if (second_sample == 0 || next_code[5]) begin
+                                    state <= WRITE_TRACKING;
+                                end else begin
+                                    have_previous   <= 1'b1;
+                                    previous_code   <= code;
+                                    previous_first  <= first_sample;
+                                    previous_second <= second_sample;
+                                    code            <= next_code[4:0];
+                                    state           <= STEPPING;
+                                end
+                            end
+                        end
+                    end
+
+                    WRITE_TRACKING: begin
+                        write_enable   <= 1'b1;
+                        write_tracking <= 1'b1;
+                        write_code     <= tracking_found;
+                        state          <= WRITE_ACQUISITION;
+                    end
+
+                    WRITE_ACQUISITION: begin
+                        write_enable   <= 1'b1;
+                        write_tracking <= 1'b0;
+                        write_code     <= code;
+                        done           <= 1'b1;
+                        state          <= IDLE;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    assign busy = (state != IDLE);
+
+endmodule

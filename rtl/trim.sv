@@ -86,6 +86,9 @@ module trim #(
     logic signed [13:0] scaled_second, limit_low, limit_high;
     class_t     measured_class;
     logic       valid;
+    logic       negative;                   // the pole is below zero
+    logic       small_first;
+    logic       previous_negative;
 
     assign first_sample  = $signed({1'b0, first_result})  - $signed({1'b0, offset_result});
     assign second_sample = $signed({1'b0, second_result}) - $signed({1'b0, offset_result});
@@ -93,6 +96,8 @@ module trim #(
     assign limit_low     = 14'sd11 * first_sample;
     assign limit_high    = 14'sd14 * first_sample;
     assign valid         = (first_sample > 8'sd2);
+    assign negative      = (first_sample < 0) != (second_sample < 0);
+    assign small_first   = (first_sample >= -8'sd1) && (first_sample <= 8'sd1);
 
     always_comb begin
         if (scaled_second < limit_low)
@@ -112,9 +117,10 @@ module trim #(
     assign first_wide           = 16'(first_sample);
     assign previous_second_wide = 16'(previous_second);
     assign previous_first_wide  = 16'(previous_first);
-    assign magnitude_now        = (second_wide < 0 ? -second_wide : second_wide) * previous_first_wide;
+    assign magnitude_now        = (second_wide < 0 ? -second_wide : second_wide)
+                                  * (previous_first_wide < 0 ? -previous_first_wide : previous_first_wide);
     assign magnitude_previous   = (previous_second_wide < 0 ? -previous_second_wide : previous_second_wide)
-                                  * first_wide;
+                                  * (first_wide < 0 ? -first_wide : first_wide);
     assign nearer_now           = magnitude_now <= magnitude_previous;
 
     // STEP HELPERS
@@ -127,7 +133,7 @@ module trim #(
 
     // Tracking end: a low pole needs more gain, so a higher code. Acquisition end: a positive
     // pole needs a lower code.
-    assign up_direction = tracking_end ? (measured_class == LOW) : (second_sample < 0);
+    assign up_direction = tracking_end ? (measured_class == LOW) : negative;
     assign next_code    = moved(code, up_direction, 2'd2);
 
     // CONTROL
@@ -151,6 +157,7 @@ module trim #(
             previous_code  <= '0;
             previous_first <= '0;
             previous_second <= '0;
+            previous_negative <= 1'b0;
             tracking_found <= '0;
             code           <= '0;
             done           <= 1'b0;
@@ -282,22 +289,21 @@ module trim #(
                                 end
                             end else begin
                                 // Acquisition end: nearest code to z = 0
-                                if (!valid) begin
-                                    code  <= have_previous ? previous_code : reset_acquisition;
+                                if (second_sample == 0 || small_first) begin
                                     state <= WRITE_TRACKING;
-                                end else if (have_previous
-                                             && ((previous_second < 0) != (second_sample < 0))) begin
+                                end else if (have_previous && previous_negative != negative) begin
                                     if (!nearer_now) code <= previous_code;
                                     state <= WRITE_TRACKING;
-                                end else if (second_sample == 0 || next_code[5]) begin
+                                end else if (next_code[5]) begin
                                     state <= WRITE_TRACKING;
                                 end else begin
-                                    have_previous   <= 1'b1;
-                                    previous_code   <= code;
-                                    previous_first  <= first_sample;
-                                    previous_second <= second_sample;
-                                    code            <= next_code[4:0];
-                                    state           <= STEPPING;
+                                    have_previous     <= 1'b1;
+                                    previous_negative <= negative;
+                                    previous_code     <= code;
+                                    previous_first    <= first_sample;
+                                    previous_second   <= second_sample;
+                                    code              <= next_code[4:0];
+                                    state             <= STEPPING;
                                 end
                             end
                         end

@@ -1,0 +1,119 @@
+import shutil
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+try:
+    from cocotb_tools.runner import get_results, get_runner
+except ImportError:
+    from cocotb.runner import get_results, get_runner
+
+ROOT = Path(__file__).resolve().parents[1]
+STEPS = 8
+TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "no_code_in_range",
+         "stepped_across_range", "railed_second_sample", "offset_cancels"]
+
+
+def signed(value, width):
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, tracking=16, limit=40000):
+    """First-order loop: a delay step moves the sample by amplitude, which then decays by pole(code).
+
+    The default offset of half a threshold code keeps every known answer away from a decision edge.
+    """
+    cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.enable.value = 1
+    dut.start.value = 0
+    dut.mon_high.value = 0
+    dut.reset_acquisition.value = acquisition
+    dut.reset_tracking.value = tracking
+    await Timer(50, unit="ns")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+
+    error, stepped, writes = 0.0, 0, {}
+    for _ in range(limit):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.write_enable.value):
+            writes[int(dut.write_tracking.value)] = int(dut.write_code.value)
+        if int(dut.done.value):
+            return int(dut.fail.value), writes
+        step = int(dut.delay_step.value)
+        error = pole(int(dut.code.value)) * error + amplitude * (step - stepped)
+        stepped = step
+        threshold = signed(int(dut.threshold.value), 7) * 2e-3
+        await Timer(1, unit="ns")
+        dut.mon_high.value = int(error + offset > threshold)
+    raise AssertionError("trim did not finish")
+
+
+def linear(slope, intercept):
+    return lambda code: slope * code + intercept
+
+
+def two_ends(code):
+    """Tracking range reached at code 24; pole 0.3 at code 10 and -0.1 at code 8."""
+    return 0.04 * code - 0.35 if code > 12 else 0.2 * code - 1.7
+
+
+@cocotb.test()
+async def tracking_found(dut):
+    fail, writes = await run_trim(dut, two_ends)
+    assert fail == 0
+    assert writes == {1: 24, 0: 8}, writes
+
+
+@cocotb.test()
+async def acquisition_from_above(dut):
+    fail, writes = await run_trim(dut, two_ends, acquisition=10)
+    assert fail == 0 and writes == {1: 24, 0: 8}, writes
+
+
+@cocotb.test()
+async def acquisition_from_below(dut):
+    fail, writes = await run_trim(dut, two_ends, acquisition=8)
+    assert fail == 0 and writes == {1: 24, 0: 8}, writes
+
+
+@cocotb.test()
+async def no_code_in_range(dut):
+    fail, writes = await run_trim(dut, linear(0.01, 0.1))
+    assert fail == 1 and writes == {}, writes
+
+
+@cocotb.test()
+async def stepped_across_range(dut):
+    fail, writes = await run_trim(dut, lambda code: 0.5 if code <= 16 else 0.75)
+    assert fail == 1 and writes == {}, writes
+
+
+@cocotb.test()
+async def railed_second_sample(dut):
+    fail, writes = await run_trim(dut, two_ends, amplitude=0.3)
+    assert fail == 0 and writes[1] == 24, writes
+
+
+@cocotb.test()
+async def offset_cancels(dut):
+    fail, writes = await run_trim(dut, two_ends, offset=-0.019)
+    assert fail == 0 and writes == {1: 24, 0: 8}, writes
+
+
+def test_trim(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "test_trim needs Icarus Verilog (iverilog, vvp)"
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / "trim.sv"], hdl_toplevel="trim", build_dir=tmp_path,
+                 parameters={"STEPS": STEPS}, timescale=("1ns", "1ps"))
+    results = runner.test(hdl_toplevel="trim", test_module="test_trim", test_dir=Path(__file__).parent,
+                          build_dir=tmp_path, results_xml=str(tmp_path / "results.xml"), seed=1)
+    total, failed = get_results(Path(results))
+    assert total == len(TESTS) and failed == 0, f"{failed} of {total} cocotb tests failed"

@@ -66,7 +66,6 @@ class Harness:
             if not value.is_resolvable:
                 raise ValueError(f"{name} is unknown at cycle {self.cycle}: {value}")
             controls[name] = int(value)
-        controls["mon_threshold"] = signed(controls["mon_threshold"], 7)
         return controls
 
     @staticmethod

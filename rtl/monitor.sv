@@ -172,6 +172,8 @@ module monitor #(
     assign relock_busy = (relock_state != RELOCK_IDLE);
 
     // RE-CENTRING
+    // A high vavg means vfine holds the ring back from a coarse setting that runs fast,
+    // so it lowers vint (recentre_down), and a low vavg raises it.
     logic [8:0] high_run, low_run;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -191,16 +193,16 @@ module monitor #(
                 if (!avg_high)
                     high_run <= '0;
                 else if (high_run == 9'(RECENTRE_WAIT - 1)) begin
-                    high_run    <= '0;
-                    recentre_up <= 1'b1;
+                    high_run      <= '0;
+                    recentre_down <= 1'b1;
                 end else
                     high_run <= high_run + 9'd1;
 
                 if (!avg_low)
                     low_run <= '0;
                 else if (low_run == 9'(RECENTRE_WAIT - 1)) begin
-                    low_run       <= '0;
-                    recentre_down <= 1'b1;
+                    low_run     <= '0;
+                    recentre_up <= 1'b1;
                 end else
                     low_run <= low_run + 9'd1;
             end

@@ -57,10 +57,7 @@ class StubLoop:
             wanted = (target_hz / self.bottom_hz(controls["band"]) - 1) / VINT_SPAN
             self.vint += max(-0.05, min(0.05, wanted - self.vint))
         self.vint = max(0.0, min(1.0, self.vint))
-        if controls["recentre_up"]:
-            self.vint += 1e-4
-        if controls["recentre_down"]:
-            self.vint -= 1e-4
+        self.vint += 1e-4 * (controls["recentre_up"] - controls["recentre_down"])
 
         # SAMPLED LOOP
         if controls["hold_preset"] or not controls["sample_en"]:
@@ -83,7 +80,8 @@ class StubLoop:
             self.vavg += (v1 - self.vavg) / (8 if controls["average_fast"] else 100)
         difference = v1 - self.vavg
         window = 0.1 * self.k_sspd
-        threshold = controls["mon_threshold"] * 2e-3
+        code = controls["mon_threshold"]
+        threshold = (code - 128 if code >= 64 else code) * 2e-3
 
         # DIVIDED CLOCK
         edges = []

@@ -162,8 +162,8 @@ async def recentre_after_256(dut):
     await FallingEdge(dut.clk)
     dut.avg_low.value = 1
     await cycles(dut, 600)
-    assert pulses["up"] == [] and len(pulses["down"]) == 2, pulses
-    assert pulses["down"][1] - pulses["down"][0] == 256
+    assert pulses["down"] == [] and len(pulses["up"]) == 2, pulses
+    assert pulses["up"][1] - pulses["up"][0] == 256
 
 
 @cocotb.test()

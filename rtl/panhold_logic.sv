@@ -34,7 +34,7 @@ module panhold_logic (
     output logic       recentre_down
 );
 
-    localparam logic [3:0] DELAY_NOMINAL = 4'd4;
+    localparam logic [3:0] DELAY_NOMINAL = 4'd8;
 
     // REGISTERS
     logic        start, calibrate, relock_test, clear;

@@ -82,7 +82,7 @@ module sequencer #(
     logic        need_search;
     logic        need_base_trim;
     logic        calibrating;
-    logic        adjacent;           // locking the faster neighbour for its trim
+    logic        adjacent;           // locking the slower neighbour for its trim
     logic [3:0]  channel_band;       // band found for this channel in calibration
     logic [15:0] trimmed;            // bands trimmed in this calibration
     logic [2:0]  base_steps;
@@ -233,7 +233,8 @@ module sequencer #(
                             timer <= timer - 9'd1;
                         end
 
-                    // Trim the band in use, then its faster neighbour, then the next channel
+                    // Trim the band in use, then its slower neighbour, which a search one count off
+                    // or a warmer ring would pick, then go on to the next channel
                     CALIBRATE_NEXT:
                         if (!adjacent && !trimmed[band]) begin
                             trim_start   <= 1'b1;
@@ -241,9 +242,9 @@ module sequencer #(
                         end else if (adjacent && locked && !trimmed[band]) begin
                             trim_start <= 1'b1;
                             state      <= TRIM;
-                        end else if (!adjacent && channel_band != 0 && !trimmed[channel_band - 4'd1]) begin
+                        end else if (!adjacent && channel_band != 4'd15 && !trimmed[channel_band + 4'd1]) begin
                             adjacent <= 1'b1;
-                            band     <= channel_band - 4'd1;
+                            band     <= channel_band + 4'd1;
                             timer    <= 9'(HELPER_WAIT - 1);
                             state    <= HELPER;
                         end else if (divide_n < calibrate_last) begin

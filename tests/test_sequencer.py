@@ -170,8 +170,8 @@ async def calibration_flags_failure(dut):
     dut.locked.value = 1
     await pulse(dut, "calibrate")
     await cycles(dut, 3000)
-    assert script.trims == [6, 5], script.trims
-    assert int(dut.trim_failed.value) == 0b1100000
+    assert script.trims == [6, 7], script.trims
+    assert int(dut.trim_failed.value) == 0b11000000
     assert script.log[-1]["divide_n"] == 20 and script.log[-1]["band"] == 6
     assert script.log[-1]["busy"] == 0 and script.log[-1]["lock_claim"] == 0, "lock claimed on a failed band"
 

@@ -234,7 +234,7 @@ module sequencer #(
                         end
 
                     // Trim the band in use, then its slower neighbour, which a search one count off
-                    // or a warmer ring would pick, then go on to the next channel
+                    // or a temperature drift can pick, then go on to the next channel
                     CALIBRATE_NEXT:
                         if (!adjacent && !trimmed[band]) begin
                             trim_start   <= 1'b1;

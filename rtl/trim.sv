@@ -1,8 +1,7 @@
 // Per-band trim of the gain table from the pole measured with repeated delay-code steps.
 module trim #(
-    parameter int STEPS  = 256,  // steps a threshold decision
-    parameter int PERIOD = 16,   // cycles a step, up for the first STEP_UP
-    parameter int STEP_UP = 4
+    parameter int STEPS = 256,  // steps a threshold decision, up and down steps alike
+    parameter int HALF  = 8     // cycles between the up and the down step
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -50,21 +49,46 @@ module trim #(
     assign first_trial  = first_result | bit_mask;
     assign second_trial = second_result | bit_mask;
 
-    // The first sample after a step is seen at phase 0, so the second is seen at phase 1.
+    // The first sample after the up step is seen at phase 0 and after the down step at HALF.
+    // A down step is read against 2 t0 - T with its vote inverted, so it decides the same
+    // threshold T as an up step and both halves of the period count.
     logic [4:0] first_phase;
+    logic       down_half;
+    logic [4:0] half_phase;
 
+    assign down_half   = (phase >= 5'(HALF));
+    assign half_phase  = down_half ? phase - 5'(HALF) : phase;
     assign first_phase = late ? 5'd2 : 5'd1;
 
+    function automatic logic [6:0] mirrored(input logic [6:0] trial, input logic [6:0] offset);
+        logic signed [8:0] value;
+        value = 9'sd2 * $signed({2'b00, offset}) - $signed({2'b00, trial});
+        if (value < 0)
+            mirrored = 7'd0;
+        else if (value > 9'sd127)
+            mirrored = 7'd127;
+        else
+            mirrored = value[6:0];
+    endfunction
+
+    logic [6:0] step_threshold;
+
     always_comb begin
+        if (half_phase == first_phase)
+            step_threshold = down_half ? mirrored(first_trial, offset_result) : first_trial;
+        else
+            step_threshold = down_half ? mirrored(second_trial, offset_result) : second_trial;
+
         if (state == OFFSET)
             threshold = offset_trial ^ 7'h40;
-        else if (phase == first_phase)
-            threshold = first_trial ^ 7'h40;
         else
-            threshold = second_trial ^ 7'h40;
+            threshold = step_threshold ^ 7'h40;
     end
 
-    assign delay_step = (state == STEPPING) && (phase < 5'(STEP_UP));
+    logic vote;
+
+    assign vote       = down_half ? !mon_high : mon_high;
+    assign delay_step = (state == STEPPING) && !down_half;
 
     // SEARCH STATE
     typedef enum logic [1:0] {
@@ -214,12 +238,12 @@ module trim #(
 
                     // Repeated steps, both samples decided from the same steps
                     STEPPING: begin
-                        if (phase == first_phase && mon_high)      first_votes  <= first_votes + 9'd1;
-                        if (phase == first_phase + 5'd1 && mon_high) second_votes <= second_votes + 9'd1;
+                        if (half_phase == first_phase && vote)        first_votes  <= first_votes + 9'd1;
+                        if (half_phase == first_phase + 5'd1 && vote) second_votes <= second_votes + 9'd1;
 
-                        if (phase == 5'(PERIOD - 1)) begin
+                        if (phase == 5'(2 * HALF - 1)) begin
                             phase <= '0;
-                            if (step_count == 9'(STEPS - 1)) begin
+                            if (step_count == 9'(STEPS / 2 - 1)) begin
                                 if (first_votes > 9'(STEPS / 2))  first_result  <= first_trial;
                                 if (second_votes > 9'(STEPS / 2)) second_result <= second_trial;
                                 first_votes  <= '0;

@@ -33,6 +33,7 @@ class Harness:
         self.keep_history = False
         self.observers = []
         self._clock = None
+        self._task = None
         self._running = False
         self._outputs = [(name, getattr(dut, name)) for name in CONTROLS]
         self._inputs = [(name, getattr(dut, name)) for name in SENSES]
@@ -53,10 +54,14 @@ class Harness:
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         self._running = True
-        cocotb.start_soon(self._loop())
+        self._task = cocotb.start_soon(self._loop())
 
     def stop(self):
+        """Stops the clock and the plant, so that another harness can start on the same design."""
         self._running = False
+        for task in (self._clock, self._task):
+            if task is not None:
+                task.cancel()
 
     # REFERENCE EDGES
     def read_controls(self):

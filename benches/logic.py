@@ -1,0 +1,523 @@
+#!/usr/bin/env python3
+import copy
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import cocotb  # noqa: E402
+from cocotb.triggers import Timer  # noqa: E402
+
+from panhold.harness import Harness  # noqa: E402
+
+try:
+    from panhold import model
+    MODEL_ERROR = None
+except ImportError as error:
+    model = None
+    MODEL_ERROR = f"panhold.model cannot be imported: {error}"
+
+RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
+OUTPUTS = 17
+JITTER_PS = 7.0
+F_REF = 50e6
+
+# REGISTERS
+N, CONTROL, STATUS, WINDOW, EXCURSION, RELOCK, BAND = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6
+INDEX, TABLE, BASE_TRIM, FAIL_LOW, FAIL_HIGH, CAL_FIRST, CAL_LAST, STATE = 0x7, 0x8, 0x9, 0xA, 0xB, 0xC, 0xD, 0xE
+START, CALIBRATE, RELOCK_TEST, CLEAR = 0x01, 0x02, 0x04, 0x08
+LOCK, LOL, BUSY, TRIM_FAILURE, BAD_WRITE = 0x01, 0x02, 0x04, 0x08, 0x10
+STATE_LOCKED = 8
+RESET_ACQUISITION, RESET_TRACKING = 10, 16
+DELAY_NOMINAL, DELAY_STEPPED = 8, 10
+
+
+# PARAMETERS AND LOOPS
+def load_params(corner):
+    if model is None:
+        raise RuntimeError(MODEL_ERROR)
+    folder = os.environ.get("PANHOLD_PARAMS")
+    return model.load(Path(folder) / f"{corner}.json" if folder else corner)
+
+
+def window_code(params):
+    """Loss-of-lock window: three times the in-loop noise on v1 at the jitter budget, 2 mV a code."""
+    noise = model.slope(params) * JITTER_PS * 1e-12
+    return max(15, min(63, round(3 * noise / 2e-3)))
+
+
+def k_sspd(params, n):
+    return model.slope(params) / (2 * math.pi * n * F_REF)
+
+
+def search_bottom(params, band, shift=0.0):
+    """Band bottom as the search sees it: vint at the bottom of its range, hold nodes at vmid."""
+    loop = model.Loop(params, seed=1, jitter_ps=0)
+    loop.set_temperature_shift(shift)
+    return loop.frequency(band, params["vint_min"], loop.follower(params["vmid"]))
+
+
+def reachable(params, channels):
+    found = []
+    for n in channels:
+        try:
+            model.band_for(params, n * F_REF)
+            found.append(n)
+        except model.ModelError:
+            pass
+    return found
+
+
+async def bring_up(dut, params, n, jitter_ps=JITTER_PS, seed=1, limit=2000, before_start=None):
+    loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
+    if before_start:
+        before_start(loop)
+    harness = Harness(dut, loop)
+    await harness.start()
+    dut.en.value = 1
+    await harness.write(WINDOW, window_code(params))
+    await harness.write(N, n)
+    await harness.write(CONTROL, START)
+    taken = await harness.wait_for(lambda controls: controls["lock"], limit)
+    if taken is None:
+        raise AssertionError(f"no lock within {limit} cycles of the start at N = {n}")
+    return harness, loop
+
+
+async def change_channel(harness, n, limit):
+    began = harness.cycle
+    await harness.write(N, n)
+    taken = await harness.wait_for(lambda controls: not controls["lock"], 10)
+    if taken is None:
+        raise AssertionError(f"lock stayed high after the change to N = {n}")
+    if await harness.wait_for(lambda controls: controls["lock"], limit) is None:
+        raise AssertionError(f"no lock within {limit} cycles of the change to N = {n}")
+    return harness.cycle - began
+
+
+class Trace:
+    def __init__(self, harness):
+        self.entries = []
+        harness.observers.append(lambda cycle, controls, sense: self.entries.append((cycle, controls, sense)))
+
+    def since(self, cycle):
+        return [entry for entry in self.entries if entry[0] > cycle]
+
+
+# CASES
+RESULTS = Path(os.environ.get("LOGIC_BENCH_RESULTS", "logic_cases.jsonl"))
+CASES = []
+
+
+def case(corner):
+    def wrap(function):
+        async def test(dut):
+            began = time.perf_counter()
+            try:
+                detail = await function(dut)
+            except Exception as error:
+                record(function.__name__, corner, False, f"{type(error).__name__}: {error}", began)
+                raise
+            record(function.__name__, corner, True, detail or "", began)
+
+        test.__name__ = test.__qualname__ = function.__name__
+        CASES.append(function.__name__)
+        return cocotb.test()(test)
+    return wrap
+
+
+def record(name, corner, passed, detail, began):
+    with RESULTS.open("a") as stream:
+        stream.write(json.dumps({"case": name, "corner": corner, "passed": passed, "detail": detail,
+                                 "seconds": round(time.perf_counter() - began, 1)}) + "\n")
+
+
+@case("tt")
+async def register_access(dut):
+    harness = Harness(dut, model.Loop(load_params("tt"), seed=1, jitter_ps=0))
+    await harness.start()
+    expected = {N: 20, STATUS: 0, WINDOW: 30, BAND: 0, BASE_TRIM: 4, CAL_FIRST: 10, CAL_LAST: 20, FAIL_LOW: 0,
+                FAIL_HIGH: 0}
+    for address, value in expected.items():
+        read = await harness.read(address)
+        assert read == value, f"register {address:#x} reads {read} after reset, not {value}"
+
+    for address, value in [(N, 12), (WINDOW, 40), (BASE_TRIM, 3), (CAL_FIRST, 11), (CAL_LAST, 19), (INDEX, 0x13)]:
+        await harness.write(address, value)
+        assert await harness.read(address) == value, f"register {address:#x} did not take {value}"
+    await harness.write(TABLE, 21)
+    assert await harness.read(TABLE) == 21, "table entry of band 3, tracking end"
+    await harness.write(INDEX, 0x03)
+    assert await harness.read(TABLE) == RESET_ACQUISITION, "acquisition end of band 3 moved"
+
+    refused = [(0xF, 1), (N, 9), (N, 21), (WINDOW, 14), (WINDOW, 64), (TABLE, 32), (BASE_TRIM, 8),
+               (CAL_FIRST, 25), (STATUS, 0xFF), (RELOCK, 1), (CONTROL, 0x10)]
+    for address, value in refused:
+        before = [await harness.read(a) for a in range(16)]
+        await harness.write(address, value)
+        after = [await harness.read(a) for a in range(16)]
+        assert after[STATUS] & BAD_WRITE, f"write of {value} to {address:#x} not flagged"
+        after[STATUS] &= ~BAD_WRITE
+        assert before == after, f"refused write of {value} to {address:#x} changed a register"
+        await harness.write(CONTROL, CLEAR)
+        assert not await harness.read(STATUS) & BAD_WRITE, "clear left the bad-write flag"
+    return f"{len(refused)} refused writes flagged, none changed a register"
+
+
+@case("ss")
+async def channel_changes(dut):
+    params = load_params("ss")
+    channels = reachable(params, (10, 14, 18, 12, 20))
+    assert len(channels) >= 3, f"fewer than three channels reachable at ss: {channels}"
+    harness, loop = await bring_up(dut, params, channels[0])
+    times = []
+    for n in channels[1:]:
+        cycles = await change_channel(harness, n, 1000)
+        times.append(cycles / F_REF * 1e6)
+        band = await harness.read(BAND)
+        assert band == model.band_for(params, n * F_REF), f"N = {n} in band {band}"
+    worst = max(times)
+    assert worst <= 10.0, f"channel change took {worst:.2f} us, limit 10 us ({times})"
+    return "lock after " + ", ".join(f"{t:.2f} us" for t in times)
+
+
+@case("ff")
+async def band_edge_counts(dut):
+    params = load_params("ff")
+    n = 15
+    target = n * F_REF
+    band = model.band_for(params, target)
+    tempco = params["ring_tempco_per_k"]
+
+    def shift_for(ratio):
+        low, high = -200.0, 200.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            value = search_bottom(params, band, middle) / target - ratio
+            if (value > 0) == (tempco > 0):
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+    above, below = shift_for(1 + 0.8 / 64), shift_for(1 - 1.6 / 64)
+    harness, loop = await bring_up(dut, params, n, before_start=lambda loop: loop.set_temperature_shift(above))
+    first = await harness.read(BAND)
+    assert first == band + 1, f"bottom 0.8 counts above the target: band {first}, expected {band + 1}"
+
+    loop.set_temperature_shift(below)
+    await change_channel(harness, n - 1, 1500)
+    await change_channel(harness, n, 1500)
+    second = await harness.read(BAND)
+    assert second == band, f"bottom 1.6 counts below the target: band {second}, expected {band}"
+    return f"N = {n}: band {first} at {above:+.1f} K, band {second} at {below:+.1f} K"
+
+
+@case("tt")
+async def enable_gap_with_temperature(dut):
+    params = load_params("tt")
+    tempco = params["ring_tempco_per_k"]
+    choices = []
+    for n in reachable(params, range(10, 21)):
+        band = model.band_for(params, n * F_REF)
+        if band < 15:
+            shift = (n * F_REF * 1.03 / search_bottom(params, band) - 1) / tempco
+            choices.append((abs(shift), shift, n, band))
+    _, shift, n, band = min(choices)
+    assert abs(shift) <= 100, f"no channel whose band moves with less than 100 K ({shift:.0f} K)"
+
+    harness, loop = await bring_up(dut, params, n)
+    trace = Trace(harness)
+
+    # plain gap: restart from the stored band
+    await harness.set_enable(0)
+    await harness.cycles(100)
+    assert not int(dut.lol.value), "loss of lock set while parked"
+    began = harness.cycle
+    await harness.set_enable(1)
+    taken = await harness.wait_for(lambda controls: controls["lock"], 1500)
+    assert taken is not None, "no lock after a plain EN gap"
+    searched = any(controls["vint_preset"] for _, controls, _ in trace.since(began + 40))
+    assert not searched, "a plain EN gap with N unchanged searched again"
+    plain = harness.cycle - began
+
+    # gap with the stored band's bottom moved above the target
+    await harness.set_enable(0)
+    await harness.cycles(50)
+    loop.set_temperature_shift(shift)
+    began = harness.cycle
+    await harness.set_enable(1)
+    taken = await harness.wait_for(lambda controls: controls["lock"], 3000)
+    assert taken is not None, f"no lock after the EN gap with {shift:+.0f} K"
+    searched = any(controls["vint_preset"] for _, controls, _ in trace.since(began + 40))
+    assert searched, "no search after the stored band lost the channel"
+    now = await harness.read(BAND)
+    assert now == band + 1, f"band {now} after the gap, expected {band + 1}"
+    return f"N = {n}: plain restart {plain} cycles; {shift:+.0f} K moved band {band} to {now}"
+
+
+@case("tt")
+async def ratcheted_window(dut):
+    params = load_params("tt")
+    n = 20
+    harness, loop = await bring_up(dut, params, n, jitter_ps=0.0)
+    window = window_code(params)
+    trace = Trace(harness)
+    await harness.cycles(150)
+    step_s = (math.pi / 4) / (2 * math.pi * n * F_REF)
+    settles = []
+    for index in range(12):
+        reference = [sense["error_rad"] for _, _, sense in trace.entries[-10:]]
+        settled = sum(reference) / len(reference)
+        began = harness.cycle
+        loop.shift_reference(step_s if index % 2 == 0 else -step_s)
+        await harness.cycles(60)
+        errors = [sense["error_rad"] - settled for _, _, sense in trace.since(began)]
+        outside = [k for k, error in enumerate(errors) if abs(error) > 0.05]
+        settles.append(outside[-1] + 1 if outside else 0)
+    excursion = await harness.read(EXCURSION)
+    assert excursion > window, f"excursion {excursion} did not ratchet above the window {window}"
+    assert max(settles) <= 8, f"pi/4 steps settle in {settles} cycles with the window ratcheted to {excursion}"
+    return f"excursion {excursion} codes against a window of {window}; settled in {settles} cycles"
+
+
+@case("tt")
+async def jitter_and_slip(dut):
+    params = load_params("tt")
+    harness, loop = await bring_up(dut, params, 20)
+    await harness.write(CONTROL, CLEAR)
+    pulses = []
+    harness.observers.append(lambda cycle, controls, sense: pulses.append(
+        controls["recentre_up"] + controls["recentre_down"]))
+    await harness.cycles(20000)
+    status = await harness.read(STATUS)
+    assert not status & LOL, "loss of lock in 20000 locked cycles with the budget jitter"
+    assert status & LOCK, "lock dropped in the locked run"
+
+    loop.set_temperature_shift(20.0)
+    for _ in range(400):
+        await harness.cycles(1)
+        if int(dut.lol.value):
+            break
+    assert int(dut.lol.value), "no loss of lock after a 20 K frequency slip"
+    return f"20000 cycles without loss of lock ({sum(pulses)} re-centring pulses); slip flagged"
+
+
+@case("tt, ss, ff")
+async def relock_count(dut):
+    results = []
+    for corner in ("tt", "ss", "ff"):
+        params = load_params(corner)
+        n = max(reachable(params, range(10, 21)))
+        harness, loop = await bring_up(dut, params, n)
+        trace = Trace(harness)
+        await harness.cycles(100)
+        began = harness.cycle
+        await harness.write(CONTROL, RELOCK_TEST)
+        taken = await harness.wait_for(lambda controls: controls["delay_code"] == DELAY_NOMINAL, 400)
+        assert taken is not None, f"{corner}: relock test did not return the delay code"
+        await harness.cycles(40)
+        count = await harness.read(RELOCK)
+
+        entries = trace.since(began)
+        first = next(k for k, (_, controls, _) in enumerate(entries) if controls["delay_code"] == DELAY_STEPPED)
+        before = [sense["error_rad"] for _, _, sense in entries[max(0, first - 10):first]]
+        settled = sum(before) / len(before)
+        window_v = window_code(params) * 2e-3
+        gain = k_sspd(params, n)
+        expected = 0
+        for _, _, sense in entries[first:]:
+            if abs(sense["error_rad"] - settled) * gain <= window_v:
+                break
+            expected += 1
+        results.append((corner, n, count, expected))
+        harness.stop()
+        await Timer(100, unit="ns")
+    misses = [r for r in results if abs(r[2] - r[3]) > 1]
+    text = "; ".join(f"{c} N = {n}: logic {got}, model {want}" for c, n, got, want in results)
+    assert not misses, text
+    return text
+
+
+def failing_dac(params, n, bands):
+    """Sample gain with a gap: the pole is 0.45 up to code 16 and 0.80 from code 17, so no code lands in range."""
+    broken = copy.deepcopy(params)
+    gain0 = params["sample_gain_v_rad"][0]
+    alpha = sum(model.alpha(params, band, n * F_REF) for band in bands) / len(bands)
+    broken["sample_gain_v_rad"] = [gain0] + [gain0 * (0.55 if code <= 16 else 0.20) / alpha for code in range(1, 32)]
+    return broken
+
+
+@case("tt")
+async def calibration_cannot_succeed(dut):
+    params = load_params("tt")
+    n = 20
+    band = model.band_for(params, n * F_REF)
+    bands = [band, band + 1] if band < 15 else [band]
+    broken = failing_dac(params, n, bands)
+    for trial in bands:
+        low = model.pole_magnitude(*model.coefficients(broken, trial, n, 16))
+        high = model.pole_magnitude(*model.coefficients(broken, trial, n, 17))
+        assert low < 0.55 and high > 0.70, f"case set-up: band {trial} poles {low:.2f} and {high:.2f}"
+
+    loop = model.Loop(broken, seed=2, jitter_ps=JITTER_PS)
+    harness = Harness(dut, loop)
+    await harness.start()
+    dut.en.value = 1
+    await harness.write(WINDOW, window_code(params))
+    await harness.write(CAL_FIRST, n)
+    await harness.write(CAL_LAST, n)
+    await harness.write(N, n)
+    await harness.write(CONTROL, CALIBRATE)
+    await harness.cycles(10)
+    for _ in range(400):
+        await harness.cycles(1000)
+        if await harness.read(STATE) == STATE_LOCKED:
+            break
+    state = await harness.read(STATE)
+    assert state == STATE_LOCKED, f"calibration did not end (state {state})"
+    await harness.cycles(50)
+
+    status = await harness.read(STATUS)
+    flags = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+    entries = {}
+    for trial in bands:
+        for end in (0, 1):
+            await harness.write(INDEX, end << 4 | trial)
+            entries[trial, end] = await harness.read(TABLE)
+    assert status & TRIM_FAILURE, "status shows no trim failure"
+    assert all(flags >> trial & 1 for trial in bands), f"failure flags {flags:#06x} miss bands {bands}"
+    kept = all(entries[trial, 0] == RESET_ACQUISITION and entries[trial, 1] == RESET_TRACKING for trial in bands)
+    assert kept, f"reset entries not kept: {entries}"
+    assert not status & LOCK and not int(dut.lock.value), "lock claimed on a band whose trim failed"
+    return f"bands {bands} flagged ({flags:#06x}), entries kept, no lock claimed"
+
+
+@case("tt")
+async def cold_start(dut):
+    params = load_params("tt")
+    n = 20
+    harness = Harness(dut, model.Loop(params, seed=3, jitter_ps=JITTER_PS))
+    await harness.start()
+    dut.en.value = 1
+    await harness.write(WINDOW, window_code(params))
+    await harness.write(CAL_FIRST, n)
+    await harness.write(CAL_LAST, n)
+    await harness.write(N, n)
+    began = harness.cycle
+    await harness.write(CONTROL, CALIBRATE)
+    await harness.cycles(10)
+    for _ in range(600):
+        await harness.cycles(1000)
+        if await harness.read(STATE) == STATE_LOCKED:
+            break
+    assert await harness.read(STATE) == STATE_LOCKED, "cold start did not end in lock"
+    taken = harness.cycle - began
+    await harness.cycles(100)
+
+    band = await harness.read(BAND)
+    assert band == model.band_for(params, n * F_REF), f"band {band} at N = {n}"
+    status = await harness.read(STATUS)
+    assert status & LOCK and not status & (LOL | TRIM_FAILURE), f"status {status:#04x} after the cold start"
+    assert not (harness.sense["avg_high"] or harness.sense["avg_low"]), "vavg beyond vmid +- 50 mV after base trim"
+
+    poles = []
+    for trial in [band, band + 1] if band < 15 else [band]:
+        await harness.write(INDEX, 0x10 | trial)
+        tracking = await harness.read(TABLE)
+        await harness.write(INDEX, trial)
+        acquisition = await harness.read(TABLE)
+        z = model.pole_magnitude(*model.coefficients(params, trial, n, tracking))
+        poles.append((trial, acquisition, tracking, z))
+        assert 0.55 <= z <= 0.70, f"band {trial}: tracking code {tracking} gives z = {z:.3f}"
+    text = ", ".join(f"band {b}: codes {a}/{t}, z = {z:.2f}" for b, a, t, z in poles)
+    return f"locked after {taken} cycles; {text}"
+
+
+# DRIVER
+def run_reset_test(folder):
+    vvp = folder / "logic_reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "logic_reset", "-o", str(vvp),
+                            str(ROOT / "benches" / "logic_reset.sv")] + [str(ROOT / "rtl" / name) for name in RTL],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"reset test does not compile: {build.stderr.strip()[:400]}")
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    (folder / "logic_reset.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"^reset_unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or not found:
+        raise RuntimeError("reset test printed no count")
+    return int(found.group(1))
+
+
+def run_cases(folder):
+    from cocotb_tools.runner import get_runner
+
+    results = folder / "logic_cases.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
+                 timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    environment = {"PYTHONPATH": f"{ROOT}{os.pathsep}{ROOT / 'benches'}", "LOGIC_BENCH_RESULTS": str(results)}
+    if os.environ.get("PANHOLD_PARAMS"):
+        environment["PANHOLD_PARAMS"] = os.environ["PANHOLD_PARAMS"]
+    runner.test(hdl_toplevel="panhold_logic", test_module="logic", test_dir=ROOT / "benches", build_dir=build,
+                results_xml=str(folder / "results.xml"), seed=1, extra_env=environment,
+                log_file=folder / "cases.log", test_filter=os.environ.get("LOGIC_BENCH_ONLY"))
+    recorded = {}
+    if results.exists():
+        for line in results.read_text().splitlines():
+            entry = json.loads(line)
+            recorded[entry["case"]] = entry
+    outcome = {}
+    if (folder / "results.xml").exists():
+        for testcase in ElementTree.parse(folder / "results.xml").getroot().iter("testcase"):
+            outcome[testcase.get("name")] = testcase.find("failure") is None and testcase.find("error") is None
+    return recorded, outcome
+
+
+def main():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist is not None:
+        if not Path(netlist).is_file():
+            print(f"SIGNOFF_NETLIST {netlist} does not exist", file=sys.stderr)
+            return 2
+        Path(netlist).read_bytes()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            print(f"{tool} is not on PATH", file=sys.stderr)
+            return 2
+
+    began = time.perf_counter()
+    unknown = run_reset_test(folder)
+    recorded, outcome = run_cases(folder)
+
+    failures = 0
+    for name in CASES:
+        entry = recorded.get(name)
+        passed = bool(entry and entry["passed"] and outcome.get(name, False))
+        failures += not passed
+        corner = entry["corner"] if entry else "-"
+        detail = entry["detail"] if entry else "did not run to an end"
+        seconds = f"{entry['seconds']:.0f} s" if entry else "-"
+        print(f"case {name} [{corner}]: {'pass' if passed else 'FAIL'} ({seconds}) {detail}")
+    print(f"bench time {time.perf_counter() - began:.0f} s")
+    print(f"failures = {failures}")
+    print(f"reset_unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -66,6 +66,14 @@ def search_bottom(params, band, shift=0.0):
     return loop.frequency(band, params["vint_min"], loop.follower(params["vmid"]))
 
 
+def acceptable_bands(params, n, shift=0.0):
+    """Bands the search may pick: the model's, or the next slower one while the bottom is within one count."""
+    band = model.band_for(params, n * F_REF, shift)
+    if band < 15 and search_bottom(params, band, shift) > n * F_REF * (1 - 1.6 / 64):
+        return {band, band + 1}
+    return {band}
+
+
 def reachable(params, channels):
     found = []
     for n in channels:
@@ -111,6 +119,19 @@ class Trace:
 
     def since(self, cycle):
         return [entry for entry in self.entries if entry[0] > cycle]
+
+    def phases(self, cycle):
+        """Runs of the sequencer's outputs since cycle, for a failure message."""
+        runs = []
+        for _, controls, sense in self.since(cycle):
+            key = (f"band {controls['band']}" + "".join(
+                f" {name}" for name in ("ring_en", "vint_preset", "pump_en", "sample_en", "lock") if controls[name])
+                + "".join(f" {name}" for name in ("vint_high", "vint_low") if sense[name]))
+            if runs and runs[-1][0] == key:
+                runs[-1][1] += 1
+            else:
+                runs.append([key, 1])
+        return "; ".join(f"{key} x{count}" for key, count in runs[:40])
 
 
 # CASES
@@ -184,7 +205,7 @@ async def channel_changes(dut):
         cycles = await change_channel(harness, n, 1000)
         times.append(cycles / F_REF * 1e6)
         band = await harness.read(BAND)
-        assert band == model.band_for(params, n * F_REF), f"N = {n} in band {band}"
+        assert band in acceptable_bands(params, n), f"N = {n} in band {band}"
     worst = max(times)
     assert worst <= 10.0, f"channel change took {worst:.2f} us, limit 10 us ({times})"
     return "lock after " + ", ".join(f"{t:.2f} us" for t in times)
@@ -229,7 +250,7 @@ async def enable_gap_with_temperature(dut):
     choices = []
     for n in reachable(params, range(10, 21)):
         band = model.band_for(params, n * F_REF)
-        if band < 15:
+        if band < 15 and acceptable_bands(params, n) == {band}:
             shift = (n * F_REF * 1.03 / search_bottom(params, band) - 1) / tempco
             choices.append((abs(shift), shift, n, band))
     _, shift, n, band = min(choices)
@@ -259,7 +280,7 @@ async def enable_gap_with_temperature(dut):
     taken = await harness.wait_for(lambda controls: controls["lock"], 3000)
     assert taken is not None, f"no lock after the EN gap with {shift:+.0f} K"
     searched = any(controls["vint_preset"] for _, controls, _ in trace.since(began + 40))
-    assert searched, "no search after the stored band lost the channel"
+    assert searched, f"no search after the stored band lost the channel: {trace.phases(began)}"
     now = await harness.read(BAND)
     assert now == band + 1, f"band {now} after the gap, expected {band + 1}"
     return f"N = {n}: plain restart {plain} cycles; {shift:+.0f} K moved band {band} to {now}"
@@ -425,7 +446,7 @@ async def cold_start(dut):
     await harness.cycles(100)
 
     band = await harness.read(BAND)
-    assert band == model.band_for(params, n * F_REF), f"band {band} at N = {n}"
+    assert band in acceptable_bands(params, n), f"band {band} at N = {n}"
     status = await harness.read(STATUS)
     assert status & LOCK and not status & (LOL | TRIM_FAILURE), f"status {status:#04x} after the cold start"
     assert not (harness.sense["avg_high"] or harness.sense["avg_low"]), "vavg beyond vmid +- 50 mV after base trim"

@@ -1,0 +1,70 @@
+# Registers
+
+The control logic is reached through an 8-bit parallel bus clocked by REF_IN. A write takes effect at the rising edge where REG_WE is high, and REG_RDATA follows REG_ADDR without a clock. Reserved bits read as 0.
+
+We refuse a write that the register cannot hold. A refused write changes nothing and sets the bad-write flag in STATUS, which stays set until a write of 1 to CONTROL bit 3. These writes are refused:
+
+- any write to an undefined address (0xF) or to a read-only register;
+- N, CAL_FIRST or CAL_LAST outside 10 to 20;
+- WINDOW below 15 (30 mV) or above 63;
+- a gain code above 31, a band index above 15 with its end bit, or a base trim above 7;
+- CONTROL with any of bits 7 to 4 set.
+
+## Map
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | N | [4:0] | read/write | 20 | divider ratio of the channel, 10 to 20; a new value while locked starts a channel change |
+| 0x1 | CONTROL | [3:0] | write, reads 0 | 0 | one-cycle commands: [0] start, [1] calibrate, [2] relock test, [3] clear loss of lock, the excursion and the bad-write flag |
+| 0x2 | STATUS | [4:0] | read | 0 | [0] lock, [1] loss of lock (sticky), [2] busy, [3] trim failure in any band, [4] bad write (sticky) |
+| 0x3 | WINDOW | [6:0] | read/write | 30 | loss-of-lock window, 2 mV a code, 15 to 63 |
+| 0x4 | EXCURSION | [6:0] | read | 0 | largest excursion of v1 − vavg while locked, 2 mV a code |
+| 0x5 | RELOCK | [7:0] | read | 0 | reference cycles outside the window after the last relock-test step, saturating at 255 |
+| 0x6 | BAND | [3:0] | read | 0 | ring band in use (the trial band during a search) |
+| 0x7 | INDEX | [4:0] | read/write | 0 | gain-table entry for TABLE: [3:0] band, [4] end (1 tracking, 0 acquisition) |
+| 0x8 | TABLE | [4:0] | read/write | see below | gain code of the entry that INDEX selects |
+| 0x9 | BASE_TRIM | [2:0] | read/write | 4 | base-delay trim of the second close; the cold start sets it |
+| 0xA | FAIL_LOW | [7:0] | read | 0 | trim failure flag of bands 0 to 7 |
+| 0xB | FAIL_HIGH | [7:0] | read | 0 | trim failure flag of bands 8 to 15 |
+| 0xC | CAL_FIRST | [4:0] | read/write | 10 | first channel of a calibration |
+| 0xD | CAL_LAST | [4:0] | read/write | 20 | last channel of a calibration |
+| 0xE | STATE | [3:0] | read | 0 | sequencer state, see below |
+
+## Commands
+
+- Start runs power-up, the bias wait, the band search at N, the helper, the hand-over and the schedule until lock. The first start after reset also sets the base trim.
+- Calibrate is the cold start. It sets the base trim, then locks at each channel from CAL_FIRST to CAL_LAST in turn and trims the band each one uses, together with the next slower band, which a search one count off or a temperature drift can pick. A band is trimmed once a calibration. The sequencer then returns to N and locks.
+- Relock test is taken only while locked. It raises the delay code by two codes (60 ps), counts the reference cycles until the sample is back inside the window, holds 32 cycles, returns the code and waits 32 more.
+
+EN low parks the sequencer with the ring, helper, output and monitor off. EN high restarts from the stored band and table. The band search runs again if N has changed, if the helper ends with vint railed, or if lock does not come within 250 cycles of the hand-over.
+
+## Gain table
+
+Every band holds an acquisition and a tracking code. After reset each band holds 10 and 16. We chose codes from the middle of the range because the reset table must keep |z| < 0.9 for α from 0.5 to 2.5. With γ rising to 0.9 over the 32 codes, codes 10 and 16 give γ of about 0.29 and 0.46, so z stays between −0.77 and 0.77 over that range of α. The lowest codes would not do, because code 0 at α = 2.5 gives z = −1.5.
+
+Trim overwrites both entries of a band when it finds a tracking code with z between 0.55 and 0.70. A band where no code reaches that range keeps its entries, sets its failure flag, and the LOCK output stays low while it is in use. A bus write to TABLE during a trim is lost if it falls in the cycle where trim writes.
+
+## Sequencer states
+
+| Code | State |
+|---|---|
+| 0 | idle after reset |
+| 1 | parked (EN low) |
+| 2 | power-up and bias wait |
+| 3 | band search |
+| 4 | helper |
+| 5 | hand-over |
+| 6 | acquisition |
+| 7 | base trim |
+| 8 | locked |
+| 9 | trim |
+| 10 | relock test |
+| 11 | calibration step |
+
+## Monitor
+
+The monitor compares v1 − vavg with ±WINDOW. Lock is declared after 8 window samples inside and loss of lock after 8 consecutive window samples outside, only in the locked state. One cycle in four the threshold is raised to one code above the recorded excursion instead, and EXCURSION ratchets up by one code each time a sample exceeds it. Those cycles are not window samples, so 8 window samples take 10 or 11 reference cycles. A slow excursion is recorded in full and a single outlier by at most one code.
+
+When vavg stays beyond vmid ± 50 mV for 256 consecutive cycles while locked, one re-centring pulse is sent: recentre_down for a high vavg, because the fine path then holds a ring whose coarse setting runs fast, and recentre_up for a low vavg. The count then starts again.
+
+We set WINDOW at each corner to three times the in-loop noise on v1, which is the sampled slope times the 7 ps jitter budget, and never below 30 mV. This gives about 60 mV at tt.

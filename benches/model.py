@@ -1,0 +1,459 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from panhold import measure, model  # noqa: E402
+
+BENCHES = ROOT / "benches"
+T_OUT = 1e-9
+T_REF = model.T_REF
+
+# RING SWEEP
+VINT_GRID = [0.5, 0.7, 0.9, 1.1, 1.3]
+VINT_FINE = 0.9          # K_fine is taken at this vint in every band
+DV2 = 0.1                # hold-node step for K_fine, each way
+RING_SHORT = 14e-9
+RING_LONG = 40e-9
+RING_SETTLE = 4e-9
+
+# SAMPLING PATH
+FIRST_EDGE = 1e-9
+PHASE_GUESS = -0.76e-9   # reference edge against the edge train, near the centre at tt
+EDGE_START = 0.5e-9
+EDGE_RISE = 160e-12
+EDGE_FALL = 140e-12
+EDGE_WIDTH = 355e-12
+BURST_BEFORE = 1.5e-9
+BURST_AFTER = 3e-9
+REF_EDGE = 100e-12
+CODE_OHM = 1000
+LEVEL_CHANGE = 12e-9
+READ_AFTER = 0.2e-9
+SWEEP = [offset * 1e-12 for offset in range(-500, 500, 50)]
+SHIFT = 30e-12
+DELAY_CODE = 8
+DELAY_PROBE = [6, 10]
+WARM_UP = 6
+GAIN_WARM_UP = 10
+PACE_HZ = 7.31e9         # about 20 ps steps through each measured window
+PACE_SPAN = 3.5e-9
+
+# DESIGN VALUES
+# Figures of the plan that no block bench measures yet; the table marks them as design values.
+DESIGN = {
+    "average_cycles": 100,
+    "average_fast_cycles": 8,
+    "pump_a": 20e-6,
+    "filter_r": 20e3,
+    "filter_c": 20e-12,
+    "filter_c_ripple": 1e-12,
+    "dead_zone_s": 1.3e-9,
+    "pair_b_range_v": 0.45,
+    "schedule_window_rad": 0.1,
+    "base_trim_step_s": 20e-12,
+    "ring_tempco_per_k": -1.5e-3,
+    "vint_leakage_a_hot": 20e-12,
+    "vint_leakage_a": 2e-12,
+    "recentre_hz": 0.05e6,
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in done.stdout.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
+
+
+def fill(template, env, **tokens):
+    text = (BENCHES / template).read_text()
+    tokens.update(HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"])
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in "".join(line for line in text.splitlines() if not line.startswith(("*", ".include"))):
+        raise BenchError(f"{template}: a token is left unfilled")
+    return text
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def bits(value, count, vdd):
+    return [vdd * (value >> bit & 1) for bit in range(count)]
+
+
+# HOLD BUFFER
+def hold_buffer(env, folder, vdd):
+    ngspice(folder, "hold", fill("model_hold.sp", env))
+    dc = measure.read_wrdata(folder / "hold_dc.dat", ["v(vfa)"])
+    step = measure.read_wrdata(folder / "hold_step.dat", ["v(vfb)", "v(clk)"])
+    return hold_figures(dc["time"], dc["v(vfa)"], step["time"], step["v(vfb)"], step["v(clk)"], vdd)
+
+
+def hold_figures(vin, vfine, time, out, clock, vdd):
+    """Transfer curve, A_SF at vmid and the settling's equivalent delay (integral of the normalised error)."""
+    if np.any(np.diff(vfine) <= 0):
+        raise BenchError("hold buffer output does not rise with its input")
+    close = measure.crossings(time, clock, vdd / 2, "fall")[0]
+    before = float(np.interp(close - 0.05e-9, time, out))
+    final = float(out[-1])
+    if abs(final - before) < 0.02:
+        raise BenchError(f"hold buffer moved only {1e3 * (final - before):.1f} mV on a 100 mV step")
+    after = time >= close
+    error = (final - out[after]) / (final - before)
+    tau = float(np.sum(0.5 * (error[1:] + error[:-1]) * np.diff(time[after])))
+    if not 0 < tau < 5e-9:
+        raise BenchError(f"hold buffer settling delay {tau * 1e9:.2f} ns is not plausible")
+    slope = np.gradient(vfine, vin)
+    return {"hold_vin": list(vin), "hold_vfine": list(vfine), "hold_tau_s": tau,
+            "a_sf": float(np.interp(vdd / 2, vin, slope))}
+
+
+# RING
+def ring_cases(vmid):
+    cases = []
+    for band in range(16):
+        for vint in VINT_GRID:
+            cases.append((band, vint, vmid))
+        cases += [(band, VINT_FINE, vmid - DV2), (band, VINT_FINE, vmid + DV2)]
+    return cases
+
+
+def ring_runs(cases, vdd, stop, name):
+    lines = []
+    for index, (band, vint, v2) in enumerate(cases):
+        lines += [f"alter Vb{bit} dc = {level:g}" for bit, level in enumerate(bits(band, 4, vdd))]
+        lines += [f"alter Vint dc = {vint:g}", f"alter Vv2 dc = {v2:g}", f"tran 20p {stop:.3e} 0 20p",
+                  f"wrdata {name}_{index:03d}.dat v(p1) v(vfine)", "destroy all"]
+    return "\n".join(lines)
+
+
+def ring_frequency(data, vdd):
+    """Frequency from the rising edges after start-up, or None where fewer than 3 are left."""
+    rises = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
+    rises = rises[rises > RING_SETTLE]
+    if rises.size < 3:
+        return None
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def ring(env, folder, vdd):
+    """Band curves and K_fine; runs too slow for a short transient are repeated with a long one."""
+    vmid = vdd / 2
+    cases = ring_cases(vmid)
+    results = {}
+    pending = list(range(len(cases)))
+    for stop, name in ((RING_SHORT, "ring"), (RING_LONG, "ring_long")):
+        if not pending:
+            break
+        ngspice(folder, name, fill("model_ring.sp", env, RUNS=ring_runs([cases[i] for i in pending], vdd, stop, name)))
+        left = []
+        for position, case in enumerate(pending):
+            data = measure.read_wrdata(folder / f"{name}_{position:03d}.dat", ["v(p1)", "v(vfine)"])
+            frequency = ring_frequency(data, vdd)
+            if frequency is None:
+                left.append(case)
+            else:
+                results[case] = (frequency, float(np.mean(data["v(vfine)"][data["time"] > RING_SETTLE])))
+        pending = left
+    if pending:
+        band, vint, v2 = cases[pending[0]]
+        raise BenchError(f"band {band} at vint {vint} V gave fewer than 3 edges in {RING_LONG * 1e9:.0f} ns")
+
+    bands = np.zeros((16, len(VINT_GRID)))
+    fine = np.zeros((16, 2))
+    vfine = np.zeros((16, 2))
+    reference = []
+    for index, (band, vint, v2) in enumerate(cases):
+        frequency, level = results[index]
+        if v2 == vmid:
+            bands[band, VINT_GRID.index(vint)] = frequency
+            reference.append(level)
+        else:
+            column = int(v2 > vmid)
+            fine[band, column], vfine[band, column] = frequency, level
+    return ring_figures(bands, fine, vfine, float(np.mean(reference)))
+
+
+def ring_figures(bands, fine, vfine, vfine_ref):
+    if np.any(np.diff(bands, axis=1) <= 0):
+        band = int(np.flatnonzero(np.any(np.diff(bands, axis=1) <= 0, axis=1))[0])
+        raise BenchError(f"band {band} does not speed up with vint: {bands[band] / 1e9}")
+    k_fine = (fine[:, 1] - fine[:, 0]) / (vfine[:, 1] - vfine[:, 0])
+    if np.any(k_fine >= 0):
+        raise BenchError("a band runs faster at higher vfine, against the ring's design")
+    k_coarse = np.array([np.interp(VINT_FINE, VINT_GRID, np.gradient(row, VINT_GRID)) for row in bands])
+    return {"band_vint": VINT_GRID, "band_hz": bands.tolist(), "k_fine_hz_v": k_fine.tolist(),
+            "k_coarse_hz_v": k_coarse.tolist(), "vfine_ref": vfine_ref,
+            "vint_min": VINT_GRID[0], "vint_max": VINT_GRID[-1]}
+
+
+def operating_point(figures, vdd):
+    """Band and vint of the ring at 1 GHz for the replica edge; the fastest band at full vint where none reaches."""
+    bands = np.asarray(figures["band_hz"])
+    for band in range(15, -1, -1):
+        if bands[band, 0] <= 1e9 <= bands[band, -1]:
+            return band, float(np.interp(1e9, bands[band], VINT_GRID)), True
+    return 0, VINT_GRID[-1], False
+
+
+# SAMPLING PATH
+def edge_train(edges, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        first = int(np.ceil((edge - BURST_BEFORE - EDGE_START) / T_OUT))
+        last = int(np.floor((edge + BURST_AFTER - EDGE_START) / T_OUT))
+        for count in range(max(first, 0), last + 1):
+            start = EDGE_START + count * T_OUT
+            if start > points[-1][0]:
+                points += [(start, 0.0), (start + EDGE_RISE, vdd), (start + EDGE_RISE + EDGE_WIDTH, vdd),
+                           (start + EDGE_RISE + EDGE_WIDTH + EDGE_FALL, 0.0)]
+    return pwl(points)
+
+
+def reference_source(edges, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + REF_EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + REF_EDGE, 0.0)]
+    return pwl(points)
+
+
+def level_source(levels, edges):
+    points = [(0.0, levels[0])]
+    for before, level, start in zip(levels, levels[1:], edges):
+        if level != before:
+            points += [(start + LEVEL_CHANGE, before), (start + LEVEL_CHANGE + 100e-12, level)]
+    return pwl(points)
+
+
+def code_sources(gain_codes, delay_codes, edges, vdd):
+    lines = []
+    for bit in range(5):
+        levels = [bits(code, 5, vdd)[bit] for code in gain_codes]
+        lines += [f"Vg{bit} gs{bit} 0 {level_source(levels, edges)}", f"Rg{bit} gs{bit} g{bit} {CODE_OHM}"]
+    for bit in range(4):
+        levels = [bits(code, 4, vdd)[bit] for code in delay_codes]
+        lines += [f"Vd{bit} ds{bit} 0 {level_source(levels, edges)}", f"Rd{bit} ds{bit} d{bit} {CODE_OHM}"]
+    return "\n".join(lines)
+
+
+def pacer(edges):
+    gate = [(0.0, 0)]
+    for edge in edges:
+        gate += [(edge - 0.15e-9, 0), (edge - 0.1e-9, 1), (edge + PACE_SPAN, 1), (edge + PACE_SPAN + 0.05e-9, 0)]
+    table = ", ".join(f"{time:.6e}, {value}" for time, value in gate)
+    return ("* TIME STEP\n* The truncation error of this dummy capacitor holds the step near 20 ps through each\n"
+            "* measured window, and the step may grow between them.\n"
+            f"Bpace pace 0 V = pwl(time, {table}) * sin({2 * math.pi * PACE_HZ:.6e} * time)\nCpace pace 0 1p")
+
+
+def path_run(env, folder, name, vdd, operating, edges, gain_codes, delay_codes, vavg, paced):
+    band, vint, vfine = operating
+    bands = "\n".join(f"Vb{bit} b{bit} 0 {level:g}" for bit, level in enumerate(bits(band, 4, vdd)))
+    text = fill("model_path.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}", BANDS=bands,
+                EDGE_PWL=edge_train(edges, vdd), REF_PWL=reference_source(edges, vdd),
+                CODES=code_sources(gain_codes, delay_codes, edges, vdd), VAVG=f"{vavg:.5f}",
+                PACER=pacer(paced), STOP=f"{edges[-1] + 4e-9:.6e}", NAME=name)
+    ngspice(folder, name, text)
+    return measure.read_wrdata(folder / f"{name}.dat", ["v(p1)", "v(clk1)", "v(clk2)", "v(v1)", "v(h2)"])
+
+
+def one_crossing(data, name, level, direction, start, stop):
+    time = data["time"]
+    first = max(np.searchsorted(time, start) - 1, 0)
+    last = np.searchsorted(time, stop) + 1
+    try:
+        found = measure.crossings(time[first:last], data[name][first:last], level, direction)
+    except measure.MeasureError:
+        found = []
+    found = [value for value in found if start <= value <= stop]
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} {direction} crossings between {start * 1e9:.3f} and "
+                         f"{stop * 1e9:.3f} ns where one was expected")
+    return found[0]
+
+
+def closes(data, edges, vdd):
+    rows = []
+    for edge in edges:
+        t1 = one_crossing(data, "v(clk1)", vdd / 2, "fall", edge, edge + 4e-9)
+        t2 = one_crossing(data, "v(clk2)", vdd / 2, "fall", t1, edge + 4e-9)
+        p1 = one_crossing(data, "v(p1)", vdd / 2, "rise", t1 - T_OUT, t1)
+        p2 = one_crossing(data, "v(p1)", vdd / 2, "rise", t2 - T_OUT, t2)
+        rows.append({"edge": edge, "t1": t1, "t2": t2, "offset1": t1 - p1, "offset2": t2 - p2,
+                     "v1": float(np.interp(t1 + READ_AFTER, data["time"], data["v(v1)"])),
+                     "v2": float(np.interp(t2 + READ_AFTER, data["time"], data["v(h2)"]))})
+    return rows
+
+
+def sampler_curve(offsets, values, vmid):
+    """Transfer curve centred on its rising vmid crossing, over one output period, wrapped to that window."""
+    offsets, values = np.asarray(offsets), np.asarray(values)
+    order = np.argsort(offsets)
+    offsets, values = offsets[order], values[order]
+    rising = np.flatnonzero((values[:-1] < vmid) & (values[1:] >= vmid))
+    if rising.size != 1:
+        raise BenchError(f"a sampler's held value rises through vmid {rising.size} times over one period")
+    index = rising[0]
+    centre = offsets[index] + (vmid - values[index]) * (offsets[index + 1] - offsets[index]) / (
+        values[index + 1] - values[index])
+    wrapped = (offsets - centre + T_OUT / 2) % T_OUT - T_OUT / 2 + centre
+    order = np.argsort(wrapped)
+    return centre, wrapped[order], values[order]
+
+
+def sampling_path(env, folder, vdd, operating):
+    vmid = vdd / 2
+
+    # Transfer curves at code 0 over one output period, then the delay-code probe
+    offsets = [0.0] * WARM_UP + SWEEP + [0.0] * (2 * len(DELAY_PROBE))
+    delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + [code for code in DELAY_PROBE for _ in (0, 1)]
+    edges = [FIRST_EDGE + index * T_REF + PHASE_GUESS + offset for index, offset in enumerate(offsets)]
+    data = path_run(env, folder, "curve", vdd, operating, edges, [0] * len(edges), delays, vmid, edges[WARM_UP:])
+    rows = closes(data, edges[WARM_UP:], vdd)
+    sweep = rows[:len(SWEEP)]
+    centre1, axis1, curve1 = sampler_curve([row["offset1"] for row in sweep], [row["v1"] for row in sweep], vmid)
+    centre2, axis2, curve2 = sampler_curve([row["offset2"] for row in sweep], [row["v2"] for row in sweep], vmid)
+    probe = rows[len(SWEEP):]
+    delay_step = ((probe[3]["t1"] - probe[3]["edge"]) - (probe[1]["t1"] - probe[1]["edge"])) / (
+        DELAY_PROBE[1] - DELAY_PROBE[0])
+    if not 5e-12 < delay_step < 100e-12:
+        raise BenchError(f"delay code step {delay_step * 1e12:.1f} ps is not plausible")
+    base = np.array([row["t2"] - row["t1"] for row in sweep])
+    clk1 = np.mean([row["t1"] - row["edge"] for row in sweep]) - DELAY_CODE * delay_step
+
+    # Reference phase that centres the second close, and v1 there for vavg
+    phases = np.array([row["edge"] - FIRST_EDGE - index * T_REF for index, row in enumerate(sweep, WARM_UP)])
+    centre_phase = phases[0] + (centre2 - sweep[0]["offset2"]) % T_OUT
+    vavg = float(np.interp(centre_phase, phases, [row["v1"] for row in sweep]))
+
+    # Sample gain per code, pairs of shifts about the centre
+    shifts = [0.0] * GAIN_WARM_UP + [shift for _ in range(model.CODES) for shift in (SHIFT, -SHIFT)]
+    codes = [0] * GAIN_WARM_UP + [code for code in range(model.CODES) for _ in (0, 1)]
+    edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
+    data = path_run(env, folder, "gain", vdd, operating, edges, codes, [DELAY_CODE] * len(edges), vavg,
+                    edges[GAIN_WARM_UP:])
+    pairs = closes(data, edges[GAIN_WARM_UP:], vdd)
+    gain = []
+    for high, low in zip(pairs[0::2], pairs[1::2]):
+        dtheta = 2 * math.pi / T_OUT * ((high["edge"] - high["t1"] + high["offset1"])
+                                        - (low["edge"] - low["t1"] + low["offset1"]))
+        if abs(dtheta / (2 * math.pi / T_OUT * 2 * SHIFT) - 1) > 0.05:
+            raise BenchError("a shifted pair did not sample the same replica edge")
+        gain.append((high["v2"] - low["v2"]) / dtheta)
+
+    return {
+        "sampler_offset1_s": list(axis1), "sampler_v1": list(curve1),
+        "sampler_offset2_s": list(axis2), "sampler_v2": list(curve2),
+        "sample_gain_v_rad": gain, "delay_step_s": delay_step, "clk1_delay_s": float(clk1),
+        "base_delay_s": float(np.mean(base)), "base_delay_spread_s": float(np.ptp(base)),
+    }
+
+
+# PARAMETER TABLE
+def measure_blocks(env, folder):
+    """Every block figure the model takes, measured at this corner through the signoff header and netlist."""
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    started = time.monotonic()
+    hold = hold_buffer(env, folder, vdd)
+    rings = ring(env, folder, vdd)
+    band, vint, reached = operating_point(rings, vdd)
+    path = sampling_path(env, folder, vdd, (band, vint, rings["vfine_ref"]))
+    elapsed = time.monotonic() - started
+
+    params = {
+        "generated": "by benches/model.py through 'make params' from the block benches at this corner; do not edit",
+        "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": temp, "vmid": vdd / 2,
+        "replica_band": band, "replica_vint": vint, "replica_at_1ghz": reached,
+        "measure_seconds": round(elapsed, 1),
+    }
+    params.update(hold)
+    params.update(rings)
+    params.update(path)
+    params["schedule_window_v"] = DESIGN["schedule_window_rad"] * model.slope(params) * T_OUT / (
+        2 * math.pi)
+    params["vint_leakage_a"] = DESIGN["vint_leakage_a_hot"] if temp > 85 else DESIGN["vint_leakage_a"]
+    params["recentre_v"] = DESIGN["recentre_hz"] / max(rings["k_coarse_hz_v"])
+    for name in ("average_cycles", "average_fast_cycles", "pump_a", "filter_r", "filter_c", "filter_c_ripple",
+                 "dead_zone_s", "pair_b_range_v", "base_trim_step_s", "ring_tempco_per_k"):
+        params[name] = DESIGN[name]
+    params["design_values"] = sorted(list(DESIGN) + ["schedule_window_v", "recentre_v"])
+    return model.check(params)
+
+
+# FIGURES WITHOUT THE LOGIC
+def figures(params):
+    """Figures of the model that need no logic: loop factors, step response and the stability bound."""
+    values = {}
+    frequency = 1e9
+    band = model.band_for(params, frequency) if model.band_curves(params)[1][:, -1].max() >= frequency else 0
+    values["alpha_1ghz"] = model.alpha(params, band, frequency)
+    values["k_sspd_v_rad"] = model.slope(params) / (2 * math.pi * frequency)
+    values["a_sf"] = model.a_sf(params)
+    values["k_fine_mhz_v"] = abs(params["k_fine_hz_v"][band]) / 1e6
+    values["eps_ps"] = model.base_error(params, 4) * 1e12
+    values["delay_step_ps"] = params["delay_step_s"] * 1e12
+    for code in range(model.CODES):
+        values[f"gamma_c{code:02d}"] = model.gamma(params, code)
+
+    # Every code at every channel bounds any table the logic can hold
+    bands = model.channel_bands(params)
+    every = {band: range(model.CODES) for band in bands}
+    values["every_code_max_abs_z"] = model.schedule_max_abs_z(params, every)
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block measurements for the loop model, and the model's figures")
+    parser.add_argument("--params", help="also write the parameter table to this path")
+    arguments = parser.parse_args()
+
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    params = measure_blocks(env, folder)
+    text = json.dumps(params, indent=1)
+    (folder / "params.json").write_text(text)
+    if arguments.params:
+        Path(arguments.params).write_text(text + "\n")
+    print(f"block_measure_s = {params['measure_seconds']:.1f}")
+    for name, value in figures(params).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

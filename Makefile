@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 LOOP_RUN := build/signoff/panhold.sim.loop/spec/loop/tt
 
-.PHONY: setup rtl test loop loop-behavioural signoff clean
+.PHONY: setup rtl test loop loop-behavioural params signoff clean
 
 # SET-UP
 $(VENV)/.done: requirements.txt
@@ -75,6 +75,20 @@ loop: rtl
 	-$(RUN) signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient.png
+
+# MODEL PARAMETER TABLES
+# The model bench measures the blocks at each corner and leaves its table in its run folder. With
+# MODEL_BLOCKS_ONLY set it stops there, and signoff sim then exits 1 for the rows it left unmeasured.
+CORNERS := tt ss ff
+MODEL_RUN := build/signoff/panhold.sim.model/spec/model
+
+params: setup
+	@for corner in $(CORNERS); do \
+		rm -f $(MODEL_RUN)/$$corner/params.json; \
+		MODEL_BLOCKS_ONLY=1 $(RUN) signoff sim $(CONFIG) model --corner $$corner; \
+		test -s $(MODEL_RUN)/$$corner/params.json || { echo "no parameter table at $$corner"; exit 1; }; \
+		cp $(MODEL_RUN)/$$corner/params.json panhold/params/$$corner.json; \
+	done
 
 loop-behavioural: setup
 	$(RUN) $(PYTHON) benches/loop_behavioural.py

@@ -43,7 +43,7 @@ READ_AFTER = 0.2e-9
 SWEEP = [offset * 1e-12 for offset in range(-500, 500, 50)]
 SHIFT = 30e-12
 DELAY_CODE = 8
-DELAY_PROBE = [6, 10]
+DELAY_PROBE = [6, 7, 9, 10]   # the codes that trim and the relock test reach from code 8
 WARM_UP = 6
 GAIN_WARM_UP = 10
 PACE_HZ = 7.31e9         # about 20 ps steps through each measured window
@@ -336,21 +336,22 @@ def sampling_path(env, folder, vdd, operating):
     vmid = vdd / 2
 
     # Transfer curves at code 0 over one output period, then the delay-code probe
-    offsets = [0.0] * WARM_UP + SWEEP + [0.0] * (2 * len(DELAY_PROBE))
-    delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + [code for code in DELAY_PROBE for _ in (0, 1)]
+    offsets = [0.0] * WARM_UP + SWEEP + [0.0] * len(DELAY_PROBE)
+    delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + DELAY_PROBE
     edges = [FIRST_EDGE + index * T_REF + PHASE_GUESS + offset for index, offset in enumerate(offsets)]
     data = path_run(env, folder, "curve", vdd, operating, edges, [0] * len(edges), delays, vmid, edges[WARM_UP:])
     rows = closes(data, edges[WARM_UP:], vdd)
     sweep = rows[:len(SWEEP)]
     centre1, axis1, curve1 = sampler_curve([row["offset1"] for row in sweep], [row["v1"] for row in sweep], vmid)
     centre2, axis2, curve2 = sampler_curve([row["offset2"] for row in sweep], [row["v2"] for row in sweep], vmid)
-    probe = rows[len(SWEEP):]
-    delay_step = ((probe[3]["t1"] - probe[3]["edge"]) - (probe[1]["t1"] - probe[1]["edge"])) / (
-        DELAY_PROBE[1] - DELAY_PROBE[0])
-    if not 5e-12 < delay_step < 100e-12:
+    clk1 = float(np.mean([row["t1"] - row["edge"] for row in sweep]))
+    delays = {DELAY_CODE: 0.0}
+    delays.update({code: row["t1"] - row["edge"] - clk1 for code, row in zip(DELAY_PROBE, rows[len(SWEEP):])})
+    codes = sorted(delays)
+    delay_step = (delays[codes[-1]] - delays[codes[0]]) / (codes[-1] - codes[0])
+    if not 2e-12 < delay_step < 100e-12:
         raise BenchError(f"delay code step {delay_step * 1e12:.1f} ps is not plausible")
     base = np.array([row["t2"] - row["t1"] for row in sweep])
-    clk1 = np.mean([row["t1"] - row["edge"] for row in sweep]) - DELAY_CODE * delay_step
 
     # Reference phase that centres the second close, and v1 there for vavg
     phases = np.array([row["edge"] - FIRST_EDGE - index * T_REF for index, row in enumerate(sweep, WARM_UP)])
@@ -375,7 +376,8 @@ def sampling_path(env, folder, vdd, operating):
     return {
         "sampler_offset1_s": list(axis1), "sampler_v1": list(curve1),
         "sampler_offset2_s": list(axis2), "sampler_v2": list(curve2),
-        "sample_gain_v_rad": gain, "delay_step_s": delay_step, "clk1_delay_s": float(clk1),
+        "sample_gain_v_rad": gain, "delay_step_s": delay_step, "clk1_delay_s": clk1,
+        "delay_codes": codes, "delay_code_s": [delays[code] for code in codes],
         "base_delay_s": float(np.mean(base)), "base_delay_spread_s": float(np.ptp(base)),
     }
 
@@ -434,6 +436,65 @@ def figures(params):
     return values
 
 
+# LOGIC AGAINST THE MODEL
+RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
+SEEDS = [1, 2]
+
+
+def run_logic(folder, params_path, seed, jitter_ps):
+    """Runs panhold_logic in Icarus through the cocotb harness with the model as its plant."""
+    missing = [name for name in RTL if not (ROOT / "rtl" / name).exists()]
+    if missing or not (ROOT / "panhold" / "harness.py").exists():
+        raise BenchError(f"the logic is not there: {', '.join(missing) or 'panhold/harness.py'}")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError:
+        from cocotb.runner import get_runner
+    build = folder / "logic"
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
+                 timescale=("1ps", "1ps"), always=False)
+    results = folder / f"logic_seed{seed}.json"
+    results.unlink(missing_ok=True)
+    runner.test(hdl_toplevel="panhold_logic", test_module="model_logic", test_dir=BENCHES, build_dir=build,
+                results_xml=str(folder / f"logic_seed{seed}.xml"), seed=seed,
+                extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
+                           "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
+                           "MODEL_RESULTS": str(results)})
+    if not results.exists():
+        raise BenchError(f"the logic run with seed {seed} left no results; see {build}")
+    return json.loads(results.read_text())
+
+
+def logic_figures(params, runs):
+    """Worst figures over channels and seeds from the logic runs."""
+    bandwidths, changes, tables, relocks = [], [], [], []
+    for run in runs:
+        if "error" in run:
+            raise BenchError(f"seed {run['seed']}: {run['error']}")
+        trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
+        reset = {int(band): codes for band, codes in run["reset_table"].items()}
+        for change in run["channel_changes"]:
+            if change["cycles"] is None:
+                raise BenchError(f"seed {run['seed']}: N = {change['n']} did not settle in the record")
+            changes.append(change["cycles"] * T_REF * 1e6)
+            band = change["band"]
+            bandwidths.append(model.bandwidth(*model.coefficients(params, band, change["n"], trimmed[band][1])))
+        for table in (reset, trimmed):
+            tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
+        for relock in run["relocks"]:
+            if relock.get("model") is None or "register" not in relock:
+                raise BenchError(f"seed {run['seed']}: relock test at N = {relock['n']} gave no count")
+            relocks.append(abs(relock["register"] - relock["model"]))
+    return {
+        "tracking_bw_min_mhz": min(bandwidths) / 1e6,
+        "tracking_bw_max_mhz": max(bandwidths) / 1e6,
+        "channel_change_us": max(changes),
+        "schedule_max_abs_z": max(tables),
+        "relock_count_error_cycles": max(relocks),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="Block measurements for the loop model, and the model's figures")
     parser.add_argument("--params", help="also write the parameter table to this path")
@@ -448,6 +509,19 @@ def main():
         Path(arguments.params).write_text(text + "\n")
     print(f"block_measure_s = {params['measure_seconds']:.1f}")
     for name, value in figures(params).items():
+        print(f"{name} = {value:.6g}")
+    if os.environ.get("MODEL_BLOCKS_ONLY"):
+        print("model: block measurements only, the logic was not run", file=sys.stderr)
+        return
+
+    # Jitter stands at the plan's budget until an estimate exists
+    jitter_ps = model.JITTER_BUDGET_PS
+    print(f"injected_jitter_ps = {jitter_ps:g}")
+    print("model: injected jitter is the plan's 7 ps budget, not an estimate", file=sys.stderr)
+    started = time.monotonic()
+    runs = [run_logic(folder, folder / "params.json", seed, jitter_ps) for seed in SEEDS]
+    print(f"logic_run_s = {time.monotonic() - started:.0f}")
+    for name, value in logic_figures(params, runs).items():
         print(f"{name} = {value:.6g}")
 
 

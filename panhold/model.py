@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 from pathlib import Path
@@ -32,7 +33,7 @@ class ModelError(ValueError):
 # PARAMETER TABLES
 REQUIRED = (
     "corner", "vdd", "vmid", "band_vint", "band_hz", "k_fine_hz_v", "vfine_ref", "hold_vin", "hold_vfine",
-    "hold_tau_s", "sampler_offset1_s", "sampler_v1", "sampler_offset2_s", "sampler_v2", "sample_gain_v_rad", "delay_step_s",
+    "hold_tau_s", "delay_codes", "delay_code_s", "sampler_offset1_s", "sampler_v1", "sampler_offset2_s", "sampler_v2", "sample_gain_v_rad", "delay_step_s",
     "clk1_delay_s", "base_delay_s", "pair_b_range_v", "schedule_window_v", "average_cycles",
     "average_fast_cycles", "pump_a", "filter_r", "filter_c", "filter_c_ripple", "dead_zone_s",
     "vint_min", "vint_max", "vint_leakage_a", "recentre_v", "base_trim_step_s", "ring_tempco_per_k",
@@ -121,6 +122,15 @@ def late_shares(params, frequency):
     """Shares of a cycle from the first close to the second (s1), and to the settled vfine (s)."""
     first = (1 / frequency + base_error(params, 4)) / T_REF
     return first, first + params["hold_tau_s"] / T_REF
+
+
+def delay(params, code):
+    """Delay of a delay code against code 8, measured near 8 and extended by the mean step beyond."""
+    codes, delays = params["delay_codes"], params["delay_code_s"]
+    if codes[0] <= code <= codes[-1]:
+        return float(np.interp(code, codes, delays))
+    end = 0 if code < codes[0] else -1
+    return delays[end] + (code - codes[end]) * params["delay_step_s"]
 
 
 def base_error(params, base_trim):
@@ -221,6 +231,33 @@ def schedule_max_abs_z(params, table):
     return worst
 
 
+class Table:
+    """Piecewise-linear lookup of a curve, clamped at its ends, for scalar calls in the cycle loop."""
+
+    def __init__(self, x, y):
+        self.x = [float(value) for value in x]
+        self.y = [float(value) for value in y]
+
+    def __call__(self, value):
+        x, y = self.x, self.y
+        if value <= x[0]:
+            return y[0]
+        if value >= x[-1]:
+            return y[-1]
+        index = bisect.bisect_right(x, value) - 1
+        return y[index] + (y[index + 1] - y[index]) * (value - x[index]) / (x[index + 1] - x[index])
+
+
+def table_codes(table):
+    """Codes each band's schedule can apply: both ends and the two ramp codes between them."""
+    codes = {}
+    for band, (acquisition, tracking) in table.items():
+        difference = tracking - acquisition
+        codes[band] = sorted({acquisition, tracking, acquisition + int(difference / 3),
+                              acquisition + int(2 * difference / 3)})
+    return codes
+
+
 def band_curves(params, temperature_shift=0.0):
     vint = np.asarray(params["band_vint"], dtype=float)
     bands = np.asarray(params["band_hz"], dtype=float) * (1 + params["ring_tempco_per_k"] * temperature_shift)
@@ -250,8 +287,13 @@ class Loop:
         self.slope = slope(params)
         self.centre1 = centre(self.offset1, self.curve1, self.vmid)
         self.centre2 = centre(self.offset2, self.curve2, self.vmid)
-        self.hold_in = np.asarray(params["hold_vin"], dtype=float)
-        self.hold_out = np.asarray(params["hold_vfine"], dtype=float)
+        self.sampler1 = Table(self.offset1, self.curve1)
+        self.sampler2 = Table(self.offset2, self.curve2)
+        self.hold = Table(params["hold_vin"], params["hold_vfine"])
+        self.gammas = [gamma(params, code) for code in range(CODES)]
+        self.delays = [delay(params, code) for code in range(16)]
+        self.noise = np.empty(0)
+        self.drawn = 0
         self.tau_filter = params["filter_r"] * params["filter_c"] * params["filter_c_ripple"] / (
             params["filter_c"] + params["filter_c_ripple"])
 
@@ -270,9 +312,14 @@ class Loop:
         self.cycle = 0
 
     def _curves(self):
+        """Band curves and their slopes on a dense vint grid, from a monotone cubic through the measured points."""
         vint, bands = band_curves(self.params, self.temperature_shift)
-        self.bands = [PchipInterpolator(vint, row) for row in bands]
-        self.gains = [curve.derivative() for curve in self.bands]
+        grid = np.linspace(vint[0], vint[-1], 401)
+        self.bands, self.gains = [], []
+        for row in bands:
+            curve = PchipInterpolator(vint, row)
+            self.bands.append(Table(grid, curve(grid)))
+            self.gains.append(Table(grid, curve.derivative()(grid)))
 
     def set_temperature_shift(self, kelvin):
         self.temperature_shift = float(kelvin)
@@ -284,19 +331,25 @@ class Loop:
 
     # BLOCKS
     def follower(self, v2):
-        return float(np.interp(v2, self.hold_in, self.hold_out))
+        return self.hold(v2)
 
     def sample(self, index, offset):
         """Held voltage of sampler 1 or 2 closing offset seconds after the ring edge, saturating at the curve ends."""
-        if index == 1:
-            return float(np.interp(offset, self.offset1, self.curve1))
-        return float(np.interp(offset, self.offset2, self.curve2))
+        return self.sampler1(offset) if index == 1 else self.sampler2(offset)
 
     def frequency(self, band, vint, vfine):
-        return float(self.bands[band](vint)) + self.params["k_fine_hz_v"][band] * (vfine - self.params["vfine_ref"])
+        return self.bands[band](vint) + self.params["k_fine_hz_v"][band] * (vfine - self.params["vfine_ref"])
 
     def coarse_gain(self, band, vint):
-        return float(self.gains[band](vint))
+        return self.gains[band](vint)
+
+    def _normal(self):
+        """Unit normal draws, taken from the seeded generator in blocks."""
+        if self.drawn >= self.noise.size:
+            self.noise = self.random.standard_normal(3 * 4096)
+            self.drawn = 0
+        self.drawn += 1
+        return float(self.noise[self.drawn - 1])
 
     # RING PHASE OVER ONE CYCLE
     def _plan(self, band, switch, vfine_next):
@@ -337,21 +390,9 @@ class Loop:
         for _ in range(30):
             step = (self._phase_at(t) - target) / self._rate_at(t)
             t -= step
-            if abs(step) < 1e-16:
+            if abs(step) < 1e-15:
                 break
         return t
-
-    def _edges(self, start, stop):
-        """Ring rising-edge times in [start, stop), with their integer phase."""
-        first = math.ceil(self._phase_at(start))
-        last = self._phase_at(stop)
-        rate = self.plan["base"]
-        edges = []
-        for number in range(first, math.floor(last) + 1):
-            t = self._crossing(number, start + (number - self._phase_at(start)) / rate)
-            if start <= t < stop:
-                edges.append((t, number))
-        return edges
 
     def _edge_near(self, t):
         """Rising edge nearest t, as (time, integer phase)."""
@@ -421,20 +462,21 @@ class Loop:
     def _close(self, controls, frequency, sense):
         """Both closes of this cycle; returns when the new vfine lands and its value."""
         params = self.params
-        common = self.random.normal(0, COMMON_SHARE * self.jitter_s)
-        own1 = self.random.normal(0, OWN_SHARE * self.jitter_s)
-        own2 = self.random.normal(0, OWN_SHARE * self.jitter_s)
+        common = self._normal() * COMMON_SHARE * self.jitter_s
+        own1 = self._normal() * OWN_SHARE * self.jitter_s
+        own2 = self._normal() * OWN_SHARE * self.jitter_s
 
         # First close, clk1 from t0 through the zero-gain ramp copy
-        start = self.reference_shift + controls["delay_code"] * params["delay_step_s"] + params["clk1_delay_s"]
+        start = self.reference_shift + self.delays[controls["delay_code"]] + params["clk1_delay_s"]
         first = start + common + own1
         edge, number = self._edge_near(first - self.centre1)
         v1 = self.sample(1, first - edge)
         sense["error_rad"] = _wrap(2 * math.pi * frequency * (edge - (start - self.centre1)))
 
         # Second close, one output period plus eps after t0, moved by the trip law on v1 - vavg
-        difference = float(np.clip(v1 - self.vavg, -params["pair_b_range_v"], params["pair_b_range_v"]))
-        trip = -gamma(params, controls["gain_code"]) / self.slope * difference
+        limit = params["pair_b_range_v"]
+        difference = min(max(v1 - self.vavg, -limit), limit)
+        trip = -self.gammas[controls["gain_code"]] / self.slope * difference
         second = start + 1 / frequency + base_error(params, controls["base_trim"]) + trip + common + own2
         edge2 = self._crossing(number + 1, edge + 1 / frequency)
         v2 = self.sample(2, second - edge2)
@@ -452,12 +494,16 @@ class Loop:
 
     # DIVIDER AND HELPER
     def _divide(self, n):
+        """Divided edges of this cycle; only the ring edges that end a count are solved for."""
+        first = math.ceil(self._phase_at(0.0))
+        last = math.ceil(self._phase_at(T_REF)) - 1
+        rate = self.plan["base"]
         edges = []
-        for t, _ in self._edges(0.0, T_REF):
-            self.count += 1
-            if self.count >= n:
-                self.count = 0
-                edges.append(t)
+        number = first + (n - 1 - self.count) % n
+        while number <= last:
+            edges.append(self._crossing(number, (number - self.phase) / rate))
+            number += n
+        self.count = (self.count + last - first + 1) % n
         return edges
 
     def _pump(self, controls, div_edges):
@@ -496,8 +542,8 @@ class Loop:
         self.vint += charge / c_r
         self.vz -= params["vint_leakage_a"] * T_REF / c
         self.vz += params["recentre_v"] * (controls["recentre_up"] - controls["recentre_down"])
-        self.vint = float(np.clip(self.vint, params["vint_min"], params["vint_max"]))
-        self.vz = float(np.clip(self.vz, params["vint_min"], params["vint_max"]))
+        self.vint = min(max(self.vint, params["vint_min"]), params["vint_max"])
+        self.vz = min(max(self.vz, params["vint_min"]), params["vint_max"])
 
     # COMPARATORS
     def _comparators(self, controls):
@@ -536,7 +582,7 @@ class Loop:
 
     def _lock_phase(self, controls, frequency):
         params = self.params
-        start = controls["delay_code"] * params["delay_step_s"] + params["clk1_delay_s"] + self.reference_shift
+        start = self.delays[controls["delay_code"]] + params["clk1_delay_s"] + self.reference_shift
         second = start + 1 / frequency + base_error(params, controls["base_trim"])
         self._plan(controls["band"], T_REF, self.vfine)
         return (self.phase - self._phase_at(second - self.centre2)) % 1.0

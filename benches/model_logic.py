@@ -1,0 +1,159 @@
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import cocotb
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from panhold import model  # noqa: E402
+from panhold.harness import Harness  # noqa: E402
+
+# REGISTERS
+N, CONTROL, STATUS, RELOCK, BAND, INDEX, TABLE, STATE, FAIL_LOW, FAIL_HIGH = 0x0, 0x1, 0x2, 0x5, 0x6, 0x7, 0x8, 0xE, 0xA, 0xB
+CAL_FIRST, CAL_LAST = 0xC, 0xD
+START, CALIBRATE, RELOCK_TEST = 0x01, 0x02, 0x04
+LOCKED = 8
+NOMINAL_DELAY = 8
+BUSY = 0x04
+
+CHANNEL_ORDER = [15, 10, 20, 11, 19, 12, 18, 13, 17, 14, 16, 15]
+CHANGE_CYCLES = 750          # 15 us after each channel write
+FINAL_CYCLES = 50            # the error's final value is its mean over these
+TOLERANCE = 0.05
+CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 4_000_000))
+RELOCK_CHANNELS = [20, 15, 10]
+
+
+class Recorder:
+    """Keeps the error of every cycle, and the model's own count of outside samples after each delay step."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.errors = []
+        self.counts = []
+        self.stepped = False
+        self.counting = False
+        self.count = 0
+
+    def __call__(self, cycle, controls, sense):
+        self.errors.append(sense["error_rad"])
+        stepped = controls["delay_code"] != NOMINAL_DELAY
+        if stepped and not self.stepped:
+            self.counting, self.count = True, 0
+        self.stepped = stepped
+        if self.counting:
+            threshold = abs(model._signed(controls["mon_threshold"], 7)) * 2e-3
+            if abs(self.loop.v1 - self.loop.vavg) > threshold:
+                self.count += 1
+            else:
+                self.counts.append(self.count)
+                self.counting = False
+
+
+async def read_table(harness):
+    table = {}
+    for band in range(16):
+        entries = []
+        for tracking in (0, 1):
+            await harness.write(INDEX, band | tracking << 4)
+            entries.append(await harness.read(TABLE))
+        table[band] = entries
+    return table
+
+
+async def wait_locked(harness, limit):
+    for taken in range(limit):
+        await harness.cycles(1)
+        if harness.controls.get("lock") and harness.cycle % 16 == 0:
+            if await harness.read(STATE) == LOCKED and not await harness.read(STATUS) & BUSY:
+                return taken
+    return None
+
+
+def settle_cycles(errors):
+    final = [value for value in errors[-FINAL_CYCLES:] if not math.isnan(value)]
+    if len(final) < FINAL_CYCLES:
+        return None
+    centre = math.atan2(sum(math.sin(value) for value in final), sum(math.cos(value) for value in final))
+    outside = [index for index, value in enumerate(errors)
+               if math.isnan(value) or abs(model._wrap(value - centre)) > TOLERANCE]
+    if outside and outside[-1] >= len(errors) - FINAL_CYCLES:
+        return None
+    return outside[-1] + 1 if outside else 0
+
+
+@cocotb.test()
+async def model_runs(dut):
+    params = model.load(os.environ["MODEL_PARAMS"])
+    seed = int(os.environ["MODEL_SEED"])
+    jitter_ps = float(os.environ["MODEL_JITTER_PS"])
+    results = {"seed": seed, "jitter_ps": jitter_ps}
+    began = time.perf_counter()
+
+    loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
+    harness = Harness(dut, loop)
+    recorder = Recorder(loop)
+    harness.observers.append(recorder)
+    await harness.start()
+    dut.en.value = 1
+
+    # COLD START AND TRIM
+    results["reset_table"] = await read_table(harness)
+    await harness.write(CAL_FIRST, 10)
+    await harness.write(CAL_LAST, 20)
+    await harness.write(N, 15)
+    await harness.write(CONTROL, CALIBRATE)
+    taken = await wait_locked(harness, CALIBRATE_LIMIT)
+    results["calibrate_cycles"] = taken
+    results["trimmed_table"] = await read_table(harness)
+    results["trim_failed"] = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+    results["calibrate_seconds"] = time.perf_counter() - began
+    if taken is None:
+        results["error"] = f"no lock after calibration within {CALIBRATE_LIMIT} cycles"
+        write(results)
+        return
+
+    # CHANNEL CHANGES
+    # Settling is judged on the noise-free loop, because 0.05 rad is within three sigma of the error
+    # that the injected jitter alone leaves; the trimmed table above saw the jitter.
+    loop.jitter_s = 0.0
+    changes = []
+    for n in CHANNEL_ORDER[1:]:
+        start = len(recorder.errors)
+        await harness.write(N, n)
+        await harness.cycles(CHANGE_CYCLES)
+        cycles = settle_cycles(recorder.errors[start:])
+        band = await harness.read(BAND)
+        changes.append({"n": n, "band": band, "cycles": cycles})
+    results["channel_changes"] = changes
+
+    # RELOCK TEST
+    loop.jitter_s = jitter_ps * 1e-12
+    relocks = []
+    for n in RELOCK_CHANNELS:
+        await harness.write(N, n)
+        if await wait_locked(harness, 2000) is None:
+            relocks.append({"n": n, "error": "no lock"})
+            continue
+        await harness.cycles(300)
+        before = len(recorder.counts)
+        await harness.write(CONTROL, RELOCK_TEST)
+        await harness.cycles(150)
+        await wait_locked(harness, 2000)
+        register = await harness.read(RELOCK)
+        counts = recorder.counts[before:]
+        relocks.append({"n": n, "register": register, "model": counts[0] if counts else None})
+    results["relocks"] = relocks
+    results["seconds"] = time.perf_counter() - began
+    results["cycles"] = harness.cycle
+    harness.stop()
+    write(results)
+
+
+def write(results):
+    Path(os.environ["MODEL_RESULTS"]).write_text(json.dumps(results, indent=1))

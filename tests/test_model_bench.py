@@ -1,0 +1,128 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).parent))
+
+import model as bench  # noqa: E402
+import model_logic  # noqa: E402
+from test_model import table  # noqa: E402
+
+VDD = 1.8
+
+
+# HOLD BUFFER
+def settling(tau, before=0.44, after=0.527):
+    time = np.linspace(0, 20e-9, 20001)
+    clock = np.where(time < 6.05e-9, VDD, 0.0)
+    out = np.where(time < 6.05e-9, before, after + (before - after) * np.exp(-(time - 6.05e-9) / tau))
+    return time, out, clock
+
+
+def test_hold_figures_known_answer():
+    vin = np.linspace(0.3, 1.5, 61)
+    vfine = 0.44 + 0.87 * (vin - 0.9)
+    time, out, clock = settling(0.5e-9)
+    figures = bench.hold_figures(vin, vfine, time, out, clock, VDD)
+    assert figures["a_sf"] == pytest.approx(0.87, rel=1e-3)
+    assert figures["hold_tau_s"] == pytest.approx(0.5e-9, rel=0.02)
+    slow = bench.hold_figures(vin, vfine, *settling(1e-9), VDD)
+    assert slow["hold_tau_s"] == pytest.approx(2 * figures["hold_tau_s"], rel=0.02)
+
+
+def test_hold_figures_reject_a_falling_follower_and_a_dead_step():
+    vin = np.linspace(0.3, 1.5, 61)
+    with pytest.raises(bench.BenchError):
+        bench.hold_figures(vin, 1.0 - 0.8 * vin, *settling(0.5e-9), VDD)
+    with pytest.raises(bench.BenchError):
+        bench.hold_figures(vin, 0.8 * vin, *settling(0.5e-9, 0.44, 0.441), VDD)
+
+
+# RING
+def clock_wave(frequency, stop=14e-9):
+    time = np.linspace(0, stop, 14001)
+    return {"time": time, "v(p1)": VDD / 2 * (1 + np.sin(2 * math.pi * frequency * time)),
+            "v(vfine)": np.full_like(time, 0.44)}
+
+
+def test_ring_frequency_known_answer():
+    assert bench.ring_frequency(clock_wave(1e9), VDD) == pytest.approx(1e9, rel=1e-3)
+    assert bench.ring_frequency(clock_wave(0.5e9), VDD) == pytest.approx(0.5e9, rel=1e-3)
+    assert bench.ring_frequency(clock_wave(0.15e9), VDD) is None
+
+
+def test_ring_figures_signs():
+    bands = np.array([[1e9 * (1 - 0.05 * band) * (0.8 + 0.1 * step) for step in range(5)] for band in range(16)])
+    fine = np.array([[1.02e9, 0.98e9]] * 16)
+    vfine = np.array([[0.35, 0.53]] * 16)
+    figures = bench.ring_figures(bands, fine, vfine, 0.44)
+    assert figures["k_fine_hz_v"][0] == pytest.approx(-0.04e9 / 0.18)
+    assert figures["k_coarse_hz_v"][0] == pytest.approx(0.1e9 / 0.2)
+    with pytest.raises(bench.BenchError):
+        bench.ring_figures(bands, fine[:, ::-1], vfine, 0.44)
+    with pytest.raises(bench.BenchError):
+        bench.ring_figures(bands[:, ::-1], fine, vfine, 0.44)
+
+
+# SAMPLER
+def test_sampler_curve_centre_and_wrap():
+    offsets = np.arange(0, 1000e-12, 50e-12)
+    values = 0.9 + 3.6e9 * np.clip(offsets - 400e-12, -200e-12, 200e-12)
+    centre, axis, curve = bench.sampler_curve(offsets, values, 0.9)
+    assert centre == pytest.approx(400e-12)
+    assert axis[0] >= centre - 500e-12 and axis[-1] < centre + 500e-12
+    assert np.all(np.diff(axis) > 0)
+    with pytest.raises(bench.BenchError):
+        bench.sampler_curve(offsets, np.full_like(offsets, 0.2), 0.9)
+
+
+def test_unfilled_token_raises(tmp_path):
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    with pytest.raises(bench.BenchError):
+        bench.fill("model_ring.sp", env)
+    assert "@" not in bench.fill("model_hold.sp", env).replace("@", "", 0).split(".control")[0].split("\n", 1)[1]
+
+
+# LOGIC RESULTS
+def test_settle_cycles():
+    errors = [0.8, 0.3, 0.1, 0.04, 0.06, 0.01] + [0.0] * 60
+    assert model_logic.settle_cycles(errors) == 5
+    assert model_logic.settle_cycles([float("nan")] * 3 + [0.0] * 60) == 3
+    assert model_logic.settle_cycles([0.0] * 20 + [0.3] * 60) == 20
+    assert model_logic.settle_cycles([0.0] * 60 + [0.3, 0.0] * 30) is None
+
+
+def run(cycles, tracking, relock):
+    reset = {str(band): [10, 16] for band in range(16)}
+    trimmed = {str(band): [10, tracking] for band in range(16)}
+    return {"seed": 1, "reset_table": reset, "trimmed_table": trimmed,
+            "channel_changes": [{"n": 20, "band": 2, "cycles": cycles}],
+            "relocks": [{"n": 20, "register": relock, "model": 5}]}
+
+
+def test_logic_figures_take_the_worst_in_either_order():
+    params = table(0.05)
+    early, late = run(100, 12, 5), run(300, 8, 7)
+    first = bench.logic_figures(params, [early, late])
+    second = bench.logic_figures(params, [late, early])
+    assert first == second
+    assert first["channel_change_us"] == pytest.approx(6.0)
+    assert first["relock_count_error_cycles"] == 2
+    assert first["tracking_bw_max_mhz"] > first["tracking_bw_min_mhz"]
+
+
+def test_logic_figures_refuse_missing_results():
+    params = table(0.05)
+    with pytest.raises(bench.BenchError):
+        bench.logic_figures(params, [run(None, 12, 5)])
+    broken = run(100, 12, 5)
+    broken["relocks"] = [{"n": 20, "error": "no lock"}]
+    with pytest.raises(bench.BenchError):
+        bench.logic_figures(params, [broken])
+    with pytest.raises(bench.BenchError):
+        bench.logic_figures(params, [{"seed": 1, "error": "no lock after calibration"}])

@@ -56,7 +56,7 @@ logic-reset:
 
 test-logic: setup
 	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py tests/test_band_search.py tests/test_monitor.py \
-		tests/test_trim.py tests/test_regs.py tests/test_sequencer.py tests/test_harness.py
+		tests/test_trim.py tests/test_regs.py tests/test_sequencer.py tests/test_harness.py tests/test_logic_bench.py
 
 logic-bench: setup
 	$(RUN) $(PYTHON) benches/logic.py

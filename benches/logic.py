@@ -134,6 +134,18 @@ class Trace:
         return "; ".join(f"{key} x{count}" for key, count in runs[:40])
 
 
+def outside_run(errors, settled, gain, window_v):
+    """Samples after a step, from the first, whose error (rad) times gain (V/rad) lies outside +-window_v."""
+    if not errors:
+        raise ValueError("no samples after the step")
+    if not (gain > 0 and window_v > 0) or any(math.isnan(error) for error in [settled] + list(errors)):
+        raise ValueError("gain, window or an error sample is not usable")
+    for count, error in enumerate(errors):
+        if abs(error - settled) * gain <= window_v:
+            return count
+    raise ValueError(f"the error stays outside the window for all {len(errors)} samples")
+
+
 # CASES
 RESULTS = Path(os.environ.get("LOGIC_BENCH_RESULTS", "logic_cases.jsonl"))
 CASES = []
@@ -353,13 +365,8 @@ async def relock_count(dut):
         first = next(k for k, (_, controls, _) in enumerate(entries) if controls["delay_code"] == DELAY_STEPPED)
         before = [sense["error_rad"] for _, _, sense in entries[max(0, first - 10):first]]
         settled = sum(before) / len(before)
-        window_v = window_code(params) * 2e-3
-        gain = k_sspd(params, n)
-        expected = 0
-        for _, _, sense in entries[first:]:
-            if abs(sense["error_rad"] - settled) * gain <= window_v:
-                break
-            expected += 1
+        errors = [sense["error_rad"] for _, _, sense in entries[first:]]
+        expected = outside_run(errors, settled, k_sspd(params, n), window_code(params) * 2e-3)
         results.append((corner, n, count, expected))
         harness.stop()
         await Timer(100, unit="ns")

@@ -434,7 +434,10 @@ async def calibration_cannot_succeed(dut):
 async def cold_start(dut):
     params = load_params("tt")
     n = 20
-    harness = Harness(dut, model.Loop(params, seed=3, jitter_ps=JITTER_PS))
+    loop = model.Loop(params, seed=3, jitter_ps=JITTER_PS)
+    harness = Harness(dut, loop)
+    averages = []
+    harness.observers.append(lambda cycle, controls, sense: averages.append(loop.vavg - loop.vmid))
     await harness.start()
     dut.en.value = 1
     await harness.write(WINDOW, window_code(params))
@@ -456,7 +459,8 @@ async def cold_start(dut):
     assert band in acceptable_bands(params, n), f"band {band} at N = {n}"
     status = await harness.read(STATUS)
     assert status & LOCK and not status & (LOL | TRIM_FAILURE), f"status {status:#04x} after the cold start"
-    assert not (harness.sense["avg_high"] or harness.sense["avg_low"]), "vavg beyond vmid +- 50 mV after base trim"
+    offset = sum(averages[-100:]) / 100
+    assert abs(offset) <= 0.05, f"vavg {offset * 1e3:+.0f} mV from vmid after the base trim"
 
     poles = []
     for trial in [band, band + 1] if band < 15 else [band]:
@@ -468,7 +472,8 @@ async def cold_start(dut):
         poles.append((trial, acquisition, tracking, z))
         assert 0.55 <= z <= 0.70, f"band {trial}: tracking code {tracking} gives z = {z:.3f}"
     text = ", ".join(f"band {b}: codes {a}/{t}, z = {z:.2f}" for b, a, t, z in poles)
-    return f"locked after {taken} cycles; {text}"
+    trim = await harness.read(BASE_TRIM)
+    return f"locked after {taken} cycles, base trim {trim}, vavg {offset * 1e3:+.0f} mV; {text}"
 
 
 # DRIVER

@@ -88,8 +88,12 @@ module sequencer #(
     logic [2:0]  base_steps;
     logic [4:0]  stored_n;           // channel of the stored band
     logic        railed;
+    logic [5:0]  avg_high_votes, avg_low_votes;
+    logic        high_majority, low_majority;
 
-    assign railed = vint_high || vint_low;
+    assign railed        = vint_high || vint_low;
+    assign high_majority = (avg_high_votes > 6'(BASE_WAIT / 4));
+    assign low_majority  = (avg_low_votes > 6'(BASE_WAIT / 4)) && !high_majority;
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -104,6 +108,8 @@ module sequencer #(
             channel_band   <= '0;
             trimmed        <= '0;
             base_steps     <= '0;
+            avg_high_votes <= '0;
+            avg_low_votes  <= '0;
             stored_n       <= 5'd20;
             band           <= '0;
             divide_n       <= 5'd20;
@@ -195,7 +201,9 @@ module sequencer #(
                         if (locked) begin
                             started <= 1'b1;
                             if (need_base_trim) begin
-                                base_steps <= '0;
+                                base_steps     <= '0;
+                                avg_high_votes <= '0;
+                                avg_low_votes  <= '0;
                                 timer      <= 9'(BASE_WAIT - 1);
                                 state      <= BASE_TRIM;
                             end else if (calibrating) begin
@@ -215,11 +223,15 @@ module sequencer #(
                         end
 
                     // Step the base trim until vavg sits within 50 mV of vmid
+                    // The averages ride on the loop noise near vmid +- 50 mV, so each step follows
+                    // a majority of the second half of the wait rather than one sample.
                     BASE_TRIM:
                         if (timer == 0) begin
-                            if ((avg_high || avg_low) && base_steps != 3'(BASE_STEPS - 1)) begin
-                                base_trim_up   <= avg_high;
-                                base_trim_down <= avg_low && !avg_high;
+                            avg_high_votes <= '0;
+                            avg_low_votes  <= '0;
+                            if ((high_majority || low_majority) && base_steps != 3'(BASE_STEPS - 1)) begin
+                                base_trim_up   <= high_majority;
+                                base_trim_down <= low_majority;
                                 base_steps     <= base_steps + 3'd1;
                                 timer          <= 9'(BASE_WAIT - 1);
                             end else begin
@@ -230,6 +242,10 @@ module sequencer #(
                                     state <= LOCKED;
                             end
                         end else begin
+                            if (timer < 9'(BASE_WAIT / 2)) begin
+                                avg_high_votes <= avg_high_votes + 6'(avg_high);
+                                avg_low_votes  <= avg_low_votes + 6'(avg_low);
+                            end
                             timer <= timer - 9'd1;
                         end
 

@@ -1,0 +1,78 @@
+# Control logic
+
+The control logic is synthesisable SystemVerilog under rtl/, one module a file, clocked by the rising edge of REF_IN. Only the band counter runs on the divided clock. Its count crosses to the reference domain as Gray code through two flip-flops, so a sample taken during a change reads either the old or the new count. Every flip-flop has the asynchronous active-low reset, and synthesis must find no latch.
+
+| Module | Function |
+|---|---|
+| panhold_logic | top level, output multiplexing of the delay code and the monitor threshold |
+| sequencer | power-up, bias wait, band search, helper, hand-over, base trim, lock, calibration, EN and relock |
+| band_search | 4-step binary search over 64-cycle counts of the divided clock |
+| schedule | per-band table of acquisition and tracking codes, three-cycle ramp |
+| trim | per-band trim of both table ends from the measured pole |
+| monitor | lock, loss of lock, largest excursion, relock test, re-centring |
+| regs | register block, see the register map |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | REF_IN, 50 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| en | in | 1 | runs the synthesiser; low parks the sequencer |
+| div_clk | in | 1 | divided ring clock, band counter only |
+| sched_high, sched_low | in | 1 | schedule comparator pair |
+| mon_high, mon_low | in | 1 | monitor comparator pair against ±mon_threshold |
+| avg_high, avg_low | in | 1 | vavg beyond vmid ± 50 mV |
+| vint_high, vint_low | in | 1 | vint railed |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register bus |
+| reg_rdata | out | 8 | register read data |
+| lock, lol | out | 1 | lock and sticky loss of lock |
+| ring_en | out | 1 | ring, helper and output run |
+| band | out | 4 | ring band code |
+| divide_n | out | 5 | divider modulus |
+| vint_preset, hold_preset | out | 1 | presets of vint and of the hold nodes |
+| pump_en, sample_en, average_fast | out | 1 | helper pump, sampling path, fast averager |
+| gain_code | out | 5 | delay-line gain code |
+| delay_code | out | 4 | coarse delay code, 8 at rest and 10 while stepped |
+| base_trim | out | 3 | base-delay trim |
+| mon_threshold | out | 7 | signed monitor threshold, 2 mV a code |
+| recentre_up, recentre_down | out | 1 | one-cycle re-centring pulses |
+
+## Sequence
+
+A start powers the ring with vint and the hold nodes preset and waits 32 cycles for the bias. The band search then tries four bands. Each try waits 4 cycles and counts divided edges over 64 reference cycles with vint at the bottom of its range. A count below 64 means the band's bottom lies below the target, and the search keeps the fastest band that meets it. The helper runs for 150 cycles with the pump on, and the hand-over runs 30 cycles at the acquisition code with the sampler on, the pump off and the fast averager. The schedule then runs until the monitor sees 8 window samples inside. A channel change takes about 470 cycles (9.4 µs) in this way.
+
+The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
+
+The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up for a majority of avg_high over the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay.
+
+## Trim
+
+Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 256 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second and third samples after each step are decided against their own thresholds, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. Each of the 7 decisions takes 256 steps, and a code takes 14 336 cycles. When the second sample rails at the top of the threshold range, the code is measured again on the third and fourth samples.
+
+The tracking end starts at the band's entry and moves two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
+
+## Verification
+
+| Test | Command | What it shows |
+|---|---|---|
+| synthesis | make logic-synth | Yosys read_slang of every module, check -assert, no latch cell |
+| reset | make logic-reset | outputs known after reset with X on every data input |
+| unit tests | make test-logic | each module against a scripted stimulus, the harness against a stand-in plant |
+| logic bench | make logic-bench | the cases below, closed around the loop model |
+
+The logic bench runs the reset test and then these cases in one Icarus run:
+
+| Case | Corner | Pass condition |
+|---|---|---|
+| register_access | tt | reset values, read-back, every refused write flagged and changing nothing |
+| channel_changes | ss | each change locks within 10 µs in an allowed band |
+| band_edge_counts | ff | a bottom 0.8 counts above the target picks the slower band, 1.6 counts below picks the band itself |
+| enable_gap_with_temperature | tt | a plain EN gap restarts without a search, a gap that moves the band's bottom above the target searches and locks one band slower |
+| ratcheted_window | tt | with the excursion ratcheted above the window, every π/4 step still settles within 8 cycles |
+| jitter_and_slip | tt | 20 000 locked cycles at the 7 ps jitter budget without loss of lock, then loss of lock after a 3% frequency slip |
+| relock_count | tt, ss, ff | the relock count within one cycle of the count from the model's phase error |
+| calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
+| cold_start | tt | calibration of N = 20 ends in lock with both bands' tracking poles between 0.55 and 0.70 |
+
+The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the run near 10 minutes, since each trimmed band costs about 100 000 cycles. A full calibration of N = 10 to 20 was not run on the bench.

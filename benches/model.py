@@ -347,8 +347,8 @@ def sampling_path(env, folder, vdd, operating):
     clk1 = float(np.mean([row["t1"] - row["edge"] for row in sweep]))
     delays = {DELAY_CODE: 0.0}
     delays.update({code: row["t1"] - row["edge"] - clk1 for code, row in zip(DELAY_PROBE, rows[len(SWEEP):])})
-    codes = sorted(delays)
-    delay_step = (delays[codes[-1]] - delays[codes[0]]) / (codes[-1] - codes[0])
+    delay_codes = sorted(delays)
+    delay_step = (delays[DELAY_PROBE[-1]] - delays[DELAY_CODE]) / (DELAY_PROBE[-1] - DELAY_CODE)
     if not 2e-12 < delay_step < 100e-12:
         raise BenchError(f"delay code step {delay_step * 1e12:.1f} ps is not plausible")
     base = np.array([row["t2"] - row["t1"] for row in sweep])
@@ -377,7 +377,7 @@ def sampling_path(env, folder, vdd, operating):
         "sampler_offset1_s": list(axis1), "sampler_v1": list(curve1),
         "sampler_offset2_s": list(axis2), "sampler_v2": list(curve2),
         "sample_gain_v_rad": gain, "delay_step_s": delay_step, "clk1_delay_s": clk1,
-        "delay_codes": codes, "delay_code_s": [delays[code] for code in codes],
+        "delay_codes": delay_codes, "delay_code_s": [delays[code] for code in delay_codes],
         "base_delay_s": float(np.mean(base)), "base_delay_spread_s": float(np.ptp(base)),
     }
 
@@ -403,8 +403,7 @@ def measure_blocks(env, folder):
     params.update(hold)
     params.update(rings)
     params.update(path)
-    params["schedule_window_v"] = DESIGN["schedule_window_rad"] * model.slope(params) * T_OUT / (
-        2 * math.pi)
+    params["schedule_window_v"] = DESIGN["schedule_window_rad"] * model.slope(params, 1) * T_OUT / (2 * math.pi)
     params["vint_leakage_a"] = DESIGN["vint_leakage_a_hot"] if temp > 85 else DESIGN["vint_leakage_a"]
     params["recentre_v"] = DESIGN["recentre_hz"] / max(rings["k_coarse_hz_v"])
     for name in ("average_cycles", "average_fast_cycles", "pump_a", "filter_r", "filter_c", "filter_c_ripple",
@@ -416,22 +415,24 @@ def measure_blocks(env, folder):
 
 # FIGURES WITHOUT THE LOGIC
 def figures(params):
-    """Figures of the model that need no logic: loop factors, step response and the stability bound."""
-    values = {}
-    frequency = 1e9
-    band = model.band_for(params, frequency) if model.band_curves(params)[1][:, -1].max() >= frequency else 0
-    values["alpha_1ghz"] = model.alpha(params, band, frequency)
-    values["k_sspd_v_rad"] = model.slope(params) / (2 * math.pi * frequency)
+    """Figures of the model that need no logic: loop factors at 1 GHz and the stability bound."""
+    values = {"unreachable_channels": sum(not model.reachable(params, n) for n in model.N_RANGE)}
     values["a_sf"] = model.a_sf(params)
-    values["k_fine_mhz_v"] = abs(params["k_fine_hz_v"][band]) / 1e6
+    values["k_sspd_v_rad"] = model.slope(params) / (2 * math.pi * 1e9)
+    values["k_sspd1_v_rad"] = model.slope(params, 1) / (2 * math.pi * 1e9)
     values["eps_ps"] = model.base_error(params, 4) * 1e12
     values["delay_step_ps"] = params["delay_step_s"] * 1e12
+    values["hold_tau_ps"] = params["hold_tau_s"] * 1e12
+    if model.reachable(params, 20):
+        band = model.band_for(params, 1e9)
+        values["band_1ghz"] = band
+        values["k_fine_mhz_v"] = abs(params["k_fine_hz_v"][band]) / 1e6
+        values["alpha_1ghz"] = model.alpha(params, band, 1e9)
     for code in range(model.CODES):
         values[f"gamma_c{code:02d}"] = model.gamma(params, code)
 
-    # Every code at every channel bounds any table the logic can hold
-    bands = model.channel_bands(params)
-    every = {band: range(model.CODES) for band in bands}
+    # Every code at every reachable channel bounds any table the logic can hold
+    every = {band: range(model.CODES) for band in model.channel_bands(params)}
     values["every_code_max_abs_z"] = model.schedule_max_abs_z(params, every)
     return values
 
@@ -467,32 +468,52 @@ def run_logic(folder, params_path, seed, jitter_ps):
 
 
 def logic_figures(params, runs):
-    """Worst figures over channels and seeds from the logic runs."""
+    """Worst figures over channels and seeds from the logic runs, and what kept any figure out.
+
+    A figure that any run could not give is left out, so that its row fails rather than passing
+    on the runs that did give it.
+    """
     bandwidths, changes, tables, relocks = [], [], [], []
+    problems, lost = [], set()
     for run in runs:
         if "error" in run:
-            raise BenchError(f"seed {run['seed']}: {run['error']}")
+            problems.append(f"seed {run['seed']}: {run['error']}")
+            lost.update(("bandwidth", "change", "relock"))
+            continue
         trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
         reset = {int(band): codes for band, codes in run["reset_table"].items()}
         for change in run["channel_changes"]:
+            band, n = change["band"], change["n"]
             if change["cycles"] is None:
-                raise BenchError(f"seed {run['seed']}: N = {change['n']} did not settle in the record")
-            changes.append(change["cycles"] * T_REF * 1e6)
-            band = change["band"]
-            bandwidths.append(model.bandwidth(*model.coefficients(params, band, change["n"], trimmed[band][1])))
+                problems.append(f"seed {run['seed']}: N = {n} did not settle within the record")
+                lost.add("change")
+            else:
+                changes.append(change["cycles"] * T_REF * 1e6)
+            try:
+                bandwidths.append(model.bandwidth(*model.coefficients(params, band, n, trimmed[band][1])))
+            except model.ModelError as error:
+                problems.append(f"seed {run['seed']}: N = {n}, band {band}: {error}")
+                lost.add("bandwidth")
         for table in (reset, trimmed):
             tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
         for relock in run["relocks"]:
             if relock.get("model") is None or "register" not in relock:
-                raise BenchError(f"seed {run['seed']}: relock test at N = {relock['n']} gave no count")
-            relocks.append(abs(relock["register"] - relock["model"]))
-    return {
-        "tracking_bw_min_mhz": min(bandwidths) / 1e6,
-        "tracking_bw_max_mhz": max(bandwidths) / 1e6,
-        "channel_change_us": max(changes),
-        "schedule_max_abs_z": max(tables),
-        "relock_count_error_cycles": max(relocks),
-    }
+                problems.append(f"seed {run['seed']}: relock test at N = {relock['n']} gave no count")
+                lost.add("relock")
+            else:
+                relocks.append(abs(relock["register"] - relock["model"]))
+
+    values = {}
+    if bandwidths and "bandwidth" not in lost:
+        values["tracking_bw_min_mhz"] = min(bandwidths) / 1e6
+        values["tracking_bw_max_mhz"] = max(bandwidths) / 1e6
+    if changes and "change" not in lost:
+        values["channel_change_us"] = max(changes)
+    if tables:
+        values["schedule_max_abs_z"] = max(tables)
+    if relocks and "relock" not in lost:
+        values["relock_count_error_cycles"] = max(relocks)
+    return values, problems
 
 
 def main():
@@ -521,8 +542,11 @@ def main():
     started = time.monotonic()
     runs = [run_logic(folder, folder / "params.json", seed, jitter_ps) for seed in SEEDS]
     print(f"logic_run_s = {time.monotonic() - started:.0f}")
-    for name, value in logic_figures(params, runs).items():
+    values, problems = logic_figures(params, runs)
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
 
 
 if __name__ == "__main__":

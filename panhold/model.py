@@ -96,10 +96,10 @@ def gamma(params, code):
     return 1 - gain[code] / gain[0]
 
 
-def slope(params):
-    """Sampled slope S of the second close at its centre, in V/s."""
-    offset = np.asarray(params["sampler_offset2_s"], dtype=float)
-    curve = np.asarray(params["sampler_v2"], dtype=float)
+def slope(params, index=2):
+    """Sampled slope S of a close at its centre, in V/s (the second close unless index is 1)."""
+    offset = np.asarray(params[f"sampler_offset{index}_s"], dtype=float)
+    curve = np.asarray(params[f"sampler_v{index}"], dtype=float)
     middle = centre(offset, curve, params["vmid"])
     low, high = middle - 30e-12, middle + 30e-12
     return float((np.interp(high, offset, curve) - np.interp(low, offset, curve)) / (high - low))
@@ -203,10 +203,17 @@ def band_for(params, frequency, temperature_shift=0.0):
     return band
 
 
+def reachable(params, n, temperature_shift=0.0):
+    bands = band_curves(params, temperature_shift)[1]
+    return bool(np.any((bands[:, 0] <= n * F_REF) & (bands[:, -1] >= n * F_REF)))
+
+
 def channel_bands(params):
-    """Band of every channel, with the adjacent band that a one-count search error could pick."""
+    """Band of every reachable channel, with the adjacent band that a one-count search error could pick."""
     used = set()
     for n in N_RANGE:
+        if not reachable(params, n):
+            continue
         band = band_for(params, n * F_REF)
         used.add(band)
         if band + 1 < 16 and band_curves(params)[1][band + 1, 0] <= n * F_REF * 1.02:

@@ -108,21 +108,21 @@ def run(cycles, tracking, relock):
 def test_logic_figures_take_the_worst_in_either_order():
     params = table(0.05)
     early, late = run(100, 12, 5), run(300, 8, 7)
-    first = bench.logic_figures(params, [early, late])
-    second = bench.logic_figures(params, [late, early])
+    first, _ = bench.logic_figures(params, [early, late])
+    second, _ = bench.logic_figures(params, [late, early])
     assert first == second
     assert first["channel_change_us"] == pytest.approx(6.0)
     assert first["relock_count_error_cycles"] == 2
     assert first["tracking_bw_max_mhz"] > first["tracking_bw_min_mhz"]
 
 
-def test_logic_figures_refuse_missing_results():
+def test_logic_figures_leave_out_what_a_run_missed():
     params = table(0.05)
-    with pytest.raises(bench.BenchError):
-        bench.logic_figures(params, [run(None, 12, 5)])
+    values, problems = bench.logic_figures(params, [run(100, 12, 5), run(None, 12, 5)])
+    assert "channel_change_us" not in values and "tracking_bw_min_mhz" in values and problems
     broken = run(100, 12, 5)
     broken["relocks"] = [{"n": 20, "error": "no lock"}]
-    with pytest.raises(bench.BenchError):
-        bench.logic_figures(params, [broken])
-    with pytest.raises(bench.BenchError):
-        bench.logic_figures(params, [{"seed": 1, "error": "no lock after calibration"}])
+    values, problems = bench.logic_figures(params, [broken])
+    assert "relock_count_error_cycles" not in values and problems
+    values, problems = bench.logic_figures(params, [run(100, 12, 5), {"seed": 2, "error": "no lock"}])
+    assert set(values) == {"schedule_max_abs_z"} and problems

@@ -69,6 +69,10 @@ async def read_table(harness):
 async def wait_locked(harness, limit):
     for taken in range(limit):
         await harness.cycles(1)
+        if taken % 100_000 == 99_999:
+            controls = harness.controls
+            harness.dut._log.info(f"cycle {harness.cycle}: N = {controls['divide_n']}, band {controls['band']}, "
+                                  f"code {controls['gain_code']}, lock {controls['lock']}")
         if harness.controls.get("lock") and harness.cycle % 16 == 0:
             if await harness.read(STATE) == LOCKED and not await harness.read(STATUS) & BUSY:
                 return taken
@@ -113,6 +117,7 @@ async def model_runs(dut):
     results["trimmed_table"] = await read_table(harness)
     results["trim_failed"] = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
     results["calibrate_seconds"] = time.perf_counter() - began
+    dut._log.info(f"calibration took {taken} cycles, {results['calibrate_seconds']:.0f} s")
     if taken is None:
         results["error"] = f"no lock after calibration within {CALIBRATE_LIMIT} cycles"
         write(results)
@@ -130,6 +135,7 @@ async def model_runs(dut):
         cycles = settle_cycles(recorder.errors[start:])
         band = await harness.read(BAND)
         changes.append({"n": n, "band": band, "cycles": cycles})
+        dut._log.info(f"N = {n}: band {band}, settled after {cycles} cycles")
     results["channel_changes"] = changes
 
     # RELOCK TEST
@@ -148,6 +154,7 @@ async def model_runs(dut):
         register = await harness.read(RELOCK)
         counts = recorder.counts[before:]
         relocks.append({"n": n, "register": register, "model": counts[0] if counts else None})
+        dut._log.info(f"relock at N = {n}: register {register}, model {relocks[-1]['model']}")
     results["relocks"] = relocks
     results["seconds"] = time.perf_counter() - began
     results["cycles"] = harness.cycle

@@ -1,0 +1,47 @@
+Loop model
+==========
+
+Ring sweep with whole samplers on p1
+------------------------------------
+
+The first band sweep loaded p1 with two whole ``sampler`` cells. One 14 ns transient took about
+2.2 s, so the 112 runs of the sweep would have taken about 4 minutes of the 5-minute budget at each
+corner. p1 only sees each sampler's replica stage, so the deck now copies that stage with its load,
+and a run takes about 0.7 s (``model`` at tt, schematic).
+
+Delay-code step read from codes 6 and 10
+----------------------------------------
+
+The first cut took the delay-code step as the difference of codes 6 and 10 over four codes and got
+4.0 ps a code at tt, which the bench refused as implausible. The code is not binary-weighted around
+code 8: at tt, codes 6, 7, 9 and 10 close 16.4, 39.5, 21.8 and 33.9 ps later than code 8, so code 8
+is the earliest of them. The model now takes a measured table of codes 6 to 10, which covers the
+steps of two codes that trim and the relock test make, and the printed step is half the delay from
+code 8 to code 10 (17 ps at tt, against 30 ps in the plan).
+
+Split update against the plan's recursion
+-----------------------------------------
+
+With the split update as ``x[k+1] = x[k] - c ((1 - s) x[k] + s x[k-1])`` the third sample after a
+0.1 rad step differed from the edge-by-edge model by 0.004 rad (``tests/test_model.py``, synthetic
+corner). The second close samples the ring one output period after the first, after that period has
+run on the previous vfine, so the second sample already carries part of the previous correction.
+The linear law in the model now has the second sample as its own state, ``u[k] = (1 - gamma) x[k] -
+alpha s1 u[k-1]``, and the bandwidth and the pole of a table entry come from it. With gamma = 0 the
+first period drops out and only the follower's settling lands late.
+
+Sample gain above code 17
+-------------------------
+
+At tt the measured sample gain falls through zero between codes 17 and 18 and is negative above,
+so gamma exceeds 1 and every code from 18 up gives a pole outside the unit circle (largest |z| of
+2.99 over every code at every channel). A gain table must keep to codes 0 to 17 at this corner.
+
+Base delay of the second close
+------------------------------
+
+The second close comes 887 ps after the first at tt, a fixed delay rather than one output period, so
+eps is -113 ps at 1 GHz and grows to about -1.1 ns at 0.5 GHz. The model follows the plan, with the
+second close one output period plus the eps measured at 1 GHz after the first at every N. Channels
+below 1 GHz are therefore modelled as the replica-stage delay line of the plan would run them, not
+as the present circuit runs them.

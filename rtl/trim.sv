@@ -1,7 +1,9 @@
 // Per-band trim of the gain table from the pole measured with repeated delay-code steps.
 module trim #(
-    parameter int STEPS = 256,  // steps a threshold decision, up and down steps alike
-    parameter int HALF  = 8     // cycles between the up and the down step
+    parameter int STEPS           = 256,  // steps a threshold decision, up and down steps alike
+    parameter int HALF            = 8,    // cycles between the up and the down step
+    parameter int SETTLE_MARGIN   = 24,   // 48 mV from t0 just before a step counts as unsettled
+    parameter int UNSETTLED_LIMIT = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -71,10 +73,27 @@ module trim #(
             mirrored = value[6:0];
     endfunction
 
+    // UNSTABLE CODES
+    // A code whose pole lies outside the unit circle would run the loop away for the whole
+    // measurement. The sample just before each step is checked against t0 +- 48 mV instead, and
+    // a code that leaves it unsettled 16 times is abandoned and counted as a pole too high.
+    logic       settle_phase;
+    logic       unsettled;
+    logic       unstable;
+    logic [4:0] unsettled_count;
+    logic [6:0] settle_high, settle_low;
+
+    assign settle_phase = (half_phase == 5'(HALF - 1));
+    assign settle_high  = (offset_result > 7'(127 - SETTLE_MARGIN)) ? 7'd127 : offset_result + 7'(SETTLE_MARGIN);
+    assign settle_low   = (offset_result < 7'(SETTLE_MARGIN)) ? 7'd0 : offset_result - 7'(SETTLE_MARGIN);
+    assign unsettled    = (state == STEPPING) && settle_phase && (down_half ? !mon_high : mon_high);
+
     logic [6:0] step_threshold;
 
     always_comb begin
-        if (half_phase == first_phase)
+        if (settle_phase)
+            step_threshold = down_half ? settle_low : settle_high;
+        else if (half_phase == first_phase)
             step_threshold = down_half ? mirrored(first_trial, offset_result) : first_trial;
         else
             step_threshold = down_half ? mirrored(second_trial, offset_result) : second_trial;
@@ -123,6 +142,15 @@ module trim #(
     assign negative      = (first_sample < 0) != (second_sample < 0);
     assign small_first   = (first_sample >= -8'sd1) && (first_sample <= 8'sd1);
 
+    class_t class_now;
+
+    always_comb begin
+        if (unstable)
+            class_now = HIGH;
+        else
+            class_now = measured_class;
+    end
+
     always_comb begin
         if (scaled_second < limit_low)
             measured_class = LOW;
@@ -157,7 +185,7 @@ module trim #(
 
     // Tracking end: a low pole needs more gain, so a higher code. Acquisition end: a positive
     // pole needs a lower code.
-    assign up_direction = tracking_end ? (measured_class == LOW) : negative;
+    assign up_direction = tracking_end ? (class_now == LOW) : negative;
     assign next_code    = moved(code, up_direction, 2'd2);
 
     // CONTROL
@@ -174,6 +202,8 @@ module trim #(
             second_votes   <= '0;
             phase          <= '0;
             late           <= 1'b0;
+            unstable       <= 1'b0;
+            unsettled_count <= '0;
             tracking_end   <= 1'b1;
             tried_middle   <= 1'b0;
             have_previous  <= 1'b0;
@@ -205,6 +235,7 @@ module trim #(
                             have_previous <= 1'b0;
                             late          <= 1'b0;
                             fail          <= 1'b0;
+                            unstable      <= 1'b0;
                             offset_result <= '0;
                             bit_index     <= 3'd6;
                             step_count    <= '0;
@@ -227,6 +258,7 @@ module trim #(
                                 second_votes  <= '0;
                                 bit_index     <= 3'd6;
                                 phase         <= '0;
+                                unsettled_count <= '0;
                                 state         <= STEPPING;
                             end else begin
                                 bit_index <= bit_index - 3'd1;
@@ -240,8 +272,13 @@ module trim #(
                     STEPPING: begin
                         if (half_phase == first_phase && vote)        first_votes  <= first_votes + 9'd1;
                         if (half_phase == first_phase + 5'd1 && vote) second_votes <= second_votes + 9'd1;
+                        if (unsettled) unsettled_count <= unsettled_count + 5'd1;
 
-                        if (phase == 5'(2 * HALF - 1)) begin
+                        if (unsettled && unsettled_count == 5'(UNSETTLED_LIMIT - 1)) begin
+                            unstable   <= 1'b1;
+                            step_count <= '0;
+                            state      <= EVALUATE;
+                        end else if (phase == 5'(2 * HALF - 1)) begin
                             phase <= '0;
                             if (step_count == 9'(STEPS / 2 - 1)) begin
                                 if (first_votes > 9'(STEPS / 2))  first_result  <= first_trial;
@@ -267,8 +304,11 @@ module trim #(
                         bit_index    <= 3'd6;
                         phase        <= '0;
 
+                        unsettled_count <= '0;
+                        unstable        <= 1'b0;
+
                         // A railed second sample is measured again one sample later
-                        if (first_result == 7'd127 && !late) begin
+                        if (first_result == 7'd127 && !late && !unstable) begin
                             late          <= 1'b1;
                             first_result  <= '0;
                             second_result <= '0;
@@ -279,17 +319,17 @@ module trim #(
                             second_result <= '0;
 
                             if (tracking_end) begin
-                                if (!valid) begin
+                                if (!valid && !unstable) begin
                                     fail  <= 1'b1;
                                     done  <= 1'b1;
                                     state <= IDLE;
-                                end else if (measured_class == INSIDE) begin
+                                end else if (class_now == INSIDE) begin
                                     tracking_found <= code;
                                     tracking_end   <= 1'b0;
                                     have_previous  <= 1'b0;
                                     code           <= reset_acquisition;
                                     state          <= STEPPING;
-                                end else if (have_previous && previous_class != measured_class) begin
+                                end else if (have_previous && previous_class != class_now) begin
                                     // Stepped across the range: try the code between once
                                     if (tried_middle) begin
                                         fail  <= 1'b1;
@@ -306,14 +346,17 @@ module trim #(
                                     state <= IDLE;
                                 end else begin
                                     have_previous  <= 1'b1;
-                                    previous_class <= measured_class;
+                                    previous_class <= class_now;
                                     previous_code  <= code;
                                     code           <= next_code[4:0];
                                     state          <= STEPPING;
                                 end
                             end else begin
                                 // Acquisition end: nearest code to z = 0
-                                if (second_sample == 0 || small_first) begin
+                                if (unstable) begin
+                                    code  <= have_previous ? previous_code : reset_acquisition;
+                                    state <= WRITE_TRACKING;
+                                end else if (second_sample == 0 || small_first) begin
                                     state <= WRITE_TRACKING;
                                 end else if (have_previous && previous_negative != negative) begin
                                     if (!nearer_now) code <= previous_code;

@@ -13,7 +13,7 @@ except ImportError:
 ROOT = Path(__file__).resolve().parents[1]
 STEPS = 8
 TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "no_code_in_range",
-         "stepped_across_range", "railed_second_sample", "offset_cancels"]
+         "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned"]
 
 
 def signed(value, width):
@@ -40,15 +40,20 @@ async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, track
     dut.start.value = 0
 
     error, stepped, writes = 0.0, 0, {}
+    cycles_at = {}
     for _ in range(limit):
         await RisingEdge(dut.clk)
         await ReadOnly()
         if int(dut.write_enable.value):
             writes[int(dut.write_tracking.value)] = int(dut.write_code.value)
         if int(dut.done.value):
+            run_trim.cycles_at = cycles_at
             return int(dut.fail.value), writes
         step = int(dut.delay_step.value)
-        error = pole(int(dut.code.value)) * error + amplitude * (step - stepped)
+        code = int(dut.code.value)
+        cycles_at[code] = cycles_at.get(code, 0) + 1
+        error = pole(code) * error + amplitude * (step - stepped)
+        error = max(-0.5, min(0.5, error))
         stepped = step
         threshold = signed(int(dut.threshold.value), 7) * 2e-3
         await Timer(1, unit="ns")
@@ -106,6 +111,15 @@ async def railed_second_sample(dut):
 async def offset_cancels(dut):
     fail, writes = await run_trim(dut, two_ends, offset=-0.019)
     assert fail == 0 and writes == {1: 24, 0: 8}, writes
+
+
+@cocotb.test()
+async def unstable_code_abandoned(dut):
+    def pole(code):
+        return 0.45 if code <= 16 else 0.62 if code == 17 else -1.5
+    fail, writes = await run_trim(dut, pole, acquisition=16, tracking=16)
+    assert fail == 0 and writes[1] == 17, writes
+    assert run_trim.cycles_at[18] < 400, f"{run_trim.cycles_at[18]} cycles at the unstable code"
 
 
 def test_trim(tmp_path):

@@ -200,6 +200,7 @@ module panhold_logic (
         .enable            (trim_run),
         .start             (trim_start),
         .mon_high          (mon_high),
+        .mon_low           (mon_low),
         .reset_acquisition (acquisition_code),
         .reset_tracking    (tracking_code),
         .busy              (trim_busy),

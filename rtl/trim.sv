@@ -2,14 +2,15 @@
 module trim #(
     parameter int STEPS           = 256,  // steps a threshold decision, up and down steps alike
     parameter int HALF            = 8,    // cycles between the up and the down step
-    parameter int SETTLE_MARGIN   = 24,   // 48 mV from t0 just before a step counts as unsettled
-    parameter int UNSETTLED_LIMIT = 16
+    parameter int SETTLE_MARGIN   = 24,   // 48 mV beyond t0 just before a step counts as unsettled
+    parameter int BLOCK           = 32    // periods a check of the settling
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,            // low returns to idle at once
     input  logic       start,
     input  logic       mon_high,
+    input  logic       mon_low,           // only to spot a code that runs the loop away
     input  logic [4:0] reset_acquisition, // entries of the band under trim
     input  logic [4:0] reset_tracking,
     output logic       busy,
@@ -75,24 +76,29 @@ module trim #(
 
     // UNSTABLE CODES
     // A code whose pole lies outside the unit circle would run the loop away for the whole
-    // measurement. The sample just before each step is checked against t0 +- 48 mV instead, and
-    // a code that leaves it unsettled 16 times is abandoned and counted as a pole too high.
+    // measurement. The sample just before each step is checked against +-(|t0| + 48 mV), and a
+    // code that leaves it unsettled at more than half of the checks of a block of periods is
+    // abandoned and counted as a pole too high. Noise alone trips a check at about 2% of them.
     logic       settle_phase;
     logic       unsettled;
     logic       unstable;
-    logic [4:0] unsettled_count;
-    logic [6:0] settle_high, settle_low;
+    logic [6:0] unsettled_count;
+    logic [4:0] block_period;
+    logic [6:0] settle_threshold;
+    logic [6:0] offset_magnitude;
+    logic [7:0] settle_sum;
 
-    assign settle_phase = (half_phase == 5'(HALF - 1));
-    assign settle_high  = (offset_result > 7'(127 - SETTLE_MARGIN)) ? 7'd127 : offset_result + 7'(SETTLE_MARGIN);
-    assign settle_low   = (offset_result < 7'(SETTLE_MARGIN)) ? 7'd0 : offset_result - 7'(SETTLE_MARGIN);
-    assign unsettled    = (state == STEPPING) && settle_phase && (down_half ? !mon_high : mon_high);
+    assign settle_phase     = (half_phase == 5'(HALF - 1));
+    assign offset_magnitude = offset_result[6] ? offset_result - 7'd64 : 7'd64 - offset_result;
+    assign settle_sum       = 8'd64 + 8'(offset_magnitude) + 8'(SETTLE_MARGIN);
+    assign settle_threshold = settle_sum > 8'd127 ? 7'd127 : settle_sum[6:0];
+    assign unsettled        = (state == STEPPING) && settle_phase && (mon_high || mon_low);
 
     logic [6:0] step_threshold;
 
     always_comb begin
         if (settle_phase)
-            step_threshold = down_half ? settle_low : settle_high;
+            step_threshold = settle_threshold;
         else if (half_phase == first_phase)
             step_threshold = down_half ? mirrored(first_trial, offset_result) : first_trial;
         else
@@ -204,6 +210,7 @@ module trim #(
             late           <= 1'b0;
             unstable       <= 1'b0;
             unsettled_count <= '0;
+            block_period   <= '0;
             tracking_end   <= 1'b1;
             tried_middle   <= 1'b0;
             have_previous  <= 1'b0;
@@ -259,6 +266,7 @@ module trim #(
                                 bit_index     <= 3'd6;
                                 phase         <= '0;
                                 unsettled_count <= '0;
+                                block_period  <= '0;
                                 state         <= STEPPING;
                             end else begin
                                 bit_index <= bit_index - 3'd1;
@@ -272,9 +280,16 @@ module trim #(
                     STEPPING: begin
                         if (half_phase == first_phase && vote)        first_votes  <= first_votes + 9'd1;
                         if (half_phase == first_phase + 5'd1 && vote) second_votes <= second_votes + 9'd1;
-                        if (unsettled) unsettled_count <= unsettled_count + 5'd1;
+                        if (phase == 5'(2 * HALF - 1))
+                            block_period <= (block_period == 5'(BLOCK - 1)) ? 5'd0 : block_period + 5'd1;
 
-                        if (unsettled && unsettled_count == 5'(UNSETTLED_LIMIT - 1)) begin
+                        if (phase == 5'(2 * HALF - 1) && block_period == 5'(BLOCK - 1))
+                            unsettled_count <= '0;
+                        else if (unsettled)
+                            unsettled_count <= unsettled_count + 7'd1;
+
+                        if (phase == 5'(2 * HALF - 1) && block_period == 5'(BLOCK - 1)
+                            && unsettled_count + 7'(unsettled) > 7'(BLOCK)) begin
                             unstable   <= 1'b1;
                             step_count <= '0;
                             state      <= EVALUATE;
@@ -305,6 +320,7 @@ module trim #(
                         phase        <= '0;
 
                         unsettled_count <= '0;
+                        block_period    <= '0;
                         unstable        <= 1'b0;
 
                         // A railed second sample is measured again one sample later

@@ -12,6 +12,7 @@ except ImportError:
 
 ROOT = Path(__file__).resolve().parents[1]
 STEPS = 8
+BLOCK = 4
 TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "no_code_in_range",
          "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned"]
 
@@ -30,6 +31,7 @@ async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, track
     dut.enable.value = 1
     dut.start.value = 0
     dut.mon_high.value = 0
+    dut.mon_low.value = 0
     dut.reset_acquisition.value = acquisition
     dut.reset_tracking.value = tracking
     await Timer(50, unit="ns")
@@ -58,6 +60,7 @@ async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, track
         threshold = signed(int(dut.threshold.value), 7) * 2e-3
         await Timer(1, unit="ns")
         dut.mon_high.value = int(error + offset > threshold)
+        dut.mon_low.value = int(error + offset < -threshold)
     raise AssertionError("trim did not finish")
 
 
@@ -118,15 +121,15 @@ async def unstable_code_abandoned(dut):
     def pole(code):
         return 0.45 if code <= 16 else 0.62 if code == 17 else -1.5
     fail, writes = await run_trim(dut, pole, acquisition=16, tracking=16)
-    assert fail == 0 and writes[1] == 17, writes
-    assert run_trim.cycles_at[18] < 400, f"{run_trim.cycles_at[18]} cycles at the unstable code"
+    assert fail == 0 and writes[1] == 17, (writes, run_trim.cycles_at)
+    assert run_trim.cycles_at[18] < 2 * BLOCK * 16 + 20, f"{run_trim.cycles_at[18]} cycles at the unstable code"
 
 
 def test_trim(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "test_trim needs Icarus Verilog (iverilog, vvp)"
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / "trim.sv"], hdl_toplevel="trim", build_dir=tmp_path,
-                 parameters={"STEPS": STEPS}, timescale=("1ns", "1ps"))
+                 parameters={"STEPS": STEPS, "BLOCK": BLOCK}, timescale=("1ns", "1ps"))
     results = runner.test(hdl_toplevel="trim", test_module="test_trim", test_dir=Path(__file__).parent,
                           build_dir=tmp_path, results_xml=str(tmp_path / "results.xml"), seed=1)
     total, failed = get_results(Path(results))

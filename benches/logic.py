@@ -74,6 +74,23 @@ def acceptable_bands(params, n, shift=0.0):
     return {band}
 
 
+def step_ratio(params, band, n, code, settle=60):
+    """Third over second sample of v1 - vavg after a two-code delay step, noise-free, from a preset lock."""
+    loop = model.Loop(params, seed=1, jitter_ps=0)
+    controls = loop.preset_lock(n, band, code)
+    for _ in range(settle):
+        loop.reference_edge(controls)
+    base = loop.v1 - loop.vavg
+    controls = dict(controls, delay_code=controls["delay_code"] + 2)
+    samples = []
+    for _ in range(3):
+        loop.reference_edge(controls)
+        samples.append(loop.v1 - loop.vavg - base)
+    if abs(samples[1]) < 1e-3:
+        raise ValueError(f"second sample after the step is {samples[1] * 1e3:.2f} mV, too small for a ratio")
+    return samples[2] / samples[1]
+
+
 def reachable(params, channels):
     found = []
     for n in channels:
@@ -468,10 +485,12 @@ async def cold_start(dut):
         tracking = await harness.read(TABLE)
         await harness.write(INDEX, trial)
         acquisition = await harness.read(TABLE)
-        z = model.pole_magnitude(*model.coefficients(params, trial, n, tracking))
-        poles.append((trial, acquisition, tracking, z))
-        assert 0.55 <= z <= 0.70, f"band {trial}: tracking code {tracking} gives z = {z:.3f}"
-    text = ", ".join(f"band {b}: codes {a}/{t}, z = {z:.2f}" for b, a, t, z in poles)
+        z = step_ratio(params, trial, n, tracking)
+        linear = model.pole_magnitude(*model.coefficients(params, trial, n, tracking))
+        poles.append((trial, acquisition, tracking, z, linear))
+        assert 0.55 <= z <= 0.70, f"band {trial}: tracking code {tracking} gives a step ratio of {z:.3f}"
+    text = ", ".join(f"band {b}: codes {a}/{t}, step ratio {z:.2f} (linear law |z| {p:.2f})"
+                     for b, a, t, z, p in poles)
     trim = await harness.read(BASE_TRIM)
     return f"locked after {taken} cycles, base trim {trim}, vavg {offset * 1e3:+.0f} mV; {text}"
 

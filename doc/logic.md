@@ -50,6 +50,8 @@ The base trim is stepped while locked, with the fast averager on. After every 64
 
 Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 256 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second and third samples after each step are decided against their own thresholds, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. Each of the 7 decisions takes 256 steps, and a code takes 14 336 cycles. When the second sample rails at the top of the threshold range, the code is measured again on the third and fourth samples.
 
+A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
+
 The tracking end starts at the band's entry and moves two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
 
 ## Verification
@@ -73,6 +75,6 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | jitter_and_slip | tt | 20 000 locked cycles at the 7 ps jitter budget without loss of lock, then loss of lock after a 3% frequency slip |
 | relock_count | tt, ss, ff | the relock count within one cycle of the count from the model's phase error |
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
-| cold_start | tt | calibration of N = 20 ends in lock with both bands' tracking poles between 0.55 and 0.70 |
+| cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
 
 The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the run near 10 minutes, since each trimmed band costs about 100 000 cycles. A full calibration of N = 10 to 20 was not run on the bench.

@@ -29,7 +29,7 @@ RING_SETTLE = 4e-9
 
 # SAMPLING PATH
 FIRST_EDGE = 1e-9
-PHASE_GUESS = -0.76e-9   # reference edge against the edge train, near the centre at tt
+PHASE_GUESS = -0.76e-9   # start of the sweep; it covers one output period, so any value serves
 EDGE_START = 0.5e-9
 EDGE_RISE = 160e-12
 EDGE_FALL = 140e-12
@@ -218,7 +218,7 @@ def ring_figures(bands, fine, vfine, vfine_ref):
             "vint_min": VINT_GRID[0], "vint_max": VINT_GRID[-1]}
 
 
-def operating_point(figures, vdd):
+def operating_point(figures):
     """Band and vint of the ring at 1 GHz for the replica edge; the fastest band at full vint where none reaches."""
     bands = np.asarray(figures["band_hz"])
     for band in range(15, -1, -1):
@@ -390,7 +390,7 @@ def measure_blocks(env, folder):
     started = time.monotonic()
     hold = hold_buffer(env, folder, vdd)
     rings = ring(env, folder, vdd)
-    band, vint, reached = operating_point(rings, vdd)
+    band, vint, reached = operating_point(rings)
     path = sampling_path(env, folder, vdd, (band, vint, rings["vfine_ref"]))
     elapsed = time.monotonic() - started
 

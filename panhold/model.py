@@ -284,14 +284,12 @@ class Loop:
         self.temperature_shift = 0.0
         self._curves()
 
-        vint, _ = band_curves(params)
         self.vmid = params["vmid"]
-        self.gain = np.asarray(params["sample_gain_v_rad"], dtype=float)
         self.offset1 = np.asarray(params["sampler_offset1_s"], dtype=float)
         self.offset2 = np.asarray(params["sampler_offset2_s"], dtype=float)
         self.curve1 = np.asarray(params["sampler_v1"], dtype=float)
         self.curve2 = np.asarray(params["sampler_v2"], dtype=float)
-        self.slope = slope(params)
+        self.slope1 = slope(params, 1)
         self.centre1 = centre(self.offset1, self.curve1, self.vmid)
         self.centre2 = centre(self.offset2, self.curve2, self.vmid)
         self.sampler1 = Table(self.offset1, self.curve1)
@@ -480,10 +478,11 @@ class Loop:
         v1 = self.sample(1, first - edge)
         sense["error_rad"] = _wrap(2 * math.pi * frequency * (edge - (start - self.centre1)))
 
-        # Second close, one output period plus eps after t0, moved by the trip law on v1 - vavg
+        # Second close, one output period plus eps after t0, moved by the trip law on v1 - vavg.
+        # gamma comes from the measured sample gain, so it holds for v1's own slope, not the second close's.
         limit = params["pair_b_range_v"]
         difference = min(max(v1 - self.vavg, -limit), limit)
-        trip = -self.gammas[controls["gain_code"]] / self.slope * difference
+        trip = -self.gammas[controls["gain_code"]] / self.slope1 * difference
         second = start + 1 / frequency + base_error(params, controls["base_trim"]) + trip + common + own2
         edge2 = self._crossing(number + 1, edge + 1 / frequency)
         v2 = self.sample(2, second - edge2)

@@ -1,0 +1,97 @@
+# Loop model
+
+The loop model (`panhold/model.py`) steps the analog loop one reference cycle at a time, with the
+control logic as its only driver. It takes every figure it needs from block simulations at one
+corner, so a change in a block shows up in the model at the next run of the `model` bench.
+
+## Each cycle
+
+At each reference edge the model takes the logic's outputs and runs the cycle in this order:
+
+- Presets of vint, the hold nodes and vavg, and a ring start at a random phase when `ring_en` rises.
+- The first close at the reference edge plus the clk1 delay and the delay code's own delay. The ring
+  edge nearest the first sampler's centre is found from the ring phase, and v1 is read from the
+  first sampler's measured transfer curve, which carries its saturation.
+- The second close one output period plus eps later, moved by `-(gamma / S) (v1 - vavg)` with gamma
+  of the applied gain code from the measured sample gain. v2 is read from the second sampler's curve
+  on the next ring edge.
+- vavg moves by `(v1 - vavg) / 100`, or by an eighth with `average_fast`.
+- The new vfine (v2 through the measured follower curve) lands at the second close and settles with
+  the follower's measured settling delay. Before that the ring still runs on the previous vfine.
+- The divider counts ring edges and returns the divided edges of the cycle. The PFD and the dead-zone
+  pump act on those edges, and the pump charge goes onto the 1 pF ripple capacitor at the end of the
+  cycle, so the helper acts one cycle late. The ripple and integral capacitors share their charge
+  through 20 kOhm, vint droops by leakage, and each re-centring pulse steps the integral node.
+- The comparators are decided from v1, vavg and vint and returned for the logic to sample at the
+  next edge.
+
+The ring frequency is the band curve at vint plus K_fine times the offset of vfine from the value it
+had when the band curves were measured. The phase within the cycle is integrated in closed form, so
+edge times are exact to the model's own equations.
+
+## Parameters
+
+`benches/model.py` measures the blocks through the signoff header and netlist in about 5 minutes a
+corner on one thread, and `make params` writes the tables under `panhold/params/`. The runs are:
+
+| Run | Deck | Figures |
+|---|---|---|
+| hold | `benches/model_hold.sp` | follower transfer curve (A_SF), settling delay after the isolation switch closes |
+| ring | `benches/model_ring.sp` | 16 band curves at vint of 0.5 to 1.3 V, K_fine per band at vint = 0.9 V, vfine at v2 = vmid |
+| curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, base delay, delay codes 6 to 10 |
+| gain | `benches/model_path.sp` | sample gain dv2/dtheta at each of the 32 gain codes on a replica ring edge at 1 GHz |
+
+The sampling path runs on a 1 GHz replica edge from copies of ring stages 1 and 2 at the band and
+vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches it). K_SSPD at
+other channels follows from the measured slope in V/s.
+
+These figures are design values of the plan, not yet measured, and each table lists them under
+`design_values`: the averager's 100 and 8 cycles, the pump's 20 uA, the 20 kOhm, 20 pF and 1 pF
+filter, the 1.3 ns dead zone, pair B's linear range of 0.45 V, the schedule window of 0.1 rad on v1,
+a base-trim step of 20 ps, a ring temperature coefficient of -0.15%/K, vint leakage (20 pA above
+85 °C, 2 pA below), and a re-centring step of 0.05 MHz at the largest K_coarse.
+
+## Jitter
+
+Each close gets seeded random timing. A common part (ring and reference, 6.1 ps of the 6.4 ps root
+sum of the budget's lines) moves both closes, and each close has its own part (2 ps of 6.4 ps). The
+loop then multiplies the second close's own jitter by 1/(1 - gamma) and clk1's own by
+gamma/(1 - gamma) by itself, because the trip law acts on v1. Until the jitter estimate exists the
+injected total is the plan's 7 ps budget, and the bench prints `injected_jitter_ps` and says so.
+
+## Linear law
+
+The tracking loop with the split update is
+
+    u[k]   = (1 - gamma) x[k] - alpha s1 u[k-1]
+    x[k+1] = x[k] - alpha ((1 - s) u[k] + s u[k-1])
+
+where x is the phase error at the first close, u the second sample in phase units, s1 the share of a
+cycle from the first close to the second and s that share plus the follower's settling delay. With
+s1 = s = 0 it is the plan's `z = 1 - alpha (1 - gamma)`. The bandwidth rows take the exact -3 dB
+point of this loop's transfer at the tracking code that trim left for each channel's band, and
+`schedule_max_abs_z` takes the largest pole magnitude over every code a band's schedule can apply
+(both ends and the two ramp codes) at every channel the band serves.
+
+## Model bench
+
+`signoff sim signoff/panhold.toml model --corner CORNER` measures the blocks, prints the loop figures
+at 1 GHz, and then runs `panhold_logic` in Icarus through the cocotb harness (`benches/model_logic.py`)
+with the model as its plant, once for each seed:
+
+1. Cold start with calibration over N = 10 to 20, with the reset and trimmed gain tables read back.
+2. Channel changes through N = 10 to 20 in large steps, each timed from the register write until the
+   error stays within 0.05 rad of its final value. These run without injected jitter, because
+   0.05 rad is within three sigma of what the budget's jitter alone leaves on the error.
+3. Relock tests at N = 20, 15 and 10, with the register count against the model's own count of
+   outside samples after the delay step.
+
+| Figure | Meaning |
+|---|---|
+| `tracking_bw_min_mhz`, `tracking_bw_max_mhz` | -3 dB bandwidth at each channel's trimmed tracking code, worst over channels and seeds |
+| `channel_change_us` | longest channel change, band search included |
+| `schedule_max_abs_z` | largest pole magnitude of any code in the reset or trimmed table |
+| `relock_count_error_cycles` | largest difference of the register count from the model's count |
+| `every_code_max_abs_z` | largest pole magnitude over all 32 codes, a bound on any table |
+
+A figure that any run could not give is left out and the reason is printed, so that its row fails.

@@ -126,3 +126,23 @@ def test_logic_figures_leave_out_what_a_run_missed():
     assert "relock_count_error_cycles" not in values and problems
     values, problems = bench.logic_figures(params, [run(100, 12, 5), {"seed": 2, "error": "no lock"}])
     assert set(values) == {"schedule_max_abs_z"} and problems
+
+
+class Held:
+    v1 = 0.9
+    vavg = 0.9
+
+
+def test_recorder_counts_outside_samples_after_the_step():
+    held = Held()
+    recorder = model_logic.Recorder(held)
+    samples = [(8, 0.0), (10, 0.15), (10, 0.08), (10, 0.03), (10, 0.1), (8, -0.1), (8, 0.0)]
+    for delay, difference in samples:
+        held.v1 = 0.9 + difference
+        recorder(0, {"delay_code": delay, "mon_threshold": 30}, {"error_rad": 0.0})
+    assert recorder.counts == [2]
+    recorder = model_logic.Recorder(held)
+    for delay, difference in [(8, 0.0), (10, -0.07), (10, 0.0)]:
+        held.v1 = 0.9 + difference
+        recorder(0, {"delay_code": delay, "mon_threshold": 128 - 30}, {"error_rad": 0.0})
+    assert recorder.counts == [1]

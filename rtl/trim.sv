@@ -25,8 +25,8 @@ module trim #(
 );
 
     // SUCCESSIVE APPROXIMATION
-    // Thresholds are offset binary (0 to 127 for -64 to +63 codes) while searching. Three values
-    // run at once: the sample at lock, and two consecutive samples after the step.
+    // Thresholds are offset binary (0 to 127 for -64 to +63 codes) while searching. The sample at
+    // lock is found first, then the two consecutive samples after the step are found together.
     typedef enum logic [2:0] {
         IDLE,
         OFFSET,

@@ -91,6 +91,21 @@ def step_ratio(params, band, n, code, settle=60):
     return samples[2] / samples[1]
 
 
+def model_codes(params, band, n):
+    """Acquisition and tracking codes whose noise-free step ratios lie nearest 0 and 0.62, among the stable codes."""
+    ratios = {}
+    for code in range(32):
+        if model.pole_magnitude(*model.coefficients(params, band, n, code)) >= 1:
+            continue
+        try:
+            ratios[code] = step_ratio(params, band, n, code)
+        except ValueError:
+            continue
+    acquisition = min(ratios, key=lambda code: abs(ratios[code]))
+    tracking = min(ratios, key=lambda code: abs(ratios[code] - 0.62))
+    return acquisition, tracking
+
+
 def reachable(params, channels):
     found = []
     for n in channels:
@@ -319,7 +334,20 @@ async def enable_gap_with_temperature(dut):
 async def ratcheted_window(dut):
     params = load_params("tt")
     n = 20
-    harness, loop = await bring_up(dut, params, n, jitter_ps=0.0)
+    band = model.band_for(params, n * F_REF)
+    acquisition, tracking = model_codes(params, band, n)
+
+    loop = model.Loop(params, seed=1, jitter_ps=0.0)
+    harness = Harness(dut, loop)
+    await harness.start()
+    dut.en.value = 1
+    for end, code in ((0, acquisition), (1, tracking)):
+        await harness.write(INDEX, end << 4 | band)
+        await harness.write(TABLE, code)
+    await harness.write(WINDOW, window_code(params))
+    await harness.write(N, n)
+    await harness.write(CONTROL, START)
+    assert await harness.wait_for(lambda controls: controls["lock"], 2000) is not None, "no lock at N = 20"
     window = window_code(params)
     trace = Trace(harness)
     await harness.cycles(150)
@@ -337,7 +365,8 @@ async def ratcheted_window(dut):
     excursion = await harness.read(EXCURSION)
     assert excursion > window, f"excursion {excursion} did not ratchet above the window {window}"
     assert max(settles) <= 8, f"pi/4 steps settle in {settles} cycles with the window ratcheted to {excursion}"
-    return f"excursion {excursion} codes against a window of {window}; settled in {settles} cycles"
+    return (f"codes {acquisition}/{tracking} in band {band}; excursion {excursion} codes against a window of "
+            f"{window}; settled in {settles} cycles")
 
 
 @case("tt")

@@ -22,7 +22,7 @@ TRACKING_CODE ?= 8
 LOGIC_BUILD := build/logic
 SCHEDULE_RTL := rtl/schedule_cosim.sv rtl/schedule.sv
 
-.PHONY: schedule-synth test-schedule logic-synth logic-reset test-logic logic-bench FORCE
+.PHONY: schedule-synth test-schedule logic-synth logic-reset test-logic logic-bench logic-bench-synthetic FORCE
 LOGIC_RTL := rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/schedule.sv rtl/trim.sv rtl/monitor.sv \
 	rtl/panhold_logic.sv
 LATCHES := t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*
@@ -60,6 +60,11 @@ test-logic: setup
 
 logic-bench: setup
 	$(RUN) $(PYTHON) benches/logic.py
+
+# The same cases on synthetic corners, which check the logic apart from the state of the blocks
+logic-bench-synthetic: setup
+	$(PYTHON) tests/synthetic_corner.py $(LOGIC_BUILD)/synthetic
+	PANHOLD_PARAMS=$(CURDIR)/$(LOGIC_BUILD)/synthetic $(RUN) $(PYTHON) benches/logic.py
 
 test-schedule: setup
 	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py

@@ -129,6 +129,7 @@ async def bring_up(dut, params, n, jitter_ps=JITTER_PS, seed=1, limit=2000, befo
     await harness.write(CONTROL, START)
     taken = await harness.wait_for(lambda controls: controls["lock"], limit)
     if taken is None:
+        harness.stop()
         raise AssertionError(f"no lock within {limit} cycles of the start at N = {n}")
     return harness, loop
 
@@ -393,11 +394,24 @@ async def jitter_and_slip(dut):
 
 @case("tt, ss, ff")
 async def relock_count(dut):
-    results = []
+    results, problems = [], []
     for corner in ("tt", "ss", "ff"):
-        params = load_params(corner)
-        n = max(reachable(params, range(10, 21)))
-        harness, loop = await bring_up(dut, params, n)
+        try:
+            results.append(await relock_at(dut, corner))
+        except Exception as error:
+            problems.append(f"{corner}: {type(error).__name__}: {error}")
+        await Timer(100, unit="ns")
+    misses = [r for r in results if abs(r[2] - r[3]) > 1]
+    text = "; ".join([f"{c} N = {n}: logic {got}, model {want}" for c, n, got, want in results] + problems)
+    assert not misses and not problems, text
+    return text
+
+
+async def relock_at(dut, corner):
+    params = load_params(corner)
+    n = max(reachable(params, range(10, 21)))
+    harness, loop = await bring_up(dut, params, n)
+    try:
         trace = Trace(harness)
         await harness.cycles(100)
         began = harness.cycle
@@ -413,13 +427,9 @@ async def relock_count(dut):
         settled = sum(before) / len(before)
         errors = [sense["error_rad"] for _, _, sense in entries[first:]]
         expected = outside_run(errors, settled, k_sspd(params, n), window_code(params) * 2e-3)
-        results.append((corner, n, count, expected))
+        return corner, n, count, expected
+    finally:
         harness.stop()
-        await Timer(100, unit="ns")
-    misses = [r for r in results if abs(r[2] - r[3]) > 1]
-    text = "; ".join(f"{c} N = {n}: logic {got}, model {want}" for c, n, got, want in results)
-    assert not misses, text
-    return text
 
 
 def failing_dac(params, n, bands):

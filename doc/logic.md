@@ -78,3 +78,24 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
 
 The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the run near 10 minutes, since each trimmed band costs about 100 000 cycles. A full calibration of N = 10 to 20 was not run on the bench.
+
+## Results
+
+We ran the bench on the model tables that the model bench writes and on the synthetic corners (make logic-bench-synthetic), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart. The model tables were not committed when these runs were made. The tt table came from the model bench, the ff table from make params, and make params stopped at ss because the model bench missed a close of clk2 there.
+
+| Case | Synthetic corners | Model tables |
+|---|---|---|
+| register_access | pass | pass |
+| channel_changes | pass, 9.38 µs worst | fail, no ss table |
+| band_edge_counts | pass | fail, no lock at ff |
+| enable_gap_with_temperature | pass | pass |
+| ratcheted_window | pass, 3 cycles | pass, 3 cycles |
+| jitter_and_slip | pass | pass |
+| relock_count | pass, 2 against 2 at every corner | fail, no ss table and no lock at ff; tt gives 1 against the model's 2 |
+| calibration_cannot_succeed | pass | pass |
+| cold_start | pass, step ratios 0.55 and 0.58 | pass, step ratios 0.59 and 0.62 |
+| failures | 0 | 3 |
+| reset_unknown_outputs | 0 | 0 |
+| run time | 329 s | 229 s |
+
+At ff the measured sample gain rises with the code, so γ is negative at every code and α is 2.8 at N = 15. The model then puts |z| between 1.7 and 7.6 at every code, and the loop cannot lock with any table. This is a fault of the sampling path at ff and not of the logic, and the ff cases stay failed until it is mended.

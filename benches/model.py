@@ -454,11 +454,12 @@ def run_logic(folder, params_path, seed, jitter_ps):
     build = folder / "logic"
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
-                 timescale=("1ps", "1ps"), always=False)
+                 timescale=("1ps", "1ps"), always=False, log_file=folder / "logic_build.log")
     results = folder / f"logic_seed{seed}.json"
     results.unlink(missing_ok=True)
+
     runner.test(hdl_toplevel="panhold_logic", test_module="model_logic", test_dir=BENCHES, build_dir=build,
-                results_xml=str(folder / f"logic_seed{seed}.xml"), seed=seed,
+                results_xml=str(folder / f"logic_seed{seed}.xml"), seed=seed, log_file=folder / f"logic_seed{seed}.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
                            "MODEL_RESULTS": str(results)})

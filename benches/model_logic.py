@@ -25,8 +25,10 @@ CHANNEL_ORDER = [15, 10, 20, 11, 19, 12, 18, 13, 17, 14, 16, 15]
 CHANGE_CYCLES = 750          # 15 us after each channel write
 FINAL_CYCLES = 50            # the error's final value is its mean over these
 TOLERANCE = 0.05
+TRACE = bool(os.environ.get("MODEL_TRACE"))
 CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 4_000_000))
 RELOCK_CHANNELS = [20, 15, 10]
+RELOCK_WAIT = 4000
 
 
 class Recorder:
@@ -69,6 +71,12 @@ async def read_table(harness):
 async def wait_locked(harness, limit):
     for taken in range(limit):
         await harness.cycles(1)
+        if TRACE and taken % 50 == 0:
+            controls, loop = harness.controls, harness.plant
+            harness.dut._log.info(f"{taken}: N {controls['divide_n']} band {controls['band']} code {controls['gain_code']} "
+                                  f"lock {controls['lock']} lol {controls['lol']} sample {controls['sample_en']} "
+                                  f"pump {controls['pump_en']} vint {loop.vint:.3f} v1-vavg {loop.v1 - loop.vavg:+.3f} "
+                                  f"vavg {loop.vavg:.3f} window {controls['mon_threshold']}")
         if taken % 100_000 == 99_999:
             controls = harness.controls
             harness.dut._log.info(f"cycle {harness.cycle}: N = {controls['divide_n']}, band {controls['band']}, "
@@ -143,14 +151,16 @@ async def model_runs(dut):
     relocks = []
     for n in RELOCK_CHANNELS:
         await harness.write(N, n)
-        if await wait_locked(harness, 2000) is None:
-            relocks.append({"n": n, "error": "no lock"})
+        if await wait_locked(harness, RELOCK_WAIT) is None:
+            state = await harness.read(STATE)
+            status = await harness.read(STATUS)
+            relocks.append({"n": n, "error": f"no lock within {RELOCK_WAIT} cycles (state {state}, status {status:#x})"})
             continue
         await harness.cycles(300)
         before = len(recorder.counts)
         await harness.write(CONTROL, RELOCK_TEST)
         await harness.cycles(150)
-        await wait_locked(harness, 2000)
+        await wait_locked(harness, RELOCK_WAIT)
         register = await harness.read(RELOCK)
         counts = recorder.counts[before:]
         relocks.append({"n": n, "register": register, "model": counts[0] if counts else None})

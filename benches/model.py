@@ -40,6 +40,8 @@ REF_EDGE = 100e-12
 CODE_OHM = 1000
 LEVEL_CHANGE = 12e-9
 READ_AFTER = 0.2e-9
+CLOSE_SPAN = 5e-9        # both closes fall within this of the reference edge, ss included
+MIN_SWEEP = 15           # sweep cycles with both closes, of 20
 SWEEP = [offset * 1e-12 for offset in range(-500, 500, 50)]
 SHIFT = 30e-12
 DELAY_CODE = 8
@@ -303,11 +305,18 @@ def one_crossing(data, name, level, direction, start, stop):
     return found[0]
 
 
-def closes(data, edges, vdd):
+def closes(data, edges, vdd, skip_missing=False):
+    """Both closes of each cycle; with skip_missing a cycle without both is left out (None)."""
     rows = []
     for edge in edges:
-        t1 = one_crossing(data, "v(clk1)", vdd / 2, "fall", edge, edge + 4e-9)
-        t2 = one_crossing(data, "v(clk2)", vdd / 2, "fall", t1, edge + 4e-9)
+        try:
+            t1 = one_crossing(data, "v(clk1)", vdd / 2, "fall", edge, edge + CLOSE_SPAN)
+            t2 = one_crossing(data, "v(clk2)", vdd / 2, "fall", t1, edge + CLOSE_SPAN)
+        except BenchError:
+            if not skip_missing:
+                raise
+            rows.append(None)
+            continue
         p1 = one_crossing(data, "v(p1)", vdd / 2, "rise", t1 - T_OUT, t1)
         p2 = one_crossing(data, "v(p1)", vdd / 2, "rise", t2 - T_OUT, t2)
         rows.append({"edge": edge, "t1": t1, "t2": t2, "offset1": t1 - p1, "offset2": t2 - p2,
@@ -340,8 +349,11 @@ def sampling_path(env, folder, vdd, operating):
     delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + DELAY_PROBE
     edges = [FIRST_EDGE + index * T_REF + PHASE_GUESS + offset for index, offset in enumerate(offsets)]
     data = path_run(env, folder, "curve", vdd, operating, edges, [0] * len(edges), delays, vmid, edges[WARM_UP:])
-    rows = closes(data, edges[WARM_UP:], vdd)
-    sweep = rows[:len(SWEEP)]
+    rows = closes(data, edges[WARM_UP:], vdd, skip_missing=True)
+    missed = sum(row is None for row in rows)
+    sweep = [row for row in rows[:len(SWEEP)] if row is not None]
+    if len(sweep) < MIN_SWEEP or any(row is None for row in rows[len(SWEEP):]):
+        raise BenchError(f"{missed} of {len(rows)} cycles of the curve run missed a close")
     centre1, axis1, curve1 = sampler_curve([row["offset1"] for row in sweep], [row["v1"] for row in sweep], vmid)
     centre2, axis2, curve2 = sampler_curve([row["offset2"] for row in sweep], [row["v2"] for row in sweep], vmid)
     clk1 = float(np.mean([row["t1"] - row["edge"] for row in sweep]))
@@ -354,7 +366,8 @@ def sampling_path(env, folder, vdd, operating):
     base = np.array([row["t2"] - row["t1"] for row in sweep])
 
     # Reference phase that centres the second close, and v1 there for vavg
-    phases = np.array([row["edge"] - FIRST_EDGE - index * T_REF for index, row in enumerate(sweep, WARM_UP)])
+    phases = np.array([row["edge"] - FIRST_EDGE - round((row["edge"] - FIRST_EDGE) / T_REF) * T_REF
+                       for row in sweep])
     centre_phase = phases[0] + (centre2 - sweep[0]["offset2"]) % T_OUT
     vavg = float(np.interp(centre_phase, phases, [row["v1"] for row in sweep]))
 
@@ -379,6 +392,7 @@ def sampling_path(env, folder, vdd, operating):
         "sample_gain_v_rad": gain, "delay_step_s": delay_step, "clk1_delay_s": clk1,
         "delay_codes": delay_codes, "delay_code_s": [delays[code] for code in delay_codes],
         "base_delay_s": float(np.mean(base)), "base_delay_spread_s": float(np.ptp(base)),
+        "missed_closes": missed,
     }
 
 
@@ -423,6 +437,7 @@ def figures(params):
     values["eps_ps"] = model.base_error(params, 4) * 1e12
     values["delay_step_ps"] = params["delay_step_s"] * 1e12
     values["hold_tau_ps"] = params["hold_tau_s"] * 1e12
+    values["missed_closes"] = params["missed_closes"]
     if model.reachable(params, 20):
         band = model.band_for(params, 1e9)
         values["band_1ghz"] = band

@@ -489,7 +489,7 @@ def logic_figures(params, runs):
     A figure that any run could not give is left out, so that its row fails rather than passing
     on the runs that did give it.
     """
-    bandwidths, changes, tables, relocks = [], [], [], []
+    bandwidths, changes, tables, relocks, trim_failures = [], [], [], [], []
     problems, lost = [], set()
     for run in runs:
         if "error" in run:
@@ -510,6 +510,10 @@ def logic_figures(params, runs):
             except model.ModelError as error:
                 problems.append(f"seed {run['seed']}: N = {n}, band {band}: {error}")
                 lost.add("bandwidth")
+        failed = bin(run["trim_failed"]).count("1")
+        if failed:
+            problems.append(f"seed {run['seed']}: trim failed in {failed} bands (flags {run['trim_failed']:#06x})")
+        trim_failures.append(failed)
         for table in (reset, trimmed):
             tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
         for relock in run["relocks"]:
@@ -529,6 +533,8 @@ def logic_figures(params, runs):
         values["schedule_max_abs_z"] = max(tables)
     if relocks and "relock" not in lost:
         values["relock_count_error_cycles"] = max(relocks)
+    if trim_failures:
+        values["trim_failed_bands"] = max(trim_failures)
     return values, problems
 
 

@@ -100,7 +100,7 @@ def test_settle_cycles():
 def run(cycles, tracking, relock):
     reset = {str(band): [10, 16] for band in range(16)}
     trimmed = {str(band): [10, tracking] for band in range(16)}
-    return {"seed": 1, "reset_table": reset, "trimmed_table": trimmed,
+    return {"seed": 1, "reset_table": reset, "trimmed_table": trimmed, "trim_failed": 0,
             "channel_changes": [{"n": 20, "band": 2, "cycles": cycles}],
             "relocks": [{"n": 20, "register": relock, "model": 5}]}
 
@@ -125,7 +125,7 @@ def test_logic_figures_leave_out_what_a_run_missed():
     values, problems = bench.logic_figures(params, [broken])
     assert "relock_count_error_cycles" not in values and problems
     values, problems = bench.logic_figures(params, [run(100, 12, 5), {"seed": 2, "error": "no lock"}])
-    assert set(values) == {"schedule_max_abs_z"} and problems
+    assert set(values) == {"schedule_max_abs_z", "trim_failed_bands"} and problems
 
 
 class Held:

@@ -215,3 +215,17 @@ def test_comparators():
     controls["mon_threshold"] = 128 - 60    # -120 mV
     sense = loop._comparators(controls)
     assert (sense["mon_high"], sense["mon_low"]) == (1, 1)
+
+
+def test_delay_table_and_extension():
+    params = table()
+    assert model.delay(params, 8) == 0.0
+    assert model.delay(params, 9) == pytest.approx(30e-12)
+    assert model.delay(params, 12) == pytest.approx(120e-12)
+    assert model.delay(params, 3) == pytest.approx(-150e-12)
+
+
+def test_table_codes_hold_both_ends_and_the_ramp():
+    assert model.table_codes({2: [5, 14]}) == {2: [5, 8, 11, 14]}
+    assert model.table_codes({2: [14, 5]}) == {2: [5, 8, 11, 14]}
+    assert model.table_codes({0: [10, 10]}) == {0: [10]}

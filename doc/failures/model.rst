@@ -45,3 +45,23 @@ eps is -113 ps at 1 GHz and grows to about -1.1 ns at 0.5 GHz. The model follows
 second close one output period plus the eps measured at 1 GHz after the first at every N. Channels
 below 1 GHz are therefore modelled as the replica-stage delay line of the plan would run them, not
 as the present circuit runs them.
+
+Trip law on the second close's slope
+------------------------------------
+
+The first trip law moved the second close by ``-(gamma / S) (v1 - vavg)`` with S the second
+sampler's slope. v1 has its own slope, 2.6 V/ns against 3.6 V/ns at tt, so every code acted with
+0.70 of its measured gamma. Codes 18 to 20, whose measured gamma exceeds 1, then looked stable, and
+trim in the logic run picked them as tracking codes for bands 0 to 8 at tt. gamma comes from the
+measured sample gain, which already holds v1's slope, so the trip now divides by v1's slope. The
+model's step ratios then match the linear law within 0.03 at codes 12 and 16 for a 0.02 rad step.
+
+Relock count missing on a band whose trim failed
+------------------------------------------------
+
+In the first full run at tt (seed 1) trim failed in bands 0 and 3 (no code within 0.55 to 0.70),
+and the LOCK pin stays low on such a band. The relock test at N = 20 (band 0) waited for the pin and
+gave no count, so ``relock_count_error_cycles`` was not printed. The bench now waits for the
+sequencer's LOCKED state, and prints the number of bands whose trim failed. The trim failures
+themselves come from gamma steps of about 0.075 a code near the tracking codes (0.02 in the plan),
+which move z by about 0.13 a code at alpha = 1.8.

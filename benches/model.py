@@ -496,6 +496,9 @@ def logic_figures(params, runs):
             problems.append(f"seed {run['seed']}: {run['error']}")
             lost.update(("bandwidth", "change", "relock"))
             continue
+        if run.get("unreachable"):
+            problems.append(f"seed {run['seed']}: no band reaches N = {run['unreachable']}, so no change to them ran")
+            lost.add("change")
         trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
         reset = {int(band): codes for band, codes in run["reset_table"].items()}
         for change in run["channel_changes"]:
@@ -529,6 +532,8 @@ def logic_figures(params, runs):
         values["tracking_bw_max_mhz"] = max(bandwidths) / 1e6
     if changes and "change" not in lost:
         values["channel_change_us"] = max(changes)
+    elif changes:
+        values["channel_change_reached_us"] = max(changes)
     if tables:
         values["schedule_max_abs_z"] = max(tables)
     if relocks and "relock" not in lost:

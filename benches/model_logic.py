@@ -114,9 +114,12 @@ async def model_runs(dut):
     dut.en.value = 1
 
     # COLD START AND TRIM
+    # Calibration covers the channels the bands reach; one that no band reaches would search forever.
+    reachable = [n for n in model.N_RANGE if model.reachable(params, n)]
+    results["unreachable"] = [n for n in model.N_RANGE if n not in reachable]
     results["reset_table"] = await read_table(harness)
-    await harness.write(CAL_FIRST, 10)
-    await harness.write(CAL_LAST, 20)
+    await harness.write(CAL_FIRST, reachable[0])
+    await harness.write(CAL_LAST, reachable[-1])
     await harness.write(N, 15)
     await harness.write(CONTROL, CALIBRATE)
     taken = await wait_locked(harness, CALIBRATE_LIMIT)
@@ -135,7 +138,7 @@ async def model_runs(dut):
     # that the injected jitter alone leaves; the trimmed table above saw the jitter.
     loop.jitter_s = 0.0
     changes = []
-    for n in CHANNEL_ORDER[1:]:
+    for n in [n for n in CHANNEL_ORDER[1:] if n in reachable]:
         start = len(recorder.errors)
         await harness.write(N, n)
         await harness.cycles(CHANGE_CYCLES)
@@ -148,7 +151,7 @@ async def model_runs(dut):
     # RELOCK TEST
     loop.jitter_s = jitter_ps * 1e-12
     relocks = []
-    for n in RELOCK_CHANNELS:
+    for n in [max(reachable)] + RELOCK_CHANNELS[1:]:
         await harness.write(N, n)
         if await wait_locked(harness, RELOCK_WAIT) is None:
             state = await harness.read(STATE)

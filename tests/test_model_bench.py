@@ -125,7 +125,7 @@ def test_logic_figures_leave_out_what_a_run_missed():
     values, problems = bench.logic_figures(params, [broken])
     assert "relock_count_error_cycles" not in values and problems
     values, problems = bench.logic_figures(params, [run(100, 12, 5), {"seed": 2, "error": "no lock"}])
-    assert set(values) == {"schedule_max_abs_z", "trim_failed_bands"} and problems
+    assert "channel_change_us" not in values and "tracking_bw_min_mhz" not in values and problems
 
 
 class Held:
@@ -146,3 +146,13 @@ def test_recorder_counts_outside_samples_after_the_step():
         held.v1 = 0.9 + difference
         recorder(0, {"delay_code": delay, "mon_threshold": 128 - 30}, {"error_rad": 0.0})
     assert recorder.counts == [1]
+
+
+def test_unreachable_channels_withhold_the_channel_change():
+    params = table(0.05)
+    partial = run(100, 12, 5)
+    partial["unreachable"] = [19, 20]
+    values, problems = bench.logic_figures(params, [partial])
+    assert "channel_change_us" not in values
+    assert values["channel_change_reached_us"] == pytest.approx(2.0)
+    assert any("19" in problem for problem in problems)

@@ -79,12 +79,16 @@ point of this loop's transfer at the tracking code that trim left for each chann
 at 1 GHz, and then runs `panhold_logic` in Icarus through the cocotb harness (`benches/model_logic.py`)
 with the model as its plant, once for each seed:
 
-1. Cold start with calibration over N = 10 to 20, with the reset and trimmed gain tables read back.
-2. Channel changes through N = 10 to 20 in large steps, each timed from the register write until the
-   error stays within 0.05 rad of its final value. These run without injected jitter, because
-   0.05 rad is within three sigma of what the budget's jitter alone leaves on the error.
-3. Relock tests at N = 20, 15 and 10, with the register count against the model's own count of
-   outside samples after the delay step.
+1. Cold start with calibration over the channels that a band reaches, with the reset and trimmed gain
+   tables read back. A channel that no band reaches would keep the sequencer searching, so it is
+   left out, and the channel-change figure is then withheld.
+2. Channel changes through the reachable channels of N = 10 to 20 in large steps, each timed from the
+   register write until the error stays within 0.05 rad of its final value. These run without
+   injected jitter, because 0.05 rad is within three sigma of what the budget's jitter alone leaves
+   on the error.
+3. Relock tests at the highest reachable N, at 15 and at 10, with the register count against the
+   model's own count of outside samples after the delay step. The bench waits for the sequencer's
+   LOCKED state rather than the LOCK pin, which stays low on a band whose trim failed.
 
 | Figure | Meaning |
 |---|---|
@@ -93,5 +97,12 @@ with the model as its plant, once for each seed:
 | `schedule_max_abs_z` | largest pole magnitude of any code in the reset or trimmed table |
 | `relock_count_error_cycles` | largest difference of the register count from the model's count |
 | `every_code_max_abs_z` | largest pole magnitude over all 32 codes, a bound on any table |
+| `trim_failed_bands` | bands whose trim found no code in range, worst over seeds |
+| `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
+| `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
+
+At tt on this machine the block measurements take 5 to 8 minutes, depending on the load from other
+runs, and each logic run about 4.5 minutes, most of it the calibration (about 0.4 to 0.6 million
+reference cycles at about 1700 cycles a second).
 
 A figure that any run could not give is left out and the reason is printed, so that its row fails.

@@ -377,14 +377,20 @@ def sampling_path(env, folder, vdd, operating):
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
     data = path_run(env, folder, "gain", vdd, operating, edges, codes, [DELAY_CODE] * len(edges), vavg,
                     edges[GAIN_WARM_UP:])
-    pairs = closes(data, edges[GAIN_WARM_UP:], vdd)
+    pairs = closes(data, edges[GAIN_WARM_UP:], vdd, skip_missing=True)
     gain = []
     for high, low in zip(pairs[0::2], pairs[1::2]):
+        if high is None or low is None:
+            gain.append(None)
+            missed += 1
+            continue
         dtheta = 2 * math.pi / T_OUT * ((high["edge"] - high["t1"] + high["offset1"])
                                         - (low["edge"] - low["t1"] + low["offset1"]))
         if abs(dtheta / (2 * math.pi / T_OUT * 2 * SHIFT) - 1) > 0.05:
             raise BenchError("a shifted pair did not sample the same replica edge")
         gain.append((high["v2"] - low["v2"]) / dtheta)
+    if gain[0] is None:
+        raise BenchError("code 0 gave no second close")
 
     return {
         "sampler_offset1_s": list(axis1), "sampler_v1": list(curve1),
@@ -443,12 +449,15 @@ def figures(params):
         values["band_1ghz"] = band
         values["k_fine_mhz_v"] = abs(params["k_fine_hz_v"][band]) / 1e6
         values["alpha_1ghz"] = model.alpha(params, band, 1e9)
-    for code in range(model.CODES):
+    closing = [code for code in range(model.CODES) if params["sample_gain_v_rad"][code] is not None]
+    values["codes_without_close"] = model.CODES - len(closing)
+    for code in closing:
         values[f"gamma_c{code:02d}"] = model.gamma(params, code)
 
     # Every code at every reachable channel bounds any table the logic can hold
-    every = {band: range(model.CODES) for band in model.channel_bands(params)}
-    values["every_code_max_abs_z"] = model.schedule_max_abs_z(params, every)
+    if len(closing) == model.CODES:
+        every = {band: range(model.CODES) for band in model.channel_bands(params)}
+        values["every_code_max_abs_z"] = model.schedule_max_abs_z(params, every)
     return values
 
 
@@ -518,7 +527,11 @@ def logic_figures(params, runs):
             problems.append(f"seed {run['seed']}: trim failed in {failed} bands (flags {run['trim_failed']:#06x})")
         trim_failures.append(failed)
         for table in (reset, trimmed):
-            tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
+            try:
+                tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
+            except model.ModelError as error:
+                problems.append(f"seed {run['seed']}: gain table: {error}")
+                lost.add("table")
         for relock in run["relocks"]:
             if relock.get("model") is None or "register" not in relock:
                 problems.append(f"seed {run['seed']}: relock test at N = {relock['n']} gave no count")
@@ -534,7 +547,7 @@ def logic_figures(params, runs):
         values["channel_change_us"] = max(changes)
     elif changes:
         values["channel_change_reached_us"] = max(changes)
-    if tables:
+    if tables and "table" not in lost:
         values["schedule_max_abs_z"] = max(tables)
     if relocks and "relock" not in lost:
         values["relock_count_error_cycles"] = max(relocks)

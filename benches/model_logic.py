@@ -56,6 +56,28 @@ class Recorder:
                 self.counting = False
 
 
+class Guard:
+    """Plant wrapper that stops the model at its first error and keeps the logic clocked."""
+
+    QUIET = {"sched_high": 0, "sched_low": 0, "mon_high": 0, "mon_low": 0, "avg_high": 0, "avg_low": 0,
+             "vint_high": 0, "vint_low": 0, "div_edges": [], "error_rad": float("nan")}
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.error = None
+
+    def reference_edge(self, controls):
+        if self.error is None:
+            try:
+                return self.loop.reference_edge(controls)
+            except model.ModelError as error:
+                self.error = f"model stopped: {error}"
+        return dict(self.QUIET)
+
+    def __getattr__(self, name):
+        return getattr(self.loop, name)
+
+
 async def read_table(harness):
     table = {}
     for band in range(16):
@@ -70,6 +92,8 @@ async def read_table(harness):
 async def wait_locked(harness, limit):
     for taken in range(limit):
         await harness.cycles(1)
+        if harness.plant.error:
+            return None
         if TRACE and taken % 50 == 0:
             controls, loop = harness.controls, harness.plant
             harness.dut._log.info(f"{taken}: N {controls['divide_n']} band {controls['band']} code {controls['gain_code']} "
@@ -107,7 +131,8 @@ async def model_runs(dut):
     began = time.perf_counter()
 
     loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
-    harness = Harness(dut, loop)
+    guard = Guard(loop)
+    harness = Harness(dut, guard)
     recorder = Recorder(loop)
     harness.observers.append(recorder)
     await harness.start()
@@ -129,7 +154,7 @@ async def model_runs(dut):
     results["calibrate_seconds"] = time.perf_counter() - began
     dut._log.info(f"calibration took {taken} cycles, {results['calibrate_seconds']:.0f} s")
     if taken is None:
-        results["error"] = f"no lock after calibration within {CALIBRATE_LIMIT} cycles"
+        results["error"] = guard.error or f"no lock after calibration within {CALIBRATE_LIMIT} cycles"
         write(results)
         return
 
@@ -168,6 +193,8 @@ async def model_runs(dut):
         relocks.append({"n": n, "register": register, "model": counts[0] if counts else None})
         dut._log.info(f"relock at N = {n}: register {register}, model {relocks[-1]['model']}")
     results["relocks"] = relocks
+    if guard.error:
+        results["error"] = guard.error
     results["seconds"] = time.perf_counter() - began
     results["cycles"] = harness.cycle
     harness.stop()

@@ -68,6 +68,8 @@ def check(params):
         raise ModelError("a band curve does not rise with vint")
     if len(params["sample_gain_v_rad"]) != CODES or len(params["k_fine_hz_v"]) != 16:
         raise ModelError("sample_gain_v_rad needs 32 codes and k_fine_hz_v 16 bands")
+    if params["sample_gain_v_rad"][0] is None:
+        raise ModelError("sample gain of code 0 is missing")
     for index in (1, 2):
         offset, curve = params[f"sampler_offset{index}_s"], params[f"sampler_v{index}"]
         if len(offset) != len(curve) or len(offset) < 4:
@@ -93,6 +95,8 @@ def centre(offset, curve, level):
 def gamma(params, code):
     """Trip gain per code from the measured sample gain, gamma = 1 - G(code) / G(0)."""
     gain = params["sample_gain_v_rad"]
+    if gain[code] is None:
+        raise ModelError(f"gain code {code} gave no second close on the block bench at this corner")
     return 1 - gain[code] / gain[0]
 
 
@@ -295,7 +299,8 @@ class Loop:
         self.sampler1 = Table(self.offset1, self.curve1)
         self.sampler2 = Table(self.offset2, self.curve2)
         self.hold = Table(params["hold_vin"], params["hold_vfine"])
-        self.gammas = [gamma(params, code) for code in range(CODES)]
+        self.gammas = [None if params["sample_gain_v_rad"][code] is None else gamma(params, code)
+                       for code in range(CODES)]
         self.delays = [delay(params, code) for code in range(16)]
         self.noise = np.empty(0)
         self.drawn = 0
@@ -482,6 +487,8 @@ class Loop:
         # gamma comes from the measured sample gain, so it holds for v1's own slope, not the second close's.
         limit = params["pair_b_range_v"]
         difference = min(max(v1 - self.vavg, -limit), limit)
+        if self.gammas[controls["gain_code"]] is None:
+            raise ModelError(f"gain code {controls['gain_code']} gave no second close on the block bench")
         trip = -self.gammas[controls["gain_code"]] / self.slope1 * difference
         second = start + 1 / frequency + base_error(params, controls["base_trim"]) + trip + common + own2
         edge2 = self._crossing(number + 1, edge + 1 / frequency)

@@ -229,3 +229,15 @@ def test_table_codes_hold_both_ends_and_the_ramp():
     assert model.table_codes({2: [5, 14]}) == {2: [5, 8, 11, 14]}
     assert model.table_codes({2: [14, 5]}) == {2: [5, 8, 11, 14]}
     assert model.table_codes({0: [10, 10]}) == {0: [10]}
+
+
+def test_code_without_a_close_refuses_to_run():
+    params = table()
+    params["sample_gain_v_rad"][20] = None
+    with pytest.raises(model.ModelError, match="code 20"):
+        model.gamma(params, 20)
+    loop = model.Loop(params, jitter_ps=0)
+    controls = loop.preset_lock(20)
+    controls["gain_code"] = 20
+    with pytest.raises(model.ModelError):
+        loop.reference_edge(controls)

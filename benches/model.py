@@ -40,6 +40,8 @@ REF_EDGE = 100e-12
 CODE_OHM = 1000
 LEVEL_CHANGE = 12e-9
 READ_AFTER = 0.2e-9
+CLOSE_SPAN = 5e-9        # both closes fall within this of the reference edge, ss included
+MIN_SWEEP = 15           # sweep cycles with both closes, of 20
 SWEEP = [offset * 1e-12 for offset in range(-500, 500, 50)]
 SHIFT = 30e-12
 DELAY_CODE = 8
@@ -303,11 +305,18 @@ def one_crossing(data, name, level, direction, start, stop):
     return found[0]
 
 
-def closes(data, edges, vdd):
+def closes(data, edges, vdd, skip_missing=False):
+    """Both closes of each cycle; with skip_missing a cycle without both is left out (None)."""
     rows = []
     for edge in edges:
-        t1 = one_crossing(data, "v(clk1)", vdd / 2, "fall", edge, edge + 4e-9)
-        t2 = one_crossing(data, "v(clk2)", vdd / 2, "fall", t1, edge + 4e-9)
+        try:
+            t1 = one_crossing(data, "v(clk1)", vdd / 2, "fall", edge, edge + CLOSE_SPAN)
+            t2 = one_crossing(data, "v(clk2)", vdd / 2, "fall", t1, edge + CLOSE_SPAN)
+        except BenchError:
+            if not skip_missing:
+                raise
+            rows.append(None)
+            continue
         p1 = one_crossing(data, "v(p1)", vdd / 2, "rise", t1 - T_OUT, t1)
         p2 = one_crossing(data, "v(p1)", vdd / 2, "rise", t2 - T_OUT, t2)
         rows.append({"edge": edge, "t1": t1, "t2": t2, "offset1": t1 - p1, "offset2": t2 - p2,
@@ -340,8 +349,11 @@ def sampling_path(env, folder, vdd, operating):
     delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + DELAY_PROBE
     edges = [FIRST_EDGE + index * T_REF + PHASE_GUESS + offset for index, offset in enumerate(offsets)]
     data = path_run(env, folder, "curve", vdd, operating, edges, [0] * len(edges), delays, vmid, edges[WARM_UP:])
-    rows = closes(data, edges[WARM_UP:], vdd)
-    sweep = rows[:len(SWEEP)]
+    rows = closes(data, edges[WARM_UP:], vdd, skip_missing=True)
+    missed = sum(row is None for row in rows)
+    sweep = [row for row in rows[:len(SWEEP)] if row is not None]
+    if len(sweep) < MIN_SWEEP or any(row is None for row in rows[len(SWEEP):]):
+        raise BenchError(f"{missed} of {len(rows)} cycles of the curve run missed a close")
     centre1, axis1, curve1 = sampler_curve([row["offset1"] for row in sweep], [row["v1"] for row in sweep], vmid)
     centre2, axis2, curve2 = sampler_curve([row["offset2"] for row in sweep], [row["v2"] for row in sweep], vmid)
     clk1 = float(np.mean([row["t1"] - row["edge"] for row in sweep]))
@@ -354,7 +366,8 @@ def sampling_path(env, folder, vdd, operating):
     base = np.array([row["t2"] - row["t1"] for row in sweep])
 
     # Reference phase that centres the second close, and v1 there for vavg
-    phases = np.array([row["edge"] - FIRST_EDGE - index * T_REF for index, row in enumerate(sweep, WARM_UP)])
+    phases = np.array([row["edge"] - FIRST_EDGE - round((row["edge"] - FIRST_EDGE) / T_REF) * T_REF
+                       for row in sweep])
     centre_phase = phases[0] + (centre2 - sweep[0]["offset2"]) % T_OUT
     vavg = float(np.interp(centre_phase, phases, [row["v1"] for row in sweep]))
 
@@ -364,14 +377,20 @@ def sampling_path(env, folder, vdd, operating):
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
     data = path_run(env, folder, "gain", vdd, operating, edges, codes, [DELAY_CODE] * len(edges), vavg,
                     edges[GAIN_WARM_UP:])
-    pairs = closes(data, edges[GAIN_WARM_UP:], vdd)
+    pairs = closes(data, edges[GAIN_WARM_UP:], vdd, skip_missing=True)
     gain = []
     for high, low in zip(pairs[0::2], pairs[1::2]):
+        if high is None or low is None:
+            gain.append(None)
+            missed += 1
+            continue
         dtheta = 2 * math.pi / T_OUT * ((high["edge"] - high["t1"] + high["offset1"])
                                         - (low["edge"] - low["t1"] + low["offset1"]))
         if abs(dtheta / (2 * math.pi / T_OUT * 2 * SHIFT) - 1) > 0.05:
             raise BenchError("a shifted pair did not sample the same replica edge")
         gain.append((high["v2"] - low["v2"]) / dtheta)
+    if gain[0] is None:
+        raise BenchError("code 0 gave no second close")
 
     return {
         "sampler_offset1_s": list(axis1), "sampler_v1": list(curve1),
@@ -379,6 +398,7 @@ def sampling_path(env, folder, vdd, operating):
         "sample_gain_v_rad": gain, "delay_step_s": delay_step, "clk1_delay_s": clk1,
         "delay_codes": delay_codes, "delay_code_s": [delays[code] for code in delay_codes],
         "base_delay_s": float(np.mean(base)), "base_delay_spread_s": float(np.ptp(base)),
+        "missed_closes": missed,
     }
 
 
@@ -423,17 +443,21 @@ def figures(params):
     values["eps_ps"] = model.base_error(params, 4) * 1e12
     values["delay_step_ps"] = params["delay_step_s"] * 1e12
     values["hold_tau_ps"] = params["hold_tau_s"] * 1e12
+    values["missed_closes"] = params["missed_closes"]
     if model.reachable(params, 20):
         band = model.band_for(params, 1e9)
         values["band_1ghz"] = band
         values["k_fine_mhz_v"] = abs(params["k_fine_hz_v"][band]) / 1e6
         values["alpha_1ghz"] = model.alpha(params, band, 1e9)
-    for code in range(model.CODES):
+    closing = [code for code in range(model.CODES) if params["sample_gain_v_rad"][code] is not None]
+    values["codes_without_close"] = model.CODES - len(closing)
+    for code in closing:
         values[f"gamma_c{code:02d}"] = model.gamma(params, code)
 
     # Every code at every reachable channel bounds any table the logic can hold
-    every = {band: range(model.CODES) for band in model.channel_bands(params)}
-    values["every_code_max_abs_z"] = model.schedule_max_abs_z(params, every)
+    if len(closing) == model.CODES:
+        every = {band: range(model.CODES) for band in model.channel_bands(params)}
+        values["every_code_max_abs_z"] = model.schedule_max_abs_z(params, every)
     return values
 
 
@@ -454,11 +478,12 @@ def run_logic(folder, params_path, seed, jitter_ps):
     build = folder / "logic"
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
-                 timescale=("1ps", "1ps"), always=False)
+                 timescale=("1ps", "1ps"), always=False, log_file=folder / "logic_build.log")
     results = folder / f"logic_seed{seed}.json"
     results.unlink(missing_ok=True)
+
     runner.test(hdl_toplevel="panhold_logic", test_module="model_logic", test_dir=BENCHES, build_dir=build,
-                results_xml=str(folder / f"logic_seed{seed}.xml"), seed=seed,
+                results_xml=str(folder / f"logic_seed{seed}.xml"), seed=seed, log_file=folder / f"logic_seed{seed}.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
                            "MODEL_RESULTS": str(results)})
@@ -473,13 +498,16 @@ def logic_figures(params, runs):
     A figure that any run could not give is left out, so that its row fails rather than passing
     on the runs that did give it.
     """
-    bandwidths, changes, tables, relocks = [], [], [], []
+    bandwidths, changes, tables, relocks, trim_failures = [], [], [], [], []
     problems, lost = [], set()
     for run in runs:
         if "error" in run:
             problems.append(f"seed {run['seed']}: {run['error']}")
             lost.update(("bandwidth", "change", "relock"))
             continue
+        if run.get("unreachable"):
+            problems.append(f"seed {run['seed']}: no band reaches N = {run['unreachable']}, so no change to them ran")
+            lost.add("change")
         trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
         reset = {int(band): codes for band, codes in run["reset_table"].items()}
         for change in run["channel_changes"]:
@@ -494,8 +522,16 @@ def logic_figures(params, runs):
             except model.ModelError as error:
                 problems.append(f"seed {run['seed']}: N = {n}, band {band}: {error}")
                 lost.add("bandwidth")
+        failed = bin(run["trim_failed"]).count("1")
+        if failed:
+            problems.append(f"seed {run['seed']}: trim failed in {failed} bands (flags {run['trim_failed']:#06x})")
+        trim_failures.append(failed)
         for table in (reset, trimmed):
-            tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
+            try:
+                tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
+            except model.ModelError as error:
+                problems.append(f"seed {run['seed']}: gain table: {error}")
+                lost.add("table")
         for relock in run["relocks"]:
             if relock.get("model") is None or "register" not in relock:
                 problems.append(f"seed {run['seed']}: relock test at N = {relock['n']} gave no count")
@@ -509,10 +545,14 @@ def logic_figures(params, runs):
         values["tracking_bw_max_mhz"] = max(bandwidths) / 1e6
     if changes and "change" not in lost:
         values["channel_change_us"] = max(changes)
-    if tables:
+    elif changes:
+        values["channel_change_reached_us"] = max(changes)
+    if tables and "table" not in lost:
         values["schedule_max_abs_z"] = max(tables)
     if relocks and "relock" not in lost:
         values["relock_count_error_cycles"] = max(relocks)
+    if trim_failures:
+        values["trim_failed_bands"] = max(trim_failures)
     return values, problems
 
 

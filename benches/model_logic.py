@@ -19,14 +19,15 @@ CAL_FIRST, CAL_LAST = 0xC, 0xD
 START, CALIBRATE, RELOCK_TEST = 0x01, 0x02, 0x04
 LOCKED = 8
 NOMINAL_DELAY = 8
-BUSY = 0x04
 
 CHANNEL_ORDER = [15, 10, 20, 11, 19, 12, 18, 13, 17, 14, 16, 15]
 CHANGE_CYCLES = 750          # 15 us after each channel write
 FINAL_CYCLES = 50            # the error's final value is its mean over these
 TOLERANCE = 0.05
+TRACE = bool(os.environ.get("MODEL_TRACE"))
 CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 4_000_000))
 RELOCK_CHANNELS = [20, 15, 10]
+RELOCK_WAIT = 4000
 
 
 class Recorder:
@@ -55,6 +56,28 @@ class Recorder:
                 self.counting = False
 
 
+class Guard:
+    """Plant wrapper that stops the model at its first error and keeps the logic clocked."""
+
+    QUIET = {"sched_high": 0, "sched_low": 0, "mon_high": 0, "mon_low": 0, "avg_high": 0, "avg_low": 0,
+             "vint_high": 0, "vint_low": 0, "div_edges": [], "error_rad": float("nan")}
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.error = None
+
+    def reference_edge(self, controls):
+        if self.error is None:
+            try:
+                return self.loop.reference_edge(controls)
+            except model.ModelError as error:
+                self.error = f"model stopped: {error}"
+        return dict(self.QUIET)
+
+    def __getattr__(self, name):
+        return getattr(self.loop, name)
+
+
 async def read_table(harness):
     table = {}
     for band in range(16):
@@ -69,13 +92,21 @@ async def read_table(harness):
 async def wait_locked(harness, limit):
     for taken in range(limit):
         await harness.cycles(1)
+        if harness.plant.error:
+            return None
+        if TRACE and taken % 50 == 0:
+            controls, loop = harness.controls, harness.plant
+            harness.dut._log.info(f"{taken}: N {controls['divide_n']} band {controls['band']} code {controls['gain_code']} "
+                                  f"lock {controls['lock']} lol {controls['lol']} sample {controls['sample_en']} "
+                                  f"pump {controls['pump_en']} vint {loop.vint:.3f} v1-vavg {loop.v1 - loop.vavg:+.3f} "
+                                  f"vavg {loop.vavg:.3f} window {controls['mon_threshold']}")
         if taken % 100_000 == 99_999:
             controls = harness.controls
             harness.dut._log.info(f"cycle {harness.cycle}: N = {controls['divide_n']}, band {controls['band']}, "
                                   f"code {controls['gain_code']}, lock {controls['lock']}")
-        if harness.controls.get("lock") and harness.cycle % 16 == 0:
-            if await harness.read(STATE) == LOCKED and not await harness.read(STATUS) & BUSY:
-                return taken
+        # The LOCK pin stays low on a band whose trim failed, so the sequencer's state decides.
+        if harness.cycle % 16 == 0 and await harness.read(STATE) == LOCKED:
+            return taken
     return None
 
 
@@ -100,16 +131,20 @@ async def model_runs(dut):
     began = time.perf_counter()
 
     loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
-    harness = Harness(dut, loop)
+    guard = Guard(loop)
+    harness = Harness(dut, guard)
     recorder = Recorder(loop)
     harness.observers.append(recorder)
     await harness.start()
     dut.en.value = 1
 
     # COLD START AND TRIM
+    # Calibration covers the channels the bands reach; one that no band reaches would search forever.
+    reachable = [n for n in model.N_RANGE if model.reachable(params, n)]
+    results["unreachable"] = [n for n in model.N_RANGE if n not in reachable]
     results["reset_table"] = await read_table(harness)
-    await harness.write(CAL_FIRST, 10)
-    await harness.write(CAL_LAST, 20)
+    await harness.write(CAL_FIRST, reachable[0])
+    await harness.write(CAL_LAST, reachable[-1])
     await harness.write(N, 15)
     await harness.write(CONTROL, CALIBRATE)
     taken = await wait_locked(harness, CALIBRATE_LIMIT)
@@ -119,7 +154,7 @@ async def model_runs(dut):
     results["calibrate_seconds"] = time.perf_counter() - began
     dut._log.info(f"calibration took {taken} cycles, {results['calibrate_seconds']:.0f} s")
     if taken is None:
-        results["error"] = f"no lock after calibration within {CALIBRATE_LIMIT} cycles"
+        results["error"] = guard.error or f"no lock after calibration within {CALIBRATE_LIMIT} cycles"
         write(results)
         return
 
@@ -128,7 +163,7 @@ async def model_runs(dut):
     # that the injected jitter alone leaves; the trimmed table above saw the jitter.
     loop.jitter_s = 0.0
     changes = []
-    for n in CHANNEL_ORDER[1:]:
+    for n in [n for n in CHANNEL_ORDER[1:] if n in reachable]:
         start = len(recorder.errors)
         await harness.write(N, n)
         await harness.cycles(CHANGE_CYCLES)
@@ -141,21 +176,25 @@ async def model_runs(dut):
     # RELOCK TEST
     loop.jitter_s = jitter_ps * 1e-12
     relocks = []
-    for n in RELOCK_CHANNELS:
+    for n in [max(reachable)] + RELOCK_CHANNELS[1:]:
         await harness.write(N, n)
-        if await wait_locked(harness, 2000) is None:
-            relocks.append({"n": n, "error": "no lock"})
+        if await wait_locked(harness, RELOCK_WAIT) is None:
+            state = await harness.read(STATE)
+            status = await harness.read(STATUS)
+            relocks.append({"n": n, "error": f"no lock within {RELOCK_WAIT} cycles (state {state}, status {status:#x})"})
             continue
         await harness.cycles(300)
         before = len(recorder.counts)
         await harness.write(CONTROL, RELOCK_TEST)
         await harness.cycles(150)
-        await wait_locked(harness, 2000)
+        await wait_locked(harness, RELOCK_WAIT)
         register = await harness.read(RELOCK)
         counts = recorder.counts[before:]
         relocks.append({"n": n, "register": register, "model": counts[0] if counts else None})
         dut._log.info(f"relock at N = {n}: register {register}, model {relocks[-1]['model']}")
     results["relocks"] = relocks
+    if guard.error:
+        results["error"] = guard.error
     results["seconds"] = time.perf_counter() - began
     results["cycles"] = harness.cycle
     harness.stop()

@@ -100,7 +100,7 @@ def test_settle_cycles():
 def run(cycles, tracking, relock):
     reset = {str(band): [10, 16] for band in range(16)}
     trimmed = {str(band): [10, tracking] for band in range(16)}
-    return {"seed": 1, "reset_table": reset, "trimmed_table": trimmed,
+    return {"seed": 1, "reset_table": reset, "trimmed_table": trimmed, "trim_failed": 0,
             "channel_changes": [{"n": 20, "band": 2, "cycles": cycles}],
             "relocks": [{"n": 20, "register": relock, "model": 5}]}
 
@@ -125,7 +125,7 @@ def test_logic_figures_leave_out_what_a_run_missed():
     values, problems = bench.logic_figures(params, [broken])
     assert "relock_count_error_cycles" not in values and problems
     values, problems = bench.logic_figures(params, [run(100, 12, 5), {"seed": 2, "error": "no lock"}])
-    assert set(values) == {"schedule_max_abs_z"} and problems
+    assert "channel_change_us" not in values and "tracking_bw_min_mhz" not in values and problems
 
 
 class Held:
@@ -146,3 +146,13 @@ def test_recorder_counts_outside_samples_after_the_step():
         held.v1 = 0.9 + difference
         recorder(0, {"delay_code": delay, "mon_threshold": 128 - 30}, {"error_rad": 0.0})
     assert recorder.counts == [1]
+
+
+def test_unreachable_channels_withhold_the_channel_change():
+    params = table(0.05)
+    partial = run(100, 12, 5)
+    partial["unreachable"] = [19, 20]
+    values, problems = bench.logic_figures(params, [partial])
+    assert "channel_change_us" not in values
+    assert values["channel_change_reached_us"] == pytest.approx(2.0)
+    assert any("19" in problem for problem in problems)

@@ -37,7 +37,7 @@ INDEX, TABLE, BASE_TRIM, FAIL_LOW, FAIL_HIGH, CAL_FIRST, CAL_LAST, STATE = 0x7, 
 START, CALIBRATE, RELOCK_TEST, CLEAR = 0x01, 0x02, 0x04, 0x08
 LOCK, LOL, BUSY, TRIM_FAILURE, BAD_WRITE = 0x01, 0x02, 0x04, 0x08, 0x10
 STATE_LOCKED = 8
-RESET_ACQUISITION, RESET_TRACKING = 10, 16
+RESET_ACQUISITION, RESET_TRACKING = 8, 11
 DELAY_NOMINAL, DELAY_STEPPED = 8, 10
 
 
@@ -159,6 +159,7 @@ class Trace:
         for _, controls, sense in self.since(cycle):
             key = (f"band {controls['band']}" + "".join(
                 f" {name}" for name in ("ring_en", "vint_preset", "pump_en", "sample_en", "lock") if controls[name])
+                + (" stepped" if controls["delay_code"] != DELAY_NOMINAL else "")
                 + "".join(f" {name}" for name in ("vint_high", "vint_low") if sense[name]))
             if runs and runs[-1][0] == key:
                 runs[-1][1] += 1

@@ -1,9 +1,10 @@
 // Per-band gain table and the schedule that applies its acquisition and tracking codes.
 module schedule #(
-    // Codes 10 and 16 are gamma of about 0.29 and 0.46 on a DAC of 0.9 over 32 codes, which keeps
-    // |z| below 0.9 for alpha from 0.5 to 2.5. Low codes would not do: code 0 at alpha 2.5 gives z = -1.5.
-    parameter logic [4:0] RESET_ACQUISITION = 5'd10,
-    parameter logic [4:0] RESET_TRACKING    = 5'd16
+    // The sample gain measured at tt and ss puts gamma between 0.36 and 0.75 over codes 8 to 11, which
+    // keeps |z| below 0.9 for alpha from 0.5 to 2.5 on every code of the ramp. Low codes would not do
+    // (code 0 at alpha 2.5 gives z = -1.5), nor codes 12 to 14, whose gamma is about 2 at ss.
+    parameter logic [4:0] RESET_ACQUISITION = 5'd8,
+    parameter logic [4:0] RESET_TRACKING    = 5'd11
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -235,11 +235,11 @@ module sequencer #(
                                 base_steps     <= base_steps + 3'd1;
                                 timer          <= 9'(BASE_WAIT - 1);
                             end else begin
+                                // Hand over again, so that vavg restarts from the new trim and
+                                // lock is found anew rather than carried across the steps
                                 need_base_trim <= 1'b0;
-                                if (calibrating)
-                                    state <= CALIBRATE_NEXT;
-                                else
-                                    state <= LOCKED;
+                                timer          <= 9'(HANDOVER_WAIT - 1);
+                                state          <= HANDOVER;
                             end
                         end else begin
                             if (timer < 9'(BASE_WAIT / 2)) begin

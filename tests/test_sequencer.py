@@ -103,13 +103,13 @@ async def cold_start_order(dut):
     dut.avg_high.value = 1
     await cycles(dut, 64 * 2 + 5)
     dut.avg_high.value = 0
-    await cycles(dut, 70)
+    await cycles(dut, 64 + 30 + 20)
     log = script.log
     assert script.searches == 1
     assert log[-1]["lock_claim"] == 1 and log[-1]["busy"] == 0
     assert log[-1]["band"] == 5
     assert (1, 150) in phases(log, "pump_en"), phases(log, "pump_en")
-    assert (1, 30) in phases(log, "hold_acquisition")
+    assert phases(log, "hold_acquisition").count((1, 30)) == 2, "hand-over after the helper and after the base trim"
     assert sum(entry["base_trim_up"] for entry in log) == 2
     assert not any(entry["pump_en"] and entry["sample_en"] for entry in log), "pump and sampler together"
     assert not any(entry["vint_preset"] and entry["pump_en"] for entry in log)
@@ -123,7 +123,7 @@ async def enable_restart(dut):
     await pulse(dut, "start")
     await cycles(dut, 240)
     dut.locked.value = 1
-    await cycles(dut, 80)
+    await cycles(dut, 64 + 30 + 20)
     assert script.log[-1]["lock_claim"] == 1
 
     # same N: no search

@@ -40,7 +40,7 @@ EN low parks the sequencer with the ring, helper, output and monitor off. EN hig
 
 ## Gain table
 
-Every band holds an acquisition and a tracking code. After reset each band holds 10 and 16. We chose codes from the middle of the range because the reset table must keep |z| < 0.9 for α from 0.5 to 2.5. With γ rising to 0.9 over the 32 codes, codes 10 and 16 give γ of about 0.29 and 0.46, so z stays between −0.77 and 0.77 over that range of α. The lowest codes would not do, because code 0 at α = 2.5 gives z = −1.5. With the sample gain measured at tt, the model puts the largest |z| of these entries and their ramp codes at 0.75 over every band and channel. Note that the measured gain at tt turns γ above 1 from code 17 up, so a code above 17 must never be written there, and trim abandons such a code when the loop does not settle.
+Every band holds an acquisition and a tracking code. After reset each band holds 8 and 11. The reset table must keep |z| < 0.9 for α from 0.5 to 2.5, which needs γ between 0.24 and 0.8 on both entries and on the ramp codes between them. The sample gain measured at tt and ss puts γ between 0.36 and 0.75 over codes 8 to 11, and the model puts the largest |z| of these codes over every band and channel at 0.51 at tt and 0.68 at ss. The lowest codes would not do, because code 0 at α = 2.5 gives z = −1.5, and neither would codes 12 to 14, whose γ is about 2 at ss. These entries follow the measured gain and must be checked again whenever the gain DAC changes. Trim abandons a code whose loop does not settle.
 
 Trim overwrites both entries of a band when it finds a tracking code with z between 0.55 and 0.70. A band where no code reaches that range keeps its entries, sets its failure flag, and the LOCK output stays low while it is in use. A bus write to TABLE during a trim is lost if it falls in the cycle where trim writes.
 

@@ -44,7 +44,7 @@ A start powers the ring with vint and the hold nodes preset and waits 32 cycles 
 
 The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
 
-The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up for a majority of avg_high over the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay.
+The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up for a majority of avg_high over the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay. The hand-over then runs again and lock is found anew, because a lock carried across the steps let a transient of the last step through as loss of lock at ss.
 
 ## Trim
 

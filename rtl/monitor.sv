@@ -32,12 +32,14 @@ module monitor #(
 
     // SAMPLE SLOTS
     // One cycle in four raises the threshold just above the recorded excursion to ratchet it.
-    // The other three test the window, and loss of lock counts only those.
-    logic [1:0] slot;
+    // The other three test the window, and loss of lock counts only those. The ratchet cycles
+    // follow a 7-bit LFSR rather than a counter, so that a disturbance repeating at a multiple
+    // of four cycles cannot always miss them.
+    logic [6:0] slot;
     logic       ratchet_slot;
     logic       outside;
 
-    assign ratchet_slot = (slot == 2'd3) && !relock_busy;
+    assign ratchet_slot = (slot[1:0] == 2'd3) && !relock_busy;
     assign outside      = mon_high || mon_low;
 
     always_comb begin
@@ -50,9 +52,9 @@ module monitor #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            slot <= '0;
+            slot <= 7'h01;
         else
-            slot <= slot + 2'd1;
+            slot <= {slot[5:0], slot[6] ^ slot[5]};
     end
 
     // LOCK AND LOSS OF LOCK

@@ -58,15 +58,25 @@ async def cycles(dut, count):
     await ReadOnly()
 
 
+async def window_samples_until(dut, signal, value, limit=40):
+    """Window samples (cycles that are not ratchet cycles) seen until signal reads value."""
+    count = 0
+    for _ in range(limit):
+        await RisingEdge(dut.clk)
+        counted = not int(dut.ratchet_slot.value)
+        await ReadOnly()
+        count += counted
+        if int(getattr(dut, signal).value) == value:
+            return count
+    raise AssertionError(f"{signal} never became {value}")
+
+
 @cocotb.test()
 async def lock_after_eight_inside(dut):
     await start(dut)
     await FallingEdge(dut.clk)
     dut.active.value = 1
-    await cycles(dut, 9)
-    assert int(dut.lock.value) == 0, "lock after fewer than 8 window samples"
-    await cycles(dut, 3)
-    assert int(dut.lock.value) == 1
+    assert await window_samples_until(dut, "lock", 1) == 8, "lock must come with the eighth window sample"
 
 
 @cocotb.test()
@@ -78,13 +88,8 @@ async def loss_after_eight_outside(dut):
     await cycles(dut, 20)
     assert int(dut.lock.value) == 1
     samples.value = 61.0
-    await cycles(dut, 9)
-    assert int(dut.lol.value) == 0, "lol after fewer than 8 window samples"
-    samples.value = 10.0
-    await cycles(dut, 4)
-    samples.value = -61.0
-    await cycles(dut, 13)
-    assert int(dut.lol.value) == 1
+    await FallingEdge(dut.clk)
+    assert await window_samples_until(dut, "lol", 1) == 8, "lol must come with the eighth window sample outside"
     samples.value = 0.0
     await cycles(dut, 20)
     assert int(dut.lol.value) == 1, "lol must be sticky"
@@ -93,6 +98,18 @@ async def loss_after_eight_outside(dut):
     await FallingEdge(dut.clk)
     dut.clear.value = 0
     assert int(dut.lol.value) == 0
+
+    # an inside sample restarts the count
+    samples.value = 0.0
+    await cycles(dut, 20)
+    samples.value = -61.0
+    for _ in range(30):
+        await FallingEdge(dut.clk)
+        samples.value = -61.0
+        await cycles(dut, 5)
+        samples.value = 10.0
+        await cycles(dut, 8)
+    assert int(dut.lol.value) == 0, "runs of outside samples broken by inside ones set lol"
 
 
 @cocotb.test()

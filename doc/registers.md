@@ -63,7 +63,7 @@ Trim overwrites both entries of a band when it finds a tracking code with z betw
 
 ## Monitor
 
-The monitor compares v1 − vavg with ±WINDOW. Lock is declared after 8 window samples inside and loss of lock after 8 consecutive window samples outside, only in the locked state. One cycle in four the threshold is raised to one code above the recorded excursion instead, and EXCURSION ratchets up by one code each time a sample exceeds it. Those cycles are not window samples, so 8 window samples take 10 or 11 reference cycles. A slow excursion is recorded in full and a single outlier by at most one code.
+The monitor compares v1 − vavg with ±WINDOW. Lock is declared after 8 window samples inside and loss of lock after 8 consecutive window samples outside, only in the locked state. One cycle in four the threshold is raised to one code above the recorded excursion instead, and EXCURSION ratchets up by one code each time a sample exceeds it. Those cycles are not window samples, so 8 window samples take about 11 reference cycles on average. The ratchet cycles follow a pseudo-random sequence, so that a disturbance that repeats every few cycles cannot always miss them. A slow excursion is recorded in full and a single outlier by at most one code.
 
 When vavg stays beyond vmid ± 50 mV for 256 consecutive cycles while locked, one re-centring pulse is sent: recentre_down for a high vavg, because the fine path then holds a ring whose coarse setting runs fast, and recentre_up for a low vavg. The count then starts again.
 

@@ -493,8 +493,13 @@ async def cold_start(dut):
     n = 20
     loop = model.Loop(params, seed=3, jitter_ps=JITTER_PS)
     harness = Harness(dut, loop)
-    averages = []
+    averages, trims = [], []
     harness.observers.append(lambda cycle, controls, sense: averages.append(loop.vavg - loop.vmid))
+
+    def trim_codes(cycle, controls, sense):
+        if int(dut.table_trim.busy.value) and (not trims or trims[-1] != (controls["band"], controls["gain_code"])):
+            trims.append((controls["band"], controls["gain_code"]))
+    harness.observers.append(trim_codes)
     await harness.start()
     dut.en.value = 1
     await harness.write(WINDOW, window_code(params))
@@ -515,7 +520,15 @@ async def cold_start(dut):
     band = await harness.read(BAND)
     assert band in acceptable_bands(params, n), f"band {band} at N = {n}"
     status = await harness.read(STATUS)
-    assert status & LOCK and not status & (LOL | TRIM_FAILURE), f"status {status:#04x} after the cold start"
+    flags = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+    codes = {}
+    for trial in [band, band + 1] if band < 15 else [band]:
+        for end in (0, 1):
+            await harness.write(INDEX, end << 4 | trial)
+            codes[trial, end] = await harness.read(TABLE)
+    assert status & LOCK and not status & (LOL | TRIM_FAILURE), (
+        f"status {status:#04x} after the cold start, failure flags {flags:#06x}, "
+        f"table (band, end): code {codes}, trim history {trims}")
     offset = sum(averages[-100:]) / 100
     assert abs(offset) <= 0.05, f"vavg {offset * 1e3:+.0f} mV from vmid after the base trim"
 

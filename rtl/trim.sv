@@ -1,6 +1,6 @@
 // Per-band trim of the gain table from the pole measured with repeated delay-code steps.
 module trim #(
-    parameter int STEPS           = 256,  // steps a threshold decision, up and down steps alike
+    parameter int STEPS           = 512,  // steps a threshold decision, up and down steps alike
     parameter int HALF            = 8,    // cycles between the up and the down step
     parameter int SETTLE_MARGIN   = 24,   // 48 mV beyond t0 just before a step counts as unsettled
     parameter int BLOCK           = 32    // periods a check of the settling
@@ -39,8 +39,8 @@ module trim #(
     state_t     state;
     logic [6:0] offset_result, first_result, second_result;
     logic [2:0] bit_index;
-    logic [8:0] step_count;                 // steps or samples in this decision
-    logic [8:0] offset_votes, first_votes, second_votes;
+    logic [9:0] step_count;                 // steps or samples in this decision
+    logic [9:0] offset_votes, first_votes, second_votes;
     logic [4:0] phase;
     logic       late;                       // third and fourth samples, the second railed
 
@@ -252,9 +252,9 @@ module trim #(
 
                     // Threshold at lock, one sample a cycle with no step
                     OFFSET: begin
-                        if (mon_high) offset_votes <= offset_votes + 9'd1;
-                        if (step_count == 9'(STEPS - 1)) begin
-                            if (offset_votes + 9'(mon_high) > 9'(STEPS / 2))
+                        if (mon_high) offset_votes <= offset_votes + 10'd1;
+                        if (step_count == 10'(STEPS - 1)) begin
+                            if (offset_votes + 10'(mon_high) > 10'(STEPS / 2))
                                 offset_result <= offset_trial;
                             offset_votes <= '0;
                             step_count   <= '0;
@@ -272,14 +272,14 @@ module trim #(
                                 bit_index <= bit_index - 3'd1;
                             end
                         end else begin
-                            step_count <= step_count + 9'd1;
+                            step_count <= step_count + 10'd1;
                         end
                     end
 
                     // Repeated steps, both samples decided from the same steps
                     STEPPING: begin
-                        if (half_phase == first_phase && vote)        first_votes  <= first_votes + 9'd1;
-                        if (half_phase == first_phase + 5'd1 && vote) second_votes <= second_votes + 9'd1;
+                        if (half_phase == first_phase && vote)        first_votes  <= first_votes + 10'd1;
+                        if (half_phase == first_phase + 5'd1 && vote) second_votes <= second_votes + 10'd1;
                         if (phase == 5'(2 * HALF - 1))
                             block_period <= (block_period == 5'(BLOCK - 1)) ? 5'd0 : block_period + 5'd1;
 
@@ -295,9 +295,9 @@ module trim #(
                             state      <= EVALUATE;
                         end else if (phase == 5'(2 * HALF - 1)) begin
                             phase <= '0;
-                            if (step_count == 9'(STEPS / 2 - 1)) begin
-                                if (first_votes > 9'(STEPS / 2))  first_result  <= first_trial;
-                                if (second_votes > 9'(STEPS / 2)) second_result <= second_trial;
+                            if (step_count == 10'(STEPS / 2 - 1)) begin
+                                if (first_votes > 10'(STEPS / 2))  first_result  <= first_trial;
+                                if (second_votes > 10'(STEPS / 2)) second_result <= second_trial;
                                 first_votes  <= '0;
                                 second_votes <= '0;
                                 step_count   <= '0;
@@ -306,7 +306,7 @@ module trim #(
                                 else
                                     bit_index <= bit_index - 3'd1;
                             end else begin
-                                step_count <= step_count + 9'd1;
+                                step_count <= step_count + 10'd1;
                             end
                         end else begin
                             phase <= phase + 5'd1;

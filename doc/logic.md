@@ -48,7 +48,7 @@ The base trim is stepped while locked, with the fast averager on. After every 64
 
 ## Trim
 
-Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 256 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second and third samples after each step are decided against their own thresholds, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. Each of the 7 decisions takes 256 steps, and a code takes 14 336 cycles. When the second sample rails at the top of the threshold range, the code is measured again on the third and fourth samples.
+Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 512 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second and third samples after each step are decided against their own thresholds, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. Each of the 7 decisions takes 512 steps, and a code takes 28 672 cycles (0.57 ms). We doubled the plan's 256 because the two-code step is 34 ps at tt rather than 60 ps, which leaves the third sample near 19 threshold codes. With 256 steps the ratio scattered by about 0.04 at the jitter budget, and one band at tt found no code in range although code 14 gives 0.63 in the model. When the second sample rails at the top of the threshold range, the code is measured again on the third and fourth samples.
 
 A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
 
@@ -77,7 +77,7 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
 
-The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the run near 10 minutes, since each trimmed band costs about 100 000 cycles. A full calibration of N = 10 to 20 was not run on the bench.
+The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the run near 10 minutes, since each trimmed band costs about 150 000 to 200 000 cycles. A full calibration of N = 10 to 20 was not run on the bench.
 
 ## Results
 

@@ -181,6 +181,26 @@ module trim #(
                                   * (first_wide < 0 ? -first_wide : first_wide);
     assign nearer_now           = magnitude_now <= magnitude_previous;
 
+    // NEAREST THE TARGET
+    // A code inside the range is compared with its neighbour on the side of z = 0.62, and the
+    // nearer of the two is kept. Distances are |100 s3 - 62 s2|, cross-multiplied by s2.
+    logic       refining;
+    logic [4:0] found_code;
+    logic signed [7:0] found_first, found_second;
+    logic       below_target;
+    logic [5:0] neighbour;
+    logic signed [17:0] distance_now, distance_found;
+    logic signed [27:0] weighted_now, weighted_found;
+    logic       nearer_target;
+
+    assign distance_now   = 18'sd100 * second_sample - 18'sd62 * first_sample;
+    assign distance_found = 18'sd100 * found_second - 18'sd62 * found_first;
+    assign below_target   = distance_now < 0;
+    assign neighbour      = below_target ? 6'(code) + 6'd1 : 6'(code) - 6'd1;
+    assign weighted_now   = 28'(distance_now < 0 ? -distance_now : distance_now) * 28'(found_first);
+    assign weighted_found = 28'(distance_found < 0 ? -distance_found : distance_found) * 28'(first_sample);
+    assign nearer_target  = weighted_now < weighted_found;
+
     // STEP HELPERS
     function automatic logic [5:0] moved(input logic [4:0] base, input logic up, input logic [1:0] size);
         moved = up ? 6'(base) + 6'(size) : 6'(base) - 6'(size);
@@ -220,6 +240,10 @@ module trim #(
             previous_second <= '0;
             previous_negative <= 1'b0;
             tracking_found <= '0;
+            refining       <= 1'b0;
+            found_code     <= '0;
+            found_first    <= '0;
+            found_second   <= '0;
             code           <= '0;
             done           <= 1'b0;
             fail           <= 1'b0;
@@ -240,6 +264,7 @@ module trim #(
                             tracking_end  <= 1'b1;
                             tried_middle  <= 1'b0;
                             have_previous <= 1'b0;
+                            refining      <= 1'b0;
                             late          <= 1'b0;
                             fail          <= 1'b0;
                             unstable      <= 1'b0;
@@ -334,11 +359,27 @@ module trim #(
                             first_result  <= '0;
                             second_result <= '0;
 
-                            if (tracking_end) begin
+                            if (tracking_end && refining) begin
+                                // The neighbour replaces the code found only if it is nearer 0.62
+                                tracking_found <= (valid && !unstable && class_now == INSIDE && nearer_target)
+                                                  ? code : found_code;
+                                refining       <= 1'b0;
+                                tracking_end   <= 1'b0;
+                                have_previous  <= 1'b0;
+                                code           <= reset_acquisition;
+                                state          <= STEPPING;
+                            end else if (tracking_end) begin
                                 if (!valid && !unstable) begin
                                     fail  <= 1'b1;
                                     done  <= 1'b1;
                                     state <= IDLE;
+                                end else if (class_now == INSIDE && !neighbour[5]) begin
+                                    found_code   <= code;
+                                    found_first  <= first_sample;
+                                    found_second <= second_sample;
+                                    refining     <= 1'b1;
+                                    code         <= neighbour[4:0];
+                                    state        <= STEPPING;
                                 end else if (class_now == INSIDE) begin
                                     tracking_found <= code;
                                     tracking_end   <= 1'b0;

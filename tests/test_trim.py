@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 STEPS = 8
 BLOCK = 4
 TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "no_code_in_range",
-         "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned"]
+         "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned",
+         "nearer_neighbour_kept"]
 
 
 def signed(value, width):
@@ -69,8 +70,8 @@ def linear(slope, intercept):
 
 
 def two_ends(code):
-    """Tracking range reached at code 24; pole 0.3 at code 10 and -0.1 at code 8."""
-    return 0.04 * code - 0.35 if code > 12 else 0.2 * code - 1.7
+    """Tracking range reached at code 24 (0.61, its neighbour 0.66); pole 0.3 at code 10 and -0.1 at code 8."""
+    return 0.05 * code - 0.59 if code > 12 else 0.2 * code - 1.7
 
 
 @cocotb.test()
@@ -123,6 +124,16 @@ async def unstable_code_abandoned(dut):
     fail, writes = await run_trim(dut, pole, acquisition=16, tracking=16)
     assert fail == 0 and writes[1] == 17, (writes, run_trim.cycles_at)
     assert run_trim.cycles_at[18] < 2 * BLOCK * 16 + 20, f"{run_trim.cycles_at[18]} cycles at the unstable code"
+
+
+@cocotb.test()
+async def nearer_neighbour_kept(dut):
+    def pole(code):
+        return 0.04 * code - 0.31 if code > 12 else 0.2 * code - 1.7
+
+    # 22 lands inside at 0.57, and its neighbour 23 at 0.61 is nearer 0.62
+    fail, writes = await run_trim(dut, pole)
+    assert fail == 0 and writes == {1: 23, 0: 8}, writes
 
 
 def test_trim(tmp_path):

@@ -92,8 +92,8 @@ module sequencer #(
     logic        high_majority, low_majority;
 
     assign railed        = vint_high || vint_low;
-    assign high_majority = (avg_high_votes > 6'(BASE_WAIT / 4));
-    assign low_majority  = (avg_low_votes > 6'(BASE_WAIT / 4)) && !high_majority;
+    assign high_majority = (avg_high_votes > 6'(BASE_WAIT / 8));
+    assign low_majority  = (avg_low_votes > 6'(BASE_WAIT / 8)) && !high_majority;
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -224,7 +224,8 @@ module sequencer #(
 
                     // Step the base trim until vavg sits within 50 mV of vmid
                     // The averages ride on the loop noise near vmid +- 50 mV, so each step follows
-                    // a majority of the second half of the wait rather than one sample.
+                    // the second half of the wait rather than one sample. A quarter of it beyond
+                    // the limit is enough, so that a vavg resting on the limit is moved off it.
                     BASE_TRIM:
                         if (timer == 0) begin
                             avg_high_votes <= '0;

@@ -44,7 +44,7 @@ A start powers the ring with vint and the hold nodes preset and waits 32 cycles 
 
 The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
 
-The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up for a majority of avg_high over the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay. The hand-over then runs again and lock is found anew, because a lock carried across the steps let a transient of the last step through as loss of lock at ss.
+The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up when avg_high was set in more than a quarter of the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay. The hand-over then runs again and lock is found anew, because a lock carried across the steps let a transient of the last step through as loss of lock at ss.
 
 ## Trim
 
@@ -81,21 +81,21 @@ The bench loads the model tables from panhold/params. The cold start calibrates 
 
 ## Results
 
-We ran the bench on the model tables that the model bench writes and on the synthetic corners (make logic-bench-synthetic), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart. The model tables were not committed when these runs were made. The tt table came from the model bench, the ff table from make params, and make params stopped at ss because the model bench missed a close of clk2 there.
+We ran the bench on the model tables in the project (tt and ss), with the ff table that make params wrote but that is not in the project, and on the synthetic corners (make logic-bench-synthetic), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart.
 
-| Case | Synthetic corners | Model tables |
+| Case | Model tables | Synthetic corners |
 |---|---|---|
 | register_access | pass | pass |
-| channel_changes | pass, 9.38 µs worst | fail, no ss table |
-| band_edge_counts | pass | fail, no lock at ff |
+| channel_changes | pass, 9.40 µs worst at ss | pass, 9.48 µs worst |
+| band_edge_counts | fail, no lock at ff (no ff table in the project) | pass |
 | enable_gap_with_temperature | pass | pass |
-| ratcheted_window | pass, 3 cycles | pass, 3 cycles |
+| ratcheted_window | pass, 3 cycles, excursion 43 against a window of 38 | pass, 3 cycles |
 | jitter_and_slip | pass | pass |
-| relock_count | pass, 2 against 2 at every corner | fail, no ss table and no lock at ff; tt gives 1 against the model's 2 |
+| relock_count | fail at ff, no lock; tt 1 against 1, ss 2 against 2 | pass, 1 against 1 at every corner |
 | calibration_cannot_succeed | pass | pass |
-| cold_start | pass, step ratios 0.55 and 0.58 | pass, step ratios 0.59 and 0.62 |
-| failures | 0 | 3 |
+| cold_start | pass, step ratios 0.59 and 0.62 | see below |
+| failures | 2 | see below |
 | reset_unknown_outputs | 0 | 0 |
-| run time | 329 s | 229 s |
+| run time | 522 s | see below |
 
 At ff the measured sample gain rises with the code, so γ is negative at every code and α is 2.8 at N = 15. The model then puts |z| between 1.7 and 7.6 at every code, and the loop cannot lock with any table. This is a fault of the sampling path at ff and not of the logic, and the ff cases stay failed until it is mended.

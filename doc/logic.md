@@ -89,13 +89,15 @@ We ran the bench on the model tables in the project (tt and ss), with the ff tab
 | channel_changes | pass, 9.40 µs worst at ss | pass, 9.48 µs worst |
 | band_edge_counts | fail, no lock at ff (no ff table in the project) | pass |
 | enable_gap_with_temperature | pass | pass |
-| ratcheted_window | pass, 3 cycles, excursion 43 against a window of 38 | pass, 3 cycles |
+| ratcheted_window | pass, 3 cycles, excursion 43 against a window of 38 | pass, 3 cycles, excursion 37 against 32 |
 | jitter_and_slip | pass | pass |
 | relock_count | fail at ff, no lock; tt 1 against 1, ss 2 against 2 | pass, 1 against 1 at every corner |
 | calibration_cannot_succeed | pass | pass |
-| cold_start | pass, step ratios 0.59 and 0.62 | see below |
-| failures | 2 | see below |
+| cold_start | pass, step ratios 0.59 and 0.62 | fail, vavg −50 mV from vmid against ±50 mV |
+| failures | 2 | 1 |
 | reset_unknown_outputs | 0 | 0 |
-| run time | 522 s | see below |
+| run time | 471 s | 686 s |
 
 At ff the measured sample gain rises with the code, so γ is negative at every code and α is 2.8 at N = 15. The model then puts |z| between 1.7 and 7.6 at every code, and the loop cannot lock with any table. This is a fault of the sampling path at ff and not of the logic, and the ff cases stay failed until it is mended.
+
+The synthetic cold start takes longer because its tracking code lies six steps of two codes from the reset entry. Its miss is at the edge of the vavg limit. The base trim stopped at code 4 at the first lock, and the final lock after the calibration ends 100 cycles later with vavg on the slow averager, which the bench reads. We have not found yet whether the slow settling or the trim's stopping rule sets it, and the case stays in as a miss.

@@ -100,4 +100,4 @@ We ran the bench on the model tables in the project (tt and ss), with the ff tab
 
 At ff the measured sample gain rises with the code, so γ is negative at every code and α is 2.8 at N = 15. The model then puts |z| between 1.7 and 7.6 at every code, and the loop cannot lock with any table. This is a fault of the sampling path at ff and not of the logic, and the ff cases stay failed until it is mended.
 
-The synthetic cold start takes longer because its tracking code lies six steps of two codes from the reset entry. Its miss is at the edge of the vavg limit. The base trim stopped at code 4 at the first lock, and the final lock after the calibration ends 100 cycles later with vavg on the slow averager, which the bench reads. We have not found yet whether the slow settling or the trim's stopping rule sets it, and the case stays in as a miss.
+The synthetic cold start takes longer because its tracking code lies six steps of two codes from the reset entry. Its miss is at the edge of the vavg limit. The base trim runs at the first lock, while the bench reads vavg over 100 cycles after the final lock of the calibration, with vavg on the slow averager. We have not found yet whether the slow settling or the trim's stopping rule sets it, and the case stays in as a miss.

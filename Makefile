@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 LOOP_RUN := build/signoff/panhold.sim.loop/spec/loop/tt
 
-.PHONY: setup rtl test loop loop-behavioural signoff clean
+.PHONY: setup rtl test loop loop-behavioural params signoff clean
 
 # SET-UP
 $(VENV)/.done: requirements.txt
@@ -22,7 +22,10 @@ TRACKING_CODE ?= 8
 LOGIC_BUILD := build/logic
 SCHEDULE_RTL := rtl/schedule_cosim.sv rtl/schedule.sv
 
-.PHONY: schedule-synth test-schedule FORCE
+.PHONY: schedule-synth test-schedule logic-synth logic-reset test-logic logic-bench logic-bench-synthetic FORCE
+LOGIC_RTL := rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/schedule.sv rtl/trim.sv rtl/monitor.sv \
+	rtl/panhold_logic.sv
+LATCHES := t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*
 
 rtl: $(LOGIC_BUILD)/schedule_cosim.vvp
 
@@ -39,6 +42,30 @@ schedule-synth:
 	@mkdir -p $(LOGIC_BUILD)
 	yosys -q -l $(LOGIC_BUILD)/schedule_synth.log -p "read_slang rtl/schedule.sv --top schedule; synth -top schedule; check -assert"
 
+# WHOLE LOGIC
+logic-synth:
+	@mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/logic_synth.log -p "read_slang $(LOGIC_RTL) --top panhold_logic; \
+		synth -top panhold_logic; check -assert; select -assert-none $(LATCHES); stat"
+
+logic-reset:
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -s logic_reset -o $(LOGIC_BUILD)/logic_reset.vvp benches/logic_reset.sv $(LOGIC_RTL)
+	vvp -n $(LOGIC_BUILD)/logic_reset.vvp | tee $(LOGIC_BUILD)/logic_reset.log
+	grep -q "^reset_unknown_outputs = 0$$" $(LOGIC_BUILD)/logic_reset.log
+
+test-logic: setup
+	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py tests/test_band_search.py tests/test_monitor.py \
+		tests/test_trim.py tests/test_regs.py tests/test_sequencer.py tests/test_harness.py tests/test_logic_bench.py
+
+logic-bench: setup
+	$(RUN) $(PYTHON) benches/logic.py
+
+# The same cases on synthetic corners, which check the logic apart from the state of the blocks
+logic-bench-synthetic: setup
+	$(PYTHON) tests/synthetic_corner.py $(LOGIC_BUILD)/synthetic
+	PANHOLD_PARAMS=$(CURDIR)/$(LOGIC_BUILD)/synthetic $(RUN) $(PYTHON) benches/logic.py
+
 test-schedule: setup
 	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py
 
@@ -53,6 +80,20 @@ loop: rtl
 	-$(RUN) signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient.png
+
+# MODEL PARAMETER TABLES
+# The model bench measures the blocks at each corner and leaves its table in its run folder. With
+# MODEL_BLOCKS_ONLY set it stops there, and signoff sim then exits 1 for the rows it left unmeasured.
+CORNERS := tt ss ff
+MODEL_RUN := build/signoff/panhold.sim.model/spec/model
+
+params: setup
+	@for corner in $(CORNERS); do \
+		rm -f $(MODEL_RUN)/$$corner/params.json; \
+		MODEL_BLOCKS_ONLY=1 $(RUN) signoff sim $(CONFIG) model --corner $$corner; \
+		test -s $(MODEL_RUN)/$$corner/params.json || { echo "no parameter table at $$corner"; exit 1; }; \
+		cp $(MODEL_RUN)/$$corner/params.json panhold/params/$$corner.json; \
+	done
 
 loop-behavioural: setup
 	$(RUN) $(PYTHON) benches/loop_behavioural.py

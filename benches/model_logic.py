@@ -1,0 +1,205 @@
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import cocotb
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from panhold import model  # noqa: E402
+from panhold.harness import Harness  # noqa: E402
+
+# REGISTERS
+N, CONTROL, STATUS, RELOCK, BAND, INDEX, TABLE, STATE, FAIL_LOW, FAIL_HIGH = 0x0, 0x1, 0x2, 0x5, 0x6, 0x7, 0x8, 0xE, 0xA, 0xB
+CAL_FIRST, CAL_LAST = 0xC, 0xD
+START, CALIBRATE, RELOCK_TEST = 0x01, 0x02, 0x04
+LOCKED = 8
+NOMINAL_DELAY = 8
+
+CHANNEL_ORDER = [15, 10, 20, 11, 19, 12, 18, 13, 17, 14, 16, 15]
+CHANGE_CYCLES = 750          # 15 us after each channel write
+FINAL_CYCLES = 50            # the error's final value is its mean over these
+TOLERANCE = 0.05
+TRACE = bool(os.environ.get("MODEL_TRACE"))
+CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 4_000_000))
+RELOCK_CHANNELS = [20, 15, 10]
+RELOCK_WAIT = 4000
+
+
+class Recorder:
+    """Keeps the error of every cycle, and the model's own count of outside samples after each delay step."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.errors = []
+        self.counts = []
+        self.stepped = False
+        self.counting = False
+        self.count = 0
+
+    def __call__(self, cycle, controls, sense):
+        self.errors.append(sense["error_rad"])
+        stepped = controls["delay_code"] != NOMINAL_DELAY
+        if stepped and not self.stepped:
+            self.counting, self.count = True, 0
+        self.stepped = stepped
+        if self.counting:
+            threshold = abs(model._signed(controls["mon_threshold"], 7)) * 2e-3
+            if abs(self.loop.v1 - self.loop.vavg) > threshold:
+                self.count += 1
+            else:
+                self.counts.append(self.count)
+                self.counting = False
+
+
+class Guard:
+    """Plant wrapper that stops the model at its first error and keeps the logic clocked."""
+
+    QUIET = {"sched_high": 0, "sched_low": 0, "mon_high": 0, "mon_low": 0, "avg_high": 0, "avg_low": 0,
+             "vint_high": 0, "vint_low": 0, "div_edges": [], "error_rad": float("nan")}
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.error = None
+
+    def reference_edge(self, controls):
+        if self.error is None:
+            try:
+                return self.loop.reference_edge(controls)
+            except model.ModelError as error:
+                self.error = f"model stopped: {error}"
+        return dict(self.QUIET)
+
+    def __getattr__(self, name):
+        return getattr(self.loop, name)
+
+
+async def read_table(harness):
+    table = {}
+    for band in range(16):
+        entries = []
+        for tracking in (0, 1):
+            await harness.write(INDEX, band | tracking << 4)
+            entries.append(await harness.read(TABLE))
+        table[band] = entries
+    return table
+
+
+async def wait_locked(harness, limit):
+    for taken in range(limit):
+        await harness.cycles(1)
+        if harness.plant.error:
+            return None
+        if TRACE and taken % 50 == 0:
+            controls, loop = harness.controls, harness.plant
+            harness.dut._log.info(f"{taken}: N {controls['divide_n']} band {controls['band']} code {controls['gain_code']} "
+                                  f"lock {controls['lock']} lol {controls['lol']} sample {controls['sample_en']} "
+                                  f"pump {controls['pump_en']} vint {loop.vint:.3f} v1-vavg {loop.v1 - loop.vavg:+.3f} "
+                                  f"vavg {loop.vavg:.3f} window {controls['mon_threshold']}")
+        if taken % 100_000 == 99_999:
+            controls = harness.controls
+            harness.dut._log.info(f"cycle {harness.cycle}: N = {controls['divide_n']}, band {controls['band']}, "
+                                  f"code {controls['gain_code']}, lock {controls['lock']}")
+        # The LOCK pin stays low on a band whose trim failed, so the sequencer's state decides.
+        if harness.cycle % 16 == 0 and await harness.read(STATE) == LOCKED:
+            return taken
+    return None
+
+
+def settle_cycles(errors):
+    final = [value for value in errors[-FINAL_CYCLES:] if not math.isnan(value)]
+    if len(final) < FINAL_CYCLES:
+        return None
+    centre = math.atan2(sum(math.sin(value) for value in final), sum(math.cos(value) for value in final))
+    outside = [index for index, value in enumerate(errors)
+               if math.isnan(value) or abs(model._wrap(value - centre)) > TOLERANCE]
+    if outside and outside[-1] >= len(errors) - FINAL_CYCLES:
+        return None
+    return outside[-1] + 1 if outside else 0
+
+
+@cocotb.test()
+async def model_runs(dut):
+    params = model.load(os.environ["MODEL_PARAMS"])
+    seed = int(os.environ["MODEL_SEED"])
+    jitter_ps = float(os.environ["MODEL_JITTER_PS"])
+    results = {"seed": seed, "jitter_ps": jitter_ps}
+    began = time.perf_counter()
+
+    loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
+    guard = Guard(loop)
+    harness = Harness(dut, guard)
+    recorder = Recorder(loop)
+    harness.observers.append(recorder)
+    await harness.start()
+    dut.en.value = 1
+
+    # COLD START AND TRIM
+    # Calibration covers the channels the bands reach; one that no band reaches would search forever.
+    reachable = [n for n in model.N_RANGE if model.reachable(params, n)]
+    results["unreachable"] = [n for n in model.N_RANGE if n not in reachable]
+    results["reset_table"] = await read_table(harness)
+    await harness.write(CAL_FIRST, reachable[0])
+    await harness.write(CAL_LAST, reachable[-1])
+    await harness.write(N, 15)
+    await harness.write(CONTROL, CALIBRATE)
+    taken = await wait_locked(harness, CALIBRATE_LIMIT)
+    results["calibrate_cycles"] = taken
+    results["trimmed_table"] = await read_table(harness)
+    results["trim_failed"] = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+    results["calibrate_seconds"] = time.perf_counter() - began
+    dut._log.info(f"calibration took {taken} cycles, {results['calibrate_seconds']:.0f} s")
+    if taken is None:
+        results["error"] = guard.error or f"no lock after calibration within {CALIBRATE_LIMIT} cycles"
+        write(results)
+        return
+
+    # CHANNEL CHANGES
+    # Settling is judged on the noise-free loop, because 0.05 rad is within three sigma of the error
+    # that the injected jitter alone leaves; the trimmed table above saw the jitter.
+    loop.jitter_s = 0.0
+    changes = []
+    for n in [n for n in CHANNEL_ORDER[1:] if n in reachable]:
+        start = len(recorder.errors)
+        await harness.write(N, n)
+        await harness.cycles(CHANGE_CYCLES)
+        cycles = settle_cycles(recorder.errors[start:])
+        band = await harness.read(BAND)
+        changes.append({"n": n, "band": band, "cycles": cycles})
+        dut._log.info(f"N = {n}: band {band}, settled after {cycles} cycles")
+    results["channel_changes"] = changes
+
+    # RELOCK TEST
+    loop.jitter_s = jitter_ps * 1e-12
+    relocks = []
+    for n in [max(reachable)] + RELOCK_CHANNELS[1:]:
+        await harness.write(N, n)
+        if await wait_locked(harness, RELOCK_WAIT) is None:
+            state = await harness.read(STATE)
+            status = await harness.read(STATUS)
+            relocks.append({"n": n, "error": f"no lock within {RELOCK_WAIT} cycles (state {state}, status {status:#x})"})
+            continue
+        await harness.cycles(300)
+        before = len(recorder.counts)
+        await harness.write(CONTROL, RELOCK_TEST)
+        await harness.cycles(150)
+        await wait_locked(harness, RELOCK_WAIT)
+        register = await harness.read(RELOCK)
+        counts = recorder.counts[before:]
+        relocks.append({"n": n, "register": register, "model": counts[0] if counts else None})
+        dut._log.info(f"relock at N = {n}: register {register}, model {relocks[-1]['model']}")
+    results["relocks"] = relocks
+    if guard.error:
+        results["error"] = guard.error
+    results["seconds"] = time.perf_counter() - began
+    results["cycles"] = harness.cycle
+    harness.stop()
+    write(results)
+
+
+def write(results):
+    Path(os.environ["MODEL_RESULTS"]).write_text(json.dumps(results, indent=1))

@@ -1,0 +1,459 @@
+// Per-band trim of the gain table from the pole measured with repeated delay-code steps.
+module trim #(
+    parameter int STEPS           = 512,  // steps a threshold decision, up and down steps alike
+    parameter int HALF            = 8,    // cycles between the up and the down step
+    parameter int SETTLE_MARGIN   = 24,   // 48 mV beyond t0 just before a step counts as unsettled
+    parameter int BLOCK           = 32    // periods a check of the settling
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,            // low returns to idle at once
+    input  logic       start,
+    input  logic       mon_high,
+    input  logic       mon_low,           // only to spot a code that runs the loop away
+    input  logic [4:0] reset_acquisition, // entries of the band under trim
+    input  logic [4:0] reset_tracking,
+    output logic       busy,
+    output logic       done,              // one cycle
+    output logic       fail,              // with done, no code in the tracking range
+    output logic       delay_step,
+    output logic [4:0] code,              // frozen gain code
+    output logic [6:0] threshold,         // signed, to mon_threshold
+    output logic       write_enable,
+    output logic       write_tracking,
+    output logic [4:0] write_code
+);
+
+    // SUCCESSIVE APPROXIMATION
+    // Thresholds are offset binary (0 to 127 for -64 to +63 codes) while searching. The sample at
+    // lock is found first, then the two consecutive samples after the step are found together.
+    typedef enum logic [2:0] {
+        IDLE,
+        OFFSET,
+        STEPPING,
+        EVALUATE,
+        WRITE_TRACKING,
+        WRITE_ACQUISITION
+    } state_t;
+
+    state_t     state;
+    logic [6:0] offset_result, first_result, second_result;
+    logic [2:0] bit_index;
+    logic [9:0] step_count;                 // steps or samples in this decision
+    logic [9:0] offset_votes, first_votes, second_votes;
+    logic [4:0] phase;
+    logic       late;                       // third and fourth samples, the second railed
+
+    logic [6:0] bit_mask;
+    logic [6:0] offset_trial, first_trial, second_trial;
+
+    assign bit_mask     = 7'd1 << bit_index;
+    assign offset_trial = offset_result | bit_mask;
+    assign first_trial  = first_result | bit_mask;
+    assign second_trial = second_result | bit_mask;
+
+    // The first sample after the up step is seen at phase 0 and after the down step at HALF.
+    // A down step is read against 2 t0 - T with its vote inverted, so it decides the same
+    // threshold T as an up step and both halves of the period count.
+    logic [4:0] first_phase;
+    logic       down_half;
+    logic [4:0] half_phase;
+
+    assign down_half   = (phase >= 5'(HALF));
+    assign half_phase  = down_half ? phase - 5'(HALF) : phase;
+    assign first_phase = late ? 5'd2 : 5'd1;
+
+    function automatic logic [6:0] mirrored(input logic [6:0] trial, input logic [6:0] offset);
+        logic signed [8:0] value;
+        value = 9'sd2 * $signed({2'b00, offset}) - $signed({2'b00, trial});
+        if (value < 0)
+            mirrored = 7'd0;
+        else if (value > 9'sd127)
+            mirrored = 7'd127;
+        else
+            mirrored = value[6:0];
+    endfunction
+
+    // UNSTABLE CODES
+    // A code whose pole lies outside the unit circle would run the loop away for the whole
+    // measurement. The sample just before each step is checked against +-(|t0| + 48 mV), and a
+    // code that leaves it unsettled at more than half of the checks of a block of periods is
+    // abandoned and counted as a pole too high. Noise alone trips a check at about 2% of them.
+    logic       settle_phase;
+    logic       unsettled;
+    logic       unstable;
+    logic [6:0] unsettled_count;
+    logic [4:0] block_period;
+    logic [6:0] settle_threshold;
+    logic [6:0] offset_magnitude;
+    logic [7:0] settle_sum;
+
+    assign settle_phase     = (half_phase == 5'(HALF - 1));
+    assign offset_magnitude = offset_result[6] ? offset_result - 7'd64 : 7'd64 - offset_result;
+    assign settle_sum       = 8'd64 + 8'(offset_magnitude) + 8'(SETTLE_MARGIN);
+    assign settle_threshold = settle_sum > 8'd127 ? 7'd127 : settle_sum[6:0];
+    assign unsettled        = (state == STEPPING) && settle_phase && (mon_high || mon_low);
+
+    logic [6:0] step_threshold;
+
+    always_comb begin
+        if (settle_phase)
+            step_threshold = settle_threshold;
+        else if (half_phase == first_phase)
+            step_threshold = down_half ? mirrored(first_trial, offset_result) : first_trial;
+        else
+            step_threshold = down_half ? mirrored(second_trial, offset_result) : second_trial;
+
+        if (state == OFFSET)
+            threshold = offset_trial ^ 7'h40;
+        else
+            threshold = step_threshold ^ 7'h40;
+    end
+
+    logic vote;
+
+    assign vote       = down_half ? !mon_high : mon_high;
+    assign delay_step = (state == STEPPING) && !down_half;
+
+    // SEARCH STATE
+    typedef enum logic [1:0] {
+        LOW,      // z below the accepted range
+        INSIDE,
+        HIGH
+    } class_t;
+
+    logic       tracking_end;               // 1 while trimming the tracking end
+    logic       tried_middle;
+    logic       have_previous;
+    class_t     previous_class;
+    logic [4:0] previous_code;
+    logic signed [7:0] previous_first, previous_second;
+    logic [4:0] tracking_found;
+
+    // MEASURED SAMPLES
+    logic signed [7:0] first_sample, second_sample;
+    logic signed [13:0] scaled_second, limit_low, limit_high;
+    class_t     measured_class;
+    logic       valid;
+    logic       negative;                   // the pole is below zero
+    logic       small_first;
+    logic       previous_negative;
+
+    assign first_sample  = $signed({1'b0, first_result})  - $signed({1'b0, offset_result});
+    assign second_sample = $signed({1'b0, second_result}) - $signed({1'b0, offset_result});
+    assign scaled_second = 14'sd20 * second_sample;
+    assign limit_low     = 14'sd11 * first_sample;
+    assign limit_high    = 14'sd14 * first_sample;
+    assign valid         = (first_sample > 8'sd2);
+    assign negative      = (first_sample < 0) != (second_sample < 0);
+    assign small_first   = (first_sample >= -8'sd1) && (first_sample <= 8'sd1);
+
+    class_t class_now;
+
+    always_comb begin
+        if (unstable)
+            class_now = HIGH;
+        else
+            class_now = measured_class;
+    end
+
+    always_comb begin
+        if (scaled_second < limit_low)
+            measured_class = LOW;
+        else if (scaled_second > limit_high)
+            measured_class = HIGH;
+        else
+            measured_class = INSIDE;
+    end
+
+    // |z| of this code below that of the previous one, cross-multiplied
+    logic signed [15:0] second_wide, first_wide, previous_second_wide, previous_first_wide;
+    logic signed [15:0] magnitude_now, magnitude_previous;
+    logic               nearer_now;
+
+    assign second_wide          = 16'(second_sample);
+    assign first_wide           = 16'(first_sample);
+    assign previous_second_wide = 16'(previous_second);
+    assign previous_first_wide  = 16'(previous_first);
+    assign magnitude_now        = (second_wide < 0 ? -second_wide : second_wide)
+                                  * (previous_first_wide < 0 ? -previous_first_wide : previous_first_wide);
+    assign magnitude_previous   = (previous_second_wide < 0 ? -previous_second_wide : previous_second_wide)
+                                  * (first_wide < 0 ? -first_wide : first_wide);
+    assign nearer_now           = magnitude_now <= magnitude_previous;
+
+    // NEAREST THE TARGET
+    // A code inside the range is compared with its neighbour on the side of z = 0.62, and the
+    // nearer of the two is kept. Distances are |100 s3 - 62 s2|, cross-multiplied by s2.
+    logic       refining;
+    logic [4:0] found_code;
+    logic signed [7:0] found_first, found_second;
+    logic       below_target;
+    logic [5:0] neighbour;
+    logic signed [17:0] distance_now, distance_found;
+    logic signed [27:0] weighted_now, weighted_found;
+    logic       nearer_target;
+
+    assign distance_now   = 18'sd100 * second_sample - 18'sd62 * first_sample;
+    assign distance_found = 18'sd100 * found_second - 18'sd62 * found_first;
+    assign below_target   = distance_now < 0;
+    assign neighbour      = below_target ? 6'(code) + 6'd1 : 6'(code) - 6'd1;
+    assign weighted_now   = 28'(distance_now < 0 ? -distance_now : distance_now) * 28'(found_first);
+    assign weighted_found = 28'(distance_found < 0 ? -distance_found : distance_found) * 28'(first_sample);
+    assign nearer_target  = weighted_now < weighted_found;
+
+    // STEP HELPERS
+    function automatic logic [5:0] moved(input logic [4:0] base, input logic up, input logic [1:0] size);
+        moved = up ? 6'(base) + 6'(size) : 6'(base) - 6'(size);
+    endfunction
+
+    logic [5:0] next_code;
+    logic       up_direction;
+
+    // Tracking end: a low pole needs more gain, so a higher code. Acquisition end: a positive
+    // pole needs a lower code.
+    assign up_direction = tracking_end ? (class_now == LOW) : negative;
+    assign next_code    = moved(code, up_direction, 2'd2);
+
+    // CONTROL
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            offset_result  <= '0;
+            first_result   <= '0;
+            second_result  <= '0;
+            bit_index      <= '0;
+            step_count     <= '0;
+            offset_votes   <= '0;
+            first_votes    <= '0;
+            second_votes   <= '0;
+            phase          <= '0;
+            late           <= 1'b0;
+            unstable       <= 1'b0;
+            unsettled_count <= '0;
+            block_period   <= '0;
+            tracking_end   <= 1'b1;
+            tried_middle   <= 1'b0;
+            have_previous  <= 1'b0;
+            previous_class <= INSIDE;
+            previous_code  <= '0;
+            previous_first <= '0;
+            previous_second <= '0;
+            previous_negative <= 1'b0;
+            tracking_found <= '0;
+            refining       <= 1'b0;
+            found_code     <= '0;
+            found_first    <= '0;
+            found_second   <= '0;
+            code           <= '0;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+            write_enable   <= 1'b0;
+            write_tracking <= 1'b0;
+            write_code     <= '0;
+        end else begin
+            done         <= 1'b0;
+            write_enable <= 1'b0;
+
+            if (!enable) begin
+                state <= IDLE;
+            end else begin
+                case (state)
+                    IDLE:
+                        if (start) begin
+                            code          <= reset_tracking;
+                            tracking_end  <= 1'b1;
+                            tried_middle  <= 1'b0;
+                            have_previous <= 1'b0;
+                            refining      <= 1'b0;
+                            late          <= 1'b0;
+                            fail          <= 1'b0;
+                            unstable      <= 1'b0;
+                            offset_result <= '0;
+                            bit_index     <= 3'd6;
+                            step_count    <= '0;
+                            offset_votes  <= '0;
+                            state         <= OFFSET;
+                        end
+
+                    // Threshold at lock, one sample a cycle with no step
+                    OFFSET: begin
+                        if (mon_high) offset_votes <= offset_votes + 10'd1;
+                        if (step_count == 10'(STEPS - 1)) begin
+                            if (offset_votes + 10'(mon_high) > 10'(STEPS / 2))
+                                offset_result <= offset_trial;
+                            offset_votes <= '0;
+                            step_count   <= '0;
+                            if (bit_index == 0) begin
+                                first_result  <= '0;
+                                second_result <= '0;
+                                first_votes   <= '0;
+                                second_votes  <= '0;
+                                bit_index     <= 3'd6;
+                                phase         <= '0;
+                                unsettled_count <= '0;
+                                block_period  <= '0;
+                                state         <= STEPPING;
+                            end else begin
+                                bit_index <= bit_index - 3'd1;
+                            end
+                        end else begin
+                            step_count <= step_count + 10'd1;
+                        end
+                    end
+
+                    // Repeated steps, both samples decided from the same steps
+                    STEPPING: begin
+                        if (half_phase == first_phase && vote)        first_votes  <= first_votes + 10'd1;
+                        if (half_phase == first_phase + 5'd1 && vote) second_votes <= second_votes + 10'd1;
+                        if (phase == 5'(2 * HALF - 1))
+                            block_period <= (block_period == 5'(BLOCK - 1)) ? 5'd0 : block_period + 5'd1;
+
+                        if (phase == 5'(2 * HALF - 1) && block_period == 5'(BLOCK - 1))
+                            unsettled_count <= '0;
+                        else if (unsettled)
+                            unsettled_count <= unsettled_count + 7'd1;
+
+                        if (phase == 5'(2 * HALF - 1) && block_period == 5'(BLOCK - 1)
+                            && unsettled_count + 7'(unsettled) > 7'(BLOCK)) begin
+                            unstable   <= 1'b1;
+                            step_count <= '0;
+                            state      <= EVALUATE;
+                        end else if (phase == 5'(2 * HALF - 1)) begin
+                            phase <= '0;
+                            if (step_count == 10'(STEPS / 2 - 1)) begin
+                                if (first_votes > 10'(STEPS / 2))  first_result  <= first_trial;
+                                if (second_votes > 10'(STEPS / 2)) second_result <= second_trial;
+                                first_votes  <= '0;
+                                second_votes <= '0;
+                                step_count   <= '0;
+                                if (bit_index == 0)
+                                    state <= EVALUATE;
+                                else
+                                    bit_index <= bit_index - 3'd1;
+                            end else begin
+                                step_count <= step_count + 10'd1;
+                            end
+                        end else begin
+                            phase <= phase + 5'd1;
+                        end
+                    end
+
+                    EVALUATE: begin
+                        first_votes  <= '0;
+                        second_votes <= '0;
+                        bit_index    <= 3'd6;
+                        phase        <= '0;
+
+                        unsettled_count <= '0;
+                        block_period    <= '0;
+                        unstable        <= 1'b0;
+
+                        // A railed second sample is measured again one sample later
+                        if (first_result == 7'd127 && !late && !unstable) begin
+                            late          <= 1'b1;
+                            first_result  <= '0;
+                            second_result <= '0;
+                            state         <= STEPPING;
+                        end else begin
+                            late          <= 1'b0;
+                            first_result  <= '0;
+                            second_result <= '0;
+
+                            if (tracking_end && refining) begin
+                                // The neighbour replaces the code found only if it is nearer 0.62
+                                tracking_found <= (valid && !unstable && class_now == INSIDE && nearer_target)
+                                                  ? code : found_code;
+                                refining       <= 1'b0;
+                                tracking_end   <= 1'b0;
+                                have_previous  <= 1'b0;
+                                code           <= reset_acquisition;
+                                state          <= STEPPING;
+                            end else if (tracking_end) begin
+                                if (!valid && !unstable) begin
+                                    fail  <= 1'b1;
+                                    done  <= 1'b1;
+                                    state <= IDLE;
+                                end else if (class_now == INSIDE && !neighbour[5]) begin
+                                    found_code   <= code;
+                                    found_first  <= first_sample;
+                                    found_second <= second_sample;
+                                    refining     <= 1'b1;
+                                    code         <= neighbour[4:0];
+                                    state        <= STEPPING;
+                                end else if (class_now == INSIDE) begin
+                                    tracking_found <= code;
+                                    tracking_end   <= 1'b0;
+                                    have_previous  <= 1'b0;
+                                    code           <= reset_acquisition;
+                                    state          <= STEPPING;
+                                end else if (have_previous && previous_class != class_now) begin
+                                    // Stepped across the range: try the code between once
+                                    if (tried_middle) begin
+                                        fail  <= 1'b1;
+                                        done  <= 1'b1;
+                                        state <= IDLE;
+                                    end else begin
+                                        tried_middle <= 1'b1;
+                                        code         <= 5'((6'(code) + 6'(previous_code)) >> 1);
+                                        state        <= STEPPING;
+                                    end
+                                end else if (tried_middle || next_code[5]) begin
+                                    fail  <= 1'b1;
+                                    done  <= 1'b1;
+                                    state <= IDLE;
+                                end else begin
+                                    have_previous  <= 1'b1;
+                                    previous_class <= class_now;
+                                    previous_code  <= code;
+                                    code           <= next_code[4:0];
+                                    state          <= STEPPING;
+                                end
+                            end else begin
+                                // Acquisition end: nearest code to z = 0
+                                if (unstable) begin
+                                    code  <= have_previous ? previous_code : reset_acquisition;
+                                    state <= WRITE_TRACKING;
+                                end else if (second_sample == 0 || small_first) begin
+                                    state <= WRITE_TRACKING;
+                                end else if (have_previous && previous_negative != negative) begin
+                                    if (!nearer_now) code <= previous_code;
+                                    state <= WRITE_TRACKING;
+                                end else if (next_code[5]) begin
+                                    state <= WRITE_TRACKING;
+                                end else begin
+                                    have_previous     <= 1'b1;
+                                    previous_negative <= negative;
+                                    previous_code     <= code;
+                                    previous_first    <= first_sample;
+                                    previous_second   <= second_sample;
+                                    code              <= next_code[4:0];
+                                    state             <= STEPPING;
+                                end
+                            end
+                        end
+                    end
+
+                    WRITE_TRACKING: begin
+                        write_enable   <= 1'b1;
+                        write_tracking <= 1'b1;
+                        write_code     <= tracking_found;
+                        state          <= WRITE_ACQUISITION;
+                    end
+
+                    WRITE_ACQUISITION: begin
+                        write_enable   <= 1'b1;
+                        write_tracking <= 1'b0;
+                        write_code     <= code;
+                        done           <= 1'b1;
+                        state          <= IDLE;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    assign busy = (state != IDLE);
+
+endmodule

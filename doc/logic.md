@@ -1,0 +1,103 @@
+# Control logic
+
+The control logic is synthesisable SystemVerilog under rtl/, one module a file, clocked by the rising edge of REF_IN. Only the band counter runs on the divided clock. Its count crosses to the reference domain as Gray code through two flip-flops, so a sample taken during a change reads either the old or the new count. Every flip-flop has the asynchronous active-low reset, and synthesis must find no latch.
+
+| Module | Function |
+|---|---|
+| panhold_logic | top level, output multiplexing of the delay code and the monitor threshold |
+| sequencer | power-up, bias wait, band search, helper, hand-over, base trim, lock, calibration, EN and relock |
+| band_search | 4-step binary search over 64-cycle counts of the divided clock |
+| schedule | per-band table of acquisition and tracking codes, three-cycle ramp |
+| trim | per-band trim of both table ends from the measured pole |
+| monitor | lock, loss of lock, largest excursion, relock test, re-centring |
+| regs | register block, see the register map |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | REF_IN, 50 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| en | in | 1 | runs the synthesiser; low parks the sequencer |
+| div_clk | in | 1 | divided ring clock, band counter only |
+| sched_high, sched_low | in | 1 | schedule comparator pair |
+| mon_high, mon_low | in | 1 | monitor comparator pair against ±mon_threshold |
+| avg_high, avg_low | in | 1 | vavg beyond vmid ± 50 mV |
+| vint_high, vint_low | in | 1 | vint railed |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register bus |
+| reg_rdata | out | 8 | register read data |
+| lock, lol | out | 1 | lock and sticky loss of lock |
+| ring_en | out | 1 | ring, helper and output run |
+| band | out | 4 | ring band code |
+| divide_n | out | 5 | divider modulus |
+| vint_preset, hold_preset | out | 1 | presets of vint and of the hold nodes |
+| pump_en, sample_en, average_fast | out | 1 | helper pump, sampling path, fast averager |
+| gain_code | out | 5 | delay-line gain code |
+| delay_code | out | 4 | coarse delay code, 8 at rest and 10 while stepped |
+| base_trim | out | 3 | base-delay trim |
+| mon_threshold | out | 7 | signed monitor threshold, 2 mV a code |
+| recentre_up, recentre_down | out | 1 | one-cycle re-centring pulses |
+
+## Sequence
+
+A start powers the ring with vint and the hold nodes preset and waits 32 cycles for the bias. The band search then tries four bands. Each try waits 4 cycles and counts divided edges over 64 reference cycles with vint at the bottom of its range. A count below 64 means the band's bottom lies below the target, and the search keeps the fastest band that meets it. The helper runs for 150 cycles with the pump on, and the hand-over runs 30 cycles at the acquisition code with the sampler on, the pump off and the fast averager. The schedule then runs until the monitor sees 8 window samples inside. A channel change takes about 470 cycles (9.4 µs) in this way.
+
+The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
+
+The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up when avg_high was set in more than a quarter of the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay. The hand-over then runs again and lock is found anew, because a lock carried across the steps let a transient of the last step through as loss of lock at ss.
+
+## Trim
+
+Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 512 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second and third samples after each step are decided against their own thresholds, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. Each of the 7 decisions takes 512 steps, and a code takes 28 672 cycles (0.57 ms). We doubled the plan's 256 because the two-code step is 34 ps at tt rather than 60 ps, which leaves the third sample near 19 threshold codes. With 256 steps the ratio scattered by about 0.04 at the jitter budget, and one band at tt found no code in range although code 14 gives 0.63 in the model. When the second sample rails at the top of the threshold range, the code is measured again on the third and fourth samples.
+
+A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
+
+The tracking end starts at the band's entry and moves two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
+
+## Verification
+
+| Test | Command | What it shows |
+|---|---|---|
+| synthesis | make logic-synth | Yosys read_slang of every module, check -assert, no latch cell |
+| reset | make logic-reset | outputs known after reset with X on every data input |
+| unit tests | make test-logic | each module against a scripted stimulus, the harness against a stand-in plant |
+| logic bench | make logic-bench | the cases below, closed around the loop model |
+
+The logic bench runs the reset test and then these cases in one Icarus run:
+
+| Case | Corner | Pass condition |
+|---|---|---|
+| register_access | tt | reset values, read-back, every refused write flagged and changing nothing |
+| channel_changes | ss | each change locks within 10 µs in an allowed band |
+| band_edge_counts | ff | a bottom 0.8 counts above the target picks the slower band, 1.6 counts below picks the band itself |
+| enable_gap_with_temperature | tt | a plain EN gap restarts without a search, a gap that moves the band's bottom above the target searches and locks one band slower |
+| ratcheted_window | tt | with the excursion ratcheted above the window, every π/4 step still settles within 8 cycles |
+| jitter_and_slip | tt | 20 000 locked cycles at the 7 ps jitter budget without loss of lock, then loss of lock after a 3% frequency slip |
+| relock_count | tt, ss, ff | the relock count within one cycle of the count from the model's phase error |
+| calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
+| cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
+
+The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the run near 10 minutes, since each trimmed band costs about 150 000 to 200 000 cycles. A full calibration of N = 10 to 20 was not run on the bench.
+
+## Results
+
+We ran the bench on the model tables in the project (tt and ss), with the ff table that make params wrote but that is not in the project, and on the synthetic corners (make logic-bench-synthetic), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart.
+
+| Case | Model tables | Synthetic corners |
+|---|---|---|
+| register_access | pass | pass |
+| channel_changes | pass, 9.40 µs worst at ss | pass, 9.48 µs worst |
+| band_edge_counts | fail, no lock at ff (no ff table in the project) | pass |
+| enable_gap_with_temperature | pass | pass |
+| ratcheted_window | pass, 3 cycles, excursion 43 against a window of 38 | pass, 3 cycles, excursion 37 against 32 |
+| jitter_and_slip | pass | pass |
+| relock_count | fail at ff, no lock; tt 1 against 1, ss 2 against 2 | pass, 1 against 1 at every corner |
+| calibration_cannot_succeed | pass | pass |
+| cold_start | pass, step ratios 0.59 and 0.62 | fail, vavg −50 mV from vmid against ±50 mV |
+| failures | 2 | 1 |
+| reset_unknown_outputs | 0 | 0 |
+| run time | 471 s | 686 s |
+
+At ff the measured sample gain rises with the code, so γ is negative at every code and α is 2.8 at N = 15. The model then puts |z| between 1.7 and 7.6 at every code, and the loop cannot lock with any table. This is a fault of the sampling path at ff and not of the logic, and the ff cases stay failed until it is mended.
+
+The synthetic cold start takes longer because its tracking code lies six steps of two codes from the reset entry. Its miss is at the edge of the vavg limit. The base trim runs at the first lock, while the bench reads vavg over 100 cycles after the final lock of the calibration, with vavg on the slow averager. We have not found yet whether the slow settling or the trim's stopping rule sets it, and the case stays in as a miss.

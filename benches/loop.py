@@ -46,8 +46,8 @@ BANDS = 16
 FIRST_EDGE = 3e-9
 READ_AFTER = 5e-9
 SCAN_POINTS = 4
-SECANT_STEPS = 4
-LOCK_TOLERANCE_V = 2e-3
+SECANT_STEPS = 6
+LOCK_TOLERANCE_V = 5e-3  # 1.5 ps at 3.5 V/ns, about the repeatability of a close at 20 ps steps
 GUESS_SPAN = 60e-12
 TRIM_CODES = range(8)
 TRIM_START = 4
@@ -299,6 +299,8 @@ def lock_crossing(sample, target, period, guess=None, points=SCAN_POINTS, steps=
     if bracket is None:
         raise LoopError(f"no reference shift brackets the lock sample {target:.3f} V: {values}")
 
+    # Illinois steps: the end that stays twice running has its distance to the target halved.
+    kept = None
     for _ in range(steps):
         (left, v_left), (right, v_right) = bracket
         shift = left + (target - v_left) * (right - left) / (v_right - v_left)
@@ -306,10 +308,12 @@ def lock_crossing(sample, target, period, guess=None, points=SCAN_POINTS, steps=
         if abs(value - target) <= tolerance:
             slope = (v_right - v_left) / (right - left)
             return shift % period, value, slope
-        if value < target:
-            bracket[0] = (shift, value)
-        else:
-            bracket[1] = (shift, value)
+        moved = 0 if value < target else 1
+        bracket[moved] = (shift, value)
+        if kept == 1 - moved:
+            other, v_other = bracket[kept]
+            bracket[kept] = (other, target + (v_other - target) / 2)
+        kept = 1 - moved
     raise LoopError(f"the lock search ended {value - target:+.4f} V from the target after {steps} steps")
 
 

@@ -133,3 +133,13 @@ def test_best_trim_cancels_the_offset(offset, per_code, expected):
 def test_best_trim_needs_a_working_trim():
     with pytest.raises(loop.LoopError, match="does not move"):
         loop.best_trim(0.05, 4, 0.0)
+
+
+def test_lock_crossing_converges_on_a_bent_branch():
+    def bent(shift):
+        wrapped = (shift - 400e-12 + loop.T_OUT / 2) % loop.T_OUT - loop.T_OUT / 2
+        return float(np.clip(0.9 + 3e9 * wrapped + 4e18 * wrapped ** 2, 0.0, 1.8))
+
+    shift, value, _ = loop.lock_crossing(bent, 0.9, loop.T_OUT)
+    assert abs(value - 0.9) <= loop.LOCK_TOLERANCE_V
+    assert abs(shift - 400e-12) < 2e-12

@@ -28,6 +28,7 @@ STEP_PI2 = T_OUT / 4
 LAST = 10
 REF_EDGE_S = 100e-12
 REF_START_FALL = 0.5e-9
+RECORD_MARGIN = 0.5e-9
 REF_SOURCE_OHM = 50
 
 # PRESETS
@@ -203,7 +204,8 @@ def preset_vint(env, folder, band):
 
 # CLOSED LOOP
 def loop_deck(env, presets, edges, stop, closed):
-    """The whole loop. With closed false the gain code is held at 0 and only the holds are read."""
+    """The whole loop. With closed false the gain code is held at the tracking code, which the
+    schedule applies from reset, and only the holds are read."""
     vdd = float(env["SIGNOFF_VDD"])
     band_bits = " ".join(bits(presets["band"], 4))
     if closed:
@@ -212,7 +214,7 @@ def loop_deck(env, presets, edges, stop, closed):
 run
 wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)"""
     else:
-        codes = "\n".join(f"Rg{bit} g{bit} 0 1k" for bit in range(5))
+        codes = "\n".join(f"Rg{bit} g{bit} {level} 1k" for bit, level in enumerate(bits(TRACKING_CODE, 5)))
         control = """save v(hold1) v(hold2) v(p1)
 run
 let hold1_end = v(hold1)[length(v(hold1)) - 1]
@@ -333,9 +335,10 @@ def find_lock(env, folder, vdd, band, vint):
 
     At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
     the first sample, which the base delay's error offsets from v2 by S eps. The search runs on
-    the first sample, which depends on neither the gain pair nor the trim: with v1 at vavg the
-    second close sits at its base delay whatever the gain code. The base trim is then set as cold
-    start sets it, to bring v2 to v1, and the lock shift follows from the remaining offset.
+    the first sample, which depends on neither the gain pair nor the trim. With v1 at vavg the
+    second close sits at its base delay at the tracking code, which the schedule applies from
+    reset. The base trim is then set as cold start sets it, to bring v2 to v1, and the lock shift
+    follows from the remaining offset.
     """
     vmid = vdd / 2
     presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START}
@@ -475,7 +478,7 @@ def main():
     edges = reference_edges(FIRST_EDGE + lock["shift"], CYCLES_BEFORE + CYCLES_AFTER + cycles_locked, steps)
     build_logic(folder)
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF - REF_EDGE_S, closed=True))
+    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF + RECORD_MARGIN, closed=True))
     ngspice(deck, folder, 50)
     data = measure.read_wrdata(folder / "loop.dat", NAMES)
     figures, errors, codes = analyse(data, vdd, folder, cycles_locked)

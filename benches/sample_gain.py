@@ -71,6 +71,7 @@ PACE_LEAD = 1.0e-9      # pacing starts this long before the first close, after 
 PROBE_SPAN = 3.5e-9
 READ_MARGIN = 0.45e-9   # after the probe's latest close in the gain run
 CLOSE_MARGIN = 0.15e-9  # the same in the delay line runs
+CLOSE_WINDOW = 5.5e-9   # both closes fall within this of the reference edge, down to N = 10
 MAX_STEP = 0.5e-9
 SLOPE_RELTOL = 3e-4     # dt2/dv1 needs sub-picosecond closes, which the default 1e-3 misses
 
@@ -401,8 +402,8 @@ def one_crossing(data, name, level, direction, start, stop):
 def closes(data, edges, vdd):
     rows = []
     for edge in edges:
-        t1 = one_crossing(data, "clk1", vdd / 2, "fall", edge, edge + 4e-9)
-        t2 = one_crossing(data, "clk2", vdd / 2, "fall", t1, edge + 4e-9)
+        t1 = one_crossing(data, "clk1", vdd / 2, "fall", edge, edge + CLOSE_WINDOW)
+        t2 = one_crossing(data, "clk2", vdd / 2, "fall", t1, edge + CLOSE_WINDOW)
         rows.append({"edge": edge, "t1": t1, "t2": t2})
     return rows
 
@@ -588,9 +589,9 @@ CWB2 vavgb 0 100f
 .control
 set num_threads=1
 set numdgt=15
-save v(vavg) v(v1b)
+save v(vavg) v(xdl.v1a)
 run
-wrdata average.dat v(vavg) v(v1b)
+wrdata average.dat v(vavg) v(xdl.v1a)
 .endc
 .end
 """
@@ -745,9 +746,9 @@ def run_base(env, folder, vdd, channel, band, vint):
 def run_average(env, folder, vdd):
     fast = [0] * AVERAGE_CYCLES + [1] * AVERAGE_CYCLES
     edges = reference_edges(0.0, [0.0] * len(fast))
-    data = ngspice(folder, "average", average_deck(env, edges, fast), ["vavg", "v1b"])
+    data = ngspice(folder, "average", average_deck(env, edges, fast), ["vavg", "xdl.v1a"])
     before = [at(data, "vavg", edge - 1e-9) for edge in edges]
-    target = at(data, "v1b", edges[-1] - 1e-9)
+    target = at(data, "xdl.v1a", edges[-1] - 1e-9)
     # The first cycle of each mode is left out: fast switches while its sampling capacitor is reading.
     normal = time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
     quick = time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)

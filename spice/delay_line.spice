@@ -43,7 +43,7 @@ CW2 out VSS 2f $ wire estimate
 CW3 tail VSS 1f $ wire estimate
 .ends delay_line_follower
 
-.subckt delay_line_ramp start window th clk VDD VSS nbias pbias
+.subckt delay_line_ramp start window th clk trip VDD VSS nbias pbias
 * Both closes use this ramp and trip comparator, so their delays are common to clk1 and clk2.
 
 * START AND WINDOW
@@ -131,14 +131,14 @@ XL4B r4 l4b VDD VSS delay_line_load
 XL5 r5 l5 VDD VSS delay_line_load
 
 * BASE TRIM
-* A fixed 5.8 units on s1a put code 4 of the trim on r3 near the ring period at tt, so the trim reaches either side.
+* A fixed 9 units on s1a put the middle of the trim on r3 near the ring period at tt, so the trim reaches either side.
 XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 10 ps at 1 GHz
 XTS0 tm0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: off-capacitance counts in every code
 XTC1 r3 tm1 sky130_fd_pr__cap_mim_m3_1 W=1 L=2.15 $ 2 units
 XTS1 tm1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ R_on C under 5 ps
 XTC2 r3 tm2 sky130_fd_pr__cap_mim_m3_1 W=1 L=4.45 $ 4 units
 XTS2 tm2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ R_on C under 5 ps
-XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=6.5 $ 5.8 units
+XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=10.2 $ 9 units
 XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ always on, copies the trim switches
 
 * FIRST SAMPLE AND AVERAGE BUFFERS
@@ -238,17 +238,20 @@ XD4R1 d4a d4b VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ 31 units: code 16 one
 XD4R2 d4b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ other half
 
 * RAMPS AND TRIP COMPARATORS
-XK1 s1b t0 th0 clk1 VDD VSS nbias pbias delay_line_ramp
-XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
+XK1 s1b t0 th0 clk1 trip1 VDD VSS nbias pbias delay_line_ramp
+XK2 r6 w2 th clk2 trip2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
-* ph1 reads v1a while the reference is low, after both closes. ph2 shares onto vavg from the reference
-* edge until t0, three inverters after ph1 ends, so vavgb settles before either ramp starts.
+* ph1 reads v1a while the reference is low. ph2 shares onto vavg from about 0.3 ns after the second
+* close until the reference falls, after the schedule comparators have decided on their strobe.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
-XP0C rd2 VSS VSS VDD VDD rd3 sky130_fd_sc_hd__inv_1
-XP1 rr t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
-XP2 rd3 t0 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
+XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
+XPD0 trip1 VSS VSS VDD VDD td0 sky130_fd_sc_hd__inv_1 $ same load on both trips
+XPD1 trip2 VSS VSS VDD VDD td1 sky130_fd_sc_hd__inv_1
+XPD2 td1 VSS VSS VDD VDD td2 sky130_fd_sc_hd__inv_1
+XPD3 td2 VSS VSS VDD VDD td3 sky130_fd_sc_hd__inv_1
+XP2 rn td3 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
 XP1B ph1 VSS VSS VDD VDD ph1b sky130_fd_sc_hd__inv_1
 XP2B ph2 VSS VSS VDD VDD ph2b sky130_fd_sc_hd__inv_1
 XFB fast VSS VSS VDD VDD fastb sky130_fd_sc_hd__inv_1
@@ -260,11 +263,11 @@ XS1N v1a ph1 cs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 XS1P v1a ph1b cs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2N cs ph2 vavg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9 fF: time constant about 100 reference cycles
-XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 125 fF within the low phase
-XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
-XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles within ph2
-XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
+XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 $ 8 fF with the switch parasitics: time constant about 100 reference cycles
+XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 125 fF within a few ns
+XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
+XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts about 7 ns
+XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
 XCF cf VSS sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 $ 125 fF more in fast mode: about 8 cycles
 XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF
 CW10 cs VSS 1f $ wire estimate

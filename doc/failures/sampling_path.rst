@@ -123,6 +123,32 @@ First with unity-gain OTAs and then with native followers, ``v1b`` followed ``v1
 sampler's reset before each close and had not recovered at the second close (0.03 V short after
 0.73 ns). ``th`` carried the rest of that dip, which depends on the previous cycle, so the sampled
 gain came out at 0.4 to 0.6 of the DC gain above code 8 (85% to 1369% error). Pair B's gate kicks
-also lifted ``vavgb``, which now has 1 pF. The ``v1b`` sink is now steered to VDD while clk1 is
-high, so ``v1b`` holds the last sample through the reset, and pair B runs at 200 uA into 2.8 kOhm so
-that ``th`` settles in about 100 ps.
+also lifted the average's copy, which now has 1 pF.
+
+The fixes, in the order they were tried, each on a reduced run of the bench at codes 0, 8, 16, 24 and
+31 (sampled gamma as a share of the DC gamma at codes 8, 16, 24 and 31):
+
+- The follower sinks are steered to VDD while clk1 is high, so the copies hold the last sample
+  through the reset. Pair B runs at 200 uA into 2.8 kOhm. Still 0.30 to 0.57.
+- Pair B gets its own followers (``v1g``, ``vavgg``), so the 150 fF of StrongARM inputs on
+  ``v1b`` no longer slow it. 0.45, 0.80, 0.78 and 0.78.
+- The DAC switches move from between the resistor halves to ``gs1``. Between the halves, the
+  switch gate capacitance formed a 100 to 200 ps RC with the resistor in every branch of bits 0 to
+  3. 0.74, 0.88, 0.87 and 0.87.
+- The ``v1g`` follower is doubled (native W = 40 um, 600 uA sink). 0.72, 0.88, 0.88 and 0.83.
+
+The sampled gamma still falls about 12% short of the DC gamma, because ``v1g`` and ``th`` are not
+fully settled 0.7 ns after the first close at 1 GHz. With ``1 - gamma`` near 0.1 at the top codes,
+this is far outside the 20% of ``sample_gain_law``. The next step is a shorter trip delay (now
+290 ps), which moves the crossing later in the same period, or a held copy of ``v1`` that is taken
+once the first sample has settled.
+
+Averager share phase
+--------------------
+
+The first cut shared the sampling capacitors onto ``vavg`` from the reference edge until ``t0``. The
+coarse delay at code 8 leaves that phase only a few hundred picoseconds, so the 125 fF fast-mode
+capacitor moved ``vavg`` by about an eighth of what it should, and the base-delay bench measured time
+constants of 91 cycles normally and 32 cycles in fast mode. The share phase now runs from 0.3 ns
+after the second close until the reference falls, after the schedule comparators have decided on
+their strobe, and the fast-mode switches are twice as wide.

@@ -25,10 +25,9 @@ OFFSET_CODES = [0, 8, 16, 20, 24, 28, 31]
 S_EPS = 0.1             # v1 - vavg held by a base-delay error, V
 
 # RING OPERATING POINT
-# Band 1 runs at 1.000 GHz with these controls at tt. The replica stage is starved the same way.
-BAND = 1
-VINT = 0.95
+# The gain bench finds the band and vint for 1 GHz at its corner before the other runs.
 VFINE = 0.44
+OPERATING = {"band": 1, "vint": 0.95}
 
 # REPLICA EDGE
 # The pulse edges copy the ring's own p3 edges and the width sets p1's high time to the ring's.
@@ -188,7 +187,7 @@ def windows(edges, span, frequency, start=-PACE_BEFORE):
 # NETLIST PIECES
 def deck_head(env, title):
     vdd = float(env["SIGNOFF_VDD"])
-    bands = "\n".join(f"Vb{bit} b{bit} 0 {vdd * (BAND >> bit & 1)}" for bit in range(4))
+    bands = band_lines(OPERATING["band"], vdd)
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -196,7 +195,7 @@ def deck_head(env, title):
 * SUPPLY AND BIAS
 VDD VDD 0 {{vdd}}
 XBIAS nbias pbias vmid vwp vwn VDD 0 bias
-Vint vint 0 {VINT}
+Vint vint 0 {OPERATING["vint"]:.5f}
 Vfine vfine 0 {VFINE}
 {bands}
 """
@@ -709,7 +708,7 @@ def run_w0(env, folder, vdd, timing):
     return rows[:-len(DELAY_STEP_CODES)], code_step, widths
 
 
-def run_search(env, folder, vdd):
+def run_search(env, folder, vdd, targets):
     bands, vints = SEARCH_BANDS, SEARCH_VINTS
     data = ngspice(folder, "search", search_deck(env, bands, vints),
                    [f"p{band}_{index}" for band in bands for index in range(len(vints))])
@@ -721,7 +720,7 @@ def run_search(env, folder, vdd):
             if len(rises) < 3:
                 raise BenchError(f"band {band} at vint {vints[index]} V gave too few edges")
             periods[row, index] = (rises[-1] - rises[0]) / (len(rises) - 1)
-    return ring_settings(periods, bands, vints, [channel / T_REF for channel in BASE_CHANNELS])
+    return ring_settings(periods, bands, vints, targets)
 
 
 BASE_CHANNELS = (10, 15, 20)
@@ -863,6 +862,9 @@ def clock_widths(data, edges, vdd):
 
 
 def gain_bench(env, folder, vdd):
+    band, vint = run_search(env, folder, vdd, [1 / T_OUT])[0]
+    OPERATING.update(band=band, vint=vint)
+
     # Two ngspice runs at a time: the probe sets the phase, vavg and pacing of the later runs.
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe = pool.submit(run_probe, env, folder, vdd)
@@ -881,6 +883,8 @@ def gain_bench(env, folder, vdd):
         w0_rows, code_step, widths = w0.result()
         values, gamma, dvdtheta, predicted = figures(ring.result(), vavg, pairs, parts[0][1], slope_rows,
                                                      ramp_slope, trip_delay, w0_rows, offset.result())
+    values["band"] = band
+    values["vint_v"] = vint
     values["clk1_width_ps"] = widths[0] * 1e12
     values["clk2_width_ps"] = widths[1] * 1e12
     values["delay_code_step_ps"] = code_step * 1e12
@@ -894,7 +898,7 @@ def gain_bench(env, folder, vdd):
 
 def base_bench(env, folder, vdd):
     with ThreadPoolExecutor(max_workers=2) as pool:
-        search = pool.submit(run_search, env, folder, vdd)
+        search = pool.submit(run_search, env, folder, vdd, [channel / T_REF for channel in BASE_CHANNELS])
         average = pool.submit(run_average, env, folder, vdd)
         settings = search.result()
         bases = [pool.submit(run_base, env, folder, vdd, channel, band, vint)

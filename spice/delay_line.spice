@@ -132,7 +132,7 @@ XL5 r5 l5 VDD VSS delay_line_load
 
 * BASE TRIM
 * A fixed 9 units on s1a put the middle of the trim on r3 near the ring period at tt, so the trim reaches either side.
-XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 10 ps at 1 GHz
+XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 5 ps at 1 GHz
 XTS0 tm0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: off-capacitance counts in every code
 XTC1 r3 tm1 sky130_fd_pr__cap_mim_m3_1 W=1 L=2.15 $ 2 units
 XTS1 tm1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ R_on C under 5 ps
@@ -147,7 +147,7 @@ XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 * While clk1 is high the sampler resets v1 to 0 V. The v1 sinks are steered to VDD then, so v1g and
 * v1b hold the last sample through the reset instead of following it down.
 XF1I clk1 VSS VSS VDD VDD clk1b sky130_fd_sc_hd__inv_1
-XF1 VDD v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ v1 sees about 15 fF
+XF1 VDD v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide: about 3 mS at 600 uA
 XF1S fs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 600 uA: v1g settles within 0.5 ns of clk1 into 60 fF of pair B
 XF1A v1g clk1b fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink on while v1 holds
 XF1D VDD clk1 fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink to VDD while sampler 1 tracks
@@ -171,9 +171,9 @@ CW16 vavgg VSS 3f $ wire estimate
 
 * GAIN PAIR
 * th = th0 + g (v1g - vavgg), and the falling ramp meets a higher th earlier. At v1g = vavgg no current
-* flows in the degeneration, so th equals th0
-* at every code and the second close at v1 = vavg does not move with the code.
-XGB1 gx v1g gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1b leave the tails 0.9 V
+* flows in the degeneration, so th equals th0 at every code and the second close at v1 = vavg does
+* not move with the code.
+XGB1 gx v1g gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1g leave the tails about 0.9 V
 XGB2 th vavgg gs2 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B, average side
 XGT1 gs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
 XGT2 gs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
@@ -181,10 +181,10 @@ XRL1A VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ four in parallel: 2.5 
 XRL1B VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL1C VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL1D VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
-XRL2A VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
-XRL2B VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
-XRL2C VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
-XRL2D VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
+XRL2A VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
+XRL2B VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
+XRL2C VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
+XRL2D VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
 CW4 th VSS 2f $ wire estimate
 CW5 gx VSS 2f $ wire estimate
 CW6 gs1 VSS 2f $ wire estimate
@@ -219,21 +219,21 @@ XE1S gs1 g1 e1m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 XE1T e1m g4b e1a VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
 XE1R1 e1a e1b VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ coarse share of bit 1
 XE1R2 e1b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ other half
-XD2S gs1 g2 d2a VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on under 1% of the branch
+XD2S gs1 g2 d2a VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ width scaled with the branch conductance
 XD2R1 d2a d2b VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ 4 units
 XD2R2 d2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
 XE2S gs1 g2 e2m VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series: twice as wide
 XE2T e2m g4b e2a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ off while g4 is high
 XE2R1 e2a e2b VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ coarse share of bit 2
 XE2R2 e2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
-XD3S gs1 g3 d3a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ R_on under 1% of the branch
+XD3S gs1 g3 d3a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ width scaled with the branch conductance
 XD3R1 d3a d3b VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ 8 units
 XD3R2 d3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
 XE3S gs1 g3 e3m VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ two in series: twice as wide
 XE3T e3m g4b e3a VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ off while g4 is high
 XE3R1 e3a e3b VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ coarse share of bit 3
 XE3R2 e3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
-XD4S gs1 g4 d4a VSS sky130_fd_pr__nfet_03v3_nvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ R_on under 2% of the branch
+XD4S gs1 g4 d4a VSS sky130_fd_pr__nfet_03v3_nvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ width scaled with the branch conductance
 XD4R1 d4a d4b VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ 31 units: code 16 one fine step above code 15
 XD4R2 d4b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ other half
 

@@ -144,22 +144,26 @@ XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 * FIRST SAMPLE AND AVERAGE BUFFERS
 * Native followers keep their copies near the level of v1, where the StrongARM inputs and pair B work.
 * Pair B has its own pair (v1g, vavgg), so the comparator inputs on v1b and vavgb do not slow it.
-* While clk1 is high the sampler resets v1 to 0 V. The v1 sinks are steered to VDD then, so v1g and
-* v1b hold the last sample through the reset instead of following it down.
+* While clk1 is high the sampler resets v1 to 0 V. The v1 followers lose both their drain and their
+* sink then, so v1g and v1b hold the last sample through the reset and do not follow it.
 XF1I clk1 VSS VSS VDD VDD clk1b sky130_fd_sc_hd__inv_1
-XF1 VDD v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide: about 3 mS at 600 uA
+XF1W fd1 clk1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drain switch, 100 mV at the pull-up peak
+XF1 fd1 v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide: about 3 mS at 600 uA
 XF1S fs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 600 uA: v1g settles within 0.5 ns of clk1 into 60 fF of pair B
 XF1A v1g clk1b fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink on while v1 holds
 XF1D VDD clk1 fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink to VDD while sampler 1 tracks
-XF2 VDD vavg vavgg VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XF1
+XF2W fd2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ always on, matched to XF1W
+XF2 fd2 vavg vavgg VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XF1
 XF2S fs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XF1S
 XF2A vavgg VDD fs2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ always on, matched to XF1A
 XF2C vavgg VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: the follower sinks less than it sources, and pair B's gate kicks would lift vavgg
-XF3 VDD v1 v1b VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy for the comparators
+XF3W fd3 clk1 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drain switch
+XF3 fd3 v1 v1b VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy for the comparators
 XF3S fs3 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 300 uA into 150 fF of StrongARM inputs
 XF3A v1b clk1b fs3 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink on while v1 holds
 XF3D VDD clk1 fs3 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink to VDD while sampler 1 tracks
-XF4 VDD vavg vavgb VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XF3
+XF4W fd4 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matched to XF3W
+XF4 fd4 vavg vavgb VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XF3
 XF4S fs4 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to XF3S
 XF4A vavgb VDD fs4 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matched to XF3A
 XF4C vavgb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.5 pF takes the strobe kicks of the comparators
@@ -168,6 +172,10 @@ CW13 v1b VSS 3f $ wire estimate
 CW14 vavgb VSS 3f $ wire estimate
 CW15 v1g VSS 3f $ wire estimate
 CW16 vavgg VSS 3f $ wire estimate
+CW17 fd1 VSS 2f $ wire estimate
+CW18 fd2 VSS 2f $ wire estimate
+CW19 fd3 VSS 2f $ wire estimate
+CW20 fd4 VSS 2f $ wire estimate
 
 * GAIN PAIR
 * th = th0 + g (v1g - vavgg), and the falling ramp meets a higher th earlier. At v1g = vavgg no current

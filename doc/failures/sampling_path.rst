@@ -136,6 +136,10 @@ The fixes, in the order they were tried, each on a reduced run of the bench at c
   switch gate capacitance formed a 100 to 200 ps RC with the resistor in every branch of bits 0 to
   3. 0.74, 0.88, 0.87 and 0.87.
 - The ``v1g`` follower is doubled (native W = 40 um, 600 uA sink). 0.72, 0.88, 0.88 and 0.83.
+- With ``v1`` from a source, as in the W0 and DC-gain runs, the follower kept pulling ``v1g`` up while
+  its sink was steered away, so ``v1g`` came back from above at every close and ``th`` differed from
+  ``th0`` at ``v1 = vavg`` by a code-dependent amount. The followers on ``v1`` now also lose their
+  drain while clk1 is high, through a PMOS switch, and hold exactly.
 
 The sampled gamma still falls about 12% short of the DC gamma, because ``v1g`` and ``th`` are not
 fully settled 0.7 ns after the first close at 1 GHz. With ``1 - gamma`` near 0.1 at the top codes,

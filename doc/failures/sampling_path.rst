@@ -140,6 +140,10 @@ The fixes, in the order they were tried, each on a reduced run of the bench at c
   its sink was steered away, so ``v1g`` came back from above at every close and ``th`` differed from
   ``th0`` at ``v1 = vavg`` by a code-dependent amount. The followers on ``v1`` now also lose their
   drain while clk1 is high, through a PMOS switch, and hold exactly.
+- Those switch gates loaded clk1 with about 70 fF. On the NOR2_2 of the first cut, clk1 then rose
+  over 1 ns and never reached VDD, and sampler 1's gain fell to 0.03 V/rad. Both closes now come
+  from a NOR2_4, and clk2 carries dummy gates of the same size, so both sampler clocks keep the same
+  edges.
 
 The sampled gamma still falls about 12% short of the DC gamma, because ``v1g`` and ``th`` are not
 fully settled 0.7 ns after the first close at 1 GHz. With ``1 - gamma`` near 0.1 at the top codes,

@@ -716,7 +716,7 @@ def run_search(env, folder, vdd, targets):
     for row, band in enumerate(bands):
         for index in range(len(vints)):
             rises = measure.crossings(data["time"], data[f"p{band}_{index}"], vdd / 2, "rise")
-            rises = rises[rises > SEARCH_STOP / 3]
+            rises = rises[rises > SEARCH_START]
             if len(rises) < 3:
                 raise BenchError(f"band {band} at vint {vints[index]} V gave too few edges")
             periods[row, index] = (rises[-1] - rises[0]) / (len(rises) - 1)
@@ -724,12 +724,13 @@ def run_search(env, folder, vdd, targets):
 
 
 BASE_CHANNELS = (10, 15, 20)
-BASE_WARM_UP = 2
+BASE_WARM_UP = 4
 BASE_REF = 12e-9        # shorter reference period: the base runs hold the step at 20 ps for the ring
 RING_TOLERANCE = 0.02
 SEARCH_BANDS = (0, 7, 15)
 SEARCH_VINTS = (0.6, 0.95, 1.3)
-SEARCH_STOP = 15e-9
+SEARCH_START = 5e-9
+SEARCH_STOP = 25e-9
 
 
 def run_base(env, folder, vdd, channel, band, vint):

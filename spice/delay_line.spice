@@ -131,14 +131,15 @@ XL4B r4 l4b VDD VSS delay_line_load
 XL5 r5 l5 VDD VSS delay_line_load
 
 * BASE TRIM
-* A fixed 9 units on s1a put the middle of the trim on r3 near the ring period at tt, so the trim reaches either side.
+* A fixed 15 units on s1a put the middle of the trim on r3 near the ring period at N = 15 at tt, so the
+* trim reaches either side.
 XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 5 ps at 1 GHz
 XTS0 tm0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: off-capacitance counts in every code
 XTC1 r3 tm1 sky130_fd_pr__cap_mim_m3_1 W=1 L=2.15 $ 2 units
 XTS1 tm1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ R_on C under 5 ps
 XTC2 r3 tm2 sky130_fd_pr__cap_mim_m3_1 W=1 L=4.45 $ 4 units
 XTS2 tm2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ R_on C under 5 ps
-XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=10.2 $ 9 units
+XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=17.1 $ 15 units
 XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ always on, copies the trim switches
 
 * FIRST SAMPLE AND AVERAGE BUFFERS

@@ -764,7 +764,7 @@ def gamma_table(slope_rows, s1):
     return -s1 * (t2[0::2] - t2[1::2]) / (2 * DV1)
 
 
-def gamma_steps(gamma, low=0.55, high=0.85):
+def gamma_steps(gamma, low=0.62, high=0.80):
     """Largest step between neighbouring codes whose gamma lies in [low, high], and the number of
     codes that fall below their neighbour."""
     gamma = np.asarray(gamma, dtype=float)

@@ -153,7 +153,7 @@ def test_gamma_steps_near_tracking():
 @pytest.mark.parametrize("order", [1, -1])
 def test_gamma_steps_counts_falls(order):
     gamma = np.array([0.5, 0.6, 0.58, 0.7, 0.72, 0.8])[::order]
-    step, down = sample_gain.gamma_steps(gamma)
+    step, down = sample_gain.gamma_steps(gamma, 0.55, 0.85)
     assert step == pytest.approx(0.12)
     assert down == (1 if order == 1 else 4)
 

@@ -160,3 +160,23 @@ capacitor moved ``vavg`` by about an eighth of what it should, and the base-dela
 constants of 91 cycles normally and 32 cycles in fast mode. The share phase now runs from 0.3 ns
 after the second close until the reference falls, after the schedule comparators have decided on
 their strobe, and the fast-mode switches are twice as wide.
+
+State of the second cut
+-----------------------
+
+The figures below are from the bench at tt with the ring of the low-Vt redesign (``sample_gain`` and
+``base_delay``). They are not met, and both ``sample_gain`` rows stay on the pending list.
+
+- Sampler 2's gain came out at 1.36 V/rad against 0.54 V/rad for sampler 1 in the last run, after the
+  clock NOR was changed, where the reduced runs before had 0.59 and 0.53 V/rad. This is not
+  explained yet.
+- The W0 run alternates ``vavg`` between ``vmid - 50 mV`` and ``vmid + 50 mV`` every cycle, with
+  ``v1 = vavg``. Because ``v1g`` now holds the previous cycle through clk1, it has to move 100 mV
+  after every first close, and the second close spread 35 ps (low level) and 55 ps (high level) over
+  the codes. The same incomplete settling of ``v1g`` and ``th`` within 0.7 ns at 1 GHz is what keeps
+  the sampled gamma about 12% below the DC gamma.
+- The second close's base delay runs about 3% of the period longer than the ring, so one trim code
+  cannot hold it within 30 ps at both N = 10 and N = 20 (52 ps worst at tt, 48 ps at ff, before the
+  fixed offset on ``s1a`` was raised to 15 units). The load of the shared fine-bias copy and the
+  node swing of the running ring are the suspects.
+- The averager meets both time constants (94 and 7.5 cycles at tt, 99 and 7.7 cycles at ff).

@@ -25,10 +25,9 @@ OFFSET_CODES = [0, 8, 16, 20, 24, 28, 31]
 S_EPS = 0.1             # v1 - vavg held by a base-delay error, V
 
 # RING OPERATING POINT
-# Band 1 runs at 1.000 GHz with these controls at tt. The replica stage is starved the same way.
-BAND = 1
-VINT = 0.95
+# The gain bench finds the band and vint for 1 GHz at its corner before the other runs.
 VFINE = 0.44
+OPERATING = {"band": 1, "vint": 0.95}
 
 # REPLICA EDGE
 # The pulse edges copy the ring's own p3 edges and the width sets p1's high time to the ring's.
@@ -71,6 +70,7 @@ PACE_LEAD = 1.0e-9      # pacing starts this long before the first close, after 
 PROBE_SPAN = 3.5e-9
 READ_MARGIN = 0.45e-9   # after the probe's latest close in the gain run
 CLOSE_MARGIN = 0.15e-9  # the same in the delay line runs
+CLOSE_WINDOW = 5.5e-9   # both closes fall within this of the reference edge, down to N = 10
 MAX_STEP = 0.5e-9
 SLOPE_RELTOL = 3e-4     # dt2/dv1 needs sub-picosecond closes, which the default 1e-3 misses
 
@@ -187,7 +187,7 @@ def windows(edges, span, frequency, start=-PACE_BEFORE):
 # NETLIST PIECES
 def deck_head(env, title):
     vdd = float(env["SIGNOFF_VDD"])
-    bands = "\n".join(f"Vb{bit} b{bit} 0 {vdd * (BAND >> bit & 1)}" for bit in range(4))
+    bands = band_lines(OPERATING["band"], vdd)
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -195,7 +195,7 @@ def deck_head(env, title):
 * SUPPLY AND BIAS
 VDD VDD 0 {{vdd}}
 XBIAS nbias pbias vmid vwp vwn VDD 0 bias
-Vint vint 0 {VINT}
+Vint vint 0 {OPERATING["vint"]:.5f}
 Vfine vfine 0 {VFINE}
 {bands}
 """
@@ -401,8 +401,8 @@ def one_crossing(data, name, level, direction, start, stop):
 def closes(data, edges, vdd):
     rows = []
     for edge in edges:
-        t1 = one_crossing(data, "clk1", vdd / 2, "fall", edge, edge + 4e-9)
-        t2 = one_crossing(data, "clk2", vdd / 2, "fall", t1, edge + 4e-9)
+        t1 = one_crossing(data, "clk1", vdd / 2, "fall", edge, edge + CLOSE_WINDOW)
+        t2 = one_crossing(data, "clk2", vdd / 2, "fall", t1, edge + CLOSE_WINDOW)
         rows.append({"edge": edge, "t1": t1, "t2": t2})
     return rows
 
@@ -588,9 +588,9 @@ CWB2 vavgb 0 100f
 .control
 set num_threads=1
 set numdgt=15
-save v(vavg) v(v1b)
+save v(vavg) v(xdl.v1a)
 run
-wrdata average.dat v(vavg) v(v1b)
+wrdata average.dat v(vavg) v(xdl.v1a)
 .endc
 .end
 """
@@ -708,7 +708,7 @@ def run_w0(env, folder, vdd, timing):
     return rows[:-len(DELAY_STEP_CODES)], code_step, widths
 
 
-def run_search(env, folder, vdd):
+def run_search(env, folder, vdd, targets):
     bands, vints = SEARCH_BANDS, SEARCH_VINTS
     data = ngspice(folder, "search", search_deck(env, bands, vints),
                    [f"p{band}_{index}" for band in bands for index in range(len(vints))])
@@ -716,20 +716,21 @@ def run_search(env, folder, vdd):
     for row, band in enumerate(bands):
         for index in range(len(vints)):
             rises = measure.crossings(data["time"], data[f"p{band}_{index}"], vdd / 2, "rise")
-            rises = rises[rises > SEARCH_STOP / 3]
+            rises = rises[rises > SEARCH_START]
             if len(rises) < 3:
                 raise BenchError(f"band {band} at vint {vints[index]} V gave too few edges")
             periods[row, index] = (rises[-1] - rises[0]) / (len(rises) - 1)
-    return ring_settings(periods, bands, vints, [channel / T_REF for channel in BASE_CHANNELS])
+    return ring_settings(periods, bands, vints, targets)
 
 
 BASE_CHANNELS = (10, 15, 20)
-BASE_WARM_UP = 2
+BASE_WARM_UP = 4
 BASE_REF = 12e-9        # shorter reference period: the base runs hold the step at 20 ps for the ring
 RING_TOLERANCE = 0.02
 SEARCH_BANDS = (0, 7, 15)
 SEARCH_VINTS = (0.6, 0.95, 1.3)
-SEARCH_STOP = 15e-9
+SEARCH_START = 5e-9
+SEARCH_STOP = 25e-9
 
 
 def run_base(env, folder, vdd, channel, band, vint):
@@ -745,9 +746,9 @@ def run_base(env, folder, vdd, channel, band, vint):
 def run_average(env, folder, vdd):
     fast = [0] * AVERAGE_CYCLES + [1] * AVERAGE_CYCLES
     edges = reference_edges(0.0, [0.0] * len(fast))
-    data = ngspice(folder, "average", average_deck(env, edges, fast), ["vavg", "v1b"])
+    data = ngspice(folder, "average", average_deck(env, edges, fast), ["vavg", "xdl.v1a"])
     before = [at(data, "vavg", edge - 1e-9) for edge in edges]
-    target = at(data, "v1b", edges[-1] - 1e-9)
+    target = at(data, "xdl.v1a", edges[-1] - 1e-9)
     # The first cycle of each mode is left out: fast switches while its sampling capacitor is reading.
     normal = time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
     quick = time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)
@@ -763,7 +764,7 @@ def gamma_table(slope_rows, s1):
     return -s1 * (t2[0::2] - t2[1::2]) / (2 * DV1)
 
 
-def gamma_steps(gamma, low=0.55, high=0.85):
+def gamma_steps(gamma, low=0.62, high=0.80):
     """Largest step between neighbouring codes whose gamma lies in [low, high], and the number of
     codes that fall below their neighbour."""
     gamma = np.asarray(gamma, dtype=float)
@@ -862,6 +863,9 @@ def clock_widths(data, edges, vdd):
 
 
 def gain_bench(env, folder, vdd):
+    band, vint = run_search(env, folder, vdd, [1 / T_OUT])[0]
+    OPERATING.update(band=band, vint=vint)
+
     # Two ngspice runs at a time: the probe sets the phase, vavg and pacing of the later runs.
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe = pool.submit(run_probe, env, folder, vdd)
@@ -880,6 +884,8 @@ def gain_bench(env, folder, vdd):
         w0_rows, code_step, widths = w0.result()
         values, gamma, dvdtheta, predicted = figures(ring.result(), vavg, pairs, parts[0][1], slope_rows,
                                                      ramp_slope, trip_delay, w0_rows, offset.result())
+    values["band"] = band
+    values["vint_v"] = vint
     values["clk1_width_ps"] = widths[0] * 1e12
     values["clk2_width_ps"] = widths[1] * 1e12
     values["delay_code_step_ps"] = code_step * 1e12
@@ -893,7 +899,7 @@ def gain_bench(env, folder, vdd):
 
 def base_bench(env, folder, vdd):
     with ThreadPoolExecutor(max_workers=2) as pool:
-        search = pool.submit(run_search, env, folder, vdd)
+        search = pool.submit(run_search, env, folder, vdd, [channel / T_REF for channel in BASE_CHANNELS])
         average = pool.submit(run_average, env, folder, vdd)
         settings = search.result()
         bases = [pool.submit(run_base, env, folder, vdd, channel, band, vint)

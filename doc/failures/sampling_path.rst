@@ -123,6 +123,7 @@ First with unity-gain OTAs and then with native followers, ``v1b`` followed ``v1
 sampler's reset before each close and had not recovered at the second close (0.03 V short after
 0.73 ns). ``th`` carried the rest of that dip, which depends on the previous cycle, so the sampled
 gain came out at 0.4 to 0.6 of the DC gain above code 8 (85% to 1369% error). Pair B's gate kicks
+<<<<<<< HEAD
 also lifted ``vavgb``, which now has 1 pF. The ``v1b`` sink is now steered to VDD while clk1 is
 high, so ``v1b`` holds the last sample through the reset, and pair B runs at 200 uA into 2.8 kOhm so
 that ``th`` settles in about 100 ps.
@@ -140,3 +141,66 @@ and its dummies by 1.5 (NMOS 24 um, PMOS 72 um) brought ss only to 39.8 ps, beca
 junctions load the hold node and the gate drivers were left at their size, and it moved the
 linearity figure at ss from 1.6% to 12%. It was dropped. An lvt PMOS half would help most, but the kit's
 ``pfet_01v8_lvt`` needs L = 0.35 um. The row ``sampler_tracking`` stays open.
+=======
+also lifted the average's copy, which now has 1 pF.
+
+The fixes, in the order they were tried, each on a reduced run of the bench at codes 0, 8, 16, 24 and
+31 (sampled gamma as a share of the DC gamma at codes 8, 16, 24 and 31):
+
+- The follower sinks are steered to VDD while clk1 is high, so the copies hold the last sample
+  through the reset. Pair B runs at 200 uA into 2.8 kOhm. Still 0.30 to 0.57.
+- Pair B gets its own followers (``v1g``, ``vavgg``), so the 150 fF of StrongARM inputs on
+  ``v1b`` no longer slow it. 0.45, 0.80, 0.78 and 0.78.
+- The DAC switches move from between the resistor halves to ``gs1``. Between the halves, the
+  switch gate capacitance formed a 100 to 200 ps RC with the resistor in every branch of bits 0 to
+  3. 0.74, 0.88, 0.87 and 0.87.
+- The ``v1g`` follower is doubled (native W = 40 um, 600 uA sink). 0.72, 0.88, 0.88 and 0.83.
+- With ``v1`` from a source, as in the W0 and DC-gain runs, the follower kept pulling ``v1g`` up while
+  its sink was steered away, so ``v1g`` came back from above at every close and ``th`` differed from
+  ``th0`` at ``v1 = vavg`` by a code-dependent amount. The followers on ``v1`` now also lose their
+  drain while clk1 is high, through a PMOS switch, and hold exactly.
+- Those switch gates loaded clk1 with about 70 fF. On the NOR2_2 of the first cut, clk1 then rose
+  over 1 ns and never reached VDD, and sampler 1's gain fell to 0.03 V/rad. Both closes now come
+  from a NOR2_4, and clk2 carries dummy gates of the same size, so both sampler clocks keep the same
+  edges.
+
+The sampled gamma still falls about 12% short of the DC gamma, because ``v1g`` and ``th`` are not
+fully settled 0.7 ns after the first close at 1 GHz. With ``1 - gamma`` near 0.1 at the top codes,
+this is far outside the 20% of ``sample_gain_law``. The next step is a shorter trip delay (now
+290 ps), which moves the crossing later in the same period, or a held copy of ``v1`` that is taken
+once the first sample has settled.
+
+Averager share phase
+--------------------
+
+The first cut shared the sampling capacitors onto ``vavg`` from the reference edge until ``t0``. The
+coarse delay at code 8 leaves that phase only a few hundred picoseconds, so the 125 fF fast-mode
+capacitor moved ``vavg`` by about an eighth of what it should, and the base-delay bench measured time
+constants of 91 cycles normally and 32 cycles in fast mode. The share phase now runs from 0.3 ns
+after the second close until the reference falls, after the schedule comparators have decided on
+their strobe, and the fast-mode switches are twice as wide.
+
+State of the second cut
+-----------------------
+
+The figures below are from the bench at tt with the ring of the low-Vt redesign (``sample_gain`` and
+``base_delay``). They are not met, and both ``sample_gain`` rows stay on the pending list.
+
+- Sampler 2's gain came out at 1.36 V/rad against 0.54 V/rad for sampler 1 in the last run, after the
+  clock NOR was changed, where the reduced runs before had 0.59 and 0.53 V/rad. This is not
+  explained yet, and it takes the law to 1439% at that run. The same run failed the bench's own
+  check of the replica edge (6.61 V/ns against the ring's 5.88 V/ns, 10% allowed), because the
+  edge-train constants were set for the earlier ring, so the bench printed no figures. The figures
+  here were computed from that run's data with the check set to 20%.
+- Its DC gamma rises from 0.08 to 0.98 but falls at 6 codes, and the largest is below 1.
+- The W0 run alternates ``vavg`` between ``vmid - 50 mV`` and ``vmid + 50 mV`` every cycle, with
+  ``v1 = vavg``. Because ``v1g`` now holds the previous cycle through clk1, it has to move 100 mV
+  after every first close, and the second close spread 35 ps (low level) and 55 ps (high level) over
+  the codes. The same incomplete settling of ``v1g`` and ``th`` within 0.7 ns at 1 GHz is what keeps
+  the sampled gamma about 12% below the DC gamma.
+- The second close's base delay runs about 3% of the period longer than the ring, so one trim code
+  cannot hold it within 30 ps at both N = 10 and N = 20 (52 ps worst at tt, 48 ps at ff, before the
+  fixed offset on ``s1a`` was raised to 15 units). The load of the shared fine-bias copy and the
+  node swing of the running ring are the suspects.
+- The averager meets both time constants (94 and 7.5 cycles at tt, 99 and 7.7 cycles at ff).
+>>>>>>> h/sampling

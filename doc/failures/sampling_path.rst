@@ -123,25 +123,6 @@ First with unity-gain OTAs and then with native followers, ``v1b`` followed ``v1
 sampler's reset before each close and had not recovered at the second close (0.03 V short after
 0.73 ns). ``th`` carried the rest of that dip, which depends on the previous cycle, so the sampled
 gain came out at 0.4 to 0.6 of the DC gain above code 8 (85% to 1369% error). Pair B's gate kicks
-<<<<<<< HEAD
-also lifted ``vavgb``, which now has 1 pF. The ``v1b`` sink is now steered to VDD while clk1 is
-high, so ``v1b`` holds the last sample through the reset, and pair B runs at 200 uA into 2.8 kOhm so
-that ``th`` settles in about 100 ps.
-
-Track switch tracking time constant
------------------------------------
-
-The ``sampler`` bench read the hold node's lag at fixed levels of 0.48, 0.9 and 1.32 V. At ss the
-ramp did not reach 1.32 V before the close, so the bench failed there. The levels are now vmid and
-vmid +- 0.42 V, with vmid read as half the supply, and the windows close 1 ns after the ring edge.
-
-The lag is largest at vmid, where both halves of the gate have the least overdrive: 27.9 ps at tt and
-47.1 ps at ss, against 25 ps (31.4 ps at tt is the worst level, vmid + 0.42 V). Widening the switch
-and its dummies by 1.5 (NMOS 24 um, PMOS 72 um) brought ss only to 39.8 ps, because the added
-junctions load the hold node and the gate drivers were left at their size, and it moved the
-linearity figure at ss from 1.6% to 12%. It was dropped. An lvt PMOS half would help most, but the kit's
-``pfet_01v8_lvt`` needs L = 0.35 um. The row ``sampler_tracking`` stays open.
-=======
 also lifted the average's copy, which now has 1 pF.
 
 The fixes, in the order they were tried, each on a reduced run of the bench at codes 0, 8, 16, 24 and
@@ -203,4 +184,18 @@ The figures below are from the bench at tt with the ring of the low-Vt redesign 
   fixed offset on ``s1a`` was raised to 15 units). The load of the shared fine-bias copy and the
   node swing of the running ring are the suspects.
 - The averager meets both time constants (94 and 7.5 cycles at tt, 99 and 7.7 cycles at ff).
->>>>>>> h/sampling
+
+
+Track switch tracking time constant
+-----------------------------------
+
+The ``sampler`` bench read the hold node's lag at fixed levels of 0.48, 0.9 and 1.32 V. At ss the
+ramp did not reach 1.32 V before the close, so the bench failed there. The levels are now vmid and
+vmid +- 0.42 V, with vmid read as half the supply, and the windows close 1 ns after the ring edge.
+
+The lag is largest at vmid, where both halves of the gate have the least overdrive: 27.9 ps at tt and
+47.1 ps at ss, against 25 ps (31.4 ps at tt is the worst level, vmid + 0.42 V). Widening the switch
+and its dummies by 1.5 (NMOS 24 um, PMOS 72 um) brought ss only to 39.8 ps, because the added
+junctions load the hold node and the gate drivers were left at their size, and it moved the
+linearity figure at ss from 1.6% to 12%. It was dropped. An lvt PMOS half would help most, but the kit's
+``pfet_01v8_lvt`` needs L = 0.35 um. The row ``sampler_tracking`` stays open.

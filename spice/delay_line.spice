@@ -84,7 +84,7 @@ CW4 ob VSS 1f $ wire estimate
 CW5 tail VSS 1f $ wire estimate
 
 * WINDOW OUTPUT
-XO wn trip VSS VSS VDD VDD clk sky130_fd_sc_hd__nor2_2
+XO wn trip VSS VSS VDD VDD clk sky130_fd_sc_hd__nor2_4
 .ends delay_line_ramp
 
 .subckt delay_line ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD VSS
@@ -173,6 +173,9 @@ CW13 v1b VSS 3f $ wire estimate
 CW14 vavgb VSS 3f $ wire estimate
 CW15 v1g VSS 3f $ wire estimate
 CW16 vavgg VSS 3f $ wire estimate
+XC2W VDD clk2 VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ dummy: clk2 carries the same switch gates as clk1
+XC2N VSS clk2 VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ dummy: the sink steering gates on clk1
+XC2I clk2 VSS VSS VDD VDD clk2b sky130_fd_sc_hd__inv_1
 CW17 fd1 VSS 2f $ wire estimate
 CW18 fd2 VSS 2f $ wire estimate
 CW19 fd3 VSS 2f $ wire estimate

@@ -43,7 +43,7 @@ CW2 out VSS 2f $ wire estimate
 CW3 tail VSS 1f $ wire estimate
 .ends delay_line_follower
 
-.subckt delay_line_ramp start window th clk trip VDD VSS nbias pbias
+.subckt delay_line_ramp start window th clk VDD VSS nbias pbias
 * Both closes use this ramp and trip comparator, so their delays are common to clk1 and clk2.
 
 * START AND WINDOW
@@ -84,7 +84,7 @@ CW4 ob VSS 1f $ wire estimate
 CW5 tail VSS 1f $ wire estimate
 
 * WINDOW OUTPUT
-XO wn trip VSS VSS VDD VDD clk sky130_fd_sc_hd__nor2_4
+XO wn trip VSS VSS VDD VDD clk sky130_fd_sc_hd__nor2_2
 .ends delay_line_ramp
 
 .subckt delay_line ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD VSS
@@ -131,40 +131,35 @@ XL4B r4 l4b VDD VSS delay_line_load
 XL5 r5 l5 VDD VSS delay_line_load
 
 * BASE TRIM
-* A fixed 15 units on s1a put the middle of the trim on r3 near the ring period at N = 15 at tt, so the
-* trim reaches either side.
-XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 5 ps at 1 GHz
+* A fixed 5.8 units on s1a put code 4 of the trim on r3 near the ring period at tt, so the trim reaches either side.
+XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 10 ps at 1 GHz
 XTS0 tm0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: off-capacitance counts in every code
 XTC1 r3 tm1 sky130_fd_pr__cap_mim_m3_1 W=1 L=2.15 $ 2 units
 XTS1 tm1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ R_on C under 5 ps
 XTC2 r3 tm2 sky130_fd_pr__cap_mim_m3_1 W=1 L=4.45 $ 4 units
 XTS2 tm2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ R_on C under 5 ps
-XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=17.1 $ 15 units
+XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=6.5 $ 5.8 units
 XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ always on, copies the trim switches
 
 * FIRST SAMPLE AND AVERAGE BUFFERS
 * Native followers keep their copies near the level of v1, where the StrongARM inputs and pair B work.
 * Pair B has its own pair (v1g, vavgg), so the comparator inputs on v1b and vavgb do not slow it.
-* While clk1 is high the sampler resets v1 to 0 V. The v1 followers lose both their drain and their
-* sink then, so v1g and v1b hold the last sample through the reset and do not follow it.
+* While clk1 is high the sampler resets v1 to 0 V. The v1 sinks are steered to VDD then, so v1g and
+* v1b hold the last sample through the reset instead of following it down.
 XF1I clk1 VSS VSS VDD VDD clk1b sky130_fd_sc_hd__inv_1
-XF1W fd1 clk1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drain switch, 100 mV at the pull-up peak
-XF1 fd1 v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide: about 3 mS at 600 uA
+XF1 VDD v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ v1 sees about 15 fF
 XF1S fs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 600 uA: v1g settles within 0.5 ns of clk1 into 60 fF of pair B
 XF1A v1g clk1b fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink on while v1 holds
 XF1D VDD clk1 fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink to VDD while sampler 1 tracks
-XF2W fd2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ always on, matched to XF1W
-XF2 fd2 vavg vavgg VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XF1
+XF2 VDD vavg vavgg VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XF1
 XF2S fs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XF1S
 XF2A vavgg VDD fs2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ always on, matched to XF1A
 XF2C vavgg VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: the follower sinks less than it sources, and pair B's gate kicks would lift vavgg
-XF3W fd3 clk1 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drain switch
-XF3 fd3 v1 v1b VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy for the comparators
+XF3 VDD v1 v1b VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy for the comparators
 XF3S fs3 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 300 uA into 150 fF of StrongARM inputs
 XF3A v1b clk1b fs3 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink on while v1 holds
 XF3D VDD clk1 fs3 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink to VDD while sampler 1 tracks
-XF4W fd4 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matched to XF3W
-XF4 fd4 vavg vavgb VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XF3
+XF4 VDD vavg vavgb VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XF3
 XF4S fs4 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to XF3S
 XF4A vavgb VDD fs4 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matched to XF3A
 XF4C vavgb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.5 pF takes the strobe kicks of the comparators
@@ -173,19 +168,12 @@ CW13 v1b VSS 3f $ wire estimate
 CW14 vavgb VSS 3f $ wire estimate
 CW15 v1g VSS 3f $ wire estimate
 CW16 vavgg VSS 3f $ wire estimate
-XC2W VDD clk2 VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ dummy: clk2 carries the same switch gates as clk1
-XC2N VSS clk2 VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ dummy: the sink steering gates on clk1
-XC2I clk2 VSS VSS VDD VDD clk2b sky130_fd_sc_hd__inv_1
-CW17 fd1 VSS 2f $ wire estimate
-CW18 fd2 VSS 2f $ wire estimate
-CW19 fd3 VSS 2f $ wire estimate
-CW20 fd4 VSS 2f $ wire estimate
 
 * GAIN PAIR
 * th = th0 + g (v1g - vavgg), and the falling ramp meets a higher th earlier. At v1g = vavgg no current
-* flows in the degeneration, so th equals th0 at every code and the second close at v1 = vavg does
-* not move with the code.
-XGB1 gx v1g gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1g leave the tails about 0.9 V
+* flows in the degeneration, so th equals th0
+* at every code and the second close at v1 = vavg does not move with the code.
+XGB1 gx v1g gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1b leave the tails 0.9 V
 XGB2 th vavgg gs2 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B, average side
 XGT1 gs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
 XGT2 gs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
@@ -193,10 +181,10 @@ XRL1A VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ four in parallel: 2.5 
 XRL1B VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL1C VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL1D VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
-XRL2A VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
-XRL2B VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
-XRL2C VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
-XRL2D VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, first-sample side
+XRL2A VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
+XRL2B VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
+XRL2C VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
+XRL2D VDD gx VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load, average side
 CW4 th VSS 2f $ wire estimate
 CW5 gx VSS 2f $ wire estimate
 CW6 gs1 VSS 2f $ wire estimate
@@ -231,39 +219,36 @@ XE1S gs1 g1 e1m VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 XE1T e1m g4b e1a VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while g4 is high
 XE1R1 e1a e1b VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ coarse share of bit 1
 XE1R2 e1b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.1 $ other half
-XD2S gs1 g2 d2a VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ width scaled with the branch conductance
+XD2S gs1 g2 d2a VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ R_on under 1% of the branch
 XD2R1 d2a d2b VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ 4 units
 XD2R2 d2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
 XE2S gs1 g2 e2m VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series: twice as wide
 XE2T e2m g4b e2a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ off while g4 is high
 XE2R1 e2a e2b VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ coarse share of bit 2
 XE2R2 e2b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.55 $ other half
-XD3S gs1 g3 d3a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ width scaled with the branch conductance
+XD3S gs1 g3 d3a VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ R_on under 1% of the branch
 XD3R1 d3a d3b VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ 8 units
 XD3R2 d3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
 XE3S gs1 g3 e3m VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ two in series: twice as wide
 XE3T e3m g4b e3a VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ off while g4 is high
 XE3R1 e3a e3b VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ coarse share of bit 3
 XE3R2 e3b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.28 $ other half
-XD4S gs1 g4 d4a VSS sky130_fd_pr__nfet_03v3_nvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ width scaled with the branch conductance
+XD4S gs1 g4 d4a VSS sky130_fd_pr__nfet_03v3_nvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ R_on under 2% of the branch
 XD4R1 d4a d4b VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ 31 units: code 16 one fine step above code 15
 XD4R2 d4b gs2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=0.35 $ other half
 
 * RAMPS AND TRIP COMPARATORS
-XK1 s1b t0 th0 clk1 trip1 VDD VSS nbias pbias delay_line_ramp
-XK2 r6 w2 th clk2 trip2 VDD VSS nbias pbias delay_line_ramp
+XK1 s1b t0 th0 clk1 VDD VSS nbias pbias delay_line_ramp
+XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
-* ph1 reads v1a while the reference is low. ph2 shares onto vavg from about 0.3 ns after the second
-* close until the reference falls, after the schedule comparators have decided on their strobe.
+* ph1 reads v1a while the reference is low, after both closes. ph2 shares onto vavg from the reference
+* edge until t0, three inverters after ph1 ends, so vavgb settles before either ramp starts.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
-XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
-XPD0 trip1 VSS VSS VDD VDD td0 sky130_fd_sc_hd__inv_1 $ same load on both trips
-XPD1 trip2 VSS VSS VDD VDD td1 sky130_fd_sc_hd__inv_1
-XPD2 td1 VSS VSS VDD VDD td2 sky130_fd_sc_hd__inv_1
-XPD3 td2 VSS VSS VDD VDD td3 sky130_fd_sc_hd__inv_1
-XP2 rn td3 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
+XP0C rd2 VSS VSS VDD VDD rd3 sky130_fd_sc_hd__inv_1
+XP1 rr t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
+XP2 rd3 t0 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
 XP1B ph1 VSS VSS VDD VDD ph1b sky130_fd_sc_hd__inv_1
 XP2B ph2 VSS VSS VDD VDD ph2b sky130_fd_sc_hd__inv_1
 XFB fast VSS VSS VDD VDD fastb sky130_fd_sc_hd__inv_1
@@ -275,11 +260,11 @@ XS1N v1a ph1 cs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 XS1P v1a ph1b cs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2N cs ph2 vavg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 $ 8 fF with the switch parasitics: time constant about 100 reference cycles
-XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 125 fF within a few ns
-XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
-XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts about 7 ns
-XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
+XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9 fF: time constant about 100 reference cycles
+XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 125 fF within the low phase
+XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
+XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles within ph2
+XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
 XCF cf VSS sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 $ 125 fF more in fast mode: about 8 cycles
 XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF
 CW10 cs VSS 1f $ wire estimate

@@ -65,3 +65,22 @@ gave no count, so ``relock_count_error_cycles`` was not printed. The bench now w
 sequencer's LOCKED state, and prints the number of bands whose trim failed. The trim failures
 themselves come from gamma steps of about 0.075 a code near the tracking codes (0.02 in the plan),
 which move z by about 0.13 a code at alpha = 1.8.
+
+Missed second closes at ss
+--------------------------
+
+At ss (1.71 V, 125 °C) the first sampler holds about 0.55 V at the centre of its curve, near the
+bottom of pair B's range. In the sample-gain run, clk2 never fell in the cycle shifted 30 ps early
+for code 15 and for codes 17 to 31, and one cycle of the curve sweep also missed it. The bench first
+stopped on the missing crossing. It now leaves such a cycle out of the curve sweep (at least 15 of
+20 must remain), marks the code as having no close, and prints ``missed_closes`` and
+``codes_without_close`` (17 and 16 at ss). The model refuses to apply such a code, and the stability
+bound over every code is not printed at that corner.
+
+Gain table at ss
+----------------
+
+The measured gamma at ss is 0.75 at code 11, then 2.0, 1.87 and 1.86 at codes 12 to 14 and 0.95 at
+code 16. The reset table's ramp from code 10 to 16 passes code 12, so ``schedule_max_abs_z`` is 2.58,
+and trim kept code 16 as the tracking code in every band, where the bandwidth is 0.55 to 0.71 MHz
+(``model`` at ss, seeds 1 and 2). Both follow from the sampling path at ss, not from the model.

@@ -580,7 +580,12 @@ def main():
     print(f"injected_jitter_ps = {jitter_ps:g}")
     print("model: injected jitter is the plan's 7 ps budget, not an estimate", file=sys.stderr)
     started = time.monotonic()
-    runs = [run_logic(folder, folder / "params.json", seed, jitter_ps) for seed in SEEDS]
+    # A seed whose calibration fails ends the runs, because the next would fail the same way at twice the time.
+    runs = []
+    for seed in SEEDS:
+        runs.append(run_logic(folder, folder / "params.json", seed, jitter_ps))
+        if "error" in runs[-1]:
+            break
     print(f"logic_run_s = {time.monotonic() - started:.0f}")
     values, problems = logic_figures(params, runs)
     for name, value in values.items():

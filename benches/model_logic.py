@@ -25,7 +25,7 @@ CHANGE_CYCLES = 750          # 15 us after each channel write
 FINAL_CYCLES = 50            # the error's final value is its mean over these
 TOLERANCE = 0.05
 TRACE = bool(os.environ.get("MODEL_TRACE"))
-CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 4_000_000))
+CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 1_200_000))   # 2 to 3 times the calibration at tt
 RELOCK_CHANNELS = [20, 15, 10]
 RELOCK_WAIT = 4000
 

@@ -84,3 +84,14 @@ The measured gamma at ss is 0.75 at code 11, then 2.0, 1.87 and 1.86 at codes 12
 code 16. The reset table's ramp from code 10 to 16 passes code 12, so ``schedule_max_abs_z`` is 2.58,
 and trim kept code 16 as the tracking code in every band, where the bandwidth is 0.55 to 0.71 MHz
 (``model`` at ss, seeds 1 and 2). Both follow from the sampling path at ss, not from the model.
+
+No lock at ff
+-------------
+
+At ff (1.89 V, -40 °C) the measured sample gain rises with the gain code, so gamma is negative
+(-0.58 at code 10 and -1.0 at code 16), and alpha is 2.8 at 1 GHz. Every code then has a pole
+outside the unit circle (3.1 to 4.3 at N = 10, 15 and 20), and the second close comes 261 ps early
+(eps). In the first full run at ff, calibration at N = 10 had not locked after 700 000 cycles and
+would have run into the 4 million cycle limit, about 40 minutes for each seed. The limit is now
+1.2 million cycles (2 to 3 times a calibration at tt), and a seed whose calibration fails ends the
+logic runs, so the bench at ff finishes and prints its block figures with the reason for the rest.

@@ -101,8 +101,13 @@ with the model as its plant, once for each seed:
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 
-At tt on this machine the block measurements take 5 to 8 minutes, depending on the load from other
-runs, and each logic run about 4.5 minutes, most of it the calibration (about 0.4 to 0.6 million
-reference cycles at about 1700 cycles a second).
+Run times on this machine with other runs sharing it:
 
-A figure that any run could not give is left out and the reason is printed, so that its row fails.
+| Corner | Block measurements | Logic runs | Whole bench |
+|---|---|---|---|
+| tt | 7.5 min | 9.6 min, two seeds | 17 min |
+| ss | 8.0 min | 7.0 min, two seeds | 15 min |
+| ff | 9.8 min | 14.5 min, one seed whose calibration fails at the limit | 24 min |
+
+The block measurements took 5.3 min at tt on a quieter machine. A calibration at tt takes 0.4 to
+0.6 million reference cycles, at about 1700 cycles a second through the harness.

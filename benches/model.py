@@ -28,7 +28,7 @@ RING_LONG = 40e-9
 RING_SETTLE = 4e-9
 
 # SAMPLING PATH
-FIRST_EDGE = 1e-9
+FIRST_EDGE = 12e-9       # leaves room for the reference to fall once before its first edge
 PHASE_GUESS = -0.76e-9   # start of the sweep; it covers one output period, so any value serves
 EDGE_START = 0.5e-9
 EDGE_RISE = 160e-12
@@ -48,14 +48,14 @@ DELAY_CODE = 8
 DELAY_PROBE = [6, 7, 9, 10]   # the codes that trim and the relock test reach from code 8
 WARM_UP = 6
 GAIN_WARM_UP = 10
+TRIM_CODES = list(range(8))
+TRIM_CODE = 4            # base trim of the sweep and gain runs
 PACE_HZ = 7.31e9         # about 20 ps steps through each measured window
 PACE_SPAN = 3.5e-9
 
 # DESIGN VALUES
 # Figures of the plan that no block bench measures yet; the table marks them as design values.
 DESIGN = {
-    "average_cycles": 100,
-    "average_fast_cycles": 8,
     "pump_a": 20e-6,
     "filter_r": 20e3,
     "filter_c": 20e-12,
@@ -63,7 +63,6 @@ DESIGN = {
     "dead_zone_s": 1.3e-9,
     "pair_b_range_v": 0.45,
     "schedule_window_rad": 0.1,
-    "base_trim_step_s": 20e-12,
     "ring_tempco_per_k": -1.5e-3,
     "vint_leakage_a_hot": 20e-12,
     "vint_leakage_a": 2e-12,
@@ -244,7 +243,10 @@ def edge_train(edges, vdd):
 
 
 def reference_source(edges, vdd):
-    points = [(0.0, 0.0)]
+    fall = edges[0] - T_REF / 2
+    if fall < REF_EDGE:
+        raise BenchError("the first reference edge leaves no room for the reference to fall before it")
+    points = [(0.0, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
     for edge in edges:
         points += [(edge, 0.0), (edge + REF_EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + REF_EDGE, 0.0)]
     return pwl(points)
@@ -258,14 +260,19 @@ def level_source(levels, edges):
     return pwl(points)
 
 
-def code_sources(gain_codes, delay_codes, edges, vdd):
+def code_sources(edges, vdd, gain_codes=None, delay_codes=None, trim_codes=None, fast=None):
+    """Gain code, delay code, base trim and averager mode per cycle, each through its own resistor."""
+    count = len(edges)
+    columns = (("Vg", "g", 5, gain_codes or [0] * count), ("Vd", "d", 4, delay_codes or [DELAY_CODE] * count),
+               ("Vt", "trim", 3, trim_codes or [TRIM_CODE] * count), ("Vf", "fast", 1, fast or [0] * count))
     lines = []
-    for bit in range(5):
-        levels = [bits(code, 5, vdd)[bit] for code in gain_codes]
-        lines += [f"Vg{bit} gs{bit} 0 {level_source(levels, edges)}", f"Rg{bit} gs{bit} g{bit} {CODE_OHM}"]
-    for bit in range(4):
-        levels = [bits(code, 4, vdd)[bit] for code in delay_codes]
-        lines += [f"Vd{bit} ds{bit} 0 {level_source(levels, edges)}", f"Rd{bit} ds{bit} d{bit} {CODE_OHM}"]
+    for prefix, node, width, values in columns:
+        if len(values) != count:
+            raise BenchError(f"{node} codes for {len(values)} cycles where {count} were driven")
+        for bit in range(width):
+            name = f"{node}{bit}" if width > 1 else node
+            levels = [bits(value, width, vdd)[bit] for value in values]
+            lines += [f"{prefix}{bit} {name}s 0 {level_source(levels, edges)}", f"R{prefix}{bit} {name}s {name} {CODE_OHM}"]
     return "\n".join(lines)
 
 
@@ -279,12 +286,15 @@ def pacer(edges):
             f"Bpace pace 0 V = pwl(time, {table}) * sin({2 * math.pi * PACE_HZ:.6e} * time)\nCpace pace 0 1p")
 
 
-def path_run(env, folder, name, vdd, operating, edges, gain_codes, delay_codes, vavg, paced):
+def band_sources(band, vdd):
+    return "\n".join(f"Vb{bit} b{bit} 0 {level:g}" for bit, level in enumerate(bits(band, 4, vdd)))
+
+
+def path_run(env, folder, name, vdd, operating, edges, codes, vavg, paced):
     band, vint, vfine = operating
-    bands = "\n".join(f"Vb{bit} b{bit} 0 {level:g}" for bit, level in enumerate(bits(band, 4, vdd)))
-    text = fill("model_path.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}", BANDS=bands,
+    text = fill("model_path.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}", BANDS=band_sources(band, vdd),
                 EDGE_PWL=edge_train(edges, vdd), REF_PWL=reference_source(edges, vdd),
-                CODES=code_sources(gain_codes, delay_codes, edges, vdd), VAVG=f"{vavg:.5f}",
+                CODES=code_sources(edges, vdd, **codes), VAVG=f"{vavg:.5f}",
                 PACER=pacer(paced), STOP=f"{edges[-1] + 4e-9:.6e}", NAME=name)
     ngspice(folder, name, text)
     return measure.read_wrdata(folder / f"{name}.dat", ["v(p1)", "v(clk1)", "v(clk2)", "v(v1)", "v(h2)"])
@@ -341,14 +351,17 @@ def sampler_curve(offsets, values, vmid):
     return centre, wrapped[order], values[order]
 
 
-def sampling_path(env, folder, vdd, operating):
+def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     vmid = vdd / 2
 
-    # Transfer curves at code 0 over one output period, then the delay-code probe
-    offsets = [0.0] * WARM_UP + SWEEP + [0.0] * len(DELAY_PROBE)
-    delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + DELAY_PROBE
+    # Transfer curves at code 0 over one output period, then the delay-code probe and the base trims
+    probe = len(DELAY_PROBE) + len(TRIM_CODES)
+    offsets = [0.0] * WARM_UP + SWEEP + [0.0] * probe
+    delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + DELAY_PROBE + [DELAY_CODE] * len(TRIM_CODES)
+    trims = [TRIM_CODE] * (WARM_UP + len(SWEEP) + len(DELAY_PROBE)) + TRIM_CODES
     edges = [FIRST_EDGE + index * T_REF + PHASE_GUESS + offset for index, offset in enumerate(offsets)]
-    data = path_run(env, folder, "curve", vdd, operating, edges, [0] * len(edges), delays, vmid, edges[WARM_UP:])
+    data = path_run(env, folder, "curve", vdd, operating, edges, {"delay_codes": delays, "trim_codes": trims},
+                    vmid, edges[WARM_UP:])
     rows = closes(data, edges[WARM_UP:], vdd, skip_missing=True)
     missed = sum(row is None for row in rows)
     sweep = [row for row in rows[:len(SWEEP)] if row is not None]
@@ -357,13 +370,15 @@ def sampling_path(env, folder, vdd, operating):
     centre1, axis1, curve1 = sampler_curve([row["offset1"] for row in sweep], [row["v1"] for row in sweep], vmid)
     centre2, axis2, curve2 = sampler_curve([row["offset2"] for row in sweep], [row["v2"] for row in sweep], vmid)
     clk1 = float(np.mean([row["t1"] - row["edge"] for row in sweep]))
+    delay_rows = rows[len(SWEEP):len(SWEEP) + len(DELAY_PROBE)]
     delays = {DELAY_CODE: 0.0}
-    delays.update({code: row["t1"] - row["edge"] - clk1 for code, row in zip(DELAY_PROBE, rows[len(SWEEP):])})
+    delays.update({code: row["t1"] - row["edge"] - clk1 for code, row in zip(DELAY_PROBE, delay_rows)})
     delay_codes = sorted(delays)
     delay_step = (delays[DELAY_PROBE[-1]] - delays[DELAY_CODE]) / (DELAY_PROBE[-1] - DELAY_CODE)
     if not 2e-12 < delay_step < 100e-12:
         raise BenchError(f"delay code step {delay_step * 1e12:.1f} ps is not plausible")
     base = np.array([row["t2"] - row["t1"] for row in sweep])
+    trim = base_trim([row["t2"] - row["t1"] for row in rows[-len(TRIM_CODES):]], ring_period, centre2 - centre1)
 
     # Reference phase that centres the second close, and v1 there for vavg
     phases = np.array([row["edge"] - FIRST_EDGE - round((row["edge"] - FIRST_EDGE) / T_REF) * T_REF
@@ -372,46 +387,107 @@ def sampling_path(env, folder, vdd, operating):
     vavg = float(np.interp(centre_phase, phases, [row["v1"] for row in sweep]))
 
     # Sample gain per code, pairs of shifts about the centre
-    shifts = [0.0] * GAIN_WARM_UP + [shift for _ in range(model.CODES) for shift in (SHIFT, -SHIFT)]
-    codes = [0] * GAIN_WARM_UP + [code for code in range(model.CODES) for _ in (0, 1)]
+    measured = sorted(set(range(model.CODES) if codes is None else codes) | {0})
+    shifts = [0.0] * GAIN_WARM_UP + [shift for _ in measured for shift in (SHIFT, -SHIFT)]
+    codes = [0] * GAIN_WARM_UP + [code for code in measured for _ in (0, 1)]
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
-    data = path_run(env, folder, "gain", vdd, operating, edges, codes, [DELAY_CODE] * len(edges), vavg,
-                    edges[GAIN_WARM_UP:])
+    data = path_run(env, folder, "gain", vdd, operating, edges, {"gain_codes": codes}, vavg, edges[GAIN_WARM_UP:])
     pairs = closes(data, edges[GAIN_WARM_UP:], vdd, skip_missing=True)
-    gain = []
-    for high, low in zip(pairs[0::2], pairs[1::2]):
+    gain = [None] * model.CODES
+    for code, high, low in zip(measured, pairs[0::2], pairs[1::2]):
         if high is None or low is None:
-            gain.append(None)
             missed += 1
             continue
         dtheta = 2 * math.pi / T_OUT * ((high["edge"] - high["t1"] + high["offset1"])
                                         - (low["edge"] - low["t1"] + low["offset1"]))
         if abs(dtheta / (2 * math.pi / T_OUT * 2 * SHIFT) - 1) > 0.05:
             raise BenchError("a shifted pair did not sample the same replica edge")
-        gain.append((high["v2"] - low["v2"]) / dtheta)
+        gain[code] = (high["v2"] - low["v2"]) / dtheta
     if gain[0] is None:
         raise BenchError("code 0 gave no second close")
 
     return {
         "sampler_offset1_s": list(axis1), "sampler_v1": list(curve1),
         "sampler_offset2_s": list(axis2), "sampler_v2": list(curve2),
-        "sample_gain_v_rad": gain, "delay_step_s": delay_step, "clk1_delay_s": clk1,
+        "sample_gain_v_rad": gain, "gain_codes_measured": measured, "delay_step_s": delay_step, "clk1_delay_s": clk1,
         "delay_codes": delay_codes, "delay_code_s": [delays[code] for code in delay_codes],
         "base_delay_s": float(np.mean(base)), "base_delay_spread_s": float(np.ptp(base)),
-        "missed_closes": missed,
+        "missed_closes": missed, **trim,
     }
 
 
+def base_trim(delays, ring_period, lock_eps):
+    """Base delay per trim code, its mean step, and the code the cold start takes.
+
+    At lock v2 sits on vmid, and v1 sits there too where eps equals the offset of the second
+    sampler's centre from the first's, so the cold start's trim is the code nearest that eps.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (len(TRIM_CODES),) or not np.all(np.isfinite(delays)):
+        raise BenchError(f"base delay needs one finite value for each of the {len(TRIM_CODES)} trim codes")
+    steps = np.diff(delays)
+    if not np.all(steps > 0):
+        raise BenchError("the base delay does not grow with every trim code: "
+                         + ", ".join(f"{value * 1e12:.1f}" for value in delays) + " ps")
+    eps = delays - ring_period
+    code = int(np.argmin(np.abs(eps - lock_eps)))
+    return {"base_trim_s": delays.tolist(), "base_trim_step_s": float(np.mean(steps)), "base_trim_code": code,
+            "base_period_s": ring_period, "base_lock_eps_s": lock_eps}
+
+
+# AVERAGER
+AVERAGE_CYCLES = 12
+AVERAGE_STEP = 0.2       # v1 above vavg's starting value, set in model_average.sp
+
+
+def averager(env, folder, vdd, operating):
+    band, vint, vfine = operating
+    fast = [0] * AVERAGE_CYCLES + [1] * AVERAGE_CYCLES
+    edges = [FIRST_EDGE + index * T_REF for index in range(len(fast))]
+    ngspice(folder, "average", fill("model_average.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}",
+                                    BANDS=band_sources(band, vdd), REF_PWL=reference_source(edges, vdd),
+                                    CODES=code_sources(edges, vdd, fast=fast), STOP=f"{edges[-1] + T_REF:.6e}"))
+    data = measure.read_wrdata(folder / "average.dat", ["v(vavg)", "v(v1b)"])
+    before = [float(np.interp(edge - 1e-9, data["time"], data["v(vavg)"])) for edge in edges]
+    target = float(np.interp(edges[-1] - 1e-9, data["time"], data["v(v1b)"]))
+    # The first cycle of each mode is left out, because fast switches while its capacitor is reading.
+    normal = time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
+    quick = time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)
+    return {"average_cycles": normal, "average_fast_cycles": quick}
+
+
+def time_constant(before, after, target):
+    """Time constant in cycles from one value per cycle relaxing towards target."""
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.shape != after.shape or before.size < 2:
+        raise BenchError("the averager needs two or more cycles of before and after values")
+    distance = target - before
+    if np.any(np.abs(distance) < 1e-3):
+        raise BenchError("vavg starts too close to v1 to measure its time constant")
+    kept = (target - after) / distance
+    if not np.all((kept > 0) & (kept < 1)):
+        raise BenchError("vavg does not relax towards v1 in every cycle")
+    return float(-1 / np.mean(np.log(kept)))
+
+
 # PARAMETER TABLE
-def measure_blocks(env, folder):
-    """Every block figure the model takes, measured at this corner through the signoff header and netlist."""
+def measure_blocks(env, folder, codes=None):
+    """Every block figure the model takes, measured at this corner through the signoff header and netlist.
+
+    With codes given, the sample gain is measured at those codes and code 0 only, and every other
+    code is left without a gain, which the model refuses to apply.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     started = time.monotonic()
     hold = hold_buffer(env, folder, vdd)
     rings = ring(env, folder, vdd)
     band, vint, reached = operating_point(rings)
-    path = sampling_path(env, folder, vdd, (band, vint, rings["vfine_ref"]))
+    operating = (band, vint, rings["vfine_ref"])
+    period = 1 / float(np.interp(vint, VINT_GRID, rings["band_hz"][band]))
+    path = sampling_path(env, folder, vdd, operating, period, codes)
+    average = averager(env, folder, vdd, operating)
     elapsed = time.monotonic() - started
 
     params = {
@@ -423,11 +499,12 @@ def measure_blocks(env, folder):
     params.update(hold)
     params.update(rings)
     params.update(path)
+    params.update(average)
     params["schedule_window_v"] = DESIGN["schedule_window_rad"] * model.slope(params, 1) * T_OUT / (2 * math.pi)
     params["vint_leakage_a"] = DESIGN["vint_leakage_a_hot"] if temp > 85 else DESIGN["vint_leakage_a"]
     params["recentre_v"] = DESIGN["recentre_hz"] / max(rings["k_coarse_hz_v"])
-    for name in ("average_cycles", "average_fast_cycles", "pump_a", "filter_r", "filter_c", "filter_c_ripple",
-                 "dead_zone_s", "pair_b_range_v", "base_trim_step_s", "ring_tempco_per_k"):
+    for name in ("pump_a", "filter_r", "filter_c", "filter_c_ripple", "dead_zone_s", "pair_b_range_v",
+                 "ring_tempco_per_k"):
         params[name] = DESIGN[name]
     params["design_values"] = sorted(list(DESIGN) + ["schedule_window_v", "recentre_v"])
     return model.check(params)
@@ -440,7 +517,12 @@ def figures(params):
     values["a_sf"] = model.a_sf(params)
     values["k_sspd_v_rad"] = model.slope(params) / (2 * math.pi * 1e9)
     values["k_sspd1_v_rad"] = model.slope(params, 1) / (2 * math.pi * 1e9)
-    values["eps_ps"] = model.base_error(params, 4) * 1e12
+    values["eps_ps"] = model.base_error(params, params["base_trim_code"]) * 1e12
+    values["base_trim_code"] = params["base_trim_code"]
+    values["base_trim_step_ps"] = params["base_trim_step_s"] * 1e12
+    values["lock_eps_ps"] = params["base_lock_eps_s"] * 1e12
+    values["vavg_tau_cycles"] = params["average_cycles"]
+    values["vavg_tau_fast_cycles"] = params["average_fast_cycles"]
     values["delay_step_ps"] = params["delay_step_s"] * 1e12
     values["hold_tau_ps"] = params["hold_tau_s"] * 1e12
     values["missed_closes"] = params["missed_closes"]
@@ -461,12 +543,112 @@ def figures(params):
     return values
 
 
+# STEP AGAINST THE TRANSISTOR LOOP
+STEP_CYCLES = 10
+STEP_LAST = 10           # the loop bench's final mean is taken over its last 10 cycles
+STEP_N = 20              # the loop bench runs at 1.0 GHz
+PRESETS = ("band", "vint", "trim", "delay_code", "acquisition_code", "tracking_code", "v1", "v2", "step_rad",
+           "cycles_after")
+
+
+def step_presets(presets):
+    """The loop bench's presets, checked; integers where the circuit takes a code."""
+    if not isinstance(presets, dict):
+        raise BenchError("presets must be a dict")
+    missing = [name for name in PRESETS if name not in presets]
+    if missing:
+        raise BenchError(f"presets lack {', '.join(missing)}")
+    checked = {}
+    limits = {"band": 16, "trim": len(TRIM_CODES), "delay_code": 16, "acquisition_code": model.CODES,
+              "tracking_code": model.CODES}
+    for name, top in limits.items():
+        value = presets[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < top:
+            raise BenchError(f"preset {name} = {value!r} is not a code from 0 to {top - 1}")
+        checked[name] = int(value)
+    for name in ("vint", "v1", "v2", "step_rad"):
+        try:
+            checked[name] = float(presets[name])
+        except (TypeError, ValueError):
+            raise BenchError(f"preset {name} = {presets[name]!r} is not a number") from None
+        if not math.isfinite(checked[name]):
+            raise BenchError(f"preset {name} is not finite")
+    if checked["step_rad"] == 0:
+        raise BenchError("preset step_rad is zero")
+    cycles = presets["cycles_after"]
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < max(STEP_CYCLES, STEP_LAST):
+        raise BenchError(f"preset cycles_after = {cycles!r} must be a count of at least {max(STEP_CYCLES, STEP_LAST)}")
+    checked["cycles_after"] = int(cycles)
+    return checked
+
+
+def step_window(transistor_errors, step_index):
+    errors = np.asarray(transistor_errors, dtype=float)
+    if errors.ndim != 1:
+        raise BenchError("transistor errors must be one value a cycle")
+    if isinstance(step_index, bool) or not isinstance(step_index, (int, np.integer)) or step_index < 0:
+        raise BenchError(f"step index {step_index!r} is not a cycle")
+    window = errors[step_index:step_index + STEP_CYCLES]
+    if window.size != STEP_CYCLES:
+        raise BenchError(f"transistor errors hold {window.size} cycles from the step, {STEP_CYCLES} are needed")
+    if not np.all(np.isfinite(window)):
+        raise BenchError("a transistor error in the compared cycles is not finite")
+    return window
+
+
+def model_step(params, presets):
+    """Model errors over the cycles after the step, against their own final mean as the loop bench takes it."""
+    errors = model.step_response(params, presets["step_rad"], presets["cycles_after"], presets["acquisition_code"],
+                                 presets["tracking_code"], n=STEP_N, band=presets["band"], trim=presets["trim"],
+                                 delay_code=presets["delay_code"], held=(presets["v1"], presets["v2"]))
+    return errors - float(np.mean(errors[-STEP_LAST:]))
+
+
+def step_difference(transistor_window, model_errors, step_rad):
+    """Largest model-to-transistor difference over the compared cycles, in percent of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)[:STEP_CYCLES]
+    if model_errors.size != STEP_CYCLES or not np.all(np.isfinite(model_errors)):
+        raise BenchError(f"the model gave no {STEP_CYCLES} finite errors after the step")
+    return float(np.max(np.abs(model_errors - transistor_window)) / abs(step_rad) * 100)
+
+
+def schedule_codes(acquisition, tracking):
+    """Codes the schedule can apply after a step: both ends and the two ramp codes."""
+    third = int((tracking - acquisition) / 3)
+    two_thirds = int(2 * (tracking - acquisition) / 3)
+    return sorted({acquisition, tracking, acquisition + third, acquisition + two_thirds})
+
+
+def step_error_pct(env, folder, transistor_errors, step_index, presets):
+    """Model against the transistor loop over the 10 cycles from step_index, in percent of the step.
+
+    Measures only what the step needs at this corner (the sample gain at the schedule's codes)
+    and returns the percentage with the model's errors per cycle.
+    """
+    presets = step_presets(presets)
+    window = step_window(transistor_errors, step_index)
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not env.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    env = dict(env)
+    env.setdefault("SIGNOFF_TEMP", os.environ.get("SIGNOFF_TEMP", ""))
+    if not env["SIGNOFF_TEMP"]:
+        raise BenchError("environment lacks SIGNOFF_TEMP")
+    folder = Path(folder) / "model_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = measure_blocks(env, folder, schedule_codes(presets["acquisition_code"], presets["tracking_code"]))
+    (folder / "params.json").write_text(json.dumps(params, indent=1))
+    errors = model_step(params, presets)
+    return step_difference(window, errors, presets["step_rad"]), errors[:STEP_CYCLES]
+
+
 # LOGIC AGAINST THE MODEL
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
-SEEDS = [1, 2]
+SEEDS = [1, 2, 3]
 
 
-def run_logic(folder, params_path, seed, jitter_ps):
+def run_logic(folder, params_path, seed, jitter_ps, channels=()):
     """Runs panhold_logic in Icarus through the cocotb harness with the model as its plant."""
     missing = [name for name in RTL if not (ROOT / "rtl" / name).exists()]
     if missing or not (ROOT / "panhold" / "harness.py").exists():
@@ -486,10 +668,39 @@ def run_logic(folder, params_path, seed, jitter_ps):
                 results_xml=str(folder / f"logic_seed{seed}.xml"), seed=seed, log_file=folder / f"logic_seed{seed}.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
-                           "MODEL_RESULTS": str(results)})
+                           "MODEL_RESULTS": str(results), "MODEL_TRIM_CHANNELS": " ".join(map(str, channels))})
     if not results.exists():
         raise BenchError(f"the logic run with seed {seed} left no results; see {build}")
     return json.loads(results.read_text())
+
+
+def channel_bandwidths(params, run):
+    """Tracking bandwidth of each channel that a run trimmed or changed to, as (n, Hz or error text)."""
+    if "trims" in run:
+        visited = [(trim["n"], trim["band"], trim["tracking_code"]) for trim in run["trims"]]
+    else:
+        trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
+        visited = [(change["n"], change["band"], trimmed[change["band"]][1]) for change in run["channel_changes"]]
+    found = []
+    for n, band, code in visited:
+        try:
+            found.append((n, model.bandwidth(*model.coefficients(params, band, n, code))))
+        except model.ModelError as error:
+            found.append((n, f"N = {n}, band {band}: {error}"))
+    return found
+
+
+def worst_channels(params, run):
+    """Channels of the full run with the lowest and highest tracking bandwidth, and any whose trim failed."""
+    found = channel_bandwidths(params, run)
+    numbers = [(bandwidth, n) for n, bandwidth in found if not isinstance(bandwidth, str)]
+    chosen = {min(numbers)[1], max(numbers)[1]} if numbers else set()
+    flags = run.get("trim_failed", 0)
+    for change in run.get("channel_changes", []):
+        if flags >> change["band"] & 1 or len(chosen) == 0:
+            chosen.add(change["n"])
+            break
+    return sorted(chosen)
 
 
 def logic_figures(params, runs):
@@ -498,30 +709,39 @@ def logic_figures(params, runs):
     A figure that any run could not give is left out, so that its row fails rather than passing
     on the runs that did give it.
     """
-    bandwidths, changes, tables, relocks, trim_failures = [], [], [], [], []
+    bandwidths, changes, tables, relocks, trim_failures, edges, restarts = [], [], [], [], [], [], []
     problems, lost = [], set()
     for run in runs:
         if "error" in run:
             problems.append(f"seed {run['seed']}: {run['error']}")
-            lost.update(("bandwidth", "change", "relock"))
+            lost.update(("bandwidth", "change", "relock", "edge", "restart"))
             continue
+        for n, bandwidth in channel_bandwidths(params, run):
+            if isinstance(bandwidth, str):
+                problems.append(f"seed {run['seed']}: {bandwidth}")
+                lost.add("bandwidth")
+            else:
+                bandwidths.append(bandwidth)
+        if "trims" in run:
+            failed = 0
+            for trim in run["trims"]:
+                failed = max(failed, bin(trim["failed"]).count("1"))
+            if failed:
+                problems.append(f"seed {run['seed']}: trim failed in {failed} bands")
+            trim_failures.append(failed)
+            continue
+
         if run.get("unreachable"):
             problems.append(f"seed {run['seed']}: no band reaches N = {run['unreachable']}, so no change to them ran")
             lost.add("change")
         trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
         reset = {int(band): codes for band, codes in run["reset_table"].items()}
         for change in run["channel_changes"]:
-            band, n = change["band"], change["n"]
             if change["cycles"] is None:
-                problems.append(f"seed {run['seed']}: N = {n} did not settle within the record")
+                problems.append(f"seed {run['seed']}: N = {change['n']} did not settle within the record")
                 lost.add("change")
             else:
                 changes.append(change["cycles"] * T_REF * 1e6)
-            try:
-                bandwidths.append(model.bandwidth(*model.coefficients(params, band, n, trimmed[band][1])))
-            except model.ModelError as error:
-                problems.append(f"seed {run['seed']}: N = {n}, band {band}: {error}")
-                lost.add("bandwidth")
         failed = bin(run["trim_failed"]).count("1")
         if failed:
             problems.append(f"seed {run['seed']}: trim failed in {failed} bands (flags {run['trim_failed']:#06x})")
@@ -532,6 +752,22 @@ def logic_figures(params, runs):
             except model.ModelError as error:
                 problems.append(f"seed {run['seed']}: gain table: {error}")
                 lost.add("table")
+        for edge in run.get("band_edges", []):
+            if edge["cycles"] is None:
+                problems.append(f"seed {run['seed']}: no lock at the band edge N = {edge['n']}, {edge['shift_k']:+.1f} K")
+                lost.add("edge")
+            edges.append(int(edge["band"] != edge["expected"]))
+        if len({edge["band"] for edge in run.get("band_edges", [])}) < 2:
+            problems.append(f"seed {run['seed']}: the band edge did not give both band results")
+            lost.add("edge")
+        for restart in run.get("restarts", []):
+            if restart["lock_cycles"] is None or restart["settle_cycles"] is None:
+                problems.append(f"seed {run['seed']}: EN restart at N = {restart['n']} did not lock and settle")
+                lost.add("restart")
+            else:
+                restarts.append((restart["lock_cycles"] + restart["settle_cycles"]) * T_REF * 1e6)
+        if not run.get("restarts"):
+            lost.add("restart")
         for relock in run["relocks"]:
             if relock.get("model") is None or "register" not in relock:
                 problems.append(f"seed {run['seed']}: relock test at N = {relock['n']} gave no count")
@@ -553,6 +789,10 @@ def logic_figures(params, runs):
         values["relock_count_error_cycles"] = max(relocks)
     if trim_failures:
         values["trim_failed_bands"] = max(trim_failures)
+    if edges and "edge" not in lost:
+        values["band_edge_wrong_bands"] = sum(edges)
+    if restarts and "restart" not in lost:
+        values["en_restart_us"] = max(restarts)
     return values, problems
 
 
@@ -580,12 +820,15 @@ def main():
     print(f"injected_jitter_ps = {jitter_ps:g}")
     print("model: injected jitter is the plan's 7 ps budget, not an estimate", file=sys.stderr)
     started = time.monotonic()
-    # A seed whose calibration fails ends the runs, because the next would fail the same way at twice the time.
-    runs = []
-    for seed in SEEDS:
-        runs.append(run_logic(folder, folder / "params.json", seed, jitter_ps))
-        if "error" in runs[-1]:
-            break
+    # Seed 1 runs every case. Seeds 2 and 3 repeat the trim under their own jitter at the channels
+    # where seed 1 left the lowest and highest bandwidth. A seed 1 whose calibration fails ends the
+    # runs, because the others would fail the same way.
+    runs = [run_logic(folder, folder / "params.json", SEEDS[0], jitter_ps)]
+    if "error" not in runs[0]:
+        channels = worst_channels(params, runs[0])
+        print(f"model: seeds {', '.join(map(str, SEEDS[1:]))} trim at N = {channels}", file=sys.stderr)
+        for seed in SEEDS[1:]:
+            runs.append(run_logic(folder, folder / "params.json", seed, jitter_ps, channels))
     print(f"logic_run_s = {time.monotonic() - started:.0f}")
     values, problems = logic_figures(params, runs)
     for name, value in values.items():

@@ -28,6 +28,26 @@ TRACE = bool(os.environ.get("MODEL_TRACE"))
 CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 1_200_000))   # 2 to 3 times the calibration at tt
 RELOCK_CHANNELS = [20, 15, 10]
 RELOCK_WAIT = 4000
+EDGE_MARGIN = 0.01           # band bottom this far either side of the target at the band edge
+PARK_CYCLES = 100
+
+
+def band_edge(params):
+    """Reachable channel nearest a band bottom, that band, and the two ring temperature shifts that
+    put the bottom EDGE_MARGIN above and below the channel's frequency."""
+    bottoms = [row[0] for row in params["band_hz"]]
+    best = None
+    for n in model.N_RANGE:
+        if not model.reachable(params, n):
+            continue
+        for band, bottom in enumerate(bottoms):
+            distance = abs(n * model.F_REF / bottom - 1)
+            if best is None or distance < best[0]:
+                best = (distance, n, band, bottom)
+    _, n, band, bottom = best
+    tempco = params["ring_tempco_per_k"]
+    shifts = [((n * model.F_REF / bottom) * (1 + sign * EDGE_MARGIN) - 1) / tempco for sign in (1, -1)]
+    return n, band, shifts
 
 
 class Recorder:
@@ -138,11 +158,37 @@ async def model_runs(dut):
     await harness.start()
     dut.en.value = 1
 
-    # COLD START AND TRIM
-    # Calibration covers the channels the bands reach; one that no band reaches would search forever.
     reachable = [n for n in model.N_RANGE if model.reachable(params, n)]
     results["unreachable"] = [n for n in model.N_RANGE if n not in reachable]
     results["reset_table"] = await read_table(harness)
+
+    # TRIM ONLY
+    # A trim run calibrates one channel at a time, so each trims that channel's band and its neighbour.
+    channels = [int(n) for n in os.environ.get("MODEL_TRIM_CHANNELS", "").split()]
+    if channels:
+        results["trims"] = []
+        for n in channels:
+            await harness.write(CAL_FIRST, n)
+            await harness.write(CAL_LAST, n)
+            await harness.write(N, n)
+            await harness.write(CONTROL, CALIBRATE)
+            taken = await wait_locked(harness, CALIBRATE_LIMIT)
+            band = await harness.read(BAND)
+            table = await read_table(harness)
+            failed = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+            results["trims"].append({"n": n, "band": band, "cycles": taken, "tracking_code": table[band][1],
+                                     "failed": failed})
+            dut._log.info(f"trim at N = {n}: band {band}, {taken} cycles, tracking code {table[band][1]}")
+            if taken is None:
+                results["error"] = guard.error or f"no lock after calibrating N = {n} within {CALIBRATE_LIMIT} cycles"
+                break
+        results["seconds"] = time.perf_counter() - began
+        harness.stop()
+        write(results)
+        return
+
+    # COLD START AND TRIM
+    # Calibration covers the channels the bands reach; one that no band reaches would search forever.
     await harness.write(CAL_FIRST, reachable[0])
     await harness.write(CAL_LAST, reachable[-1])
     await harness.write(N, 15)
@@ -172,6 +218,43 @@ async def model_runs(dut):
         changes.append({"n": n, "band": band, "cycles": cycles})
         dut._log.info(f"N = {n}: band {band}, settled after {cycles} cycles")
     results["channel_changes"] = changes
+
+    # BAND EDGE
+    # The ring is moved by temperature so that the channel lies just above and then just below a
+    # band's bottom, and the band search must return each band in turn.
+    edge_n, edge_band, shifts = band_edge(params)
+    edges = []
+    for shift in shifts:
+        loop.set_temperature_shift(shift)
+        away = 15 if edge_n != 15 else 14
+        await harness.write(N, away)
+        await wait_locked(harness, RELOCK_WAIT)
+        await harness.write(N, edge_n)
+        taken = await wait_locked(harness, RELOCK_WAIT)
+        band = await harness.read(BAND)
+        expected = model.band_for(params, edge_n * model.F_REF, shift)
+        edges.append({"n": edge_n, "shift_k": shift, "band": band, "expected": expected, "cycles": taken})
+        dut._log.info(f"band edge at N = {edge_n}, {shift:+.1f} K: band {band}, expected {expected}, lock in {taken}")
+    loop.set_temperature_shift(0.0)
+    results["band_edges"] = edges
+
+    # EN RESTART
+    # EN falls and rises at the same N, so the sequencer restarts from its stored band with the
+    # measured eps on the second close.
+    restarts = []
+    for n in (edge_n, 15):
+        await harness.write(N, n)
+        await wait_locked(harness, RELOCK_WAIT)
+        dut.en.value = 0
+        await harness.cycles(PARK_CYCLES)
+        dut.en.value = 1
+        start = len(recorder.errors)
+        taken = await wait_locked(harness, RELOCK_WAIT)
+        await harness.cycles(CHANGE_CYCLES)
+        cycles = settle_cycles(recorder.errors[start:])
+        restarts.append({"n": n, "lock_cycles": taken, "settle_cycles": cycles, "band": await harness.read(BAND)})
+        dut._log.info(f"EN restart at N = {n}: locked after {taken} cycles, settled after {cycles}")
+    results["restarts"] = restarts
 
     # RELOCK TEST
     loop.jitter_s = jitter_ps * 1e-12

@@ -24,12 +24,8 @@ XRING vint vfine b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
 * SAMPLER INPUTS
 * p1 sees only each sampler's replica stage, copied here with its own load, because the rest of
 * the sampler behind it quadruples the run time and does not move the ring.
-XRP1 rep1 p1 VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XRN1 rep1 p1 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-CREP1 rep1 0 5f
-XRP2 rep2 p1 VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XRN2 rep2 p1 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-CREP2 rep2 0 5f
+XRP1 p1 rep1 VDD 0 delay_line_load
+XRP2 p1 rep2 VDD 0 delay_line_load
 XOB p2 clk_out clk_div VDD 0 out_buffer
 CLOAD clk_out 0 200f
 XDIV clk_div 0 0 VDD VDD div_in sky130_fd_sc_hd__inv_4

@@ -34,7 +34,8 @@ class ModelError(ValueError):
 REQUIRED = (
     "corner", "vdd", "vmid", "band_vint", "band_hz", "k_fine_hz_v", "vfine_ref", "hold_vin", "hold_vfine",
     "hold_tau_s", "delay_codes", "delay_code_s", "sampler_offset1_s", "sampler_v1", "sampler_offset2_s", "sampler_v2", "sample_gain_v_rad", "delay_step_s",
-    "clk1_delay_s", "base_delay_s", "pair_b_range_v", "schedule_window_v", "average_cycles",
+    "clk1_delay_s", "base_trim_s", "base_period_s", "base_trim_code", "pair_b_range_v", "schedule_window_v",
+    "average_cycles",
     "average_fast_cycles", "pump_a", "filter_r", "filter_c", "filter_c_ripple", "dead_zone_s",
     "vint_min", "vint_max", "vint_leakage_a", "recentre_v", "base_trim_step_s", "ring_tempco_per_k",
 )
@@ -124,7 +125,7 @@ def a_sf(params):
 
 def late_shares(params, frequency):
     """Shares of a cycle from the first close to the second (s1), and to the settled vfine (s)."""
-    first = (1 / frequency + base_error(params, 4)) / T_REF
+    first = (1 / frequency + base_error(params, params["base_trim_code"])) / T_REF
     return first, first + params["hold_tau_s"] / T_REF
 
 
@@ -138,8 +139,10 @@ def delay(params, code):
 
 
 def base_error(params, base_trim):
-    """eps, second close's base delay less one output period, at a base trim code."""
-    return params["base_delay_s"] - 1e-9 + (base_trim - 4) * params["base_trim_step_s"]
+    """eps, second close's base delay less the ring period it was measured on, at a base trim code."""
+    if not 0 <= base_trim < len(params["base_trim_s"]):
+        raise ModelError(f"base trim {base_trim} is outside the measured codes")
+    return params["base_trim_s"][base_trim] - params["base_period_s"]
 
 
 # The second close sees the ring after one output period on the previous vfine, and the new vfine
@@ -574,17 +577,23 @@ class Loop:
         }
 
     # LOCK PRESET
-    def preset_lock(self, n, band=None, code=0):
-        """Puts the loop at lock on channel n: vint for the target at vfine of vmid, hold nodes and vavg settled."""
+    def preset_lock(self, n, band=None, code=0, trim=None, delay_code=8, held=None):
+        """Puts the loop at lock on channel n: vint for the target at vfine of vmid, hold nodes and vavg settled.
+
+        held gives the starting v1 and v2 (vmid if None), which the settling cycles then move.
+        """
         frequency = n * F_REF
         band = band_for(self.params, frequency, self.temperature_shift) if band is None else band
         vint = solve_vint(self.params, band, frequency, self.temperature_shift)
         self.vint = self.vz = vint
-        self.v1 = self.v2 = self.vavg = self.vmid
-        self.vfine = self.follower(self.vmid)
+        v1, v2 = (self.vmid, self.vmid) if held is None else held
+        self.v1 = self.vavg = v1
+        self.v2 = v2
+        self.vfine = self.follower(v2)
         self.running = True
         self.up_since = self.down_since = None
-        controls = idle_controls(band, n, code)
+        trim = self.params["base_trim_code"] if trim is None else trim
+        controls = idle_controls(band, n, code, trim, delay_code)
 
         # Ring phase that puts the second close on vmid, then vavg settles on the fast and normal averages
         self.phase = self._lock_phase(controls, frequency)
@@ -601,11 +610,11 @@ class Loop:
         return (self.phase - self._phase_at(second - self.centre2)) % 1.0
 
 
-def idle_controls(band, n, code):
+def idle_controls(band, n, code, trim=4, delay_code=8):
     """Controls of a locked loop with the pump off, the sampler driving vfine and the monitor wide open."""
     return {
         "ring_en": 1, "band": band, "divide_n": n, "vint_preset": 0, "hold_preset": 0, "pump_en": 0,
-        "sample_en": 1, "average_fast": 0, "gain_code": code, "delay_code": 8, "base_trim": 4,
+        "sample_en": 1, "average_fast": 0, "gain_code": code, "delay_code": delay_code, "base_trim": trim,
         "mon_threshold": 63, "recentre_up": 0, "recentre_down": 0,
     }
 
@@ -629,7 +638,7 @@ def solve_vint(params, band, frequency, temperature_shift=0.0):
 
 # PHASE-STEP RESPONSE
 def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=20, band=None,
-                  jitter_ps=0.0, seed=1, window_v=None):
+                  jitter_ps=0.0, seed=1, window_v=None, trim=None, delay_code=8, held=None):
     """Phase error per reference cycle after the reference steps late by step_rad, from lock.
 
     Entry 0 is the first sample after the step. The schedule applies the acquisition code while
@@ -642,7 +651,7 @@ def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=2
         raise ModelError("gain codes must lie in 0 to 31")
     loop = Loop(params, seed=seed, jitter_ps=jitter_ps)
     window = params["schedule_window_v"] if window_v is None else window_v
-    controls = loop.preset_lock(n, band, tracking_code)
+    controls = loop.preset_lock(n, band, tracking_code, trim, delay_code, held)
     settled = loop.reference_edge(controls)["error_rad"]
 
     loop.shift_reference(step_rad / (2 * math.pi * n * F_REF))

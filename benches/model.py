@@ -425,14 +425,17 @@ def base_trim(delays, ring_period, lock_eps):
     delays = np.asarray(delays, dtype=float)
     if delays.shape != (len(TRIM_CODES),) or not np.all(np.isfinite(delays)):
         raise BenchError(f"base delay needs one finite value for each of the {len(TRIM_CODES)} trim codes")
-    steps = np.diff(delays)
-    if not np.all(steps > 0):
-        raise BenchError("the base delay does not grow with every trim code: "
+    # The trim is not binary-weighted in every bit, so the step is the slope of a line through all
+    # codes, and the codes that add no delay are counted rather than refused.
+    step = float(np.polyfit(TRIM_CODES, delays, 1)[0])
+    if step <= 0:
+        raise BenchError("the base delay does not grow with the trim code: "
                          + ", ".join(f"{value * 1e12:.1f}" for value in delays) + " ps")
     eps = delays - ring_period
     code = int(np.argmin(np.abs(eps - lock_eps)))
-    return {"base_trim_s": delays.tolist(), "base_trim_step_s": float(np.mean(steps)), "base_trim_code": code,
-            "base_period_s": ring_period, "base_lock_eps_s": lock_eps}
+    return {"base_trim_s": delays.tolist(), "base_trim_step_s": step, "base_trim_code": code,
+            "base_trim_steps_down": int(np.sum(np.diff(delays) <= 0)), "base_period_s": ring_period,
+            "base_lock_eps_s": lock_eps}
 
 
 # AVERAGER
@@ -521,6 +524,8 @@ def figures(params):
     values["base_trim_code"] = params["base_trim_code"]
     values["base_trim_step_ps"] = params["base_trim_step_s"] * 1e12
     values["lock_eps_ps"] = params["base_lock_eps_s"] * 1e12
+    values["base_trim_steps_down"] = params["base_trim_steps_down"]
+    values["base_trim_span_ps"] = (params["base_trim_s"][-1] - params["base_trim_s"][0]) * 1e12
     values["vavg_tau_cycles"] = params["average_cycles"]
     values["vavg_tau_fast_cycles"] = params["average_fast_cycles"]
     values["delay_step_ps"] = params["delay_step_s"] * 1e12
@@ -648,7 +653,7 @@ RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "m
 SEEDS = [1, 2, 3]
 
 
-def run_logic(folder, params_path, seed, jitter_ps, channels=()):
+def run_logic(folder, params_path, seed, jitter_ps, channel=None):
     """Runs panhold_logic in Icarus through the cocotb harness with the model as its plant."""
     missing = [name for name in RTL if not (ROOT / "rtl" / name).exists()]
     if missing or not (ROOT / "panhold" / "harness.py").exists():
@@ -661,14 +666,15 @@ def run_logic(folder, params_path, seed, jitter_ps, channels=()):
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
                  timescale=("1ps", "1ps"), always=False, log_file=folder / "logic_build.log")
-    results = folder / f"logic_seed{seed}.json"
+    name = f"logic_seed{seed}" if channel is None else f"logic_seed{seed}_n{channel}"
+    results = folder / f"{name}.json"
     results.unlink(missing_ok=True)
 
     runner.test(hdl_toplevel="panhold_logic", test_module="model_logic", test_dir=BENCHES, build_dir=build,
-                results_xml=str(folder / f"logic_seed{seed}.xml"), seed=seed, log_file=folder / f"logic_seed{seed}.log",
+                results_xml=str(folder / f"{name}.xml"), seed=seed, log_file=folder / f"{name}.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
-                           "MODEL_RESULTS": str(results), "MODEL_TRIM_CHANNELS": " ".join(map(str, channels))})
+                           "MODEL_RESULTS": str(results), "MODEL_TRIM_CHANNEL": "" if channel is None else str(channel)})
     if not results.exists():
         raise BenchError(f"the logic run with seed {seed} left no results; see {build}")
     return json.loads(results.read_text())
@@ -701,6 +707,16 @@ def worst_channels(params, run):
             chosen.add(change["n"])
             break
     return sorted(chosen)
+
+
+def merge_trims(seed, runs):
+    """One result for a seed from its single-channel trim runs."""
+    merged = {"seed": seed, "trims": []}
+    for run in runs:
+        merged["trims"] += run.get("trims", [])
+        if "error" in run:
+            merged["error"] = run["error"]
+    return merged
 
 
 def logic_figures(params, runs):
@@ -828,7 +844,8 @@ def main():
         channels = worst_channels(params, runs[0])
         print(f"model: seeds {', '.join(map(str, SEEDS[1:]))} trim at N = {channels}", file=sys.stderr)
         for seed in SEEDS[1:]:
-            runs.append(run_logic(folder, folder / "params.json", seed, jitter_ps, channels))
+            trims = [run_logic(folder, folder / "params.json", seed, jitter_ps, n) for n in channels]
+            runs.append(merge_trims(seed, trims))
     print(f"logic_run_s = {time.monotonic() - started:.0f}")
     values, problems = logic_figures(params, runs)
     for name, value in values.items():

@@ -163,25 +163,22 @@ async def model_runs(dut):
     results["reset_table"] = await read_table(harness)
 
     # TRIM ONLY
-    # A trim run calibrates one channel at a time, so each trims that channel's band and its neighbour.
-    channels = [int(n) for n in os.environ.get("MODEL_TRIM_CHANNELS", "").split()]
-    if channels:
-        results["trims"] = []
-        for n in channels:
-            await harness.write(CAL_FIRST, n)
-            await harness.write(CAL_LAST, n)
-            await harness.write(N, n)
-            await harness.write(CONTROL, CALIBRATE)
-            taken = await wait_locked(harness, CALIBRATE_LIMIT)
-            band = await harness.read(BAND)
-            table = await read_table(harness)
-            failed = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
-            results["trims"].append({"n": n, "band": band, "cycles": taken, "tracking_code": table[band][1],
-                                     "failed": failed})
-            dut._log.info(f"trim at N = {n}: band {band}, {taken} cycles, tracking code {table[band][1]}")
-            if taken is None:
-                results["error"] = guard.error or f"no lock after calibrating N = {n} within {CALIBRATE_LIMIT} cycles"
-                break
+    # A trim run is a cold start that calibrates one channel, which trims its band and the neighbour.
+    trim_channel = os.environ.get("MODEL_TRIM_CHANNEL")
+    if trim_channel:
+        n = int(trim_channel)
+        await harness.write(CAL_FIRST, n)
+        await harness.write(CAL_LAST, n)
+        await harness.write(N, n)
+        await harness.write(CONTROL, CALIBRATE)
+        taken = await wait_locked(harness, CALIBRATE_LIMIT)
+        band = await harness.read(BAND)
+        table = await read_table(harness)
+        failed = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+        results["trims"] = [{"n": n, "band": band, "cycles": taken, "tracking_code": table[band][1], "failed": failed}]
+        dut._log.info(f"trim at N = {n}: band {band}, {taken} cycles, tracking code {table[band][1]}")
+        if taken is None:
+            results["error"] = guard.error or f"no lock after calibrating N = {n} within {CALIBRATE_LIMIT} cycles"
         results["seconds"] = time.perf_counter() - began
         harness.stop()
         write(results)

@@ -131,11 +131,12 @@ def test_base_trim_takes_the_code_nearest_the_lock_eps():
     assert model.base_error({**table(), **found}, 3) == pytest.approx(-22e-12)
 
 
-def test_base_trim_refuses_a_trim_that_does_not_add_delay():
+def test_base_trim_counts_codes_that_add_no_delay():
     delays = [1e-9 + (code - 4) * 12e-12 for code in range(8)]
     delays[5] = delays[4]
+    assert bench.base_trim(delays, 1e-9, 0.0)["base_trim_steps_down"] == 1
     with pytest.raises(bench.BenchError):
-        bench.base_trim(delays, 1e-9, 0.0)
+        bench.base_trim(delays[::-1], 1e-9, 0.0)
     with pytest.raises(bench.BenchError):
         bench.base_trim(delays[:7], 1e-9, 0.0)
 

@@ -31,25 +31,36 @@ edge times are exact to the model's own equations.
 
 ## Parameters
 
-`benches/model.py` measures the blocks through the signoff header and netlist in about 5 minutes a
-corner on one thread, and `make params` writes the tables under `panhold/params/`. The runs are:
+`benches/model.py` measures the blocks through the signoff header and netlist at each corner, and
+`make params` writes the tables under `panhold/params/`. Every block is measured once a run:
 
 | Run | Deck | Figures |
 |---|---|---|
 | hold | `benches/model_hold.sp` | follower transfer curve (A_SF), settling delay after the isolation switch closes |
 | ring | `benches/model_ring.sp` | 16 band curves at vint of 0.5 to 1.3 V, K_fine per band at vint = 0.9 V, vfine at v2 = vmid |
-| curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, base delay, delay codes 6 to 10 |
+| curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
 | gain | `benches/model_path.sp` | sample gain dv2/dtheta at each of the 32 gain codes on a replica ring edge at 1 GHz |
+| average | `benches/model_average.sp` | vavg time constants in normal and fast mode, in reference cycles |
 
-The sampling path runs on a 1 GHz replica edge from copies of ring stages 1 and 2 at the band and
-vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches it). K_SSPD at
-other channels follows from the measured slope in V/s.
+The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
+at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches
+it). The delay line's own replica chain runs on the same vint, vfine and band code. K_SSPD at other
+channels follows from the measured slope in V/s.
 
-These figures are design values of the plan, not yet measured, and each table lists them under
-`design_values`: the averager's 100 and 8 cycles, the pump's 20 uA, the 20 kOhm, 20 pF and 1 pF
-filter, the 1.3 ns dead zone, pair B's linear range of 0.45 V, the schedule window of 0.1 rad on v1,
-a base-trim step of 20 ps, a ring temperature coefficient of -0.15%/K, vint leakage (20 pA above
-85 °C, 2 pA below), and a re-centring step of 0.05 MHz at the largest K_coarse.
+Every deck starts the reference high and lets it fall once before its first rising edge, because
+the delay line's first cycle after power-up closes late otherwise. The curve and gain runs also
+leave their first cycles out as a warm-up.
+
+eps is the second close less the first, less the ring period at the replica's controls, at each
+base-trim code. At lock v2 sits on vmid, and v1 sits there too when eps equals the offset of the
+second sampler's centre from the first's. The bench takes the trim code nearest that offset, as the
+cold start does, and prints eps at that code with the trim's mean step.
+
+These figures are still design values of the plan, and each table lists them under
+`design_values`: the pump's 20 uA, the 20 kOhm, 20 pF and 1 pF filter, the 1.3 ns dead zone, pair
+B's linear range of 0.45 V, the schedule window of 0.1 rad on v1, a ring temperature coefficient of
+-0.15%/K, vint leakage (20 pA above 85 °C, 2 pA below), and a re-centring step of 0.05 MHz at the
+largest K_coarse.
 
 ## Jitter
 
@@ -77,7 +88,7 @@ point of this loop's transfer at the tracking code that trim left for each chann
 
 `signoff sim signoff/panhold.toml model --corner CORNER` measures the blocks, prints the loop figures
 at 1 GHz, and then runs `panhold_logic` in Icarus through the cocotb harness (`benches/model_logic.py`)
-with the model as its plant, once for each seed:
+with the model as its plant. Seed 1 runs every case:
 
 1. Cold start with calibration over the channels that a band reaches, with the reset and trimmed gain
    tables read back. A channel that no band reaches would keep the sequencer searching, so it is
@@ -86,9 +97,20 @@ with the model as its plant, once for each seed:
    register write until the error stays within 0.05 rad of its final value. These run without
    injected jitter, because 0.05 rad is within three sigma of what the budget's jitter alone leaves
    on the error.
-3. Relock tests at the highest reachable N, at 15 and at 10, with the register count against the
+3. The band edge. The reachable channel nearest a band's bottom is entered twice, with the ring moved
+   by temperature so that the bottom lies 1% above and then 1% below the channel. The band search
+   must return the neighbouring band the first time and the band itself the second.
+4. EN restarts at the band-edge channel and at N = 15. EN is low for 100 cycles at the same N, and
+   the loop must lock again from the stored band with the measured eps on the second close, and
+   settle within 0.05 rad.
+5. Relock tests at the highest reachable N, at 15 and at 10, with the register count against the
    model's own count of outside samples after the delay step. The bench waits for the sequencer's
    LOCKED state rather than the LOCK pin, which stays low on a band whose trim failed.
+
+Seeds 2 and 3 repeat only the trim, under their own injected jitter, at the channels where seed 1
+left the lowest and the highest tracking bandwidth (and at the first channel whose band failed its
+trim). Each of these channels is calibrated on its own, which trims its band and the slower
+neighbour. The bandwidth and trim-failure figures are the worst over all three seeds.
 
 | Figure | Meaning |
 |---|---|
@@ -98,6 +120,10 @@ with the model as its plant, once for each seed:
 | `relock_count_error_cycles` | largest difference of the register count from the model's count |
 | `every_code_max_abs_z` | largest pole magnitude over all 32 codes, a bound on any table |
 | `trim_failed_bands` | bands whose trim found no code in range, worst over seeds |
+| `band_edge_wrong_bands` | band-edge entries whose band differs from the model's own band choice |
+| `en_restart_us` | longest EN restart, from EN high until the error stays within 0.05 rad |
+| `eps_ps`, `base_trim_code`, `base_trim_step_ps` | eps at the trim the cold start takes, that code, and the trim's mean step |
+| `vavg_tau_cycles`, `vavg_tau_fast_cycles` | measured averager time constants |
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 

@@ -28,7 +28,7 @@ TRACE = bool(os.environ.get("MODEL_TRACE"))
 CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 1_200_000))   # 2 to 3 times the calibration at tt
 RELOCK_CHANNELS = [20, 15, 10]
 RELOCK_WAIT = 4000
-EDGE_MARGIN = 0.01           # band bottom this far either side of the target at the band edge
+EDGE_MARGIN = 0.03           # two counts of the band search's 64-cycle window either side of the edge
 PARK_CYCLES = 100
 
 

@@ -229,7 +229,10 @@ async def model_runs(dut):
         await harness.write(N, edge_n)
         taken = await wait_locked(harness, RELOCK_WAIT)
         band = await harness.read(BAND)
-        expected = model.band_for(params, edge_n * model.F_REF, shift)
+        try:
+            expected = model.band_for(params, edge_n * model.F_REF, shift)
+        except model.ModelError:
+            expected = None
         edges.append({"n": edge_n, "shift_k": shift, "band": band, "expected": expected, "cycles": taken})
         dut._log.info(f"band edge at N = {edge_n}, {shift:+.1f} K: band {band}, expected {expected}, lock in {taken}")
     loop.set_temperature_shift(0.0)

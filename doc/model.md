@@ -99,8 +99,8 @@ with the model as its plant. Seed 1 runs every case:
    on the error.
 3. The band edge. The reachable channel nearest a band's bottom is entered twice, with the ring moved
    by temperature so that the bottom lies 3% above and then 3% below the channel, two counts of the
-   band search's 64-cycle window. The band search
-   must return the neighbouring band the first time and the band itself the second.
+   band search's 64-cycle window. The band search must return the neighbouring band the first time
+   and the band itself the second.
 4. EN restarts at the band-edge channel and at N = 15. EN is low for 100 cycles at the same N, and
    the loop must lock again from the stored band with the measured eps on the second close, and
    settle within 0.05 rad.

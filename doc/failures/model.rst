@@ -95,3 +95,29 @@ outside the unit circle (3.1 to 4.3 at N = 10, 15 and 20), and the second close 
 would have run into the 4 million cycle limit, about 40 minutes for each seed. The limit is now
 1.2 million cycles (2 to 3 times a calibration at tt), and a seed whose calibration fails ends the
 logic runs, so the bench at ff finishes and prints its block figures with the reason for the rest.
+
+Base trim bits on the second-cut delay line
+-------------------------------------------
+
+At tt the base delay at trim codes 0 to 7 was 985.3, 979.8, 987.9, 989.9, 1005.2, 1000.9, 1009.4 and
+1013.0 ps (``model`` at tt, curve run). A fit to the three bits gives -1 ps for bit 0, 7 ps for bit
+1 and 21 ps for bit 2, so bit 0 adds nothing and the code is not monotonic. The bench first refused
+such a trim. It now keeps the measured delay of every code in the table, takes the step as the slope
+of a line through all eight codes, and prints the codes that add no delay
+(``base_trim_steps_down``).
+
+Band edge within one search count
+---------------------------------
+
+The first band-edge case moved the band bottom 1% either side of N = 13, and the search returned
+band 4 both times where the model expected 4 and 3 (seed 1, parameter table of the first-cut ring).
+The search counts divided edges over 64 reference cycles, so it resolves 1.6%. The case now moves the
+bottom 3% either side.
+
+Second calibration from LOCKED
+------------------------------
+
+The first trim-only run calibrated N = 10 and then wrote a second calibration for N = 20 while the
+sequencer was LOCKED. That second calibration ended after 468 cycles with tracking code 16 in band 0,
+where a cold start at N = 20 took 119 528 cycles and left code 14. We did not find the cause. Each
+trim-only run is now a cold start of its own at one channel.

@@ -450,9 +450,10 @@ def averager(env, folder, vdd, operating):
     ngspice(folder, "average", fill("model_average.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}",
                                     BANDS=band_sources(band, vdd), REF_PWL=reference_source(edges, vdd),
                                     CODES=code_sources(edges, vdd, fast=fast), STOP=f"{edges[-1] + T_REF:.6e}"))
-    data = measure.read_wrdata(folder / "average.dat", ["v(vavg)", "v(v1b)"])
+    data = measure.read_wrdata(folder / "average.dat", ["v(vavg)", "v(xdl.v1a)"])
     before = [float(np.interp(edge - 1e-9, data["time"], data["v(vavg)"])) for edge in edges]
-    target = float(np.interp(edges[-1] - 1e-9, data["time"], data["v(v1b)"]))
+    # vavg relaxes towards the averager's own copy of v1, not towards the level-shifted v1b.
+    target = float(np.interp(edges[-1] - 1e-9, data["time"], data["v(xdl.v1a)"]))
     # The first cycle of each mode is left out, because fast switches while its capacitor is reading.
     normal = time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
     quick = time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)

@@ -44,8 +44,8 @@ XML vavgb v1b VDD 0 window_input
 .control
 set num_threads=1
 set numdgt=15
-save v(vavg) v(v1b)
+save v(vavg) v(xdl.v1a)
 run
-wrdata average.dat v(vavg) v(v1b)
+wrdata average.dat v(vavg) v(xdl.v1a)
 .endc
 .end

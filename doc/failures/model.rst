@@ -121,3 +121,20 @@ The first trim-only run calibrated N = 10 and then wrote a second calibration fo
 sequencer was LOCKED. That second calibration ended after 468 cycles with tracking code 16 in band 0,
 where a cold start at N = 20 took 119 528 cycles and left code 14. We did not find the cause. Each
 trim-only run is now a cold start of its own at one channel.
+
+Averager time constants against v1b
+-----------------------------------
+
+The first averager run took ``v1b`` as the level that ``vavg`` relaxes towards, and gave 96 and 33
+cycles at tt. ``v1b`` is the native follower's copy and sits about 80 mV below ``v1``, while the
+averager reads ``v1a``, the OTA copy. The run now takes ``v1a`` as the target. The ratio of the
+per-cycle steps of ``vavg`` does not depend on the target, and it is only 2.3 between fast and normal
+mode at tt, against 12.5 for the plan's 100 and 8 cycles.
+
+Scatter at 20 ps pacing
+-----------------------
+
+The sample gain at tt falls from code 10 to code 12 (gamma 0.41, 0.35, 0.34), and two base-trim codes
+close earlier than the code below. The sampling-path notes find that 20 ps pacing scatters a close by
+a few picoseconds, and the curve and gain runs pace at about 20 ps. Part of both may therefore be
+numerical rather than the circuit's. We have not yet rerun them at a tighter tolerance.

@@ -123,7 +123,8 @@ neighbour. The bandwidth and trim-failure figures are the worst over all three s
 | `trim_failed_bands` | bands whose trim found no code in range, worst over seeds |
 | `band_edge_wrong_bands` | band-edge entries whose band differs from the model's own band choice |
 | `en_restart_us` | longest EN restart, from EN high until the error stays within 0.05 rad |
-| `eps_ps`, `base_trim_code`, `base_trim_step_ps` | eps at the trim the cold start takes, that code, and the trim's mean step |
+| `eps_ps`, `base_trim_code`, `lock_eps_ps` | eps at the trim the cold start takes, that code, and the eps that puts v1 on v2 at lock |
+| `base_trim_step_ps`, `base_trim_span_ps`, `base_trim_steps_down` | slope of the base delay over the trim codes, delay from code 0 to 7, codes that add no delay |
 | `vavg_tau_cycles`, `vavg_tau_fast_cycles` | measured averager time constants |
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |

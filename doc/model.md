@@ -129,13 +129,14 @@ neighbour. The bandwidth and trim-failure figures are the worst over all three s
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 
-Run times on this machine with other runs sharing it:
+Run times on this machine with a load of 8 to 10 on its 8 cores, three of them these runs:
 
-| Corner | Block measurements | Logic runs | Whole bench |
-|---|---|---|---|
-| tt | 7.5 min | 9.6 min, two seeds | 17 min |
-| ss | 8.0 min | 7.0 min, two seeds | 15 min |
-| ff | 9.8 min | 14.5 min, one seed whose calibration fails at the limit | 24 min |
+| Corner | Block measurements | Logic runs |
+|---|---|---|
+| tt | 20.3 min | calibration of seed 1 not finished after 600 000 cycles when the bench's 30 minutes ran out |
+| ss | 19.4 min | seed 1 complete in 8.2 min (492 000 cycles), seeds 2 and 3 stopped at the 30 minutes |
+| ff | 25.3 min | calibration of seed 1 not finished when the 30 minutes ran out |
 
-The block measurements took 5.3 min at tt on a quieter machine. A calibration at tt takes 0.4 to
-0.6 million reference cycles, at about 1700 cycles a second through the harness.
+Of the block measurements at tt the ring took 1.7 min, the curve run 5 min, the gain run 11 min and
+the averager 2.7 min. A trim-only run at one channel takes about 120 000 cycles (2.6 min under the
+same load), so seeds 2 and 3 add about 10 minutes for two channels each.

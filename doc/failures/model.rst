@@ -138,3 +138,20 @@ The sample gain at tt falls from code 10 to code 12 (gamma 0.41, 0.35, 0.34), an
 close earlier than the code below. The sampling-path notes find that 20 ps pacing scatters a close by
 a few picoseconds, and the curve and gain runs pace at about 20 ps. Part of both may therefore be
 numerical rather than the circuit's. We have not yet rerun them at a tighter tolerance.
+
+Bench time on the second-cut delay line
+---------------------------------------
+
+With a load of 8 to 10 on the machine the block measurements took 19 to 25 minutes a corner, against
+5 to 10 minutes on the first-cut blocks, and the gain run alone took 11 minutes at tt. The seed-1
+calibration then needed more than 600 000 cycles at tt and ff, so the bench ran into its 30-minute
+limit at all three corners (``model`` at tt, ss and ff). Only ss finished its seed-1 run. Its
+figures are in the model notes' run-time table, and the bench stays over its 12-minute aim.
+
+Averager rerun outside signoff
+------------------------------
+
+An attempt to rerun only the averager deck on a run folder's header and netlist, outside
+``signoff sim``, stopped in ngspice's BSIM4 parameter check (``Pclm`` not positive at ss). The
+committed tables therefore hold the averager constants of the runs above, measured against
+``v1b``, and the fixed run takes effect at the next ``make params``.

@@ -15,7 +15,8 @@ At each reference edge the model takes the logic's outputs and runs the cycle in
 - The second close one output period plus eps later, moved by `-(gamma / S) (v1 - vavg)` with gamma
   of the applied gain code from the measured sample gain. v2 is read from the second sampler's curve
   on the next ring edge.
-- vavg moves by `(v1 - vavg) / 100`, or by an eighth with `average_fast`.
+- vavg moves by `(v1 - vavg)` over the measured averager time constant in cycles, normal or fast
+  with `average_fast`.
 - The new vfine (v2 through the measured follower curve) lands at the second close and settles with
   the follower's measured settling delay. Before that the ring still runs on the previous vfine.
 - The divider counts ring edges and returns the divided edges of the cycle. The PFD and the dead-zone

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 
 import model as bench  # noqa: E402
 import model_logic  # noqa: E402
+from panhold import model  # noqa: E402
 from test_model import table  # noqa: E402
 
 VDD = 1.8
@@ -156,3 +157,58 @@ def test_unreachable_channels_withhold_the_channel_change():
     assert "channel_change_us" not in values
     assert values["channel_change_reached_us"] == pytest.approx(2.0)
     assert any("19" in problem for problem in problems)
+
+
+# SEEDS AND CASES
+def full_run():
+    result = run(100, 12, 5)
+    result["channel_changes"] = [{"n": 20, "band": 2, "cycles": 100}, {"n": 18, "band": 3, "cycles": 120},
+                                 {"n": 16, "band": 4, "cycles": 110}]
+    result["band_edges"] = [{"n": 13, "shift_k": -4.0, "band": 4, "expected": 4, "cycles": 400},
+                            {"n": 13, "shift_k": 9.0, "band": 3, "expected": 3, "cycles": 400}]
+    result["restarts"] = [{"n": 13, "lock_cycles": 235, "settle_cycles": 190, "band": 4}]
+    return result
+
+
+def test_worst_channels_are_the_bandwidth_extremes():
+    params = table(0.05)
+    found = dict(bench.channel_bandwidths(params, full_run()))
+    low, high = min(found, key=found.get), max(found, key=found.get)
+    assert bench.worst_channels(params, full_run()) == sorted({low, high})
+
+
+def test_trim_runs_merge_into_one_seed_and_count_in_the_worst():
+    params = table(0.05)
+    trims = [{"seed": 2, "trims": [{"n": 20, "band": 2, "cycles": 9, "tracking_code": 14, "failed": 0}]},
+             {"seed": 2, "trims": [{"n": 16, "band": 4, "cycles": 9, "tracking_code": 10, "failed": 0b11}]}]
+    merged = bench.merge_trims(2, trims)
+    assert [trim["n"] for trim in merged["trims"]] == [20, 16]
+    values, problems = bench.logic_figures(params, [full_run(), merged])
+    alone, _ = bench.logic_figures(params, [full_run()])
+    assert values["trim_failed_bands"] == 2 and alone["trim_failed_bands"] == 0
+    assert values["tracking_bw_max_mhz"] == pytest.approx(12.498, abs=0.01)
+    assert values["tracking_bw_min_mhz"] == pytest.approx(3.674, abs=0.01)
+    assert alone["tracking_bw_min_mhz"] == pytest.approx(5.513, abs=0.01)
+    assert values["channel_change_us"] == alone["channel_change_us"] == pytest.approx(2.4)
+    assert values["band_edge_wrong_bands"] == 0
+    assert values["en_restart_us"] == pytest.approx(8.5)
+
+
+def test_band_edge_needs_both_results_and_restarts_must_settle():
+    params = table(0.05)
+    same = full_run()
+    same["band_edges"][1]["band"] = 4
+    values, problems = bench.logic_figures(params, [same])
+    assert "band_edge_wrong_bands" not in values and problems
+    stuck = full_run()
+    stuck["restarts"][0]["settle_cycles"] = None
+    values, problems = bench.logic_figures(params, [stuck])
+    assert "en_restart_us" not in values and problems
+
+
+def test_band_edge_shifts_straddle_the_bottom():
+    params = table(0.05)
+    n, band, shifts = model_logic.band_edge(params)
+    frequency = n * model.F_REF
+    assert model.band_for(params, frequency, shifts[0]) == band + 1
+    assert model.band_for(params, frequency, shifts[1]) == band

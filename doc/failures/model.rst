@@ -151,7 +151,17 @@ figures are in the model notes' run-time table, and the bench stays over its 12-
 Averager rerun outside signoff
 ------------------------------
 
-An attempt to rerun only the averager deck on a run folder's header and netlist, outside
-``signoff sim``, stopped in ngspice's BSIM4 parameter check (``Pclm`` not positive at ss). The
-committed tables therefore hold the averager constants of the runs above, measured against
-``v1b``, and the fixed run takes effect at the next ``make params``.
+The tt and ss runs measured the averager before its target moved to ``v1a``, and ff measured it
+after. The averager deck alone was then rerun on the tt and ss run folders' header and netlist, with
+the kit's ngspice init file in the working folder (without its ``hsa`` mode ngspice stops in the
+BSIM4 parameter check at ss). The tables hold these reruns:
+
+=====  ==============  ============
+Corner Normal (cycles) Fast (cycles)
+=====  ==============  ============
+tt     151             56
+ss     253             60
+ff     115             28
+=====  ==============  ============
+
+The logic runs at tt and ss used the constants measured against ``v1b`` (96 and 33 cycles at tt).

@@ -145,8 +145,8 @@ Bench time on the second-cut delay line
 With a load of 8 to 10 on the machine the block measurements took 19 to 25 minutes a corner, against
 5 to 10 minutes on the first-cut blocks, and the gain run alone took 11 minutes at tt. The seed-1
 calibration then needed more than 600 000 cycles at tt and ff, so the bench ran into its 30-minute
-limit at all three corners (``model`` at tt, ss and ff). Only ss finished its seed-1 run. Its
-figures are in the model notes' run-time table, and the bench stays over its 12-minute aim.
+limit at all three corners (``model`` at tt, ss and ff). Only ss finished its seed-1 run, and the
+bench stays over its 12-minute aim.
 
 Averager rerun outside signoff
 ------------------------------
@@ -156,12 +156,12 @@ after. The averager deck alone was then rerun on the tt and ss run folders' head
 the kit's ngspice init file in the working folder (without its ``hsa`` mode ngspice stops in the
 BSIM4 parameter check at ss). The tables hold these reruns:
 
-=====  ==============  ============
-Corner Normal (cycles) Fast (cycles)
-=====  ==============  ============
-tt     151             56
-ss     253             60
-ff     115             28
-=====  ==============  ============
+======  ===============  =============
+Corner  Normal (cycles)  Fast (cycles)
+======  ===============  =============
+tt      151              56
+ss      253              60
+ff      115              28
+======  ===============  =============
 
 The logic runs at tt and ss used the constants measured against ``v1b`` (96 and 33 cycles at tt).

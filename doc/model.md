@@ -85,6 +85,17 @@ point of this loop's transfer at the tracking code that trim left for each chann
 `schedule_max_abs_z` takes the largest pole magnitude over every code a band's schedule can apply
 (both ends and the two ramp codes) at every channel the band serves.
 
+## Step against the transistor loop
+
+`step_error_pct(env, folder, transistor_errors, step_index, presets)` in `benches/model.py` serves
+the loop bench. It measures the blocks at the loop's corner with the sample gain taken only at code 0
+and the codes the schedule can apply (both ends and the two ramp codes), and runs `step_response` at
+N = 20 from the loop's band, base trim, delay code, gain codes, held values and step. The model's
+errors are taken against the mean of their last 10 cycles, as the loop bench takes its own, and the
+result is the largest difference over the 10 cycles from `step_index` in percent of the step, with
+the model's errors of those cycles. A missing or malformed preset or error list raises before any
+simulation.
+
 ## Model bench
 
 `signoff sim signoff/panhold.toml model --corner CORNER` measures the blocks, prints the loop figures

@@ -65,3 +65,103 @@ gave no count, so ``relock_count_error_cycles`` was not printed. The bench now w
 sequencer's LOCKED state, and prints the number of bands whose trim failed. The trim failures
 themselves come from gamma steps of about 0.075 a code near the tracking codes (0.02 in the plan),
 which move z by about 0.13 a code at alpha = 1.8.
+
+Missed second closes at ss
+--------------------------
+
+At ss (1.71 V, 125 °C) the first sampler holds about 0.55 V at the centre of its curve, near the
+bottom of pair B's range. In the sample-gain run, clk2 never fell in the cycle shifted 30 ps early
+for code 15 and for codes 17 to 31, and one cycle of the curve sweep also missed it. The bench first
+stopped on the missing crossing. It now leaves such a cycle out of the curve sweep (at least 15 of
+20 must remain), marks the code as having no close, and prints ``missed_closes`` and
+``codes_without_close`` (17 and 16 at ss). The model refuses to apply such a code, and the stability
+bound over every code is not printed at that corner.
+
+Gain table at ss
+----------------
+
+The measured gamma at ss is 0.75 at code 11, then 2.0, 1.87 and 1.86 at codes 12 to 14 and 0.95 at
+code 16. The reset table's ramp from code 10 to 16 passes code 12, so ``schedule_max_abs_z`` is 2.58,
+and trim kept code 16 as the tracking code in every band, where the bandwidth is 0.55 to 0.71 MHz
+(``model`` at ss, seeds 1 and 2). Both follow from the sampling path at ss, not from the model.
+
+No lock at ff
+-------------
+
+At ff (1.89 V, -40 °C) the measured sample gain rises with the gain code, so gamma is negative
+(-0.58 at code 10 and -1.0 at code 16), and alpha is 2.8 at 1 GHz. Every code then has a pole
+outside the unit circle (3.1 to 4.3 at N = 10, 15 and 20), and the second close comes 261 ps early
+(eps). In the first full run at ff, calibration at N = 10 had not locked after 700 000 cycles and
+would have run into the 4 million cycle limit, about 40 minutes for each seed. The limit is now
+1.2 million cycles (2 to 3 times a calibration at tt), and a seed whose calibration fails ends the
+logic runs, so the bench at ff finishes and prints its block figures with the reason for the rest.
+
+Base trim bits on the second-cut delay line
+-------------------------------------------
+
+At tt the base delay at trim codes 0 to 7 was 985.3, 979.8, 987.9, 989.9, 1005.2, 1000.9, 1009.4 and
+1013.0 ps (``model`` at tt, curve run). A fit to the three bits gives -1 ps for bit 0, 7 ps for bit
+1 and 21 ps for bit 2, so bit 0 adds nothing and the code is not monotonic. The bench first refused
+such a trim. It now keeps the measured delay of every code in the table, takes the step as the slope
+of a line through all eight codes, and prints the codes that add no delay
+(``base_trim_steps_down``).
+
+Band edge within one search count
+---------------------------------
+
+The first band-edge case moved the band bottom 1% either side of N = 13, and the search returned
+band 4 both times where the model expected 4 and 3 (seed 1, parameter table of the first-cut ring).
+The search counts divided edges over 64 reference cycles, so it resolves 1.6%. The case now moves the
+bottom 3% either side.
+
+Second calibration from LOCKED
+------------------------------
+
+The first trim-only run calibrated N = 10 and then wrote a second calibration for N = 20 while the
+sequencer was LOCKED. That second calibration ended after 468 cycles with tracking code 16 in band 0,
+where a cold start at N = 20 took 119 528 cycles and left code 14. We did not find the cause. Each
+trim-only run is now a cold start of its own at one channel.
+
+Averager time constants against v1b
+-----------------------------------
+
+The first averager run took ``v1b`` as the level that ``vavg`` relaxes towards, and gave 96 and 33
+cycles at tt. ``v1b`` is the native follower's copy and sits about 80 mV below ``v1``, while the
+averager reads ``v1a``, the OTA copy. The run now takes ``v1a`` as the target. The ratio of the
+per-cycle steps of ``vavg`` does not depend on the target, and it is only 2.3 between fast and normal
+mode at tt, against 12.5 for the plan's 100 and 8 cycles.
+
+Scatter at 20 ps pacing
+-----------------------
+
+The sample gain at tt falls from code 10 to code 12 (gamma 0.41, 0.35, 0.34), and two base-trim codes
+close earlier than the code below. The sampling-path notes find that 20 ps pacing scatters a close by
+a few picoseconds, and the curve and gain runs pace at about 20 ps. Part of both may therefore be
+numerical rather than the circuit's. We have not yet rerun them at a tighter tolerance.
+
+Bench time on the second-cut delay line
+---------------------------------------
+
+With a load of 8 to 10 on the machine the block measurements took 19 to 25 minutes a corner, against
+5 to 10 minutes on the first-cut blocks, and the gain run alone took 11 minutes at tt. The seed-1
+calibration then needed more than 600 000 cycles at tt and ff, so the bench ran into its 30-minute
+limit at all three corners (``model`` at tt, ss and ff). Only ss finished its seed-1 run, and the
+bench stays over its 12-minute aim.
+
+Averager rerun outside signoff
+------------------------------
+
+The tt and ss runs measured the averager before its target moved to ``v1a``, and ff measured it
+after. The averager deck alone was then rerun on the tt and ss run folders' header and netlist, with
+the kit's ngspice init file in the working folder (without its ``hsa`` mode ngspice stops in the
+BSIM4 parameter check at ss). The tables hold these reruns:
+
+======  ===============  =============
+Corner  Normal (cycles)  Fast (cycles)
+======  ===============  =============
+tt      151              56
+ss      253              60
+ff      115              28
+======  ===============  =============
+
+The logic runs at tt and ss used the constants measured against ``v1b`` (96 and 33 cycles at tt).

@@ -199,3 +199,14 @@ and its dummies by 1.5 (NMOS 24 um, PMOS 72 um) brought ss only to 39.8 ps, beca
 junctions load the hold node and the gate drivers were left at their size, and it moved the
 linearity figure at ss from 1.6% to 12%. It was dropped. An lvt PMOS half would help most, but the kit's
 ``pfet_01v8_lvt`` needs L = 0.35 um. The row ``sampler_tracking`` stays open.
+
+Netlist that the loop runs
+--------------------------
+
+The closed loop was run at tt and ss on the second cut as it stood before the follower hold with
+drain switches, the NOR2_4 clock gates, the averager share after the second close and the
+re-centred base trim. That cut locks at tt (0.014 rad) and settles from π/4 in 3 cycles. The later
+changes above were measured only on the ``sample_gain`` and ``base_delay`` benches, where sampler
+2's gain came out 2.5 times sampler 1's in the last run. They stay out of the netlist until a loop
+run has them, so ``spice/delay_line.spice`` is the earlier cut and the notes above that follow it
+describe attempts, not the committed circuit.

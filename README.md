@@ -7,50 +7,55 @@ sampled phase error by a factor that the logic schedules on the error, so the lo
 two reference cycles and then tracks with a 2.5 to 5 MHz bandwidth.
 
 ```
-REF_IN --[reference buffer + delay line]--clk1-->[sampler 1]--v1--+--[window comparators]--> schedule logic
-                 |   ramp, trip comparator <--------- v1, vavg <---+                               |
-                 |   (gain code g from the logic) <--------------------------------------------------+
-                 +--clk2 (one output period later, moved by -(g/S_r)(v1 - vavg))
-                            |
-ring node p1 --[replica]--[sampler 2]--v2--[hold buffer]-- vfine --+
-   ^                                                               |
-   +----------------[3-stage starved ring, 16 MIM bands]<----------+
-   |                              ^ vint
-   |                 [dead-zone charge pump]<--[PFD]<--[divider /N]<--+
-   +--[output buffer]--> CLK_OUT                                      |
-                      +--> clk_div -----------------------------------+
+REF_IN --[ref buffer]--[coarse delay, 4-bit delay code]-- t0 --+------------------------------+
+   |                                                            |                              |
+   |                  [six replica ring stages, 3-bit base trim] (one output period)           |
+   |                                    | ramp start                                           |
+   |   [ramp + trip comparator at zero gain] --clk1   [ramp + trip comparator, th = th0 + g(v1 - vavg)] --clk2
+   |                                                          ^ v1, vavg (buffered)
+ring p1 --[replica]--[sampler 1]--v1--+--[averager vavg, fast mode]                 [sampler 2]--v2--[hold buffer]--vfine--+
+   ^                                  +--[buffered copies v1b, vavgb]--[schedule comparators]--> logic                      |
+   +--[3-stage starved ring, 16 MIM bands] <-- vint --[dead-zone charge pump]<--[PFD]<--[divider /N] <--------------------+
+   +--[output buffer] --> CLK_OUT
 ```
 
-Each reference cycle the ring's replica edge is sampled twice. Sampler 1 stores
-`v1 = V + K_SSPD·θ`. Sampler 2 closes one output period later, moved by the trip comparator against
-the average `vavg` of `v1`, and holds `K_SSPD·θ·(1 − γ)`. The hold buffer copies it onto the ring's
-fine input, so the error obeys `θ[k+1] = z·θ[k]` with `z = 1 − α(1 − γ) = 1 − α/(1 + β)`.
-doc/design_review.rst explains why the gain pair pivots on the average of the first sample.
+Each reference cycle the ring is sampled twice, and both closes start from the same point t0.
+Sampler 1 stores `v1 = V + K_SSPD·θ` at clk1, which a zero-gain copy of the ramp and trip comparator
+makes. The second ramp starts through six replica ring stages on the ring's own controls, so
+sampler 2 closes one output period later, moved by the trip comparator against the average `vavg`
+of `v1`, and holds `K_SSPD·θ·(1 − γ)`. The hold buffer copies it onto the ring's fine input, so the
+error obeys `θ[k+1] = z·θ[k]` with `z = 1 − α(1 − γ) = 1 − α/(1 + β)`. The control logic schedules
+the gain code on the phase error, searches the band, hands over from the frequency-locked helper,
+trims the gain table per band and watches the lock. doc/design_review.rst explains the two-sample
+sampling path.
 
 ## Results
 
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
-loads, nothing drawn yet). The loop figures come from `make loop` (`signoff sim signoff/panhold.toml
-loop --corner tt`), the others from the bench named in the last column at the corners given.
+loads, nothing drawn yet), or from the model where the row says so. Each names its bench; the runs
+are `signoff sim signoff/panhold.toml BENCH --corner CORNER`, and the CI run of `signoff run` gives
+the same figures.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| lock_typical | at most 0.05 rad | 0.0099 rad | `loop`, tt |
-| settle_pi4 | at most 8 cycles | 5 cycles at tt; ss and ff not locked yet | `loop` |
-| power | at most 14 mW | 3.14 mW | `loop`, tt, locked, pump off |
-| ref_spur | at most −35 dBc | −57.0 dBc at tt | `loop`, last 10 cycles |
-| schedule_active (own) | at least 1 change | 4 (8, 1, 3, 5, 8) | `loop`, tt |
-| band_coverage | 0 channels | 0 at tt and ff, 2 at ss | `vco` |
-| band_overlap | at least 3% | 18.7% worst (ff) | `vco` |
-| monitor_offset | at most 10 mV | 14.4 mV, worst of 30 samples | `comparator`, tt |
-| sample_gain_law (own) | at most 20% | 190.6% | `sample_gain`, tt |
-| w0_across_codes (own) | at most 5 ps | 15.3 ps | `sample_gain`, tt |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners | at most 0.05 rad | 0.014 rad | see pending | see pending | `loop` |
+| settle_pi4 | at most 8 cycles | 3 | see pending | see pending | `loop` |
+| settle_pi2 (stretch) | at most 3 cycles | 7 | not run | not run | `loop` |
+| power | at most 14 mW | 9.33 mW | | | `loop`, locked, pump off |
+| ref_spur | at most −35 dBc | −58.1 dBc | see pending | see pending | `loop` |
+| band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
+| band_overlap | at least 3% | 9.0% | 7.2% | 9.3% | `vco` |
+| monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |
+| logic_reset | 0 outputs | 0 | | | `logic`, Icarus |
+| logic_bench | 0 cases | see pending | | | `logic`, RTL around the model |
+| tracking bandwidth, channel change, schedule stability, relock count | | see pending | see pending | see pending | `model` |
+| model_agreement, jitter, flow | | not run | | | |
 
-![Lock transient](doc/plots/lock_transient.png)
+![Lock transient at tt](doc/plots/lock_transient.png)
 
-The model, the jitter estimate, the logic bench and the flow are not built yet, so their rows have no
-figure. `signoff/pending` lists every row not met yet and every part not built, with its reason, and
-CI prints it. doc/datasheet.md has the block figures.
+The rows of the project's own (block budgets, sampling-path law, base delay, averager) are in
+signoff/panhold.toml, and doc/datasheet.md gives their figures. `signoff/pending` lists every row not
+met yet and every part not built, with its reason and best figure, and CI prints it.
 
 ## Use
 
@@ -74,18 +79,29 @@ each miss on `signoff/pending`. `.ci/run` does all of the above from a fresh clo
 | Target | What it does |
 |---|---|
 | `make loop` | transistor loop at tt through `signoff sim` |
-| `make test` | measurement and schedule tests (pytest, cocotb on Icarus) |
+| `make test` | measurement, model and logic tests (pytest, cocotb on Icarus) |
+| `make logic-synth` | Yosys (read_slang) synthesis of the logic, failing on any latch |
+| `make logic-reset` | the Icarus reset test of the logic |
+| `make logic-bench` | the logic bench around the model tables in panhold/params |
+| `make params` | regenerates the model's parameter tables from the block benches |
 | `make loop-behavioural` | the behavioural development deck at three gains against the loop law |
 | `make signoff` | the whole sign-off |
+
+## Logic
+
+The control logic is SystemVerilog in rtl/, with `panhold_logic` at the top. doc/registers.md has the
+register map and doc/logic.md the sequences. The logic bench (`make logic-bench`, the command bench
+`logic`) closes the loops around the edge-by-edge model of doc/model.md, with a parameter table for
+each corner in panhold/params.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
-| benches/ | ngspice decks and the command benches (`loop.py`, `sample_gain.py`) |
-| rtl/ | schedule logic in SystemVerilog and its d_cosim wrapper |
-| panhold/ | measurement code used by the benches |
+| benches/ | ngspice decks and the command benches (`loop.py`, `sample_gain.py`, `model.py`, `logic.py`) |
+| rtl/ | control logic in SystemVerilog (top `panhold_logic`), and the schedule's d_cosim wrapper |
+| panhold/ | measurement code, the edge-by-edge loop model, its parameter tables and the cocotb harness |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, datasheet, design failure notes, plots |
+| doc/ | design review, datasheet, registers, logic and model notes, design failure notes, plots |

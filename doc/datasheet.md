@@ -1,79 +1,105 @@
 # panhold datasheet
 
 panhold makes 0.5 to 1.0 GHz in 50 MHz steps from a 50 MHz reference on SKY130 at 1.8 V ±5%, from
-−40 to 125 °C. This release is a first cut. Every analog block is hand-written SPICE on the kit's
-devices and has been simulated as a schematic, with junction areas and estimated wire loads. No block
-is drawn yet, so no figure here comes from an extracted layout. The closed loop has been run on
-transistors at the typical corner only, at 1.0 GHz.
+−40 to 125 °C. Every analog block is hand-written SPICE on the kit's devices and has been simulated as
+a schematic, with junction areas and estimated wire loads. No block is drawn yet, so no figure here
+comes from an extracted layout. The control logic is SystemVerilog, verified in Icarus around the
+edge-by-edge model. Each figure below names its bench, run as `signoff sim signoff/panhold.toml
+BENCH --corner CORNER` on the schematic. A blank cell was not run. `signoff/pending` lists every row
+that is not met, with its reason.
 
 ## Ports
 
 | Port | Direction | Function | State in this release |
 |---|---|---|---|
 | VDD, VSS | supply | 1.8 V ±5% | built |
-| REF_IN | in | 50 MHz reference (`ref` of the delay line and the PFD) | built |
+| REF_IN | in | 50 MHz reference (`ref` of the delay line, the PFD and the logic) | built |
 | CLK_OUT | out | 0.5 to 1.0 GHz into 200 fF | built (output buffer) |
-| RST_N | in | asynchronous reset, active low | schedule logic only |
-| EN | in | runs the synthesiser | not built |
-| REG_ADDR[3:0], REG_WDATA[7:0], REG_WE, REG_RDATA[7:0] | bus | register block | not built; codes are preset |
-| LOCK, LOL | out | lock and sticky loss of lock | not built |
-
-## Loop
-
-| Quantity | Value at tt | Source |
-|---|---|---|
-| K_SSPD | 0.594 V/rad (second sample), 0.390 V/rad (first) | `sample_gain` at tt, schematic |
-| A_SF | 0.870 | `hold_buffer` at tt, schematic |
-| K_fine | 20.7 MHz/V at 1 GHz | `vco` at tt, schematic |
-| alpha | about 1.3 | from the three figures above |
-| Acquisition and tracking codes | 1 and 8 | preset in the `loop` bench |
+| RST_N | in | asynchronous reset, active low | logic |
+| EN | in | runs the synthesiser | logic; the analog gating is not built |
+| REG_ADDR[3:0], REG_WDATA[7:0], REG_WE, REG_RDATA[7:0] | bus | register block (doc/registers.md) | logic |
+| LOCK, LOL | out | lock and sticky loss of lock | logic |
 
 ## Closed loop at 1.0 GHz
 
-The `loop` bench (`signoff sim signoff/panhold.toml loop --corner tt`) runs the whole transistor loop
-with the schedule logic in d_cosim. It locks on preset codes and voltages for 12 reference cycles,
-steps the reference 125 ps late (π/4) and runs 20 more cycles.
+The `loop` bench finds the corner's lock state on transistors: the band by a four-step search with
+vint at the bottom of its range, vint for 1.0 GHz with the hold node at vmid, and the reference
+phase and base trim at which the two samples sit together, from short runs of the whole loop. It
+then runs 5 locked cycles, steps the reference by π/4 (125 ps), runs 20 cycles, and at tt steps it
+by π/2 and runs 6 more. The schedule logic acts during the run through d_cosim. The figures below
+come from that bench at tt on the schematic.
 
-| Figure | Value at tt | Limit |
+| Figure | tt | Limit |
 |---|---|---|
-| Largest phase error from its mean, last 10 cycles | 0.0099 rad | 0.05 rad |
-| Cycles after the π/4 step until the error stays within 0.05 rad | 5 | 8 |
-| Supply power, locked, pump off | 3.14 mW | 14 mW |
-| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −57.0 dBc | −35 dBc |
-| Gain codes after the step | 8, 1, 3, 5, 8 | |
+| Band, vint, base trim found | 2, 0.797 V, 0 | |
+| First sample less the second at lock | −101 mV (−30 ps) | within ±100 mV for a linear law |
+| Largest error before the step | 0.174 rad (search at gain code 0) | 0.05 rad (own row) |
+| Largest phase error from its mean, last 10 cycles | 0.014 rad | 0.05 rad |
+| Cycles after the π/4 step until the error stays within 0.05 rad | 3 | 8 |
+| Cycles after the π/2 step | 7 | 3 (stretch) |
+| Supply power, locked, pump off | 9.33 mW | 14 mW |
+| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −58.1 dBc | −35 dBc |
+| Gain codes after the π/4 step | 8, 1, 3, 5, 8 | |
 
-The error after the step goes −0.71, −0.09, +0.34, +0.21, +0.08, +0.05, +0.03 rad. The overshoot in
-the second cycle comes from the acquisition code acting one cycle late and from charge sharing between
-the hold node and the follower's gate. The model, once built, carries both.
+The error after the π/4 step goes −0.75, −0.13, +0.19, +0.03, −0.02 rad. The run took about 40
+minutes on one thread, against the plan's 30. The ss and ff figures come from the CI run and are
+listed in `signoff/pending` where they miss.
+
+## Model
+
+The edge-by-edge model (doc/model.md) takes its parameters from block benches at each corner
+through the `model` bench. On the repaired blocks its block measurements took 19 to 25 minutes a
+corner and the calibration through the RTL did not finish at tt and ff, so its rows are open. The
+figures below are the block measurements of that bench.
+
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| Band at 1 GHz | 2 | 0 | 4 |
+| alpha at 1 GHz | 1.19 | 0.87 | 1.88 |
+| K_SSPD (V/rad) | 0.566 | 0.492 | 0.764 |
+| A_SF | 0.870 | 0.858 | 0.879 |
+| K_fine (MHz/V) | 19.3 | 16.4 | 22.3 |
+| Base trim chosen, eps there (ps) | 0, −14.7 | 6, −25.5 | 1, −7.6 |
+| Largest gamma | 0.73 | 0.80 | 0.998 |
+| Largest pole over all 32 codes | 0.72 | 0.84 | 1.08 |
+
+At ss the first seed's logic run gave a tracking bandwidth of 2.84 to 3.74 MHz, a worst channel
+change of 10.8 µs, a largest table pole of 0.72 and a relock count error of 0 cycles.
 
 ## Blocks
 
-| Block | Figure | tt | ss | ff | Run |
+| Block | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| ring_vco, out_buffer | band for 1.0 GHz, vint | band 1, 0.983 V | none | band 4, 0.861 V | `vco` |
-| | K_fine, K_coarse (MHz/V) | 20.7, 332 | 10.3, 119 at f_max | 32.4, 567 | `vco` |
-| | f_min, f_max (GHz) | 0.328, 1.174 | 0.228, 0.923 | 0.484, 1.518 | `vco` |
-| | unreachable channels, smallest overlap | 0, 19.7% | 2, 19.8% | 0, 18.7% | `vco` |
-| | power at 1 GHz, ring + buffer (mW) | 1.48 | 1.21 at 0.92 GHz | 1.76 | `vco` |
-| | CLK_OUT duty cycle | 48.9% | 50.5% | 47.6% | `vco` |
-| divider | ratio at N = 20 and 10, 1 GHz | 20, 10 | | | `divider` |
-| pfd_cp | pump current, reset delay | 20.8 uA, 217 ps | | | `pfd_cp` |
-| | charge at 0.5 ns, +2 ns and −2 ns of div lag | 0.002, +13.1, −15.3 fC | | | `pfd_cp` |
-| bias | unit current, vmid, window | 10.03 uA, 0.900 V, 100.1 mV | 10.57 uA, 0.855 V, 94.7 mV | 9.71 uA, 0.945 V, 105.5 mV | `bias` |
-| | start-up from 0 V | 1.32 us | 1.47 us | 1.18 us | `bias` |
-| strongarm | offset, 30 mismatch samples | worst 14.4 mV | | | `comparator` with samples |
-| | decision time at 1 mV, kickback on 100 fF | 2.4 ns, 18.8 mV | | | `comparator` |
-| sampler, delay_line | second close after the first, W0 spread over codes | 0.887 ns, 15.3 ps | | | `sample_gain` |
-| | ramp slope, trip delay after the ramp crosses vmid | 7.24 V/ns, 456 ps | | | `sample_gain` |
-| | worst dv/dtheta against K_SSPD (1 − gamma) | 190.6% | | | `sample_gain` |
-| hold_buffer | A_SF, vfine at 0.9 V in | 0.870, 0.440 V | 0.861, 0.467 V | 0.877, 0.442 V | `hold_buffer` |
-| | settling to 1% | 2.35 ns | 3.42 ns | 2.05 ns | `hold_buffer` |
+| ring_vco, out_buffer | band for 1.0 GHz, vint | 2, 0.798 V | 0, 0.746 V | 6, 0.974 V | `vco` |
+| | K_fine, K_coarse at 1 GHz (MHz/V) | 25.5, 681 | 24.7, 645 | 15.3, 385 | `vco` |
+| | f_min, f_max (GHz) | 0.278, 1.662 | 0.175, 1.185 | 0.438, 2.266 | `vco` |
+| | unreachable channels, smallest overlap | 0, 9.0% | 0, 7.2% | 0, 9.3% | `vco` |
+| | smallest vint span of a band | 27.5% | 27.7% | 25.6% | `vco` |
+| | power at 1 GHz, ring + buffer (mW) | 0.74 + 0.95 | 0.47 + 0.86 | 1.23 + 1.05 | `vco` |
+| | CLK_OUT duty cycle | 50.3% | 51.2% | 48.5% | `vco` |
+| divider | ratio error at 1.5 GHz, N = 10, 15, 20 | 6.5e-5 | 1.5e-5 | 1.5e-5 | `divider` |
+| pfd_cp | reset delay | 216 ps | 309 ps | 158 ps | `pfd_cp` |
+| | pump current, dead zone | 22.8 uA, 2.43 ns | 21.8 uA, 1.64 ns | 22.1 uA, 1.59 ns | `pfd_cp` |
+| bias | unit current, start-up from 0 V | 10.03 uA, 1.32 us | 10.57 uA, 1.47 us | 9.71 uA, 1.18 us | `bias` |
+| strongarm | offset, 30 mismatch samples | worst 5.39 mV, sigma 2.26 mV | | | `comparator` |
+| | decision at 1 mV, kickback on 100 fF | 3.79 ns, 23.8 mV | 5.43 ns, 38.8 mV | 2.70 ns, 25.4 mV | `comparator` |
+| hold_buffer | A_SF, settling to 1% | 0.869, 2.15 ns | 0.860, 2.68 ns | 0.877, 0.90 ns | `hold_buffer` |
+| sampler | tracking lag, K_SSPD | 31.4 ps, 0.550 V/rad | 47.1 ps, 0.510 V/rad | 24.4 ps, 0.711 V/rad | `sampler` |
+| delay_line | averager time constants, normal and fast | 151, 56 cycles | 253, 60 cycles | 115, 28 cycles | `model` |
+| | base trim step | 4.7 ps | 10.0 ps | 3.0 ps | `model` |
 
-Each run is `signoff sim signoff/panhold.toml BENCH --corner CORNER`, on the schematic. Blank cells
-were not run.
+The vco bench was also run at ss at −40 °C and at ff at 125 °C and 1.71 V: no channel is
+unreachable, and the smallest overlaps are 5.9% and 12.1%.
+
+## Logic
+
+| Figure | Value | Run |
+|---|---|---|
+| Synthesis (Yosys, read_slang) | 6683 cells, no latch | `make logic-synth` |
+| Outputs unknown after reset | 0 | `make logic-reset`, Icarus |
 
 ## Not run or not met
 
-`signoff/pending` lists every row that is not met yet and every part that is not built, with its
-reason. The model, the jitter estimate, the logic bench, the OpenROAD flow and the layout do not
-exist yet, so their rows were not run.
+The jitter estimate, the OpenROAD flow and the layout do not exist yet, so their rows were not run.
+The loop bench does not yet compare the model with the transistors. `signoff/pending` gives every
+other row that is not met, with its best figure.

@@ -53,3 +53,22 @@ The fix is the second close's base delay through replica ring stages with a base
 
 The 35-cycle run (5 locked, 20 after the π/4 step, 10 after a π/2 step) took 27 minutes on one
 thread at tt, and the seven short runs of the lock search about 40 s each.
+
+Second-cut delay line at the three corners
+------------------------------------------
+
+The sign-off run of the loop bench on the second cut gave these results:
+
+- tt: base trim at code 0, the end of its range, with ``v1`` 108 mV below ``v2``. The loop holds
+  0.008 rad and settles from π/4 in 3 cycles.
+- ss: base trim at code 2 and 22 mV apart. The loop holds 0.027 rad and settles in 8 cycles, with
+  the schedule held at the acquisition code because the first sample stays outside the window.
+- ff: base trim at code 0 and 187 mV apart (-41 ps), which is outside the law's linear range. The
+  loop holds a two-cycle limit cycle of ±0.11 rad while the schedule alternates between codes 1 and
+  3, and alpha near 1.9 makes the acquisition code overshoot.
+
+At every corner the error before the step was larger than the lock search predicted (0.15 rad at
+tt and 0.52 rad at ss). The short runs of the search stop after the first closes. In the full run
+the next cycles still move, because the gain code, ``vavg`` and the follower's gate settle from
+their presets. The fixes are a base trim whose range covers the chain's error at tt and ff, table
+codes trimmed per corner, and a search that runs two locked cycles before it reads the holds.

@@ -38,18 +38,22 @@ the same figures.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.014 rad | see pending | see pending | `loop` |
-| settle_pi4 | at most 8 cycles | 3 | see pending | see pending | `loop` |
-| settle_pi2 (stretch) | at most 3 cycles | 7 | not run | not run | `loop` |
-| power | at most 14 mW | 9.33 mW | | | `loop`, locked, pump off |
-| ref_spur | at most −35 dBc | −58.1 dBc | see pending | see pending | `loop` |
+| lock_typical, lock_corners | at most 0.05 rad | 0.008 rad | 0.027 rad | not settled (pending) | `loop` |
+| settle_pi4 | at most 8 cycles | 3 | 8 | not settled (pending) | `loop` |
+| settle_pi2 (stretch) | at most 3 cycles | 5 | | | `loop` |
+| power | at most 14 mW | 9.37 mW | | | `loop`, locked, pump off |
+| ref_spur | at most −35 dBc | −58.1 dBc | −56.0 dBc | not measured (pending) | `loop` |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
 | band_overlap | at least 3% | 9.0% | 7.2% | 9.3% | `vco` |
 | monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |
 | logic_reset | 0 outputs | 0 | | | `logic`, Icarus |
-| logic_bench | 0 cases | see pending | | | `logic`, RTL around the model |
-| tracking bandwidth, channel change, schedule stability, relock count | | see pending | see pending | see pending | `model` |
-| model_agreement, jitter, flow | | not run | | | |
+| logic_bench | 0 cases | 1 (cold start, pending) | | | `logic`, RTL around the model |
+| tracking bandwidth, channel change, schedule stability, relock count | | pending | pending | pending | `model` |
+| model_agreement, jitter, flow | | not built | | | |
+
+The loop figures come from the sign-off run of this release on the schematic. The ss figures hold
+with the schedule at the acquisition code throughout, and the ff loop holds a limit cycle, as
+`signoff/pending` and doc/failures/closed_loop.rst explain.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

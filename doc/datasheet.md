@@ -27,23 +27,26 @@ vint at the bottom of its range, vint for 1.0 GHz with the hold node at vmid, an
 phase and base trim at which the two samples sit together, from short runs of the whole loop. It
 then runs 5 locked cycles, steps the reference by π/4 (125 ps), runs 20 cycles, and at tt steps it
 by π/2 and runs 6 more. The schedule logic acts during the run through d_cosim. The figures below
-come from that bench at tt on the schematic.
+come from that bench in the sign-off run of this release, on the schematic.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Band, vint, base trim found | 2, 0.797 V, 0 | |
-| First sample less the second at lock | −101 mV (−30 ps) | within ±100 mV for a linear law |
-| Largest error before the step | 0.174 rad (search at gain code 0) | 0.05 rad (own row) |
-| Largest phase error from its mean, last 10 cycles | 0.014 rad | 0.05 rad |
-| Cycles after the π/4 step until the error stays within 0.05 rad | 3 | 8 |
-| Cycles after the π/2 step | 7 | 3 (stretch) |
-| Supply power, locked, pump off | 9.33 mW | 14 mW |
-| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −58.1 dBc | −35 dBc |
-| Gain codes after the π/4 step | 8, 1, 3, 5, 8 | |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band, vint, base trim found | 2, 0.797 V, 0 | 0, 0.737 V, 2 | 4, 0.629 V, 0 | |
+| First sample less the second at lock | −108 mV (−32 ps) | −22 mV | −187 mV (−41 ps) | within ±100 mV for a linear law |
+| Largest error before the step | 0.148 rad | 0.517 rad | | 0.05 rad (own row) |
+| Largest phase error from its mean, last 10 cycles | 0.008 rad | 0.027 rad | not settled | 0.05 rad |
+| Cycles after the π/4 step until the error stays within 0.05 rad | 3 | 8 | not settled | 8 |
+| Cycles after the π/2 step | 5 | | | 3 (stretch) |
+| Supply power, locked, pump off | 9.37 mW | 8.91 mW | | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −58.1 dBc | −56.0 dBc | | −35 dBc |
 
-The error after the π/4 step goes −0.75, −0.13, +0.19, +0.03, −0.02 rad. The run took about 40
-minutes on one thread, against the plan's 30. The ss and ff figures come from the CI run and are
-listed in `signoff/pending` where they miss.
+At tt the error after the π/4 step goes −0.75, −0.11, +0.16, +0.01, −0.02 rad, with gain codes 8,
+1, 3, 5, 8. At ss the first sample never comes inside the schedule window, so the loop settles at
+the acquisition code. At ff the loop holds a two-cycle limit cycle of ±0.11 rad between codes 1 and
+3, because the base trim cannot bring the two samples within the law's linear range there. A run
+takes about 40 minutes on one thread, against the plan's 30. The lock transients at tt and ss are
+doc/plots/lock_transient.png and doc/plots/lock_transient_ss.png. The ff run ends unsettled, so the
+bench draws no plot there.
 
 ## Model
 
@@ -97,6 +100,7 @@ unreachable, and the smallest overlaps are 5.9% and 12.1%.
 |---|---|---|
 | Synthesis (Yosys, read_slang) | 6683 cells, no latch | `make logic-synth` |
 | Outputs unknown after reset | 0 | `make logic-reset`, Icarus |
+| Logic bench cases around the model | 8 of 9 pass; the tt cold start does not end in lock | `logic` |
 
 ## Not run or not met
 

@@ -70,12 +70,12 @@ test-schedule: setup
 	$(RUN) $(PYTHON) -m pytest -q tests/test_schedule.py
 
 # TESTS
-test: rtl
+test: setup rtl
 	$(RUN) $(PYTHON) -m pytest -q tests
 
 # CLOSED LOOP AT TT
 # signoff sim exits 1 while any row of the bench is unmeasured, so the plot's presence decides.
-loop: rtl
+loop: setup rtl
 	rm -f $(LOOP_RUN)/lock_transient.png
 	-$(RUN) signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
@@ -98,7 +98,7 @@ params: setup
 loop-behavioural: setup
 	$(RUN) $(PYTHON) benches/loop_behavioural.py
 
-signoff: rtl
+signoff: setup rtl
 	$(RUN) signoff run $(CONFIG)
 
 clean:

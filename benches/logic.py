@@ -513,7 +513,10 @@ async def cold_start(dut):
         await harness.cycles(1000)
         if await harness.read(STATE) == STATE_LOCKED:
             break
-    assert await harness.read(STATE) == STATE_LOCKED, "cold start did not end in lock"
+    state = await harness.read(STATE)
+    assert state == STATE_LOCKED, (
+        f"cold start did not end in lock (state {state} after {harness.cycle - began} cycles), "
+        f"trim history (band, code) {trims}")
     taken = harness.cycle - began
     await harness.cycles(100)
 

@@ -26,7 +26,8 @@ module trim #(
 
     // SUCCESSIVE APPROXIMATION
     // Thresholds are offset binary (0 to 127 for -64 to +63 codes) while searching. The sample at
-    // lock is found first, then the two consecutive samples after the step are found together.
+    // lock is found first, then the second, third and fourth samples after the step are found
+    // together from the same steps.
     typedef enum logic [2:0] {
         IDLE,
         OFFSET,
@@ -37,31 +38,48 @@ module trim #(
     } state_t;
 
     state_t     state;
-    logic [6:0] offset_result, first_result, second_result;
+    logic [6:0] offset_result, first_result, second_result, third_result;
     logic [2:0] bit_index;
     logic [9:0] step_count;                 // steps or samples in this decision
-    logic [9:0] offset_votes, first_votes, second_votes;
+    logic [9:0] offset_votes, first_votes, second_votes, third_votes;
     logic [4:0] phase;
-    logic       late;                       // third and fourth samples, the second railed
 
     logic [6:0] bit_mask;
-    logic [6:0] offset_trial, first_trial, second_trial;
+    logic [6:0] offset_trial, first_trial, second_trial, third_trial;
 
     assign bit_mask     = 7'd1 << bit_index;
     assign offset_trial = offset_result | bit_mask;
     assign first_trial  = first_result | bit_mask;
     assign second_trial = second_result | bit_mask;
+    assign third_trial  = third_result | bit_mask;
 
     // The first sample after the up step is seen at phase 0 and after the down step at HALF.
     // A down step is read against 2 t0 - T with its vote inverted, so it decides the same
     // threshold T as an up step and both halves of the period count.
-    logic [4:0] first_phase;
     logic       down_half;
     logic [4:0] half_phase;
 
-    assign down_half   = (phase >= 5'(HALF));
-    assign half_phase  = down_half ? phase - 5'(HALF) : phase;
-    assign first_phase = late ? 5'd2 : 5'd1;
+    assign down_half  = (phase >= 5'(HALF));
+    assign half_phase = down_half ? phase - 5'(HALF) : phase;
+
+    // EARLY DECISIONS
+    // A decision ends as soon as either side holds a majority of all STEPS votes, because the
+    // remaining votes could no longer change it. Thresholds far from the sample then take about
+    // half the steps, and the result is the one the full count would give.
+    logic [9:0] offset_seen, offset_total, period_seen;
+    logic       offset_decided, first_decided, second_decided, third_decided;
+
+    function automatic logic decided(input logic [9:0] votes, input logic [9:0] seen);
+        decided = (votes > 10'(STEPS / 2)) || (seen - votes >= 10'(STEPS / 2));
+    endfunction
+
+    assign offset_seen    = step_count + 10'd1;
+    assign offset_total   = offset_votes + 10'(mon_high);
+    assign offset_decided = decided(offset_total, offset_seen);
+    assign period_seen    = 10'd2 * (step_count + 10'd1);
+    assign first_decided  = decided(first_votes, period_seen);
+    assign second_decided = decided(second_votes, period_seen);
+    assign third_decided  = decided(third_votes, period_seen);
 
     function automatic logic [6:0] mirrored(input logic [6:0] trial, input logic [6:0] offset);
         logic signed [8:0] value;
@@ -99,8 +117,10 @@ module trim #(
     always_comb begin
         if (settle_phase)
             step_threshold = settle_threshold;
-        else if (half_phase == first_phase)
+        else if (half_phase == 5'd1)
             step_threshold = down_half ? mirrored(first_trial, offset_result) : first_trial;
+        else if (half_phase == 5'd3)
+            step_threshold = down_half ? mirrored(third_trial, offset_result) : third_trial;
         else
             step_threshold = down_half ? mirrored(second_trial, offset_result) : second_trial;
 
@@ -131,6 +151,8 @@ module trim #(
     logic [4:0] tracking_found;
 
     // MEASURED SAMPLES
+    // A second sample railed at the top of the threshold range is replaced by the third and fourth.
+    logic       railed;
     logic signed [7:0] first_sample, second_sample;
     logic signed [13:0] scaled_second, limit_low, limit_high;
     class_t     measured_class;
@@ -139,8 +161,9 @@ module trim #(
     logic       small_first;
     logic       previous_negative;
 
-    assign first_sample  = $signed({1'b0, first_result})  - $signed({1'b0, offset_result});
-    assign second_sample = $signed({1'b0, second_result}) - $signed({1'b0, offset_result});
+    assign railed        = (first_result == 7'd127);
+    assign first_sample  = $signed({1'b0, railed ? second_result : first_result}) - $signed({1'b0, offset_result});
+    assign second_sample = $signed({1'b0, railed ? third_result : second_result}) - $signed({1'b0, offset_result});
     assign scaled_second = 14'sd20 * second_sample;
     assign limit_low     = 14'sd11 * first_sample;
     assign limit_high    = 14'sd14 * first_sample;
@@ -201,6 +224,16 @@ module trim #(
     assign weighted_found = 28'(distance_found < 0 ? -distance_found : distance_found) * 28'(first_sample);
     assign nearer_target  = weighted_now < weighted_found;
 
+    // START CODES
+    // A trim starts from the codes that the last successful trim found, since the next band of a
+    // calibration is an adjacent one with a similar alpha. Before any success it starts from the
+    // band's entries.
+    logic       hint_valid;
+    logic [4:0] hint_tracking, hint_acquisition;
+    logic [4:0] start_acquisition;
+
+    assign start_acquisition = hint_valid ? hint_acquisition : reset_acquisition;
+
     // STEP HELPERS
     function automatic logic [5:0] moved(input logic [4:0] base, input logic up, input logic [1:0] size);
         moved = up ? 6'(base) + 6'(size) : 6'(base) - 6'(size);
@@ -221,13 +254,14 @@ module trim #(
             offset_result  <= '0;
             first_result   <= '0;
             second_result  <= '0;
+            third_result   <= '0;
             bit_index      <= '0;
             step_count     <= '0;
             offset_votes   <= '0;
             first_votes    <= '0;
             second_votes   <= '0;
+            third_votes    <= '0;
             phase          <= '0;
-            late           <= 1'b0;
             unstable       <= 1'b0;
             unsettled_count <= '0;
             block_period   <= '0;
@@ -244,6 +278,9 @@ module trim #(
             found_code     <= '0;
             found_first    <= '0;
             found_second   <= '0;
+            hint_valid     <= 1'b0;
+            hint_tracking  <= '0;
+            hint_acquisition <= '0;
             code           <= '0;
             done           <= 1'b0;
             fail           <= 1'b0;
@@ -260,12 +297,11 @@ module trim #(
                 case (state)
                     IDLE:
                         if (start) begin
-                            code          <= reset_tracking;
+                            code          <= hint_valid ? hint_tracking : reset_tracking;
                             tracking_end  <= 1'b1;
                             tried_middle  <= 1'b0;
                             have_previous <= 1'b0;
                             refining      <= 1'b0;
-                            late          <= 1'b0;
                             fail          <= 1'b0;
                             unstable      <= 1'b0;
                             offset_result <= '0;
@@ -278,16 +314,18 @@ module trim #(
                     // Threshold at lock, one sample a cycle with no step
                     OFFSET: begin
                         if (mon_high) offset_votes <= offset_votes + 10'd1;
-                        if (step_count == 10'(STEPS - 1)) begin
-                            if (offset_votes + 10'(mon_high) > 10'(STEPS / 2))
+                        if (offset_decided) begin
+                            if (offset_total > 10'(STEPS / 2))
                                 offset_result <= offset_trial;
                             offset_votes <= '0;
                             step_count   <= '0;
                             if (bit_index == 0) begin
                                 first_result  <= '0;
                                 second_result <= '0;
+                                third_result  <= '0;
                                 first_votes   <= '0;
                                 second_votes  <= '0;
+                                third_votes   <= '0;
                                 bit_index     <= 3'd6;
                                 phase         <= '0;
                                 unsettled_count <= '0;
@@ -301,10 +339,11 @@ module trim #(
                         end
                     end
 
-                    // Repeated steps, both samples decided from the same steps
+                    // Repeated steps, the three samples decided from the same steps
                     STEPPING: begin
-                        if (half_phase == first_phase && vote)        first_votes  <= first_votes + 10'd1;
-                        if (half_phase == first_phase + 5'd1 && vote) second_votes <= second_votes + 10'd1;
+                        if (half_phase == 5'd1 && vote) first_votes  <= first_votes + 10'd1;
+                        if (half_phase == 5'd2 && vote) second_votes <= second_votes + 10'd1;
+                        if (half_phase == 5'd3 && vote) third_votes  <= third_votes + 10'd1;
                         if (phase == 5'(2 * HALF - 1))
                             block_period <= (block_period == 5'(BLOCK - 1)) ? 5'd0 : block_period + 5'd1;
 
@@ -320,11 +359,13 @@ module trim #(
                             state      <= EVALUATE;
                         end else if (phase == 5'(2 * HALF - 1)) begin
                             phase <= '0;
-                            if (step_count == 10'(STEPS / 2 - 1)) begin
+                            if (first_decided && second_decided && third_decided) begin
                                 if (first_votes > 10'(STEPS / 2))  first_result  <= first_trial;
                                 if (second_votes > 10'(STEPS / 2)) second_result <= second_trial;
+                                if (third_votes > 10'(STEPS / 2))  third_result  <= third_trial;
                                 first_votes  <= '0;
                                 second_votes <= '0;
+                                third_votes  <= '0;
                                 step_count   <= '0;
                                 if (bit_index == 0)
                                     state <= EVALUATE;
@@ -339,96 +380,88 @@ module trim #(
                     end
 
                     EVALUATE: begin
-                        first_votes  <= '0;
-                        second_votes <= '0;
-                        bit_index    <= 3'd6;
-                        phase        <= '0;
+                        first_votes   <= '0;
+                        second_votes  <= '0;
+                        third_votes   <= '0;
+                        first_result  <= '0;
+                        second_result <= '0;
+                        third_result  <= '0;
+                        bit_index     <= 3'd6;
+                        phase         <= '0;
 
                         unsettled_count <= '0;
                         block_period    <= '0;
                         unstable        <= 1'b0;
 
-                        // A railed second sample is measured again one sample later
-                        if (first_result == 7'd127 && !late && !unstable) begin
-                            late          <= 1'b1;
-                            first_result  <= '0;
-                            second_result <= '0;
-                            state         <= STEPPING;
-                        end else begin
-                            late          <= 1'b0;
-                            first_result  <= '0;
-                            second_result <= '0;
-
-                            if (tracking_end && refining) begin
-                                // The neighbour replaces the code found only if it is nearer 0.62
-                                tracking_found <= (valid && !unstable && class_now == INSIDE && nearer_target)
-                                                  ? code : found_code;
-                                refining       <= 1'b0;
+                        if (tracking_end && refining) begin
+                            // The neighbour replaces the code found only if it is nearer 0.62
+                            tracking_found <= (valid && !unstable && class_now == INSIDE && nearer_target)
+                                              ? code : found_code;
+                            refining       <= 1'b0;
+                            tracking_end   <= 1'b0;
+                            have_previous  <= 1'b0;
+                            code           <= start_acquisition;
+                            state          <= STEPPING;
+                        end else if (tracking_end) begin
+                            if (!valid && !unstable) begin
+                                fail  <= 1'b1;
+                                done  <= 1'b1;
+                                state <= IDLE;
+                            end else if (class_now == INSIDE && !neighbour[5]) begin
+                                found_code   <= code;
+                                found_first  <= first_sample;
+                                found_second <= second_sample;
+                                refining     <= 1'b1;
+                                code         <= neighbour[4:0];
+                                state        <= STEPPING;
+                            end else if (class_now == INSIDE) begin
+                                tracking_found <= code;
                                 tracking_end   <= 1'b0;
                                 have_previous  <= 1'b0;
-                                code           <= reset_acquisition;
+                                code           <= start_acquisition;
                                 state          <= STEPPING;
-                            end else if (tracking_end) begin
-                                if (!valid && !unstable) begin
+                            end else if (have_previous && previous_class != class_now) begin
+                                // Stepped across the range: try the code between once
+                                if (tried_middle) begin
                                     fail  <= 1'b1;
                                     done  <= 1'b1;
                                     state <= IDLE;
-                                end else if (class_now == INSIDE && !neighbour[5]) begin
-                                    found_code   <= code;
-                                    found_first  <= first_sample;
-                                    found_second <= second_sample;
-                                    refining     <= 1'b1;
-                                    code         <= neighbour[4:0];
+                                end else begin
+                                    tried_middle <= 1'b1;
+                                    code         <= 5'((6'(code) + 6'(previous_code)) >> 1);
                                     state        <= STEPPING;
-                                end else if (class_now == INSIDE) begin
-                                    tracking_found <= code;
-                                    tracking_end   <= 1'b0;
-                                    have_previous  <= 1'b0;
-                                    code           <= reset_acquisition;
-                                    state          <= STEPPING;
-                                end else if (have_previous && previous_class != class_now) begin
-                                    // Stepped across the range: try the code between once
-                                    if (tried_middle) begin
-                                        fail  <= 1'b1;
-                                        done  <= 1'b1;
-                                        state <= IDLE;
-                                    end else begin
-                                        tried_middle <= 1'b1;
-                                        code         <= 5'((6'(code) + 6'(previous_code)) >> 1);
-                                        state        <= STEPPING;
-                                    end
-                                end else if (tried_middle || next_code[5]) begin
-                                    fail  <= 1'b1;
-                                    done  <= 1'b1;
-                                    state <= IDLE;
-                                end else begin
-                                    have_previous  <= 1'b1;
-                                    previous_class <= class_now;
-                                    previous_code  <= code;
-                                    code           <= next_code[4:0];
-                                    state          <= STEPPING;
                                 end
+                            end else if (tried_middle || next_code[5]) begin
+                                fail  <= 1'b1;
+                                done  <= 1'b1;
+                                state <= IDLE;
                             end else begin
-                                // Acquisition end: nearest code to z = 0
-                                if (unstable) begin
-                                    code  <= have_previous ? previous_code : reset_acquisition;
-                                    state <= WRITE_TRACKING;
-                                end else if (second_sample == 0 || small_first) begin
-                                    state <= WRITE_TRACKING;
-                                end else if (have_previous && previous_negative != negative) begin
-                                    if (!nearer_now) code <= previous_code;
-                                    state <= WRITE_TRACKING;
-                                end else if (next_code[5]) begin
-                                    state <= WRITE_TRACKING;
-                                end else begin
-                                    have_previous     <= 1'b1;
-                                    previous_negative <= negative;
-                                    previous_code     <= code;
-                                    previous_first    <= first_sample;
-                                    previous_second   <= second_sample;
-                                    code              <= next_code[4:0];
-                                    state             <= STEPPING;
-                                end
+                                have_previous  <= 1'b1;
+                                previous_class <= class_now;
+                                previous_code  <= code;
+                                code           <= next_code[4:0];
+                                state          <= STEPPING;
+                            end
+                        end else begin
+                            // Acquisition end: nearest code to z = 0
+                            if (unstable) begin
+                                code  <= have_previous ? previous_code : reset_acquisition;
+                                state <= WRITE_TRACKING;
+                            end else if (second_sample == 0 || small_first) begin
+                                state <= WRITE_TRACKING;
+                            end else if (have_previous && previous_negative != negative) begin
+                                if (!nearer_now) code <= previous_code;
+                                state <= WRITE_TRACKING;
+                            end else if (next_code[5]) begin
+                                state <= WRITE_TRACKING;
+                            end else begin
+                                have_previous     <= 1'b1;
+                                previous_negative <= negative;
+                                previous_code     <= code;
+                                previous_first    <= first_sample;
+                                previous_second   <= second_sample;
+                                code              <= next_code[4:0];
+                                state             <= STEPPING;
                             end
                         end
                     end
@@ -441,11 +474,14 @@ module trim #(
                     end
 
                     WRITE_ACQUISITION: begin
-                        write_enable   <= 1'b1;
-                        write_tracking <= 1'b0;
-                        write_code     <= code;
-                        done           <= 1'b1;
-                        state          <= IDLE;
+                        write_enable     <= 1'b1;
+                        write_tracking   <= 1'b0;
+                        write_code       <= code;
+                        hint_valid       <= 1'b1;
+                        hint_tracking    <= tracking_found;
+                        hint_acquisition <= code;
+                        done             <= 1'b1;
+                        state            <= IDLE;
                     end
 
                     default: state <= IDLE;

@@ -197,3 +197,33 @@ def test_schedule(tmp_path):
     )
     total, failed = get_results(Path(results))
     assert total == len(TESTS) and failed == 0, f"{failed} of {total} cocotb tests failed"
+
+
+# RESET TABLE AGAINST THE MODEL TABLES
+def test_reset_table_poles():
+    """Every code of the reset schedule keeps |z| below 0.9 for alpha from 0.5 to 2.5 at each corner's table."""
+    import re
+    import sys
+
+    sys.path.insert(0, str(ROOT))
+    from panhold import model
+
+    text = (ROOT / "rtl" / "schedule.sv").read_text()
+    found = {name: re.search(rf"{name}\s*=\s*5'd(\d+)", text) for name in ("RESET_ACQUISITION", "RESET_TRACKING")}
+    assert all(found.values()), f"reset entries not found in schedule.sv: {found}"
+    acquisition, tracking = (int(match.group(1)) for match in found.values())
+    codes = model.table_codes({0: (acquisition, tracking)})[0]
+
+    for corner in ("tt", "ss", "ff"):
+        params = model.load(corner)
+        worst = 0.0
+        for alpha in (0.5, 2.5):
+            for n in (10, 20):
+                shares = model.late_shares(params, n * model.F_REF)
+                for code in codes:
+                    worst = max(worst, model.pole_magnitude(alpha, model.gamma(params, code), *shares))
+        channels = model.schedule_max_abs_z(params, {band: codes for band in range(16)})
+        gammas = ", ".join(f"{model.gamma(params, code):.2f}" for code in codes)
+        print(f"{corner}: gamma {gammas} at codes {codes}; largest |z| {worst:.2f} for alpha 0.5 to 2.5, "
+              f"{channels:.2f} over the bands and channels")
+        assert worst < 0.9, f"{corner}: reset codes {codes} reach |z| = {worst:.2f}"

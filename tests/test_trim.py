@@ -15,46 +15,58 @@ STEPS = 8
 BLOCK = 4
 TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "no_code_in_range",
          "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned",
-         "nearer_neighbour_kept"]
+         "nearer_neighbour_kept", "early_decisions", "start_from_last_success", "failure_keeps_start_codes"]
+STEPPING, EVALUATE = 2, 3
+FULL_BIT_CYCLES = STEPS // 2 * 16
 
 
 def signed(value, width):
     return value - (1 << width) if value >> (width - 1) else value
 
 
-async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, tracking=16, limit=40000):
+async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, tracking=16, limit=40000, reset=True):
     """First-order loop: a delay step moves the sample by amplitude, which then decays by pole(code).
 
     The default offset of half a threshold code keeps every known answer away from a decision edge.
+    With reset False the trim starts again without a reset, so it keeps what the last run left.
     """
-    cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
-    dut.rst_n.value = 0
-    dut.enable.value = 1
-    dut.start.value = 0
-    dut.mon_high.value = 0
-    dut.mon_low.value = 0
-    dut.reset_acquisition.value = acquisition
-    dut.reset_tracking.value = tracking
-    await Timer(50, unit="ns")
+    if reset:
+        cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
+        dut.rst_n.value = 0
+        dut.enable.value = 1
+        dut.start.value = 0
+        dut.mon_high.value = 0
+        dut.mon_low.value = 0
+        await Timer(50, unit="ns")
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
+    dut.reset_acquisition.value = acquisition
+    dut.reset_tracking.value = tracking
     dut.start.value = 1
     await FallingEdge(dut.clk)
     dut.start.value = 0
 
     error, stepped, writes = 0.0, 0, {}
-    cycles_at = {}
+    cycles_at, evaluations, order, passes = {}, {}, [], []
+    run_trim.cycles_at, run_trim.evaluations, run_trim.order, run_trim.passes = cycles_at, evaluations, order, passes
+    stepping = 0
     for _ in range(limit):
         await RisingEdge(dut.clk)
         await ReadOnly()
         if int(dut.write_enable.value):
             writes[int(dut.write_tracking.value)] = int(dut.write_code.value)
         if int(dut.done.value):
-            run_trim.cycles_at = cycles_at
             return int(dut.fail.value), writes
         step = int(dut.delay_step.value)
         code = int(dut.code.value)
         cycles_at[code] = cycles_at.get(code, 0) + 1
+        if int(dut.state.value) == STEPPING:
+            stepping += 1
+        if int(dut.state.value) == EVALUATE:
+            evaluations[code] = evaluations.get(code, 0) + 1
+            order.append(code)
+            passes.append(stepping)
+            stepping = 0
         error = pole(code) * error + amplitude * (step - stepped)
         error = max(-0.5, min(0.5, error))
         stepped = step
@@ -107,8 +119,10 @@ async def stepped_across_range(dut):
 
 @cocotb.test()
 async def railed_second_sample(dut):
+    # 0.3 V puts the second sample of code 24 at 0.18 V, beyond the 126 mV threshold range
     fail, writes = await run_trim(dut, two_ends, amplitude=0.3)
     assert fail == 0 and writes[1] == 24, writes
+    assert run_trim.evaluations[24] == 1, f"code 24 measured {run_trim.evaluations[24]} times"
 
 
 @cocotb.test()
@@ -134,6 +148,44 @@ async def nearer_neighbour_kept(dut):
     # 22 lands inside at 0.57, and its neighbour 23 at 0.61 is nearer 0.62
     fail, writes = await run_trim(dut, pole)
     assert fail == 0 and writes == {1: 23, 0: 8}, writes
+
+
+@cocotb.test()
+async def early_decisions(dut):
+    # Without noise the votes agree, so a bit ends after 2 or 3 periods rather than STEPS / 2. The
+    # up and down halves can split a vote near a threshold, which costs a pass up to 3 periods more.
+    fail, writes = await run_trim(dut, two_ends)
+    assert fail == 0 and writes == {1: 24, 0: 8}, writes
+    passes = run_trim.passes
+    assert len(passes) == 8, passes
+    assert all(7 * 2 * 16 <= cycles <= (7 * 3 + 3) * 16 for cycles in passes), (
+        f"passes of {passes} cycles, {7 * FULL_BIT_CYCLES} each without early ends")
+
+
+@cocotb.test()
+async def start_from_last_success(dut):
+    fail, writes = await run_trim(dut, two_ends)
+    assert fail == 0 and writes == {1: 24, 0: 8}, writes
+
+    # The second run starts at 24 and 8 rather than at the band's entries of 16 and 10
+    fail, writes = await run_trim(dut, two_ends, reset=False)
+    assert fail == 0 and writes == {1: 24, 0: 8}, writes
+    assert run_trim.order[0] == 24, f"second trim started at code {run_trim.order[0]}"
+    assert 16 not in run_trim.order and 10 not in run_trim.order, run_trim.order
+    assert run_trim.order.index(8) > run_trim.order.index(24), run_trim.order
+
+
+@cocotb.test()
+async def failure_keeps_start_codes(dut):
+    fail, writes = await run_trim(dut, two_ends)
+    assert fail == 0, writes
+    fail, writes = await run_trim(dut, lambda code: 0.5 if code <= 25 else 0.75, reset=False)
+    assert fail == 1 and writes == {}, writes
+    assert run_trim.order[0] == 24, run_trim.order
+
+    # A failed run leaves the start codes of the last success
+    fail, writes = await run_trim(dut, two_ends, reset=False)
+    assert fail == 0 and writes == {1: 24, 0: 8} and run_trim.order[0] == 24, (writes, run_trim.order)
 
 
 def test_trim(tmp_path):

@@ -433,12 +433,18 @@ async def relock_at(dut, corner):
         harness.stop()
 
 
+# The gap lies just above the reset tracking entry, so that trim crosses it at once: codes 11, 13
+# and then 12 between them, three codes a band.
+GAP_LAST_LOW = 12
+
+
 def failing_dac(params, n, bands):
-    """Sample gain with a gap: the pole is near 0.3 up to code 16 and near 0.85 from code 17, so no code lands in range."""
+    """Sample gain with a gap: the pole is near 0.3 up to code 12 and near 0.85 from code 13, so no code lands in range."""
     broken = copy.deepcopy(params)
     gain0 = params["sample_gain_v_rad"][0]
     alpha = sum(model.alpha(params, band, n * F_REF) for band in bands) / len(bands)
-    broken["sample_gain_v_rad"] = [gain0] + [gain0 * (0.70 if code <= 16 else 0.15) / alpha for code in range(1, 32)]
+    broken["sample_gain_v_rad"] = [gain0] + [gain0 * (0.70 if code <= GAP_LAST_LOW else 0.15) / alpha
+                                             for code in range(1, 32)]
     return broken
 
 
@@ -450,8 +456,8 @@ async def calibration_cannot_succeed(dut):
     bands = [band, band + 1] if band < 15 else [band]
     broken = failing_dac(params, n, bands)
     for trial in bands:
-        low = model.pole_magnitude(*model.coefficients(broken, trial, n, 16))
-        high = model.pole_magnitude(*model.coefficients(broken, trial, n, 17))
+        low = model.pole_magnitude(*model.coefficients(broken, trial, n, GAP_LAST_LOW))
+        high = model.pole_magnitude(*model.coefficients(broken, trial, n, GAP_LAST_LOW + 1))
         assert low < 0.45 and high > 0.80, f"case set-up: band {trial} poles {low:.2f} and {high:.2f}"
 
     loop = model.Loop(broken, seed=2, jitter_ps=JITTER_PS)

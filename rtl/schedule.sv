@@ -1,8 +1,8 @@
 // Per-band gain table and the schedule that applies its acquisition and tracking codes.
 module schedule #(
-    // The sample gain measured at tt and ss puts gamma between 0.36 and 0.75 over codes 8 to 11, which
-    // keeps |z| below 0.9 for alpha from 0.5 to 2.5 on every code of the ramp. Low codes would not do
-    // (code 0 at alpha 2.5 gives z = -1.5), nor codes 12 to 14, whose gamma is about 2 at ss.
+    // The sample gain measured at tt, ss and ff puts gamma between 0.28 and 0.42 over codes 8 to 11,
+    // which keeps |z| below 0.9 for alpha from 0.5 to 2.5 on every code of the ramp. Low codes would
+    // not do (code 0 at alpha 2.5 gives z = -1.5). test_schedule.py checks this against the tables.
     parameter logic [4:0] RESET_ACQUISITION = 5'd8,
     parameter logic [4:0] RESET_TRACKING    = 5'd11
 ) (

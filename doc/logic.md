@@ -48,11 +48,17 @@ The base trim is stepped while locked, with the fast averager on. After every 64
 
 ## Trim
 
-Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 512 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second and third samples after each step are decided against their own thresholds, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. Each of the 7 decisions takes 512 steps, and a code takes 28 672 cycles (0.57 ms). We doubled the plan's 256 because the two-code step is 34 ps at tt rather than 60 ps, which leaves the third sample near 19 threshold codes. With 256 steps the ratio scattered by about 0.04 at the jitter budget, and one band at tt found no code in range although code 14 gives 0.63 in the model. When the second sample rails at the top of the threshold range, the code is measured again on the third and fourth samples.
+Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 512 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second, third and fourth samples after each step are decided together, each against its own threshold, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. The ratio is taken from the second and third samples, or from the third and fourth when the second rails at the top of the threshold range.
+
+Each threshold decision is the majority of 512 steps. It ends as soon as one side holds that majority, because the remaining steps could not change it, so the result is the one the full count gives. Bits far from the sample then take about 260 steps, while the last three or four bits sit within the in-loop noise and take nearly all 512. A code takes about 24 500 cycles (0.49 ms) at tt, where the full count takes 28 672.
+
+We set 512 steps, twice the plan's 256, when the two-code step measured 34 ps at tt and left the third sample near 19 threshold codes. With 256 steps the ratio then scattered by about 0.04 at the jitter budget. The current tables give a two-code step of 77 ps at tt and 50 ps at ss, which puts the third sample near 40 codes at the tracking code, and we kept 512.
+
+A trim starts from the codes that the last successful trim found, or from the band's own entries when no trim has succeeded since reset. The next band of a calibration is adjacent to the last one and has a similar α, so it usually needs two or three codes rather than a walk from the reset entry.
 
 A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
 
-The tracking end starts at the band's entry and moves two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
+The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
 
 ## Verification
 

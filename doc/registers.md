@@ -33,14 +33,14 @@ We refuse a write that the register cannot hold. A refused write changes nothing
 ## Commands
 
 - Start runs power-up, the bias wait, the band search at N, the helper, the hand-over and the schedule until lock. The first start after reset also sets the base trim.
-- Calibrate is the cold start. It sets the base trim, then locks at each channel from CAL_FIRST to CAL_LAST in turn and trims the band each one uses, together with the next slower band, which a search one count off or a temperature drift can pick. A band is trimmed once a calibration. The sequencer then returns to N and locks.
+- Calibrate is the cold start. It sets the base trim, then locks at each channel from CAL_FIRST to CAL_LAST in turn and trims the band each one uses, together with the next slower band, which a search one count off or a temperature drift can pick. A band is trimmed once a calibration. A slower band that does not lock at the channel is left untrimmed, since the search cannot pick it there. The sequencer then returns to N and locks.
 - Relock test is taken only while locked. It raises the delay code by two codes (60 ps), counts the reference cycles until the sample is back inside the window, holds 32 cycles, returns the code and waits 32 more.
 
 EN low parks the sequencer with the ring, helper, output and monitor off. EN high restarts from the stored band and table. The band search runs again if N has changed, if the helper ends with vint railed, or if lock does not come within 250 cycles of the hand-over.
 
 ## Gain table
 
-Every band holds an acquisition and a tracking code. After reset each band holds 8 and 11. The reset table must keep |z| < 0.9 for α from 0.5 to 2.5, which needs γ between 0.24 and 0.8 on both entries and on the ramp codes between them. The sample gain measured at tt and ss puts γ between 0.36 and 0.75 over codes 8 to 11, and the model puts the largest |z| of these codes over every band and channel at 0.51 at tt and 0.68 at ss. The lowest codes would not do, because code 0 at α = 2.5 gives z = −1.5, and neither would codes 12 to 14, whose γ is about 2 at ss. These entries follow the measured gain and must be checked again whenever the gain DAC changes. Trim abandons a code whose loop does not settle.
+Every band holds an acquisition and a tracking code. After reset each band holds 8 and 11. The reset table must keep |z| < 0.9 for α from 0.5 to 2.5, which needs γ between 0.24 and 0.8 on both entries and on the ramp codes between them. The sample gain in the model tables puts γ between 0.28 and 0.42 over codes 8 to 11 at tt, ss and ff. With the split update at N = 10 and 20, the largest |z| of these codes is 0.85 over that α range (ff) and 0.52 over every band and channel that the tables reach (ss), from the model tables as `pytest -s tests/test_schedule.py -k reset_table` prints them. The lowest codes would not do, because code 0 at α = 2.5 gives z = −1.5. These entries follow the measured gain, and the same test checks them again against the committed tables. Trim abandons a code whose loop does not settle.
 
 Trim overwrites both entries of a band when it finds a tracking code with z between 0.55 and 0.70. A band where no code reaches that range keeps its entries, sets its failure flag, and the LOCK output stays low while it is in use. A bus write to TABLE during a trim is lost if it falls in the cycle where trim writes.
 

@@ -83,27 +83,25 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
 
-The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the run near 10 minutes, since each trimmed band costs about 150 000 to 200 000 cycles. A full calibration of N = 10 to 20 was not run on the bench.
+The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench well inside 10 minutes on one core. At tt the first band trimmed costs about 250 000 cycles and the second about 100 000, because it starts from the codes of the first. A full calibration of N = 10 to 20 was not run on the bench. The failing gain DAC of calibration_cannot_succeed has its gap between codes 12 and 13, just above the reset tracking entry, so trim crosses it after codes 11, 13 and 12 in each band.
 
 ## Results
 
-We ran the bench on the model tables in the project (tt and ss), with the ff table that make params wrote but that is not in the project, and on the synthetic corners (make logic-bench-synthetic), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart.
+We ran the bench on the committed model tables (`make logic-bench`) and on the synthetic corners (`make logic-bench-synthetic`), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart. Both runs are of the model, on one core of a shared machine with a load average near 9.
 
 | Case | Model tables | Synthetic corners |
 |---|---|---|
 | register_access | pass | pass |
-| channel_changes | pass, 9.40 µs worst at ss | pass, 9.48 µs worst |
-| band_edge_counts | fail, no lock at ff (no ff table in the project) | pass |
-| enable_gap_with_temperature | pass | pass |
-| ratcheted_window | pass, 3 cycles, excursion 43 against a window of 38 | pass, 3 cycles, excursion 37 against 32 |
-| jitter_and_slip | pass | pass |
-| relock_count | fail at ff, no lock; tt 1 against 1, ss 2 against 2 | pass, 1 against 1 at every corner |
-| calibration_cannot_succeed | pass | pass |
-| cold_start | pass, step ratios 0.59 and 0.62 | fail, vavg −50 mV from vmid against ±50 mV |
-| failures | 2 | 1 |
+| channel_changes | pass, 9.38 µs worst at ss | pass, 9.48 µs worst |
+| band_edge_counts | pass, band 8 at −21 K and band 7 at +4 K (N = 15, ff) | pass |
+| enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 | pass |
+| ratcheted_window | pass, 3 cycles, excursion 44 against a window of 37 | pass, 3 cycles, excursion 37 against 32 |
+| jitter_and_slip | pass, no re-centring pulse | pass |
+| relock_count | pass, 2 against 2 at tt and ss, 0 against 0 at ff | pass, 1 against 1 at every corner |
+| calibration_cannot_succeed | pass, bands 2 and 3 flagged | pass, bands 4 and 5 flagged |
+| cold_start | pass, 353 013 cycles, vavg −22 mV, codes 8/24 and 6/25, step ratios 0.57 and 0.64 | pass, 356 013 cycles, vavg −23 mV, step ratios 0.59 and 0.61 |
+| failures | 0 | 0 |
 | reset_unknown_outputs | 0 | 0 |
-| run time | 471 s | 686 s |
+| run time | 295 s | 333 s |
 
-At ff the measured sample gain rises with the code, so γ is negative at every code and α is 2.8 at N = 15. The model then puts |z| between 1.7 and 7.6 at every code, and the loop cannot lock with any table. This is a fault of the sampling path at ff and not of the logic, and the ff cases stay failed until it is mended.
-
-The synthetic cold start takes longer because its tracking code lies six steps of two codes from the reset entry. Its miss is at the edge of the vavg limit. The base trim runs at the first lock, while the bench reads vavg over 100 cycles after the final lock of the calibration, with vavg on the slow averager. We have not found yet whether the slow settling or the trim's stopping rule sets it, and the case stays in as a miss.
+The count of 0 against 0 at ff shows nothing, because the two-code delay step is 6 ps in the ff table. The delay codes of the tables are not monotonic at any corner, as "Control logic on the loop model" records under "Delay-code step in the tables".

@@ -4,7 +4,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from logic_runner import run_cocotb
 
-TESTS = ["cold_start_order", "enable_restart", "calibration_flags_failure"]
+TESTS = ["cold_start_order", "enable_restart", "calibration_flags_failure", "loss_of_lock_relocks"]
 INPUTS = ("en", "start", "calibrate", "relock_test", "vint_high", "vint_low", "avg_high", "avg_low", "locked",
           "lol_event", "search_done", "search_band", "trim_done", "trim_fail", "relock_done")
 OUTPUTS = ("ring_en", "vint_preset", "hold_preset", "pump_en", "sample_en", "average_fast", "search_start",
@@ -174,6 +174,30 @@ async def calibration_flags_failure(dut):
     assert int(dut.trim_failed.value) == 0b11000000
     assert script.log[-1]["divide_n"] == 20 and script.log[-1]["band"] == 6
     assert script.log[-1]["busy"] == 0 and script.log[-1]["lock_claim"] == 0, "lock claimed on a failed band"
+
+
+@cocotb.test()
+async def loss_of_lock_relocks(dut):
+    script = await start(dut)
+    await pulse(dut, "start")
+    await cycles(dut, 240)
+    dut.locked.value = 1
+    await cycles(dut, 64 + 30 + 20)
+    assert script.log[-1]["lock_claim"] == 1
+
+    # Loss of lock runs the helper and the hand-over again on the stored band, without a search
+    began = len(script.log)
+    dut.locked.value = 0
+    await pulse(dut, "lol_event")
+    await cycles(dut, 150 + 30 + 5)
+    dut.locked.value = 1
+    await cycles(dut, 5)
+    log = script.log[began:]
+    assert (1, 150) in phases(log, "pump_en"), phases(log, "pump_en")
+    assert (1, 30) in phases(log, "hold_acquisition"), phases(log, "hold_acquisition")
+    assert script.searches == 1 and not any(entry["vint_preset"] for entry in log)
+    assert all(entry["band"] == 5 for entry in log)
+    assert script.log[-1]["lock_claim"] == 1
 
 
 def test_sequencer(tmp_path):

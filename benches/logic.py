@@ -493,10 +493,21 @@ async def calibration_cannot_succeed(dut):
     return f"bands {bands} flagged ({flags:#06x}), entries kept, no lock claimed"
 
 
+def spans(params, band, n):
+    low, high = model.band_curves(params)[1][band, [0, -1]]
+    return low <= n * F_REF <= high
+
+
 @case("tt")
 async def cold_start(dut):
     params = load_params("tt")
     n = 20
+    first = int(os.environ.get("LOGIC_CALIBRATE_FIRST", n))
+    assert 10 <= first <= n, f"LOGIC_CALIBRATE_FIRST {first} is outside 10 to {n}"
+    channels = range(first, n + 1)
+    checks = sorted({(trial, channel) for channel in channels
+                     for trial in (model.band_for(params, channel * F_REF), model.band_for(params, channel * F_REF) + 1)
+                     if trial < 16 and spans(params, trial, channel)})
     loop = model.Loop(params, seed=3, jitter_ps=JITTER_PS)
     harness = Harness(dut, loop)
     averages, trims = [], []
@@ -509,13 +520,13 @@ async def cold_start(dut):
     await harness.start()
     dut.en.value = 1
     await harness.write(WINDOW, window_code(params))
-    await harness.write(CAL_FIRST, n)
+    await harness.write(CAL_FIRST, first)
     await harness.write(CAL_LAST, n)
     await harness.write(N, n)
     began = harness.cycle
     await harness.write(CONTROL, CALIBRATE)
     await harness.cycles(10)
-    for _ in range(600):
+    for _ in range(600 * len(channels)):
         await harness.cycles(1000)
         if await harness.read(STATE) == STATE_LOCKED:
             break
@@ -531,7 +542,7 @@ async def cold_start(dut):
     status = await harness.read(STATUS)
     flags = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
     codes = {}
-    for trial in [band, band + 1] if band < 15 else [band]:
+    for trial in sorted({trial for trial, _ in checks} | {band}):
         for end in (0, 1):
             await harness.write(INDEX, end << 4 | trial)
             codes[trial, end] = await harness.read(TABLE)
@@ -542,17 +553,15 @@ async def cold_start(dut):
     assert abs(offset) <= 0.05, f"vavg {offset * 1e3:+.0f} mV from vmid after the base trim"
 
     poles = []
-    for trial in [band, band + 1] if band < 15 else [band]:
-        await harness.write(INDEX, 0x10 | trial)
-        tracking = await harness.read(TABLE)
-        await harness.write(INDEX, trial)
-        acquisition = await harness.read(TABLE)
-        z = step_ratio(params, trial, n, tracking)
-        linear = model.pole_magnitude(*model.coefficients(params, trial, n, tracking))
-        poles.append((trial, acquisition, tracking, z, linear))
-        assert 0.55 <= z <= 0.70, f"band {trial}: tracking code {tracking} gives a step ratio of {z:.3f}"
-    text = ", ".join(f"band {b}: codes {a}/{t}, step ratio {z:.2f} (linear law |z| {p:.2f})"
-                     for b, a, t, z, p in poles)
+    for trial, channel in checks:
+        acquisition, tracking = codes[trial, 0], codes[trial, 1]
+        z = step_ratio(params, trial, channel, tracking)
+        linear = model.pole_magnitude(*model.coefficients(params, trial, channel, tracking))
+        poles.append((trial, channel, acquisition, tracking, z, linear))
+    text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f} (linear law |z| {p:.2f})"
+                     for b, c, a, t, z, p in poles)
+    outside = [f"band {b} at N = {c}" for b, c, _, _, z, _ in poles if not 0.55 <= z <= 0.70]
+    assert not outside, f"step ratio outside 0.55 to 0.70 for {', '.join(outside)}: {text}"
     trim = await harness.read(BASE_TRIM)
     return f"locked after {taken} cycles, base trim {trim}, vavg {offset * 1e3:+.0f} mV; {text}"
 
@@ -583,8 +592,9 @@ def run_cases(folder):
     runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
                  timescale=("1ps", "1ps"), log_file=folder / "build.log")
     environment = {"PYTHONPATH": f"{ROOT}{os.pathsep}{ROOT / 'benches'}", "LOGIC_BENCH_RESULTS": str(results)}
-    if os.environ.get("PANHOLD_PARAMS"):
-        environment["PANHOLD_PARAMS"] = os.environ["PANHOLD_PARAMS"]
+    for name in ("PANHOLD_PARAMS", "LOGIC_CALIBRATE_FIRST"):
+        if os.environ.get(name):
+            environment[name] = os.environ[name]
     runner.test(hdl_toplevel="panhold_logic", test_module="logic", test_dir=ROOT / "benches", build_dir=build,
                 results_xml=str(folder / "results.xml"), seed=1, extra_env=environment,
                 log_file=folder / "cases.log", test_filter=os.environ.get("LOGIC_BENCH_ONLY"))

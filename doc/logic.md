@@ -83,7 +83,7 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
 
-The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench well inside 10 minutes on one core. At tt the first band trimmed costs about 250 000 cycles and the second about 100 000, because it starts from the codes of the first. A full calibration of N = 10 to 20 was not run on the bench. The failing gain DAC of calibration_cannot_succeed has its gap between codes 12 and 13, just above the reset tracking entry, so trim crosses it after codes 11, 13 and 12 in each band.
+The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench well inside 10 minutes on one core. At tt the first band trimmed costs about 250 000 cycles and the second about 100 000, because it starts from the codes of the first. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 12 and 13, just above the reset tracking entry, so trim crosses it after codes 11, 13 and 12 in each band.
 
 ## Results
 
@@ -103,5 +103,7 @@ We ran the bench on the committed model tables (`make logic-bench`) and on the s
 | failures | 0 | 0 |
 | reset_unknown_outputs | 0 | 0 |
 | run time | 295 s | 333 s |
+
+We ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model). It ended in lock after 952 013 cycles (635 s) with no failure flag and vavg 25 mV below vmid. Bands 2 to 8 took tracking codes 30 and 31, and the step ratios lay between 0.61 and 0.70 over the 22 pairs of band and channel.
 
 The count of 0 against 0 at ff shows nothing, because the two-code delay step is 6 ps in the ff table. The delay codes of the tables are not monotonic at any corner, as "Control logic on the loop model" records under "Delay-code step in the tables".

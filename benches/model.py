@@ -3,6 +3,7 @@ import argparse
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -13,6 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from scipy.interpolate import PchipInterpolator  # noqa: E402
+
 from panhold import measure, model  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -20,12 +23,18 @@ T_OUT = 1e-9
 T_REF = model.T_REF
 
 # RING SWEEP
+# Each band runs once with vint and the hold node stepped through the cases, and each case is read
+# over a window that grows with the band, because the bands slow down as their capacitance grows.
 VINT_GRID = [0.5, 0.7, 0.9, 1.1, 1.3]
 VINT_FINE = 0.9          # K_fine is taken at this vint in every band
 DV2 = 0.1                # hold-node step for K_fine, each way
-RING_SHORT = 14e-9
-RING_LONG = 40e-9
-RING_SETTLE = 4e-9
+RING_CASES = [(0.5, 0), (0.7, 0), (0.9, 0), (0.9, -1), (0.9, 1), (1.1, 0), (1.3, 0)]
+RING_START = 4e-9        # start-up from the kick on p1
+VINT_SETTLE = 1e-9
+V2_SETTLE = 3e-9         # hold node through 1 kOhm and the follower's settling
+RING_WINDOW = 3e-9       # band 0; a quarter more for every band above
+RING_LONG = 3            # windows of a band rerun for too few edges are this much longer
+CONTROL_EDGE = 50e-12
 
 # SAMPLING PATH
 FIRST_EDGE = 12e-9       # leaves room for the reference to fall once before its first edge
@@ -41,15 +50,17 @@ CODE_OHM = 1000
 LEVEL_CHANGE = 12e-9
 READ_AFTER = 0.2e-9
 CLOSE_SPAN = 5e-9        # both closes fall within this of the reference edge, ss included
-MIN_SWEEP = 15           # sweep cycles with both closes, of 20
-SWEEP = [offset * 1e-12 for offset in range(-500, 500, 50)]
+SWEEP = [float(offset) * 1e-12 for offset in np.arange(-500, 500, 1000 / 12)]
+MIN_SWEEP = 9            # sweep cycles with both closes, of 12
 SHIFT = 30e-12
 DELAY_CODE = 8
-DELAY_PROBE = [6, 7, 9, 10]   # the codes that trim and the relock test reach from code 8
-WARM_UP = 6
-GAIN_WARM_UP = 10
+SWEEP_DELAYS = {2: 6, 5: 7, 8: 9, 11: 10}    # sweep cycles that probe the codes trim and the relock test reach
+WARM_UP = 2              # unpaced cycles after power-up, which close late
 TRIM_CODES = list(range(8))
-TRIM_CODE = 4            # base trim of the sweep and gain runs
+TRIM_CODE = 4            # base trim of the gain run
+GAIN_CODES = [0, 7, 12, 16, 23, 31]
+FAST_PAIRS = 2           # code-0 pairs at the end of the gain run, with the averager in fast mode
+AVERAGE_MIN_V = 0.03     # a share whose v1 copy lies closer to vavg than this gives no time constant
 PACE_HZ = 7.31e9         # about 20 ps steps through each measured window
 PACE_SPAN = 3.5e-9
 
@@ -100,8 +111,9 @@ def fill(template, env, **tokens):
     tokens.update(HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"])
     for key, value in tokens.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in "".join(line for line in text.splitlines() if not line.startswith(("*", ".include"))):
-        raise BenchError(f"{template}: a token is left unfilled")
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise BenchError(f"{template}: {left[0]} is left unfilled")
     return text
 
 
@@ -141,68 +153,93 @@ def hold_figures(vin, vfine, time, out, clock, vdd):
 
 
 # RING
-def ring_cases(vmid):
-    cases = []
-    for band in range(16):
-        for vint in VINT_GRID:
-            cases.append((band, vint, vmid))
-        cases += [(band, VINT_FINE, vmid - DV2), (band, VINT_FINE, vmid + DV2)]
-    return cases
+def ring_schedule(band, vmid, stretch=1.0):
+    """Windows of one band's run as (vint, v2, start, stop), and the vint and v2 waveforms."""
+    window = RING_WINDOW * (1 + band / 4) * stretch
+    windows, vint_points, v2_points = [], [], []
+    now, before = 0.0, None
+    for vint, sign in RING_CASES:
+        v2 = vmid + sign * DV2
+        if before is None:
+            settle = RING_START
+            vint_points.append((0.0, vint))
+            v2_points.append((0.0, v2))
+        else:
+            settle = V2_SETTLE if v2 != before[1] else VINT_SETTLE
+            for points, old, new in ((vint_points, before[0], vint), (v2_points, before[1], v2)):
+                points += [(now, old), (now + CONTROL_EDGE, new)]
+        windows.append((vint, v2, now + settle, now + settle + window))
+        now += settle + window
+        before = (vint, v2)
+    return windows, vint_points, v2_points
 
 
-def ring_runs(cases, vdd, stop, name):
+def ring_runs(bands, vdd, stretch, name):
     lines = []
-    for index, (band, vint, v2) in enumerate(cases):
+    for band in bands:
+        windows, vint_points, v2_points = ring_schedule(band, vdd / 2, stretch)
         lines += [f"alter Vb{bit} dc = {level:g}" for bit, level in enumerate(bits(band, 4, vdd))]
-        lines += [f"alter Vint dc = {vint:g}", f"alter Vv2 dc = {v2:g}", f"tran 20p {stop:.3e} 0 20p",
-                  f"wrdata {name}_{index:03d}.dat v(p1) v(vfine)", "destroy all"]
+        for source, points in (("Vint", vint_points), ("Vv2", v2_points)):
+            values = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+            lines.append(f"alter @{source}[pwl] = [ {values} ]")
+        lines += [f"tran 20p {windows[-1][3]:.4e} 0 20p", f"wrdata {name}_{band:02d}.dat v(p1) v(vfine)",
+                  "destroy all"]
     return "\n".join(lines)
 
 
-def ring_frequency(data, vdd):
-    """Frequency from the rising edges after start-up, or None where fewer than 3 are left."""
-    rises = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
-    rises = rises[rises > RING_SETTLE]
-    if rises.size < 3:
+def window_frequency(time, wave, vdd, start, stop):
+    """Frequency from the rise-to-rise and fall-to-fall intervals inside a window, or None for fewer than 2."""
+    inside = (time >= start) & (time <= stop)
+    intervals = []
+    for edge in ("rise", "fall"):
+        try:
+            found = measure.crossings(time[inside], wave[inside], vdd / 2, edge)
+        except measure.MeasureError:
+            continue
+        intervals += list(np.diff(found))
+    if len(intervals) < 2:
         return None
-    return (rises.size - 1) / (rises[-1] - rises[0])
+    return len(intervals) / float(np.sum(intervals))
 
 
 def ring(env, folder, vdd):
-    """Band curves and K_fine; runs too slow for a short transient are repeated with a long one."""
+    """Band curves and K_fine, one run a band; a band with too few edges in a window is run again longer."""
     vmid = vdd / 2
-    cases = ring_cases(vmid)
     results = {}
-    pending = list(range(len(cases)))
-    for stop, name in ((RING_SHORT, "ring"), (RING_LONG, "ring_long")):
+    pending = list(range(16))
+    for stretch, name in ((1.0, "ring"), (RING_LONG, "ring_long")):
         if not pending:
             break
-        ngspice(folder, name, fill("model_ring.sp", env, RUNS=ring_runs([cases[i] for i in pending], vdd, stop, name)))
+        ngspice(folder, name, fill("model_ring.sp", env, RUNS=ring_runs(pending, vdd, stretch, name)))
         left = []
-        for position, case in enumerate(pending):
-            data = measure.read_wrdata(folder / f"{name}_{position:03d}.dat", ["v(p1)", "v(vfine)"])
-            frequency = ring_frequency(data, vdd)
-            if frequency is None:
-                left.append(case)
+        for band in pending:
+            data = measure.read_wrdata(folder / f"{name}_{band:02d}.dat", ["v(p1)", "v(vfine)"])
+            windows = ring_schedule(band, vmid, stretch)[0]
+            found = []
+            for vint, v2, start, stop in windows:
+                frequency = window_frequency(data["time"], data["v(p1)"], vdd, start, stop)
+                inside = (data["time"] >= start) & (data["time"] <= stop)
+                found.append((frequency, float(np.mean(data["v(vfine)"][inside]))))
+            if any(frequency is None for frequency, _ in found):
+                left.append(band)
             else:
-                results[case] = (frequency, float(np.mean(data["v(vfine)"][data["time"] > RING_SETTLE])))
+                results[band] = found
         pending = left
     if pending:
-        band, vint, v2 = cases[pending[0]]
-        raise BenchError(f"band {band} at vint {vint} V gave fewer than 3 edges in {RING_LONG * 1e9:.0f} ns")
+        raise BenchError(f"band {pending[0]} gave fewer than two periods in a window of its long run")
 
     bands = np.zeros((16, len(VINT_GRID)))
     fine = np.zeros((16, 2))
     vfine = np.zeros((16, 2))
     reference = []
-    for index, (band, vint, v2) in enumerate(cases):
-        frequency, level = results[index]
-        if v2 == vmid:
-            bands[band, VINT_GRID.index(vint)] = frequency
-            reference.append(level)
-        else:
-            column = int(v2 > vmid)
-            fine[band, column], vfine[band, column] = frequency, level
+    for band, found in results.items():
+        for (vint, sign), (frequency, level) in zip(RING_CASES, found):
+            if sign == 0:
+                bands[band, VINT_GRID.index(vint)] = frequency
+                reference.append(level)
+            else:
+                column = int(sign > 0)
+                fine[band, column], vfine[band, column] = frequency, level
     return ring_figures(bands, fine, vfine, float(np.mean(reference)))
 
 
@@ -290,14 +327,15 @@ def band_sources(band, vdd):
     return "\n".join(f"Vb{bit} b{bit} 0 {level:g}" for bit, level in enumerate(bits(band, 4, vdd)))
 
 
-def path_run(env, folder, name, vdd, operating, edges, codes, vavg, paced):
+def path_run(env, folder, name, vdd, operating, edges, codes, average, paced, tail=4e-9):
     band, vint, vfine = operating
     text = fill("model_path.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}", BANDS=band_sources(band, vdd),
                 EDGE_PWL=edge_train(edges, vdd), REF_PWL=reference_source(edges, vdd),
-                CODES=code_sources(edges, vdd, **codes), VAVG=f"{vavg:.5f}",
-                PACER=pacer(paced), STOP=f"{edges[-1] + 4e-9:.6e}", NAME=name)
+                CODES=code_sources(edges, vdd, **codes), AVERAGE=average,
+                PACER=pacer(paced), STOP=f"{edges[-1] + tail:.6e}", NAME=name)
     ngspice(folder, name, text)
-    return measure.read_wrdata(folder / f"{name}.dat", ["v(p1)", "v(clk1)", "v(clk2)", "v(v1)", "v(h2)"])
+    return measure.read_wrdata(folder / f"{name}.dat",
+                               ["v(p1)", "v(clk1)", "v(clk2)", "v(v1)", "v(h2)", "v(vavg)", "v(xdl.v1a)"])
 
 
 def one_crossing(data, name, level, direction, start, stop):
@@ -315,24 +353,32 @@ def one_crossing(data, name, level, direction, start, stop):
     return found[0]
 
 
-def closes(data, edges, vdd, skip_missing=False):
-    """Both closes of each cycle; with skip_missing a cycle without both is left out (None)."""
+def closes(data, edges, vdd):
+    """Both closes of each cycle, or None for a cycle without both; the first close alone is kept as t1."""
     rows = []
     for edge in edges:
         try:
             t1 = one_crossing(data, "v(clk1)", vdd / 2, "fall", edge, edge + CLOSE_SPAN)
+        except BenchError:
+            rows.append(None)
+            continue
+        row = {"edge": edge, "t1": t1}
+        try:
             t2 = one_crossing(data, "v(clk2)", vdd / 2, "fall", t1, edge + CLOSE_SPAN)
         except BenchError:
-            if not skip_missing:
-                raise
-            rows.append(None)
+            rows.append(row)
             continue
         p1 = one_crossing(data, "v(p1)", vdd / 2, "rise", t1 - T_OUT, t1)
         p2 = one_crossing(data, "v(p1)", vdd / 2, "rise", t2 - T_OUT, t2)
-        rows.append({"edge": edge, "t1": t1, "t2": t2, "offset1": t1 - p1, "offset2": t2 - p2,
-                     "v1": float(np.interp(t1 + READ_AFTER, data["time"], data["v(v1)"])),
-                     "v2": float(np.interp(t2 + READ_AFTER, data["time"], data["v(h2)"]))})
+        row.update({"t2": t2, "offset1": t1 - p1, "offset2": t2 - p2,
+                    "v1": float(np.interp(t1 + READ_AFTER, data["time"], data["v(v1)"])),
+                    "v2": float(np.interp(t2 + READ_AFTER, data["time"], data["v(h2)"]))})
+        rows.append(row)
     return rows
+
+
+def both(row):
+    return row is not None and "t2" in row
 
 
 def sampler_curve(offsets, values, vmid):
@@ -352,68 +398,128 @@ def sampler_curve(offsets, values, vmid):
 
 
 def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
+    """Sampler curves, clk1 and delay-code delays and base trims from one run; sample gain and averager from another."""
     vmid = vdd / 2
 
-    # Transfer curves at code 0 over one output period, then the delay-code probe and the base trims
-    probe = len(DELAY_PROBE) + len(TRIM_CODES)
-    offsets = [0.0] * WARM_UP + SWEEP + [0.0] * probe
-    delays = [DELAY_CODE] * (WARM_UP + len(SWEEP)) + DELAY_PROBE + [DELAY_CODE] * len(TRIM_CODES)
-    trims = [TRIM_CODE] * (WARM_UP + len(SWEEP) + len(DELAY_PROBE)) + TRIM_CODES
+    # Curve sweep at code 0 over one output period, with the base trims and delay codes spread over its cycles
+    count = len(SWEEP)
+    offsets = [0.0] * WARM_UP + SWEEP
+    delays = [DELAY_CODE] * WARM_UP + [SWEEP_DELAYS.get(index, DELAY_CODE) for index in range(count)]
+    trims = [TRIM_CODE] * WARM_UP + [TRIM_CODES[index % len(TRIM_CODES)] for index in range(count)]
     edges = [FIRST_EDGE + index * T_REF + PHASE_GUESS + offset for index, offset in enumerate(offsets)]
     data = path_run(env, folder, "curve", vdd, operating, edges, {"delay_codes": delays, "trim_codes": trims},
-                    vmid, edges[WARM_UP:])
-    rows = closes(data, edges[WARM_UP:], vdd, skip_missing=True)
-    missed = sum(row is None for row in rows)
-    sweep = [row for row in rows[:len(SWEEP)] if row is not None]
-    if len(sweep) < MIN_SWEEP or any(row is None for row in rows[len(SWEEP):]):
-        raise BenchError(f"{missed} of {len(rows)} cycles of the curve run missed a close")
-    centre1, axis1, curve1 = sampler_curve([row["offset1"] for row in sweep], [row["v1"] for row in sweep], vmid)
-    centre2, axis2, curve2 = sampler_curve([row["offset2"] for row in sweep], [row["v2"] for row in sweep], vmid)
-    clk1 = float(np.mean([row["t1"] - row["edge"] for row in sweep]))
-    delay_rows = rows[len(SWEEP):len(SWEEP) + len(DELAY_PROBE)]
-    delays = {DELAY_CODE: 0.0}
-    delays.update({code: row["t1"] - row["edge"] - clk1 for code, row in zip(DELAY_PROBE, delay_rows)})
-    delay_codes = sorted(delays)
-    delay_step = (delays[DELAY_PROBE[-1]] - delays[DELAY_CODE]) / (DELAY_PROBE[-1] - DELAY_CODE)
+                    f"Vavg vavg 0 {vmid:.4f}", edges[WARM_UP:])
+    rows = closes(data, edges[WARM_UP:], vdd)
+    if any(row is None for row in rows):
+        raise BenchError(f"{sum(row is None for row in rows)} cycles of the curve run gave no first close")
+    sweep = [row for row in rows if both(row)]
+    missed = count - len(sweep)
+    if len(sweep) < MIN_SWEEP:
+        raise BenchError(f"{missed} of {count} cycles of the curve run missed the second close")
+    first = [row["t1"] - row["edge"] for row in rows]
+    clk1 = float(np.mean([value for value, code in zip(first, delays[WARM_UP:]) if code == DELAY_CODE]))
+    delay_table = {DELAY_CODE: 0.0}
+    delay_table.update({code: first[index] - clk1 for index, code in SWEEP_DELAYS.items()})
+    delay_codes = sorted(delay_table)
+    delay_step = (delay_table[delay_codes[-1]] - delay_table[DELAY_CODE]) / (delay_codes[-1] - DELAY_CODE)
     if not 2e-12 < delay_step < 100e-12:
         raise BenchError(f"delay code step {delay_step * 1e12:.1f} ps is not plausible")
-    base = np.array([row["t2"] - row["t1"] for row in sweep])
-    trim = base_trim([row["t2"] - row["t1"] for row in rows[-len(TRIM_CODES):]], ring_period, centre2 - centre1)
+    base = {code: [] for code in TRIM_CODES}
+    for row, code in zip(rows, trims[WARM_UP:]):
+        if both(row):
+            base[code].append(row["t2"] - row["t1"])
+    empty = [code for code, values in base.items() if not values]
+    if empty:
+        raise BenchError(f"base trim codes {empty} gave no second close in the curve run")
+    spread = float(np.ptp([value - np.mean(base[code]) for code in TRIM_CODES for value in base[code]]))
 
     # Reference phase that centres the second close, and v1 there for vavg
     phases = np.array([row["edge"] - FIRST_EDGE - round((row["edge"] - FIRST_EDGE) / T_REF) * T_REF
                        for row in sweep])
-    centre_phase = phases[0] + (centre2 - sweep[0]["offset2"]) % T_OUT
-    vavg = float(np.interp(centre_phase, phases, [row["v1"] for row in sweep]))
+    shifts = np.array([row["offset2"] for row in sweep])
+    centre2 = sampler_curve(shifts, [row["v2"] for row in sweep], vmid)[0]
+    nearest = int(np.argmin(np.abs(shifts - centre2)))
+    centre_phase = phases[nearest] + centre2 - shifts[nearest]
+    order = np.argsort(phases)
+    vavg = float(np.interp(centre_phase, phases[order], np.array([row["v1"] for row in sweep])[order]))
 
-    # Sample gain per code, pairs of shifts about the centre
-    measured = sorted(set(range(model.CODES) if codes is None else codes) | {0})
-    shifts = [0.0] * GAIN_WARM_UP + [shift for _ in measured for shift in (SHIFT, -SHIFT)]
-    codes = [0] * GAIN_WARM_UP + [code for code in measured for _ in (0, 1)]
+    # Sample gain per code from pairs of shifts about the centre. vavg starts there and runs free, so the
+    # averager is measured on the same cycles: normal mode under the gain pairs, fast mode under extra
+    # code-0 pairs, whose second close does not depend on vavg.
+    measured = sorted(set(GAIN_CODES if codes is None else codes) | {0})
+    pair_codes = [code for code in measured if code != 0] + [0] * FAST_PAIRS
+    shifts = [0.0] * WARM_UP + [shift for _ in pair_codes for shift in (SHIFT, -SHIFT)]
+    gain_codes = [0] * WARM_UP + [code for code in pair_codes for _ in (0, 1)]
+    trims = [TRIM_CODE] * len(shifts)
+    fast = [0] * (len(shifts) - 2 * FAST_PAIRS) + [1] * (2 * FAST_PAIRS)
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
-    data = path_run(env, folder, "gain", vdd, operating, edges, {"gain_codes": codes}, vavg, edges[GAIN_WARM_UP:])
-    pairs = closes(data, edges[GAIN_WARM_UP:], vdd, skip_missing=True)
-    gain = [None] * model.CODES
-    for code, high, low in zip(measured, pairs[0::2], pairs[1::2]):
-        if high is None or low is None:
+    data = path_run(env, folder, "gain", vdd, operating, edges,
+                    {"gain_codes": gain_codes, "trim_codes": trims, "fast": fast}, f".ic v(vavg)={vavg:.5f}",
+                    edges[WARM_UP:], tail=T_REF)
+    pairs = closes(data, edges[WARM_UP:], vdd)
+    found = {}
+    for code, high, low in zip(pair_codes, pairs[0::2], pairs[1::2]):
+        if not (both(high) and both(low)):
             missed += 1
             continue
         dtheta = 2 * math.pi / T_OUT * ((high["edge"] - high["t1"] + high["offset1"])
                                         - (low["edge"] - low["t1"] + low["offset1"]))
         if abs(dtheta / (2 * math.pi / T_OUT * 2 * SHIFT) - 1) > 0.05:
             raise BenchError("a shifted pair did not sample the same replica edge")
-        gain[code] = (high["v2"] - low["v2"]) / dtheta
-    if gain[0] is None:
+        found.setdefault(code, []).append(((high["v2"] - low["v2"]) / dtheta, high, low))
+    if 0 not in found:
         raise BenchError("code 0 gave no second close")
+    gain = gain_table({code: float(np.mean([entry[0] for entry in entries])) for code, entries in found.items()},
+                      measured, codes is None)
+    average = averager(data, edges + [edges[-1] + T_REF], fast + [fast[-1]])
 
+    # Curves from the sweep and the mean of the code-0 pairs, which lie either side of the centre
+    for side in (1, 2):
+        entries = [entry[side] for entry in found[0]]
+        sweep.append({key: float(np.mean([entry[key] for entry in entries])) for key in ("offset1", "offset2", "v1", "v2")})
+    centre1, axis1, curve1 = sampler_curve([row["offset1"] for row in sweep], [row["v1"] for row in sweep], vmid)
+    centre2, axis2, curve2 = sampler_curve([row["offset2"] for row in sweep], [row["v2"] for row in sweep], vmid)
+    trim = base_trim([float(np.mean(base[code])) for code in TRIM_CODES], ring_period, centre2 - centre1)
     return {
         "sampler_offset1_s": list(axis1), "sampler_v1": list(curve1),
         "sampler_offset2_s": list(axis2), "sampler_v2": list(curve2),
-        "sample_gain_v_rad": gain, "gain_codes_measured": measured, "delay_step_s": delay_step, "clk1_delay_s": clk1,
-        "delay_codes": delay_codes, "delay_code_s": [delays[code] for code in delay_codes],
-        "base_delay_s": float(np.mean(base)), "base_delay_spread_s": float(np.ptp(base)),
-        "missed_closes": missed, **trim,
+        "sample_gain_v_rad": gain, "gain_codes_measured": sorted(found), "delay_step_s": delay_step,
+        "clk1_delay_s": clk1, "delay_codes": delay_codes, "delay_code_s": [delay_table[code] for code in delay_codes],
+        "base_delay_s": float(np.mean(base[TRIM_CODE])), "base_delay_spread_s": spread,
+        "missed_closes": missed, **trim, **average,
     }
+
+
+def dac_units(code):
+    """Degeneration conductance of the gain DAC in unit branches: bits 0 to 3 count twice while g4 is low."""
+    return 2 * code if code < 16 else code + 15
+
+
+def gain_table(measured, tried, interpolate=True):
+    """Sample gain of all 32 codes from the codes tried, of which measured holds those that closed.
+
+    Codes between two measured codes are interpolated on the DAC's conductance, which the bits set
+    in unit branches. A code next to a tried code that gave no close stays without a gain, as does
+    every code not tried when interpolate is false.
+    """
+    tried = sorted(set(tried))
+    table = [None] * model.CODES
+    for code in tried:
+        if code in measured:
+            table[code] = float(measured[code])
+    if not interpolate:
+        return table
+    if tried[0] != 0 or tried[-1] != model.CODES - 1:
+        raise BenchError(f"the gain codes {tried} do not span 0 to {model.CODES - 1}")
+    closed = [code for code in tried if code in measured]
+    if len(closed) < 2:
+        raise BenchError("fewer than two gain codes closed")
+    curve = PchipInterpolator([dac_units(code) for code in closed], [measured[code] for code in closed])
+    for low, high in zip(tried, tried[1:]):
+        if low in measured and high in measured:
+            for code in range(low + 1, high):
+                table[code] = float(curve(dac_units(code)))
+    return table
 
 
 def base_trim(delays, ring_period, lock_eps):
@@ -439,40 +545,29 @@ def base_trim(delays, ring_period, lock_eps):
 
 
 # AVERAGER
-AVERAGE_CYCLES = 12
-AVERAGE_STEP = 0.2       # v1 above vavg's starting value, set in model_average.sp
+def averager(data, edges, fast):
+    """vavg time constants in cycles from a run where vavg runs free, one value read before each edge.
 
-
-def averager(env, folder, vdd, operating):
-    band, vint, vfine = operating
-    fast = [0] * AVERAGE_CYCLES + [1] * AVERAGE_CYCLES
-    edges = [FIRST_EDGE + index * T_REF for index in range(len(fast))]
-    ngspice(folder, "average", fill("model_average.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}",
-                                    BANDS=band_sources(band, vdd), REF_PWL=reference_source(edges, vdd),
-                                    CODES=code_sources(edges, vdd, fast=fast), STOP=f"{edges[-1] + T_REF:.6e}"))
-    data = measure.read_wrdata(folder / "average.dat", ["v(vavg)", "v(xdl.v1a)"])
-    before = [float(np.interp(edge - 1e-9, data["time"], data["v(vavg)"])) for edge in edges]
-    # vavg relaxes towards the averager's own copy of v1, not towards the level-shifted v1b.
-    target = float(np.interp(edges[-1] - 1e-9, data["time"], data["v(xdl.v1a)"]))
-    # The first cycle of each mode is left out, because fast switches while its capacitor is reading.
-    normal = time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
-    quick = time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)
-    return {"average_cycles": normal, "average_fast_cycles": quick}
-
-
-def time_constant(before, after, target):
-    """Time constant in cycles from one value per cycle relaxing towards target."""
-    before = np.asarray(before, dtype=float)
-    after = np.asarray(after, dtype=float)
-    if before.shape != after.shape or before.size < 2:
-        raise BenchError("the averager needs two or more cycles of before and after values")
-    distance = target - before
-    if np.any(np.abs(distance) < 1e-3):
-        raise BenchError("vavg starts too close to v1 to measure its time constant")
-    kept = (target - after) / distance
-    if not np.all((kept > 0) & (kept < 1)):
-        raise BenchError("vavg does not relax towards v1 in every cycle")
-    return float(-1 / np.mean(np.log(kept)))
+    The share after edge j reads the copy v1a that cycle j - 1 left, so each share has its own target.
+    A share whose mode changed while its capacitor was reading is left out, as are the first two
+    after power-up and those with v1a too close to vavg.
+    """
+    time, vavg, copy = data["time"], data["v(vavg)"], data["v(xdl.v1a)"]
+    before = [float(np.interp(edge - 0.3e-9, time, vavg)) for edge in edges]
+    target = [float(np.interp(edge - 0.3e-9, time, copy)) for edge in edges]
+    found = {}
+    for mode, name in ((0, "average_cycles"), (1, "average_fast_cycles")):
+        kept = [index for index in range(2, len(edges) - 1)
+                if fast[index] == fast[index - 1] == mode and abs(target[index] - before[index]) >= AVERAGE_MIN_V]
+        if len(kept) < 2:
+            raise BenchError(f"only {len(kept)} shares of the curve run measure the averager with fast = {mode}")
+        try:
+            found[name] = measure.time_constant([before[index] for index in kept],
+                                                [before[index + 1] for index in kept],
+                                                [target[index] for index in kept])
+        except measure.MeasureError as error:
+            raise BenchError(f"averager with fast = {mode}: {error}") from None
+    return found
 
 
 # PARAMETER TABLE
@@ -491,7 +586,6 @@ def measure_blocks(env, folder, codes=None):
     operating = (band, vint, rings["vfine_ref"])
     period = 1 / float(np.interp(vint, VINT_GRID, rings["band_hz"][band]))
     path = sampling_path(env, folder, vdd, operating, period, codes)
-    average = averager(env, folder, vdd, operating)
     elapsed = time.monotonic() - started
 
     params = {
@@ -503,7 +597,6 @@ def measure_blocks(env, folder, codes=None):
     params.update(hold)
     params.update(rings)
     params.update(path)
-    params.update(average)
     params["schedule_window_v"] = DESIGN["schedule_window_rad"] * model.slope(params, 1) * T_OUT / (2 * math.pi)
     params["vint_leakage_a"] = DESIGN["vint_leakage_a_hot"] if temp > 85 else DESIGN["vint_leakage_a"]
     params["recentre_v"] = DESIGN["recentre_hz"] / max(rings["k_coarse_hz_v"])
@@ -647,6 +740,31 @@ def step_error_pct(env, folder, transistor_errors, step_index, presets):
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     errors = model_step(params, presets)
     return step_difference(window, errors, presets["step_rad"]), errors[:STEP_CYCLES]
+
+
+# RESET TABLE
+TABLE_POLE_LIMIT = 0.9   # largest |z| the plan allows any gain-table entry
+
+
+def reset_codes(path=ROOT / "rtl" / "schedule.sv"):
+    """Acquisition and tracking codes of the reset table, from the schedule's parameters."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror or error}") from None
+    codes = []
+    for name in ("RESET_ACQUISITION", "RESET_TRACKING"):
+        found = re.findall(rf"parameter\s+logic\s*\[4:0\]\s*{name}\s*=\s*5'd(\d+)", text)
+        if len(found) != 1:
+            raise BenchError(f"{path}: {len(found)} definitions of {name} where one was expected")
+        codes.append(int(found[0]))
+    return tuple(codes)
+
+
+def reset_table_max_abs_z(params, codes=None):
+    """Largest |z| of the reset table in every band that serves a channel."""
+    codes = reset_codes() if codes is None else codes
+    return model.schedule_max_abs_z(params, model.table_codes({band: codes for band in model.channel_bands(params)}))
 
 
 # LOGIC AGAINST THE MODEL
@@ -830,6 +948,16 @@ def main():
         print(f"{name} = {value:.6g}")
     if os.environ.get("MODEL_BLOCKS_ONLY"):
         print("model: block measurements only, the logic was not run", file=sys.stderr)
+        return
+
+    # A reset table that is already unstable fails its row whatever trim does later, and the logic
+    # would only run into its cycle limit on it, so the logic is not run.
+    reset = reset_table_max_abs_z(params)
+    print(f"reset_table_max_abs_z = {reset:.6g}")
+    if reset > TABLE_POLE_LIMIT:
+        print(f"schedule_max_abs_z = {reset:.6g}")
+        print(f"model: a reset-table code has |z| = {reset:.3f}, beyond {TABLE_POLE_LIMIT}, so the logic was not "
+              "run and its figures are missing", file=sys.stderr)
         return
 
     # Jitter stands at the plan's budget until an estimate exists

@@ -24,12 +24,12 @@ XLP p2 p2x VDD 0 delay_line_load
 
 * REFERENCE, CODES AND AVERAGE
 * The reference starts high and falls once before its first edge, because the delay line's first
-* cycle after power-up closes late otherwise. vavg is held at v1's centre value, so the averaging
-* capacitor cannot drift through the run.
+* cycle after power-up closes late otherwise. The gain run holds vavg at v1's centre value, so the
+* averaging capacitor cannot drift through it, and the curve run lets vavg follow v1.
 Vref refs 0 @REF_PWL@
 Rref refs ref 50
 @CODES@
-Vavg vavg 0 @VAVG@
+@AVERAGE@
 
 * SAMPLING PATH
 XS1 p1 clk1 v1 VDD 0 sampler
@@ -63,8 +63,8 @@ CHG hg 0 2f
 .control
 set num_threads=1
 set numdgt=15
-save v(p1) v(clk1) v(clk2) v(v1) v(h2)
+save v(p1) v(clk1) v(clk2) v(v1) v(h2) v(vavg) v(xdl.v1a)
 run
-wrdata @NAME@.dat v(p1) v(clk1) v(clk2) v(v1) v(h2)
+wrdata @NAME@.dat v(p1) v(clk1) v(clk2) v(v1) v(h2) v(vavg) v(xdl.v1a)
 .endc
 .end

@@ -37,6 +37,7 @@ class Harness:
         self._running = False
         self._outputs = [(name, getattr(dut, name)) for name in CONTROLS]
         self._inputs = [(name, getattr(dut, name)) for name in SENSES]
+        self._written = {}
 
     # SET-UP
     async def start(self):
@@ -49,6 +50,7 @@ class Harness:
         dut.reg_we.value = 0
         for name in SENSES:
             getattr(dut, name).value = 0
+            self._written[name] = 0
         self._clock = cocotb.start_soon(Clock(dut.ref_clk, REFERENCE_PERIOD_PS, unit="ps").start())
         await Timer(3 * REFERENCE_PERIOD_PS + REFERENCE_PERIOD_PS // 4, unit="ps")
         await FallingEdge(dut.ref_clk)
@@ -68,9 +70,10 @@ class Harness:
         controls = {}
         for name, handle in self._outputs:
             value = handle.value
-            if not value.is_resolvable:
-                raise ValueError(f"{name} is unknown at cycle {self.cycle}: {value}")
-            controls[name] = int(value)
+            try:
+                controls[name] = int(value)
+            except ValueError:
+                raise ValueError(f"{name} is unknown at cycle {self.cycle}: {value}") from None
         return controls
 
     @staticmethod
@@ -98,9 +101,13 @@ class Harness:
             for observer in self.observers:
                 observer(self.cycle, controls, sense)
 
+            # Only the inputs that change are written, because each write costs a call into the simulator
             await Timer(1, unit="ps")
             for name, handle in self._inputs:
-                handle.value = int(bool(sense[name]))
+                level = int(bool(sense[name]))
+                if self._written.get(name) != level:
+                    handle.value = level
+                    self._written[name] = level
             edges = sorted(float(time) for time in sense["div_edges"])
             if edges:
                 cocotb.start_soon(self._divided_edges(edges))

@@ -416,3 +416,33 @@ def spur_dbc(time, value, f_carrier, f_offset, t_start, t_stop):
         raise MeasureError("waveform has no carrier")
     sideband = max(spectrum[carrier - periods], spectrum[carrier + periods])
     return float(20 * np.log10(sideband / spectrum[carrier]))
+
+
+# RELAXATION
+
+def time_constant(before, after, target):
+    """Time constant in cycles of a value relaxing towards target by the same share each cycle.
+
+    before and after hold the value at the start and end of each cycle, and target is one
+    level for every cycle or one level a cycle. The result is the mean over cycles of
+    -1 / ln((target - after) / (target - before)).
+    """
+    before = _array(before, "before")
+    after = _array(after, "after")
+    if before.size != after.size:
+        raise MeasureError(f"before holds {before.size} cycles and after {after.size}")
+    if before.size < 2:
+        raise MeasureError("a time constant needs two or more cycles")
+    if np.ndim(target) == 0:
+        target = np.full(before.size, _scalar(target, "target"))
+    else:
+        target = _array(target, "target")
+        if target.size != before.size:
+            raise MeasureError(f"target holds {target.size} cycles and before {before.size}")
+    distance = target - before
+    if np.any(np.abs(distance) < 1e-3):
+        raise MeasureError("the value starts within 1 mV of its target, too close to measure")
+    kept = (target - after) / distance
+    if not np.all((kept > 0) & (kept < 1)):
+        raise MeasureError("the value does not move part of the way towards its target in every cycle")
+    return float(-1 / np.mean(np.log(kept)))

@@ -307,6 +307,7 @@ class Loop:
         self.delays = [delay(params, code) for code in range(16)]
         self.noise = np.empty(0)
         self.drawn = 0
+        self._last_controls = (None, None)
         self.tau_filter = params["filter_r"] * params["filter_c"] * params["filter_c_ripple"] / (
             params["filter_c"] + params["filter_c_ripple"])
 
@@ -458,6 +459,9 @@ class Loop:
         return sense
 
     def _controls(self, controls):
+        # The logic holds its outputs for long stretches, so an unchanged set is not checked again
+        if controls == self._last_controls[0]:
+            return self._last_controls[1]
         missing = [name for name in CONTROLS if name not in controls]
         if missing:
             raise ModelError(f"controls lack {', '.join(missing)}")
@@ -469,6 +473,7 @@ class Loop:
             if not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << width:
                 raise ModelError(f"control {name} = {value!r} is not a {width}-bit integer")
             checked[name] = int(value)
+        self._last_controls = (dict(controls), checked)
         return checked
 
     # SAMPLERS AND TRIP

@@ -16,6 +16,7 @@ from panhold.measure import (
     relative_to_final,
     settle_cycles,
     spur_dbc,
+    time_constant,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -480,3 +481,52 @@ def test_spur_dbc_bad_inputs():
         spur_dbc(time[::10], value[::10], F_OUT, F_REF, 0.0, 5 / F_REF)
     with pytest.raises(MeasureError, match="no carrier"):
         spur_dbc(time, np.zeros_like(value), F_OUT, F_REF, 0.0, 5 / F_REF)
+
+
+# TIME CONSTANT
+
+def relaxing(tau, target=1.1, start=0.2, cycles=12):
+    return target - (target - start) * np.exp(-np.arange(cycles) / tau)
+
+
+@pytest.mark.parametrize("tau", [8.0, 150.0])
+def test_time_constant_known_answer(tau):
+    values = relaxing(tau)
+    assert time_constant(values[:-1], values[1:], 1.1) == pytest.approx(tau, rel=1e-6)
+
+
+def test_time_constant_catches_a_factor_of_two():
+    values = relaxing(8.0)
+    assert time_constant(values[:-1:2], values[1::2], 1.1) == pytest.approx(8.0, rel=1e-6)
+    assert time_constant(values[:-2:2], values[2::2], 1.1) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_time_constant_target_per_cycle():
+    tau, targets = 20.0, np.array([1.0, 1.2, 0.9, 1.1])
+    before = np.array([0.5, 0.6, 0.7, 0.8])
+    after = targets - (targets - before) * math.exp(-1 / tau)
+    assert time_constant(before, after, targets) == pytest.approx(tau)
+    # A falling value relaxes as well
+    assert time_constant(2 - before, 2 - after, 2 - targets) == pytest.approx(tau)
+
+
+def test_time_constant_refuses_a_value_moving_away():
+    values = relaxing(8.0)
+    with pytest.raises(MeasureError):
+        time_constant(values[1:], values[:-1], 1.1)
+    with pytest.raises(MeasureError):
+        time_constant(values[:-1], values[1:], 0.0)
+
+
+@pytest.mark.parametrize("before, after, target", [
+    ([0.2, 0.3], [0.3], 1.0),
+    ([0.2], [0.3], 1.0),
+    ([0.2, float("nan")], [0.3, 0.4], 1.0),
+    ([0.2, 0.3], [0.3, 0.4], [1.0]),
+    ([0.2, 0.3], [0.3, 0.4], "high"),
+    ([0.2, 0.3], [0.2, 0.3], [0.2005, 0.3]),
+    ([], [], 1.0),
+])
+def test_time_constant_bad_inputs(before, after, target):
+    with pytest.raises(MeasureError):
+        time_constant(before, after, target)

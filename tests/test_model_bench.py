@@ -51,10 +51,45 @@ def clock_wave(frequency, stop=14e-9):
             "v(vfine)": np.full_like(time, 0.44)}
 
 
-def test_ring_frequency_known_answer():
-    assert bench.ring_frequency(clock_wave(1e9), VDD) == pytest.approx(1e9, rel=1e-3)
-    assert bench.ring_frequency(clock_wave(0.5e9), VDD) == pytest.approx(0.5e9, rel=1e-3)
-    assert bench.ring_frequency(clock_wave(0.15e9), VDD) is None
+def test_window_frequency_known_answer():
+    for frequency in (1e9, 0.5e9, 0.3e9):
+        wave = clock_wave(frequency)
+        assert bench.window_frequency(wave["time"], wave["v(p1)"], VDD, 4e-9, 12e-9) == pytest.approx(frequency, rel=1e-3)
+    wave = clock_wave(1e9)
+    assert bench.window_frequency(wave["time"], wave["v(p1)"], VDD, 4e-9, 8e-9) == pytest.approx(1e9, rel=1e-3)
+
+
+def test_window_frequency_reads_only_its_window():
+    time = np.linspace(0, 14e-9, 14001)
+    frequency = np.where(time < 7e-9, 1e9, 0.5e9)
+    phase = np.cumsum(frequency) * (time[1] - time[0])
+    wave = VDD / 2 * (1 + np.sin(2 * math.pi * phase))
+    assert bench.window_frequency(time, wave, VDD, 1e-9, 6.5e-9) == pytest.approx(1e9, rel=1e-2)
+    assert bench.window_frequency(time, wave, VDD, 7.5e-9, 14e-9) == pytest.approx(0.5e9, rel=1e-2)
+
+
+def test_window_frequency_too_few_edges():
+    wave = clock_wave(0.15e9)
+    assert bench.window_frequency(wave["time"], wave["v(p1)"], VDD, 4e-9, 12e-9) is None
+    flat = np.full_like(wave["time"], 0.2)
+    assert bench.window_frequency(wave["time"], flat, VDD, 4e-9, 12e-9) is None
+
+
+def test_ring_schedule_windows_follow_the_steps():
+    windows, vint, v2 = bench.ring_schedule(15, 0.9)
+    assert len(windows) == len(bench.RING_CASES)
+    assert [case[0] for case in windows] == [vint for vint, _ in bench.RING_CASES]
+    assert windows[3][1] == pytest.approx(0.9 - bench.DV2) and windows[4][1] == pytest.approx(0.9 + bench.DV2)
+    assert windows[0][2] == pytest.approx(bench.RING_START)
+    # Each window opens after its steps have settled and is longer for a slower band
+    for (_, _, start, _), (_, _, _, stop) in zip(windows[1:], windows):
+        assert start - stop >= bench.VINT_SETTLE - 1e-15
+    assert windows[0][3] - windows[0][2] == pytest.approx(bench.RING_WINDOW * (1 + 15 / 4))
+    for points in (vint, v2):
+        times = [time for time, _ in points]
+        assert times == sorted(times)
+        for time, _ in points[1:]:
+            assert not any(start <= time < stop for _, _, start, stop in windows)
 
 
 def test_ring_figures_signs():
@@ -86,7 +121,69 @@ def test_unfilled_token_raises(tmp_path):
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
     with pytest.raises(bench.BenchError):
         bench.fill("model_ring.sp", env)
-    assert "@" not in bench.fill("model_hold.sp", env).replace("@", "", 0).split(".control")[0].split("\n", 1)[1]
+    assert "@" not in bench.fill("model_hold.sp", env).split(".control")[0].split("\n", 1)[1]
+
+
+# GAIN TABLE
+def test_dac_units_follow_the_bits():
+    assert [bench.dac_units(code) for code in (0, 1, 15, 16, 17, 31)] == [0, 2, 30, 31, 32, 46]
+
+
+def test_gain_table_interpolates_on_the_conductance():
+    measured = {code: 0.5 - 0.01 * bench.dac_units(code) for code in bench.GAIN_CODES}
+    table = bench.gain_table(measured, bench.GAIN_CODES)
+    for code in range(model.CODES):
+        assert table[code] == pytest.approx(0.5 - 0.01 * bench.dac_units(code), abs=1e-9)
+    # Interpolated on the code instead, code 12 would read 0.29
+    assert table[12] == pytest.approx(0.26)
+
+
+def test_gain_table_keeps_gaps_and_only_the_codes_asked_for():
+    tried = [0, 7, 12, 16, 23, 31]
+    measured = {code: 0.5 - 0.01 * bench.dac_units(code) for code in tried if code != 23}
+    table = bench.gain_table(measured, tried)
+    assert all(table[code] is None for code in range(17, 31))
+    assert table[16] is not None and table[31] is not None
+    only = bench.gain_table({0: 0.5, 8: 0.34, 11: 0.28}, [0, 8, 11], interpolate=False)
+    assert [code for code in range(model.CODES) if only[code] is not None] == [0, 8, 11]
+    with pytest.raises(bench.BenchError):
+        bench.gain_table({0: 0.5, 16: 0.2}, [0, 16])
+    with pytest.raises(bench.BenchError):
+        bench.gain_table({0: 0.5}, [0, 16, 31])
+
+
+# AVERAGER
+def averaging_run(normal, fast_tau, modes, targets, start=0.9):
+    """vavg and its v1 copy sampled 0.3 ns before each edge, with one share after each edge."""
+    edges = [bench.FIRST_EDGE + index * bench.T_REF for index in range(len(modes))]
+    vavg = [start]
+    for index in range(len(modes) - 1):
+        tau = fast_tau if modes[index] else normal
+        vavg.append(targets[index] + (vavg[-1] - targets[index]) * math.exp(-1 / tau))
+    time = np.array([edge - 0.3e-9 for edge in edges])
+    return {"time": time, "v(vavg)": np.array(vavg), "v(xdl.v1a)": np.array(targets, dtype=float)}, edges
+
+
+def test_averager_known_answer_with_a_target_per_share():
+    modes = [0] * 10 + [1] * 10
+    targets = [0.9 + 0.3 * math.sin(index) for index in range(20)]
+    data, edges = averaging_run(150.0, 8.0, modes, targets)
+    found = bench.averager(data, edges, modes)
+    assert found["average_cycles"] == pytest.approx(150.0, rel=1e-3)
+    assert found["average_fast_cycles"] == pytest.approx(8.0, rel=1e-3)
+    swapped = bench.averager(*averaging_run(8.0, 150.0, modes, targets), modes)
+    assert swapped["average_cycles"] == pytest.approx(8.0, rel=1e-3)
+    assert swapped["average_fast_cycles"] == pytest.approx(150.0, rel=1e-3)
+
+
+def test_averager_needs_shares_away_from_the_target():
+    modes = [0] * 10 + [1] * 10
+    data, edges = averaging_run(150.0, 8.0, modes, [0.9] * 20)
+    with pytest.raises(bench.BenchError):
+        bench.averager(data, edges, modes)
+    data, edges = averaging_run(150.0, 8.0, [0] * 20, [0.9 + 0.3 * math.sin(index) for index in range(20)])
+    with pytest.raises(bench.BenchError):
+        bench.averager(data, edges, [0] * 20)
 
 
 # LOGIC RESULTS
@@ -212,3 +309,27 @@ def test_band_edge_shifts_straddle_the_bottom():
     frequency = n * model.F_REF
     assert model.band_for(params, frequency, shifts[0]) == band + 1
     assert model.band_for(params, frequency, shifts[1]) == band
+
+
+# RESET TABLE
+def test_reset_codes_from_the_schedule(tmp_path):
+    assert bench.reset_codes() == (8, 11)
+    source = tmp_path / "schedule.sv"
+    source.write_text("parameter logic [4:0] RESET_ACQUISITION = 5'd3,\nparameter logic [4:0] RESET_TRACKING    = 5'd12\n")
+    assert bench.reset_codes(source) == (3, 12)
+    source.write_text("parameter logic [4:0] RESET_ACQUISITION = 5'd3,\n")
+    with pytest.raises(bench.BenchError):
+        bench.reset_codes(source)
+    with pytest.raises(bench.BenchError):
+        bench.reset_codes(tmp_path / "missing.sv")
+
+
+def test_reset_table_pole_grows_with_the_fine_gain():
+    params = table(0.05)
+    low = bench.reset_table_max_abs_z(params, (8, 8))
+    assert low == pytest.approx(max(model.pole_magnitude(*model.coefficients(params, band, n, 8))
+                                    for n in model.N_RANGE for band in model.channel_bands(params)
+                                    if model.band_curves(params)[1][band, 0] <= n * model.F_REF
+                                    <= model.band_curves(params)[1][band, -1]))
+    wide = dict(params, k_fine_hz_v=[3.5 * value for value in params["k_fine_hz_v"]])
+    assert bench.reset_table_max_abs_z(wide, (8, 8)) > bench.TABLE_POLE_LIMIT > low

@@ -139,11 +139,3 @@ def test_base_trim_counts_codes_that_add_no_delay():
         bench.base_trim(delays[::-1], 1e-9, 0.0)
     with pytest.raises(bench.BenchError):
         bench.base_trim(delays[:7], 1e-9, 0.0)
-
-
-def test_time_constant_known_answer():
-    tau, target = 8.0, 1.1
-    values = target - 0.2 * np.exp(-np.arange(12) / tau)
-    assert bench.time_constant(values[:-1], values[1:], target) == pytest.approx(tau)
-    with pytest.raises(bench.BenchError):
-        bench.time_constant(values[1:], values[:-1], target)

@@ -28,13 +28,15 @@ T_REF = model.T_REF
 VINT_GRID = [0.5, 0.7, 0.9, 1.1, 1.3]
 VINT_FINE = 0.9          # K_fine is taken at this vint in every band
 DV2 = 0.1                # hold-node step for K_fine, each way
-RING_CASES = [(0.5, 0), (0.7, 0), (0.9, 0), (0.9, -1), (0.9, 1), (1.1, 0), (1.3, 0)]
+# Each step changes vint or the hold node, never both, because a joint step stopped the hot ss run with
+# too small a time step in bands 12 to 15.
+RING_CASES = [(0.9, -1), (0.9, 1), (0.9, 0), (0.7, 0), (0.5, 0), (1.1, 0), (1.3, 0)]
 RING_START = 4e-9        # start-up from the kick on p1
 VINT_SETTLE = 1e-9
 V2_SETTLE = 3e-9         # hold node through 1 kOhm and the follower's settling
 RING_WINDOW = 3e-9       # band 0; a quarter more for every band above
-RING_LONG = 3            # windows of a band rerun for too few edges are this much longer
-CONTROL_EDGE = 50e-12
+RING_LONG = 3            # windows of a band run again case by case are this much longer
+CONTROL_EDGE = 0.3e-9
 
 # SAMPLING PATH
 FIRST_EDGE = 12e-9       # leaves room for the reference to fall once before its first edge
@@ -93,17 +95,24 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def ngspice(folder, name, text):
+ABORTED = ("timestep too small", "simulation(s) aborted", "incomplete or empty netlist", "no simulations run")
+
+
+def ngspice(folder, name, text, tolerate_aborts=False):
+    """Runs a deck in batch mode; with tolerate_aborts a transient that stops on its time step does not
+    raise, and the caller must find the run short."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = folder / f"{name}.log"
     log.write_text(done.stdout + done.stderr)
-    bad = [line for line in done.stdout.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
+    bad = [line.strip() for line in (done.stdout + done.stderr).splitlines()
+           if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in ABORTED)]
+    if tolerate_aborts and bad and all(any(word in line.lower() for word in ABORTED) for line in bad):
+        return bad
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
+    return []
 
 
 def fill(template, env, **tokens):
@@ -165,7 +174,7 @@ def ring_schedule(band, vmid, stretch=1.0):
             vint_points.append((0.0, vint))
             v2_points.append((0.0, v2))
         else:
-            settle = V2_SETTLE if v2 != before[1] else VINT_SETTLE
+            settle = CONTROL_EDGE + (V2_SETTLE if v2 != before[1] else VINT_SETTLE)
             for points, old, new in ((vint_points, before[0], vint), (v2_points, before[1], v2)):
                 points += [(now, old), (now + CONTROL_EDGE, new)]
         windows.append((vint, v2, now + settle, now + settle + window))
@@ -202,31 +211,61 @@ def window_frequency(time, wave, vdd, start, stop):
     return len(intervals) / float(np.sum(intervals))
 
 
+def ring_case_runs(cases, vdd, name):
+    """One transient a case at fixed controls, for the bands whose stepped run failed."""
+    lines = []
+    for index, (band, vint, v2, stop) in enumerate(cases):
+        lines += [f"alter Vb{bit} dc = {level:g}" for bit, level in enumerate(bits(band, 4, vdd))]
+        lines += [f"alter @Vint[pwl] = [ 0 {vint:g} 1 {vint:g} ]", f"alter @Vv2[pwl] = [ 0 {v2:g} 1 {v2:g} ]",
+                  f"tran 20p {stop:.4e} 0 20p", f"wrdata {name}_{index:03d}.dat v(p1) v(vfine)", "destroy all"]
+    return "\n".join(lines)
+
+
+def read_windows(data, windows, vdd):
+    """(frequency, mean vfine) of each window, or None where a run stopped short or a window holds too few edges."""
+    if data["time"][-1] < windows[-1][3] - 1e-12:
+        return None
+    found = []
+    for vint, v2, start, stop in windows:
+        frequency = window_frequency(data["time"], data["v(p1)"], vdd, start, stop)
+        if frequency is None:
+            return None
+        inside = (data["time"] >= start) & (data["time"] <= stop)
+        found.append((frequency, float(np.mean(data["v(vfine)"][inside]))))
+    return found
+
+
 def ring(env, folder, vdd):
-    """Band curves and K_fine, one run a band; a band with too few edges in a window is run again longer."""
+    """Band curves and K_fine, one stepped run a band.
+
+    A band whose stepped run stopped on its time step, or whose windows hold too few edges, is run
+    again one case a transient at fixed controls with longer windows.
+    """
     vmid = vdd / 2
     results = {}
-    pending = list(range(16))
-    for stretch, name in ((1.0, "ring"), (RING_LONG, "ring_long")):
-        if not pending:
-            break
-        ngspice(folder, name, fill("model_ring.sp", env, RUNS=ring_runs(pending, vdd, stretch, name)))
-        left = []
-        for band in pending:
-            data = measure.read_wrdata(folder / f"{name}_{band:02d}.dat", ["v(p1)", "v(vfine)"])
-            windows = ring_schedule(band, vmid, stretch)[0]
-            found = []
-            for vint, v2, start, stop in windows:
-                frequency = window_frequency(data["time"], data["v(p1)"], vdd, start, stop)
-                inside = (data["time"] >= start) & (data["time"] <= stop)
-                found.append((frequency, float(np.mean(data["v(vfine)"][inside]))))
-            if any(frequency is None for frequency, _ in found):
-                left.append(band)
-            else:
-                results[band] = found
-        pending = left
-    if pending:
-        raise BenchError(f"band {pending[0]} gave fewer than two periods in a window of its long run")
+    ngspice(folder, "ring", fill("model_ring.sp", env, RUNS=ring_runs(range(16), vdd, 1.0, "ring")),
+            tolerate_aborts=True)
+    again = []
+    for band in range(16):
+        data = measure.read_wrdata(folder / f"ring_{band:02d}.dat", ["v(p1)", "v(vfine)"])
+        found = read_windows(data, ring_schedule(band, vmid)[0], vdd)
+        if found is None:
+            again.append(band)
+        else:
+            results[band] = found
+    if again:
+        cases = []
+        for band in again:
+            stop = RING_START + RING_LONG * RING_WINDOW * (1 + band / 4)
+            cases += [(band, vint, vmid + sign * DV2, stop) for vint, sign in RING_CASES]
+        ngspice(folder, "ring_case", fill("model_ring.sp", env, RUNS=ring_case_runs(cases, vdd, "ring_case")))
+        for index, (band, vint, v2, stop) in enumerate(cases):
+            data = measure.read_wrdata(folder / f"ring_case_{index:03d}.dat", ["v(p1)", "v(vfine)"])
+            found = read_windows(data, [(vint, v2, RING_START, stop)], vdd)
+            if found is None:
+                raise BenchError(f"band {band} at vint {vint} V and v2 {v2:.3f} V gave too few edges in "
+                                 f"{stop * 1e9:.0f} ns")
+            results.setdefault(band, []).extend(found)
 
     bands = np.zeros((16, len(VINT_GRID)))
     fine = np.zeros((16, 2))
@@ -240,7 +279,9 @@ def ring(env, folder, vdd):
             else:
                 column = int(sign > 0)
                 fine[band, column], vfine[band, column] = frequency, level
-    return ring_figures(bands, fine, vfine, float(np.mean(reference)))
+    figures = ring_figures(bands, fine, vfine, float(np.mean(reference)))
+    figures["ring_case_bands"] = again
+    return figures
 
 
 def ring_figures(bands, fine, vfine, vfine_ref):
@@ -625,6 +666,7 @@ def figures(params):
     values["delay_step_ps"] = params["delay_step_s"] * 1e12
     values["hold_tau_ps"] = params["hold_tau_s"] * 1e12
     values["missed_closes"] = params["missed_closes"]
+    values["ring_case_bands"] = len(params["ring_case_bands"])
     if model.reachable(params, 20):
         band = model.band_for(params, 1e9)
         values["band_1ghz"] = band

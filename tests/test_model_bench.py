@@ -75,11 +75,36 @@ def test_window_frequency_too_few_edges():
     assert bench.window_frequency(wave["time"], flat, VDD, 4e-9, 12e-9) is None
 
 
+def test_read_windows_refuses_a_short_run_and_a_slow_window():
+    wave = clock_wave(1e9)
+    windows = [(0.9, 0.9, 4e-9, 8e-9), (0.9, 0.9, 9e-9, 13e-9)]
+    found = bench.read_windows(wave, windows, VDD)
+    assert [frequency for frequency, _ in found] == [pytest.approx(1e9, rel=1e-3)] * 2
+    assert found[0][1] == pytest.approx(0.44)
+    assert bench.read_windows(wave, windows + [(0.9, 0.9, 14e-9, 16e-9)], VDD) is None
+    assert bench.read_windows(clock_wave(0.15e9), windows, VDD) is None
+
+
+def test_ngspice_stop_on_its_time_step_is_not_a_pass(tmp_path):
+    deck = "aborted run\nV1 a 0 pwl(0 0 1n 1)\nR1 a 0 1k\n.control\ntran 0.1n 2n\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError):
+        bench.ngspice(tmp_path, "aborted", deck)
+    assert bench.ngspice(tmp_path, "aborted", deck, tolerate_aborts=True)
+    broken = deck.replace("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'", "echo 'Error: unknown device'")
+    with pytest.raises(bench.BenchError):
+        bench.ngspice(tmp_path, "broken", broken, tolerate_aborts=True)
+    clean = deck.replace("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\n", "")
+    assert bench.ngspice(tmp_path, "clean", clean) == []
+
+
 def test_ring_schedule_windows_follow_the_steps():
     windows, vint, v2 = bench.ring_schedule(15, 0.9)
     assert len(windows) == len(bench.RING_CASES)
     assert [case[0] for case in windows] == [vint for vint, _ in bench.RING_CASES]
-    assert windows[3][1] == pytest.approx(0.9 - bench.DV2) and windows[4][1] == pytest.approx(0.9 + bench.DV2)
+    assert sorted(round(case[1] - 0.9, 3) for case in windows) == [-bench.DV2] + [0.0] * 5 + [bench.DV2]
+    # One control moves at each step
+    for before, after in zip(windows, windows[1:]):
+        assert (before[0] != after[0]) != (before[1] != after[1])
     assert windows[0][2] == pytest.approx(bench.RING_START)
     # Each window opens after its steps have settled and is longer for a slower band
     for (_, _, start, _), (_, _, _, stop) in zip(windows[1:], windows):

@@ -32,16 +32,38 @@ edge times are exact to the model's own equations.
 
 ## Parameters
 
-`benches/model.py` measures the blocks through the signoff header and netlist at each corner, and
-`make params` writes the tables under `panhold/params/`. Every block is measured once a run:
+`measure_blocks(env, folder, codes=None)` in `benches/model.py` measures the blocks through the
+signoff header and netlist at one corner and returns the parameter table. The model bench and the
+loop bench both call it, because benches share no results. `make params` writes its tables under
+`panhold/params/`. Four ngspice runs make the table:
 
 | Run | Deck | Figures |
 |---|---|---|
 | hold | `benches/model_hold.sp` | follower transfer curve (A_SF), settling delay after the isolation switch closes |
 | ring | `benches/model_ring.sp` | 16 band curves at vint of 0.5 to 1.3 V, K_fine per band at vint = 0.9 V, vfine at v2 = vmid |
 | curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
-| gain | `benches/model_path.sp` | sample gain dv2/dtheta at each of the 32 gain codes on a replica ring edge at 1 GHz |
-| average | `benches/model_average.sp` | vavg time constants in normal and fast mode, in reference cycles |
+| gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode |
+
+The ring runs each band once. vint and the hold node step through the seven cases of the band
+within one transient, and each case is read over a window after its step has settled (1 ns after a
+vint step, 3 ns after a hold-node step). The window is 3 ns for band 0 and a quarter longer for each
+band above, because the band capacitance slows the ring. A band whose window holds fewer than two
+periods is run again with windows three times as long.
+
+The curve run sweeps the reference over one output period in 12 steps at code 0, where the second
+close does not depend on vavg. The delay code and the base trim change from cycle to cycle within
+the sweep, because each cycle's offsets are read against the ring edge that it sampled. Codes 6, 7,
+9 and 10 get one cycle each, and every base-trim code gets one or two. The gain run places pairs of
+cycles 30 ps either side of the second sampler's centre at each measured code. Codes between them
+take the gain interpolated on the DAC's degeneration conductance (a monotone cubic), which is 2 unit
+branches a code below code 16 and 1 above (code 15 has 30 units and code 16 has 31). A code next to
+a measured code that missed its close stays without a gain, and the model refuses to apply it.
+
+vavg runs free in the gain run, starting from v1's centre value. Each share after a reference edge
+reads the copy v1a that the previous cycle left, so the time constant is taken share by share with
+that cycle's v1a as the target. The gain pairs give the normal-mode shares, and two further code-0
+pairs at the end give the fast-mode shares. The code-0 pairs also add their samples to both curves
+either side of the centre, which sets the sampled slopes.
 
 The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
 at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches
@@ -49,8 +71,9 @@ it). The delay line's own replica chain runs on the same vint, vfine and band co
 channels follows from the measured slope in V/s.
 
 Every deck starts the reference high and lets it fall once before its first rising edge, because
-the delay line's first cycle after power-up closes late otherwise. The curve and gain runs also
-leave their first cycles out as a warm-up.
+the delay line's first cycle after power-up closes late otherwise. The curve and gain runs leave
+their first two cycles out. These cycles run without the 20 ps pacing, which moves the first close
+by about 55 ps at tt, so they serve only to settle the circuit.
 
 eps is the second close less the first, less the ring period at the replica's controls, at each
 base-trim code. At lock v2 sits on vmid, and v1 sits there too when eps equals the offset of the

@@ -484,7 +484,7 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     order = np.argsort(phases)
     vavg = float(np.interp(centre_phase, phases[order], np.array([row["v1"] for row in sweep])[order]))
 
-    # Sample gain per code from pairs of shifts about the centre. vavg starts there and runs free, so the
+    # Sample gain per code from pairs of shifts about the centre. vavg starts there and runs nearly free, so the
     # averager is measured on the same cycles: normal mode under the gain pairs, fast mode under extra
     # code-0 pairs, whose second close does not depend on vavg.
     measured = sorted(set(GAIN_CODES if codes is None else codes) | {0})
@@ -494,9 +494,11 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     trims = [TRIM_CODE] * len(shifts)
     fast = [0] * (len(shifts) - 2 * FAST_PAIRS) + [1] * (2 * FAST_PAIRS)
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
+    # vavg starts on a source through 1 GOhm, whose pull over the run is 0.04% of the averager's own.
+    # Set by .ic instead, the operating point once left clk2 stuck low for the whole run at tt.
     data = path_run(env, folder, "gain", vdd, operating, edges,
-                    {"gain_codes": gain_codes, "trim_codes": trims, "fast": fast}, f".ic v(vavg)={vavg:.5f}",
-                    edges[WARM_UP:], tail=T_REF)
+                    {"gain_codes": gain_codes, "trim_codes": trims, "fast": fast},
+                    f"Vavg vavgs 0 {vavg:.5f}\nRavg vavgs vavg 1G", edges[WARM_UP:], tail=T_REF)
     pairs = closes(data, edges[WARM_UP:], vdd)
     found = {}
     for code, high, low in zip(pair_codes, pairs[0::2], pairs[1::2]):

@@ -24,8 +24,8 @@ XLP p2 p2x VDD 0 delay_line_load
 
 * REFERENCE, CODES AND AVERAGE
 * The reference starts high and falls once before its first edge, because the delay line's first
-* cycle after power-up closes late otherwise. The gain run holds vavg at v1's centre value, so the
-* averaging capacitor cannot drift through it, and the curve run lets vavg follow v1.
+* cycle after power-up closes late otherwise. The curve run holds vavg at vmid, which code 0 does not
+* see, and the gain run starts vavg at v1's centre value through 1 GOhm, so the averager acts on it.
 Vref refs 0 @REF_PWL@
 Rref refs ref 50
 @CODES@

@@ -165,3 +165,58 @@ ff      115              28
 ======  ===============  =============
 
 The logic runs at tt and ss used the constants measured against ``v1b`` (96 and 33 cycles at tt).
+
+Block measurements against their 5-minute budget
+------------------------------------------------
+
+The loop bench repeats the block measurements within its own 30 minutes, so they must take at most
+5 minutes a corner on one thread. Each cycle of the sampling-path decks costs 5 to 10 s (about 370
+time points of 20 ps or less and 5 Newton iterations a point), and each deck costs about 12 s to
+read the kit. Attempts so far, all at tt on the schematic:
+
+1. The bench as it stood, with ``MODEL_BLOCKS_ONLY=1`` (``signoff sim signoff/panhold.toml model
+   --corner tt``, load about 8). The ring took 2.0 min and the curve run of 38 cycles 6.0 min, and
+   the gain run of 74 cycles had not finished when the 15-minute limit stopped the bench.
+2. One stepped ring run a band, a curve sweep of 16 cycles that also carries the base trims and the
+   delay codes, the averager read from that sweep, and the sample gain at 8 codes (outside signoff on
+   the header and netlist of the first attempt's run folder, load about 9). The ring took 74 s and
+   the two sampling-path runs 367 s.
+3. A curve sweep of 12 cycles, the gain at 6 codes and the averager on the gain run (same set-up).
+   The ring took 74 s and the sampling path 277 s, about 6 minutes with the hold buffer.
+
+Next step: the second path run still reads the kit again (12 s), and the gain pairs dominate. The
+signoff figure ``block_measure_s`` of each corner is in the model notes.
+
+Averager measured over the whole sweep
+--------------------------------------
+
+The second attempt above read the averager from the curve sweep, with vavg running free and a
+target per share. The normal-mode time constant then ranged from 78 to 152 cycles with the level of
+v1a, and fast mode gave 12 cycles where v1 sat below 0.4 V and the OTA copy v1a stopped at about
+0.48 V. The loop only sees vavg near v1's centre, so the averager is now read on the gain run, where
+v1 steps 30 ps either side of the centre (121 and 33 cycles at tt in the third attempt).
+
+Unpaced warm-up cycles close late
+---------------------------------
+
+In the first attempt the six unpaced warm-up cycles closed clk1 at 1734 ps after the reference edge
+and the paced sweep cycles at 1678 to 1682 ps. The time step alone moves the first close by about
+55 ps, so warm-up cycles serve only to settle the circuit and are never read. The first cycle after
+power-up was 15 ps earlier than the rest, so two warm-up cycles are kept.
+
+Stepped ring run stops at ss
+----------------------------
+
+At ss (1.71 V, 125 °C) the stepped run of bands 12 to 15 stopped with too small a time step at the
+band switch source (``vb3#branch``) within 2 ns of a vint step, with the hold node stepped at the same
+time and also without it. Slower control edges (0.3 ns) did not help. Such a band is now run again
+one case a transient at fixed controls, which is how the sweep ran before, and the bench prints the
+count as ``ring_case_bands``.
+
+ngspice errors on stderr
+------------------------
+
+The bench read only the standard output of ngspice for errors, and ngspice writes its time-step
+failures to the standard error. A transient that stopped early therefore left a short data file and
+no error. Both streams are now read, and a stepped ring run may stop only because the bench then
+runs that band again.

@@ -59,7 +59,7 @@ take the gain interpolated on the DAC's degeneration conductance (a monotone cub
 branches a code below code 16 and 1 above (code 15 has 30 units and code 16 has 31). A code next to
 a measured code that missed its close stays without a gain, and the model refuses to apply it.
 
-vavg runs free in the gain run, starting from v1's centre value. Each share after a reference edge
+vavg runs nearly free in the gain run, held at v1's centre value only through 1 GOhm. Each share after a reference edge
 reads the copy v1a that the previous cycle left, so the time constant is taken share by share with
 that cycle's v1a as the target. The gain pairs give the normal-mode shares, and two further code-0
 pairs at the end give the fast-mode shares. The code-0 pairs also add their samples to both curves
@@ -123,7 +123,13 @@ simulation.
 
 `signoff sim signoff/panhold.toml model --corner CORNER` measures the blocks, prints the loop figures
 at 1 GHz, and then runs `panhold_logic` in Icarus through the cocotb harness (`benches/model_logic.py`)
-with the model as its plant. Seed 1 runs every case:
+with the model as its plant.
+
+Before the logic runs, the bench takes the reset table's codes from the schedule's parameters and
+prints the largest |z| they give in every band that serves a channel (`reset_table_max_abs_z`). Where
+that already exceeds 0.9, the reset table fails the stability row whatever trim does later, and the
+logic would only run into its cycle limit. The bench then prints that value as `schedule_max_abs_z`
+and stops, and the other model rows stay unmeasured. Otherwise seed 1 runs every case:
 
 1. Cold start with calibration over the channels that a band reaches, with the reset and trimmed gain
    tables read back. A channel that no band reaches would keep the sequencer searching, so it is
@@ -161,6 +167,8 @@ neighbour. The bandwidth and trim-failure figures are the worst over all three s
 | `eps_ps`, `base_trim_code`, `lock_eps_ps` | eps at the trim the cold start takes, that code, and the eps that puts v1 on v2 at lock |
 | `base_trim_step_ps`, `base_trim_span_ps`, `base_trim_steps_down` | slope of the base delay over the trim codes, delay from code 0 to 7, codes that add no delay |
 | `vavg_tau_cycles`, `vavg_tau_fast_cycles` | measured averager time constants |
+| `reset_table_max_abs_z` | largest pole magnitude of the reset table, before any logic runs |
+| `ring_case_bands` | bands whose stepped ring run stopped or gave too few edges, run again one case a transient |
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 

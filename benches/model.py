@@ -787,9 +787,6 @@ def step_error_pct(env, folder, transistor_errors, step_index, presets):
 
 
 # RESET TABLE
-TABLE_POLE_LIMIT = 0.9   # largest |z| the plan allows any gain-table entry
-
-
 def reset_codes(path=ROOT / "rtl" / "schedule.sv"):
     """Acquisition and tracking codes of the reset table, from the schedule's parameters."""
     try:
@@ -994,14 +991,14 @@ def main():
         print("model: block measurements only, the logic was not run", file=sys.stderr)
         return
 
-    # A reset table that is already unstable fails its row whatever trim does later, and the logic
-    # would only run into its cycle limit on it, so the logic is not run.
+    # A reset table with a pole on or outside the unit circle fails its row whatever trim does later,
+    # and the logic would only run into its cycle limit on a loop it cannot lock, so it is not run.
     reset = reset_table_max_abs_z(params)
     print(f"reset_table_max_abs_z = {reset:.6g}")
-    if reset > TABLE_POLE_LIMIT:
+    if reset >= 1:
         print(f"schedule_max_abs_z = {reset:.6g}")
-        print(f"model: a reset-table code has |z| = {reset:.3f}, beyond {TABLE_POLE_LIMIT}, so the logic was not "
-              "run and its figures are missing", file=sys.stderr)
+        print(f"model: a reset-table code has |z| = {reset:.3f}, an unstable loop, so the logic was not run "
+              "and its figures are missing", file=sys.stderr)
         return
 
     # Jitter stands at the plan's budget until an estimate exists

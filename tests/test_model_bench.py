@@ -357,4 +357,4 @@ def test_reset_table_pole_grows_with_the_fine_gain():
                                     if model.band_curves(params)[1][band, 0] <= n * model.F_REF
                                     <= model.band_curves(params)[1][band, -1]))
     wide = dict(params, k_fine_hz_v=[3.5 * value for value in params["k_fine_hz_v"]])
-    assert bench.reset_table_max_abs_z(wide, (8, 8)) > bench.TABLE_POLE_LIMIT > low
+    assert bench.reset_table_max_abs_z(wide, (8, 8)) > 1 > 0.9 > low

@@ -220,3 +220,14 @@ The bench read only the standard output of ngspice for errors, and ngspice write
 failures to the standard error. A transient that stopped early therefore left a short data file and
 no error. Both streams are now read, and a stepped ring run may stop only because the bench then
 runs that band again.
+
+clk2 stuck low with vavg set by .ic
+-----------------------------------
+
+The third attempt let vavg run free in the gain run from an ``.ic`` at v1's centre value. At ss and
+in one run at tt that worked, but a second tt run (``signoff sim signoff/panhold.toml model --corner
+tt``, vavg 4 mV lower and vint 0.1 mV higher) left clk2 low through all 16 cycles, and the bench
+stopped on "code 0 gave no second close". The operating point had settled in a state where the
+second ramp never trips. The curve run, with vavg on a source, never showed it. vavg now starts on a
+source through 1 GOhm, which gives the same operating point as the curve run and pulls vavg by 0.04%
+of the averager's own rate.

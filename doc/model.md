@@ -59,9 +59,9 @@ take the gain interpolated on the DAC's degeneration conductance (a monotone cub
 branches a code below code 16 and 1 above (code 15 has 30 units and code 16 has 31). A code next to
 a measured code that missed its close stays without a gain, and the model refuses to apply it.
 
-vavg runs nearly free in the gain run, held at v1's centre value only through 1 GOhm. Each share after a reference edge
-reads the copy v1a that the previous cycle left, so the time constant is taken share by share with
-that cycle's v1a as the target. The gain pairs give the normal-mode shares, and two further code-0
+vavg runs nearly free in the gain run, held at v1's centre value only through 1 GOhm. Each share
+after a reference edge reads the copy v1a that the previous cycle left, so the time constant is
+taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares, and two further code-0
 pairs at the end give the fast-mode shares. The code-0 pairs also add their samples to both curves
 either side of the centre, which sets the sampled slopes.
 
@@ -127,9 +127,10 @@ with the model as its plant.
 
 Before the logic runs, the bench takes the reset table's codes from the schedule's parameters and
 prints the largest |z| they give in every band that serves a channel (`reset_table_max_abs_z`). Where
-that already exceeds 0.9, the reset table fails the stability row whatever trim does later, and the
-logic would only run into its cycle limit. The bench then prints that value as `schedule_max_abs_z`
-and stops, and the other model rows stay unmeasured. Otherwise seed 1 runs every case:
+a pole lies on or outside the unit circle, the reset table fails the stability row whatever trim
+does later, and the logic would only run into its cycle limit on a loop that it cannot lock. The
+bench then prints that value as `schedule_max_abs_z` and stops, and the other model rows stay
+unmeasured. Otherwise seed 1 runs every case:
 
 1. Cold start with calibration over the channels that a band reaches, with the reset and trimmed gain
    tables read back. A channel that no band reaches would keep the sequencer searching, so it is

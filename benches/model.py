@@ -28,8 +28,7 @@ T_REF = model.T_REF
 VINT_GRID = [0.5, 0.7, 0.9, 1.1, 1.3]
 VINT_FINE = 0.9          # K_fine is taken at this vint in every band
 DV2 = 0.1                # hold-node step for K_fine, each way
-# Each step changes vint or the hold node, never both, because a joint step stopped the hot ss run with
-# too small a time step in bands 12 to 15.
+# Each step moves vint or the hold node, not both
 RING_CASES = [(0.9, -1), (0.9, 1), (0.9, 0), (0.7, 0), (0.5, 0), (1.1, 0), (1.3, 0)]
 RING_START = 4e-9        # start-up from the kick on p1
 VINT_SETTLE = 1e-9

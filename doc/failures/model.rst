@@ -207,11 +207,12 @@ power-up was 15 ps earlier than the rest, so two warm-up cycles are kept.
 Stepped ring run stops at ss
 ----------------------------
 
-At ss (1.71 V, 125 °C) the stepped run of bands 12 to 15 stopped with too small a time step at the
+At ss (1.71 V, 125 °C) the stepped runs of the high bands stopped with too small a time step at the
 band switch source (``vb3#branch``) within 2 ns of a vint step, with the hold node stepped at the same
-time and also without it. Slower control edges (0.3 ns) did not help. Such a band is now run again
-one case a transient at fixed controls, which is how the sweep ran before, and the bench prints the
-count as ``ring_case_bands``.
+time and also without it (bands 12 to 15 on the ss run folder's header and netlist, outside
+signoff). Slower control edges (0.3 ns) did not help. Such a band is now run again one case a
+transient at fixed controls, which is how the sweep ran before, and the bench prints the count as
+``ring_case_bands`` (bands 9, 13 and 15 in ``signoff sim signoff/panhold.toml model --corner ss``).
 
 ngspice errors on stderr
 ------------------------

@@ -44,11 +44,13 @@ loop bench both call it, because benches share no results. `make params` writes 
 | curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
 | gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode |
 
-The ring runs each band once. vint and the hold node step through the seven cases of the band
-within one transient, and each case is read over a window after its step has settled (1 ns after a
-vint step, 3 ns after a hold-node step). The window is 3 ns for band 0 and a quarter longer for each
-band above, because the band capacitance slows the ring. A band whose window holds fewer than two
-periods is run again with windows three times as long.
+The ring runs each band once. vint and the hold node step in turn through the seven cases of the
+band within one transient, and each case is read over a window after its step has settled (1 ns
+after a vint step, 3 ns after a hold-node step, both after a 0.3 ns edge). The window is 3 ns for
+band 0 and a quarter longer for each band above, because the band capacitance slows the ring. A band
+whose run stops on its time step, or whose window holds fewer than two periods, is run again one
+case a transient at fixed controls with windows three times as long. At ss this happened to bands
+9, 13 and 15 (model bench at ss, schematic).
 
 The curve run sweeps the reference over one output period in 12 steps at code 0, where the second
 close does not depend on vavg. The delay code and the base trim change from cycle to cycle within

@@ -95,6 +95,9 @@ def environment():
 
 
 ABORTED = ("timestep too small", "simulation(s) aborted", "incomplete or empty netlist", "no simulations run")
+# An expression that overflows in a Newton iteration that ngspice then rejects, as in the kit's
+# resistor body during gmin stepping at ff; the run goes on and the error is not the result's.
+REJECTED = ("out of range for ^",)
 
 
 def ngspice(folder, name, text, tolerate_aborts=False):
@@ -106,7 +109,8 @@ def ngspice(folder, name, text, tolerate_aborts=False):
     log = folder / f"{name}.log"
     log.write_text(done.stdout + done.stderr)
     bad = [line.strip() for line in (done.stdout + done.stderr).splitlines()
-           if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in ABORTED)]
+           if (line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in ABORTED))
+           and not any(word in line for word in REJECTED)]
     if tolerate_aborts and bad and all(any(word in line.lower() for word in ABORTED) for line in bad):
         return bad
     if done.returncode != 0 or bad:

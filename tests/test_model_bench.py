@@ -95,6 +95,8 @@ def test_ngspice_stop_on_its_time_step_is_not_a_pass(tmp_path):
         bench.ngspice(tmp_path, "broken", broken, tolerate_aborts=True)
     clean = deck.replace("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\n", "")
     assert bench.ngspice(tmp_path, "clean", clean) == []
+    rejected = deck.replace("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'", "echo 'Error: 7e+178, 2 out of range for ^'")
+    assert bench.ngspice(tmp_path, "rejected", rejected) == []
 
 
 def test_ring_schedule_windows_follow_the_steps():

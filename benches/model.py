@@ -814,6 +814,10 @@ def reset_table_max_abs_z(params, codes=None):
 # LOGIC AGAINST THE MODEL
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
 SEEDS = [1, 2, 3]
+# Cycle limits of a cold start and of a trim-only run. At about 0.75 ms a cycle they end a seed that
+# cannot calibrate within the bench's 15 minutes, so that it fails with its reason, not on time.
+CALIBRATE_CYCLES = 500_000
+TRIM_CYCLES = 150_000
 
 
 def run_logic(folder, params_path, seed, jitter_ps, channel=None):
@@ -837,7 +841,8 @@ def run_logic(folder, params_path, seed, jitter_ps, channel=None):
                 results_xml=str(folder / f"{name}.xml"), seed=seed, log_file=folder / f"{name}.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
-                           "MODEL_RESULTS": str(results), "MODEL_TRIM_CHANNEL": "" if channel is None else str(channel)})
+                           "MODEL_RESULTS": str(results), "MODEL_TRIM_CHANNEL": "" if channel is None else str(channel),
+                           "MODEL_CALIBRATE_LIMIT": str(CALIBRATE_CYCLES if channel is None else TRIM_CYCLES)})
     if not results.exists():
         raise BenchError(f"the logic run with seed {seed} left no results; see {build}")
     return json.loads(results.read_text())

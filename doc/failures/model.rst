@@ -232,3 +232,16 @@ stopped on "code 0 gave no second close". The operating point had settled in a s
 second ramp never trips. The curve run, with vavg on a source, never showed it. vavg now starts on a
 source through 1 GOhm, which gives the same operating point as the curve run and pulls vavg by 0.04%
 of the averager's own rate.
+
+Reset table unstable at ss
+--------------------------
+
+At ss the reset table (acquisition code 8, tracking code 11) has poles outside the unit circle from
+N = 15 up: |z| = 1.04 at the tracking code at N = 15 and 1.44 over the table's codes at N = 18
+(``signoff sim signoff/panhold.toml model --corner ss``, model from the schematic blocks). alpha at
+1 GHz is 3.11 at ss against 1.81 at tt, because K_fine in band 0 at ss is 58 MHz/V against 29 MHz/V
+in band 2 at tt. The schedule's comment sizes the reset codes for alpha up to 2.5, and the design
+review asks for |z| < 0.9 up to alpha 3.3. The cold start at N = 15 cannot lock on such a table, so
+the bench prints ``schedule_max_abs_z`` from the reset table and does not run the logic at ss, and
+the bandwidth, channel-change and relock rows stay unmeasured there. The fix lies in the reset codes
+of the schedule or in the fine gain of the ring at ss.

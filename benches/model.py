@@ -51,16 +51,16 @@ CODE_OHM = 1000
 LEVEL_CHANGE = 12e-9
 READ_AFTER = 0.2e-9
 CLOSE_SPAN = 5e-9        # both closes fall within this of the reference edge, ss included
-SWEEP = [float(offset) * 1e-12 for offset in np.arange(-500, 500, 1000 / 12)]
-MIN_SWEEP = 9            # sweep cycles with both closes, of 12
+SWEEP = [float(offset) * 1e-12 for offset in np.arange(-500, 500, 100)]
+MIN_SWEEP = 8            # sweep cycles with both closes, of 10
 SHIFT = 30e-12
 DELAY_CODE = 8
-SWEEP_DELAYS = {2: 6, 5: 7, 8: 9, 11: 10}    # sweep cycles that probe the codes trim and the relock test reach
-WARM_UP = 2              # unpaced cycles after power-up, which close late
+SWEEP_DELAYS = {1: 6, 4: 7, 6: 9, 9: 10}     # sweep cycles that probe the codes trim and the relock test reach
+WARM_UP = 1              # unpaced cycle after power-up, which closes late
 TRIM_CODES = list(range(8))
 TRIM_CODE = 4            # base trim of the gain run
 GAIN_CODES = [0, 7, 12, 16, 23, 31]
-FAST_PAIRS = 2           # code-0 pairs at the end of the gain run, with the averager in fast mode
+FAST_CYCLES = 3          # code-0 cycles at the end of the gain run, with the averager in fast mode
 AVERAGE_MIN_V = 0.03     # a share whose v1 copy lies closer to vavg than this gives no time constant
 PACE_HZ = 7.31e9         # about 20 ps steps through each measured window
 PACE_SPAN = 3.5e-9
@@ -487,15 +487,16 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     order = np.argsort(phases)
     vavg = float(np.interp(centre_phase, phases[order], np.array([row["v1"] for row in sweep])[order]))
 
-    # Sample gain per code from pairs of shifts about the centre. vavg starts there and runs nearly free, so the
-    # averager is measured on the same cycles: normal mode under the gain pairs, fast mode under extra
-    # code-0 pairs, whose second close does not depend on vavg.
+    # Sample gain per code from pairs of shifts about the centre. vavg starts there and runs nearly free, so
+    # the averager is measured on the same cycles: normal mode under the gain pairs, fast mode under the
+    # code-0 cycles at the end, whose second close does not depend on vavg.
     measured = sorted(set(GAIN_CODES if codes is None else codes) | {0})
-    pair_codes = [code for code in measured if code != 0] + [0] * FAST_PAIRS
+    pair_codes = [code for code in measured if code != 0] + [0]
     shifts = [0.0] * WARM_UP + [shift for _ in pair_codes for shift in (SHIFT, -SHIFT)]
-    gain_codes = [0] * WARM_UP + [code for code in pair_codes for _ in (0, 1)]
+    shifts += [(SHIFT, -SHIFT)[index % 2] for index in range(FAST_CYCLES - 2)]
+    gain_codes = [0] * WARM_UP + [code for code in pair_codes for _ in (0, 1)] + [0] * (FAST_CYCLES - 2)
     trims = [TRIM_CODE] * len(shifts)
-    fast = [0] * (len(shifts) - 2 * FAST_PAIRS) + [1] * (2 * FAST_PAIRS)
+    fast = [0] * (len(shifts) - FAST_CYCLES) + [1] * FAST_CYCLES
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
     # vavg starts on a source through 1 GOhm, whose pull over the run is 0.04% of the averager's own.
     # Set by .ic instead, the operating point once left clk2 stuck low for the whole run at tt.

@@ -184,8 +184,13 @@ read the kit. Attempts so far, all at tt on the schematic:
 3. A curve sweep of 12 cycles, the gain at 6 codes and the averager on the gain run (same set-up).
    The ring took 74 s and the sampling path 277 s, about 6 minutes with the hold buffer.
 
-Next step: the second path run still reads the kit again (12 s), and the gain pairs dominate. The
-signoff figure ``block_measure_s`` of each corner is in the model notes.
+4. The third attempt's set-up inside the bench (``signoff sim signoff/panhold.toml model --corner
+   C``, load 9 to 10): 229 s at tt and 232 s at ss, but 410 s at ff, where the curve run took 167 s
+   and the gain run 162 s (12 s a cycle).
+5. One warm-up cycle instead of two, a sweep of 10 cycles and three fast-mode cycles instead of four.
+   The figures of each corner are in the model notes.
+
+Next step: the second path run still reads the kit again (12 s), and the gain pairs dominate.
 
 Averager measured over the whole sweep
 --------------------------------------
@@ -202,7 +207,8 @@ Unpaced warm-up cycles close late
 In the first attempt the six unpaced warm-up cycles closed clk1 at 1734 ps after the reference edge
 and the paced sweep cycles at 1678 to 1682 ps. The time step alone moves the first close by about
 55 ps, so warm-up cycles serve only to settle the circuit and are never read. The first cycle after
-power-up was 15 ps earlier than the rest, so two warm-up cycles are kept.
+power-up was 15 ps earlier than the rest and the second already within 2 ps of the later ones, so one
+warm-up cycle is kept.
 
 Stepped ring run stops at ss
 ----------------------------

@@ -52,7 +52,7 @@ whose run stops on its time step, or whose window holds fewer than two periods, 
 case a transient at fixed controls with windows three times as long. At ss this happened to bands
 9, 13 and 15 (model bench at ss, schematic).
 
-The curve run sweeps the reference over one output period in 12 steps at code 0, where the second
+The curve run sweeps the reference over one output period in 10 steps at code 0, where the second
 close does not depend on vavg. The delay code and the base trim change from cycle to cycle within
 the sweep, because each cycle's offsets are read against the ring edge that it sampled. Codes 6, 7,
 9 and 10 get one cycle each, and every base-trim code gets one or two. The gain run places pairs of
@@ -63,9 +63,9 @@ a measured code that missed its close stays without a gain, and the model refuse
 
 vavg runs nearly free in the gain run, held at v1's centre value only through 1 GOhm. Each share
 after a reference edge reads the copy v1a that the previous cycle left, so the time constant is
-taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares, and two further code-0
-pairs at the end give the fast-mode shares. The code-0 pairs also add their samples to both curves
-either side of the centre, which sets the sampled slopes.
+taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares,
+and the code-0 pair with one more code-0 cycle at the end gives the fast-mode shares. The code-0 pair
+also adds its samples to both curves either side of the centre, which sets the sampled slopes.
 
 The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
 at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches
@@ -74,8 +74,8 @@ channels follows from the measured slope in V/s.
 
 Every deck starts the reference high and lets it fall once before its first rising edge, because
 the delay line's first cycle after power-up closes late otherwise. The curve and gain runs leave
-their first two cycles out. These cycles run without the 20 ps pacing, which moves the first close
-by about 55 ps at tt, so they serve only to settle the circuit.
+their first cycle out. It runs without the 20 ps pacing, which moves the first close by about
+55 ps at tt, so it serves only to settle the circuit.
 
 eps is the second close less the first, less the ring period at the replica's controls, at each
 base-trim code. At lock v2 sits on vmid, and v1 sits there too when eps equals the offset of the
@@ -156,6 +156,10 @@ Seeds 2 and 3 repeat only the trim, under their own injected jitter, at the chan
 left the lowest and the highest tracking bandwidth (and at the first channel whose band failed its
 trim). Each of these channels is calibrated on its own, which trims its band and the slower
 neighbour. The bandwidth and trim-failure figures are the worst over all three seeds.
+
+A cold start may take at most 500 000 cycles to calibrate and lock, and a trim-only run 150 000. At
+about 0.6 to 0.75 ms a cycle these counts end a seed that cannot calibrate within the bench's 15
+minutes, so that it fails with its reason rather than on time, and a seed-1 failure ends the runs.
 
 | Figure | Meaning |
 |---|---|

@@ -509,8 +509,9 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
         if not (both(high) and both(low)):
             missed += 1
             continue
-        dtheta = 2 * math.pi / T_OUT * ((high["edge"] - high["t1"] + high["offset1"])
-                                        - (low["edge"] - low["t1"] + low["offset1"]))
+        # The replica edges repeat every output period, so a pair that straddles one is read modulo T_OUT
+        moved = (high["edge"] - high["t1"] + high["offset1"]) - (low["edge"] - low["t1"] + low["offset1"])
+        dtheta = 2 * math.pi / T_OUT * ((moved + T_OUT / 2) % T_OUT - T_OUT / 2)
         if abs(dtheta / (2 * math.pi / T_OUT * 2 * SHIFT) - 1) > 0.05:
             raise BenchError("a shifted pair did not sample the same replica edge")
         found.setdefault(code, []).append(((high["v2"] - low["v2"]) / dtheta, high, low))

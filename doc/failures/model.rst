@@ -187,8 +187,8 @@ read the kit. Attempts so far, all at tt on the schematic:
 4. The third attempt's set-up inside the bench (``signoff sim signoff/panhold.toml model --corner
    C``, load 9 to 10): 229 s at tt and 232 s at ss, but 410 s at ff, where the curve run took 167 s
    and the gain run 162 s (12 s a cycle).
-5. One warm-up cycle instead of two, a sweep of 10 cycles and three fast-mode cycles instead of four.
-   The figures of each corner are in the model notes.
+5. A sweep of 10 cycles and three fast-mode cycles instead of four. The figures of each corner are
+   in the model notes.
 
 Next step: the second path run still reads the kit again (12 s), and the gain pairs dominate.
 
@@ -207,8 +207,10 @@ Unpaced warm-up cycles close late
 In the first attempt the six unpaced warm-up cycles closed clk1 at 1734 ps after the reference edge
 and the paced sweep cycles at 1678 to 1682 ps. The time step alone moves the first close by about
 55 ps, so warm-up cycles serve only to settle the circuit and are never read. The first cycle after
-power-up was 15 ps earlier than the rest and the second already within 2 ps of the later ones, so one
-warm-up cycle is kept.
+power-up was 15 ps earlier than the rest and the second already within 2 ps of the later ones. With
+one warm-up cycle at ss, though, the replica ring edge of the first gain cycle still lay 5 ps off its
+later position, and the bench stopped on "a shifted pair did not sample the same replica edge"
+(``signoff sim signoff/panhold.toml model --corner ss``). Two warm-up cycles are kept.
 
 Stepped ring run stops at ss
 ----------------------------

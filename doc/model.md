@@ -74,8 +74,8 @@ channels follows from the measured slope in V/s.
 
 Every deck starts the reference high and lets it fall once before its first rising edge, because
 the delay line's first cycle after power-up closes late otherwise. The curve and gain runs leave
-their first cycle out. It runs without the 20 ps pacing, which moves the first close by about
-55 ps at tt, so it serves only to settle the circuit.
+their first two cycles out. These run without the 20 ps pacing, which moves the first close by
+about 55 ps at tt, so they serve only to settle the circuit.
 
 eps is the second close less the first, less the ring period at the replica's controls, at each
 base-trim code. At lock v2 sits on vmid, and v1 sits there too when eps equals the offset of the

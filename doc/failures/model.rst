@@ -244,6 +244,30 @@ of the averager's own rate.
 Reset table unstable at ss
 --------------------------
 
+At ss the reset table (acquisition code 8, tracking code 11, and the ramp codes 9 and 10) has poles
+outside the unit circle: |z| = 1.11 at the acquisition code at N = 15, and 1.38 at the acquisition
+code and 1.05 at the tracking code at N = 18 (``signoff sim signoff/panhold.toml model --corner ss``,
+model from the schematic blocks). alpha at 1 GHz is 3.04 at ss against 1.85 at tt, because K_fine in
+band 0 at ss is 58 MHz/V against 29 MHz/V in band 2 at tt. The schedule's comment sizes the reset
+codes for alpha up to 2.5, and the design review asks for |z| < 0.9 up to alpha 3.3. The bench
+prints ``schedule_max_abs_z`` = 1.38 from the reset table and does not run the logic on a table with
+an unstable code, so the bandwidth, channel-change and relock rows stay unmeasured at ss. The fix
+lies in the reset codes of the schedule or in the fine gain of the ring at ss.
+
+clk2 stuck low with vavg set by .ic
+-----------------------------------
+
+The third attempt let vavg run free in the gain run from an ``.ic`` at v1's centre value. At ss and
+in one run at tt that worked, but a second tt run (``signoff sim signoff/panhold.toml model --corner
+tt``, vavg 4 mV lower and vint 0.1 mV higher) left clk2 low through all 16 cycles, and the bench
+stopped on "code 0 gave no second close". The operating point had settled in a state where the
+second ramp never trips. The curve run, with vavg on a source, never showed it. vavg now starts on a
+source through 1 GOhm, which gives the same operating point as the curve run and pulls vavg by 0.04%
+of the averager's own rate.
+
+Reset table unstable at ss
+--------------------------
+
 At ss the reset table (acquisition code 8, tracking code 11) has poles outside the unit circle from
 N = 15 up: |z| = 1.04 at the tracking code at N = 15 and 1.44 over the table's codes at N = 18
 (``signoff sim signoff/panhold.toml model --corner ss``, model from the schematic blocks). alpha at
@@ -253,3 +277,13 @@ review asks for |z| < 0.9 up to alpha 3.3. The cold start at N = 15 cannot lock 
 the bench prints ``schedule_max_abs_z`` from the reset table and does not run the logic at ss, and
 the bandwidth, channel-change and relock rows stay unmeasured there. The fix lies in the reset codes
 of the schedule or in the fine gain of the ring at ss.
+
+Base trim at ff
+---------------
+
+At ff the base delay barely follows the trim code. The line through the eight codes rises 0.77 ps a
+code, code 7 closes 3.8 ps earlier than code 0, and five of the seven steps go down
+(``signoff sim signoff/panhold.toml model --corner ff``, schematic). The scatter of a single close at
+20 ps pacing is of the same size, so the cold start's choice of trim code at ff rests on noise. The
+bench refuses a trim whose line falls, and at ff it is 0.77 ps a code from doing so. The trim
+capacitors on r3 need a larger step at ff, which lies with the delay line.

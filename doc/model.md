@@ -179,14 +179,28 @@ minutes, so that it fails with its reason rather than on time, and a seed-1 fail
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 
-Run times on this machine with a load of 8 to 10 on its 8 cores, three of them these runs:
+Figures of `signoff sim signoff/panhold.toml model --corner C` at commit 6c1e8b2 (model from the
+schematic blocks), run two at a time with a load of 9 to 10 on the machine's 8 cores:
 
-| Corner | Block measurements | Logic runs |
-|---|---|---|
-| tt | 20.3 min | calibration of seed 1 not finished after 600 000 cycles when the bench's 30 minutes ran out |
-| ss | 19.4 min | seed 1 complete in 8.2 min (492 000 cycles), seeds 2 and 3 stopped at the 30 minutes |
-| ff | 25.3 min | calibration of seed 1 not finished when the 30 minutes ran out |
+| Corner | Block measurements | Logic runs | Rows |
+|---|---|---|---|
+| tt | 273 s | seed 1 still calibrating N = 10 after its 500 000 cycles | schedule_max_abs_z not printed, the other model rows unmeasured |
+| ss | 346 s | not run, reset table unstable | schedule_max_abs_z 1.38 against 0.9, the other model rows unmeasured |
+| ff | 309 s | seed 1 still calibrating N = 10 (band 13) after its 500 000 cycles in 283 s | schedule_max_abs_z not printed, the other model rows unmeasured |
 
-Of the block measurements at tt the ring took 1.7 min, the curve run 5 min, the gain run 11 min and
-the averager 2.7 min. A trim-only run at one channel takes about 120 000 cycles (2.6 min under the
-same load), so seeds 2 and 3 add about 10 minutes for two channels each.
+The block measurements meet their 5-minute budget at tt only (the ring takes 50 to 80 s, the curve
+run and the gain run 90 to 170 s each). The calibration is the long part. At tt and ff the trim of
+the band that serves N = 10 moves its tracking code 2 codes a decision from the reset code 11, and a
+decision takes about 50 000 cycles, so that one band alone uses most of the 500 000 cycles. The
+model's dominant pole at N = 10 enters the accepted 0.55 to 0.70 only at code 24 at tt (band 7) and
+code 23 at ff (band 13), six or seven decisions above the reset code.
+
+## Planted fault
+
+The fault `ring_fine_mirror_wide` draws the ring's three fine starving devices 7 um wide, as wide as
+the coarse ones, where the design has 2 um. K_fine in the band that serves 1 GHz rises from 28.7 to
+74.5 MHz/V and alpha from 1.85 to 4.73 at tt, so the reset table's poles leave the unit circle and
+`schedule_max_abs_z` reads 2.42 against the row's 0.9. The bench then skips the logic, so the fault
+costs only the block measurements at each corner. This was run as `signoff sim
+signoff/panhold.toml model --corner tt` in a copy of the project with the patch applied (model from
+the schematic blocks), and the row schedule_stability failed there.

@@ -187,10 +187,12 @@ read the kit. Attempts so far, all at tt on the schematic:
 4. The third attempt's set-up inside the bench (``signoff sim signoff/panhold.toml model --corner
    C``, load 9 to 10): 229 s at tt and 232 s at ss, but 410 s at ff, where the curve run took 167 s
    and the gain run 162 s (12 s a cycle).
-5. A sweep of 10 cycles and three fast-mode cycles instead of four. The figures of each corner are
-   in the model notes.
+5. A sweep of 10 cycles and three fast-mode cycles instead of four (commit 6c1e8b2, load 9 to 10):
+   273 s at tt, 346 s at ss and 309 s at ff, so the budget holds at tt only.
 
-Next step: the second path run still reads the kit again (12 s), and the gain pairs dominate.
+Next step: the second path run still reads the kit again (12 s), and the gain pairs dominate. One
+ngspice session for both path runs, driven through its pipe mode, would save the second read and
+one warm-up cycle.
 
 Averager measured over the whole sweep
 --------------------------------------

@@ -184,7 +184,7 @@ schematic blocks), run two at a time with a load of 9 to 10 on the machine's 8 c
 
 | Corner | Block measurements | Logic runs | Rows |
 |---|---|---|---|
-| tt | 273 s | seed 1 still calibrating N = 10 after its 500 000 cycles | schedule_max_abs_z not printed, the other model rows unmeasured |
+| tt | 273 s | seed 1 still calibrating N = 10 (band 7) after its 500 000 cycles in 276 s | schedule_max_abs_z not printed, the other model rows unmeasured |
 | ss | 346 s | not run, reset table unstable | schedule_max_abs_z 1.38 against 0.9, the other model rows unmeasured |
 | ff | 309 s | seed 1 still calibrating N = 10 (band 13) after its 500 000 cycles in 283 s | schedule_max_abs_z not printed, the other model rows unmeasured |
 
@@ -199,8 +199,8 @@ code 23 at ff (band 13), six or seven decisions above the reset code.
 
 The fault `ring_fine_mirror_wide` draws the ring's three fine starving devices 7 um wide, as wide as
 the coarse ones, where the design has 2 um. K_fine in the band that serves 1 GHz rises from 28.7 to
-74.5 MHz/V and alpha from 1.85 to 4.73 at tt, so the reset table's poles leave the unit circle and
-`schedule_max_abs_z` reads 2.42 against the row's 0.9. The bench then skips the logic, so the fault
+74.5 MHz/V and alpha from 1.81 to 4.63 at tt, so the reset table's poles leave the unit circle and
+`schedule_max_abs_z` reads 2.00 against the row's 0.9. The bench then skips the logic, so the fault
 costs only the block measurements at each corner. This was run as `signoff sim
-signoff/panhold.toml model --corner tt` in a copy of the project with the patch applied (model from
-the schematic blocks), and the row schedule_stability failed there.
+signoff/panhold.toml model --corner tt` in a copy of the project at commit 9072b2a with the patch
+applied (model from the schematic blocks), and the row schedule_stability failed there.

@@ -165,3 +165,127 @@ ff      115              28
 ======  ===============  =============
 
 The logic runs at tt and ss used the constants measured against ``v1b`` (96 and 33 cycles at tt).
+
+Block measurements against their 5-minute budget
+------------------------------------------------
+
+The loop bench repeats the block measurements within its own 30 minutes, so they must take at most
+5 minutes a corner on one thread. Each cycle of the sampling-path decks costs 5 to 10 s (about 370
+time points of 20 ps or less and 5 Newton iterations a point), and each deck costs about 12 s to
+read the kit. Attempts so far, all at tt on the schematic:
+
+1. The bench as it stood, with ``MODEL_BLOCKS_ONLY=1`` (``signoff sim signoff/panhold.toml model
+   --corner tt``, load about 8). The ring took 2.0 min and the curve run of 38 cycles 6.0 min, and
+   the gain run of 74 cycles had not finished when the 15-minute limit stopped the bench.
+2. One stepped ring run a band, a curve sweep of 16 cycles that also carries the base trims and the
+   delay codes, the averager read from that sweep, and the sample gain at 8 codes (outside signoff on
+   the header and netlist of the first attempt's run folder, load about 9). The ring took 74 s and
+   the two sampling-path runs 367 s.
+3. A curve sweep of 12 cycles, the gain at 6 codes and the averager on the gain run (same set-up).
+   The ring took 74 s and the sampling path 277 s, about 6 minutes with the hold buffer.
+
+4. The third attempt's set-up inside the bench (``signoff sim signoff/panhold.toml model --corner
+   C``, load 9 to 10): 229 s at tt and 232 s at ss, but 410 s at ff, where the curve run took 167 s
+   and the gain run 162 s (12 s a cycle).
+5. A sweep of 10 cycles and three fast-mode cycles instead of four (commit 6c1e8b2, load 9 to 10):
+   273 s at tt, 346 s at ss and 309 s at ff, so the budget holds at tt only.
+
+Next step: the second path run still reads the kit again (12 s), and the gain pairs dominate. One
+ngspice session for both path runs, driven through its pipe mode, would save the second read and
+one warm-up cycle.
+
+Averager measured over the whole sweep
+--------------------------------------
+
+The second attempt above read the averager from the curve sweep, with vavg running free and a
+target per share. The normal-mode time constant then ranged from 78 to 152 cycles with the level of
+v1a, and fast mode gave 12 cycles where v1 sat below 0.4 V and the OTA copy v1a stopped at about
+0.48 V. The loop only sees vavg near v1's centre, so the averager is now read on the gain run, where
+v1 steps 30 ps either side of the centre (121 and 33 cycles at tt in the third attempt).
+
+Unpaced warm-up cycles close late
+---------------------------------
+
+In the first attempt the six unpaced warm-up cycles closed clk1 at 1734 ps after the reference edge
+and the paced sweep cycles at 1678 to 1682 ps. The time step alone moves the first close by about
+55 ps, so warm-up cycles serve only to settle the circuit and are never read. The first cycle after
+power-up was 15 ps earlier than the rest and the second already within 2 ps of the later ones. With
+one warm-up cycle at ss, though, the replica ring edge of the first gain cycle still lay 5 ps off its
+later position, and the bench stopped on "a shifted pair did not sample the same replica edge"
+(``signoff sim signoff/panhold.toml model --corner ss``). Two warm-up cycles are kept.
+
+Stepped ring run stops at ss
+----------------------------
+
+At ss (1.71 V, 125 °C) the stepped runs of the high bands stopped with too small a time step at the
+band switch source (``vb3#branch``) within 2 ns of a vint step, with the hold node stepped at the same
+time and also without it (bands 12 to 15 on the ss run folder's header and netlist, outside
+signoff). Slower control edges (0.3 ns) did not help. Such a band is now run again one case a
+transient at fixed controls, which is how the sweep ran before, and the bench prints the count as
+``ring_case_bands`` (bands 9, 13 and 15 in ``signoff sim signoff/panhold.toml model --corner ss``).
+
+ngspice errors on stderr
+------------------------
+
+The bench read only the standard output of ngspice for errors, and ngspice writes its time-step
+failures to the standard error. A transient that stopped early therefore left a short data file and
+no error. Both streams are now read, and a stepped ring run may stop only because the bench then
+runs that band again.
+
+clk2 stuck low with vavg set by .ic
+-----------------------------------
+
+The third attempt let vavg run free in the gain run from an ``.ic`` at v1's centre value. At ss and
+in one run at tt that worked, but a second tt run (``signoff sim signoff/panhold.toml model --corner
+tt``, vavg 4 mV lower and vint 0.1 mV higher) left clk2 low through all 16 cycles, and the bench
+stopped on "code 0 gave no second close". The operating point had settled in a state where the
+second ramp never trips. The curve run, with vavg on a source, never showed it. vavg now starts on a
+source through 1 GOhm, which gives the same operating point as the curve run and pulls vavg by 0.04%
+of the averager's own rate.
+
+Reset table unstable at ss
+--------------------------
+
+At ss the reset table (acquisition code 8, tracking code 11, and the ramp codes 9 and 10) has poles
+outside the unit circle: |z| = 1.11 at the acquisition code at N = 15, and 1.38 at the acquisition
+code and 1.05 at the tracking code at N = 18 (``signoff sim signoff/panhold.toml model --corner ss``,
+model from the schematic blocks). alpha at 1 GHz is 3.04 at ss against 1.85 at tt, because K_fine in
+band 0 at ss is 58 MHz/V against 29 MHz/V in band 2 at tt. The schedule's comment sizes the reset
+codes for alpha up to 2.5, and the design review asks for |z| < 0.9 up to alpha 3.3. The bench
+prints ``schedule_max_abs_z`` = 1.38 from the reset table and does not run the logic on a table with
+an unstable code, so the bandwidth, channel-change and relock rows stay unmeasured at ss. The fix
+lies in the reset codes of the schedule or in the fine gain of the ring at ss.
+
+clk2 stuck low with vavg set by .ic
+-----------------------------------
+
+The third attempt let vavg run free in the gain run from an ``.ic`` at v1's centre value. At ss and
+in one run at tt that worked, but a second tt run (``signoff sim signoff/panhold.toml model --corner
+tt``, vavg 4 mV lower and vint 0.1 mV higher) left clk2 low through all 16 cycles, and the bench
+stopped on "code 0 gave no second close". The operating point had settled in a state where the
+second ramp never trips. The curve run, with vavg on a source, never showed it. vavg now starts on a
+source through 1 GOhm, which gives the same operating point as the curve run and pulls vavg by 0.04%
+of the averager's own rate.
+
+Reset table unstable at ss
+--------------------------
+
+At ss the reset table (acquisition code 8, tracking code 11) has poles outside the unit circle from
+N = 15 up: |z| = 1.04 at the tracking code at N = 15 and 1.44 over the table's codes at N = 18
+(``signoff sim signoff/panhold.toml model --corner ss``, model from the schematic blocks). alpha at
+1 GHz is 3.11 at ss against 1.81 at tt, because K_fine in band 0 at ss is 58 MHz/V against 29 MHz/V
+in band 2 at tt. The schedule's comment sizes the reset codes for alpha up to 2.5, and the design
+review asks for |z| < 0.9 up to alpha 3.3. The cold start at N = 15 cannot lock on such a table, so
+the bench prints ``schedule_max_abs_z`` from the reset table and does not run the logic at ss, and
+the bandwidth, channel-change and relock rows stay unmeasured there. The fix lies in the reset codes
+of the schedule or in the fine gain of the ring at ss.
+
+Base trim at ff
+---------------
+
+At ff the base delay barely follows the trim code. The line through the eight codes rises 0.77 ps a
+code, code 7 closes 3.8 ps earlier than code 0, and five of the seven steps go down
+(``signoff sim signoff/panhold.toml model --corner ff``, schematic). The scatter of a single close at
+20 ps pacing is of the same size, so the cold start's choice of trim code at ff rests on noise. The
+bench refuses a trim whose line falls, and at ff it is 0.77 ps a code from doing so. The trim
+capacitors on r3 need a larger step at ff, which lies with the delay line.

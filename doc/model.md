@@ -32,16 +32,40 @@ edge times are exact to the model's own equations.
 
 ## Parameters
 
-`benches/model.py` measures the blocks through the signoff header and netlist at each corner, and
-`make params` writes the tables under `panhold/params/`. Every block is measured once a run:
+`measure_blocks(env, folder, codes=None)` in `benches/model.py` measures the blocks through the
+signoff header and netlist at one corner and returns the parameter table. The model bench and the
+loop bench both call it, because benches share no results. `make params` writes its tables under
+`panhold/params/`. Four ngspice runs make the table:
 
 | Run | Deck | Figures |
 |---|---|---|
 | hold | `benches/model_hold.sp` | follower transfer curve (A_SF), settling delay after the isolation switch closes |
 | ring | `benches/model_ring.sp` | 16 band curves at vint of 0.5 to 1.3 V, K_fine per band at vint = 0.9 V, vfine at v2 = vmid |
 | curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
-| gain | `benches/model_path.sp` | sample gain dv2/dtheta at each of the 32 gain codes on a replica ring edge at 1 GHz |
-| average | `benches/model_average.sp` | vavg time constants in normal and fast mode, in reference cycles |
+| gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode |
+
+The ring runs each band once. vint and the hold node step in turn through the seven cases of the
+band within one transient, and each case is read over a window after its step has settled (1 ns
+after a vint step, 3 ns after a hold-node step, both after a 0.3 ns edge). The window is 3 ns for
+band 0 and a quarter longer for each band above, because the band capacitance slows the ring. A band
+whose run stops on its time step, or whose window holds fewer than two periods, is run again one
+case a transient at fixed controls with windows three times as long. At ss this happened to bands
+9, 13 and 15 (model bench at ss, schematic).
+
+The curve run sweeps the reference over one output period in 10 steps at code 0, where the second
+close does not depend on vavg. The delay code and the base trim change from cycle to cycle within
+the sweep, because each cycle's offsets are read against the ring edge that it sampled. Codes 6, 7,
+9 and 10 get one cycle each, and every base-trim code gets one or two. The gain run places pairs of
+cycles 30 ps either side of the second sampler's centre at each measured code. Codes between them
+take the gain interpolated on the DAC's degeneration conductance (a monotone cubic), which is 2 unit
+branches a code below code 16 and 1 above (code 15 has 30 units and code 16 has 31). A code next to
+a measured code that missed its close stays without a gain, and the model refuses to apply it.
+
+vavg runs nearly free in the gain run, held at v1's centre value only through 1 GOhm. Each share
+after a reference edge reads the copy v1a that the previous cycle left, so the time constant is
+taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares,
+and the code-0 pair with one more code-0 cycle at the end gives the fast-mode shares. The code-0 pair
+also adds its samples to both curves either side of the centre, which sets the sampled slopes.
 
 The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
 at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches
@@ -49,8 +73,9 @@ it). The delay line's own replica chain runs on the same vint, vfine and band co
 channels follows from the measured slope in V/s.
 
 Every deck starts the reference high and lets it fall once before its first rising edge, because
-the delay line's first cycle after power-up closes late otherwise. The curve and gain runs also
-leave their first cycles out as a warm-up.
+the delay line's first cycle after power-up closes late otherwise. The curve and gain runs leave
+their first two cycles out. These run without the 20 ps pacing, which moves the first close by
+about 55 ps at tt, so they serve only to settle the circuit.
 
 eps is the second close less the first, less the ring period at the replica's controls, at each
 base-trim code. At lock v2 sits on vmid, and v1 sits there too when eps equals the offset of the
@@ -100,7 +125,14 @@ simulation.
 
 `signoff sim signoff/panhold.toml model --corner CORNER` measures the blocks, prints the loop figures
 at 1 GHz, and then runs `panhold_logic` in Icarus through the cocotb harness (`benches/model_logic.py`)
-with the model as its plant. Seed 1 runs every case:
+with the model as its plant.
+
+Before the logic runs, the bench takes the reset table's codes from the schedule's parameters and
+prints the largest |z| they give in every band that serves a channel (`reset_table_max_abs_z`). Where
+a pole lies on or outside the unit circle, the reset table fails the stability row whatever trim
+does later, and the logic would only run into its cycle limit on a loop that it cannot lock. The
+bench then prints that value as `schedule_max_abs_z` and stops, and the other model rows stay
+unmeasured. Otherwise seed 1 runs every case:
 
 1. Cold start with calibration over the channels that a band reaches, with the reset and trimmed gain
    tables read back. A channel that no band reaches would keep the sequencer searching, so it is
@@ -125,6 +157,10 @@ left the lowest and the highest tracking bandwidth (and at the first channel who
 trim). Each of these channels is calibrated on its own, which trims its band and the slower
 neighbour. The bandwidth and trim-failure figures are the worst over all three seeds.
 
+A cold start may take at most 500 000 cycles to calibrate and lock, and a trim-only run 150 000. At
+about 0.6 to 0.75 ms a cycle these counts end a seed that cannot calibrate within the bench's 15
+minutes, so that it fails with its reason rather than on time, and a seed-1 failure ends the runs.
+
 | Figure | Meaning |
 |---|---|
 | `tracking_bw_min_mhz`, `tracking_bw_max_mhz` | -3 dB bandwidth at each channel's trimmed tracking code, worst over channels and seeds |
@@ -138,17 +174,33 @@ neighbour. The bandwidth and trim-failure figures are the worst over all three s
 | `eps_ps`, `base_trim_code`, `lock_eps_ps` | eps at the trim the cold start takes, that code, and the eps that puts v1 on v2 at lock |
 | `base_trim_step_ps`, `base_trim_span_ps`, `base_trim_steps_down` | slope of the base delay over the trim codes, delay from code 0 to 7, codes that add no delay |
 | `vavg_tau_cycles`, `vavg_tau_fast_cycles` | measured averager time constants |
+| `reset_table_max_abs_z` | largest pole magnitude of the reset table, before any logic runs |
+| `ring_case_bands` | bands whose stepped ring run stopped or gave too few edges, run again one case a transient |
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 
-Run times on this machine with a load of 8 to 10 on its 8 cores, three of them these runs:
+Figures of `signoff sim signoff/panhold.toml model --corner C` at commit 6c1e8b2 (model from the
+schematic blocks), run two at a time with a load of 9 to 10 on the machine's 8 cores:
 
-| Corner | Block measurements | Logic runs |
-|---|---|---|
-| tt | 20.3 min | calibration of seed 1 not finished after 600 000 cycles when the bench's 30 minutes ran out |
-| ss | 19.4 min | seed 1 complete in 8.2 min (492 000 cycles), seeds 2 and 3 stopped at the 30 minutes |
-| ff | 25.3 min | calibration of seed 1 not finished when the 30 minutes ran out |
+| Corner | Block measurements | Logic runs | Rows |
+|---|---|---|---|
+| tt | 273 s | seed 1 still calibrating N = 10 (band 7) after its 500 000 cycles in 276 s | schedule_max_abs_z not printed, the other model rows unmeasured |
+| ss | 346 s | not run, reset table unstable | schedule_max_abs_z 1.38 against 0.9, the other model rows unmeasured |
+| ff | 309 s | seed 1 still calibrating N = 10 (band 13) after its 500 000 cycles in 283 s | schedule_max_abs_z not printed, the other model rows unmeasured |
 
-Of the block measurements at tt the ring took 1.7 min, the curve run 5 min, the gain run 11 min and
-the averager 2.7 min. A trim-only run at one channel takes about 120 000 cycles (2.6 min under the
-same load), so seeds 2 and 3 add about 10 minutes for two channels each.
+The block measurements meet their 5-minute budget at tt only (the ring takes 50 to 80 s, the curve
+run and the gain run 90 to 170 s each). The calibration is the long part. At tt and ff the trim of
+the band that serves N = 10 moves its tracking code 2 codes a decision from the reset code 11, and a
+decision takes about 50 000 cycles, so that one band alone uses most of the 500 000 cycles. The
+model's dominant pole at N = 10 enters the accepted 0.55 to 0.70 only at code 24 at tt (band 7) and
+code 23 at ff (band 13), six or seven decisions above the reset code.
+
+## Planted fault
+
+The fault `ring_fine_mirror_wide` draws the ring's three fine starving devices 7 um wide, as wide as
+the coarse ones, where the design has 2 um. K_fine in the band that serves 1 GHz rises from 28.7 to
+74.5 MHz/V and alpha from 1.81 to 4.63 at tt, so the reset table's poles leave the unit circle and
+`schedule_max_abs_z` reads 2.00 against the row's 0.9. The bench then skips the logic, so the fault
+costs only the block measurements at each corner. This was run as `signoff sim
+signoff/panhold.toml model --corner tt` in a copy of the project at commit 9072b2a with the patch
+applied (model from the schematic blocks), and the row schedule_stability failed there.

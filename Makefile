@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 LOOP_RUN := build/signoff/panhold.sim.loop/spec/loop/tt
 
-.PHONY: setup rtl test loop loop-behavioural params signoff clean
+.PHONY: setup rtl test loop loop-behavioural params signoff crossings clean
 
 # SET-UP
 $(VENV)/.done: requirements.txt
@@ -100,6 +100,12 @@ loop-behavioural: setup
 
 signoff: setup rtl
 	$(RUN) signoff run $(CONFIG)
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Each block's shortest bench once at each crossing, outside CI. The target fails while any run
+# misses a row or gives no figure.
+crossings: setup
+	$(RUN) crossings/run.sh
 
 clean:
 	rm -rf build

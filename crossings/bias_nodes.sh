@@ -14,7 +14,7 @@ meas tran st_v find v(xdut.st) at=9.9u\
 meas tran nbias_v find v(nbias) at=9.9u\
 meas tran pbias_v find v(pbias) at=9.9u\
 meas tran ns_v find v(xdut.ns) at=9.9u\
-print i_unit_ua st_v nbias_v pbias_v ns_v' "$run/run.sp" > "$work/run.sp"
+print st_v nbias_v pbias_v ns_v' "$run/run.sp" > "$work/run.sp"
 grep -q "^meas tran st_v " "$work/run.sp" || { echo "bias_nodes: no print line to follow in $run/run.sp"; exit 1; }
 
 cd "$work"

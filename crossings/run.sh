@@ -4,9 +4,9 @@ set -u
 
 CONFIG=crossings/panhold_crossings.toml
 OUT=${CROSSINGS_OUT:-build/crossings}
-CORNERS=${CORNERS:-"ss_cold ff_hot_low ss_rc_low ff_rc_high"}
-BENCHES=${BENCHES:-"vco divider pfd_cp bias comparator hold_buffer sampler"}
-LONG_BENCHES=${LONG_BENCHES:-"base_delay"}
+CORNERS=${CORNERS-"ss_cold ff_hot_low ss_rc_low ff_rc_high"}
+BENCHES=${BENCHES-"vco divider pfd_cp bias comparator hold_buffer sampler"}
+LONG_BENCHES=${LONG_BENCHES-"base_delay"}
 JOBS=2
 
 run_one() {
@@ -40,8 +40,34 @@ for bench in $LONG_BENCHES; do
 	done
 done
 
-# SUMMARY
+# NODE LISTINGS AND SWEEPS
 failed=0
+if [[ " $BENCHES " == *" bias "* ]]; then
+	for corner in $CORNERS; do
+		crossings/bias_nodes.sh "$OUT/$corner/bias/spec/bias/$corner" > "$OUT/logs/bias_nodes.$corner.txt" 2>&1 || failed=1
+	done
+	if [[ " $CORNERS " == *" ss_cold "* ]]; then
+		signoff sim $CONFIG bias --corner ss_cold -j 1 --at vdd=1.71,1.75,1.8,1.89 \
+			--out "$OUT/sweeps/bias_vdd" > "$OUT/logs/bias_sweep_vdd.log" 2>&1
+		signoff sim $CONFIG bias --corner ss_cold -j 1 --at temp=-40,-30,-20,-10,0,27 \
+			--out "$OUT/sweeps/bias_temp" > "$OUT/logs/bias_sweep_temp.log" 2>&1
+	fi
+fi
+if [[ " $BENCHES " == *" divider "* ]]; then
+	for corner in $CORNERS; do
+		while [ "$(jobs -rp | wc -l)" -ge $JOBS ]; do
+			wait -n
+		done
+		crossings/divider_window.sh "$OUT/$corner/divider/spec/divider/$corner" 85n \
+			> "$OUT/logs/divider_window.$corner.txt" 2>&1 &
+	done
+	wait
+	for corner in $CORNERS; do
+		grep -q "^ratio_error" "$OUT/logs/divider_window.$corner.txt" || failed=1
+	done
+fi
+
+# SUMMARY
 for bench in $BENCHES $LONG_BENCHES; do
 	for corner in $CORNERS; do
 		log=$OUT/logs/$bench.$corner.log
@@ -50,5 +76,15 @@ for bench in $BENCHES $LONG_BENCHES; do
 		grep -E "^row |error|Error|stopped|unmeasured" "$log" 2>/dev/null || echo "no row printed"
 		[ "$status" = 0 ] || failed=1
 	done
+done
+for listing in "$OUT"/logs/*.txt; do
+	[ -e "$listing" ] || continue
+	echo "== $(basename "$listing" .txt)"
+	cat "$listing"
+done
+for sweep in "$OUT"/logs/bias_sweep_*.log; do
+	[ -e "$sweep" ] || continue
+	echo "== $(basename "$sweep" .log)"
+	grep -E "^bias |^row " "$sweep" || { echo "no figure printed"; failed=1; }
 done
 exit $failed

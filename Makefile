@@ -105,6 +105,7 @@ signoff: setup rtl
 # Each block's shortest bench once at each crossing, outside CI. The target fails while any run
 # misses a row or gives no figure.
 crossings: setup
+	$(RUN) $(PYTHON) -m pytest -q crossings/test_crossings.py
 	$(RUN) crossings/run.sh
 
 clean:

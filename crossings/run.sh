@@ -4,9 +4,9 @@ set -u
 
 CONFIG=crossings/panhold_crossings.toml
 OUT=${CROSSINGS_OUT:-build/crossings}
-CORNERS=${CORNERS-"ss_cold ff_hot_low ss_rc_low ff_rc_high"}
-BENCHES=${BENCHES-"vco divider pfd_cp bias comparator hold_buffer sampler"}
-LONG_BENCHES=${LONG_BENCHES-"base_delay"}
+CORNERS=${CROSSINGS-"ss_cold ff_hot_low ss_rc_low ff_rc_high"}
+BENCHES=${CROSSING_BENCHES-"vco divider pfd_cp bias comparator hold_buffer sampler"}
+LONG_BENCHES=${CROSSING_LONG_BENCHES-"base_delay"}
 JOBS=2
 
 run_one() {

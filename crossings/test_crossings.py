@@ -1,0 +1,142 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 666.67e-12
+
+
+def run_folder(tmp_path, bench, deck):
+    run = tmp_path / "spec" / bench / "case"
+    run.mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (run / "cells.spice").write_text("* no cells\n")
+    (run / "run.sp").write_text(deck)
+    return run
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+def rises(output):
+    return {(int(n), int(k)): float(cycles)
+            for n, k, cycles in re.findall(r"^rise n(\d+) (\d+) \S+ (\S+)$", output, re.M)}
+
+
+# DIVIDER WINDOW
+def divider_control():
+    deck = (ROOT / "benches" / "divider.sp").read_text()
+    return deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+
+
+def divided(name, periods, high=1):
+    """PWL output that rises after each of the given periods (in input periods) and stays high for `high`."""
+    points, time = ["0 0"], 2 * PERIOD
+    for count in periods:
+        time += count * PERIOD
+        points += [f"{time:.6e} 0", f"{time + 20e-12:.6e} 1.8",
+                   f"{time + high * PERIOD:.6e} 1.8", f"{time + high * PERIOD + 20e-12:.6e} 0"]
+    return f"V{name} {name} 0 PWL({' '.join(points)})\n"
+
+
+def divider_deck(short_first=False):
+    first = [10, 2, 6] if short_first else [10, 10]
+    return ("divider stand-in with known periods\n"
+            "Vhalf half 0 0.9\n"
+            f"Vclk clk20 0 PULSE(1.8 0 0 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})\n"
+            "V20 vdd20 0 1.8\nR20 vdd20 0 1k\n"
+            + divided("div10", first + [10] * 10)
+            + divided("div15", [15] * 9)
+            + divided("div20", [20] * 7)
+            + divider_control() + "\n.end\n")
+
+
+def window(tmp_path, deck, stop="100n"):
+    run = run_folder(tmp_path, "divider", deck)
+    return subprocess.run([str(ROOT / "crossings" / "divider_window.sh"), str(run), stop],
+                          capture_output=True, text=True)
+
+
+def test_window_even_periods(tmp_path):
+    done = window(tmp_path, divider_deck())
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = figures(done.stdout)
+    assert values["ratio_error"] < 0.01
+    assert values["ratio_n20"] == pytest.approx(20, abs=0.01)
+    # Rises, not falls: the N = 10 output rises 12 input periods in and falls one later
+    found = rises(done.stdout)
+    assert found[(20, 2)] - found[(20, 1)] == pytest.approx(20, abs=0.05)
+    assert found[(10, 1)] == pytest.approx(12, abs=0.05)
+
+
+def test_window_short_second_period(tmp_path):
+    done = window(tmp_path, divider_deck(short_first=True))
+    values = figures(done.stdout)
+    assert values["ratio_error"] == pytest.approx(4, abs=0.05)
+    found = rises(done.stdout)
+    assert found[(10, 3)] - found[(10, 2)] == pytest.approx(6, abs=0.05)
+
+
+def test_window_without_tran_line_fails(tmp_path):
+    deck = divider_deck().replace("tran 25p 55n", "tran 25p 54n")
+    done = window(tmp_path, deck)
+    assert done.returncode != 0
+    assert "no tran line" in done.stdout
+
+
+def test_window_without_run_folder_fails(tmp_path):
+    done = subprocess.run([str(ROOT / "crossings" / "divider_window.sh"), str(tmp_path / "missing")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+# BIAS NODES
+BIAS_DECK = """bias stand-in with known nodes
+.subckt standin nbias pbias VSS
+Vst st VSS 1.5
+Rst st VSS 1k
+Vns ns VSS 0.1
+Rns ns VSS 1k
+.ends
+Vn nbias 0 0.7
+Vp pbias 0 0.9
+XDUT nbias pbias 0 standin
+.tran 100n 10u
+.control
+run
+let i_unit_ua = 10
+let power_mw = 1
+print i_unit_ua power_mw
+.endc
+.end
+"""
+
+
+def bias_nodes(tmp_path, deck):
+    run = run_folder(tmp_path, "bias", deck)
+    return subprocess.run([str(ROOT / "crossings" / "bias_nodes.sh"), str(run)], capture_output=True, text=True)
+
+
+def test_bias_nodes_known_values(tmp_path):
+    done = bias_nodes(tmp_path, BIAS_DECK)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = figures(done.stdout)
+    assert values["st_v"] == pytest.approx(1.5, abs=1e-3)
+    assert values["ns_v"] == pytest.approx(0.1, abs=1e-3)
+    assert values["nbias_v"] == pytest.approx(0.7, abs=1e-3)
+    assert values["pbias_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_bias_nodes_without_print_line_fails(tmp_path):
+    done = bias_nodes(tmp_path, BIAS_DECK.replace("print i_unit_ua power_mw", "print power_mw"))
+    assert done.returncode != 0
+    assert "no print line" in done.stdout
+
+
+def test_bias_nodes_garbled_deck_fails(tmp_path):
+    done = bias_nodes(tmp_path, BIAS_DECK.replace("Vn nbias 0 0.7", "Vn nbias 0 zero"))
+    assert done.returncode != 0

@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow transistors with a hot die and high resistors and capacitors, and fast
 transistors with a cold die and low passives. The specification allows 1.71 to 1.89 V, −40 to 125 °C
-and every process and passive corner, so other pairings are just as legal. We ran each block's
+and every process and passive corner, so other pairings can occur. We ran each block's
 shortest bench once at four of them, on the schematic, outside CI. Each crossing is a corner of
 crossings/panhold_crossings.toml, which includes signoff/panhold.toml, so the benches, cells and rows
 are exactly those of the sign-off run.
@@ -44,8 +44,8 @@ runs going at once. The script then lists the bias nodes and lengthens the divid
 below), and prints every row line with each run's exit code. The target fails while any run misses a
 row or gives no figure, so it fails today. The variables `CROSSINGS`, `CROSSING_BENCHES` and
 `CROSSING_LONG_BENCHES` narrow the set, and the two listing scripts have their own tests in
-crossings/test_crossings.py, which the target runs first. The whole set took 58 minutes on two cores, about 28 of them in
-the comparator's mismatch samples.
+crossings/test_crossings.py, which the target runs first. The whole set took 58 minutes on two
+cores, about 28 of them in the comparator's mismatch samples.
 
 ## Results
 
@@ -70,8 +70,9 @@ A figure in bold misses its row. "Not measured" means the bench stopped and gave
 | | averager_fast (cycles) | 6 to 10 | **315** | **85.8** | not measured | **25.2** |
 | | averager_normal (cycles) | 80 to 125 | **812** | **277** | not measured | 87.0 |
 
-The ring, the comparator and the PFD's reset work at every crossing. The smallest band overlap,
-3.93% at `ff_rc_high`, is the closest any met row comes to its limit.
+The ring, the comparator and the PFD's reset work at every crossing. The met rows closest to their
+limits are the sampler's lag at `ff_hot_low` (24.4 ps), the reset delay at `ff_rc_high` (158 ps) and
+the band overlap at `ff_rc_high` (3.93%).
 
 ## Where blocks stop working
 
@@ -79,7 +80,7 @@ The ring, the comparator and the PFD's reset work at every crossing. The smalles
 
 At `ss_cold` the bias does not start. After the 10 µs run the unit current is 0.149 µA, the
 start-up node `st` is still at 1.57 V, and `nbias` and `pbias` sit together at 0.602 and 0.600 V
-with 4.7 mV across the resistor. The start-up transistor never releases, and it holds the two diodes
+with 4.7 mV across the resistor. The start-up transistor does not release, and it holds the two diodes
 in series across the supply, where they pass almost nothing. The bias_startup row still reads as
 met (0.94 µs), because the bench times the rise to 90% of whatever current it ends with. That
 figure should not be taken as a start.
@@ -100,7 +101,7 @@ These come from `signoff sim crossings/panhold_crossings.toml bias --corner ss_c
 vdd=1.71,1.75,1.8,1.89` and `--at temp=-40,-30,-20,-10,0,27`, on the schematic. The node voltages
 come from crossings/bias_nodes.sh, which reruns the run's own deck with four more measures.
 
-Every bench that includes the bias block fails with it at `ss_cold`. The hold buffer draws 0.8 µW
+Every bench that includes the bias block misses a row at `ss_cold`. The hold buffer draws 0.8 µW
 and settles in 19.7 ns, and the averager's time constants are 812 and 315 cycles. Note that even
 where it starts, the bias at ss with high resistors gives 7.0 to 8.6 µA below 27 °C, under the
 9 µA row.
@@ -134,8 +135,9 @@ sign-off corners.
 At `ss_rc_low` the track switch lags 39.0 ps at vmid, against 25 ps. At `ss_cold` the bench stops
 with "the coarse sweep does not hold vmid": in its eight windows the hold node peaks at 0.66 V and
 never reaches 0.9 V. At `ff_rc_high` it stops with "the ramp does not carry the hold node through
-1.365 V before the close". Both stops come from the bench's own replica ring edge, so they show no
-tracking figure either way.
+1.365 V before the close". Both stops come before any tracking figure, and we did not find whether
+the bench's replica ring edge or the switch falls short there. The `vco` bench shows the ring itself
+running at both crossings.
 
 ### Divider start-up
 
@@ -151,7 +153,7 @@ deck over 85 ns and lists every rise:
 | `ff_rc_high` | 1.5e-5 | as in the bench |
 
 So at `ff_hot_low` the divider, which starts without a reset, needs one more output cycle to settle
-than the row allows. These two figures come from the lengthened deck, not from the bench.
+than the row allows. These figures come from the lengthened deck, not from the bench.
 
 ## Not run
 

@@ -66,6 +66,12 @@ if [[ " $BENCHES " == *" divider "* ]]; then
 		grep -q "^ratio_error" "$OUT/logs/divider_window.$corner.txt" || failed=1
 	done
 fi
+if [[ " $BENCHES " == *" sampler "* ]]; then
+	for corner in $CORNERS; do
+		crossings/sampler_swing.sh "$OUT/$corner/sampler/spec/sampler/$corner" \
+			> "$OUT/logs/sampler_swing.$corner.txt" 2>&1 || failed=1
+	done
+fi
 
 # SUMMARY
 for bench in $BENCHES $LONG_BENCHES; do

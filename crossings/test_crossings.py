@@ -140,3 +140,41 @@ def test_bias_nodes_without_print_line_fails(tmp_path):
 def test_bias_nodes_garbled_deck_fails(tmp_path):
     done = bias_nodes(tmp_path, BIAS_DECK.replace("Vn nbias 0 0.7", "Vn nbias 0 zero"))
     assert done.returncode != 0
+
+
+# SAMPLER SWING
+SAMPLER_DECK = """sampler stand-in with known swings
+Vp1 p1 0 PULSE(0.1 1.2 4n 100p 100p 400p 1n)
+Vhold hold 0 PWL(0 0 10n 0.3 20n 0.7 30n 0.2)
+.control
+tran 10p 42n
+let tc = 1
+print tc
+.endc
+.end
+"""
+
+
+def sampler_swing(tmp_path, deck):
+    run = run_folder(tmp_path, "sampler", deck)
+    return subprocess.run([str(ROOT / "crossings" / "sampler_swing.sh"), str(run)], capture_output=True, text=True)
+
+
+def test_sampler_swing_known_values(tmp_path):
+    done = sampler_swing(tmp_path, SAMPLER_DECK)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = figures(done.stdout)
+    assert values["p1_max"] == pytest.approx(1.2, abs=1e-3)
+    assert values["p1_min"] == pytest.approx(0.1, abs=1e-3)
+    assert values["hold_max"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_sampler_swing_without_sweep_fails(tmp_path):
+    done = sampler_swing(tmp_path, SAMPLER_DECK.replace("tran 10p 42n", "tran 10p 40n"))
+    assert done.returncode != 0
+    assert "no coarse sweep" in done.stdout
+
+
+def test_sampler_swing_garbled_deck_fails(tmp_path):
+    done = sampler_swing(tmp_path, SAMPLER_DECK.replace("Vp1 p1 0 PULSE", "Vp1 p1 0 PULSF"))
+    assert done.returncode != 0

@@ -41,6 +41,17 @@ At ``ss_rc_low`` ``vavg`` stays at 0.855 V for 24 cycles while ``v1`` is 1.039 V
 share-phase repair of the averager rows lands, and probe the share switch's gate drive if it still
 stalls.
 
+Sampler at ss, -40 C
+--------------------
+
+At ``ss_cold`` the hold node reaches at most 0.66 V at the closes of the ``sampler`` bench's coarse
+sweep, and 0.89 V over the whole sweep, while the replica edge swings from -0.04 to 1.65 V
+(``crossings/sampler_swing.sh``). The bench stops with no tracking figure. Neither device of the
+transmission gate is likely to conduct well near mid-supply at ss, -40 C and 1.71 V, though the gate
+overdrives were not probed. Next step: probe the switch's on-conductance across 0 to 1.71 V at this
+crossing, then widen the devices or boost the gate. At ``ss_rc_low`` the lag is 39.0 ps against
+25 ps, as at the sign-off ss corner.
+
 Divider start-up at ff, 125 C, 1.71 V
 -------------------------------------
 

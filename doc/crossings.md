@@ -132,12 +132,21 @@ sign-off corners.
 
 ### Sampler tracking
 
-At `ss_rc_low` the track switch lags 39.0 ps at vmid, against 25 ps. At `ss_cold` the bench stops
-with "the coarse sweep does not hold vmid": in its eight windows the hold node peaks at 0.66 V and
-never reaches 0.9 V. At `ff_rc_high` it stops with "the ramp does not carry the hold node through
-1.365 V before the close". Both stops come before any tracking figure, and we did not find whether
-the bench's replica ring edge or the switch falls short there. The `vco` bench shows the ring itself
-running at both crossings.
+At `ss_rc_low` the track switch lags 39.0 ps at vmid, against 25 ps.
+
+At `ss_cold` the bench stops with "the coarse sweep does not hold vmid". In its eight windows the
+hold node reaches at most 0.66 V at the close, and 0.89 V over the whole sweep, while the replica
+edge `p1` swings fully from −0.04 to 1.65 V. So the sampler does not carry the hold node through
+mid-supply there, and the block stops working. The likely cause is that neither device of the
+transmission gate conducts well near 0.9 V at ss, −40 °C and 1.71 V. We did not probe the gate
+overdrives to confirm it.
+
+At `ff_rc_high` it stops with "the ramp does not carry the hold node through 1.365 V before the
+close". The edge swings from −0.06 to 1.97 V and the hold node reaches 1.51 V over the sweep, but
+not 1.365 V within the bench's window. We did not find whether the switch or the window is short.
+
+The swings come from crossings/sampler_swing.sh, which reruns the run's own deck with three more
+measures over the coarse sweep.
 
 ### Divider start-up
 

@@ -40,13 +40,13 @@ signoff sim crossings/panhold_crossings.toml BENCH --corner CROSSING -j 1 --out 
 ```
 
 The short benches run two at a time. `base_delay` runs alone, because its script keeps two ngspice
-runs going at once. The script then lists the bias nodes and the sampler's swings, lengthens the divider's
-window (see below), and prints every row line with each run's exit code. The target fails while any run misses a
-row or gives no figure, so it fails today. The variables `CROSSINGS`, `CROSSING_BENCHES` and
-`CROSSING_LONG_BENCHES` narrow the set, and the three listing scripts have their own tests in
-crossings/test_crossings.py, which the target runs first. The cases took 58 minutes on two
-cores, about 28 of them in the comparator's mismatch samples. A second run of every bench but the
-comparator printed the same row lines and divider listings.
+runs going at once. The script then lists the bias nodes and the sampler's swings, lengthens the
+divider's window (see below), and prints every row line with each run's exit code. The target fails
+while any run misses a row or gives no figure, so it fails today. The variables `CROSSINGS`,
+`CROSSING_BENCHES` and `CROSSING_LONG_BENCHES` narrow the set, and the three listing scripts have
+their own tests in crossings/test_crossings.py, which the target runs first. The cases took 58
+minutes on two cores, about 28 of them in the comparator's mismatch samples. A second run of every
+bench but the comparator printed the same row lines and divider listings.
 
 ## Results
 

@@ -11,7 +11,7 @@ Bias start-up at ss, -40 C, 1.71 V
 At ``ss_cold`` the bias ends its 10 us run at 0.149 uA, with ``st`` at 1.57 V and ``nbias`` and
 ``pbias`` both at 0.60 V. The start-up transistor stays on and holds the two diodes in series across
 the supply. At 1.75 V or at -30 C it starts (7.0 and 7.2 uA), so the margin is nil. Every bench that
-includes the bias fails with it: the hold buffer settles in 19.7 ns and the averager takes 812 cycles.
+includes the bias misses a row with it: the hold buffer settles in 19.7 ns and the averager takes 812 cycles.
 Next step: a start-up that lets go at ss, -40 C and 1.71 V with margin, and a bias row at that point.
 The bench's start-up figure (0.94 us) reads as met in this state, so the bias bench should also check
 the final current before it times the rise.

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Reruns one bias run's own deck and prints the start-up and mirror nodes at the end of the ramp.
 set -eu
 
 run=$1

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Reruns one divider run's own deck over a longer transient and lists every output's rising edges.
 set -eu
 
 run=$1

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Runs each block's shortest bench once at every crossing of the specification's ranges.
 set -u
 
 CONFIG=crossings/panhold_crossings.toml

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Reruns one sampler run's own deck and prints the swing of the replica edge and the hold node in the coarse sweep.
 set -eu
 
 run=$1

@@ -21,6 +21,9 @@ DELAY_STEP_CODES = (6, 10)
 CODES = list(range(32))
 TRIM_CODE = 4           # base trim of the gain runs, which centre v1 and v2 by the phase probe
 TRIM_CODES = list(range(8))
+# A trim capacitor whose switch has just opened still loads r3 in the next cycle, by up to 36 ps at
+# tt. Each code is held for TRIM_HOLD cycles and only the last is read, as the loop holds its trim.
+TRIM_HOLD = 2           # cycles a code in the base runs
 OFFSET_CODES = [0, 8, 16, 20, 24, 28, 31]
 S_EPS = 0.1             # v1 - vavg held by a base-delay error, V
 
@@ -551,6 +554,14 @@ def base_errors(data, edges, vdd):
     return errors, float(np.mean(np.diff(rises[len(rises) // 2:])))
 
 
+def last_of_each_code(values, hold=TRIM_HOLD):
+    """The last cycle of each trim code, from `hold` cycles a code in TRIM_CODES order."""
+    values = list(values)
+    if hold < 1 or len(values) != hold * len(TRIM_CODES):
+        raise BenchError(f"{len(values)} cycles where {hold} for each of {len(TRIM_CODES)} trim codes were expected")
+    return values[hold - 1::hold]
+
+
 def best_trim(errors):
     """Trim code with the smallest worst |error| over the channels; errors[channel][code]."""
     errors = np.asarray(errors, dtype=float)
@@ -734,12 +745,13 @@ SEARCH_STOP = 25e-9
 
 
 def run_base(env, folder, vdd, channel, band, vint):
-    trims = [TRIM_CODE] * BASE_WARM_UP + TRIM_CODES
+    trims = [TRIM_CODE] * BASE_WARM_UP + [code for code in TRIM_CODES for _ in range(TRIM_HOLD)]
     period = T_REF / channel
     edges = reference_edges(0.0, [0.0] * len(trims), BASE_REF)
     name = f"base{channel}"
     data = ngspice(folder, name, base_deck(env, name, band, vint, edges, trims), BASE_VECTORS)
     errors, ring_period = base_errors(data, edges[BASE_WARM_UP:], vdd)
+    errors = last_of_each_code(errors)
     return errors, ring_period, abs(ring_period / period - 1) > RING_TOLERANCE
 
 

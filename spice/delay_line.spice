@@ -131,15 +131,17 @@ XL4B r4 l4b VDD VSS delay_line_load
 XL5 r5 l5 VDD VSS delay_line_load
 
 * BASE TRIM
-* A fixed 5.8 units on s1a put code 4 of the trim on r3 near the ring period at tt, so the trim reaches either side.
-XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ 1 unit, about 10 ps at 1 GHz
-XTS0 tm0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: off-capacitance counts in every code
-XTC1 r3 tm1 sky130_fd_pr__cap_mim_m3_1 W=1 L=2.15 $ 2 units
-XTS1 tm1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ R_on C under 5 ps
-XTC2 r3 tm2 sky130_fd_pr__cap_mim_m3_1 W=1 L=4.45 $ 4 units
-XTS2 tm2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ R_on C under 5 ps
-XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=6.5 $ 5.8 units
-XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ always on, copies the trim switches
+* At lock v2 meets v1 with the second close 30 to 50 ps short of one ring period, because sampler 1's
+* hold node carries the follower gates. A fixed 22 units on s1a put that point near code 3 at tt. One
+* unit is 7 ps at tt but 14 ps at ss and 5 ps at ff, so the code step is 3 units to reach all three.
+XTC0 r3 tm0 sky130_fd_pr__cap_mim_m3_1 W=1 L=3.3 $ 3 units, about 21 ps at 1 GHz at tt
+XTS0 tm0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ small: off-capacitance counts in every code
+XTC1 r3 tm1 sky130_fd_pr__cap_mim_m3_1 W=1 L=6.75 $ 6 units
+XTS1 tm1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ width in proportion to the capacitor
+XTC2 r3 tm2 sky130_fd_pr__cap_mim_m3_1 W=1 L=13.65 $ 12 units
+XTS2 tm2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ width in proportion to the capacitor
+XTC3 s1a tm3 sky130_fd_pr__cap_mim_m3_1 W=1 L=25.15 $ 22 units
+XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=4.62 L=0.15 ad=1.34 as=1.34 pd=9.82 ps=9.82 $ always on, same width per unit as the trim switches
 
 * FIRST SAMPLE AND AVERAGE BUFFERS
 * Native followers keep their copies near the level of v1, where the StrongARM inputs and pair B work.

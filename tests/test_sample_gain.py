@@ -92,6 +92,23 @@ def test_best_trim_bad_input(errors):
         sample_gain.best_trim(errors)
 
 
+def test_last_of_each_code_reads_the_settled_cycle():
+    first = [100 + code for code in range(8)]
+    settled = [code for code in range(8)]
+    cycles = [value for pair in zip(first, settled) for value in pair]
+    assert sample_gain.last_of_each_code(cycles, 2) == settled
+
+
+def test_last_of_each_code_single_cycle():
+    assert sample_gain.last_of_each_code(range(8), 1) == list(range(8))
+
+
+@pytest.mark.parametrize("cycles, hold", [(range(15), 2), (range(17), 2), (range(8), 0), ([], 2)])
+def test_last_of_each_code_bad_count(cycles, hold):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.last_of_each_code(cycles, hold)
+
+
 # AVERAGE
 
 @pytest.mark.parametrize("tau", [8.0, 100.0])

@@ -210,3 +210,101 @@ changes above were measured only on the ``sample_gain`` and ``base_delay`` bench
 2's gain came out 2.5 times sampler 1's in the last run. They stay out of the netlist until a loop
 run has them, so ``spice/delay_line.spice`` is the earlier cut and the notes above that follow it
 describe attempts, not the committed circuit.
+
+Base trim against the loop's lock point
+---------------------------------------
+
+In the sign-off run the loop bench ended its base trim at code 0, the end of the range, at tt and ff,
+while the ``base_delay`` bench met its row at every corner. The two do not look for the same point.
+The bench times the closes with ``v1`` and ``vavg`` from sources, and its best code puts the second
+close one ring period after the first. The loop's lock search picks the code at which sampler 2's
+held value meets sampler 1's. We ran that search alone (``find_lock`` of the loop bench, schematic,
+at the band and ``vint`` that the loop bench found at each corner) and recorded the closes of its
+last run at 5 ps steps. At tt and code 0 the closes came 4.0 ps short of one period in the loop and
+0.1 ps short in the bench, so the clocks agree. The held values do not: ``v1`` was 98 mV below
+``v2``.
+
+The difference is sampler 1's read-out:
+
+- Its hold node carries the gates of the three followers (``v1g``, ``v1b`` and the averager's OTA),
+  so its ramp is slower (3.7 V/ns against 4.1 V/ns on the hold node at tt).
+- When clk1 falls, the follower sinks come back on and pull ``v1g`` and ``v1b`` down, and after the
+  switch has opened this kicks ``v1`` down by about 45 mV through the follower gates.
+
+So ``v2`` meets ``v1`` only with the second close about 30 ps earlier than one period, at every
+corner. The old trim could not reach that point at tt and ff, because its fixed offset (5.8 units
+of capacitance on ``s1a``) and its 1-unit step both scale with the starved stage's delay, which is
+twice as long at ss as at tt. The results of the lock search on the old trim are below. Codes are
+given in old units, where the loop's point lies outside the range 0 to 7 at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - one trim unit on ``r3`` (ps)
+     - 7.2
+     - 14.4
+     - 4.7
+   * - closes at code 0 against one period (ps)
+     - −4.0
+     - −49.7
+     - +14.4
+   * - closes where ``v2`` meets ``v1`` (ps)
+     - −33
+     - −28
+     - −27
+   * - that point in old codes
+     - −4.0
+     - +1.5
+     - −8.7
+
+Between the corners that point spans 10 old units. The trim now steps 3 units a code (caps of 3, 6
+and 12 units on ``r3``), and the fixed capacitance on ``s1a`` is 22 units. A first try with 2 units
+a code and 16 fixed units put the loop's point at code 2.2 at tt and 5.5 at ss, and a projection
+from the old-trim figures put ff near code 0, so the step was raised to 3 units.
+
+The new trim was measured with the same lock search and with the ``base_delay`` bench
+(``signoff sim signoff/panhold.toml base_delay --corner CORNER``, schematic). The lock search's
+point is where ``v1 - v2`` at lock crosses zero between its codes 0 and 4, and the code it picks is
+the nearest.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - lock search: point, code picked
+     - 3.1, 3
+     - 5.3, 5
+     - 1.6, 2
+   * - lock search: ``v1 - v2`` at that code (mV)
+     - +17
+     - +44
+     - −22
+   * - lock search: trim step (ps at sampler 1's slope)
+     - 17.1
+     - 44.1
+     - 13.5
+   * - ``base_delay``: code, worst error over N (ps)
+     - 6, 9.6
+     - 6, 26.6
+     - 5, 2.1
+   * - ``base_delay``: step at N = 20 (ps)
+     - 19.9
+     - 36.3
+     - 9.7
+
+The loop's point lies at least 1.6 codes from either end at every corner. The bench's own best code
+lies two to three codes above the loop's, because it times the closes and not the held values. At
+ss the spread over N leaves the bench 26.6 ps against its 30 ps limit (20.2 ps on the old trim).
+
+The base-delay bench changed its trim code every reference cycle. A trim capacitor whose switch has
+just opened still loads ``r3`` in the next cycle, so the bench's table was not monotonic (at tt and
+N = 20 on the old trim: −0.1, −7.4, +4.7 and +7.5 ps for codes 0 to 3). It now holds each code for
+two cycles and reads the second. On the new trim the first cycle after a bit is released runs up to
+36 ps long (tt, N = 10, code 0 after code 4), and the second cycles step evenly.

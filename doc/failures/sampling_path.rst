@@ -197,8 +197,23 @@ The lag is largest at vmid, where both halves of the gate have the least overdri
 47.1 ps at ss, against 25 ps (31.4 ps at tt is the worst level, vmid + 0.42 V). Widening the switch
 and its dummies by 1.5 (NMOS 24 um, PMOS 72 um) brought ss only to 39.8 ps, because the added
 junctions load the hold node and the gate drivers were left at their size, and it moved the
-linearity figure at ss from 1.6% to 12%. It was dropped. An lvt PMOS half would help most, but the kit's
-``pfet_01v8_lvt`` needs L = 0.35 um. The row ``sampler_tracking`` stays open.
+linearity figure at ss from 1.6% to 12%. It was dropped.
+
+Two more attempts were run at ss (``signoff sim signoff/panhold.toml sampler --corner ss``,
+schematic, each on a copy of the sampler with the change). The committed sampler gives 47.1 ps at
+vmid there, with K_SSPD 0.513 V/rad and 1.5% linearity.
+
+- The NMOS half doubled to 32 um with its dummy at 16 um, and the driver of its gate 1.5 times as
+  wide. The lag at vmid fell to 31.7 ps (11.6 ps at vmid - 0.42 V), but the ramp then no longer
+  reached vmid + 0.42 V before the close and the bench stopped at that level. Near the top the ramp
+  source runs out of headroom, and the wider switch adds capacitance to the ramp node.
+- The same with the PMOS half and its dummy on ``pfet_01v8_lvt`` at L = 0.35 um, and its gate driver
+  twice as wide. The lag at vmid was 32.1 ps, no better than the first, and the bench stopped at
+  the same level.
+
+Neither was kept. The lag at vmid comes down only with a wider NMOS half, and that needs a ramp
+source with more headroom (or more current) so that the ramp still crosses vmid + 0.42 V at ss,
+which moves K_SSPD. The row ``sampler_tracking`` stays open at 47.1 ps (ss) after three attempts.
 
 Netlist that the loop runs
 --------------------------

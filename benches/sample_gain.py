@@ -33,11 +33,16 @@ VFINE = 0.44
 OPERATING = {"band": 1, "vint": 0.95}
 
 # REPLICA EDGE
-# The pulse edges copy the ring's own p3 edges and the width sets p1's high time to the ring's.
+# p1 rises on the fall of p3, which in the ring is a starved stage's slow pull-down, and its slope
+# follows that fall. The bench fits the pulse's fall time at its corner so that p1 rises at the
+# ring's own slope, and keeps the fall's midpoint EDGE_MIDPOINT after the start, so that p1's phase
+# and high time stay those of the ring.
 EDGE_START = 0.5e-9
 EDGE_RISE = 160e-12
-EDGE_FALL = 140e-12
-EDGE_WIDTH = 355e-12
+EDGE_MIDPOINT = 585e-12
+EDGE = {"fall": 380e-12}
+FIT_FALLS = (250e-12, 500e-12)
+FIT_LIMITS = (100e-12, 2 * (EDGE_MIDPOINT - EDGE_RISE))
 EDGE_OHM = 100
 BURST_BEFORE = 1.5e-9
 BURST_AFTER = 3e-9
@@ -158,8 +163,9 @@ def edge_train(edges, vdd):
         for count in range(max(first, 0), last + 1):
             start = EDGE_START + count * T_OUT
             if start > points[-1][0]:
-                points += [(start, 0.0), (start + EDGE_RISE, vdd), (start + EDGE_RISE + EDGE_WIDTH, vdd),
-                           (start + EDGE_RISE + EDGE_WIDTH + EDGE_FALL, 0.0)]
+                fall = EDGE["fall"]
+                points += [(start, 0.0), (start + EDGE_RISE, vdd), (start + EDGE_MIDPOINT - fall / 2, vdd),
+                           (start + EDGE_MIDPOINT + fall / 2, 0.0)]
     return pwl(points)
 
 
@@ -628,6 +634,44 @@ def run_ring(env, folder, vdd):
     return edge_figures(data["time"], data["p1"], vdd, [(10e-9, 25e-9)])
 
 
+def edge_deck(env, name, vdd, edges):
+    return deck_head(env, "replica edge at one fall time") + f"""
+{replica_edge(edges, vdd)}
+XS1 p1 0 h1 VDD 0 sampler
+XS2 p1 0 h2 VDD 0 sampler
+{pacer(windows(edges, BURST_AFTER, FINE_HZ, -BURST_BEFORE))}
+{transient(edges[-1] + BURST_AFTER + 1e-9, name, ["p1"])}"""
+
+
+def fall_for_slope(falls, slopes, target):
+    """Fall time that gives p1 the slope `target`, on the line through two (fall, slope) points."""
+    falls = np.asarray(falls, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if falls.shape != (2,) or slopes.shape != (2,) or not np.all(np.isfinite(falls)) \
+            or not np.all(np.isfinite(slopes)) or not np.isfinite(target):
+        raise BenchError("the edge fit needs two finite fall times and slopes")
+    if falls[0] == falls[1] or slopes[0] == slopes[1]:
+        raise BenchError("the replica slope does not move with the fall time")
+    fall = falls[0] + (target - slopes[0]) * (falls[1] - falls[0]) / (slopes[1] - slopes[0])
+    if not FIT_LIMITS[0] <= fall <= FIT_LIMITS[1]:
+        raise BenchError(f"the ring's slope {target * 1e-9:.2f} V/ns needs a fall of {fall * 1e12:.0f} ps, "
+                         f"outside {FIT_LIMITS[0] * 1e12:.0f} to {FIT_LIMITS[1] * 1e12:.0f} ps")
+    return float(fall)
+
+
+def fit_edge(env, folder, vdd, ring_slope):
+    """Sets the pulse's fall time for the ring's slope from two short runs of the replica alone."""
+    edges = [FIRST_EDGE + index * T_REF for index in range(1, 3)]
+    slopes = []
+    for fall in FIT_FALLS:
+        EDGE["fall"] = fall
+        name = f"edge{fall * 1e12:.0f}"
+        data = ngspice(folder, name, edge_deck(env, name, vdd, edges), ["p1"])
+        slopes.append(edge_figures(data["time"], data["p1"], vdd, [(edge - 1e-9, edge + 3e-9) for edge in edges])[1])
+    EDGE["fall"] = fall_for_slope(FIT_FALLS, slopes, ring_slope)
+    return EDGE["fall"]
+
+
 def run_probe(env, folder, vdd):
     """Zero phase, v1 there, and the delay from the reference edge to sampler 2's close."""
     offsets = [0.0] * PROBE_WARM_UP + PROBE_OFFSETS
@@ -879,9 +923,10 @@ def gain_bench(env, folder, vdd):
     OPERATING.update(band=band, vint=vint)
 
     # Two ngspice runs at a time: the probe sets the phase, vavg and pacing of the later runs.
+    ring = run_ring(env, folder, vdd)
+    fall = fit_edge(env, folder, vdd, ring[1])
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe = pool.submit(run_probe, env, folder, vdd)
-        ring = pool.submit(run_ring, env, folder, vdd)
         phase, vavg, timing = probe.result()
         gains = [pool.submit(run_gain, env, folder, vdd, phase, vavg, timing, part) for part in (0, 1)]
         slope = pool.submit(run_slope, env, folder, vdd, vavg, timing)
@@ -894,10 +939,11 @@ def gain_bench(env, folder, vdd):
                 pairs[2 * code:2 * code + 2] = rows[2 * index:2 * index + 2]
         slope_rows, ramp_slope, trip_delay = slope.result()
         w0_rows, code_step, widths = w0.result()
-        values, gamma, dvdtheta, predicted = figures(ring.result(), vavg, pairs, parts[0][1], slope_rows,
+        values, gamma, dvdtheta, predicted = figures(ring, vavg, pairs, parts[0][1], slope_rows,
                                                      ramp_slope, trip_delay, w0_rows, offset.result())
     values["band"] = band
     values["vint_v"] = vint
+    values["edge_fall_ps"] = fall * 1e12
     values["clk1_width_ps"] = widths[0] * 1e12
     values["clk2_width_ps"] = widths[1] * 1e12
     values["delay_code_step_ps"] = code_step * 1e12

@@ -179,3 +179,28 @@ def test_gamma_steps_counts_falls(order):
 def test_gamma_steps_bad_input(gamma):
     with pytest.raises(sample_gain.BenchError):
         sample_gain.gamma_steps(gamma)
+
+
+# REPLICA EDGE FIT
+
+def test_fall_for_slope_known_answer():
+    fall = sample_gain.fall_for_slope([250e-12, 500e-12], [6.5e9, 5.5e9], 5.9e9)
+    assert fall == pytest.approx(400e-12)
+
+
+def test_fall_for_slope_either_order():
+    forward = sample_gain.fall_for_slope([250e-12, 500e-12], [6.5e9, 5.5e9], 6.2e9)
+    backward = sample_gain.fall_for_slope([500e-12, 250e-12], [5.5e9, 6.5e9], 6.2e9)
+    assert forward == pytest.approx(backward) == pytest.approx(325e-12)
+
+
+@pytest.mark.parametrize("falls, slopes, target", [
+    ([250e-12, 500e-12], [6.5e9, 5.5e9], 3.0e9),
+    ([250e-12, 500e-12], [6.0e9, 6.0e9], 5.9e9),
+    ([250e-12, 250e-12], [6.5e9, 5.5e9], 5.9e9),
+    ([250e-12, 500e-12], [6.5e9, np.nan], 5.9e9),
+    ([250e-12], [6.5e9], 5.9e9),
+])
+def test_fall_for_slope_bad_input(falls, slopes, target):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.fall_for_slope(falls, slopes, target)

@@ -323,3 +323,68 @@ just opened still loads ``r3`` in the next cycle, so the bench's table was not m
 N = 20 on the old trim: −0.1, −7.4, +4.7 and +7.5 ps for codes 0 to 3). It now holds each code for
 two cycles and reads the second. On the new trim the first cycle after a bit is released runs up to
 36 ps long (tt, N = 10, code 0 after code 4), and the second cycles step evenly.
+
+Averager share phase on the committed cut
+-----------------------------------------
+
+The committed cut still shares the sampling capacitors onto ``vavg`` from the reference edge until
+``t0``, and the ``base_delay`` bench on the new base trim gives 142 and 55.8 cycles at tt, 257 and
+59.6 cycles at ss, and 112 and 32.4 cycles at ff (normal and fast mode, against 80 to 125 and 6 to
+10). The share phase of the later cut (from 0.3 ns after the second close until the reference
+falls, an 8 fF sampling capacitor and fast-mode switches twice as wide) was put back on the
+committed cut with the new base trim. The bench's averager run alone (``run_average`` of the
+``base_delay`` bench, schematic, tt) gives 93.6 and 7.50 cycles, both met. The change is in the
+delay line, which the closed loop runs on, and the ``sample_gain`` bench could not show both
+samplers' gains on it in time, so it is kept on the branch ``h/sampling3-next`` and not in
+``spice/delay_line.spice``. Its ``base_delay`` rows at ss and ff and the ``sample_gain`` run at tt
+are still to be run.
+
+Replica edge of the sample gain bench
+-------------------------------------
+
+The ``sample_gain`` bench stopped at tt and ss because its replica p1 rose at 6.62 V/ns against the
+ring's 5.88 V/ns (tt). Slower edges of the pulse train did not help much (6.50 V/ns with a 280 ps
+fall), and a third ring stage in front of p3 gave the right slope but a p1 period that wandered by
+3 ps within each burst, which fails the bench's period check. p1 rises on the fall of p3, which in
+the ring is a starved pull-down, so the bench now fits the pulse's fall time at its corner from two
+short runs of the replica alone (250 and 500 ps), keeping the fall's midpoint. At tt this gave a
+342 ps fall and a replica slope of 6.05 V/ns against 5.88 V/ns.
+
+The bench then ran to the end at tt on the new base trim (``signoff sim signoff/panhold.toml
+sample_gain --corner tt``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - limit
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.603, 0.583
+     -
+   * - ``sample_gain_law``, largest error over the codes (%)
+     - 214
+     - 20
+   * - ``sample_gain_offset`` (%)
+     - 180
+     - 20
+   * - ``w0_across_codes`` (ps)
+     - 32.2
+     - 5
+   * - ``gamma_below_one``, largest gamma
+     - 0.882
+     - 1
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 0
+   * - ``gamma_tracking_step``
+     - 0.103
+     - 0.02
+
+The two samplers' gains agree within 4% on this cut, so the 1.36 against 0.54 V/rad of the later
+cut came with its clock and follower changes and not with the samplers. The gamma rows and the law
+miss for the reasons in the notes on the first cut above. The run took 16 minutes on two threads
+and about 29 CPU minutes (gain runs 4.9 minutes each, the DC slope run 8.7, W0 4.5, offset 4.5,
+the probe 1.6), against a goal of 10. It has not been cut down yet. The measured cycles are paced
+at 20 ps and the pulse bursts add about 22 time points a nanosecond, so shorter bursts and fewer
+warm-up cycles are the first candidates.

@@ -382,8 +382,8 @@ sample_gain --corner tt``, schematic):
      - 0.02
 
 The two samplers' gains agree within 4% on this cut, so the 1.36 against 0.54 V/rad of the later
-cut came with its clock and follower changes and not with the samplers. The gamma rows and the law
-miss for the reasons in the notes on the first cut above. The run took 16 minutes on two threads
+cut was not seen here. The misses of the law and the gamma rows have not been analysed beyond these
+figures. The run took 16 minutes on two threads
 and about 29 CPU minutes (gain runs 4.9 minutes each, the DC slope run 8.7, W0 4.5, offset 4.5,
 the probe 1.6), against a goal of 10. It has not been cut down yet. The measured cycles are paced
 at 20 ps and the pulse bursts add about 22 time points a nanosecond, so shorter bursts and fewer

@@ -830,7 +830,10 @@ def gamma_steps(gamma, low=0.62, high=0.80):
     inside = (gamma >= low) & (gamma <= high)
     near = inside[:-1] & inside[1:]
     if not near.any():
-        raise BenchError(f"no neighbouring codes lie in gamma {low} to {high}")
+        # No two neighbours inside: the steps that jump across the range are the tracking steps.
+        near = (np.maximum(gamma[:-1], gamma[1:]) >= low) & (np.minimum(gamma[:-1], gamma[1:]) <= high)
+    if not near.any():
+        raise BenchError(f"no gain code comes near gamma {low} to {high}")
     return float(np.max(np.abs(steps[near]))), int(np.sum(steps <= 0))
 
 
@@ -863,7 +866,12 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
     if not usable.any():
         raise BenchError(f"no gain code has a prediction above {MIN_PREDICTION} V/rad")
     error = np.max(np.abs(dvdtheta[usable] / predicted[usable] - 1)) * 100
-    step_max, steps_down = gamma_steps(gamma)
+    try:
+        step_max, steps_down = gamma_steps(gamma)
+    except BenchError as problem:
+        # The other rows still get their figures, and the tracking-step row stays unmeasured.
+        print(f"sample_gain: gamma_step_max_tracking not measured: {problem}", file=sys.stderr)
+        step_max, steps_down = None, int(np.sum(np.diff(gamma) <= 0))
 
     plan, offset_rows = offset
     offset_error = 0.0
@@ -896,9 +904,10 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
         "gain_error_max_pct": error,
         "law_offset_error_max_pct": offset_error,
         "gamma_max": float(np.max(gamma)),
-        "gamma_step_max_tracking": step_max,
         "gamma_steps_down": steps_down,
     }
+    if step_max is not None:
+        values["gamma_step_max_tracking"] = step_max
     for code in CODES:
         values[f"dvdtheta_code_{code:02d}"] = dvdtheta[code]
         values[f"predicted_code_{code:02d}"] = predicted[code]

@@ -175,7 +175,13 @@ def test_gamma_steps_counts_falls(order):
     assert down == (1 if order == 1 else 4)
 
 
-@pytest.mark.parametrize("gamma", [[0.7], [0.1, 0.2, 0.3], [0.6, np.nan, 0.7]])
+def test_gamma_steps_jump_across_the_range():
+    step, down = sample_gain.gamma_steps([0.3, 0.5, 0.9, 0.95, 0.93])
+    assert step == pytest.approx(0.4)
+    assert down == 1
+
+
+@pytest.mark.parametrize("gamma", [[0.7], [0.1, 0.2, 0.3], [0.85, 0.9, 0.95], [0.6, np.nan, 0.7]])
 def test_gamma_steps_bad_input(gamma):
     with pytest.raises(sample_gain.BenchError):
         sample_gain.gamma_steps(gamma)

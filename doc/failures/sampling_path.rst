@@ -388,3 +388,42 @@ and about 29 CPU minutes (gain runs 4.9 minutes each, the DC slope run 8.7, W0 4
 the probe 1.6), against a goal of 10. It has not been cut down yet. The measured cycles are paced
 at 20 ps and the pulse bursts add about 22 time points a nanosecond, so shorter bursts and fewer
 warm-up cycles are the first candidates.
+
+At ss the bench (``signoff sim signoff/panhold.toml sample_gain --corner ss``, schematic, fitted fall
+241 ps, replica 5.91 V/ns against the ring's 5.47 V/ns) stopped in its gamma step figure, because
+no gain code reaches gamma 0.62 (the largest is 0.393). A missing tracking range is now reported as
+that row unmeasured, while the other rows get their figures, and a jump across the range counts as
+the tracking step. The ss figures below were computed from that run's own data with the changed
+figure code, without a new simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - limit
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.474, 0.322
+     -
+   * - ``sample_gain_law`` (%)
+     - 40.1
+     - 20
+   * - ``sample_gain_offset`` (%)
+     - 48.0
+     - 20
+   * - ``w0_across_codes`` (ps)
+     - 28.9
+     - 5
+   * - ``gamma_below_one``, largest gamma
+     - 0.393
+     - 1
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 0
+   * - ``gamma_tracking_step``
+     - not measured
+     - 0.02
+
+At ss sampler 1's slope is 2.02 V/ns against 2.92 V/ns for sampler 2, so its gain is 32% lower,
+where at tt the two agree within 4%. The DC gamma is taken on sampler 1's slope, which is one reason
+why it stays below 0.4 at ss.

@@ -427,3 +427,39 @@ figure code, without a new simulation.
 At ss sampler 1's slope is 2.02 V/ns against 2.92 V/ns for sampler 2, so its gain is 32% lower,
 where at tt the two agree within 4%. The DC gamma is taken on sampler 1's slope, which is one reason
 why it stays below 0.4 at ss.
+
+At ff the bench ran to the end (``signoff sim signoff/panhold.toml sample_gain --corner ff``,
+schematic, fitted fall 367 ps, replica 6.12 V/ns against the ring's 5.98 V/ns) in about 13 minutes
+on two threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff
+     - limit
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.840, 0.760
+     -
+   * - ``sample_gain_law`` (%)
+     - 266
+     - 20
+   * - ``sample_gain_offset`` (%)
+     - 284
+     - 20
+   * - ``w0_across_codes`` (ps)
+     - 25.7
+     - 5
+   * - ``gamma_below_one``, largest gamma
+     - 1.051
+     - 1
+   * - ``gamma_monotonic``, codes that fall
+     - 6
+     - 0
+   * - ``gamma_tracking_step``
+     - 0.069
+     - 0.02
+
+The gain runs hold the base trim at code 4. On the new trim that puts the zero phase away from
+the lock point (``v1`` 0.97 V and ``v2`` 0.70 V at ss, 0.96 V and 0.82 V at tt), so the next run
+should hold each corner's lock code (3 at tt, 5 at ss, 2 at ff) before the law is judged again.

@@ -21,6 +21,9 @@ DELAY_STEP_CODES = (6, 10)
 CODES = list(range(32))
 TRIM_CODE = 4           # base trim of the gain runs, which centre v1 and v2 by the phase probe
 TRIM_CODES = list(range(8))
+# A trim capacitor whose switch has just opened still loads r3 in the next cycle, by up to 36 ps at
+# tt. Each code is held for TRIM_HOLD cycles and only the last is read, as the loop holds its trim.
+TRIM_HOLD = 2           # cycles a code in the base runs
 OFFSET_CODES = [0, 8, 16, 20, 24, 28, 31]
 S_EPS = 0.1             # v1 - vavg held by a base-delay error, V
 
@@ -30,11 +33,16 @@ VFINE = 0.44
 OPERATING = {"band": 1, "vint": 0.95}
 
 # REPLICA EDGE
-# The pulse edges copy the ring's own p3 edges and the width sets p1's high time to the ring's.
+# p1 rises on the fall of p3, which in the ring is a starved stage's slow pull-down, and its slope
+# follows that fall. The bench fits the pulse's fall time at its corner so that p1 rises at the
+# ring's own slope, and keeps the fall's midpoint EDGE_MIDPOINT after the start, so that p1's phase
+# and high time stay those of the ring.
 EDGE_START = 0.5e-9
 EDGE_RISE = 160e-12
-EDGE_FALL = 140e-12
-EDGE_WIDTH = 355e-12
+EDGE_MIDPOINT = 585e-12
+EDGE = {"fall": 380e-12}
+FIT_FALLS = (250e-12, 500e-12)
+FIT_LIMITS = (100e-12, 2 * (EDGE_MIDPOINT - EDGE_RISE))
 EDGE_OHM = 100
 BURST_BEFORE = 1.5e-9
 BURST_AFTER = 3e-9
@@ -155,8 +163,9 @@ def edge_train(edges, vdd):
         for count in range(max(first, 0), last + 1):
             start = EDGE_START + count * T_OUT
             if start > points[-1][0]:
-                points += [(start, 0.0), (start + EDGE_RISE, vdd), (start + EDGE_RISE + EDGE_WIDTH, vdd),
-                           (start + EDGE_RISE + EDGE_WIDTH + EDGE_FALL, 0.0)]
+                fall = EDGE["fall"]
+                points += [(start, 0.0), (start + EDGE_RISE, vdd), (start + EDGE_MIDPOINT - fall / 2, vdd),
+                           (start + EDGE_MIDPOINT + fall / 2, 0.0)]
     return pwl(points)
 
 
@@ -551,6 +560,14 @@ def base_errors(data, edges, vdd):
     return errors, float(np.mean(np.diff(rises[len(rises) // 2:])))
 
 
+def last_of_each_code(values, hold=TRIM_HOLD):
+    """The last cycle of each trim code, from `hold` cycles a code in TRIM_CODES order."""
+    values = list(values)
+    if hold < 1 or len(values) != hold * len(TRIM_CODES):
+        raise BenchError(f"{len(values)} cycles where {hold} for each of {len(TRIM_CODES)} trim codes were expected")
+    return values[hold - 1::hold]
+
+
 def best_trim(errors):
     """Trim code with the smallest worst |error| over the channels; errors[channel][code]."""
     errors = np.asarray(errors, dtype=float)
@@ -615,6 +632,44 @@ def time_constant(before, after, target):
 def run_ring(env, folder, vdd):
     data = ngspice(folder, "ring", ring_deck(env), ["p1"])
     return edge_figures(data["time"], data["p1"], vdd, [(10e-9, 25e-9)])
+
+
+def edge_deck(env, name, vdd, edges):
+    return deck_head(env, "replica edge at one fall time") + f"""
+{replica_edge(edges, vdd)}
+XS1 p1 0 h1 VDD 0 sampler
+XS2 p1 0 h2 VDD 0 sampler
+{pacer(windows(edges, BURST_AFTER, FINE_HZ, -BURST_BEFORE))}
+{transient(edges[-1] + BURST_AFTER + 1e-9, name, ["p1"])}"""
+
+
+def fall_for_slope(falls, slopes, target):
+    """Fall time that gives p1 the slope `target`, on the line through two (fall, slope) points."""
+    falls = np.asarray(falls, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if falls.shape != (2,) or slopes.shape != (2,) or not np.all(np.isfinite(falls)) \
+            or not np.all(np.isfinite(slopes)) or not np.isfinite(target):
+        raise BenchError("the edge fit needs two finite fall times and slopes")
+    if falls[0] == falls[1] or slopes[0] == slopes[1]:
+        raise BenchError("the replica slope does not move with the fall time")
+    fall = falls[0] + (target - slopes[0]) * (falls[1] - falls[0]) / (slopes[1] - slopes[0])
+    if not FIT_LIMITS[0] <= fall <= FIT_LIMITS[1]:
+        raise BenchError(f"the ring's slope {target * 1e-9:.2f} V/ns needs a fall of {fall * 1e12:.0f} ps, "
+                         f"outside {FIT_LIMITS[0] * 1e12:.0f} to {FIT_LIMITS[1] * 1e12:.0f} ps")
+    return float(fall)
+
+
+def fit_edge(env, folder, vdd, ring_slope):
+    """Sets the pulse's fall time for the ring's slope from two short runs of the replica alone."""
+    edges = [FIRST_EDGE + index * T_REF for index in range(1, 3)]
+    slopes = []
+    for fall in FIT_FALLS:
+        EDGE["fall"] = fall
+        name = f"edge{fall * 1e12:.0f}"
+        data = ngspice(folder, name, edge_deck(env, name, vdd, edges), ["p1"])
+        slopes.append(edge_figures(data["time"], data["p1"], vdd, [(edge - 1e-9, edge + 3e-9) for edge in edges])[1])
+    EDGE["fall"] = fall_for_slope(FIT_FALLS, slopes, ring_slope)
+    return EDGE["fall"]
 
 
 def run_probe(env, folder, vdd):
@@ -734,12 +789,13 @@ SEARCH_STOP = 25e-9
 
 
 def run_base(env, folder, vdd, channel, band, vint):
-    trims = [TRIM_CODE] * BASE_WARM_UP + TRIM_CODES
+    trims = [TRIM_CODE] * BASE_WARM_UP + [code for code in TRIM_CODES for _ in range(TRIM_HOLD)]
     period = T_REF / channel
     edges = reference_edges(0.0, [0.0] * len(trims), BASE_REF)
     name = f"base{channel}"
     data = ngspice(folder, name, base_deck(env, name, band, vint, edges, trims), BASE_VECTORS)
     errors, ring_period = base_errors(data, edges[BASE_WARM_UP:], vdd)
+    errors = last_of_each_code(errors)
     return errors, ring_period, abs(ring_period / period - 1) > RING_TOLERANCE
 
 
@@ -774,7 +830,10 @@ def gamma_steps(gamma, low=0.62, high=0.80):
     inside = (gamma >= low) & (gamma <= high)
     near = inside[:-1] & inside[1:]
     if not near.any():
-        raise BenchError(f"no neighbouring codes lie in gamma {low} to {high}")
+        # No two neighbours inside: the steps that jump across the range are the tracking steps.
+        near = (np.maximum(gamma[:-1], gamma[1:]) >= low) & (np.minimum(gamma[:-1], gamma[1:]) <= high)
+    if not near.any():
+        raise BenchError(f"no gain code comes near gamma {low} to {high}")
     return float(np.max(np.abs(steps[near]))), int(np.sum(steps <= 0))
 
 
@@ -807,7 +866,12 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
     if not usable.any():
         raise BenchError(f"no gain code has a prediction above {MIN_PREDICTION} V/rad")
     error = np.max(np.abs(dvdtheta[usable] / predicted[usable] - 1)) * 100
-    step_max, steps_down = gamma_steps(gamma)
+    try:
+        step_max, steps_down = gamma_steps(gamma)
+    except BenchError as problem:
+        # The other rows still get their figures, and the tracking-step row stays unmeasured.
+        print(f"sample_gain: gamma_step_max_tracking not measured: {problem}", file=sys.stderr)
+        step_max, steps_down = None, int(np.sum(np.diff(gamma) <= 0))
 
     plan, offset_rows = offset
     offset_error = 0.0
@@ -840,9 +904,10 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
         "gain_error_max_pct": error,
         "law_offset_error_max_pct": offset_error,
         "gamma_max": float(np.max(gamma)),
-        "gamma_step_max_tracking": step_max,
         "gamma_steps_down": steps_down,
     }
+    if step_max is not None:
+        values["gamma_step_max_tracking"] = step_max
     for code in CODES:
         values[f"dvdtheta_code_{code:02d}"] = dvdtheta[code]
         values[f"predicted_code_{code:02d}"] = predicted[code]
@@ -867,9 +932,10 @@ def gain_bench(env, folder, vdd):
     OPERATING.update(band=band, vint=vint)
 
     # Two ngspice runs at a time: the probe sets the phase, vavg and pacing of the later runs.
+    ring = run_ring(env, folder, vdd)
+    fall = fit_edge(env, folder, vdd, ring[1])
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe = pool.submit(run_probe, env, folder, vdd)
-        ring = pool.submit(run_ring, env, folder, vdd)
         phase, vavg, timing = probe.result()
         gains = [pool.submit(run_gain, env, folder, vdd, phase, vavg, timing, part) for part in (0, 1)]
         slope = pool.submit(run_slope, env, folder, vdd, vavg, timing)
@@ -882,10 +948,11 @@ def gain_bench(env, folder, vdd):
                 pairs[2 * code:2 * code + 2] = rows[2 * index:2 * index + 2]
         slope_rows, ramp_slope, trip_delay = slope.result()
         w0_rows, code_step, widths = w0.result()
-        values, gamma, dvdtheta, predicted = figures(ring.result(), vavg, pairs, parts[0][1], slope_rows,
+        values, gamma, dvdtheta, predicted = figures(ring, vavg, pairs, parts[0][1], slope_rows,
                                                      ramp_slope, trip_delay, w0_rows, offset.result())
     values["band"] = band
     values["vint_v"] = vint
+    values["edge_fall_ps"] = fall * 1e12
     values["clk1_width_ps"] = widths[0] * 1e12
     values["clk2_width_ps"] = widths[1] * 1e12
     values["delay_code_step_ps"] = code_step * 1e12

@@ -92,6 +92,23 @@ def test_best_trim_bad_input(errors):
         sample_gain.best_trim(errors)
 
 
+def test_last_of_each_code_reads_the_settled_cycle():
+    first = [100 + code for code in range(8)]
+    settled = [code for code in range(8)]
+    cycles = [value for pair in zip(first, settled) for value in pair]
+    assert sample_gain.last_of_each_code(cycles, 2) == settled
+
+
+def test_last_of_each_code_single_cycle():
+    assert sample_gain.last_of_each_code(range(8), 1) == list(range(8))
+
+
+@pytest.mark.parametrize("cycles, hold", [(range(15), 2), (range(17), 2), (range(8), 0), ([], 2)])
+def test_last_of_each_code_bad_count(cycles, hold):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.last_of_each_code(cycles, hold)
+
+
 # AVERAGE
 
 @pytest.mark.parametrize("tau", [8.0, 100.0])
@@ -158,7 +175,38 @@ def test_gamma_steps_counts_falls(order):
     assert down == (1 if order == 1 else 4)
 
 
-@pytest.mark.parametrize("gamma", [[0.7], [0.1, 0.2, 0.3], [0.6, np.nan, 0.7]])
+def test_gamma_steps_jump_across_the_range():
+    step, down = sample_gain.gamma_steps([0.3, 0.5, 0.9, 0.95, 0.93])
+    assert step == pytest.approx(0.4)
+    assert down == 1
+
+
+@pytest.mark.parametrize("gamma", [[0.7], [0.1, 0.2, 0.3], [0.85, 0.9, 0.95], [0.6, np.nan, 0.7]])
 def test_gamma_steps_bad_input(gamma):
     with pytest.raises(sample_gain.BenchError):
         sample_gain.gamma_steps(gamma)
+
+
+# REPLICA EDGE FIT
+
+def test_fall_for_slope_known_answer():
+    fall = sample_gain.fall_for_slope([250e-12, 500e-12], [6.5e9, 5.5e9], 5.9e9)
+    assert fall == pytest.approx(400e-12)
+
+
+def test_fall_for_slope_either_order():
+    forward = sample_gain.fall_for_slope([250e-12, 500e-12], [6.5e9, 5.5e9], 6.2e9)
+    backward = sample_gain.fall_for_slope([500e-12, 250e-12], [5.5e9, 6.5e9], 6.2e9)
+    assert forward == pytest.approx(backward) == pytest.approx(325e-12)
+
+
+@pytest.mark.parametrize("falls, slopes, target", [
+    ([250e-12, 500e-12], [6.5e9, 5.5e9], 3.0e9),
+    ([250e-12, 500e-12], [6.0e9, 6.0e9], 5.9e9),
+    ([250e-12, 250e-12], [6.5e9, 5.5e9], 5.9e9),
+    ([250e-12, 500e-12], [6.5e9, np.nan], 5.9e9),
+    ([250e-12], [6.5e9], 5.9e9),
+])
+def test_fall_for_slope_bad_input(falls, slopes, target):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.fall_for_slope(falls, slopes, target)

@@ -197,8 +197,23 @@ The lag is largest at vmid, where both halves of the gate have the least overdri
 47.1 ps at ss, against 25 ps (31.4 ps at tt is the worst level, vmid + 0.42 V). Widening the switch
 and its dummies by 1.5 (NMOS 24 um, PMOS 72 um) brought ss only to 39.8 ps, because the added
 junctions load the hold node and the gate drivers were left at their size, and it moved the
-linearity figure at ss from 1.6% to 12%. It was dropped. An lvt PMOS half would help most, but the kit's
-``pfet_01v8_lvt`` needs L = 0.35 um. The row ``sampler_tracking`` stays open.
+linearity figure at ss from 1.6% to 12%. It was dropped.
+
+Two more attempts were run at ss (``signoff sim signoff/panhold.toml sampler --corner ss``,
+schematic, each on a copy of the sampler with the change). The committed sampler gives 47.1 ps at
+vmid there, with K_SSPD 0.513 V/rad and 1.5% linearity.
+
+- The NMOS half doubled to 32 um with its dummy at 16 um, and the driver of its gate 1.5 times as
+  wide. The lag at vmid fell to 31.7 ps (11.6 ps at vmid - 0.42 V), but the ramp then no longer
+  reached vmid + 0.42 V before the close and the bench stopped at that level. Near the top the ramp
+  source runs out of headroom, and the wider switch adds capacitance to the ramp node.
+- The same with the PMOS half and its dummy on ``pfet_01v8_lvt`` at L = 0.35 um, and its gate driver
+  twice as wide. The lag at vmid was 32.1 ps, no better than the first, and the bench stopped at
+  the same level.
+
+Neither was kept. The lag at vmid comes down only with a wider NMOS half, and that needs a ramp
+source with more headroom (or more current) so that the ramp still crosses vmid + 0.42 V at ss,
+which moves K_SSPD. The row ``sampler_tracking`` stays open at 47.1 ps (ss) after three attempts.
 
 Netlist that the loop runs
 --------------------------
@@ -210,3 +225,241 @@ changes above were measured only on the ``sample_gain`` and ``base_delay`` bench
 2's gain came out 2.5 times sampler 1's in the last run. They stay out of the netlist until a loop
 run has them, so ``spice/delay_line.spice`` is the earlier cut and the notes above that follow it
 describe attempts, not the committed circuit.
+
+Base trim against the loop's lock point
+---------------------------------------
+
+In the sign-off run the loop bench ended its base trim at code 0, the end of the range, at tt and ff,
+while the ``base_delay`` bench met its row at every corner. The two do not look for the same point.
+The bench times the closes with ``v1`` and ``vavg`` from sources, and its best code puts the second
+close one ring period after the first. The loop's lock search picks the code at which sampler 2's
+held value meets sampler 1's. We ran that search alone (``find_lock`` of the loop bench, schematic,
+at the band and ``vint`` that the loop bench found at each corner) and recorded the closes of its
+last run at 5 ps steps. At tt and code 0 the closes came 4.0 ps short of one period in the loop and
+0.1 ps short in the bench, so the clocks agree. The held values do not: ``v1`` was 98 mV below
+``v2``.
+
+The difference is sampler 1's read-out:
+
+- Its hold node carries the gates of the three followers (``v1g``, ``v1b`` and the averager's OTA),
+  so its ramp is slower (3.7 V/ns against 4.1 V/ns on the hold node at tt).
+- When clk1 falls, the follower sinks come back on and pull ``v1g`` and ``v1b`` down, and after the
+  switch has opened this kicks ``v1`` down by about 45 mV through the follower gates.
+
+So ``v2`` meets ``v1`` only with the second close about 30 ps earlier than one period, at every
+corner. The old trim could not reach that point at tt and ff, because its fixed offset (5.8 units
+of capacitance on ``s1a``) and its 1-unit step both scale with the starved stage's delay, which is
+twice as long at ss as at tt. The results of the lock search on the old trim are below. Codes are
+given in old units, where the loop's point lies outside the range 0 to 7 at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - one trim unit on ``r3`` (ps)
+     - 7.2
+     - 14.4
+     - 4.7
+   * - closes at code 0 against one period (ps)
+     - −4.0
+     - −49.7
+     - +14.4
+   * - closes where ``v2`` meets ``v1`` (ps)
+     - −33
+     - −28
+     - −27
+   * - that point in old codes
+     - −4.0
+     - +1.5
+     - −8.7
+
+Between the corners that point spans 10 old units. The trim now steps 3 units a code (caps of 3, 6
+and 12 units on ``r3``), and the fixed capacitance on ``s1a`` is 22 units. A first try with 2 units
+a code and 16 fixed units put the loop's point at code 2.2 at tt and 5.5 at ss, and a projection
+from the old-trim figures put ff near code 0, so the step was raised to 3 units.
+
+The new trim was measured with the same lock search and with the ``base_delay`` bench
+(``signoff sim signoff/panhold.toml base_delay --corner CORNER``, schematic). The lock search's
+point is where ``v1 - v2`` at lock crosses zero between its codes 0 and 4, and the code it picks is
+the nearest.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - lock search: point, code picked
+     - 3.1, 3
+     - 5.3, 5
+     - 1.6, 2
+   * - lock search: ``v1 - v2`` at that code (mV)
+     - +17
+     - +44
+     - −22
+   * - lock search: trim step (ps at sampler 1's slope)
+     - 17.1
+     - 44.1
+     - 13.5
+   * - ``base_delay``: code, worst error over N (ps)
+     - 6, 9.6
+     - 6, 26.6
+     - 5, 2.1
+   * - ``base_delay``: step at N = 20 (ps)
+     - 19.9
+     - 36.3
+     - 9.7
+
+The loop's point lies at least 1.6 codes from either end at every corner. The bench's own best code
+lies two to three codes above the loop's, because it times the closes and not the held values. At
+ss the spread over N leaves the bench 26.6 ps against its 30 ps limit (20.2 ps on the old trim).
+
+The base-delay bench changed its trim code every reference cycle. A trim capacitor whose switch has
+just opened still loads ``r3`` in the next cycle, so the bench's table was not monotonic (at tt and
+N = 20 on the old trim: −0.1, −7.4, +4.7 and +7.5 ps for codes 0 to 3). It now holds each code for
+two cycles and reads the second. On the new trim the first cycle after a bit is released runs up to
+36 ps long (tt, N = 10, code 0 after code 4), and the second cycles step evenly.
+
+Averager share phase on the committed cut
+-----------------------------------------
+
+The committed cut still shares the sampling capacitors onto ``vavg`` from the reference edge until
+``t0``, and the ``base_delay`` bench on the new base trim gives 142 and 55.8 cycles at tt, 257 and
+59.6 cycles at ss, and 112 and 32.4 cycles at ff (normal and fast mode, against 80 to 125 and 6 to
+10). The share phase of the later cut (from 0.3 ns after the second close until the reference
+falls, an 8 fF sampling capacitor and fast-mode switches twice as wide) was put back on the
+committed cut with the new base trim. The bench's averager run alone (``run_average`` of the
+``base_delay`` bench, schematic, tt) gives 93.6 and 7.50 cycles, both met. The change is in the
+delay line, which the closed loop runs on, and the ``sample_gain`` bench could not show both
+samplers' gains on it in time, so it is kept on the branch ``h/sampling3-next`` and not in
+``spice/delay_line.spice``. Its ``base_delay`` rows at ss and ff and the ``sample_gain`` run at tt
+are still to be run.
+
+Replica edge of the sample gain bench
+-------------------------------------
+
+The ``sample_gain`` bench stopped at tt and ss because its replica p1 rose at 6.62 V/ns against the
+ring's 5.88 V/ns (tt). Slower edges of the pulse train did not help much (6.50 V/ns with a 280 ps
+fall), and a third ring stage in front of p3 gave the right slope but a p1 period that wandered by
+3 ps within each burst, which fails the bench's period check. p1 rises on the fall of p3, which in
+the ring is a starved pull-down, so the bench now fits the pulse's fall time at its corner from two
+short runs of the replica alone (250 and 500 ps), keeping the fall's midpoint. At tt this gave a
+342 ps fall and a replica slope of 6.05 V/ns against 5.88 V/ns.
+
+The bench then ran to the end at tt on the new base trim (``signoff sim signoff/panhold.toml
+sample_gain --corner tt``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - limit
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.603, 0.583
+     -
+   * - ``sample_gain_law``, largest error over the codes (%)
+     - 214
+     - 20
+   * - ``sample_gain_offset`` (%)
+     - 180
+     - 20
+   * - ``w0_across_codes`` (ps)
+     - 32.2
+     - 5
+   * - ``gamma_below_one``, largest gamma
+     - 0.882
+     - 1
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 0
+   * - ``gamma_tracking_step``
+     - 0.103
+     - 0.02
+
+The two samplers' gains agree within 4% on this cut, so the 1.36 against 0.54 V/rad of the later
+cut was not seen here. The misses of the law and the gamma rows have not been analysed beyond these
+figures. The run took 16 minutes on two threads
+and about 29 CPU minutes (gain runs 4.9 minutes each, the DC slope run 8.7, W0 4.5, offset 4.5,
+the probe 1.6), against a goal of 10. It has not been cut down yet. The measured cycles are paced
+at 20 ps and the pulse bursts add about 22 time points a nanosecond, so shorter bursts and fewer
+warm-up cycles are the first candidates.
+
+At ss the bench (``signoff sim signoff/panhold.toml sample_gain --corner ss``, schematic, fitted fall
+241 ps, replica 5.91 V/ns against the ring's 5.47 V/ns) stopped in its gamma step figure, because
+no gain code reaches gamma 0.62 (the largest is 0.393). A missing tracking range is now reported as
+that row unmeasured, while the other rows get their figures, and a jump across the range counts as
+the tracking step. The ss figures below were computed from that run's own data with the changed
+figure code, without a new simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - limit
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.474, 0.322
+     -
+   * - ``sample_gain_law`` (%)
+     - 40.1
+     - 20
+   * - ``sample_gain_offset`` (%)
+     - 48.0
+     - 20
+   * - ``w0_across_codes`` (ps)
+     - 28.9
+     - 5
+   * - ``gamma_below_one``, largest gamma
+     - 0.393
+     - 1
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 0
+   * - ``gamma_tracking_step``
+     - not measured
+     - 0.02
+
+At ss sampler 1's slope is 2.02 V/ns against 2.92 V/ns for sampler 2, so its gain is 32% lower,
+where at tt the two agree within 4%. The DC gamma is taken on sampler 1's slope, which is one reason
+why it stays below 0.4 at ss.
+
+At ff the bench ran to the end (``signoff sim signoff/panhold.toml sample_gain --corner ff``,
+schematic, fitted fall 367 ps, replica 6.12 V/ns against the ring's 5.98 V/ns) in about 13 minutes
+on two threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff
+     - limit
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.840, 0.760
+     -
+   * - ``sample_gain_law`` (%)
+     - 266
+     - 20
+   * - ``sample_gain_offset`` (%)
+     - 284
+     - 20
+   * - ``w0_across_codes`` (ps)
+     - 25.7
+     - 5
+   * - ``gamma_below_one``, largest gamma
+     - 1.051
+     - 1
+   * - ``gamma_monotonic``, codes that fall
+     - 6
+     - 0
+   * - ``gamma_tracking_step``
+     - 0.069
+     - 0.02
+
+The gain runs hold the base trim at code 4. On the new trim that puts the zero phase away from
+the lock point (``v1`` 0.97 V and ``v2`` 0.70 V at ss, 0.96 V and 0.82 V at tt), so the next run
+should hold each corner's lock code (3 at tt, 5 at ss, 2 at ff) before the law is judged again.

@@ -13,14 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from panhold import measure  # noqa: E402
+from panhold import measure, model  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 20
 F_OUT = N_DIV * F_REF
 T_OUT = 1 / F_OUT
-CYCLES_BEFORE = 5
+CYCLES_BEFORE = 4
 CYCLES_AFTER = 20
 PI2_CYCLES = 6
 STEP_PI4 = T_OUT / 8
@@ -32,10 +32,7 @@ RECORD_MARGIN = 0.5e-9
 REF_SOURCE_OHM = 50
 
 # PRESETS
-# The delay code and the schedule's table codes are what the register block holds after trim at tt.
 DELAY_CODE = 8
-ACQUISITION_CODE = 1
-TRACKING_CODE = 8
 VINT_BOTTOM = 0.5
 VINT_TOP = 1.3
 BANDS = 16
@@ -53,6 +50,19 @@ GUESS_SPAN = 60e-12
 TRIM_CODES = range(8)
 TRIM_START = 4
 TRIM_PROBE = 0
+
+# SCHEDULE CODES
+TRACKING_POLE = 0.62
+TRACKING_RANGE = (0.55, 0.70)
+
+# LOCKED CYCLES BEFORE THE RUN
+# Each run after the first starts from the node voltages that the run before it left, so the last
+# one hands the main run a loop that has already settled. A run ends this long after its last
+# reference edge, while the reference is low and no close is due.
+SETTLE_ACQUISITION = 3
+SETTLE_TRACKING = 2
+SPLIT = 12e-9
+FRESH_STATE = ("rstsrc", "rst_n", "refsrc", "ref", "vdd")
 
 
 class LoopError(RuntimeError):
@@ -96,13 +106,14 @@ def reference_edges(first, cycles, steps):
     return edges
 
 
-def reference_pwl(vdd, edges):
+def reference_pwl(vdd, edges, start_high=True):
     """The reference through its edges at 10-90 of REF_EDGE_S, each high for half a period.
 
-    The reference starts high and falls once before the first edge, because the delay line sets
-    its windows up while the reference is low and its first cycle from power-up closes late.
+    From power-up the reference starts high and falls once before the first edge, because the
+    delay line sets its windows up while the reference is low and its first cycle closes late. A
+    run that carries on from an earlier one starts low.
     """
-    points = [(0.0, vdd), (REF_START_FALL, vdd), (REF_START_FALL + REF_EDGE_S, 0.0)]
+    points = [(0.0, vdd), (REF_START_FALL, vdd), (REF_START_FALL + REF_EDGE_S, 0.0)] if start_high else [(0.0, 0.0)]
     for edge in edges:
         start = edge - REF_EDGE_S / 2
         points += [(start, 0.0), (start + REF_EDGE_S, vdd),
@@ -110,11 +121,11 @@ def reference_pwl(vdd, edges):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def build_logic(folder):
-    """Compiles the schedule for d_cosim into the run folder, with this bench's table codes."""
+def build_logic(folder, acquisition, tracking):
+    """Compiles the schedule for d_cosim into the run folder, with this corner's table codes."""
     sources = [str(ROOT / "rtl" / name) for name in ("schedule_cosim.sv", "schedule.sv")]
-    done = subprocess.run(["iverilog", "-g2012", f"-DACQUISITION_CODE={ACQUISITION_CODE}",
-                           f"-DTRACKING_CODE={TRACKING_CODE}", "-s", "schedule_cosim",
+    done = subprocess.run(["iverilog", "-g2012", f"-DACQUISITION_CODE={acquisition}",
+                           f"-DTRACKING_CODE={tracking}", "-s", "schedule_cosim",
                            "-o", str(folder / "schedule_cosim.vvp"), *sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -137,6 +148,32 @@ def read_figures(text, names):
     if missing:
         raise LoopError(f"no {', '.join(missing)} in the ngspice output")
     return found
+
+
+# SCHEDULE CODES
+def table_codes(params, band):
+    """Acquisition and tracking codes of the band, as trim sets them from the sample gain per code.
+
+    params is the corner's parameter table (panhold/params, written by make params from the block
+    benches), with the sample gain per code and the loop factors that give alpha. Acquisition takes
+    the code whose pole z = 1 - alpha (1 - gamma) lies nearest 0, and tracking the code nearest
+    TRACKING_POLE within TRACKING_RANGE. Returns both codes, alpha and the pole of every code.
+    """
+    try:
+        alpha = model.alpha(params, band, F_OUT)
+        poles = {code: 1 - alpha * (1 - model.gamma(params, code)) for code in range(model.CODES)
+                 if params["sample_gain_v_rad"][code] is not None}
+    except (KeyError, IndexError, TypeError, model.ModelError) as error:
+        raise LoopError(f"no sample gain per code for band {band}: {error}") from None
+    if not poles or not all(math.isfinite(pole) for pole in poles.values()):
+        raise LoopError(f"the sample gain per code gives no finite pole for band {band}")
+    acquisition = min(poles, key=lambda code: abs(poles[code]))
+    low, high = TRACKING_RANGE
+    candidates = [code for code in poles if low <= poles[code] <= high and code > acquisition]
+    if not candidates:
+        raise LoopError(f"no code above {acquisition} puts the pole within {low} to {high} at alpha {alpha:.3f}")
+    tracking = min(candidates, key=lambda code: abs(poles[code] - TRACKING_POLE))
+    return acquisition, tracking, alpha, poles
 
 
 # RING PRESETS
@@ -203,25 +240,34 @@ def preset_vint(env, folder, band):
 
 
 # CLOSED LOOP
-def loop_deck(env, presets, edges, stop, closed):
-    """The whole loop. With closed false the gain code is held at the tracking code, which the
-    schedule applies from reset, and only the holds are read."""
-    vdd = float(env["SIGNOFF_VDD"])
-    band_bits = " ".join(bits(presets["band"], 4))
-    if closed:
-        codes = "Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic"
-        control = f"""save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
-run
-wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)"""
-    else:
-        codes = "\n".join(f"Rg{bit} g{bit} {level} 1k" for bit, level in enumerate(bits(TRACKING_CODE, 5)))
-        control = """save v(hold1) v(hold2) v(p1)
-run
-let hold1_end = v(hold1)[length(v(hold1)) - 1]
+HOLDS = "v(hold1) v(hold2) v(p1)"
+HOLD_READ = """let hold1_end = v(hold1)[length(v(hold1)) - 1]
 let hold2_end = v(hold2)[length(v(hold2)) - 1]
 echo "hold1_end = $&hold1_end"
 echo "hold2_end = $&hold2_end"
 """
+SETTLE_NAMES = ["v(ref)", "v(p1)", "v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)"]
+
+
+def initial_conditions(presets, state=None):
+    """.ic lines: the presets from power-up, or every node that an earlier run left."""
+    if state is None:
+        return f""".ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.4f}
++ v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}"""
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
+
+
+def loop_deck(env, presets, edges, stop, code=None, state=None, control=None):
+    """The whole loop. With a code the gain code is held there by resistors in place of the schedule
+    logic, and with a state the run carries on from the node voltages that an earlier run left."""
+    vdd = float(env["SIGNOFF_VDD"])
+    band_bits = " ".join(bits(presets["band"], 4))
+    if code is None:
+        codes = "Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic"
+    else:
+        codes = "\n".join(f"Rg{bit} g{bit} {level} 1k" for bit, level in enumerate(bits(code, 5)))
+    if control is None:
+        control = f"save {HOLDS}\nrun\n{HOLD_READ}"
     return f"""* panhold closed loop
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -230,7 +276,7 @@ echo "hold2_end = $&hold2_end"
 
 * SUPPLY AND PORTS
 Vdd vdd 0 {{vdd}}
-Vref refsrc 0 PWL({reference_pwl(vdd, edges)})
+Vref refsrc 0 PWL({reference_pwl(vdd, edges, start_high=state is None)})
 Rref refsrc ref {REF_SOURCE_OHM}
 Vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 Rrst rstsrc rst_n 1k
@@ -253,9 +299,8 @@ Xhigh v1b vavgb vwp vwn strobe high vdd 0 strongarm
 Xlow vavgb v1b vwp vwn strobe low vdd 0 strongarm
 {codes}
 
-* The ring is released from a forced state so that every run starts it on the same cycle.
-.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.4f}
-+ v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}
+* From power-up the ring is released from a forced state so that every run starts it on the same cycle.
+{initial_conditions(presets, state)}
 .options method=trap klu
 .tran 20p {stop:.4e} 0 20p
 .control
@@ -266,9 +311,81 @@ set numdgt=15
 """
 
 
+def read_state(path):
+    """Node voltages that ngspice's wrnodev left, without the sources' own nodes and device internals."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"no node voltages in {path}: {error.strerror or error}") from None
+    state = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.replace("=", " = ").split()
+        if len(words) != 4 or words[0] != ".ic" or words[2] != "=" or not words[1].startswith("v(") \
+                or not words[1].endswith(")"):
+            raise LoopError(f"unreadable node voltage in {path}: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise LoopError(f"unreadable node voltage in {path}: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise LoopError(f"node voltage is not a number in {path}: {line.strip()}")
+        node = words[1][2:-1]
+        if "#" not in node and node not in FRESH_STATE:
+            state[node] = value
+    for node in ("p1", "hold1", "hold2", "vavg", "vint"):
+        if node not in state:
+            raise LoopError(f"the node voltages in {path} lack {node}")
+    return state
+
+
+def settle(env, folder, presets, first_edge, cycles, code, state, name):
+    """Runs the loop for `cycles` reference cycles with the gain code held, from the presets or
+    from an earlier run's state, and returns the node voltages at its end and the holds per cycle."""
+    vdd = float(env["SIGNOFF_VDD"])
+    edges = [first_edge + cycle * T_REF for cycle in range(cycles)]
+    control = f"""save {' '.join(SETTLE_NAMES)}
+run
+wrdata {name}.dat {' '.join(SETTLE_NAMES)}
+wrnodev {name}.ic"""
+    deck = folder / f"{name}.sp"
+    deck.write_text(loop_deck(env, presets, edges, edges[-1] + SPLIT, code=code, state=state, control=control))
+    ngspice(deck, folder, 10 * cycles)
+    data = measure.read_wrdata(folder / f"{name}.dat", SETTLE_NAMES)
+    ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    if len(ref_times) != cycles:
+        raise LoopError(f"{name}: {len(ref_times)} reference edges where {cycles} were driven")
+    rows = []
+    for edge in ref_times:
+        # Holds are read just before the reference falls, after both closes and before the next reset.
+        read = edge + T_REF / 2 - 1e-9
+        rows.append({name: float(np.interp(read, data["time"], data[name]))
+                     for name in ("v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)")})
+    return read_state(folder / f"{name}.ic"), rows, ref_times[-1] + SPLIT
+
+
+def with_vavg(state, vavg):
+    """State with vavg and the averager's share capacitor moved to `vavg`, and vavg's followers left
+    to the operating point."""
+    moved = {node: value for node, value in state.items() if node not in ("xdl.vavgg", "vavgb", "xdl.fs2", "xdl.fs4")}
+    moved["vavg"] = vavg
+    moved["xdl.cs"] = vavg
+    return moved
+
+
+def lock_vavg(v1_end, vavg, gamma):
+    """First sample at lock with vavg on it, from a run that ended with vavg elsewhere.
+
+    The second close moves by gamma (v1 - vavg) in sample terms, and the loop holds v2 at its lock
+    value, so v1 sits gamma (v1 - vavg) away from where it would with vavg on it.
+    """
+    return v1_end - gamma * (v1_end - vavg)
+
+
 def hold_values(env, folder, presets, first_edge, name):
     deck = folder / f"{name}.sp"
-    deck.write_text(loop_deck(env, presets, [first_edge], first_edge + READ_AFTER, closed=False))
+    deck.write_text(loop_deck(env, presets, [first_edge], first_edge + READ_AFTER, code=presets["tracking_code"]))
     found = read_figures(ngspice(deck, folder, 10), ("hold1_end", "hold2_end"))
     return found["hold1_end"], found["hold2_end"]
 
@@ -330,7 +447,7 @@ def best_trim(offset, trim, per_code, codes=TRIM_CODES):
     return min(codes, key=lambda code: abs(offset - per_code * (code - trim)))
 
 
-def find_lock(env, folder, vdd, band, vint):
+def find_lock(env, folder, vdd, band, vint, tracking):
     """Reference shift, base trim and hold presets of the locked loop at this corner.
 
     At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
@@ -341,7 +458,7 @@ def find_lock(env, folder, vdd, band, vint):
     follows from the remaining offset.
     """
     vmid = vdd / 2
-    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START}
+    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START, "tracking_code": tracking}
     count = iter(range(100))
     record = []
 
@@ -371,6 +488,9 @@ def find_lock(env, folder, vdd, band, vint):
             "trim_step_ps": 1e12 * per_code / slope}
 
 
+LOOP_CONTROL = """save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
+run
+wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)"""
 NAMES = ["v(ref)", "v(p1)", "i(vdd)", "v(hold1)", "v(hold2)", "v(vavg)", "v(vfine)", "v(vint)", "v(clk_out)",
          "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(g4)"]
 
@@ -461,9 +581,20 @@ def main():
 
     band = search_band(lambda trial: ring_frequency(env, folder, trial, VINT_BOTTOM))
     vint = preset_vint(env, folder, band)
-    lock = find_lock(env, folder, vdd, band, vint)
+    try:
+        params = model.load(corner)
+    except model.ModelError as error:
+        raise LoopError(str(error)) from None
+    acquisition, tracking, alpha, poles = table_codes(params, band)
     print(f"band_preset = {band}")
     print(f"vint_preset = {vint:.4f}")
+    print(f"alpha_table = {alpha:.4f}")
+    print(f"acquisition_code = {acquisition}")
+    print(f"acquisition_pole = {poles[acquisition]:.4f}")
+    print(f"tracking_code = {tracking}")
+    print(f"tracking_pole = {poles[tracking]:.4f}")
+
+    lock = find_lock(env, folder, vdd, band, vint, tracking)
     print(f"v1_preset = {lock['v1']:.4f}")
     print(f"base_trim_code = {lock['trim']}")
     print(f"base_trim_step_ps = {lock['trim_step_ps']:.2f}")
@@ -471,14 +602,29 @@ def main():
     print(f"base_delay_error_ps = {1e12 * (lock['v1'] - lock['v2']) / lock['slope']:.2f}")
     print(f"lock_search_runs = {lock['passes']}")
 
+    # LOCKED CYCLES
+    # The acquisition code pulls the loop in from the search's presets. vavg is then moved onto the
+    # first sample that the loop would hold with vavg on it, because vavg itself moves only over
+    # about 100 cycles, and the tracking code settles the loop from there.
+    state, rows, _ = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition, None,
+                            "settle_acquisition")
+    last = rows[-1]
+    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, acquisition))
+    state = with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"])
+    state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, "settle_tracking")
+    for index, row in enumerate(rows):
+        print(f"settle_v1_{index} = {row['v(hold1)']:.4f}")
+        print(f"settle_v2_{index} = {row['v(hold2)']:.4f}")
+    print(f"vavg_preset = {state['vavg']:.4f}")
+
     cycles_locked = PI2_CYCLES if corner == "tt" else 0
     steps = {CYCLES_BEFORE: STEP_PI4}
     if cycles_locked:
         steps[CYCLES_BEFORE + CYCLES_AFTER] = STEP_PI2
-    edges = reference_edges(FIRST_EDGE + lock["shift"], CYCLES_BEFORE + CYCLES_AFTER + cycles_locked, steps)
-    build_logic(folder)
+    edges = reference_edges(T_REF - SPLIT, CYCLES_BEFORE + CYCLES_AFTER + cycles_locked, steps)
+    build_logic(folder, acquisition, tracking)
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF + RECORD_MARGIN, closed=True))
+    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF + RECORD_MARGIN, state=state, control=LOOP_CONTROL))
     ngspice(deck, folder, 50)
     data = measure.read_wrdata(folder / "loop.dat", NAMES)
     figures, errors, codes = analyse(data, vdd, folder, cycles_locked)

@@ -17,8 +17,10 @@ setup: $(VENV)/.done
 # LOGIC FOR D_COSIM
 # Build the vvp with the iverilog on PATH (Icarus 13.0, the release of ngspice's libvvp).
 # Debian's /usr/bin/iverilog is 12.0, and ngspice stops on a vvp file of that version.
-ACQUISITION_CODE ?= 1
-TRACKING_CODE ?= 8
+# The loop bench compiles its own copy at each corner, with the codes that it picks from that
+# corner's parameter table. These defaults are the ones it picks at tt.
+ACQUISITION_CODE ?= 6
+TRACKING_CODE ?= 26
 LOGIC_BUILD := build/logic
 SCHEDULE_RTL := rtl/schedule_cosim.sv rtl/schedule.sv
 

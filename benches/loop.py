@@ -151,28 +151,34 @@ def read_figures(text, names):
 
 
 # SCHEDULE CODES
-def table_codes(params, band):
-    """Acquisition and tracking codes of the band, as trim sets them from the sample gain per code.
+def pick_codes(alpha, gammas):
+    """Acquisition and tracking codes from alpha and gamma per code, as trim sets them.
 
-    params is the corner's parameter table (panhold/params, written by make params from the block
-    benches), with the sample gain per code and the loop factors that give alpha. Acquisition takes
-    the code whose pole z = 1 - alpha (1 - gamma) lies nearest 0, and tracking the code nearest
-    TRACKING_POLE within TRACKING_RANGE. Returns both codes, alpha and the pole of every code.
+    Acquisition takes the code whose pole z = 1 - alpha (1 - gamma) lies nearest 0, and tracking the
+    code above it nearest TRACKING_POLE within TRACKING_RANGE. Returns both codes and every pole.
     """
-    try:
-        alpha = model.alpha(params, band, F_OUT)
-        poles = {code: 1 - alpha * (1 - model.gamma(params, code)) for code in range(model.CODES)
-                 if params["sample_gain_v_rad"][code] is not None}
-    except (KeyError, IndexError, TypeError, model.ModelError) as error:
-        raise LoopError(f"no sample gain per code for band {band}: {error}") from None
+    poles = {code: 1 - alpha * (1 - gamma) for code, gamma in gammas.items()}
     if not poles or not all(math.isfinite(pole) for pole in poles.values()):
-        raise LoopError(f"the sample gain per code gives no finite pole for band {band}")
-    acquisition = min(poles, key=lambda code: abs(poles[code]))
+        raise LoopError(f"no finite pole from alpha {alpha} and the gamma per code")
+    acquisition = min(poles, key=lambda code: (abs(poles[code]), code))
     low, high = TRACKING_RANGE
     candidates = [code for code in poles if low <= poles[code] <= high and code > acquisition]
     if not candidates:
         raise LoopError(f"no code above {acquisition} puts the pole within {low} to {high} at alpha {alpha:.3f}")
-    tracking = min(candidates, key=lambda code: abs(poles[code] - TRACKING_POLE))
+    tracking = min(candidates, key=lambda code: (abs(poles[code] - TRACKING_POLE), code))
+    return acquisition, tracking, poles
+
+
+def table_codes(params, band):
+    """Codes of the band from the corner's parameter table (panhold/params, which make params writes
+    from the block benches): alpha at 1.0 GHz on the band and gamma from the sample gain per code."""
+    try:
+        alpha = model.alpha(params, band, F_OUT)
+        gammas = {code: model.gamma(params, code) for code in range(model.CODES)
+                  if params["sample_gain_v_rad"][code] is not None}
+    except (KeyError, IndexError, TypeError, model.ModelError) as error:
+        raise LoopError(f"no sample gain per code for band {band}: {error}") from None
+    acquisition, tracking, poles = pick_codes(alpha, gammas)
     return acquisition, tracking, alpha, poles
 
 

@@ -143,3 +143,91 @@ def test_lock_crossing_converges_on_a_bent_branch():
     shift, value, _ = loop.lock_crossing(bent, 0.9, loop.T_OUT)
     assert abs(value - 0.9) <= loop.LOCK_TOLERANCE_V
     assert abs(shift - 400e-12) < 2e-12
+
+
+def dac_gammas():
+    """About 0.04 of gamma a code up to code 15 and 0.016 above."""
+    return {code: 0.04 * code if code <= 15 else 0.6 + 0.016 * (code - 15) for code in range(32)}
+
+
+def test_codes_from_alpha_and_gamma():
+    acquisition, tracking, poles = loop.pick_codes(1.25, dac_gammas())
+    assert acquisition == 5 and abs(poles[5]) < 1e-9
+    assert tracking == 21 and poles[21] == pytest.approx(0.62, abs=0.005)
+
+
+def test_codes_follow_alpha():
+    acquisition, tracking, poles = loop.pick_codes(1.6, dac_gammas())
+    assert (acquisition, tracking) == (9, 25)
+    assert poles[25] == pytest.approx(1 - 1.6 * 0.24)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_codes_take_the_nearest_of_a_noisy_table(order):
+    gammas = dict(list({0: 0.0, 5: 0.2, 22: 0.66, 23: 0.70}.items())[::order])
+    assert loop.pick_codes(1.25, gammas)[1] == 23
+    gammas[22], gammas[23] = 0.70, 0.66
+    assert loop.pick_codes(1.25, gammas)[1] == 22
+
+
+def test_codes_fail_without_a_tracking_code():
+    with pytest.raises(loop.LoopError, match="no code above"):
+        loop.pick_codes(0.3, dac_gammas())
+    with pytest.raises(loop.LoopError, match="finite"):
+        loop.pick_codes(1.25, {**dac_gammas(), 7: float("nan")})
+
+
+STATE = """* Intermediate Transient Solution
+* Circuit: * panhold closed loop
+* Recorded at simulation time: 1.53e-08
+.ic v(vdd) = 1.8
+.ic v(refsrc) = 0
+.ic v(p1) = 1.71
+.ic v(hold1) = 0.75
+.ic v(hold2) = 0.86
+.ic v(vavg) = 0.79
+.ic v(vint) = 0.797
+.ic v(xdl.xgb1#dbody) = 0.1
+.ic v(rst_n) = 1.8
+"""
+
+
+def test_state_keeps_the_circuit_nodes(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(STATE)
+    state = loop.read_state(path)
+    assert state == {"p1": 1.71, "hold1": 0.75, "hold2": 0.86, "vavg": 0.79, "vint": 0.797}
+
+
+def test_state_refuses_a_garbled_or_short_file(tmp_path):
+    path = tmp_path / "state.ic"
+    with pytest.raises(loop.LoopError, match="no node voltages"):
+        loop.read_state(path)
+    path.write_text(STATE.replace("0.86", "0.8x6"))
+    with pytest.raises(loop.LoopError, match="unreadable"):
+        loop.read_state(path)
+    path.write_text(STATE.replace(".ic v(vint) = 0.797\n", ""))
+    with pytest.raises(loop.LoopError, match="lack vint"):
+        loop.read_state(path)
+
+
+def test_state_moves_vavg_and_frees_its_followers():
+    state = {"vavg": 0.79, "xdl.cs": 0.7, "xdl.vavgg": 0.77, "vavgb": 0.77, "hold1": 0.75}
+    moved = loop.with_vavg(state, 0.74)
+    assert moved == {"vavg": 0.74, "xdl.cs": 0.74, "hold1": 0.75}
+    assert state["vavg"] == 0.79
+
+
+def test_lock_vavg_moves_the_first_sample_towards_vavg():
+    # vavg 50 mV above v1 at gamma 0.2 closes sampler 2 late, so the loop held v1 10 mV low
+    assert loop.lock_vavg(0.75, 0.80, 0.2) == pytest.approx(0.76)
+    assert loop.lock_vavg(0.75, 0.70, 0.2) == pytest.approx(0.74)
+    assert loop.lock_vavg(0.75, 0.80, 0.0) == pytest.approx(0.75)
+
+
+def test_reference_carried_on_starts_low():
+    time, value = pwl_waveform(loop.reference_pwl(1.8, loop.reference_edges(8e-9, 3, {}), start_high=False))
+    assert value[0] == 0.0
+    rises = measure.crossings(time, value, 0.9, "rise")
+    np.testing.assert_allclose(rises, 8e-9 + np.arange(3) * loop.T_REF, atol=1e-15)
+    assert len(measure.crossings(time, value, 0.9, "fall")) == 3

@@ -229,7 +229,8 @@ def search_band(frequency_at_bottom):
 
 
 def preset_vint(env, folder, band):
-    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps."""
+    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps, and the
+    ring's gain in Hz/V there."""
     points = [(0.8, ring_frequency(env, folder, band, 0.8)), (1.0, ring_frequency(env, folder, band, 1.0))]
     for _ in range(4):
         (v0, f0), (v1, f1) = points[-2:]
@@ -242,7 +243,8 @@ def preset_vint(env, folder, band):
     vint, frequency = points[-1]
     if abs(frequency - F_OUT) > 2e6:
         raise LoopError(f"no vint puts band {band} within 2 MHz of 1 GHz (best {frequency / 1e9:.4f} GHz)")
-    return vint
+    (v0, f0), (v1, f1) = points[-2:]
+    return vint, (f1 - f0) / (v1 - v0)
 
 
 # CLOSED LOOP
@@ -258,7 +260,7 @@ SETTLE_NAMES = ["v(ref)", "v(p1)", "v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a
 def initial_conditions(presets, state=None):
     """.ic lines: the presets from power-up, or every node that an earlier run left."""
     if state is None:
-        return f""".ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.4f}
+        return f""".ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.5f}
 + v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}"""
     return "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
 
@@ -348,7 +350,8 @@ def read_state(path):
 
 def settle(env, folder, presets, first_edge, cycles, code, state, name):
     """Runs the loop for `cycles` reference cycles with the gain code held, from the presets or
-    from an earlier run's state, and returns the node voltages at its end and the holds per cycle."""
+    from an earlier run's state. Returns the node voltages at its end, the holds and the phase error
+    at each reference edge."""
     vdd = float(env["SIGNOFF_VDD"])
     edges = [first_edge + cycle * T_REF for cycle in range(cycles)]
     control = f"""save {' '.join(SETTLE_NAMES)}
@@ -360,6 +363,7 @@ wrnodev {name}.ic"""
     ngspice(deck, folder, 10 * cycles)
     data = measure.read_wrdata(folder / f"{name}.dat", SETTLE_NAMES)
     ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    ring_times = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
     if len(ref_times) != cycles:
         raise LoopError(f"{name}: {len(ref_times)} reference edges where {cycles} were driven")
     rows = []
@@ -368,7 +372,12 @@ wrnodev {name}.ic"""
         read = edge + T_REF / 2 - 1e-9
         rows.append({name: float(np.interp(read, data["time"], data[name]))
                      for name in ("v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)")})
-    return read_state(folder / f"{name}.ic"), rows, ref_times[-1] + SPLIT
+    return read_state(folder / f"{name}.ic"), rows, measure.nearest_edge_errors(ref_times, ring_times, F_OUT)
+
+
+def frequency_offset(first, second):
+    """Ring frequency less 1.0 GHz from the phase errors at two reference edges in a row."""
+    return -(second - first) * F_REF / (2 * math.pi)
 
 
 def with_vavg(state, vavg):
@@ -586,7 +595,7 @@ def main():
     corner = env["SIGNOFF_CORNER"]
 
     band = search_band(lambda trial: ring_frequency(env, folder, trial, VINT_BOTTOM))
-    vint = preset_vint(env, folder, band)
+    vint, ring_gain = preset_vint(env, folder, band)
     try:
         params = model.load(corner)
     except model.ModelError as error:
@@ -607,6 +616,16 @@ def main():
     print(f"base_offset_mv = {1e3 * (lock['v1'] - lock['v2']):.2f}")
     print(f"base_delay_error_ps = {1e12 * (lock['v1'] - lock['v2']) / lock['slope']:.2f}")
     print(f"lock_search_runs = {lock['passes']}")
+
+    # FREQUENCY IN THE LOOP
+    # The ring runs slower in the loop than alone (by 0.7 MHz at tt and 4 MHz at ss), more than the
+    # fine path can take up at ss. Over the first cycle it runs on the hold preset at vmid, so
+    # the phase drift to the second edge gives the offset, and vint is moved to cancel it.
+    _, _, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], 2, acquisition, None, "settle_frequency")
+    offset = frequency_offset(errors[0], errors[1])
+    lock["vint"] -= offset / ring_gain
+    print(f"loop_frequency_offset_mhz = {offset / 1e6:.4f}")
+    print(f"vint_loop = {lock['vint']:.4f}")
 
     # LOCKED CYCLES
     # The acquisition code pulls the loop in from the search's presets. vavg is then moved onto the

@@ -231,3 +231,10 @@ def test_reference_carried_on_starts_low():
     rises = measure.crossings(time, value, 0.9, "rise")
     np.testing.assert_allclose(rises, 8e-9 + np.arange(3) * loop.T_REF, atol=1e-15)
     assert len(measure.crossings(time, value, 0.9, "fall")) == 3
+
+
+def test_frequency_offset_of_a_slow_ring():
+    # A ring 1 MHz slow falls 2 pi / 50 of an output cycle behind each reference cycle
+    drift = 2 * np.pi * 1e6 / loop.F_REF
+    assert loop.frequency_offset(0.3, 0.3 + drift) == pytest.approx(-1e6)
+    assert loop.frequency_offset(0.3 + drift, 0.3) == pytest.approx(1e6)

@@ -60,6 +60,7 @@ TRACKING_RANGE = (0.55, 0.70)
 # one hands the main run a loop that has already settled. A run ends this long after its last
 # reference edge, while the reference is low and no close is due.
 SETTLE_ACQUISITION = 3
+SETTLE_VINT = 2
 SETTLE_TRACKING = 2
 SPLIT = 12e-9
 FRESH_STATE = ("rstsrc", "rst_n", "refsrc", "ref", "vdd")
@@ -183,13 +184,24 @@ def table_codes(params, band):
 
 
 # RING PRESETS
-def ring_deck(env, band, vint):
+# The ring runs up to 9 MHz fast over its first 10 ns from the forced start, so its frequency is
+# taken over 10 periods from 15 ns on.
+RING_SETTLE = 15e-9
+RING_PERIODS = 10
+FINE_PROBE = 0.1
+
+
+def ring_deck(env, band, vint, hold=None):
+    """Ring with the hold buffer's input on the bias's vmid, or driven to `hold` volts."""
+    follower = "Xhb vmid 0 vfine nbias vdd 0 hold_buffer"
+    if hold is not None:
+        follower = f"Vhold vhold 0 {hold:.4f}\nXhb vhold 0 vfine nbias vdd 0 hold_buffer"
     return f"""* ring at its loop loads, fine path at mid-scale
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 Vdd vdd 0 {{vdd}}
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
-Xhb vmid 0 vfine nbias vdd 0 hold_buffer
+{follower}
 Vint vint 0 {vint}
 Xvco vint vfine {' '.join(bits(band, 4))} p1 p2 p3 vdd 0 ring_vco
 Xs1 p1 0 hold1 vdd 0 sampler
@@ -198,18 +210,18 @@ Xob p2 clk_out clk_div vdd 0 out_buffer
 Cload clk_out 0 200f
 .ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
 .options method=trap
-.tran 20p 60n 0 20p
-.meas tran t_first when v(p1)={{vdd/2}} rise=3
-.meas tran t_last when v(p1)={{vdd/2}} rise=13
+.tran 20p 80n 0 20p
+.meas tran t_first when v(p1)={{vdd/2}} rise=1 td={RING_SETTLE:g}
+.meas tran t_last when v(p1)={{vdd/2}} rise={RING_PERIODS + 1} td={RING_SETTLE:g}
 .end
 """
 
 
-def ring_frequency(env, folder, band, vint):
-    deck = folder / f"ring_b{band}_{vint:.3f}.sp"
-    deck.write_text(ring_deck(env, band, vint))
+def ring_frequency(env, folder, band, vint, hold=None):
+    deck = folder / f"ring_b{band}_{vint:.4f}{'' if hold is None else f'_h{hold:.3f}'}.sp"
+    deck.write_text(ring_deck(env, band, vint, hold))
     found = read_figures(ngspice(deck, folder, 5), ("t_first", "t_last"))
-    return 10 / (found["t_last"] - found["t_first"])
+    return RING_PERIODS / (found["t_last"] - found["t_first"])
 
 
 def search_band(frequency_at_bottom):
@@ -380,6 +392,12 @@ def frequency_offset(first, second):
     return -(second - first) * F_REF / (2 * math.pi)
 
 
+def loop_offset(first, second, hold_offset, fine_gain):
+    """Ring frequency less 1.0 GHz that the loop would see with the hold node at vmid, from the
+    phase errors at two edges in a row and the hold node's offset from vmid between them."""
+    return frequency_offset(first, second) - fine_gain * hold_offset
+
+
 def with_vavg(state, vavg):
     """State with vavg and the averager's share capacitor moved to `vavg`, and vavg's followers left
     to the operating point."""
@@ -387,6 +405,11 @@ def with_vavg(state, vavg):
     moved["vavg"] = vavg
     moved["xdl.cs"] = vavg
     return moved
+
+
+def with_vint(state, vint):
+    """State with vint and the helper's integral capacitor moved to `vint`."""
+    return {**state, "vint": vint, "xpfd.vz": vint}
 
 
 def lock_vavg(v1_end, vavg, gamma):
@@ -617,24 +640,31 @@ def main():
     print(f"base_delay_error_ps = {1e12 * (lock['v1'] - lock['v2']) / lock['slope']:.2f}")
     print(f"lock_search_runs = {lock['passes']}")
 
-    # FREQUENCY IN THE LOOP
-    # The ring runs slower in the loop than alone (by 0.7 MHz at tt and 4 MHz at ss), more than the
-    # fine path can take up at ss. Over the first cycle it runs on the hold preset at vmid, so
-    # the phase drift to the second edge gives the offset, and vint is moved to cancel it.
-    _, _, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], 2, acquisition, None, "settle_frequency")
-    offset = frequency_offset(errors[0], errors[1])
-    lock["vint"] -= offset / ring_gain
-    print(f"loop_frequency_offset_mhz = {offset / 1e6:.4f}")
-    print(f"vint_loop = {lock['vint']:.4f}")
-
     # LOCKED CYCLES
-    # The acquisition code pulls the loop in from the search's presets. vavg is then moved onto the
-    # first sample that the loop would hold with vavg on it, because vavg itself moves only over
-    # about 100 cycles, and the tracking code settles the loop from there.
-    state, rows, _ = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition, None,
-                            "settle_acquisition")
+    # The acquisition code pulls the loop in from the search's presets. The ring runs a little
+    # slower in the loop than alone, so the drift from the second to the third edge, less the fine
+    # path's share at the second sample, gives the offset that vint must cancel for the hold node
+    # to sit at vmid. The first cycle still carries the ring's start. vavg moves only over about
+    # 100 cycles, so it is moved onto the first sample that the loop will hold with the hold node
+    # at vmid and vavg on that sample. Both changes settle at the acquisition code, vavg is moved
+    # once more onto the loop's own first sample, and the tracking code settles the loop from there.
+    gamma = model.gamma(params, acquisition)
+    fine_gain = (ring_frequency(env, folder, band, vint, vdd / 2 + FINE_PROBE / 2)
+                 - ring_frequency(env, folder, band, vint, vdd / 2 - FINE_PROBE / 2)) / FINE_PROBE
+    state, rows, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
+                                 None, "settle_acquisition")
+    offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
+    lock["vint"] -= offset / ring_gain
     last = rows[-1]
-    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, acquisition))
+    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], gamma) + vdd / 2 - last["v(hold2)"]
+    state = with_vint(with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"]), lock["vint"])
+    print(f"fine_gain_mhz_v = {fine_gain / 1e6:.3f}")
+    print(f"loop_frequency_offset_mhz = {offset / 1e6:.4f}")
+    print(f"vint_loop = {lock['vint']:.5f}")
+
+    state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_VINT, acquisition, state, "settle_vint")
+    last = rows[-1]
+    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], gamma)
     state = with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"])
     state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, "settle_tracking")
     for index, row in enumerate(rows):

@@ -238,3 +238,14 @@ def test_frequency_offset_of_a_slow_ring():
     drift = 2 * np.pi * 1e6 / loop.F_REF
     assert loop.frequency_offset(0.3, 0.3 + drift) == pytest.approx(-1e6)
     assert loop.frequency_offset(0.3 + drift, 0.3) == pytest.approx(1e6)
+
+
+def test_loop_offset_takes_out_the_fine_path():
+    # The hold node 0.1 V high at -20 MHz/V slows the ring by 2 MHz of the 3 MHz seen
+    drift = 2 * np.pi * 3e6 / loop.F_REF
+    assert loop.loop_offset(0.0, drift, 0.1, -20e6) == pytest.approx(-1e6)
+    assert loop.loop_offset(0.0, drift, -0.1, -20e6) == pytest.approx(-5e6)
+
+
+def test_state_moves_vint_with_its_capacitor():
+    assert loop.with_vint({"vint": 0.73, "xpfd.vz": 0.73, "p1": 1.7}, 0.74) == {"vint": 0.74, "xpfd.vz": 0.74, "p1": 1.7}

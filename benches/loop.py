@@ -60,7 +60,6 @@ TRACKING_RANGE = (0.55, 0.70)
 # one hands the main run a loop that has already settled. A run ends this long after its last
 # reference edge, while the reference is low and no close is due.
 SETTLE_ACQUISITION = 3
-SETTLE_VINT = 2
 SETTLE_TRACKING = 2
 SPLIT = 12e-9
 FRESH_STATE = ("rstsrc", "rst_n", "refsrc", "ref", "vdd")
@@ -642,13 +641,12 @@ def main():
 
     # LOCKED CYCLES
     # The acquisition code pulls the loop in from the search's presets. The ring runs a little
-    # slower in the loop than alone, so the drift from the second to the third edge, less the fine
-    # path's share at the second sample, gives the offset that vint must cancel for the hold node
-    # to sit at vmid. The first cycle still carries the ring's start. vavg moves only over about
-    # 100 cycles, so it is moved onto the first sample that the loop will hold with the hold node
-    # at vmid and vavg on that sample. Both changes settle at the acquisition code, vavg is moved
-    # once more onto the loop's own first sample, and the tracking code settles the loop from there.
-    gamma = model.gamma(params, acquisition)
+    # faster or slower in the loop than alone, so the drift from the second to the third edge, less
+    # the fine path's share at the second sample, gives the offset that vint must cancel for the hold
+    # node to sit at vmid. The first cycle still carries the ring's start. vavg moves only over
+    # about 100 cycles, so it is moved onto the first sample that the loop will hold with vavg on it,
+    # once with vint and once more after two cycles at the tracking code. The second close at
+    # v1 = vavg moves with the gain code, so the last cycles run at the tracking code.
     fine_gain = (ring_frequency(env, folder, band, vint, vdd / 2 + FINE_PROBE / 2)
                  - ring_frequency(env, folder, band, vint, vdd / 2 - FINE_PROBE / 2)) / FINE_PROBE
     state, rows, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
@@ -656,17 +654,18 @@ def main():
     offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
     lock["vint"] -= offset / ring_gain
     last = rows[-1]
-    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], gamma) + vdd / 2 - last["v(hold2)"]
+    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, acquisition)) + vdd / 2 - last["v(hold2)"]
     state = with_vint(with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"]), lock["vint"])
     print(f"fine_gain_mhz_v = {fine_gain / 1e6:.3f}")
     print(f"loop_frequency_offset_mhz = {offset / 1e6:.4f}")
     print(f"vint_loop = {lock['vint']:.5f}")
 
-    state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_VINT, acquisition, state, "settle_vint")
-    last = rows[-1]
-    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], gamma)
-    state = with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"])
-    state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, "settle_tracking")
+    for name in ("settle_vint", "settle_tracking"):
+        state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, name)
+        last = rows[-1]
+        v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, tracking))
+        if name == "settle_vint":
+            state = with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"])
     for index, row in enumerate(rows):
         print(f"settle_v1_{index} = {row['v(hold1)']:.4f}")
         print(f"settle_v2_{index} = {row['v(hold2)']:.4f}")

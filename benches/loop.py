@@ -46,6 +46,7 @@ READ_AFTER = 5e-9
 SCAN_POINTS = 4
 SECANT_STEPS = 6
 LOCK_TOLERANCE_V = 5e-3  # 1.5 ps at 3.5 V/ns, about the repeatability of a close at 20 ps steps
+PRESET_TOLERANCE_V = 20e-3
 GUESS_SPAN = 60e-12
 TRIM_CODES = range(8)
 TRIM_START = 4
@@ -512,14 +513,19 @@ def find_lock(env, folder, vdd, band, vint, tracking):
     presets["trim"] = trim
     v2 = v2 + per_code * (trim - TRIM_START)
 
-    # With the loop's gain code acting, vavg must sit at the lock's own first sample.
+    # With the loop's gain code acting, vavg must sit at the lock's own first sample. At ff the
+    # second sample wanders by about 10 mV from step to step here, so the nearest step is kept
+    # when none comes within the tolerance, and the locked cycles take up the rest.
+    tried = []
     for _ in range(SECANT_STEPS):
         shift = shift + (vmid - v2) / slope
         presets["v1"] = v1 + (vmid - v2)
         v1, v2 = holds(shift % T_OUT)
+        tried.append((abs(v2 - vmid), shift, v1, v2, presets["v1"]))
         if abs(v2 - vmid) <= LOCK_TOLERANCE_V:
             break
-    else:
+    distance, shift, v1, v2, presets["v1"] = min(tried)
+    if distance > PRESET_TOLERANCE_V:
         raise LoopError(f"the lock presets leave v2 {v2 - vmid:+.4f} V from vmid")
     return {**presets, "shift": shift % T_OUT, "v1": v1, "v2": v2, "slope": slope, "passes": len(record),
             "trim_step_ps": 1e12 * per_code / slope}

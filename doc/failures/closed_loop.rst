@@ -72,3 +72,81 @@ tt and 0.52 rad at ss). The short runs of the search stop after the first closes
 the next cycles still move, because the gain code, ``vavg`` and the follower's gate settle from
 their presets. The fixes are a base trim whose range covers the chain's error at tt and ff, table
 codes trimmed per corner, and a search that runs two locked cycles before it reads the holds.
+
+Lock state carried into the run
+-------------------------------
+
+The search's short runs stop after the first closes, so the error before the step kept what was
+still settling in the full run: the gain code, ``vavg`` and the follower's gate. The bench now runs
+locked cycles before the stepped run and hands their end state to it. Each run ends 12 ns after
+its last reference edge, while the reference is low and no close is due, and writes every node
+voltage with ngspice's ``wrnodev``. The next run starts from those voltages through ``.ic`` and
+takes up the reference where the last one stopped. Device-internal nodes and the nodes of the
+bench's own sources are left to the operating point, and the schedule logic starts from reset,
+which applies the tracking code.
+
+The locked cycles run in three parts, with the gain code held by resistors:
+
+- 3 cycles at the acquisition code from the search's presets. They also give the ring's frequency
+  in the loop (next section), and ``vint`` is moved to cancel it.
+- 2 cycles at the tracking code, with ``vint`` moved (together with the helper's integral
+  capacitor) and ``vavg`` and the averager's share capacitor moved to where the loop will hold the
+  first sample.
+- 2 more cycles at the tracking code, after ``vavg`` is moved once more from the loop's own first
+  sample.
+
+``vavg`` has to be preset because it moves over about 100 cycles. With ``vavg`` away from ``v1``
+the loop holds ``v1`` at ``v1* + gamma (v1 - vavg)``, where ``v1*`` is the sample it holds with
+``vavg`` on it, so ``v1*`` follows from the end of a run at a known code.
+
+Ring frequency alone and in the loop
+------------------------------------
+
+The ``vint`` preset came from a run of the ring alone, timed over ten periods from its third rising
+edge. The ring is released from a forced state and runs fast for about its first 10 ns, by up to
+9 MHz at ss. At ss the ring alone gave 1004.4 MHz at ``vint`` = 0.7425 V over its first periods and
+995.9 MHz from 15 ns on, and the fine path moves it by only −21.4 MHz/V of the hold node. In the
+loop this offset pulled the hold node to 0.39 V and ``vfine`` to 0.05 V, near the follower's
+cut-off, and the error still moved by 0.15 rad a cycle at the tracking code (``loop`` at ss,
+schematic, stopped after its locked cycles, commit 3ed8ea8). The earlier ss runs held the schedule
+at the acquisition code for the same reason.
+
+The ring alone is now timed over ten periods from 15 ns on, and the bench also measures the fine
+path's gain there. A second attempt took the offset from the drift over the first locked cycle
+(−4.23 MHz at ss, commit e85f2e9). That cycle still carries the ring's start, and the hold node
+ended at 0.63 V. The drift from the second to the third edge, less the fine path's share at the
+second sample, is now used.
+
+Table codes from the sample gain
+--------------------------------
+
+The codes 1 and 8 came from the first DAC. The DAC now steps about 0.04 of gamma a code for codes
+0 to 15 and about 0.016 for codes 16 to 31. The bench takes alpha at 1.0 GHz on its band and gamma
+per code from the corner's parameter table (``panhold/params``, written by ``make params`` from the
+block benches on the second-cut delay line), and picks the codes as trim does: acquisition nearest
+``z = 0`` and tracking nearest ``z = 0.62`` within 0.55 to 0.70. It compiles its own schedule with
+those codes in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - alpha
+     - Acquisition code, z
+     - Tracking code, z
+   * - tt
+     - 2
+     - 1.19
+     - 6, 0.006
+     - 26, 0.627
+   * - ss
+     - 0
+     - 0.87
+     - 1, 0.127
+     - 15, 0.584
+   * - ff
+     - 4
+     - 1.88
+     - 13, 0.038
+     - 19, 0.579

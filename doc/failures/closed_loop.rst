@@ -150,3 +150,94 @@ those codes in its run folder.
      - 1.88
      - 13, 0.038
      - 19, 0.579
+
+Attempts on the way
+-------------------
+
+Every run below is ``signoff sim signoff/panhold.toml loop --corner CORNER --out build/run_CORNER``
+on the schematic. The bench's commit is given because the method changed between them.
+
+- tt, commit e85f2e9, delay line before the base-trim change: ``vint`` moved by the drift over the
+  first locked cycle (−0.60 MHz) and ``vavg`` moved once, at the acquisition code. The error before
+  the step was 0.114 rad, because ``v1`` still moved by 25 mV a cycle at the end of the locked
+  cycles, and it decayed as 0.114, 0.047, 0.007 rad over the first three cycles. Lock 0.0077 rad,
+  settling from π/4 in 7 cycles, π/2 in 7, spur −56.5 dBc and power 9.39 mW. The bench took 52
+  minutes on one thread with the machine fully loaded (search and locked cycles 12, the stepped
+  run 40).
+- ss, commits 3ed8ea8 and e85f2e9: stopped after the locked cycles, as the previous section
+  describes.
+- ss, commits f852641 and 808a265: stopped after the locked cycles. With ``vint`` moved by the
+  loop's own offset (+1.51 MHz) the hold node settled near 0.77 V, but at the tracking code the
+  error still moved by 0.12 rad in the last cycle.
+- ff, commit 1ec37ff, after the base-trim change: the lock search failed. Its secant steps for the
+  hold node at vmid wandered between 0.924 and 0.951 V around 0.945 V, and the nearest ended 5.3 mV
+  away against a tolerance of 5 mV. The search now keeps its nearest step when it is within 20 mV,
+  because the locked cycles take up the rest.
+
+The code change of the schedule moves the lock point. In the tt run above the error after the π/4
+step went −0.81, −0.36, +0.105 and then +0.22 rad, and the last of these followed a cycle at code 6,
+where the table gives ``z = 0.006``. Codes 1 and 8 settled the same step in 3 cycles, and codes 6
+and 26 take 7, because the ramp through codes 12 and 19 brings the error back out before the
+tracking pole (0.63) takes it in.
+
+Runs on the base-trim change
+----------------------------
+
+These are the bench's runs on the delay line with the 3-unit base trim, all on the schematic, with
+``signoff sim signoff/panhold.toml loop --corner CORNER --out build/run_CORNER``. tt and ss ran the
+bench at commit 1ec37ff and ff at commit fff229e, which differs only in the lock search's fallback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, ``vint`` after the loop's offset, base trim code
+     - TT_PRESETS
+     - 0, 0.7464 V, 5
+     - FF_PRESETS
+   * - Ring offset in the loop with the hold node at vmid
+     - +0.92 MHz
+     - +1.57 MHz
+     - FF_OFFSET
+   * - Largest error before the step (prestep_lock)
+     - TT_PRESTEP
+     - 0.138 rad
+     - FF_PRESTEP
+   * - Largest error from its mean, last 10 cycles
+     - TT_LOCK
+     - 0.153 rad
+     - FF_LOCK
+   * - Cycles to settle from π/4
+     - TT_SETTLE
+     - 19
+     - FF_SETTLE
+   * - Cycles to settle from π/2 (stretch)
+     - TT_PI2
+     - not run
+     - not run
+   * - Reference spur
+     - TT_SPUR
+     - −51.3 dBc
+     - FF_SPUR
+   * - Power
+     - TT_POWER
+     - 9.06 mW
+     - FF_POWER
+   * - Bench time on one thread, machine fully loaded
+     - TT_TIME
+     - 35 min (search and locked cycles 11, stepped run 24)
+     - FF_TIME
+
+At ss the schedule never settles. It cycles through codes 1, 1, 5, 10 and 15 with a period of 5
+cycles, before and after the step. At code 15 the loop holds ``v1`` near 0.93 V while ``vavg`` sits
+at 0.80 V, so the second close moves by gamma (``v1 - vavg``), about 70 mV of sample at gamma =
+0.52, and the error reaches −0.13 to −0.15 rad, outside the schedule window. At code 1 ``v1`` and
+``v2`` sit together near 0.85 V and the error comes back. The ``vavg`` preset (0.801 V) was wrong.
+It came from the end of the first tracking cycles, where the loop was still moving after the
+``vint`` change (by +0.1 rad in the last cycle), and the estimate assumes a settled loop. The
+difference ``v1 - v2 - gamma (v1 - vavg)`` does not depend on the phase, so the next step is to
+take ``v1*`` from it and the hold node's lock value instead. Over about 100 cycles ``vavg`` would
+reach ``v1`` by itself and the cycle would stop, which the run is too short to show.

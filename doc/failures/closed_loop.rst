@@ -195,7 +195,7 @@ bench at commit 1ec37ff and ff at commit fff229e, which differs only in the lock
      - ss
      - ff
    * - Band, ``vint`` after the loop's offset, base trim code
-     - TT_PRESETS
+     - 2, 0.7976 V, 3
      - 0, 0.7464 V, 5
      - FF_PRESETS
    * - Ring offset in the loop with the hold node at vmid
@@ -203,31 +203,31 @@ bench at commit 1ec37ff and ff at commit fff229e, which differs only in the lock
      - +1.57 MHz
      - FF_OFFSET
    * - Largest error before the step (prestep_lock)
-     - TT_PRESTEP
+     - 0.139 rad
      - 0.138 rad
      - FF_PRESTEP
    * - Largest error from its mean, last 10 cycles
-     - TT_LOCK
+     - 0.0062 rad
      - 0.153 rad
      - FF_LOCK
    * - Cycles to settle from π/4
-     - TT_SETTLE
+     - 6
      - 19
      - FF_SETTLE
    * - Cycles to settle from π/2 (stretch)
-     - TT_PI2
+     - 5
      - not run
      - not run
    * - Reference spur
-     - TT_SPUR
+     - −56.1 dBc
      - −51.3 dBc
      - FF_SPUR
    * - Power
-     - TT_POWER
+     - 9.45 mW
      - 9.06 mW
      - FF_POWER
    * - Bench time on one thread, machine fully loaded
-     - TT_TIME
+     - 48 min (search and locked cycles 13, stepped run 35)
      - 35 min (search and locked cycles 11, stepped run 24)
      - FF_TIME
 
@@ -241,3 +241,25 @@ It came from the end of the first tracking cycles, where the loop was still movi
 difference ``v1 - v2 - gamma (v1 - vavg)`` does not depend on the phase, so the next step is to
 take ``v1*`` from it and the hold node's lock value instead. Over about 100 cycles ``vavg`` would
 reach ``v1`` by itself and the cycle would stop, which the run is too short to show.
+
+At tt the error before the step was 0.139 rad and fell as 0.139, 0.078, 0.038 and 0.022 rad over
+the four cycles, so the loop was still settling at the tracking pole when the run started. ``v1``
+rose from 0.88 to 0.98 V over those cycles while ``vavg`` stayed at its preset of 0.883 V. This is
+the same wrong ``vavg`` estimate as at ss, and the same next step applies. The π/4 step then
+settled in 6 cycles, with the ramp through codes 12 and 19 bringing the error back to +0.21 rad.
+
+Still open
+----------
+
+- prestep_lock is missed at tt (0.139 rad) and ss (0.138 rad), after the attempts above. The next
+  step is the ``vavg`` estimate from ``v1 - v2 - gamma (v1 - vavg)``, which does not depend on the
+  phase.
+- lock_corners and settle_pi4 are missed at ss (0.153 rad, 19 cycles), from the same cause through
+  the schedule's cycle.
+- The lock point moves with the gain code. A code ramp over 20 codes brings a settled error back out
+  by 0.2 rad at tt, so codes trimmed to the planned poles settle π/4 more slowly than codes 1 and 8.
+- The bench takes 35 to 48 minutes a corner on one thread on a fully loaded machine, against 30.
+  The locked cycles add about 7 cycles to the stepped run's 24 (30 at tt).
+- model_step_error_pct is not printed. The model's block measurements took 19 to 25 minutes a
+  corner in their last recorded runs, which does not fit beside the loop within 30 minutes, and
+  the step comparison was not run here.

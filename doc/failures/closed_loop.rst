@@ -197,23 +197,23 @@ bench at commit 1ec37ff and ff at commit fff229e, which differs only in the lock
    * - Band, ``vint`` after the loop's offset, base trim code
      - 2, 0.7976 V, 3
      - 0, 0.7464 V, 5
-     - FF_PRESETS
+     - see below
    * - Ring offset in the loop with the hold node at vmid
      - +0.92 MHz
      - +1.57 MHz
-     - FF_OFFSET
+     - see below
    * - Largest error before the step (prestep_lock)
      - 0.139 rad
      - 0.138 rad
-     - FF_PRESTEP
+     - see below
    * - Largest error from its mean, last 10 cycles
      - 0.0062 rad
      - 0.153 rad
-     - FF_LOCK
+     - see below
    * - Cycles to settle from π/4
      - 6
      - 19
-     - FF_SETTLE
+     - see below
    * - Cycles to settle from π/2 (stretch)
      - 5
      - not run
@@ -221,15 +221,15 @@ bench at commit 1ec37ff and ff at commit fff229e, which differs only in the lock
    * - Reference spur
      - −56.1 dBc
      - −51.3 dBc
-     - FF_SPUR
+     - see below
    * - Power
      - 9.45 mW
      - 9.06 mW
-     - FF_POWER
+     - see below
    * - Bench time on one thread, machine fully loaded
      - 48 min (search and locked cycles 13, stepped run 35)
      - 35 min (search and locked cycles 11, stepped run 24)
-     - FF_TIME
+     - see below
 
 At ss the schedule never settles. It cycles through codes 1, 1, 5, 10 and 15 with a period of 5
 cycles, before and after the step. At code 15 the loop holds ``v1`` near 0.93 V while ``vavg`` sits
@@ -263,3 +263,7 @@ Still open
 - model_step_error_pct is not printed. The model's block measurements took 19 to 25 minutes a
   corner in their last recorded runs, which does not fit beside the loop within 30 minutes, and
   the step comparison was not run here.
+- The ff run on the base-trim change (commit fff229e) found band 4, base trim code 1 with ``v1``
+  63 mV above ``v2``, a ring offset in the loop of +0.65 MHz and ``vint`` = 0.6301 V. Its stepped
+  run started 27 minutes after the bench and had not finished 25 minutes later, when these notes
+  were written, so it has no figures here.

@@ -13,14 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from panhold import measure  # noqa: E402
+from panhold import measure, model  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 20
 F_OUT = N_DIV * F_REF
 T_OUT = 1 / F_OUT
-CYCLES_BEFORE = 5
+CYCLES_BEFORE = 4
 CYCLES_AFTER = 20
 PI2_CYCLES = 6
 STEP_PI4 = T_OUT / 8
@@ -32,10 +32,7 @@ RECORD_MARGIN = 0.5e-9
 REF_SOURCE_OHM = 50
 
 # PRESETS
-# The delay code and the schedule's table codes are what the register block holds after trim at tt.
 DELAY_CODE = 8
-ACQUISITION_CODE = 1
-TRACKING_CODE = 8
 VINT_BOTTOM = 0.5
 VINT_TOP = 1.3
 BANDS = 16
@@ -49,10 +46,24 @@ READ_AFTER = 5e-9
 SCAN_POINTS = 4
 SECANT_STEPS = 6
 LOCK_TOLERANCE_V = 5e-3  # 1.5 ps at 3.5 V/ns, about the repeatability of a close at 20 ps steps
+PRESET_TOLERANCE_V = 20e-3
 GUESS_SPAN = 60e-12
 TRIM_CODES = range(8)
 TRIM_START = 4
 TRIM_PROBE = 0
+
+# SCHEDULE CODES
+TRACKING_POLE = 0.62
+TRACKING_RANGE = (0.55, 0.70)
+
+# LOCKED CYCLES BEFORE THE RUN
+# Each run after the first starts from the node voltages that the run before it left, so the last
+# one hands the main run a loop that has already settled. A run ends this long after its last
+# reference edge, while the reference is low and no close is due.
+SETTLE_ACQUISITION = 3
+SETTLE_TRACKING = 2
+SPLIT = 12e-9
+FRESH_STATE = ("rstsrc", "rst_n", "refsrc", "ref", "vdd")
 
 
 class LoopError(RuntimeError):
@@ -96,13 +107,14 @@ def reference_edges(first, cycles, steps):
     return edges
 
 
-def reference_pwl(vdd, edges):
+def reference_pwl(vdd, edges, start_high=True):
     """The reference through its edges at 10-90 of REF_EDGE_S, each high for half a period.
 
-    The reference starts high and falls once before the first edge, because the delay line sets
-    its windows up while the reference is low and its first cycle from power-up closes late.
+    From power-up the reference starts high and falls once before the first edge, because the
+    delay line sets its windows up while the reference is low and its first cycle closes late. A
+    run that carries on from an earlier one starts low.
     """
-    points = [(0.0, vdd), (REF_START_FALL, vdd), (REF_START_FALL + REF_EDGE_S, 0.0)]
+    points = [(0.0, vdd), (REF_START_FALL, vdd), (REF_START_FALL + REF_EDGE_S, 0.0)] if start_high else [(0.0, 0.0)]
     for edge in edges:
         start = edge - REF_EDGE_S / 2
         points += [(start, 0.0), (start + REF_EDGE_S, vdd),
@@ -110,11 +122,11 @@ def reference_pwl(vdd, edges):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def build_logic(folder):
-    """Compiles the schedule for d_cosim into the run folder, with this bench's table codes."""
+def build_logic(folder, acquisition, tracking):
+    """Compiles the schedule for d_cosim into the run folder, with this corner's table codes."""
     sources = [str(ROOT / "rtl" / name) for name in ("schedule_cosim.sv", "schedule.sv")]
-    done = subprocess.run(["iverilog", "-g2012", f"-DACQUISITION_CODE={ACQUISITION_CODE}",
-                           f"-DTRACKING_CODE={TRACKING_CODE}", "-s", "schedule_cosim",
+    done = subprocess.run(["iverilog", "-g2012", f"-DACQUISITION_CODE={acquisition}",
+                           f"-DTRACKING_CODE={tracking}", "-s", "schedule_cosim",
                            "-o", str(folder / "schedule_cosim.vvp"), *sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -139,14 +151,57 @@ def read_figures(text, names):
     return found
 
 
+# SCHEDULE CODES
+def pick_codes(alpha, gammas):
+    """Acquisition and tracking codes from alpha and gamma per code, as trim sets them.
+
+    Acquisition takes the code whose pole z = 1 - alpha (1 - gamma) lies nearest 0, and tracking the
+    code above it nearest TRACKING_POLE within TRACKING_RANGE. Returns both codes and every pole.
+    """
+    poles = {code: 1 - alpha * (1 - gamma) for code, gamma in gammas.items()}
+    if not poles or not all(math.isfinite(pole) for pole in poles.values()):
+        raise LoopError(f"no finite pole from alpha {alpha} and the gamma per code")
+    acquisition = min(poles, key=lambda code: (abs(poles[code]), code))
+    low, high = TRACKING_RANGE
+    candidates = [code for code in poles if low <= poles[code] <= high and code > acquisition]
+    if not candidates:
+        raise LoopError(f"no code above {acquisition} puts the pole within {low} to {high} at alpha {alpha:.3f}")
+    tracking = min(candidates, key=lambda code: (abs(poles[code] - TRACKING_POLE), code))
+    return acquisition, tracking, poles
+
+
+def table_codes(params, band):
+    """Codes of the band from the corner's parameter table (panhold/params, which make params writes
+    from the block benches): alpha at 1.0 GHz on the band and gamma from the sample gain per code."""
+    try:
+        alpha = model.alpha(params, band, F_OUT)
+        gammas = {code: model.gamma(params, code) for code in range(model.CODES)
+                  if params["sample_gain_v_rad"][code] is not None}
+    except (KeyError, IndexError, TypeError, model.ModelError) as error:
+        raise LoopError(f"no sample gain per code for band {band}: {error}") from None
+    acquisition, tracking, poles = pick_codes(alpha, gammas)
+    return acquisition, tracking, alpha, poles
+
+
 # RING PRESETS
-def ring_deck(env, band, vint):
+# The ring runs up to 9 MHz fast over its first 10 ns from the forced start, so its frequency is
+# taken over 10 periods from 15 ns on.
+RING_SETTLE = 15e-9
+RING_PERIODS = 10
+FINE_PROBE = 0.1
+
+
+def ring_deck(env, band, vint, hold=None):
+    """Ring with the hold buffer's input on the bias's vmid, or driven to `hold` volts."""
+    follower = "Xhb vmid 0 vfine nbias vdd 0 hold_buffer"
+    if hold is not None:
+        follower = f"Vhold vhold 0 {hold:.4f}\nXhb vhold 0 vfine nbias vdd 0 hold_buffer"
     return f"""* ring at its loop loads, fine path at mid-scale
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 Vdd vdd 0 {{vdd}}
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
-Xhb vmid 0 vfine nbias vdd 0 hold_buffer
+{follower}
 Vint vint 0 {vint}
 Xvco vint vfine {' '.join(bits(band, 4))} p1 p2 p3 vdd 0 ring_vco
 Xs1 p1 0 hold1 vdd 0 sampler
@@ -155,18 +210,18 @@ Xob p2 clk_out clk_div vdd 0 out_buffer
 Cload clk_out 0 200f
 .ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
 .options method=trap
-.tran 20p 60n 0 20p
-.meas tran t_first when v(p1)={{vdd/2}} rise=3
-.meas tran t_last when v(p1)={{vdd/2}} rise=13
+.tran 20p 80n 0 20p
+.meas tran t_first when v(p1)={{vdd/2}} rise=1 td={RING_SETTLE:g}
+.meas tran t_last when v(p1)={{vdd/2}} rise={RING_PERIODS + 1} td={RING_SETTLE:g}
 .end
 """
 
 
-def ring_frequency(env, folder, band, vint):
-    deck = folder / f"ring_b{band}_{vint:.3f}.sp"
-    deck.write_text(ring_deck(env, band, vint))
+def ring_frequency(env, folder, band, vint, hold=None):
+    deck = folder / f"ring_b{band}_{vint:.4f}{'' if hold is None else f'_h{hold:.3f}'}.sp"
+    deck.write_text(ring_deck(env, band, vint, hold))
     found = read_figures(ngspice(deck, folder, 5), ("t_first", "t_last"))
-    return 10 / (found["t_last"] - found["t_first"])
+    return RING_PERIODS / (found["t_last"] - found["t_first"])
 
 
 def search_band(frequency_at_bottom):
@@ -186,7 +241,8 @@ def search_band(frequency_at_bottom):
 
 
 def preset_vint(env, folder, band):
-    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps."""
+    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps, and the
+    ring's gain in Hz/V there."""
     points = [(0.8, ring_frequency(env, folder, band, 0.8)), (1.0, ring_frequency(env, folder, band, 1.0))]
     for _ in range(4):
         (v0, f0), (v1, f1) = points[-2:]
@@ -199,29 +255,39 @@ def preset_vint(env, folder, band):
     vint, frequency = points[-1]
     if abs(frequency - F_OUT) > 2e6:
         raise LoopError(f"no vint puts band {band} within 2 MHz of 1 GHz (best {frequency / 1e9:.4f} GHz)")
-    return vint
+    (v0, f0), (v1, f1) = points[-2:]
+    return vint, (f1 - f0) / (v1 - v0)
 
 
 # CLOSED LOOP
-def loop_deck(env, presets, edges, stop, closed):
-    """The whole loop. With closed false the gain code is held at the tracking code, which the
-    schedule applies from reset, and only the holds are read."""
-    vdd = float(env["SIGNOFF_VDD"])
-    band_bits = " ".join(bits(presets["band"], 4))
-    if closed:
-        codes = "Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic"
-        control = f"""save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
-run
-wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)"""
-    else:
-        codes = "\n".join(f"Rg{bit} g{bit} {level} 1k" for bit, level in enumerate(bits(TRACKING_CODE, 5)))
-        control = """save v(hold1) v(hold2) v(p1)
-run
-let hold1_end = v(hold1)[length(v(hold1)) - 1]
+HOLDS = "v(hold1) v(hold2) v(p1)"
+HOLD_READ = """let hold1_end = v(hold1)[length(v(hold1)) - 1]
 let hold2_end = v(hold2)[length(v(hold2)) - 1]
 echo "hold1_end = $&hold1_end"
 echo "hold2_end = $&hold2_end"
 """
+SETTLE_NAMES = ["v(ref)", "v(p1)", "v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)"]
+
+
+def initial_conditions(presets, state=None):
+    """.ic lines: the presets from power-up, or every node that an earlier run left."""
+    if state is None:
+        return f""".ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.5f}
++ v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}"""
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
+
+
+def loop_deck(env, presets, edges, stop, code=None, state=None, control=None):
+    """The whole loop. With a code the gain code is held there by resistors in place of the schedule
+    logic, and with a state the run carries on from the node voltages that an earlier run left."""
+    vdd = float(env["SIGNOFF_VDD"])
+    band_bits = " ".join(bits(presets["band"], 4))
+    if code is None:
+        codes = "Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic"
+    else:
+        codes = "\n".join(f"Rg{bit} g{bit} {level} 1k" for bit, level in enumerate(bits(code, 5)))
+    if control is None:
+        control = f"save {HOLDS}\nrun\n{HOLD_READ}"
     return f"""* panhold closed loop
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -230,7 +296,7 @@ echo "hold2_end = $&hold2_end"
 
 * SUPPLY AND PORTS
 Vdd vdd 0 {{vdd}}
-Vref refsrc 0 PWL({reference_pwl(vdd, edges)})
+Vref refsrc 0 PWL({reference_pwl(vdd, edges, start_high=state is None)})
 Rref refsrc ref {REF_SOURCE_OHM}
 Vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 Rrst rstsrc rst_n 1k
@@ -253,9 +319,8 @@ Xhigh v1b vavgb vwp vwn strobe high vdd 0 strongarm
 Xlow vavgb v1b vwp vwn strobe low vdd 0 strongarm
 {codes}
 
-* The ring is released from a forced state so that every run starts it on the same cycle.
-.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.4f}
-+ v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}
+* From power-up the ring is released from a forced state so that every run starts it on the same cycle.
+{initial_conditions(presets, state)}
 .options method=trap klu
 .tran 20p {stop:.4e} 0 20p
 .control
@@ -266,9 +331,99 @@ set numdgt=15
 """
 
 
+def read_state(path):
+    """Node voltages that ngspice's wrnodev left, without the sources' own nodes and device internals."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"no node voltages in {path}: {error.strerror or error}") from None
+    state = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.replace("=", " = ").split()
+        if len(words) != 4 or words[0] != ".ic" or words[2] != "=" or not words[1].startswith("v(") \
+                or not words[1].endswith(")"):
+            raise LoopError(f"unreadable node voltage in {path}: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise LoopError(f"unreadable node voltage in {path}: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise LoopError(f"node voltage is not a number in {path}: {line.strip()}")
+        node = words[1][2:-1]
+        if "#" not in node and node not in FRESH_STATE:
+            state[node] = value
+    for node in ("p1", "hold1", "hold2", "vavg", "vint"):
+        if node not in state:
+            raise LoopError(f"the node voltages in {path} lack {node}")
+    return state
+
+
+def settle(env, folder, presets, first_edge, cycles, code, state, name):
+    """Runs the loop for `cycles` reference cycles with the gain code held, from the presets or
+    from an earlier run's state. Returns the node voltages at its end, the holds and the phase error
+    at each reference edge."""
+    vdd = float(env["SIGNOFF_VDD"])
+    edges = [first_edge + cycle * T_REF for cycle in range(cycles)]
+    control = f"""save {' '.join(SETTLE_NAMES)}
+run
+wrdata {name}.dat {' '.join(SETTLE_NAMES)}
+wrnodev {name}.ic"""
+    deck = folder / f"{name}.sp"
+    deck.write_text(loop_deck(env, presets, edges, edges[-1] + SPLIT, code=code, state=state, control=control))
+    ngspice(deck, folder, 10 * cycles)
+    data = measure.read_wrdata(folder / f"{name}.dat", SETTLE_NAMES)
+    ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    ring_times = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
+    if len(ref_times) != cycles:
+        raise LoopError(f"{name}: {len(ref_times)} reference edges where {cycles} were driven")
+    rows = []
+    for edge in ref_times:
+        # Holds are read just before the reference falls, after both closes and before the next reset.
+        read = edge + T_REF / 2 - 1e-9
+        rows.append({name: float(np.interp(read, data["time"], data[name]))
+                     for name in ("v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)")})
+    return read_state(folder / f"{name}.ic"), rows, measure.nearest_edge_errors(ref_times, ring_times, F_OUT)
+
+
+def frequency_offset(first, second):
+    """Ring frequency less 1.0 GHz from the phase errors at two reference edges in a row."""
+    return -(second - first) * F_REF / (2 * math.pi)
+
+
+def loop_offset(first, second, hold_offset, fine_gain):
+    """Ring frequency less 1.0 GHz that the loop would see with the hold node at vmid, from the
+    phase errors at two edges in a row and the hold node's offset from vmid between them."""
+    return frequency_offset(first, second) - fine_gain * hold_offset
+
+
+def with_vavg(state, vavg):
+    """State with vavg and the averager's share capacitor moved to `vavg`, and vavg's followers left
+    to the operating point."""
+    moved = {node: value for node, value in state.items() if node not in ("xdl.vavgg", "vavgb", "xdl.fs2", "xdl.fs4")}
+    moved["vavg"] = vavg
+    moved["xdl.cs"] = vavg
+    return moved
+
+
+def with_vint(state, vint):
+    """State with vint and the helper's integral capacitor moved to `vint`."""
+    return {**state, "vint": vint, "xpfd.vz": vint}
+
+
+def lock_vavg(v1_end, vavg, gamma):
+    """First sample at lock with vavg on it, from a run that ended with vavg elsewhere.
+
+    The second close moves by gamma (v1 - vavg) in sample terms, and the loop holds v2 at its lock
+    value, so v1 sits gamma (v1 - vavg) away from where it would with vavg on it.
+    """
+    return v1_end - gamma * (v1_end - vavg)
+
+
 def hold_values(env, folder, presets, first_edge, name):
     deck = folder / f"{name}.sp"
-    deck.write_text(loop_deck(env, presets, [first_edge], first_edge + READ_AFTER, closed=False))
+    deck.write_text(loop_deck(env, presets, [first_edge], first_edge + READ_AFTER, code=presets["tracking_code"]))
     found = read_figures(ngspice(deck, folder, 10), ("hold1_end", "hold2_end"))
     return found["hold1_end"], found["hold2_end"]
 
@@ -330,7 +485,7 @@ def best_trim(offset, trim, per_code, codes=TRIM_CODES):
     return min(codes, key=lambda code: abs(offset - per_code * (code - trim)))
 
 
-def find_lock(env, folder, vdd, band, vint):
+def find_lock(env, folder, vdd, band, vint, tracking):
     """Reference shift, base trim and hold presets of the locked loop at this corner.
 
     At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
@@ -341,7 +496,7 @@ def find_lock(env, folder, vdd, band, vint):
     follows from the remaining offset.
     """
     vmid = vdd / 2
-    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START}
+    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START, "tracking_code": tracking}
     count = iter(range(100))
     record = []
 
@@ -358,19 +513,27 @@ def find_lock(env, folder, vdd, band, vint):
     presets["trim"] = trim
     v2 = v2 + per_code * (trim - TRIM_START)
 
-    # With the loop's gain code acting, vavg must sit at the lock's own first sample.
+    # With the loop's gain code acting, vavg must sit at the lock's own first sample. At ff the
+    # second sample wanders by about 10 mV from step to step here, so the nearest step is kept
+    # when none comes within the tolerance, and the locked cycles take up the rest.
+    tried = []
     for _ in range(SECANT_STEPS):
         shift = shift + (vmid - v2) / slope
         presets["v1"] = v1 + (vmid - v2)
         v1, v2 = holds(shift % T_OUT)
+        tried.append((abs(v2 - vmid), shift, v1, v2, presets["v1"]))
         if abs(v2 - vmid) <= LOCK_TOLERANCE_V:
             break
-    else:
+    distance, shift, v1, v2, presets["v1"] = min(tried)
+    if distance > PRESET_TOLERANCE_V:
         raise LoopError(f"the lock presets leave v2 {v2 - vmid:+.4f} V from vmid")
     return {**presets, "shift": shift % T_OUT, "v1": v1, "v2": v2, "slope": slope, "passes": len(record),
             "trim_step_ps": 1e12 * per_code / slope}
 
 
+LOOP_CONTROL = """save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
+run
+wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)"""
 NAMES = ["v(ref)", "v(p1)", "i(vdd)", "v(hold1)", "v(hold2)", "v(vavg)", "v(vfine)", "v(vint)", "v(clk_out)",
          "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(g4)"]
 
@@ -460,10 +623,21 @@ def main():
     corner = env["SIGNOFF_CORNER"]
 
     band = search_band(lambda trial: ring_frequency(env, folder, trial, VINT_BOTTOM))
-    vint = preset_vint(env, folder, band)
-    lock = find_lock(env, folder, vdd, band, vint)
+    vint, ring_gain = preset_vint(env, folder, band)
+    try:
+        params = model.load(corner)
+    except model.ModelError as error:
+        raise LoopError(str(error)) from None
+    acquisition, tracking, alpha, poles = table_codes(params, band)
     print(f"band_preset = {band}")
     print(f"vint_preset = {vint:.4f}")
+    print(f"alpha_table = {alpha:.4f}")
+    print(f"acquisition_code = {acquisition}")
+    print(f"acquisition_pole = {poles[acquisition]:.4f}")
+    print(f"tracking_code = {tracking}")
+    print(f"tracking_pole = {poles[tracking]:.4f}")
+
+    lock = find_lock(env, folder, vdd, band, vint, tracking)
     print(f"v1_preset = {lock['v1']:.4f}")
     print(f"base_trim_code = {lock['trim']}")
     print(f"base_trim_step_ps = {lock['trim_step_ps']:.2f}")
@@ -471,14 +645,46 @@ def main():
     print(f"base_delay_error_ps = {1e12 * (lock['v1'] - lock['v2']) / lock['slope']:.2f}")
     print(f"lock_search_runs = {lock['passes']}")
 
+    # LOCKED CYCLES
+    # The acquisition code pulls the loop in from the search's presets. The ring runs a little
+    # faster or slower in the loop than alone, so the drift from the second to the third edge, less
+    # the fine path's share at the second sample, gives the offset that vint must cancel for the hold
+    # node to sit at vmid. The first cycle still carries the ring's start. vavg moves only over
+    # about 100 cycles, so it is moved onto the first sample that the loop will hold with vavg on it,
+    # once with vint and once more after two cycles at the tracking code. The second close at
+    # v1 = vavg moves with the gain code, so the last cycles run at the tracking code.
+    fine_gain = (ring_frequency(env, folder, band, vint, vdd / 2 + FINE_PROBE / 2)
+                 - ring_frequency(env, folder, band, vint, vdd / 2 - FINE_PROBE / 2)) / FINE_PROBE
+    state, rows, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
+                                 None, "settle_acquisition")
+    offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
+    lock["vint"] -= offset / ring_gain
+    last = rows[-1]
+    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, acquisition)) + vdd / 2 - last["v(hold2)"]
+    state = with_vint(with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"]), lock["vint"])
+    print(f"fine_gain_mhz_v = {fine_gain / 1e6:.3f}")
+    print(f"loop_frequency_offset_mhz = {offset / 1e6:.4f}")
+    print(f"vint_loop = {lock['vint']:.5f}")
+
+    for name in ("settle_vint", "settle_tracking"):
+        state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, name)
+        last = rows[-1]
+        v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, tracking))
+        if name == "settle_vint":
+            state = with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"])
+    for index, row in enumerate(rows):
+        print(f"settle_v1_{index} = {row['v(hold1)']:.4f}")
+        print(f"settle_v2_{index} = {row['v(hold2)']:.4f}")
+    print(f"vavg_preset = {state['vavg']:.4f}")
+
     cycles_locked = PI2_CYCLES if corner == "tt" else 0
     steps = {CYCLES_BEFORE: STEP_PI4}
     if cycles_locked:
         steps[CYCLES_BEFORE + CYCLES_AFTER] = STEP_PI2
-    edges = reference_edges(FIRST_EDGE + lock["shift"], CYCLES_BEFORE + CYCLES_AFTER + cycles_locked, steps)
-    build_logic(folder)
+    edges = reference_edges(T_REF - SPLIT, CYCLES_BEFORE + CYCLES_AFTER + cycles_locked, steps)
+    build_logic(folder, acquisition, tracking)
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF + RECORD_MARGIN, closed=True))
+    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF + RECORD_MARGIN, state=state, control=LOOP_CONTROL))
     ngspice(deck, folder, 50)
     data = measure.read_wrdata(folder / "loop.dat", NAMES)
     figures, errors, codes = analyse(data, vdd, folder, cycles_locked)

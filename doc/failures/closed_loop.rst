@@ -72,3 +72,198 @@ tt and 0.52 rad at ss). The short runs of the search stop after the first closes
 the next cycles still move, because the gain code, ``vavg`` and the follower's gate settle from
 their presets. The fixes are a base trim whose range covers the chain's error at tt and ff, table
 codes trimmed per corner, and a search that runs two locked cycles before it reads the holds.
+
+Lock state carried into the run
+-------------------------------
+
+The search's short runs stop after the first closes, so the error before the step kept what was
+still settling in the full run: the gain code, ``vavg`` and the follower's gate. The bench now runs
+locked cycles before the stepped run and hands their end state to it. Each run ends 12 ns after
+its last reference edge, while the reference is low and no close is due, and writes every node
+voltage with ngspice's ``wrnodev``. The next run starts from those voltages through ``.ic`` and
+takes up the reference where the last one stopped. Device-internal nodes and the nodes of the
+bench's own sources are left to the operating point, and the schedule logic starts from reset,
+which applies the tracking code.
+
+The locked cycles run in three parts, with the gain code held by resistors:
+
+- 3 cycles at the acquisition code from the search's presets. They also give the ring's frequency
+  in the loop (next section), and ``vint`` is moved to cancel it.
+- 2 cycles at the tracking code, with ``vint`` moved (together with the helper's integral
+  capacitor) and ``vavg`` and the averager's share capacitor moved to where the loop will hold the
+  first sample.
+- 2 more cycles at the tracking code, after ``vavg`` is moved once more from the loop's own first
+  sample.
+
+``vavg`` has to be preset because it moves over about 100 cycles. With ``vavg`` away from ``v1``
+the loop holds ``v1`` at ``v1* + gamma (v1 - vavg)``, where ``v1*`` is the sample it holds with
+``vavg`` on it, so ``v1*`` follows from the end of a run at a known code.
+
+Ring frequency alone and in the loop
+------------------------------------
+
+The ``vint`` preset came from a run of the ring alone, timed over ten periods from its third rising
+edge. The ring is released from a forced state and runs fast for about its first 10 ns, by up to
+9 MHz at ss. At ss the ring alone gave 1004.4 MHz at ``vint`` = 0.7425 V over its first periods and
+995.9 MHz from 15 ns on, and the fine path moves it by only −21.4 MHz/V of the hold node. In the
+loop this offset pulled the hold node to 0.39 V and ``vfine`` to 0.05 V, near the follower's
+cut-off, and the error still moved by 0.15 rad a cycle at the tracking code (``loop`` at ss,
+schematic, stopped after its locked cycles, commit 3ed8ea8). The earlier ss runs held the schedule
+at the acquisition code for the same reason.
+
+The ring alone is now timed over ten periods from 15 ns on, and the bench also measures the fine
+path's gain there. A second attempt took the offset from the drift over the first locked cycle
+(−4.23 MHz at ss, commit e85f2e9). That cycle still carries the ring's start, and the hold node
+ended at 0.63 V. The drift from the second to the third edge, less the fine path's share at the
+second sample, is now used.
+
+Table codes from the sample gain
+--------------------------------
+
+The codes 1 and 8 came from the first DAC. The DAC now steps about 0.04 of gamma a code for codes
+0 to 15 and about 0.016 for codes 16 to 31. The bench takes alpha at 1.0 GHz on its band and gamma
+per code from the corner's parameter table (``panhold/params``, written by ``make params`` from the
+block benches on the second-cut delay line), and picks the codes as trim does: acquisition nearest
+``z = 0`` and tracking nearest ``z = 0.62`` within 0.55 to 0.70. It compiles its own schedule with
+those codes in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - alpha
+     - Acquisition code, z
+     - Tracking code, z
+   * - tt
+     - 2
+     - 1.19
+     - 6, 0.006
+     - 26, 0.627
+   * - ss
+     - 0
+     - 0.87
+     - 1, 0.127
+     - 15, 0.584
+   * - ff
+     - 4
+     - 1.88
+     - 13, 0.038
+     - 19, 0.579
+
+Attempts on the way
+-------------------
+
+Every run below is ``signoff sim signoff/panhold.toml loop --corner CORNER --out build/run_CORNER``
+on the schematic. The bench's commit is given because the method changed between them.
+
+- tt, commit e85f2e9, delay line before the base-trim change: ``vint`` moved by the drift over the
+  first locked cycle (−0.60 MHz) and ``vavg`` moved once, at the acquisition code. The error before
+  the step was 0.114 rad, because ``v1`` still moved by 25 mV a cycle at the end of the locked
+  cycles, and it decayed as 0.114, 0.047, 0.007 rad over the first three cycles. Lock 0.0077 rad,
+  settling from π/4 in 7 cycles, π/2 in 7, spur −56.5 dBc and power 9.39 mW. The bench took 52
+  minutes on one thread with the machine fully loaded (search and locked cycles 12, the stepped
+  run 40).
+- ss, commits 3ed8ea8 and e85f2e9: stopped after the locked cycles, as the previous section
+  describes.
+- ss, commits f852641 and 808a265: stopped after the locked cycles. With ``vint`` moved by the
+  loop's own offset (+1.51 MHz) the hold node settled near 0.77 V, but at the tracking code the
+  error still moved by 0.12 rad in the last cycle.
+- ff, commit 1ec37ff, after the base-trim change: the lock search failed. Its secant steps for the
+  hold node at vmid wandered between 0.924 and 0.951 V around 0.945 V, and the nearest ended 5.3 mV
+  away against a tolerance of 5 mV. The search now keeps its nearest step when it is within 20 mV,
+  because the locked cycles take up the rest.
+
+The code change of the schedule moves the lock point. In the tt run above the error after the π/4
+step went −0.81, −0.36, +0.105 and then +0.22 rad, and the last of these followed a cycle at code 6,
+where the table gives ``z = 0.006``. Codes 1 and 8 settled the same step in 3 cycles, and codes 6
+and 26 take 7, because the ramp through codes 12 and 19 brings the error back out before the
+tracking pole (0.63) takes it in.
+
+Runs on the base-trim change
+----------------------------
+
+These are the bench's runs on the delay line with the 3-unit base trim, all on the schematic, with
+``signoff sim signoff/panhold.toml loop --corner CORNER --out build/run_CORNER``. tt and ss ran the
+bench at commit 1ec37ff and ff at commit fff229e, which differs only in the lock search's fallback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, ``vint`` after the loop's offset, base trim code
+     - 2, 0.7976 V, 3
+     - 0, 0.7464 V, 5
+     - see below
+   * - Ring offset in the loop with the hold node at vmid
+     - +0.92 MHz
+     - +1.57 MHz
+     - see below
+   * - Largest error before the step (prestep_lock)
+     - 0.139 rad
+     - 0.138 rad
+     - see below
+   * - Largest error from its mean, last 10 cycles
+     - 0.0062 rad
+     - 0.153 rad
+     - see below
+   * - Cycles to settle from π/4
+     - 6
+     - 19
+     - see below
+   * - Cycles to settle from π/2 (stretch)
+     - 5
+     - not run
+     - not run
+   * - Reference spur
+     - −56.1 dBc
+     - −51.3 dBc
+     - see below
+   * - Power
+     - 9.45 mW
+     - 9.06 mW
+     - see below
+   * - Bench time on one thread, machine fully loaded
+     - 48 min (search and locked cycles 13, stepped run 35)
+     - 35 min (search and locked cycles 11, stepped run 24)
+     - see below
+
+At ss the schedule never settles. It cycles through codes 1, 1, 5, 10 and 15 with a period of 5
+cycles, before and after the step. At code 15 the loop holds ``v1`` near 0.93 V while ``vavg`` sits
+at 0.80 V, so the second close moves by gamma (``v1 - vavg``), about 70 mV of sample at gamma =
+0.52, and the error reaches −0.13 to −0.15 rad, outside the schedule window. At code 1 ``v1`` and
+``v2`` sit together near 0.85 V and the error comes back. The ``vavg`` preset (0.801 V) was wrong.
+It came from the end of the first tracking cycles, where the loop was still moving after the
+``vint`` change (by +0.1 rad in the last cycle), and the estimate assumes a settled loop. The
+difference ``v1 - v2 - gamma (v1 - vavg)`` does not depend on the phase, so the next step is to
+take ``v1*`` from it and the hold node's lock value instead. Over about 100 cycles ``vavg`` would
+reach ``v1`` by itself and the cycle would stop, which the run is too short to show.
+
+At tt the error before the step was 0.139 rad and fell as 0.139, 0.078, 0.038 and 0.022 rad over
+the four cycles, so the loop was still settling at the tracking pole when the run started. ``v1``
+rose from 0.88 to 0.98 V over those cycles while ``vavg`` stayed at its preset of 0.883 V. This is
+the same wrong ``vavg`` estimate as at ss, and the same next step applies. The π/4 step then
+settled in 6 cycles, with the ramp through codes 12 and 19 bringing the error back to +0.21 rad.
+
+Still open
+----------
+
+- prestep_lock is missed at tt (0.139 rad) and ss (0.138 rad), after the attempts above. The next
+  step is the ``vavg`` estimate from ``v1 - v2 - gamma (v1 - vavg)``, which does not depend on the
+  phase.
+- lock_corners and settle_pi4 are missed at ss (0.153 rad, 19 cycles), from the same cause through
+  the schedule's cycle.
+- The lock point moves with the gain code. A code ramp over 20 codes brings a settled error back out
+  by 0.2 rad at tt, so codes trimmed to the planned poles settle π/4 more slowly than codes 1 and 8.
+- The bench takes 35 to 48 minutes a corner on one thread on a fully loaded machine, against 30.
+  The locked cycles add about 7 cycles to the stepped run's 24 (30 at tt).
+- model_step_error_pct is not printed. The model's block measurements took 19 to 25 minutes a
+  corner in their last recorded runs, which does not fit beside the loop within 30 minutes, and
+  the step comparison was not run here.
+- The ff run on the base-trim change (commit fff229e) found band 4, base trim code 1 with ``v1``
+  63 mV above ``v2``, a ring offset in the loop of +0.65 MHz and ``vint`` = 0.6301 V. Its stepped
+  run started 27 minutes after the bench and had not finished 25 minutes later, when these notes
+  were written, so it has no figures here.

@@ -81,7 +81,7 @@ loop: setup rtl
 	rm -f $(LOOP_RUN)/lock_transient.png
 	-$(RUN) signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
-	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient.png
+	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient_tt.png
 
 # MODEL PARAMETER TABLES
 # The model bench measures the blocks at each corner and leaves its table in its run folder. With

@@ -55,7 +55,7 @@ The loop figures come from the sign-off run of this release on the schematic. Th
 with the schedule at the acquisition code throughout, and the ff loop holds a limit cycle, as
 `signoff/pending` and doc/failures/closed_loop.rst explain.
 
-![Lock transient at tt](doc/plots/lock_transient.png)
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The rows of the project's own (block budgets, sampling-path law, base delay, averager) are in
 signoff/panhold.toml, and doc/datasheet.md gives their figures. `signoff/pending` lists every row not
@@ -68,7 +68,7 @@ its Icarus bridge (`ivlng`), Icarus Verilog 13, GNU make, Python 3 with venv, an
 `$PDK_ROOT`. The make targets install the Python packages (numpy, scipy, matplotlib, pytest, cocotb)
 into `build/venv`.
 
-Run the closed loop at the typical corner, which writes `doc/plots/lock_transient.png`:
+Run the closed loop at the typical corner, which writes `doc/plots/lock_transient_tt.png`:
 
     make loop
 

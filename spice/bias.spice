@@ -8,9 +8,12 @@ XMP1 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet, 10 uA reference for every pbias mirror
 
 * START-UP
-XMS1 st VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
-XMS2 st nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit nfet, holds st low once biased
-XMS3 pbias st nbias VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks current into both diodes while st is high
+* st follows a copy of the unit current, so it sits near VDD once biased and at VSS while the
+* multiplier is off. The kick device then sees no gate drive at all in the biased state.
+XMS1 st pbias VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet, copies the unit current onto st
+XMS2A st VDD sd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, upper half of a 32 um stack
+XMS2B sd VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half, keeps the pull-down under the unit current at ff, -40 C
+XMS3 nbias st VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks current into nbias while st is low
 
 * BIAS DECOUPLING
 XCN nbias VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF, holds nbias against mirror switching
@@ -30,6 +33,7 @@ CW1 nbias VSS 5f
 CW2 pbias VSS 5f
 CW3 ns VSS 2f
 CW4 st VSS 2f
+CW8 sd VSS 1f
 CW5 vmid VSS 5f
 CW6 vwp VSS 3f
 CW7 vwn VSS 3f

@@ -17,5 +17,9 @@ print st_v nbias_v pbias_v ns_v' "$run/run.sp" > "$work/run.sp"
 grep -q "^meas tran st_v " "$work/run.sp" || { echo "bias_nodes: no print line to follow in $run/run.sp"; exit 1; }
 
 cd "$work"
-ngspice -b run.sp > run.log 2>&1 || { echo "bias_nodes: ngspice failed, see $work/run.log"; exit 1; }
+# A bias that never starts makes the bench quit with an error, after its nodes are printed
+ngspice -b run.sp > run.log 2>&1 || true
+for name in i_unit_ua st_v nbias_v pbias_v ns_v; do
+	grep -q "^$name = " run.log || { echo "bias_nodes: no $name in $work/run.log"; exit 1; }
+done
 grep -E "^(i_unit_ua|st_v|nbias_v|pbias_v|ns_v) = " run.log

@@ -178,3 +178,55 @@ def test_sampler_swing_without_sweep_fails(tmp_path):
 def test_sampler_swing_garbled_deck_fails(tmp_path):
     done = sampler_swing(tmp_path, SAMPLER_DECK.replace("Vp1 p1 0 PULSE", "Vp1 p1 0 PULSF"))
     assert done.returncode != 0
+
+
+# BIAS BENCH START-UP
+def bias_bench_deck(current_pwl):
+    deck = (ROOT / "benches" / "bias.sp").read_text()
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    return ("bias stand-in with a known unit current\n"
+            "VDD vdd 0 1.8\nRDD vdd 0 18k\n"
+            "Vmid vmid 0 0.9\nVwp vwp 0 0.95\nVwn vwn 0 0.85\n"
+            "VLN a 0 0\n"
+            f"Iu 0 a PWL({current_pwl})\n"
+            "VLP b 0 0\nIp 0 b 10u\n"
+            ".tran 2n 10u\n"
+            + control + "\n.end\n")
+
+
+def bias_bench(tmp_path, deck):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (tmp_path / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return done, figures(done.stdout)
+
+
+def test_bias_startup_known_rise(tmp_path):
+    done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0 2u 10u"))
+    assert values["startup_us"] == pytest.approx(1.81, abs=0.01)
+    assert values["i_unit_ua"] == pytest.approx(10, abs=0.01)
+
+
+def test_bias_startup_takes_last_crossing(tmp_path):
+    # Overshoot to 12 uA, a dip to 7 uA and a settle at 10 uA: the last crossing is 1.1/3 us after the dip
+    done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0 1.5u 12u 2u 7u 3u 10u"))
+    assert values["startup_us"] == pytest.approx(2 + 1.1 / 3, abs=0.01)
+
+
+def test_bias_startup_overshoot_then_low_gives_no_figure(tmp_path):
+    done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0 1.5u 12u 3u 7u"))
+    assert "startup_us" not in values
+    assert values["i_unit_ua"] == pytest.approx(7, abs=0.01)
+    assert "has not started" in done.stdout
+
+
+def test_bias_startup_stuck_gives_no_figure(tmp_path):
+    done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0.149u"))
+    assert "startup_us" not in values
+    assert "has not started" in done.stdout
+
+
+def test_bias_startup_without_load_fails(tmp_path):
+    deck = bias_bench_deck("0 0 1u 0 2u 10u").replace("VLN a 0 0\n", "")
+    done, values = bias_bench(tmp_path, deck)
+    assert "startup_us" not in values

@@ -9,7 +9,9 @@ XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 
 * START-UP
 * st follows a copy of the unit current, so it sits near VDD once biased and at VSS while the
-* multiplier is off. The kick device then sees no gate drive at all in the biased state.
+* multiplier is off. The kick device then has under 60 mV of gate drive in the biased state.
+* The pull-down is a stack of two L = 16 devices because one nfet of L = 20 gave no operating point
+* at ss, -40 C.
 XMS1 st pbias VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet, copies the unit current onto st
 XMS2A st VDD sd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, upper half of a 32 um stack
 XMS2B sd VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half, keeps the pull-down under the unit current at ff, -40 C

@@ -34,7 +34,9 @@ Xl20 div20 VDD VDD 0 0 VDD VDD q20 sky130_fd_sc_hd__dfrtp_1
 .save v(clk20) v(div10) v(div15) v(div20) v(half) i(V20)
 
 .control
-tran 25p 55n
+* The first N = 20 rise can come a whole output period after the clock starts, so five rises take
+* up to about 70 ns. The extra 20 ns covers the slowest crossing.
+tran 25p 90n
 let vh = v(half)[length(v(half)) - 1]
 meas tran tclk trig v(clk20) val=$&vh fall=10 targ v(clk20) val=$&vh fall=70
 let period = tclk/60

@@ -2,7 +2,7 @@
 set -eu
 
 run=$1
-stop=${2:-85n}
+stop=${2:-150n}
 work=$run/../$(basename "$run")_window
 rm -rf "$work"
 mkdir -p "$work"
@@ -10,7 +10,7 @@ cp "$run/cells.spice" "$work/"
 cp "$run/../../../spice/.spiceinit" "$work/"
 
 # Longer window, then the rises of each output in input periods from the first
-sed -e "s/^tran 25p 55n$/tran 25p $stop/" \
+sed -e "s/^tran 25p 90n$/tran 25p $stop/" \
 	-e '/^print ratio_n10 /a\
 foreach n 10 15 20\
   let k = 1\

@@ -55,7 +55,7 @@ def divider_deck(short_first=False):
             + divider_control() + "\n.end\n")
 
 
-def window(tmp_path, deck, stop="100n"):
+def window(tmp_path, deck, stop="120n"):
     run = run_folder(tmp_path, "divider", deck)
     return subprocess.run([str(ROOT / "crossings" / "divider_window.sh"), str(run), stop],
                           capture_output=True, text=True)
@@ -82,7 +82,7 @@ def test_window_short_second_period(tmp_path):
 
 
 def test_window_without_tran_line_fails(tmp_path):
-    deck = divider_deck().replace("tran 25p 55n", "tran 25p 54n")
+    deck = divider_deck().replace("tran 25p 90n", "tran 25p 89n")
     done = window(tmp_path, deck)
     assert done.returncode != 0
     assert "no tran line" in done.stdout

@@ -19,7 +19,7 @@ Xbref nref 0 0 VDD VDD ref sky130_fd_sc_hd__clkinv_2
 
 * DIVIDER CLOCKS
 * The div edge trails ref by the named offset (negative: div leads).
-.param tlag=3n tlead=-3n tlag2=3.5n tlead2=-3.5n
+.param tlag=4n tlead=-4n tlag2=4.5n tlead2=-4.5n thold=3n
 Vdlag sdlag 0 PULSE({vdd} 0 {10n+tlag} 100p 100p 9.9n 20n)
 Vdlead sdlead 0 PULSE({vdd} 0 {10n+tlead} 100p 100p 9.9n 20n)
 Vdlag2 sdlag2 0 PULSE({vdd} 0 {10n+tlag2} 100p 100p 9.9n 20n)
@@ -28,10 +28,13 @@ Rdlag sdlag ndlag 100
 Rdlead sdlead ndlead 100
 Rdlag2 sdlag2 ndlag2 100
 Rdlead2 sdlead2 ndlead2 100
+Vdhold sdhold 0 PULSE({vdd} 0 {10n+thold} 100p 100p 9.9n 20n)
+Rdhold sdhold ndhold 100
 Xblag ndlag 0 0 VDD VDD dlag sky130_fd_sc_hd__clkinv_2
 Xblead ndlead 0 0 VDD VDD dlead sky130_fd_sc_hd__clkinv_2
 Xblag2 ndlag2 0 0 VDD VDD dlag2 sky130_fd_sc_hd__clkinv_2
 Xblead2 ndlead2 0 0 VDD VDD dlead2 sky130_fd_sc_hd__clkinv_2
+Xbhold ndhold 0 0 VDD VDD dhold sky130_fd_sc_hd__clkinv_2
 
 * PUMPS WITH VINT HELD AT 0.9 V
 Xlag ref dlag VDD nbias pbias vlag VDD 0 pfd_cp
@@ -45,7 +48,7 @@ Vhlead2 vlead2 0 0.9
 
 * HOLD
 * en is low while the detector still sees a 3 ns error; vint floats from 0.9 V.
-Xhold ref dlag 0 nbias pbias vhold VDD 0 pfd_cp
+Xhold ref dhold 0 nbias pbias vhold VDD 0 pfd_cp
 .ic v(vhold)=0.9
 
 .tran 20p 40n
@@ -61,18 +64,19 @@ Xhold ref dlag 0 nbias pbias vhold VDD 0 pfd_cp
 
 * PUMP CURRENT AND DEAD ZONE
 * Beyond the dead zone the charge grows with the lag at the pump current, so the line through the
-* charges at 3 and 3.5 ns gives the current from its slope and the dead zone's edge where it meets zero.
+* charges at 4 and 4.5 ns gives the current from its slope and the dead zone's edge where it meets zero.
+* Both points must lie beyond the dead zone, which reaches about 3 ns at tt.
 .meas tran icp_up_ua param='(qlag2 - qlag) / 0.5n * 1e6'
 .meas tran icp_dn_ua param='(qlead - qlead2) / 0.5n * 1e6'
 .meas tran icp_ua param='(icp_up_ua + icp_dn_ua) / 2'
-.meas tran dead_zone_up_ns param='3 - 0.5 * qlag / (qlag2 - qlag)'
-.meas tran dead_zone_dn_ns param='3 - 0.5 * qlead / (qlead2 - qlead)'
+.meas tran dead_zone_up_ns param='4 - 0.5 * qlag / (qlag2 - qlag)'
+.meas tran dead_zone_dn_ns param='4 - 0.5 * qlead / (qlead2 - qlead)'
 .meas tran dead_zone_ns param='min(dead_zone_up_ns, dead_zone_dn_ns)'
 
 * RESET AND HOLD
 .meas tran trst trig v(xlag.dn) val={vdd/2} rise=2 targ v(xlag.rstb) val={vdd/2} fall=2
 .meas tran reset_delay_ps param='trst * 1e12'
-.meas tran tchain trig v(xlag.up) val={vdd/2} rise=2 targ v(xlag.up8) val={vdd/2} rise=2
+.meas tran tchain trig v(xlag.up) val={vdd/2} rise=2 targ v(xlag.up9) val={vdd/2} rise=2
 .meas tran chain_delay_ps param='tchain * 1e12'
 .meas tran tupw trig v(xlag.up) val={vdd/2} rise=2 targ v(xlag.up) val={vdd/2} fall=2
 .meas tran up_width_ps param='tupw * 1e12'

@@ -10,6 +10,7 @@ Xrst bothb VSS VSS VDD VDD rstb sky130_fd_sc_hd__dlygate4sd1_1
 * DEAD ZONE
 * A pump pulse passes only while its flip-flop output and an 8-cell delayed copy are both high.
 * The delay cells are faster at ss and 125 C than at tt, so the chain is sized for the dead zone at ss.
+* Each chain has a ninth cell (Xupd9, Xdnd9) because the cells are fastest at ss, -40 C and 1.71 V.
 Xupd1 up VSS VSS VDD VDD up1 sky130_fd_sc_hd__dlygate4sd3_1
 Xupd2 up1 VSS VSS VDD VDD up2 sky130_fd_sc_hd__dlygate4sd3_1
 Xupd3 up2 VSS VSS VDD VDD up3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -18,6 +19,7 @@ Xupd5 up4 VSS VSS VDD VDD up5 sky130_fd_sc_hd__dlygate4sd3_1
 Xupd6 up5 VSS VSS VDD VDD up6 sky130_fd_sc_hd__dlygate4sd3_1
 Xupd7 up6 VSS VSS VDD VDD up7 sky130_fd_sc_hd__dlygate4sd3_1
 Xupd8 up7 VSS VSS VDD VDD up8 sky130_fd_sc_hd__dlygate4sd3_1
+Xupd9 up8 VSS VSS VDD VDD up9 sky130_fd_sc_hd__dlygate4sd3_1
 Xdnd1 dn VSS VSS VDD VDD dn1 sky130_fd_sc_hd__dlygate4sd3_1
 Xdnd2 dn1 VSS VSS VDD VDD dn2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdnd3 dn2 VSS VSS VDD VDD dn3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -26,9 +28,10 @@ Xdnd5 dn4 VSS VSS VDD VDD dn5 sky130_fd_sc_hd__dlygate4sd3_1
 Xdnd6 dn5 VSS VSS VDD VDD dn6 sky130_fd_sc_hd__dlygate4sd3_1
 Xdnd7 dn6 VSS VSS VDD VDD dn7 sky130_fd_sc_hd__dlygate4sd3_1
 Xdnd8 dn7 VSS VSS VDD VDD dn8 sky130_fd_sc_hd__dlygate4sd3_1
+Xdnd9 dn8 VSS VSS VDD VDD dn9 sky130_fd_sc_hd__dlygate4sd3_1
 * en low holds upb high and dng low, so the switch gates stay still while the detector runs on.
-Xupgate up up8 en VSS VSS VDD VDD upb sky130_fd_sc_hd__nand3_1
-Xdngate dn dn8 en VSS VSS VDD VDD dnb sky130_fd_sc_hd__nand3_1
+Xupgate up up9 en VSS VSS VDD VDD upb sky130_fd_sc_hd__nand3_1
+Xdngate dn dn9 en VSS VSS VDD VDD dnb sky130_fd_sc_hd__nand3_1
 Xdninv dnb VSS VSS VDD VDD dng sky130_fd_sc_hd__inv_1
 
 * CHARGE PUMP

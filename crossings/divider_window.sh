@@ -14,7 +14,7 @@ sed -e "s/^tran 25p 90n$/tran 25p $stop/" \
 	-e '/^print ratio_n10 /a\
 foreach n 10 15 20\
   let k = 1\
-  while k < 9\
+  while k < 31\
     let t = -1\
     meas tran t when v(div$n)=$&vh rise=$&k\
     if t > 0\

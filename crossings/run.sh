@@ -46,7 +46,7 @@ if [[ " $BENCHES " == *" bias "* ]]; then
 		crossings/bias_nodes.sh "$OUT/$corner/bias/spec/bias/$corner" > "$OUT/logs/bias_nodes.$corner.txt" 2>&1 || failed=1
 	done
 	if [[ " $CORNERS " == *" ss_cold "* ]]; then
-		signoff sim $CONFIG bias --corner ss_cold -j 1 --at vdd=1.71,1.75,1.8,1.89 \
+		signoff sim $CONFIG bias --corner ss_cold -j 1 --at vdd=1.65,1.71,1.75,1.8,1.89 \
 			--out "$OUT/sweeps/bias_vdd" > "$OUT/logs/bias_sweep_vdd.log" 2>&1
 		signoff sim $CONFIG bias --corner ss_cold -j 1 --at temp=-40,-30,-20,-10,0,27 \
 			--out "$OUT/sweeps/bias_temp" > "$OUT/logs/bias_sweep_temp.log" 2>&1
@@ -57,7 +57,7 @@ if [[ " $BENCHES " == *" divider "* ]]; then
 		while [ "$(jobs -rp | wc -l)" -ge $JOBS ]; do
 			wait -n
 		done
-		crossings/divider_window.sh "$OUT/$corner/divider/spec/divider/$corner" 85n \
+		crossings/divider_window.sh "$OUT/$corner/divider/spec/divider/$corner" 150n \
 			> "$OUT/logs/divider_window.$corner.txt" 2>&1 &
 	done
 	wait

@@ -8,13 +8,13 @@ The figures below come from ``signoff sim crossings/panhold_crossings.toml BENCH
 Bias start-up at ss, -40 C, 1.71 V
 ----------------------------------
 
-At ``ss_cold`` the bias ends its 10 us run at 0.149 uA, with ``st`` at 1.57 V and ``nbias`` and
-``pbias`` both at 0.60 V. The start-up transistor stays on and holds the two diodes in series across
-the supply. At 1.75 V or at -30 C it starts (7.0 and 7.2 uA), so the margin is nil. Every bench that
-includes the bias misses a row with it: the hold buffer settles in 19.7 ns and the averager takes 812 cycles.
-Next step: a start-up that lets go at ss, -40 C and 1.71 V with margin, and a bias row at that point.
-The bench's start-up figure (0.94 us) reads as met in this state, so the bias bench should also check
-the final current before it times the rise.
+At ``ss_cold`` the bias ended its 10 us run at 0.149 uA, with ``st`` at 1.57 V and ``nbias`` and
+``pbias`` both at 0.60 V, and the bench still read a start in 0.94 us. The start-up now takes ``st``
+from a copy of the unit current and kicks ``nbias`` from VDD while ``st`` is low (see the bias note).
+It starts at every corner and crossing, and at ``ss_cold`` from 1.62 to 1.89 V and -40 to 27 C, with
+6.76 to 8.62 uA. The bench times the last crossing of 8.1 uA and prints no start-up figure below it.
+With the bias started, the hold buffer at ``ss_cold`` still settles in 18.9 ns against 3 ns, so that
+miss has another cause. The averager rows at ``ss_cold`` were not rerun.
 
 Bias current against the resistor corner
 ----------------------------------------
@@ -29,9 +29,11 @@ current does not follow the resistor corner, or a pump and loop budget that hold
 Pump dead zone at ss, -40 C
 ---------------------------
 
-The down dead zone is 1.22 ns at ``ss_cold`` against 1.3 ns, because the delay cells in the reset
-path are faster cold (chain 1.98 ns against 2.42 ns at ss, 125 C). Next step: one more
-``dlygate4sd3_1``, then rerun ``pfd_cp`` at every corner and crossing.
+The down dead zone was 1.22 ns at ``ss_cold`` against 1.3 ns, because the delay cells in the dead-zone
+chain are faster cold (chain 1.98 ns). A ninth ``dlygate4sd3_1`` in each chain gives 1.50 ns there
+(chain 2.22 ns), and pfd_reset_delay and pump_current stay met at tt, ss, ff and every crossing. The
+bench now fits the pump current at 4 and 4.5 ns, because the tt dead zone of 2.76 ns made the old
+3 ns point read 27.7 uA.
 
 Averager stalled at ss with low passives
 ----------------------------------------
@@ -55,8 +57,9 @@ crossing, then widen the devices or boost the gate. At ``ss_rc_low`` the lag is 
 Divider start-up at ff, 125 C, 1.71 V
 -------------------------------------
 
-Over an 85 ns window (``crossings/divider_window.sh``, the run's own deck lengthened), the N = 10
-divider's second output period is 6 input periods, so the ratio error is 4.0 cycles. Every later
-period is exact. The bench itself stops at ``ss_cold`` and ``ff_hot_low`` because its 55 ns window
-holds only four rises of the N = 20 output. Next step: a longer bench window, and a look at the
-first cycles after the supply ramp, since the divider has no reset.
+The bench window is now 90 ns and holds five N = 20 rises everywhere. At ``ff_hot_low`` the N = 10
+divider's second output period is 6 input periods, so the ratio error is 4.0 cycles
+(``signoff sim crossings/panhold_crossings.toml divider --corner ff_hot_low -j 1``). Over 200 ns
+(``crossings/divider_window.sh RUN 200n``) every later period is exact, so this is the power-up state
+of a divider without reset and not a repeating miscount. The row stays open with no mending attempt.
+Next step: a reset of the modulus flip-flops, or an agreed start-up allowance in the row.

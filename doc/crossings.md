@@ -57,40 +57,68 @@ A figure in bold misses its row. "Not measured" means the bench stopped and gave
 |---|---|---|---|---|---|---|
 | `vco` | band_coverage (channels) | at most 0 | 0 | 0 | 0 | 0 |
 | | band_overlap (%) | at least 3 | 5.86 | 12.1 | 12.2 | 3.93 |
-| `divider` | divider_ratio (cycles) | at most 0.1 | not measured | not measured | 1.5e-5 | 1.5e-5 |
-| `pfd_cp` | pfd_reset_delay (ps) | at least 150 | 299 | 198 | 309 | 158 |
-| | pump_current (µA) | 16 to 24 | 21.2 | 22.8 | 21.8 | 22.1 |
-| | pump_dead_zone (ns) | at least 1.3 | **1.22** | 2.35 | 1.64 | 1.59 |
-| `bias` | bias_startup (µs) | at most 3 | 0.94 | 1.23 | 1.29 | 1.29 |
-| | bias_current (µA) | 9 to 11.5 | **0.149** | **14.6** | **16.9** | **6.48** |
+| `divider` | divider_ratio (cycles) | at most 0.1 | 7.5e-5 | **4.0** | 1.5e-5 | 1.5e-5 |
+| `pfd_cp` | pfd_reset_delay (ps) | at least 150 | 302 | 198 | 309 | 160 |
+| | pump_current (µA) | 16 to 24 | 21.0 | 22.3 | 21.8 | 22.3 |
+| | pump_dead_zone (ns) | at least 1.3 | 1.50 | 2.66 | 1.94 | 1.86 |
+| `bias` | bias_startup (µs) | at most 3 | **not measured** | 0.83 | 0.87 | **not measured** |
+| | bias_current (µA) | 9 to 11.5 | **6.93** | **14.6** | **16.9** | **6.48** |
 | `comparator` | monitor_offset (mV), worst of 30 | at most 10 | 5.04 | 6.67 | 6.30 | 4.83 |
-| `hold_buffer` | hold_buffer_settling (ns) | at most 3 | **19.7** | 1.01 | 2.07 | 1.40 |
-| | hold_buffer_gain | 0.75 to 0.92 | 0.861 | 0.878 | 0.856 | 0.877 |
+| `hold_buffer` | hold_buffer_settling (ns) | at most 3 | **18.9** | 1.01 | 2.07 | 1.40 |
+| | hold_buffer_gain | 0.75 to 0.92 | 0.859 | 0.878 | 0.856 | 0.877 |
 | `sampler` | sampler_tracking (ps) | at most 25 | not measured | 24.4 | **39.0** | not measured |
 | `base_delay` | base_delay (ps) | at most 30 | 13.2 | 24.7 | not measured | 7.47 |
 | | averager_fast (cycles) | 6 to 10 | **315** | **85.8** | not measured | **25.2** |
 | | averager_normal (cycles) | 80 to 125 | **812** | **277** | not measured | 87.0 |
 
-The ring, the comparator and the PFD's reset work at every crossing. The met rows closest to their
-limits are the sampler's lag at `ff_hot_low` (24.4 ps), the reset delay at `ff_rc_high` (158 ps) and
-the band overlap at `ff_rc_high` (3.93%).
+The `divider`, `pfd_cp` and `bias` rows come from the current circuits and benches, with the bias
+start-up, the 90 ns divider window and the ninth dead-zone cell described below. The other rows were
+made before those changes, except the `hold_buffer` rows at `ss_cold`, which were rerun with the
+started bias. The `base_delay` rows at `ss_cold` were made with the bias stuck and were not rerun.
+
+The ring, the comparator, the PFD's reset and now the bias start-up work at every crossing. The met
+rows closest to their limits are the sampler's lag at `ff_hot_low` (24.4 ps), the reset delay at
+`ff_rc_high` (160 ps) and the band overlap at `ff_rc_high` (3.93%).
+
+The bias_startup row gives no figure at `ss_cold` and `ff_rc_high` because the bench now times the
+rise to 8.1 µA, 90% of the bias_current row's lower limit, and the current ends below that level
+there (6.93 and 6.48 µA).
+
+The sign-off corners give these figures with the same circuits, from
+`signoff sim signoff/panhold.toml BENCH --corner C`:
+
+| Bench | Row | tt | ss | ff |
+|---|---|---|---|---|
+| `divider` | divider_ratio (cycles) | 6.4e-5 | 1.5e-5 | 1.5e-5 |
+| `pfd_cp` | pfd_reset_delay (ps) | 215 | 309 | 160 |
+| | pump_current (µA) | 22.3 | 21.8 | 22.3 |
+| | pump_dead_zone (ns) | 2.76 | 1.94 | 1.86 |
+| `bias` | bias_startup (µs) | 0.91 | 0.95 | 0.86 |
+| | bias_current (µA) | 10.03 | 10.57 | 9.71 |
 
 ## Where blocks stop working
 
 ### Bias at ss, −40 °C
 
-At `ss_cold` the bias does not start. After the 10 µs run the unit current is 0.149 µA, the
-start-up node `st` is still at 1.57 V, and `nbias` and `pbias` sit together at 0.602 and 0.600 V
-with 4.7 mV across the resistor. The start-up transistor does not release, and it holds the two diodes
-in series across the supply, where they pass almost nothing. The bias_startup row still reads as
-met (0.94 µs), because the bench times the rise to 90% of whatever current it ends with. That
-figure should not be taken as a start.
+The first start-up did not release at `ss_cold`. After the 10 µs run the unit current was 0.149 µA,
+the start-up node `st` was still at 1.57 V, and `nbias` and `pbias` sat together at 0.602 and 0.600 V.
+The start-up nfet joined the two diodes in series across the supply, and the nfet that should have
+pulled `st` low was below threshold at 0.60 V. The bench still read this as a start in 0.94 µs,
+because it timed the rise to 90% of whatever current it ended with.
 
-The failure sits at the very corner of the range. The same crossing swept with `--at` gives:
+The start-up now takes `st` from a copy of the unit current. A unit pfet on `pbias` pulls `st`
+against a weak pull-down of two long nfets, and a pfet from VDD into `nbias` kicks the multiplier
+while `st` is low. Once biased, `st` sits 12 to 59 mV below VDD at every corner and crossing
+(crossings/bias_nodes.sh), so the kick device is off. The unit current at tt, ss and ff is the
+same as before to four digits. The bench now times the last crossing of 8.1 µA and gives no start-up
+figure for a current that ends below it, so a stuck bias fails plainly.
+
+The bias now starts at every point of the same crossing swept with `--at`:
 
 | Point at ss, res and cap high | Unit current |
 |---|---|
-| −40 °C, 1.71 V | 0.149 µA |
+| −40 °C, 1.65 V | 6.82 µA |
+| −40 °C, 1.71 V | 6.93 µA |
 | −40 °C, 1.75 V | 7.00 µA |
 | −40 °C, 1.80 V | 7.08 µA |
 | −40 °C, 1.89 V | 7.21 µA |
@@ -99,13 +127,13 @@ The failure sits at the very corner of the range. The same crossing swept with `
 | 27 °C, 1.71 V | 8.62 µA |
 
 These come from `signoff sim crossings/panhold_crossings.toml bias --corner ss_cold -j 1 --at
-vdd=1.71,1.75,1.8,1.89` and `--at temp=-40,-30,-20,-10,0,27`, on the schematic. The node voltages
-come from crossings/bias_nodes.sh, which reruns the run's own deck with four more measures.
+vdd=1.65,1.71,1.75,1.8,1.89` and `--at temp=-40,-30,-20,-10,0,27`, on the schematic. A run at 1.62 V
+gave 6.76 µA. Note that even where it starts, the bias at ss with high resistors gives 6.8 to 8.6 µA
+below 27 °C, under the 9 µA row.
 
-Every bench that includes the bias block misses a row at `ss_cold`. The hold buffer draws 0.8 µW
-and settles in 19.7 ns, and the averager's time constants are 812 and 315 cycles. Note that even
-where it starts, the bias at ss with high resistors gives 7.0 to 8.6 µA below 27 °C, under the
-9 µA row.
+With the bias started, the `hold_buffer` bench at `ss_cold` still settles in 18.9 ns against 3 ns
+(gain 0.859, 11.6 µW), so the slow settling there is not due to the stuck bias alone. It was 19.7 ns
+with the bias stuck.
 
 ### Bias current and the resistor corner
 
@@ -119,9 +147,12 @@ carry about 37 µA at `ss_rc_low` and 14 µA at `ff_rc_high`, both outside 16 to
 
 ### Pump dead zone at ss, −40 °C
 
-The down dead zone is 1.22 ns at `ss_cold` (up 1.34 ns). The reset delay chain is 1.98 ns there
-against 2.42 ns at `ss_rc_low`, because the kit's delay cells are faster cold, and the dead zone
-shrinks with the chain.
+With eight cells in each dead-zone chain the down dead zone was 1.22 ns at `ss_cold` (up 1.34 ns),
+because the kit's delay cells are fastest cold and the chain was 1.98 ns there. Each chain now has a
+ninth `dlygate4sd3_1`, and the dead zone is 1.50 ns at `ss_cold` and 1.86 to 2.76 ns elsewhere. The
+tt dead zone then came within 0.24 ns of the bench's first fit point, which read 27.7 µA of pump
+current at tt. The bench now fits its line through the charges at 4 and 4.5 ns of phase error, and
+pump_current is 21.0 to 22.3 µA everywhere.
 
 ### Averager at ss with low passives
 
@@ -151,19 +182,16 @@ measures over the coarse sweep.
 
 ### Divider start-up
 
-The `divider` bench stops at `ss_cold` and `ff_hot_low` because its 55 ns window holds only four
-rises of the N = 20 output, where it needs five. crossings/divider_window.sh reruns the run's own
-deck over 85 ns and lists every rise:
-
-| Crossing | ratio_error over 85 ns (cycles) | Note |
-|---|---|---|
-| `ss_cold` | 7.5e-5 | every counted period exact |
-| `ff_hot_low` | **4.0** | the N = 10 output's second period is 6 input periods; every later period is 10 |
-| `ss_rc_low` | 1.5e-5 | as in the bench |
-| `ff_rc_high` | 1.5e-5 | as in the bench |
-
-So at `ff_hot_low` the divider, which starts without a reset, needs one more output cycle to settle
-than the row allows. These figures come from the lengthened deck, not from the bench.
+The bench's window is now 90 ns, so it holds five rises of the N = 20 output at every corner and
+crossing. At `ff_hot_low` it then gives 4.0 cycles of ratio error. The N = 10 output's first three
+rises are 2 and then 6 input periods apart, and every later period is exact. A 200 ns rerun of the
+bench's own deck at `ff_hot_low` (on the schematic) found all 27 later N = 10 periods, 19 N = 15
+periods and 14 N = 20 periods exact, so this is the power-up state of the divider and not a repeating miscount. The second
+and third cells come up with their modulus outputs high, and the divider has no reset to clear them.
+The row stays missed there until the divider gets a reset or the row's start-up allowance is
+settled. The 200 ns listing comes from `crossings/divider_window.sh RUN 200n`, which reruns the
+`ff_hot_low` run's own deck over the longer window and lists every rise. `make crossings` runs the
+same script over 150 ns at each crossing.
 
 ## Not run
 
@@ -173,3 +201,6 @@ than the row allows. These figures come from the lengthened deck, not from the b
   them.
 - The sf and fs process corners and the typical process at the ends of the range were not run.
 - Every figure is from the schematic. No block is drawn.
+- After the bias, divider and pump changes, only the `bias`, `divider` and `pfd_cp` benches were
+  rerun at the four crossings, and `hold_buffer` at `ss_cold`. The other bench that includes the
+  bias (`base_delay`) was not, and `make crossings` was not run as a whole.

@@ -17,14 +17,17 @@ The N = 10 output's first three rises are 2 and then 6 input periods apart, and 
 is 10.
 
 This is the divider's start-up and not a repeating miscount. We reran the bench's own deck at
-``ff_hot_low`` over 200 ns and listed every rise (``crossings/divider_window.sh RUN 200n``). After those first two periods, all 27 periods of
-the N = 10 output are 10 input periods, all 19 of N = 15 are 15 and all 14 of N = 20 are 20. The
-sampled states show the cause. At power-up the second and third cells come up with their modulus
-outputs (``m1``, ``m2``) high, and the third cell sees no rising clock edge until the second cell has
-divided once. So ``m1`` stays high over two output pulses of the first cell, and the chain reaches
-its normal sequence only at the eleventh input edge. The divider has no reset, so its power-up state is
-whatever the supply ramp leaves. At the other corners and crossings the chain happens to settle
-within the first output period, which the bench skips.
+``ff_hot_low`` over 200 ns and listed every rise (``crossings/divider_window.sh RUN 200n``). After
+those first two periods, all 27 periods of the N = 10 output are 10 input periods, all 19 of
+N = 15 are 15 and all 14 of N = 20 are 20.
+
+The cause shows in the cells' internal nodes, which we saved in a hand-edited copy of the same deck
+and sampled at each clock edge. At power-up the second and third cells come up with their modulus
+outputs (``m1``, ``m2``) high, and the third cell sees no rising clock edge until the second cell
+has divided once. So ``m1`` stays high over two output pulses of the first cell, and the chain
+reaches its normal sequence only at the eleventh input edge. The divider has no reset, so its
+power-up state is whatever the supply ramp leaves. At the other corners and crossings the chain
+happens to settle within the first output period, which the bench skips.
 
 Open
 ----

@@ -186,8 +186,8 @@ The bench's window is now 90 ns, so it holds five rises of the N = 20 output at 
 crossing. At `ff_hot_low` it then gives 4.0 cycles of ratio error. The N = 10 output's first three
 rises are 2 and then 6 input periods apart, and every later period is exact. A 200 ns rerun of the
 bench's own deck at `ff_hot_low` (on the schematic) found all 27 later N = 10 periods, 19 N = 15
-periods and 14 N = 20 periods exact, so this is the power-up state of the divider and not a repeating miscount. The second
-and third cells come up with their modulus outputs high, and the divider has no reset to clear them.
+periods and 14 N = 20 periods exact, so this is the power-up state of the divider and not a
+repeating miscount. The second and third cells come up with their modulus outputs high, and the divider has no reset to clear them.
 The row stays missed there until the divider gets a reset or the row's start-up allowance is
 settled. The 200 ns listing comes from `crossings/divider_window.sh RUN 200n`, which reruns the
 `ff_hot_low` run's own deck over the longer window and lists every rise. `make crossings` runs the

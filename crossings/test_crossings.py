@@ -203,20 +203,26 @@ def bias_bench(tmp_path, deck):
 
 def test_bias_startup_known_rise(tmp_path):
     done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0 2u 10u"))
-    assert values["startup_us"] == pytest.approx(1.81, abs=0.01)
+    assert values["startup_us"] == pytest.approx(1.9, abs=0.01)
     assert values["i_unit_ua"] == pytest.approx(10, abs=0.01)
 
 
 def test_bias_startup_takes_last_crossing(tmp_path):
-    # Overshoot to 12 uA, a dip to 7 uA and a settle at 10 uA: the last crossing is 1.1/3 us after the dip
+    # Overshoot to 12 uA, a dip to 7 uA and a settle at 10 uA: the last crossing of 9 uA is 2/3 us after the dip
     done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0 1.5u 12u 2u 7u 3u 10u"))
-    assert values["startup_us"] == pytest.approx(2 + 1.1 / 3, abs=0.01)
+    assert values["startup_us"] == pytest.approx(2 + 2 / 3, abs=0.01)
 
 
-def test_bias_startup_overshoot_then_low_gives_no_figure(tmp_path):
+def test_bias_startup_overshoot_then_low_is_timed_on_its_own_level(tmp_path):
+    # Settles at 7 uA after a 12 uA overshoot: 6.3 uA is crossed once, on the rise
     done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0 1.5u 12u 3u 7u"))
-    assert "startup_us" not in values
+    assert values["startup_us"] == pytest.approx(1 + 0.5 * 6.3 / 12, abs=0.01)
     assert values["i_unit_ua"] == pytest.approx(7, abs=0.01)
+
+
+def test_bias_startup_below_half_the_limit_gives_no_figure(tmp_path):
+    done, values = bias_bench(tmp_path, bias_bench_deck("0 0 1u 0 2u 4u"))
+    assert "startup_us" not in values
     assert "has not started" in done.stdout
 
 

@@ -37,7 +37,7 @@ INDEX, TABLE, BASE_TRIM, FAIL_LOW, FAIL_HIGH, CAL_FIRST, CAL_LAST, STATE = 0x7, 
 START, CALIBRATE, RELOCK_TEST, CLEAR = 0x01, 0x02, 0x04, 0x08
 LOCK, LOL, BUSY, TRIM_FAILURE, BAD_WRITE = 0x01, 0x02, 0x04, 0x08, 0x10
 STATE_LOCKED = 8
-RESET_ACQUISITION, RESET_TRACKING = 8, 11
+RESET_ACQUISITION, RESET_TRACKING = 13, 14
 DELAY_NOMINAL, DELAY_STEPPED = 8, 10
 
 
@@ -433,13 +433,13 @@ async def relock_at(dut, corner):
         harness.stop()
 
 
-# The gap lies just above the reset tracking entry, so that trim crosses it at once: codes 11, 13
-# and then 12 between them, three codes a band.
-GAP_LAST_LOW = 12
+# The gap lies just above the reset tracking entry, so that trim crosses it at once: codes 14, 16
+# and then 15 between them, three codes a band.
+GAP_LAST_LOW = RESET_TRACKING + 1
 
 
 def failing_dac(params, n, bands):
-    """Sample gain with a gap: the pole is near 0.3 up to code 12 and near 0.85 from code 13, so no code lands in range."""
+    """Sample gain with a gap: the pole is near 0.3 up to GAP_LAST_LOW and near 0.85 above it, so no code lands in range."""
     broken = copy.deepcopy(params)
     gain0 = params["sample_gain_v_rad"][0]
     alpha = sum(model.alpha(params, band, n * F_REF) for band in bands) / len(bands)

@@ -1,10 +1,10 @@
 // Per-band gain table and the schedule that applies its acquisition and tracking codes.
 module schedule #(
-    // The sample gain measured at tt, ss and ff puts gamma between 0.28 and 0.42 over codes 8 to 11,
-    // which keeps |z| below 0.9 for alpha from 0.5 to 2.5 on every code of the ramp. Low codes would
-    // not do (code 0 at alpha 2.5 gives z = -1.5). test_schedule.py checks this against the tables.
-    parameter logic [4:0] RESET_ACQUISITION = 5'd8,
-    parameter logic [4:0] RESET_TRACKING    = 5'd11
+    // Codes 13 and 14 keep |z| below 0.9 for alpha from 0.5 to 3.3 at tt, ss and ff (worst 0.86 at
+    // code 13, tt). Code 12 reaches 0.96 at tt and code 20 0.90 at ss, and of the stable codes 14 has the
+    // smallest worst case, so it is the tracking end and 13 the faster acquisition end.
+    parameter logic [4:0] RESET_ACQUISITION = 5'd13,
+    parameter logic [4:0] RESET_TRACKING    = 5'd14
 ) (
     input  logic       clk,
     input  logic       rst_n,

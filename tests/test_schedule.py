@@ -201,9 +201,11 @@ def test_schedule(tmp_path):
 
 # RESET TABLE AGAINST THE MODEL TABLES
 def test_reset_table_poles():
-    """Every code of the reset schedule keeps |z| below 0.9 for alpha from 0.5 to 2.5 at each corner's table."""
+    """Every code of the reset schedule keeps |z| below 0.9 for alpha from 0.5 to 3.3 at each corner's table."""
     import re
     import sys
+
+    import numpy as np
 
     sys.path.insert(0, str(ROOT))
     from panhold import model
@@ -214,16 +216,18 @@ def test_reset_table_poles():
     acquisition, tracking = (int(match.group(1)) for match in found.values())
     codes = model.table_codes({0: (acquisition, tracking)})[0]
 
+    # The largest |z| is not always at an end of the alpha range once the late shares add a pole.
     for corner in ("tt", "ss", "ff"):
         params = model.load(corner)
         worst = 0.0
-        for alpha in (0.5, 2.5):
-            for n in (10, 20):
+        for alpha in np.linspace(0.5, 3.3, 57):
+            for n in model.N_RANGE:
                 shares = model.late_shares(params, n * model.F_REF)
                 for code in codes:
                     worst = max(worst, model.pole_magnitude(alpha, model.gamma(params, code), *shares))
         channels = model.schedule_max_abs_z(params, {band: codes for band in range(16)})
         gammas = ", ".join(f"{model.gamma(params, code):.2f}" for code in codes)
-        print(f"{corner}: gamma {gammas} at codes {codes}; largest |z| {worst:.2f} for alpha 0.5 to 2.5, "
+        print(f"{corner}: gamma {gammas} at codes {codes}; largest |z| {worst:.2f} for alpha 0.5 to 3.3, "
               f"{channels:.2f} over the bands and channels")
         assert worst < 0.9, f"{corner}: reset codes {codes} reach |z| = {worst:.2f}"
+        assert channels < 0.9, f"{corner}: reset codes {codes} reach |z| = {channels:.2f} over the bands"

@@ -55,7 +55,12 @@ SWEEP = [float(offset) * 1e-12 for offset in np.arange(-500, 500, 100)]
 MIN_SWEEP = 8            # sweep cycles with both closes, of 10
 SHIFT = 30e-12
 DELAY_CODE = 8
-SWEEP_DELAYS = {1: 6, 4: 7, 6: 9, 9: 10}     # sweep cycles that probe the codes trim and the relock test reach
+# The first close moves about 55 ps later after a cycle that left v1 near ground, so delay codes and
+# base trims are probed at the end of the gain run, where v1 stays near vmid as in a locked loop,
+# and not on the curve sweep, whose v1 swings from rail to rail. Each probe's reference edge moves
+# by the code's nominal delay so that its own v1 stays near vmid for the next probe.
+PROBES = [(6, 0), (7, 1), (9, 2), (10, 3), (8, 5), (8, 6), (8, 7)]   # (delay code, base trim)
+PROBE_STEP = 30e-12      # nominal delay step, for the probes' reference shifts only
 WARM_UP = 2              # unpaced cycles after power-up; the replica edge still settles in the first
 TRIM_CODES = list(range(8))
 TRIM_CODE = 4            # base trim of the gain run
@@ -445,14 +450,11 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     """Sampler curves, clk1 and delay-code delays and base trims from one run; sample gain and averager from another."""
     vmid = vdd / 2
 
-    # Curve sweep at code 0 over one output period, with the base trims and delay codes spread over its cycles
+    # Curve sweep at code 0 over one output period
     count = len(SWEEP)
     offsets = [0.0] * WARM_UP + SWEEP
-    delays = [DELAY_CODE] * WARM_UP + [SWEEP_DELAYS.get(index, DELAY_CODE) for index in range(count)]
-    trims = [TRIM_CODE] * WARM_UP + [TRIM_CODES[index % len(TRIM_CODES)] for index in range(count)]
     edges = [FIRST_EDGE + index * T_REF + PHASE_GUESS + offset for index, offset in enumerate(offsets)]
-    data = path_run(env, folder, "curve", vdd, operating, edges, {"delay_codes": delays, "trim_codes": trims},
-                    f"Vavg vavg 0 {vmid:.4f}", edges[WARM_UP:])
+    data = path_run(env, folder, "curve", vdd, operating, edges, {}, f"Vavg vavg 0 {vmid:.4f}", edges[WARM_UP:])
     rows = closes(data, edges[WARM_UP:], vdd)
     if any(row is None for row in rows):
         raise BenchError(f"{sum(row is None for row in rows)} cycles of the curve run gave no first close")
@@ -460,22 +462,7 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     missed = count - len(sweep)
     if len(sweep) < MIN_SWEEP:
         raise BenchError(f"{missed} of {count} cycles of the curve run missed the second close")
-    first = [row["t1"] - row["edge"] for row in rows]
-    clk1 = float(np.mean([value for value, code in zip(first, delays[WARM_UP:]) if code == DELAY_CODE]))
-    delay_table = {DELAY_CODE: 0.0}
-    delay_table.update({code: first[index] - clk1 for index, code in SWEEP_DELAYS.items()})
-    delay_codes = sorted(delay_table)
-    delay_step = (delay_table[delay_codes[-1]] - delay_table[DELAY_CODE]) / (delay_codes[-1] - DELAY_CODE)
-    if not 2e-12 < delay_step < 100e-12:
-        raise BenchError(f"delay code step {delay_step * 1e12:.1f} ps is not plausible")
-    base = {code: [] for code in TRIM_CODES}
-    for row, code in zip(rows, trims[WARM_UP:]):
-        if both(row):
-            base[code].append(row["t2"] - row["t1"])
-    empty = [code for code, values in base.items() if not values]
-    if empty:
-        raise BenchError(f"base trim codes {empty} gave no second close in the curve run")
-    spread = float(np.ptp([value - np.mean(base[code]) for code in TRIM_CODES for value in base[code]]))
+    clk1 = float(np.mean([row["t1"] - row["edge"] for row in rows]))
 
     # Reference phase that centres the second close, and v1 there for vavg
     phases = np.array([row["edge"] - FIRST_EDGE - round((row["edge"] - FIRST_EDGE) / T_REF) * T_REF
@@ -495,15 +482,26 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     shifts = [0.0] * WARM_UP + [shift for _ in pair_codes for shift in (SHIFT, -SHIFT)]
     shifts += [(SHIFT, -SHIFT)[index % 2] for index in range(FAST_CYCLES - 2)]
     gain_codes = [0] * WARM_UP + [code for code in pair_codes for _ in (0, 1)] + [0] * (FAST_CYCLES - 2)
-    trims = [TRIM_CODE] * len(shifts)
     fast = [0] * (len(shifts) - FAST_CYCLES) + [1] * FAST_CYCLES
+    main = len(shifts)
+    delays = [DELAY_CODE] * main + [code for code, _ in PROBES]
+    trims = [TRIM_CODE] * main + [trim for _, trim in PROBES]
+    shifts += [-(code - DELAY_CODE) * PROBE_STEP for code, _ in PROBES]
+    gain_codes += [0] * len(PROBES)
+    fast += [1] * len(PROBES)
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
     # vavg starts on a source through 1 GOhm, whose pull over the run is 0.04% of the averager's own.
     # Set by .ic instead, the operating point once left clk2 stuck low for the whole run at tt.
     data = path_run(env, folder, "gain", vdd, operating, edges,
-                    {"gain_codes": gain_codes, "trim_codes": trims, "fast": fast},
+                    {"gain_codes": gain_codes, "delay_codes": delays, "trim_codes": trims, "fast": fast},
                     f"Vavg vavgs 0 {vavg:.5f}\nRavg vavgs vavg 1G", edges[WARM_UP:], tail=T_REF)
     pairs = closes(data, edges[WARM_UP:], vdd)
+    delay_table, base = probed_delays(pairs, gain_codes[WARM_UP:], main - WARM_UP)
+    delay_codes = sorted(delay_table)
+    delay_step = (delay_table[delay_codes[-1]] - delay_table[DELAY_CODE]) / (delay_codes[-1] - DELAY_CODE)
+    if not 2e-12 < delay_step < 100e-12:
+        raise BenchError(f"delay code step {delay_step * 1e12:.1f} ps is not plausible")
+    spread = float(np.ptp(base[TRIM_CODE]))
     found = {}
     for code, high, low in zip(pair_codes, pairs[0::2], pairs[1::2]):
         if not (both(high) and both(low)):
@@ -519,7 +517,7 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
         raise BenchError("code 0 gave no second close")
     gain = gain_table({code: float(np.mean([entry[0] for entry in entries])) for code, entries in found.items()},
                       measured, codes is None)
-    average = averager(data, edges + [edges[-1] + T_REF], fast + [fast[-1]])
+    average = averager(data, edges[:main] + [edges[main - 1] + T_REF], fast[:main] + [fast[main - 1]])
 
     # Curves from the sweep and the mean of the code-0 pairs, which lie either side of the centre
     for side in (1, 2):
@@ -536,6 +534,31 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
         "base_delay_s": float(np.mean(base[TRIM_CODE])), "base_delay_spread_s": spread,
         "missed_closes": missed, **trim, **average,
     }
+
+
+def probed_delays(rows, gain_codes, main):
+    """Delay per delay code against code 8, and base delays per trim, from the probes after row main.
+
+    The reference is every code-0 row before the probes, all at delay code 8 and the gain run's trim.
+    """
+    references = [row for row, code in zip(rows[:main], gain_codes) if code == 0 and both(row)]
+    probes = rows[main:]
+    if len(probes) != len(PROBES) or not references:
+        raise BenchError(f"{len(references)} code-0 rows and {len(probes)} probe rows where "
+                         f"at least one and {len(PROBES)} were expected")
+    missing = [PROBES[index] for index, row in enumerate(probes) if not both(row)]
+    if missing:
+        raise BenchError(f"probes (delay code, trim) {missing} gave no second close")
+    start = float(np.mean([row["t1"] - row["edge"] for row in references]))
+    delays = {DELAY_CODE: 0.0}
+    base = {TRIM_CODE: [row["t2"] - row["t1"] for row in references]}
+    for (code, trim), row in zip(PROBES, probes):
+        if code != DELAY_CODE:
+            delays[code] = row["t1"] - row["edge"] - start
+        base.setdefault(trim, []).append(row["t2"] - row["t1"])
+    if sorted(base) != TRIM_CODES:
+        raise BenchError(f"probes cover base trims {sorted(base)}, not {TRIM_CODES}")
+    return delays, base
 
 
 def dac_units(code):
@@ -816,13 +839,14 @@ def reset_table_max_abs_z(params, codes=None):
 # LOGIC AGAINST THE MODEL
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
 SEEDS = [1, 2, 3]
-# Cycle limits of a cold start and of a trim-only run. At about 0.75 ms a cycle they end a seed that
-# cannot calibrate within the bench's 15 minutes, so that it fails with its reason, not on time.
-CALIBRATE_CYCLES = 500_000
+# Cycle limits of a cold start and of a trim-only run. The cold start over N = 10 to 20 took 952 013
+# cycles at tt on the logic bench, and the limits end a seed that cannot calibrate so that it fails
+# with its reason, not on the bench's time limit.
+CALIBRATE_CYCLES = 1_500_000
 TRIM_CYCLES = 150_000
 
 
-def run_logic(folder, params_path, seed, jitter_ps, channel=None):
+def run_logic(folder, params_path, seed, jitter_ps, channel=None, start_table=None):
     """Runs panhold_logic in Icarus through the cocotb harness with the model as its plant."""
     missing = [name for name in RTL if not (ROOT / "rtl" / name).exists()]
     if missing or not (ROOT / "panhold" / "harness.py").exists():
@@ -844,6 +868,7 @@ def run_logic(folder, params_path, seed, jitter_ps, channel=None):
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
                            "MODEL_RESULTS": str(results), "MODEL_TRIM_CHANNEL": "" if channel is None else str(channel),
+                           "MODEL_START_TABLE": json.dumps(start_table or {}),
                            "MODEL_CALIBRATE_LIMIT": str(CALIBRATE_CYCLES if channel is None else TRIM_CYCLES)})
     if not results.exists():
         raise BenchError(f"the logic run with seed {seed} left no results; see {build}")
@@ -1017,14 +1042,16 @@ def main():
     print("model: injected jitter is the plan's 7 ps budget, not an estimate", file=sys.stderr)
     started = time.monotonic()
     # Seed 1 runs every case. Seeds 2 and 3 repeat the trim under their own jitter at the channels
-    # where seed 1 left the lowest and highest bandwidth. A seed 1 whose calibration fails ends the
+    # where seed 1 left the lowest and highest bandwidth, starting from seed 1's trimmed entries, because
+    # the walk from the reset entries is seed 1's cold start. A seed 1 whose calibration fails ends the
     # runs, because the others would fail the same way.
     runs = [run_logic(folder, folder / "params.json", SEEDS[0], jitter_ps)]
     if "error" not in runs[0]:
         channels = worst_channels(params, runs[0])
         print(f"model: seeds {', '.join(map(str, SEEDS[1:]))} trim at N = {channels}", file=sys.stderr)
+        trimmed = runs[0]["trimmed_table"]
         for seed in SEEDS[1:]:
-            trims = [run_logic(folder, folder / "params.json", seed, jitter_ps, n) for n in channels]
+            trims = [run_logic(folder, folder / "params.json", seed, jitter_ps, n, trimmed) for n in channels]
             runs.append(merge_trims(seed, trims))
     print(f"logic_run_s = {time.monotonic() - started:.0f}")
     values, problems = logic_figures(params, runs)

@@ -167,6 +167,13 @@ async def model_runs(dut):
     trim_channel = os.environ.get("MODEL_TRIM_CHANNEL")
     if trim_channel:
         n = int(trim_channel)
+        # A trim starts from its band's entries, so entries of an earlier cold start spare the walk from reset
+        start_table = json.loads(os.environ.get("MODEL_START_TABLE") or "{}")
+        for band, codes in start_table.items():
+            for tracking, code in enumerate(codes):
+                await harness.write(INDEX, int(band) | tracking << 4)
+                await harness.write(TABLE, int(code))
+        results["start_table"] = await read_table(harness)
         await harness.write(CAL_FIRST, n)
         await harness.write(CAL_LAST, n)
         await harness.write(N, n)

@@ -152,6 +152,50 @@ def test_unfilled_token_raises(tmp_path):
 
 
 # GAIN TABLE
+def probe_rows(references, probes):
+    """Rows of closes: references as (t1 - edge, t2 - t1) at code 0, then one row a probe."""
+    rows = []
+    for index, (first, base) in enumerate(references + probes):
+        edge = 20e-9 * index
+        rows.append({"edge": edge, "t1": edge + first, "t2": edge + first + base})
+    return rows
+
+
+def test_probed_delays_known_answer():
+    references = [(1.70e-9, 1.00e-9), (1.70e-9, 1.01e-9)]
+    steps = {6: -60e-12, 7: -30e-12, 9: 30e-12, 10: 60e-12}
+    probes = [(1.70e-9 + steps.get(code, 0.0), 1.0e-9 + 5e-12 * (trim - bench.TRIM_CODE)) for code, trim in bench.PROBES]
+    rows = probe_rows(references, probes)
+    delays, base = bench.probed_delays(rows, [0, 0], 2)
+    assert delays[8] == 0.0
+    for code, step in steps.items():
+        assert delays[code] == pytest.approx(step, abs=1e-15)
+    assert np.mean(base[bench.TRIM_CODE]) == pytest.approx(1.005e-9)
+    assert base[0][0] == pytest.approx(0.98e-9) and base[7][0] == pytest.approx(1.015e-9)
+
+
+def test_probed_delays_reference_only_code_zero_rows():
+    references = [(1.70e-9, 1.0e-9), (1.90e-9, 1.0e-9)]
+    probes = [(1.64e-9, 1.0e-9)] + [(1.70e-9, 1.0e-9)] * (len(bench.PROBES) - 1)
+    delays = bench.probed_delays(probe_rows(references, probes), [0, 12], 2)[0]
+    assert delays[6] == pytest.approx(-60e-12, abs=1e-15)
+    delays = bench.probed_delays(probe_rows(references[::-1], probes), [12, 0], 2)[0]
+    assert delays[6] == pytest.approx(-60e-12, abs=1e-15)
+
+
+def test_probed_delays_refuse_a_missing_close():
+    references = [(1.70e-9, 1.0e-9)]
+    probes = [(1.70e-9, 1.0e-9)] * len(bench.PROBES)
+    rows = probe_rows(references, probes)
+    rows[3] = {"edge": rows[3]["edge"], "t1": rows[3]["t1"]}
+    with pytest.raises(bench.BenchError):
+        bench.probed_delays(rows, [0], 1)
+    with pytest.raises(bench.BenchError):
+        bench.probed_delays(rows[:-1], [0], 1)
+    with pytest.raises(bench.BenchError):
+        bench.probed_delays(probe_rows(references, probes), [7], 1)
+
+
 def test_dac_units_follow_the_bits():
     assert [bench.dac_units(code) for code in (0, 1, 15, 16, 17, 31)] == [0, 2, 30, 31, 32, 46]
 

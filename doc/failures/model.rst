@@ -289,3 +289,30 @@ code, code 7 closes 3.8 ps earlier than code 0, and five of the seven steps go d
 20 ps pacing is of the same size, so the cold start's choice of trim code at ff rests on noise. The
 bench refuses a trim whose line falls, and at ff it is 0.77 ps a code from doing so. The trim
 capacitors on r3 need a larger step at ff, which lies with the delay line.
+
+Reset table at codes 13 and 14
+------------------------------
+
+The two notes above on the reset table at ss end with the fix in the schedule's reset codes. Over
+alpha from 0.5 to 3.3 and N = 10 to 20, with the split update and the committed tables, every code
+from 0 to 12 has a pole at or beyond |z| = 0.96 at some corner, and codes 20 and up reach 0.90 at
+ss. Codes 13 to 19 keep every pole below 0.9 at tt, ss and ff (``pytest -s tests/test_schedule.py
+-k reset_table``, model tables). The reset entries are now 13 (acquisition) and 14 (tracking), which
+give 0.86, 0.83 and 0.81 at tt, ss and ff over that range of alpha. Over the bands and channels that
+the tables reach, where alpha at ss goes up to 3.37, they give 0.54, 0.70 and 0.46.
+
+Delay codes and base trims probed on the curve sweep
+----------------------------------------------------
+
+The committed tables show the delay codes and base trims out of order. At tt code 7 closed later
+than code 8 and code 9 more than one step later, and at ff five of the seven base-trim steps went
+down. The bench, not the delay line, caused it. In the curve run at tt (model bench at tt,
+schematic) the first close of a code-8 cycle comes 1677 to 1678 ps after the reference edge where
+the previous cycle left v1 above 0.5 V, and 1727 to 1733 ps where it left v1 near ground, so the
+first close moves about 55 ps with the previous held value. The sweep drives v1 from rail to rail,
+and each delay code and base trim had one cycle of it, so the 30 ps steps were read against a 55 ps
+error that changes from cycle to cycle. A locked loop keeps v1 near vmid, where this error does not
+arise. The probes now end the gain run, at code 0 with v1 near vmid, and each is read against the
+code-0 cycles before them. The committed tables were made with the old probes and keep their delay
+and base-trim figures until they are made again. The dependence of the first close on the previous
+v1 lies with the delay line and is recorded here only.

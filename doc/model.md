@@ -41,8 +41,8 @@ loop bench both call it, because benches share no results. `make params` writes 
 |---|---|---|
 | hold | `benches/model_hold.sp` | follower transfer curve (A_SF), settling delay after the isolation switch closes |
 | ring | `benches/model_ring.sp` | 16 band curves at vint of 0.5 to 1.3 V, K_fine per band at vint = 0.9 V, vfine at v2 = vmid |
-| curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
-| gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode |
+| curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay |
+| gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
 
 The ring runs each band once. vint and the hold node step in turn through the seven cases of the
 band within one transient, and each case is read over a window after its step has settled (1 ns
@@ -53,9 +53,7 @@ case a transient at fixed controls with windows three times as long. At ss this 
 9, 13 and 15 (model bench at ss, schematic).
 
 The curve run sweeps the reference over one output period in 10 steps at code 0, where the second
-close does not depend on vavg. The delay code and the base trim change from cycle to cycle within
-the sweep, because each cycle's offsets are read against the ring edge that it sampled. Codes 6, 7,
-9 and 10 get one cycle each, and every base-trim code gets one or two. The gain run places pairs of
+close does not depend on vavg, with delay code 8 and base trim 4 throughout. The gain run places pairs of
 cycles 30 ps either side of the second sampler's centre at each measured code. Codes between them
 take the gain interpolated on the DAC's degeneration conductance (a monotone cubic), which is 2 unit
 branches a code below code 16 and 1 above (code 15 has 30 units and code 16 has 31). A code next to
@@ -66,6 +64,14 @@ after a reference edge reads the copy v1a that the previous cycle left, so the t
 taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares,
 and the code-0 pair with one more code-0 cycle at the end gives the fast-mode shares. The code-0 pair
 also adds its samples to both curves either side of the centre, which sets the sampled slopes.
+
+Seven probe cycles at code 0 end the gain run. They take delay codes 6, 7, 9 and 10 with base trims
+0 to 3, and then delay code 8 with base trims 5, 6 and 7. Each probe's reference edge moves by the
+code's nominal 30 ps a code, so that its close stays on the ring edge and v1 stays near vmid. A
+code's delay is its first close against the mean of the code-0 cycles before the probes, all at
+delay code 8, and those cycles also give the base delay at trim 4. The probes sit there because
+the first close moves about 55 ps later after a cycle that left v1 near ground (curve run at tt,
+schematic), which a locked loop never does but the curve sweep does in half of its cycles.
 
 The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
 at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches
@@ -155,11 +161,15 @@ unmeasured. Otherwise seed 1 runs every case:
 Seeds 2 and 3 repeat only the trim, under their own injected jitter, at the channels where seed 1
 left the lowest and the highest tracking bandwidth (and at the first channel whose band failed its
 trim). Each of these channels is calibrated on its own, which trims its band and the slower
-neighbour. The bandwidth and trim-failure figures are the worst over all three seeds.
+neighbour. These runs first write seed 1's trimmed table into the gain table, so each trim starts
+from seed 1's codes and checks them and their neighbours under its own jitter. The walk from the
+reset entries is part of seed 1's cold start and is not repeated. The bandwidth and trim-failure
+figures are the worst over all three seeds.
 
-A cold start may take at most 500 000 cycles to calibrate and lock, and a trim-only run 150 000. At
-about 0.6 to 0.75 ms a cycle these counts end a seed that cannot calibrate within the bench's 15
-minutes, so that it fails with its reason rather than on time, and a seed-1 failure ends the runs.
+A cold start may take at most 1 500 000 cycles to calibrate and lock, and a trim-only run 150 000.
+The cold start over N = 10 to 20 took 952 013 cycles at tt on the logic bench, about 0.65 ms a
+cycle in Icarus with the model as the plant. These counts end a seed that cannot calibrate, so that
+it fails with its reason rather than on time, and a seed-1 failure ends the runs.
 
 | Figure | Meaning |
 |---|---|

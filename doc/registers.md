@@ -40,7 +40,7 @@ EN low parks the sequencer with the ring, helper, output and monitor off. EN hig
 
 ## Gain table
 
-Every band holds an acquisition and a tracking code. After reset each band holds 8 and 11. The reset table must keep |z| < 0.9 for α from 0.5 to 2.5, which needs γ between 0.24 and 0.8 on both entries and on the ramp codes between them. The sample gain in the model tables puts γ between 0.28 and 0.42 over codes 8 to 11 at tt, ss and ff. With the split update at N = 10 and 20, the largest |z| of these codes is 0.85 over that α range (ff) and 0.52 over every band and channel that the tables reach (ss), from the model tables as `pytest -s tests/test_schedule.py -k reset_table` prints them. The lowest codes would not do, because code 0 at α = 2.5 gives z = −1.5. These entries follow the measured gain, and the same test checks them again against the committed tables. Trim abandons a code whose loop does not settle.
+Every band holds an acquisition and a tracking code. After reset each band holds 13 and 14. The design review asks the reset table to keep |z| < 0.9 for α up to 3.3 at every corner, because α reaches 3.37 at ss. With the split update at N = 10 to 20 and α from 0.5 to 3.3, the sample gain in the model tables puts the largest |z| of codes 13 and 14 at 0.86 (tt), 0.83 (ss) and 0.81 (ff), and at 0.54, 0.70 and 0.46 over the bands and channels that the tables reach, as `pytest -s tests/test_schedule.py -k reset_table` prints them. Code 12 reaches 0.96 at tt and code 20 reaches 0.90 at ss, so only codes 13 to 19 qualify. Code 14 has the smallest worst case (0.82 at ss) and is the tracking entry, and code 13 gives the larger loop gain for acquisition. The ramp between them applies code 13 twice and then 14. The same test checks the entries again against the committed tables. Trim abandons a code whose loop does not settle.
 
 Trim overwrites both entries of a band when it finds a tracking code with z between 0.55 and 0.70. A band where no code reaches that range keeps its entries, sets its failure flag, and the LOCK output stays low while it is in use. A bus write to TABLE during a trim is lost if it falls in the cycle where trim writes.
 

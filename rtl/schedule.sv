@@ -1,10 +1,11 @@
 // Per-band gain table and the schedule that applies its acquisition and tracking codes.
 module schedule #(
-    // Codes 13 and 14 keep |z| below 0.9 for alpha from 0.5 to 3.3 at tt, ss and ff (worst 0.86 at
-    // code 13, tt). Code 12 reaches 0.96 at tt and code 20 0.90 at ss, and of the stable codes 14 has the
-    // smallest worst case, so it is the tracking end and 13 the faster acquisition end.
+    // Codes 13 to 19 keep |z| below 0.9 for alpha from 0.5 to 3.3 at tt, ss and ff, where code 12
+    // reaches 0.96 at tt and code 20 reaches 0.90 at ss. Code 13 gives acquisition the most gain.
+    // The tracking entry is odd because trim walks it two codes at a time and gives up past 31,
+    // and the slowest bands at tt come into range only at codes 29 to 31.
     parameter logic [4:0] RESET_ACQUISITION = 5'd13,
-    parameter logic [4:0] RESET_TRACKING    = 5'd14
+    parameter logic [4:0] RESET_TRACKING    = 5'd15
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -290,16 +290,24 @@ code, code 7 closes 3.8 ps earlier than code 0, and five of the seven steps go d
 bench refuses a trim whose line falls, and at ff it is 0.77 ps a code from doing so. The trim
 capacitors on r3 need a larger step at ff, which lies with the delay line.
 
-Reset table at codes 13 and 14
+Reset table at codes 13 and 15
 ------------------------------
 
 The two notes above on the reset table at ss end with the fix in the schedule's reset codes. Over
 alpha from 0.5 to 3.3 and N = 10 to 20, with the split update and the committed tables, every code
 from 0 to 12 has a pole at or beyond |z| = 0.96 at some corner, and codes 20 and up reach 0.90 at
 ss. Codes 13 to 19 keep every pole below 0.9 at tt, ss and ff (``pytest -s tests/test_schedule.py
--k reset_table``, model tables). The reset entries are now 13 (acquisition) and 14 (tracking), which
-give 0.86, 0.83 and 0.81 at tt, ss and ff over that range of alpha. Over the bands and channels that
-the tables reach, where alpha at ss goes up to 3.37, they give 0.54, 0.70 and 0.46.
+-k reset_table``, model tables).
+
+The first choice was 13 (acquisition) and 14 (tracking), whose worst pole is the smallest (0.83 at
+ss). With it the logic bench's cold start at tt failed (``signoff sim signoff/panhold.toml logic``,
+model tables): trim walked band 2 from code 14 through the even codes to 30, read each as below
+the accepted range, and flagged the band once the next step passed 31. The model puts that band's
+pole at N = 20 at 0.54 at code 28 and 0.58 at code 30, so only codes 29 to 31 lie in range and 30 is
+near its edge. From the old entry 11 the walk reached 29. The tracking entry is now 15, which gives
+0.86, 0.87 and 0.81 at tt, ss and ff over that range of alpha, and 0.59, 0.70 and 0.46 over the bands
+and channels that the tables reach, where alpha at ss goes up to 3.37. A trim that also tried code
+31 after 30 would lift the parity constraint, which lies with the trim.
 
 Delay codes and base trims probed on the curve sweep
 ----------------------------------------------------

@@ -83,7 +83,7 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
 
-The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench well inside 10 minutes on one core. At tt the first band trimmed costs about 250 000 cycles and the second about 100 000, because it starts from the codes of the first. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 15 and 16, just above the reset tracking entry, so trim crosses it after codes 14, 16 and 15 in each band.
+The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench well inside 10 minutes on one core. At tt the first band trimmed costs about 250 000 cycles and the second about 100 000, because it starts from the codes of the first. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 
 ## Results
 

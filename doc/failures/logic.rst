@@ -45,3 +45,17 @@ have not checked whether the delay line or the measurement sets these figures. A
 therefore moves the loop by 0.04 rad, and its count of 0 against 0 shows nothing. A trim at ff would
 measure samples near its own noise. The logic bench cannot mend this, and the ff figures stay
 listed here until the delay line's code step is measured again.
+
+The Loop model failure notes (section "Delay codes and base trims probed on the curve sweep") trace
+these figures to the block bench. The first close moves about 55 ps with the held v1 of the cycle
+before, and the sweep drives v1 from rail to rail. The bench now probes the codes near vmid. The
+committed tables keep the old figures until they are made again.
+
+Cold start at tt with reset tracking entry 14
+---------------------------------------------
+
+With the reset entries at 13 and 14, the cold start at tt failed (``signoff sim
+signoff/panhold.toml logic``, model tables). Trim walked band 2 from code 14 through 16, 18 and so on
+to 30, read each as below the accepted range, and flagged the band once the next step passed 31. Its
+pole at N = 20 lies in range only at codes 29 to 31 (0.58 at code 30 in the model). The tracking
+entry is now 15, so the walk reaches 29 and 31 as it did from the old entry 11.

@@ -49,7 +49,9 @@ listed here until the delay line's code step is measured again.
 The Loop model failure notes (section "Delay codes and base trims probed on the curve sweep") trace
 these figures to the block bench. The first close moves about 55 ps with the held v1 of the cycle
 before, and the sweep drives v1 from rail to rail. The bench now probes the codes near vmid. The
-committed tables keep the old figures until they are made again.
+committed tables keep the old figures until they are made again. Probed near vmid, the base trims
+rise with their code except from 0 to 1, but codes 6 and 7 still close later than code 8 (tt −3.1
+and +23.6 ps, codes 9 and 10 +27.5 and +42.6 ps), which lies with the delay line's top bit.
 
 Cold start at tt with reset tracking entry 14
 ---------------------------------------------

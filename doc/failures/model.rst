@@ -324,3 +324,12 @@ arise. The probes now end the gain run, at code 0 with v1 near vmid, and each is
 code-0 cycles before them. The committed tables were made with the old probes and keep their delay
 and base-trim figures until they are made again. The dependence of the first close on the previous
 v1 lies with the delay line and is recorded here only.
+
+With the new probes (``signoff sim signoff/panhold.toml model --corner C`` at commit 6d6344c,
+schematic) the base delay rises with the trim code except from code 0 to 1 (tt 989.1, 986.2, 990.4,
+997.3, 1000.7, 1011.2, 1013.2, 1014.5 ps, ss 950.6, 937.4, 953.9, 961.8, 975.0, 1005.4, 1011.4,
+1018.5 ps). The delay codes stay out of order. Against code 8, codes 6, 7, 9 and 10 close −3.1,
++23.6, +27.5 and +42.6 ps later at tt, and +6.0, +34.8, +22.3 and +38.7 ps later at ss. Code 8 is
+the first code with the top bit alone, so the top bit adds less delay than the three bits below it
+together, and a step down from code 8 makes the close later. This lies with the delay line. Trim and
+the relock test step up from code 8 and see about 43 ps (tt) for two codes, against the plan's 60 ps.

@@ -840,10 +840,11 @@ def reset_table_max_abs_z(params, codes=None):
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
 SEEDS = [1, 2, 3]
 # Cycle limits of a cold start and of a trim-only run. The cold start over N = 10 to 20 took 952 013
-# cycles at tt on the logic bench, and the limits end a seed that cannot calibrate so that it fails
-# with its reason, not on the bench's time limit.
+# cycles at tt on the logic bench, and a trim-only run trims two bands at about 100 000 cycles each.
+# The limits end a seed that cannot calibrate so that it fails with its reason, not on the bench's
+# time limit.
 CALIBRATE_CYCLES = 1_500_000
-TRIM_CYCLES = 150_000
+TRIM_CYCLES = 300_000
 
 
 def run_logic(folder, params_path, seed, jitter_ps, channel=None, start_table=None):
@@ -923,9 +924,10 @@ def logic_figures(params, runs):
     bandwidths, changes, tables, relocks, trim_failures, edges, restarts = [], [], [], [], [], [], []
     problems, lost = [], set()
     for run in runs:
+        # A trim-only run gives only bandwidths and trim failures, so its error withholds only those
         if "error" in run:
             problems.append(f"seed {run['seed']}: {run['error']}")
-            lost.update(("bandwidth", "change", "relock", "edge", "restart"))
+            lost.update(("bandwidth", "trim") if "trims" in run else ("bandwidth", "change", "relock", "edge", "restart"))
             continue
         for n, bandwidth in channel_bandwidths(params, run):
             if isinstance(bandwidth, str):
@@ -998,7 +1000,7 @@ def logic_figures(params, runs):
         values["schedule_max_abs_z"] = max(tables)
     if relocks and "relock" not in lost:
         values["relock_count_error_cycles"] = max(relocks)
-    if trim_failures:
+    if trim_failures and "trim" not in lost:
         values["trim_failed_bands"] = max(trim_failures)
     if edges and "edge" not in lost:
         values["band_edge_wrong_bands"] = sum(edges)

@@ -295,6 +295,10 @@ def test_logic_figures_leave_out_what_a_run_missed():
     assert "relock_count_error_cycles" not in values and problems
     values, problems = bench.logic_figures(params, [run(100, 12, 5), {"seed": 2, "error": "no lock"}])
     assert "channel_change_us" not in values and "tracking_bw_min_mhz" not in values and problems
+    trim_only = {"seed": 2, "error": "no lock", "trims": [{"n": 12, "band": 0, "cycles": None, "tracking_code": 12, "failed": 0}]}
+    values, problems = bench.logic_figures(params, [run(100, 12, 5), trim_only])
+    assert "channel_change_us" in values and "relock_count_error_cycles" in values and problems
+    assert "tracking_bw_min_mhz" not in values and "trim_failed_bands" not in values
 
 
 class Held:

@@ -53,11 +53,24 @@ committed tables keep the old figures until they are made again. Probed near vmi
 rise with their code except from 0 to 1, but codes 6 and 7 still close later than code 8 (tt −3.1
 and +23.6 ps, codes 9 and 10 +27.5 and +42.6 ps), which lies with the delay line's top bit.
 
-Cold start at tt with reset tracking entry 14
----------------------------------------------
+Cold start at tt with the new reset entries
+-------------------------------------------
 
 With the reset entries at 13 and 14, the cold start at tt failed (``signoff sim
-signoff/panhold.toml logic``, model tables). Trim walked band 2 from code 14 through 16, 18 and so on
-to 30, read each as below the accepted range, and flagged the band once the next step passed 31. Its
-pole at N = 20 lies in range only at codes 29 to 31 (0.58 at code 30 in the model). The tracking
-entry is now 15, so the walk reaches 29 and 31 as it did from the old entry 11.
+signoff/panhold.toml logic`` at commit cbba518, model tables). Trim walked band 2 from code 14
+through 16, 18 and so on to 30, read each as below the accepted range, and flagged the band once
+the next step passed 31. Band 3 took code 29.
+
+With the tracking entry at 15 it failed the same way (``signoff sim signoff/panhold.toml logic`` at
+commit 6d6344c, model tables). Band 2 went through 15, 17 and so on to 31, every code read below
+the range, and band 3 took code 28 after 27. From the old entries 8 and 11, the full calibration
+over N = 10 to 20 on the same tables gave bands 2 to 8 codes 30 and 31 with step ratios of 0.61 to
+0.70, so codes 29 and 31 in band 2 now read lower than they did. In the model's noise-free step
+response at N = 20 in band 2, the ratio of the third error to the second at code 31 is 0.60 at base
+trim 1 and 0.56 at every other base trim, so the base trim that the cold start settles on moves
+band 2 across the edge of the range. The cold start sets the base trim with the loop running at
+the reset tracking code, and a slower loop (code 15 against 11) may leave vavg nearer its last trim
+step when the 64-cycle vote is taken. We have not confirmed this, because the bench does not yet
+print the base trim the cold start chose. Next step: print that code in cold_start, then either
+wait longer after each base-trim step or trim each band at its middle channel, as the notes above
+suggest.

@@ -72,5 +72,5 @@ band 2 across the edge of the range. The cold start sets the base trim with the 
 the reset tracking code, and a slower loop (code 15 against 11) may leave vavg nearer its last trim
 step when the 64-cycle vote is taken. We have not confirmed this, because the bench does not yet
 print the base trim the cold start chose. Next step: print that code in cold_start, then either
-wait longer after each base-trim step or trim each band at its middle channel, as the notes above
+wait longer after each base-trim step or trim each band at its middle channel, as "Control logic" (Results)
 suggest.

@@ -333,3 +333,23 @@ schematic) the base delay rises with the trim code except from code 0 to 1 (tt 9
 the first code with the top bit alone, so the top bit adds less delay than the three bits below it
 together, and a step down from code 8 makes the close later. This lies with the delay line. Trim and
 the relock test step up from code 8 and see about 43 ps (tt) for two codes, against the plan's 60 ps.
+
+Tracking bandwidth above 5 MHz at ss
+------------------------------------
+
+With the stable reset table the logic now runs at ss. ``tracking_bw_max_mhz`` is 5.35 MHz against
+the specification's 5 MHz (``signoff sim signoff/panhold.toml model --corner ss`` at commit ddb30df,
+schematic). Band 2 at N = 12 took tracking code 15 in seed 1 and seed 3, and code 16 (4.44 MHz) in
+seed 2. Band 0 at N = 18 gives 5.11 MHz at its code 18. Trim accepts a code whose measured step
+ratio lies in 0.55 to 0.70, and at these codes the model's bandwidth already lies above 5 MHz, so
+the trim's ratio reads higher than the model's pole there. Next step: compare the trim's ratio with
+the model's pole at band 2, N = 12, and move the accepted range or the trim's target if they differ.
+
+Trim fails in bands 2 and 3 at tt
+---------------------------------
+
+The cold start at tt flags bands 2 and 3 (``signoff sim signoff/panhold.toml model --corner tt`` at
+commit ddb30df, schematic, flags 0x000c), and both keep the reset entries, whose code 15 gives 9 to
+15 MHz at the channels N = 16 to 20 that they serve. The model puts these bands in range only at
+codes 25 to 31, and the logic bench's cold start fails the same way in band 2 ("Control logic on the
+loop model", "Cold start at tt with the new reset entries").

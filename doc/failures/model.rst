@@ -353,3 +353,12 @@ commit ddb30df, schematic, flags 0x000c), and both keep the reset entries, whose
 15 MHz at the channels N = 16 to 20 that they serve. The model puts these bands in range only at
 codes 25 to 31, and the logic bench's cold start fails the same way in band 2 ("Control logic on the
 loop model", "Cold start at tt with the new reset entries").
+
+Planted fault stops the block bench
+-----------------------------------
+
+On a copy at commit 6d6344c with ``ring_fine_mirror_wide`` applied (``signoff sim
+signoff/panhold.toml model --corner tt``, schematic), clk2 never fell in the gain run, and the bench
+stopped before the reset table was checked. The row schedule_stability failed as not measured, not
+on its figure. Next step: find why the second ramp never trips on the faster ring (the note on clk2
+stuck low with vavg set by .ic describes a similar state), so that the fault is caught by the pole.

@@ -189,21 +189,30 @@ it fails with its reason rather than on time, and a seed-1 failure ends the runs
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 
-Figures of `signoff sim signoff/panhold.toml model --corner C` at commit 6c1e8b2 (model from the
-schematic blocks), run two at a time with a load of 9 to 10 on the machine's 8 cores:
+Figures of `signoff sim signoff/panhold.toml model --corner C --out build/model5_C` at commit
+ddb30df (model from the schematic blocks), run three at a time on a shared machine:
 
-| Corner | Block measurements | Logic runs | Rows |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tracking_bw_low | at least 2.5 MHz | not printed, 3.57 MHz from seed 1 | 3.82 MHz | FF_LOW |
+| tracking_bw_high | at most 5 MHz | not printed, 15.1 MHz from seed 1 | 5.35 MHz, missed | FF_HIGH |
+| channel_change | at most 10 µs | 9.06 µs | 8.64 µs | FF_CHANGE |
+| schedule_stability | at most 0.9 | 0.711 | 0.701 | FF_STAB |
+| relock_count | at most 1 cycle | 0 | 0 | FF_RELOCK |
+
+| Corner | Block measurements | Logic runs | Whole bench |
 |---|---|---|---|
-| tt | 273 s | seed 1 still calibrating N = 10 (band 7) after its 500 000 cycles in 276 s | schedule_max_abs_z not printed, the other model rows unmeasured |
-| ss | 346 s | not run, reset table unstable | schedule_max_abs_z 1.38 against 0.9, the other model rows unmeasured |
-| ff | 309 s | seed 1 still calibrating N = 10 (band 13) after its 500 000 cycles in 283 s | schedule_max_abs_z not printed, the other model rows unmeasured |
+| tt | 314 s | 1280 s | 1596 s |
+| ss | 327 s | 656 s | 986 s |
+| ff | 337 s | FF_LOGIC | FF_WALL |
 
-The block measurements meet their 5-minute budget at tt only (the ring takes 50 to 80 s, the curve
-run and the gain run 90 to 170 s each). The calibration is the long part. At tt and ff the trim of
-the band that serves N = 10 moves its tracking code 2 codes a decision from the reset code 11, and a
-decision takes about 50 000 cycles, so that one band alone uses most of the 500 000 cycles. The
-model's dominant pole at N = 10 enters the accepted 0.55 to 0.70 only at code 24 at tt (band 7) and
-code 23 at ff (band 13), six or seven decisions above the reset code.
+At tt the bandwidth rows are withheld, because seeds 2 and 3 did not lock within their 300 000
+cycles at N = 18 and 20, whose bands 2 and 3 failed their trim in seed 1 as well. Seed 1 alone gives
+3.57 MHz at N = 13 and 15.1 MHz at N = 18, where band 2 kept its reset tracking code 15. The cold
+start took 726 744 cycles at tt, 538 200 at ss and 1 206 360 at ff, at about 0.55 ms a cycle, and
+each trim-only run of seeds 2 and 3 took 100 000 to 300 000. The bench therefore misses its
+15-minute target at every corner, by about 1.5 minutes at ss and 11.5 minutes at tt, and its limit
+stands at 40 minutes.
 
 ## Planted fault
 
@@ -214,3 +223,12 @@ the coarse ones, where the design has 2 um. K_fine in the band that serves 1 GHz
 costs only the block measurements at each corner. This was run as `signoff sim
 signoff/panhold.toml model --corner tt` in a copy of the project at commit 9072b2a with the patch
 applied (model from the schematic blocks), and the row schedule_stability failed there.
+
+With the reset entries at 13 and 15 the fault was run again in the same way, on a copy at commit
+6d6344c with the patch applied (`signoff sim signoff/panhold.toml model --corner tt`, model from the
+schematic blocks, 302 s). The block measurements stopped in the gain run, where clk2 never fell, so
+the bench exited with an error and schedule_stability with every other model row was reported as
+not measured rather than as a figure above 0.9. The row fails on this copy, but not by the pole it
+is meant to show, and the clean row passes at tt (0.711). At alpha 4.63 codes 13 to 15 give
+|z| = 0.93 to 1.52 over N = 10 to 20 in the model (committed tt table), so the row would read above
+0.9 once the block bench gets through.

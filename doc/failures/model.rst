@@ -362,3 +362,15 @@ signoff/panhold.toml model --corner tt``, schematic), clk2 never fell in the gai
 stopped before the reset table was checked. The row schedule_stability failed as not measured, not
 on its figure. Next step: find why the second ramp never trips on the faster ring (the note on clk2
 stuck low with vavg set by .ic describes a similar state), so that the fault is caught by the pole.
+
+Bench time past 15 minutes
+--------------------------
+
+The bench now runs every case at every corner, but takes 1596 s at tt, 986 s at ss and 1410 s at
+ff (``signoff sim signoff/panhold.toml model --corner C`` at commit ddb30df, three corners at once on
+a shared machine). The block measurements take 314 to 337 s. The cold start over N = 10 to 20 takes
+388 s at tt, 307 s at ss and 656 s at ff at about 0.55 ms a cycle, most of it in cocotb's scheduler,
+since the model alone steps a cycle in 0.12 ms. The four to six trim-only runs of seeds 2 and 3 take
+the rest, at 100 000 to 300 000 cycles each even from seed 1's codes, because each trims two bands.
+Next step: a harness with fewer simulator callbacks a cycle, or seeds 2 and 3 trimming only the band
+that sets the bandwidth figure.

@@ -194,25 +194,25 @@ ddb30df (model from the schematic blocks), run three at a time on a shared machi
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking_bw_low | at least 2.5 MHz | not printed, 3.57 MHz from seed 1 | 3.82 MHz | FF_LOW |
-| tracking_bw_high | at most 5 MHz | not printed, 15.1 MHz from seed 1 | 5.35 MHz, missed | FF_HIGH |
-| channel_change | at most 10 µs | 9.06 µs | 8.64 µs | FF_CHANGE |
-| schedule_stability | at most 0.9 | 0.711 | 0.701 | FF_STAB |
-| relock_count | at most 1 cycle | 0 | 0 | FF_RELOCK |
+| tracking_bw_low | at least 2.5 MHz | not printed, 3.57 MHz from seed 1 | 3.82 MHz | 3.41 MHz |
+| tracking_bw_high | at most 5 MHz | not printed, 15.1 MHz from seed 1 | 5.35 MHz, missed | 4.66 MHz |
+| channel_change | at most 10 µs | 9.06 µs | 8.64 µs | 8.98 µs |
+| schedule_stability | at most 0.9 | 0.711 | 0.701 | 0.706 |
+| relock_count | at most 1 cycle | 0 | 0 | 0 |
 
 | Corner | Block measurements | Logic runs | Whole bench |
 |---|---|---|---|
 | tt | 314 s | 1280 s | 1596 s |
 | ss | 327 s | 656 s | 986 s |
-| ff | 337 s | FF_LOGIC | FF_WALL |
+| ff | 337 s | 1070 s | 1410 s |
 
 At tt the bandwidth rows are withheld, because seeds 2 and 3 did not lock within their 300 000
 cycles at N = 18 and 20, whose bands 2 and 3 failed their trim in seed 1 as well. Seed 1 alone gives
 3.57 MHz at N = 13 and 15.1 MHz at N = 18, where band 2 kept its reset tracking code 15. The cold
 start took 726 744 cycles at tt, 538 200 at ss and 1 206 360 at ff, at about 0.55 ms a cycle, and
 each trim-only run of seeds 2 and 3 took 100 000 to 300 000. The bench therefore misses its
-15-minute target at every corner, by about 1.5 minutes at ss and 11.5 minutes at tt, and its limit
-stands at 40 minutes.
+15-minute target at every corner, by about 1.5 minutes at ss, 8.5 minutes at ff and 11.5 minutes
+at tt, and its limit stands at 40 minutes.
 
 ## Planted fault
 

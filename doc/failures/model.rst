@@ -289,3 +289,88 @@ code, code 7 closes 3.8 ps earlier than code 0, and five of the seven steps go d
 20 ps pacing is of the same size, so the cold start's choice of trim code at ff rests on noise. The
 bench refuses a trim whose line falls, and at ff it is 0.77 ps a code from doing so. The trim
 capacitors on r3 need a larger step at ff, which lies with the delay line.
+
+Reset table at codes 13 and 15
+------------------------------
+
+The two notes above on the reset table at ss end with the fix in the schedule's reset codes. Over
+alpha from 0.5 to 3.3 and N = 10 to 20, with the split update and the committed tables, every code
+from 0 to 12 has a pole at or beyond |z| = 0.96 at some corner, and codes 20 and up reach 0.90 at
+ss. Codes 13 to 19 keep every pole below 0.9 at tt, ss and ff (``pytest -s tests/test_schedule.py
+-k reset_table``, model tables).
+
+The first choice was 13 (acquisition) and 14 (tracking), whose worst pole is the smallest (0.83 at
+ss). With it the logic bench's cold start at tt failed (``signoff sim signoff/panhold.toml logic``,
+model tables): trim walked band 2 from code 14 through the even codes to 30, read each as below
+the accepted range, and flagged the band once the next step passed 31. The model puts that band's
+pole at N = 20 at 0.54 at code 28 and 0.58 at code 30, so only codes 29 to 31 lie in range and 30 is
+near its edge. From the old entry 11 the walk reached 29. The tracking entry is now 15, which gives
+0.86, 0.87 and 0.81 at tt, ss and ff over that range of alpha, and 0.59, 0.70 and 0.46 over the bands
+and channels that the tables reach, where alpha at ss goes up to 3.37. A trim that also tried code
+31 after 30 would lift the parity constraint, which lies with the trim.
+
+Delay codes and base trims probed on the curve sweep
+----------------------------------------------------
+
+The committed tables show the delay codes and base trims out of order. At tt code 7 closed later
+than code 8 and code 9 more than one step later, and at ff five of the seven base-trim steps went
+down. The bench, not the delay line, caused it. In the curve run at tt (model bench at tt,
+schematic) the first close of a code-8 cycle comes 1677 to 1678 ps after the reference edge where
+the previous cycle left v1 above 0.5 V, and 1727 to 1733 ps where it left v1 near ground, so the
+first close moves about 55 ps with the previous held value. The sweep drives v1 from rail to rail,
+and each delay code and base trim had one cycle of it, so the 30 ps steps were read against a 55 ps
+error that changes from cycle to cycle. A locked loop keeps v1 near vmid, where this error does not
+arise. The probes now end the gain run, at code 0 with v1 near vmid, and each is read against the
+code-0 cycles before them. The committed tables were made with the old probes and keep their delay
+and base-trim figures until they are made again. The dependence of the first close on the previous
+v1 lies with the delay line and is recorded here only.
+
+With the new probes (``signoff sim signoff/panhold.toml model --corner C`` at commit 6d6344c,
+schematic) the base delay rises with the trim code except from code 0 to 1 (tt 989.1, 986.2, 990.4,
+997.3, 1000.7, 1011.2, 1013.2, 1014.5 ps, ss 950.6, 937.4, 953.9, 961.8, 975.0, 1005.4, 1011.4,
+1018.5 ps). The delay codes stay out of order. Against code 8, codes 6, 7, 9 and 10 close −3.1,
++23.6, +27.5 and +42.6 ps later at tt, and +6.0, +34.8, +22.3 and +38.7 ps later at ss. Code 8 is
+the first code with the top bit alone, so the top bit adds less delay than the three bits below it
+together, and a step down from code 8 makes the close later. This lies with the delay line. Trim and
+the relock test step up from code 8 and see about 43 ps (tt) for two codes, against the plan's 60 ps.
+
+Tracking bandwidth above 5 MHz at ss
+------------------------------------
+
+With the stable reset table the logic now runs at ss. ``tracking_bw_max_mhz`` is 5.35 MHz against
+the specification's 5 MHz (``signoff sim signoff/panhold.toml model --corner ss`` at commit ddb30df,
+schematic). Band 2 at N = 12 took tracking code 15 in seed 1 and seed 3, and code 16 (4.44 MHz) in
+seed 2. Band 0 at N = 18 gives 5.11 MHz at its code 18. Trim accepts a code whose measured step
+ratio lies in 0.55 to 0.70, and at these codes the model's bandwidth already lies above 5 MHz, so
+the trim's ratio reads higher than the model's pole there. Next step: compare the trim's ratio with
+the model's pole at band 2, N = 12, and move the accepted range or the trim's target if they differ.
+
+Trim fails in bands 2 and 3 at tt
+---------------------------------
+
+The cold start at tt flags bands 2 and 3 (``signoff sim signoff/panhold.toml model --corner tt`` at
+commit ddb30df, schematic, flags 0x000c), and both keep the reset entries, whose code 15 gives 9 to
+15 MHz at the channels N = 16 to 20 that they serve. The model puts these bands in range only at
+codes 25 to 31, and the logic bench's cold start fails the same way in band 2 ("Control logic on the
+loop model", "Cold start at tt with the new reset entries").
+
+Planted fault stops the block bench
+-----------------------------------
+
+On a copy at commit 6d6344c with ``ring_fine_mirror_wide`` applied (``signoff sim
+signoff/panhold.toml model --corner tt``, schematic), clk2 never fell in the gain run, and the bench
+stopped before the reset table was checked. The row schedule_stability failed as not measured, not
+on its figure. Next step: find why the second ramp never trips on the faster ring (the note on clk2
+stuck low with vavg set by .ic describes a similar state), so that the fault is caught by the pole.
+
+Bench time past 15 minutes
+--------------------------
+
+The bench now runs every case at every corner, but takes 1596 s at tt, 986 s at ss and 1410 s at
+ff (``signoff sim signoff/panhold.toml model --corner C`` at commit ddb30df, three corners at once on
+a shared machine). The block measurements take 314 to 337 s. The cold start over N = 10 to 20 takes
+388 s at tt, 307 s at ss and 656 s at ff at about 0.55 ms a cycle, most of it in cocotb's scheduler,
+since the model alone steps a cycle in 0.12 ms. The four to six trim-only runs of seeds 2 and 3 take
+the rest, at 100 000 to 300 000 cycles each even from seed 1's codes, because each trims two bands.
+Next step: a harness with fewer simulator callbacks a cycle, or seeds 2 and 3 trimming only the band
+that sets the bandwidth figure.

@@ -41,8 +41,8 @@ loop bench both call it, because benches share no results. `make params` writes 
 |---|---|---|
 | hold | `benches/model_hold.sp` | follower transfer curve (A_SF), settling delay after the isolation switch closes |
 | ring | `benches/model_ring.sp` | 16 band curves at vint of 0.5 to 1.3 V, K_fine per band at vint = 0.9 V, vfine at v2 = vmid |
-| curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
-| gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode |
+| curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay |
+| gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
 
 The ring runs each band once. vint and the hold node step in turn through the seven cases of the
 band within one transient, and each case is read over a window after its step has settled (1 ns
@@ -53,9 +53,7 @@ case a transient at fixed controls with windows three times as long. At ss this 
 9, 13 and 15 (model bench at ss, schematic).
 
 The curve run sweeps the reference over one output period in 10 steps at code 0, where the second
-close does not depend on vavg. The delay code and the base trim change from cycle to cycle within
-the sweep, because each cycle's offsets are read against the ring edge that it sampled. Codes 6, 7,
-9 and 10 get one cycle each, and every base-trim code gets one or two. The gain run places pairs of
+close does not depend on vavg, with delay code 8 and base trim 4 throughout. The gain run places pairs of
 cycles 30 ps either side of the second sampler's centre at each measured code. Codes between them
 take the gain interpolated on the DAC's degeneration conductance (a monotone cubic), which is 2 unit
 branches a code below code 16 and 1 above (code 15 has 30 units and code 16 has 31). A code next to
@@ -66,6 +64,14 @@ after a reference edge reads the copy v1a that the previous cycle left, so the t
 taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares,
 and the code-0 pair with one more code-0 cycle at the end gives the fast-mode shares. The code-0 pair
 also adds its samples to both curves either side of the centre, which sets the sampled slopes.
+
+Seven probe cycles at code 0 end the gain run. They take delay codes 6, 7, 9 and 10 with base trims
+0 to 3, and then delay code 8 with base trims 5, 6 and 7. Each probe's reference edge moves by the
+code's nominal 30 ps a code, so that its close stays on the ring edge and v1 stays near vmid. A
+code's delay is its first close against the mean of the code-0 cycles before the probes, all at
+delay code 8, and those cycles also give the base delay at trim 4. The probes sit there because
+the first close moves about 55 ps later after a cycle that left v1 near ground (curve run at tt,
+schematic), which a locked loop never does but the curve sweep does in half of its cycles.
 
 The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
 at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches
@@ -155,11 +161,15 @@ unmeasured. Otherwise seed 1 runs every case:
 Seeds 2 and 3 repeat only the trim, under their own injected jitter, at the channels where seed 1
 left the lowest and the highest tracking bandwidth (and at the first channel whose band failed its
 trim). Each of these channels is calibrated on its own, which trims its band and the slower
-neighbour. The bandwidth and trim-failure figures are the worst over all three seeds.
+neighbour. These runs first write seed 1's trimmed table into the gain table, so each trim starts
+from seed 1's codes and checks them and their neighbours under its own jitter. The walk from the
+reset entries is part of seed 1's cold start and is not repeated. The bandwidth and trim-failure
+figures are the worst over all three seeds.
 
-A cold start may take at most 500 000 cycles to calibrate and lock, and a trim-only run 150 000. At
-about 0.6 to 0.75 ms a cycle these counts end a seed that cannot calibrate within the bench's 15
-minutes, so that it fails with its reason rather than on time, and a seed-1 failure ends the runs.
+A cold start may take at most 1 500 000 cycles to calibrate and lock, and a trim-only run 150 000.
+The cold start over N = 10 to 20 took 952 013 cycles at tt on the logic bench, about 0.65 ms a
+cycle in Icarus with the model as the plant. These counts end a seed that cannot calibrate, so that
+it fails with its reason rather than on time, and a seed-1 failure ends the runs.
 
 | Figure | Meaning |
 |---|---|
@@ -179,21 +189,30 @@ minutes, so that it fails with its reason rather than on time, and a seed-1 fail
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
 
-Figures of `signoff sim signoff/panhold.toml model --corner C` at commit 6c1e8b2 (model from the
-schematic blocks), run two at a time with a load of 9 to 10 on the machine's 8 cores:
+Figures of `signoff sim signoff/panhold.toml model --corner C --out build/model5_C` at commit
+ddb30df (model from the schematic blocks), run three at a time on a shared machine:
 
-| Corner | Block measurements | Logic runs | Rows |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tracking_bw_low | at least 2.5 MHz | not printed, 3.57 MHz from seed 1 | 3.82 MHz | 3.41 MHz |
+| tracking_bw_high | at most 5 MHz | not printed, 15.1 MHz from seed 1 | 5.35 MHz, missed | 4.66 MHz |
+| channel_change | at most 10 µs | 9.06 µs | 8.64 µs | 8.98 µs |
+| schedule_stability | at most 0.9 | 0.711 | 0.701 | 0.706 |
+| relock_count | at most 1 cycle | 0 | 0 | 0 |
+
+| Corner | Block measurements | Logic runs | Whole bench |
 |---|---|---|---|
-| tt | 273 s | seed 1 still calibrating N = 10 (band 7) after its 500 000 cycles in 276 s | schedule_max_abs_z not printed, the other model rows unmeasured |
-| ss | 346 s | not run, reset table unstable | schedule_max_abs_z 1.38 against 0.9, the other model rows unmeasured |
-| ff | 309 s | seed 1 still calibrating N = 10 (band 13) after its 500 000 cycles in 283 s | schedule_max_abs_z not printed, the other model rows unmeasured |
+| tt | 314 s | 1280 s | 1596 s |
+| ss | 327 s | 656 s | 986 s |
+| ff | 337 s | 1070 s | 1410 s |
 
-The block measurements meet their 5-minute budget at tt only (the ring takes 50 to 80 s, the curve
-run and the gain run 90 to 170 s each). The calibration is the long part. At tt and ff the trim of
-the band that serves N = 10 moves its tracking code 2 codes a decision from the reset code 11, and a
-decision takes about 50 000 cycles, so that one band alone uses most of the 500 000 cycles. The
-model's dominant pole at N = 10 enters the accepted 0.55 to 0.70 only at code 24 at tt (band 7) and
-code 23 at ff (band 13), six or seven decisions above the reset code.
+At tt the bandwidth rows are withheld, because seeds 2 and 3 did not lock within their 300 000
+cycles at N = 18 and 20, whose bands 2 and 3 failed their trim in seed 1 as well. Seed 1 alone gives
+3.57 MHz at N = 13 and 15.1 MHz at N = 18, where band 2 kept its reset tracking code 15. The cold
+start took 726 744 cycles at tt, 538 200 at ss and 1 206 360 at ff, at about 0.55 ms a cycle, and
+each trim-only run of seeds 2 and 3 took 100 000 to 300 000. The bench therefore misses its
+15-minute target at every corner, by about 1.5 minutes at ss, 8.5 minutes at ff and 11.5 minutes
+at tt, and its limit stands at 40 minutes.
 
 ## Planted fault
 
@@ -204,3 +223,12 @@ the coarse ones, where the design has 2 um. K_fine in the band that serves 1 GHz
 costs only the block measurements at each corner. This was run as `signoff sim
 signoff/panhold.toml model --corner tt` in a copy of the project at commit 9072b2a with the patch
 applied (model from the schematic blocks), and the row schedule_stability failed there.
+
+With the reset entries at 13 and 15 the fault was run again in the same way, on a copy at commit
+6d6344c with the patch applied (`signoff sim signoff/panhold.toml model --corner tt`, model from the
+schematic blocks, 302 s). The block measurements stopped in the gain run, where clk2 never fell, so
+the bench exited with an error and schedule_stability with every other model row was reported as
+not measured rather than as a figure above 0.9. The row fails on this copy, but not by the pole it
+is meant to show, and the clean row passes at tt (0.711). At alpha 4.63 codes 13 to 15 give
+|z| = 0.93 to 1.52 over N = 10 to 20 in the model (committed tt table), so the row would read above
+0.9 once the block bench gets through.

@@ -40,14 +40,14 @@ Start-up figure of the bench
 ----------------------------
 
 The bench timed the rise to 90% of whatever current it ended with, so the stuck bias read as a start
-in 0.94 us. It now times the last crossing of 8.1 uA, which is 90% of the bias_current row's lower
-limit. A bias that ends below 8.1 uA prints no start-up figure, so that row fails as not measured.
-Note that the current at ``ss_cold`` overshoots past 8.1 uA near 0.87 us and then settles at
-6.93 uA, which is why the last crossing is used.
+in 0.94 us. A first fix timed the last crossing of a fixed 8.1 uA, 90% of the bias_current row's
+lower limit, but then a bias that starts and settles low (6.93 uA at ``ss_cold``) gave no start-up
+figure, which mixed the two rows. The bench now times the last crossing of 90% of the final current
+and gives no figure for a current that ends under 4.5 uA, half the lower limit. The last crossing is
+used because the current can overshoot before it settles.
 
 Open
 ----
 
 - The unit current still follows the poly resistor corner, 6.48 to 16.9 uA over the crossings,
-  against 9 to 11.5 uA. The new start-up does not change it. With the new bench, bias_startup also
-  gives no figure at ``ss_cold`` and ``ff_rc_high``, because the current ends below 8.1 uA there.
+  against 9 to 11.5 uA. The new start-up does not change it.

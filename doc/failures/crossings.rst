@@ -12,7 +12,7 @@ At ``ss_cold`` the bias ended its 10 us run at 0.149 uA, with ``st`` at 1.57 V a
 ``pbias`` both at 0.60 V, and the bench still read a start in 0.94 us. The start-up now takes ``st``
 from a copy of the unit current and kicks ``nbias`` from VDD while ``st`` is low (see the bias note).
 It starts at every corner and crossing, and at ``ss_cold`` from 1.62 to 1.89 V and -40 to 27 C, with
-6.76 to 8.62 uA. The bench times the last crossing of 8.1 uA and prints no start-up figure below it.
+6.76 to 8.62 uA. The bench prints no start-up figure for a current that ends under 4.5 uA.
 With the bias started, the hold buffer at ``ss_cold`` still settles in 18.9 ns against 3 ns, so that
 miss has another cause. The averager rows at ``ss_cold`` were not rerun.
 

@@ -463,3 +463,17 @@ on two threads.
 The gain runs hold the base trim at code 4. On the new trim that puts the zero phase away from
 the lock point (``v1`` 0.97 V and ``v2`` 0.70 V at ss, 0.96 V and 0.82 V at tt), so the next run
 should hold each corner's lock code (3 at tt, 5 at ss, 2 at ff) before the law is judged again.
+
+Gain per code at ss on the new base trim
+----------------------------------------
+
+The parameter tables made by ``make params`` on the new base trim (the model bench's own block
+measurements, schematic) show the gain pair nearly without effect at ss. The sample gain falls only
+from 0.52 to 0.32 V/rad over the 32 codes, where the tables made on the earlier trim fell from 0.57 to
+0.03 V/rad, so gamma reaches only 0.23 at code 15 and about 0.38 at code 31. The ``sample_gain``
+bench saw the same at ss (largest gamma 0.393). At tt and ff the gain per code is close to the
+earlier tables. The 22 fixed units on ``s1a`` delay the second ramp by about 14 ps a unit at ss,
+twice as much as at tt, and our suspicion is that the second close then meets the end of its window
+(``w2`` from the chain's fourth stage) rather than the ramp's crossing of ``th``. This has not been
+probed yet. With these tables the reset table is unstable at ss (largest pole 1.89 over the bands),
+and the loop bench finds no tracking code at ss.

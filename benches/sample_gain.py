@@ -613,22 +613,6 @@ wrdata average.dat v(vavg) v(xdl.v1a)
 """
 
 
-def time_constant(before, after, target):
-    """Time constant in cycles from one value per cycle relaxing towards target."""
-    before = np.asarray(before, dtype=float)
-    after = np.asarray(after, dtype=float)
-    if before.shape != after.shape or before.size < 2:
-        raise BenchError("the averager needs two or more cycles of before and after values")
-    distance = target - before
-    if np.any(np.abs(distance) < 1e-3):
-        raise BenchError("vavg starts too close to v1 to measure its time constant")
-    kept = (target - after) / distance
-    if not np.all((kept > 0) & (kept < 1)):
-        raise BenchError("vavg does not relax towards v1 in every cycle")
-    return float(-1 / np.log(np.exp(np.mean(np.log(kept)))))
-
-
-# RUNS
 def run_ring(env, folder, vdd):
     data = ngspice(folder, "ring", ring_deck(env), ["p1"])
     return edge_figures(data["time"], data["p1"], vdd, [(10e-9, 25e-9)])
@@ -806,8 +790,8 @@ def run_average(env, folder, vdd):
     before = [at(data, "vavg", edge - 1e-9) for edge in edges]
     target = at(data, "xdl.v1a", edges[-1] - 1e-9)
     # The first cycle of each mode is left out: fast switches while its sampling capacitor is reading.
-    normal = time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
-    quick = time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)
+    normal = measure.time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
+    quick = measure.time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)
     return normal, quick
 
 

@@ -109,31 +109,6 @@ def test_last_of_each_code_bad_count(cycles, hold):
         sample_gain.last_of_each_code(cycles, hold)
 
 
-# AVERAGE
-
-@pytest.mark.parametrize("tau", [8.0, 100.0])
-def test_time_constant_known(tau):
-    values = 1.1 - 0.2 * np.exp(-np.arange(12) / tau)
-    assert sample_gain.time_constant(values[:-1], values[1:], 1.1) == pytest.approx(tau, rel=1e-6)
-
-
-def test_time_constant_from_above():
-    values = 0.7 + 0.2 * np.exp(-np.arange(10) / 8.0)
-    assert sample_gain.time_constant(values[:-1], values[1:], 0.7) == pytest.approx(8.0, rel=1e-6)
-
-
-def test_time_constant_moving_away_raises():
-    values = 1.1 - 0.2 * np.exp(np.arange(6) / 8.0)
-    with pytest.raises(sample_gain.BenchError):
-        sample_gain.time_constant(values[:-1], values[1:], 1.1)
-
-
-@pytest.mark.parametrize("before, after", [([0.9], [0.91]), ([0.9, 0.91], [0.91]), ([1.1, 1.1], [1.1, 1.1])])
-def test_time_constant_bad_input(before, after):
-    with pytest.raises(sample_gain.BenchError):
-        sample_gain.time_constant(before, after, 1.1)
-
-
 # GAMMA
 
 def slope_rows(dt2dv1):

@@ -412,13 +412,18 @@ def with_vint(state, vint):
     return {**state, "vint": vint, "xpfd.vz": vint}
 
 
-def lock_vavg(v1_end, vavg, gamma):
-    """First sample at lock with vavg on it, from a run that ended with vavg elsewhere.
+def lock_vavg(rows, gamma, vmid):
+    """First sample at lock with vavg on it, from a run's holds with vavg and v2 elsewhere.
 
-    The second close moves by gamma (v1 - vavg) in sample terms, and the loop holds v2 at its lock
-    value, so v1 sits gamma (v1 - vavg) away from where it would with vavg on it.
+    The second close moves by gamma (v1a - vavg), v1a being the delay line's copy of v1, so
+    v1 - v2 - gamma (v1a - vavg) stays the same at every phase while the loop is still moving. At
+    lock v2 sits at vmid and vavg at v1a, which leaves v1 at vmid plus that difference. The rows are averaged because the difference still drifts by a
+    few millivolts a cycle.
     """
-    return v1_end - gamma * (v1_end - vavg)
+    if not rows:
+        raise LoopError("no holds to place vavg from")
+    offsets = [row["v(hold1)"] - row["v(hold2)"] - gamma * (row["v(xdl.v1a)"] - row["v(vavg)"]) for row in rows]
+    return vmid + sum(offsets) / len(offsets)
 
 
 def hold_values(env, folder, presets, first_edge, name):
@@ -660,7 +665,7 @@ def main():
     offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
     lock["vint"] -= offset / ring_gain
     last = rows[-1]
-    v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, acquisition)) + vdd / 2 - last["v(hold2)"]
+    v1 = lock_vavg(rows[1:], model.gamma(params, acquisition), vdd / 2)
     state = with_vint(with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"]), lock["vint"])
     print(f"fine_gain_mhz_v = {fine_gain / 1e6:.3f}")
     print(f"loop_frequency_offset_mhz = {offset / 1e6:.4f}")
@@ -669,7 +674,7 @@ def main():
     for name in ("settle_vint", "settle_tracking"):
         state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, name)
         last = rows[-1]
-        v1 = lock_vavg(last["v(hold1)"], last["v(vavg)"], model.gamma(params, tracking))
+        v1 = lock_vavg(rows, model.gamma(params, tracking), vdd / 2)
         if name == "settle_vint":
             state = with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"])
     for index, row in enumerate(rows):

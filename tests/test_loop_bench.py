@@ -218,11 +218,39 @@ def test_state_moves_vavg_and_frees_its_followers():
     assert state["vavg"] == 0.79
 
 
-def test_lock_vavg_moves_the_first_sample_towards_vavg():
-    # vavg 50 mV above v1 at gamma 0.2 closes sampler 2 late, so the loop held v1 10 mV low
-    assert loop.lock_vavg(0.75, 0.80, 0.2) == pytest.approx(0.76)
-    assert loop.lock_vavg(0.75, 0.70, 0.2) == pytest.approx(0.74)
-    assert loop.lock_vavg(0.75, 0.80, 0.0) == pytest.approx(0.75)
+def holds(v1, v2, vavg, v1a=None):
+    return {"v(hold1)": v1, "v(hold2)": v2, "v(vavg)": vavg, "v(xdl.v1a)": v1 if v1a is None else v1a}
+
+
+def test_lock_vavg_takes_out_v2_and_the_second_close():
+    # v1 - v2 = 60 mV with v1a 40 mV above vavg at gamma 0.5 leaves 40 mV above vmid
+    assert loop.lock_vavg([holds(0.84, 0.78, 0.80)], 0.5, 0.9) == pytest.approx(0.94)
+    assert loop.lock_vavg([holds(0.84, 0.78, 0.88)], 0.5, 0.9) == pytest.approx(0.98)
+    assert loop.lock_vavg([holds(0.78, 0.84, 0.80)], 0.5, 0.9) == pytest.approx(0.85)
+
+
+def test_lock_vavg_is_the_same_at_every_phase():
+    # A later phase raises v1 and v1a by the shift and v2 by (1 - gamma) of it
+    rows = [holds(0.80 + shift, 0.76 + 0.4 * shift, 0.82, 0.79 + shift) for shift in (-0.05, 0.0, 0.07)]
+    for row in rows:
+        assert loop.lock_vavg([row], 0.6, 0.9) == pytest.approx(loop.lock_vavg(rows[:1], 0.6, 0.9))
+
+
+def test_lock_vavg_uses_v1a_against_vavg():
+    assert loop.lock_vavg([holds(0.84, 0.78, 0.80, 0.82)], 0.5, 0.9) == pytest.approx(0.95)
+
+
+def test_lock_vavg_averages_the_rows_in_either_order():
+    rows = [holds(0.84, 0.78, 0.84), holds(0.86, 0.78, 0.86)]
+    assert loop.lock_vavg(rows, 0.5, 0.9) == pytest.approx(0.97)
+    assert loop.lock_vavg(rows[::-1], 0.5, 0.9) == pytest.approx(0.97)
+
+
+def test_lock_vavg_needs_rows_with_every_hold():
+    with pytest.raises(loop.LoopError, match="no holds"):
+        loop.lock_vavg([], 0.5, 0.9)
+    with pytest.raises(KeyError):
+        loop.lock_vavg([{"v(hold1)": 0.84, "v(hold2)": 0.78, "v(vavg)": 0.80}], 0.5, 0.9)
 
 
 def test_reference_carried_on_starts_low():

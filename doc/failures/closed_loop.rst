@@ -248,22 +248,101 @@ rose from 0.88 to 0.98 V over those cycles while ``vavg`` stayed at its preset o
 the same wrong ``vavg`` estimate as at ss, and the same next step applies. The π/4 step then
 settled in 6 cycles, with the ramp through codes 12 and 19 bringing the error back to +0.21 rad.
 
+Runs on the phase-free ``vavg`` estimate
+----------------------------------------
+
+The ``vavg`` preset is now taken from ``v1 - v2 - gamma (v1a - vavg)``, where ``v1a`` is the delay
+line's copy of ``v1``. This difference stays the same at every phase while the loop is still
+moving, and at lock ``v2`` sits at ``vmid`` and ``vavg`` at ``v1a``, so ``v1*`` is ``vmid`` plus the
+difference. The bench averages it over the last two cycles of the acquisition run (the first one
+still carries the ring's start) and over both cycles of the first tracking run. The earlier
+estimate left out ``v2``'s offset from ``vmid`` after the ``vint`` change, which put ``vavg``
+60 mV low at ss.
+
+These runs were made on a main that had since gained the new bias start-up and the ninth dead-zone
+cell in the PFD, and whose parameter tables give other codes than the runs above (tt 11 and 31,
+ss 14 and 27, ff 9 and 28). The bench is the one committed with these notes. Every figure is from
+the schematic, with ``signoff sim signoff/panhold.toml loop --corner CORNER --out build/loop4_CORNER/run``,
+and the lock transients of tt and ss in doc/plots come from these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Acquisition and tracking codes, alpha from the table
+     - 11 and 31, 1.81
+     - 14 and 27, 3.04
+   * - ``vavg`` preset
+     - 0.9180 V
+     - 0.8656 V
+   * - Largest error before the step (prestep_lock)
+     - 0.182 rad
+     - 0.440 rad
+   * - Largest error from its mean, last 10 cycles
+     - 0.0203 rad
+     - 0.0279 rad
+   * - Cycles to settle from π/4
+     - 7
+     - 9
+   * - Cycles to settle from π/2 (stretch)
+     - 5
+     - not run
+   * - Reference spur
+     - −55.7 dBc
+     - −52.1 dBc
+   * - Power
+     - 9.45 mW
+     - 9.08 mW
+   * - Gain code changes after the step
+     - 4
+     - 4
+   * - Bench time on one thread, machine fully loaded
+     - 45 min (search and locked cycles 14, stepped run 31)
+     - 28 min (search and locked cycles 8, stepped run 20)
+
+At ss the schedule no longer cycles. It stays at code 27 before the step, steps through 14, 18 and
+22 after it and returns to 27, so the lock is met. The π/4 step settles in 9 cycles against 8,
+with the error at 0.051 rad in cycle 8. The loop was still moving when the run started. Before the
+step ``v2`` sat at ``vmid`` (0.855 V) and ``v1`` at 0.76 to 0.79 V, and by the end of the run ``v2``
+had risen to 0.90 V and ``v1`` to 0.94 V, with ``vfine`` from 0.394 to 0.433 V (about 0.8 MHz at
+−21.4 MHz/V) and ``vint`` unchanged. The lock point at the end lies 0.44 rad from the one before
+the step, which is both the prestep figure and the slow tail after the step (0.17 rad in cycle 3,
+falling by about a quarter a cycle). At code 27 the table gives gamma = 0.878, so ``v1`` moves by
+1 / (1 - gamma), about 8 times, any change of ``v2`` or ``vavg``. The estimate's rows scattered
+by about 10 mV at ss, and a 10 mV error of ``vavg`` then moves ``v1`` by about 80 mV. What moved
+``v2`` by 45 mV after the step was not isolated.
+
+The ff runs stopped in the lock search. The first search run (``lock_0``) did not finish within
+its 10 minutes, twice (``--out build/loop4_ff/run`` and ``build/loop4_ff2/run``). Its operating
+point reports a singular matrix at ``xdl.d4b``, the node between the two halves of the delay
+line's code-16 resistor, and with the project's ngspice settings both gmin stepping and source
+stepping fail, so ngspice falls back to its transient operating point, which did not finish. At tt
+the same warning appears and dynamic gmin stepping completes. The same deck without the project's
+settings (``ngbehavior=hsa`` and the rest) finishes in about one minute. The earlier ff run (commit
+fff229e) passed this step before the bias and PFD changes.
+
+At tt the lock (0.0203 rad) and the π/4 settling (7 cycles) stay met, against 0.0062 rad and 6
+cycles on the old estimate and codes. The error before the step was 0.182 rad and fell as 0.182,
+0.156, 0.129 and 0.106 rad, more slowly than the tracking pole (0.557) would take it, so here too
+the loop was still moving when the run started. The bench change is kept, because ss now locks and
+tt stays met, but prestep_lock is worse at both corners than on the old estimate (0.182 against
+0.139 rad at tt, 0.440 against 0.138 rad at ss).
+
 Still open
 ----------
 
-- prestep_lock is missed at tt (0.139 rad) and ss (0.138 rad), after the attempts above. The next
-  step is the ``vavg`` estimate from ``v1 - v2 - gamma (v1 - vavg)``, which does not depend on the
-  phase.
-- lock_corners and settle_pi4 are missed at ss (0.153 rad, 19 cycles), from the same cause through
-  the schedule's cycle.
+- prestep_lock is missed at tt (0.182 rad) and ss (0.440 rad) on the phase-free ``vavg`` estimate,
+  and was 0.139 and 0.138 rad on the old one. This is the third recorded attempt. At the high
+  tracking gamma of the current tables the lock point moves by 1 / (1 - gamma) of any change of
+  ``v2`` or ``vavg``, so the locked cycles need a tighter estimate, or more cycles, before the run.
+- settle_pi4 is missed at ss (9 cycles, 0.051 rad in cycle 8), on the same slow tail.
+- ff has no figures on this main. Its first lock search run did not reach an operating point
+  within 10 minutes (singular matrix at ``xdl.d4b``, gmin and source stepping failed).
 - The lock point moves with the gain code. A code ramp over 20 codes brings a settled error back out
   by 0.2 rad at tt, so codes trimmed to the planned poles settle π/4 more slowly than codes 1 and 8.
-- The bench takes 35 to 48 minutes a corner on one thread on a fully loaded machine, against 30.
-  The locked cycles add about 7 cycles to the stepped run's 24 (30 at tt).
+- The bench takes 28 to 45 minutes a corner on one thread on a fully loaded machine, against 30.
 - model_step_error_pct is not printed. The model's block measurements took 19 to 25 minutes a
   corner in their last recorded runs, which does not fit beside the loop within 30 minutes, and
   the step comparison was not run here.
-- The ff run on the base-trim change (commit fff229e) found band 4, base trim code 1 with ``v1``
-  63 mV above ``v2``, a ring offset in the loop of +0.65 MHz and ``vint`` = 0.6301 V. Its stepped
-  run started 27 minutes after the bench and had not finished 25 minutes later, when these notes
-  were written, so it has no figures here.

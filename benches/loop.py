@@ -417,8 +417,8 @@ def lock_vavg(rows, gamma, vmid):
 
     The second close moves by gamma (v1a - vavg), v1a being the delay line's copy of v1, so
     v1 - v2 - gamma (v1a - vavg) stays the same at every phase while the loop is still moving. At
-    lock v2 sits at vmid and vavg at v1a, which leaves v1 at vmid plus that difference. The rows are averaged because the difference still drifts by a
-    few millivolts a cycle.
+    lock v2 sits at vmid and vavg at v1a, which leaves v1 at vmid plus that difference. The rows are
+    averaged because the difference still drifts by a few millivolts a cycle.
     """
     if not rows:
         raise LoopError("no holds to place vavg from")

@@ -346,3 +346,16 @@ Still open
 - model_step_error_pct is not printed. The model's block measurements took 19 to 25 minutes a
   corner in their last recorded runs, which does not fit beside the loop within 30 minutes, and
   the step comparison was not run here.
+
+Sign-off run on the tables of the current circuits
+--------------------------------------------------
+
+``make params`` on the current circuits (new base trim, bias start-up, ninth dead-zone cell) gave
+an ss table in which the gain pair hardly acts (gamma 0.23 at code 15, about 0.38 at code 31; see
+the sampling-path notes). In the sign-off run of commit 0788dd6 the bench then stopped at ss with
+"no code above 31 puts the pole within 0.55 to 0.7 at alpha 3.092". At ff the first lock search run
+failed: its operating point was not found and the transient operating point diverged, with the bias
+nodes far outside the rails (``nbias`` about 1.4e6 V), so ngspice stopped with "Transient solution
+failed". The bias bench itself starts at ff from a supply ramp, so the loop deck, which starts with
+the full supply, needs either a start from a supply ramp or node sets on the bias, which we have
+not built yet. tt ran to its end in that run.

@@ -33,27 +33,33 @@ sampling path.
 
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
 loads, nothing drawn yet), or from the model where the row says so. Each names its bench; the runs
-are `signoff sim signoff/panhold.toml BENCH --corner CORNER`, and the CI run of `signoff run` gives
-the same figures.
+are `signoff sim signoff/panhold.toml BENCH --corner CORNER`. The loop figures are from the bench
+of this release on the parameter tables made before the last `make params`, and the others from the
+sign-off run of this release.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.008 rad | 0.027 rad | not settled (pending) | `loop` |
-| settle_pi4 | at most 8 cycles | 3 | 8 | not settled (pending) | `loop` |
+| lock_typical, lock_corners | at most 0.05 rad | 0.020 rad | 0.028 rad | not run (pending) | `loop` |
+| settle_pi4 | at most 8 cycles | 7 | 9 (pending) | not run (pending) | `loop` |
 | settle_pi2 (stretch) | at most 3 cycles | 5 | | | `loop` |
-| power | at most 14 mW | 9.37 mW | | | `loop`, locked, pump off |
-| ref_spur | at most −35 dBc | −58.1 dBc | −56.0 dBc | not measured (pending) | `loop` |
+| power | at most 14 mW | 9.45 mW | | | `loop`, locked, pump off |
+| ref_spur | at most −35 dBc | −55.7 dBc | −52.1 dBc | not run (pending) | `loop` |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
 | band_overlap | at least 3% | 9.0% | 7.2% | 9.3% | `vco` |
 | monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |
 | logic_reset | 0 outputs | 0 | | | `logic`, Icarus |
-| logic_bench | 0 cases | 1 (cold start, pending) | | | `logic`, RTL around the model |
-| tracking bandwidth, channel change, schedule stability, relock count | | pending | pending | pending | `model` |
+| logic_bench | 0 cases | 3 (pending) | | | `logic`, RTL around the model |
+| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | withheld (pending) | not run (pending) | 3.18, 4.19 MHz | `model` |
+| channel_change | at most 10 µs | 9.5 µs | not run (pending) | 8.86 µs | `model` |
+| schedule_stability | at most 0.9 | 0.700 | 1.89 (pending) | 0.709 | `model` |
+| relock_count | at most 1 cycle | 0 | not run (pending) | 0 | `model` |
 | model_agreement, jitter, flow | | not built | | | |
 
-The loop figures come from the sign-off run of this release on the schematic. The ss figures hold
-with the schedule at the acquisition code throughout, and the ff loop holds a limit cycle, as
-`signoff/pending` and doc/failures/closed_loop.rst explain.
+With the parameter tables that `make params` gives on the current circuits, the gain pair hardly
+acts at ss (largest gamma 0.387), so the reset table is unstable there, the loop bench finds no
+tracking code at ss, and the model bench does not run the logic at ss. The ff loop stops in its
+lock search, whose first operating point does not converge. `signoff/pending` and
+doc/failures/closed_loop.rst explain both.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -89,6 +95,7 @@ each miss on `signoff/pending`. `.ci/run` does all of the above from a fresh clo
 | `make logic-bench` | the logic bench around the model tables in panhold/params |
 | `make params` | regenerates the model's parameter tables from the block benches |
 | `make loop-behavioural` | the behavioural development deck at three gains against the loop law |
+| `make crossings` | every block bench at the crossings of the specification's ranges (doc/crossings.md), outside CI |
 | `make signoff` | the whole sign-off |
 
 ## Logic

@@ -22,52 +22,55 @@ that is not met, with its reason.
 
 ## Closed loop at 1.0 GHz
 
-The `loop` bench finds the corner's lock state on transistors: the band by a four-step search with
-vint at the bottom of its range, vint for 1.0 GHz with the hold node at vmid, and the reference
-phase and base trim at which the two samples sit together, from short runs of the whole loop. It
-then runs 5 locked cycles, steps the reference by π/4 (125 ps), runs 20 cycles, and at tt steps it
-by π/2 and runs 6 more. The schedule logic acts during the run through d_cosim. The figures below
-come from that bench in the sign-off run of this release, on the schematic.
+The `loop` bench finds the corner's lock state on transistors: the band by a four-step search, vint
+for 1.0 GHz corrected by the ring's own frequency offset in the loop, and the reference phase and
+base trim at which the two samples sit together, from short runs of the whole loop. It takes the
+acquisition and tracking codes from the corner's parameter table (alpha at the band found, gamma per
+code), runs locked cycles at those codes and carries every node voltage into the main run. The main
+run holds 4 locked cycles, steps the reference by π/4 (125 ps), runs 20 cycles, and at tt steps it
+by π/2 and runs 6 more. The schedule logic acts during the run through d_cosim.
+
+The figures below come from `signoff sim signoff/panhold.toml loop --corner C` on the schematic, at
+the bench of this release (commit d002ae8) with the parameter tables made before the last
+`make params`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band, vint, base trim found | 2, 0.797 V, 0 | 0, 0.737 V, 2 | 4, 0.629 V, 0 | |
-| First sample less the second at lock | −108 mV (−32 ps) | −22 mV | −187 mV (−41 ps) | within ±100 mV for a linear law |
-| Largest error before the step | 0.148 rad | 0.517 rad | | 0.05 rad (own row) |
-| Largest phase error from its mean, last 10 cycles | 0.008 rad | 0.027 rad | not settled | 0.05 rad |
-| Cycles after the π/4 step until the error stays within 0.05 rad | 3 | 8 | not settled | 8 |
+| Acquisition and tracking codes | 11, 31 | 14, 27 | | |
+| Largest error before the step | 0.182 rad | 0.440 rad | | 0.05 rad (own row) |
+| Largest phase error from its mean, last 10 cycles | 0.0203 rad | 0.0279 rad | not run | 0.05 rad |
+| Cycles after the π/4 step until the error stays within 0.05 rad | 7 | 9 | not run | 8 |
 | Cycles after the π/2 step | 5 | | | 3 (stretch) |
-| Supply power, locked, pump off | 9.37 mW | 8.91 mW | | 14 mW (tt) |
-| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −58.1 dBc | −56.0 dBc | | −35 dBc |
+| Supply power, locked, pump off | 9.45 mW | 9.08 mW | | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −55.7 dBc | −52.1 dBc | | −35 dBc |
+| Run time on one thread, loaded machine | 45 min | 28 min | | 30 min |
 
-At tt the error after the π/4 step goes −0.75, −0.11, +0.16, +0.01, −0.02 rad, with gain codes 8,
-1, 3, 5, 8. At ss the first sample never comes inside the schedule window, so the loop settles at
-the acquisition code. At ff the loop holds a two-cycle limit cycle of ±0.11 rad between codes 1 and
-3, because the base trim cannot bring the two samples within the law's linear range there. A run
-takes about 40 minutes on one thread, against the plan's 30. The lock transients at tt and ss are
-doc/plots/lock_transient.png and doc/plots/lock_transient_ss.png. The ff run ends unsettled, so the
-bench draws no plot there.
+The ff runs stopped in the first run of the lock search, whose operating point did not converge
+after the bias start-up change. With the parameter tables that `make params` now gives on the
+current circuits, no code puts the tracking pole within 0.55 to 0.70 at ss, because the gain pair
+hardly acts there on the new base trim (largest gamma 0.387), so the bench stops before its run.
+The sign-off run of this release therefore measures the loop at tt only. The lock transients are
+doc/plots/lock_transient_tt.png and doc/plots/lock_transient_ss.png. doc/failures/closed_loop.rst
+has each attempt.
 
 ## Model
 
 The edge-by-edge model (doc/model.md) takes its parameters from block benches at each corner
-through the `model` bench. On the repaired blocks its block measurements took 19 to 25 minutes a
-corner and the calibration through the RTL did not finish at tt and ff, so its rows are open. The
-figures below are the block measurements of that bench.
+through the `model` bench, and then runs the RTL around it through cocotb. The figures below come
+from the sign-off run of this release (`model` bench, schematic blocks).
 
-| Quantity | tt | ss | ff |
-|---|---|---|---|
-| Band at 1 GHz | 2 | 0 | 4 |
-| alpha at 1 GHz | 1.19 | 0.87 | 1.88 |
-| K_SSPD (V/rad) | 0.566 | 0.492 | 0.764 |
-| A_SF | 0.870 | 0.858 | 0.879 |
-| K_fine (MHz/V) | 19.3 | 16.4 | 22.3 |
-| Base trim chosen, eps there (ps) | 0, −14.7 | 6, −25.5 | 1, −7.6 |
-| Largest gamma | 0.73 | 0.80 | 0.998 |
-| Largest pole over all 32 codes | 0.72 | 0.84 | 1.08 |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| alpha at 1 GHz | 1.79 | 3.09 | 2.03 | |
+| Tracking bandwidth, lowest and highest | withheld | not run | 3.18, 4.19 MHz | 2.5 to 5 MHz |
+| Worst channel change | 9.5 µs | not run | 8.86 µs | 10 µs |
+| Largest table pole | 0.700 | 1.89 (reset table) | 0.709 | 0.9 |
+| Relock count, RTL against model | 0 cycles | not run | 0 cycles | 1 cycle |
+| Block measurements, logic runs | 379 s, 1542 s | 397 s | 418 s, 1673 s | |
 
-At ss the first seed's logic run gave a tracking bandwidth of 2.84 to 3.74 MHz, a worst channel
-change of 10.8 µs, a largest table pole of 0.72 and a relock count error of 0 cycles.
+At tt the second seed does not lock after calibrating N = 10 within 300 000 cycles, so both
+bandwidth figures are withheld. At ss the reset table's codes give gamma of only 0.13 to 0.23, so
+the model bench does not run the logic there.
 
 ## Blocks
 
@@ -80,27 +83,33 @@ change of 10.8 µs, a largest table pole of 0.72 and a relock count error of 0 c
 | | smallest vint span of a band | 27.5% | 27.7% | 25.6% | `vco` |
 | | power at 1 GHz, ring + buffer (mW) | 0.74 + 0.95 | 0.47 + 0.86 | 1.23 + 1.05 | `vco` |
 | | CLK_OUT duty cycle | 50.3% | 51.2% | 48.5% | `vco` |
-| divider | ratio error at 1.5 GHz, N = 10, 15, 20 | 6.5e-5 | 1.5e-5 | 1.5e-5 | `divider` |
-| pfd_cp | reset delay | 216 ps | 309 ps | 158 ps | `pfd_cp` |
-| | pump current, dead zone | 22.8 uA, 2.43 ns | 21.8 uA, 1.64 ns | 22.1 uA, 1.59 ns | `pfd_cp` |
-| bias | unit current, start-up from 0 V | 10.03 uA, 1.32 us | 10.57 uA, 1.47 us | 9.71 uA, 1.18 us | `bias` |
+| divider | ratio error at 1.5 GHz, N = 10, 15, 20 | 6.4e-5 | 1.5e-5 | 1.5e-5 | `divider` |
+| pfd_cp | reset delay | 215 ps | 309 ps | 160 ps | `pfd_cp` |
+| | pump current, dead zone | 22.3 uA, 2.76 ns | 21.8 uA, 1.94 ns | 22.3 uA, 1.86 ns | `pfd_cp` |
+| bias | unit current, start-up from 0 V | 10.03 uA, 0.94 us | 10.57 uA, 0.99 us | 9.71 uA, 0.88 us | `bias` |
+| | start-up at −40 °C and 1.71 V | 0.97 us | 0.87 us | 0.95 us | `bias` |
 | strongarm | offset, 30 mismatch samples | worst 5.39 mV, sigma 2.26 mV | | | `comparator` |
 | | decision at 1 mV, kickback on 100 fF | 3.79 ns, 23.8 mV | 5.43 ns, 38.8 mV | 2.70 ns, 25.4 mV | `comparator` |
 | hold_buffer | A_SF, settling to 1% | 0.869, 2.15 ns | 0.860, 2.68 ns | 0.877, 0.90 ns | `hold_buffer` |
-| sampler | tracking lag, K_SSPD | 31.4 ps, 0.550 V/rad | 47.1 ps, 0.510 V/rad | 24.4 ps, 0.711 V/rad | `sampler` |
-| delay_line | averager time constants, normal and fast | 151, 56 cycles | 253, 60 cycles | 115, 28 cycles | `model` |
-| | base trim step | 4.7 ps | 10.0 ps | 3.0 ps | `model` |
+| sampler | tracking lag, K_SSPD | 29.8 ps, 0.549 V/rad | 47.1 ps, 0.513 V/rad | 24.6 ps, 0.710 V/rad | `sampler` |
+| delay_line | base trim code, worst second-close error at N = 10, 15, 20 | 6, 9.6 ps | 6, 26.7 ps | 5, 2.0 ps | `base_delay` |
+| | base trim step | 19.9 ps | 36.3 ps | 9.7 ps | `base_delay` |
+| | averager time constants, normal and fast | 142, 55.9 cycles | 257, 59.6 cycles | 113, 32.4 cycles | `base_delay` |
+| | sample gain law error, W0 spread | 229%, 31.3 ps | 36.7%, 26.3 ps | 185%, 25.6 ps | `sample_gain` |
+| | largest gamma, codes where gamma falls | 0.874, 11 | 0.387, 13 | 1.037, 7 | `sample_gain` |
 
-The vco bench was also run at ss at −40 °C and at ff at 125 °C and 1.71 V: no channel is
-unreachable, and the smallest overlaps are 5.9% and 12.1%.
+The block figures come from the sign-off run of this release. doc/crossings.md gives every block
+bench at the crossings of the specification's ranges (ss at 1.71 V and −40 °C, ff at 1.71 V and
+125 °C, and the passives against the transistors), where the bias current, the divider's first
+periods, the hold buffer when cold, the sampler and the averager miss their rows.
 
 ## Logic
 
 | Figure | Value | Run |
 |---|---|---|
-| Synthesis (Yosys, read_slang) | 6683 cells, no latch | `make logic-synth` |
+| Synthesis (Yosys, read_slang) | 7027 cells, no latch | `make logic-synth` |
 | Outputs unknown after reset | 0 | `make logic-reset`, Icarus |
-| Logic bench cases around the model | 8 of 9 pass; the tt cold start does not end in lock | `logic` |
+| Logic bench cases around the model | 6 of 9 pass; the tt cold start misses its step ratio in band 2, and the channel and relock cases fail at ss on its unstable reset table | `logic` |
 
 ## Not run or not met
 

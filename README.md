@@ -33,17 +33,17 @@ sampling path.
 
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
 loads, nothing drawn yet), or from the model where the row says so. Each names its bench; the runs
-are `signoff sim signoff/panhold.toml BENCH --corner CORNER`. The loop figures are from the bench
-of this release on the parameter tables made before the last `make params`, and the others from the
-sign-off run of this release.
+are `signoff sim signoff/panhold.toml BENCH --corner CORNER`. The loop figures at tt are from the
+bench and tables of this release, those at ss from the same bench on the tables made before the last
+`make params`, and the others from the sign-off run of this release.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.020 rad | 0.028 rad | not run (pending) | `loop` |
-| settle_pi4 | at most 8 cycles | 7 | 9 (pending) | not run (pending) | `loop` |
+| lock_typical, lock_corners | at most 0.05 rad | 0.023 rad | 0.028 rad | not run (pending) | `loop` |
+| settle_pi4 | at most 8 cycles | 8 | 9 (pending) | not run (pending) | `loop` |
 | settle_pi2 (stretch) | at most 3 cycles | 5 | | | `loop` |
-| power | at most 14 mW | 9.45 mW | | | `loop`, locked, pump off |
-| ref_spur | at most −35 dBc | −55.7 dBc | −52.1 dBc | not run (pending) | `loop` |
+| power | at most 14 mW | 9.46 mW | | | `loop`, locked, pump off |
+| ref_spur | at most −35 dBc | −55.2 dBc | −52.1 dBc | not run (pending) | `loop` |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
 | band_overlap | at least 3% | 9.0% | 7.2% | 9.3% | `vco` |
 | monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |

@@ -30,26 +30,26 @@ code), runs locked cycles at those codes and carries every node voltage into the
 run holds 4 locked cycles, steps the reference by π/4 (125 ps), runs 20 cycles, and at tt steps it
 by π/2 and runs 6 more. The schedule logic acts during the run through d_cosim.
 
-The figures below come from `signoff sim signoff/panhold.toml loop --corner C` on the schematic, at
-the bench of this release (commit d002ae8) with the parameter tables made before the last
-`make params`.
+The figures below come from `signoff sim signoff/panhold.toml loop --corner C` on the schematic. The
+tt column is the bench and tables of this release. The ss column is the same bench (commit d002ae8)
+on the parameter tables made before the last `make params`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Acquisition and tracking codes | 11, 31 | 14, 27 | | |
-| Largest error before the step | 0.182 rad | 0.440 rad | | 0.05 rad (own row) |
-| Largest phase error from its mean, last 10 cycles | 0.0203 rad | 0.0279 rad | not run | 0.05 rad |
-| Cycles after the π/4 step until the error stays within 0.05 rad | 7 | 9 | not run | 8 |
+| Largest error before the step | 0.193 rad | 0.440 rad | | 0.05 rad (own row) |
+| Largest phase error from its mean, last 10 cycles | 0.0232 rad | 0.0279 rad | not run | 0.05 rad |
+| Cycles after the π/4 step until the error stays within 0.05 rad | 8 | 9 | not run | 8 |
 | Cycles after the π/2 step | 5 | | | 3 (stretch) |
-| Supply power, locked, pump off | 9.45 mW | 9.08 mW | | 14 mW (tt) |
-| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −55.7 dBc | −52.1 dBc | | −35 dBc |
-| Run time on one thread, loaded machine | 45 min | 28 min | | 30 min |
+| Supply power, locked, pump off | 9.46 mW | 9.08 mW | | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −55.2 dBc | −52.1 dBc | | −35 dBc |
+| Run time on one thread | 52 min | 28 min (loaded machine) | | 30 min |
 
 The ff runs stopped in the first run of the lock search, whose operating point did not converge
 after the bias start-up change. With the parameter tables that `make params` now gives on the
 current circuits, no code puts the tracking pole within 0.55 to 0.70 at ss, because the gain pair
 hardly acts there on the new base trim (largest gamma 0.387), so the bench stops before its run.
-The sign-off run of this release therefore measures the loop at tt only. The lock transients are
+The sign-off run therefore measures the loop at tt only. The lock transients are
 doc/plots/lock_transient_tt.png and doc/plots/lock_transient_ss.png. doc/failures/closed_loop.rst
 has each attempt.
 

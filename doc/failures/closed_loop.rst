@@ -359,3 +359,7 @@ nodes far outside the rails (``nbias`` about 1.4e6 V), so ngspice stopped with "
 failed". The bias bench itself starts at ff from a supply ramp, so the loop deck, which starts with
 the full supply, needs either a start from a supply ramp or node sets on the bias, which we have
 not built yet. tt ran to its end in that run.
+In that run (the bench before the phase-free ``vavg`` estimate) tt held 0.0045 rad, settled from
+π/4 in 7 cycles, and had 0.148 rad before the step. The bench of this release on the same tables
+(``signoff sim signoff/panhold.toml loop --corner tt``, 52 minutes on one thread) gave 0.0232 rad,
+8 cycles, 0.193 rad before the step, −55.2 dBc and 9.46 mW, with codes 11 and 31.

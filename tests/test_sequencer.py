@@ -117,14 +117,19 @@ async def cold_start_order(dut):
     assert log[first_ring]["vint_preset"] and log[first_ring]["hold_preset"]
 
 
-@cocotb.test()
-async def enable_restart(dut):
+async def start_locked(dut):
     script = await start(dut)
     await pulse(dut, "start")
     await cycles(dut, 240)
     dut.locked.value = 1
     await cycles(dut, 64 + 30 + 20)
     assert script.log[-1]["lock_claim"] == 1
+    return script
+
+
+@cocotb.test()
+async def enable_restart(dut):
+    script = await start_locked(dut)
 
     # same N: no search
     dut.en.value = 0
@@ -178,12 +183,7 @@ async def calibration_flags_failure(dut):
 
 @cocotb.test()
 async def loss_of_lock_relocks(dut):
-    script = await start(dut)
-    await pulse(dut, "start")
-    await cycles(dut, 240)
-    dut.locked.value = 1
-    await cycles(dut, 64 + 30 + 20)
-    assert script.log[-1]["lock_claim"] == 1
+    script = await start_locked(dut)
 
     # Loss of lock runs the helper and the hand-over again on the stored band, without a search
     began = len(script.log)

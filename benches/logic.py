@@ -39,6 +39,7 @@ LOCK, LOL, BUSY, TRIM_FAILURE, BAD_WRITE = 0x01, 0x02, 0x04, 0x08, 0x10
 STATE_LOCKED = 8
 RESET_ACQUISITION, RESET_TRACKING = 13, 15
 DELAY_NOMINAL, DELAY_STEPPED = 8, 10
+TRIM_EVALUATE = 3
 
 
 # PARAMETERS AND LOOPS
@@ -510,13 +511,28 @@ async def cold_start(dut):
                      if trial < 16 and spans(params, trial, channel)})
     loop = model.Loop(params, seed=3, jitter_ps=JITTER_PS)
     harness = Harness(dut, loop)
-    averages, trims = [], []
+    averages, trims, readings, base_trims = [], [], [], []
     harness.observers.append(lambda cycle, controls, sense: averages.append(loop.vavg - loop.vmid))
+    trim = dut.table_trim
 
+    # Each code's reading is taken in the cycle the trim evaluates it, as threshold codes of 2 mV
     def trim_codes(cycle, controls, sense):
-        if int(dut.table_trim.busy.value) and (not trims or trims[-1] != (controls["band"], controls["gain_code"])):
+        if int(trim.busy.value) and (not trims or trims[-1] != (controls["band"], controls["gain_code"])):
             trims.append((controls["band"], controls["gain_code"]))
+        if int(trim.state.value) == TRIM_EVALUATE:
+            second, third = trim.first_sample.value.to_signed(), trim.second_sample.value.to_signed()
+            ratio = f"{third / second:.2f}" if second else "-"
+            readings.append(f"band {controls['band']} code {controls['gain_code']}: {second}/{third} = {ratio}"
+                            + (" unstable" if int(trim.unstable.value) else ""))
+        if not base_trims or base_trims[-1][1] != controls["base_trim"]:
+            base_trims.append((cycle, controls["base_trim"], round((loop.vavg - loop.vmid) * 1e3)))
     harness.observers.append(trim_codes)
+
+    def history():
+        steps = ", ".join(f"({cycle}, {code}, {offset:+d})" for cycle, code, offset in base_trims)
+        return (f"base trim (cycle, code, vavg - vmid in mV) {steps}; "
+                f"trim readings (samples in threshold codes) {'; '.join(readings)}")
+
     await harness.start()
     dut.en.value = 1
     await harness.write(WINDOW, window_code(params))
@@ -533,7 +549,7 @@ async def cold_start(dut):
     state = await harness.read(STATE)
     assert state == STATE_LOCKED, (
         f"cold start did not end in lock (state {state} after {harness.cycle - began} cycles), "
-        f"trim history (band, code) {trims}")
+        f"trim history (band, code) {trims}, {history()}")
     taken = harness.cycle - began
     await harness.cycles(100)
 
@@ -548,9 +564,9 @@ async def cold_start(dut):
             codes[trial, end] = await harness.read(TABLE)
     assert status & LOCK and not status & (LOL | TRIM_FAILURE), (
         f"status {status:#04x} after the cold start, failure flags {flags:#06x}, "
-        f"table (band, end): code {codes}, trim history {trims}")
+        f"table (band, end): code {codes}, trim history {trims}, {history()}")
     offset = sum(averages[-100:]) / 100
-    assert abs(offset) <= 0.05, f"vavg {offset * 1e3:+.0f} mV from vmid after the base trim"
+    assert abs(offset) <= 0.05, f"vavg {offset * 1e3:+.0f} mV from vmid after the base trim, {history()}"
 
     poles = []
     for trial, channel in checks:
@@ -561,9 +577,10 @@ async def cold_start(dut):
     text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f} (linear law |z| {p:.2f})"
                      for b, c, a, t, z, p in poles)
     outside = [f"band {b} at N = {c}" for b, c, _, _, z, _ in poles if not 0.55 <= z <= 0.70]
-    assert not outside, f"step ratio outside 0.55 to 0.70 for {', '.join(outside)}: {text}"
-    trim = await harness.read(BASE_TRIM)
-    return f"locked after {taken} cycles, base trim {trim}, vavg {offset * 1e3:+.0f} mV; {text}"
+    base_trim = await harness.read(BASE_TRIM)
+    assert not outside, (f"step ratio outside 0.55 to 0.70 for {', '.join(outside)}: {text}; "
+                         f"base trim {base_trim}, {history()}")
+    return f"locked after {taken} cycles, base trim {base_trim}, vavg {offset * 1e3:+.0f} mV; {text}; {history()}"
 
 
 # DRIVER

@@ -74,3 +74,89 @@ step when the 64-cycle vote is taken. We have not confirmed this, because the be
 print the base trim the cold start chose. Next step: print that code in cold_start, then either
 wait longer after each base-trim step or trim each band at its middle channel, as "Control logic" (Results)
 suggest.
+
+Cold start at tt: band 2 above the reach of the gain table
+---------------------------------------------------------
+
+The cold start now prints each base-trim step and the two samples that trim read at every code.
+``signoff sim signoff/panhold.toml logic --corner tt`` at commit db477cb (model tables, 397 s on one
+core) still fails the case. Band 2 at N = 20 ends at codes 11/30 with a step ratio of 0.51 and band 3
+at codes 9/29 with 0.58. The base trim moved once, from its reset code 4 to 5 at cycle 576 with vavg
+62 mV above vmid, and stayed at 5.
+
+The base trim is not the cause:
+
+- Code 5 is the base trim of the committed tt table, which the check's step response also uses. The
+  model puts vavg 32 mV below vmid there, inside the 50 mV.
+- With the wait after each base-trim step doubled to 128 cycles (a copy of the RTL, cold start alone,
+  277 s), the trim again moved to 5, at cycle 640 with vavg 63 mV high. Band 2 again ended at codes
+  11/30 with 0.51, and band 3 took 9/30 with 0.60.
+
+Band 2 at N = 20 needs more γ than the table gives. Its α is 1.79 in the tt table, and the largest code
+has γ = 0.778. ``python3 benches/trim_steps.py tt 2 20 29 30 31`` gives these ratios of the third to
+the second sample at base trim 5 (model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Linear law
+     - 2 ps step
+     - Up step (the check)
+     - Down step
+     - Trim's period, both steps
+     - Same with 7 ps jitter
+   * - 29
+     - 0.589
+     - 0.496
+     - 0.477
+     - 0.543
+     - 0.535
+     - 0.561
+   * - 30
+     - 0.612
+     - 0.521
+     - 0.507
+     - 0.568
+     - 0.562
+     - 0.587
+   * - 31
+     - 0.636
+     - 0.547
+     - 0.538
+     - 0.594
+     - 0.590
+     - 0.612
+
+No code of band 2 reaches 0.55 in the check, and none in the small-signal response of the 2 ps step.
+Trim still found code 30 inside the range. It read codes 29 and 30 at 0.57 in the sign-off run and at
+0.54 and 0.62 in the run with the longer wait, in line with the last column. Three effects add up to
+about 0.08 between the check and the trim's reading:
+
+- One step from lock lets vavg follow the step, which lowers the ratio. In the trim's period vavg
+  hardly moves, and the ratio is the one with vavg held. At code 30 the up step gives 0.507 from lock,
+  0.534 with vavg held and 0.538 in the period (``--hold-vavg``). On the synthetic linear corner
+  (``python3 tests/synthetic_corner.py build/synthetic``, then ``benches/trim_steps.py
+  build/synthetic/tt.json 4 20 24``) the figures are 0.623 from lock, 0.649 with vavg held and 0.647 in
+  the period, and the linear law gives 0.651.
+- The two-code step of the tt table moves v1 by about 157 mV from its rest 32 mV below vmid. The up
+  step crosses segments of the first sampler's curve of 3.00, 2.91 and 3.64 V/ns, and the down step
+  runs on 3.00 and 3.16 V/ns. The down step then reads 0.06 higher than the up step, and trim averages
+  both.
+- With the 7 ps jitter the average rises by a further 0.025.
+
+Trimming at the middle channel cannot help here. Band 2 serves N = 18 to 20 at tt, and the ratio of
+its largest code falls with N. The 2 ps step gives 0.512 at N = 18, 0.530 at N = 19 and 0.547 at
+N = 20 (``python3 benches/trim_steps.py tt 2 N 31``, model).
+
+The check therefore reads about 0.027 below the linear law even on ideal blocks, because vavg follows
+its single step. We have not changed the check.
+
+The logic is unchanged, and the case stays open. The cold start at tt cannot pass on the current tt
+table, because the architecture's bound that the largest code gives z ≥ 0.70 at the largest α is missed
+there (0.636 in the linear law at α = 1.79). Next steps:
+
+- Raise the reach of γ at tt in the sampling path, then make the tables again and rerun the case.
+- Bring the trim's reading down to the small-signal pole, so that a band out of reach is flagged
+  rather than written with code 30. Trim could remove the share of vavg from its period and step v1
+  by less than 157 mV. The accepted range and the check stay as they are.

@@ -76,7 +76,7 @@ wait longer after each base-trim step or trim each band at its middle channel, a
 suggest.
 
 Cold start at tt: band 2 above the reach of the gain table
----------------------------------------------------------
+----------------------------------------------------------
 
 The cold start now prints each base-trim step and the two samples that trim read at every code.
 ``signoff sim signoff/panhold.toml logic --corner tt`` at commit db477cb (model tables, 397 s on one
@@ -88,8 +88,9 @@ The base trim is not the cause:
 
 - Code 5 is the base trim of the committed tt table, which the check's step response also uses. The
   model puts vavg 32 mV below vmid there, inside the 50 mV.
-- With the wait after each base-trim step doubled to 128 cycles (a copy of the RTL, cold start alone,
-  277 s), the trim again moved to 5, at cycle 640 with vavg 63 mV high. Band 2 again ended at codes
+- With the wait after each base-trim step doubled to 128 cycles (``LOGIC_BENCH_ONLY=cold_start python3
+  benches/logic.py`` on a copy of the tree with BASE_WAIT = 128, model tables, 277 s), the trim again
+  moved to 5, at cycle 640 with vavg 63 mV high. Band 2 again ended at codes
   11/30 with 0.51, and band 3 took 9/30 with 0.60.
 
 Band 2 at N = 20 needs more γ than the table gives. Its α is 1.79 in the tt table, and the largest code
@@ -147,16 +148,23 @@ about 0.08 between the check and the trim's reading:
 
 Trimming at the middle channel cannot help here. Band 2 serves N = 18 to 20 at tt, and the ratio of
 its largest code falls with N. The 2 ps step gives 0.512 at N = 18, 0.530 at N = 19 and 0.547 at
-N = 20 (``python3 benches/trim_steps.py tt 2 N 31``, model).
+N = 20 (``python3 benches/trim_steps.py tt 2 N 31``, model). We trimmed band 2 at its middle channel
+by calibrating from N = 19 (``LOGIC_CALIBRATE_FIRST=19 LOGIC_BENCH_ONLY=cold_start python3
+benches/logic.py`` at commit db477cb, model tables, 316 s). Trim read code 31 at 0.59 and kept it,
+and the check gives 0.52 at N = 19 and 0.54 at N = 20. Band 3 took code 31 with 0.61 and 0.62, and
+the base trim again went to 5.
 
-The check therefore reads about 0.027 below the linear law even on ideal blocks, because vavg follows
-its single step. We have not changed the check.
+With vavg held, the 2 ps step of the synthetic corner gives 0.650. The check therefore reads about
+0.027 below the linear law even on ideal blocks, because vavg follows its single step, while the
+trim's period matches the linear law there.
 
 The logic is unchanged, and the case stays open. The cold start at tt cannot pass on the current tt
 table, because the architecture's bound that the largest code gives z ≥ 0.70 at the largest α is missed
 there (0.636 in the linear law at α = 1.79). Next steps:
 
 - Raise the reach of γ at tt in the sampling path, then make the tables again and rerun the case.
-- Bring the trim's reading down to the small-signal pole, so that a band out of reach is flagged
-  rather than written with code 30. Trim could remove the share of vavg from its period and step v1
-  by less than 157 mV. The accepted range and the check stay as they are.
+- Settle which measure the accepted range refers to. The check takes one up step from lock with vavg
+  following it, and trim reads the period of both steps under jitter, 0.08 higher at band 2. We have
+  changed neither the check nor the range, and the trim writes code 30 where the check gives 0.51.
+- Step v1 by less than 157 mV in trim, so that the up and down steps stay on one slope of the sampler
+  and read alike.

@@ -90,8 +90,8 @@ The base trim is not the cause:
   model puts vavg 32 mV below vmid there, inside the 50 mV.
 - With the wait after each base-trim step doubled to 128 cycles (``LOGIC_BENCH_ONLY=cold_start python3
   benches/logic.py`` on a copy of the tree with BASE_WAIT = 128, model tables, 277 s), the trim again
-  moved to 5, at cycle 640 with vavg 63 mV high. Band 2 again ended at codes
-  11/30 with 0.51, and band 3 took 9/30 with 0.60.
+  moved to 5, at cycle 640 with vavg 63 mV high. Band 2 again ended at codes 11/30 with 0.51, and
+  band 3 took 9/30 with 0.60.
 
 Band 2 at N = 20 needs more γ than the table gives. Its α is 1.79 in the tt table, and the largest code
 has γ = 0.778. ``python3 benches/trim_steps.py tt 2 20 29 30 31`` gives these ratios of the third to
@@ -106,7 +106,7 @@ the second sample at base trim 5 (model):
      - Up step (the check)
      - Down step
      - Trim's period, both steps
-     - Same with 7 ps jitter
+     - Same with 7 ps jitter (one seed)
    * - 29
      - 0.589
      - 0.496
@@ -139,7 +139,8 @@ about 0.08 between the check and the trim's reading:
   0.534 with vavg held and 0.538 in the period (``--hold-vavg``). On the synthetic linear corner
   (``python3 tests/synthetic_corner.py build/synthetic``, then ``benches/trim_steps.py
   build/synthetic/tt.json 4 20 24``) the figures are 0.623 from lock, 0.649 with vavg held and 0.647 in
-  the period, and the linear law gives 0.651.
+  the period, and the linear law gives 0.651. The check therefore reads about 0.027 below the linear
+  law even on ideal blocks.
 - The two-code step of the tt table moves v1 by about 157 mV from its rest 32 mV below vmid. The up
   step crosses segments of the first sampler's curve of 3.00, 2.91 and 3.64 V/ns, and the down step
   runs on 3.00 and 3.16 V/ns. The down step then reads 0.06 higher than the up step, and trim averages
@@ -154,13 +155,10 @@ benches/logic.py`` at commit db477cb, model tables, 316 s). Trim read code 31 at
 and the check gives 0.52 at N = 19 and 0.54 at N = 20. Band 3 took code 31 with 0.61 and 0.62, and
 the base trim again went to 5.
 
-With vavg held, the 2 ps step of the synthetic corner gives 0.650. The check therefore reads about
-0.027 below the linear law even on ideal blocks, because vavg follows its single step, while the
-trim's period matches the linear law there.
-
 The logic is unchanged, and the case stays open. The cold start at tt cannot pass on the current tt
-table, because the architecture's bound that the largest code gives z ≥ 0.70 at the largest α is missed
-there (0.636 in the linear law at α = 1.79). Next steps:
+table, because no code of band 2 reaches 0.55 in the check at N = 20. The table misses the
+architecture's bound that the largest code gives z ≥ 0.70 at the largest α (0.636 in the linear law
+at α = 1.79). Next steps:
 
 - Raise the reach of γ at tt in the sampling path, then make the tables again and rerun the case.
 - Settle which measure the accepted range refers to. The check takes one up step from lock with vavg

@@ -247,6 +247,16 @@ module trim #(
     assign up_direction = tracking_end ? (class_now == LOW) : negative;
     assign next_code    = moved(code, up_direction, 2'd2);
 
+    // A two-code step from 30 or 1 would pass the end of the table, so it stops on the end code
+    // instead, and a band is failed only after code 31 or 0 has been measured.
+    logic [4:0] end_code;
+    logic [4:0] middle_code;
+    logic       neighbours;
+
+    assign end_code    = up_direction ? 5'd31 : 5'd0;
+    assign middle_code = 5'((6'(code) + 6'(previous_code)) >> 1);
+    assign neighbours  = (middle_code == code) || (middle_code == previous_code);
+
     // CONTROL
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -421,17 +431,17 @@ module trim #(
                                 code           <= start_acquisition;
                                 state          <= STEPPING;
                             end else if (have_previous && previous_class != class_now) begin
-                                // Stepped across the range: try the code between once
-                                if (tried_middle) begin
+                                // Stepped across the range: try the code between once, if there is one
+                                if (tried_middle || neighbours) begin
                                     fail  <= 1'b1;
                                     done  <= 1'b1;
                                     state <= IDLE;
                                 end else begin
                                     tried_middle <= 1'b1;
-                                    code         <= 5'((6'(code) + 6'(previous_code)) >> 1);
+                                    code         <= middle_code;
                                     state        <= STEPPING;
                                 end
-                            end else if (tried_middle || next_code[5]) begin
+                            end else if (tried_middle || (next_code[5] && code == end_code)) begin
                                 fail  <= 1'b1;
                                 done  <= 1'b1;
                                 state <= IDLE;
@@ -439,7 +449,7 @@ module trim #(
                                 have_previous  <= 1'b1;
                                 previous_class <= class_now;
                                 previous_code  <= code;
-                                code           <= next_code[4:0];
+                                code           <= next_code[5] ? end_code : next_code[4:0];
                                 state          <= STEPPING;
                             end
                         end else begin

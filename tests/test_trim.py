@@ -15,7 +15,8 @@ STEPS = 8
 BLOCK = 4
 TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "no_code_in_range",
          "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned",
-         "nearer_neighbour_kept", "early_decisions", "start_from_last_success", "failure_keeps_start_codes"]
+         "nearer_neighbour_kept", "early_decisions", "start_from_last_success", "failure_keeps_start_codes",
+         "top_code_tried", "top_code_fails", "neighbours_crossed", "bottom_code_tried"]
 STEPPING, EVALUATE = 2, 3
 FULL_BIT_CYCLES = STEPS // 2 * 16
 
@@ -186,6 +187,36 @@ async def failure_keeps_start_codes(dut):
     # A failed run leaves the start codes of the last success
     fail, writes = await run_trim(dut, two_ends, reset=False)
     assert fail == 0 and writes == {1: 24, 0: 8} and run_trim.order[0] == 24, (writes, run_trim.order)
+
+
+@cocotb.test()
+async def top_code_tried(dut):
+    # From code 30 the next two-code step would pass 31, so 31 is measured instead
+    fail, writes = await run_trim(dut, lambda code: 0.45 if code <= 30 else 0.62, tracking=30)
+    assert fail == 0 and writes[1] == 31, (writes, run_trim.order)
+    assert run_trim.order[:2] == [30, 31], run_trim.order
+
+
+@cocotb.test()
+async def top_code_fails(dut):
+    fail, writes = await run_trim(dut, lambda code: 0.45, tracking=30)
+    assert fail == 1 and writes == {}, writes
+    assert run_trim.order == [30, 31], run_trim.order
+
+
+@cocotb.test()
+async def neighbours_crossed(dut):
+    # 30 below the range and 31 above it have no code between, so the band fails at once
+    fail, writes = await run_trim(dut, lambda code: 0.45 if code <= 30 else 0.8, tracking=30)
+    assert fail == 1 and writes == {}, writes
+    assert run_trim.order == [30, 31], run_trim.order
+
+
+@cocotb.test()
+async def bottom_code_tried(dut):
+    fail, writes = await run_trim(dut, lambda code: 0.62 if code == 0 else 0.8, tracking=1)
+    assert fail == 0 and writes[1] == 0, (writes, run_trim.order)
+    assert run_trim.order[:2] == [1, 0], run_trim.order
 
 
 def test_trim(tmp_path):

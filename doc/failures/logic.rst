@@ -155,8 +155,29 @@ benches/logic.py`` at commit db477cb, model tables, 316 s). Trim read code 31 at
 and the check gives 0.52 at N = 19 and 0.54 at N = 20. Band 3 took code 31 with 0.61 and 0.62, and
 the base trim again went to 5.
 
-The logic is unchanged, and the case stays open. The cold start at tt cannot pass on the current tt
-table, because no code of band 2 reaches 0.55 in the check at N = 20. The table misses the
+The full calibration over N = 10 to 20 showed the same gap in other bands and one fault in trim
+(``LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start python3 benches/logic.py`` at commit db477cb,
+model tables, 570 s). It ended in lock with band 3 flagged. Band 3 started from code 30, the code that
+band 4 had just found, read it at 0.49 and failed at once, because the next two-code step passed the
+end of the table. Code 31 was never measured. Trim now stops such a step on code 31 (or 0), and fails
+a band at once when two neighbouring codes lie on either side of the range. The unit tests of trim
+cover both ends and the neighbours.
+
+After this fix the same run (commit 4bf9aad, 401 s) measured code 31 in band 3 at 0.54 and flagged
+the band. Band 2 then started from code 30, read 0.54 and 0.53 at codes 30 and 31, and was flagged as
+well, so no lock was claimed at N = 20. Bands 4 to 8 took codes 30, 31, 30, 27 and 27. The check's
+step ratio of these codes (``step_ratio`` of the logic bench at tt, model) lies between 0.51 and 0.62
+over the 13 pairs of band and channel, and three pairs are below 0.55 (band 4 at N = 14 with 0.534,
+band 7 at N = 10 with 0.514 and at N = 11 with 0.547). In band 7 trim stopped at code 27, which it read at
+0.59, although codes up to 31 were left. The gap between the trim's reading and the check therefore
+costs range in bands that the table can still reach.
+
+The cold start at N = 20 alone gives the same codes with the fix as before it (sign-off run at
+commit 4bf9aad, model tables, 326 s), because band 2 walks from its reset entry and reads code 29
+inside the range.
+
+The logic is otherwise unchanged, and the case stays open. The cold start at tt cannot pass on the
+current tt table, because no code of band 2 reaches 0.55 in the check at N = 20. The table misses the
 architecture's bound that the largest code gives z ≥ 0.70 at the largest α (0.636 in the linear law
 at α = 1.79). Next steps:
 

@@ -58,7 +58,7 @@ A trim starts from the codes that the last successful trim found, or from the ba
 
 A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
 
-The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
+The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. A step that would pass code 31 or 0 stops on that code, so a band fails only after its end code has been measured, and two neighbouring codes on either side of the range fail the band at once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
 
 ## Verification
 
@@ -106,10 +106,10 @@ We ran the bench on the committed model tables (`make logic-bench`) and on the s
 
 With the reset entries at 13 and 15, `signoff sim signoff/panhold.toml logic --out build/logic_run2` (commit 6d6344c, model tables, 342 s on one core) gives 1 failure and 0 unknown outputs after reset. Every case passes except cold_start, where band 2 reads below the accepted range at every code from 15 to 31 and is flagged. calibration_cannot_succeed flags bands 2 and 3 and keeps their entries, and relock_count gives 2 against 2 at tt, 0 against 1 at ss and 1 against 1 at ff. The table above is from the earlier entries 8 and 11, and "Control logic on the loop model" records the cold start under "Cold start at tt with the new reset entries".
 
-On the current tables, `signoff sim signoff/panhold.toml logic --corner tt` at commit db477cb (model tables, 397 s on one core) gives 3 failures and 0 unknown outputs after reset. channel_changes and the ss part of relock_count fail, because the reset entries do not lock on the current ss table. relock_count gives 1 against 1 at tt and ff, and calibration_cannot_succeed flags bands 2 and 3 and keeps their entries. The cold start ends in lock with base trim 5, band 2 at codes 11/30 and band 3 at 9/29, but band 2 gives a step ratio of 0.51, and no code of band 2 reaches 0.55 on the current tt table ("Control logic on the loop model", section "Cold start at tt: band 2 above the reach of the gain table"). The same command with `--corner ff` runs the same cases, because the bench loads each corner's table itself, and gives the same results in 387 s.
+On the current tables, `signoff sim signoff/panhold.toml logic --corner tt` at commit 4bf9aad (model tables, 326 s on one core) gives 3 failures and 0 unknown outputs after reset. channel_changes and the ss part of relock_count fail, because the reset entries do not lock on the current ss table. relock_count gives 1 against 1 at tt and ff, and calibration_cannot_succeed flags bands 2 and 3 and keeps their entries. The cold start ends in lock with base trim 5, band 2 at codes 11/30 and band 3 at 9/29, but band 2 gives a step ratio of 0.51, and no code of band 2 reaches 0.55 on the current tt table ("Control logic on the loop model", section "Cold start at tt: band 2 above the reach of the gain table"). The same command with `--corner ff` runs the same cases, because the bench loads each corner's table itself, and gives the same results in 337 s.
 
 `benches/trim_steps.py` prints the model's step ratios at one band and channel for the check's single step, a 2 ps reference step, the down step and the trim's own period of both steps, with and without jitter. It is a probe of the model and gates nothing.
 
-We ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model). It ended in lock after 952 013 cycles (635 s) with no failure flag and vavg 25 mV below vmid. Bands 2 to 8 took tracking codes 30 and 31, and the step ratios lay between 0.61 and 0.70 over the 22 pairs of band and channel. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reaches 0.70 at N = 20 after its trim at N = 15, where the same code gives 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that.
+We ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model). It ended in lock after 952 013 cycles (635 s) with no failure flag and vavg 25 mV below vmid. Bands 2 to 8 took tracking codes 30 and 31, and the step ratios lay between 0.61 and 0.70 over the 22 pairs of band and channel. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reaches 0.70 at N = 20 after its trim at N = 15, where the same code gives 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that. On the current tables the same run (commit 4bf9aad, 401 s) flags bands 2 and 3 after measuring code 31 in each, so it claims no lock at N = 20, and three of the other 13 pairs of band and channel give step ratios below 0.55 (0.514 to 0.547).
 
 The count of 0 against 0 at ff shows nothing, because the two-code delay step is 6 ps in the ff table. The delay codes of the tables are not monotonic at any corner, as "Control logic on the loop model" records under "Delay-code step in the tables".

@@ -167,10 +167,10 @@ After this fix the same run (commit 4bf9aad, 401 s) measured code 31 in band 3 a
 the band. Band 2 then started from code 30, read 0.54 and 0.53 at codes 30 and 31, and was flagged as
 well, so no lock was claimed at N = 20. Bands 4 to 8 took codes 30, 31, 30, 27 and 27. The check's
 step ratio of these codes (``step_ratio`` of the logic bench at tt, model) lies between 0.51 and 0.62
-over the 13 pairs of band and channel, and three pairs are below 0.55 (band 4 at N = 14 with 0.534,
-band 7 at N = 10 with 0.514 and at N = 11 with 0.547). In band 7 trim stopped at code 27, which it read at
-0.59, although codes up to 31 were left. The gap between the trim's reading and the check therefore
-costs range in bands that the table can still reach.
+over the 13 pairs of band and channel, and three pairs are below 0.55 (band 4 at N = 14 with
+0.534, band 7 at N = 10 with 0.514 and at N = 11 with 0.547). In band 7 trim stopped at code 27,
+which it read at 0.59, although codes up to 31 were left. The gap between the trim's reading and the
+check therefore costs range in bands that the table can still reach.
 
 The cold start at N = 20 alone gives the same codes with the fix as before it (sign-off run at
 commit 4bf9aad, model tables, 326 s), because band 2 walks from its reset entry and reads code 29

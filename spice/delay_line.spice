@@ -146,13 +146,13 @@ XTS3 tm3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=4.62 L=0.15 ad=1.34 as=1.34 pd=9.
 * FIRST SAMPLE AND AVERAGE BUFFERS
 * Native followers keep their copies near the level of v1, where the StrongARM inputs and pair B work.
 * Pair B has its own pair (v1g, vavgg), so the comparator inputs on v1b and vavgb do not slow it.
-* While clk1 is high the sampler resets v1 to 0 V. The v1 sinks are steered to VDD then, so v1g and
-* v1b hold the last sample through the reset instead of following it down.
+* While clk1 is high the sampler resets v1 to 0 V and ramps it to the new sample. The v1b sink is
+* steered to VDD then, so v1b holds the last sample for the comparators. v1g follows the ramp instead.
+* Steered, it floated up to v1 + 0.2 V and fell back only after clk1, too late for the second close.
 XF1I clk1 VSS VSS VDD VDD clk1b sky130_fd_sc_hd__inv_1
 XF1 VDD v1 v1g VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ v1 sees about 15 fF
 XF1S fs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 600 uA: v1g settles within 0.5 ns of clk1 into 60 fF of pair B
-XF1A v1g clk1b fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink on while v1 holds
-XF1D VDD clk1 fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink to VDD while sampler 1 tracks
+XF1A v1g VDD fs1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ always on, so v1g follows sampler 1's ramp
 XF2 VDD vavg vavgg VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XF1
 XF2S fs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XF1S
 XF2A vavgg VDD fs2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ always on, matched to XF1A
@@ -177,9 +177,15 @@ CW16 vavgg VSS 3f $ wire estimate
 * at every code and the second close at v1 = vavg does not move with the code.
 XGB1 gx v1g gs1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ native: sources near v1b leave the tails 0.9 V
 XGB2 th vavgg gs2 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B, average side
-XGT1 gs1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
-XGT2 gs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
-XRL1A VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ four in parallel: 2.5 kOhm, th near VDD - 0.5 V and settling in 100 ps
+XGT1 gt1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 140 uA: at 200 uA pair B reached triode at ss, 125 C
+* While clk1 is high v1g follows sampler 1 down to 0 V. The v1g tail is steered to VDD then, so gs1
+* keeps its level instead of falling 0.3 V and taking most of a nanosecond to return.
+XGS1 gt1 clk1b gs1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 mV at 140 uA
+XGD1 gt1 clk1d VDD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dump while clk1 is high
+XGI clk1b VSS VSS VDD VDD clk1d sky130_fd_sc_hd__inv_1
+CW17 gt1 VSS 1f $ wire estimate
+XGT2 gs2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matched to XGT1
+XRL1A VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ four in parallel: 2.5 kOhm, th near VDD - 0.4 V and settling in 100 ps
 XRL1B VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL1C VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL1D VDD th VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
@@ -194,7 +200,7 @@ CW7 gs2 VSS 2f $ wire estimate
 
 * ZERO-GAIN COPY
 XGB0 th0 vavgg gs0 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one side of pair B with no degeneration
-XGT0 gs0 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA
+XGT0 gs0 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matched to XGT1, so th0 sits at th
 XRL0A VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL0B VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load
 XRL0C VDD th0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=1.39 $ load

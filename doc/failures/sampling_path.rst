@@ -477,3 +477,154 @@ twice as much as at tt, and our suspicion is that the second close then meets th
 (``w2`` from the chain's fourth stage) rather than the ramp's crossing of ``th``. This has not been
 probed yet. With these tables the reset table is unstable at ss (largest pole 1.89 over the bands),
 and the loop bench finds no tracking code at ss.
+
+The probe disproved that suspicion. We reran the ``slope`` run of the sign-off ``sample_gain`` bench
+at ss (schematic, base trim code 4) with ``w2``, the trip output of the second ramp and the gain
+pair's nodes saved. At every gain code ``clk2`` falls 75 ps after the trip output rises, and ``w2``
+stays high until after the close, so the ramp's crossing of ``th`` sets the second close. The gain
+pair itself is the cause. A DC sweep of ``v1`` by ±0.1 V around ``vavg`` on the delay line alone
+gives these slopes of ``th`` against ``v1g`` at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``th`` (V)
+     - V_DS of ``XGB1`` (V)
+     - d``th``/d``v1g`` at code 31
+   * - tt
+     - 1.243
+     - 0.340
+     - 0.465
+   * - ss (1.71 V, 125 C)
+     - 1.016
+     - 0.104
+     - 0.209
+   * - ff
+     - 1.445
+     - 0.526
+     - 0.495
+
+At ss the tails give 242 uA, the loads are high-resistance and VDD is 1.71 V, so ``th`` sits 0.69 V
+below VDD. The sources of pair B follow ``v1g`` (0.94 V) to 0.91 V, which leaves the native pair
+0.10 V of V_DS against a V_DSAT of 0.18 V. In triode its g_m is small beside the degeneration's
+conductance, and the gain stops following the code. The tables made on the earlier trim had ``v1``
+lower at the lock point, and so more headroom.
+
+Fix: the three tails of pair B (``XGT0``, ``XGT1``, ``XGT2``) go from W = 40 to 28 um (140 uA at
+tt). The same DC sweep then gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``th`` (V)
+     - V_DS of ``XGB1`` (V)
+     - d``th``/d``v1g`` at codes 15, 16, 31
+   * - tt
+     - 1.409
+     - 0.467
+     - 0.332, 0.344, 0.463
+   * - ss (1.71 V, 125 C)
+     - 1.223
+     - 0.236
+     - 0.305, 0.320, 0.423
+   * - ff
+     - 1.578
+     - 0.632
+     - 0.359, 0.372, 0.507
+   * - ss, -40 C, 1.71 V
+     - 1.376
+     - 0.568
+     - 0.358, 0.372, 0.509
+
+At ss the slope still falls from 0.431 to 0.393 over the ±0.1 V sweep at code 31, so a lock point
+with ``v1`` much above 1 V would again cost gain there. ``th`` and ``th0`` rise together, so both
+closes move about 100 ps earlier and ``t2 - t1`` keeps its value.
+
+Settling of pair B before the second close
+------------------------------------------
+
+With the tails at 28 um the ``sample_gain`` bench at ss (``signoff sim signoff/panhold.toml
+sample_gain --corner ss``, schematic) still gave a largest sampled gamma of 0.49, and the tables of
+``make params`` 0.50. The DC gamma of the ``slope`` run was 0.46, but that run was wrong in its own
+way. With ``v1`` from a source and the ``v1g`` sink steered to VDD while clk1 is high, the native
+follower charged ``v1g`` up to ``v1`` + 0.2 V, and the sink pulled it back only after clk1 fell, with
+an undershoot to 0.81 V that lasted until the second ramp crossed ``th``.
+
+The ``v1g`` sink is now always on, so ``v1g`` follows sampler 1 through its reset and its ramp. The
+``slope`` run at ss then gives a DC gamma of 0.78 at code 31, but the sampled gamma stays at 0.53
+(``sample_gain_law`` 115%). We saved the pair's nodes in the bench's ``gain0`` run at ss to see why.
+Sampler 1's hold node still rises for 300 ps after clk1 crosses VDD/2, and the second ramp crosses
+``th`` 650 ps after it. While ``v1g`` sits near 0 V during the reset, ``XGB1`` is off and its tail
+pulls ``gs1`` down by 0.3 V. ``gs1`` then returns with a time constant of about 500 ps, and at code
+30 ``th`` has moved only 52% of its settled step when the ramp crosses it.
+
+We tried four changes on copies of that run (ss, code 30, settled step of ``th`` 64 to 66 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - step of ``th`` at the crossing (mV)
+     - d(t2 - t1)/dv1 (ps/V)
+   * - ``v1g`` sink always on
+     - 34
+     - -180
+   * - as above, with half the load, twice the DAC conductance and twice the tail current
+     - 41
+     - -199
+   * - transmission gate from the follower to ``v1g``, open while clk1 is high
+     - 4
+     - -81
+   * - follower drain switched off while clk1 is high
+     - none, ``v1g`` fell to 0.39 V
+     - -32
+   * - ``v1g`` sink always on, ``XGT1`` steered to VDD while clk1 is high
+     - 45
+     - -223
+
+The transmission gate failed because the held ``v1g`` pushed charge back through the follower into
+sampler 1's hold node, which the sampler's ramp current cannot hold against, so ``v1`` itself moved.
+The last change is kept. DC slope at the same code is about -310 ps/V, so the crossing still sees
+about 70% of the step. The rest is the pair's differential time constant through the DAC resistors
+and the load, which the second row shows only weakly follows the load resistance. The next step is
+a faster trip (pair A's first stage takes about 160 ps) or a pair B with less capacitance on its
+sources, so that the crossing comes later or the pair settles sooner.
+
+The sample gain bench with this delay line (``signoff sim signoff/panhold.toml sample_gain``,
+schematic, one run a corner) gives the following, against the sign-off run before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``sample_gain_law`` (%)
+     - 208 (229)
+     - 98.5 (36.7)
+     - 366 (185)
+   * - ``sample_gain_offset`` (%)
+     - 233 (122)
+     - 98.9 (46.0)
+     - 115 (218)
+   * - ``gamma_below_one``, largest DC gamma
+     - 0.981 (0.874)
+     - 0.814 (0.387)
+     - 1.100 (1.037)
+   * - ``w0_across_codes`` (ps)
+     - 40.7 (31.3)
+     - 41.7 (26.3)
+     - 18.1 (25.6)
+   * - ``gamma_monotonic``, codes that fall
+     - 15 (11)
+     - 5 (13)
+     - 5 (7)
+
+The parameter tables of the model bench (``MODEL_BLOCKS_ONLY=1 signoff sim signoff/panhold.toml
+model``) give a largest sampled gamma of 0.76, 0.65 and 0.88 at tt, ss and ff, where the tables before
+the change gave 0.78, 0.38 and 0.90. At ss the gain pair now acts, but 0.65 is still short of the
+0.85 to 0.9 that tracking needs at the largest alpha of ss (3.5), and the DC gamma at ff now exceeds
+1 by more. Both point at the same next step as above.

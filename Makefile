@@ -107,7 +107,7 @@ signoff: setup rtl
 # Each block's shortest bench once at each crossing, outside CI. The target fails while any run
 # misses a row or gives no figure.
 crossings: setup
-	$(RUN) $(PYTHON) -m pytest -q crossings/test_crossings.py
+	$(RUN) $(PYTHON) -m pytest -q crossings/test_crossings.py crossings/test_divider_states.py
 	$(RUN) crossings/run.sh
 
 clean:

@@ -29,11 +29,64 @@ reaches its normal sequence only at the eleventh input edge. The divider has no 
 power-up state is whatever the supply ramp leaves. At the other corners and crossings the chain
 happens to settle within the first output period, which the bench skips.
 
+Self-clearing modulus flip-flop
+-------------------------------
+
+The divider's ports carry no reset, and a reset from the logic would need a new port on the divider
+and in the loop bench. The cell's modulus flip-flop now clears itself instead, in two ways:
+
+- Stage one takes ``mb`` as a third input, so ``modout`` is never high at two successive ``fin``
+  edges.
+- A minimum PMOS from VDD and a series NMOS in stage three, both on ``modin``, hold ``mb`` high while
+  ``modin`` is low, so a cell's ``modout`` drops as soon as the next cell's does.
+
+On the divider's own cycle ``modout`` is high for one ``fin`` period at a time and only while
+``modin`` is high, so neither path acts there and the count is unchanged. They only act on a state
+off that cycle, after power-up or a change of N.
+
+We checked the logic first. ``python3 crossings/divider_states.py`` runs the cell equations of all
+four cells from each of the 4096 power-up states of their flip-flops, at every N from 8 to 31, and
+counts the output periods before every later one is N. With ``--plain`` it runs the cell as it was.
+
+=========  ==============================  ==============================
+N          Irregular periods, cell before  Irregular periods, cell now
+=========  ==============================  ==============================
+8 to 15    up to 2                         up to 1
+16 to 31   up to 3                         up to 1
+=========  ==============================  ==============================
+
+With the cell as it was, the state with ``m1`` and ``m2`` high at N = 10 gives periods of 2, 6 and
+then 10, as the transistor run at ``ff_hot_low`` did. With the cell now, every period from the
+second output rise is N from any start. The first period still depends on the power-up state. It is
+exact from 3648 to 3856 of the 4096 states, depending on N, and it cannot be made exact for every
+state without a reset.
+
+The divider bench (schematic) then gives these ratio errors. The first three come from
+``signoff sim signoff/panhold.toml divider --corner C -j 1`` and the others from
+``crossings/panhold_crossings.toml``.
+
+============  ===================  ===============================
+Corner        Ratio error          Power, one divider at N = 20
+============  ===================  ===============================
+tt            3.2e-4 cycles        0.351 mW
+ss            1.7e-4 cycles        0.328 mW
+ff            3.5e-3 cycles        0.378 mW
+ss_cold       6.7e-4 cycles        0.301 mW
+ff_hot_low    1.5e-5 cycles        0.335 mW
+ss_rc_low     1.7e-4 cycles        0.328 mW
+ff_rc_high    3.5e-3 cycles        0.378 mW
+============  ===================  ===============================
+
+The largest, 3.5e-3 cycles at ff, is 2.3 ps of one divided period. Power stays within the divider's
+0.5 mW in the power budget of the architecture document, and at ``ff_hot_low`` it was 0.333 mW with
+the cell as it was. ``ss_rc_low`` and ``ff_rc_high`` give the same figures as ss and ff, because the
+divider has no kit resistor or capacitor.
+
 Open
 ----
 
-- divider_ratio misses at ``ff_hot_low`` (4.0 cycles) because of the power-up state. We made no
-  mending attempt, since the steady count is exact, so this row is open without the three recorded
-  attempts. The next step is a reset or a preset of the modulus flip-flops from the logic's reset,
-  or a decision that the row skips the output periods of the supply ramp. Either needs the loop's
-  owners, because band search counts divided cycles soon after a channel change.
+- The bench sees one power-up state at each corner. The bound of one irregular period for every
+  state comes from the logic-level count, not from transistors.
+- The first output period after power-up or a change of N is not defined. Band search counts
+  divided cycles over 64 reference cycles, so one irregular period can move its count by at most one. The
+  helper and band search were not rerun with the new cell.

@@ -57,28 +57,28 @@ A figure in bold misses its row. "Not measured" means the bench stopped and gave
 |---|---|---|---|---|---|---|
 | `vco` | band_coverage (channels) | at most 0 | 0 | 0 | 0 | 0 |
 | | band_overlap (%) | at least 3 | 5.86 | 12.1 | 12.2 | 3.93 |
-| `divider` | divider_ratio (cycles) | at most 0.1 | 7.5e-5 | **4.0** | 1.5e-5 | 1.5e-5 |
+| `divider` | divider_ratio (cycles) | at most 0.1 | 6.7e-4 | 1.5e-5 | 1.7e-4 | 3.5e-3 |
 | `pfd_cp` | pfd_reset_delay (ps) | at least 150 | 302 | 198 | 309 | 160 |
 | | pump_current (µA) | 16 to 24 | 21.0 | 22.3 | 21.8 | 22.3 |
 | | pump_dead_zone (ns) | at least 1.3 | 1.50 | 2.66 | 1.94 | 1.86 |
 | `bias` | bias_startup (µs) | at most 3 | 0.87 | 0.92 | 0.97 | 0.76 |
 | | bias_current (µA) | 9 to 11.5 | **6.93** | **14.6** | **16.9** | **6.48** |
 | `comparator` | monitor_offset (mV), worst of 30 | at most 10 | 5.04 | 6.67 | 6.30 | 4.83 |
-| `hold_buffer` | hold_buffer_settling (ns) | at most 3 | **18.9** | 1.01 | 2.07 | 1.40 |
+| `hold_buffer` | hold_buffer_settling (ns) | at most 3 | 1.52 | 1.04 | 1.01 | 1.59 |
 | | hold_buffer_gain | 0.75 to 0.92 | 0.859 | 0.878 | 0.856 | 0.877 |
 | `sampler` | sampler_tracking (ps) | at most 25 | not measured | 24.4 | **39.0** | not measured |
 | `base_delay` | base_delay (ps) | at most 30 | 13.2 | 24.7 | not measured | 7.47 |
 | | averager_fast (cycles) | 6 to 10 | **315** | **85.8** | not measured | **25.2** |
 | | averager_normal (cycles) | 80 to 125 | **812** | **277** | not measured | 87.0 |
 
-The `divider`, `pfd_cp` and `bias` rows come from the current circuits and benches, with the bias
-start-up, the 90 ns divider window and the ninth dead-zone cell described below. The other rows were
-made before those changes, except the `hold_buffer` rows at `ss_cold`, which were rerun with the
-started bias. The `base_delay` rows at `ss_cold` were made with the bias stuck and were not rerun.
+The `divider`, `pfd_cp`, `bias` and `hold_buffer` rows come from the current circuits and benches,
+with the bias start-up, the 90 ns divider window, the ninth dead-zone cell, the self-clearing divider
+cell and the lvt isolation switch described below. The other rows were made before those changes.
+The `base_delay` rows at `ss_cold` were made with the bias stuck and were not rerun.
 
-The ring, the comparator, the PFD's reset and now the bias start-up work at every crossing. The met
-rows closest to their limits are the sampler's lag at `ff_hot_low` (24.4 ps), the reset delay at
-`ff_rc_high` (160 ps) and the band overlap at `ff_rc_high` (3.93%).
+The ring, the comparator, the PFD's reset, the bias start-up, the divider and the hold buffer work
+at every crossing. The met rows closest to their limits are the sampler's lag at `ff_hot_low`
+(24.4 ps), the reset delay at `ff_rc_high` (160 ps) and the band overlap at `ff_rc_high` (3.93%).
 
 The bias_startup row times the last crossing of 90% of the final current, and a current that ends
 under 4.5 µA (half the bias_current lower limit) gives no figure. Its figures above come from
@@ -91,12 +91,14 @@ The sign-off corners give these figures with the same circuits, from
 
 | Bench | Row | tt | ss | ff |
 |---|---|---|---|---|
-| `divider` | divider_ratio (cycles) | 6.4e-5 | 1.5e-5 | 1.5e-5 |
+| `divider` | divider_ratio (cycles) | 3.2e-4 | 1.7e-4 | 3.5e-3 |
 | `pfd_cp` | pfd_reset_delay (ps) | 215 | 309 | 160 |
 | | pump_current (µA) | 22.3 | 21.8 | 22.3 |
 | | pump_dead_zone (ns) | 2.76 | 1.94 | 1.86 |
 | `bias` | bias_startup (µs) | 0.94 | 0.99 | 0.88 |
 | | bias_current (µA) | 10.03 | 10.57 | 9.71 |
+| `hold_buffer` | hold_buffer_settling (ns) | 1.24 | 1.56 | 1.00 |
+| | hold_buffer_gain | 0.869 | 0.860 | 0.877 |
 
 ## Where blocks stop working
 
@@ -133,9 +135,9 @@ vdd=1.65,1.71,1.75,1.8,1.89` and `--at temp=-40,-30,-20,-10,0,27`, on the schema
 gave 6.76 µA. Note that even where it starts, the bias at ss with high resistors gives 6.8 to 8.6 µA
 below 27 °C, under the 9 µA row.
 
-With the bias started, the `hold_buffer` bench at `ss_cold` still settles in 18.9 ns against 3 ns
-(gain 0.859, 11.6 µW), so the slow settling there is not due to the stuck bias alone. It was 19.7 ns
-with the bias stuck.
+With the bias started, the `hold_buffer` bench at `ss_cold` still settled in 18.9 ns against 3 ns
+(gain 0.859, 11.6 µW), so the slow settling there was not due to the stuck bias alone. It was 19.7 ns
+with the bias stuck. The cause was the isolation switch (see below).
 
 ### Bias current and the resistor corner
 
@@ -185,15 +187,33 @@ measures over the coarse sweep.
 ### Divider start-up
 
 The bench's window is now 90 ns, so it holds five rises of the N = 20 output at every corner and
-crossing. At `ff_hot_low` it then gives 4.0 cycles of ratio error. The N = 10 output's first three
-rises are 2 and then 6 input periods apart, and every later period is exact. A 200 ns rerun of the
-bench's own deck at `ff_hot_low` (on the schematic) found all 27 later N = 10 periods, 19 N = 15
-periods and 14 N = 20 periods exact, so this is the power-up state of the divider and not a
-repeating miscount. The second and third cells come up with their modulus outputs high, and the divider has no reset to clear them.
-The row stays missed there until the divider gets a reset or the row's start-up allowance is
-settled. The 200 ns listing comes from `crossings/divider_window.sh RUN 200n`, which reruns the
-`ff_hot_low` run's own deck over the longer window and lists every rise. `make crossings` runs the
-same script over 150 ns at each crossing.
+crossing. With that window the cell as it was gave 4.0 cycles of ratio error at `ff_hot_low`. The
+N = 10 output's first three rises were 2 and then 6 input periods apart, and every later period was
+exact. The second and third cells came up with their modulus outputs high, and the divider has no
+reset to clear them.
+
+The divider's ports have no reset, so the cell's modulus flip-flop now clears itself. It never holds
+`modout` high at two successive `fin` edges, and it drops `modout` while `modin` is low. Neither
+acts on the divider's own cycle. A logic-level count of the cell equations from each of the 4096
+power-up states of the four cells (`python3 crossings/divider_states.py`) finds every output period
+from the second rise exact at every N from 8 to 31. Before, up to two periods at N = 8 to 15 and up
+to three at N = 16 to 31 were irregular (`--plain`). The first period after power-up still depends
+on the state, which only a reset would fix. The divider note in the failure notes gives the details.
+
+The bench now meets divider_ratio at tt, ss, ff and the four crossings (tables above). Listings of
+every rise over 150 ns, from `crossings/divider_window.sh RUN 150n` on each crossing's run, follow.
+
+WINDOWS
+
+### Hold buffer at ss, −40 °C
+
+At `ss_cold` the hold node near 0.9 V left both halves of the isolation switch below threshold. With
+the hold node at 0.85 V the NMOS had a threshold of 0.955 V against 0.86 V of gate drive, and the
+PMOS 1.08 V against 0.85 V, so the follower's gate took 18.9 ns to settle. Both halves are now lvt
+and 2 µm wide (the PMOS at its shortest length, 0.35 µm), and the follower is unchanged. Settling is
+1.00 to 1.59 ns at tt, ss, ff and the four crossings, and A_SF and power are unchanged. The peak
+disturbance on `vfine` in the bench's spur copy rises, to 8.85 mV at tt and 16.5 mV at `ff_hot_low`
+(7.53 and 6.45 mV before). No row holds that figure, and the loop's reference spur was not rerun.
 
 ## Not run
 
@@ -203,6 +223,8 @@ same script over 150 ns at each crossing.
   them.
 - The sf and fs process corners and the typical process at the ends of the range were not run.
 - Every figure is from the schematic. No block is drawn.
-- After the bias, divider and pump changes, only the `bias`, `divider` and `pfd_cp` benches were
-  rerun at the four crossings, and `hold_buffer` at `ss_cold`. The other bench that includes the
-  bias (`base_delay`) was not, and `make crossings` was not run as a whole.
+- After the bias, divider, pump and hold buffer changes, only the `bias`, `divider`, `pfd_cp` and
+  `hold_buffer` benches were rerun at the four crossings. The other bench that includes the bias
+  (`base_delay`) was not, and `make crossings` was not run as a whole.
+- The divider bench sees one power-up state at each corner and crossing. The bound for every state
+  comes from the logic-level count, not from transistors.

@@ -100,8 +100,10 @@ the model bench does not run the logic there.
 
 The block figures come from the sign-off run of this release. doc/crossings.md gives every block
 bench at the crossings of the specification's ranges (ss at 1.71 V and −40 °C, ff at 1.71 V and
-125 °C, and the passives against the transistors), where the bias current, the divider's first
-periods, the hold buffer when cold, the sampler and the averager miss their rows.
+125 °C, and the passives against the transistors), where the bias current, the sampler and the
+averager miss their rows. The divider and hold buffer rows there were met after a self-clearing
+divider cell and an lvt isolation switch, which came after the sign-off run that the table above
+shows.
 
 ## Logic
 

@@ -13,8 +13,8 @@ At ``ss_cold`` the bias ended its 10 us run at 0.149 uA, with ``st`` at 1.57 V a
 from a copy of the unit current and kicks ``nbias`` from VDD while ``st`` is low (see the bias note).
 It starts at every corner and crossing, and at ``ss_cold`` from 1.62 to 1.89 V and -40 to 27 C, with
 6.76 to 8.62 uA. The bench prints no start-up figure for a current that ends under 4.5 uA.
-With the bias started, the hold buffer at ``ss_cold`` still settles in 18.9 ns against 3 ns, so that
-miss has another cause. The averager rows at ``ss_cold`` were not rerun.
+With the bias started, the hold buffer at ``ss_cold`` still settled in 18.9 ns against 3 ns, so that
+miss had another cause (see below). The averager rows at ``ss_cold`` were not rerun.
 
 Bias current against the resistor corner
 ----------------------------------------
@@ -61,5 +61,16 @@ The bench window is now 90 ns and holds five N = 20 rises everywhere. At ``ff_ho
 divider's second output period is 6 input periods, so the ratio error is 4.0 cycles
 (``signoff sim crossings/panhold_crossings.toml divider --corner ff_hot_low -j 1``). Over 200 ns
 (``crossings/divider_window.sh RUN 200n``) every later period is exact, so this is the power-up state
-of a divider without reset and not a repeating miscount. The row stays open with no mending attempt.
-Next step: a reset of the modulus flip-flops, or an agreed start-up allowance in the row.
+of a divider without reset and not a repeating miscount. The cell's modulus flip-flop now clears
+itself (see the divider note). The row is met at tt, ss, ff and every crossing, with 1.5e-5 cycles
+at ``ff_hot_low``, and a logic-level count from every power-up state finds each period exact from
+the second output rise at N = 8 to 31.
+
+Hold buffer at ss, -40 C
+------------------------
+
+At ``ss_cold`` both halves of the standard isolation switch were below threshold with the hold node
+near 0.9 V, and the follower's gate settled in 18.9 ns. An lvt switch with 2 um halves settles in
+1.52 ns there and 1.00 to 1.59 ns at tt, ss, ff and the other crossings, with A_SF unchanged (see the
+hold buffer note). The peak disturbance on ``vfine`` in the spur copy rises to 16.5 mV at
+``ff_hot_low``.

@@ -200,10 +200,19 @@ from the second rise exact at every N from 8 to 31. Before, up to two periods at
 to three at N = 16 to 31 were irregular (`--plain`). The first period after power-up still depends
 on the state, which only a reset would fix. The divider note in the failure notes gives the details.
 
-The bench now meets divider_ratio at tt, ss, ff and the four crossings (tables above). Listings of
-every rise over 150 ns, from `crossings/divider_window.sh RUN 150n` on each crossing's run, follow.
+The bench now meets divider_ratio at tt, ss, ff and the four crossings (tables above). We also
+listed every rise over 150 ns with `crossings/divider_window.sh RUN 150n` on each crossing's run.
+Every period after the first is within 0.004 cycles of N, over 20 or 21 periods at N = 10, 13 or 14
+at N = 15 and 10 or 11 at N = 20. The first period, in input periods, is as follows.
 
-WINDOWS
+| N | `ss_cold` | `ff_hot_low` | `ss_rc_low` | `ff_rc_high` |
+|---|---|---|---|---|
+| 10 | 14.0 | 10.0 | 10.0 | 10.0 |
+| 15 | 15.0 | 15.0 | 15.0 | 15.0 |
+| 20 | 28.0 | 20.0 | 18.0 | 20.0 |
+
+The bench skips the first period, and the irregular ones above are among those the logic-level count
+allows.
 
 ### Hold buffer at ss, −40 °C
 

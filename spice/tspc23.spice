@@ -2,13 +2,12 @@
 
 * Each flip-flop is a positive-edge TSPC stage with its logic merged into stage one, and its output is
 * the inverse of what stage one sampled. The states are q1 = nor(q1, q2 and modout and p), q2 = q1
-* and modout = modin and q1 and not modout, so the cell swallows one input cycle while modout and p
-* are high.
+* and modout = modin and q1, so the cell swallows one input cycle while modout and p are high.
 * Stage three dips briefly at a rising fin edge while its output stays high, so stage two is made
 * stronger than stage three.
-* The divider has no reset, so the modulus flip-flop clears itself. It never holds modout high over
-* two fin edges, and it drops modout while modin is low. On the divider's own cycle neither case
-* occurs, and from any power-up state the chain then counts N from its second output pulse.
+* The divider has no reset, so modout is held low wherever the cell's own cycle never has it high.
+* The modulus flip-flop clears while modin is low, and the output gate passes modout only while q2
+* is high and q1 low. From any power-up state the divider then counts N from its first output pulse.
 
 * SWALLOW FLIP-FLOP
 XM1 a1 q1b VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5x the pull-down for hole mobility
@@ -39,15 +38,13 @@ XM22 e2 fin VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd
 * MODULUS FLIP-FLOP
 XM23 a3 modin VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit pull-up, 1.5x the unit pull-down
 XM24 a3 fout VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit pull-up, 1.5x the unit pull-down
-XM42 a3 mb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit pull-up, 1.5x the unit pull-down
 XM25 x3 fin a3 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit pull-up, 1.5x the unit pull-down
-XM26 x3 modin c3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series at 2.3x the 0.65 um unit
-XM27 c3 fout g3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series at 2.3x the 0.65 um unit
-XM43 g3 mb VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series at 2.3x the 0.65 um unit
+XM26 x3 modin c3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair at 1.5x the 0.65 um unit
+XM27 c3 fout VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair at 1.5x the 0.65 um unit
 XM28 y3 fin VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within half a cycle
 XM29 y3 x3 d3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate keeps the output dip short
 XM30 d3 fin VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate keeps the output dip short
-XM31 mb y3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the modout inverter
+XM31 mb y3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the modout gate
 XM44 mb modin VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: clears modout only off the divider's cycle
 XM32 mb y3 e3 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weaker than stage two to shrink the dip
 XM33 e3 fin h3 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weaker than stage two to shrink the dip
@@ -56,8 +53,12 @@ XM45 h3 modin VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=
 * OUTPUT AND MODULUS GATES
 XM34 fout q1b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the next cell clock, about 10 fF
 XM35 fout q1b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the next cell clock, about 10 fF
-XM36 modout mb VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the previous cell and the swallow nand
+XM36 j1 q2b VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series at twice the single 1.5 um
+XM46 j2 fout j1 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series at twice the single 1.5 um
+XM47 modout mb j2 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series at twice the single 1.5 um
 XM37 modout mb VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ drives the previous cell and the swallow nand
+XM48 modout q2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: holds modout low only off the divider's cycle
+XM49 modout fout VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: holds modout low only off the divider's cycle
 XM38 sb modout VDD VDD sky130_fd_pr__pfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um: has a whole cycle to settle
 XM39 sb p VDD VDD sky130_fd_pr__pfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um: has a whole cycle to settle
 XM40 sb modout f1 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um: has a whole cycle to settle

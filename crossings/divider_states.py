@@ -4,6 +4,7 @@ import sys
 
 CELLS = 4
 LOWEST, HIGHEST = 8, 31
+KINDS = ("gated", "one-shot", "plain")  # the cell now, the first repair, the cell before either
 
 
 def modulus_input(cell, modout, n4):
@@ -15,18 +16,22 @@ def modulus_input(cell, modout, n4):
     return 1
 
 
-def clear(modout, n4):
+def clear(modout, q1, q2, n4, kind):
     for cell in reversed(range(CELLS)):
         if not modulus_input(cell, modout, n4):
             modout[cell] = 0
+        if kind == "gated" and (q1[cell] or not q2[cell]):
+            modout[cell] = 0
 
 
-def output_rises(state, n, cycles, self_clearing=True):
+def output_rises(state, n, cycles, kind="gated"):
     """Input cycles at which the divider output rises, from a power-up state of (q1, q2, modout) per cell.
 
     Each cell updates on a rising edge of its own input, in ripple order, with the equations of the
     tspc23 cell. The output is the first cell's modout.
     """
+    if kind not in KINDS:
+        raise ValueError(f"no cell kind {kind}")
     if not LOWEST <= n <= HIGHEST:
         raise ValueError(f"N = {n} is outside {LOWEST} to {HIGHEST}")
     if len(state) != CELLS or any(len(cell) != 3 or set(cell) - {0, 1} for cell in state):
@@ -36,8 +41,8 @@ def output_rises(state, n, cycles, self_clearing=True):
     q1 = [cell[0] for cell in state]
     q2 = [cell[1] for cell in state]
     modout = [cell[2] for cell in state]
-    if self_clearing:
-        clear(modout, n4)
+    if kind != "plain":
+        clear(modout, q1, q2, n4, kind)
 
     rises, last = [], modout[0]
     for cycle in range(cycles):
@@ -47,12 +52,12 @@ def output_rises(state, n, cycles, self_clearing=True):
             swallow = q2[cell] and modout[cell] and program[cell]
             new_q1 = int(not (q1[cell] or swallow))
             new_modout = int(modin and q1[cell])
-            if self_clearing:
+            if kind == "one-shot":
                 new_modout = int(new_modout and not modout[cell])
             rose = new_q1 and not q1[cell]
             q1[cell], q2[cell], modout[cell] = new_q1, q1[cell], new_modout
-            if self_clearing:
-                clear(modout, n4)
+            if kind != "plain":
+                clear(modout, q1, q2, n4, kind)
             if not rose:
                 break
             cell += 1
@@ -80,12 +85,12 @@ def worst(results):
     return max(results, key=lambda result: result[1])
 
 
-def every_state(n, self_clearing=True):
+def every_state(n, kind="gated"):
     cycles = 8 * n + 60
     results = []
     for bits in itertools.product((0, 1), repeat=3 * CELLS):
         state = tuple(bits[3 * cell:3 * cell + 3] for cell in range(CELLS))
-        rises = output_rises(state, n, cycles, self_clearing)
+        rises = output_rises(state, n, cycles, kind)
         results.append((state, irregular_periods(rises, n)))
     return results
 
@@ -93,11 +98,11 @@ def every_state(n, self_clearing=True):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="divider output periods from every power-up state")
     parser.add_argument("n", nargs="*", type=int, default=list(range(LOWEST, HIGHEST + 1)))
-    parser.add_argument("--plain", action="store_true", help="the cell without the self-clearing modulus")
+    parser.add_argument("--cell", choices=KINDS, default="gated", help="cell equations to run")
     args = parser.parse_args(argv)
 
     for n in args.n:
-        results = every_state(n, not args.plain)
+        results = every_state(n, args.cell)
         state, count = worst(results)
         settled_first = sum(1 for _, periods in results if periods == 0)
         print(f"N {n}: worst {count} irregular periods, {settled_first} of {len(results)} states exact "

@@ -24,14 +24,21 @@ def test_steady_period_is_n(n):
 
 
 def test_plain_cell_repeats_the_measured_start():
-    rises = ds.output_rises(STUCK, 10, 140, self_clearing=False)
+    rises = ds.output_rises(STUCK, 10, 140, kind="plain")
     assert periods(rises)[:4] == [2, 6, 10, 10]
     assert ds.irregular_periods(rises, 10) == 2
 
 
-def test_self_clearing_cell_from_the_same_start():
-    rises = ds.output_rises(STUCK, 10, 140)
+@pytest.mark.parametrize("kind", ["gated", "one-shot"])
+def test_cleared_cells_from_the_same_start(kind):
+    rises = ds.output_rises(STUCK, 10, 140, kind=kind)
     assert periods(rises)[1:] == [10] * (len(rises) - 2)
+
+
+def test_gated_cell_from_a_start_the_one_shot_misses():
+    late = ((0, 0, 0), (1, 0, 0), (1, 0, 1), (0, 0, 0))
+    assert periods(ds.output_rises(late, 10, 140, kind="one-shot"))[0] != 10
+    assert periods(ds.output_rises(late, 10, 140))[0] == 10
 
 
 def test_irregular_count_reads_the_leading_periods():
@@ -40,10 +47,11 @@ def test_irregular_count_reads_the_leading_periods():
     assert ds.irregular_periods([0, 20, 40, 60, 80], 20) == 0
 
 
-@pytest.mark.parametrize("n, plain, cleared", [(10, 2, 1), (20, 3, 1)])
-def test_every_start(n, plain, cleared):
-    assert ds.worst(ds.every_state(n, self_clearing=False))[1] == plain
-    assert ds.worst(ds.every_state(n))[1] == cleared
+@pytest.mark.parametrize("n, plain, one_shot", [(10, 2, 1), (20, 3, 1)])
+def test_every_start(n, plain, one_shot):
+    assert ds.worst(ds.every_state(n, "plain"))[1] == plain
+    assert ds.worst(ds.every_state(n, "one-shot"))[1] == one_shot
+    assert ds.worst(ds.every_state(n))[1] == 0
 
 
 # WORST OF UNEQUAL RESULTS
@@ -64,6 +72,11 @@ def test_ratio_outside_range(n):
 def test_garbled_state(state):
     with pytest.raises(ValueError):
         ds.output_rises(state, 10, 100)
+
+
+def test_unknown_cell_kind():
+    with pytest.raises(ValueError):
+        ds.output_rises(ZERO, 10, 100, kind="reset")
 
 
 def test_output_that_never_settles():

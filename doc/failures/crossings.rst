@@ -61,10 +61,10 @@ The bench window is now 90 ns and holds five N = 20 rises everywhere. At ``ff_ho
 divider's second output period is 6 input periods, so the ratio error is 4.0 cycles
 (``signoff sim crossings/panhold_crossings.toml divider --corner ff_hot_low -j 1``). Over 200 ns
 (``crossings/divider_window.sh RUN 200n``) every later period is exact, so this is the power-up state
-of a divider without reset and not a repeating miscount. The cell's modulus flip-flop now clears
-itself (see the divider note). The row is met at tt, ss, ff and every crossing, with 1.5e-5 cycles
-at ``ff_hot_low``, and a logic-level count from every power-up state finds each period exact from
-the second output rise at N = 8 to 31.
+of a divider without reset and not a repeating miscount. The cell now keeps its modulus output low
+wherever its own cycle never has it high (see the divider note). The row is met at tt, ss, ff and
+every crossing, with 1.5e-5 cycles at ``ff_hot_low``, and a logic-level count from every
+power-up state finds each period exact from the first output rise at N = 8 to 31.
 
 Hold buffer at ss, -40 C
 ------------------------

@@ -29,64 +29,78 @@ reaches its normal sequence only at the eleventh input edge. The divider has no 
 power-up state is whatever the supply ramp leaves. At the other corners and crossings the chain
 happens to settle within the first output period, which the bench skips.
 
-Self-clearing modulus flip-flop
--------------------------------
+One-shot modulus flip-flop
+--------------------------
 
 The divider's ports carry no reset, and a reset from the logic would need a new port on the divider
-and in the loop bench. The cell's modulus flip-flop now clears itself instead, in two ways:
+and in the loop bench. The first repair made the cell's modulus flip-flop clear itself in two ways:
 
-- Stage one takes ``mb`` as a third input, so ``modout`` is never high at two successive ``fin``
+- Stage one took ``mb`` as a third input, so ``modout`` was never high at two successive ``fin``
   edges.
 - A minimum PMOS from VDD and a series NMOS in stage three, both on ``modin``, hold ``mb`` high while
   ``modin`` is low, so a cell's ``modout`` drops as soon as the next cell's does.
 
-On the divider's own cycle ``modout`` is high for one ``fin`` period at a time and only while
-``modin`` is high, so neither path acts there and the count is unchanged. They only act on a state
-off that cycle, after power-up or a change of N.
+``python3 crossings/divider_states.py`` runs the cell equations of all four cells from each of the
+4096 power-up states of their flip-flops, at every N from 8 to 31, and counts the output periods
+before every later one is N. ``--cell plain`` runs the cell as it was, and ``--cell one-shot`` this
+repair. With the plain cell, the state with ``m1`` and ``m2`` high at N = 10 gives periods of 2, 6
+and then 10, as the transistor run at ``ff_hot_low`` did.
 
-We checked the logic first. ``python3 crossings/divider_states.py`` runs the cell equations of all
-four cells from each of the 4096 power-up states of their flip-flops, at every N from 8 to 31, and
-counts the output periods before every later one is N. With ``--plain`` it runs the cell as it was.
+The one-shot cell met divider_ratio at tt, ss, ff and the four crossings (3.5e-3 cycles at most, at
+ff and ``ff_rc_high``, from the commands in the table below). It did not give a defined start,
+though. The logic-level count found every period exact from the second output rise but the first
+one irregular in up to 560 of the 4096 states, and the 150 ns rise listings
+(``crossings/divider_window.sh RUN 150n``) showed a first period of 14 input periods at N = 10 and
+28 at N = 20 at ``ss_cold``, and 18 at N = 20 at ``ss_rc_low``. The bench skips the first period, so
+it did not see them.
 
-=========  ==============================  ==============================
-N          Irregular periods, cell before  Irregular periods, cell now
-=========  ==============================  ==============================
-8 to 15    up to 2                         up to 1
-16 to 31   up to 3                         up to 1
-=========  ==============================  ==============================
+Modulus output gated by the cell's state
+----------------------------------------
 
-With the cell as it was, the state with ``m1`` and ``m2`` high at N = 10 gives periods of 2, 6 and
-then 10, as the transistor run at ``ff_hot_low`` did. With the cell now, every period from the
-second output rise is N from any start. The first period still depends on the power-up state. It is
-exact from 3648 to 3856 of the 4096 states, depending on N, and it cannot be made exact for every
-state without a reset.
+On the divider's own cycle ``modout`` is high only while ``q2`` is high and ``q1`` low, which is the
+input period after the cell's output has fallen. The output inverter is now a three-input NOR of
+``mb``, ``q2b`` and ``fout``, so ``modout`` stays low wherever that does not hold. The ``modin``
+clear in stage three stays, and the one-shot input of stage one is gone. On the cycle all three
+inputs of the NOR fall at the same ``fin`` edge, so the gate only delays ``modout`` by its own
+stack. Its PMOS devices are 3 um, twice the old inverter's 1.5 um for the three in series.
 
-The divider bench (schematic) then gives these ratio errors. The first three come from
-``signoff sim signoff/panhold.toml divider --corner C -j 1`` and the others from
-``crossings/panhold_crossings.toml``.
+=========  ===================  ===================  ===================
+N          Plain cell           One-shot cell        Cell now
+=========  ===================  ===================  ===================
+8 to 15    up to 2              up to 1              0
+16 to 31   up to 3              up to 1              0
+=========  ===================  ===================  ===================
 
-============  ===================  ===============================
-Corner        Ratio error          Power, one divider at N = 20
-============  ===================  ===============================
-tt            3.2e-4 cycles        0.351 mW
-ss            1.7e-4 cycles        0.328 mW
-ff            3.5e-3 cycles        0.378 mW
-ss_cold       6.7e-4 cycles        0.301 mW
-ff_hot_low    1.5e-5 cycles        0.335 mW
-ss_rc_low     1.7e-4 cycles        0.328 mW
-ff_rc_high    3.5e-3 cycles        0.378 mW
-============  ===================  ===============================
+The table gives the irregular output periods from the worst power-up state
+(``python3 crossings/divider_states.py --cell KIND``). With the cell now, every one of the 4096
+states gives exact periods from the first output rise, at every N from 8 to 31. The same holds
+after a change of N, because that only starts the new count from some state of the old one.
 
-The largest, 3.5e-3 cycles at ff, is 2.3 ps of one divided period. Power stays within the divider's
-0.5 mW in the power budget of the architecture document, and at ``ff_hot_low`` it was 0.333 mW with
-the cell as it was. ``ss_rc_low`` and ``ff_rc_high`` give the same figures as ss and ff, because the
-divider has no kit resistor or capacitor.
+The divider bench (schematic) gives these figures with the cell now. The first three come from
+``signoff sim signoff/panhold.toml divider --corner C -j 1`` and the others from the same command on
+``crossings/panhold_crossings.toml``. The first periods come from ``crossings/divider_window.sh RUN
+150n`` on each crossing's run.
+
+==========  ====================  ==================  =============================
+Corner      Ratio error (cycles)  Power, N = 20 (mW)  First periods, N = 10, 15, 20
+==========  ====================  ==================  =============================
+tt          1.0e-5                0.384               not listed
+ss          4.0e-5                0.358               not listed
+ff          7.1e-15               0.414               not listed
+ss_cold     1.9e-5                0.329               10, 15, 20
+ff_hot_low  1.5e-5                0.373               10, 15, 20
+ss_rc_low   4.0e-5                0.358               10, 15, 20
+ff_rc_high  7.1e-15               0.414               10, 15, 20
+==========  ====================  ==================  =============================
+
+Every period in the listings is within 0.004 cycles of N. The power is that of one divider at
+N = 20 on the 1.5 GHz clock, within the divider's 0.5 mW in the power budget of the architecture
+document. It was 0.333 mW at ``ff_hot_low`` with the plain cell and 0.335 mW with the one-shot cell. ``ss_rc_low`` and ``ff_rc_high`` give the same
+figures as ss and ff, because the divider has no kit resistor or capacitor.
 
 Open
 ----
 
-- The bench sees one power-up state at each corner. The bound of one irregular period for every
-  state comes from the logic-level count, not from transistors.
-- The first output period after power-up or a change of N is not defined. Band search counts
-  divided cycles over 64 reference cycles, so one irregular period can move its count by at most one. The
-  helper and band search were not rerun with the new cell.
+- The bench sees one power-up state at each corner. The claim for every state comes from the
+  logic-level count, not from transistors.
+- The helper, band search and closed loop were not rerun with the new cell.

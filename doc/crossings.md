@@ -57,7 +57,7 @@ A figure in bold misses its row. "Not measured" means the bench stopped and gave
 |---|---|---|---|---|---|---|
 | `vco` | band_coverage (channels) | at most 0 | 0 | 0 | 0 | 0 |
 | | band_overlap (%) | at least 3 | 5.86 | 12.1 | 12.2 | 3.93 |
-| `divider` | divider_ratio (cycles) | at most 0.1 | 6.7e-4 | 1.5e-5 | 1.7e-4 | 3.5e-3 |
+| `divider` | divider_ratio (cycles) | at most 0.1 | 1.9e-5 | 1.5e-5 | 4.0e-5 | 7.1e-15 |
 | `pfd_cp` | pfd_reset_delay (ps) | at least 150 | 302 | 198 | 309 | 160 |
 | | pump_current (µA) | 16 to 24 | 21.0 | 22.3 | 21.8 | 22.3 |
 | | pump_dead_zone (ns) | at least 1.3 | 1.50 | 2.66 | 1.94 | 1.86 |
@@ -91,7 +91,7 @@ The sign-off corners give these figures with the same circuits, from
 
 | Bench | Row | tt | ss | ff |
 |---|---|---|---|---|
-| `divider` | divider_ratio (cycles) | 3.2e-4 | 1.7e-4 | 3.5e-3 |
+| `divider` | divider_ratio (cycles) | 1.0e-5 | 4.0e-5 | 7.1e-15 |
 | `pfd_cp` | pfd_reset_delay (ps) | 215 | 309 | 160 |
 | | pump_current (µA) | 22.3 | 21.8 | 22.3 |
 | | pump_dead_zone (ns) | 2.76 | 1.94 | 1.86 |
@@ -192,27 +192,22 @@ N = 10 output's first three rises were 2 and then 6 input periods apart, and eve
 exact. The second and third cells came up with their modulus outputs high, and the divider has no
 reset to clear them.
 
-The divider's ports have no reset, so the cell's modulus flip-flop now clears itself. It never holds
-`modout` high at two successive `fin` edges, and it drops `modout` while `modin` is low. Neither
-acts on the divider's own cycle. A logic-level count of the cell equations from each of the 4096
-power-up states of the four cells (`python3 crossings/divider_states.py`) finds every output period
-from the second rise exact at every N from 8 to 31. Before, up to two periods at N = 8 to 15 and up
-to three at N = 16 to 31 were irregular (`--plain`). The first period after power-up still depends
-on the state, which only a reset would fix. The divider note in the failure notes gives the details.
+The divider's ports have no reset, so the cell now keeps its modulus output low wherever its own
+cycle never has it high. The modulus flip-flop clears while `modin` is low, and the output gate
+passes `modout` only while `q2` is high and `q1` low. A logic-level count of the cell equations from
+each of the 4096 power-up states of the four cells (`python3 crossings/divider_states.py`) finds
+every output period exact from the first rise at every N from 8 to 31. The plain cell
+(`--cell plain`) had up to two irregular periods at N = 8 to 15 and up to three at N = 16 to 31.
+
+A first repair, a one-shot modulus flip-flop (`--cell one-shot`), met the row everywhere but left
+the first period irregular from some states. The 150 ns listings then showed first periods of 14
+and 28 input periods at N = 10 and 20 at `ss_cold`, and 18 at N = 20 at `ss_rc_low`. The divider note
+in the failure notes gives both repairs.
 
 The bench now meets divider_ratio at tt, ss, ff and the four crossings (tables above). We also
 listed every rise over 150 ns with `crossings/divider_window.sh RUN 150n` on each crossing's run.
-Every period after the first is within 0.004 cycles of N, over 20 or 21 periods at N = 10, 13 or 14
-at N = 15 and 10 or 11 at N = 20. The first period, in input periods, is as follows.
-
-| N | `ss_cold` | `ff_hot_low` | `ss_rc_low` | `ff_rc_high` |
-|---|---|---|---|---|
-| 10 | 14.0 | 10.0 | 10.0 | 10.0 |
-| 15 | 15.0 | 15.0 | 15.0 | 15.0 |
-| 20 | 28.0 | 20.0 | 18.0 | 20.0 |
-
-The bench skips the first period, and the irregular ones above are among those the logic-level count
-allows.
+Every period, the first included, is within 0.004 cycles of N, over 21 periods at N = 10, 14 at
+N = 15 and 10 at N = 20.
 
 ### Hold buffer at ss, −40 °C
 
@@ -235,5 +230,6 @@ disturbance on `vfine` in the bench's spur copy rises, to 8.85 mV at tt and 16.5
 - After the bias, divider, pump and hold buffer changes, only the `bias`, `divider`, `pfd_cp` and
   `hold_buffer` benches were rerun at the four crossings. The other bench that includes the bias
   (`base_delay`) was not, and `make crossings` was not run as a whole.
-- The divider bench sees one power-up state at each corner and crossing. The bound for every state
-  comes from the logic-level count, not from transistors.
+- The divider bench sees one power-up state at each corner and crossing. The claim for every
+  power-up state comes from the logic-level count, not from transistors.
+- The model, helper and closed loop were not rerun with the new divider cell or the lvt switch.

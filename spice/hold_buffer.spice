@@ -5,7 +5,7 @@
 * Both halves are lvt. At ss, -40 C and 1.71 V a standard pair is below threshold with the hold node
 * near 0.9 V, and the follower's gate then took 18.9 ns to settle.
 XINV clk VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_2
-XSN in clkb g VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate settles to 1% in 1.5 ns at ss, -40 C
+XSN in clkb g VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vfine settles to 1% in 1.5 ns at ss, -40 C
 XSP in clk g VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest lvt PMOS, same width as the NMOS
 
 * FOLLOWER

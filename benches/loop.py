@@ -259,6 +259,52 @@ def preset_vint(env, folder, band):
     return vint, (f1 - f0) / (v1 - v0)
 
 
+# BIAS POINT
+# The whole loop finds no operating point at ff, -40 C from its own start. Newton steps of several
+# volts land across the gain DAC's short xhigh_po halves, whose kit model turns negative above
+# about 10 V, and every stepping method and the transient operating point then diverge. Each deck
+# that starts from the presets therefore holds the bias block's nodes at the block's own operating
+# point while the loop's is found. The loads on nbias, pbias and the ladder are gates, so the values
+# of the bias alone are the values in the loop, and releasing them at the first step moves nothing.
+BIAS_NODES = ("nbias", "pbias", "vmid", "vwp", "vwn", "xbias.st", "xbias.ns", "xbias.sd")
+
+
+def bias_deck(env):
+    return f"""* bias alone, operating point
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+Vdd vdd 0 {{vdd}}
+Xbias nbias pbias vmid vwp vwn vdd 0 bias
+.control
+set numdgt=15
+op
+print {' '.join(f"v({node})" for node in BIAS_NODES)}
+.endc
+.end
+"""
+
+
+def read_bias_point(path, vdd):
+    """Bias node voltages from the operating-point log of bias_deck, checked for a started bias."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LoopError(f"no bias operating point in {path}: {error.strerror or error}") from None
+    found = read_figures(text, [f"v({node})" for node in BIAS_NODES])
+    point = {node: found[f"v({node})"] for node in BIAS_NODES}
+    # st sits near VDD only while the unit current flows.
+    if not point["xbias.st"] > vdd / 2 or not 0 < point["nbias"] < vdd:
+        raise LoopError(f"the bias alone did not start (st {point['xbias.st']:.3f} V, nbias {point['nbias']:.3f} V)")
+    return point
+
+
+def bias_point(env, folder):
+    deck = folder / "bias_point.sp"
+    deck.write_text(bias_deck(env))
+    ngspice(deck, folder, 5)
+    return read_bias_point(folder / "bias_point.log", float(env["SIGNOFF_VDD"]))
+
+
 # CLOSED LOOP
 HOLDS = "v(hold1) v(hold2) v(p1)"
 HOLD_READ = """let hold1_end = v(hold1)[length(v(hold1)) - 1]
@@ -270,10 +316,13 @@ SETTLE_NAMES = ["v(ref)", "v(p1)", "v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a
 
 
 def initial_conditions(presets, state=None):
-    """.ic lines: the presets from power-up, or every node that an earlier run left."""
+    """.ic lines: the presets from power-up with the bias held at its own operating point, or every
+    node that an earlier run left."""
     if state is None:
+        bias = " ".join(f"v({node})={value:.6g}" for node, value in presets["bias"].items())
         return f""".ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.5f}
-+ v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}"""
++ v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}
+.ic {bias}"""
     return "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
 
 
@@ -490,7 +539,7 @@ def best_trim(offset, trim, per_code, codes=TRIM_CODES):
     return min(codes, key=lambda code: abs(offset - per_code * (code - trim)))
 
 
-def find_lock(env, folder, vdd, band, vint, tracking):
+def find_lock(env, folder, vdd, band, vint, tracking, bias):
     """Reference shift, base trim and hold presets of the locked loop at this corner.
 
     At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
@@ -501,7 +550,8 @@ def find_lock(env, folder, vdd, band, vint, tracking):
     follows from the remaining offset.
     """
     vmid = vdd / 2
-    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START, "tracking_code": tracking}
+    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START, "tracking_code": tracking,
+               "bias": bias}
     count = iter(range(100))
     record = []
 
@@ -642,7 +692,10 @@ def main():
     print(f"tracking_code = {tracking}")
     print(f"tracking_pole = {poles[tracking]:.4f}")
 
-    lock = find_lock(env, folder, vdd, band, vint, tracking)
+    bias = bias_point(env, folder)
+    print(f"bias_nbias = {bias['nbias']:.4f}")
+    print(f"bias_pbias = {bias['pbias']:.4f}")
+    lock = find_lock(env, folder, vdd, band, vint, tracking, bias)
     print(f"v1_preset = {lock['v1']:.4f}")
     print(f"base_trim_code = {lock['trim']}")
     print(f"base_trim_step_ps = {lock['trim_step_ps']:.2f}")

@@ -277,3 +277,66 @@ def test_loop_offset_takes_out_the_fine_path():
 
 def test_state_moves_vint_with_its_capacitor():
     assert loop.with_vint({"vint": 0.73, "xpfd.vz": 0.73, "p1": 1.7}, 0.74) == {"vint": 0.74, "xpfd.vz": 0.74, "p1": 1.7}
+
+
+# BIAS POINT
+BIAS_LOG = """Circuit: * bias alone, operating point
+
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+
+v(nbias) = 7.816528765938592e-01
+v(pbias) = 5.743257717483152e-01
+v(vmid) = 9.450000000000001e-01
+v(vwp) = 9.977383264063524e-01
+v(vwn) = 8.922616735936485e-01
+v(xbias.st) = 1.847034672773655e+00
+v(xbias.ns) = 7.466514112695863e-02
+v(xbias.sd) = 3.381832844100941e-01
+Note: Simulation executed from .control section
+"""
+
+
+def test_bias_point_reads_every_node(tmp_path):
+    log = tmp_path / "bias_point.log"
+    log.write_text(BIAS_LOG)
+    point = loop.read_bias_point(log, 1.89)
+    assert list(point) == list(loop.BIAS_NODES)
+    assert point["nbias"] == pytest.approx(0.78165, abs=1e-5)
+    assert point["pbias"] == pytest.approx(0.57433, abs=1e-5)
+    assert point["xbias.st"] == pytest.approx(1.84703, abs=1e-5)
+
+
+def test_bias_point_goes_into_the_preset_deck(tmp_path):
+    log = tmp_path / "bias_point.log"
+    log.write_text(BIAS_LOG)
+    presets = {"vint": 0.6318, "v1": 0.945, "v2": 0.945, "bias": loop.read_bias_point(log, 1.89)}
+    lines = loop.initial_conditions(presets).splitlines()
+    assert lines[-1].split() == [".ic", "v(nbias)=0.781653", "v(pbias)=0.574326", "v(vmid)=0.945",
+                                 "v(vwp)=0.997738", "v(vwn)=0.892262", "v(xbias.st)=1.84703",
+                                 "v(xbias.ns)=0.0746651", "v(xbias.sd)=0.338183"]
+    assert "nbias" not in loop.initial_conditions(presets, state={"p1": 0.0})
+
+
+def test_bias_point_fails_without_its_log(tmp_path):
+    with pytest.raises(loop.LoopError, match="no bias operating point"):
+        loop.read_bias_point(tmp_path / "bias_point.log", 1.89)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("v(pbias) = 5.743257717483152e-01\n", ""),
+    ("7.816528765938592e-01", "7.8165287.65e-01"),
+    ("7.816528765938592e-01", "nan"),
+])
+def test_bias_point_fails_on_a_garbled_log(tmp_path, old, new):
+    log = tmp_path / "bias_point.log"
+    log.write_text(BIAS_LOG.replace(old, new))
+    with pytest.raises(loop.LoopError):
+        loop.read_bias_point(log, 1.89)
+
+
+def test_bias_point_fails_for_a_bias_that_has_not_started(tmp_path):
+    # Stuck with no unit current, st sits low and nbias and pbias meet
+    log = tmp_path / "bias_point.log"
+    log.write_text(BIAS_LOG.replace("1.847034672773655e+00", "2.1e-02"))
+    with pytest.raises(loop.LoopError, match="did not start"):
+        loop.read_bias_point(log, 1.89)

@@ -363,3 +363,51 @@ In that run (the bench before the phase-free ``vavg`` estimate) tt held 0.0045 r
 π/4 in 7 cycles, and had 0.148 rad before the step. The bench of this release on the same tables
 (``signoff sim signoff/panhold.toml loop --corner tt``, 52 minutes on one thread) gave 0.0232 rad,
 8 cycles, 0.193 rad before the step, −55.2 dBc and 9.46 mW, with codes 11 and 31.
+
+No operating point at ff
+------------------------
+
+After the bias start-up change the first lock search run (``lock_0``) at ff (1.89 V, −40 C) found no
+operating point. Dynamic gmin stepping, true gmin stepping and source stepping failed with a
+singular matrix at ``xdl.d4b``, ``xdl.e3b`` or ``xdl.d0b``, the midpoints of the gain DAC's split
+resistors, and the transient operating point stopped with "timestep too small". tt and ss found
+theirs.
+
+The bias block alone at ff finds its operating point directly (``nbias`` 0.7817 V, ``pbias`` 0.5743 V,
+``st`` 1.847 V), so the bias does not diverge by itself. In the failed loop runs the last iterates
+put ``nbias`` near 1e6 V and the two halves of each DAC resistor tens of kilovolts apart (``xdl.d0a``
+at 8040 V, ``xdl.d0b`` at −58 348 V). The kit's xhigh_po model has a negative voltage coefficient
+(``bp2`` = −0.1228), so its body resistance scales with 1.123 − 0.123 sqrt(1 + (1.304 Efac V)²). For
+an L = 0.35 um half this reaches zero at about 10 V across it and is negative above. We take a Newton
+step of that size across a DAC half as the start of the runaway, which fits the singular matrix at
+the midpoints. At tt the same warning appears and dynamic gmin stepping recovers.
+
+Every attempt below ran the failing ``lock_0`` deck at ff on the schematic, by hand on one thread,
+with the project's ngspice settings:
+
+- ``.nodeset`` on the eight bias nodes (``nbias``, ``pbias``, ``vmid``, ``vwp``, ``vwn`` and the bias
+  block's ``st``, ``ns`` and ``sd``) from the operating point of the bias alone at ff. The operating
+  point failed as before, and the transient operating point had not finished after 15 minutes.
+- ``.nodeset`` on every node from the tt operating point of the same deck. It failed with the same
+  last iterate.
+- ``.nodeset`` on every node from the end of a 15 ns run from ``uic`` with the bias held at its own
+  operating point. It failed with the same last iterate. A 10 ns supply ramp from 0 V instead left
+  ``nbias`` at 0.25 V after 40 ns (80 s of run time), far from a started bias, so a start from a
+  supply ramp would cost a large share of each short search run.
+- The default sparse solver in place of KLU also failed.
+
+A node set is released before the last Newton iterations, and those iterations still diverged. The
+bench now holds the eight bias nodes by ``.ic`` at the operating point of the bias alone, which it
+finds in its own short run (``bias_point.sp``) at the start of every corner. An ``.ic`` holds the node
+through the whole operating point, and with the bias held true gmin stepping converges at ff
+(dynamic gmin stepping still fails). Only the decks that start from the presets carry these lines.
+The runs that carry on from an earlier run already hold every node. The bias's loads in the loop are
+gates, so the values of the bias alone are the loop's own and releasing them at the first step moves
+nothing. No circuit of the IP changed.
+
+At tt the bias alone gives ``nbias`` 0.783876 V, ``pbias`` 0.54263 V and ``st`` 1.7738 V, exactly the
+values that the loop found by itself in the sign-off run of commit 0788dd6. The first three search
+runs at tt give the same holds as that run (``lock_0`` 1.41018 and 1.53133 V, ``lock_2`` 0.024648 and
+0.551857 V against 0.024645 and 0.551855 V), from ``signoff sim signoff/panhold.toml loop --corner tt
+--out build/runs/loop_tt``, schematic. That run was stopped after its third search run to leave the
+core to ff, so the tt figures were not rerun.

@@ -338,8 +338,8 @@ Still open
   tracking gamma of the current tables the lock point moves by 1 / (1 - gamma) of any change of
   ``v2`` or ``vavg``, so the locked cycles need a tighter estimate, or more cycles, before the run.
 - settle_pi4 is missed at ss (9 cycles, 0.051 rad in cycle 8), on the same slow tail.
-- ff has no figures on this main. Its first lock search run did not reach an operating point
-  within 10 minutes (singular matrix at ``xdl.d4b``, gmin and source stepping failed).
+- prestep_lock is also missed at ff (0.0887 rad) with the bias held at its own operating point
+  (section "No operating point at ff").
 - The lock point moves with the gain code. A code ramp over 20 codes brings a settled error back out
   by 0.2 rad at tt, so codes trimmed to the planned poles settle π/4 more slowly than codes 1 and 8.
 - The bench takes 28 to 45 minutes a corner on one thread on a fully loaded machine, against 30.
@@ -390,7 +390,7 @@ with the project's ngspice settings:
   point failed as before, and the transient operating point had not finished after 15 minutes.
 - ``.nodeset`` on every node from the tt operating point of the same deck. It failed with the same
   last iterate.
-- ``.nodeset`` on every node from the end of a 15 ns run from ``uic`` with the bias held at its own
+- ``.nodeset`` on every node from the end of a 15 ns run from ``uic`` with the bias started at its own
   operating point. It failed with the same last iterate. A 10 ns supply ramp from 0 V instead left
   ``nbias`` at 0.25 V after 40 ns (80 s of run time), far from a started bias, so a start from a
   supply ramp would cost a large share of each short search run.
@@ -411,3 +411,29 @@ runs at tt give the same holds as that run (``lock_0`` 1.41018 and 1.53133 V, ``
 0.551857 V against 0.024645 and 0.551855 V), from ``signoff sim signoff/panhold.toml loop --corner tt
 --out build/runs/loop_tt``, schematic. That run was stopped after its third search run to leave the
 core to ff, so the tt figures were not rerun.
+
+With this change the whole bench ran to its end at ff (``signoff sim signoff/panhold.toml loop
+--corner ff --out build/runs/loop_ff``, schematic, 57 minutes on one thread, the first 7 of them
+beside the stopped tt run). The lock search took 11 runs and found band 4, base trim code 2 and
+``v1`` 15.6 mV below ``v2``, with codes 12 and 26 from the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff
+   * - Largest error from its mean, last 10 cycles (lock_error_rad)
+     - 0.015917 rad
+   * - Cycles to settle from π/4 (settle_cycles_pi4)
+     - 7
+   * - Largest error before the step (prestep_error_rad)
+     - 0.088742 rad
+   * - Reference spur (ref_spur_dbc)
+     - −55.536 dBc
+   * - Power (power_mw)
+     - 10.114 mW
+   * - Gain code changes after the step
+     - 4
+
+The bench runs the π/2 step at tt only, so ff gives no settle_cycles_pi2. prestep_lock is missed at
+ff as at tt and ss, on the same slow settling of the lock point before the run.

@@ -57,9 +57,9 @@ bench and tables of this release, those at ss from the same bench on the tables 
 
 With the parameter tables that `make params` gives on the current circuits, the gain pair hardly
 acts at ss (largest gamma 0.387), so the reset table is unstable there, the loop bench finds no
-tracking code at ss, and the model bench does not run the logic at ss. The ff loop stops in its
-lock search, whose first operating point does not converge. `signoff/pending` and
-doc/failures/closed_loop.rst explain both.
+tracking code at ss, and the model bench does not run the logic at ss. The ff loop runs to its end
+since the bench holds the bias at its own operating point while the loop's is found.
+`signoff/pending` and doc/failures/closed_loop.rst give the details.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 

@@ -32,24 +32,26 @@ by π/2 and runs 6 more. The schedule logic acts during the run through d_cosim.
 
 The figures below come from `signoff sim signoff/panhold.toml loop --corner C` on the schematic. The
 tt column is the bench and tables of this release. The ss column is the same bench (commit d002ae8)
-on the parameter tables made before the last `make params`.
+on the parameter tables made before the last `make params`. The ff column is this bench, with the
+bias held at its own operating point while the loop's is found, on the tables of this release
+(`--out build/runs/loop_ff`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Acquisition and tracking codes | 11, 31 | 14, 27 | | |
-| Largest error before the step | 0.193 rad | 0.440 rad | | 0.05 rad (own row) |
-| Largest phase error from its mean, last 10 cycles | 0.0232 rad | 0.0279 rad | not run | 0.05 rad |
-| Cycles after the π/4 step until the error stays within 0.05 rad | 8 | 9 | not run | 8 |
+| Acquisition and tracking codes | 11, 31 | 14, 27 | 12, 26 | |
+| Largest error before the step | 0.193 rad | 0.440 rad | 0.0887 rad | 0.05 rad (own row) |
+| Largest phase error from its mean, last 10 cycles | 0.0232 rad | 0.0279 rad | 0.0159 rad | 0.05 rad |
+| Cycles after the π/4 step until the error stays within 0.05 rad | 8 | 9 | 7 | 8 |
 | Cycles after the π/2 step | 5 | | | 3 (stretch) |
-| Supply power, locked, pump off | 9.46 mW | 9.08 mW | | 14 mW (tt) |
-| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −55.2 dBc | −52.1 dBc | | −35 dBc |
-| Run time on one thread | 52 min | 28 min (loaded machine) | | 30 min |
+| Supply power, locked, pump off | 9.46 mW | 9.08 mW | 10.11 mW | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −55.2 dBc | −52.1 dBc | −55.5 dBc | −35 dBc |
+| Run time on one thread | 52 min | 28 min (loaded machine) | 57 min (loaded machine) | 30 min |
 
-The ff runs stopped in the first run of the lock search, whose operating point did not converge
-after the bias start-up change. With the parameter tables that `make params` now gives on the
+At ff the loop holds 0.0159 rad and settles from π/4 in 7 cycles, with 0.0887 rad before the step.
+With the parameter tables that `make params` now gives on the
 current circuits, no code puts the tracking pole within 0.55 to 0.70 at ss, because the gain pair
 hardly acts there on the new base trim (largest gamma 0.387), so the bench stops before its run.
-The sign-off run therefore measures the loop at tt only. The lock transients are
+The loop is therefore measured at tt and ff only. The lock transients are
 doc/plots/lock_transient_tt.png and doc/plots/lock_transient_ss.png. doc/failures/closed_loop.rst
 has each attempt.
 

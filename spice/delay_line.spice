@@ -244,13 +244,19 @@ XK1 s1b t0 th0 clk1 VDD VSS nbias pbias delay_line_ramp
 XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
-* ph1 reads v1a while the reference is low, after both closes. ph2 shares onto vavg from the reference
-* edge until t0, three inverters after ph1 ends, so vavgb settles before either ramp starts.
+* ph1 reads v1a while the reference is low. ph2 shares onto vavg from about 0.2 ns after the second
+* close until the reference falls, after the schedule comparators have decided on their strobe.
+* Once the chain has fired, clk2 is low only after its close. l5 falls a stage after the window opens,
+* later than clk2 rises there, so ph2 does not pulse before the close.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
-XP0C rd2 VSS VSS VDD VDD rd3 sky130_fd_sc_hd__inv_1
-XP1 rr t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
-XP2 rd3 t0 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
+XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
+XPD0 clk1 VSS VSS VDD VDD cd0 sky130_fd_sc_hd__inv_1 $ same load on both closes
+XPD1 clk2 VSS VSS VDD VDD cd1 sky130_fd_sc_hd__inv_1
+XPD2 cd1 VSS VSS VDD VDD cd2 sky130_fd_sc_hd__inv_1
+XPW1 l5 VSS VSS VDD VDD lw1 sky130_fd_sc_hd__inv_1 $ l5 is the unused output of the load on r5
+XPW2 lw1 VSS VSS VDD VDD lw2 sky130_fd_sc_hd__inv_1
+XP2 rn lw2 cd2 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor3_1
 XP1B ph1 VSS VSS VDD VDD ph1b sky130_fd_sc_hd__inv_1
 XP2B ph2 VSS VSS VDD VDD ph2b sky130_fd_sc_hd__inv_1
 XFB fast VSS VSS VDD VDD fastb sky130_fd_sc_hd__inv_1
@@ -262,11 +268,11 @@ XS1N v1a ph1 cs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 XS1P v1a ph1b cs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2N cs ph2 vavg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9 fF: time constant about 100 reference cycles
-XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 125 fF within the low phase
-XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
-XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles within ph2
-XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
+XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 $ 8 fF with the switch parasitics: time constant about 100 reference cycles
+XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 125 fF within a few ns
+XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
+XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts about 7 ns
+XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
 XCF cf VSS sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 $ 125 fF more in fast mode: about 8 cycles
 XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF
 CW10 cs VSS 1f $ wire estimate

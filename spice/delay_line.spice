@@ -244,8 +244,8 @@ XK1 s1b t0 th0 clk1 VDD VSS nbias pbias delay_line_ramp
 XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
-* ph1 reads v1a while the reference is low. ph2 shares onto vavg from about 0.2 ns after the second
-* close until the reference falls, after the schedule comparators have decided on their strobe.
+* ph1 reads v1a while the reference is low. ph2 shares onto vavg from 0.1 to 0.3 ns after the second
+* close until the reference falls. A schedule comparator close to its threshold is still deciding then.
 * Once the chain has fired, clk2 is low only after its close. l5 falls a stage after the window opens,
 * later than clk2 rises there, so ph2 does not pulse before the close.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1

@@ -224,7 +224,8 @@ re-centred base trim. That cut locks at tt (0.014 rad) and settles from π/4 in 
 changes above were measured only on the ``sample_gain`` and ``base_delay`` benches, where sampler
 2's gain came out 2.5 times sampler 1's in the last run. They stay out of the netlist until a loop
 run has them, so ``spice/delay_line.spice`` is the earlier cut and the notes above that follow it
-describe attempts, not the committed circuit.
+describe attempts, not the committed circuit. The averager's share phase is the exception (see
+Averager share phase on the committed cut).
 
 Base trim against the loop's lock point
 ---------------------------------------
@@ -327,17 +328,90 @@ two cycles and reads the second. On the new trim the first cycle after a bit is 
 Averager share phase on the committed cut
 -----------------------------------------
 
-The committed cut still shares the sampling capacitors onto ``vavg`` from the reference edge until
-``t0``, and the ``base_delay`` bench on the new base trim gives 142 and 55.8 cycles at tt, 257 and
-59.6 cycles at ss, and 112 and 32.4 cycles at ff (normal and fast mode, against 80 to 125 and 6 to
-10). The share phase of the later cut (from 0.3 ns after the second close until the reference
-falls, an 8 fF sampling capacitor and fast-mode switches twice as wide) was put back on the
-committed cut with the new base trim. The bench's averager run alone (``run_average`` of the
-``base_delay`` bench, schematic, tt) gives 93.6 and 7.50 cycles, both met. The change is in the
-delay line, which the closed loop runs on, and the ``sample_gain`` bench could not show both
-samplers' gains on it in time, so it is kept on the branch ``h/sampling3-next`` and not in
-``spice/delay_line.spice``. Its ``base_delay`` rows at ss and ff and the ``sample_gain`` run at tt
-are still to be run.
+The committed cut shared the sampling capacitors onto ``vavg`` from the reference edge until ``t0``,
+and the sign-off run gave 142 and 55.9 cycles at tt, 257 and 59.6 cycles at ss, and 113 and 32.4
+cycles at ff (normal and fast mode, against 80 to 125 and 6 to 10). The share phase of the later cut
+(from just after the second close until the reference falls, an 8 fF sampling capacitor and
+fast-mode switches twice as wide) is now in the delay line. That cut took its start from the trip
+comparator's output inside the ramp, which needs a new port on the ramp. The averager now makes the
+same phase from nodes that the delay line already has:
+
+- ``clk2`` through two inverters, because once the chain has fired ``clk2`` is low only after its
+  close. ``clk1`` carries a dummy inverter of the same size.
+- ``l5``, the unused output of the load stage on ``r5``, through two inverters. It falls a stage
+  after the window opens, later than ``clk2`` rises there, so ``ph2`` does not pulse before the
+  close.
+- ``rn``, so that ``ph2`` ends when the reference falls, before ``ph1`` starts.
+
+The figures below come from the averager run of the ``base_delay`` bench alone (``run_average`` of
+that bench's script, schematic, delay code 8, band 1 and ``vint`` 0.95 V, with the corner's own
+header) at each corner. The first row is the committed cut, which this run puts at 142.1 and 55.9
+cycles at tt, the same as the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss
+     - ff
+   * - share from the reference edge until ``t0``, 9 fF (normal, fast)
+     - 142, 55.9
+     - 257, 59.6
+     - 113, 32.4
+   * - share after the second close, ``XCS`` 1.8 um square (normal, fast)
+     - 93.7, 7.50
+     - 89.1, 7.27
+     - 98.5, 7.63
+   * - as above, ``XCS`` 1.7 um square (normal, fast)
+     - 101.3, 7.54
+     - 96.3, 7.30
+     - 106.5, 7.67
+
+The second attempt met both rows at every corner but left ss only 9 cycles above 80, so the
+sampling capacitor was cut to 1.7 um square, which centres the normal time constant in its range.
+Fast mode hardly moves, because the 125 fF capacitor sets it. The committed capacitor is the last
+row.
+
+The phases of the last row, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``ph2`` rises after ``clk2`` falls (ps)
+     - 117 to 180
+     - 149 to 275
+     - 104 to 162
+   * - ``ph2`` length at delay code 8 (ns)
+     - 7.04
+     - 5.86
+     - 7.80
+   * - ``ph2`` falls before ``ph1`` rises (ps)
+     - 286
+     - 377
+     - 226
+   * - ``l5`` path falls after the ``clk2`` path rises (ps)
+     - 54
+     - 85
+     - 36
+   * - largest ``ph2`` before the second close (mV)
+     - 25
+     - 22
+     - 27
+
+The ``l5`` margin is smallest at ff, where this run's ring stage is fastest. At 1 GHz the stage is
+slower than in this run at every corner, so the margin only grows in the loop.
+
+The schedule comparators strobe on the fall of ``clk2``, and a comparator with 1 mV across it takes
+3.8 ns at tt to decide. ``ph2`` starts well within that, so a share moves ``vavgb`` while a slow
+decision is still open, by about 1% of ``v1a - vavg`` in normal mode and about 13% in fast mode. The
+same held for the later cut, whose share started 0.3 ns after the close. It has not been measured in
+the closed loop. No loop run has this averager yet, and the ``base_delay`` bench has not been run on
+it.
 
 Replica edge of the sample gain bench
 -------------------------------------

@@ -244,19 +244,18 @@ XK1 s1b t0 th0 clk1 VDD VSS nbias pbias delay_line_ramp
 XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
-* ph1 reads v1a while the reference is low. ph2 shares onto vavg from 0.1 to 0.3 ns after the second
-* close until the reference falls. A schedule comparator close to its threshold is still deciding then.
-* Once the chain has fired, clk2 is low only after its close. l5 falls a stage after the window opens,
-* later than clk2 rises there, so ph2 does not pulse before the close.
+* ph1 reads v1a while the reference is low. ph2 shares onto vavg from a starved delay after the chain
+* has fired until the reference falls, so it starts after the second close at every code.
+* The start is not taken from clk1 or clk2, because gates there slowed their edges and moved the
+* sampled gain.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
 XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
-XPD0 clk1 VSS VSS VDD VDD cd0 sky130_fd_sc_hd__inv_1 $ same load on both closes
-XPD1 clk2 VSS VSS VDD VDD cd1 sky130_fd_sc_hd__inv_1
-XPD2 cd1 VSS VSS VDD VDD cd2 sky130_fd_sc_hd__inv_1
-XPW1 l5 VSS VSS VDD VDD lw1 sky130_fd_sc_hd__inv_1 $ l5 is the unused output of the load on r5
-XPW2 lw1 VSS VSS VDD VDD lw2 sky130_fd_sc_hd__inv_1
-XP2 rn lw2 cd2 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor3_1
+XPW l5 VSS VSS VDD VDD lw sky130_fd_sc_hd__inv_1 $ l5 is the unused output of the load on r5
+XPS lw sd nbias VDD VSS delay_line_starve w=2 c=3.5 $ 10 uA into about 30 fF: 2 to 3 ns
+XPS1 sd VSS VSS VDD VDD sd1 sky130_fd_sc_hd__inv_1
+XPS2 sd1 VSS VSS VDD VDD sd2 sky130_fd_sc_hd__inv_1
+XP2 rn sd2 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
 XP1B ph1 VSS VSS VDD VDD ph1b sky130_fd_sc_hd__inv_1
 XP2B ph2 VSS VSS VDD VDD ph2b sky130_fd_sc_hd__inv_1
 XFB fast VSS VSS VDD VDD fastb sky130_fd_sc_hd__inv_1

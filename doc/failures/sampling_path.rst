@@ -330,23 +330,16 @@ Averager share phase on the committed cut
 
 The committed cut shared the sampling capacitors onto ``vavg`` from the reference edge until ``t0``,
 and the sign-off run gave 142 and 55.9 cycles at tt, 257 and 59.6 cycles at ss, and 113 and 32.4
-cycles at ff (normal and fast mode, against 80 to 125 and 6 to 10). The share phase of the later cut
-(from just after the second close until the reference falls, an 8 fF sampling capacitor and
-fast-mode switches twice as wide) is now in the delay line. That cut took its start from the trip
-comparator's output inside the ramp, which needs a new port on the ramp. The averager now makes the
-same phase from nodes that the delay line already has:
+cycles at ff (normal and fast mode, against 80 to 125 and 6 to 10). The later cut shared from just
+after the second close until the reference falls, with an 8 fF sampling capacitor and fast-mode
+switches twice as wide. It took the start of that phase from the trip comparator's output inside the
+ramp, which needs a new port on the ramp, so the averager now makes its own start from nodes that
+the delay line already has. The attempts are below.
 
-- ``clk2`` through two inverters, because once the chain has fired ``clk2`` is low only after its
-  close. ``clk1`` carries a dummy inverter of the same size.
-- ``l5``, the unused output of the load stage on ``r5``, through two inverters. It falls a stage
-  after the window opens, later than ``clk2`` rises there, so ``ph2`` does not pulse before the
-  close.
-- ``rn``, so that ``ph2`` ends when the reference falls, before ``ph1`` starts.
-
-The figures below come from the averager run of the ``base_delay`` bench alone (``run_average`` of
+The time constants come from the averager run of the ``base_delay`` bench alone (``run_average`` of
 that bench's script, schematic, delay code 8, band 1 and ``vint`` 0.95 V, with the corner's own
-header) at each corner. The first row is the committed cut, which this run puts at 142.1 and 55.9
-cycles at tt, the same as the sign-off run.
+header). On the committed cut this run gives 142.1 and 55.9 cycles at tt, the same as the sign-off
+run.
 
 .. list-table::
    :header-rows: 1
@@ -355,25 +348,76 @@ cycles at tt, the same as the sign-off run.
      - tt
      - ss
      - ff
-   * - share from the reference edge until ``t0``, 9 fF (normal, fast)
+   * - committed cut, share from the reference edge until ``t0`` (normal, fast)
      - 142, 55.9
      - 257, 59.6
      - 113, 32.4
-   * - share after the second close, ``XCS`` 1.8 um square (normal, fast)
+   * - 1: start from ``clk2`` and ``l5``, ``XCS`` 1.8 um square
      - 93.7, 7.50
      - 89.1, 7.27
      - 98.5, 7.63
-   * - as above, ``XCS`` 1.7 um square (normal, fast)
+   * - 2: as 1, ``XCS`` 1.7 um square
      - 101.3, 7.54
      - 96.3, 7.30
      - 106.5, 7.67
+   * - 3: start from ``l5`` through a starved delay, ``XCS`` 1.7 um square
+     - 101.3, 7.54
+     - 96.0, 7.33
+     - 105.9, 7.66
 
-The second attempt met both rows at every corner but left ss only 9 cycles above 80, so the
-sampling capacitor was cut to 1.7 um square, which centres the normal time constant in its range.
-Fast mode hardly moves, because the 125 fF capacitor sets it. The committed capacitor is the last
-row.
+Attempts 1 and 2 started the share from ``clk2`` through two inverters, because once the chain has
+fired ``clk2`` is low only after its close. ``l5`` (the unused output of the load stage on ``r5``)
+through two inverters kept ``ph2`` low while the window opens, and ``clk1`` carried a dummy inverter
+of the same size. Attempt 1 met both rows at every corner but left ss only 9 cycles above 80, so
+attempt 2 cut the sampling capacitor to 1.7 um square, which centres the normal time constant in its
+range. Fast mode hardly moves, because the 125 fF capacitor sets it.
 
-The phases of the last row, from the same runs:
+Attempt 2 met both rows at every corner, and the ``base_delay`` bench on it (``signoff sim
+signoff/panhold.toml base_delay --corner tt``, schematic) gave 101.3 and 7.54 cycles and a base
+delay error of 10.6 ps (9.6 ps in the sign-off run). The ``sample_gain`` bench at tt (``signoff sim
+signoff/panhold.toml sample_gain --corner tt``, schematic) moved, however. The sign-off run and
+attempt 2 compare as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sign-off run
+     - attempt 2
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.596, 0.577
+     - 0.622, 0.589
+   * - ``s1_v_ns``, ``s2_v_ns``
+     - 3.628, 3.499
+     - 3.702, 3.509
+   * - ``t2_minus_t1_ns``
+     - 0.9485
+     - 0.9410
+   * - ``sample_gain_law`` (%)
+     - 229
+     - 379
+   * - ``sample_gain_offset`` (%)
+     - 122
+     - 286
+   * - ``w0_across_codes`` (ps)
+     - 31.3
+     - 34.0
+   * - ``gamma_below_one``, largest gamma
+     - 0.874
+     - 0.913
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 8
+   * - ``gamma_tracking_step``
+     - 0.0726
+     - 0.0744
+
+In the probe and gain runs of the two (every cycle after the first two), the rises of ``clk1`` and
+``clk2`` came 11 to 21 ps and 6 to 18 ps later, the closes moved by -10 to +4 ps, and the held values
+by up to 28 mV. The inverters on ``clk1`` and ``clk2`` are the only load that attempt 2 adds to either clock, so
+attempt 3 takes no signal from them. It inverts ``l5`` and delays it with a copy of the coarse
+delay's starved stage (10 uA from ``nbias`` into about 30 fF). The phases of attempt 3, from the
+same averager runs, are below.
 
 .. list-table::
    :header-rows: 1
@@ -382,36 +426,29 @@ The phases of the last row, from the same runs:
      - tt
      - ss
      - ff
-   * - ``ph2`` rises after ``clk2`` falls (ps)
-     - 117 to 180
-     - 149 to 275
-     - 104 to 162
+   * - ``ph2`` rises after ``clk2`` falls (ns)
+     - 2.78 to 3.15
+     - 2.60 to 2.91
+     - 2.82 to 3.17
+   * - ``ph2`` rises after ``l5`` falls (ns)
+     - 3.65
+     - 3.66
+     - 3.43
    * - ``ph2`` length at delay code 8 (ns)
-     - 7.04
-     - 5.86
-     - 7.80
+     - 4.24
+     - 3.11
+     - 4.89
    * - ``ph2`` falls before ``ph1`` rises (ps)
-     - 286
-     - 377
-     - 226
-   * - ``l5`` path falls after the ``clk2`` path rises (ps)
-     - 54
-     - 85
-     - 36
-   * - largest ``ph2`` before the second close (mV)
-     - 25
-     - 22
-     - 27
+     - 289
+     - 378
+     - 230
 
-The ``l5`` margin is smallest at ff, where this run's ring stage is fastest. At 1 GHz the stage is
-slower than in this run at every corner, so the margin only grows in the loop.
-
-The schedule comparators strobe on the fall of ``clk2``, and a comparator with 1 mV across it takes
-3.8 ns at tt to decide. ``ph2`` starts well within that, so a share moves ``vavgb`` while a slow
-decision is still open, by about 1% of ``v1a - vavg`` in normal mode and about 13% in fast mode. The
-same held for the later cut, whose share started 0.3 ns after the close. It has not been measured in
-the closed loop. No loop run has this averager yet, and the ``base_delay`` bench has not been run on
-it.
+The starved delay follows ``nbias``, so it stays near 3.5 ns at every corner. Fast mode needs about
+1 ns of ``ph2`` to settle, and the shortest phase (ss) leaves 2 ns more. On a slower ring (N = 10)
+the chain fires later and shortens ``ph2`` by about a ring period, which has not been simulated.
+The schedule comparators strobe on the fall of ``clk2`` and, with 1 mV across them, take 3.8 ns at tt
+to decide. Attempt 3 starts the share about 3 ns after that strobe, where attempts 1 and 2 started
+it after 0.1 to 0.3 ns and moved ``vavgb`` while any slow decision was still open.
 
 Replica edge of the sample gain bench
 -------------------------------------

@@ -245,14 +245,14 @@ XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
 * ph1 reads v1a while the reference is low. ph2 shares onto vavg from a starved delay after the chain
-* has fired until the reference falls, so it starts after the second close at every code.
+* has fired, about 3 ns after the second close, until the reference falls.
 * The start is not taken from clk1 or clk2, because gates there slowed their edges and moved the
 * sampled gain.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
 XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
 XPW l5 VSS VSS VDD VDD lw sky130_fd_sc_hd__inv_1 $ l5 is the unused output of the load on r5
-XPS lw sd nbias VDD VSS delay_line_starve w=2 c=3.5 $ 10 uA into about 30 fF: 2 to 3 ns
+XPS lw sd nbias VDD VSS delay_line_starve w=2 c=3.5 $ 10 uA into about 30 fF
 XPS1 sd VSS VSS VDD VDD sd1 sky130_fd_sc_hd__inv_1
 XPS2 sd1 VSS VSS VDD VDD sd2 sky130_fd_sc_hd__inv_1
 XP2 rn sd2 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1

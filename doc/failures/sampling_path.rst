@@ -445,7 +445,7 @@ same averager runs, are below.
 
 The starved delay follows ``nbias``, so it stays near 3.5 ns at every corner. Fast mode needs about
 1 ns of ``ph2`` to settle, and the shortest phase (ss) leaves 2 ns more. On a slower ring (N = 10)
-the chain fires later and shortens ``ph2`` by about a ring period, which has not been simulated.
+the chain fires about 0.8 ns later and ``ph2`` is shorter by as much. This has not been simulated.
 The schedule comparators strobe on the fall of ``clk2`` and, with 1 mV across them, take 3.8 ns at tt
 to decide. Attempt 3 starts the share about 3 ns after that strobe, where attempts 1 and 2 started
 it after 0.1 to 0.3 ns and moved ``vavgb`` while any slow decision was still open.

@@ -450,6 +450,52 @@ The schedule comparators strobe on the fall of ``clk2`` and, with 1 mV across th
 to decide. Attempt 3 starts the share about 3 ns after that strobe, where attempts 1 and 2 started
 it after 0.1 to 0.3 ns and moved ``vavgb`` while any slow decision was still open.
 
+The ``sample_gain`` bench on attempt 3 (``signoff sim signoff/panhold.toml sample_gain --corner
+tt``, schematic) still moved from the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sign-off run
+     - attempt 3
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.596, 0.577
+     - 0.588, 0.562
+   * - ``s1_v_ns``, ``s2_v_ns``
+     - 3.628, 3.499
+     - 3.529, 3.513
+   * - ``t2_minus_t1_ns``
+     - 0.9485
+     - 0.9416
+   * - ``sample_gain_law`` (%)
+     - 229
+     - 332
+   * - ``sample_gain_offset`` (%)
+     - 122
+     - 292
+   * - ``w0_across_codes`` (ps)
+     - 31.3
+     - 31.9
+   * - ``gamma_below_one``, largest gamma
+     - 0.874
+     - 0.908
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 11
+   * - ``gamma_tracking_step``
+     - 0.0726
+     - 0.0859
+
+In its gain runs the clock rises now stay within -2 to +6 ps of the sign-off run, but the closes
+still move by -4 to +4 ps from cycle to cycle and the held values by up to 14 mV. Sampler 1's slope
+came out 2% above the sign-off run in attempt 2 and 3% below it in attempt 3. The measured cycles
+are paced at 20 ps, where the notes on the time step above saw the second close scatter by several
+picoseconds, so our reading is that a change anywhere in the delay line moves these figures by that
+much. This has not been shown. The next step is a rerun of the committed cut and of attempt 3 with the
+cycles paced at 10 ps (``FINE_HZ``), which tells a change of the circuit from the bench's own
+scatter. The ``base_delay`` bench and the closed loop have not been run on attempt 3.
+
 Replica edge of the sample gain bench
 -------------------------------------
 

@@ -490,11 +490,10 @@ tt``, schematic) still moved from the sign-off run:
 In its gain runs the clock rises now stay within -2 to +6 ps of the sign-off run, but the closes
 still move by -4 to +4 ps from cycle to cycle and the held values by up to 14 mV. Sampler 1's slope
 came out 2% above the sign-off run in attempt 2 and 3% below it in attempt 3. The measured cycles
-are paced at 20 ps, where the notes on the time step above saw the second close scatter by several
-picoseconds, so our reading is that a change anywhere in the delay line moves these figures by that
-much. This has not been shown. The next step is a rerun of the committed cut and of attempt 3 with the
-cycles paced at 10 ps (``FINE_HZ``), which tells a change of the circuit from the bench's own
-scatter. The ``base_delay`` bench and the closed loop have not been run on attempt 3.
+are paced at about 20 ps (``FINE_HZ``), where the notes on the time step above saw the DC gamma of
+one code scatter by 0.1. Our reading is that any change in the delay line moves these figures by
+that much, but this has not been shown. The next step is a rerun of the committed cut and of attempt
+3 with the cycles paced at 10 ps, which tells a change of the circuit from the bench's own scatter. The ``base_delay`` bench and the closed loop have not been run on attempt 3.
 
 Replica edge of the sample gain bench
 -------------------------------------

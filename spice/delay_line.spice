@@ -246,8 +246,7 @@ XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 * SWITCHED-CAPACITOR AVERAGE
 * ph1 reads v1a while the reference is low. ph2 shares onto vavg from a starved delay after the chain
 * has fired, about 3 ns after the second close, until the reference falls.
-* The start is not taken from clk1 or clk2, because gates there slowed their edges and moved the
-* sampled gain.
+* The start is not taken from clk1 or clk2, because gates there slowed their rising edges by 10 to 20 ps.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
 XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
@@ -270,7 +269,7 @@ XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1
 XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 $ with the switch junctions and wire about 9 fF: time constant about 100 reference cycles
 XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 125 fF within a few ns
 XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
-XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts about 7 ns
+XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts 3 to 5 ns
 XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
 XCF cf VSS sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 $ 125 fF more in fast mode: about 8 cycles
 XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF

@@ -414,8 +414,8 @@ attempt 2 compare as follows.
 
 In the probe and gain runs of the two (every cycle after the first two), the rises of ``clk1`` and
 ``clk2`` came 11 to 21 ps and 6 to 18 ps later, the closes moved by -10 to +4 ps, and the held values
-by up to 28 mV. The inverters on ``clk1`` and ``clk2`` are the only load that attempt 2 adds to either clock, so
-attempt 3 takes no signal from them. It inverts ``l5`` and delays it with a copy of the coarse
+by up to 28 mV. The inverters on ``clk1`` and ``clk2`` are the only load that attempt 2 adds to
+either clock, so attempt 3 takes no signal from them. It inverts ``l5`` and delays it with a copy of the coarse
 delay's starved stage (10 uA from ``nbias`` into about 30 fF). The phases of attempt 3, from the
 same averager runs, are below.
 
@@ -493,7 +493,8 @@ came out 2% above the sign-off run in attempt 2 and 3% below it in attempt 3. Th
 are paced at about 20 ps (``FINE_HZ``), where the notes on the time step above saw the DC gamma of
 one code scatter by 0.1. Our reading is that any change in the delay line moves these figures by
 that much, but this has not been shown. The next step is a rerun of the committed cut and of attempt
-3 with the cycles paced at 10 ps, which tells a change of the circuit from the bench's own scatter. The ``base_delay`` bench and the closed loop have not been run on attempt 3.
+3 with the cycles paced at 10 ps, which tells a change of the circuit from the bench's own scatter.
+The ``base_delay`` bench and the closed loop have not been run on attempt 3.
 
 Replica edge of the sample gain bench
 -------------------------------------

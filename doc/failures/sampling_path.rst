@@ -415,9 +415,9 @@ attempt 2 compare as follows.
 In the probe and gain runs of the two (every cycle after the first two), the rises of ``clk1`` and
 ``clk2`` came 11 to 21 ps and 6 to 18 ps later, the closes moved by -10 to +4 ps, and the held values
 by up to 28 mV. The inverters on ``clk1`` and ``clk2`` are the only load that attempt 2 adds to
-either clock, so attempt 3 takes no signal from them. It inverts ``l5`` and delays it with a copy of the coarse
-delay's starved stage (10 uA from ``nbias`` into about 30 fF). The phases of attempt 3, from the
-same averager runs, are below.
+either clock, so attempt 3 takes no signal from them. It inverts ``l5`` and delays it with a copy
+of the coarse delay's starved stage (10 uA from ``nbias`` into about 30 fF). The phases of attempt
+3, from the same averager runs, are below.
 
 .. list-table::
    :header-rows: 1

@@ -494,7 +494,9 @@ are paced at about 20 ps (``FINE_HZ``), where the notes on the time step above s
 one code scatter by 0.1. Our reading is that any change in the delay line moves these figures by
 that much, but this has not been shown. The next step is a rerun of the committed cut and of attempt
 3 with the cycles paced at 10 ps, which tells a change of the circuit from the bench's own scatter.
-The ``base_delay`` bench and the closed loop have not been run on attempt 3.
+The ``base_delay`` bench on attempt 3 (``signoff sim signoff/panhold.toml base_delay --corner tt``,
+schematic) gave 101.3 and 7.54 cycles, both met, and a base delay error of 10.2 ps at trim code 6.
+The closed loop has not been run on it.
 
 Replica edge of the sample gain bench
 -------------------------------------

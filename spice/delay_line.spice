@@ -250,13 +250,17 @@ XK1 s1b t0 th0 clk1 VDD VSS nbias pbias delay_line_ramp
 XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
-* ph1 reads v1a while the reference is low, after both closes. ph2 shares onto vavg from the reference
-* edge until t0, three inverters after ph1 ends, so vavgb settles before either ramp starts.
+* ph1 reads v1a while the reference is low. ph2 shares onto vavg from a starved delay after the chain
+* has fired, about 3 ns after the second close, until the reference falls.
+* The start is not taken from clk1 or clk2, because gates there slowed their rising edges by 10 to 20 ps.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
-XP0C rd2 VSS VSS VDD VDD rd3 sky130_fd_sc_hd__inv_1
-XP1 rr t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
-XP2 rd3 t0 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
+XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
+XPW l5 VSS VSS VDD VDD lw sky130_fd_sc_hd__inv_1 $ l5 is the unused output of the load on r5
+XPS lw sd nbias VDD VSS delay_line_starve w=2 c=3.5 $ 10 uA into about 30 fF
+XPS1 sd VSS VSS VDD VDD sd1 sky130_fd_sc_hd__inv_1
+XPS2 sd1 VSS VSS VDD VDD sd2 sky130_fd_sc_hd__inv_1
+XP2 rn sd2 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
 XP1B ph1 VSS VSS VDD VDD ph1b sky130_fd_sc_hd__inv_1
 XP2B ph2 VSS VSS VDD VDD ph2b sky130_fd_sc_hd__inv_1
 XFB fast VSS VSS VDD VDD fastb sky130_fd_sc_hd__inv_1
@@ -268,11 +272,11 @@ XS1N v1a ph1 cs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 XS1P v1a ph1b cs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2N cs ph2 vavg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9 fF: time constant about 100 reference cycles
-XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 125 fF within the low phase
-XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
-XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles within ph2
-XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the NMOS
+XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 $ with the switch junctions and wire about 9 fF: time constant about 100 reference cycles
+XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 125 fF within a few ns
+XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
+XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts 3 to 5 ns
+XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
 XCF cf VSS sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 $ 125 fF more in fast mode: about 8 cycles
 XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF
 CW10 cs VSS 1f $ wire estimate

@@ -224,7 +224,8 @@ re-centred base trim. That cut locks at tt (0.014 rad) and settles from π/4 in 
 changes above were measured only on the ``sample_gain`` and ``base_delay`` benches, where sampler
 2's gain came out 2.5 times sampler 1's in the last run. They stay out of the netlist until a loop
 run has them, so ``spice/delay_line.spice`` is the earlier cut and the notes above that follow it
-describe attempts, not the committed circuit.
+describe attempts, not the committed circuit. The averager's share phase is the exception (see
+Averager share phase on the committed cut).
 
 Base trim against the loop's lock point
 ---------------------------------------
@@ -327,17 +328,175 @@ two cycles and reads the second. On the new trim the first cycle after a bit is 
 Averager share phase on the committed cut
 -----------------------------------------
 
-The committed cut still shares the sampling capacitors onto ``vavg`` from the reference edge until
-``t0``, and the ``base_delay`` bench on the new base trim gives 142 and 55.8 cycles at tt, 257 and
-59.6 cycles at ss, and 112 and 32.4 cycles at ff (normal and fast mode, against 80 to 125 and 6 to
-10). The share phase of the later cut (from 0.3 ns after the second close until the reference
-falls, an 8 fF sampling capacitor and fast-mode switches twice as wide) was put back on the
-committed cut with the new base trim. The bench's averager run alone (``run_average`` of the
-``base_delay`` bench, schematic, tt) gives 93.6 and 7.50 cycles, both met. The change is in the
-delay line, which the closed loop runs on, and the ``sample_gain`` bench could not show both
-samplers' gains on it in time, so it is kept on the branch ``h/sampling3-next`` and not in
-``spice/delay_line.spice``. Its ``base_delay`` rows at ss and ff and the ``sample_gain`` run at tt
-are still to be run.
+The committed cut shared the sampling capacitors onto ``vavg`` from the reference edge until ``t0``,
+and the sign-off run gave 142 and 55.9 cycles at tt, 257 and 59.6 cycles at ss, and 113 and 32.4
+cycles at ff (normal and fast mode, against 80 to 125 and 6 to 10). The later cut shared from just
+after the second close until the reference falls, with an 8 fF sampling capacitor and fast-mode
+switches twice as wide. It took the start of that phase from the trip comparator's output inside the
+ramp, which needs a new port on the ramp, so the averager now makes its own start from nodes that
+the delay line already has. The attempts are below.
+
+The time constants come from the averager run of the ``base_delay`` bench alone (``run_average`` of
+that bench's script, schematic, delay code 8, band 1 and ``vint`` 0.95 V, with the corner's own
+header). On the committed cut this run gives 142.1 and 55.9 cycles at tt, the same as the sign-off
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss
+     - ff
+   * - committed cut, share from the reference edge until ``t0`` (normal, fast)
+     - 142, 55.9
+     - 257, 59.6
+     - 113, 32.4
+   * - 1: start from ``clk2`` and ``l5``, ``XCS`` 1.8 um square
+     - 93.7, 7.50
+     - 89.1, 7.27
+     - 98.5, 7.63
+   * - 2: as 1, ``XCS`` 1.7 um square
+     - 101.3, 7.54
+     - 96.3, 7.30
+     - 106.5, 7.67
+   * - 3: start from ``l5`` through a starved delay, ``XCS`` 1.7 um square
+     - 101.3, 7.54
+     - 96.0, 7.33
+     - 105.9, 7.66
+
+Attempts 1 and 2 started the share from ``clk2`` through two inverters, because once the chain has
+fired ``clk2`` is low only after its close. ``l5`` (the unused output of the load stage on ``r5``)
+through two inverters kept ``ph2`` low while the window opens, and ``clk1`` carried a dummy inverter
+of the same size. Attempt 1 met both rows at every corner but left ss only 9 cycles above 80, so
+attempt 2 cut the sampling capacitor to 1.7 um square, which centres the normal time constant in its
+range. Fast mode hardly moves, because the 125 fF capacitor sets it.
+
+Attempt 2 met both rows at every corner, and the ``base_delay`` bench on it (``signoff sim
+signoff/panhold.toml base_delay --corner tt``, schematic) gave 101.3 and 7.54 cycles and a base
+delay error of 10.6 ps (9.6 ps in the sign-off run). The ``sample_gain`` bench at tt (``signoff sim
+signoff/panhold.toml sample_gain --corner tt``, schematic) moved, however. The sign-off run and
+attempt 2 compare as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sign-off run
+     - attempt 2
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.596, 0.577
+     - 0.622, 0.589
+   * - ``s1_v_ns``, ``s2_v_ns``
+     - 3.628, 3.499
+     - 3.702, 3.509
+   * - ``t2_minus_t1_ns``
+     - 0.9485
+     - 0.9410
+   * - ``sample_gain_law`` (%)
+     - 229
+     - 379
+   * - ``sample_gain_offset`` (%)
+     - 122
+     - 286
+   * - ``w0_across_codes`` (ps)
+     - 31.3
+     - 34.0
+   * - ``gamma_below_one``, largest gamma
+     - 0.874
+     - 0.913
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 8
+   * - ``gamma_tracking_step``
+     - 0.0726
+     - 0.0744
+
+In the probe and gain runs of the two (every cycle after the first two), the rises of ``clk1`` and
+``clk2`` came 11 to 21 ps and 6 to 18 ps later, the closes moved by -10 to +4 ps, and the held values
+by up to 28 mV. The inverters on ``clk1`` and ``clk2`` are the only load that attempt 2 adds to
+either clock, so attempt 3 takes no signal from them. It inverts ``l5`` and delays it with a copy
+of the coarse delay's starved stage (10 uA from ``nbias`` into about 30 fF). The phases of attempt
+3, from the same averager runs, are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``ph2`` rises after ``clk2`` falls (ns)
+     - 2.78 to 3.15
+     - 2.60 to 2.91
+     - 2.82 to 3.17
+   * - ``ph2`` rises after ``l5`` falls (ns)
+     - 3.65
+     - 3.66
+     - 3.43
+   * - ``ph2`` length at delay code 8 (ns)
+     - 4.24
+     - 3.11
+     - 4.89
+   * - ``ph2`` falls before ``ph1`` rises (ps)
+     - 289
+     - 378
+     - 230
+
+The starved delay follows ``nbias``, so it stays near 3.5 ns at every corner. Fast mode needs about
+1 ns of ``ph2`` to settle, and the shortest phase (ss) leaves 2 ns more. On a slower ring (N = 10)
+the chain fires about 0.8 ns later and ``ph2`` is shorter by as much. This has not been simulated.
+The schedule comparators strobe on the fall of ``clk2`` and, with 1 mV across them, take 3.8 ns at tt
+to decide. Attempt 3 starts the share about 3 ns after that strobe, where attempts 1 and 2 started
+it after 0.1 to 0.3 ns and moved ``vavgb`` while any slow decision was still open.
+
+The ``sample_gain`` bench on attempt 3 (``signoff sim signoff/panhold.toml sample_gain --corner
+tt``, schematic) still moved from the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sign-off run
+     - attempt 3
+   * - K_SSPD of sampler 2 and sampler 1 (V/rad)
+     - 0.596, 0.577
+     - 0.588, 0.562
+   * - ``s1_v_ns``, ``s2_v_ns``
+     - 3.628, 3.499
+     - 3.529, 3.513
+   * - ``t2_minus_t1_ns``
+     - 0.9485
+     - 0.9416
+   * - ``sample_gain_law`` (%)
+     - 229
+     - 332
+   * - ``sample_gain_offset`` (%)
+     - 122
+     - 292
+   * - ``w0_across_codes`` (ps)
+     - 31.3
+     - 31.9
+   * - ``gamma_below_one``, largest gamma
+     - 0.874
+     - 0.908
+   * - ``gamma_monotonic``, codes that fall
+     - 11
+     - 11
+   * - ``gamma_tracking_step``
+     - 0.0726
+     - 0.0859
+
+In its gain runs the clock rises now stay within -2 to +6 ps of the sign-off run, but the closes
+still move by -4 to +4 ps from cycle to cycle and the held values by up to 14 mV. Sampler 1's slope
+came out 2% above the sign-off run in attempt 2 and 3% below it in attempt 3. The measured cycles
+are paced at about 20 ps (``FINE_HZ``), where the notes on the time step above saw the DC gamma of
+one code scatter by 0.1. Our reading is that any change in the delay line moves these figures by
+that much, but this has not been shown. The next step is a rerun of the committed cut and of attempt
+3 with the cycles paced at 10 ps, which tells a change of the circuit from the bench's own scatter.
+The ``base_delay`` bench on attempt 3 (``signoff sim signoff/panhold.toml base_delay --corner tt``,
+schematic) gave 101.3 and 7.54 cycles, both met, and a base delay error of 10.2 ps at trim code 6.
+The closed loop has not been run on it.
 
 Replica edge of the sample gain bench
 -------------------------------------

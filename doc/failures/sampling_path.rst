@@ -496,7 +496,8 @@ that much, but this has not been shown. The next step is a rerun of the committe
 3 with the cycles paced at 10 ps, which tells a change of the circuit from the bench's own scatter.
 The ``base_delay`` bench on attempt 3 (``signoff sim signoff/panhold.toml base_delay --corner tt``,
 schematic) gave 101.3 and 7.54 cycles, both met, and a base delay error of 10.2 ps at trim code 6.
-The closed loop has not been run on it.
+At ss (``--corner ss``) it gave 96.0 and 7.33 cycles and 25.1 ps at code 6 (26.7 ps in the sign-off
+run). It has not been run at ff, and the closed loop has not been run on attempt 3.
 
 Replica edge of the sample gain bench
 -------------------------------------

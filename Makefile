@@ -19,8 +19,8 @@ setup: $(VENV)/.done
 # Debian's /usr/bin/iverilog is 12.0, and ngspice stops on a vvp file of that version.
 # The loop bench compiles its own copy at each corner, with the codes that it picks from that
 # corner's parameter table. These defaults are the ones it picks at tt.
-ACQUISITION_CODE ?= 6
-TRACKING_CODE ?= 26
+ACQUISITION_CODE ?= 13
+TRACKING_CODE ?= 31
 LOGIC_BUILD := build/logic
 SCHEDULE_RTL := rtl/schedule_cosim.sv rtl/schedule.sv
 

@@ -37,7 +37,7 @@ INDEX, TABLE, BASE_TRIM, FAIL_LOW, FAIL_HIGH, CAL_FIRST, CAL_LAST, STATE = 0x7, 
 START, CALIBRATE, RELOCK_TEST, CLEAR = 0x01, 0x02, 0x04, 0x08
 LOCK, LOL, BUSY, TRIM_FAILURE, BAD_WRITE = 0x01, 0x02, 0x04, 0x08, 0x10
 STATE_LOCKED = 8
-RESET_ACQUISITION, RESET_TRACKING = 13, 15
+RESET_ACQUISITION, RESET_TRACKING = 16, 17
 DELAY_NOMINAL, DELAY_STEPPED = 8, 10
 TRIM_EVALUATE = 3
 
@@ -434,8 +434,8 @@ async def relock_at(dut, corner):
         harness.stop()
 
 
-# The gap lies just above the reset tracking entry, so that trim crosses it at once: codes 15, 17
-# and then 16 between them, three codes a band.
+# The gap lies just above the reset tracking entry, so that trim crosses it at once: codes 17, 19
+# and then 18 between them, three codes a band.
 GAP_LAST_LOW = RESET_TRACKING + 1
 
 

@@ -1,11 +1,11 @@
 // Per-band gain table and the schedule that applies its acquisition and tracking codes.
 module schedule #(
-    // Codes 13 to 19 keep |z| below 0.9 for alpha from 0.5 to 3.3 at tt, ss and ff, where code 12
-    // reaches 0.96 at tt and code 20 reaches 0.90 at ss. Code 13 gives acquisition the most gain.
+    // Codes 16 to 20 keep |z| below 0.9 for alpha from 0.5 to 3.3 at tt, ss and ff, where code 15
+    // reaches 0.90 at tt. Code 16 gives acquisition the most gain.
     // The tracking entry is odd because trim walks it two codes at a time and gives up past 31,
     // and the slowest bands at tt come into range only at codes 29 to 31.
-    parameter logic [4:0] RESET_ACQUISITION = 5'd13,
-    parameter logic [4:0] RESET_TRACKING    = 5'd15
+    parameter logic [4:0] RESET_ACQUISITION = 5'd16,
+    parameter logic [4:0] RESET_TRACKING    = 5'd17
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -388,7 +388,7 @@ def test_band_edge_shifts_straddle_the_bottom():
 
 # RESET TABLE
 def test_reset_codes_from_the_schedule(tmp_path):
-    assert bench.reset_codes() == (13, 15)
+    assert bench.reset_codes() == (16, 17)
     source = tmp_path / "schedule.sv"
     source.write_text("parameter logic [4:0] RESET_ACQUISITION = 5'd3,\nparameter logic [4:0] RESET_TRACKING    = 5'd12\n")
     assert bench.reset_codes(source) == (3, 12)

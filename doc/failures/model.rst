@@ -374,3 +374,21 @@ since the model alone steps a cycle in 0.12 ms. The four to six trim-only runs o
 the rest, at 100 000 to 300 000 cycles each even from seed 1's codes, because each trims two bands.
 Next step: a harness with fewer simulator callbacks a cycle, or seeds 2 and 3 trimming only the band
 that sets the bandwidth figure.
+
+Sample gain at ff from a wrong operating point
+----------------------------------------------
+
+After the changes to pair B and the averager, the block measurements at ff (``MODEL_BLOCKS_ONLY=1
+signoff sim signoff/panhold.toml model --corner ff``, schematic, run twice with the same figures) give
+a sample gain that is negative at code 0 (-1.10 V/rad), gamma 0.96 to 0.98 at codes 6 to 23, base
+trim code 7 and a lock error eps of 180 ps, where the tables before these changes gave -17 ps. In
+that run the ``curve`` deck's operating point fails dynamic and true gmin stepping and source
+stepping (an overflow in the body expression of a gain-DAC resistor, ``xd3r2``), and ngspice starts
+from a transient operating point instead. From that start clk2 rises late and weakly, and the second
+close comes about 180 ps early in every cycle. The same deck run by hand with the bench's
+``.spiceinit`` finds its operating point by dynamic gmin stepping and closes one period after clk1,
+as before, and we have not found which difference of the two runs sends the solver down the other
+path. The closed-loop bench met the same overflow at ff and now holds the bias nodes at the bias
+block's own operating point with ``.ic`` (Closed-loop failure notes, "No operating point at ff").
+The next step is the same hold in the model bench's decks. Until then the ff table is kept as
+``make params`` gives it, and the reset-table test marks ff as an expected failure.

@@ -96,11 +96,11 @@ the model bench does not run the logic there.
 | sampler | tracking lag, K_SSPD | 29.8 ps, 0.549 V/rad | 47.1 ps, 0.513 V/rad | 24.6 ps, 0.710 V/rad | `sampler` |
 | delay_line | base trim code, worst second-close error at N = 10, 15, 20 | 6, 9.6 ps | 6, 26.7 ps | 5, 2.0 ps | `base_delay` |
 | | base trim step | 19.9 ps | 36.3 ps | 9.7 ps | `base_delay` |
-| | averager time constants, normal and fast | 142, 55.9 cycles | 257, 59.6 cycles | 113, 32.4 cycles | `base_delay` |
-| | sample gain law error, W0 spread | 229%, 31.3 ps | 36.7%, 26.3 ps | 185%, 25.6 ps | `sample_gain` |
-| | largest gamma, codes where gamma falls | 0.874, 11 | 0.387, 13 | 1.037, 7 | `sample_gain` |
+| | averager time constants, normal and fast | 101, 7.53 cycles | 96.0, 7.33 cycles | 106, 7.67 cycles | `base_delay` |
+| | sample gain law error, W0 spread | 338%, 26.9 ps | 108%, 41.9 ps | 331%, 14.5 ps | `sample_gain` |
+| | largest gamma, codes where gamma falls | 0.996, 12 | 0.821, 3 | 1.214, 8 | `sample_gain` |
 
-The block figures come from the sign-off run of this release. doc/crossings.md gives every block
+The block figures come from the sign-off run of this release, except the averager, the sample gain and the largest gamma, which come from single runs of `base_delay` and `sample_gain` at each corner on the current delay line. doc/crossings.md gives every block
 bench at the crossings of the specification's ranges (ss at 1.71 V and −40 °C, ff at 1.71 V and
 125 °C, and the passives against the transistors), where the bias current, the sampler and the
 averager miss their rows. The divider and hold buffer rows there were met after a self-clearing

@@ -113,3 +113,7 @@ On the current tables, `signoff sim signoff/panhold.toml logic --corner tt` at c
 We ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model). It ended in lock after 952 013 cycles (635 s) with no failure flag and vavg 25 mV below vmid. Bands 2 to 8 took tracking codes 30 and 31, and the step ratios lay between 0.61 and 0.70 over the 22 pairs of band and channel. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reaches 0.70 at N = 20 after its trim at N = 15, where the same code gives 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that. On the current tables the same run (commit 4bf9aad, 401 s) flags bands 2 and 3 after measuring code 31 in each, so it claims no lock at N = 20, and three of the other 13 pairs of band and channel give step ratios below 0.55 (0.514 to 0.547).
 
 The count of 0 against 0 at ff shows nothing, because the two-code delay step is 6 ps in the ff table. The delay codes of the tables are not monotonic at any corner, as "Control logic on the loop model" records under "Delay-code step in the tables".
+
+On the tables of the current delay line and with the reset entries at 16 and 17, `signoff sim
+signoff/panhold.toml logic --corner tt` (model tables, schematic-derived) passes all 9 cases, and
+the reset test gives 0 unknown outputs.

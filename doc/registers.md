@@ -40,7 +40,7 @@ EN low parks the sequencer with the ring, helper, output and monitor off. EN hig
 
 ## Gain table
 
-Every band holds an acquisition and a tracking code. After reset each band holds 13 and 15. The design review asks the reset table to keep |z| < 0.9 for α up to 3.3 at every corner, because α reaches 3.37 at ss. With the split update at N = 10 to 20 and α from 0.5 to 3.3, the sample gain in the model tables puts the largest |z| of codes 13 to 15 at 0.86 (tt), 0.87 (ss) and 0.81 (ff), and at 0.59, 0.70 and 0.46 over the bands and channels that the tables reach, as `pytest -s tests/test_schedule.py -k reset_table` prints them. Code 12 reaches 0.96 at tt and code 20 reaches 0.90 at ss, so only codes 13 to 19 qualify. Code 13 gives acquisition the largest loop gain among them. The tracking entry is odd, because trim steps the tracking code two codes at a time from it and stops past code 31, and at tt the slowest bands come into range only at codes 29 to 31. From code 14 the walk ends at 30 and fails such a band. The ramp between the entries applies codes 13 and 14 before 15. The same test checks the entries again against the committed tables. Trim abandons a code whose loop does not settle.
+Every band holds an acquisition and a tracking code. After reset each band holds 16 and 17. The design review asks the reset table to keep |z| < 0.9 for α up to 3.3 at every corner, because α reaches 3.5 at ss. With the split update at N = 10 to 20 and α from 0.5 to 3.3, the sample gain in the model tables puts the largest |z| of codes 16 and 17 at 0.87 (tt) and 0.80 (ss), and at 0.49 and 0.68 over the bands and channels that the tables reach, as `pytest -s tests/test_schedule.py -k reset_table` prints them. The ff table's sample gain was measured from a wrong operating point of the block bench (Loop model failure notes, "Sample gain at ff from a wrong operating point"), and there the same codes reach 0.99. Code 15 reaches 0.90 at tt, so codes 16 to 20 qualify, and code 16 gives acquisition the largest loop gain among them. The tracking entry is odd, because trim steps the tracking code two codes at a time from it and stops past code 31, and at tt the slowest bands come into range only at codes 29 to 31. The same test checks the entries again against the committed tables. Trim abandons a code whose loop does not settle.
 
 Trim overwrites both entries of a band when it finds a tracking code with z between 0.55 and 0.70. A band where no code reaches that range keeps its entries, sets its failure flag, and the LOCK output stays low while it is in use. A bus write to TABLE during a trim is lost if it falls in the cycle where trim writes.
 

@@ -115,5 +115,5 @@ We ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10
 The count of 0 against 0 at ff shows nothing, because the two-code delay step is 6 ps in the ff table. The delay codes of the tables are not monotonic at any corner, as "Control logic on the loop model" records under "Delay-code step in the tables".
 
 On the tables of the current delay line and with the reset entries at 16 and 17, `signoff sim
-signoff/panhold.toml logic --corner tt` (model tables, schematic-derived) passes all 9 cases, and
+signoff/panhold.toml logic --corner tt` (model tables) passes all 9 cases, and
 the reset test gives 0 unknown outputs.

@@ -32,36 +32,37 @@ sampling path.
 ## Results
 
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
-loads, nothing drawn yet), or from the model where the row says so. Each names its bench; the runs
-are `signoff sim signoff/panhold.toml BENCH --corner CORNER`. The delay line changed after the last
-runs of the `loop` and `model` benches (pair B's tails and input, and the averager's share phase), so
-their tt and ff figures below come from the earlier delay line and the tables made on it.
+loads, nothing drawn yet), or from the model where the row says so. Each names its bench, and all
+come from the sign-off run of this release (`.ci/run` on a clean clone, `signoff run
+signoff/panhold.toml`), as does the lock transient below.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.023 rad | no tracking code (pending) | 0.016 rad | `loop` |
-| settle_pi4 | at most 8 cycles | 8 | no tracking code (pending) | 7 | `loop` |
-| settle_pi2 (stretch) | at most 3 cycles | 5 | | | `loop` |
-| power | at most 14 mW | 9.46 mW | | 10.1 mW | `loop`, locked, pump off |
-| ref_spur | at most −35 dBc | −55.2 dBc | no tracking code (pending) | −55.5 dBc | `loop` |
+| lock_typical, lock_corners | at most 0.05 rad | 0.0137 rad | no tracking code (pending) | 0.0104 rad | `loop` |
+| settle_pi4 | at most 8 cycles | 8 | no tracking code (pending) | 2 | `loop` |
+| settle_pi2 (stretch) | at most 3 cycles | 7 | | | `loop` |
+| prestep_lock | at most 0.05 rad | 0.189 rad (pending) | not run (pending) | 0.0246 rad | `loop` |
+| power | at most 14 mW | 9.11 mW | | 9.79 mW | `loop`, locked, pump off |
+| ref_spur | at most −35 dBc | −54.9 dBc | no tracking code (pending) | −56.9 dBc | `loop` |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
 | band_overlap | at least 3% | 9.0% | 7.2% | 9.3% | `vco` |
 | monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |
 | logic_reset | 0 outputs | 0 | | | `logic`, Icarus |
 | logic_bench | 0 cases | 0 | | | `logic`, RTL around the model |
-| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | withheld (pending) | pending | 3.18, 4.19 MHz | `model` |
-| channel_change | at most 10 µs | 9.5 µs | pending | 8.86 µs | `model` |
-| schedule_stability | at most 0.9 | 0.700 | pending | 0.709 | `model` |
-| relock_count | at most 1 cycle | 0 | pending | 0 | `model` |
+| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | trim fails band 2 (pending) | trim fails (pending) | 0.135, 1.05 MHz (pending) | `model` |
+| channel_change | at most 10 µs | 8.72 µs | 8.68 µs | 9.34 µs | `model` |
+| schedule_stability | at most 0.9 | 0.718 | 0.678 | 0.987 (pending) | `model` |
+| relock_count | at most 1 cycle | 0 | 0 | 0 | `model` |
 | averager_normal, averager_fast | 80 to 125, 6 to 10 cycles | 101, 7.53 | 96.0, 7.33 | 106, 7.67 | `base_delay` |
 | model_agreement, jitter, flow | | not built | | | |
 
-On the current delay line the largest sampled gamma in the tables that `make params` gives is 0.75,
-0.65 and 0.98 at tt, ss and ff. At ss a tracking pole of 0.62 needs about 0.88 at the ring's alpha of
-3.2, so the loop bench finds no tracking code there and trim cannot calibrate the high-alpha bands.
-Pair B settles to only about 70% of its step before the second close (doc/failures/sampling_path.rst),
-which is also why the sampled gain misses the DC law. `signoff/pending` and doc/failures/closed_loop.rst
-give the details.
+On the current delay line the largest sampled gamma in the tables that `make params` gives is 0.75
+and 0.65 at tt and ss. At ss a tracking pole of 0.62 needs about 0.88 at the ring's alpha of 3.2, so
+the loop bench finds no tracking code there and trim cannot calibrate the high-alpha bands. Pair B
+settles to only about 70% of its step before the second close (doc/failures/sampling_path.rst), which
+is also why the sampled gain misses the DC law. The ff table comes from a block-bench run whose
+operating point failed (doc/failures/model.rst), which is why the ff model figures are off.
+`signoff/pending` gives every open row with its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 

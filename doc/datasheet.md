@@ -30,30 +30,25 @@ code), runs locked cycles at those codes and carries every node voltage into the
 run holds 4 locked cycles, steps the reference by π/4 (125 ps), runs 20 cycles, and at tt steps it
 by π/2 and runs 6 more. The schedule logic acts during the run through d_cosim.
 
-The figures below come from `signoff sim signoff/panhold.toml loop --corner C` on the schematic. The
-tt column is the bench and tables of this release. The ss column is the same bench (commit d002ae8)
-on the parameter tables made before the last `make params`. The ff column is this bench, with the
-bias held at its own operating point while the loop's is found, on the tables of this release
-(`--out build/runs/loop_ff`).
+The figures below come from the sign-off run of this release (`signoff run signoff/panhold.toml` in
+`.ci/run` on a clean clone), on the schematic and the parameter tables of this release.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Acquisition and tracking codes | 11, 31 | 14, 27 | 12, 26 | |
-| Largest error before the step | 0.193 rad | 0.440 rad | 0.0887 rad | 0.05 rad (own row) |
-| Largest phase error from its mean, last 10 cycles | 0.0232 rad | 0.0279 rad | 0.0159 rad | 0.05 rad |
-| Cycles after the π/4 step until the error stays within 0.05 rad | 8 | 9 | 7 | 8 |
-| Cycles after the π/2 step | 5 | | | 3 (stretch) |
-| Supply power, locked, pump off | 9.46 mW | 9.08 mW | 10.11 mW | 14 mW (tt) |
-| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −55.2 dBc | −52.1 dBc | −55.5 dBc | −35 dBc |
-| Run time on one thread | 52 min | 28 min (loaded machine) | 57 min (loaded machine) | 30 min |
+| Acquisition and tracking codes | 13, 31 | no tracking code | 0, 3 | |
+| Largest error before the step | 0.189 rad | | 0.0246 rad | 0.05 rad (own row) |
+| Largest phase error from its mean, last 10 cycles | 0.0137 rad | | 0.0104 rad | 0.05 rad |
+| Cycles after the π/4 step until the error stays within 0.05 rad | 8 | | 2 | 8 |
+| Cycles after the π/2 step | 7 | | | 3 (stretch) |
+| Supply power, locked, pump off | 9.11 mW | | 9.79 mW | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, last 10 cycles | −54.9 dBc | | −56.9 dBc | −35 dBc |
+| Run time on one thread | 56 min | 2 min | 60 min | 30 min |
 
-At ff the loop holds 0.0159 rad and settles from π/4 in 7 cycles, with 0.0887 rad before the step.
-With the parameter tables that `make params` now gives on the
-current circuits, no code puts the tracking pole within 0.55 to 0.70 at ss, because the gain pair
-hardly acts there on the new base trim (largest gamma 0.387), so the bench stops before its run.
-The loop is therefore measured at tt and ff only. The lock transients are
-doc/plots/lock_transient_tt.png and doc/plots/lock_transient_ss.png. doc/failures/closed_loop.rst
-has each attempt.
+No code of the ss table puts the tracking pole within 0.55 to 0.70 at alpha 3.17 (largest sampled
+gamma 0.65), so the bench stops before its run. The ff codes come from a table whose sample gain was
+measured from a wrong operating point (doc/failures/model.rst). The lock transient at tt,
+doc/plots/lock_transient_tt.png, is from this run, and doc/plots/lock_transient_ss.png is from the
+earlier delay line (commit d002ae8). doc/failures/closed_loop.rst has each attempt.
 
 ## Model
 
@@ -63,16 +58,16 @@ from the sign-off run of this release (`model` bench, schematic blocks).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| alpha at 1 GHz | 1.79 | 3.09 | 2.03 | |
-| Tracking bandwidth, lowest and highest | withheld | not run | 3.18, 4.19 MHz | 2.5 to 5 MHz |
-| Worst channel change | 9.5 µs | not run | 8.86 µs | 10 µs |
-| Largest table pole | 0.700 | 1.89 (reset table) | 0.709 | 0.9 |
-| Relock count, RTL against model | 0 cycles | not run | 0 cycles | 1 cycle |
-| Block measurements, logic runs | 379 s, 1542 s | 397 s | 418 s, 1673 s | |
+| alpha at 1 GHz | 1.81 | 3.17 | 1.10 | |
+| Tracking bandwidth, lowest and highest | trim fails band 2 | trim fails | 0.135, 1.05 MHz | 2.5 to 5 MHz |
+| Worst channel change | 8.72 µs | 8.68 µs | 9.34 µs | 10 µs |
+| Largest table pole | 0.718 | 0.678 | 0.987 | 0.9 |
+| Relock count, RTL against model | 0 cycles | 0 cycles | 0 cycles | 1 cycle |
+| Block measurements, logic runs | 450 s, 1261 s | 461 s, 689 s | 510 s, 1668 s | |
 
-At tt the second seed does not lock after calibrating N = 10 within 300 000 cycles, so both
-bandwidth figures are withheld. At ss the reset table's codes give gamma of only 0.13 to 0.23, so
-the model bench does not run the logic there.
+At tt trim fails band 2, and at ss every band whose alpha needs a gamma above 0.65, and those bands
+keep the reset tracking code, whose loop stays above −3 dB to the Nyquist frequency, so no bandwidth
+is given there. The ff figures rest on the ff table's wrong operating point.
 
 ## Blocks
 
@@ -100,12 +95,7 @@ the model bench does not run the logic there.
 | | sample gain law error, W0 spread | 338%, 26.9 ps | 108%, 41.9 ps | 331%, 14.5 ps | `sample_gain` |
 | | largest gamma, codes where gamma falls | 0.996, 12 | 0.821, 3 | 1.214, 8 | `sample_gain` |
 
-The block figures come from the sign-off run of this release, except the averager, the sample gain and the largest gamma, which come from single runs of `base_delay` and `sample_gain` at each corner on the current delay line. doc/crossings.md gives every block
-bench at the crossings of the specification's ranges (ss at 1.71 V and −40 °C, ff at 1.71 V and
-125 °C, and the passives against the transistors), where the bias current, the sampler and the
-averager miss their rows. The divider and hold buffer rows there were met after a self-clearing
-divider cell and an lvt isolation switch, which came after the sign-off run that the table above
-shows.
+The block figures come from the sign-off run of commit 0788dd6, except the averager, the sample gain and the largest gamma, which come from single runs of `base_delay` and `sample_gain` at each corner on the current delay line. The divider and hold buffer changed after that run, and doc/crossings.md gives their current figures.
 
 ## Logic
 

@@ -95,7 +95,7 @@ is given there. The ff figures rest on the ff table's wrong operating point.
 | | sample gain law error, W0 spread | 338%, 26.9 ps | 108%, 41.9 ps | 331%, 14.5 ps | `sample_gain` |
 | | largest gamma, codes where gamma falls | 0.996, 12 | 0.821, 3 | 1.214, 8 | `sample_gain` |
 
-The block figures come from the sign-off run of commit 0788dd6, except the averager, the sample gain and the largest gamma, which come from single runs of `base_delay` and `sample_gain` at each corner on the current delay line. The divider and hold buffer changed after that run, and doc/crossings.md gives their current figures.
+The block figures come from the sign-off run of commit 0788dd6, except the averager, the sample gain and the largest gamma, which come from single runs of `base_delay` and `sample_gain` at each corner on the current delay line. The divider and hold buffer changed after that run, and doc/crossings.md gives their current figures. It also gives every block bench at the crossings of the specification's ranges (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and the passives against the transistors), where the bias current and the sampler miss their rows.
 
 ## Logic
 
@@ -103,7 +103,7 @@ The block figures come from the sign-off run of commit 0788dd6, except the avera
 |---|---|---|
 | Synthesis (Yosys, read_slang) | 7027 cells, no latch | `make logic-synth` |
 | Outputs unknown after reset | 0 | `make logic-reset`, Icarus |
-| Logic bench cases around the model | 6 of 9 pass; the tt cold start misses its step ratio in band 2, and the channel and relock cases fail at ss on its unstable reset table | `logic` |
+| Logic bench cases around the model | 9 of 9 pass (sign-off run of this release) | `logic` |
 
 ## Not run or not met
 

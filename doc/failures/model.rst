@@ -392,3 +392,13 @@ path. The closed-loop bench met the same overflow at ff and now holds the bias n
 block's own operating point with ``.ic`` (Closed-loop failure notes, "No operating point at ff").
 The next step is the same hold in the model bench's decks. Until then the ff table is kept as
 ``make params`` gives it, and the reset-table test marks ff as an expected failure.
+
+Averager time constant in fast mode
+-----------------------------------
+
+With the averager's new share phase the block measurements at ss (``MODEL_BLOCKS_ONLY=1 signoff sim
+signoff/panhold.toml model --corner ss``, schematic) stopped with "only 1 shares of the curve run
+measure the averager with fast = 1". The gain run ended with three fast-mode cycles, and with a fast
+time constant of about 7 cycles, down from 33 to 60, vavg came within 30 mV of its target after one
+share, so only one share counted. The run now ends with five fast-mode cycles, and the fast time
+constant is read at every corner (7.10, 7.19 and 6.91 cycles in the tables of ``make params``).

@@ -95,7 +95,7 @@ is given there. The ff figures rest on the ff table's wrong operating point.
 | | sample gain law error, W0 spread | 338%, 26.9 ps | 108%, 41.9 ps | 331%, 14.5 ps | `sample_gain` |
 | | largest gamma, codes where gamma falls | 0.996, 12 | 0.821, 3 | 1.214, 8 | `sample_gain` |
 
-The block figures come from the sign-off run of commit 0788dd6, except the averager, the sample gain and the largest gamma, which come from single runs of `base_delay` and `sample_gain` at each corner on the current delay line. The divider and hold buffer changed after that run, and doc/crossings.md gives their current figures. It also gives every block bench at the crossings of the specification's ranges (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and the passives against the transistors), where the bias current and the sampler miss their rows.
+The block figures come from the sign-off run of commit 0788dd6, except the averager, the sample gain and the largest gamma, which come from single runs of `signoff sim signoff/panhold.toml base_delay` and `sample_gain` at each corner on the schematic of the current delay line (the averager again in the sign-off run of this release, with the same figures). The divider and hold buffer changed after that run, and doc/crossings.md gives their current figures. It also gives every block bench at the crossings of the specification's ranges (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and the passives against the transistors), where the bias current and the sampler miss their rows.
 
 ## Logic
 

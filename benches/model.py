@@ -700,7 +700,7 @@ def figures(params):
     if model.reachable(params, 20):
         band = model.band_for(params, 1e9)
         values["band_1ghz"] = band
-        values["k_fine_mhz_v"] = abs(params["k_fine_hz_v"][band]) / 1e6
+        values["k_fine_mhz_v"] = abs(model.k_fine(params, band)) / 1e6
         values["alpha_1ghz"] = model.alpha(params, band, 1e9)
     closing = [code for code in range(model.CODES) if params["sample_gain_v_rad"][code] is not None]
     values["codes_without_close"] = model.CODES - len(closing)

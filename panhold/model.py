@@ -16,8 +16,16 @@ PARAMS = Path(__file__).resolve().parent / "params"
 CONTROLS = {
     "ring_en": 1, "band": 4, "divide_n": 5, "vint_preset": 1, "hold_preset": 1, "pump_en": 1,
     "sample_en": 1, "average_fast": 1, "gain_code": 5, "delay_code": 4, "base_trim": 3,
-    "mon_threshold": 7, "recentre_up": 1, "recentre_down": 1,
+    "mon_threshold": 7, "recentre_up": 1, "recentre_down": 1, "fine_range": 2,
 }
+
+# Fine range codes 0 to 3 scale K_fine by these ratios. A caller that drives no fine_range gets the
+# x1 range, which is the only range of the ring that the older parameter tables were measured on.
+RANGE_RATIOS = (0.35, 0.5, 0.71, 1.0)
+TOP_RANGE = 3
+DEFAULTS = {"fine_range": TOP_RANGE}
+ALPHA_LIMIT = 1.4
+ALPHA_FLOOR = 0.85
 
 # Share of the injected jitter common to both closes (ring 6 ps, reference 1 ps) and own to each close
 # (sampler and delay line 2 ps), from the jitter budget.
@@ -67,8 +75,9 @@ def check(params):
         raise ModelError("band_hz holds a frequency that is not positive")
     if np.any(np.diff(bands, axis=1) <= 0):
         raise ModelError("a band curve does not rise with vint")
-    if len(params["sample_gain_v_rad"]) != CODES or len(params["k_fine_hz_v"]) != 16:
-        raise ModelError("sample_gain_v_rad needs 32 codes and k_fine_hz_v 16 bands")
+    if len(params["sample_gain_v_rad"]) != CODES:
+        raise ModelError("sample_gain_v_rad needs 32 codes")
+    fine_table(params)
     if params["sample_gain_v_rad"][0] is None:
         raise ModelError("sample gain of code 0 is missing")
     for index in (1, 2):
@@ -92,6 +101,47 @@ def centre(offset, curve, level):
     return float(offset[index] + fraction * (offset[index + 1] - offset[index]))
 
 
+# FINE GAIN
+def fine_table(params):
+    """K_fine in Hz/V indexed [fine_range][band], from a per-range table or the old x1 list scaled by range."""
+    raw = params["k_fine_hz_v"]
+    try:
+        values = np.asarray(raw, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("k_fine_hz_v must hold numbers, one per band or four lists of one per band") from None
+    if values.shape == (16,):
+        values = np.outer(RANGE_RATIOS, values)
+    elif values.shape != (len(RANGE_RATIOS), 16):
+        raise ModelError(f"k_fine_hz_v must be 16 bands or {len(RANGE_RATIOS)} ranges of 16 bands, "
+                         f"got shape {values.shape}")
+    if not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise ModelError("k_fine_hz_v holds a gain that is zero or not finite")
+    return values
+
+
+def ranges_measured(params):
+    return np.ndim(params["k_fine_hz_v"]) == 2
+
+
+def fine_source(params):
+    """How the table's K_fine covers the fine ranges, for a bench's output."""
+    if ranges_measured(params):
+        return "K_fine measured at each fine range"
+    ratios = ", ".join(f"{ratio:g}" for ratio in RANGE_RATIOS)
+    return f"K_fine of the x1 range only, scaled by {ratios} for ranges 0 to 3"
+
+
+def fine_range_code(fine_range):
+    if isinstance(fine_range, bool) or not isinstance(fine_range, (int, np.integer)) \
+            or not 0 <= fine_range < len(RANGE_RATIOS):
+        raise ModelError(f"fine range {fine_range!r} is not a code from 0 to {len(RANGE_RATIOS) - 1}")
+    return int(fine_range)
+
+
+def k_fine(params, band, fine_range=TOP_RANGE):
+    return float(fine_table(params)[fine_range_code(fine_range), band])
+
+
 # LOOP LAW
 def gamma(params, code):
     """Trip gain per code from the measured sample gain, gamma = 1 - G(code) / G(0)."""
@@ -110,10 +160,47 @@ def slope(params, index=2):
     return float((np.interp(high, offset, curve) - np.interp(low, offset, curve)) / (high - low))
 
 
-def alpha(params, band, frequency):
+def alpha(params, band, frequency, fine_range=TOP_RANGE):
     """alpha = 2 pi K_SSPD A_SF K_fine T_ref, with K_SSPD = S / (2 pi f)."""
     k_sspd = slope(params) / (2 * math.pi * frequency)
-    return 2 * math.pi * k_sspd * a_sf(params) * abs(params["k_fine_hz_v"][band]) * T_REF
+    return 2 * math.pi * k_sspd * a_sf(params) * abs(k_fine(params, band, fine_range)) * T_REF
+
+
+def range_for(params, band, frequencies):
+    """The range cold start keeps for a band: the largest whose alpha stays at or below the limit.
+
+    alpha is taken at the worst of the given channel frequencies. A band below the floor even at
+    x1, or above the limit even at x0.35, keeps the end range, as the logic does.
+    """
+    frequencies = list(frequencies)
+    if not frequencies:
+        raise ModelError(f"band {band} serves no channel to set its fine range on")
+    for fine_range in range(TOP_RANGE, -1, -1):
+        if max(alpha(params, band, frequency, fine_range) for frequency in frequencies) <= ALPHA_LIMIT:
+            return fine_range
+    return 0
+
+
+def channel_ranges(params, temperature_shift=0.0):
+    """Band and the model's own range choice at every reachable channel, {n: (band, fine_range)}."""
+    served = {}
+    for n in N_RANGE:
+        if reachable(params, n, temperature_shift):
+            served.setdefault(band_for(params, n * F_REF, temperature_shift), []).append(n)
+    choice = {}
+    for band, channels in served.items():
+        fine_range = range_for(params, band, [n * F_REF for n in channels])
+        for n in channels:
+            choice[n] = (band, fine_range)
+    return dict(sorted(choice.items()))
+
+
+def alpha_spread(params, ranges):
+    """(alpha_min, alpha_max) over the channels of ranges, a mapping {n: (band, fine_range)}."""
+    if not ranges:
+        raise ModelError("no channel to take alpha over")
+    values = [alpha(params, band, n * F_REF, fine_range) for n, (band, fine_range) in ranges.items()]
+    return min(values), max(values)
 
 
 def a_sf(params):
@@ -192,10 +279,10 @@ def bandwidth(alpha, gamma, s1=0.0, s=0.0):
     return (low + high) / 2
 
 
-def coefficients(params, band, n, code):
-    """(alpha, gamma, s1, s) of the tracking loop at band, divider ratio n and gain code."""
+def coefficients(params, band, n, code, fine_range=TOP_RANGE):
+    """(alpha, gamma, s1, s) of the tracking loop at band, divider ratio n, gain code and fine range."""
     frequency = n * F_REF
-    return (alpha(params, band, frequency), gamma(params, code)) + late_shares(params, frequency)
+    return (alpha(params, band, frequency, fine_range), gamma(params, code)) + late_shares(params, frequency)
 
 
 def band_for(params, frequency, temperature_shift=0.0):
@@ -228,11 +315,13 @@ def channel_bands(params):
     return sorted(used)
 
 
-def schedule_max_abs_z(params, table):
+def schedule_max_abs_z(params, table, ranges=None):
     """Largest pole magnitude over the entries of a gain table, at every channel its band serves.
 
-    table maps a band to the codes it holds (both ends and the ramp codes between them).
+    table maps a band to the codes it holds (both ends and the ramp codes between them), and
+    ranges maps a band to its fine range (x1 for a band it leaves out).
     """
+    ranges = ranges or {}
     worst = 0.0
     for n in N_RANGE:
         frequency = n * F_REF
@@ -241,7 +330,8 @@ def schedule_max_abs_z(params, table):
             if not low <= frequency <= high:
                 continue
             for code in codes:
-                worst = max(worst, pole_magnitude(*coefficients(params, band, n, code)))
+                z = pole_magnitude(*coefficients(params, band, n, code, ranges.get(band, TOP_RANGE)))
+                worst = max(worst, z)
     return worst
 
 
@@ -302,6 +392,7 @@ class Loop:
         self.sampler1 = Table(self.offset1, self.curve1)
         self.sampler2 = Table(self.offset2, self.curve2)
         self.hold = Table(params["hold_vin"], params["hold_vfine"])
+        self.k_fine = fine_table(params).tolist()
         self.gammas = [None if params["sample_gain_v_rad"][code] is None else gamma(params, code)
                        for code in range(CODES)]
         self.delays = [delay(params, code) for code in range(16)]
@@ -351,8 +442,8 @@ class Loop:
         """Held voltage of sampler 1 or 2 closing offset seconds after the ring edge, saturating at the curve ends."""
         return self.sampler1(offset) if index == 1 else self.sampler2(offset)
 
-    def frequency(self, band, vint, vfine):
-        return self.bands[band](vint) + self.params["k_fine_hz_v"][band] * (vfine - self.params["vfine_ref"])
+    def frequency(self, band, vint, vfine, fine_range=TOP_RANGE):
+        return self.bands[band](vint) + self.k_fine[fine_range][band] * (vfine - self.params["vfine_ref"])
 
     def coarse_gain(self, band, vint):
         return self.gains[band](vint)
@@ -366,16 +457,16 @@ class Loop:
         return float(self.noise[self.drawn - 1])
 
     # RING PHASE OVER ONE CYCLE
-    def _plan(self, band, switch, vfine_next):
+    def _plan(self, band, switch, vfine_next, fine_range=TOP_RANGE):
         """Frequency over this cycle: vint relaxes towards the filter's mean, vfine steps at switch."""
         params = self.params
         c_r, c = params["filter_c_ripple"], params["filter_c"]
         vbar = (c_r * self.vint + c * self.vz) / (c_r + c)
         self.plan = {
-            "base": self.frequency(band, vbar, self.vfine),
+            "base": self.frequency(band, vbar, self.vfine, fine_range),
             "k_coarse": self.coarse_gain(band, vbar),
             "vint_excess": self.vint - vbar,
-            "k_fine": params["k_fine_hz_v"][band],
+            "k_fine": self.k_fine[fine_range][band],
             "switch": switch,
             "vfine_step": vfine_next - self.vfine,
             "tau_hold": params["hold_tau_s"],
@@ -418,7 +509,9 @@ class Loop:
     def reference_edge(self, controls):
         controls = self._controls(controls)
         params = self.params
-        band, n = controls["band"], controls["divide_n"]
+        band, n, fine_range = controls["band"], controls["divide_n"], controls["fine_range"]
+        if fine_range >= len(RANGE_RATIOS):
+            raise ModelError(f"fine_range {fine_range} is not a range code")
         if not 8 <= n <= 31:
             raise ModelError(f"divide_n {n} is outside the divider's 8 to 31")
         sense = {"div_edges": [], "error_rad": float("nan")}
@@ -440,9 +533,9 @@ class Loop:
         vfine_next = self.vfine
         charge = 0.0
         if self.running:
-            self._plan(band, T_REF, self.vfine)
+            self._plan(band, T_REF, self.vfine, fine_range)
             switch, vfine_next = self._close(controls, n * F_REF, sense)
-            self._plan(band, switch, vfine_next)
+            self._plan(band, switch, vfine_next, fine_range)
             sense["div_edges"] = self._divide(n)
             charge = self._pump(controls, sense["div_edges"])
             self.phase = self._phase_at(T_REF)
@@ -462,12 +555,12 @@ class Loop:
         # The logic holds its outputs for long stretches, so an unchanged set is not checked again
         if controls == self._last_controls[0]:
             return self._last_controls[1]
-        missing = [name for name in CONTROLS if name not in controls]
+        missing = [name for name in CONTROLS if name not in controls and name not in DEFAULTS]
         if missing:
             raise ModelError(f"controls lack {', '.join(missing)}")
         checked = {}
         for name, width in CONTROLS.items():
-            value = controls[name]
+            value = controls.get(name, DEFAULTS.get(name))
             if isinstance(value, bool):
                 value = int(value)
             if not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << width:
@@ -581,12 +674,29 @@ class Loop:
             "vint_low": int(self.vint <= params["vint_min"] + margin),
         }
 
+    # STATE
+    STATE = ("phase", "count", "vint", "vz", "v1", "v2", "vavg", "vfine")
+
+    def state(self):
+        return {name: getattr(self, name) for name in self.STATE}
+
+    def restore(self, state):
+        unknown = sorted(set(state) - set(self.STATE))
+        if unknown:
+            raise ModelError(f"no loop state named {', '.join(unknown)}")
+        for name, value in state.items():
+            value = float(value)
+            if not math.isfinite(value):
+                raise ModelError(f"loop state {name} is not finite")
+            setattr(self, name, int(value) if name == "count" else value)
+
     # LOCK PRESET
-    def preset_lock(self, n, band=None, code=0, trim=None, delay_code=8, held=None):
+    def preset_lock(self, n, band=None, code=0, trim=None, delay_code=8, held=None, fine_range=TOP_RANGE):
         """Puts the loop at lock on channel n: vint for the target at vfine of vmid, hold nodes and vavg settled.
 
         held gives the starting v1 and v2 (vmid if None), which the settling cycles then move.
         """
+        fine_range = fine_range_code(fine_range)
         frequency = n * F_REF
         band = band_for(self.params, frequency, self.temperature_shift) if band is None else band
         vint = solve_vint(self.params, band, frequency, self.temperature_shift)
@@ -598,7 +708,7 @@ class Loop:
         self.running = True
         self.up_since = self.down_since = None
         trim = self.params["base_trim_code"] if trim is None else trim
-        controls = idle_controls(band, n, code, trim, delay_code)
+        controls = idle_controls(band, n, code, trim, delay_code, fine_range)
 
         # Ring phase that puts the second close on vmid, then vavg settles on the fast and normal averages
         self.phase = self._lock_phase(controls, frequency)
@@ -611,16 +721,16 @@ class Loop:
         params = self.params
         start = self.delays[controls["delay_code"]] + params["clk1_delay_s"] + self.reference_shift
         second = start + 1 / frequency + base_error(params, controls["base_trim"])
-        self._plan(controls["band"], T_REF, self.vfine)
+        self._plan(controls["band"], T_REF, self.vfine, controls["fine_range"])
         return (self.phase - self._phase_at(second - self.centre2)) % 1.0
 
 
-def idle_controls(band, n, code, trim=4, delay_code=8):
+def idle_controls(band, n, code, trim=4, delay_code=8, fine_range=TOP_RANGE):
     """Controls of a locked loop with the pump off, the sampler driving vfine and the monitor wide open."""
     return {
         "ring_en": 1, "band": band, "divide_n": n, "vint_preset": 0, "hold_preset": 0, "pump_en": 0,
         "sample_en": 1, "average_fast": 0, "gain_code": code, "delay_code": delay_code, "base_trim": trim,
-        "mon_threshold": 63, "recentre_up": 0, "recentre_down": 0,
+        "mon_threshold": 63, "recentre_up": 0, "recentre_down": 0, "fine_range": fine_range,
     }
 
 
@@ -643,12 +753,14 @@ def solve_vint(params, band, frequency, temperature_shift=0.0):
 
 # PHASE-STEP RESPONSE
 def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=20, band=None,
-                  jitter_ps=0.0, seed=1, window_v=None, trim=None, delay_code=8, held=None):
+                  jitter_ps=0.0, seed=1, window_v=None, trim=None, delay_code=8, held=None,
+                  fine_range=TOP_RANGE, start=None):
     """Phase error per reference cycle after the reference steps late by step_rad, from lock.
 
     Entry 0 is the first sample after the step. The schedule applies the acquisition code while
     |v1 - vavg| exceeds the window and ramps back to the tracking code over three cycles, one cycle
-    after the sample that decides it.
+    after the sample that decides it. start, a mapping of Loop.STATE names, overrides the preset
+    lock state just before the step (a lock state taken from another run, for example).
     """
     if cycles < 1:
         raise ModelError("cycles must be at least 1")
@@ -656,7 +768,9 @@ def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=2
         raise ModelError("gain codes must lie in 0 to 31")
     loop = Loop(params, seed=seed, jitter_ps=jitter_ps)
     window = params["schedule_window_v"] if window_v is None else window_v
-    controls = loop.preset_lock(n, band, tracking_code, trim, delay_code, held)
+    controls = loop.preset_lock(n, band, tracking_code, trim, delay_code, held, fine_range)
+    if start is not None:
+        loop.restore(start)
     settled = loop.reference_edge(controls)["error_rad"]
 
     loop.shift_reference(step_rad / (2 * math.pi * n * F_REF))

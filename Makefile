@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 LOOP_RUN := build/signoff/panhold.sim.loop/spec/loop/tt
 
-.PHONY: setup rtl test loop loop-behavioural params signoff crossings clean
+.PHONY: setup rtl test loop loop-behavioural params model-speed signoff crossings clean
 
 # SET-UP
 $(VENV)/.done: requirements.txt
@@ -96,6 +96,12 @@ params: setup
 		test -s $(MODEL_RUN)/$$corner/params.json || { echo "no parameter table at $$corner"; exit 1; }; \
 		cp $(MODEL_RUN)/$$corner/params.json panhold/params/$$corner.json; \
 	done
+
+# SPEED OF THE LOGIC ON THE MODEL
+# A fixed stretch of a cold start at tt through cocotb and Icarus on one thread. It is a benchmark
+# for the notes and gates nothing, because its figure depends on the machine's load.
+model-speed: setup
+	$(RUN) $(PYTHON) benches/model_speed.py
 
 loop-behavioural: setup
 	$(RUN) $(PYTHON) benches/loop_behavioural.py

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from scipy.interpolate import PchipInterpolator  # noqa: E402
 
-from panhold import measure, model  # noqa: E402
+from panhold import harness, measure, model  # noqa: E402
 
 BENCHES = ROOT / "benches"
 T_OUT = 1e-9
@@ -857,14 +857,16 @@ def run_logic(folder, params_path, seed, jitter_ps, channel=None, start_table=No
     except ImportError:
         from cocotb.runner import get_runner
     build = folder / "logic"
+    top = harness.write_packed_top(build)
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
+    runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [top], hdl_toplevel="model_top", build_dir=build,
                  timescale=("1ps", "1ps"), always=False, log_file=folder / "logic_build.log")
     name = f"logic_seed{seed}" if channel is None else f"logic_seed{seed}_n{channel}"
     results = folder / f"{name}.json"
     results.unlink(missing_ok=True)
 
-    runner.test(hdl_toplevel="panhold_logic", test_module="model_logic", test_dir=BENCHES, build_dir=build,
+    runner.test(hdl_toplevel="model_top", test_module="model_logic", testcase="model_runs", test_dir=BENCHES,
+                build_dir=build,
                 results_xml=str(folder / f"{name}.xml"), seed=seed, log_file=folder / f"{name}.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),

@@ -30,6 +30,7 @@ RELOCK_CHANNELS = [20, 15, 10]
 RELOCK_WAIT = 4000
 EDGE_MARGIN = 0.03           # two counts of the band search's 64-cycle window either side of the edge
 PARK_CYCLES = 100
+STATE_POLL = 16
 
 
 def band_edge(params):
@@ -110,22 +111,25 @@ async def read_table(harness):
 
 
 async def wait_locked(harness, limit):
-    for taken in range(limit):
-        await harness.cycles(1)
+    """Cycles until the sequencer reads LOCKED, checked every STATE_POLL cycles, or None at the limit.
+
+    The LOCK pin stays low on a band whose trim failed, so the sequencer's state decides.
+    """
+    for taken in range(STATE_POLL, limit + STATE_POLL, STATE_POLL):
+        await harness.cycles(STATE_POLL)
         if harness.plant.error:
             return None
-        if TRACE and taken % 50 == 0:
+        if TRACE and taken % (4 * STATE_POLL) == 0:
             controls, loop = harness.controls, harness.plant
             harness.dut._log.info(f"{taken}: N {controls['divide_n']} band {controls['band']} code {controls['gain_code']} "
                                   f"lock {controls['lock']} lol {controls['lol']} sample {controls['sample_en']} "
                                   f"pump {controls['pump_en']} vint {loop.vint:.3f} v1-vavg {loop.v1 - loop.vavg:+.3f} "
                                   f"vavg {loop.vavg:.3f} window {controls['mon_threshold']}")
-        if taken % 100_000 == 99_999:
+        if taken % 100_000 == 0:
             controls = harness.controls
             harness.dut._log.info(f"cycle {harness.cycle}: N = {controls['divide_n']}, band {controls['band']}, "
                                   f"code {controls['gain_code']}, lock {controls['lock']}")
-        # The LOCK pin stays low on a band whose trim failed, so the sequencer's state decides.
-        if harness.cycle % 16 == 0 and await harness.read(STATE) == LOCKED:
+        if await harness.read(STATE) == LOCKED:
             return taken
     return None
 
@@ -289,6 +293,58 @@ async def model_runs(dut):
     results["cycles"] = harness.cycle
     harness.stop()
     write(results)
+
+
+@cocotb.test()
+async def model_speed(dut):
+    """A cold start that calibrates one channel, stopped after a fixed count of reference cycles."""
+    params = model.load(os.environ["MODEL_PARAMS"])
+    cycles = int(os.environ["MODEL_SPEED_CYCLES"])
+    n = int(os.environ["MODEL_SPEED_CHANNEL"])
+    loop = model.Loop(params, seed=1, jitter_ps=model.JITTER_BUDGET_PS)
+    timed = Timed(Guard(loop))
+
+    harness = Harness(dut, timed)
+    await harness.start()
+    dut.en.value = 1
+    await harness.write(CAL_FIRST, n)
+    await harness.write(CAL_LAST, n)
+    await harness.write(N, n)
+    await harness.write(CONTROL, CALIBRATE)
+
+    began, first, processor = time.perf_counter(), harness.cycle, time.process_time()
+    timed.seconds = 0.0
+    profile = None
+    if os.environ.get("MODEL_PROFILE"):
+        import cProfile
+        profile = cProfile.Profile()
+        profile.enable()
+    await harness.cycles(cycles)
+    seconds = time.perf_counter() - began
+    processor = time.process_time() - processor
+    if profile:
+        profile.disable()
+        profile.dump_stats(os.environ["MODEL_PROFILE"])
+
+    results = {"cycles": harness.cycle - first, "seconds": seconds, "cpu_seconds": processor,
+               "plant_seconds": timed.seconds,
+               "state": await harness.read(STATE), "error": timed.plant.error}
+    harness.stop()
+    write(results)
+
+
+class Timed:
+    """Plant wrapper that adds up the time spent in the model."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.seconds = 0.0
+
+    def reference_edge(self, controls):
+        began = time.perf_counter()
+        sense = self.plant.reference_edge(controls)
+        self.seconds += time.perf_counter() - began
+        return sense
 
 
 def write(results):

@@ -352,6 +352,29 @@ class Table:
         return y[index] + (y[index + 1] - y[index]) * (value - x[index]) / (x[index + 1] - x[index])
 
 
+class BandTable:
+    """A band's frequency and its slope over vint on an evenly spaced grid, looked up together."""
+
+    def __init__(self, grid, frequency, slope):
+        self.start = float(grid[0])
+        self.scale = (len(grid) - 1) / (float(grid[-1]) - self.start)
+        self.last = len(grid) - 1
+        self.frequency = [float(value) for value in frequency]
+        self.slope = [float(value) for value in slope]
+
+    def pair(self, vint):
+        position = (vint - self.start) * self.scale
+        if position <= 0:
+            return self.frequency[0], self.slope[0]
+        if position >= self.last:
+            return self.frequency[-1], self.slope[-1]
+        index = int(position)
+        share = position - index
+        frequency, slope = self.frequency, self.slope
+        return (frequency[index] + (frequency[index + 1] - frequency[index]) * share,
+                slope[index] + (slope[index + 1] - slope[index]) * share)
+
+
 def table_codes(table):
     """Codes each band's schedule can apply: both ends and the two ramp codes between them."""
     codes = {}
@@ -396,11 +419,29 @@ class Loop:
         self.gammas = [None if params["sample_gain_v_rad"][code] is None else gamma(params, code)
                        for code in range(CODES)]
         self.delays = [delay(params, code) for code in range(16)]
-        self.noise = np.empty(0)
+        self.base_errors = [base_error(params, code) for code in range(len(params["base_trim_s"]))]
+        self.noise = []
         self.drawn = 0
         self._last_controls = (None, None)
         self.tau_filter = params["filter_r"] * params["filter_c"] * params["filter_c_ripple"] / (
             params["filter_c"] + params["filter_c_ripple"])
+
+        # Constants of the cycle loop
+        c_r, c = params["filter_c_ripple"], params["filter_c"]
+        self._capacitors = (c_r, c, c_r + c)
+        self._decay = math.exp(-T_REF / self.tau_filter)
+        self._tau_hold = params["hold_tau_s"]
+        self._vfine_ref = params["vfine_ref"]
+        self._first_offset = params["clk1_delay_s"]
+        self._pair_limit = params["pair_b_range_v"]
+        self._cycles = (params["average_cycles"], params["average_fast_cycles"])
+        self._vint_range = (params["vint_min"], params["vint_max"])
+        self._droop = params["vint_leakage_a"] * T_REF / c
+        self._ripple_c = c_r
+        self._pump_a = params["pump_a"]
+        self._dead = params["dead_zone_s"]
+        self._window = params["schedule_window_v"]
+        self._recentre = params["recentre_v"]
 
         # STATE
         self.phase = float(self.random.uniform(0, 1))   # ring phase at the reference edge, cycles
@@ -420,11 +461,10 @@ class Loop:
         """Band curves and their slopes on a dense vint grid, from a monotone cubic through the measured points."""
         vint, bands = band_curves(self.params, self.temperature_shift)
         grid = np.linspace(vint[0], vint[-1], 401)
-        self.bands, self.gains = [], []
+        self.bands = []
         for row in bands:
             curve = PchipInterpolator(vint, row)
-            self.bands.append(Table(grid, curve(grid)))
-            self.gains.append(Table(grid, curve.derivative()(grid)))
+            self.bands.append(BandTable(grid, curve(grid), curve.derivative()(grid)))
 
     def set_temperature_shift(self, kelvin):
         self.temperature_shift = float(kelvin)
@@ -443,82 +483,37 @@ class Loop:
         return self.sampler1(offset) if index == 1 else self.sampler2(offset)
 
     def frequency(self, band, vint, vfine, fine_range=TOP_RANGE):
-        return self.bands[band](vint) + self.k_fine[fine_range][band] * (vfine - self.params["vfine_ref"])
+        return self.bands[band].pair(vint)[0] + self.k_fine[fine_range][band] * (vfine - self._vfine_ref)
 
     def coarse_gain(self, band, vint):
-        return self.gains[band](vint)
-
-    def _normal(self):
-        """Unit normal draws, taken from the seeded generator in blocks."""
-        if self.drawn >= self.noise.size:
-            self.noise = self.random.standard_normal(3 * 4096)
-            self.drawn = 0
-        self.drawn += 1
-        return float(self.noise[self.drawn - 1])
+        return self.bands[band].pair(vint)[1]
 
     # RING PHASE OVER ONE CYCLE
-    def _plan(self, band, switch, vfine_next, fine_range=TOP_RANGE):
-        """Frequency over this cycle: vint relaxes towards the filter's mean, vfine steps at switch."""
-        params = self.params
-        c_r, c = params["filter_c_ripple"], params["filter_c"]
-        vbar = (c_r * self.vint + c * self.vz) / (c_r + c)
-        self.plan = {
-            "base": self.frequency(band, vbar, self.vfine, fine_range),
-            "k_coarse": self.coarse_gain(band, vbar),
-            "vint_excess": self.vint - vbar,
-            "k_fine": self.k_fine[fine_range][band],
-            "switch": switch,
-            "vfine_step": vfine_next - self.vfine,
-            "tau_hold": params["hold_tau_s"],
-        }
-
-    def _phase_at(self, t):
-        plan = self.plan
-        phase = self.phase + plan["base"] * t
-        phase += plan["k_coarse"] * plan["vint_excess"] * self.tau_filter * (1 - math.exp(-t / self.tau_filter))
-        late = t - plan["switch"]
-        if late > 0 and plan["vfine_step"]:
-            tau = plan["tau_hold"]
-            phase += plan["k_fine"] * plan["vfine_step"] * (late - tau * (1 - math.exp(-late / tau)))
-        return phase
-
-    def _rate_at(self, t):
-        plan = self.plan
-        rate = plan["base"] + plan["k_coarse"] * plan["vint_excess"] * math.exp(-t / self.tau_filter)
-        late = t - plan["switch"]
-        if late > 0:
-            rate += plan["k_fine"] * plan["vfine_step"] * (1 - math.exp(-late / plan["tau_hold"]))
-        return rate
-
-    def _crossing(self, target, guess):
-        t = guess
-        for _ in range(30):
-            step = (self._phase_at(t) - target) / self._rate_at(t)
-            t -= step
-            if abs(step) < 1e-15:
-                break
-        return t
-
-    def _edge_near(self, t):
-        """Rising edge nearest t, as (time, integer phase)."""
-        phase = self._phase_at(t)
-        number = round(phase)
-        return self._crossing(number, t - (phase - number) / self._rate_at(t)), number
+    def _plan(self, band, fine_range):
+        """Ring phase terms of this cycle (see ring_phase), with no vfine step until the second close sets one."""
+        c_r, c, total = self._capacitors
+        vbar = (c_r * self.vint + c * self.vz) / total
+        frequency, gain = self.bands[band].pair(vbar)
+        base = frequency + self.k_fine[fine_range][band] * (self.vfine - self._vfine_ref)
+        coarse_rate = gain * (self.vint - vbar)
+        return (self.phase, base, coarse_rate * self.tau_filter, coarse_rate, self.tau_filter, T_REF, 0.0,
+                self._tau_hold)
 
     # ONE REFERENCE CYCLE
+    # The cycle runs in one method with its state in locals, because the logic runs against it for
+    # millions of cycles and every call and attribute lookup counts.
     def reference_edge(self, controls):
         controls = self._controls(controls)
-        params = self.params
         band, n, fine_range = controls["band"], controls["divide_n"], controls["fine_range"]
         if fine_range >= len(RANGE_RATIOS):
             raise ModelError(f"fine_range {fine_range} is not a range code")
         if not 8 <= n <= 31:
             raise ModelError(f"divide_n {n} is outside the divider's 8 to 31")
-        sense = {"div_edges": [], "error_rad": float("nan")}
+        sense = {"div_edges": [], "error_rad": math.nan}
 
         # PRESETS
         if controls["vint_preset"]:
-            self.vint = self.vz = params["vint_min"]
+            self.vint = self.vz = self._vint_range[0]
         if controls["hold_preset"]:
             self.v1 = self.v2 = self.vavg = self.vmid
 
@@ -529,26 +524,125 @@ class Loop:
             self.up_since = self.down_since = None
         self.running = bool(controls["ring_en"])
 
-        # CLOSES, DIVIDER AND PUMP
         vfine_next = self.vfine
         charge = 0.0
         if self.running:
-            self._plan(band, T_REF, self.vfine, fine_range)
-            switch, vfine_next = self._close(controls, n * F_REF, sense)
-            self._plan(band, switch, vfine_next, fine_range)
-            sense["div_edges"] = self._divide(n)
-            charge = self._pump(controls, sense["div_edges"])
-            self.phase = self._phase_at(T_REF)
+            gain = self.gammas[controls["gain_code"]]
+            if gain is None:
+                raise ModelError(f"gain code {controls['gain_code']} gave no second close on the block bench")
+            trim = controls["base_trim"]
+            if trim >= len(self.base_errors):
+                raise ModelError(f"base trim {trim} is outside the measured codes")
+            terms = self._plan(band, fine_range)
+            frequency = n * F_REF
+            period = 1 / frequency
+
+            # JITTER
+            drawn = self.drawn
+            if drawn >= len(self.noise):
+                self.noise = self.random.standard_normal(3 * 4096).tolist()
+                drawn = 0
+            self.drawn = drawn + 3
+            common, own1, own2 = self.noise[drawn:drawn + 3]
+            common *= COMMON_SHARE * self.jitter_s
+
+            # FIRST CLOSE
+            # clk1 runs from t0 through the zero-gain ramp copy
+            start = self.reference_shift + self.delays[controls["delay_code"]] + self._first_offset
+            first = start + common + own1 * OWN_SHARE * self.jitter_s
+            guess = first - self.centre1
+            phase = ring_phase(terms, guess)
+            number = round(phase)
+            edge = ring_crossing(terms, number, guess - (phase - number) / ring_rate(terms, guess))
+            v1 = self.sampler1(first - edge)
+            sense["error_rad"] = (2 * math.pi * frequency * (edge - (start - self.centre1)) + math.pi) \
+                % (2 * math.pi) - math.pi
+
+            # SECOND CLOSE
+            # One output period plus eps after t0, moved by the trip law on v1 - vavg. gamma comes
+            # from the measured sample gain, so it holds for v1's own slope, not the second close's.
+            limit = self._pair_limit
+            difference = min(max(v1 - self.vavg, -limit), limit)
+            trip = -gain / self.slope1 * difference
+            second = start + period + self.base_errors[trim] + trip + common + own2 * OWN_SHARE * self.jitter_s
+            edge2 = ring_crossing(terms, number + 1, edge + period)
+            v2 = self.sampler2(second - edge2)
+
+            # HELD VALUES AND VAVG
+            switch = T_REF
+            if controls["hold_preset"]:
+                vfine_next = self.hold(self.vmid)
+            else:
+                self.v1 = v1
+                self.vavg += (v1 - self.vavg) / self._cycles[controls["average_fast"]]
+                if controls["sample_en"]:
+                    self.v2 = v2
+                    switch, vfine_next = second, self.hold(v2)
+                else:
+                    vfine_next = self.hold(self.vmid)
+            if switch < T_REF:
+                k_fine = self.k_fine[fine_range][band]
+                terms = terms[:5] + (switch, k_fine * (vfine_next - self.vfine), terms[7])
+            end_phase = ring_phase(terms, T_REF)
+
+            # DIVIDER
+            # Only the ring edges that end a count are solved for
+            phase0 = terms[0]
+            low = math.ceil(phase0)
+            high = math.ceil(end_phase) - 1
+            edges = sense["div_edges"]
+            number = low + (n - 1 - self.count) % n
+            while number <= high:
+                edges.append(ring_crossing(terms, number, (number - phase0) / terms[1]))
+                number += n
+            self.count = (self.count + high - low + 1) % n
+
+            # PFD AND PUMP
+            # The PFD runs even while the pump is off
+            dead, pump = self._dead, self._pump_a
+            begin = self.time
+            stop = begin + T_REF
+            events = [(begin + t, 1) for t in edges]
+            events.append((begin + self.reference_shift, 0))
+            if len(events) > 1:
+                events.sort()
+            up, down = self.up_since, self.down_since
+            for when, kind in events:
+                if kind == 0:
+                    if up is None:
+                        up = when
+                elif down is None:
+                    down = when
+                if up is not None and down is not None:
+                    until = min(when, stop)
+                    charge += pump * (max(0.0, until - max(up + dead, begin)) - max(0.0, until - max(down + dead, begin)))
+                    up = down = None
+            if up is not None:
+                charge += pump * max(0.0, stop - max(up + dead, begin))
+            if down is not None:
+                charge -= pump * max(0.0, stop - max(down + dead, begin))
+            self.up_since, self.down_since = up, down
+            if not controls["pump_en"]:
+                charge = 0.0
+            self.phase = end_phase
         else:
             self.up_since = self.down_since = None
 
         # LOOP FILTER
-        self._filter(charge, controls)
+        c_r, c, total = self._capacitors
+        vbar = (c_r * self.vint + c * self.vz) / total
+        decay = self._decay
+        low, high = self._vint_range
+        vint = vbar + (self.vint - vbar) * decay + charge / c_r
+        vz = vbar + (self.vz - vbar) * decay - self._droop
+        vz += self._recentre * (controls["recentre_up"] - controls["recentre_down"])
+        self.vint = min(max(vint, low), high)
+        self.vz = min(max(vz, low), high)
 
         self.vfine = vfine_next
         self.time += T_REF
         self.cycle += 1
-        sense.update(self._comparators(controls))
+        self._comparators(controls, sense)
         return sense
 
     def _controls(self, controls):
@@ -569,110 +663,23 @@ class Loop:
         self._last_controls = (dict(controls), checked)
         return checked
 
-    # SAMPLERS AND TRIP
-    def _close(self, controls, frequency, sense):
-        """Both closes of this cycle; returns when the new vfine lands and its value."""
-        params = self.params
-        common = self._normal() * COMMON_SHARE * self.jitter_s
-        own1 = self._normal() * OWN_SHARE * self.jitter_s
-        own2 = self._normal() * OWN_SHARE * self.jitter_s
-
-        # First close, clk1 from t0 through the zero-gain ramp copy
-        start = self.reference_shift + self.delays[controls["delay_code"]] + params["clk1_delay_s"]
-        first = start + common + own1
-        edge, number = self._edge_near(first - self.centre1)
-        v1 = self.sample(1, first - edge)
-        sense["error_rad"] = _wrap(2 * math.pi * frequency * (edge - (start - self.centre1)))
-
-        # Second close, one output period plus eps after t0, moved by the trip law on v1 - vavg.
-        # gamma comes from the measured sample gain, so it holds for v1's own slope, not the second close's.
-        limit = params["pair_b_range_v"]
-        difference = min(max(v1 - self.vavg, -limit), limit)
-        if self.gammas[controls["gain_code"]] is None:
-            raise ModelError(f"gain code {controls['gain_code']} gave no second close on the block bench")
-        trip = -self.gammas[controls["gain_code"]] / self.slope1 * difference
-        second = start + 1 / frequency + base_error(params, controls["base_trim"]) + trip + common + own2
-        edge2 = self._crossing(number + 1, edge + 1 / frequency)
-        v2 = self.sample(2, second - edge2)
-
-        # Held values and vavg
-        if controls["hold_preset"]:
-            return T_REF, self.follower(self.vmid)
-        self.v1 = v1
-        cycles = params["average_fast_cycles"] if controls["average_fast"] else params["average_cycles"]
-        self.vavg += (v1 - self.vavg) / cycles
-        if not controls["sample_en"]:
-            return T_REF, self.follower(self.vmid)
-        self.v2 = v2
-        return second, self.follower(v2)
-
-    # DIVIDER AND HELPER
-    def _divide(self, n):
-        """Divided edges of this cycle; only the ring edges that end a count are solved for."""
-        first = math.ceil(self._phase_at(0.0))
-        last = math.ceil(self._phase_at(T_REF)) - 1
-        rate = self.plan["base"]
-        edges = []
-        number = first + (n - 1 - self.count) % n
-        while number <= last:
-            edges.append(self._crossing(number, (number - self.phase) / rate))
-            number += n
-        self.count = (self.count + last - first + 1) % n
-        return edges
-
-    def _pump(self, controls, div_edges):
-        """Charge the dead-zone pump delivers this cycle; the PFD runs even while the pump is off."""
-        params = self.params
-        dead = params["dead_zone_s"]
-        start, stop = self.time, self.time + T_REF
-        events = [(start + self.reference_shift, "up")] + [(start + t, "down") for t in div_edges]
-        charge = 0.0
-
-        def conducted(since, until):
-            on = max(since + dead, start)
-            return max(0.0, min(until, stop) - on)
-
-        for when, kind in sorted(events):
-            if kind == "up":
-                self.up_since = when if self.up_since is None else self.up_since
-            else:
-                self.down_since = when if self.down_since is None else self.down_since
-            if self.up_since is not None and self.down_since is not None:
-                charge += params["pump_a"] * (conducted(self.up_since, when) - conducted(self.down_since, when))
-                self.up_since = self.down_since = None
-        if self.up_since is not None:
-            charge += params["pump_a"] * conducted(self.up_since, stop)
-        if self.down_since is not None:
-            charge -= params["pump_a"] * conducted(self.down_since, stop)
-        return charge if controls["pump_en"] else 0.0
-
-    def _filter(self, charge, controls):
-        params = self.params
-        c_r, c = params["filter_c_ripple"], params["filter_c"]
-        vbar = (c_r * self.vint + c * self.vz) / (c_r + c)
-        decay = math.exp(-T_REF / self.tau_filter)
-        self.vint = vbar + (self.vint - vbar) * decay
-        self.vz = vbar + (self.vz - vbar) * decay
-        self.vint += charge / c_r
-        self.vz -= params["vint_leakage_a"] * T_REF / c
-        self.vz += params["recentre_v"] * (controls["recentre_up"] - controls["recentre_down"])
-        self.vint = min(max(self.vint, params["vint_min"]), params["vint_max"])
-        self.vz = min(max(self.vz, params["vint_min"]), params["vint_max"])
-
     # COMPARATORS
-    def _comparators(self, controls):
-        params = self.params
+    def _comparators(self, controls, sense=None):
+        sense = {} if sense is None else sense
         difference = self.v1 - self.vavg
-        threshold = _signed(controls["mon_threshold"], 7) * 2e-3
-        window = params["schedule_window_v"]
+        threshold = controls["mon_threshold"]
+        threshold = (threshold - 128 if threshold & 64 else threshold) * 2e-3
+        window = self._window
         margin = 0.01
-        return {
-            "sched_high": int(difference > window), "sched_low": int(difference < -window),
-            "mon_high": int(difference > threshold), "mon_low": int(difference < -threshold),
-            "avg_high": int(self.vavg > self.vmid + 0.05), "avg_low": int(self.vavg < self.vmid - 0.05),
-            "vint_high": int(self.vint >= params["vint_max"] - margin),
-            "vint_low": int(self.vint <= params["vint_min"] + margin),
-        }
+        sense["sched_high"] = int(difference > window)
+        sense["sched_low"] = int(difference < -window)
+        sense["mon_high"] = int(difference > threshold)
+        sense["mon_low"] = int(difference < -threshold)
+        sense["avg_high"] = int(self.vavg > self.vmid + 0.05)
+        sense["avg_low"] = int(self.vavg < self.vmid - 0.05)
+        sense["vint_high"] = int(self.vint >= self._vint_range[1] - margin)
+        sense["vint_low"] = int(self.vint <= self._vint_range[0] + margin)
+        return sense
 
     # STATE
     STATE = ("phase", "count", "vint", "vz", "v1", "v2", "vavg", "vfine")
@@ -721,8 +728,50 @@ class Loop:
         params = self.params
         start = self.delays[controls["delay_code"]] + params["clk1_delay_s"] + self.reference_shift
         second = start + 1 / frequency + base_error(params, controls["base_trim"])
-        self._plan(controls["band"], T_REF, self.vfine, controls["fine_range"])
-        return (self.phase - self._phase_at(second - self.centre2)) % 1.0
+        terms = self._plan(controls["band"], controls["fine_range"])
+        return (self.phase - ring_phase(terms, second - self.centre2)) % 1.0
+
+
+# Over one cycle vint relaxes towards the filter's mean and vfine steps at the second close. With the
+# terms (phase, base, coarse, coarse_rate, tau_filter, switch, fine, tau_hold) from Loop._plan:
+#   phase(t) = phase + base t + coarse (1 - exp(-t / tau_filter))
+#              + fine (late - tau_hold (1 - exp(-late / tau_hold))),  late = t - switch > 0
+def ring_phase(terms, t):
+    phase, base, coarse, _, tau_filter, switch, fine, tau = terms
+    phase += base * t + coarse * (1 - math.exp(-t / tau_filter))
+    late = t - switch
+    if late > 0 and fine:
+        phase += fine * (late - tau * (1 - math.exp(-late / tau)))
+    return phase
+
+
+def ring_rate(terms, t):
+    _, base, _, coarse_rate, tau_filter, switch, fine, tau = terms
+    rate = base + coarse_rate * math.exp(-t / tau_filter)
+    late = t - switch
+    if late > 0:
+        rate += fine * (1 - math.exp(-late / tau))
+    return rate
+
+
+def ring_crossing(terms, target, t):
+    """Time at which the ring phase reaches target, by Newton steps from t."""
+    phase0, base, coarse, coarse_rate, tau_filter, switch, fine, tau = terms
+    exp = math.exp
+    for _ in range(30):
+        relax = exp(-t / tau_filter)
+        phase = phase0 + base * t + coarse * (1 - relax)
+        rate = base + coarse_rate * relax
+        late = t - switch
+        if late > 0:
+            settle = exp(-late / tau)
+            phase += fine * (late - tau * (1 - settle))
+            rate += fine * (1 - settle)
+        step = (phase - target) / rate
+        t -= step
+        if abs(step) < 1e-15:
+            break
+    return t
 
 
 def idle_controls(band, n, code, trim=4, delay_code=8, fine_range=TOP_RANGE):

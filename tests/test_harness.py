@@ -4,6 +4,7 @@ import time
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import FallingEdge
 import pytest
 
 try:
@@ -15,11 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).parent))
 
+from panhold import harness as harness_module  # noqa: E402
 from panhold.harness import Harness  # noqa: E402
 from plant_stub import StubLoop  # noqa: E402
 
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
-TESTS = ["cold_start_locks", "enable_parks_and_restarts", "garbled_sense_raises"]
+TESTS = ["cold_start_locks", "enable_parks_and_restarts", "garbled_sense_raises", "divided_edges_reach_the_logic"]
 START, STATUS, BAND = 0x1, 0x2, 0x6
 
 
@@ -83,14 +85,97 @@ async def garbled_sense_raises(dut):
     assert Harness.check_sense(StubLoop().reference_edge(controls))["vint_high"] in (0, 1)
 
 
-def test_harness(tmp_path):
-    assert shutil.which("iverilog") and shutil.which("vvp"), "test_harness needs Icarus Verilog (iverilog, vvp)"
+@cocotb.test()
+async def divided_edges_reach_the_logic(dut):
+    """Every divided edge the plant returns is counted once by the band counter, one to three a cycle."""
+    class Edges(StubLoop):
+        def reference_edge(self, controls):
+            sense = super().reference_edge(controls)
+            sense["div_edges"] = [2e-9 + 2.5e-9 * index for index in range(self.cycle % 3 + 1)]
+            return sense
+
+    harness = Harness(dut, Edges())
+    await harness.start()
+    counter = dut.core.search.div_binary if harness.packed else dut.search.div_binary
+
+    # Read half a cycle after an edge, once the last divided edge of that cycle has passed
+    await harness.cycles(5)
+    await FallingEdge(dut.ref_clk)
+    before, cycle = int(counter.value), harness.plant.cycle
+    await harness.cycles(30)
+    await FallingEdge(dut.ref_clk)
+    expected = sum(index % 3 + 1 for index in range(cycle + 1, harness.plant.cycle + 1))
+    assert harness.plant.cycle - cycle == 30
+    assert int(counter.value) - before == expected
+
+
+def build_and_run(tmp_path, sources, toplevel):
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic",
-                 build_dir=tmp_path, timescale=("1ps", "1ps"))
-    results = runner.test(hdl_toplevel="panhold_logic", test_module="test_harness",
-                          test_dir=Path(__file__).parent, build_dir=tmp_path,
-                          results_xml=str(tmp_path / "results.xml"), seed=1,
+    runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=tmp_path, timescale=("1ps", "1ps"))
+    results = runner.test(hdl_toplevel=toplevel, test_module="test_harness", test_dir=Path(__file__).parent,
+                          build_dir=tmp_path, results_xml=str(tmp_path / "results.xml"), seed=1,
                           extra_env={"PYTHONPATH": f"{ROOT}:{Path(__file__).parent}"})
     total, failed = get_results(Path(results))
     assert total == len(TESTS) and failed == 0, f"{failed} of {total} cocotb tests failed"
+
+
+def test_harness(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "test_harness needs Icarus Verilog (iverilog, vvp)"
+    build_and_run(tmp_path, [ROOT / "rtl" / name for name in RTL], "panhold_logic")
+
+
+def test_harness_on_the_packed_top(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "test_harness needs Icarus Verilog (iverilog, vvp)"
+    top = harness_module.write_packed_top(tmp_path)
+    build_and_run(tmp_path, [ROOT / "rtl" / name for name in RTL] + [top], "model_top")
+
+
+# PACKED TOP
+def test_packed_top_carries_every_port():
+    text, controls = harness_module.packed_top(harness_module.LOGIC_TOP)
+    names = [name for name, _ in controls]
+    assert set(harness_module.CONTROLS) <= set(names)
+    assert sum(width for _, width in controls) <= 62
+    for name in harness_module.SENSES:
+        assert f".{name}(sense_word[{harness_module.SENSES.index(name)}])" in text
+    assert "    timeunit 1ps;" in text
+
+
+def test_packed_top_takes_a_new_output(tmp_path):
+    source = harness_module.LOGIC_TOP.read_text().replace(
+        "    output logic       recentre_down\n", "    output logic       recentre_down,\n    output logic [1:0] fine_range\n")
+    path = tmp_path / "panhold_logic.sv"
+    path.write_text(source)
+    text, controls = harness_module.packed_top(path)
+    assert controls[-1] == ("fine_range", 2)
+    assert "assign control_bus = {" in text and "{fine_range, recentre_down," in text.replace("'d0, ", "{")
+
+
+def test_packed_top_refuses_a_logic_without_a_control(tmp_path):
+    path = tmp_path / "panhold_logic.sv"
+    path.write_text(harness_module.LOGIC_TOP.read_text().replace("output logic [4:0] gain_code", "output logic [4:0] gain"))
+    with pytest.raises(ValueError, match="gain_code"):
+        harness_module.packed_top(path)
+    path.write_text("module other (input logic a);\nendmodule\n")
+    with pytest.raises(ValueError):
+        harness_module.packed_top(path)
+
+
+def test_divided_words_place_each_edge():
+    first, rest = harness_module.divided_words([5e-9], 1)
+    assert rest is None
+    assert first & 1 == 1 and first >> 1 & 7 == 1
+    assert first >> 4 & 0xFFF == harness_module.DIVIDED_PULSE_PS
+    assert first >> 16 & 0xFFFF == 4999             # written 1 ps after the reference edge
+    first, rest = harness_module.divided_words([3e-9, 9e-9, 15e-9], 0)
+    assert first >> 1 & 7 == 3 and first >> 16 & 0xFFFF == 2999
+    assert abs((first >> 4 & 0xFFF) - 2700) <= 1    # 0.45 of the 6 ns spacing
+    assert (rest & 0xFFFF, rest >> 16 & 0xFFFF) == (8999, 14999)
+    late, _ = harness_module.divided_words([39e-9], 0)
+    assert late < 0 and late & 0xFFFF0000 == 38999 << 16    # signed, as the top's int holds it
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9, 3e-9, 4e-9], [-1e-9], [41e-9]])
+def test_divided_words_refuse_what_the_top_cannot_place(edges):
+    with pytest.raises(ValueError):
+        harness_module.divided_words(edges, 0)

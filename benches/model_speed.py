@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from panhold import harness, model  # noqa: E402
+
+BENCHES = ROOT / "benches"
+RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
+CYCLES = 20_000
+CHANNEL = 20
+CORNER = "tt"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reference cycles a second of the logic on the loop model")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--channel", type=int, default=CHANNEL)
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--build", default=str(ROOT / "build" / "model_speed"))
+    parser.add_argument("--profile", help="write cProfile statistics of the timed cycles here")
+    arguments = parser.parse_args()
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError:
+        from cocotb.runner import get_runner
+
+    build = Path(arguments.build)
+    build.mkdir(parents=True, exist_ok=True)
+    results = build / "speed.json"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    top = harness.write_packed_top(build)
+    runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [top], hdl_toplevel="model_top", build_dir=build,
+                 timescale=("1ps", "1ps"), always=False, log_file=build / "build.log")
+    runner.test(hdl_toplevel="model_top", test_module="model_logic", testcase="model_speed", test_dir=BENCHES,
+                build_dir=build, results_xml=str(build / "speed.xml"), seed=1, log_file=build / "speed.log",
+                extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(model.PARAMS / f"{arguments.corner}.json"),
+                           "MODEL_SPEED_CYCLES": str(arguments.cycles), "MODEL_SPEED_CHANNEL": str(arguments.channel),
+                           "MODEL_RESULTS": str(results), "MODEL_PROFILE": arguments.profile or ""})
+    if not results.exists():
+        print(f"model_speed: the run left no results; see {build / 'speed.log'}", file=sys.stderr)
+        return 1
+    run = json.loads(results.read_text())
+    if run["error"] or abs(run["cycles"] - arguments.cycles) > 1:
+        print(f"model_speed: the run stopped early ({run['error'] or run['cycles']})", file=sys.stderr)
+        return 1
+    print(f"corner = {arguments.corner}, N = {arguments.channel}, cold start calibrating one channel")
+    print(f"cycles = {run['cycles']}")
+    print(f"seconds = {run['seconds']:.2f}")
+    print(f"cycles_per_s = {run['cycles'] / run['seconds']:.0f}")
+    print(f"cycles_per_cpu_s = {run['cycles'] / run['cpu_seconds']:.0f}")
+    print(f"model_share = {run['plant_seconds'] / run['seconds']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,6 +19,7 @@ module logic_reset;
     wire       lock, lol, ring_en, vint_preset, hold_preset, pump_en, sample_en, average_fast;
     wire       recentre_up, recentre_down;
     wire [3:0] band, delay_code;
+    wire [1:0] fine_range;
     wire [4:0] divide_n, gain_code;
     wire [2:0] base_trim;
     wire [6:0] mon_threshold;
@@ -43,6 +44,7 @@ module logic_reset;
         outputs += (unknown_bits(64'(lol), 1) != 0);
         outputs += (unknown_bits(64'(ring_en), 1) != 0);
         outputs += (unknown_bits(64'(band), 4) != 0);
+        outputs += (unknown_bits(64'(fine_range), 2) != 0);
         outputs += (unknown_bits(64'(divide_n), 5) != 0);
         outputs += (unknown_bits(64'(vint_preset), 1) != 0);
         outputs += (unknown_bits(64'(hold_preset), 1) != 0);
@@ -71,7 +73,7 @@ module logic_reset;
         // The count must see the unknown data inputs, or it cannot be trusted
         if (unknown_bits(64'(reg_wdata), 8) != 8 || unknown_bits(64'(sched_high), 1) != 1) begin
             $display("reset test cannot see unknown values");
-            during = 17;
+            during = 18;
         end
 
         $display("reset_unknown_outputs_in_reset = %0d", during);

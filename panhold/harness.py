@@ -9,7 +9,7 @@ except ImportError as error:
 
 REFERENCE_PERIOD_PS = 20000
 CONTROLS = (
-    "lock", "lol", "ring_en", "band", "divide_n", "vint_preset", "hold_preset", "pump_en", "sample_en",
+    "lock", "lol", "ring_en", "band", "fine_range", "divide_n", "vint_preset", "hold_preset", "pump_en", "sample_en",
     "average_fast", "gain_code", "delay_code", "base_trim", "mon_threshold", "recentre_up", "recentre_down",
 )
 SENSES = ("sched_high", "sched_low", "mon_high", "mon_low", "avg_high", "avg_low", "vint_high", "vint_low")

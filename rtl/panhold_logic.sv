@@ -20,6 +20,7 @@ module panhold_logic (
     output logic       lol,
     output logic       ring_en,
     output logic [3:0] band,
+    output logic [1:0] fine_range,
     output logic [4:0] divide_n,
     output logic       vint_preset,
     output logic       hold_preset,
@@ -46,6 +47,9 @@ module panhold_logic (
     logic [4:0]  table_data, table_read;
     logic        busy;
     logic [15:0] trim_failed;
+    logic [15:0][1:0] fine_ranges;
+    logic [15:0] low_alpha;
+    logic [3:0]  majority;
     logic [6:0]  excursion;
     logic [7:0]  relock_count;
     logic [3:0]  state_code;
@@ -66,6 +70,7 @@ module panhold_logic (
         .calibrate_first (calibrate_first),
         .calibrate_last  (calibrate_last),
         .base_trim       (base_trim),
+        .majority        (majority),
         .base_trim_up    (base_trim_up),
         .base_trim_down  (base_trim_down),
         .table_write     (table_write),
@@ -77,6 +82,8 @@ module panhold_logic (
         .lol             (lol),
         .busy            (busy),
         .trim_failed     (trim_failed),
+        .fine_ranges     (fine_ranges),
+        .low_alpha       (low_alpha),
         .excursion       (excursion),
         .relock_count    (relock_count),
         .band            (band),
@@ -88,6 +95,8 @@ module panhold_logic (
     logic       search_start, search_done, search_run;
     logic [3:0] search_band;
     logic       trim_start, trim_done, trim_fail, trim_run;
+    logic       trim_low_alpha;
+    logic [1:0] trim_range;
     logic       relock_start, relock_done;
     logic       monitor_active, monitor_armed, schedule_enable, hold_acquisition;
     logic       lock_claim;
@@ -115,6 +124,8 @@ module panhold_logic (
         .trim_start       (trim_start),
         .trim_done        (trim_done),
         .trim_fail        (trim_fail),
+        .trim_low_alpha   (trim_low_alpha),
+        .trim_range       (trim_range),
         .relock_start     (relock_start),
         .relock_done      (relock_done),
         .ring_en          (ring_en),
@@ -136,6 +147,8 @@ module panhold_logic (
         .lock_claim       (lock_claim),
         .busy             (busy),
         .trim_failed      (trim_failed),
+        .fine_ranges      (fine_ranges),
+        .low_alpha        (low_alpha),
         .state_code       (state_code)
     );
 
@@ -160,7 +173,7 @@ module panhold_logic (
     assign band        = search_busy ? search_trial : stored_band;
 
     // SCHEDULE AND TABLE
-    logic       trim_busy, trim_step, trim_write, trim_write_tracking;
+    logic       trim_busy, trim_step, trim_single, trim_write, trim_write_tracking;
     logic [4:0] trim_code, trim_write_code;
     logic [6:0] trim_threshold;
     logic [4:0] acquisition_code, tracking_code;
@@ -199,6 +212,7 @@ module panhold_logic (
         .rst_n             (rst_n),
         .enable            (trim_run),
         .start             (trim_start),
+        .majority          (majority),
         .mon_high          (mon_high),
         .mon_low           (mon_low),
         .reset_acquisition (acquisition_code),
@@ -206,7 +220,10 @@ module panhold_logic (
         .busy              (trim_busy),
         .done              (trim_done),
         .fail              (trim_fail),
+        .low_alpha         (trim_low_alpha),
+        .fine_range        (trim_range),
         .delay_step        (trim_step),
+        .single_step       (trim_single),
         .code              (trim_code),
         .threshold         (trim_threshold),
         .write_enable      (trim_write),
@@ -245,7 +262,17 @@ module panhold_logic (
 
     // OUTPUTS
     assign lock          = locked && lock_claim;
-    assign delay_code    = (trim_step || relock_step) ? DELAY_NOMINAL + 4'd2 : DELAY_NOMINAL;
+    assign fine_range    = trim_busy ? trim_range : fine_ranges[band];
+
+    always_comb begin
+        if (relock_step || (trim_step && !trim_single))
+            delay_code = DELAY_NOMINAL + 4'd2;
+        else if (trim_step)
+            delay_code = DELAY_NOMINAL + 4'd1;
+        else
+            delay_code = DELAY_NOMINAL;
+    end
+
     assign mon_threshold = trim_busy ? trim_threshold : monitor_threshold;
 
 endmodule

@@ -17,6 +17,7 @@ module regs (
     output logic [4:0]  calibrate_first,
     output logic [4:0]  calibrate_last,
     output logic [2:0]  base_trim,
+    output logic [3:0]  majority,          // trim votes a decision, 64 a unit
     input  logic        base_trim_up,
     input  logic        base_trim_down,
 
@@ -32,6 +33,8 @@ module regs (
     input  logic        lol,
     input  logic        busy,
     input  logic [15:0] trim_failed,
+    input  logic [15:0][1:0] fine_ranges,
+    input  logic [15:0] low_alpha,
     input  logic [6:0]  excursion,
     input  logic [7:0]  relock_count,
     input  logic [3:0]  band,
@@ -54,6 +57,7 @@ module regs (
     localparam logic [3:0] ADDRESS_CAL_FIRST = 4'hC;
     localparam logic [3:0] ADDRESS_CAL_LAST  = 4'hD;
     localparam logic [3:0] ADDRESS_STATE     = 4'hE;
+    localparam logic [3:0] ADDRESS_TRIM      = 4'hF;
 
     localparam logic [6:0] WINDOW_MIN = 7'd15;  // 30 mV
     localparam logic [6:0] WINDOW_MAX = 7'd63;
@@ -74,6 +78,9 @@ module regs (
             ADDRESS_INDEX:     accepted = (write_data[7:5] == 3'd0);
             ADDRESS_TABLE:     accepted = (write_data[7:5] == 3'd0);
             ADDRESS_BASE_TRIM: accepted = (write_data[7:3] == 5'd0);
+            // Bits 6 to 4 of TRIM read the INDEX band's range and are ignored on a write, so that a
+            // read-modify-write of the majority is accepted.
+            ADDRESS_TRIM:      accepted = !write_data[7] && (write_data[3:0] >= 4'd1) && (write_data[3:0] <= 4'd8);
             default:           accepted = 1'b0;
         endcase
     end
@@ -88,6 +95,7 @@ module regs (
             calibrate_first <= 5'd10;
             calibrate_last  <= 5'd20;
             base_trim       <= 3'd4;
+            majority        <= 4'd4;
             table_band      <= '0;
             table_tracking  <= 1'b0;
             bad_write       <= 1'b0;
@@ -119,6 +127,7 @@ module regs (
                         ADDRESS_CAL_LAST:  calibrate_last <= write_data[4:0];
                         ADDRESS_WINDOW:    window <= write_data[6:0];
                         ADDRESS_BASE_TRIM: base_trim <= write_data[2:0];
+                        ADDRESS_TRIM:      majority <= write_data[3:0];
                         ADDRESS_CONTROL: begin
                             start       <= write_data[0];
                             calibrate   <= write_data[1];
@@ -158,6 +167,7 @@ module regs (
             ADDRESS_CAL_FIRST: read_data = {3'd0, calibrate_first};
             ADDRESS_CAL_LAST:  read_data = {3'd0, calibrate_last};
             ADDRESS_STATE:     read_data = {4'd0, state};
+            ADDRESS_TRIM:      read_data = {1'b0, low_alpha[table_band], fine_ranges[table_band], majority};
             default:           read_data = 8'd0;
         endcase
     end

@@ -34,6 +34,8 @@ module sequencer #(
     output logic        trim_start,
     input  logic        trim_done,
     input  logic        trim_fail,
+    input  logic        trim_low_alpha,
+    input  logic [1:0]  trim_range,
     output logic        relock_start,
     input  logic        relock_done,
 
@@ -57,6 +59,8 @@ module sequencer #(
     output logic        lock_claim,
     output logic        busy,
     output logic [15:0] trim_failed,
+    output logic [15:0][1:0] fine_ranges,    // per band, x0.35 until trimmed
+    output logic [15:0] low_alpha,
     output logic [3:0]  state_code
 );
 
@@ -119,6 +123,8 @@ module sequencer #(
             base_trim_up   <= 1'b0;
             base_trim_down <= 1'b0;
             trim_failed    <= '0;
+            fine_ranges    <= '0;
+            low_alpha      <= '0;
         end else begin
             search_start   <= 1'b0;
             trim_start     <= 1'b0;
@@ -282,7 +288,9 @@ module sequencer #(
                     TRIM:
                         if (trim_done) begin
                             trimmed[band]     <= 1'b1;
-                            trim_failed[band] <= trim_fail;
+                            trim_failed[band] <= trim_fail || trim_low_alpha;
+                            low_alpha[band]   <= trim_low_alpha;
+                            fine_ranges[band] <= trim_range;
                             if (adjacent) begin
                                 // back to the channel's own band before the next channel
                                 band     <= channel_band;

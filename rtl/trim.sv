@@ -1,6 +1,6 @@
-// Per-band trim of the gain table from the pole measured with repeated delay-code steps.
+// Per-band choice of the fine range and trim of the gain table, both from repeated delay-code steps.
 module trim #(
-    parameter int STEPS           = 512,  // steps a threshold decision, up and down steps alike
+    parameter int MAJORITY_UNIT   = 64,   // votes a threshold decision per unit of majority
     parameter int HALF            = 8,    // cycles between the up and the down step
     parameter int SETTLE_MARGIN   = 24,   // 48 mV beyond t0 just before a step counts as unsettled
     parameter int BLOCK           = 32    // periods a check of the settling
@@ -9,6 +9,7 @@ module trim #(
     input  logic       rst_n,
     input  logic       enable,            // low returns to idle at once
     input  logic       start,
+    input  logic [3:0] majority,          // 1 to 8 units, up and down steps alike
     input  logic       mon_high,
     input  logic       mon_low,           // only to spot a code that runs the loop away
     input  logic [4:0] reset_acquisition, // entries of the band under trim
@@ -16,7 +17,10 @@ module trim #(
     output logic       busy,
     output logic       done,              // one cycle
     output logic       fail,              // with done, no code in the tracking range
+    output logic       low_alpha,         // with done, alpha below 0.85 even at x1
+    output logic [1:0] fine_range,        // range under measurement, then the one kept
     output logic       delay_step,
+    output logic       single_step,       // the step is one code, not two
     output logic [4:0] code,              // frozen gain code
     output logic [6:0] threshold,         // signed, to mon_threshold
     output logic       write_enable,
@@ -26,15 +30,16 @@ module trim #(
 
     // SUCCESSIVE APPROXIMATION
     // Thresholds are offset binary (0 to 127 for -64 to +63 codes) while searching. The sample at
-    // lock is found first, then the second, third and fourth samples after the step are found
-    // together from the same steps.
+    // lock is found first, then three samples after the step are found together from the same
+    // steps.
     typedef enum logic [2:0] {
         IDLE,
         OFFSET,
         STEPPING,
         EVALUATE,
         WRITE_TRACKING,
-        WRITE_ACQUISITION
+        WRITE_ACQUISITION,
+        RANGE_CHOICE
     } state_t;
 
     state_t     state;
@@ -43,6 +48,11 @@ module trim #(
     logic [9:0] step_count;                 // steps or samples in this decision
     logic [9:0] offset_votes, first_votes, second_votes, third_votes;
     logic [4:0] phase;
+
+    logic [9:0] half_steps;
+    logic       ranging;                    // measuring alpha at code 0 before the trim
+
+    assign half_steps = 10'(majority) * 10'(MAJORITY_UNIT / 2);
 
     logic [6:0] bit_mask;
     logic [6:0] offset_trial, first_trial, second_trial, third_trial;
@@ -63,14 +73,14 @@ module trim #(
     assign half_phase = down_half ? phase - 5'(HALF) : phase;
 
     // EARLY DECISIONS
-    // A decision ends as soon as either side holds a majority of all STEPS votes, because the
+    // A decision ends as soon as either side holds a majority of all its votes, because the
     // remaining votes could no longer change it. Thresholds far from the sample then take about
     // half the steps, and the result is the one the full count would give.
     logic [9:0] offset_seen, offset_total, period_seen;
     logic       offset_decided, first_decided, second_decided, third_decided;
 
     function automatic logic decided(input logic [9:0] votes, input logic [9:0] seen);
-        decided = (votes > 10'(STEPS / 2)) || (seen - votes >= 10'(STEPS / 2));
+        decided = (votes > half_steps) || (seen - votes >= half_steps);
     endfunction
 
     assign offset_seen    = step_count + 10'd1;
@@ -112,14 +122,21 @@ module trim #(
     assign settle_threshold = settle_sum > 8'd127 ? 7'd127 : settle_sum[6:0];
     assign unsettled        = (state == STEPPING) && settle_phase && (mon_high || mon_low);
 
+    // The range measurement decides the first three samples after the step, the trim the second to
+    // the fourth.
     logic [6:0] step_threshold;
+    logic [4:0] first_phase, second_phase, third_phase;
+
+    assign first_phase  = ranging ? 5'd0 : 5'd1;
+    assign second_phase = first_phase + 5'd1;
+    assign third_phase  = first_phase + 5'd2;
 
     always_comb begin
         if (settle_phase)
             step_threshold = settle_threshold;
-        else if (half_phase == 5'd1)
+        else if (half_phase == first_phase)
             step_threshold = down_half ? mirrored(first_trial, offset_result) : first_trial;
-        else if (half_phase == 5'd3)
+        else if (half_phase == third_phase)
             step_threshold = down_half ? mirrored(third_trial, offset_result) : third_trial;
         else
             step_threshold = down_half ? mirrored(second_trial, offset_result) : second_trial;
@@ -133,7 +150,8 @@ module trim #(
     logic vote;
 
     assign vote       = down_half ? !mon_high : mon_high;
-    assign delay_step = (state == STEPPING) && !down_half;
+    assign delay_step  = (state == STEPPING) && !down_half;
+    assign single_step = ranging;
 
     // SEARCH STATE
     typedef enum logic [1:0] {
@@ -224,6 +242,89 @@ module trim #(
     assign weighted_found = 28'(distance_found < 0 ? -distance_found : distance_found) * 28'(first_sample);
     assign nearer_target  = weighted_now < weighted_found;
 
+    // RANGE CHOICE
+    // alpha at x0.35 is (1 - r1) + (r1^2 - r2) with rk = ek / e0, which the split update leaves
+    // exact. Each limit is tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2, so
+    // the limits are alpha at x0.35 in steps of 1/128. They are rounded down, so that the kept range
+    // stays at or below 1.4. One adder forms the products bit by bit, about 80 cycles in all.
+    localparam logic [6:0] LIMIT_LOW  = 7'd37;   // below 0.297, 0.85 at x1
+    localparam logic [6:0] LIMIT_X1   = 7'd62;   // 0.484, 1.38 at x1
+    localparam logic [6:0] LIMIT_X071 = 7'd88;   // 0.688, 1.39 at x0.71
+    localparam logic [6:0] LIMIT_X05  = 7'd125;  // 0.977, 1.40 at x0.5
+    localparam logic signed [7:0] RANGE_MIN_STEP = 8'sd8;  // 16 mV
+
+    logic signed [7:0]  range_first, range_second, range_third;
+    logic [2:0]         product_step;       // e0^2, e0 (e0 - e1 - e2), e1^2, then the four limits
+    logic [3:0]         product_bit;        // 10 loads the next product
+    logic signed [25:0] accumulator, addend, load_addend, sum;
+    logic [9:0]         multiplier_bits, load_bits;
+    logic [13:0]        square;
+    logic [3:0]         below;              // alpha at or below each limit, lowest first
+    logic               negate;
+    logic               range_valid;
+    logic [1:0]         range_chosen;
+    logic               alpha_low;
+    logic               stepped_down;       // the range has already stepped down once
+
+    assign range_first  = $signed({1'b0, first_result}) - $signed({1'b0, offset_result});
+    assign range_second = $signed({1'b0, second_result}) - $signed({1'b0, offset_result});
+    assign range_third  = $signed({1'b0, third_result}) - $signed({1'b0, offset_result});
+
+    always_comb begin
+        case (product_step)
+            3'd0: begin
+                load_addend = 26'(range_first);
+                load_bits   = 10'(range_first);
+            end
+            3'd1: begin
+                load_addend = 26'(range_first) <<< 7;
+                load_bits   = 10'(range_first) - 10'(range_second) - 10'(range_third);
+            end
+            3'd2: begin
+                load_addend = 26'(range_second) <<< 7;
+                load_bits   = 10'(range_second);
+            end
+            3'd3: begin
+                load_addend = 26'(square);
+                load_bits   = 10'(LIMIT_LOW);
+            end
+            3'd4: begin
+                load_addend = 26'(square);
+                load_bits   = 10'(LIMIT_X1 - LIMIT_LOW);
+            end
+            3'd5: begin
+                load_addend = 26'(square);
+                load_bits   = 10'(LIMIT_X071 - LIMIT_X1);
+            end
+            default: begin
+                load_addend = 26'(square);
+                load_bits   = 10'(LIMIT_X05 - LIMIT_X071);
+            end
+        endcase
+    end
+
+    // The top multiplier bit has negative weight, and the limits are subtracted
+    assign negate = (product_step >= 3'd3) != (product_bit == 4'd9);
+    assign sum    = accumulator + ((addend ^ {26{negate}}) & {26{multiplier_bits[0]}}) + 26'(negate && multiplier_bits[0]);
+
+    // A first sample railed at the top of the threshold range would read alpha wrong, so the band
+    // then stays at x0.35, where every reset entry is stable.
+    assign range_valid = (range_first >= RANGE_MIN_STEP) && (first_result != 7'd127) && !unstable;
+    assign alpha_low   = range_valid && below[0];
+
+    always_comb begin
+        if (!range_valid)
+            range_chosen = 2'd0;
+        else if (below[1])
+            range_chosen = 2'd3;
+        else if (below[2])
+            range_chosen = 2'd2;
+        else if (below[3])
+            range_chosen = 2'd1;
+        else
+            range_chosen = 2'd0;
+    end
+
     // START CODES
     // A trim starts from the codes that the last successful trim found, since the next band of a
     // calibration is an adjacent one with a similar alpha. Before any success it starts from the
@@ -292,6 +393,17 @@ module trim #(
             hint_tracking  <= '0;
             hint_acquisition <= '0;
             code           <= '0;
+            ranging        <= 1'b0;
+            fine_range     <= '0;
+            low_alpha      <= 1'b0;
+            stepped_down   <= 1'b0;
+            product_step   <= '0;
+            product_bit    <= 4'd10;
+            accumulator    <= '0;
+            addend         <= '0;
+            multiplier_bits <= '0;
+            square         <= '0;
+            below          <= '0;
             done           <= 1'b0;
             fail           <= 1'b0;
             write_enable   <= 1'b0;
@@ -307,7 +419,11 @@ module trim #(
                 case (state)
                     IDLE:
                         if (start) begin
-                            code          <= hint_valid ? hint_tracking : reset_tracking;
+                            code          <= '0;
+                            ranging       <= 1'b1;
+                            fine_range    <= '0;
+                            low_alpha     <= 1'b0;
+                            stepped_down  <= 1'b0;
                             tracking_end  <= 1'b1;
                             tried_middle  <= 1'b0;
                             have_previous <= 1'b0;
@@ -325,7 +441,7 @@ module trim #(
                     OFFSET: begin
                         if (mon_high) offset_votes <= offset_votes + 10'd1;
                         if (offset_decided) begin
-                            if (offset_total > 10'(STEPS / 2))
+                            if (offset_total > half_steps)
                                 offset_result <= offset_trial;
                             offset_votes <= '0;
                             step_count   <= '0;
@@ -351,9 +467,9 @@ module trim #(
 
                     // Repeated steps, the three samples decided from the same steps
                     STEPPING: begin
-                        if (half_phase == 5'd1 && vote) first_votes  <= first_votes + 10'd1;
-                        if (half_phase == 5'd2 && vote) second_votes <= second_votes + 10'd1;
-                        if (half_phase == 5'd3 && vote) third_votes  <= third_votes + 10'd1;
+                        if (half_phase == first_phase && vote)  first_votes  <= first_votes + 10'd1;
+                        if (half_phase == second_phase && vote) second_votes <= second_votes + 10'd1;
+                        if (half_phase == third_phase && vote)  third_votes  <= third_votes + 10'd1;
                         if (phase == 5'(2 * HALF - 1))
                             block_period <= (block_period == 5'(BLOCK - 1)) ? 5'd0 : block_period + 5'd1;
 
@@ -364,23 +480,34 @@ module trim #(
 
                         if (phase == 5'(2 * HALF - 1) && block_period == 5'(BLOCK - 1)
                             && unsettled_count + 7'(unsettled) > 7'(BLOCK)) begin
-                            unstable   <= 1'b1;
-                            step_count <= '0;
-                            state      <= EVALUATE;
+                            unstable     <= 1'b1;
+                            step_count   <= '0;
+                            product_step <= '0;
+                            product_bit  <= 4'd10;
+                            accumulator  <= '0;
+                            if (ranging)
+                                state <= RANGE_CHOICE;
+                            else
+                                state <= EVALUATE;
                         end else if (phase == 5'(2 * HALF - 1)) begin
                             phase <= '0;
                             if (first_decided && second_decided && third_decided) begin
-                                if (first_votes > 10'(STEPS / 2))  first_result  <= first_trial;
-                                if (second_votes > 10'(STEPS / 2)) second_result <= second_trial;
-                                if (third_votes > 10'(STEPS / 2))  third_result  <= third_trial;
+                                if (first_votes > half_steps)  first_result  <= first_trial;
+                                if (second_votes > half_steps) second_result <= second_trial;
+                                if (third_votes > half_steps)  third_result  <= third_trial;
                                 first_votes  <= '0;
                                 second_votes <= '0;
                                 third_votes  <= '0;
                                 step_count   <= '0;
-                                if (bit_index == 0)
-                                    state <= EVALUATE;
-                                else
+                                product_step <= '0;
+                                product_bit  <= 4'd10;
+                                accumulator  <= '0;
+                                if (bit_index != 0)
                                     bit_index <= bit_index - 3'd1;
+                                else if (ranging)
+                                    state <= RANGE_CHOICE;
+                                else
+                                    state <= EVALUATE;
                             end else begin
                                 step_count <= step_count + 10'd1;
                             end
@@ -441,6 +568,18 @@ module trim #(
                                     code         <= middle_code;
                                     state        <= STEPPING;
                                 end
+                            end else if (!tried_middle && next_code[5] && code == end_code && up_direction
+                                         && fine_range != 2'd0 && !stepped_down) begin
+                                // Top code short of the range: one range lower, then the trim again
+                                fine_range    <= fine_range - 2'd1;
+                                stepped_down  <= 1'b1;
+                                code          <= hint_valid ? hint_tracking : reset_tracking;
+                                have_previous <= 1'b0;
+                                offset_result <= '0;
+                                bit_index     <= 3'd6;
+                                step_count    <= '0;
+                                offset_votes  <= '0;
+                                state         <= OFFSET;
                             end else if (tried_middle || (next_code[5] && code == end_code)) begin
                                 fail  <= 1'b1;
                                 done  <= 1'b1;
@@ -493,6 +632,43 @@ module trim #(
                         done             <= 1'b1;
                         state            <= IDLE;
                     end
+
+                    // Products and limits in turn, then the range and a fresh offset for the trim
+                    RANGE_CHOICE:
+                        if (range_valid && product_bit == 4'd10 && product_step != 3'd7) begin
+                            addend          <= load_addend;
+                            multiplier_bits <= load_bits;
+                            product_bit     <= '0;
+                        end else if (range_valid && product_bit != 4'd10) begin
+                            addend          <= addend <<< 1;
+                            multiplier_bits <= multiplier_bits >> 1;
+                            accumulator     <= sum;
+                            product_bit     <= product_bit + 4'd1;
+                            if (product_bit == 4'd9) begin
+                                product_bit  <= 4'd10;
+                                product_step <= product_step + 3'd1;
+                                if (product_step == 3'd0) begin
+                                    square      <= sum[13:0];
+                                    accumulator <= '0;
+                                end
+                                if (product_step >= 3'd3)
+                                    below[product_step - 3'd3] <= (sum <= 0);
+                            end
+                        end else begin
+                            fine_range      <= range_chosen;
+                            low_alpha       <= alpha_low;
+                            ranging         <= 1'b0;
+                            unstable        <= 1'b0;
+                            unsettled_count <= '0;
+                            block_period    <= '0;
+                            phase           <= '0;
+                            code            <= hint_valid ? hint_tracking : reset_tracking;
+                            offset_result   <= '0;
+                            bit_index       <= 3'd6;
+                            step_count      <= '0;
+                            offset_votes    <= '0;
+                            state           <= OFFSET;
+                        end
 
                     default: state <= IDLE;
                 endcase

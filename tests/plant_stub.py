@@ -5,10 +5,11 @@ REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 DELAY_STEP = 30e-12
 VINT_SPAN = 0.22
+RANGE_RATIOS = (0.35, 0.5, 0.71, 1.0)
 
 
 class StubLoop:
-    """A first-order stand-in for the loop model, with the same reference_edge interface."""
+    """A first-order stand-in for the loop model, with the same reference_edge interface; alpha is at x1."""
 
     def __init__(self, alpha=1.3, k_sspd=0.5, base_trim_target=2, seed=1, jitter_ps=0.0,
                  fastest_bottom_hz=1.2e9, band_ratio=0.93, drift_rad=0.0):
@@ -42,8 +43,8 @@ class StubLoop:
     def gamma(code):
         return 0.9 * code / 31
 
-    def pole(self, code):
-        return 1 - self.alpha * (1 - self.gamma(code))
+    def pole(self, code, fine_range=3):
+        return 1 - self.alpha * RANGE_RATIOS[fine_range] * (1 - self.gamma(code))
 
     def reference_edge(self, controls):
         self.cycle += 1
@@ -74,7 +75,7 @@ class StubLoop:
         offset = 0.03 * (self.base_trim_target - controls["base_trim"])
         v1 = self.k_sspd * self.theta + offset
         if controls["sample_en"]:
-            correction = self.alpha * (1 - self.gamma(controls["gain_code"]))
+            correction = self.alpha * RANGE_RATIOS[controls["fine_range"]] * (1 - self.gamma(controls["gain_code"]))
             jitter = self.random.gauss(0, self.jitter_ps * 1e-12 * 2 * math.pi * target_hz) if self.jitter_ps else 0
             self.theta = self.theta * (1 - correction) + self.drift_rad + jitter
             self.vavg += (v1 - self.vavg) / (8 if controls["average_fast"] else 100)

@@ -70,7 +70,7 @@ async def garbled_sense_raises(dut):
             del sense["mon_high"]
             return sense
 
-    controls = dict.fromkeys(("ring_en", "band", "vint_preset", "hold_preset", "pump_en", "sample_en",
+    controls = dict.fromkeys(("ring_en", "band", "fine_range", "vint_preset", "hold_preset", "pump_en", "sample_en",
                               "average_fast", "gain_code", "delay_code", "base_trim", "mon_threshold",
                               "recentre_up", "recentre_down"), 0)
     controls["divide_n"] = 20

@@ -4,9 +4,11 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from logic_runner import run_cocotb
 
-TESTS = ["cold_start_order", "enable_restart", "calibration_flags_failure", "loss_of_lock_relocks"]
+TESTS = ["cold_start_order", "enable_restart", "calibration_flags_failure", "loss_of_lock_relocks",
+         "ranges_stored_per_band"]
 INPUTS = ("en", "start", "calibrate", "relock_test", "vint_high", "vint_low", "avg_high", "avg_low", "locked",
-          "lol_event", "search_done", "search_band", "trim_done", "trim_fail", "relock_done")
+          "lol_event", "search_done", "search_band", "trim_done", "trim_fail", "trim_low_alpha", "trim_range",
+          "relock_done")
 OUTPUTS = ("ring_en", "vint_preset", "hold_preset", "pump_en", "sample_en", "average_fast", "search_start",
            "trim_start", "base_trim_up", "base_trim_down", "lock_claim", "hold_acquisition", "busy")
 
@@ -14,10 +16,11 @@ OUTPUTS = ("ring_en", "vint_preset", "hold_preset", "pump_en", "sample_en", "ave
 class Script:
     """Records the sequencer's outputs each cycle and answers band searches and trims."""
 
-    def __init__(self, dut, search_band=5, trim_fail=0):
+    def __init__(self, dut, search_band=5, trim_fail=0, trim_results=None):
         self.dut = dut
         self.search_band = search_band
         self.trim_fail = trim_fail
+        self.trim_results = trim_results or {}      # band: (range, low alpha)
         self.log = []
         self.searches = 0
         self.trims = []
@@ -53,6 +56,7 @@ class Script:
                 if pending_trim == 0:
                     dut.trim_done.value = 1
                     dut.trim_fail.value = self.trim_fail
+                    dut.trim_range.value, dut.trim_low_alpha.value = self.trim_results.get(self.trims[-1], (0, 0))
                     pending_trim = None
 
 
@@ -198,6 +202,19 @@ async def loss_of_lock_relocks(dut):
     assert script.searches == 1 and not any(entry["vint_preset"] for entry in log)
     assert all(entry["band"] == 5 for entry in log)
     assert script.log[-1]["lock_claim"] == 1
+
+
+@cocotb.test()
+async def ranges_stored_per_band(dut):
+    # Band 6 keeps x0.71, band 7 keeps x1 with alpha too low, which flags it as a failed trim does
+    script = await start(dut, search_band=6, trim_results={6: (2, 0), 7: (3, 1)})
+    dut.locked.value = 1
+    await pulse(dut, "calibrate")
+    await cycles(dut, 3000)
+    assert script.trims == [6, 7], script.trims
+    ranges = int(dut.fine_ranges.value)
+    assert [ranges >> (2 * band) & 3 for band in range(16)] == [0] * 6 + [2, 3] + [0] * 8, f"{ranges:#010x}"
+    assert int(dut.low_alpha.value) == 1 << 7 and int(dut.trim_failed.value) == 1 << 7
 
 
 def test_sequencer(tmp_path):

@@ -11,13 +11,15 @@ except ImportError:
     from cocotb.runner import get_results, get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
-STEPS = 8
+MAJORITY_UNIT = 8
+STEPS = MAJORITY_UNIT
 BLOCK = 4
 TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "no_code_in_range",
          "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned",
          "nearer_neighbour_kept", "early_decisions", "start_from_last_success", "failure_keeps_start_codes",
-         "top_code_tried", "top_code_fails", "neighbours_crossed", "bottom_code_tried"]
-STEPPING, EVALUATE = 2, 3
+         "top_code_tried", "top_code_steps_down_then_fails", "neighbours_crossed", "bottom_code_tried",
+         "range_choice", "low_alpha_keeps_x1", "railed_first_sample_keeps_x035", "step_down_then_found"]
+STEPPING, EVALUATE, RANGE_CHOICE = 2, 3, 6
 FULL_BIT_CYCLES = STEPS // 2 * 16
 
 
@@ -25,17 +27,20 @@ def signed(value, width):
     return value - (1 << width) if value >> (width - 1) else value
 
 
-async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, tracking=16, limit=40000, reset=True):
-    """First-order loop: a delay step moves the sample by amplitude, which then decays by pole(code).
+async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, tracking=16, limit=40000, reset=True,
+                   ranged=False):
+    """First-order loop: a two-code delay step moves the sample by amplitude, which then decays by pole(code).
 
-    The default offset of half a threshold code keeps every known answer away from a decision edge.
-    With reset False the trim starts again without a reset, so it keeps what the last run left.
+    With ranged True the pole is pole(code, fine_range). A first-order loop reads alpha = 1 - pole at
+    code 0. The default offset of half a threshold code keeps every known answer away from a decision
+    edge. With reset False the trim starts again without a reset, so it keeps what the last run left.
     """
     if reset:
         cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
         dut.rst_n.value = 0
         dut.enable.value = 1
         dut.start.value = 0
+        dut.majority.value = 1
         dut.mon_high.value = 0
         dut.mon_low.value = 0
         await Timer(50, unit="ns")
@@ -57,18 +62,22 @@ async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, track
         if int(dut.write_enable.value):
             writes[int(dut.write_tracking.value)] = int(dut.write_code.value)
         if int(dut.done.value):
+            run_trim.range, run_trim.low_alpha = int(dut.fine_range.value), int(dut.low_alpha.value)
             return int(dut.fail.value), writes
-        step = int(dut.delay_step.value)
+        step = int(dut.delay_step.value) * (0.5 if int(dut.single_step.value) else 1.0)
         code = int(dut.code.value)
         cycles_at[code] = cycles_at.get(code, 0) + 1
         if int(dut.state.value) == STEPPING:
             stepping += 1
+        if int(dut.state.value) == RANGE_CHOICE:
+            stepping = 0
         if int(dut.state.value) == EVALUATE:
             evaluations[code] = evaluations.get(code, 0) + 1
             order.append(code)
             passes.append(stepping)
             stepping = 0
-        error = pole(code) * error + amplitude * (step - stepped)
+        factor = pole(code, int(dut.fine_range.value)) if ranged else pole(code)
+        error = factor * error + amplitude * (step - stepped)
         error = max(-0.5, min(0.5, error))
         stepped = step
         threshold = signed(int(dut.threshold.value), 7) * 2e-3
@@ -198,10 +207,12 @@ async def top_code_tried(dut):
 
 
 @cocotb.test()
-async def top_code_fails(dut):
+async def top_code_steps_down_then_fails(dut):
+    # alpha 0.55 at x0.35 keeps x0.71, and a top code short of the range steps it down once
     fail, writes = await run_trim(dut, lambda code: 0.45, tracking=30)
     assert fail == 1 and writes == {}, writes
-    assert run_trim.order == [30, 31], run_trim.order
+    assert run_trim.order == [30, 31, 30, 31], run_trim.order
+    assert run_trim.range == 1, f"range {run_trim.range} after the step down"
 
 
 @cocotb.test()
@@ -219,11 +230,52 @@ async def bottom_code_tried(dut):
     assert run_trim.order[:2] == [1, 0], run_trim.order
 
 
+@cocotb.test()
+async def range_choice(dut):
+    # alpha at x0.35 against the limits 0.484, 0.688 and 0.977, in both orders. A threshold code is
+    # about 0.02 of alpha here and a sample can read up to two codes low, so each value lies 0.04 or
+    # more from a limit.
+    for alpha, expected in [(0.40, 3), (1.10, 0), (0.60, 2), (0.80, 1), (0.44, 3), (0.64, 2), (0.74, 1),
+                            (0.91, 1), (1.03, 0)]:
+        fail, writes = await run_trim(dut, lambda code: 1 - alpha if code == 0 else two_ends(code),
+                                      reset=alpha == 0.40)
+        assert fail == 0 and writes[1] == 24, (alpha, writes)
+        assert run_trim.range == expected and not run_trim.low_alpha, (
+            f"alpha {alpha} at x0.35 kept range {run_trim.range}, expected {expected}")
+
+
+@cocotb.test()
+async def low_alpha_keeps_x1(dut):
+    fail, writes = await run_trim(dut, lambda code: 0.8 if code == 0 else two_ends(code))
+    assert writes[1] == 24 and run_trim.range == 3 and run_trim.low_alpha == 1, (writes, run_trim.range)
+    fail, writes = await run_trim(dut, lambda code: 0.68 if code == 0 else two_ends(code), reset=False)
+    assert run_trim.range == 3 and run_trim.low_alpha == 0, "alpha 0.32 at x0.35 flagged"
+
+
+@cocotb.test()
+async def railed_first_sample_keeps_x035(dut):
+    # 0.3 V for one code is 150 mV, beyond the threshold range
+    fail, writes = await run_trim(dut, lambda code: 0.6 if code == 0 else two_ends(code), amplitude=0.6)
+    assert run_trim.range == 0 and run_trim.low_alpha == 0, run_trim.range
+
+
+@cocotb.test()
+async def step_down_then_found(dut):
+    # At x0.71 the top code stays below the range, and at x0.5 code 27 gives 0.62
+    def pole(code, fine_range):
+        if code == 0:
+            return 0.45
+        return 0.45 if fine_range == 2 else 0.05 * code - 0.73
+
+    fail, writes = await run_trim(dut, pole, tracking=25, ranged=True)
+    assert fail == 0 and writes[1] == 27 and run_trim.range == 1, (writes, run_trim.range, run_trim.order)
+
+
 def test_trim(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "test_trim needs Icarus Verilog (iverilog, vvp)"
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / "trim.sv"], hdl_toplevel="trim", build_dir=tmp_path,
-                 parameters={"STEPS": STEPS, "BLOCK": BLOCK}, timescale=("1ns", "1ps"))
+                 parameters={"MAJORITY_UNIT": MAJORITY_UNIT, "BLOCK": BLOCK}, timescale=("1ns", "1ps"))
     results = runner.test(hdl_toplevel="trim", test_module="test_trim", test_dir=Path(__file__).parent,
                           build_dir=tmp_path, results_xml=str(tmp_path / "results.xml"), seed=1)
     total, failed = get_results(Path(results))

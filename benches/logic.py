@@ -27,19 +27,27 @@ except ImportError as error:
     MODEL_ERROR = f"panhold.model cannot be imported: {error}"
 
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
-OUTPUTS = 17
+OUTPUTS = 18
 JITTER_PS = 7.0
 F_REF = 50e6
 
 # REGISTERS
 N, CONTROL, STATUS, WINDOW, EXCURSION, RELOCK, BAND = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6
 INDEX, TABLE, BASE_TRIM, FAIL_LOW, FAIL_HIGH, CAL_FIRST, CAL_LAST, STATE = 0x7, 0x8, 0x9, 0xA, 0xB, 0xC, 0xD, 0xE
+TRIM = 0xF
 START, CALIBRATE, RELOCK_TEST, CLEAR = 0x01, 0x02, 0x04, 0x08
 LOCK, LOL, BUSY, TRIM_FAILURE, BAD_WRITE = 0x01, 0x02, 0x04, 0x08, 0x10
 STATE_LOCKED = 8
 RESET_ACQUISITION, RESET_TRACKING = 16, 17
 DELAY_NOMINAL, DELAY_STEPPED = 8, 10
-TRIM_EVALUATE = 3
+TRIM_EVALUATE, TRIM_RANGE_CHOICE = 3, 6
+MAJORITY_PRODUCT, MAJORITY_QUICK = 4, 1      # TRIM field, 64 votes a unit
+RESET_RANGE = 0
+
+# The range measurement read alpha at x0.35 within about 5% of the model's own in noise-free runs,
+# and the threshold codes of the three samples and the in-loop noise add about 4%, so a range is
+# accepted within 10% of a limit.
+ALPHA_TOLERANCE = 0.10
 
 
 # PARAMETERS AND LOOPS
@@ -75,10 +83,10 @@ def acceptable_bands(params, n, shift=0.0):
     return {band}
 
 
-def step_ratio(params, band, n, code, settle=60):
+def step_ratio(params, band, n, code, fine_range=3, settle=60):
     """Third over second sample of v1 - vavg after a two-code delay step, noise-free, from a preset lock."""
     loop = model.Loop(params, seed=1, jitter_ps=0)
-    controls = loop.preset_lock(n, band, code)
+    controls = loop.preset_lock(n, band, code, fine_range=fine_range)
     for _ in range(settle):
         loop.reference_edge(controls)
     base = loop.v1 - loop.vavg
@@ -92,14 +100,14 @@ def step_ratio(params, band, n, code, settle=60):
     return samples[2] / samples[1]
 
 
-def model_codes(params, band, n):
+def model_codes(params, band, n, fine_range):
     """Acquisition and tracking codes whose noise-free step ratios lie nearest 0 and 0.62, among the stable codes."""
     ratios = {}
     for code in range(32):
-        if model.pole_magnitude(*model.coefficients(params, band, n, code)) >= 1:
+        if model.pole_magnitude(*model.coefficients(params, band, n, code, fine_range)) >= 1:
             continue
         try:
-            ratios[code] = step_ratio(params, band, n, code)
+            ratios[code] = step_ratio(params, band, n, code, fine_range)
         except ValueError:
             continue
     acquisition = min(ratios, key=lambda code: abs(ratios[code]))
@@ -214,12 +222,13 @@ async def register_access(dut):
     harness = Harness(dut, model.Loop(load_params("tt"), seed=1, jitter_ps=0))
     await harness.start()
     expected = {N: 20, STATUS: 0, WINDOW: 30, BAND: 0, BASE_TRIM: 4, CAL_FIRST: 10, CAL_LAST: 20, FAIL_LOW: 0,
-                FAIL_HIGH: 0}
+                FAIL_HIGH: 0, TRIM: MAJORITY_PRODUCT}
     for address, value in expected.items():
         read = await harness.read(address)
         assert read == value, f"register {address:#x} reads {read} after reset, not {value}"
 
-    for address, value in [(N, 12), (WINDOW, 40), (BASE_TRIM, 3), (CAL_FIRST, 11), (CAL_LAST, 19), (INDEX, 0x13)]:
+    for address, value in [(N, 12), (WINDOW, 40), (BASE_TRIM, 3), (CAL_FIRST, 11), (CAL_LAST, 19), (TRIM, 8),
+                           (INDEX, 0x13)]:
         await harness.write(address, value)
         assert await harness.read(address) == value, f"register {address:#x} did not take {value}"
     await harness.write(TABLE, 21)
@@ -227,8 +236,8 @@ async def register_access(dut):
     await harness.write(INDEX, 0x03)
     assert await harness.read(TABLE) == RESET_ACQUISITION, "acquisition end of band 3 moved"
 
-    refused = [(0xF, 1), (N, 9), (N, 21), (WINDOW, 14), (WINDOW, 64), (TABLE, 32), (BASE_TRIM, 8),
-               (CAL_FIRST, 25), (STATUS, 0xFF), (RELOCK, 1), (CONTROL, 0x10)]
+    refused = [(TRIM, 0), (TRIM, 9), (TRIM, 0x81), (N, 9), (N, 21), (WINDOW, 14), (WINDOW, 64), (TABLE, 32),
+               (BASE_TRIM, 8), (CAL_FIRST, 25), (STATUS, 0xFF), (RELOCK, 1), (CONTROL, 0x10)]
     for address, value in refused:
         before = [await harness.read(a) for a in range(16)]
         await harness.write(address, value)
@@ -338,7 +347,7 @@ async def ratcheted_window(dut):
     params = load_params("tt")
     n = 20
     band = model.band_for(params, n * F_REF)
-    acquisition, tracking = model_codes(params, band, n)
+    acquisition, tracking = model_codes(params, band, n, RESET_RANGE)
 
     loop = model.Loop(params, seed=1, jitter_ps=0.0)
     harness = Harness(dut, loop)
@@ -499,6 +508,139 @@ def spans(params, band, n):
     return low <= n * F_REF <= high
 
 
+# FINE RANGE
+def alpha_at(params, band, n, fine_range):
+    return model.alpha(params, band, n * F_REF, fine_range)
+
+
+def scaled_k_fine(params, factors):
+    """K_fine of every range times a factor per band (a dict; other bands keep theirs)."""
+    changed = copy.deepcopy(params)
+    changed["k_fine_hz_v"] = [[value * factors.get(band, 1.0) for band, value in enumerate(row)]
+                              for row in model.fine_table(params).tolist()]
+    return changed
+
+
+def range_ruling(params, band, n):
+    """Ranges that the choice may keep, and whether the band must be flagged for a low alpha.
+
+    The largest range at or below 1.4 is expected; a neighbour is accepted when alpha lies within the
+    tolerance of a limit. A flag is required below 0.85 at x1 and allowed within the tolerance of it.
+    """
+    alphas = [alpha_at(params, band, n, fine_range) for fine_range in range(4)]
+    allowed = set()
+    for fine_range in range(4):
+        fits = alphas[fine_range] <= model.ALPHA_LIMIT * (1 + ALPHA_TOLERANCE)
+        larger_fails = fine_range == 3 or alphas[fine_range + 1] >= model.ALPHA_LIMIT * (1 - ALPHA_TOLERANCE)
+        if (fits or fine_range == 0) and larger_fails:
+            allowed.add(fine_range)
+    low = alphas[3] < model.ALPHA_FLOOR * (1 - ALPHA_TOLERANCE)
+    maybe_low = alphas[3] < model.ALPHA_FLOOR * (1 + ALPHA_TOLERANCE)
+    return alphas, allowed, low, maybe_low
+
+
+# CALIBRATION
+async def calibrate(dut, params, n, majority, seed=3, jitter_ps=JITTER_PS, first=None):
+    """Cold start over channels first to n at a majority, read back once the sequencer is locked."""
+    first = n if first is None else first
+    loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
+    harness = Harness(dut, loop)
+    result = {"harness": harness, "loop": loop, "averages": [], "trims": [], "readings": [], "base_trims": [],
+              "choices": []}
+    harness.observers.append(lambda cycle, controls, sense: result["averages"].append(loop.vavg - loop.vmid))
+    trim = dut.table_trim
+    samples = [None]
+
+    # Each code's reading is taken in the cycle the trim evaluates it, as threshold codes of 2 mV
+    def trim_codes(cycle, controls, sense):
+        trims, readings, base_trims = result["trims"], result["readings"], result["base_trims"]
+        state = int(trim.state.value)
+        if int(trim.busy.value) and (not trims or trims[-1] != (controls["band"], controls["gain_code"])):
+            trims.append((controls["band"], controls["gain_code"]))
+        if state == TRIM_EVALUATE:
+            second, third = trim.first_sample.value.to_signed(), trim.second_sample.value.to_signed()
+            ratio = f"{third / second:.2f}" if second else "-"
+            readings.append(f"band {controls['band']} x{model.RANGE_RATIOS[controls['fine_range']]} code "
+                            f"{controls['gain_code']}: {second}/{third} = {ratio}"
+                            + (" unstable" if int(trim.unstable.value) else ""))
+        # The samples are read while the choice runs, and the range once it is taken
+        if state == TRIM_RANGE_CHOICE:
+            samples[0] = [getattr(trim, name).value.to_signed() for name in ("range_first", "range_second", "range_third")]
+        elif samples[0] is not None:
+            result["choices"].append((controls["band"], int(trim.fine_range.value), samples[0]))
+            samples[0] = None
+        if not base_trims or base_trims[-1][1] != controls["base_trim"]:
+            base_trims.append((cycle, controls["base_trim"], round((loop.vavg - loop.vmid) * 1e3)))
+    harness.observers.append(trim_codes)
+
+    await harness.start()
+    dut.en.value = 1
+    await harness.write(WINDOW, window_code(params))
+    await harness.write(TRIM, majority)
+    await harness.write(CAL_FIRST, first)
+    await harness.write(CAL_LAST, n)
+    await harness.write(N, n)
+    began = harness.cycle
+    await harness.write(CONTROL, CALIBRATE)
+    await harness.cycles(10)
+    for _ in range(600 * (n - first + 1)):
+        await harness.cycles(1000)
+        if await harness.read(STATE) == STATE_LOCKED:
+            break
+    result["state"] = await harness.read(STATE)
+    result["cycles"] = harness.cycle - began
+    await harness.cycles(100)
+    result["band"] = await harness.read(BAND)
+    result["status"] = await harness.read(STATUS)
+    result["flags"] = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+    result["majority"] = await harness.read(TRIM) & 0x0F
+    result["codes"], result["ranges"], result["low"] = {}, {}, {}
+    for trial in sorted({band for band, _ in result["trims"]} | {result["band"]}):
+        for end in (0, 1):
+            await harness.write(INDEX, end << 4 | trial)
+            result["codes"][trial, end] = await harness.read(TABLE)
+        value = await harness.read(TRIM)
+        result["ranges"][trial], result["low"][trial] = value >> 4 & 3, value >> 6 & 1
+    result["offset"] = sum(result["averages"][-100:]) / 100
+    return result
+
+
+def history(result):
+    steps = ", ".join(f"({cycle}, {code}, {offset:+d})" for cycle, code, offset in result["base_trims"])
+    choices = ", ".join(f"band {band} x{model.RANGE_RATIOS[fine_range]} from {samples}"
+                        for band, fine_range, samples in result["choices"])
+    return (f"range choices (first three samples in threshold codes) {choices}; base trim (cycle, code, "
+            f"vavg - vmid in mV) {steps}; trim readings (samples in threshold codes) {'; '.join(result['readings'])}")
+
+
+def trimmed_bands(result):
+    return sorted({band for band, _ in result["trims"]})
+
+
+def check_ranges(params, n, result, bands):
+    """Each band's first choice against the model's alpha, and the range it kept after any step down."""
+    lines, problems = [], []
+    chosen = {}
+    for band, fine_range, _ in result["choices"]:
+        chosen.setdefault(band, fine_range)
+    for band in bands:
+        alphas, allowed, low, maybe_low = range_ruling(params, band, n)
+        first, kept, flagged = chosen.get(band), result["ranges"][band], result["low"][band]
+        text = (f"band {band}: alpha {', '.join(f'{value:.2f}' for value in alphas)} at x0.35 to x1, "
+                f"chose x{model.RANGE_RATIOS[first] if first is not None else '-'}, kept x{model.RANGE_RATIOS[kept]}"
+                + (", low alpha" if flagged else ""))
+        lines.append(text)
+        if first not in allowed:
+            problems.append(f"band {band} chose range {first}, expected one of {sorted(allowed)}")
+        if kept not in (first, (first or 0) - 1):
+            problems.append(f"band {band} kept range {kept} after choosing {first}")
+        if flagged != low and not (maybe_low and flagged):
+            problems.append(f"band {band} low-alpha flag {flagged} with alpha {alphas[3]:.2f} at x1")
+        if flagged and not result["flags"] >> band & 1:
+            problems.append(f"band {band} low alpha without its failure flag")
+    return lines, problems
+
+
 @case("tt")
 async def cold_start(dut):
     params = load_params("tt")
@@ -509,78 +651,134 @@ async def cold_start(dut):
     checks = sorted({(trial, channel) for channel in channels
                      for trial in (model.band_for(params, channel * F_REF), model.band_for(params, channel * F_REF) + 1)
                      if trial < 16 and spans(params, trial, channel)})
-    loop = model.Loop(params, seed=3, jitter_ps=JITTER_PS)
-    harness = Harness(dut, loop)
-    averages, trims, readings, base_trims = [], [], [], []
-    harness.observers.append(lambda cycle, controls, sense: averages.append(loop.vavg - loop.vmid))
-    trim = dut.table_trim
-
-    # Each code's reading is taken in the cycle the trim evaluates it, as threshold codes of 2 mV
-    def trim_codes(cycle, controls, sense):
-        if int(trim.busy.value) and (not trims or trims[-1] != (controls["band"], controls["gain_code"])):
-            trims.append((controls["band"], controls["gain_code"]))
-        if int(trim.state.value) == TRIM_EVALUATE:
-            second, third = trim.first_sample.value.to_signed(), trim.second_sample.value.to_signed()
-            ratio = f"{third / second:.2f}" if second else "-"
-            readings.append(f"band {controls['band']} code {controls['gain_code']}: {second}/{third} = {ratio}"
-                            + (" unstable" if int(trim.unstable.value) else ""))
-        if not base_trims or base_trims[-1][1] != controls["base_trim"]:
-            base_trims.append((cycle, controls["base_trim"], round((loop.vavg - loop.vmid) * 1e3)))
-    harness.observers.append(trim_codes)
-
-    def history():
-        steps = ", ".join(f"({cycle}, {code}, {offset:+d})" for cycle, code, offset in base_trims)
-        return (f"base trim (cycle, code, vavg - vmid in mV) {steps}; "
-                f"trim readings (samples in threshold codes) {'; '.join(readings)}")
-
-    await harness.start()
-    dut.en.value = 1
-    await harness.write(WINDOW, window_code(params))
-    await harness.write(CAL_FIRST, first)
-    await harness.write(CAL_LAST, n)
-    await harness.write(N, n)
-    began = harness.cycle
-    await harness.write(CONTROL, CALIBRATE)
-    await harness.cycles(10)
-    for _ in range(600 * len(channels)):
-        await harness.cycles(1000)
-        if await harness.read(STATE) == STATE_LOCKED:
-            break
-    state = await harness.read(STATE)
-    assert state == STATE_LOCKED, (
-        f"cold start did not end in lock (state {state} after {harness.cycle - began} cycles), "
-        f"trim history (band, code) {trims}, {history()}")
-    taken = harness.cycle - began
-    await harness.cycles(100)
-
-    band = await harness.read(BAND)
+    result = await calibrate(dut, params, n, MAJORITY_PRODUCT, first=first)
+    assert result["state"] == STATE_LOCKED, (
+        f"cold start did not end in lock (state {result['state']} after {result['cycles']} cycles), "
+        f"trim history (band, code) {result['trims']}, {history(result)}")
+    assert result["majority"] == MAJORITY_PRODUCT, f"majority field reads {result['majority']}"
+    band, status, codes = result["band"], result["status"], result["codes"]
     assert band in acceptable_bands(params, n), f"band {band} at N = {n}"
-    status = await harness.read(STATUS)
-    flags = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
-    codes = {}
-    for trial in sorted({trial for trial, _ in checks} | {band}):
-        for end in (0, 1):
-            await harness.write(INDEX, end << 4 | trial)
-            codes[trial, end] = await harness.read(TABLE)
     assert status & LOCK and not status & (LOL | TRIM_FAILURE), (
-        f"status {status:#04x} after the cold start, failure flags {flags:#06x}, "
-        f"table (band, end): code {codes}, trim history {trims}, {history()}")
-    offset = sum(averages[-100:]) / 100
-    assert abs(offset) <= 0.05, f"vavg {offset * 1e3:+.0f} mV from vmid after the base trim, {history()}"
+        f"status {status:#04x} after the cold start, failure flags {result['flags']:#06x}, "
+        f"table (band, end): code {codes}, ranges {result['ranges']}, trim history {result['trims']}, {history(result)}")
+    offset = result["offset"]
+    assert abs(offset) <= 0.05, f"vavg {offset * 1e3:+.0f} mV from vmid after the base trim, {history(result)}"
+    range_lines, problems = check_ranges(params, n, result, trimmed_bands(result))
+    assert not problems, f"{'; '.join(problems)}: {'; '.join(range_lines)}; {history(result)}"
 
     poles = []
     for trial, channel in checks:
-        acquisition, tracking = codes[trial, 0], codes[trial, 1]
-        z = step_ratio(params, trial, channel, tracking)
-        linear = model.pole_magnitude(*model.coefficients(params, trial, channel, tracking))
-        poles.append((trial, channel, acquisition, tracking, z, linear))
-    text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f} (linear law |z| {p:.2f})"
-                     for b, c, a, t, z, p in poles)
-    outside = [f"band {b} at N = {c}" for b, c, _, _, z, _ in poles if not 0.55 <= z <= 0.70]
-    base_trim = await harness.read(BASE_TRIM)
+        acquisition, tracking, fine_range = codes[trial, 0], codes[trial, 1], result["ranges"][trial]
+        z = step_ratio(params, trial, channel, tracking, fine_range)
+        poles.append((trial, channel, acquisition, tracking, z))
+    text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f}" for b, c, a, t, z in poles)
+    outside = [f"band {b} at N = {c}" for b, c, _, _, z in poles if not 0.55 <= z <= 0.70]
+    base_trim = await result["harness"].read(BASE_TRIM)
     assert not outside, (f"step ratio outside 0.55 to 0.70 for {', '.join(outside)}: {text}; "
-                         f"base trim {base_trim}, {history()}")
-    return f"locked after {taken} cycles, base trim {base_trim}, vavg {offset * 1e3:+.0f} mV; {text}; {history()}"
+                         f"base trim {base_trim}, {history(result)}")
+    return (f"locked after {result['cycles']} cycles at a majority of {64 * MAJORITY_PRODUCT}, base trim "
+            f"{base_trim}, vavg {offset * 1e3:+.0f} mV; {'; '.join(range_lines)}; {text}")
+
+
+def one_band(params, n):
+    """The table with the slower neighbour of channel n's band lowered out of reach, so that a calibration
+    of n trims that band alone."""
+    band = model.band_for(params, n * F_REF)
+    changed = copy.deepcopy(params)
+    if band < 15:
+        top = changed["band_hz"][band + 1][-1]
+        changed["band_hz"][band + 1] = [value * 0.95 * n * F_REF / top for value in changed["band_hz"][band + 1]]
+    return changed, band
+
+
+@case("ss, ff")
+async def range_choice(dut):
+    """One band a corner trimmed at the product majority, its range checked against the model's alpha."""
+    results, problems = [], []
+    for corner in ("ss", "ff"):
+        try:
+            n = max(reachable(load_params(corner), range(10, 21)))
+            params, band = one_band(load_params(corner), n)
+            result = await calibrate(dut, params, n, MAJORITY_PRODUCT)
+            try:
+                lines, missed = check_ranges(params, n, result, trimmed_bands(result))
+                problems += [f"{corner}: {text}" for text in missed]
+                if result["state"] != STATE_LOCKED or result["flags"] >> band & 1:
+                    problems.append(f"{corner}: state {result['state']}, failure flags {result['flags']:#06x}")
+                tracking = result["codes"][band, 1]
+                z = step_ratio(params, band, n, tracking, result["ranges"][band])
+                if not 0.55 <= z <= 0.70:
+                    problems.append(f"{corner}: step ratio {z:.2f} at code {tracking}")
+                results.append(f"{corner} N = {n}, {result['cycles']} cycles: {'; '.join(lines)}, code "
+                               f"{result['codes'][band, 0]}/{tracking}, step ratio {z:.2f}")
+                if problems:
+                    results.append(history(result))
+            finally:
+                result["harness"].stop()
+        except Exception as error:
+            problems.append(f"{corner}: {type(error).__name__}: {error}")
+        await Timer(100, unit="ns")
+    text = "; ".join(results + problems)
+    assert not problems, text
+    return text
+
+
+@case("tt")
+async def range_near_split_pole(dut):
+    """A band at alpha = N/(N - 1) at x0.35 keeps x0.35, and its slower neighbour at 0.7 at x1 keeps x1, flagged.
+
+    The ratio of the third to the second sample after the step is unbounded at that alpha, so a
+    choice from it would keep the wrong range.
+    """
+    base = load_params("tt")
+    n = next(m for m in range(20, 9, -1) if model.reachable(base, m) and model.band_for(base, m * F_REF) < 15
+             and spans(base, model.band_for(base, m * F_REF) + 1, m))
+    band = model.band_for(base, n * F_REF)
+    slower = band + 1
+    params = scaled_k_fine(base, {band: (n / (n - 1)) / alpha_at(base, band, n, 0),
+                                  slower: 0.7 / alpha_at(base, slower, n, 3)})
+
+    result = await calibrate(dut, params, n, MAJORITY_QUICK)
+    try:
+        lines, problems = check_ranges(params, n, result, [band, slower])
+        text = f"N = {n}: {'; '.join(lines)}, flags {result['flags']:#06x}"
+        assert result["ranges"][band] == 0 and not result["low"][band], f"{text}; {history(result)}"
+        assert result["ranges"][slower] == 3 and result["low"][slower] and result["flags"] >> slower & 1, (
+            f"{text}; {history(result)}")
+        assert not result["flags"] >> band & 1 and result["status"] & LOCK, (
+            f"band {band} flagged or no lock (status {result['status']:#04x}): {text}; {history(result)}")
+        assert not problems, f"{'; '.join(problems)}; {history(result)}"
+    finally:
+        result["harness"].stop()
+    return text
+
+
+@case("tt")
+async def short_top_code(dut):
+    """A gain DAC that reaches gamma 0.6 only, with alpha 1.22 at x1: x1 misses 0.55 at code 31, steps down once and trims."""
+    n = 20
+    base, band = one_band(load_params("tt"), n)
+    params = scaled_k_fine(base, {band: 1.22 / alpha_at(base, band, n, 3)})
+    gain0 = params["sample_gain_v_rad"][0]
+    params["sample_gain_v_rad"] = [gain0 * (1 - 0.6 * code / 31) for code in range(32)]
+    top = step_ratio(params, band, n, 31, 3)
+    lower = step_ratio(params, band, n, 31, 2)
+    assert top < 0.55 < lower, f"case set-up: code 31 gives {top:.2f} at x1 and {lower:.2f} at x0.71"
+
+    result = await calibrate(dut, params, n, MAJORITY_QUICK)
+    try:
+        lines, problems = check_ranges(params, n, result, [band])
+        chosen = [fine_range for b, fine_range, _ in result["choices"] if b == band]
+        kept, tracking = result["ranges"][band], result["codes"][band, 1]
+        assert chosen == [3] and kept == 2, f"chose {chosen}, kept {kept}: {'; '.join(lines)}; {history(result)}"
+        assert not result["flags"] >> band & 1 and result["state"] == STATE_LOCKED, (
+            f"flags {result['flags']:#06x}, state {result['state']}; {history(result)}")
+        z = step_ratio(params, band, n, tracking, kept)
+        assert 0.55 <= z <= 0.70, f"step ratio {z:.2f} at code {tracking}, x{model.RANGE_RATIOS[kept]}; {history(result)}"
+        assert not problems, "; ".join(problems)
+    finally:
+        result["harness"].stop()
+    return f"N = {n}: {'; '.join(lines)}, code 31 at x1 gives {top:.2f}; trimmed to code {tracking}, step ratio {z:.2f}"
 
 
 # DRIVER

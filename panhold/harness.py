@@ -36,13 +36,6 @@ class Harness:
         self._task = None
         self._running = False
         self._outputs = [(name, getattr(dut, name)) for name in CONTROLS]
-
-        # A logic build without the fine range output leaves the plant on its x1 default
-        try:
-            self._outputs.append(("fine_range", dut.fine_range))
-        except AttributeError:
-            pass
-        self.fine_range_driven = self._outputs[-1][0] == "fine_range"
         self._inputs = [(name, getattr(dut, name)) for name in SENSES]
         self._written = {}
 

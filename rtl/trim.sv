@@ -247,7 +247,7 @@ module trim #(
     // exact. Each limit is tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2, so
     // the limits are alpha at x0.35 in steps of 1/128. They are rounded down, so that the kept range
     // stays at or below 1.4. One adder forms the products bit by bit, about 80 cycles in all.
-    localparam logic [6:0] LIMIT_LOW  = 7'd37;   // below 0.297, 0.85 at x1
+    localparam logic [6:0] LIMIT_LOW  = 7'd38;   // 0.297, 0.85 at x1
     localparam logic [6:0] LIMIT_X1   = 7'd62;   // 0.484, 1.38 at x1
     localparam logic [6:0] LIMIT_X071 = 7'd88;   // 0.688, 1.39 at x0.71
     localparam logic [6:0] LIMIT_X05  = 7'd125;  // 0.977, 1.40 at x0.5

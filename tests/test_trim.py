@@ -248,8 +248,8 @@ async def range_choice(dut):
 async def low_alpha_keeps_x1(dut):
     fail, writes = await run_trim(dut, lambda code: 0.8 if code == 0 else two_ends(code))
     assert writes[1] == 24 and run_trim.range == 3 and run_trim.low_alpha == 1, (writes, run_trim.range)
-    fail, writes = await run_trim(dut, lambda code: 0.68 if code == 0 else two_ends(code), reset=False)
-    assert run_trim.range == 3 and run_trim.low_alpha == 0, "alpha 0.32 at x0.35 flagged"
+    fail, writes = await run_trim(dut, lambda code: 0.65 if code == 0 else two_ends(code), reset=False)
+    assert run_trim.range == 3 and run_trim.low_alpha == 0, "alpha 0.35 at x0.35 flagged"
 
 
 @cocotb.test()

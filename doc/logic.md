@@ -8,7 +8,7 @@ The control logic is synthesisable SystemVerilog under rtl/, one module a file, 
 | sequencer | power-up, bias wait, band search, helper, hand-over, base trim, lock, calibration, EN and relock |
 | band_search | 4-step binary search over 64-cycle counts of the divided clock |
 | schedule | per-band table of acquisition and tracking codes, three-cycle ramp |
-| trim | per-band trim of both table ends from the measured pole |
+| trim | per-band choice of the fine range and trim of both table ends, both from repeated delay steps |
 | monitor | lock, loss of lock, largest excursion, relock test, re-centring |
 | regs | register block, see the register map |
 
@@ -29,11 +29,12 @@ The control logic is synthesisable SystemVerilog under rtl/, one module a file, 
 | lock, lol | out | 1 | lock and sticky loss of lock |
 | ring_en | out | 1 | ring, helper and output run |
 | band | out | 4 | ring band code |
+| fine_range | out | 2 | fine range of the ring and the six replica stages, 0 to 3 for x0.35, x0.5, x0.71 and x1 of K_fine |
 | divide_n | out | 5 | divider modulus |
 | vint_preset, hold_preset | out | 1 | presets of vint and of the hold nodes |
 | pump_en, sample_en, average_fast | out | 1 | helper pump, sampling path, fast averager |
 | gain_code | out | 5 | delay-line gain code |
-| delay_code | out | 4 | coarse delay code, 8 at rest and 10 while stepped |
+| delay_code | out | 4 | coarse delay code, 8 at rest, 9 while the range measurement steps and 10 while trim or the relock test steps |
 | base_trim | out | 3 | base-delay trim |
 | mon_threshold | out | 7 | signed monitor threshold, 2 mV a code |
 | recentre_up, recentre_down | out | 1 | one-cycle re-centring pulses |
@@ -48,17 +49,39 @@ The base trim is stepped while locked, with the fast averager on. After every 64
 
 ## Trim
 
-Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with 512 samples a decision. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second, third and fourth samples after each step are decided together, each against its own threshold, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. The ratio is taken from the second and third samples, or from the third and fourth when the second rails at the top of the threshold range.
+Trim measures the pole of the band in use with the schedule frozen at the code under test. It first finds the monitor threshold at lock, t0, by successive approximation with one sample a cycle. It then repeats a period of 16 cycles in which the delay code rises by two codes for 8 cycles and falls back for 8. The second, third and fourth samples after each step are decided together, each against its own threshold, and a down step is read against 2·t0 − T with the vote inverted, so both steps of a period count. The ratio is taken from the second and third samples, or from the third and fourth when the second rails at the top of the threshold range.
 
-Each threshold decision is the majority of 512 steps. It ends as soon as one side holds that majority, because the remaining steps could not change it, so the result is the one the full count gives. Bits far from the sample then take about 260 steps, while the last three or four bits sit within the in-loop noise and take nearly all 512. A code takes about 24 500 cycles (0.49 ms) at tt, where the full count takes 28 672.
+Each threshold decision is the majority of a number of votes that the TRIM register sets, 64 to 512 in steps of 64. The product value is 256, and the model bench trims at 64. An up step and a down step each give one vote, so 256 votes take 128 periods. A decision ends as soon as one side holds that majority, because the remaining votes could not change it, so the result is the one the full count gives. Bits far from the sample then take about half the votes, while the last three or four bits sit within the in-loop noise and take nearly all of them.
 
-We set 512 steps, twice the plan's 256, when the two-code step measured 34 ps at tt and left the third sample near 19 threshold codes. With 256 steps the ratio then scattered by about 0.04 at the jitter budget. The current tables give a two-code step of 77 ps at tt and 50 ps at ss, which puts the third sample near 40 codes at the tracking code, and we kept 512.
+The majority was 512 while the two-code step measured 34 ps at tt and left the third sample near 19 threshold codes, where 256 votes scattered the ratio by about 0.04 at the jitter budget. The current tables give a two-code step of 77 ps at tt and 50 ps at ss, which puts the third sample near 40 codes at the tracking code.
 
 A trim starts from the codes that the last successful trim found, or from the band's own entries when no trim has succeeded since reset. The next band of a calibration is adjacent to the last one and has a similar α, so it usually needs two or three codes rather than a walk from the reset entry.
 
 A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
 
 The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. A step that would pass code 31 or 0 stops on that code, so a band fails only after its end code has been measured, and two neighbouring codes on either side of the range fail the band at once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
+
+## Fine range
+
+Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim finds t0 as above, then repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The split update leaves α = (1 − r1) + (r1² − r2) exact, with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
+
+The logic never divides. It tests each limit as the sign of
+
+    128·(e0² − e0·(e1 + e2) + e1²) − L·e0²
+
+with L an integer, so the limits are α at x0.35 in steps of 1/128 (0.022 of α at x1). One adder forms the three products and the four limit products bit by bit over about 80 cycles. This costs about 770 cells in the synthesis below, against about 1 900 for two combinational multipliers. One threshold code of a sample moves α by about 0.02 at x0.35 when e0 is near 50 codes, so the samples rather than the limits set the resolution.
+
+| L | α at x0.35 | Kept range when α is at or below L/128 |
+|---|---|---|
+| 38 | 0.297 | x1, and the band is flagged (α below 0.85 at x1) |
+| 62 | 0.484 | x1 (α at most 1.38) |
+| 88 | 0.688 | x0.71 (α at most 1.39) |
+| 125 | 0.977 | x0.5 (α at most 1.40) |
+| above 125 | | x0.35 |
+
+The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then measures t0 again at the kept range, because a new K_fine moves the static phase error of the type-I loop.
+
+If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
 
 ## Verification
 
@@ -73,7 +96,7 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 
 | Case | Corner | Pass condition |
 |---|---|---|
-| register_access | tt | reset values, read-back, every refused write flagged and changing nothing |
+| register_access | tt | reset values, read-back, every refused write flagged and changing nothing, TRIM included |
 | channel_changes | ss | each change locks within 10 µs in an allowed band |
 | band_edge_counts | ff | a bottom 0.8 counts above the target picks the slower band, 1.6 counts below picks the band itself |
 | enable_gap_with_temperature | tt | a plain EN gap restarts without a search, a gap that moves the band's bottom above the target searches and locks one band slower |
@@ -81,9 +104,12 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | jitter_and_slip | tt | 20 000 locked cycles at the 7 ps jitter budget without loss of lock, then loss of lock after a 3% frequency slip |
 | relock_count | tt, ss, ff | the relock count within one cycle of the count from the model's phase error |
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
-| cold_start | tt | calibration of N = 20 ends in lock, vavg within 50 mV of vmid, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response |
+| cold_start | tt | calibration of N = 20 at the product majority ends in lock, vavg within 50 mV of vmid, each band's range is the one its α calls for, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response at the band's range |
+| range_choice | ss, ff | the same checks on one band a corner at the product majority, N = 20 |
+| range_near_split_pole | tt | at a majority of 64, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
+| short_top_code | tt | at a majority of 64, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
 
-The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench well inside 10 minutes on one core. At tt the first band trimmed costs about 250 000 cycles and the second about 100 000, because it starts from the codes of the first. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
+The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 5% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 
 ## Results
 

@@ -4,11 +4,14 @@ The control logic is reached through an 8-bit parallel bus clocked by REF_IN. A 
 
 We refuse a write that the register cannot hold. A refused write changes nothing and sets the bad-write flag in STATUS, which stays set until a write of 1 to CONTROL bit 3. These writes are refused:
 
-- any write to an undefined address (0xF) or to a read-only register;
+- any write to a read-only register;
 - N, CAL_FIRST or CAL_LAST outside 10 to 20;
 - WINDOW below 15 (30 mV) or above 63;
 - a gain code above 31, a band index above 15 with its end bit, or a base trim above 7;
+- TRIM with a majority outside 1 to 8 or with bit 7 set;
 - CONTROL with any of bits 7 to 4 set.
+
+A write to TRIM ignores its read-only bits 6 to 4, so a read-modify-write of the majority is accepted.
 
 ## Map
 
@@ -21,7 +24,7 @@ We refuse a write that the register cannot hold. A refused write changes nothing
 | 0x4 | EXCURSION | [6:0] | read | 0 | largest excursion of v1 − vavg while locked, 2 mV a code |
 | 0x5 | RELOCK | [7:0] | read | 0 | reference cycles outside the window after the last relock-test step, saturating at 255 |
 | 0x6 | BAND | [3:0] | read | 0 | ring band in use (the trial band during a search) |
-| 0x7 | INDEX | [4:0] | read/write | 0 | gain-table entry for TABLE: [3:0] band, [4] end (1 tracking, 0 acquisition) |
+| 0x7 | INDEX | [4:0] | read/write | 0 | gain-table entry for TABLE: [3:0] band, [4] end (1 tracking, 0 acquisition); [3:0] also selects the band whose range TRIM reads |
 | 0x8 | TABLE | [4:0] | read/write | see below | gain code of the entry that INDEX selects |
 | 0x9 | BASE_TRIM | [2:0] | read/write | 4 | base-delay trim of the second close; the cold start sets it |
 | 0xA | FAIL_LOW | [7:0] | read | 0 | trim failure flag of bands 0 to 7 |
@@ -29,14 +32,21 @@ We refuse a write that the register cannot hold. A refused write changes nothing
 | 0xC | CAL_FIRST | [4:0] | read/write | 10 | first channel of a calibration |
 | 0xD | CAL_LAST | [4:0] | read/write | 20 | last channel of a calibration |
 | 0xE | STATE | [3:0] | read | 0 | sequencer state, see below |
+| 0xF | TRIM | [6:0] | read/write [3:0], read [6:4] | 4 | [3:0] trim majority in units of 64 votes, 1 to 8 (64 to 512); [5:4] fine range of the band that INDEX[3:0] selects; [6] that band's α lies below 0.85 even at x1 |
 
 ## Commands
 
 - Start runs power-up, the bias wait, the band search at N, the helper, the hand-over and the schedule until lock. The first start after reset also sets the base trim.
-- Calibrate is the cold start. It sets the base trim, then locks at each channel from CAL_FIRST to CAL_LAST in turn and trims the band each one uses, together with the next slower band, which a search one count off or a temperature drift can pick. A band is trimmed once a calibration. A slower band that does not lock at the channel is left untrimmed, since the search cannot pick it there. The sequencer then returns to N and locks.
+- Calibrate is the cold start. It sets the base trim, then locks at each channel from CAL_FIRST to CAL_LAST in turn and sets the fine range of the band each one uses and trims it, together with the next slower band, which a search one count off or a temperature drift can pick. A band is trimmed once a calibration. A slower band that does not lock at the channel is left untrimmed, since the search cannot pick it there. The sequencer then returns to N and locks.
 - Relock test is taken only while locked. It raises the delay code by two codes (60 ps), counts the reference cycles until the sample is back inside the window, holds 32 cycles, returns the code and waits 32 more.
 
 EN low parks the sequencer with the ring, helper, output and monitor off. EN high restarts from the stored band and table. The band search runs again if N has changed, if the helper ends with vint railed, or if lock does not come within 250 cycles of the hand-over.
+
+## Fine range
+
+Every band holds a fine range, which scales K_fine of the ring and of the delay line's six replica stages. The codes are 0 (x0.35), 1 (x0.5), 2 (x0.71) and 3 (x1). After reset every band holds 0, at which α stays at or below 1.6 and every reset entry of the gain table is stable. Calibration sets the range of each band that it trims, and the range follows the band in use (the trial band during a search). To read a band's range, write the band to INDEX and read TRIM.
+
+A band whose α lies below 0.85 even at x1 keeps x1, sets its failure flag in FAIL_LOW or FAIL_HIGH and TRIM bit 6, and the LOCK output stays low while it is in use, as for a trim failure.
 
 ## Gain table
 

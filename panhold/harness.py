@@ -12,7 +12,7 @@ except ImportError as error:
 
 REFERENCE_PERIOD_PS = 20000
 CONTROLS = (
-    "lock", "lol", "ring_en", "band", "divide_n", "vint_preset", "hold_preset", "pump_en", "sample_en",
+    "lock", "lol", "ring_en", "band", "fine_range", "divide_n", "vint_preset", "hold_preset", "pump_en", "sample_en",
     "average_fast", "gain_code", "delay_code", "base_trim", "mon_threshold", "recentre_up", "recentre_down",
 )
 SENSES = ("sched_high", "sched_low", "mon_high", "mon_low", "avg_high", "avg_low", "vint_high", "vint_low")
@@ -146,24 +146,17 @@ class Harness:
         self._written = {}
 
         # PORT ACCESS
-        # A packed top is read and written one vector at a time. A logic build without the fine
-        # range output leaves the plant on its x1 default.
+        # A packed top is read and written one word at a time
         self.packed = hasattr(dut, "control_low")
         if self.packed:
             fields, shift = [], 0
             for name, width in packed_top(logic_top)[1]:
                 fields.append((name, shift, (1 << width) - 1))
                 shift += width
-            self._fields = [field for field in fields if field[0] in CONTROLS + ("fine_range",)]
+            self._fields = [field for field in fields if field[0] in CONTROLS]
             self._toggle = 0
-            self.fine_range_driven = any(field[0] == "fine_range" for field in self._fields)
             return
         self._outputs = [(name, getattr(dut, name)) for name in CONTROLS]
-        try:
-            self._outputs.append(("fine_range", dut.fine_range))
-        except AttributeError:
-            pass
-        self.fine_range_driven = self._outputs[-1][0] == "fine_range"
         self._inputs = [(name, getattr(dut, name)) for name in SENSES]
 
     # SET-UP

@@ -72,7 +72,7 @@ async def garbled_sense_raises(dut):
             del sense["mon_high"]
             return sense
 
-    controls = dict.fromkeys(("ring_en", "band", "vint_preset", "hold_preset", "pump_en", "sample_en",
+    controls = dict.fromkeys(("ring_en", "band", "fine_range", "vint_preset", "hold_preset", "pump_en", "sample_en",
                               "average_fast", "gain_code", "delay_code", "base_trim", "mon_threshold",
                               "recentre_up", "recentre_down"), 0)
     controls["divide_n"] = 20
@@ -143,12 +143,13 @@ def test_packed_top_carries_every_port():
 
 def test_packed_top_takes_a_new_output(tmp_path):
     source = harness_module.LOGIC_TOP.read_text().replace(
-        "    output logic       recentre_down\n", "    output logic       recentre_down,\n    output logic [1:0] fine_range\n")
+        "    output logic       recentre_down\n", "    output logic       recentre_down,\n    output logic [2:0] spare_code\n")
     path = tmp_path / "panhold_logic.sv"
     path.write_text(source)
     text, controls = harness_module.packed_top(path)
-    assert controls[-1] == ("fine_range", 2)
-    assert "assign control_bus = {" in text and "{fine_range, recentre_down," in text.replace("'d0, ", "{")
+    assert controls[-1] == ("spare_code", 3)
+    assert ".spare_code(spare_code)" in text
+    assert "'d0, spare_code, recentre_down," in text
 
 
 def test_packed_top_refuses_a_logic_without_a_control(tmp_path):

@@ -18,6 +18,8 @@ from scipy.interpolate import PchipInterpolator  # noqa: E402
 
 from panhold import harness, measure, model  # noqa: E402
 
+import model_logic  # noqa: E402
+
 BENCHES = ROOT / "benches"
 T_OUT = 1e-9
 T_REF = model.T_REF
@@ -831,24 +833,37 @@ def reset_codes(path=ROOT / "rtl" / "schedule.sv"):
 
 
 def reset_table_max_abs_z(params, codes=None):
-    """Largest |z| of the reset table in every band that serves a channel."""
+    """Largest |z| of the reset table in every band that serves a channel.
+
+    The reset entries run at x0.35 while cold start measures alpha, and at the band's chosen range
+    until trim replaces them, so both ranges count. The model's own range rule stands in for the
+    logic's choice, which is not known before the logic runs.
+    """
     codes = reset_codes() if codes is None else codes
-    return model.schedule_max_abs_z(params, model.table_codes({band: codes for band in model.channel_bands(params)}))
+    bands = model.channel_bands(params)
+    table = model.table_codes({band: codes for band in bands})
+    chosen = {band: fine_range for band, fine_range in model.channel_ranges(params).values()}
+    return max(model.schedule_max_abs_z(params, table, {band: 0 for band in bands}),
+               model.schedule_max_abs_z(params, table, chosen))
 
 
 # LOGIC AGAINST THE MODEL
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
 SEEDS = [1, 2, 3]
-# Cycle limits of a cold start and of a trim-only run. The cold start over N = 10 to 20 took 952 013
-# cycles at tt on the logic bench, and a trim-only run trims two bands at about 100 000 cycles each.
+# Cycle limits of a cold start and of a trim-only run. At a majority of 64 the cold start over
+# N = 10 to 20 took 155 280 cycles at tt and a trim-only run, which trims two bands, about 40 000.
 # The limits end a seed that cannot calibrate so that it fails with its reason, not on the bench's
 # time limit.
-CALIBRATE_CYCLES = 1_500_000
-TRIM_CYCLES = 300_000
+CALIBRATE_CYCLES = 600_000
+TRIM_CYCLES = 150_000
 
 
-def run_logic(folder, params_path, seed, jitter_ps, channel=None, start_table=None):
-    """Runs panhold_logic in Icarus through the cocotb harness with the model as its plant."""
+def run_logic(folder, params_path, seed, jitter_ps, trims=None, start_table=None):
+    """Runs panhold_logic in Icarus through the cocotb harness with the model as its plant.
+
+    Without trims this is the full run of one seed. With trims, a list of (seed, n), every trim-only
+    run goes in one simulator process and the results come back merged by seed.
+    """
     missing = [name for name in RTL if not (ROOT / "rtl" / name).exists()]
     if missing or not (ROOT / "panhold" / "harness.py").exists():
         raise BenchError(f"the logic is not there: {', '.join(missing) or 'panhold/harness.py'}")
@@ -861,34 +876,52 @@ def run_logic(folder, params_path, seed, jitter_ps, channel=None, start_table=No
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [top], hdl_toplevel="model_top", build_dir=build,
                  timescale=("1ps", "1ps"), always=False, log_file=folder / "logic_build.log")
-    name = f"logic_seed{seed}" if channel is None else f"logic_seed{seed}_n{channel}"
+    name = f"logic_seed{seed}" if trims is None else "logic_trims"
     results = folder / f"{name}.json"
     results.unlink(missing_ok=True)
 
-    runner.test(hdl_toplevel="model_top", test_module="model_logic", testcase="model_runs", test_dir=BENCHES,
-                build_dir=build,
-                results_xml=str(folder / f"{name}.xml"), seed=seed, log_file=folder / f"{name}.log",
+    runner.test(hdl_toplevel="model_top", test_module="model_logic", testcase="model_runs" if trims is None else "model_trims",
+                test_dir=BENCHES, build_dir=build, results_xml=str(folder / f"{name}.xml"), seed=seed,
+                log_file=folder / f"{name}.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(params_path),
                            "MODEL_SEED": str(seed), "MODEL_JITTER_PS": str(jitter_ps),
-                           "MODEL_RESULTS": str(results), "MODEL_TRIM_CHANNEL": "" if channel is None else str(channel),
+                           "MODEL_RESULTS": str(results), "MODEL_TRIMS": json.dumps(trims or []),
                            "MODEL_START_TABLE": json.dumps(start_table or {}),
-                           "MODEL_CALIBRATE_LIMIT": str(CALIBRATE_CYCLES if channel is None else TRIM_CYCLES)})
+                           "MODEL_CALIBRATE_LIMIT": str(CALIBRATE_CYCLES if trims is None else TRIM_CYCLES)})
     if not results.exists():
-        raise BenchError(f"the logic run with seed {seed} left no results; see {build}")
-    return json.loads(results.read_text())
+        raise BenchError(f"the logic run {name} left no results; see {folder / (name + '.log')}")
+    found = json.loads(results.read_text())
+    if trims is None:
+        return found
+    if len(found) != len(trims):
+        raise BenchError(f"the trim runs gave {len(found)} results for {len(trims)} trims")
+    seeds = dict.fromkeys(seed for seed, _ in trims)
+    return [merge_trims(seed, [run for run in found if run["seed"] == seed]) for seed in seeds]
+
+
+def band_ranges(run):
+    """Fine range of each band that the logic chose in a full run, as {band: range}."""
+    if "fine_ranges" not in run:
+        raise BenchError(f"seed {run.get('seed')} gives no fine ranges")
+    return {int(band): fine_range for band, fine_range in run["fine_ranges"].items()}
+
+
+def channel_points(run):
+    """(n, band, fine range, tracking code) of each channel that a run trimmed or changed to."""
+    if "trims" in run:
+        return [(trim["n"], trim["band"], trim["fine_range"], trim["tracking_code"]) for trim in run["trims"]]
+    trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
+    ranges = band_ranges(run)
+    return [(change["n"], change["band"], ranges[change["band"]], trimmed[change["band"]][1])
+            for change in run["channel_changes"]]
 
 
 def channel_bandwidths(params, run):
     """Tracking bandwidth of each channel that a run trimmed or changed to, as (n, Hz or error text)."""
-    if "trims" in run:
-        visited = [(trim["n"], trim["band"], trim["tracking_code"]) for trim in run["trims"]]
-    else:
-        trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
-        visited = [(change["n"], change["band"], trimmed[change["band"]][1]) for change in run["channel_changes"]]
     found = []
-    for n, band, code in visited:
+    for n, band, fine_range, code in channel_points(run):
         try:
-            found.append((n, model.bandwidth(*model.coefficients(params, band, n, code))))
+            found.append((n, model.bandwidth(*model.coefficients(params, band, n, code, fine_range))))
         except model.ModelError as error:
             found.append((n, f"N = {n}, band {band}: {error}"))
     return found
@@ -909,9 +942,10 @@ def worst_channels(params, run):
 
 def merge_trims(seed, runs):
     """One result for a seed from its single-channel trim runs."""
-    merged = {"seed": seed, "trims": []}
+    merged = {"seed": seed, "trims": [], "cycles": 0}
     for run in runs:
         merged["trims"] += run.get("trims", [])
+        merged["cycles"] += run.get("cycles", 0)
         if "error" in run:
             merged["error"] = run["error"]
     return merged
@@ -924,12 +958,14 @@ def logic_figures(params, runs):
     on the runs that did give it.
     """
     bandwidths, changes, tables, relocks, trim_failures, edges, restarts = [], [], [], [], [], [], []
+    alphas = []
     problems, lost = [], set()
     for run in runs:
         # A trim-only run gives only bandwidths and trim failures, so its error withholds only those
         if "error" in run:
             problems.append(f"seed {run['seed']}: {run['error']}")
-            lost.update(("bandwidth", "trim") if "trims" in run else ("bandwidth", "change", "relock", "edge", "restart"))
+            lost.update(("bandwidth", "trim", "alpha") if "trims" in run
+                        else ("bandwidth", "change", "relock", "edge", "restart", "alpha"))
             continue
         for n, bandwidth in channel_bandwidths(params, run):
             if isinstance(bandwidth, str):
@@ -937,6 +973,8 @@ def logic_figures(params, runs):
                 lost.add("bandwidth")
             else:
                 bandwidths.append(bandwidth)
+        for n, band, fine_range, _ in channel_points(run):
+            alphas.append(model.alpha(params, band, n * model.F_REF, fine_range))
         if "trims" in run:
             failed = 0
             for trim in run["trims"]:
@@ -948,12 +986,13 @@ def logic_figures(params, runs):
 
         if run.get("unreachable"):
             problems.append(f"seed {run['seed']}: no band reaches N = {run['unreachable']}, so no change to them ran")
-            lost.add("change")
+            lost.update(("change", "alpha"))
         trimmed = {int(band): codes for band, codes in run["trimmed_table"].items()}
         reset = {int(band): codes for band, codes in run["reset_table"].items()}
-        for change in run["channel_changes"]:
+        ranges = band_ranges(run)
+        for change in run["channel_changes"] + run.get("band_edges", []):
             if change["cycles"] is None:
-                problems.append(f"seed {run['seed']}: N = {change['n']} did not settle within the record")
+                problems.append(f"seed {run['seed']}: N = {change['n']} did not lock and settle within the record")
                 lost.add("change")
             else:
                 changes.append(change["cycles"] * T_REF * 1e6)
@@ -961,19 +1000,24 @@ def logic_figures(params, runs):
         if failed:
             problems.append(f"seed {run['seed']}: trim failed in {failed} bands (flags {run['trim_failed']:#06x})")
         trim_failures.append(failed)
-        for table in (reset, trimmed):
+        # The reset entries run at x0.35 while alpha is measured and at the chosen range until trimmed
+        for table, fine_ranges in ((reset, dict.fromkeys(ranges, 0)), (reset, ranges), (trimmed, ranges)):
             try:
-                tables.append(model.schedule_max_abs_z(params, model.table_codes(table)))
+                tables.append(model.schedule_max_abs_z(params, model.table_codes(table), fine_ranges))
             except model.ModelError as error:
                 problems.append(f"seed {run['seed']}: gain table: {error}")
                 lost.add("table")
+        results = {}
         for edge in run.get("band_edges", []):
             if edge["cycles"] is None:
                 problems.append(f"seed {run['seed']}: no lock at the band edge N = {edge['n']}, {edge['shift_k']:+.1f} K")
                 lost.add("edge")
             edges.append(int(edge["band"] != edge["expected"]))
-        if len({edge["band"] for edge in run.get("band_edges", [])}) < 2:
-            problems.append(f"seed {run['seed']}: the band edge did not give both band results")
+            results.setdefault(edge["n"], set()).add(edge["band"])
+        single = sorted(n for n, bands in results.items() if len(bands) < 2)
+        if not results or single:
+            problems.append(f"seed {run['seed']}: the band edge did not give both band results"
+                            + (f" at N = {single}" if single else ""))
             lost.add("edge")
         for restart in run.get("restarts", []):
             if restart["lock_cycles"] is None or restart["settle_cycles"] is None:
@@ -1008,13 +1052,75 @@ def logic_figures(params, runs):
         values["band_edge_wrong_bands"] = sum(edges)
     if restarts and "restart" not in lost:
         values["en_restart_us"] = max(restarts)
+    if alphas and "alpha" not in lost:
+        values["alpha_min"] = min(alphas)
+        values["alpha_max"] = max(alphas)
     return values, problems
+
+
+def logic_runs(params, folder):
+    """Runs the logic against the model over every case and prints the model's loop figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.json"
+    params_path.write_text(json.dumps(params, indent=1))
+    print(f"model: {model.fine_source(params)}", file=sys.stderr)
+    low, high = model.alpha_spread(params, model.channel_ranges(params))
+    print(f"alpha_rule_min = {low:.6g}")
+    print(f"alpha_rule_max = {high:.6g}")
+    print("model: alpha_rule_min and alpha_rule_max take the model's own range rule, not the logic's choice",
+          file=sys.stderr)
+
+    # A reset table with a pole on or outside the unit circle fails its row whatever trim does later,
+    # and the logic would only run into its cycle limit on a loop it cannot lock, so it is not run.
+    reset = reset_table_max_abs_z(params)
+    print(f"reset_table_max_abs_z = {reset:.6g}")
+    if reset >= 1:
+        print(f"schedule_max_abs_z = {reset:.6g}")
+        print(f"model: a reset-table code has |z| = {reset:.3f}, an unstable loop, so the logic was not run "
+              "and its figures are missing", file=sys.stderr)
+        return
+
+    # Jitter stands at the plan's budget until an estimate exists
+    jitter_ps = model.JITTER_BUDGET_PS
+    trim_jitter_ps = jitter_ps * model_logic.NOISE_SCALE
+    print(f"injected_jitter_ps = {jitter_ps:g}")
+    print(f"trim_majority = {model_logic.TRIM_MAJORITY}")
+    print(f"trim_jitter_ps = {trim_jitter_ps:g}")
+    print("model: injected jitter is the plan's 7 ps budget, not an estimate", file=sys.stderr)
+    print(f"model: trim runs at a majority of {model_logic.TRIM_MAJORITY} votes, not the product's "
+          f"{model_logic.PRODUCT_MAJORITY}, with the injected jitter scaled by the square root of "
+          f"{model_logic.TRIM_MAJORITY}/{model_logic.PRODUCT_MAJORITY} to {trim_jitter_ps:g} ps while the logic "
+          "calibrates, which keeps each decision's error probability", file=sys.stderr)
+    started = time.monotonic()
+    # Seed 1 runs every case. Seeds 2 and 3 repeat the trim under their own jitter at the channels
+    # where seed 1 left the lowest and highest bandwidth, starting from seed 1's trimmed entries, because
+    # the walk from the reset entries is seed 1's cold start. A seed 1 whose calibration fails ends the
+    # runs, because the others would fail the same way.
+    runs = [run_logic(folder, params_path, SEEDS[0], jitter_ps)]
+    if "error" not in runs[0]:
+        channels = worst_channels(params, runs[0])
+        print(f"model: seeds {', '.join(map(str, SEEDS[1:]))} trim at N = {channels}", file=sys.stderr)
+        trims = [(seed, n) for seed in SEEDS[1:] for n in channels]
+        runs += run_logic(folder, params_path, SEEDS[1], jitter_ps, trims, runs[0]["trimmed_table"])
+    print(f"logic_run_s = {time.monotonic() - started:.0f}")
+    print(f"logic_run_cycles = {sum(run.get('cycles', 0) for run in runs)}")
+    values, problems = logic_figures(params, runs)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Block measurements for the loop model, and the model's figures")
     parser.add_argument("--params", help="also write the parameter table to this path")
+    parser.add_argument("--table", help="run only the logic, against this parameter table (a path or a corner)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "model_logic"), help="folder of a --table run")
     arguments = parser.parse_args()
+    if arguments.table:
+        params = model.load(arguments.table)
+        logic_runs(params, Path(arguments.out).resolve() / params["corner"])
+        return
 
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -1029,40 +1135,7 @@ def main():
     if os.environ.get("MODEL_BLOCKS_ONLY"):
         print("model: block measurements only, the logic was not run", file=sys.stderr)
         return
-
-    # A reset table with a pole on or outside the unit circle fails its row whatever trim does later,
-    # and the logic would only run into its cycle limit on a loop it cannot lock, so it is not run.
-    reset = reset_table_max_abs_z(params)
-    print(f"reset_table_max_abs_z = {reset:.6g}")
-    if reset >= 1:
-        print(f"schedule_max_abs_z = {reset:.6g}")
-        print(f"model: a reset-table code has |z| = {reset:.3f}, an unstable loop, so the logic was not run "
-              "and its figures are missing", file=sys.stderr)
-        return
-
-    # Jitter stands at the plan's budget until an estimate exists
-    jitter_ps = model.JITTER_BUDGET_PS
-    print(f"injected_jitter_ps = {jitter_ps:g}")
-    print("model: injected jitter is the plan's 7 ps budget, not an estimate", file=sys.stderr)
-    started = time.monotonic()
-    # Seed 1 runs every case. Seeds 2 and 3 repeat the trim under their own jitter at the channels
-    # where seed 1 left the lowest and highest bandwidth, starting from seed 1's trimmed entries, because
-    # the walk from the reset entries is seed 1's cold start. A seed 1 whose calibration fails ends the
-    # runs, because the others would fail the same way.
-    runs = [run_logic(folder, folder / "params.json", SEEDS[0], jitter_ps)]
-    if "error" not in runs[0]:
-        channels = worst_channels(params, runs[0])
-        print(f"model: seeds {', '.join(map(str, SEEDS[1:]))} trim at N = {channels}", file=sys.stderr)
-        trimmed = runs[0]["trimmed_table"]
-        for seed in SEEDS[1:]:
-            trims = [run_logic(folder, folder / "params.json", seed, jitter_ps, n, trimmed) for n in channels]
-            runs.append(merge_trims(seed, trims))
-    print(f"logic_run_s = {time.monotonic() - started:.0f}")
-    values, problems = logic_figures(params, runs)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    for problem in problems:
-        print(f"model: {problem}", file=sys.stderr)
+    logic_runs(params, folder)
 
 
 if __name__ == "__main__":

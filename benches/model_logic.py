@@ -15,40 +15,56 @@ from panhold.harness import Harness  # noqa: E402
 
 # REGISTERS
 N, CONTROL, STATUS, RELOCK, BAND, INDEX, TABLE, STATE, FAIL_LOW, FAIL_HIGH = 0x0, 0x1, 0x2, 0x5, 0x6, 0x7, 0x8, 0xE, 0xA, 0xB
-CAL_FIRST, CAL_LAST = 0xC, 0xD
+CAL_FIRST, CAL_LAST, TRIM = 0xC, 0xD, 0xF
 START, CALIBRATE, RELOCK_TEST = 0x01, 0x02, 0x04
 LOCKED = 8
 NOMINAL_DELAY = 8
 
 CHANNEL_ORDER = [15, 10, 20, 11, 19, 12, 18, 13, 17, 14, 16, 15]
-CHANGE_CYCLES = 750          # 15 us after each channel write
+CHANGE_CYCLES = 600          # 12 us after each channel write
 FINAL_CYCLES = 50            # the error's final value is its mean over these
 TOLERANCE = 0.05
 TRACE = bool(os.environ.get("MODEL_TRACE"))
-CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 1_200_000))   # 2 to 3 times the calibration at tt
+CALIBRATE_LIMIT = int(os.environ.get("MODEL_CALIBRATE_LIMIT", 600_000))   # about 4 times the cold start at tt
 RELOCK_CHANNELS = [20, 15, 10]
 RELOCK_WAIT = 4000
 EDGE_MARGIN = 0.03           # two counts of the band search's 64-cycle window either side of the edge
 PARK_CYCLES = 100
 STATE_POLL = 16
 
+# TRIM MAJORITY
+# The bench trims at 64 votes where the product takes 256. The injected jitter is scaled by
+# sqrt(64 / 256) while the logic trims, which keeps the error probability of each decision.
+TRIM_MAJORITY = 64
+PRODUCT_MAJORITY = 256
+MAJORITY_UNIT = 64           # votes a count of the TRIM register's majority field
+NOISE_SCALE = math.sqrt(TRIM_MAJORITY / PRODUCT_MAJORITY)
 
-def band_edge(params):
-    """Reachable channel nearest a band bottom, that band, and the two ring temperature shifts that
-    put the bottom EDGE_MARGIN above and below the channel's frequency."""
+
+def band_edges(params):
+    """Band-edge cases, one at each reachable channel, as (n, band, shifts).
+
+    band is the band whose bottom lies nearest the channel among those with a slower neighbour, and
+    the two ring temperature shifts put that bottom EDGE_MARGIN above and then below the channel's
+    frequency, so that the search must return band + 1 and then band.
+    """
     bottoms = [row[0] for row in params["band_hz"]]
-    best = None
+    tempco = params["ring_tempco_per_k"]
+    cases = []
     for n in model.N_RANGE:
         if not model.reachable(params, n):
             continue
-        for band, bottom in enumerate(bottoms):
-            distance = abs(n * model.F_REF / bottom - 1)
-            if best is None or distance < best[0]:
-                best = (distance, n, band, bottom)
-    _, n, band, bottom = best
-    tempco = params["ring_tempco_per_k"]
-    shifts = [((n * model.F_REF / bottom) * (1 + sign * EDGE_MARGIN) - 1) / tempco for sign in (1, -1)]
-    return n, band, shifts
+        frequency = n * model.F_REF
+        for band in sorted(range(15), key=lambda band: abs(frequency / bottoms[band] - 1)):
+            shifts = [((frequency / bottoms[band]) * (1 + sign * EDGE_MARGIN) - 1) / tempco for sign in (1, -1)]
+            try:
+                found = [model.band_for(params, frequency, shift) for shift in shifts]
+            except model.ModelError:
+                continue
+            if found == [band + 1, band]:
+                cases.append((n, band, shifts))
+                break
+    return cases
 
 
 class Recorder:
@@ -110,6 +126,24 @@ async def read_table(harness):
     return table
 
 
+async def read_ranges(harness):
+    """Fine range and the low-alpha flag of every band, from the TRIM register with INDEX on the band."""
+    ranges, low_alpha = {}, {}
+    for band in range(16):
+        await harness.write(INDEX, band)
+        value = await harness.read(TRIM)
+        ranges[band] = value >> 4 & 3
+        low_alpha[band] = value >> 6 & 1
+    return ranges, low_alpha
+
+
+async def set_majority(harness, votes):
+    await harness.write(TRIM, votes // MAJORITY_UNIT)
+    found = (await harness.read(TRIM) & 0xF) * MAJORITY_UNIT
+    if found != votes:
+        raise RuntimeError(f"the TRIM register holds a majority of {found} votes after writing {votes}")
+
+
 async def wait_locked(harness, limit):
     """Cycles until the sequencer reads LOCKED, checked every STATE_POLL cycles, or None at the limit.
 
@@ -151,49 +185,22 @@ async def model_runs(dut):
     params = model.load(os.environ["MODEL_PARAMS"])
     seed = int(os.environ["MODEL_SEED"])
     jitter_ps = float(os.environ["MODEL_JITTER_PS"])
-    results = {"seed": seed, "jitter_ps": jitter_ps}
+    results = {"seed": seed, "jitter_ps": jitter_ps, "trim_majority": TRIM_MAJORITY,
+               "trim_jitter_ps": jitter_ps * NOISE_SCALE}
     began = time.perf_counter()
 
-    loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
+    loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps * NOISE_SCALE)
     guard = Guard(loop)
     harness = Harness(dut, guard)
     recorder = Recorder(loop)
     harness.observers.append(recorder)
     await harness.start()
     dut.en.value = 1
+    await set_majority(harness, TRIM_MAJORITY)
 
     reachable = [n for n in model.N_RANGE if model.reachable(params, n)]
     results["unreachable"] = [n for n in model.N_RANGE if n not in reachable]
     results["reset_table"] = await read_table(harness)
-
-    # TRIM ONLY
-    # A trim run is a cold start that calibrates one channel, which trims its band and the neighbour.
-    trim_channel = os.environ.get("MODEL_TRIM_CHANNEL")
-    if trim_channel:
-        n = int(trim_channel)
-        # A trim starts from its band's entries, so entries of an earlier cold start spare the walk from reset
-        start_table = json.loads(os.environ.get("MODEL_START_TABLE") or "{}")
-        for band, codes in start_table.items():
-            for tracking, code in enumerate(codes):
-                await harness.write(INDEX, int(band) | tracking << 4)
-                await harness.write(TABLE, int(code))
-        results["start_table"] = await read_table(harness)
-        await harness.write(CAL_FIRST, n)
-        await harness.write(CAL_LAST, n)
-        await harness.write(N, n)
-        await harness.write(CONTROL, CALIBRATE)
-        taken = await wait_locked(harness, CALIBRATE_LIMIT)
-        band = await harness.read(BAND)
-        table = await read_table(harness)
-        failed = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
-        results["trims"] = [{"n": n, "band": band, "cycles": taken, "tracking_code": table[band][1], "failed": failed}]
-        dut._log.info(f"trim at N = {n}: band {band}, {taken} cycles, tracking code {table[band][1]}")
-        if taken is None:
-            results["error"] = guard.error or f"no lock after calibrating N = {n} within {CALIBRATE_LIMIT} cycles"
-        results["seconds"] = time.perf_counter() - began
-        harness.stop()
-        write(results)
-        return
 
     # COLD START AND TRIM
     # Calibration covers the channels the bands reach; one that no band reaches would search forever.
@@ -204,6 +211,7 @@ async def model_runs(dut):
     taken = await wait_locked(harness, CALIBRATE_LIMIT)
     results["calibrate_cycles"] = taken
     results["trimmed_table"] = await read_table(harness)
+    results["fine_ranges"], results["low_alpha"] = await read_ranges(harness)
     results["trim_failed"] = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
     results["calibrate_seconds"] = time.perf_counter() - began
     dut._log.info(f"calibration took {taken} cycles, {results['calibrate_seconds']:.0f} s")
@@ -218,34 +226,21 @@ async def model_runs(dut):
     loop.jitter_s = 0.0
     changes = []
     for n in [n for n in CHANNEL_ORDER[1:] if n in reachable]:
-        start = len(recorder.errors)
-        await harness.write(N, n)
-        await harness.cycles(CHANGE_CYCLES)
-        cycles = settle_cycles(recorder.errors[start:])
-        band = await harness.read(BAND)
-        changes.append({"n": n, "band": band, "cycles": cycles})
-        dut._log.info(f"N = {n}: band {band}, settled after {cycles} cycles")
+        changes.append(await change_channel(harness, recorder, n))
     results["channel_changes"] = changes
 
-    # BAND EDGE
-    # The ring is moved by temperature so that the channel lies just above and then just below a
-    # band's bottom, and the band search must return each band in turn.
-    edge_n, edge_band, shifts = band_edge(params)
+    # BAND EDGES
+    # At every channel the ring is moved by temperature so that the channel lies just above and then
+    # just below a band's bottom, and the band search must return each band in turn. All channels
+    # take the first shift before any takes the second, so that every write changes N.
+    cases = band_edges(params)
     edges = []
-    for shift in shifts:
-        loop.set_temperature_shift(shift)
-        away = 15 if edge_n != 15 else 14
-        await harness.write(N, away)
-        await wait_locked(harness, RELOCK_WAIT)
-        await harness.write(N, edge_n)
-        taken = await wait_locked(harness, RELOCK_WAIT)
-        band = await harness.read(BAND)
-        try:
-            expected = model.band_for(params, edge_n * model.F_REF, shift)
-        except model.ModelError:
-            expected = None
-        edges.append({"n": edge_n, "shift_k": shift, "band": band, "expected": expected, "cycles": taken})
-        dut._log.info(f"band edge at N = {edge_n}, {shift:+.1f} K: band {band}, expected {expected}, lock in {taken}")
+    for side in (0, 1):
+        for n, band, shifts in cases:
+            loop.set_temperature_shift(shifts[side])
+            change = await change_channel(harness, recorder, n)
+            expected = model.band_for(params, n * model.F_REF, shifts[side])
+            edges.append(dict(change, shift_k=shifts[side], expected=expected, edge_band=band))
     loop.set_temperature_shift(0.0)
     results["band_edges"] = edges
 
@@ -253,7 +248,7 @@ async def model_runs(dut):
     # EN falls and rises at the same N, so the sequencer restarts from its stored band with the
     # measured eps on the second close.
     restarts = []
-    for n in (edge_n, 15):
+    for n in (cases[0][0] if cases else reachable[0], 15):
         await harness.write(N, n)
         await wait_locked(harness, RELOCK_WAIT)
         dut.en.value = 0
@@ -293,6 +288,59 @@ async def model_runs(dut):
     results["cycles"] = harness.cycle
     harness.stop()
     write(results)
+
+
+@cocotb.test()
+async def model_trims(dut):
+    """Trim-only runs, each a cold start from reset that calibrates one channel, which trims its band
+    and the neighbour. Each run starts from the given entries, which spares the walk from reset."""
+    params = model.load(os.environ["MODEL_PARAMS"])
+    jitter_ps = float(os.environ["MODEL_JITTER_PS"])
+    start_table = json.loads(os.environ.get("MODEL_START_TABLE") or "{}")
+    results = []
+    for seed, n in json.loads(os.environ["MODEL_TRIMS"]):
+        began = time.perf_counter()
+        guard = Guard(model.Loop(params, seed=seed, jitter_ps=jitter_ps * NOISE_SCALE))
+        harness = Harness(dut, guard)
+        await harness.start()
+        dut.en.value = 1
+        await set_majority(harness, TRIM_MAJORITY)
+        for band, codes in start_table.items():
+            for tracking, code in enumerate(codes):
+                await harness.write(INDEX, int(band) | tracking << 4)
+                await harness.write(TABLE, int(code))
+        await harness.write(CAL_FIRST, n)
+        await harness.write(CAL_LAST, n)
+        await harness.write(N, n)
+        await harness.write(CONTROL, CALIBRATE)
+        taken = await wait_locked(harness, CALIBRATE_LIMIT)
+        band = await harness.read(BAND)
+        table = await read_table(harness)
+        ranges, low_alpha = await read_ranges(harness)
+        failed = await harness.read(FAIL_LOW) | await harness.read(FAIL_HIGH) << 8
+        result = {"seed": seed, "cycles": harness.cycle, "seconds": time.perf_counter() - began,
+                  "trims": [{"n": n, "band": band, "cycles": taken, "tracking_code": table[band][1], "failed": failed,
+                             "fine_range": ranges[band], "low_alpha": low_alpha[band]}]}
+        dut._log.info(f"seed {seed}, trim at N = {n}: band {band}, range {ranges[band]}, {taken} cycles, "
+                      f"tracking code {table[band][1]}")
+        if taken is None:
+            result["error"] = guard.error or f"no lock after calibrating N = {n} within {CALIBRATE_LIMIT} cycles"
+        results.append(result)
+        harness.stop()
+        dut.en.value = 0
+    write(results)
+
+
+async def change_channel(harness, recorder, n):
+    """Writes N and runs CHANGE_CYCLES; the settling counts from the write."""
+    start = len(recorder.errors)
+    await harness.write(N, n)
+    await harness.cycles(CHANGE_CYCLES)
+    cycles = settle_cycles(recorder.errors[start:])
+    band = await harness.read(BAND)
+    locked = await harness.read(STATE) == LOCKED
+    harness.dut._log.info(f"N = {n}: band {band}, settled after {cycles} cycles" + ("" if locked else ", not locked"))
+    return {"n": n, "band": band, "cycles": cycles if locked else None}
 
 
 @cocotb.test()

@@ -23,6 +23,7 @@ def main():
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--build", default=str(ROOT / "build" / "model_speed"))
     parser.add_argument("--profile", help="write cProfile statistics of the timed cycles here")
+    parser.add_argument("--plain", action="store_true", help="run on panhold_logic itself, as the logic bench does")
     arguments = parser.parse_args()
     try:
         from cocotb_tools.runner import get_runner
@@ -34,10 +35,13 @@ def main():
     results = build / "speed.json"
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    top = harness.write_packed_top(build)
-    runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [top], hdl_toplevel="model_top", build_dir=build,
-                 timescale=("1ps", "1ps"), always=False, log_file=build / "build.log")
-    runner.test(hdl_toplevel="model_top", test_module="model_logic", testcase="model_speed", test_dir=BENCHES,
+    sources = [ROOT / "rtl" / name for name in RTL]
+    toplevel = "panhold_logic" if arguments.plain else "model_top"
+    if not arguments.plain:
+        sources.append(harness.write_packed_top(build))
+    runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build, timescale=("1ps", "1ps"), always=True,
+                 log_file=build / "build.log")
+    runner.test(hdl_toplevel=toplevel, test_module="model_logic", testcase="model_speed", test_dir=BENCHES,
                 build_dir=build, results_xml=str(build / "speed.xml"), seed=1, log_file=build / "speed.log",
                 extra_env={"PYTHONPATH": f"{ROOT}:{BENCHES}", "MODEL_PARAMS": str(model.PARAMS / f"{arguments.corner}.json"),
                            "MODEL_SPEED_CYCLES": str(arguments.cycles), "MODEL_SPEED_CHANNEL": str(arguments.channel),
@@ -49,7 +53,8 @@ def main():
     if run["error"] or abs(run["cycles"] - arguments.cycles) > 1:
         print(f"model_speed: the run stopped early ({run['error'] or run['cycles']})", file=sys.stderr)
         return 1
-    print(f"corner = {arguments.corner}, N = {arguments.channel}, cold start calibrating one channel")
+    print(f"corner = {arguments.corner}, N = {arguments.channel}, cold start calibrating one channel, "
+          f"{'panhold_logic' if arguments.plain else 'packed'} top")
     print(f"cycles = {run['cycles']}")
     print(f"seconds = {run['seconds']:.2f}")
     print(f"cycles_per_s = {run['cycles'] / run['seconds']:.0f}")

@@ -266,10 +266,11 @@ def test_settle_cycles():
     assert model_logic.settle_cycles([0.0] * 60 + [0.3, 0.0] * 30) is None
 
 
-def run(cycles, tracking, relock):
+def run(cycles, tracking, relock, fine_range=3):
     reset = {str(band): [10, 16] for band in range(16)}
     trimmed = {str(band): [10, tracking] for band in range(16)}
     return {"seed": 1, "reset_table": reset, "trimmed_table": trimmed, "trim_failed": 0,
+            "fine_ranges": {str(band): fine_range for band in range(16)},
             "channel_changes": [{"n": 20, "band": 2, "cycles": cycles}],
             "relocks": [{"n": 20, "register": relock, "model": 5}]}
 
@@ -295,7 +296,8 @@ def test_logic_figures_leave_out_what_a_run_missed():
     assert "relock_count_error_cycles" not in values and problems
     values, problems = bench.logic_figures(params, [run(100, 12, 5), {"seed": 2, "error": "no lock"}])
     assert "channel_change_us" not in values and "tracking_bw_min_mhz" not in values and problems
-    trim_only = {"seed": 2, "error": "no lock", "trims": [{"n": 12, "band": 0, "cycles": None, "tracking_code": 12, "failed": 0}]}
+    trim_only = {"seed": 2, "error": "no lock",
+                 "trims": [{"n": 12, "band": 0, "cycles": None, "tracking_code": 12, "failed": 0, "fine_range": 3}]}
     values, problems = bench.logic_figures(params, [run(100, 12, 5), trim_only])
     assert "channel_change_us" in values and "relock_count_error_cycles" in values and problems
     assert "tracking_bw_min_mhz" not in values and "trim_failed_bands" not in values
@@ -336,8 +338,8 @@ def full_run():
     result = run(100, 12, 5)
     result["channel_changes"] = [{"n": 20, "band": 2, "cycles": 100}, {"n": 18, "band": 3, "cycles": 120},
                                  {"n": 16, "band": 4, "cycles": 110}]
-    result["band_edges"] = [{"n": 13, "shift_k": -4.0, "band": 4, "expected": 4, "cycles": 400},
-                            {"n": 13, "shift_k": 9.0, "band": 3, "expected": 3, "cycles": 400}]
+    result["band_edges"] = [{"n": 13, "shift_k": -4.0, "band": 4, "expected": 4, "cycles": 40},
+                            {"n": 13, "shift_k": 9.0, "band": 3, "expected": 3, "cycles": 40}]
     result["restarts"] = [{"n": 13, "lock_cycles": 235, "settle_cycles": 190, "band": 4}]
     return result
 
@@ -351,8 +353,9 @@ def test_worst_channels_are_the_bandwidth_extremes():
 
 def test_trim_runs_merge_into_one_seed_and_count_in_the_worst():
     params = table(0.05)
-    trims = [{"seed": 2, "trims": [{"n": 20, "band": 2, "cycles": 9, "tracking_code": 14, "failed": 0}]},
-             {"seed": 2, "trims": [{"n": 16, "band": 4, "cycles": 9, "tracking_code": 10, "failed": 0b11}]}]
+    trims = [{"seed": 2, "trims": [{"n": 20, "band": 2, "cycles": 9, "tracking_code": 14, "failed": 0, "fine_range": 3}]},
+             {"seed": 2, "trims": [{"n": 16, "band": 4, "cycles": 9, "tracking_code": 10, "failed": 0b11,
+                                    "fine_range": 3}]}]
     merged = bench.merge_trims(2, trims)
     assert [trim["n"] for trim in merged["trims"]] == [20, 16]
     values, problems = bench.logic_figures(params, [full_run(), merged])
@@ -380,10 +383,56 @@ def test_band_edge_needs_both_results_and_restarts_must_settle():
 
 def test_band_edge_shifts_straddle_the_bottom():
     params = table(0.05)
-    n, band, shifts = model_logic.band_edge(params)
-    frequency = n * model.F_REF
-    assert model.band_for(params, frequency, shifts[0]) == band + 1
-    assert model.band_for(params, frequency, shifts[1]) == band
+    cases = model_logic.band_edges(params)
+    assert [n for n, _, _ in cases] == [n for n in model.N_RANGE if model.reachable(params, n)]
+    for n, band, shifts in cases:
+        frequency = n * model.F_REF
+        assert model.band_for(params, frequency, shifts[0]) == band + 1
+        assert model.band_for(params, frequency, shifts[1]) == band
+        bottom = params["band_hz"][band][0]
+        assert all(abs(frequency / bottom - 1) <= abs(frequency / row[0] - 1) + 1e-12
+                   for row in params["band_hz"][:band])
+
+
+def test_band_edges_count_in_the_channel_change():
+    params = table(0.05)
+    slow = full_run()
+    slow["band_edges"][0]["cycles"] = 400
+    values, _ = bench.logic_figures(params, [slow])
+    assert values["channel_change_us"] == pytest.approx(8.0)
+    missing = full_run()
+    missing["band_edges"][1]["cycles"] = None
+    values, problems = bench.logic_figures(params, [missing])
+    assert "channel_change_us" not in values and "band_edge_wrong_bands" not in values and problems
+
+
+# FINE RANGE
+def test_bandwidth_and_alpha_take_the_chosen_range():
+    params = table(0.05)
+    full, small = run(100, 12, 5, 3), run(100, 12, 5, 0)
+    wide, _ = bench.logic_figures(params, [full])
+    narrow, _ = bench.logic_figures(params, [small])
+    assert narrow["alpha_max"] == pytest.approx(0.35 * wide["alpha_max"])
+    assert wide["alpha_min"] == pytest.approx(model.alpha(params, 2, 1e9))
+    assert narrow["tracking_bw_max_mhz"] < wide["tracking_bw_max_mhz"]
+    both, _ = bench.logic_figures(params, [small, full])
+    assert (both["alpha_min"], both["alpha_max"]) == (narrow["alpha_min"], wide["alpha_max"])
+
+
+def test_a_run_without_ranges_is_refused():
+    params = table(0.05)
+    broken = run(100, 12, 5)
+    del broken["fine_ranges"]
+    with pytest.raises(bench.BenchError, match="fine ranges"):
+        bench.logic_figures(params, [broken])
+
+
+def test_unreachable_channels_withhold_alpha():
+    params = table(0.05)
+    partial = run(100, 12, 5)
+    partial["unreachable"] = [20]
+    values, _ = bench.logic_figures(params, [partial])
+    assert "alpha_min" not in values and "alpha_max" not in values
 
 
 # RESET TABLE
@@ -402,9 +451,15 @@ def test_reset_codes_from_the_schedule(tmp_path):
 def test_reset_table_pole_grows_with_the_fine_gain():
     params = table(0.05)
     low = bench.reset_table_max_abs_z(params, (8, 8))
-    assert low == pytest.approx(max(model.pole_magnitude(*model.coefficients(params, band, n, 8))
-                                    for n in model.N_RANGE for band in model.channel_bands(params)
-                                    if model.band_curves(params)[1][band, 0] <= n * model.F_REF
-                                    <= model.band_curves(params)[1][band, -1]))
-    wide = dict(params, k_fine_hz_v=[3.5 * value for value in params["k_fine_hz_v"]])
+    wide = dict(params, k_fine_hz_v=[10 * value for value in params["k_fine_hz_v"]])
     assert bench.reset_table_max_abs_z(wide, (8, 8)) > 1 > 0.9 > low
+
+
+def test_reset_table_counts_the_smallest_range_and_the_chosen_one():
+    params = table(0.05)
+    chosen = {band: fine_range for band, fine_range in model.channel_ranges(params).values()}
+    table_codes = model.table_codes({band: (8, 8) for band in model.channel_bands(params)})
+    at_smallest = model.schedule_max_abs_z(params, table_codes, dict.fromkeys(chosen, 0))
+    at_chosen = model.schedule_max_abs_z(params, table_codes, chosen)
+    assert at_smallest != at_chosen
+    assert bench.reset_table_max_abs_z(params, (8, 8)) == pytest.approx(max(at_smallest, at_chosen))

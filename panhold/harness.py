@@ -18,7 +18,8 @@ CONTROLS = (
 SENSES = ("sched_high", "sched_low", "mon_high", "mon_low", "avg_high", "avg_low", "vint_high", "vint_low")
 DIVIDED_PULSE_PS = 4000
 LOGIC_TOP = Path(__file__).resolve().parents[1] / "rtl" / "panhold_logic.sv"
-DIVIDED_SLOTS = 3            # divided edges a cycle the packed top can place (a 1.5 GHz ring at N = 10)
+DIVIDED_SLOTS = 7            # divided edges a cycle the packed top can place (a 2.8 GHz ring at N = 8)
+EXTRA_WORDS = 3              # words after div_word, two edges each
 
 
 def signed(value, width):
@@ -67,7 +68,8 @@ def packed_top(path):
               "    int control_high;      // bit 31 set while any control is unknown",
               "    int sense_word;",
               "    int div_word;          // toggle at bit 0, edge count at 3:1, pulse at 15:4, first edge at 31:16",
-              "    int div_edges;         // second edge at 15:0, third at 31:16, in ps after the request",
+              *[f"    int div_edges{word};" + ("        // later edges, two a word from bit 0, in ps after the request"
+                                           if word == 0 else "") for word in range(EXTRA_WORDS)],
               "",
               f"    assign control_bus = {{{62 - total}'d0, " + ", ".join(name for name, _ in reversed(controls)) + "};",
               "",
@@ -94,8 +96,9 @@ def packed_top(path):
         "    // Slots are written out, because a loop over them costs the simulator several times more",
         "    always @(div_word) begin",
     ]
-    slots = ["div_word[31:16]", "div_edges[15:0]", "div_edges[31:16]"]
-    for slot, at in enumerate(slots[:DIVIDED_SLOTS]):
+    slots = ["div_word[31:16]"] + [f"div_edges{word}[{high}:{low}]"
+                                    for word in range(EXTRA_WORDS) for high, low in ((15, 0), (31, 16))]
+    for slot, at in enumerate(slots):
         lines += [f"        if (div_word[3:1] > {slot}) begin",
                   f"            div_clk <= #({at}) 1'b1;",
                   f"            div_clk <= #({at} + div_word[15:4]) 1'b0;",
@@ -107,8 +110,8 @@ def packed_top(path):
 
 
 def divided_words(edges, toggle):
-    """div_word and div_edges of the packed top for edges in s after the reference edge, written
-    1 ps after it, as signed 32-bit integers. div_edges is None where one edge leaves it unused."""
+    """div_word and the div_edges words that the packed top needs for edges in s after the reference
+    edge, written 1 ps after it, as signed 32-bit integers."""
     if len(edges) > DIVIDED_SLOTS:
         raise ValueError(f"{len(edges)} divided edges in one cycle, the packed top places {DIVIDED_SLOTS}")
     spacing = min((b - a for a, b in zip(edges, edges[1:])), default=math.inf) * 1e12
@@ -122,9 +125,8 @@ def divided_words(edges, toggle):
         slots.append(at - 1)
         now = at + pulse
     first = signed(toggle | len(edges) << 1 | pulse << 4 | slots[0] << 16, 32)
-    if len(slots) == 1:
-        return first, None
-    return first, signed(slots[1] | (slots[2] if len(slots) > 2 else 0) << 16, 32)
+    later = slots[1:] + [0] * (len(slots[1:]) % 2)
+    return first, [signed(later[index] | later[index + 1] << 16, 32) for index in range(0, len(later), 2)]
 
 
 class Harness:
@@ -169,8 +171,10 @@ class Harness:
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
         if self.packed:
-            for word in ("sense_word", "div_word", "div_edges"):
-                getattr(dut, word).value = 0
+            dut.sense_word.value = 0
+            dut.div_word.value = 0
+            for word in range(EXTRA_WORDS):
+                getattr(dut, f"div_edges{word}").value = 0
             await Timer(3 * REFERENCE_PERIOD_PS + REFERENCE_PERIOD_PS // 4, unit="ps")
         else:
             for name in SENSES:
@@ -245,7 +249,7 @@ class Harness:
         """
         dut = self.dut
         control_low, control_high, sense_word = dut.control_low, dut.control_high, dut.sense_word
-        div_word, div_edges = dut.div_word, dut.div_edges
+        div_word, div_edges = dut.div_word, [getattr(dut, f"div_edges{word}") for word in range(EXTRA_WORDS)]
         fields, plant, observers = self._fields, self.plant, self.observers
         senses = list(enumerate(SENSES))
         period = Timer(REFERENCE_PERIOD_PS, unit="ps")
@@ -286,9 +290,9 @@ class Harness:
                 level = word
             if len(edges):
                 self._toggle ^= 1
-                first, rest = divided_words(sorted(float(time) for time in edges), self._toggle)
-                if rest is not None:
-                    div_edges.set(Immediate(rest))
+                first, later = divided_words(sorted(float(time) for time in edges), self._toggle)
+                for handle, word in zip(div_edges, later):
+                    handle.set(Immediate(word))
                 div_word.set(Immediate(first))
 
             while self._waiters and self._waiters[0][0] <= self.cycle:

@@ -87,11 +87,11 @@ async def garbled_sense_raises(dut):
 
 @cocotb.test()
 async def divided_edges_reach_the_logic(dut):
-    """Every divided edge the plant returns is counted once by the band counter, one to three a cycle."""
+    """Every divided edge the plant returns is counted once by the band counter, one to seven a cycle."""
     class Edges(StubLoop):
         def reference_edge(self, controls):
             sense = super().reference_edge(controls)
-            sense["div_edges"] = [2e-9 + 2.5e-9 * index for index in range(self.cycle % 3 + 1)]
+            sense["div_edges"] = [2e-9 + 0.8e-9 * index for index in range(self.cycle % 7 + 1)]
             return sense
 
     harness = Harness(dut, Edges())
@@ -104,7 +104,7 @@ async def divided_edges_reach_the_logic(dut):
     before, cycle = int(counter.value), harness.plant.cycle
     await harness.cycles(30)
     await FallingEdge(dut.ref_clk)
-    expected = sum(index % 3 + 1 for index in range(cycle + 1, harness.plant.cycle + 1))
+    expected = sum(index % 7 + 1 for index in range(cycle + 1, harness.plant.cycle + 1))
     assert harness.plant.cycle - cycle == 30
     assert int(counter.value) - before == expected
 
@@ -163,20 +163,25 @@ def test_packed_top_refuses_a_logic_without_a_control(tmp_path):
 
 
 def test_divided_words_place_each_edge():
-    first, rest = harness_module.divided_words([5e-9], 1)
-    assert rest is None
+    first, later = harness_module.divided_words([5e-9], 1)
+    assert later == []
     assert first & 1 == 1 and first >> 1 & 7 == 1
     assert first >> 4 & 0xFFF == harness_module.DIVIDED_PULSE_PS
     assert first >> 16 & 0xFFFF == 4999             # written 1 ps after the reference edge
-    first, rest = harness_module.divided_words([3e-9, 9e-9, 15e-9], 0)
+    first, later = harness_module.divided_words([3e-9, 9e-9, 15e-9], 0)
     assert first >> 1 & 7 == 3 and first >> 16 & 0xFFFF == 2999
     assert abs((first >> 4 & 0xFFF) - 2700) <= 1    # 0.45 of the 6 ns spacing
-    assert (rest & 0xFFFF, rest >> 16 & 0xFFFF) == (8999, 14999)
+    assert [(word & 0xFFFF, word >> 16 & 0xFFFF) for word in later] == [(8999, 14999)]
+    first, later = harness_module.divided_words([2e-9 + 2.5e-9 * index for index in range(7)], 0)
+    assert first >> 1 & 7 == 7
+    assert [(word & 0xFFFF, word >> 16 & 0xFFFF) for word in later] == [(4499, 6999), (9499, 11999), (14499, 16999)]
+    _, later = harness_module.divided_words([3e-9, 9e-9], 0)
+    assert later == [8999]
     late, _ = harness_module.divided_words([39e-9], 0)
     assert late < 0 and late & 0xFFFF0000 == 38999 << 16    # signed, as the top's int holds it
 
 
-@pytest.mark.parametrize("edges", [[1e-9, 2e-9, 3e-9, 4e-9], [-1e-9], [41e-9]])
+@pytest.mark.parametrize("edges", [[1e-9 * index for index in range(1, 9)], [-1e-9], [41e-9]])
 def test_divided_words_refuse_what_the_top_cannot_place(edges):
     with pytest.raises(ValueError):
         harness_module.divided_words(edges, 0)

@@ -112,20 +112,26 @@ def packed_top(path):
 def divided_words(edges, toggle):
     """div_word and the div_edges words that the packed top needs for edges in s after the reference
     edge, written 1 ps after it, as signed 32-bit integers."""
-    if len(edges) > DIVIDED_SLOTS:
-        raise ValueError(f"{len(edges)} divided edges in one cycle, the packed top places {DIVIDED_SLOTS}")
-    spacing = min((b - a for a, b in zip(edges, edges[1:])), default=math.inf) * 1e12
-    pulse = int(max(1, min(DIVIDED_PULSE_PS, 0.45 * spacing)))
+    count = len(edges)
+    if count > DIVIDED_SLOTS:
+        raise ValueError(f"{count} divided edges in one cycle, the packed top places {DIVIDED_SLOTS}")
+    pulse = DIVIDED_PULSE_PS
+    if count > 1:
+        spacing = min(b - a for a, b in zip(edges, edges[1:])) * 1e12
+        pulse = int(max(1, min(DIVIDED_PULSE_PS, 0.45 * spacing)))
     slots, now = [], 1
     for time in edges:
-        at = int(round(time * 1e12))
+        at = round(time * 1e12)
         if not 0 <= at < 2 * REFERENCE_PERIOD_PS:
             raise ValueError(f"divided edge at {time} s lies outside the cycle")
-        at = max(at, now + 1)
+        if at <= now:
+            at = now + 1
         slots.append(at - 1)
         now = at + pulse
-    first = signed(toggle | len(edges) << 1 | pulse << 4 | slots[0] << 16, 32)
-    later = slots[1:] + [0] * (len(slots[1:]) % 2)
+    first = signed(toggle | count << 1 | pulse << 4 | slots[0] << 16, 32)
+    if count == 1:
+        return first, []
+    later = slots[1:] + [0] * ((count - 1) % 2)
     return first, [signed(later[index] | later[index + 1] << 16, 32) for index in range(0, len(later), 2)]
 
 
@@ -290,7 +296,7 @@ class Harness:
                 level = word
             if len(edges):
                 self._toggle ^= 1
-                first, later = divided_words(sorted(float(time) for time in edges), self._toggle)
+                first, later = divided_words(sorted(edges) if len(edges) > 1 else edges, self._toggle)
                 for handle, word in zip(div_edges, later):
                     handle.set(Immediate(word))
                 div_word.set(Immediate(first))

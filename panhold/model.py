@@ -553,7 +553,7 @@ class Loop:
             guess = first - self.centre1
             phase = ring_phase(terms, guess)
             number = round(phase)
-            edge = ring_crossing(terms, number, guess - (phase - number) / ring_rate(terms, guess))
+            edge = ring_crossing(terms, number, guess - (phase - number) / terms[1])
             v1 = self.sampler1(first - edge)
             sense["error_rad"] = (2 * math.pi * frequency * (edge - (start - self.centre1)) + math.pi) \
                 % (2 * math.pi) - math.pi
@@ -602,9 +602,9 @@ class Loop:
             dead, pump = self._dead, self._pump_a
             begin = self.time
             stop = begin + T_REF
-            events = [(begin + t, 1) for t in edges]
-            events.append((begin + self.reference_shift, 0))
-            if len(events) > 1:
+            events = [(begin + self.reference_shift, 0)]
+            if edges:
+                events += [(begin + t, 1) for t in edges]
                 events.sort()
             up, down = self.up_since, self.down_since
             for when, kind in events:
@@ -743,15 +743,6 @@ def ring_phase(terms, t):
     if late > 0 and fine:
         phase += fine * (late - tau * (1 - math.exp(-late / tau)))
     return phase
-
-
-def ring_rate(terms, t):
-    _, base, _, coarse_rate, tau_filter, switch, fine, tau = terms
-    rate = base + coarse_rate * math.exp(-t / tau_filter)
-    late = t - switch
-    if late > 0:
-        rate += fine * (1 - math.exp(-late / tau))
-    return rate
 
 
 def ring_crossing(terms, target, t):

@@ -24,6 +24,8 @@ CONTROLS = {
 RANGE_RATIOS = (0.35, 0.5, 0.71, 1.0)
 TOP_RANGE = 3
 DEFAULTS = {"fine_range": TOP_RANGE}
+LIMITS = [(name, 1 << width) for name, width in CONTROLS.items()]
+NOISE_BLOCK = 3 * 4096
 ALPHA_LIMIT = 1.4
 ALPHA_FLOOR = 0.85
 
@@ -420,8 +422,9 @@ class Loop:
                        for code in range(CODES)]
         self.delays = [delay(params, code) for code in range(16)]
         self.base_errors = [base_error(params, code) for code in range(len(params["base_trim_s"]))]
+        self._trims = len(self.base_errors)
         self.noise = []
-        self.drawn = 0
+        self.drawn = NOISE_BLOCK                         # the first draw fills the block
         self._last_controls = (None, None)
         self.tau_filter = params["filter_r"] * params["filter_c"] * params["filter_c_ripple"] / (
             params["filter_c"] + params["filter_c_ripple"])
@@ -505,9 +508,7 @@ class Loop:
     def reference_edge(self, controls):
         controls = self._controls(controls)
         band, n, fine_range = controls["band"], controls["divide_n"], controls["fine_range"]
-        if fine_range >= len(RANGE_RATIOS):
-            raise ModelError(f"fine_range {fine_range} is not a range code")
-        if not 8 <= n <= 31:
+        if n < 8:
             raise ModelError(f"divide_n {n} is outside the divider's 8 to 31")
         sense = {"div_edges": [], "error_rad": math.nan}
 
@@ -531,7 +532,7 @@ class Loop:
             if gain is None:
                 raise ModelError(f"gain code {controls['gain_code']} gave no second close on the block bench")
             trim = controls["base_trim"]
-            if trim >= len(self.base_errors):
+            if trim >= self._trims:
                 raise ModelError(f"base trim {trim} is outside the measured codes")
             terms = self._plan(band, fine_range)
             frequency = n * F_REF
@@ -539,8 +540,8 @@ class Loop:
 
             # JITTER
             drawn = self.drawn
-            if drawn >= len(self.noise):
-                self.noise = self.random.standard_normal(3 * 4096).tolist()
+            if drawn >= NOISE_BLOCK:
+                self.noise = self.random.standard_normal(NOISE_BLOCK).tolist()
                 drawn = 0
             self.drawn = drawn + 3
             common, own1, own2 = self.noise[drawn:drawn + 3]
@@ -647,19 +648,23 @@ class Loop:
 
     def _controls(self, controls):
         # The logic holds its outputs for long stretches, so an unchanged set is not checked again
-        if controls == self._last_controls[0]:
-            return self._last_controls[1]
+        last, checked = self._last_controls
+        if controls == last:
+            return checked
         missing = [name for name in CONTROLS if name not in controls and name not in DEFAULTS]
         if missing:
             raise ModelError(f"controls lack {', '.join(missing)}")
         checked = {}
-        for name, width in CONTROLS.items():
-            value = controls.get(name, DEFAULTS.get(name))
-            if isinstance(value, bool):
-                value = int(value)
-            if not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << width:
-                raise ModelError(f"control {name} = {value!r} is not a {width}-bit integer")
-            checked[name] = int(value)
+        for name, limit in LIMITS:
+            value = controls[name] if name in controls else DEFAULTS[name]
+            if value.__class__ is not int:
+                if isinstance(value, bool) or isinstance(value, np.integer):
+                    value = int(value)
+                elif not isinstance(value, int):
+                    raise ModelError(f"control {name} = {value!r} is not an integer")
+            if not 0 <= value < limit:
+                raise ModelError(f"control {name} = {value!r} is not a {limit.bit_length() - 1}-bit integer")
+            checked[name] = value
         self._last_controls = (dict(controls), checked)
         return checked
 

@@ -33,7 +33,7 @@ def main():
     except ImportError:
         from cocotb.runner import get_runner
 
-    build = Path(arguments.build)
+    build = Path(arguments.build).resolve()
     build.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     sources = [ROOT / "rtl" / name for name in RTL]

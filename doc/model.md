@@ -27,8 +27,34 @@ At each reference edge the model takes the logic's outputs and runs the cycle in
   next edge.
 
 The ring frequency is the band curve at vint plus K_fine times the offset of vfine from the value it
-had when the band curves were measured. The phase within the cycle is integrated in closed form, so
-edge times are exact to the model's own equations.
+had when the band curves were measured. K_fine is taken for the band and for the fine range that the
+logic drives on `fine_range` (0 to 3 for x0.35, x0.5, x0.71 and x1). A caller that drives no
+`fine_range` runs at x1. The phase within the cycle is integrated in closed form, so edge times are
+exact to the model's own equations.
+
+The whole cycle runs in `Loop.reference_edge` with its state in local variables, because the logic
+runs against it for hundreds of thousands of cycles a corner. Edge times are found by Newton steps on
+the closed-form phase, which take one or two steps an edge.
+
+## Fine range
+
+A parameter table gives `k_fine_hz_v` in one of two forms:
+
+- four lists of 16 gains, indexed by fine range and then by band, from a ring with fine ranges;
+- one list of 16 gains, which is the x1 range of the ring before it had ranges. The model then
+  scales it by 0.35, 0.5, 0.71 and 1 for ranges 0 to 3, and every bench that loads such a table says
+  so in its output (`model.fine_source`).
+
+`alpha(params, band, frequency, fine_range=3)`, `coefficients(..., fine_range=3)` and
+`schedule_max_abs_z(params, table, ranges=None)` take the range, and every caller that gives none
+gets x1. `range_for` applies the cold start's rule to one band: the largest range whose alpha stays
+at or below 1.4 at every channel that the band serves, x0.35 if none does. `channel_ranges` gives that
+choice with the band of every reachable channel, and `alpha_spread` the smallest and largest alpha
+over such a set.
+
+`step_response` takes `fine_range` and `start`, a mapping of loop state (`phase`, `count`, `vint`,
+`vz`, `v1`, `v2`, `vavg`, `vfine`) that replaces the preset lock state just before the step, for
+example a lock state taken from another run. `Loop.state()` returns that mapping.
 
 ## Parameters
 
@@ -131,28 +157,46 @@ simulation.
 
 `signoff sim signoff/panhold.toml model --corner CORNER` measures the blocks, prints the loop figures
 at 1 GHz, and then runs `panhold_logic` in Icarus through the cocotb harness (`benches/model_logic.py`)
-with the model as its plant.
+with the model as its plant. `python3 benches/model.py --table CORNER` runs only the logic part,
+against a committed table or any table file, and leaves its results under `build/model_logic/`.
 
-Before the logic runs, the bench takes the reset table's codes from the schedule's parameters and
-prints the largest |z| they give in every band that serves a channel (`reset_table_max_abs_z`). Where
-a pole lies on or outside the unit circle, the reset table fails the stability row whatever trim
-does later, and the logic would only run into its cycle limit on a loop that it cannot lock. The
-bench then prints that value as `schedule_max_abs_z` and stops, and the other model rows stay
-unmeasured. Otherwise seed 1 runs every case:
+Before the logic runs, the bench prints alpha over N = 10 to 20 under the model's own range rule
+(`alpha_rule_min`, `alpha_rule_max`) and the largest |z| of the reset table in every band that serves
+a channel (`reset_table_max_abs_z`). The reset entries run at x0.35 while cold start measures alpha,
+and at the chosen range until trim replaces them, so the reset table is taken at both ranges, with
+the model's rule standing in for the logic's choice. Where a pole lies on or outside the unit
+circle, the reset table fails the stability row whatever trim does later, and the logic would only
+run into its cycle limit on a loop that it cannot lock. The bench then prints that value as
+`schedule_max_abs_z` and stops, and the other model rows stay unmeasured.
 
-1. Cold start with calibration over the channels that a band reaches, with the reset and trimmed gain
-   tables read back. A channel that no band reaches would keep the sequencer searching, so it is
-   left out, and the channel-change figure is then withheld.
+### Trim majority
+
+The logic trims at a majority of 64 votes, written to the TRIM register before each run, where the
+product resets to 256. While the logic calibrates, the injected jitter is scaled by the square root
+of 64/256 (3.5 ps of the 7 ps budget), which keeps the error probability of each threshold decision
+as it is at 256 votes. The bench prints `trim_majority` and `trim_jitter_ps` and says so on stderr.
+The logic bench trims at the product count.
+
+### Cases
+
+Seed 1 runs every case in one simulator process:
+
+1. Cold start with calibration over the channels that a band reaches. The reset and trimmed gain
+   tables, the fine range of every band and its low-alpha flag are read back through INDEX, TABLE
+   and TRIM. A channel that no band reaches would keep the sequencer searching, so it is left out,
+   and the channel-change and alpha figures are then withheld.
 2. Channel changes through the reachable channels of N = 10 to 20 in large steps, each timed from the
-   register write until the error stays within 0.05 rad of its final value. These run without
-   injected jitter, because 0.05 rad is within three sigma of what the budget's jitter alone leaves
-   on the error.
-3. The band edge. The reachable channel nearest a band's bottom is entered twice, with the ring moved
-   by temperature so that the bottom lies 3% above and then 3% below the channel, two counts of the
-   band search's 64-cycle window. The band search must return the neighbouring band the first time
-   and the band itself the second.
-4. EN restarts at the band-edge channel and at N = 15. EN is low for 100 cycles at the same N, and
-   the loop must lock again from the stored band with the measured eps on the second close, and
+   register write until the error stays within 0.05 rad of its final value, over 600 cycles (12 µs)
+   from the write. These run without injected jitter, because 0.05 rad is within three sigma of what
+   the budget's jitter alone leaves on the error.
+3. Band edges at every reachable channel. The band whose bottom lies nearest the channel is moved by
+   temperature so that its bottom lies 3% above and then 3% below the channel, two counts of the
+   band search's 64-cycle window. The search must return the slower neighbour the first time and the
+   band itself the second. Every channel takes the first shift before any takes the second, so each
+   write changes N and starts a search. Each entry is timed as a channel change and counts in
+   `channel_change_us`.
+4. EN restarts at the first band-edge channel and at N = 15. EN is low for 100 cycles at the same N,
+   and the loop must lock again from the stored band with the measured eps on the second close, and
    settle within 0.05 rad.
 5. Relock tests at the highest reachable N, at 15 and at 10, with the register count against the
    model's own count of outside samples after the delay step. The bench waits for the sequencer's
@@ -160,59 +204,104 @@ unmeasured. Otherwise seed 1 runs every case:
 
 Seeds 2 and 3 repeat only the trim, under their own injected jitter, at the channels where seed 1
 left the lowest and the highest tracking bandwidth (and at the first channel whose band failed its
-trim). Each of these channels is calibrated on its own, which trims its band and the slower
-neighbour. These runs first write seed 1's trimmed table into the gain table, so each trim starts
-from seed 1's codes and checks them and their neighbours under its own jitter. The walk from the
-reset entries is part of seed 1's cold start and is not repeated. The bandwidth and trim-failure
-figures are the worst over all three seeds.
+trim). Each trim is a cold start from reset that calibrates its one channel, which chooses the range
+of its band and the slower neighbour and trims both, starting from seed 1's trimmed entries. All of
+these trims run one after the other in a second simulator process. The bandwidth, alpha and
+trim-failure figures are the worst over all three seeds.
 
-A cold start may take at most 1 500 000 cycles to calibrate and lock, and a trim-only run 150 000.
-The cold start over N = 10 to 20 took 952 013 cycles at tt on the logic bench, about 0.65 ms a
-cycle in Icarus with the model as the plant. These counts end a seed that cannot calibrate, so that
-it fails with its reason rather than on time, and a seed-1 failure ends the runs.
+A cold start may take at most 600 000 cycles to calibrate and lock, and a trim-only run 150 000.
+These limits end a seed that cannot calibrate, so that it fails with its reason rather than on time,
+and a seed-1 failure ends the runs.
+
+### Figures
 
 | Figure | Meaning |
 |---|---|
-| `tracking_bw_min_mhz`, `tracking_bw_max_mhz` | -3 dB bandwidth at each channel's trimmed tracking code, worst over channels and seeds |
-| `channel_change_us` | longest channel change, band search included |
-| `schedule_max_abs_z` | largest pole magnitude of any code in the reset or trimmed table |
+| `tracking_bw_min_mhz`, `tracking_bw_max_mhz` | -3 dB bandwidth at each channel's trimmed tracking code and the band's chosen range, worst over channels and seeds |
+| `alpha_min`, `alpha_max` | alpha at each channel's band and the range that the logic chose, read from TRIM, worst over channels and seeds |
+| `alpha_rule_min`, `alpha_rule_max` | the same under the model's own range rule, before the logic runs |
+| `channel_change_us` | longest channel change, band search included, band-edge entries included |
+| `schedule_max_abs_z` | largest pole magnitude of any code in the reset table (at x0.35 and at the chosen range) or the trimmed table |
 | `relock_count_error_cycles` | largest difference of the register count from the model's count |
-| `every_code_max_abs_z` | largest pole magnitude over all 32 codes, a bound on any table |
+| `every_code_max_abs_z` | largest pole magnitude over all 32 codes at x1, a bound on any table |
 | `trim_failed_bands` | bands whose trim found no code in range, worst over seeds |
 | `band_edge_wrong_bands` | band-edge entries whose band differs from the model's own band choice |
 | `en_restart_us` | longest EN restart, from EN high until the error stays within 0.05 rad |
+| `trim_majority`, `trim_jitter_ps` | votes a threshold decision in the model bench's trims, and the jitter injected while the logic calibrates |
 | `eps_ps`, `base_trim_code`, `lock_eps_ps` | eps at the trim the cold start takes, that code, and the eps that puts v1 on v2 at lock |
 | `base_trim_step_ps`, `base_trim_span_ps`, `base_trim_steps_down` | slope of the base delay over the trim codes, delay from code 0 to 7, codes that add no delay |
 | `vavg_tau_cycles`, `vavg_tau_fast_cycles` | measured averager time constants |
 | `reset_table_max_abs_z` | largest pole magnitude of the reset table, before any logic runs |
 | `ring_case_bands` | bands whose stepped ring run stopped or gave too few edges, run again one case a transient |
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
-| `block_measure_s`, `logic_run_s` | run times of the block measurements and of the logic runs |
+| `block_measure_s`, `logic_run_s`, `logic_run_cycles` | run times of the block measurements and of the logic runs, and the reference cycles of the logic runs |
 
-Figures of `signoff sim signoff/panhold.toml model --corner C --out build/model5_C` at commit
-ddb30df (model from the schematic blocks), run three at a time on a shared machine:
+### Results
 
-| Row | Limit | tt | ss | ff |
+Logic part only, `python3 benches/model.py --table C` at commit 0f3e453 against the committed tables of
+`make params` (model from the schematic blocks, K_fine of the x1 range scaled by the range ratios),
+two corners at a time on a shared machine:
+
+| Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking_bw_low | at least 2.5 MHz | not printed, 3.57 MHz from seed 1 | 3.82 MHz | 3.41 MHz |
-| tracking_bw_high | at most 5 MHz | not printed, 15.1 MHz from seed 1 | 5.35 MHz, missed | 4.66 MHz |
-| channel_change | at most 10 µs | 9.06 µs | 8.64 µs | 8.98 µs |
-| schedule_stability | at most 0.9 | 0.711 | 0.701 | 0.706 |
-| relock_count | at most 1 cycle | 0 | 0 | 0 |
+| tracking_bw_min_mhz | at least 2.5 | 3.22 | 3.26 | 0.05 |
+| tracking_bw_max_mhz | at most 5 | 4.16 | 4.74 | 3.92 |
+| channel_change_us | at most 10 | 8.86 | 8.76 | not printed, 10.72 over the channels that locked |
+| schedule_max_abs_z | at most 0.9 | 0.807 | 0.788 | 0.995 |
+| relock_count_error_cycles | at most 1 | 0 | 0 | not printed |
+| alpha_min | at least 0.85 | 1.174 | 0.961 | 0.364 |
+| alpha_max | at most 1.4 | 1.430 | 1.323 | 0.388 |
+| alpha_rule_min, alpha_rule_max | | 0.906, 1.390 | 0.961, 1.323 | 1.040, 1.110 |
+| trim_failed_bands | | 0 | 0 | 5 |
+| band_edge_wrong_bands | | 0 | 0 | not printed |
+| en_restart_us | | 8.48 | 8.76 | 16.18 |
 
-| Corner | Block measurements | Logic runs | Whole bench |
-|---|---|---|---|
-| tt | 314 s | 1280 s | 1596 s |
-| ss | 327 s | 656 s | 986 s |
-| ff | 337 s | 1070 s | 1410 s |
+| Corner | Cold start | Trims of seeds 2 and 3 | All logic runs | logic_run_s |
+|---|---|---|---|---|
+| tt | 155 280 cycles | 4 runs, 151 176 cycles | 332 270 cycles | 124 s |
+| ss | 105 712 cycles | 4 runs, 133 096 cycles | 264 638 cycles | 107 s |
+| ff | 87 600 cycles | 6 runs, 118 532 cycles | 238 694 cycles | 57 s |
 
-At tt the bandwidth rows are withheld, because seeds 2 and 3 did not lock within their 300 000
-cycles at N = 18 and 20, whose bands 2 and 3 failed their trim in seed 1 as well. Seed 1 alone gives
-3.57 MHz at N = 13 and 15.1 MHz at N = 18, where band 2 kept its reset tracking code 15. The cold
-start took 726 744 cycles at tt, 538 200 at ss and 1 206 360 at ff, at about 0.55 ms a cycle, and
-each trim-only run of seeds 2 and 3 took 100 000 to 300 000. The bench therefore misses its
-15-minute target at every corner, by about 1.5 minutes at ss, 8.5 minutes at ff and 11.5 minutes
-at tt, and its limit stands at 40 minutes.
+The logic part now takes about 2 minutes a corner, where the cold start alone took 5 to 11 minutes
+at a majority of 512. With the block measurements (7.5 to 8.5 minutes a corner on the signoff run)
+the bench stays above its 5-minute budget.
+
+At tt `alpha_max` misses 1.4 by 0.03. Band 2 serves N = 18 to 20, and the logic chose x0.71 for it,
+where alpha is 1.29 at N = 20 and 1.43 at N = 18, because alpha within a band grows as 1/N. The
+model's own rule, which takes the band's lowest channel, would keep x0.5 (`alpha_rule_max` 1.39).
+The ff table comes from the block run whose curve deck started from a wrong operating point
+(failure notes, "Sample gain at ff from a wrong operating point"). Its sample gain at code 0 is
+negative, so alpha measured at code 0 and every ff figure above are not to be taken as the design's.
+
+## Speed
+
+The logic runs against the model through a test top, `model_top`, which `panhold/harness.py` writes
+from the port list of `panhold_logic`. It packs the controls into two integer words and the senses
+into one, and places the divided clock's edges itself from times that the harness writes. The
+harness then wakes once a cycle, 1 ps after the reference edge, reads two words, calls the model and
+writes at most a few words without delay. The reference clock runs in the top, not in Python. The
+logic bench still runs `panhold_logic` itself with a clock and a write per port, and the harness
+serves both.
+
+`make model-speed` times a fixed stretch of 20 000 cycles of a cold start that calibrates N = 20 at
+tt, three times, and prints the rate in reference cycles a CPU second of the one simulator process
+(model, cocotb and Icarus together). It is a benchmark for these notes and gates nothing, because the
+machine is shared and its load moves the figure by about a fifth. `--plain` runs the same stretch on
+`panhold_logic` itself, as the logic bench does.
+
+Figures of `make model-speed` (rates in cycles a CPU second, best and median of three runs, load
+average about 10 on the 8 cores):
+
+| Run | Best | Median |
+|---|---|---|
+| before, the earlier model and harness on `panhold_logic` (`--plain`) | 1683 | 1488 |
+| now, on `model_top` | 5848 | 5498 |
+| now, on `panhold_logic` (`--plain`), as the logic bench runs | 1900 | 1833 |
+
+Earlier runs of the same target at this commit gave medians from 4218 to 4399, so the figure moves
+with the load by about a fifth. A perf record of the simulator process at this rate puts 78% of its
+time in Python and 11% in vvp itself. The model takes about 30% of the time, about 60 µs a cycle.
+The harness, cocotb's scheduler and the register polls of the bench take most of the rest.
 
 ## Planted fault
 

@@ -40,9 +40,10 @@ def logic_ports(path):
 
 
 def packed_top(path):
-    """Source of model_top, which packs the controls and senses of panhold_logic into single vectors.
+    """Source of model_top, which packs the controls and senses of panhold_logic into integer words,
+    with the (name, width) of each control from bit 0 of the packed controls.
 
-    The harness then reads and writes one vector a cycle, and the divided clock is placed by the
+    The harness then reads and writes a few words a cycle, and the divided clock is placed by the
     simulator from edge times that the harness writes, not by a coroutine a cycle.
     """
     ports = logic_ports(path)

@@ -375,6 +375,24 @@ the rest, at 100 000 to 300 000 cycles each even from seed 1's codes, because ea
 Next step: a harness with fewer simulator callbacks a cycle, or seeds 2 and 3 trimming only the band
 that sets the bandwidth figure.
 
+The harness now runs on a packed test top with one callback a cycle, the model's cycle runs in one
+method, the trim takes a majority of 64 with the injected jitter scaled to match, and the trims of
+seeds 2 and 3 share one simulator process. The logic part takes 124 s at tt, 107 s at ss and 57 s at
+ff (``python3 benches/model.py --table C`` at commit 0f3e453, committed tables, two corners at a
+time on a shared machine), against 656 to 1280 s before. The block measurements, 7.5 to 8.5 minutes
+a corner, still hold the bench above its 5-minute budget, and they lie with the measurement part of
+the bench.
+
+Range chosen at one channel of a band
+-------------------------------------
+
+At tt the logic chose x0.71 for band 2, which serves N = 18 to 20, and ``alpha_max`` reads 1.430
+against 1.4 (same run as above). Alpha at x0.71 is 1.29 at N = 20 and 1.43 at N = 18, because alpha
+in a band grows as 1/N, and the cold start measures it at one channel of the band. The model's own
+rule, which takes the band's lowest channel, keeps x0.5 there (``alpha_rule_max`` 1.390). Next
+step: the cold start scales the measured alpha to the lowest channel that the band serves before it
+compares it with 1.4, or measures it there, which lies with the logic.
+
 Sample gain at ff from a wrong operating point
 ----------------------------------------------
 

@@ -289,8 +289,8 @@ tt, three times, and prints the rate in reference cycles a CPU second of the one
 machine is shared and its load moves the figure by about a fifth. `--plain` runs the same stretch on
 `panhold_logic` itself, as the logic bench does.
 
-Figures of `make model-speed` (rates in cycles a CPU second, best and median of three runs, load
-average about 10 on the 8 cores):
+Figures of `make model-speed` on the model and harness of commit 0f3e453 (rates in cycles a CPU
+second, best and median of three runs, load average about 10 on the 8 cores):
 
 | Run | Best | Median |
 |---|---|---|
@@ -298,8 +298,9 @@ average about 10 on the 8 cores):
 | now, on `model_top` | 5848 | 5498 |
 | now, on `panhold_logic` (`--plain`), as the logic bench runs | 1900 | 1833 |
 
-Earlier runs of the same target at this commit gave medians from 4218 to 4399, so the figure moves
-with the load by about a fifth. A perf record of the simulator process at this rate puts 78% of its
+Earlier runs of the same target on the same code gave medians from 4218 to 4399, so the figure moves
+with the load by about a fifth, and the 5,000 cycles a second of the plan are met only while the
+machine is less loaded. A perf record of the simulator process at this rate puts 78% of its
 time in Python and 11% in vvp itself. The model takes about 30% of the time, about 60 µs a cycle.
 The harness, cocotb's scheduler and the register polls of the bench take most of the rest.
 

@@ -42,6 +42,10 @@ RESET_ACQUISITION, RESET_TRACKING = 16, 17
 DELAY_NOMINAL, DELAY_STEPPED = 8, 10
 TRIM_EVALUATE, TRIM_RANGE_CHOICE = 3, 6
 MAJORITY_PRODUCT, MAJORITY_QUICK = 4, 1      # TRIM field, 64 votes a unit
+
+# A trim at the quick majority sees the jitter scaled by the square root of the majorities, which
+# keeps the error probability of each decision.
+QUICK_JITTER_PS = JITTER_PS * math.sqrt(MAJORITY_QUICK / MAJORITY_PRODUCT)
 RESET_RANGE = 0
 
 # The range measurement read alpha at x0.35 within about 5% of the model's own in noise-free runs,
@@ -738,7 +742,7 @@ async def range_near_split_pole(dut):
     params = scaled_k_fine(base, {band: (n / (n - 1)) / alpha_at(base, band, n, 0),
                                   slower: 0.7 / alpha_at(base, slower, n, 3)})
 
-    result = await calibrate(dut, params, n, MAJORITY_QUICK)
+    result = await calibrate(dut, params, n, MAJORITY_QUICK, jitter_ps=QUICK_JITTER_PS)
     try:
         lines, problems = check_ranges(params, n, result, [band, slower])
         text = f"N = {n}: {'; '.join(lines)}, flags {result['flags']:#06x}"
@@ -750,7 +754,7 @@ async def range_near_split_pole(dut):
         assert not problems, f"{'; '.join(problems)}; {history(result)}"
     finally:
         result["harness"].stop()
-    return text
+    return f"{text}; majority 64 at {QUICK_JITTER_PS:.1f} ps"
 
 
 @case("tt")
@@ -765,7 +769,7 @@ async def short_top_code(dut):
     lower = step_ratio(params, band, n, 31, 2)
     assert top < 0.55 < lower, f"case set-up: code 31 gives {top:.2f} at x1 and {lower:.2f} at x0.71"
 
-    result = await calibrate(dut, params, n, MAJORITY_QUICK)
+    result = await calibrate(dut, params, n, MAJORITY_QUICK, jitter_ps=QUICK_JITTER_PS)
     try:
         lines, problems = check_ranges(params, n, result, [band])
         chosen = [fine_range for b, fine_range, _ in result["choices"] if b == band]
@@ -778,7 +782,8 @@ async def short_top_code(dut):
         assert not problems, "; ".join(problems)
     finally:
         result["harness"].stop()
-    return f"N = {n}: {'; '.join(lines)}, code 31 at x1 gives {top:.2f}; trimmed to code {tracking}, step ratio {z:.2f}"
+    return (f"N = {n}: {'; '.join(lines)}, code 31 at x1 gives {top:.2f}; trimmed to code {tracking}, step ratio "
+            f"{z:.2f}; majority 64 at {QUICK_JITTER_PS:.1f} ps")
 
 
 # DRIVER

@@ -3,7 +3,8 @@ module trim #(
     parameter int MAJORITY_UNIT   = 64,   // votes a threshold decision per unit of majority
     parameter int HALF            = 8,    // cycles between the up and the down step
     parameter int SETTLE_MARGIN   = 24,   // 48 mV beyond t0 just before a step counts as unsettled
-    parameter int BLOCK           = 32    // periods a check of the settling
+    parameter int BLOCK           = 32,   // periods a check of the settling
+    parameter int SETTLE          = 512   // cycles for vavg after a change of code or range
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,7 +40,8 @@ module trim #(
         EVALUATE,
         WRITE_TRACKING,
         WRITE_ACQUISITION,
-        RANGE_CHOICE
+        RANGE_CHOICE,
+        SETTLING
     } state_t;
 
     state_t     state;
@@ -434,7 +436,17 @@ module trim #(
                             bit_index     <= 3'd6;
                             step_count    <= '0;
                             offset_votes  <= '0;
-                            state         <= OFFSET;
+                            state         <= SETTLING;
+                        end
+
+                    // t0 moves with the code and the range, and vavg follows it over about 100
+                    // cycles, so t0 is measured only after five time constants.
+                    SETTLING:
+                        if (step_count == 10'(SETTLE - 1)) begin
+                            step_count <= '0;
+                            state      <= OFFSET;
+                        end else begin
+                            step_count <= step_count + 10'd1;
                         end
 
                     // Threshold at lock, one sample a cycle with no step
@@ -579,7 +591,7 @@ module trim #(
                                 bit_index     <= 3'd6;
                                 step_count    <= '0;
                                 offset_votes  <= '0;
-                                state         <= OFFSET;
+                                state         <= SETTLING;
                             end else if (tried_middle || (next_code[5] && code == end_code)) begin
                                 fail  <= 1'b1;
                                 done  <= 1'b1;
@@ -667,7 +679,7 @@ module trim #(
                             bit_index       <= 3'd6;
                             step_count      <= '0;
                             offset_votes    <= '0;
-                            state           <= OFFSET;
+                            state           <= SETTLING;
                         end
 
                     default: state <= IDLE;

@@ -63,7 +63,7 @@ The tracking end moves from its start code two codes at a time towards z = 0.62 
 
 ## Fine range
 
-Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim finds t0 as above, then repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The split update leaves α = (1 − r1) + (r1² − r2) exact, with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
+Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim waits 512 cycles, because the lock point moves with the code and the range and vavg follows it with a time constant of about 100 cycles, and a t0 taken at once read −82 mV at ss. It then finds t0 as above, then repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The split update leaves α = (1 − r1) + (r1² − r2) exact, with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
 
 The logic never divides. It tests each limit as the sign of
 
@@ -79,9 +79,9 @@ with L an integer, so the limits are α at x0.35 in steps of 1/128 (0.022 of α 
 | 125 | 0.977 | x0.5 (α at most 1.40) |
 | above 125 | | x0.35 |
 
-The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then measures t0 again at the kept range, because a new K_fine moves the static phase error of the type-I loop.
+The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then waits again and measures t0 at the kept range and the start code.
 
-If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
+If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from the wait and t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
 
 ## Verification
 
@@ -106,8 +106,8 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 at the product majority ends in lock, vavg within 50 mV of vmid, each band's range is the one its α calls for, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response at the band's range |
 | range_choice | ss, ff | the same checks on one band a corner at the product majority, N = 20 |
-| range_near_split_pole | tt | at a majority of 64, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
-| short_top_code | tt | at a majority of 64, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
+| range_near_split_pole | tt | at a majority of 64 and 3.5 ps of jitter, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
+| short_top_code | tt | at a majority of 64 and 3.5 ps of jitter, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
 
 The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 5% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 

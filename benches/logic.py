@@ -517,6 +517,10 @@ def alpha_at(params, band, n, fine_range):
     return model.alpha(params, band, n * F_REF, fine_range)
 
 
+def linear_pole(params, band, n, code, fine_range):
+    return model.pole_magnitude(*model.coefficients(params, band, n, code, fine_range))
+
+
 def scaled_k_fine(params, factors):
     """K_fine of every range times a factor per band (a dict; other bands keep theirs)."""
     changed = copy.deepcopy(params)
@@ -674,9 +678,11 @@ async def cold_start(dut):
     for trial, channel in checks:
         acquisition, tracking, fine_range = codes[trial, 0], codes[trial, 1], result["ranges"][trial]
         z = step_ratio(params, trial, channel, tracking, fine_range)
-        poles.append((trial, channel, acquisition, tracking, z))
-    text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f}" for b, c, a, t, z in poles)
-    outside = [f"band {b} at N = {c}" for b, c, _, _, z in poles if not 0.55 <= z <= 0.70]
+        linear = linear_pole(params, trial, channel, tracking, fine_range)
+        poles.append((trial, channel, acquisition, tracking, z, linear))
+    text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f} (linear law |z| {p:.2f})"
+                     for b, c, a, t, z, p in poles)
+    outside = [f"band {b} at N = {c}" for b, c, _, _, z, _ in poles if not 0.55 <= z <= 0.70]
     base_trim = await result["harness"].read(BASE_TRIM)
     assert not outside, (f"step ratio outside 0.55 to 0.70 for {', '.join(outside)}: {text}; "
                          f"base trim {base_trim}, {history(result)}")
@@ -711,10 +717,11 @@ async def range_choice(dut):
                     problems.append(f"{corner}: state {result['state']}, failure flags {result['flags']:#06x}")
                 tracking = result["codes"][band, 1]
                 z = step_ratio(params, band, n, tracking, result["ranges"][band])
+                linear = linear_pole(params, band, n, tracking, result["ranges"][band])
                 if not 0.55 <= z <= 0.70:
-                    problems.append(f"{corner}: step ratio {z:.2f} at code {tracking}")
+                    problems.append(f"{corner}: step ratio {z:.2f} at code {tracking} (linear law |z| {linear:.2f})")
                 results.append(f"{corner} N = {n}, {result['cycles']} cycles: {'; '.join(lines)}, code "
-                               f"{result['codes'][band, 0]}/{tracking}, step ratio {z:.2f}")
+                               f"{result['codes'][band, 0]}/{tracking}, step ratio {z:.2f} (linear law |z| {linear:.2f})")
                 if problems:
                     results.append(history(result))
             finally:
@@ -778,7 +785,9 @@ async def short_top_code(dut):
         assert not result["flags"] >> band & 1 and result["state"] == STATE_LOCKED, (
             f"flags {result['flags']:#06x}, state {result['state']}; {history(result)}")
         z = step_ratio(params, band, n, tracking, kept)
-        assert 0.55 <= z <= 0.70, f"step ratio {z:.2f} at code {tracking}, x{model.RANGE_RATIOS[kept]}; {history(result)}"
+        linear = linear_pole(params, band, n, tracking, kept)
+        assert 0.55 <= z <= 0.70, (f"step ratio {z:.2f} (linear law |z| {linear:.2f}) at code {tracking}, "
+                                   f"x{model.RANGE_RATIOS[kept]}; {history(result)}")
         assert not problems, "; ".join(problems)
     finally:
         result["harness"].stop()

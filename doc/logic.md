@@ -113,33 +113,29 @@ The bench loads the model tables from panhold/params. The cold start calibrates 
 
 ## Results
 
-We ran the bench on the committed model tables (`make logic-bench`) and on the synthetic corners (`make logic-bench-synthetic`), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart. Both runs are of the model, on one core of a shared machine with a load average near 9.
+We ran `make logic-bench` on the committed model tables once the fine range was in (commit 552bdf1, model of branch h/model at 9d31186, one core of a shared machine with a load average near 7). It took 558 s and gave 3 failures and 0 unknown outputs after reset. The synthetic corners were not run on this logic.
 
-| Case | Model tables | Synthetic corners |
-|---|---|---|
-| register_access | pass | pass |
-| channel_changes | pass, 9.38 µs worst at ss | pass, 9.48 µs worst |
-| band_edge_counts | pass, band 8 at −21 K and band 7 at +4 K (N = 15, ff) | pass |
-| enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 | pass |
-| ratcheted_window | pass, 3 cycles, excursion 44 against a window of 37 | pass, 3 cycles, excursion 37 against 32 |
-| jitter_and_slip | pass, no re-centring pulse | pass |
-| relock_count | pass, 2 against 2 at tt and ss, 0 against 0 at ff | pass, 1 against 1 at every corner |
-| calibration_cannot_succeed | pass, bands 2 and 3 flagged | pass, bands 4 and 5 flagged |
-| cold_start | pass, 353 013 cycles, vavg −22 mV, codes 8/24 and 6/25, step ratios 0.57 and 0.64 | pass, 356 013 cycles, vavg −23 mV, step ratios 0.59 and 0.61 |
-| failures | 0 | 0 |
-| reset_unknown_outputs | 0 | 0 |
-| run time | 295 s | 333 s |
+| Case | Result |
+|---|---|
+| register_access | pass, 13 refused writes flagged |
+| channel_changes | pass, 9.58 µs worst at ss |
+| band_edge_counts | fail, no lock within 1500 cycles of the change back to N = 15 at ff |
+| enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 |
+| ratcheted_window | pass, 4 cycles, excursion 46 against a window of 38 |
+| jitter_and_slip | pass, no re-centring pulse |
+| relock_count | pass, 3 against 3 at tt, 2 against 2 at ss, 7 against 8 at ff |
+| calibration_cannot_succeed | pass, bands 2 and 3 flagged |
+| cold_start | pass, 262 013 cycles at 256 votes, vavg +21 mV, bands 2 and 3 both at x0.71 (α 1.29 and 1.04), codes 8/28 and 4/28, step ratios 0.58 and 0.66 |
+| range_choice | fail, ss band 0 keeps x0.35 (α 1.11) as it should but its code 19 gives a step ratio of 0.53; ff band 4 keeps x0.35 where x1 (α 1.10) is due |
+| range_near_split_pole | pass, band 2 at α 1.05 keeps x0.35, band 3 at α 0.70 keeps x1 and is flagged |
+| short_top_code | fail, x1 chosen, code 31 short at 0.47, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 |
 
-With the reset entries at 13 and 15, `signoff sim signoff/panhold.toml logic --out build/logic_run2` (commit 6d6344c, model tables, 342 s on one core) gives 1 failure and 0 unknown outputs after reset. Every case passes except cold_start, where band 2 reads below the accepted range at every code from 15 to 31 and is flagged. calibration_cannot_succeed flags bands 2 and 3 and keeps their entries, and relock_count gives 2 against 2 at tt, 0 against 1 at ss and 1 against 1 at ff. The table above is from the earlier entries 8 and 11, and "Control logic on the loop model" records the cold start under "Cold start at tt with the new reset entries".
+The misses have three causes, none of them in the range choice itself:
 
-On the current tables, `signoff sim signoff/panhold.toml logic --corner tt` at commit 4bf9aad (model tables, 326 s on one core) gives 3 failures and 0 unknown outputs after reset. channel_changes and the ss part of relock_count fail, because the reset entries do not lock on the current ss table. relock_count gives 1 against 1 at tt and ff, and calibration_cannot_succeed flags bands 2 and 3 and keeps their entries. The cold start ends in lock with base trim 5, band 2 at codes 11/30 and band 3 at 9/29, but band 2 gives a step ratio of 0.51, and no code of band 2 reaches 0.55 on the current tt table ("Control logic on the loop model", section "Cold start at tt: band 2 above the reach of the gain table"). The same command with `--corner ff` runs the same cases, because the bench loads each corner's table itself, and gives the same results in 337 s.
+- The trim reads the pole of its own period of up and down steps at 7 ps, which in the model lies about 0.04 above the single up step of the bench's check. `benches/trim_steps.py` on the short_top_code table (model, x0.71) gives 0.519 for the up step, 0.552 for the down step and 0.567 for both steps at 7 ps at code 25. The ss band of range_choice gives 0.526 against 0.571 at code 19 in the same way. Trim therefore keeps a code the check reads as 0.53 or 0.54.
+- The one-code step is 55 ps at ff in the table, against 30 ps in the plan. The first sample after it reaches about 80 threshold codes, which rails at the top of the ±64-code range, so the band stays at x0.35 by design. A step of up to about 43 ps would fit at ff.
+- The ff table's gain DAC gives γ between 0.96 and 0.98 from code 6 to code 24, so the reset entries have a pole of 0.99 at x0.35 (0.98 at x1). A channel change at x0.35 then needs more than 1500 cycles. band_edge_counts passed at x1.
 
-`benches/trim_steps.py` prints the model's step ratios at one band and channel for the check's single step, a 2 ps reference step, the down step and the trim's own period of both steps, with and without jitter. It is a probe of the model and gates nothing.
+The logic synthesises to 8 254 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range. The range arithmetic takes about 770 of the added cells and the range and low-α storage most of the rest.
 
-We ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model). It ended in lock after 952 013 cycles (635 s) with no failure flag and vavg 25 mV below vmid. Bands 2 to 8 took tracking codes 30 and 31, and the step ratios lay between 0.61 and 0.70 over the 22 pairs of band and channel. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reaches 0.70 at N = 20 after its trim at N = 15, where the same code gives 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that. On the current tables the same run (commit 4bf9aad, 401 s) flags bands 2 and 3 after measuring code 31 in each, so it claims no lock at N = 20, and three of the other 13 pairs of band and channel give step ratios below 0.55 (0.514 to 0.547).
-
-The count of 0 against 0 at ff shows nothing, because the two-code delay step is 6 ps in the ff table. The delay codes of the tables are not monotonic at any corner, as "Control logic on the loop model" records under "Delay-code step in the tables".
-
-On the tables of the current delay line and with the reset entries at 16 and 17, `signoff sim
-signoff/panhold.toml logic --corner tt` (model tables) passes all 9 cases, and
-the reset test gives 0 unknown outputs.
+Before the fine range, we ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model, 512 votes). It ended in lock after 952 013 cycles (635 s) with no failure flag. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reached 0.70 at N = 20 after its trim at N = 15, where the same code gave 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that.

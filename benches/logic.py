@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 import cocotb  # noqa: E402
 from cocotb.triggers import Timer  # noqa: E402
 
-from panhold.harness import Harness  # noqa: E402
+from panhold.harness import Harness, write_packed_top  # noqa: E402
 
 try:
     from panhold import model
@@ -556,7 +556,7 @@ async def calibrate(dut, params, n, majority, seed=3, jitter_ps=JITTER_PS, first
     result = {"harness": harness, "loop": loop, "averages": [], "trims": [], "readings": [], "base_trims": [],
               "choices": []}
     harness.observers.append(lambda cycle, controls, sense: result["averages"].append(loop.vavg - loop.vmid))
-    trim = dut.table_trim
+    trim = dut.core.table_trim
     samples = [None]
 
     # Each code's reading is taken in the cycle the trim evaluates it, as threshold codes of 2 mV
@@ -818,13 +818,15 @@ def run_cases(folder):
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     build = folder / "sim_build"
-    runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
+    # The packed top reads the controls as one word a cycle, which runs about three times faster
+    sources = [ROOT / "rtl" / name for name in RTL] + [write_packed_top(build)]
+    runner.build(sources=sources, hdl_toplevel="model_top", build_dir=build,
                  timescale=("1ps", "1ps"), log_file=folder / "build.log")
     environment = {"PYTHONPATH": f"{ROOT}{os.pathsep}{ROOT / 'benches'}", "LOGIC_BENCH_RESULTS": str(results)}
     for name in ("PANHOLD_PARAMS", "LOGIC_CALIBRATE_FIRST"):
         if os.environ.get(name):
             environment[name] = os.environ[name]
-    runner.test(hdl_toplevel="panhold_logic", test_module="logic", test_dir=ROOT / "benches", build_dir=build,
+    runner.test(hdl_toplevel="model_top", test_module="logic", test_dir=ROOT / "benches", build_dir=build,
                 results_xml=str(folder / "results.xml"), seed=1, extra_env=environment,
                 log_file=folder / "cases.log", test_filter=os.environ.get("LOGIC_BENCH_ONLY"))
     recorded = {}

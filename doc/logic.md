@@ -109,11 +109,11 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | range_near_split_pole | tt | at a majority of 64 and 3.5 ps of jitter, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
 | short_top_code | tt | at a majority of 64 and 3.5 ps of jitter, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
 
-The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 5% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
+The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 5% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 
 ## Results
 
-We ran `make logic-bench` on the committed model tables once the fine range was in (commit 552bdf1, model of branch h/model at 9d31186, one core of a shared machine with a load average near 7). It took 558 s and gave 3 failures and 0 unknown outputs after reset. The synthetic corners were not run on this logic.
+We ran `make logic-bench` on the committed model tables once the fine range was in (commit 1f2c9e0 below, model of branch h/model at ab1ec25, one core of a shared machine with a load average near 7). It took 200 s and gave 4 failures and 0 unknown outputs after reset. The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). The synthetic corners were not run on this logic.
 
 | Case | Result |
 |---|---|
@@ -123,7 +123,7 @@ We ran `make logic-bench` on the committed model tables once the fine range was 
 | enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 |
 | ratcheted_window | pass, 4 cycles, excursion 46 against a window of 38 |
 | jitter_and_slip | pass, no re-centring pulse |
-| relock_count | pass, 3 against 3 at tt, 2 against 2 at ss, 7 against 8 at ff |
+| relock_count | fail at ff only, 2 against 2 at tt and ss, 6 against 9 at ff |
 | calibration_cannot_succeed | pass, bands 2 and 3 flagged |
 | cold_start | pass, 262 013 cycles at 256 votes, vavg +21 mV, bands 2 and 3 both at x0.71 (α 1.29 and 1.04), codes 8/28 and 4/28, step ratios 0.58 and 0.66 |
 | range_choice | fail, ss band 0 keeps x0.35 (α 1.11) as it should but its code 19 gives a step ratio of 0.53; ff band 4 keeps x0.35 where x1 (α 1.10) is due |
@@ -134,7 +134,7 @@ The misses have three causes, none of them in the range choice itself:
 
 - The trim reads the pole of its own period of up and down steps at 7 ps, which in the model lies about 0.04 above the single up step of the bench's check. `benches/trim_steps.py` on the short_top_code table (model, x0.71) gives 0.519 for the up step, 0.552 for the down step and 0.567 for both steps at 7 ps at code 25. The ss band of range_choice gives 0.526 against 0.571 at code 19 in the same way. Trim therefore keeps a code the check reads as 0.53 or 0.54.
 - The one-code step is 55 ps at ff in the table, against 30 ps in the plan. The first sample after it reaches about 80 threshold codes, which rails at the top of the ±64-code range, so the band stays at x0.35 by design. A step of up to about 43 ps would fit at ff.
-- The ff table's gain DAC gives γ between 0.96 and 0.98 from code 6 to code 24, so the reset entries have a pole of 0.99 at x0.35 (0.98 at x1). A channel change at x0.35 then needs more than 1500 cycles. band_edge_counts passed at x1.
+- The ff table's gain DAC gives γ between 0.96 and 0.98 from code 6 to code 24, so the reset entries have a pole of 0.99 at x0.35 (0.98 at x1). A channel change at x0.35 then needs more than 1500 cycles, and the relock count follows a slow decay through the window edge, where the in-loop noise decides it. Both cases passed at x1.
 
 The logic synthesises to 8 254 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range. The range arithmetic takes about 770 of the added cells and the range and low-α storage most of the rest.
 

@@ -113,7 +113,7 @@ The bench loads the model tables from panhold/params and runs panhold_logic insi
 
 ## Results
 
-We ran `make logic-bench` on the committed model tables once the fine range was in (commit 1f2c9e0 below, model of branch h/model at ab1ec25, one core of a shared machine with a load average near 7). It took 200 s and gave 4 failures and 0 unknown outputs after reset. The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). The synthetic corners were not run on this logic.
+We ran `make logic-bench` on the committed model tables once the fine range was in (commit 56e0768, model of branch h/model at ab1ec25, one core of a shared machine with a load average near 7). It took 200 s and gave 4 failures and 0 unknown outputs after reset. The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). The synthetic corners were not run on this logic.
 
 | Case | Result |
 |---|---|

@@ -245,8 +245,8 @@ module trim #(
     assign nearer_target  = weighted_now < weighted_found;
 
     // RANGE CHOICE
-    // alpha at x0.35 is (1 - r1) + (r1^2 - r2) with rk = ek / e0, which the split update leaves
-    // exact. Each limit is tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2, so
+    // alpha at x0.35 is taken as (1 - r1) + (r1^2 - r2) with rk = ek / e0, which the late share of
+    // the split update leaves exact. Each limit is tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2, so
     // the limits are alpha at x0.35 in steps of 1/128. They are rounded down, so that the kept range
     // stays at or below 1.4. One adder forms the products bit by bit, about 80 cycles in all.
     localparam logic [6:0] LIMIT_LOW  = 7'd38;   // 0.297, 0.85 at x1

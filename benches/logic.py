@@ -48,7 +48,7 @@ MAJORITY_PRODUCT, MAJORITY_QUICK = 4, 1      # TRIM field, 64 votes a unit
 QUICK_JITTER_PS = JITTER_PS * math.sqrt(MAJORITY_QUICK / MAJORITY_PRODUCT)
 RESET_RANGE = 0
 
-# The range measurement read alpha at x0.35 within about 5% of the model's own in noise-free runs,
+# The range measurement read alpha at x0.35 within about 6% of the model's own in noise-free runs,
 # and the threshold codes of the three samples and the in-loop noise add about 4%, so a range is
 # accepted within 10% of a limit.
 ALPHA_TOLERANCE = 0.10

@@ -63,7 +63,7 @@ The tracking end moves from its start code two codes at a time towards z = 0.62 
 
 ## Fine range
 
-Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim waits 512 cycles, because the lock point moves with the code and the range and vavg follows it with a time constant of about 100 cycles, and a t0 taken at once read −82 mV at ss. It then finds t0 as above, then repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The range is chosen from α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0, which is exact when the late share of the split update is the only second pole. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1). In noise-free runs of the model with a one-code step at x0.35, the form read within 5% of the model's own α at N = 10, 15 and 20 on every corner's table (+3 to +5% at tt, −3 to −6% at ss, 0 to +2% at ff).
+Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim waits 512 cycles, because the lock point moves with the code and the range and vavg follows it with a time constant of about 100 cycles, and a t0 taken at once read −82 mV at ss. It then finds t0 as above, then repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The range is chosen from α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0, which is exact when the late share of the split update is the only second pole. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1). In noise-free runs of the model with a one-code step at x0.35, the form read within 6% of the model's own α at N = 10, 15 and 20 on every corner's table (+2 to +5% at tt, −3 to −6% at ss, +1 to +2% at ff).
 
 The logic never divides. It tests each limit as the sign of
 
@@ -109,7 +109,7 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | range_near_split_pole | tt | at a majority of 64 and 3.5 ps of jitter, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
 | short_top_code | tt | at a majority of 64 and 3.5 ps of jitter, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
 
-The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 5% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
+The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 6% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 
 ## Results
 

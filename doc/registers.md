@@ -19,7 +19,7 @@ A write to TRIM ignores its read-only bits 6 to 4, so a read-modify-write of the
 |---|---|---|---|---|---|
 | 0x0 | N | [4:0] | read/write | 20 | divider ratio of the channel, 10 to 20; a new value while locked starts a channel change |
 | 0x1 | CONTROL | [3:0] | write, reads 0 | 0 | one-cycle commands: [0] start, [1] calibrate, [2] relock test, [3] clear loss of lock, the excursion and the bad-write flag |
-| 0x2 | STATUS | [4:0] | read | 0 | [0] lock, [1] loss of lock (sticky), [2] busy, [3] trim failure in any band, [4] bad write (sticky) |
+| 0x2 | STATUS | [4:0] | read | 0 | [0] lock, [1] loss of lock (sticky), [2] busy, [3] trim failure or low α in any band, [4] bad write (sticky) |
 | 0x3 | WINDOW | [6:0] | read/write | 30 | loss-of-lock window, 2 mV a code, 15 to 63 |
 | 0x4 | EXCURSION | [6:0] | read | 0 | largest excursion of v1 − vavg while locked, 2 mV a code |
 | 0x5 | RELOCK | [7:0] | read | 0 | reference cycles outside the window after the last relock-test step, saturating at 255 |
@@ -27,8 +27,8 @@ A write to TRIM ignores its read-only bits 6 to 4, so a read-modify-write of the
 | 0x7 | INDEX | [4:0] | read/write | 0 | gain-table entry for TABLE: [3:0] band, [4] end (1 tracking, 0 acquisition); [3:0] also selects the band whose range TRIM reads |
 | 0x8 | TABLE | [4:0] | read/write | see below | gain code of the entry that INDEX selects |
 | 0x9 | BASE_TRIM | [2:0] | read/write | 4 | base-delay trim of the second close; the cold start sets it |
-| 0xA | FAIL_LOW | [7:0] | read | 0 | trim failure flag of bands 0 to 7 |
-| 0xB | FAIL_HIGH | [7:0] | read | 0 | trim failure flag of bands 8 to 15 |
+| 0xA | FAIL_LOW | [7:0] | read | 0 | failure flag of bands 0 to 7 (trim failure or low α) |
+| 0xB | FAIL_HIGH | [7:0] | read | 0 | failure flag of bands 8 to 15 (trim failure or low α) |
 | 0xC | CAL_FIRST | [4:0] | read/write | 10 | first channel of a calibration |
 | 0xD | CAL_LAST | [4:0] | read/write | 20 | last channel of a calibration |
 | 0xE | STATE | [3:0] | read | 0 | sequencer state, see below |
@@ -46,7 +46,7 @@ EN low parks the sequencer with the ring, helper, output and monitor off. EN hig
 
 Every band holds a fine range, which scales K_fine of the ring and of the delay line's six replica stages. The codes are 0 (x0.35), 1 (x0.5), 2 (x0.71) and 3 (x1). After reset every band holds 0, at which α stays at or below 1.6 and every reset entry of the gain table is stable. Calibration sets the range of each band that it trims, and the range follows the band in use (the trial band during a search). To read a band's range, write the band to INDEX and read TRIM.
 
-A band whose α lies below 0.85 even at x1 keeps x1, sets its failure flag in FAIL_LOW or FAIL_HIGH and TRIM bit 6, and the LOCK output stays low while it is in use, as for a trim failure.
+A band whose α lies below 0.85 even at x1 keeps x1, sets its failure flag in FAIL_LOW or FAIL_HIGH and its TRIM bit 6, and the LOCK output stays low while it is in use, as for a trim failure.
 
 ## Gain table
 
@@ -67,7 +67,7 @@ Trim overwrites both entries of a band when it finds a tracking code with z betw
 | 6 | acquisition |
 | 7 | base trim |
 | 8 | locked |
-| 9 | trim |
+| 9 | range choice and trim |
 | 10 | relock test |
 | 11 | calibration step |
 

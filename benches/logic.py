@@ -690,6 +690,16 @@ async def cold_start(dut):
             f"{base_trim}, vavg {offset * 1e3:+.0f} mV; {'; '.join(range_lines)}; {text}")
 
 
+def clear_channel(params):
+    """The highest channel whose band's bottom lies 2% or more below it, so that the search cannot
+    pick the slower band that one_band lowers out of reach."""
+    bottoms = model.band_curves(params)[1][:, 0]
+    for n in sorted(reachable(params, range(10, 21)), reverse=True):
+        if bottoms[model.band_for(params, n * F_REF)] <= 0.98 * n * F_REF:
+            return n
+    raise AssertionError("no channel lies 2% above its band's bottom")
+
+
 def one_band(params, n):
     """The table with the slower neighbour of channel n's band lowered out of reach, so that a calibration
     of n trims that band alone."""
@@ -707,7 +717,7 @@ async def range_choice(dut):
     results, problems = [], []
     for corner in ("ss", "ff"):
         try:
-            n = max(reachable(load_params(corner), range(10, 21)))
+            n = clear_channel(load_params(corner))
             params, band = one_band(load_params(corner), n)
             result = await calibrate(dut, params, n, MAJORITY_PRODUCT)
             try:

@@ -113,7 +113,7 @@ The bench loads the model tables from panhold/params and runs panhold_logic insi
 
 ## Results
 
-We ran `make logic-bench` on the committed model tables once the fine range was in (commit 56e0768, model of branch h/model at ab1ec25, one core of a shared machine with a load average near 7). It took 200 s and gave 4 failures and 0 unknown outputs after reset. The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). On the synthetic corners (`make logic-bench-synthetic`, ideal blocks with α near 1.2 at x1 and a linear gain DAC) every case passed. Eleven passed in one run of 286 s, and range_choice passed in a rerun of 64 s after its channel was moved off the bottom edge of its band, where the lowered neighbour had left the search without a band at ss. There every band chose and kept x1, and short_top_code stepped down to x0.71 and trimmed to a step ratio of 0.58.
+We ran `signoff sim signoff/panhold.toml logic` on the committed model tables once the fine range was in (commit b7bb10d with the model of branch h/model at 0f3e453, one core of a shared machine with a load average near 7). It took 172 s and gave 4 failures and 0 unknown outputs after reset, the same cases and figures as `make logic-bench` at commit 56e0768 (200 s). The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). On the synthetic corners (`make logic-bench-synthetic`, ideal blocks with α near 1.2 at x1 and a linear gain DAC) every case passed. Eleven passed in one run of 286 s, and range_choice passed in a rerun of 64 s after its channel was moved off the bottom edge of its band, where the lowered neighbour had left the search without a band at ss. There every band chose and kept x1, and short_top_code stepped down to x0.71 and trimmed to a step ratio of 0.58.
 
 | Case | Result |
 |---|---|

@@ -63,7 +63,7 @@ The tracking end moves from its start code two codes at a time towards z = 0.62 
 
 ## Fine range
 
-Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim waits 512 cycles, because the lock point moves with the code and the range and vavg follows it with a time constant of about 100 cycles, and a t0 taken at once read −82 mV at ss. It then finds t0 as above, then repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The range is chosen from α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0, which is exact when the late share of the split update is the only second pole. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1). In noise-free runs of the model with a one-code step at x0.35, the form read within 6% of the model's own α at N = 10, 15 and 20 on every corner's table (+2 to +5% at tt, −3 to −6% at ss, +1 to +2% at ff).
+Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above and repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The range is chosen from α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0, which is exact when the late share of the split update is the only second pole. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1). In noise-free runs of the model with a one-code step at x0.35, the form read within 6% of the model's own α at N = 10, 15 and 20 on every corner's table (+2 to +5% at tt, −3 to −6% at ss, +1 to +2% at ff).
 
 The logic never divides. It tests each limit as the sign of
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 import cocotb  # noqa: E402
 from cocotb.triggers import Timer  # noqa: E402
 
-from panhold.harness import Harness  # noqa: E402
+from panhold.harness import Harness, write_packed_top  # noqa: E402
 
 try:
     from panhold import model
@@ -42,9 +42,13 @@ RESET_ACQUISITION, RESET_TRACKING = 16, 17
 DELAY_NOMINAL, DELAY_STEPPED = 8, 10
 TRIM_EVALUATE, TRIM_RANGE_CHOICE = 3, 6
 MAJORITY_PRODUCT, MAJORITY_QUICK = 4, 1      # TRIM field, 64 votes a unit
+
+# A trim at the quick majority sees the jitter scaled by the square root of the majorities, which
+# keeps the error probability of each decision.
+QUICK_JITTER_PS = JITTER_PS * math.sqrt(MAJORITY_QUICK / MAJORITY_PRODUCT)
 RESET_RANGE = 0
 
-# The range measurement read alpha at x0.35 within about 5% of the model's own in noise-free runs,
+# The range measurement read alpha at x0.35 within about 6% of the model's own in noise-free runs,
 # and the threshold codes of the three samples and the in-loop noise add about 4%, so a range is
 # accepted within 10% of a limit.
 ALPHA_TOLERANCE = 0.10
@@ -513,6 +517,10 @@ def alpha_at(params, band, n, fine_range):
     return model.alpha(params, band, n * F_REF, fine_range)
 
 
+def linear_pole(params, band, n, code, fine_range):
+    return model.pole_magnitude(*model.coefficients(params, band, n, code, fine_range))
+
+
 def scaled_k_fine(params, factors):
     """K_fine of every range times a factor per band (a dict; other bands keep theirs)."""
     changed = copy.deepcopy(params)
@@ -548,7 +556,7 @@ async def calibrate(dut, params, n, majority, seed=3, jitter_ps=JITTER_PS, first
     result = {"harness": harness, "loop": loop, "averages": [], "trims": [], "readings": [], "base_trims": [],
               "choices": []}
     harness.observers.append(lambda cycle, controls, sense: result["averages"].append(loop.vavg - loop.vmid))
-    trim = dut.table_trim
+    trim = dut.core.table_trim
     samples = [None]
 
     # Each code's reading is taken in the cycle the trim evaluates it, as threshold codes of 2 mV
@@ -670,14 +678,26 @@ async def cold_start(dut):
     for trial, channel in checks:
         acquisition, tracking, fine_range = codes[trial, 0], codes[trial, 1], result["ranges"][trial]
         z = step_ratio(params, trial, channel, tracking, fine_range)
-        poles.append((trial, channel, acquisition, tracking, z))
-    text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f}" for b, c, a, t, z in poles)
-    outside = [f"band {b} at N = {c}" for b, c, _, _, z in poles if not 0.55 <= z <= 0.70]
+        linear = linear_pole(params, trial, channel, tracking, fine_range)
+        poles.append((trial, channel, acquisition, tracking, z, linear))
+    text = ", ".join(f"band {b} at N = {c}: codes {a}/{t}, step ratio {z:.2f} (linear law |z| {p:.2f})"
+                     for b, c, a, t, z, p in poles)
+    outside = [f"band {b} at N = {c}" for b, c, _, _, z, _ in poles if not 0.55 <= z <= 0.70]
     base_trim = await result["harness"].read(BASE_TRIM)
     assert not outside, (f"step ratio outside 0.55 to 0.70 for {', '.join(outside)}: {text}; "
                          f"base trim {base_trim}, {history(result)}")
     return (f"locked after {result['cycles']} cycles at a majority of {64 * MAJORITY_PRODUCT}, base trim "
             f"{base_trim}, vavg {offset * 1e3:+.0f} mV; {'; '.join(range_lines)}; {text}")
+
+
+def clear_channel(params):
+    """The highest channel whose band's bottom lies 2% or more below it, so that the search cannot
+    pick the slower band that one_band lowers out of reach."""
+    bottoms = model.band_curves(params)[1][:, 0]
+    for n in sorted(reachable(params, range(10, 21)), reverse=True):
+        if bottoms[model.band_for(params, n * F_REF)] <= 0.98 * n * F_REF:
+            return n
+    raise AssertionError("no channel lies 2% above its band's bottom")
 
 
 def one_band(params, n):
@@ -697,7 +717,7 @@ async def range_choice(dut):
     results, problems = [], []
     for corner in ("ss", "ff"):
         try:
-            n = max(reachable(load_params(corner), range(10, 21)))
+            n = clear_channel(load_params(corner))
             params, band = one_band(load_params(corner), n)
             result = await calibrate(dut, params, n, MAJORITY_PRODUCT)
             try:
@@ -707,10 +727,11 @@ async def range_choice(dut):
                     problems.append(f"{corner}: state {result['state']}, failure flags {result['flags']:#06x}")
                 tracking = result["codes"][band, 1]
                 z = step_ratio(params, band, n, tracking, result["ranges"][band])
+                linear = linear_pole(params, band, n, tracking, result["ranges"][band])
                 if not 0.55 <= z <= 0.70:
-                    problems.append(f"{corner}: step ratio {z:.2f} at code {tracking}")
+                    problems.append(f"{corner}: step ratio {z:.2f} at code {tracking} (linear law |z| {linear:.2f})")
                 results.append(f"{corner} N = {n}, {result['cycles']} cycles: {'; '.join(lines)}, code "
-                               f"{result['codes'][band, 0]}/{tracking}, step ratio {z:.2f}")
+                               f"{result['codes'][band, 0]}/{tracking}, step ratio {z:.2f} (linear law |z| {linear:.2f})")
                 if problems:
                     results.append(history(result))
             finally:
@@ -738,7 +759,7 @@ async def range_near_split_pole(dut):
     params = scaled_k_fine(base, {band: (n / (n - 1)) / alpha_at(base, band, n, 0),
                                   slower: 0.7 / alpha_at(base, slower, n, 3)})
 
-    result = await calibrate(dut, params, n, MAJORITY_QUICK)
+    result = await calibrate(dut, params, n, MAJORITY_QUICK, jitter_ps=QUICK_JITTER_PS)
     try:
         lines, problems = check_ranges(params, n, result, [band, slower])
         text = f"N = {n}: {'; '.join(lines)}, flags {result['flags']:#06x}"
@@ -750,7 +771,7 @@ async def range_near_split_pole(dut):
         assert not problems, f"{'; '.join(problems)}; {history(result)}"
     finally:
         result["harness"].stop()
-    return text
+    return f"{text}; majority 64 at {QUICK_JITTER_PS:.1f} ps"
 
 
 @case("tt")
@@ -765,7 +786,7 @@ async def short_top_code(dut):
     lower = step_ratio(params, band, n, 31, 2)
     assert top < 0.55 < lower, f"case set-up: code 31 gives {top:.2f} at x1 and {lower:.2f} at x0.71"
 
-    result = await calibrate(dut, params, n, MAJORITY_QUICK)
+    result = await calibrate(dut, params, n, MAJORITY_QUICK, jitter_ps=QUICK_JITTER_PS)
     try:
         lines, problems = check_ranges(params, n, result, [band])
         chosen = [fine_range for b, fine_range, _ in result["choices"] if b == band]
@@ -774,11 +795,14 @@ async def short_top_code(dut):
         assert not result["flags"] >> band & 1 and result["state"] == STATE_LOCKED, (
             f"flags {result['flags']:#06x}, state {result['state']}; {history(result)}")
         z = step_ratio(params, band, n, tracking, kept)
-        assert 0.55 <= z <= 0.70, f"step ratio {z:.2f} at code {tracking}, x{model.RANGE_RATIOS[kept]}; {history(result)}"
+        linear = linear_pole(params, band, n, tracking, kept)
+        assert 0.55 <= z <= 0.70, (f"step ratio {z:.2f} (linear law |z| {linear:.2f}) at code {tracking}, "
+                                   f"x{model.RANGE_RATIOS[kept]}; {history(result)}")
         assert not problems, "; ".join(problems)
     finally:
         result["harness"].stop()
-    return f"N = {n}: {'; '.join(lines)}, code 31 at x1 gives {top:.2f}; trimmed to code {tracking}, step ratio {z:.2f}"
+    return (f"N = {n}: {'; '.join(lines)}, code 31 at x1 gives {top:.2f}; trimmed to code {tracking}, step ratio "
+            f"{z:.2f}; majority 64 at {QUICK_JITTER_PS:.1f} ps")
 
 
 # DRIVER
@@ -804,13 +828,15 @@ def run_cases(folder):
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     build = folder / "sim_build"
-    runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="panhold_logic", build_dir=build,
+    # The packed top reads the controls as one word a cycle, which runs about three times faster
+    sources = [ROOT / "rtl" / name for name in RTL] + [write_packed_top(build)]
+    runner.build(sources=sources, hdl_toplevel="model_top", build_dir=build,
                  timescale=("1ps", "1ps"), log_file=folder / "build.log")
     environment = {"PYTHONPATH": f"{ROOT}{os.pathsep}{ROOT / 'benches'}", "LOGIC_BENCH_RESULTS": str(results)}
     for name in ("PANHOLD_PARAMS", "LOGIC_CALIBRATE_FIRST"):
         if os.environ.get(name):
             environment[name] = os.environ[name]
-    runner.test(hdl_toplevel="panhold_logic", test_module="logic", test_dir=ROOT / "benches", build_dir=build,
+    runner.test(hdl_toplevel="model_top", test_module="logic", test_dir=ROOT / "benches", build_dir=build,
                 results_xml=str(folder / "results.xml"), seed=1, extra_env=environment,
                 log_file=folder / "cases.log", test_filter=os.environ.get("LOGIC_BENCH_ONLY"))
     recorded = {}

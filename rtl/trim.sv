@@ -3,7 +3,8 @@ module trim #(
     parameter int MAJORITY_UNIT   = 64,   // votes a threshold decision per unit of majority
     parameter int HALF            = 8,    // cycles between the up and the down step
     parameter int SETTLE_MARGIN   = 24,   // 48 mV beyond t0 just before a step counts as unsettled
-    parameter int BLOCK           = 32    // periods a check of the settling
+    parameter int BLOCK           = 32,   // periods a check of the settling
+    parameter int SETTLE          = 512   // cycles for vavg after a change of code or range
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,7 +40,8 @@ module trim #(
         EVALUATE,
         WRITE_TRACKING,
         WRITE_ACQUISITION,
-        RANGE_CHOICE
+        RANGE_CHOICE,
+        SETTLING
     } state_t;
 
     state_t     state;
@@ -243,8 +245,8 @@ module trim #(
     assign nearer_target  = weighted_now < weighted_found;
 
     // RANGE CHOICE
-    // alpha at x0.35 is (1 - r1) + (r1^2 - r2) with rk = ek / e0, which the split update leaves
-    // exact. Each limit is tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2, so
+    // alpha at x0.35 is taken as (1 - r1) + (r1^2 - r2) with rk = ek / e0, which the late share of
+    // the split update leaves exact. Each limit is tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2, so
     // the limits are alpha at x0.35 in steps of 1/128. They are rounded down, so that the kept range
     // stays at or below 1.4. One adder forms the products bit by bit, about 80 cycles in all.
     localparam logic [6:0] LIMIT_LOW  = 7'd38;   // 0.297, 0.85 at x1
@@ -434,7 +436,17 @@ module trim #(
                             bit_index     <= 3'd6;
                             step_count    <= '0;
                             offset_votes  <= '0;
-                            state         <= OFFSET;
+                            state         <= SETTLING;
+                        end
+
+                    // t0 moves with the code and the range, and vavg follows it over about 100
+                    // cycles, so t0 is measured only after five time constants.
+                    SETTLING:
+                        if (step_count == 10'(SETTLE - 1)) begin
+                            step_count <= '0;
+                            state      <= OFFSET;
+                        end else begin
+                            step_count <= step_count + 10'd1;
                         end
 
                     // Threshold at lock, one sample a cycle with no step
@@ -579,7 +591,7 @@ module trim #(
                                 bit_index     <= 3'd6;
                                 step_count    <= '0;
                                 offset_votes  <= '0;
-                                state         <= OFFSET;
+                                state         <= SETTLING;
                             end else if (tried_middle || (next_code[5] && code == end_code)) begin
                                 fail  <= 1'b1;
                                 done  <= 1'b1;
@@ -667,7 +679,7 @@ module trim #(
                             bit_index       <= 3'd6;
                             step_count      <= '0;
                             offset_votes    <= '0;
-                            state           <= OFFSET;
+                            state           <= SETTLING;
                         end
 
                     default: state <= IDLE;

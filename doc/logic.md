@@ -63,7 +63,7 @@ The tracking end moves from its start code two codes at a time towards z = 0.62 
 
 ## Fine range
 
-Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim finds t0 as above, then repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The split update leaves α = (1 − r1) + (r1² − r2) exact, with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
+Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above and repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The range is chosen from α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0, which is exact when the late share of the split update is the only second pole. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1). In noise-free runs of the model with a one-code step at x0.35, the form read within 6% of the model's own α at N = 10, 15 and 20 on every corner's table (+2 to +5% at tt, −3 to −6% at ss, +1 to +2% at ff).
 
 The logic never divides. It tests each limit as the sign of
 
@@ -79,9 +79,9 @@ with L an integer, so the limits are α at x0.35 in steps of 1/128 (0.022 of α 
 | 125 | 0.977 | x0.5 (α at most 1.40) |
 | above 125 | | x0.35 |
 
-The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then measures t0 again at the kept range, because a new K_fine moves the static phase error of the type-I loop.
+The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then waits again and measures t0 at the kept range and the start code.
 
-If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
+If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from the wait and t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
 
 ## Verification
 
@@ -105,41 +105,37 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | relock_count | tt, ss, ff | the relock count within one cycle of the count from the model's phase error |
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 at the product majority ends in lock, vavg within 50 mV of vmid, each band's range is the one its α calls for, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response at the band's range |
-| range_choice | ss, ff | the same checks on one band a corner at the product majority, N = 20 |
-| range_near_split_pole | tt | at a majority of 64, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
-| short_top_code | tt | at a majority of 64, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
+| range_choice | ss, ff | the same checks on one band a corner at the product majority, at the highest channel that lies 2% or more above its band's bottom (N = 20 on the committed tables) |
+| range_near_split_pole | tt | at a majority of 64 and 3.5 ps of jitter, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
+| short_top_code | tt | at a majority of 64 and 3.5 ps of jitter, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
 
-The bench loads the model tables from panhold/params. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 5% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
+The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 6% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 
 ## Results
 
-We ran the bench on the committed model tables (`make logic-bench`) and on the synthetic corners (`make logic-bench-synthetic`), whose blocks are ideal: a linear gain DAC, α near 1.3 and band bottoms 7% apart. Both runs are of the model, on one core of a shared machine with a load average near 9.
+We ran `signoff sim signoff/panhold.toml logic` on the committed model tables once the fine range was in (commit b7bb10d with the model of branch h/model at 0f3e453, one core of a shared machine with a load average near 7). It took 172 s and gave 4 failures and 0 unknown outputs after reset, the same cases and figures as `make logic-bench` at commit 56e0768 (200 s). The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). On the synthetic corners (`make logic-bench-synthetic`, ideal blocks with α near 1.2 at x1 and a linear gain DAC) every case passed. Eleven passed in one run of 286 s, and range_choice passed in a rerun of 64 s after its channel was moved off the bottom edge of its band, where the lowered neighbour had left the search without a band at ss. There every band chose and kept x1, and short_top_code stepped down to x0.71 and trimmed to a step ratio of 0.58.
 
-| Case | Model tables | Synthetic corners |
-|---|---|---|
-| register_access | pass | pass |
-| channel_changes | pass, 9.38 µs worst at ss | pass, 9.48 µs worst |
-| band_edge_counts | pass, band 8 at −21 K and band 7 at +4 K (N = 15, ff) | pass |
-| enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 | pass |
-| ratcheted_window | pass, 3 cycles, excursion 44 against a window of 37 | pass, 3 cycles, excursion 37 against 32 |
-| jitter_and_slip | pass, no re-centring pulse | pass |
-| relock_count | pass, 2 against 2 at tt and ss, 0 against 0 at ff | pass, 1 against 1 at every corner |
-| calibration_cannot_succeed | pass, bands 2 and 3 flagged | pass, bands 4 and 5 flagged |
-| cold_start | pass, 353 013 cycles, vavg −22 mV, codes 8/24 and 6/25, step ratios 0.57 and 0.64 | pass, 356 013 cycles, vavg −23 mV, step ratios 0.59 and 0.61 |
-| failures | 0 | 0 |
-| reset_unknown_outputs | 0 | 0 |
-| run time | 295 s | 333 s |
+| Case | Result |
+|---|---|
+| register_access | pass, 13 refused writes flagged |
+| channel_changes | pass, 9.58 µs worst at ss |
+| band_edge_counts | fail, no lock within 1500 cycles of the change back to N = 15 at ff |
+| enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 |
+| ratcheted_window | pass, 4 cycles, excursion 46 against a window of 38 |
+| jitter_and_slip | pass, no re-centring pulse |
+| relock_count | fail at ff only, 2 against 2 at tt and ss, 6 against 9 at ff |
+| calibration_cannot_succeed | pass, bands 2 and 3 flagged |
+| cold_start | pass, 262 013 cycles at 256 votes, vavg +21 mV, bands 2 and 3 both at x0.71 (α 1.29 and 1.04), codes 8/28 and 4/28, step ratios 0.58 and 0.66 |
+| range_choice | fail, ss band 0 keeps x0.35 (α 1.11) as it should but its code 19 gives a step ratio of 0.53; ff band 4 keeps x0.35 where x1 (α 1.10) is due |
+| range_near_split_pole | pass, band 2 at α 1.05 keeps x0.35, band 3 at α 0.70 keeps x1 and is flagged |
+| short_top_code | fail, x1 chosen, code 31 short at 0.47, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 |
 
-With the reset entries at 13 and 15, `signoff sim signoff/panhold.toml logic --out build/logic_run2` (commit 6d6344c, model tables, 342 s on one core) gives 1 failure and 0 unknown outputs after reset. Every case passes except cold_start, where band 2 reads below the accepted range at every code from 15 to 31 and is flagged. calibration_cannot_succeed flags bands 2 and 3 and keeps their entries, and relock_count gives 2 against 2 at tt, 0 against 1 at ss and 1 against 1 at ff. The table above is from the earlier entries 8 and 11, and "Control logic on the loop model" records the cold start under "Cold start at tt with the new reset entries".
+The misses have three causes, none of them in the range choice itself:
 
-On the current tables, `signoff sim signoff/panhold.toml logic --corner tt` at commit 4bf9aad (model tables, 326 s on one core) gives 3 failures and 0 unknown outputs after reset. channel_changes and the ss part of relock_count fail, because the reset entries do not lock on the current ss table. relock_count gives 1 against 1 at tt and ff, and calibration_cannot_succeed flags bands 2 and 3 and keeps their entries. The cold start ends in lock with base trim 5, band 2 at codes 11/30 and band 3 at 9/29, but band 2 gives a step ratio of 0.51, and no code of band 2 reaches 0.55 on the current tt table ("Control logic on the loop model", section "Cold start at tt: band 2 above the reach of the gain table"). The same command with `--corner ff` runs the same cases, because the bench loads each corner's table itself, and gives the same results in 337 s.
+- The trim reads the pole of its own period of up and down steps at 7 ps, which in the model lies about 0.04 above the single up step of the bench's check. `benches/trim_steps.py` on the short_top_code table (model, x0.71) gives 0.519 for the up step, 0.552 for the down step and 0.567 for both steps at 7 ps at code 25. The ss band of range_choice gives 0.526 against 0.571 at code 19 in the same way. Trim therefore keeps a code the check reads as 0.53 or 0.54.
+- The one-code step is 55 ps at ff in the table, against 30 ps in the plan. The first sample after it reaches about 80 threshold codes, which rails at the top of the ±64-code range, so the band stays at x0.35 by design. A step of up to about 43 ps would fit at ff.
+- The ff table's gain DAC gives γ between 0.96 and 0.98 from code 6 to code 24, so the reset entries have a pole of 0.99 at x0.35 (0.98 at x1). A channel change at x0.35 then needs more than 1500 cycles, and the relock count follows a slow decay through the window edge, where the in-loop noise decides it. Both cases passed at x1.
 
-`benches/trim_steps.py` prints the model's step ratios at one band and channel for the check's single step, a 2 ps reference step, the down step and the trim's own period of both steps, with and without jitter. It is a probe of the model and gates nothing.
+The logic synthesises to 8 254 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range. The range arithmetic takes about 770 of the added cells and the range and low-α storage most of the rest.
 
-We ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model). It ended in lock after 952 013 cycles (635 s) with no failure flag and vavg 25 mV below vmid. Bands 2 to 8 took tracking codes 30 and 31, and the step ratios lay between 0.61 and 0.70 over the 22 pairs of band and channel. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reaches 0.70 at N = 20 after its trim at N = 15, where the same code gives 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that. On the current tables the same run (commit 4bf9aad, 401 s) flags bands 2 and 3 after measuring code 31 in each, so it claims no lock at N = 20, and three of the other 13 pairs of band and channel give step ratios below 0.55 (0.514 to 0.547).
-
-The count of 0 against 0 at ff shows nothing, because the two-code delay step is 6 ps in the ff table. The delay codes of the tables are not monotonic at any corner, as "Control logic on the loop model" records under "Delay-code step in the tables".
-
-On the tables of the current delay line and with the reset entries at 16 and 17, `signoff sim
-signoff/panhold.toml logic --corner tt` (model tables) passes all 9 cases, and
-the reset test gives 0 unknown outputs.
+Before the fine range, we ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model, 512 votes). It ended in lock after 952 013 cycles (635 s) with no failure flag. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reached 0.70 at N = 20 after its trim at N = 15, where the same code gave 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that.

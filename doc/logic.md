@@ -81,7 +81,7 @@ with L an integer, so the limits are α at x0.35 in steps of 1/128 (0.022 of α 
 
 The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then waits again and measures t0 at the kept range and the start code.
 
-The range is chosen at the channel where the band is trimmed, and α within a band grows as 1/N. A calibration from CAL_FIRST upward trims each band first at the lowest channel that picks it, where α is largest, so the kept range holds over the band's other channels. A calibration of a single channel above that one can keep a range whose α exceeds 1.4 lower in the band. On the tt table (model) band 2 keeps x0.71 at N = 20 (α 1.29), which gives 1.43 at N = 18, where a calibration from N = 10 measures it and keeps x0.5.
+The range is chosen at the channel where the band is trimmed, and α within a band grows as 1/N. A calibration from CAL_FIRST upward trims each band first at the lowest channel that picks it, where α is largest, so the kept range holds over the band's other channels. A calibration of a single channel above that one can keep a range whose α exceeds 1.4 lower in the band. On the tt table (model) band 2 keeps x0.71 at N = 20 (α 1.29), which gives 1.43 at N = 18, where a calibration from N = 10 would measure it and keep x0.5 (not run).
 
 If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from the wait and t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
 

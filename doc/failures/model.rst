@@ -377,46 +377,8 @@ that sets the bandwidth figure.
 
 The harness now runs on a packed test top with one callback a cycle, the model's cycle runs in one
 method, the trim takes a majority of 64 with the injected jitter scaled to match, and the trims of
-seeds 2 and 3 share one simulator process. The logic part takes 124 s at tt, 107 s at ss and 57 s at
-ff (``python3 benches/model.py --table C`` at commit 0f3e453, committed tables, two corners at a
+seeds 2 and 3 share one simulator process. The logic part takes 113 s at tt, 98 s at ss and 92 s at
+ff (``python3 benches/model.py --table C`` at commit 71f153f, committed tables, two corners at a
 time on a shared machine), against 656 to 1280 s before. The block measurements, 7.5 to 8.5 minutes
 a corner, still hold the bench above its 5-minute budget, and they lie with the measurement part of
 the bench.
-
-Range chosen at one channel of a band
--------------------------------------
-
-At tt the logic chose x0.71 for band 2, which serves N = 18 to 20, and ``alpha_max`` reads 1.430
-against 1.4 (same run as above). Alpha at x0.71 is 1.29 at N = 20 and 1.43 at N = 18, because alpha
-in a band grows as 1/N, and the cold start measures it at one channel of the band. The model's own
-rule, which takes the band's lowest channel, keeps x0.5 there (``alpha_rule_max`` 1.390). Next
-step: the cold start scales the measured alpha to the lowest channel that the band serves before it
-compares it with 1.4, or measures it there, which lies with the logic.
-
-Sample gain at ff from a wrong operating point
-----------------------------------------------
-
-After the changes to pair B and the averager, the block measurements at ff (``MODEL_BLOCKS_ONLY=1
-signoff sim signoff/panhold.toml model --corner ff``, schematic, run twice with the same figures) give
-a sample gain that is negative at code 0 (-1.10 V/rad), gamma 0.96 to 0.98 at codes 6 to 23, base
-trim code 7 and a lock error eps of 180 ps, where the tables before these changes gave -17 ps. In
-that run the ``curve`` deck's operating point fails dynamic and true gmin stepping and source
-stepping (an overflow in the body expression of a gain-DAC resistor, ``xd3r2``), and ngspice starts
-from a transient operating point instead. From that start clk2 rises late and weakly, and the second
-close comes about 180 ps early in every cycle. The same deck run by hand with the bench's
-``.spiceinit`` finds its operating point by dynamic gmin stepping and closes one period after clk1,
-as before, and we have not found which difference of the two runs sends the solver down the other
-path. The closed-loop bench met the same overflow at ff and now holds the bias nodes at the bias
-block's own operating point with ``.ic`` (Closed-loop failure notes, "No operating point at ff").
-The next step is the same hold in the model bench's decks. Until then the ff table is kept as
-``make params`` gives it, and the reset-table test marks ff as an expected failure.
-
-Averager time constant in fast mode
------------------------------------
-
-With the averager's new share phase the block measurements at ss (``MODEL_BLOCKS_ONLY=1 signoff sim
-signoff/panhold.toml model --corner ss``, schematic) stopped with "only 1 shares of the curve run
-measure the averager with fast = 1". The gain run ended with three fast-mode cycles, and with a fast
-time constant of about 7 cycles, down from 33 to 60, vavg came within 30 mV of its target after one
-share, so only one share counted. The run now ends with five fast-mode cycles, and the fast time
-constant is read at every corner (7.10, 7.19 and 6.91 cycles in the tables of ``make params``).

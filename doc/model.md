@@ -238,40 +238,39 @@ and a seed-1 failure ends the runs.
 
 ### Results
 
-Logic part only, `python3 benches/model.py --table C` at commit 0f3e453 against the committed tables of
+Logic part only, `python3 benches/model.py --table C` at commit 71f153f against the committed tables of
 `make params` (model from the schematic blocks, K_fine of the x1 range scaled by the range ratios),
 two corners at a time on a shared machine:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking_bw_min_mhz | at least 2.5 | 3.22 | 3.26 | 0.05 |
-| tracking_bw_max_mhz | at most 5 | 4.16 | 4.74 | 3.92 |
-| channel_change_us | at most 10 | 8.86 | 8.76 | not printed, 10.72 over the channels that locked |
+| tracking_bw_min_mhz | at least 2.5 | 2.79 | 2.96 | 0.05 |
+| tracking_bw_max_mhz | at most 5 | 4.97 | 4.48 | 3.92 |
+| channel_change_us | at most 10 | 8.86 | 8.76 | not printed, 10.62 over the channels that locked |
 | schedule_max_abs_z | at most 0.9 | 0.807 | 0.788 | 0.995 |
 | relock_count_error_cycles | at most 1 | 0 | 0 | not printed |
-| alpha_min | at least 0.85 | 1.174 | 0.961 | 0.364 |
-| alpha_max | at most 1.4 | 1.430 | 1.323 | 0.388 |
+| alpha_min | at least 0.85 | 0.906 | 0.926 | 0.364 |
+| alpha_max | at most 1.4 | 1.390 | 1.323 | 1.067 |
 | alpha_rule_min, alpha_rule_max | | 0.906, 1.390 | 0.961, 1.323 | 1.040, 1.110 |
 | trim_failed_bands | | 0 | 0 | 5 |
 | band_edge_wrong_bands | | 0 | 0 | not printed |
-| en_restart_us | | 8.48 | 8.76 | 16.18 |
+| en_restart_us | | 8.48 | 8.42 | 16.2 |
 
 | Corner | Cold start | Trims of seeds 2 and 3 | All logic runs | logic_run_s |
 |---|---|---|---|---|
-| tt | 155 280 cycles | 4 runs, 151 176 cycles | 332 270 cycles | 124 s |
-| ss | 105 712 cycles | 4 runs, 133 096 cycles | 264 638 cycles | 107 s |
-| ff | 87 600 cycles | 6 runs, 118 532 cycles | 238 694 cycles | 57 s |
+| tt | 162 848 cycles | 4 runs, 152 904 cycles | 341 582 cycles | 113 s |
+| ss | 122 432 cycles | 4 runs, 119 400 cycles | 267 630 cycles | 98 s |
+| ff | 161 296 cycles | 6 runs, 151 684 cycles | 345 430 cycles | 92 s |
 
-The logic part now takes about 2 minutes a corner, where the cold start alone took 5 to 11 minutes
+The logic part now takes under 2 minutes a corner, where the cold start alone took 5 to 11 minutes
 at a majority of 512. With the block measurements (7.5 to 8.5 minutes a corner on the signoff run)
 the bench stays above its 5-minute budget.
 
-At tt `alpha_max` misses 1.4 by 0.03. Band 2 serves N = 18 to 20, and the logic chose x0.71 for it,
-where alpha is 1.29 at N = 20 and 1.43 at N = 18, because alpha within a band grows as 1/N. The
-model's own rule, which takes the band's lowest channel, would keep x0.5 (`alpha_rule_max` 1.39).
-The ff table comes from the block run whose curve deck started from a wrong operating point
-(failure notes, "Sample gain at ff from a wrong operating point"). Its sample gain at code 0 is
-negative, so alpha measured at code 0 and every ff figure above are not to be taken as the design's.
+At tt and ss the logic's range choice gives the same alpha spread as the model's own rule, except
+at ss, where alpha_min is 0.926 against 0.961 under the rule. The ff table comes from the block run
+whose curve deck started from a wrong operating point (failure notes, "Sample gain at ff from a
+wrong operating point"). Its sample gain at code 0 is negative, so alpha measured at code 0 and
+every ff figure above are not to be taken as the design's.
 
 ## Speed
 

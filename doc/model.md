@@ -266,8 +266,10 @@ The logic part now takes under 2 minutes a corner, where the cold start alone to
 at a majority of 512. With the block measurements (7.5 to 8.5 minutes a corner on the signoff run)
 the bench stays above its 5-minute budget.
 
-At tt and ss the logic's range choice gives the same alpha spread as the model's own rule, except
-at ss, where alpha_min is 0.926 against 0.961 under the rule. The ff table comes from the block run
+In seed 1 the logic chose the same range as the model's own rule in every band at tt and ss. At ss
+the seed-3 trim at N = 12 chose x0.35 for band 2 where the rule gives x0.5, because alpha there
+(1.32 at x0.5) lies near the limit and the measurement carries the injected noise, so `alpha_min`
+reads 0.926 against 0.961 under the rule. The ff table comes from the block run
 whose curve deck started from a wrong operating point (failure notes, "Sample gain at ff from a
 wrong operating point"). Its sample gain at code 0 is negative, so alpha measured at code 0 and
 every ff figure above are not to be taken as the design's.

@@ -16,9 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from scipy.interpolate import PchipInterpolator  # noqa: E402
 
-from panhold import harness, measure, model  # noqa: E402
-
-import model_logic  # noqa: E402
+from panhold import measure, model  # noqa: E402
 
 BENCHES = ROOT / "benches"
 T_OUT = 1e-9
@@ -871,6 +869,8 @@ def run_logic(folder, params_path, seed, jitter_ps, trims=None, start_table=None
         from cocotb_tools.runner import get_runner
     except ImportError:
         from cocotb.runner import get_runner
+    from panhold import harness
+
     build = folder / "logic"
     top = harness.write_packed_top(build)
     runner = get_runner("icarus")
@@ -1060,6 +1060,7 @@ def logic_figures(params, runs):
 
 def logic_runs(params, folder):
     """Runs the logic against the model over every case and prints the model's loop figures."""
+    import model_logic
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))

@@ -849,7 +849,7 @@ def reset_table_max_abs_z(params, codes=None):
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
 SEEDS = [1, 2, 3]
 # Cycle limits of a cold start and of a trim-only run. At a majority of 64 the cold start over
-# N = 10 to 20 took 155 280 cycles at tt and a trim-only run, which trims two bands, about 40 000.
+# N = 10 to 20 took 162 848 cycles at tt and a trim-only run, which trims two bands, about 40 000.
 # The limits end a seed that cannot calibrate so that it fails with its reason, not on the bench's
 # time limit.
 CALIBRATE_CYCLES = 600_000

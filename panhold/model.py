@@ -504,7 +504,7 @@ class Loop:
 
     # ONE REFERENCE CYCLE
     # The cycle runs in one method with its state in locals, because the logic runs against it for
-    # millions of cycles and every call and attribute lookup counts.
+    # hundreds of thousands of cycles a corner and every call and attribute lookup counts.
     def reference_edge(self, controls):
         controls = self._controls(controls)
         band, n, fine_range = controls["band"], controls["divide_n"], controls["fine_range"]

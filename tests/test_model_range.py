@@ -160,3 +160,16 @@ def test_committed_tables_give_the_x1_figures():
         top = values[-1] if values.ndim == 2 else values
         assert model.k_fine(params, band) == pytest.approx(top[band])
         assert model.alpha(params, band, 1e9) == model.alpha(params, band, 1e9, 3)
+
+
+def test_step_with_recorded_codes_follows_them():
+    params = table(0.05)
+    scheduled = model.step_response(params, 0.3, 6, 0, 14, window_v=0.03)
+    held = model.step_response(params, 0.3, 6, 0, 14, window_v=0.03, codes=[14] * 6)
+    frozen = model.step_response(params, 0.3, 6, 14, 14, window_v=0.03)
+    assert np.allclose(held, frozen, atol=1e-9)
+    assert not np.allclose(held, scheduled, atol=1e-3)
+    with pytest.raises(model.ModelError):
+        model.step_response(params, 0.3, 6, 0, 14, codes=[14] * 5)
+    with pytest.raises(model.ModelError):
+        model.step_response(params, 0.3, 6, 0, 14, codes=[14] * 5 + [32])

@@ -263,8 +263,19 @@ two corners at a time on a shared machine:
 | ff | 161 296 cycles | 6 runs, 151 684 cycles | 345 430 cycles | 92 s |
 
 The logic part now takes under 2 minutes a corner, where the cold start alone took 5 to 11 minutes
-at a majority of 512. With the block measurements (7.5 to 8.5 minutes a corner on the signoff run)
-the bench stays above its 5-minute budget.
+at a majority of 512.
+
+The whole bench, `signoff sim signoff/panhold.toml model --corner C` at commit f711a96 (model from
+the schematic blocks, two corners at a time on a shared machine), gave the same figures at tt and ss
+as the table above, since its block measurements reproduce the committed tables. Its times were:
+
+| Corner | Block measurements | Logic runs | Whole bench |
+|---|---|---|---|
+| tt | 518 s | 79 s | 10.0 min |
+| ss | 538 s | 61 s | 10.1 min |
+
+The bench therefore stays above its 5-minute budget, and the block measurements take nearly nine
+tenths of it.
 
 In seed 1 the logic chose the same range as the model's own rule in every band at tt and ss. At ss
 the seed-3 trim at N = 12 chose x0.35 for band 2 where the rule gives x0.5, because alpha there

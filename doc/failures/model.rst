@@ -382,3 +382,14 @@ ff (``python3 benches/model.py --table C`` at commit 71f153f, committed tables, 
 time on a shared machine), against 656 to 1280 s before. The block measurements, 7.5 to 8.5 minutes
 a corner, still hold the bench above its 5-minute budget, and they lie with the measurement part of
 the bench.
+
+Speed of the logic on the model
+-------------------------------
+
+The plan asks for 5,000 reference cycles a second of the model, cocotb and Icarus together on one
+thread. ``make model-speed`` gives medians of 4,218 to 5,498 cycles a CPU second on the code of
+commit 0f3e453, against 1,488 before, with a load average of about 10 on the 8 cores of a shared
+machine. The median therefore meets the rate only in the less loaded runs. A perf record of the
+simulator process puts 78% of its time in Python, and the model itself takes about 30% of it. Next
+step: fewer Python calls a cycle in the harness's path below cocotb's scheduler, and a model cycle
+that skips the second close while the sampler is off.

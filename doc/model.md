@@ -306,7 +306,7 @@ second, best and median of three runs, load average about 10 on the 8 cores):
 
 | Run | Best | Median |
 |---|---|---|
-| before, the earlier model and harness on `panhold_logic` (`--plain`) | 1683 | 1488 |
+| before, the model and harness of commit 9d31186 on `panhold_logic` (`--plain`) | 1683 | 1488 |
 | now, on `model_top` | 5848 | 5498 |
 | now, on `panhold_logic` (`--plain`), as the logic bench runs | 1900 | 1833 |
 

@@ -562,25 +562,25 @@ class Loop:
             # SECOND CLOSE
             # One output period plus eps after t0, moved by the trip law on v1 - vavg. gamma comes
             # from the measured sample gain, so it holds for v1's own slope, not the second close's.
-            limit = self._pair_limit
-            difference = min(max(v1 - self.vavg, -limit), limit)
-            trip = -gain / self.slope1 * difference
-            second = start + period + self.base_errors[trim] + trip + common + own2 * OWN_SHARE * self.jitter_s
-            edge2 = ring_crossing(terms, number + 1, edge + period)
-            v2 = self.sampler2(second - edge2)
-
-            # HELD VALUES AND VAVG
+            # The close is solved only while its sample drives vfine.
             switch = T_REF
             if controls["hold_preset"]:
                 vfine_next = self.hold(self.vmid)
             else:
-                self.v1 = v1
-                self.vavg += (v1 - self.vavg) / self._cycles[controls["average_fast"]]
                 if controls["sample_en"]:
-                    self.v2 = v2
-                    switch, vfine_next = second, self.hold(v2)
+                    limit = self._pair_limit
+                    difference = min(max(v1 - self.vavg, -limit), limit)
+                    trip = -gain / self.slope1 * difference
+                    second = start + period + self.base_errors[trim] + trip + common + own2 * OWN_SHARE * self.jitter_s
+                    edge2 = ring_crossing(terms, number + 1, edge + period)
+                    self.v2 = self.sampler2(second - edge2)
+                    switch, vfine_next = second, self.hold(self.v2)
                 else:
                     vfine_next = self.hold(self.vmid)
+
+                # HELD VALUES AND VAVG
+                self.v1 = v1
+                self.vavg += (v1 - self.vavg) / self._cycles[controls["average_fast"]]
             if switch < T_REF:
                 k_fine = self.k_fine[fine_range][band]
                 terms = terms[:5] + (switch, k_fine * (vfine_next - self.vfine), terms[7])

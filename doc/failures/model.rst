@@ -391,5 +391,4 @@ thread. ``make model-speed`` gives medians of 4,218 to 5,498 cycles a CPU second
 commit 0f3e453, against 1,488 before, with a load average of about 10 on the 8 cores of a shared
 machine. The median therefore meets the rate only in the less loaded runs. A perf record of the
 simulator process puts 78% of its time in Python, and the model itself takes about 30% of it. Next
-step: fewer Python calls a cycle in the harness's path below cocotb's scheduler, and a model cycle
-that skips the second close while the sampler is off.
+step: fewer Python calls a cycle in the harness's path below cocotb's scheduler.

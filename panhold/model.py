@@ -504,7 +504,7 @@ class Loop:
 
     # ONE REFERENCE CYCLE
     # The cycle runs in one method with its state in locals, because the logic runs against it for
-    # millions of cycles and every call and attribute lookup counts.
+    # hundreds of thousands of cycles a corner and every call and attribute lookup counts.
     def reference_edge(self, controls):
         controls = self._controls(controls)
         band, n, fine_range = controls["band"], controls["divide_n"], controls["fine_range"]
@@ -562,25 +562,25 @@ class Loop:
             # SECOND CLOSE
             # One output period plus eps after t0, moved by the trip law on v1 - vavg. gamma comes
             # from the measured sample gain, so it holds for v1's own slope, not the second close's.
-            limit = self._pair_limit
-            difference = min(max(v1 - self.vavg, -limit), limit)
-            trip = -gain / self.slope1 * difference
-            second = start + period + self.base_errors[trim] + trip + common + own2 * OWN_SHARE * self.jitter_s
-            edge2 = ring_crossing(terms, number + 1, edge + period)
-            v2 = self.sampler2(second - edge2)
-
-            # HELD VALUES AND VAVG
+            # The close is solved only while its sample drives vfine.
             switch = T_REF
             if controls["hold_preset"]:
                 vfine_next = self.hold(self.vmid)
             else:
-                self.v1 = v1
-                self.vavg += (v1 - self.vavg) / self._cycles[controls["average_fast"]]
                 if controls["sample_en"]:
-                    self.v2 = v2
-                    switch, vfine_next = second, self.hold(v2)
+                    limit = self._pair_limit
+                    difference = min(max(v1 - self.vavg, -limit), limit)
+                    trip = -gain / self.slope1 * difference
+                    second = start + period + self.base_errors[trim] + trip + common + own2 * OWN_SHARE * self.jitter_s
+                    edge2 = ring_crossing(terms, number + 1, edge + period)
+                    self.v2 = self.sampler2(second - edge2)
+                    switch, vfine_next = second, self.hold(self.v2)
                 else:
                     vfine_next = self.hold(self.vmid)
+
+                # HELD VALUES AND VAVG
+                self.v1 = v1
+                self.vavg += (v1 - self.vavg) / self._cycles[controls["average_fast"]]
             if switch < T_REF:
                 k_fine = self.k_fine[fine_range][band]
                 terms = terms[:5] + (switch, k_fine * (vfine_next - self.vfine), terms[7])
@@ -798,19 +798,22 @@ def solve_vint(params, band, frequency, temperature_shift=0.0):
 
 # PHASE-STEP RESPONSE
 def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=20, band=None,
-                  jitter_ps=0.0, seed=1, window_v=None, trim=None, delay_code=8, held=None,
+                  jitter_ps=0.0, seed=1, window_v=None, trim=None, delay_code=8, held=None, codes=None,
                   fine_range=TOP_RANGE, start=None):
     """Phase error per reference cycle after the reference steps late by step_rad, from lock.
 
     Entry 0 is the first sample after the step. The schedule applies the acquisition code while
     |v1 - vavg| exceeds the window and ramps back to the tracking code over three cycles, one cycle
-    after the sample that decides it. start, a mapping of Loop.STATE names, overrides the preset
-    lock state just before the step (a lock state taken from another run, for example).
+    after the sample that decides it. codes, when given, sets the gain code of each cycle in its
+    place, as a transistor run recorded it. start, a mapping of Loop.STATE names, overrides the
+    preset lock state just before the step (a lock state taken from another run, for example).
     """
     if cycles < 1:
         raise ModelError("cycles must be at least 1")
     if not (0 <= acquisition_code < CODES and 0 <= tracking_code < CODES):
         raise ModelError("gain codes must lie in 0 to 31")
+    if codes is not None and (len(codes) < cycles or not all(0 <= code < CODES for code in codes)):
+        raise ModelError(f"codes must give one gain code in 0 to 31 for each of the {cycles} cycles")
     loop = Loop(params, seed=seed, jitter_ps=jitter_ps)
     window = params["schedule_window_v"] if window_v is None else window_v
     controls = loop.preset_lock(n, band, tracking_code, trim, delay_code, held, fine_range)
@@ -823,8 +826,8 @@ def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=2
     state, code = "settled", tracking_code
     third = int((tracking_code - acquisition_code) / 3)
     two_thirds = int(2 * (tracking_code - acquisition_code) / 3)
-    for _ in range(cycles):
-        controls["gain_code"] = code
+    for index in range(cycles):
+        controls["gain_code"] = code if codes is None else int(codes[index])
         sense = loop.reference_edge(controls)
         errors.append(_wrap(sense["error_rad"] - settled))
 

@@ -85,17 +85,21 @@ loop: setup rtl
 
 # MODEL PARAMETER TABLES
 # The model bench measures the blocks at each corner and leaves its table in its run folder. With
-# MODEL_BLOCKS_ONLY set it stops there, and signoff sim then exits 1 for the rows it left unmeasured.
+# MODEL_BLOCKS_ONLY set it stops there, and signoff sim then exits 1 for the rows it left unmeasured,
+# so the table's presence decides. Each corner is its own target, and 'make -j2 params' runs two
+# at once. A corner whose bench stopped keeps its old table and fails the target.
 CORNERS := tt ss ff
 MODEL_RUN := build/signoff/panhold.sim.model/spec/model
 
-params: setup
-	@for corner in $(CORNERS); do \
-		rm -f $(MODEL_RUN)/$$corner/params.json; \
-		MODEL_BLOCKS_ONLY=1 $(RUN) signoff sim $(CONFIG) model --corner $$corner; \
-		test -s $(MODEL_RUN)/$$corner/params.json || { echo "no parameter table at $$corner"; exit 1; }; \
-		cp $(MODEL_RUN)/$$corner/params.json panhold/params/$$corner.json; \
-	done
+.PHONY: $(CORNERS:%=params-%)
+
+params: $(CORNERS:%=params-%)
+
+$(CORNERS:%=params-%): params-%: setup
+	@rm -f $(MODEL_RUN)/$*/params.json
+	-MODEL_BLOCKS_ONLY=1 $(RUN) signoff sim $(CONFIG) model --corner $*
+	@test -s $(MODEL_RUN)/$*/params.json || { echo "no parameter table at $*"; exit 1; }
+	cp $(MODEL_RUN)/$*/params.json panhold/params/$*.json
 
 loop-behavioural: setup
 	$(RUN) $(PYTHON) benches/loop_behavioural.py

@@ -68,7 +68,8 @@ GAIN_CODES = [0, 7, 12, 16, 23, 31]
 FAST_CYCLES = 5          # code-0 cycles at the end of the gain run, with the averager in fast mode
 AVERAGE_MIN_V = 0.03     # a share whose v1 copy lies closer to vavg than this gives no time constant
 PACE_HZ = 7.31e9         # about 20 ps steps through each measured window
-PACE_SPAN = 3.5e-9
+PACE_SPAN = 3.5e-9       # curve run; the gain run ends its windows after the curve's latest second close
+PACE_MARGIN = 0.3e-9     # covers the later second closes of the gain codes and probes
 
 # DESIGN VALUES
 # Figures of the plan that no block bench measures yet; the table marks them as design values.
@@ -103,29 +104,53 @@ ABORTED = ("timestep too small", "simulation(s) aborted", "incomplete or empty n
 # An expression that overflows in a Newton iteration that ngspice then rejects, as in the kit's
 # resistor body during gmin stepping at ff; the run goes on and the error is not the result's.
 REJECTED = ("out of range for ^",)
+# ngspice goes on from a transient start once gmin and source stepping have failed, and the deck
+# then runs to its end from another state, so any of these stops the bench.
+OP_FAILED = ("transient op started", "transient op failed", "source stepping failed", "iteration limit reached")
+ANALYSES = re.compile(r"^\s*\.?(op|dc|tran)\b", re.IGNORECASE | re.MULTILINE)
 
 
-def ngspice(folder, name, text, tolerate_aborts=False):
+def run_problems(text, deck, corner, analyses):
+    """Reasons an ngspice log of `analyses` analyses cannot be used: a failed operating point, or a
+    log that does not show every analysis starting."""
+    lines = text.lower().splitlines()
+    failed = [line.strip() for line in lines if any(sign in line for sign in OP_FAILED)]
+    if failed:
+        return [f"{deck} at {corner} found no operating point ({failed[0]}), so nothing is read from it"]
+    started = sum(line.startswith("doing analysis at temp") for line in lines)
+    if started != analyses:
+        return [f"{deck} at {corner}: the log shows {started} analyses starting where the deck runs {analyses}"]
+    return []
+
+
+def ngspice(folder, name, text, corner, tolerate_aborts=False):
     """Runs a deck in batch mode; with tolerate_aborts a transient that stops on its time step does not
     raise, and the caller must find the run short."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    bad = [line.strip() for line in (done.stdout + done.stderr).splitlines()
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    problems = run_problems(output, deck.name, corner, len(ANALYSES.findall(text)))
+    if problems:
+        raise BenchError(f"{problems[0]}; see {log}")
+    bad = [line.strip() for line in output.splitlines()
            if (line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in ABORTED))
            and not any(word in line for word in REJECTED)]
     if tolerate_aborts and bad and all(any(word in line.lower() for word in ABORTED) for line in bad):
         return bad
     if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
+        raise BenchError(f"ngspice failed on {deck.name} at {corner} (exit {done.returncode}): {bad[:3]}; see {log}")
     return []
 
 
 def fill(template, env, **tokens):
     text = (BENCHES / template).read_text()
-    tokens.update(HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"])
+    tokens.update(HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"],
+                  BIAS_NODES=" ".join(f"v({node})" for node in BIAS_NODES))
+    if "bias_hold" in env:
+        tokens.setdefault("BIAS_HOLD", env["bias_hold"])
     for key, value in tokens.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_0-9]+@", text)
@@ -142,12 +167,48 @@ def bits(value, count, vdd):
     return [vdd * (value >> bit & 1) for bit in range(count)]
 
 
+# BIAS POINT
+# At ff, -40 C the path deck finds no operating point from its own start. Newton steps land across
+# the gain DAC's short xhigh_po halves, whose kit model overflows, and ngspice goes on from a
+# transient start in another state. Every deck after the hold buffer's therefore holds the bias
+# block's nodes with .ic at the values that the hold deck's op finds. Only gates load nbias, pbias
+# and the ladder, so these are the values of the bias alone.
+BIAS_NODES = ("nbias", "pbias", "vmid", "vwp", "vwn", "xbias.st", "xbias.ns", "xbias.sd")
+
+
+def bias_point(text, vdd):
+    """Bias node voltages printed by the hold deck's op, checked for a started bias."""
+    found = {}
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("v(") and words[0][2:-1] in BIAS_NODES:
+            try:
+                found[words[0][2:-1]] = float(words[2])
+            except ValueError:
+                raise BenchError(f"unreadable bias node voltage: {line.strip()}") from None
+    missing = [node for node in BIAS_NODES if node not in found]
+    if missing:
+        raise BenchError(f"the hold deck printed no bias voltage for {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError("a bias node voltage is not a number")
+    # st sits near VDD only while the unit current flows
+    if not found["xbias.st"] > vdd / 2 or not 0 < found["nbias"] < vdd:
+        raise BenchError(f"the bias did not start (st {found['xbias.st']:.3f} V, nbias {found['nbias']:.3f} V)")
+    return found
+
+
+def bias_hold(point):
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in point.items())
+
+
 # HOLD BUFFER
 def hold_buffer(env, folder, vdd):
-    ngspice(folder, "hold", fill("model_hold.sp", env))
+    """Hold buffer figures and the bias point that the later decks hold."""
+    ngspice(folder, "hold", fill("model_hold.sp", env), env["SIGNOFF_CORNER"])
+    point = bias_point((folder / "hold.log").read_text(), vdd)
     dc = measure.read_wrdata(folder / "hold_dc.dat", ["v(vfa)"])
     step = measure.read_wrdata(folder / "hold_step.dat", ["v(vfb)", "v(clk)"])
-    return hold_figures(dc["time"], dc["v(vfa)"], step["time"], step["v(vfb)"], step["v(clk)"], vdd)
+    return hold_figures(dc["time"], dc["v(vfa)"], step["time"], step["v(vfb)"], step["v(clk)"], vdd), point
 
 
 def hold_figures(vin, vfine, time, out, clock, vdd):
@@ -252,7 +313,7 @@ def ring(env, folder, vdd):
     vmid = vdd / 2
     results = {}
     ngspice(folder, "ring", fill("model_ring.sp", env, RUNS=ring_runs(range(16), vdd, 1.0, "ring")),
-            tolerate_aborts=True)
+            env["SIGNOFF_CORNER"], tolerate_aborts=True)
     again = []
     for band in range(16):
         data = measure.read_wrdata(folder / f"ring_{band:02d}.dat", ["v(p1)", "v(vfine)"])
@@ -266,7 +327,8 @@ def ring(env, folder, vdd):
         for band in again:
             stop = RING_START + RING_LONG * RING_WINDOW * (1 + band / 4)
             cases += [(band, vint, vmid + sign * DV2, stop) for vint, sign in RING_CASES]
-        ngspice(folder, "ring_case", fill("model_ring.sp", env, RUNS=ring_case_runs(cases, vdd, "ring_case")))
+        ngspice(folder, "ring_case", fill("model_ring.sp", env, RUNS=ring_case_runs(cases, vdd, "ring_case")),
+                env["SIGNOFF_CORNER"])
         for index, (band, vint, v2, stop) in enumerate(cases):
             data = measure.read_wrdata(folder / f"ring_case_{index:03d}.dat", ["v(p1)", "v(vfine)"])
             found = read_windows(data, [(vint, v2, RING_START, stop)], vdd)
@@ -315,11 +377,11 @@ def operating_point(figures):
 
 
 # SAMPLING PATH
-def edge_train(edges, vdd):
+def edge_train(edges, vdd, after=BURST_AFTER):
     points = [(0.0, 0.0)]
     for edge in edges:
         first = int(np.ceil((edge - BURST_BEFORE - EDGE_START) / T_OUT))
-        last = int(np.floor((edge + BURST_AFTER - EDGE_START) / T_OUT))
+        last = int(np.floor((edge + after - EDGE_START) / T_OUT))
         for count in range(max(first, 0), last + 1):
             start = EDGE_START + count * T_OUT
             if start > points[-1][0]:
@@ -362,10 +424,10 @@ def code_sources(edges, vdd, gain_codes=None, delay_codes=None, trim_codes=None,
     return "\n".join(lines)
 
 
-def pacer(edges):
+def pacer(edges, span=PACE_SPAN):
     gate = [(0.0, 0)]
     for edge in edges:
-        gate += [(edge - 0.15e-9, 0), (edge - 0.1e-9, 1), (edge + PACE_SPAN, 1), (edge + PACE_SPAN + 0.05e-9, 0)]
+        gate += [(edge - 0.15e-9, 0), (edge - 0.1e-9, 1), (edge + span, 1), (edge + span + 0.05e-9, 0)]
     table = ", ".join(f"{time:.6e}, {value}" for time, value in gate)
     return ("* TIME STEP\n* The truncation error of this dummy capacitor holds the step near 20 ps through each\n"
             "* measured window, and the step may grow between them.\n"
@@ -376,13 +438,13 @@ def band_sources(band, vdd):
     return "\n".join(f"Vb{bit} b{bit} 0 {level:g}" for bit, level in enumerate(bits(band, 4, vdd)))
 
 
-def path_run(env, folder, name, vdd, operating, edges, codes, average, paced, tail=4e-9):
+def path_run(env, folder, name, vdd, operating, edges, codes, average, paced, tail=4e-9, span=PACE_SPAN):
     band, vint, vfine = operating
     text = fill("model_path.sp", env, VINT=f"{vint:.4f}", VFINE=f"{vfine:.4f}", BANDS=band_sources(band, vdd),
-                EDGE_PWL=edge_train(edges, vdd), REF_PWL=reference_source(edges, vdd),
+                EDGE_PWL=edge_train(edges, vdd, min(span, BURST_AFTER)), REF_PWL=reference_source(edges, vdd),
                 CODES=code_sources(edges, vdd, **codes), AVERAGE=average,
-                PACER=pacer(paced), STOP=f"{edges[-1] + tail:.6e}", NAME=name)
-    ngspice(folder, name, text)
+                PACER=pacer(paced, span), STOP=f"{edges[-1] + tail:.6e}", NAME=name)
+    ngspice(folder, name, text, env["SIGNOFF_CORNER"])
     return measure.read_wrdata(folder / f"{name}.dat",
                                ["v(p1)", "v(clk1)", "v(clk2)", "v(v1)", "v(h2)", "v(vavg)", "v(xdl.v1a)"])
 
@@ -490,12 +552,16 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
     gain_codes += [0] * len(PROBES)
     fast += [1] * len(PROBES)
     edges = [FIRST_EDGE + index * T_REF + centre_phase + shift for index, shift in enumerate(shifts)]
+    span = gain_span(sweep)
     # vavg starts on a source through 1 GOhm, whose pull over the run is 0.04% of the averager's own.
     # Set by .ic instead, the operating point once left clk2 stuck low for the whole run at tt.
     data = path_run(env, folder, "gain", vdd, operating, edges,
                     {"gain_codes": gain_codes, "delay_codes": delays, "trim_codes": trims, "fast": fast},
-                    f"Vavg vavgs 0 {vavg:.5f}\nRavg vavgs vavg 1G", edges[WARM_UP:], tail=T_REF)
+                    f"Vavg vavgs 0 {vavg:.5f}\nRavg vavgs vavg 1G", edges[WARM_UP:], tail=span, span=span)
     pairs = closes(data, edges[WARM_UP:], vdd)
+    late = [index for index, row in enumerate(pairs) if both(row) and row["t2"] + READ_AFTER > row["edge"] + span]
+    if late:
+        raise BenchError(f"gain run cycles {late} closed clk2 after their paced window of {span * 1e9:.2f} ns")
     delay_table, base = probed_delays(pairs, gain_codes[WARM_UP:], main - WARM_UP)
     delay_codes = sorted(delay_table)
     delay_step = (delay_table[delay_codes[-1]] - delay_table[DELAY_CODE]) / (delay_codes[-1] - DELAY_CODE)
@@ -534,6 +600,12 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
         "base_delay_s": float(np.mean(base[TRIM_CODE])), "base_delay_spread_s": spread,
         "missed_closes": missed, **trim, **average,
     }
+
+
+def gain_span(sweep):
+    """Paced window of the gain run: the curve run's latest second close, its read and a margin."""
+    late = max(row["t2"] - row["edge"] for row in sweep)
+    return min(late + READ_AFTER + PACE_MARGIN, PACE_SPAN)
 
 
 def probed_delays(rows, gain_codes, main):
@@ -651,7 +723,8 @@ def measure_blocks(env, folder, codes=None):
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     started = time.monotonic()
-    hold = hold_buffer(env, folder, vdd)
+    hold, bias = hold_buffer(env, folder, vdd)
+    env = dict(env, bias_hold=bias_hold(bias))
     rings = ring(env, folder, vdd)
     band, vint, reached = operating_point(rings)
     operating = (band, vint, rings["vfine_ref"])

@@ -26,6 +26,8 @@ XGB vfb VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1
 .control
 set num_threads=1
 set numdgt=15
+op
+print @BIAS_NODES@
 dc Vdc 0.3 1.5 0.02
 wrdata hold_dc.dat v(vfa)
 tran 5p 20n 0 5p

@@ -58,6 +58,7 @@ XHP h2 VDD hg VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.58 p
 CHG hg 0 2f
 
 @PACER@
+@BIAS_HOLD@
 .options method=trap klu
 .tran 20p @STOP@ 0 0.5n
 .control

@@ -34,6 +34,7 @@ CDIV div_in 0 2f
 
 * One node is held low for the operating point, so that the ring leaves its metastable point at once.
 .ic v(p1)=0
+@BIAS_HOLD@
 .options method=trap
 
 .control

@@ -88,15 +88,78 @@ def test_read_windows_refuses_a_short_run_and_a_slow_window():
 def test_ngspice_stop_on_its_time_step_is_not_a_pass(tmp_path):
     deck = "aborted run\nV1 a 0 pwl(0 0 1n 1)\nR1 a 0 1k\n.control\ntran 0.1n 2n\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\n.endc\n.end\n"
     with pytest.raises(bench.BenchError):
-        bench.ngspice(tmp_path, "aborted", deck)
-    assert bench.ngspice(tmp_path, "aborted", deck, tolerate_aborts=True)
+        bench.ngspice(tmp_path, "aborted", deck, "tt")
+    assert bench.ngspice(tmp_path, "aborted", deck, "tt", tolerate_aborts=True)
     broken = deck.replace("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'", "echo 'Error: unknown device'")
     with pytest.raises(bench.BenchError):
-        bench.ngspice(tmp_path, "broken", broken, tolerate_aborts=True)
+        bench.ngspice(tmp_path, "broken", broken, "tt", tolerate_aborts=True)
     clean = deck.replace("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\n", "")
-    assert bench.ngspice(tmp_path, "clean", clean) == []
+    assert bench.ngspice(tmp_path, "clean", clean, "tt") == []
     rejected = deck.replace("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'", "echo 'Error: 7e+178, 2 out of range for ^'")
-    assert bench.ngspice(tmp_path, "rejected", rejected) == []
+    assert bench.ngspice(tmp_path, "rejected", rejected, "tt") == []
+
+
+# OPERATING POINT
+GOOD_LOG = """Circuit: sampling path on a replica ring edge, for the loop model
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 2000
+"""
+
+
+def test_run_problems_pass_a_converged_op_and_count_the_analyses():
+    assert bench.run_problems(GOOD_LOG, "curve.sp", "ff", 1) == []
+    assert bench.run_problems(GOOD_LOG, "curve.sp", "ff", 2)
+    assert bench.run_problems("", "curve.sp", "ff", 1)
+    assert bench.run_problems("\x00\x7f garbled \ufffd\n", "curve.sp", "ff", 1)
+
+
+def test_run_problems_name_the_deck_and_corner_of_a_failed_op():
+    failed = GOOD_LOG.replace("Note: Dynamic gmin stepping completed", """Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully""")
+    problems = bench.run_problems(failed, "curve.sp", "ff", 1)
+    assert len(problems) == 1 and "curve.sp" in problems[0] and "ff" in problems[0]
+    assert bench.run_problems(GOOD_LOG + "Note: Transient op started\n", "curve.sp", "ff", 1)
+
+
+def test_ngspice_stops_on_a_failed_op(tmp_path):
+    deck = "failed op\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho 'Note: Transient op started'\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError, match="failed_op.sp at ss found no operating point"):
+        bench.ngspice(tmp_path, "failed_op", deck, "ss")
+    assert bench.ngspice(tmp_path, "converged_op", deck.replace("echo 'Note: Transient op started'\n", ""), "ss") == []
+    # A deck whose second analysis never starts
+    short = deck.replace("echo 'Note: Transient op started'", "quit\nop")
+    with pytest.raises(bench.BenchError, match="1 analyses starting where the deck runs 2"):
+        bench.ngspice(tmp_path, "short", short, "ss")
+
+
+BIAS_LOG = """v(nbias) = 7.816530000000000e-01
+v(pbias) = 5.743260000000000e-01
+v(vmid) = 9.450000000000000e-01
+v(vwp) = 9.977380000000000e-01
+v(vwn) = 8.922620000000000e-01
+v(xbias.st) = 1.847030000000000e+00
+v(xbias.ns) = 7.466510000000000e-02
+v(xbias.sd) = 3.381830000000000e-01
+"""
+
+
+def test_bias_point_reads_every_node_and_refuses_a_dead_or_garbled_bias():
+    point = bench.bias_point(BIAS_LOG, 1.89)
+    assert point["nbias"] == pytest.approx(0.781653) and point["xbias.st"] == pytest.approx(1.84703)
+    assert bench.bias_hold(point).startswith(".ic v(nbias)=0.781653 v(pbias)=0.574326")
+    with pytest.raises(bench.BenchError, match="xbias.sd"):
+        bench.bias_point(BIAS_LOG.replace("v(xbias.sd)", "v(xbias.sx)"), 1.89)
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        bench.bias_point(BIAS_LOG.replace("3.381830000000000e-01", "3.38#1"), 1.89)
+    with pytest.raises(bench.BenchError, match="did not start"):
+        bench.bias_point(BIAS_LOG.replace("1.847030000000000e+00", "2.0e-01"), 1.89)
 
 
 def test_ring_schedule_windows_follow_the_steps():
@@ -159,6 +222,14 @@ def probe_rows(references, probes):
         edge = 20e-9 * index
         rows.append({"edge": edge, "t1": edge + first, "t2": edge + first + base})
     return rows
+
+
+def test_gain_span_follows_the_latest_second_close():
+    rows = [{"edge": 0.0, "t2": 2.5e-9}, {"edge": 20e-9, "t2": 22.6e-9}]
+    expected = 2.6e-9 + bench.READ_AFTER + bench.PACE_MARGIN
+    assert bench.gain_span(rows) == pytest.approx(expected)
+    assert bench.gain_span(rows[::-1]) == pytest.approx(expected)
+    assert bench.gain_span([{"edge": 0.0, "t2": 3.4e-9}]) == bench.PACE_SPAN
 
 
 def test_probed_delays_known_answer():

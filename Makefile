@@ -86,20 +86,26 @@ loop: setup rtl
 # MODEL PARAMETER TABLES
 # The model bench measures the blocks at each corner and leaves its table in its run folder. With
 # MODEL_BLOCKS_ONLY set it stops there, and signoff sim then exits 1 for the rows it left unmeasured,
-# so the table's presence decides. Each corner is its own target, and 'make -j2 params' runs two
-# at once. A corner whose bench stopped keeps its old table and fails the target.
+# so the tables' presence decides. One signoff run takes every corner, PARAMS_JOBS at a time, because
+# a second run on the same bench is refused while the first holds its folder. A corner whose bench
+# stopped keeps its old table and fails the target.
 CORNERS := tt ss ff
+PARAMS_JOBS ?= 2
 MODEL_RUN := build/signoff/panhold.sim.model/spec/model
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: $(CORNERS:%=params-%)
-
-params: $(CORNERS:%=params-%)
-
-$(CORNERS:%=params-%): params-%: setup
-	@rm -f $(MODEL_RUN)/$*/params.json
-	-MODEL_BLOCKS_ONLY=1 $(RUN) signoff sim $(CONFIG) model --corner $*
-	@test -s $(MODEL_RUN)/$*/params.json || { echo "no parameter table at $*"; exit 1; }
-	cp $(MODEL_RUN)/$*/params.json panhold/params/$*.json
+params: setup
+	@rm -f $(CORNERS:%=$(MODEL_RUN)/%/params.json)
+	-MODEL_BLOCKS_ONLY=1 $(RUN) signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(strip $(CORNERS))) \
+		-j $(PARAMS_JOBS)
+	@missing=""; for corner in $(CORNERS); do \
+		if test -s $(MODEL_RUN)/$$corner/params.json; then \
+			cp $(MODEL_RUN)/$$corner/params.json panhold/params/$$corner.json; \
+		else missing="$$missing $$corner"; fi; \
+	done; \
+	test -z "$$missing" || { echo "no parameter table at$$missing"; exit 1; }
 
 loop-behavioural: setup
 	$(RUN) $(PYTHON) benches/loop_behavioural.py

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -714,6 +715,12 @@ def averager(data, edges, fast):
 
 
 # PARAMETER TABLE
+def ngspice_cpu_seconds():
+    """CPU time of the ngspice runs so far, which unlike the wall time does not grow with the machine's load."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def measure_blocks(env, folder, codes=None):
     """Every block figure the model takes, measured at this corner through the signoff header and netlist.
 
@@ -723,6 +730,7 @@ def measure_blocks(env, folder, codes=None):
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     started = time.monotonic()
+    cpu = ngspice_cpu_seconds()
     hold, bias = hold_buffer(env, folder, vdd)
     env = dict(env, bias_hold=bias_hold(bias))
     rings = ring(env, folder, vdd)
@@ -731,12 +739,13 @@ def measure_blocks(env, folder, codes=None):
     period = 1 / float(np.interp(vint, VINT_GRID, rings["band_hz"][band]))
     path = sampling_path(env, folder, vdd, operating, period, codes)
     elapsed = time.monotonic() - started
+    cpu = ngspice_cpu_seconds() - cpu
 
     params = {
         "generated": "by benches/model.py through 'make params' from the block benches at this corner; do not edit",
         "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": temp, "vmid": vdd / 2,
         "replica_band": band, "replica_vint": vint, "replica_at_1ghz": reached,
-        "measure_seconds": round(elapsed, 1),
+        "measure_seconds": round(elapsed, 1), "measure_cpu_seconds": round(cpu, 1),
     }
     params.update(hold)
     params.update(rings)
@@ -1095,6 +1104,7 @@ def main():
     if arguments.params:
         Path(arguments.params).write_text(text + "\n")
     print(f"block_measure_s = {params['measure_seconds']:.1f}")
+    print(f"block_measure_cpu_s = {params['measure_cpu_seconds']:.1f}")
     for name, value in figures(params).items():
         print(f"{name} = {value:.6g}")
     if os.environ.get("MODEL_BLOCKS_ONLY"):

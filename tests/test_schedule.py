@@ -202,16 +202,7 @@ def test_schedule(tmp_path):
 
 
 # RESET TABLE AGAINST THE MODEL TABLES
-# Listed miss (signoff/pending, reset_table): the ff table's sample gain was measured from a wrong
-# operating point of the block bench, and codes 6 to 23 read gamma 0.96 to 0.98 there.
-RESET_TABLE_MISS = "ff gain table from a wrong operating point, listed as reset_table in signoff/pending"
-
-
-@pytest.mark.parametrize("corner", [
-    "tt",
-    "ss",
-    pytest.param("ff", marks=pytest.mark.xfail(strict=True, reason=RESET_TABLE_MISS)),
-])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_reset_table_poles(corner):
     """Every code of the reset schedule keeps |z| below 0.9 for alpha from 0.5 to 3.3 at the corner's table."""
     import re

@@ -35,14 +35,11 @@ CDIV div_in 0 2f
 * One node is held low for the operating point, so that the ring leaves its metastable point at once.
 .ic v(p1)=0
 @BIAS_HOLD@
-.options method=trap klu
+.options method=trap
 
 .control
 set num_threads=1
 set numdgt=15
-* Only these two are kept at each time point, which saves about a sixth of the run time. A run
-* that writes any other vector must add it here.
-save v(p1) v(vfine)
 @RUNS@
 .endc
 .end

@@ -402,3 +402,68 @@ measure the averager with fast = 1". The gain run ended with three fast-mode cyc
 time constant of about 7 cycles, down from 33 to 60, vavg came within 30 mV of its target after one
 share, so only one share counted. The run now ends with five fast-mode cycles, and the fast time
 constant is read at every corner (7.10, 7.19 and 6.91 cycles in the tables of ``make params``).
+
+Bias held at its own operating point
+------------------------------------
+
+The hold deck now runs an ``op`` before its sweeps, and the ring and sampling-path decks hold the
+bias block's nodes with ``.ic`` at the voltages it prints, as the closed-loop bench does. Only gates
+load the bias nodes, so these are the values of the bias alone. The bench also reads each ngspice
+log for a transient operating point, a failed source stepping or an iteration limit, and counts the
+analyses that started against those the deck runs. Any of these stops the bench with the deck and
+the corner named, before a table is written.
+
+With the hold, the ``curve`` and ``gain`` decks find their operating point by dynamic gmin stepping
+at tt, ss and ff (``make params``, schematic). At ff the sample gain now falls with the code as it
+does at tt and ss, gamma at the reset codes 16 and 17 is 0.65 and 0.67, and the cold start's trim
+code is 3 with eps = -26 ps. The reset table keeps |z| at or below 0.84 over alpha 0.5 to 3.3 at
+every corner, so the reset-table test no longer expects ff to fail. The tt and ss tables moved by
+less than 0.3% in any entry.
+
+We compared the ff table with the sample-gain bench at ff (``signoff sim signoff/panhold.toml
+sample_gain --corner ff``, schematic, real ring edge), at the codes the model bench measures:
+
+====  ========================  =========================  ============  =============
+Code  Model bench G (V/rad)     Sample-gain bench (V/rad)  gamma, model  gamma, bench
+====  ========================  =========================  ============  =============
+0     0.839                     0.782                      0             0
+7     0.498                     0.567                      0.41          0.28
+12    0.380                     0.420                      0.55          0.46
+16    0.295                     0.327                      0.65          0.58
+23    0.165                     0.298                      0.80          0.62
+31    0.136                     0.073                      0.84          0.91
+====  ========================  =========================  ============  =============
+
+Both fall with the code and neither gives a negative gain. Over codes 0 to 21 the table lies within
+0.78 to 1.07 of the bench, and above code 21 it lies between 0.55 and 1.86 of it, where the bench's
+own values are not monotonic (0.190 V/rad at code 21, 0.309 V/rad at code 22). The model bench drives
+the samplers from a replica ring edge and the sample-gain bench from the ring itself, so part of the
+gap may lie in the set-up. We have not resolved it.
+
+Block measurement time with the bias held
+-----------------------------------------
+
+The gain run now paces each cycle only up to 0.3 ns past the curve run's latest second close and
+its read, and ends after the last probe's paced window rather than one reference period later.
+At tt this cuts the gain run from 9846 to 8741 time points, and the figures move by less than 0.3%.
+The curve run keeps its 3.5 ns windows, because no close is known before it. KLU and saving only the
+written vectors in the ring deck made no difference side by side (6.9 s for the slowest band at ff
+either way), so the ring deck keeps its solver.
+
+CPU time of the old and new decks on the same tt run folder, run side by side on the shared
+machine at a load of about 10:
+
+=====  ==========  ==========
+Deck   Old (s)     New (s)
+=====  ==========  ==========
+ring   72.6        71.8
+gain   261.6       232.5
+=====  ==========  ==========
+
+The curve and hold decks are unchanged (4154 time points for the curve at tt). In ``make params``,
+two corners at a time at a load of about 10, the block measurements took 504 s at tt, 497 s at ss
+and 526 s at ff of wall time, against 523 s for the old bench at tt under the same load. They stay
+well over the 5-minute budget. The sampling path runs 32 paced cycles of about 370 time points at
+25 ms each, and the ring takes about 70 s of CPU at every corner, plus 62 s at ss where bands 9, 13
+and 15 are run again case by case. The bench now prints ``block_measure_cpu_s``, which does not
+grow with the load as the wall time does.

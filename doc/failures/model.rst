@@ -417,8 +417,8 @@ With the hold, the ``curve`` and ``gain`` decks find their operating point by dy
 at tt, ss and ff (``make params``, schematic). At ff the sample gain now falls with the code as it
 does at tt and ss, gamma at the reset codes 16 and 17 is 0.65 and 0.67, and the cold start's trim
 code is 3 with eps = -26 ps. The reset table keeps |z| at or below 0.84 over alpha 0.5 to 3.3 at
-every corner, so the reset-table test no longer expects ff to fail. The tt and ss tables moved by
-less than 0.3% in any entry.
+every corner, so the reset-table test no longer expects ff to fail. No entry of the tt and ss
+tables moved by more than 0.4%, apart from the spread of the base delay at ss (1.2%).
 
 We compared the ff table with the sample-gain bench at ff (``signoff sim signoff/panhold.toml
 sample_gain --corner ff``, schematic, real ring edge), at the codes the model bench measures:
@@ -445,7 +445,7 @@ Block measurement time with the bias held
 
 The gain run now paces each cycle only up to 0.3 ns past the curve run's latest second close and
 its read, and ends after the last probe's paced window rather than one reference period later.
-At tt this cuts the gain run from 9846 to 8741 time points, and the figures move by less than 0.3%.
+At tt this cuts the gain run from 9846 to 8741 time points, and no figure moves by more than 0.3%.
 The curve run keeps its 3.5 ns windows, because no close is known before it. KLU and saving only the
 written vectors in the ring deck made no difference side by side (6.9 s for the slowest band at ff
 either way), so the ring deck keeps its solver.

@@ -465,5 +465,6 @@ two corners at a time at a load of about 10, the block measurements took 504 s a
 and 526 s at ff of wall time, against 523 s for the old bench at tt under the same load. They stay
 well over the 5-minute budget. The sampling path runs 32 paced cycles of about 370 time points at
 25 ms each, and the ring takes about 70 s of CPU at every corner, plus 62 s at ss where bands 9, 13
-and 15 are run again case by case. The bench now prints ``block_measure_cpu_s``, which does not
-grow with the load as the wall time does.
+and 15 are run again case by case. The bench now prints ``block_measure_cpu_s``, which grows much
+less with the load than the wall time does. It was 403 s at ff (``signoff sim signoff/panhold.toml
+model --corner ff``, schematic), so the block measurements alone take 6.7 minutes of one thread.

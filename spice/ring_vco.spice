@@ -1,8 +1,68 @@
-.subckt ring_vco vint vfine b0 b1 b2 b3 p1 p2 p3 VDD VSS
+.subckt ring_vco_fine vint vfine fr0 fr1 nfine g1 g2 g3 VDD VSS
+
+* STARVED STAGE REPLICA
+* A tenth of one stage's pull-down and starving devices, so the fine tail follows the ring's own current.
+XQN nq VDD nr VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stage pull-down held on, W/L a tenth of it
+XQC nr vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ a tenth of the coarse device
+XQK nr VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a tenth of the always-on device in W/L
+XQP nq nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 units against 2 in the tail
+
+* FINE PAIR
+XT ns nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail a 24th of the replica, about 3 uA at vint = 0.9 V
+XPA nfine vfine ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long: linear over vfine_ref +-0.3 V, 8 fF on vfine
+XPB VSS vref ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XPA
+XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fine diode, same L as the segments
+
+* HELD SHARE
+* Segments outside the range sit on nh, which carries half the tail, as nfine does at vfine = vref.
+* A range switch then moves the frequency only by the new gain times vfine - vref.
+XTH nh nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail
+XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of XGN
+
+* PAIR REFERENCE
+* A follower like the hold buffer's, from VDD/2, puts vref where the hold buffer puts vfine at v2 = vmid.
+XRU VDD vhalf VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.75 $ 100 kOhm
+XRD vhalf VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.75 $ 100 kOhm
+XRF VDD vhalf vref VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the hold follower at its finger current
+XRS vref VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=45 $ 330 kOhm: 1.25 uA at 0.41 V
+XRC vref VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ holds vref against the pair's kickback
+
+* RANGE DECODE
+XD1 fr0 fr1 VSS VSS VDD VDD e1n sky130_fd_sc_hd__nor2_1
+XD2 e1n VSS VSS VDD VDD e1 sky130_fd_sc_hd__inv_1
+XD3 fr1 VSS VSS VDD VDD e2n sky130_fd_sc_hd__inv_1
+XD4 fr0 fr1 VSS VSS VDD VDD e3n sky130_fd_sc_hd__nand2_1
+XD5 e3n VSS VSS VDD VDD e3 sky130_fd_sc_hd__inv_1
+
+* SEGMENT GATES
+* Each switched segment's gate goes to nfine inside the range and to nh outside it.
+XF1N g1 e1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF1P g1 e1n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1N g1 e1n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1P g1 e1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2N g2 fr1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2P g2 e2n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2N g2 e2n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2P g2 fr1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF3N g3 e3 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF3P g3 e3n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3N g3 e3n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3P g3 e3 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+CW1 nq VSS 2f
+CW2 ns VSS 1f
+CW3 nfine VSS 3f
+CW4 nh VSS 3f
+CW6 g1 VSS 3f
+CW7 g2 VSS 3f
+CW8 g3 VSS 3f
+.ends ring_vco_fine
+
+.subckt ring_vco vint vfine fr0 fr1 b0 b1 b2 b3 p1 p2 p3 VDD VSS
 
 * FINE CONTROL BIAS
-XGP nfine vfine VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low Vt and long: fine current stays linear up to vfine = 0.8 V
-XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the fine starving devices, same L
+XFB vint vfine fr0 fr1 nfine g1 g2 g3 VDD VSS ring_vco_fine
 
 * STAGE 1
 * Low-Vt inverters at L = 0.35 um, the shortest low-Vt PMOS, run faster at ss than standard-Vt
@@ -11,7 +71,10 @@ XMP1 p1 p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN1 p1 p3 sn1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC1 sn1 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK1 sn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF1 sn1 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x mirror of the fine bias: K_fine 25 MHz/V at 1 GHz at tt
+XNF1A sn1 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
+XNF1B sn1 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
+XNF1C sn1 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
+XNF1D sn1 g3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
 XC10 p1 m10 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS10 m10 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC11 p1 m11 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -27,7 +90,10 @@ XMP2 p2 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN2 p2 p1 sn2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC2 sn2 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK2 sn2 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF2 sn2 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x mirror of the fine bias: K_fine 25 MHz/V at 1 GHz at tt
+XNF2A sn2 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
+XNF2B sn2 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
+XNF2C sn2 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
+XNF2D sn2 g3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
 XC20 p2 m20 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS20 m20 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC21 p2 m21 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -43,7 +109,10 @@ XMP3 p3 p2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN3 p3 p2 sn3 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC3 sn3 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK3 sn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF3 sn3 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x mirror of the fine bias: K_fine 25 MHz/V at 1 GHz at tt
+XNF3A sn3 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
+XNF3B sn3 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
+XNF3C sn3 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
+XNF3D sn3 g3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
 XC30 p3 m30 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS30 m30 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC31 p3 m31 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit

@@ -203,7 +203,7 @@ Vdd vdd 0 {{vdd}}
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
 {follower}
 Vint vint 0 {vint}
-Xvco vint vfine {' '.join(bits(band, 4))} p1 p2 p3 vdd 0 ring_vco
+Xvco vint vfine vdd vdd {' '.join(bits(band, 4))} p1 p2 p3 vdd 0 ring_vco
 Xs1 p1 0 hold1 vdd 0 sampler
 Xs2 p1 0 hold2 vdd 0 sampler
 Xob p2 clk_out clk_div vdd 0 out_buffer
@@ -353,11 +353,11 @@ Cload clk_out 0 200f
 
 * BLOCKS
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
-Xvco vint vfine {band_bits} p1 p2 p3 vdd 0 ring_vco
+Xvco vint vfine {' '.join(bits(presets.get('fine_range', 3), 2))} {band_bits} p1 p2 p3 vdd 0 ring_vco
 Xs1 p1 clk1 hold1 vdd 0 sampler
 Xs2 p1 clk2 hold2 vdd 0 sampler
 Xdl ref hold1 vavg {' '.join(bits(DELAY_CODE, 4))} g0 g1 g2 g3 g4 {' '.join(bits(presets['trim'], 3))} 0
-+ vint vfine {band_bits} v1b vavgb clk1 clk2 nbias pbias vdd 0 delay_line
++ vint vfine {' '.join(bits(presets.get('fine_range', 3), 2))} {band_bits} v1b vavgb clk1 clk2 nbias pbias vdd 0 delay_line
 Xhb hold2 clk2 vfine nbias vdd 0 hold_buffer
 Xob p2 clk_out clk_div vdd 0 out_buffer
 Xdiv clk_div {' '.join(bits(N_DIV, 5))} div vdd 0 divider

@@ -28,11 +28,14 @@ T_REF = model.T_REF
 VINT_GRID = [0.5, 0.7, 0.9, 1.1, 1.3]
 VINT_FINE = 0.9          # K_fine is taken at this vint in every band
 DV2 = 0.1                # hold-node step for K_fine, each way
-# Each step moves vint or the hold node, not both
-RING_CASES = [(0.9, -1), (0.9, 1), (0.9, 0), (0.7, 0), (0.5, 0), (1.1, 0), (1.3, 0)]
+FINE_RANGES = 4
+# Cases are (vint, hold-node sign, fine range), and each step moves one of them
+RING_CASES = [(0.9, -1, 0), (0.9, 1, 0), (0.9, 1, 1), (0.9, -1, 1), (0.9, -1, 2), (0.9, 1, 2), (0.9, 1, 3),
+              (0.9, -1, 3), (0.9, 0, 3), (0.7, 0, 3), (0.5, 0, 3), (1.1, 0, 3), (1.3, 0, 3)]
 RING_START = 4e-9        # start-up from the kick on p1
 VINT_SETTLE = 1e-9
 V2_SETTLE = 3e-9         # hold node through 1 kOhm and the follower's settling
+RANGE_SETTLE = 6e-9      # a switched segment's gate recharging through the fine diode
 RING_WINDOW = 3e-9       # band 0; a quarter more for every band above
 RING_LONG = 3            # windows of a band run again case by case are this much longer
 CONTROL_EDGE = 0.3e-9
@@ -170,33 +173,43 @@ def hold_figures(vin, vfine, time, out, clock, vdd):
 
 
 # RING
-def ring_schedule(band, vmid, stretch=1.0):
-    """Windows of one band's run as (vint, v2, start, stop), and the vint and v2 waveforms."""
+def ring_schedule(band, vmid, stretch=1.0, vdd=1.8):
+    """Windows of one band's run as (vint, v2, start, stop), and the vint, v2 and fine-range bit waveforms."""
     window = RING_WINDOW * (1 + band / 4) * stretch
-    windows, vint_points, v2_points = [], [], []
+    windows, vint_points, v2_points, range_points = [], [], [], [[], []]
     now, before = 0.0, None
-    for vint, sign in RING_CASES:
+    for vint, sign, fine_range in RING_CASES:
         v2 = vmid + sign * DV2
+        levels = bits(fine_range, 2, vdd)
         if before is None:
             settle = RING_START
             vint_points.append((0.0, vint))
             v2_points.append((0.0, v2))
+            for points, level in zip(range_points, levels):
+                points.append((0.0, level))
         else:
-            settle = CONTROL_EDGE + (V2_SETTLE if v2 != before[1] else VINT_SETTLE)
-            for points, old, new in ((vint_points, before[0], vint), (v2_points, before[1], v2)):
+            if fine_range != before[2]:
+                settle = CONTROL_EDGE + RANGE_SETTLE
+            else:
+                settle = CONTROL_EDGE + (V2_SETTLE if v2 != before[1] else VINT_SETTLE)
+            steps = [(vint_points, before[0], vint), (v2_points, before[1], v2)]
+            steps += list(zip(range_points, bits(before[2], 2, vdd), levels))
+            for points, old, new in steps:
                 points += [(now, old), (now + CONTROL_EDGE, new)]
-        windows.append((vint, v2, now + settle, now + settle + window))
-        now += settle + window
-        before = (vint, v2)
-    return windows, vint_points, v2_points
+        start = now + settle
+        now = start + window
+        windows.append((vint, v2, start, now))
+        before = (vint, v2, fine_range)
+    return windows, vint_points, v2_points, range_points
 
 
 def ring_runs(bands, vdd, stretch, name):
     lines = []
     for band in bands:
-        windows, vint_points, v2_points = ring_schedule(band, vdd / 2, stretch)
+        windows, vint_points, v2_points, range_points = ring_schedule(band, vdd / 2, stretch, vdd)
         lines += [f"alter Vb{bit} dc = {level:g}" for bit, level in enumerate(bits(band, 4, vdd))]
-        for source, points in (("Vint", vint_points), ("Vv2", v2_points)):
+        for source, points in (("Vint", vint_points), ("Vv2", v2_points), ("Vfr0", range_points[0]),
+                               ("Vfr1", range_points[1])):
             values = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
             lines.append(f"alter @{source}[pwl] = [ {values} ]")
         lines += [f"tran 20p {windows[-1][3]:.4e} 0 20p", f"wrdata {name}_{band:02d}.dat v(p1) v(vfine)",
@@ -222,10 +235,12 @@ def window_frequency(time, wave, vdd, start, stop):
 def ring_case_runs(cases, vdd, name):
     """One transient a case at fixed controls, for the bands whose stepped run failed."""
     lines = []
-    for index, (band, vint, v2, stop) in enumerate(cases):
+    for index, (band, vint, v2, fine_range, stop) in enumerate(cases):
         lines += [f"alter Vb{bit} dc = {level:g}" for bit, level in enumerate(bits(band, 4, vdd))]
-        lines += [f"alter @Vint[pwl] = [ 0 {vint:g} 1 {vint:g} ]", f"alter @Vv2[pwl] = [ 0 {v2:g} 1 {v2:g} ]",
-                  f"tran 20p {stop:.4e} 0 20p", f"wrdata {name}_{index:03d}.dat v(p1) v(vfine)", "destroy all"]
+        lines += [f"alter @Vint[pwl] = [ 0 {vint:g} 1 {vint:g} ]", f"alter @Vv2[pwl] = [ 0 {v2:g} 1 {v2:g} ]"]
+        lines += [f"alter @Vfr{bit}[pwl] = [ 0 {level:g} 1 {level:g} ]"
+                  for bit, level in enumerate(bits(fine_range, 2, vdd))]
+        lines += [f"tran 20p {stop:.4e} 0 20p", f"wrdata {name}_{index:03d}.dat v(p1) v(vfine)", "destroy all"]
     return "\n".join(lines)
 
 
@@ -256,7 +271,7 @@ def ring(env, folder, vdd):
     again = []
     for band in range(16):
         data = measure.read_wrdata(folder / f"ring_{band:02d}.dat", ["v(p1)", "v(vfine)"])
-        found = read_windows(data, ring_schedule(band, vmid)[0], vdd)
+        found = read_windows(data, ring_schedule(band, vmid, vdd=vdd)[0], vdd)
         if found is None:
             again.append(band)
         else:
@@ -265,9 +280,9 @@ def ring(env, folder, vdd):
         cases = []
         for band in again:
             stop = RING_START + RING_LONG * RING_WINDOW * (1 + band / 4)
-            cases += [(band, vint, vmid + sign * DV2, stop) for vint, sign in RING_CASES]
+            cases += [(band, vint, vmid + sign * DV2, fine_range, stop) for vint, sign, fine_range in RING_CASES]
         ngspice(folder, "ring_case", fill("model_ring.sp", env, RUNS=ring_case_runs(cases, vdd, "ring_case")))
-        for index, (band, vint, v2, stop) in enumerate(cases):
+        for index, (band, vint, v2, fine_range, stop) in enumerate(cases):
             data = measure.read_wrdata(folder / f"ring_case_{index:03d}.dat", ["v(p1)", "v(vfine)"])
             found = read_windows(data, [(vint, v2, RING_START, stop)], vdd)
             if found is None:
@@ -276,29 +291,35 @@ def ring(env, folder, vdd):
             results.setdefault(band, []).extend(found)
 
     bands = np.zeros((16, len(VINT_GRID)))
-    fine = np.zeros((16, 2))
-    vfine = np.zeros((16, 2))
+    fine = np.zeros((FINE_RANGES, 16, 2))
+    vfine = np.zeros((FINE_RANGES, 16, 2))
     reference = []
     for band, found in results.items():
-        for (vint, sign), (frequency, level) in zip(RING_CASES, found):
+        for (vint, sign, fine_range), (frequency, level) in zip(RING_CASES, found):
             if sign == 0:
                 bands[band, VINT_GRID.index(vint)] = frequency
                 reference.append(level)
             else:
                 column = int(sign > 0)
-                fine[band, column], vfine[band, column] = frequency, level
+                fine[fine_range, band, column], vfine[fine_range, band, column] = frequency, level
     figures = ring_figures(bands, fine, vfine, float(np.mean(reference)))
     figures["ring_case_bands"] = again
     return figures
 
 
 def ring_figures(bands, fine, vfine, vfine_ref):
+    """Band curves, and K_fine as [fine range][band] from the two hold-node steps of each."""
     if np.any(np.diff(bands, axis=1) <= 0):
         band = int(np.flatnonzero(np.any(np.diff(bands, axis=1) <= 0, axis=1))[0])
         raise BenchError(f"band {band} does not speed up with vint: {bands[band] / 1e9}")
-    k_fine = (fine[:, 1] - fine[:, 0]) / (vfine[:, 1] - vfine[:, 0])
-    if np.any(k_fine >= 0):
+    fine, vfine = np.asarray(fine, dtype=float), np.asarray(vfine, dtype=float)
+    if fine.shape != (FINE_RANGES, 16, 2) or vfine.shape != fine.shape:
+        raise BenchError(f"fine steps need shape {(FINE_RANGES, 16, 2)}, got {fine.shape} and {vfine.shape}")
+    k_fine = (fine[..., 1] - fine[..., 0]) / (vfine[..., 1] - vfine[..., 0])
+    if not np.all(np.isfinite(k_fine)) or np.any(k_fine >= 0):
         raise BenchError("a band runs faster at higher vfine, against the ring's design")
+    if np.any(np.diff(np.abs(k_fine), axis=0) <= 0):
+        raise BenchError("K_fine does not grow with the fine range in every band")
     k_coarse = np.array([np.interp(VINT_FINE, VINT_GRID, np.gradient(row, VINT_GRID)) for row in bands])
     return {"band_vint": VINT_GRID, "band_hz": bands.tolist(), "k_fine_hz_v": k_fine.tolist(),
             "k_coarse_hz_v": k_coarse.tolist(), "vfine_ref": vfine_ref,

@@ -16,10 +16,9 @@ Vfine vfine 0 @VFINE@
 * depends on p1 outside the sampling windows.
 Vedge es 0 @EDGE_PWL@
 Redge es p3 100
-XGP nfine vfine VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XGN nfine nfine 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRS1 p3 p1 vint nfine b0 b1 b2 b3 VDD 0 delay_line_stage
-XRS2 p1 p2 vint nfine b0 b1 b2 b3 VDD 0 delay_line_stage
+XFINE vint vfine VDD VDD nfine fg1 fg2 fg3 VDD 0 delay_line_fine
+XRS1 p3 p1 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD 0 delay_line_stage
+XRS2 p1 p2 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD 0 delay_line_stage
 XLP p2 p2x VDD 0 delay_line_load
 
 * REFERENCE, CODES AND AVERAGE
@@ -34,7 +33,7 @@ Rref refs ref 50
 * SAMPLING PATH
 XS1 p1 clk1 v1 VDD 0 sampler
 XS2 p1 clk2 h2 VDD 0 sampler
-XDL ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD 0 delay_line
+XDL ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine VDD VDD b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD 0 delay_line
 
 * HOLD NODE LOADS
 * The buffered v1b drives one input of each of the four schedule and monitor comparators, copied

@@ -8,11 +8,13 @@ XBIAS nbias pbias vmid vwp vwn VDD 0 bias
 
 * CONTROLS
 * The second sample reaches the hold buffer from a 100 fF MIM hold node through 1 kOhm. Each run
-* replaces both waveforms with its own steps.
+* replaces the vint, hold-node and fine-range waveforms with its own steps.
 Vint vint 0 pwl(0 0.9 1n 0.9)
 Vv2 v2s 0 pwl(0 0.9 1n 0.9)
 Rv2 v2s v2 1k
 XCH v2 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+Vfr0 fr0 0 pwl(0 0 1n 0)
+Vfr1 fr1 0 pwl(0 0 1n 0)
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -20,7 +22,7 @@ Vb3 b3 0 0
 
 * RING, HOLD BUFFER AND LOADS
 XHB v2 0 vfine nbias VDD 0 hold_buffer
-XRING vint vfine b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
+XRING vint vfine fr0 fr1 b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
 
 * SAMPLER INPUTS
 * p1 sees only each sampler's replica stage, copied here with its own load, because the rest of

@@ -150,7 +150,7 @@ def code_sources(codes, edges, vdd, delay_codes=None, trim_codes=None, fast=None
 
 
 def delay_line(vint="vint", vfine="vfine", bands="b0 b1 b2 b3"):
-    return (f"XDL ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast {vint} {vfine} {bands} "
+    return (f"XDL ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast {vint} {vfine} VDD VDD {bands} "
             "v1b vavgb clk1 clk2 nbias pbias VDD 0 delay_line")
 
 
@@ -212,7 +212,7 @@ Vfine vfine 0 {VFINE}
 
 def ring_stage(index, inp, out):
     """The delay line's copy of a ring stage, so the bench's edge follows the ring that it copies."""
-    return f"XRS{index} {inp} {out} vint nfine b0 b1 b2 b3 VDD 0 delay_line_stage\n"
+    return f"XRS{index} {inp} {out} vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD 0 delay_line_stage\n"
 
 
 P2_LOAD = "XLP p2 p2x VDD 0 delay_line_load\n"
@@ -226,8 +226,7 @@ def replica_edge(edges, vdd):
 * samplers' steering is off and nothing depends on p1.
 Vedge es 0 {edge_train(edges, vdd)}
 Redge es p3 {EDGE_OHM}
-XGP nfine vfine VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XGN nfine nfine 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFINE vint vfine VDD VDD nfine fg1 fg2 fg3 VDD 0 delay_line_fine
 {ring_stage(1, 'p3', 'p1')}{ring_stage(2, 'p1', 'p2')}{P2_LOAD}"""
 
 
@@ -300,7 +299,7 @@ wrdata {name}.dat {listed}
 # RING
 def ring_deck(env):
     return deck_head(env, "ring at the gain bench's band and controls") + f"""
-XR vint vfine b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
+XR vint vfine VDD VDD b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
 XS1 p1 0 h1 VDD 0 sampler
 XS2 p1 0 h2 VDD 0 sampler
 {P2_LOAD}.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
@@ -452,7 +451,7 @@ def search_deck(env, bands, vints):
         bits = " ".join("VDD" if band >> bit & 1 else "0" for bit in range(4))
         for index in range(len(vints)):
             tag = f"{band}_{index}"
-            lines += [f"XR{tag} vi{index} vfine {bits} p{tag} q{tag} r{tag} VDD 0 ring_vco",
+            lines += [f"XR{tag} vi{index} vfine VDD VDD {bits} p{tag} q{tag} r{tag} VDD 0 ring_vco",
                       f"XLA{tag} p{tag} la{tag} VDD 0 delay_line_load",
                       f"XLB{tag} p{tag} lb{tag} VDD 0 delay_line_load",
                       f"XLC{tag} q{tag} lc{tag} VDD 0 delay_line_load"]
@@ -521,7 +520,7 @@ Vfine vfine 0 {VFINE}
 {band_lines(band, vdd)}
 
 * RING
-XR vint vfine b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
+XR vint vfine VDD VDD b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
 {RING_LOADS}
 * REFERENCE, CODES AND LEVELS
 * v1 and vavg sit at vmid, so the second close is at its base delay.

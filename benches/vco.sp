@@ -8,14 +8,16 @@ VLOAD vdd_load 0 {vdd}
 
 * CONTROLS
 VCOARSE vint 0 0.9
-VFINE vfine 0 0.44
+VFINE vfine 0 0.41
+VR0 fr0 0 {vdd}
+VR1 fr1 0 {vdd}
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
 
 * DEVICES UNDER TEST
-XRING vint vfine b0 b1 b2 b3 p1 p2 p3 vdd_ring 0 ring_vco
+XRING vint vfine fr0 fr1 b0 b1 b2 b3 p1 p2 p3 vdd_ring 0 ring_vco
 XBUF p2 clk_out clk_div vdd_buf 0 out_buffer
 
 * SAMPLER REPLICA STAGES ON P1
@@ -244,7 +246,7 @@ end
 let vsol = vbest
 let dvint = 0.025
 let dvfine = 0.1
-let vfmid = 0.44
+let vfmid = 0.41
 let fk = vector(4)
 let run = 0
 while run < 9
@@ -302,6 +304,159 @@ while run < 9
 end
 let kcoarse = 1000*(fk[0] - fk[1])/(2*dvint)
 let kfine = 1000*(fk[2] - fk[3])/(2*dvfine)
+
+
+* FINE GAIN PER RANGE
+* K_fine/f at vint = 0.9 V in bands 0, 5, 10 and 15 at each range, from vfine 0.1 V either side of
+* 0.41 V. A run settles for 1.5 periods of the band's frequency in the sweep and counts 12 more.
+let kband = vector(4)
+let kband[0] = 0
+let kband[1] = 5
+let kband[2] = 10
+let kband[3] = 15
+let kof = vector(16)
+let slot = 0
+while slot < 4
+  let code = kband[slot]
+  let weight = 1
+  let bit = 0
+  while bit < 4
+    let level = vsup*(floor(code/weight) - 2*floor(code/(2*weight)))
+    if bit = 0
+      alter VB0 dc = $&level
+    end
+    if bit = 1
+      alter VB1 dc = $&level
+    end
+    if bit = 2
+      alter VB2 dc = $&level
+    end
+    if bit = 3
+      alter VB3 dc = $&level
+    end
+    let weight = 2*weight
+    let bit = bit + 1
+  end
+  alter VCOARSE dc = 0.9
+  let fband = ftab[code*nvint+2]
+  if fband le 0
+    let fband = 0.3
+  end
+  let period = 1e-9/fband
+  let tskip = 0.5e-9 + 1.5*period
+  let tstop = tskip + 12*period
+  let tstep = period/60
+  let range = 0
+  while range < 4
+    let level0 = vsup*(range - 2*floor(range/2))
+    let level1 = vsup*floor(range/2)
+    alter VR0 dc = $&level0
+    alter VR1 dc = $&level1
+    let fpair = vector(2)
+    let side = 0
+    while side < 2
+      let vf = vfmid + dvfine*(2*side - 1)
+      alter VFINE dc = $&vf
+      tran $&tstep $&tstop 0 $&tstep
+      let half = v(vdd_ring)[0]/2
+      let x = v(p1) - half
+      let n = length(x)
+      let x0 = x[0,n-2]
+      let x1 = x[1,n-1]
+      let tt = time
+      let t0 = tt[0,n-2]
+      let t1 = tt[1,n-1]
+      let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
+      let up = (x0 lt 0) and (x1 ge 0) and (t0 gt tskip)
+      let nup = mean(up)*length(up)
+      if nup ge 8
+        let tfirst = vecmin(tc*up + (1-up))
+        let tlast = vecmax(tc*up)
+        let fpair[side] = (nup-1)/(tlast-tfirst)
+      else
+        let fails = fails + 1
+      end
+      destroy
+      let side = side + 1
+    end
+    if (fpair[0] gt 0) and (fpair[1] gt 0)
+      let kof[4*range+slot] = 2*(fpair[0] - fpair[1])/(2*dvfine)/(fpair[0] + fpair[1])
+    end
+    let range = range + 1
+  end
+  let slot = slot + 1
+end
+alter VR0 dc = $&vsup
+alter VR1 dc = $&vsup
+alter VFINE dc = $&vfmid
+let weight = 1
+let bit = 0
+while bit < 4
+  let level = vsup*(floor(best/weight) - 2*floor(best/(2*weight)))
+  if bit = 0
+    alter VB0 dc = $&level
+  end
+  if bit = 1
+    alter VB1 dc = $&level
+  end
+  if bit = 2
+    alter VB2 dc = $&level
+  end
+  if bit = 3
+    alter VB3 dc = $&level
+  end
+  let weight = 2*weight
+  let bit = bit + 1
+end
+let kspread = vector(4)
+let kratio = vector(4)
+let range = 0
+while range < 4
+  let row = kof[4*range,4*range+3]
+  let kmean = mean(row)
+  if vecmin(row) gt 0
+    let kspread[range] = 100*vecmax(abs(row - kmean))/kmean
+    let kratio[range] = kmean/mean(kof[12,15])
+  else
+    let kspread[range] = 100
+    let fails = fails + 1
+  end
+  let range = range + 1
+end
+
+* RANGE SHIFT AT 1.0 GHZ
+let franges = vector(4)
+let range = 0
+while range < 4
+  let level0 = vsup*(range - 2*floor(range/2))
+  let level1 = vsup*floor(range/2)
+  alter VR0 dc = $&level0
+  alter VR1 dc = $&level1
+  alter VCOARSE dc = $&vsol
+  alter VFINE dc = $&vfmid
+  tran 15p 24n 0 15p
+  let half = v(vdd_ring)[0]/2
+  let x = v(p1) - half
+  let n = length(x)
+  let x0 = x[0,n-2]
+  let x1 = x[1,n-1]
+  let tt = time
+  let t0 = tt[0,n-2]
+  let t1 = tt[1,n-1]
+  let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
+  let up = (x0 lt 0) and (x1 ge 0) and (t0 gt 3e-9)
+  let nup = mean(up)*length(up)
+  if nup ge 3
+    let tfirst = vecmin(tc*up + (1-up))
+    let tlast = vecmax(tc*up)
+    let franges[range] = (nup-1)/(tlast-tfirst)/1e9
+  else
+    let fails = fails + 1
+  end
+  destroy
+  let range = range + 1
+end
+let range_shift = 1000*(vecmax(franges) - vecmin(franges))
 
 * POWER, DUTY AND SLOPE AT 1.0 GHZ
 alter VCOARSE dc = $&vsol
@@ -367,6 +522,22 @@ echo "reaches_1g = $&reaches_1g"
 echo "f_check_ghz = $&f1g"
 echo "kfine_mhz_v = $&kfine"
 echo "kcoarse_mhz_v = $&kcoarse"
+echo "range_shift_max_mhz = $&range_shift"
+let range = 0
+while range < 4
+  let slot = 0
+  while slot < 4
+    let code = kband[slot]
+    let value = kof[4*range+slot]
+    echo "kfine_over_f_r$&range""_b$&code = $&value"
+    let slot = slot + 1
+  end
+  let value = kspread[range]
+  echo "kfine_over_f_spread_pct_r$&range = $&value"
+  let value = kratio[range]
+  echo "kfine_ratio_r$&range = $&value"
+  let range = range + 1
+end
 echo "power_mw = $&power"
 echo "power_ring_mw = $&power_ring"
 echo "power_buffer_mw = $&power_buf"

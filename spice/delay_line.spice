@@ -5,13 +5,77 @@ XS ns nbias VSS VSS sky130_fd_pr__nfet_01v8 W={w} L=1 ad={w*0.29} as={w*0.29} pd
 XC out VSS sky130_fd_pr__cap_mim_m3_1 W={c} L={c} $ sets the delay with the source current
 .ends delay_line_starve
 
-.subckt delay_line_stage in out vint nfine b0 b1 b2 b3 VDD VSS
+.subckt delay_line_fine vint vfine fr0 fr1 nfine fg1 fg2 fg3 VDD VSS
+
+* STARVED STAGE REPLICA
+* Copy of the ring's fine bias, so the replica stages follow the ring's fine range and vfine.
+XQN nq VDD nr VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stage pull-down held on, W/L a tenth of it
+XQC nr vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ a tenth of the coarse device
+XQK nr VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a tenth of the always-on device in W/L
+XQP nq nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 units against 2 in the tail
+
+* FINE PAIR
+XT ns nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail a 24th of the replica, about 3 uA at vint = 0.9 V
+XPA nfine vfine ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long: linear over vfine_ref +-0.3 V, 8 fF on vfine
+XPB VSS vref ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XPA
+XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fine diode, same L as the segments
+
+* HELD SHARE
+* Segments outside the range sit on nh, which carries half the tail, as nfine does at vfine = vref.
+* A range switch then moves the frequency only by the new gain times vfine - vref.
+XTH nh nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail
+XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of XGN
+
+* PAIR REFERENCE
+* A follower like the hold buffer's, from VDD/2, puts vref where the hold buffer puts vfine at v2 = vmid.
+XRU VDD vhalf VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.75 $ 100 kOhm
+XRD vhalf VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.75 $ 100 kOhm
+XRF VDD vhalf vref VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the hold follower at its finger current
+XRS vref VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=45 $ 330 kOhm: 1.25 uA at 0.41 V
+XRC vref VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ holds vref against the pair's kickback
+
+* RANGE DECODE
+XD1 fr0 fr1 VSS VSS VDD VDD e1n sky130_fd_sc_hd__nor2_1
+XD2 e1n VSS VSS VDD VDD e1 sky130_fd_sc_hd__inv_1
+XD3 fr1 VSS VSS VDD VDD e2n sky130_fd_sc_hd__inv_1
+XD4 fr0 fr1 VSS VSS VDD VDD e3n sky130_fd_sc_hd__nand2_1
+XD5 e3n VSS VSS VDD VDD e3 sky130_fd_sc_hd__inv_1
+
+* SEGMENT GATES
+* Each switched segment's gate goes to nfine inside the range and to nh outside it.
+XF1N fg1 e1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF1P fg1 e1n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1N fg1 e1n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1P fg1 e1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2N fg2 fr1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2P fg2 e2n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2N fg2 e2n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2P fg2 fr1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF3N fg3 e3 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF3P fg3 e3n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3N fg3 e3n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3P fg3 e3 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+CW1 nq VSS 2f
+CW2 ns VSS 1f
+CW3 nfine VSS 3f
+CW4 nh VSS 3f
+CW6 fg1 VSS 3f
+CW7 fg2 VSS 3f
+CW8 fg3 VSS 3f
+.ends delay_line_fine
+
+.subckt delay_line_stage in out vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS
 * Copy of one ring_vco stage with its band capacitors, so a stage delay follows the ring over band, vint and vfine.
 XMP out in VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ring stage pull-up
 XMN out in sn VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage pull-down
 XNC sn vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring coarse starving device on vint
 XNK sn VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring always-on starving device
-XNF sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring fine starving device
+XNFA sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ ring fine segments
+XNFB sn fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28
+XNFC sn fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36
+XNFD sn fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8
 XC0 out m0 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ ring band unit
 XS0 m0 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ ring band switch
 XC1 out m1 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ ring band 2x unit
@@ -87,7 +151,7 @@ CW5 tail VSS 1f $ wire estimate
 XO wn trip VSS VSS VDD VDD clk sky130_fd_sc_hd__nor2_2
 .ends delay_line_ramp
 
-.subckt delay_line ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD VSS
+.subckt delay_line ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine fr0 fr1 b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD VSS
 
 * REFERENCE BUFFER
 XB1 ref VSS VSS VDD VDD rn sky130_fd_sc_hd__inv_2
@@ -110,19 +174,17 @@ CW2 t0 VSS 3f $ wire estimate
 * REPLICA STAGES
 * Both paths start at t0 through two shaping stages, so clk1 and the chain see the same ring-like edge.
 * The chain's six stages load their nodes as the ring loads p1, p2 and p3, in that order, twice.
-XGP nfine vfine VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the ring's fine bias
-XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the ring's fine diode
-CW3 nfine VSS 3f $ wire estimate
-XH1A t0 s1a vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XH1B s1a s1b vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XH2A t0 s2a vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XH2B s2a s2b vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR1 s2b r1 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR2 r1 r2 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR3 r2 r3 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR4 r3 r4 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR5 r4 r5 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR6 r5 r6 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XFINE vint vfine fr0 fr1 nfine fg1 fg2 fg3 VDD VSS delay_line_fine
+XH1A t0 s1a vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XH1B s1a s1b vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XH2A t0 s2a vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XH2B s2a s2b vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR1 s2b r1 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR2 r1 r2 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR3 r2 r3 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR4 r3 r4 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR5 r4 r5 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR6 r5 r6 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
 XL1A r1 l1a VDD VSS delay_line_load $ the two samplers on p1
 XL1B r1 l1b VDD VSS delay_line_load
 XL2 r2 l2 VDD VSS delay_line_load $ the output buffer on p2

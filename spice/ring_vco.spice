@@ -1,4 +1,4 @@
-.subckt ring_vco_fine vint vfine fr0 fr1 nfine g1 g2 g3 VDD VSS
+.subckt ring_vco_fine vint vfine fr0 fr1 nfine fg1 fg2 fg3 VDD VSS
 
 * STARVED STAGE REPLICA
 * A tenth of one stage's pull-down and starving devices, so the fine tail follows the ring's own current.
@@ -36,33 +36,33 @@ XD5 e3n VSS VSS VDD VDD e3 sky130_fd_sc_hd__inv_1
 
 * SEGMENT GATES
 * Each switched segment's gate goes to nfine inside the range and to nh outside it.
-XF1N g1 e1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XF1P g1 e1n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH1N g1 e1n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH1P g1 e1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XF2N g2 fr1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XF2P g2 e2n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH2N g2 e2n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH2P g2 fr1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XF3N g3 e3 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XF3P g3 e3n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH3N g3 e3n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH3P g3 e3 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF1N fg1 e1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF1P fg1 e1n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1N fg1 e1n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1P fg1 e1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2N fg2 fr1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2P fg2 e2n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2N fg2 e2n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2P fg2 fr1 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF3N fg3 e3 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF3P fg3 e3n nfine VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3N fg3 e3n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3P fg3 e3 nh VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE ESTIMATES
 CW1 nq VSS 2f
 CW2 ns VSS 1f
 CW3 nfine VSS 3f
 CW4 nh VSS 3f
-CW6 g1 VSS 3f
-CW7 g2 VSS 3f
-CW8 g3 VSS 3f
+CW6 fg1 VSS 3f
+CW7 fg2 VSS 3f
+CW8 fg3 VSS 3f
 .ends ring_vco_fine
 
 .subckt ring_vco vint vfine fr0 fr1 b0 b1 b2 b3 p1 p2 p3 VDD VSS
 
 * FINE CONTROL BIAS
-XFB vint vfine fr0 fr1 nfine g1 g2 g3 VDD VSS ring_vco_fine
+XFB vint vfine fr0 fr1 nfine fg1 fg2 fg3 VDD VSS ring_vco_fine
 
 * STAGE 1
 * Low-Vt inverters at L = 0.35 um, the shortest low-Vt PMOS, run faster at ss than standard-Vt
@@ -72,9 +72,9 @@ XMN1 p1 p3 sn1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.5
 XNC1 sn1 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK1 sn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
 XNF1A sn1 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
-XNF1B sn1 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
-XNF1C sn1 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
-XNF1D sn1 g3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
+XNF1B sn1 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
+XNF1C sn1 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
+XNF1D sn1 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
 XC10 p1 m10 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS10 m10 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC11 p1 m11 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -91,9 +91,9 @@ XMN2 p2 p1 sn2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.5
 XNC2 sn2 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK2 sn2 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
 XNF2A sn2 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
-XNF2B sn2 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
-XNF2C sn2 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
-XNF2D sn2 g3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
+XNF2B sn2 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
+XNF2C sn2 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
+XNF2D sn2 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
 XC20 p2 m20 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS20 m20 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC21 p2 m21 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -110,9 +110,9 @@ XMN3 p3 p2 sn3 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.5
 XNC3 sn3 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK3 sn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
 XNF3A sn3 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
-XNF3B sn3 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
-XNF3C sn3 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
-XNF3D sn3 g3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
+XNF3B sn3 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
+XNF3C sn3 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
+XNF3D sn3 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
 XC30 p3 m30 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS30 m30 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC31 p3 m31 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit

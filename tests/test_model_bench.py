@@ -100,36 +100,62 @@ def test_ngspice_stop_on_its_time_step_is_not_a_pass(tmp_path):
 
 
 def test_ring_schedule_windows_follow_the_steps():
-    windows, vint, v2 = bench.ring_schedule(15, 0.9)
+    windows, vint, v2, fine_range = bench.ring_schedule(15, 0.9, vdd=1.8)
     assert len(windows) == len(bench.RING_CASES)
-    assert [case[0] for case in windows] == [vint for vint, _ in bench.RING_CASES]
-    assert sorted(round(case[1] - 0.9, 3) for case in windows) == [-bench.DV2] + [0.0] * 5 + [bench.DV2]
+    assert [case[0] for case in windows] == [vint for vint, _, _ in bench.RING_CASES]
+    steps = [round(case[1] - 0.9, 3) for case in windows]
+    assert steps.count(-bench.DV2) == steps.count(bench.DV2) == bench.FINE_RANGES
+    assert steps.count(0.0) == len(bench.VINT_GRID)
+    # Every range is stepped both ways
+    for code in range(bench.FINE_RANGES):
+        assert sorted(sign for _, sign, case in bench.RING_CASES if case == code and sign) == [-1, 1]
     # One control moves at each step
-    for before, after in zip(windows, windows[1:]):
-        assert (before[0] != after[0]) != (before[1] != after[1])
+    for before, after in zip(bench.RING_CASES, bench.RING_CASES[1:]):
+        assert sum(old != new for old, new in zip(before, after)) == 1
     assert windows[0][2] == pytest.approx(bench.RING_START)
     # Each window opens after its steps have settled and is longer for a slower band
-    for (_, _, start, _), (_, _, _, stop) in zip(windows[1:], windows):
+    for (case, (_, _, start, _), (_, _, _, stop)) in zip(bench.RING_CASES[1:], windows[1:], windows):
         assert start - stop >= bench.VINT_SETTLE - 1e-15
     assert windows[0][3] - windows[0][2] == pytest.approx(bench.RING_WINDOW * (1 + 15 / 4))
-    for points in (vint, v2):
+    for points in (vint, v2, *fine_range):
         times = [time for time, _ in points]
         assert times == sorted(times)
         for time, _ in points[1:]:
             assert not any(start <= time < stop for _, _, start, stop in windows)
+    # The range bits read back as the case's range inside each window, LSB on fr0
+    for (_, _, code), (_, _, start, stop) in zip(bench.RING_CASES, windows):
+        middle = 0.5 * (start + stop)
+        levels = [np.interp(middle, *zip(*points)) for points in fine_range]
+        assert levels == [1.8 * (code & 1), 1.8 * (code >> 1)]
+    # A range step waits for the segment gates
+    for before, after, (_, _, start, _), (_, _, _, stop) in zip(bench.RING_CASES, bench.RING_CASES[1:],
+                                                              windows[1:], windows):
+        if before[2] != after[2]:
+            assert start - stop >= bench.RANGE_SETTLE
 
 
 def test_ring_figures_signs():
     bands = np.array([[1e9 * (1 - 0.05 * band) * (0.8 + 0.1 * step) for step in range(5)] for band in range(16)])
-    fine = np.array([[1.02e9, 0.98e9]] * 16)
-    vfine = np.array([[0.35, 0.53]] * 16)
+    scale = np.array([0.35, 0.5, 0.71, 1.0])
+    fine = np.stack([np.array([[1e9 + 0.02e9 * factor, 1e9 - 0.02e9 * factor]] * 16) for factor in scale])
+    vfine = np.array([[[0.35, 0.53]] * 16] * 4)
     figures = bench.ring_figures(bands, fine, vfine, 0.44)
-    assert figures["k_fine_hz_v"][0] == pytest.approx(-0.04e9 / 0.18)
+    k_fine = np.asarray(figures["k_fine_hz_v"])
+    assert k_fine.shape == (4, 16)
+    assert k_fine[3][0] == pytest.approx(-0.04e9 / 0.18)
+    assert k_fine[0][5] == pytest.approx(-0.35 * 0.04e9 / 0.18)
     assert figures["k_coarse_hz_v"][0] == pytest.approx(0.1e9 / 0.2)
     with pytest.raises(bench.BenchError):
-        bench.ring_figures(bands, fine[:, ::-1], vfine, 0.44)
+        bench.ring_figures(bands, fine[..., ::-1], vfine, 0.44)
     with pytest.raises(bench.BenchError):
         bench.ring_figures(bands[:, ::-1], fine, vfine, 0.44)
+    # Ranges in the wrong order, a missing range or a missing step must fail
+    with pytest.raises(bench.BenchError):
+        bench.ring_figures(bands, fine[::-1], vfine, 0.44)
+    with pytest.raises(bench.BenchError):
+        bench.ring_figures(bands, fine[:3], vfine[:3], 0.44)
+    with pytest.raises(bench.BenchError):
+        bench.ring_figures(bands, fine[..., :1], vfine[..., :1], 0.44)
 
 
 # SAMPLER

@@ -308,13 +308,14 @@ let kfine = 1000*(fk[2] - fk[3])/(2*dvfine)
 
 * FINE GAIN PER RANGE
 * K_fine/f at vint = 0.9 V in bands 0, 5, 10 and 15 at each range, from vfine 0.1 V either side of
-* 0.41 V. A run settles for 1.5 periods of the band's frequency in the sweep and counts 12 more.
+* 0.41 V. A run settles for one period of the band's frequency in the sweep and counts 8 more.
 let kband = vector(4)
 let kband[0] = 0
 let kband[1] = 5
 let kband[2] = 10
 let kband[3] = 15
 let kof = vector(16)
+echo "range band kfine_over_f_per_v" > fine.txt
 let slot = 0
 while slot < 4
   let code = kband[slot]
@@ -343,8 +344,8 @@ while slot < 4
     let fband = 0.3
   end
   let period = 1e-9/fband
-  let tskip = 0.5e-9 + 1.5*period
-  let tstop = tskip + 12*period
+  let tskip = 0.5e-9 + period
+  let tstop = tskip + 8*period
   let tstep = period/60
   let range = 0
   while range < 4
@@ -369,7 +370,7 @@ while slot < 4
       let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)
       let up = (x0 lt 0) and (x1 ge 0) and (t0 gt tskip)
       let nup = mean(up)*length(up)
-      if nup ge 8
+      if nup ge 6
         let tfirst = vecmin(tc*up + (1-up))
         let tlast = vecmax(tc*up)
         let fpair[side] = (nup-1)/(tlast-tfirst)
@@ -382,6 +383,8 @@ while slot < 4
     if (fpair[0] gt 0) and (fpair[1] gt 0)
       let kof[4*range+slot] = 2*(fpair[0] - fpair[1])/(2*dvfine)/(fpair[0] + fpair[1])
     end
+    let value = kof[4*range+slot]
+    echo "$&range $&code $&value" >> fine.txt
     let range = range + 1
   end
   let slot = slot + 1
@@ -434,7 +437,7 @@ while range < 4
   alter VR1 dc = $&level1
   alter VCOARSE dc = $&vsol
   alter VFINE dc = $&vfmid
-  tran 15p 24n 0 15p
+  tran 15p 16n 0 15p
   let half = v(vdd_ring)[0]/2
   let x = v(p1) - half
   let n = length(x)
@@ -523,21 +526,54 @@ echo "f_check_ghz = $&f1g"
 echo "kfine_mhz_v = $&kfine"
 echo "kcoarse_mhz_v = $&kcoarse"
 echo "range_shift_max_mhz = $&range_shift"
-let range = 0
-while range < 4
-  let slot = 0
-  while slot < 4
-    let code = kband[slot]
-    let value = kof[4*range+slot]
-    echo "kfine_over_f_r$&range""_b$&code = $&value"
-    let slot = slot + 1
-  end
-  let value = kspread[range]
-  echo "kfine_over_f_spread_pct_r$&range = $&value"
-  let value = kratio[range]
-  echo "kfine_ratio_r$&range = $&value"
-  let range = range + 1
-end
+let value = kof[0]
+echo "kfine_over_f_r0_b0 = $&value"
+let value = kof[1]
+echo "kfine_over_f_r0_b5 = $&value"
+let value = kof[2]
+echo "kfine_over_f_r0_b10 = $&value"
+let value = kof[3]
+echo "kfine_over_f_r0_b15 = $&value"
+let value = kspread[0]
+echo "kfine_over_f_spread_pct_r0 = $&value"
+let value = kratio[0]
+echo "kfine_ratio_r0 = $&value"
+let value = kof[4]
+echo "kfine_over_f_r1_b0 = $&value"
+let value = kof[5]
+echo "kfine_over_f_r1_b5 = $&value"
+let value = kof[6]
+echo "kfine_over_f_r1_b10 = $&value"
+let value = kof[7]
+echo "kfine_over_f_r1_b15 = $&value"
+let value = kspread[1]
+echo "kfine_over_f_spread_pct_r1 = $&value"
+let value = kratio[1]
+echo "kfine_ratio_r1 = $&value"
+let value = kof[8]
+echo "kfine_over_f_r2_b0 = $&value"
+let value = kof[9]
+echo "kfine_over_f_r2_b5 = $&value"
+let value = kof[10]
+echo "kfine_over_f_r2_b10 = $&value"
+let value = kof[11]
+echo "kfine_over_f_r2_b15 = $&value"
+let value = kspread[2]
+echo "kfine_over_f_spread_pct_r2 = $&value"
+let value = kratio[2]
+echo "kfine_ratio_r2 = $&value"
+let value = kof[12]
+echo "kfine_over_f_r3_b0 = $&value"
+let value = kof[13]
+echo "kfine_over_f_r3_b5 = $&value"
+let value = kof[14]
+echo "kfine_over_f_r3_b10 = $&value"
+let value = kof[15]
+echo "kfine_over_f_r3_b15 = $&value"
+let value = kspread[3]
+echo "kfine_over_f_spread_pct_r3 = $&value"
+let value = kratio[3]
+echo "kfine_ratio_r3 = $&value"
 echo "power_mw = $&power"
 echo "power_ring_mw = $&power_ring"
 echo "power_buffer_mw = $&power_buf"

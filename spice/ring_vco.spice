@@ -22,7 +22,7 @@ XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 p
 * PAIR REFERENCE
 * A follower like the hold buffer's, from VDD/2, puts vref where the hold buffer puts vfine at v2 = vmid.
 * The divider is two PMOS diodes with their own wells, not poly resistors, because the kit's resistor
-* model tripled the ring benches' run time.
+* model made a ring transient 1.7 times slower in a scratch comparison.
 XRU vhalf vhalf VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ upper half of VDD
 XRD VSS VSS vhalf vhalf sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half, body on its source
 XRF VDD vhalf vref VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the hold follower near its finger current

@@ -12,19 +12,19 @@ XC out VSS sky130_fd_pr__cap_mim_m3_1 W={c} L={c} $ sets the delay with the sour
 XQN nq VDD nr VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stage pull-down held on, W/L a tenth of it
 XQC nr vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ a tenth of the coarse device
 XQK nr VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a third of the always-on share, which flattens K_fine/f over vint
-XQP nq nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 units against 2 in the tail
+XQP nq nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units against 2 in the tail
 
 * FINE PAIR
-XT ns nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail a 15th of the replica: K_fine 30 MHz/V at 1 GHz at vint = 0.9 V
-XPA nfine vfine ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long: linear over vfine_ref +-0.3 V, 8 fF on vfine
-XPB VSS vref ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XPA
-XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fine diode, same L as the segments
+XT ns nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half the replica, about 35 uA at vint = 0.9 V
+XPA nfine vfine ns VDD sky130_fd_pr__pfet_01v8_lvt W=1.9 L=1 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ 0.3 V of overdrive keeps it linear over vfine_ref +-0.3 V
+XPB VSS vref ns VDD sky130_fd_pr__pfet_01v8_lvt W=1.9 L=1 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ matched to XPA
+XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ fine diode, same L as the segments: nfine settles in about 1 ns
 
 * HELD SHARE
 * Segments outside the range sit on nh, which carries half the tail, as nfine does at vfine = vref.
 * A range switch then moves the frequency only by the new gain times vfine - vref.
 XTH nh nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail
-XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of XGN
+XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ copy of XGN
 
 * PAIR REFERENCE
 * A follower like the hold buffer's, from VDD/2, puts vref where the hold buffer puts vfine at v2 = vmid.
@@ -78,10 +78,10 @@ XMP out in VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN out in sn VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage pull-down
 XNC sn vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring coarse starving device on vint
 XNK sn VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring always-on starving device
-XNFA sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ ring fine segments
-XNFB sn fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28
-XNFC sn fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36
-XNFD sn fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8
+XNFA sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ ring fine segments
+XNFB sn fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=0.5 ad=0.13 as=0.13 pd=1.48 ps=1.48
+XNFC sn fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
+XNFD sn fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.87 L=0.5 ad=0.25 as=0.25 pd=2.32 ps=2.32
 XC0 out m0 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ ring band unit
 XS0 m0 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ ring band switch
 XC1 out m1 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ ring band 2x unit

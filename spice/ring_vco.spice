@@ -5,19 +5,19 @@
 XQN nq VDD nr VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stage pull-down held on, W/L a tenth of it
 XQC nr vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ a tenth of the coarse device
 XQK nr VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a third of the always-on share, which flattens K_fine/f over vint
-XQP nq nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 units against 2 in the tail
+XQP nq nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units against 2 in the tail
 
 * FINE PAIR
-XT ns nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail a 15th of the replica: K_fine 30 MHz/V at 1 GHz at vint = 0.9 V
-XPA nfine vfine ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long: linear over vfine_ref +-0.3 V, 8 fF on vfine
-XPB VSS vref ns VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XPA
-XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fine diode, same L as the segments
+XT ns nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half the replica, about 35 uA at vint = 0.9 V
+XPA nfine vfine ns VDD sky130_fd_pr__pfet_01v8_lvt W=1.9 L=1 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ 0.3 V of overdrive keeps it linear over vfine_ref +-0.3 V
+XPB VSS vref ns VDD sky130_fd_pr__pfet_01v8_lvt W=1.9 L=1 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ matched to XPA
+XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ fine diode, same L as the segments: nfine settles in about 1 ns
 
 * HELD SHARE
 * Segments outside the range sit on nh, which carries half the tail, as nfine does at vfine = vref.
 * A range switch then moves the frequency only by the new gain times vfine - vref.
 XTH nh nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail
-XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of XGN
+XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ copy of XGN
 
 * PAIR REFERENCE
 * A follower like the hold buffer's, from VDD/2, puts vref where the hold buffer puts vfine at v2 = vmid.
@@ -77,10 +77,10 @@ XMP1 p1 p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN1 p1 p3 sn1 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC1 sn1 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK1 sn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF1A sn1 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
-XNF1B sn1 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
-XNF1C sn1 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
-XNF1D sn1 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
+XNF1A sn1 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ fine segment 0.35, always on
+XNF1B sn1 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=0.5 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 0.15, ranges 1 to 3
+XNF1C sn1 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.5 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ 0.21, ranges 2 and 3
+XNF1D sn1 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.87 L=0.5 ad=0.25 as=0.25 pd=2.32 ps=2.32 $ 0.29, range 3
 XC10 p1 m10 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS10 m10 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC11 p1 m11 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -96,10 +96,10 @@ XMP2 p2 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN2 p2 p1 sn2 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC2 sn2 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK2 sn2 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF2A sn2 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
-XNF2B sn2 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
-XNF2C sn2 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
-XNF2D sn2 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
+XNF2A sn2 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ fine segment 0.35, always on
+XNF2B sn2 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=0.5 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 0.15, ranges 1 to 3
+XNF2C sn2 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.5 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ 0.21, ranges 2 and 3
+XNF2D sn2 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.87 L=0.5 ad=0.25 as=0.25 pd=2.32 ps=2.32 $ 0.29, range 3
 XC20 p2 m20 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS20 m20 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC21 p2 m21 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit
@@ -115,10 +115,10 @@ XMP3 p3 p2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.
 XMN3 p3 p2 sn3 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ band 0 at ss reaches 1.19 GHz at full vint
 XNC3 sn3 vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low Vt: tuning already moves at vint = 0.5 V
 XNK3 sn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on share sets the band floor at vint = 0.5 V
-XNF3A sn3 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=3.15 L=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ fine segment 0.35, always on
-XNF3B sn3 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=0.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ 0.15, ranges 1 to 3
-XNF3C sn3 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.5 ad=0.55 as=0.55 pd=4.36 ps=4.36 $ 0.21, ranges 2 and 3
-XNF3D sn3 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=2.61 L=0.5 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ 0.29, range 3
+XNF3A sn3 nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ fine segment 0.35, always on
+XNF3B sn3 fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=0.5 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 0.15, ranges 1 to 3
+XNF3C sn3 fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.5 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ 0.21, ranges 2 and 3
+XNF3D sn3 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.87 L=0.5 ad=0.25 as=0.25 pd=2.32 ps=2.32 $ 0.29, range 3
 XC30 p3 m30 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ unit 12 fF: about 20% from band 0 to 1, band 15 reaches 0.44 GHz at ff
 XS30 m30 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small because its off-capacitance counts in every band, R_on C 17 ps at tt
 XC31 p3 m31 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ 2x unit

@@ -34,7 +34,7 @@ RING_CASES = [(0.9, -1, 0), (0.9, 1, 0), (0.9, 1, 1), (0.9, -1, 1), (0.9, -1, 2)
               (0.9, -1, 3), (0.9, 0, 3), (0.7, 0, 3), (0.5, 0, 3), (1.1, 0, 3), (1.3, 0, 3)]
 RING_START = 4e-9        # start-up from the kick on p1
 VINT_SETTLE = 1e-9
-V2_SETTLE = 3e-9         # hold node through 1 kOhm and the follower's settling
+V2_SETTLE = 5e-9         # hold node through 1 kOhm, the follower and the fine bias
 RANGE_SETTLE = 6e-9      # a switched segment's gate recharging through the fine diode
 RING_WINDOW = 3e-9       # band 0; a quarter more for every band above
 RING_LONG = 3            # windows of a band run again case by case are this much longer

@@ -110,14 +110,14 @@ Fine path on the ring's own current
 With the fine current taken from a PMOS on ``vfine`` into a diode, K_fine/f roughly doubled from ff
 to ss, and the committed tables gave alpha of 1.65 to 2.01 at tt, 2.27 to 3.53 at ss and 1.04 to
 1.11 at ff over N = 10 to 20. The fine bias is now a replica of a starved stage on ``vint`` (a tenth
-of the pull-down and coarse device, and a third of that tenth of the always-on device) whose current, mirrored down 15
-times, is the tail of a long low-Vt PMOS pair. One gate is ``vfine`` and the other a reference made by
+of the pull-down and coarse device, and a third of that tenth of the always-on device) half of whose current is the tail of
+a low-Vt PMOS pair. One gate is ``vfine`` and the other a reference made by
 a copy of one hold-follower finger from VDD/2, so the pair balances where the hold buffer puts
 ``vfine`` at v2 = vmid. The ``vfine`` side feeds the fine diode, so higher ``vfine`` is still slower.
 The reference sits at 0.40 V at tt, 0.37 V at ss and 0.46 V at ff, against ``vfine_ref`` of 0.41,
 0.39 and 0.46 V in the committed tables, so the lock point of ``vfine`` does not move.
 
-Each stage's fine device is split into four segments of 0.35, 0.15, 0.21 and 0.29 of 9 um, which
+Each stage's fine device is split into four segments of 0.35, 0.15, 0.21 and 0.29 of 3 um, which
 give the ranges x0.35, x0.5, x0.71 and x1. A segment outside the range keeps its gate on a diode that
 carries half the pair's tail, which is what the fine diode carries at balance, so a range switch moves
 the frequency only by the change of gain times the distance of ``vfine`` from the reference. The six
@@ -145,6 +145,18 @@ ff. The largest range with alpha at or below 1.4 then leaves alpha at 1.04 to 1.
 1.00 to 1.40 (x0.5 and x0.71) at ss and 1.35 to 1.36 (x1) at ff. These figures take K_fine in the
 band that the band search picks, interpolated over the four measured bands, as the model takes it.
 alpha at x1 at tt is above the 1.6 of the plan because the committed sampled slope is 3.66 V/ns.
+
+Settling of the fine bias
+-------------------------
+
+The first sizing had a 3 uA tail, a minimum diode and 9 um of segments in each stage. The model
+bench's stepped ring run then read K_fine wrongly from windows that open 3 to 6 ns after a step
+(in band 0 it fell from range 0 to range 3). With a 12 uA tail and 3 um segments, ``nfine`` still took
+about 8 ns to settle to 1% after a 0.1 V step of ``vfine`` at tt in a scratch run. The tail is now half
+the replica current (about 35 uA at ``vint`` = 0.9 V) and the diode 2.5 times wider, and ``nfine``
+settles to 1% in about 5 ns (time constant near 1 ns). This is
+still slower than the 1% in 3 ns that the plan gives the control node, and the model does not carry
+this pole. The hold buffer's settling measured by the model bench does not include it either.
 
 K_fine/f along vint
 -------------------

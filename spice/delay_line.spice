@@ -5,13 +5,83 @@ XS ns nbias VSS VSS sky130_fd_pr__nfet_01v8 W={w} L=1 ad={w*0.29} as={w*0.29} pd
 XC out VSS sky130_fd_pr__cap_mim_m3_1 W={c} L={c} $ sets the delay with the source current
 .ends delay_line_starve
 
-.subckt delay_line_stage in out vint nfine b0 b1 b2 b3 VDD VSS
+.subckt delay_line_fine vint vfine fr0 fr1 nfine fg1 fg2 fg3 VDD VSS
+
+* STARVED STAGE REPLICA
+* Copy of the ring's fine bias, so the replica stages follow the ring's fine range and vfine.
+XQN nq VDD nr VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stage pull-down held on, W/L a tenth of it
+XQC nr vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ a tenth of the coarse device
+XQK nr VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a third of the always-on share, which flattens K_fine/f over vint
+XQP nq nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units against 2 in the tail
+
+* FINE PAIR
+XT ns nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half the replica, about 35 uA at vint = 0.9 V
+XPA nfine vfine ns VDD sky130_fd_pr__pfet_01v8_lvt W=1.9 L=1 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ 0.3 V of overdrive keeps it linear over vfine_ref +-0.3 V
+XPB VSS vref ns VDD sky130_fd_pr__pfet_01v8_lvt W=1.9 L=1 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ matched to XPA
+XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ fine diode, same L as the segments: nfine settles in about 1 ns
+
+* HELD SHARE
+* Segments outside the range sit on nh, which carries half the tail, as nfine does at vfine = vref.
+* A range switch then moves the frequency only by the new gain times vfine - vref.
+XTH nh nq VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail
+XGH nh nh VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ copy of XGN
+
+* PAIR REFERENCE
+* A follower like the hold buffer's, from VDD/2, puts vref where the hold buffer puts vfine at v2 = vmid.
+* The divider is two PMOS diodes with their own wells, not poly resistors, because the kit's resistor
+* model made a ring transient 1.7 times slower in a scratch comparison.
+XRU vhalf vhalf VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ upper half of VDD
+XRD VSS VSS vhalf vhalf sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half, body on its source
+XRF VDD vhalf vref VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the hold follower near its finger current
+XRS vref vhalf VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sink of about 1 uA
+XRC vref VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ holds vref against the pair's kickback
+
+* RANGE DECODE
+XD1A e1x fr0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR: e1n
+XD1B e1n fr1 e1x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD1C e1n fr0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1D e1n fr1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD2A e1 e1n VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD2B e1 e1n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD3A e2n fr1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD3B e2n fr1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD4A e3n fr0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND: e3n
+XD4B e3n fr1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD4C e3n fr0 e3x VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD4D e3x fr1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD5A e3 e3n VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD5B e3 e3n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* SEGMENT GATES
+* Each switched segment's gate goes to nfine inside the range and to nh outside it. The gates draw
+* no current and sit below 0.8 V, so NMOS switches alone pass them.
+XF1 fg1 e1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1 fg1 e1n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2 fg2 fr1 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2 fg2 e2n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF3 fg3 e3 nfine VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3 fg3 e3n nh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+CW1 nq VSS 2f
+CW2 ns VSS 1f
+CW3 nfine VSS 3f
+CW4 nh VSS 3f
+CW6 fg1 VSS 3f
+CW7 fg2 VSS 3f
+CW8 fg3 VSS 3f
+.ends delay_line_fine
+
+.subckt delay_line_stage in out vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS
 * Copy of one ring_vco stage with its band capacitors, so a stage delay follows the ring over band, vint and vfine.
 XMP out in VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ring stage pull-up
 XMN out in sn VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage pull-down
 XNC sn vint VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ring coarse starving device on vint
 XNK sn VDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring always-on starving device
-XNF sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring fine starving device
+XNFA sn nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ ring fine segments
+XNFB sn fg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=0.5 ad=0.13 as=0.13 pd=1.48 ps=1.48
+XNFC sn fg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
+XNFD sn fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.87 L=0.5 ad=0.25 as=0.25 pd=2.32 ps=2.32
 XC0 out m0 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 $ ring band unit
 XS0 m0 b0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ ring band switch
 XC1 out m1 sky130_fd_pr__cap_mim_m3_1 W=2.3 L=4.75 $ ring band 2x unit
@@ -87,7 +157,7 @@ CW5 tail VSS 1f $ wire estimate
 XO wn trip VSS VSS VDD VDD clk sky130_fd_sc_hd__nor2_2
 .ends delay_line_ramp
 
-.subckt delay_line ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD VSS
+.subckt delay_line ref v1 vavg d0 d1 d2 d3 g0 g1 g2 g3 g4 trim0 trim1 trim2 fast vint vfine fr0 fr1 b0 b1 b2 b3 v1b vavgb clk1 clk2 nbias pbias VDD VSS
 
 * REFERENCE BUFFER
 XB1 ref VSS VSS VDD VDD rn sky130_fd_sc_hd__inv_2
@@ -110,19 +180,17 @@ CW2 t0 VSS 3f $ wire estimate
 * REPLICA STAGES
 * Both paths start at t0 through two shaping stages, so clk1 and the chain see the same ring-like edge.
 * The chain's six stages load their nodes as the ring loads p1, p2 and p3, in that order, twice.
-XGP nfine vfine VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the ring's fine bias
-XGN nfine nfine VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the ring's fine diode
-CW3 nfine VSS 3f $ wire estimate
-XH1A t0 s1a vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XH1B s1a s1b vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XH2A t0 s2a vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XH2B s2a s2b vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR1 s2b r1 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR2 r1 r2 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR3 r2 r3 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR4 r3 r4 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR5 r4 r5 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
-XR6 r5 r6 vint nfine b0 b1 b2 b3 VDD VSS delay_line_stage
+XFINE vint vfine fr0 fr1 nfine fg1 fg2 fg3 VDD VSS delay_line_fine
+XH1A t0 s1a vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XH1B s1a s1b vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XH2A t0 s2a vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XH2B s2a s2b vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR1 s2b r1 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR2 r1 r2 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR3 r2 r3 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR4 r3 r4 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR5 r4 r5 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
+XR6 r5 r6 vint nfine fg1 fg2 fg3 b0 b1 b2 b3 VDD VSS delay_line_stage
 XL1A r1 l1a VDD VSS delay_line_load $ the two samplers on p1
 XL1B r1 l1b VDD VSS delay_line_load
 XL2 r2 l2 VDD VSS delay_line_load $ the output buffer on p2

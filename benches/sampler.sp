@@ -1,4 +1,4 @@
-sampler: K_SSPD, tracking time constant, linearity and memory on a replica ring edge at 1 GHz
+sampler: K_SSPD, linear range, tracking time constant, linearity and memory on a replica ring edge at 1 GHz
 
 .param da=2.585n ta=5.08n db=0 tb=10n vb=0 pw=480p
 VDD VDD 0 {vdd}
@@ -77,8 +77,8 @@ let omega = 2*$pi/1e-9
 let fit = 0.6/omega
 let ph0 = vector(8)
 let hv0 = vector(8)
-let ph1 = vector(15)
-let hv1 = vector(15)
+let ph1 = vector(35)
+let hv1 = vector(35)
 let ph2 = vector(30)
 let hv2 = vector(30)
 let centre = -1
@@ -88,6 +88,7 @@ let move = 0
 let dat = 0
 let da1 = 0
 let db2 = 0
+let half_supply = 0
 
 * COARSE SWEEP
 * Eight windows 80 ps apart find the phase that holds vmid.
@@ -165,22 +166,27 @@ end
 let taumax = vecmax(lags)
 
 * NEIGHBOUR SWEEP
-* Train a alone, 19 ps a window: each sample follows one 0.12 rad earlier. Two warm-up windows.
+* Train a alone, 19 ps a window: each sample follows one 0.12 rad earlier. Two warm-up windows,
+* then 33 closes within 304 ps of the centre. The edge is searched within half a period of the
+* centre, because at ff the earliest closes come before their own edge.
 let da1 = 2.585e-9 + move - 8*19e-12
+let da3 = 2.585e-9 + move - 18*19e-12
 let ta1 = 5e-9 + 19e-12
-alterparam da = $&da1
+alterparam da = $&da3
 alterparam ta = $&ta1
 alterparam pw = 480p
 reset
-tran 10p 80n
+tran 10p 180n
+let half_supply = v(half)[0]
 let k = 0
-while k < 15
+while k < 35
   let kn = k + 1
   let tc = -1
   meas tran tc when v(clk)=0.9 fall=$&kn
-  let tf = tc - 1e-9
+  let tf = tc - centre - 0.5e-9
+  let tl = tc - centre + 0.5e-9
   let tp = -1
-  meas tran tp when v(p1)=0.9 rise=1 from=$&tf to=$&tc
+  meas tran tp when v(p1)=0.9 rise=1 from=$&tf to=$&tl
   let tr = tc + 0.2e-9
   let hk = -1
   meas tran hk find v(hold) at=$&tr
@@ -192,6 +198,25 @@ while k < 15
   let hv1[k] = hk
   let k = k + 1
 end
+
+* SWEEP FOR THE LINEAR RANGE
+* benches/sampler_range.py reads this file after the run.
+setplot new
+let window = vector(33)
+let phase = window
+let held = window
+let vmid = window
+let k = 0
+while k < 33
+  let phase[k] = ph1[k + 2]
+  let held[k] = hv1[k + 2]
+  let vmid[k] = half_supply
+  let k = k + 1
+end
+setscale window
+set numdgt=15
+wrdata sampler_sweep.txt phase held vmid
+setplot const
 
 * MIRROR SWEEP
 * Trains a and b, each 19 ps a window from opposite ends: each sample follows one taken at about
@@ -255,7 +280,7 @@ let slope = (s1 + s2)/2
 let prev1 = hv1
 let prev2 = hv2
 let k = 1
-while k < 15
+while k < 35
   let prev1[k] = hv1[k - 1]
   let k = k + 1
 end

@@ -446,3 +446,56 @@ def time_constant(before, after, target):
     if not np.all((kept > 0) & (kept < 1)):
         raise MeasureError("the value does not move part of the way towards its target in every cycle")
     return float(-1 / np.mean(np.log(kept)))
+
+
+# SAMPLER TRANSFER
+
+def linear_range(phase, held, level, fit_span, tolerance=0.05):
+    """Linear range of a sampled ramp below and above its lock point, in the unit of phase.
+
+    phase and held are one sweep of the close against the edge, phase increasing. The lock
+    point is the rising crossing of level, and the reference line runs through it with the
+    least-squares slope of the samples within fit_span of it. Going outward from fit_span, a
+    side ends where a sample first differs from the line by more than tolerance times the
+    line's own excursion from level, interpolated between that sample and the last good one.
+    Returns (below, above) as positive distances from the lock point.
+    """
+    phase, held = _waveform(phase, held, "held")
+    level = _scalar(level, "level")
+    fit_span = _scalar(fit_span, "fit_span", positive=True)
+    tolerance = _scalar(tolerance, "tolerance", positive=True)
+
+    above = held >= level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if rising.size != 1:
+        raise MeasureError(f"the sweep crosses level {level!r} upwards {rising.size} times, not once")
+    index = rising[0]
+    fraction = (level - held[index]) / (held[index + 1] - held[index])
+    lock = phase[index] + fraction * (phase[index + 1] - phase[index])
+
+    # slope through the lock point
+    offset = phase - lock
+    near = np.abs(offset) <= fit_span
+    if np.count_nonzero(near & (offset < 0)) < 2 or np.count_nonzero(near & (offset > 0)) < 2:
+        raise MeasureError(f"fewer than 2 samples within {fit_span!r} on a side of the lock point")
+    slope = np.sum(offset[near] * (held[near] - level)) / np.sum(offset[near] ** 2)
+    if slope <= 0:
+        raise MeasureError(f"the held value falls with phase at the lock point (slope {slope!r})")
+
+    # each side outward
+    error = np.abs(held - level - slope * offset) / (slope * np.maximum(np.abs(offset), 1e-30))
+    sides = []
+    for name, order in (("below", np.flatnonzero(offset < 0)[::-1]), ("above", np.flatnonzero(offset > 0))):
+        checked = order[np.abs(offset[order]) >= fit_span]
+        bad = np.flatnonzero(error[checked] > tolerance)
+        if bad.size == 0:
+            raise MeasureError(f"the sweep ends {name} the lock point inside the linear range")
+        last_distance, last_error = fit_span, 0.0
+        if bad[0] > 0:
+            good = checked[bad[0] - 1]
+            last_distance, last_error = abs(offset[good]), error[good]
+        first = checked[bad[0]]
+        distance, first_error = abs(offset[first]), error[first]
+        share = (tolerance - last_error) / (first_error - last_error)
+        sides.append(last_distance + share * (distance - last_distance))
+    return sides[0], sides[1]

@@ -9,6 +9,7 @@ from panhold.measure import (
     MeasureError,
     centred_reference,
     crossings,
+    linear_range,
     lock_error,
     mean_power,
     nearest_edge_errors,
@@ -530,3 +531,70 @@ def test_time_constant_refuses_a_value_moving_away():
 def test_time_constant_bad_inputs(before, after, target):
     with pytest.raises(MeasureError):
         time_constant(before, after, target)
+
+
+# LINEAR RANGE
+
+PS = 1e-12
+LEVEL = 0.9
+SLOPE = 3e9             # V/s
+
+
+def clipped_ramp(lock, below, above, step=1 * PS, span=400 * PS):
+    """Held value that follows the line out to `below` and `above` from the lock and is flat beyond."""
+    phase = lock + np.arange(-span, span + step / 2, step)
+    offset = np.clip(phase - lock, -below, above)
+    return phase, LEVEL + SLOPE * offset
+
+
+@pytest.mark.parametrize("below, above", [(100 * PS, 150 * PS), (150 * PS, 100 * PS)])
+def test_linear_range_clipped_sides(below, above):
+    # flat beyond the break: the error reaches 5% of the line at break / 0.95
+    phase, held = clipped_ramp(330 * PS, below, above)
+    found = linear_range(phase, held, LEVEL, 50 * PS)
+    assert found == pytest.approx((below / 0.95, above / 0.95), abs=0.2 * PS)
+
+
+def test_linear_range_bends_both_ways():
+    # a quadratic bend leaves the lock slope alone and reaches 5% at 0.05 / curvature
+    curvature = 1 / (2000 * PS)
+    offset = np.arange(-300, 301) * PS
+    held = LEVEL + SLOPE * offset * (1 - curvature * offset)
+    below, above = linear_range(offset + 1e-9, held, LEVEL, 50 * PS)
+    assert below == pytest.approx(100 * PS, abs=0.5 * PS)
+    assert above == pytest.approx(100 * PS, abs=0.5 * PS)
+
+
+def test_linear_range_tolerance_and_coarse_steps():
+    phase, held = clipped_ramp(0.0, 120 * PS, 120 * PS, step=19 * PS)
+    tight = linear_range(phase, held, LEVEL, 50 * PS, tolerance=0.05)
+    loose = linear_range(phase, held, LEVEL, 50 * PS, tolerance=0.10)
+    assert tight[0] == pytest.approx(120 * PS / 0.95, rel=0.02)
+    assert loose[1] == pytest.approx(120 * PS / 0.90, rel=0.02)
+
+
+def test_linear_range_sweep_too_short():
+    phase, held = clipped_ramp(0.0, 500 * PS, 100 * PS)
+    with pytest.raises(MeasureError, match="ends below"):
+        linear_range(phase, held, LEVEL, 50 * PS)
+
+
+def test_linear_range_bad_sweeps():
+    phase, held = clipped_ramp(0.0, 100 * PS, 100 * PS)
+    with pytest.raises(MeasureError, match="upwards 0 times"):
+        linear_range(phase, 2 * LEVEL - held, LEVEL, 50 * PS)
+    with pytest.raises(MeasureError, match="upwards 0 times"):
+        linear_range(phase, held + 1.0, LEVEL, 50 * PS)
+    twice = np.concatenate([held, held])
+    with pytest.raises(MeasureError):
+        linear_range(np.arange(twice.size) * PS, twice, LEVEL, 50 * PS)
+    with pytest.raises(MeasureError, match="fewer than 2"):
+        linear_range(phase[::60], held[::60], LEVEL, 50 * PS)
+    with pytest.raises(MeasureError, match="non-finite"):
+        linear_range(phase, np.where(phase > 0, np.nan, held), LEVEL, 50 * PS)
+    with pytest.raises(MeasureError, match="samples"):
+        linear_range(phase, held[:-1], LEVEL, 50 * PS)
+    with pytest.raises(MeasureError, match="increasing"):
+        linear_range(phase[::-1], held, LEVEL, 50 * PS)
+    with pytest.raises(MeasureError, match="positive"):
+        linear_range(phase, held, LEVEL, 0.0)

@@ -215,6 +215,119 @@ Neither was kept. The lag at vmid comes down only with a wider NMOS half, and th
 source with more headroom (or more current) so that the ramp still crosses vmid + 0.42 V at ss,
 which moves K_SSPD. The row ``sampler_tracking`` stays open at 47.1 ps (ss) after three attempts.
 
+A fourth attempt was made on the latched and cascoded ramp described under Linear range of the
+sampler, where the ramp reaches 1.7 V and the reach no longer limits the switch. With the NMOS half at 48 um, the
+PMOS half at 96 um, both gate drivers doubled and ``XPD`` at 96 um, the lag at ss came to 28.9 ps at
+vmid (10.5 ps at vmid - 0.42 V, 28.3 ps at vmid + 0.42 V). The same copy with ``XPD`` at 48 um gave
+24.0 ps as the worst level at tt, but at ss its tracking run stopped, because the hold node, left
+at 1.7 V by the previous window, was not reset before the ramp passed vmid - 0.42 V. At ss the
+larger switch and reset device load the ramp node, so K_SSPD fell to 0.214 V/rad, the memory rose
+to 7.5% and the linearity figure to 16.6%. It was not kept, and the row stays at 47.1 ps (ss).
+
+Linear range of the sampler
+---------------------------
+
+The ``sampler`` bench now sweeps the close over 33 windows, 19 ps apart and within 304 ps of the
+centre, and ``benches/sampler_range.py`` takes the linear range from that sweep. The lock point is
+where the held value crosses vmid, and its slope is fitted over the windows within 50 ps of it.
+Each side ends where a held value first leaves the line through the lock point by more than 5% of
+the line's own excursion, interpolated between windows. The row ``sampler_linear_range`` takes the
+smaller side against 143 ps. The committed sampler gives the following (``signoff sim
+signoff/panhold.toml sampler``, schematic, one run a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - K_SSPD (V/rad)
+     - below the lock (ps)
+     - above the lock (ps)
+     - ``tau_ps``
+   * - tt
+     - 0.549
+     - 63.1
+     - 107.6
+     - 29.8
+   * - ss
+     - 0.513
+     - 60.6
+     - 119.5
+     - 47.1
+   * - ff
+     - 0.710
+     - 50.1
+     - 70.1
+     - 24.6
+
+K_SSPD at ff is already above the 0.7 V/rad bound, so a longer range cannot be bought with a
+steeper ramp. We tried the changes below, each on a copy of the sampler in the bench deck under the
+corner header that signoff writes (schematic, tt unless stated). None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - K_SSPD (V/rad)
+     - below, above (ps)
+     - what broke
+   * - ramp source at L = 0.5 um (``XCS`` 384 um, diode 8 um)
+     - 0.635
+     - 243, 71.4
+     - the current holds better and K_SSPD rises
+   * - as above with 64 um steering devices and ``XCS`` at 288 um
+     - 0.443 (ss 0.735)
+     - 172, 92.3 (ss 52.4, 50.2)
+     - a step of up to 185 mV in the held value at ss
+   * - source steered to the dump outside the window as well
+     - none
+     - none
+     - the ramp stops on the replica's fall below 1.2 V and the tracking run stops
+   * - start latched until the window closes, running source, hvt steering
+     - 0.384
+     - 57.5, 83.1
+     - slope halves above about 1.05 V
+   * - fixed-bias cascode at about 0.45 V in place of the steering pair
+     - 0.413
+     - 60.1, 50.7
+     - S-shape of the held value around vmid
+   * - as above with the NMOS half at 48 um and ``XPD`` at 48 um
+     - 0.334
+     - over 290, 51.2
+     - late windows leave part of the previous sample
+
+The causes, as far as we have them:
+
+- The steering follows ``rb`` both ways, so the ramp runs from about 230 ps after p1 rises until p1
+  falls, about 650 ps after the edge at tt and 1 GHz. Holding the line 143 ps above the lock point
+  then needs S near 4 V/ns (K_SSPD near 0.63 at tt), which the bound at ff rules out. A start that
+  is latched until the window closes removes this limit, and the ramp then reaches 1.7 V. The latch
+  is armed by clk while ``rb`` is low, so a window that opens during the previous high phase waits
+  for the next edge.
+- ``XPI`` with its gate at 0 V is the source's cascode only while o stays below about 1.05 V at tt.
+  Above that ``cs`` follows o, the 0.2 pF or so on the source's drain joins the ramp node, and the
+  slope drops by about half. With a cascode gate at about 0.45 V, taken from a copy of the bias
+  current into an xhigh_po resistor, the held value rose without a knee up to 1.35 V (44 to 54 mV a
+  19 ps step).
+- With the source off between windows, ``cs`` rests at VDD. When the window opens shortly before the
+  edge, that charge lands on o, which gave the 185 mV step. The same swing of ``cs`` pulls ``pbr``
+  about 40 mV below its DC value in the committed sampler at tt (0.641 V in a transient with a
+  1.5 ns window every 5 ns, against 0.681 V at DC), so the bench's ramp current runs above the DC
+  copy in the delay line.
+- The hold node lags the ramp by S times the switch's lag, and that lag peaks near vmid (12, 28 and
+  30 ps at tt). The held slope therefore dips below vmid and rises above it, and this S-shape around
+  the lock point ends the low side near 60 ps in the latched attempts that keep the committed
+  switch. With the NMOS half at 48 um the lag at vmid falls to 13.7 ps and the low side holds past
+  the sweep's end, but the lag at vmid + 0.42 V is then 37.7 ps and the high side rises instead.
+- The hold node is reset through the switch and ``XPD`` between the window's opening and the ramp's
+  start. When that gap is under about 150 ps, part of the previous sample survives (memory up to
+  7.5%), which breaks the high side of the sweep and, at ss, stopped the tracking run.
+
+The row ``sampler_linear_range`` stays open at 50.1 ps (ff). The next attempt combines the latched
+start and the fixed-bias cascode with a switch whose lag is small and flat over vmid +- 0.45 V, a
+reset of the hold node that does not depend on when the window opens, and K_SSPD near 0.45 V/rad at
+tt so that ff stays below 0.7 V/rad. A source that runs between windows draws about 0.8 mA a sampler
+all the time, about 1.4 mW each at tt, which the loop's power row has to carry.
+
 Netlist that the loop runs
 --------------------------
 

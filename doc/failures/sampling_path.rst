@@ -328,6 +328,11 @@ reset of the hold node that does not depend on when the window opens, and K_SSPD
 tt so that ff stays below 0.7 V/rad. A source that runs between windows draws about 0.8 mA a sampler
 all the time, about 1.4 mW each at tt, which the loop's power row has to carry.
 
+The committed sampler circuit is unchanged, so S stays 3.45, 3.22 and 4.46 V/ns at tt, ss and ff
+and the delay line's copy of the ramp bias needs no change. The ``sample_gain`` bench at tt
+(schematic) gives the same figures as before (``sample_gain_law`` 337.8%, ``w0_across_codes``
+26.9 ps, ``gamma_max`` 0.996, 12 codes that fall).
+
 Netlist that the loop runs
 --------------------------
 

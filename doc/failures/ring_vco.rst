@@ -110,69 +110,72 @@ Fine path on the ring's own current
 With the fine current taken from a PMOS on ``vfine`` into a diode, K_fine/f roughly doubled from ff
 to ss, and the committed tables gave alpha of 1.65 to 2.01 at tt, 2.27 to 3.53 at ss and 1.04 to
 1.11 at ff over N = 10 to 20. The fine bias is now a replica of a starved stage on ``vint`` (a tenth
-of the pull-down and coarse device, and a third of that tenth of the always-on device) half of whose current is the tail of
-a low-Vt PMOS pair. One gate is ``vfine`` and the other a reference made by
-a copy of one hold-follower finger from VDD/2, so the pair balances where the hold buffer puts
-``vfine`` at v2 = vmid. The ``vfine`` side feeds the fine diode, so higher ``vfine`` is still slower.
-The reference sits at 0.40 V at tt, 0.37 V at ss and 0.46 V at ff, against ``vfine_ref`` of 0.41,
-0.39 and 0.46 V in the committed tables, so the lock point of ``vfine`` does not move.
+of the pull-down and coarse device, and a third of that tenth of the always-on device) half of whose
+current is the tail of a low-Vt PMOS pair. One gate is ``vfine`` and the other a reference made by a
+copy of one hold-follower finger from VDD/2, so the pair balances where the hold buffer puts
+``vfine`` at v2 = vmid. The ``vfine`` side feeds the fine diode, so higher ``vfine`` is still
+slower. The reference sits at 0.403 V at tt, 0.405 V at ss and 0.449 V at ff (operating points of
+scratch runs), against ``vfine_ref`` of 0.411, 0.393 and 0.458 V in the committed tables, so the
+lock point of ``vfine`` does not move.
 
 Each stage's fine device is split into four segments of 0.35, 0.15, 0.21 and 0.29 of 3 um, which
-give the ranges x0.35, x0.5, x0.71 and x1. A segment outside the range keeps its gate on a diode that
-carries half the pair's tail, which is what the fine diode carries at balance, so a range switch moves
-the frequency only by the change of gain times the distance of ``vfine`` from the reference. The six
-replica stages and the four shaping stages of the delay line share a copy of the same bias.
+give the ranges x0.35, x0.5, x0.71 and x1. A segment outside the range keeps its gate on a diode
+that carries half the pair's tail, which is what the fine diode carries at balance, so a range
+switch moves the frequency only by the change of gain times the distance of ``vfine`` from the
+reference. The six replica stages and the four shaping stages of the delay line share a copy of the
+same bias.
 
-The vco bench on the schematic gave the figures below. K_fine/f is taken at vint = 0.9 V in bands
-0, 5, 10 and 15, and the range ratios are those of x0.35, x0.5 and x0.71 to x1.
+The vco bench on the schematic gave the figures below. K_fine/f is taken at vint = 0.9 V in bands 0,
+5, 10 and 15, and the range ratios are those of x0.35, x0.5 and x0.71 to x1.
 
 ====== ==================== =================== ========================== ===========
 corner K_fine/f at x1 (1/V) range ratios        K_fine at the 1 GHz point  range shift
 ====== ==================== =================== ========================== ===========
-tt     0.0329 to 0.0355     0.353, 0.492, 0.699 41.2 MHz/V, band 2, 0.78 V 0.62 MHz
-ss     0.0362 to 0.0414     0.360, 0.495, 0.700 51.3 MHz/V, band 0, 0.70 V 0.95 MHz
-ff     0.0286 to 0.0300     0.349, 0.492, 0.703 26.8 MHz/V, band 6, 0.96 V 0.48 MHz
+tt     0.0265 to 0.0310     0.346, 0.501, 0.711 37.0 MHz/V, band 2, 0.80 V 0.63 MHz
+ss     0.0240 to 0.0287     0.352, 0.497, 0.707 34.5 MHz/V, band 0, 0.74 V 0.57 MHz
+ff     0.0272 to 0.0316     0.341, 0.502, 0.716 25.7 MHz/V, band 6, 0.97 V 0.03 MHz
 ====== ==================== =================== ========================== ===========
 
-Over bands and corners K_fine/f at x1 lies within 0.035 +-18%. The range shift is the spread of the
+Over bands and corners K_fine/f at x1 lies within 0.0278 +-14%. The range shift is the spread of the
 1 GHz point's frequency over the four ranges at ``vfine`` = 0.41 V. Band coverage (0 unreachable
-channels) and overlap (7.7%, 5.0% and 8.7% at tt, ss and ff) are met, and the ring takes 0.77 mW at
+channels) and overlap (9.5%, 7.7% and 9.7% at tt, ss and ff) are met, and the ring takes 0.80 mW at
 1 GHz at tt.
 
-With these gains and the committed K_SSPD and A_SF, alpha at N = 10 to 20 is 2.16 to 2.25 at x1 and
-0.74 to 0.80 at x0.35 at tt, 1.97 to 2.20 and 0.66 to 0.77 at ss, 1.35 to 1.36 and 0.46 to 0.48 at
-ff. The largest range with alpha at or below 1.4 then leaves alpha at 1.04 to 1.11 (x0.5) at tt,
-1.00 to 1.40 (x0.5 and x0.71) at ss and 1.35 to 1.36 (x1) at ff. These figures take K_fine in the
-band that the band search picks, interpolated over the four measured bands, as the model takes it.
-alpha at x1 at tt is above the 1.6 of the plan because the committed sampled slope is 3.66 V/ns.
+With these gains and the committed K_SSPD and A_SF, alpha at N = 10 to 20 is 1.78 to 1.94 at x1 and
+0.62 to 0.67 at x0.35 at tt, 1.30 to 1.44 and 0.46 to 0.51 at ss, 1.36 to 1.43 and 0.47 to 0.49 at
+ff. The largest range with alpha at or below 1.4 then leaves alpha at 1.27 to 1.38 (x0.71) at tt,
+1.02 to 1.40 (x0.71 and x1) at ss and 1.00 to 1.39 (x0.71 and x1) at ff. These figures take K_fine
+in the band that the band search picks, interpolated over the four measured bands, as the model
+takes it. alpha at x1 at tt is above the 1.6 of the plan because the committed sampled slope is 3.66
+V/ns against about 3 V/ns planned.
 
 Settling of the fine bias
 -------------------------
 
 The first sizing had a 3 uA tail, a minimum diode and 9 um of segments in each stage. The model
-bench's stepped ring run then read K_fine wrongly from windows that open 3 to 6 ns after a step
-(in band 0 it fell from range 0 to range 3). With a 12 uA tail and 3 um segments, ``nfine`` still took
-about 8 ns to settle to 1% after a 0.1 V step of ``vfine`` at tt in a scratch run. The tail is now half
-the replica current (about 35 uA at ``vint`` = 0.9 V) and the diode 2.5 times wider, and ``nfine``
-settles to 1% in about 5 ns (time constant near 1 ns). This is
-still slower than the 1% in 3 ns that the plan gives the control node, and the model does not carry
-this pole. The hold buffer's settling measured by the model bench does not include it either.
+bench's stepped ring run then read K_fine wrongly from windows that open 3 to 6 ns after a step (in
+band 0 it fell from range 0 to range 3). With a 12 uA tail and 3 um segments, ``nfine`` still took
+about 8 ns to settle to 1% after a 0.1 V step of ``vfine`` at tt in a scratch run. The tail is now
+half the replica current (about 35 uA at ``vint`` = 0.9 V) and the diode 2.5 times wider, and
+``nfine`` settles to 1% in about 5 ns (time constant near 1 ns). This is still slower than the 1% in
+3 ns that the plan gives the control node, and the model does not carry this pole. The hold buffer's
+settling measured by the model bench does not include it either.
 
 K_fine/f along vint
 -------------------
 
 The pair's tail follows the stage current, but the ring's frequency follows its starving current
 less and less as ``vint`` rises, because the fixed pull-up and the inverter's own resistance take a
-growing share of the period. In scratch runs at tt in band 0 (with the earlier resistor divider for
-the reference), K_fine/f at x1 was 0.043, 0.041,
-0.031, 0.022 and 0.017 per volt at ``vint`` = 0.5, 0.7, 0.9, 1.1 and 1.3 V. With the full always-on
-share in the replica it ran from 0.052 to 0.015, and with none from 0.011 (the tail nearly off at
-0.5 V) to 0.018, so the third is kept. The channels lock at ``vint`` of 0.5 to 0.9 V, where K_fine/f
-is up to 1.4 times the value at 0.9 V, so the alpha that cold start measures can exceed the
-model's by that much. Cold start then picks a smaller range, which stays within bounds (x0.35 gives
-at most about 1.1 at ss). The model should take K_fine near each channel's own ``vint`` rather than
-at 0.9 V. Flattening the gain along ``vint`` needs a tail that grows faster than the stage current,
-which we have not tried.
+growing share of the period. In scratch runs at tt in band 0 on the first sizing (below), K_fine/f
+at x1 was 0.043, 0.041, 0.031, 0.022 and 0.017 per volt at ``vint`` = 0.5, 0.7, 0.9, 1.1 and 1.3 V.
+With the full always-on share in the replica it ran from 0.052 to 0.015, and with none from 0.011
+(the tail nearly off at 0.5 V) to 0.018, so the third is kept. The channels lock at ``vint`` of 0.5
+to 0.9 V, where K_fine/f was up to 1.4 times the value at 0.9 V, so the alpha that cold start
+measures can exceed the model's by that much. Cold start then picks a smaller range, which stays
+within bounds (x0.35 would give at most about 0.95 at tt). The final sizing has not been swept along
+``vint``. The model should take K_fine near each channel's own ``vint`` rather than at 0.9 V.
+Flattening the gain along ``vint`` needs a tail that grows faster than the stage current, which we
+have not tried.
 
 Band-capacitor fault
 --------------------
@@ -189,11 +192,11 @@ min 20 s of CPU at tt, close to the 3 minute limit. Each sweep run now lasts 0.5
 of a frequency guessed from the last result, at 60 steps a guessed period, over five vint points.
 Before the fine ranges the vco bench took 1 to 1.75 minutes of CPU a corner.
 
-The fine ranges add 32 runs of nine periods and four runs at the 1 GHz point, and the fine bias
-adds about 40 devices to the ring. With poly resistors in the reference divider and kit standard
-cells in the range decode, a ring transient ran 3.6 times slower than the old ring's in a scratch
-comparison, with the same number of time points and iterations as a copy on an ideal fine bias. The
-resistor model caused more than half of the excess. Both are now transistors, which leaves a ring
-transient 2.2 to 2.5 times slower than before. The bench took 4.8, 4.3 and 5.1 minutes of CPU at tt, ss and ff on a machine with a load
-of about 10, which misses the 2 minutes we aim for. Next we will time it on a quiet machine and, if
-it stays long, measure the middle ranges in one band only.
+The fine ranges add 32 runs of nine periods and four runs at the 1 GHz point, and the fine bias adds
+about 40 devices to the ring. With poly resistors in the reference divider and kit standard cells in
+the range decode, a ring transient ran 3.6 times slower than the old ring's in a scratch comparison,
+with the same number of time points and iterations as a copy on an ideal fine bias. The resistor
+model caused more than half of the excess. Both are now transistors, which leaves a ring transient
+2.2 to 2.5 times slower than before. The bench took 4.8, 4.3 and 5.1 minutes of CPU at tt, ss and ff
+on a machine with a load of about 10, which misses the 2 minutes we aim for. Next we will time it on
+a quiet machine and, if it stays long, measure the middle ranges in one band only.

@@ -197,6 +197,7 @@ about 40 devices to the ring. With poly resistors in the reference divider and k
 the range decode, a ring transient ran 3.6 times slower than the old ring's in a scratch comparison,
 with the same number of time points and iterations as a copy on an ideal fine bias. The resistor
 model caused more than half of the excess. Both are now transistors, which leaves a ring transient
-2.2 to 2.5 times slower than before. The bench took 4.8, 4.3 and 5.1 minutes of CPU at tt, ss and ff
-on a machine with a load of about 10, which misses the 2 minutes we aim for. Next we will time it on
-a quiet machine and, if it stays long, measure the middle ranges in one band only.
+2.2 to 2.5 times slower than before. The bench took 3.7, 3.7 and 3.6 minutes of CPU at tt, ss and ff
+on the final sizing, on a shared machine with a load of 5 to 10, which misses the 2 minutes we aim
+for. Next we will time it on a quiet machine and, if it stays long, measure the middle ranges in one
+band only.

@@ -182,7 +182,8 @@ Band-capacitor fault
 
 The fault that widened the fine mirror no longer applies to the segmented fine path. Its successor
 draws the 8x band capacitors at 16 units. The vco bench on a patched copy at tt gave a band overlap
-of -28.2% (a gap between bands 7 and 8), with no channel unreachable.
+of -28.2% (a gap between bands 7 and 8), with no channel unreachable. That run used the first sizing
+of the fine bias, and the band capacitors have not changed since.
 
 Bench time
 ----------

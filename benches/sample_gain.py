@@ -67,6 +67,7 @@ WARM_UP = 4
 PROBE_WARM_UP = 3
 PROBE_OFFSETS = [offset * 1e-12 for offset in range(-480, 481, 80)]
 MIN_PREDICTION = 0.05
+SCHEDULE_GAMMA = (0.45, 0.81)  # tracking end of the schedule once alpha lies in 0.85 to 1.4
 
 # TIME STEP
 # Each measured reference cycle is paced from just before its edge to after the last read-out.
@@ -821,6 +822,30 @@ def gamma_steps(gamma, low=0.62, high=0.80):
     return float(np.max(np.abs(steps[near]))), int(np.sum(steps <= 0))
 
 
+def sampled_gamma(dvdtheta):
+    """gamma per code from the sampled gain, 1 - G(code) / G(0), as the schedule's table takes it."""
+    dvdtheta = np.asarray(dvdtheta, dtype=float)
+    if dvdtheta.ndim != 1 or dvdtheta.size < 2 or not np.all(np.isfinite(dvdtheta)):
+        raise BenchError("the sampled gamma needs two or more finite codes")
+    if dvdtheta[0] <= MIN_PREDICTION:
+        raise BenchError(f"code 0 sample gain {dvdtheta[0]:.3f} V/rad is not above {MIN_PREDICTION} V/rad")
+    return 1 - dvdtheta / dvdtheta[0]
+
+
+def schedule_spread(w0_rows, gamma, high=SCHEDULE_GAMMA[1]):
+    """Largest spread of t2 - t1 at either vavg level over the codes that the schedule can use, from
+    code 0 up to the last code whose sampled gamma is at most `high`."""
+    gamma = np.asarray(gamma, dtype=float)
+    if len(w0_rows) != 2 * gamma.size or gamma.size < 2 or not np.all(np.isfinite(gamma)):
+        raise BenchError(f"{len(w0_rows)} W0 closes for {gamma.size} gamma codes")
+    usable = np.flatnonzero(gamma <= high)
+    if not usable.size or usable[-1] < 1:
+        raise BenchError(f"no code above code 0 has gamma at or below {high}")
+    last = usable[-1] + 1
+    w0 = np.array([row["t2"] - row["t1"] for row in w0_rows])
+    return float(max(np.ptp(w0[0:2 * last:2]), np.ptp(w0[1:2 * last:2]))), int(last - 1)
+
+
 def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_rows, offset):
     ring_period, ring_slope, ring_width = ring
     edge_period, edge_slope, edge_width = replica
@@ -857,6 +882,18 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
         print(f"sample_gain: gamma_step_max_tracking not measured: {problem}", file=sys.stderr)
         step_max, steps_down = None, int(np.sum(np.diff(gamma) <= 0))
 
+    sampled = sampled_gamma(dvdtheta)
+    try:
+        schedule_step, _ = gamma_steps(sampled, *SCHEDULE_GAMMA)
+    except BenchError as problem:
+        print(f"sample_gain: gamma_step_max_schedule not measured: {problem}", file=sys.stderr)
+        schedule_step = None
+    try:
+        w0_schedule, last_code = schedule_spread(w0_rows, sampled)
+    except BenchError as problem:
+        print(f"sample_gain: w0_spread_schedule_ps not measured: {problem}", file=sys.stderr)
+        w0_schedule = last_code = None
+
     plan, offset_rows = offset
     offset_error = 0.0
     for index, (code, _) in enumerate(plan):
@@ -890,12 +927,21 @@ def figures(ring, vavg, pairs, replica, slope_rows, ramp_slope, trip_delay, w0_r
         "gamma_max": float(np.max(gamma)),
         "gamma_steps_down": steps_down,
     }
+    values["gamma_top"] = float(sampled[-1])
+    values["gamma_sampled_max"] = float(np.max(sampled))
+    values["gamma_sampled_steps_down"] = int(np.sum(np.diff(sampled) <= 0))
     if step_max is not None:
         values["gamma_step_max_tracking"] = step_max
+    if schedule_step is not None:
+        values["gamma_step_max_schedule"] = schedule_step
+    if w0_schedule is not None:
+        values["w0_spread_schedule_ps"] = w0_schedule * 1e12
+        values["w0_schedule_last_code"] = last_code
     for code in CODES:
         values[f"dvdtheta_code_{code:02d}"] = dvdtheta[code]
         values[f"predicted_code_{code:02d}"] = predicted[code]
         values[f"gamma_code_{code:02d}"] = gamma[code]
+        values[f"gamma_sampled_code_{code:02d}"] = sampled[code]
     bad = [name for name, value in values.items() if not np.isfinite(value)]
     if bad:
         raise BenchError(f"not finite: {', '.join(bad)}")

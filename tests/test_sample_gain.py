@@ -162,6 +162,51 @@ def test_gamma_steps_bad_input(gamma):
         sample_gain.gamma_steps(gamma)
 
 
+def test_sampled_gamma_known_answer():
+    gamma = sample_gain.sampled_gamma([0.5, 0.25, 0.05])
+    assert gamma == pytest.approx([0.0, 0.5, 0.9])
+
+
+def test_sampled_gamma_above_one_when_gain_turns_negative():
+    assert sample_gain.sampled_gamma([0.4, -0.04])[-1] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("gain", [[0.5], [0.0, 0.2], [-0.5, -0.2], [0.5, np.nan], [[0.5, 0.2]]])
+def test_sampled_gamma_bad_input(gain):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.sampled_gamma(gain)
+
+
+def w0_rows(low, high):
+    return [{"t1": 0.0, "t2": value} for pair in zip(low, high) for value in pair]
+
+
+def test_schedule_spread_stops_at_the_last_usable_code():
+    low = [1000e-12, 1002e-12, 1004e-12, 1050e-12]
+    high = [1000e-12, 999e-12, 1001e-12, 900e-12]
+    spread, last = sample_gain.schedule_spread(w0_rows(low, high), [0.0, 0.4, 0.8, 0.9])
+    assert last == 2
+    assert spread == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_schedule_spread_takes_the_worse_level(order):
+    levels = ([1000e-12, 1003e-12, 1001e-12], [1000e-12, 993e-12, 1000e-12])[::order]
+    spread, last = sample_gain.schedule_spread(w0_rows(*levels), [0.0, 0.3, 0.6])
+    assert last == 2
+    assert spread == pytest.approx(7e-12)
+
+
+@pytest.mark.parametrize("rows, gamma", [
+    (w0_rows([1e-9] * 3, [1e-9] * 3), [0.0, 0.5]),
+    (w0_rows([1e-9] * 2, [1e-9] * 2), [0.0, 0.9]),
+    (w0_rows([1e-9] * 2, [1e-9] * 2), [0.0, np.nan]),
+])
+def test_schedule_spread_bad_input(rows, gamma):
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.schedule_spread(rows, gamma)
+
+
 # REPLICA EDGE FIT
 
 def test_fall_for_slope_known_answer():

@@ -788,3 +788,148 @@ model``) give a largest sampled gamma of 0.76, 0.65 and 0.88 at tt, ss and ff, w
 the change gave 0.78, 0.38 and 0.90. At ss the gain pair now acts, but 0.65 is still short of the
 0.85 to 0.9 that tracking needs at the largest alpha of ss (3.5), and the DC gamma at ff now exceeds
 1 by more. Both point at the same next step as above.
+
+Reach of the gain DAC
+---------------------
+
+The schedule takes gamma from the sampled gain, ``1 - G(code)/G(0)``, so the ``sample_gain`` bench now
+prints that gamma per code and the top code's value as ``gamma_top`` (row ``gamma_reach``, at least
+0.85). With the committed cut it was 0.69 at ss in the reduced runs below, where the DC gamma of the
+same code was 0.83.
+
+We looked at pair B's nodes in reduced runs of the bench. These use the bench's own band search,
+edge fit, phase probe, ``gain0`` and ``slope`` runs on the schematic, at codes 0, 24 and 31 only
+(``gain0`` samples 0, 24 and 31), with ``th``, ``th0``, ``v1g``, ``gs1``, ``gs2`` and ``gt1`` saved.
+At ss and code 31, ``th`` had moved 51 mV of its 73 mV step when the second ramp crossed it.
+
+- ``gs1`` settles with a time constant of about 250 ps. The native DAC switches put an estimated
+  200 fF of channel on it (76 um of W at L = 0.5), more than pair B's own gate.
+- While clk1 is high, ``v1g`` follows sampler 1 down to about 0.1 V and ``XGB1`` is off, so ``gs1``
+  keeps the level of the previous sample and discharges only through the DAC. After a high sample,
+  ``th`` sat up to 70 mV above ``th0`` through the whole window at ss, and the next cycle started
+  from there. The bench alternates the sign of the shift every cycle, which is the worst case for
+  this memory. In the loop it carries part of the previous cycle's error into the next close.
+- The first sample itself is final only about 250 ps after clk1 crosses VDD/2 (sampler 1's switch
+  opens late), and the crossing comes about 650 ps after it, so pair B has about 400 ps.
+
+The attempts, each on a copy of the delay line in the reduced run at ss (sampled and DC gamma of
+code 31).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - sampled gamma
+     - DC gamma
+   * - committed cut
+     - 0.686
+     - 0.826
+   * - first tail dumped into a native copy of ``XGB2`` on ``vavgg``, so ``gt1`` stays near ``gs1``
+     - 0.696
+     - 0.827
+   * - pair B and its zero-gain copy at W = 20 um instead of 40 um
+     - 0.666
+     - 0.762
+   * - trip comparators at 400 uA with a 10 um PMOS load (trip 30 ps sooner on the ramp alone)
+     - 0.680
+     - 0.794
+   * - the dump copy and a native switch (W = 8 um) from ``gs1`` to ``gs2`` while clk1 is high
+     - 0.678
+     - 0.828
+   * - DAC switches on ``nfet_01v8_lvt`` at L = 0.15 (about a fifth of the gate area)
+     - 0.726
+     - 0.768
+   * - the same with the loads at L = 1.7 um (2.9 kOhm)
+     - 0.854
+     - 0.943
+   * - the same with the loads at L = 1.85 um
+     - 0.885
+     - 1.064
+
+The source switch left the memory in place because it is too weak against the 140 uA tails, and its
+release moved the DC gamma of code 0 to 0.31. With low-Vt switches ``th`` reaches 84% of its step at
+the crossing at ss and 95% at tt, and the sampled gamma of code 31 came out at 0.725, 0.726 and 0.765
+at tt, ss and ff, against 0.717, 0.686 and 0.847 on the committed cut. The sampled gamma now follows
+the corners within 6%. The longer loads then scale the gain. At L = 1.85 um ``th`` at ss sits about
+0.16 V above the pair's sources and code 24 already gave 0.855, so L = 1.7 um was taken forward.
+
+The whole bench at tt with low-Vt switches and 1.7 um loads (``signoff sim signoff/panhold.toml
+sample_gain --corner tt``, schematic) did not hold up, and the change is not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - ``gamma_reach``, sampled gamma of code 31
+     - 0.771
+   * - largest sampled gamma (code 23)
+     - 0.806
+   * - codes whose sampled gamma falls
+     - 6
+   * - ``gamma_below_one``, largest DC gamma
+     - 0.147
+   * - ``w0_across_codes`` (ps)
+     - 255
+   * - ``sample_gain_law`` (%)
+     - 79.3
+   * - ``sample_gain_offset`` (%)
+     - 86.5
+
+The DC gamma and W0 come from the runs with ``v1`` and ``vavg`` from sources, and there ``t2 - t1``
+fell by about 8 ps a code over codes 0 to 15 whatever the sign of ``v1 - vavg``. We reran the first
+13 cycles of that ``slope`` deck with pair B's nodes saved. ``gs1`` sat at 9 to 22 V, and ``th`` stood
+above ``th0`` by about 16 mV more for every code before the window opened. While clk1 is high at code 0
+nothing holds ``gs1``. The tail is steered away, every DAC switch is off and ``XGB1`` runs as a
+follower with no load, and with the low-Vt switches the node runs away in the simulation. A
+physical node cannot reach 22 V here, so the model of the switches at a floating source is the
+suspect, but the circuit must not rely on it either way. The reduced runs had only one code below 16
+and did not show it. The next step is a defined level on ``gs1`` while clk1 is high (the equalizing
+switch to ``gs2`` above, sized for it), then the whole bench at the three corners. Neither the
+low-Vt switches nor the loads add a bias current.
+
+The committed cut at tt with the new figures (``signoff sim signoff/panhold.toml sample_gain --corner
+tt``, schematic) gives the following. Its sampled gamma stays at or below 0.81 at every code, so the
+W0 spread over the codes that the schedule can use is the spread over all 32 codes. The bench was not
+rerun at ss and ff on the committed cut, where the reduced runs above gave a sampled gamma of 0.686
+and 0.847 at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - limit
+   * - ``gamma_reach``, sampled gamma of code 31
+     - 0.762
+     - at least 0.85
+   * - codes whose sampled gamma falls
+     - 4
+     -
+   * - largest sampled gamma step with gamma from 0.45 to 0.81
+     - 0.082
+     -
+   * - W0 spread over codes 0 to 31
+     - 26.9 ps
+     - 5 ps
+   * - ``gamma_below_one``, largest DC gamma
+     - 0.996
+     - 1
+   * - ``gamma_monotonic``, codes that fall
+     - 12
+     - 0
+   * - ``gamma_tracking_step``
+     - 0.112
+     - 0.02
+   * - ``sample_gain_law`` (%)
+     - 338
+     - 20
+   * - ``sample_gain_offset`` (%)
+     - 324
+     - 20
+
+The bench took 13.4 minutes of wall time and 23.7 CPU-minutes at tt on this cut, and 17.2 minutes
+and 28.7 CPU-minutes with the low-Vt switches, against 8 minutes a corner for both gain benches
+together. Its gain runs take two ngspice threads at a time. With 16 fine codes above gamma of about
+0.55, the DAC cannot give steps of 0.02 from 0.45 to 0.81 (at least 18 steps) and keep its coarse
+half for acquisition, so the split between the halves has to move as well.

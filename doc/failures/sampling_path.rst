@@ -930,6 +930,8 @@ and 0.847 at code 31.
 
 The bench took 13.4 minutes of wall time and 23.7 CPU-minutes at tt on this cut, and 17.2 minutes
 and 28.7 CPU-minutes with the low-Vt switches, against 8 minutes a corner for both gain benches
-together. Its gain runs take two ngspice threads at a time. With 16 fine codes above a sampled
+together. Its gain runs take two ngspice threads at a time. The ``base_delay`` bench on the
+committed cut at tt took 6.0 minutes of wall time and 9.8 CPU-minutes, with a base-delay error of
+7.2 ps and averager time constants of 101 and 7.5 cycles. With 16 fine codes above a sampled
 gamma of about 0.5, the DAC cannot give steps of 0.02 from 0.45 to 0.81 (at least 18 steps) and
 keep its coarse half for acquisition, so the split between the halves has to move as well.

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Closed loop at 1.0 GHz: find the lock state, step the reference by pi/4, measure the settling."""
+"""Closed loop at 1.0 GHz in two runs: settling on a behavioural ring and divider, then ten cycles on transistors."""
 
 import argparse
 import math
 import os
+import resource
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -20,16 +23,24 @@ T_REF = 1 / F_REF
 N_DIV = 20
 F_OUT = N_DIV * F_REF
 T_OUT = 1 / F_OUT
-CYCLES_BEFORE = 4
-CYCLES_AFTER = 20
-PI2_CYCLES = 6
-STEP_PI4 = T_OUT / 8
-STEP_PI2 = T_OUT / 4
-LAST = 10
 REF_EDGE_S = 100e-12
 REF_START_FALL = 0.5e-9
-RECORD_MARGIN = 0.5e-9
 REF_SOURCE_OHM = 50
+
+# SETTLING RUN
+HOLD_CYCLES = 3
+AFTER_CYCLES = 12
+SETTLED_CYCLES = 2
+SETTLE_TOLERANCE = 0.05
+COMPARED_CYCLES = 10
+STEP_PI4 = T_OUT / 8
+STEP_PI2 = T_OUT / 4
+
+# TRANSISTOR RUN
+LOCKED_CYCLES = 6
+STEP_PI8 = T_OUT / 16
+CHECKED_SAMPLES = 3
+SIZE_FACTOR = 1.5
 
 # PRESETS
 DELAY_CODE = 8
@@ -56,14 +67,15 @@ TRIM_PROBE = 0
 TRACKING_POLE = 0.62
 TRACKING_RANGE = (0.55, 0.70)
 
-# LOCKED CYCLES BEFORE THE RUN
+# LOCKED CYCLES BEFORE THE RUNS
 # Each run after the first starts from the node voltages that the run before it left, so the last
-# one hands the main run a loop that has already settled. A run ends this long after its last
+# one hands the settling run a loop that has already settled. A run ends this long after its last
 # reference edge, while the reference is low and no close is due.
 SETTLE_ACQUISITION = 3
 SETTLE_TRACKING = 2
 SPLIT = 12e-9
 FRESH_STATE = ("rstsrc", "rst_n", "refsrc", "ref", "vdd")
+MODEL_PREFIX = "xring."
 
 
 class LoopError(RuntimeError):
@@ -96,6 +108,39 @@ def ngspice(deck, folder, minutes):
 
 def bits(value, count):
     return ["vdd" if value >> index & 1 else "0" for index in range(count)]
+
+
+# INSTANCES OF THE RING AND DELAY LINE
+def fine_range(params, band):
+    """Fine range code of the band from the parameter table, or None for a ring without ranges."""
+    table = params.get("fine_range")
+    if table is None:
+        return None
+    code = table[band] if isinstance(table, list) else table
+    if code not in (0, 1, 2, 3):
+        raise LoopError(f"fine range {code!r} of band {band} is not a 2-bit code")
+    return code
+
+
+def range_pins(code):
+    return [] if code is None else bits(code, 2)
+
+
+def ring_line(name, band, range_code, vint="vint", vfine="vfine"):
+    pins = [vint, vfine, *range_pins(range_code), *bits(band, 4), "p1", "p2", "p3", "vdd", "0"]
+    return f"{name} {' '.join(pins)} ring_vco"
+
+
+def delay_line_line(band, range_code, trim, gain="g0 g1 g2 g3 g4"):
+    pins = ["ref", "hold1", "vavg", *bits(DELAY_CODE, 4), gain, *bits(trim, 3), "0", "vint", "vfine",
+            *range_pins(range_code), *bits(band, 4), "v1b", "vavgb", "clk1", "clk2", "nbias", "pbias", "vdd", "0"]
+    return f"Xdl {' '.join(pins)} delay_line"
+
+
+def model_line(fit):
+    names = ("f0", "vint0", "vfine0", "kc", "kf", "kf2", "rise", "fall", "duty", "wrap")
+    values = " ".join(f"{name}={fit[name]:.9g}" for name in names)
+    return f"Xring vint vfine p1 p2 p3 vdd 0 ring_model fout={F_OUT:.9g} {values}"
 
 
 def reference_edges(first, cycles, steps):
@@ -149,8 +194,6 @@ def read_figures(text, names):
     if missing:
         raise LoopError(f"no {', '.join(missing)} in the ngspice output")
     return found
-
-
 # SCHEDULE CODES
 def pick_codes(alpha, gammas):
     """Acquisition and tracking codes from alpha and gamma per code, as trim sets them.
@@ -183,45 +226,156 @@ def table_codes(params, band):
     return acquisition, tracking, alpha, poles
 
 
-# RING PRESETS
+# RING ALONE
 # The ring runs up to 9 MHz fast over its first 10 ns from the forced start, so its frequency is
 # taken over 10 periods from 15 ns on.
 RING_SETTLE = 15e-9
 RING_PERIODS = 10
-FINE_PROBE = 0.1
-
-
-def ring_deck(env, band, vint, hold=None):
-    """Ring with the hold buffer's input on the bias's vmid, or driven to `hold` volts."""
+RING_STOP = 45e-9
+def ring_deck(env, ring, vint, hold=None, stop=RING_STOP, control=""):
+    """One ring, transistor or model, at its loop loads, with the hold buffer on vmid or on `hold` volts."""
     follower = "Xhb vmid 0 vfine nbias vdd 0 hold_buffer"
     if hold is not None:
-        follower = f"Vhold vhold 0 {hold:.4f}\nXhb vhold 0 vfine nbias vdd 0 hold_buffer"
-    return f"""* ring at its loop loads, fine path at mid-scale
+        follower = f"Vhold vhold 0 {hold:.5f}\nXhb vhold 0 vfine nbias vdd 0 hold_buffer"
+    start = ".ic v(p1)=0 v(p2)={vdd} v(p3)=0" if ring.startswith("Xvco") else f".ic v({MODEL_PREFIX}psi)=0"
+    return f"""* ring at its loop loads
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/benches/loop_ring_model.sp
 Vdd vdd 0 {{vdd}}
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
 {follower}
-Vint vint 0 {vint}
-Xvco vint vfine {' '.join(bits(band, 4))} p1 p2 p3 vdd 0 ring_vco
+Vint vint 0 {vint:.5f}
+{ring}
 Xs1 p1 0 hold1 vdd 0 sampler
 Xs2 p1 0 hold2 vdd 0 sampler
 Xob p2 clk_out clk_div vdd 0 out_buffer
 Cload clk_out 0 200f
-.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
+{start}
 .options method=trap
-.tran 20p 80n 0 20p
-.meas tran t_first when v(p1)={{vdd/2}} rise=1 td={RING_SETTLE:g}
-.meas tran t_last when v(p1)={{vdd/2}} rise={RING_PERIODS + 1} td={RING_SETTLE:g}
+.tran 20p {stop:.6e} 0 20p
+.control
+set num_threads=1
+set numdgt=15
+run
+{control}
+.endc
 .end
 """
 
 
-def ring_frequency(env, folder, band, vint, hold=None):
-    deck = folder / f"ring_b{band}_{vint:.4f}{'' if hold is None else f'_h{hold:.3f}'}.sp"
-    deck.write_text(ring_deck(env, band, vint, hold))
-    found = read_figures(ngspice(deck, folder, 5), ("t_first", "t_last"))
-    return RING_PERIODS / (found["t_last"] - found["t_first"])
+def ring_figures(time, node, vfine, vdd, after=RING_SETTLE, periods=RING_PERIODS):
+    """Frequency, mean vfine, 20-80 rise and fall times and duty cycle of a ring node from `after` on."""
+    rises = measure.crossings(time, node, vdd / 2, "rise")
+    falls = measure.crossings(time, node, vdd / 2, "fall")
+    rises = rises[rises >= after]
+    if rises.size < periods + 1:
+        raise LoopError(f"{rises.size} ring edges after {after * 1e9:g} ns, {periods + 1} are needed")
+    rises = rises[:periods + 1]
+    period = (rises[-1] - rises[0]) / periods
+    lows = measure.crossings(time, node, 0.2 * vdd, "rise")
+    highs = measure.crossings(time, node, 0.8 * vdd, "rise")
+    low_falls = measure.crossings(time, node, 0.2 * vdd, "fall")
+    high_falls = measure.crossings(time, node, 0.8 * vdd, "fall")
+    rise_times, fall_times, high_times = [], [], []
+    for edge in rises[:-1]:
+        fall = falls[(falls > edge) & (falls < edge + period)]
+        if fall.size != 1:
+            raise LoopError(f"ring node has {fall.size} falling edges within a period after {edge:.4e} s")
+        high_times.append(fall[0] - edge)
+        rise_times.append(highs[highs >= edge][0] - lows[lows <= edge][-1])
+        fall_times.append(low_falls[low_falls >= fall[0]][0] - high_falls[high_falls <= fall[0]][-1])
+    window = (time >= rises[0]) & (time <= rises[-1])
+    return {"frequency": 1 / period, "vfine": float(np.mean(vfine[window])), "rise": float(np.mean(rise_times)),
+            "fall": float(np.mean(fall_times)), "duty": float(np.mean(high_times)) / period}
+
+
+def ring_point(env, folder, name, ring, vint, hold=None):
+    """Frequency, mean vfine, 20-80 rise and fall times and duty cycle of ring node p1."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(ring_deck(env, ring, vint, hold, control=f"wrdata {name}.dat v(p1) v(vfine)"))
+    ngspice(deck, folder, 5)
+    data = measure.read_wrdata(folder / f"{name}.dat", ["v(p1)", "v(vfine)"])
+    try:
+        return ring_figures(data["time"], data["v(p1)"], data["v(vfine)"], float(env["SIGNOFF_VDD"]))
+    except (IndexError, measure.MeasureError) as error:
+        raise LoopError(f"{name}: no clean ring cycle in the record ({error})") from None
+
+
+def transistor_ring(band, range_code):
+    return ring_line("Xvco", band, range_code)
+
+
+def ring_frequency(env, folder, band, range_code, vint, hold=None):
+    name = f"ring_b{band}_{vint:.4f}{'' if hold is None else f'_h{hold:.3f}'}"
+    return ring_point(env, folder, name, transistor_ring(band, range_code), vint, hold)["frequency"]
+
+
+def fit_ring(lock, coarse, fine, edges):
+    """Ring model parameters from transistor ring points at one band.
+
+    lock is the point at vint0 with the hold node at vmid, coarse a second point at another vint
+    with the same hold, fine two more at vint0 with the hold node below and above vmid. edges
+    gives the rise, fall and duty of the lock point. A linear ramp spends 0.6 of its rail-to-rail
+    time between 20% and 80%.
+    """
+    (vint0, at_lock), (vint1, at_coarse) = lock, coarse
+    if vint1 == vint0:
+        raise LoopError("the two coarse points share one vint")
+    kc = (at_coarse["frequency"] - at_lock["frequency"]) / (vint1 - vint0)
+    x = np.array([point["vfine"] for point in (fine[0], at_lock, fine[1])]) - at_lock["vfine"]
+    y = np.array([point["frequency"] for point in (fine[0], at_lock, fine[1])]) - at_lock["frequency"]
+    if np.min(np.abs(np.diff(np.sort(x)))) < 1e-3:
+        raise LoopError(f"the hold probes moved vfine by less than 1 mV ({x})")
+    kf2, kf, _ = np.polyfit(x, y, 2)
+    frequency = at_lock["frequency"]
+    rise, fall, duty = edges["rise"] / 0.6 * frequency, edges["fall"] / 0.6 * frequency, edges["duty"]
+    # The wrap must fall where both ramps are clipped at the low rail.
+    if 1 - duty < (rise + fall) / 2 or not 0 < duty < 1:
+        raise LoopError(f"ring node edges of {rise:.3f} and {fall:.3f} cycles do not fit a duty cycle of {duty:.3f}")
+    wrap = (-rise / 2 + duty + fall / 2 - 1) / 2
+    return {"f0": frequency, "vint0": vint0, "vfine0": at_lock["vfine"], "kc": kc, "kf": float(kf),
+            "kf2": float(kf2), "rise": rise, "fall": fall, "duty": duty, "wrap": wrap}
+
+
+def model_frequency(fit, vint, vfine):
+    offset = vfine - fit["vfine0"]
+    return fit["f0"] + fit["kc"] * (vint - fit["vint0"]) + fit["kf"] * offset + fit["kf2"] * offset ** 2
+
+
+# RING MODEL CHECK
+# A frequency error of 1 MHz drifts 0.13 rad a reference cycle, which the loop takes up through
+# vfine. The check holds the fit to that, to 10% of the fine gain and to 20% of each edge's time.
+CHECK_HZ = 1e6
+CHECK_GAIN = 0.10
+CHECK_EDGE = 0.20
+
+
+def compare_rings(transistor, behavioural):
+    """Reasons why the model misses the transistor ring, from points taken at the same vint and hold.
+
+    Each argument lists three points: the hold node below and above vmid at one vint, and a third
+    at another vint.
+    """
+    reasons = []
+    for index, (real, fitted) in enumerate(zip(transistor, behavioural)):
+        error = fitted["frequency"] - real["frequency"]
+        if not abs(error) <= CHECK_HZ:
+            reasons.append(f"point {index}: model {fitted['frequency'] / 1e6:.3f} MHz against "
+                           f"{real['frequency'] / 1e6:.3f} MHz on transistors")
+    gains = []
+    for points in (transistor, behavioural):
+        step = points[1]["vfine"] - points[0]["vfine"]
+        if abs(step) < 1e-3:
+            raise LoopError("the check points do not move vfine")
+        gains.append((points[1]["frequency"] - points[0]["frequency"]) / step)
+    if not abs(gains[1] - gains[0]) <= CHECK_GAIN * abs(gains[0]):
+        reasons.append(f"fine gain {gains[1] / 1e6:.2f} MHz/V in the model against {gains[0] / 1e6:.2f} on transistors")
+    for edge in ("rise", "fall"):
+        real, fitted = transistor[0][edge], behavioural[0][edge]
+        if not abs(fitted - real) <= CHECK_EDGE * real:
+            reasons.append(f"p1 {edge} time {1e12 * fitted:.1f} ps in the model against {1e12 * real:.1f} ps")
+    return reasons
 
 
 def search_band(frequency_at_bottom):
@@ -240,23 +394,75 @@ def search_band(frequency_at_bottom):
     return band
 
 
-def preset_vint(env, folder, band):
-    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps, and the
-    ring's gain in Hz/V there."""
-    points = [(0.8, ring_frequency(env, folder, band, 0.8)), (1.0, ring_frequency(env, folder, band, 1.0))]
+def preset_vint(measure_at):
+    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps.
+
+    measure_at(vint) gives the ring's point there. Returns the vint, its point and the secant's
+    previous vint and point, which give the coarse gain.
+    """
+    points = [(0.8, measure_at(0.8)), (1.0, measure_at(1.0))]
     for _ in range(4):
-        (v0, f0), (v1, f1) = points[-2:]
+        (v0, p0), (v1, p1) = points[-2:]
+        f0, f1 = p0["frequency"], p1["frequency"]
         if f1 == f0:
             raise LoopError("ring frequency does not move with vint")
         guess = min(max(v1 + (F_OUT - f1) * (v1 - v0) / (f1 - f0), VINT_BOTTOM), VINT_TOP)
-        points.append((guess, ring_frequency(env, folder, band, guess)))
-        if abs(points[-1][1] - F_OUT) < 0.5e6:
+        points.append((guess, measure_at(guess)))
+        if abs(points[-1][1]["frequency"] - F_OUT) < 0.5e6:
             break
-    vint, frequency = points[-1]
-    if abs(frequency - F_OUT) > 2e6:
-        raise LoopError(f"no vint puts band {band} within 2 MHz of 1 GHz (best {frequency / 1e9:.4f} GHz)")
-    (v0, f0), (v1, f1) = points[-2:]
-    return vint, (f1 - f0) / (v1 - v0)
+    vint, point = points[-1]
+    if abs(point["frequency"] - F_OUT) > 2e6:
+        raise LoopError(f"no vint puts the ring within 2 MHz of 1 GHz (best {point['frequency'] / 1e9:.4f} GHz)")
+    return points[-1], points[-2]
+
+
+# DIVIDER DELAY
+def divider_deck(env):
+    return f"""* divider alone at N = 20 on a 1 GHz clock
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/divider.spice
+Vdd vdd 0 {{vdd}}
+Vclk clksrc 0 PULSE(0 {{vdd}} 0.2n 40p 40p 460p 1n)
+Rclk clksrc clk 200
+Xdiv clk 0 0 vdd 0 vdd div vdd 0 divider
+Cdiv div 0 5f $ PFD flip-flop input
+.options method=trap
+.tran 20p 40n 0 20p
+.control
+set num_threads=1
+set numdgt=15
+run
+wrdata divider.dat v(clk) v(div)
+.endc
+.end
+"""
+
+
+def divider_delay(time, clock, divided, vdd):
+    """Delay from the clock's rising edge to each divided rising edge, mean over the edges after the first."""
+    clock_rises = measure.crossings(time, clock, vdd / 2, "rise")
+    divided_rises = measure.crossings(time, divided, vdd / 2, "rise")
+    if divided_rises.size < 2:
+        raise LoopError(f"the divider gave {divided_rises.size} edges in its run, at least 2 are needed")
+    delays = []
+    for edge in divided_rises[1:]:
+        before = clock_rises[clock_rises < edge]
+        if before.size == 0:
+            raise LoopError("a divided edge comes before the first clock edge")
+        delays.append(edge - before[-1])
+    periods = np.diff(divided_rises)
+    if np.any(np.abs(periods - N_DIV * 1e-9) > 0.1e-9):
+        raise LoopError(f"the divider alone does not divide by {N_DIV}: periods {periods}")
+    return float(np.mean(delays))
+
+
+def measure_divider(env, folder):
+    deck = folder / "divider.sp"
+    deck.write_text(divider_deck(env))
+    ngspice(deck, folder, 5)
+    data = measure.read_wrdata(folder / "divider.dat", ["v(clk)", "v(div)"])
+    return divider_delay(data["time"], data["v(clk)"], data["v(div)"], float(env["SIGNOFF_VDD"]))
 
 
 # BIAS POINT
@@ -276,6 +482,7 @@ def bias_deck(env):
 Vdd vdd 0 {{vdd}}
 Xbias nbias pbias vmid vwp vwn vdd 0 bias
 .control
+set num_threads=1
 set numdgt=15
 op
 print {' '.join(f"v({node})" for node in BIAS_NODES)}
@@ -306,81 +513,73 @@ def bias_point(env, folder):
 
 
 # CLOSED LOOP
-HOLDS = "v(hold1) v(hold2) v(p1)"
-HOLD_READ = """let hold1_end = v(hold1)[length(v(hold1)) - 1]
-let hold2_end = v(hold2)[length(v(hold2)) - 1]
-echo "hold1_end = $&hold1_end"
-echo "hold2_end = $&hold2_end"
-"""
-SETTLE_NAMES = ["v(ref)", "v(p1)", "v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)"]
+DECKS = {"settle": ROOT / "benches" / "loop_settle.sp", "transistor": ROOT / "benches" / "loop_transistor.sp"}
+DECK_NAMES = {"settle": "loop_settle", "transistor": "loop_transistor"}
+NAMES = ["v(ref)", "v(p1)", "i(vdd)", "v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)", "v(vfine)", "v(vint)",
+         "v(clk_out)", "v(div)", "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(g4)"]
 
 
-def initial_conditions(presets, state=None):
+def initial_conditions(presets, state=None, behavioural=False):
     """.ic lines: the presets from power-up with the bias held at its own operating point, or every
     node that an earlier run left."""
     if state is None:
         bias = " ".join(f"v({node})={value:.6g}" for node, value in presets["bias"].items())
-        return f""".ic v(p1)=0 v(p2)={{vdd}} v(p3)=0 v(vint)={presets['vint']:.5f}
+        ring = f"v({MODEL_PREFIX}psi)=0" if behavioural else "v(p1)=0 v(p2)={vdd} v(p3)=0"
+        return f""".ic {ring} v(vint)={presets['vint']:.5f}
 + v(hold1)={presets['v1']:.4f} v(vavg)={presets['v1']:.4f} v(hold2)={presets['v2']:.4f} v(xhb.g)={presets['v2']:.4f}
 .ic {bias}"""
-    return "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
+    return "\n".join(f".ic v({node})={value:.15g}" for node, value in state.items())
 
 
-def loop_deck(env, presets, edges, stop, code=None, state=None, control=None):
-    """The whole loop. With a code the gain code is held there by resistors in place of the schedule
-    logic, and with a state the run carries on from the node voltages that an earlier run left."""
+def loop_presets(env, kind, presets, edges, stop, code=None, state=None):
+    """Presets of one closed-loop run. With a code the gain code is held there by resistors in place
+    of the schedule logic, and with a state the run carries on from the node voltages that an
+    earlier run left."""
     vdd = float(env["SIGNOFF_VDD"])
-    band_bits = " ".join(bits(presets["band"], 4))
+    behavioural = kind == "settle"
+    includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT / "spice" / "divider.spice"]
     if code is None:
+        includes.append(ROOT / "spice" / "schedule_logic.spice")
         codes = "Xlogic ref rst_n high low g0 g1 g2 g3 g4 vdd 0 schedule_logic"
     else:
         codes = "\n".join(f"Rg{bit} g{bit} {level} 1k" for bit, level in enumerate(bits(code, 5)))
-    if control is None:
-        control = f"save {HOLDS}\nrun\n{HOLD_READ}"
-    return f"""* panhold closed loop
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/divider.spice
-.include {ROOT}/spice/schedule_logic.spice
+    if behavioural:
+        includes.append(ROOT / "benches" / "loop_ring_model.sp")
+        delay = presets["divider_delay"]
+        ring = f"""{model_line(presets['fit'])}
+.model divider_count d_fdiv div_factor={N_DIV} high_cycles={N_DIV // 2} i_count=0 rise_delay={delay:.4e} fall_delay={delay:.4e}"""
+    else:
+        ring = ring_line("Xvco", presets["band"], presets["range"])
+    lines = "\n".join(f".include {path}" for path in includes)
+    return f"""* CORNER AND CELLS
+{lines}
+.param tstop={stop:.6e}
 
-* SUPPLY AND PORTS
-Vdd vdd 0 {{vdd}}
+* REFERENCE AND RESET
 Vref refsrc 0 PWL({reference_pwl(vdd, edges, start_high=state is None)})
-Rref refsrc ref {REF_SOURCE_OHM}
 Vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
-Rrst rstsrc rst_n 1k
-Cload clk_out 0 200f
 
-* BLOCKS
-Xbias nbias pbias vmid vwp vwn vdd 0 bias
-Xvco vint vfine {band_bits} p1 p2 p3 vdd 0 ring_vco
-Xs1 p1 clk1 hold1 vdd 0 sampler
-Xs2 p1 clk2 hold2 vdd 0 sampler
-Xdl ref hold1 vavg {' '.join(bits(DELAY_CODE, 4))} g0 g1 g2 g3 g4 {' '.join(bits(presets['trim'], 3))} 0
-+ vint vfine {band_bits} v1b vavgb clk1 clk2 nbias pbias vdd 0 delay_line
-Xhb hold2 clk2 vfine nbias vdd 0 hold_buffer
-Xob p2 clk_out clk_div vdd 0 out_buffer
-Xdiv clk_div {' '.join(bits(N_DIV, 5))} div vdd 0 divider
-Xpfd ref div 0 nbias pbias vint vdd 0 pfd_cp
-* The window comparators strobe when sampler 2 closes, so their kickback lands after the trip decision.
-Xstrobe clk2 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
-Xhigh v1b vavgb vwp vwn strobe high vdd 0 strongarm
-Xlow vavgb v1b vwp vwn strobe low vdd 0 strongarm
+* RING, DELAY LINE AND GAIN CODE
+{ring}
+{delay_line_line(presets['band'], presets['range'], presets['trim'])}
 {codes}
 
-* From power-up the ring is released from a forced state so that every run starts it on the same cycle.
-{initial_conditions(presets, state)}
-.options method=trap klu
-.tran 20p {stop:.4e} 0 20p
-.control
-set numdgt=15
-{control}
-.endc
-.end
+* STARTING STATE
+{initial_conditions(presets, state, behavioural)}
 """
 
 
-def read_state(path):
+def run_loop(env, folder, kind, name, presets_text, minutes):
+    """Writes the run's presets and its copy of the deck into the run folder and runs it."""
+    base = DECK_NAMES[kind]
+    (folder / f"{name}.presets.sp").write_text(presets_text)
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECKS[kind].read_text().replace(base, name))
+    ngspice(deck, folder, minutes)
+    return measure.read_wrdata(folder / f"{name}.dat", NAMES)
+
+
+def read_state(path, required=("p1", "hold1", "hold2", "vavg", "vint")):
     """Node voltages that ngspice's wrnodev left, without the sources' own nodes and device internals."""
     try:
         lines = Path(path).read_text().splitlines()
@@ -403,26 +602,32 @@ def read_state(path):
         node = words[1][2:-1]
         if "#" not in node and node not in FRESH_STATE:
             state[node] = value
-    for node in ("p1", "hold1", "hold2", "vavg", "vint"):
+    for node in required:
         if node not in state:
             raise LoopError(f"the node voltages in {path} lack {node}")
     return state
 
 
+def carry_phase(state, stop):
+    """State for a run that starts at time 0 where the last one stopped at `stop`.
+
+    The model ring's phase is fout time plus psi, so psi takes up the clock's phase at the stop.
+    """
+    node = MODEL_PREFIX + "psi"
+    if node not in state:
+        return state
+    return {**state, node: state[node] + 1e3 * math.fmod(F_OUT * stop, 1.0)}
+
+
 def settle(env, folder, presets, first_edge, cycles, code, state, name):
-    """Runs the loop for `cycles` reference cycles with the gain code held, from the presets or
-    from an earlier run's state. Returns the node voltages at its end, the holds and the phase error
-    at each reference edge."""
+    """Runs the settling deck for `cycles` reference cycles with the gain code held, from the presets
+    or from an earlier run's state. Returns the node voltages for the next run, the holds and the
+    phase error at each reference edge."""
     vdd = float(env["SIGNOFF_VDD"])
     edges = [first_edge + cycle * T_REF for cycle in range(cycles)]
-    control = f"""save {' '.join(SETTLE_NAMES)}
-run
-wrdata {name}.dat {' '.join(SETTLE_NAMES)}
-wrnodev {name}.ic"""
-    deck = folder / f"{name}.sp"
-    deck.write_text(loop_deck(env, presets, edges, edges[-1] + SPLIT, code=code, state=state, control=control))
-    ngspice(deck, folder, 10 * cycles)
-    data = measure.read_wrdata(folder / f"{name}.dat", SETTLE_NAMES)
+    stop = edges[-1] + SPLIT
+    data = run_loop(env, folder, "settle", name, loop_presets(env, "settle", presets, edges, stop, code, state),
+                    10 * cycles)
     ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     ring_times = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
     if len(ref_times) != cycles:
@@ -433,7 +638,8 @@ wrnodev {name}.ic"""
         read = edge + T_REF / 2 - 1e-9
         rows.append({name: float(np.interp(read, data["time"], data[name]))
                      for name in ("v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)")})
-    return read_state(folder / f"{name}.ic"), rows, measure.nearest_edge_errors(ref_times, ring_times, F_OUT)
+    state = carry_phase(read_state(folder / f"{name}.ic"), stop)
+    return state, rows, measure.nearest_edge_errors(ref_times, ring_times, F_OUT)
 
 
 def frequency_offset(first, second):
@@ -476,10 +682,10 @@ def lock_vavg(rows, gamma, vmid):
 
 
 def hold_values(env, folder, presets, first_edge, name):
-    deck = folder / f"{name}.sp"
-    deck.write_text(loop_deck(env, presets, [first_edge], first_edge + READ_AFTER, code=presets["tracking_code"]))
-    found = read_figures(ngspice(deck, folder, 10), ("hold1_end", "hold2_end"))
-    return found["hold1_end"], found["hold2_end"]
+    edges = [first_edge]
+    text = loop_presets(env, "settle", presets, edges, first_edge + READ_AFTER, code=presets["tracking_code"])
+    data = run_loop(env, folder, "settle", name, text, 10)
+    return float(data["v(hold1)"][-1]), float(data["v(hold2)"][-1])
 
 
 def lock_crossing(sample, target, period, guess=None, points=SCAN_POINTS, steps=SECANT_STEPS,
@@ -539,7 +745,7 @@ def best_trim(offset, trim, per_code, codes=TRIM_CODES):
     return min(codes, key=lambda code: abs(offset - per_code * (code - trim)))
 
 
-def find_lock(env, folder, vdd, band, vint, tracking, bias):
+def find_lock(env, folder, vdd, setup, tracking):
     """Reference shift, base trim and hold presets of the locked loop at this corner.
 
     At lock sampler 2 holds vmid, which the vint preset made the 1.0 GHz point, and vavg sits at
@@ -550,8 +756,7 @@ def find_lock(env, folder, vdd, band, vint, tracking, bias):
     follows from the remaining offset.
     """
     vmid = vdd / 2
-    presets = {"band": band, "vint": vint, "v1": vmid, "v2": vmid, "trim": TRIM_START, "tracking_code": tracking,
-               "bias": bias}
+    presets = {**setup, "v1": vmid, "v2": vmid, "trim": TRIM_START, "tracking_code": tracking}
     count = iter(range(100))
     record = []
 
@@ -586,13 +791,6 @@ def find_lock(env, folder, vdd, band, vint, tracking, bias):
             "trim_step_ps": 1e12 * per_code / slope}
 
 
-LOOP_CONTROL = """save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)
-run
-wrdata loop.dat v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(vfine) v(vint) v(clk_out) v(g0) v(g1) v(g2) v(g3) v(g4)"""
-NAMES = ["v(ref)", "v(p1)", "i(vdd)", "v(hold1)", "v(hold2)", "v(vavg)", "v(vfine)", "v(vint)", "v(clk_out)",
-         "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(g4)"]
-
-
 def gain_codes(data, ref_times, vdd):
     """Gain code at each reference edge, read 5 ns after it."""
     codes = []
@@ -603,86 +801,243 @@ def gain_codes(data, ref_times, vdd):
     return codes
 
 
-def analyse(data, vdd, folder, cycles_locked):
-    """Figures of the pi/4 step, and of the pi/2 step where the run has one after the locked cycles.
+# ANALYSIS OF THE SETTLING RUN
+def phase_errors(ref_times, ring_times, reference):
+    """Error at each reference edge, less its mean over the edges picked by the slice `reference`."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    centred = measure.centred_reference(ref_times[reference], ring_times, F_OUT, len(ref_times[reference]))
+    offset = centred[0] - ref_times[reference][0]
+    errors = measure.nearest_edge_errors(ref_times + offset, ring_times, F_OUT)
+    return errors - errors[reference].mean()
 
-    Every error is taken against the lock offset and mean of the last LAST cycles before the pi/2
-    step, which are also the window of the lock, power and spur figures.
-    """
+
+def settled_after(errors, step_index, tolerance=SETTLE_TOLERANCE, held=SETTLED_CYCLES):
+    """Cycles from the step until the error stays within the band to the end of the record, which
+    must hold at least `held` cycles inside it. None when the record ends before that."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise LoopError("phase errors must be a finite list")
+    if not 0 <= step_index < errors.size:
+        raise LoopError(f"step index {step_index} lies outside {errors.size} errors")
+    outside = np.flatnonzero(np.abs(errors[step_index:]) > tolerance)
+    cycles = 0 if outside.size == 0 else int(outside[-1] + 1)
+    if errors.size - step_index - cycles < held:
+        return None
+    return cycles
+
+
+def step_error_pct(measured, predicted, step_rad):
+    """Largest difference of the measured and predicted step responses, as a share of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.ndim != 1 or measured.size == 0:
+        raise LoopError(f"step responses of {measured.shape} and {predicted.shape} cannot be compared")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))) or not step_rad:
+        raise LoopError("the step responses must be finite and the step not zero")
+    return float(100 * np.max(np.abs(measured - predicted)) / abs(step_rad))
+
+
+def analyse_settle(data, vdd, step_index, cycles):
     ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     ring_times = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
-    end = CYCLES_BEFORE + CYCLES_AFTER
-    if len(ref_times) != end + cycles_locked:
-        raise LoopError(f"{len(ref_times)} reference edges where {end + cycles_locked} were driven")
-    offset = measure.centred_reference(ref_times[:end], ring_times, F_OUT, LAST)[0] - ref_times[0]
-    errors = measure.nearest_edge_errors(ref_times + offset, ring_times, F_OUT)
-    errors = errors - errors[end - LAST:end].mean()
-    locked_from, locked_to = ref_times[end - LAST], ref_times[end - 1] + T_REF
-    figures = {
-        "prestep_error_rad": float(np.max(np.abs(errors[:CYCLES_BEFORE]))),
-        "lock_error_rad": measure.lock_error(errors[:end], LAST),
-        "settle_cycles_pi4": measure.settle_cycles(errors[:end], CYCLES_BEFORE),
-        "power_mw": 1e3 * measure.mean_power(data["time"], data["i(vdd)"], vdd, locked_from, locked_to),
-        "ref_spur_dbc": measure.spur_dbc(data["time"], data["v(clk_out)"], F_OUT, F_REF, locked_from, locked_to),
-    }
+    if len(ref_times) != cycles:
+        raise LoopError(f"settling run: {len(ref_times)} reference edges where {cycles} were driven")
+    errors = phase_errors(ref_times, ring_times, slice(cycles - SETTLED_CYCLES, cycles))
     codes = gain_codes(data, ref_times, vdd)
     if not any(codes):
         raise LoopError("the gain code stayed 0: the schedule logic did not run")
-    figures["schedule_changes"] = sum(
-        1 for before, after in zip(codes[CYCLES_BEFORE:end], codes[CYCLES_BEFORE + 1:end]) if before != after)
-    if cycles_locked:
-        try:
-            figures["settle_cycles_pi2"] = measure.settle_cycles(errors, end)
-        except measure.MeasureError:
-            # Not settled within the record: the figure is one past the record, which is unmet.
-            print(f"loop: the pi/2 step has not settled within {cycles_locked} cycles", file=sys.stderr)
-            figures["settle_cycles_pi2"] = cycles_locked + 1
-
-    with open(folder / "cycles.csv", "w") as table:
-        table.write("cycle,error_rad,gain_code\n")
-        for cycle, (error, code) in enumerate(zip(errors, codes)):
-            table.write(f"{cycle - CYCLES_BEFORE},{error:.5f},{code}\n")
-    return figures, errors, codes
+    changes = sum(1 for before, after in zip(codes[step_index:], codes[step_index + 1:]) if before != after)
+    return errors, codes, changes
 
 
-def plot(data, errors, codes, path, corner):
+# ANALYSIS OF THE TRANSISTOR RUN
+def ring_edges_per_period(divided_rises, ring_rises, after):
+    """Ring rising edges within each whole divided period that starts at or after `after`."""
+    starts = np.asarray(divided_rises, dtype=float)
+    starts = starts[starts >= after]
+    if starts.size < 2:
+        raise LoopError(f"{starts.size} divided edges after the step, at least 2 are needed")
+    ring_rises = np.asarray(ring_rises, dtype=float)
+    return [int(np.count_nonzero((ring_rises >= start) & (ring_rises < end)))
+            for start, end in zip(starts[:-1], starts[1:])]
+
+
+def correction_faults(measured, predicted, factor=SIZE_FACTOR):
+    """Reasons why the samples after a step do not follow the model.
+
+    Both lists start with the first sample after the step. Each later sample, as a share of the
+    first, must have the model's sign and lie within `factor` of the model's share, and each
+    correction must move the error the way that the model moves it.
+    """
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.size < 2:
+        raise LoopError(f"samples of {measured.shape} and {predicted.shape} cannot be compared")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise LoopError("the samples after the step must be finite")
+    if measured[0] * predicted[0] <= 0:
+        return [f"the first sample after the step is {measured[0]:+.4f} rad where the model gives {predicted[0]:+.4f}"]
+    faults = []
+    for index in range(1, measured.size):
+        share, expected = measured[index] / measured[0], predicted[index] / predicted[0]
+        corrected, expected_correction = measured[index] - measured[index - 1], predicted[index] - predicted[index - 1]
+        if corrected * expected_correction <= 0:
+            faults.append(f"sample {index} corrects by {corrected:+.4f} rad where the model corrects by "
+                          f"{expected_correction:+.4f}")
+        elif share * expected <= 0 or not 1 / factor <= share / expected <= factor:
+            faults.append(f"sample {index} is {share:.3f} of the first where the model gives {expected:.3f}")
+    return faults
+
+
+def analyse_transistor(data, vdd):
+    cycles = LOCKED_CYCLES + 1 + CHECKED_SAMPLES
+    ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    ring_times = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
+    if len(ref_times) != cycles:
+        raise LoopError(f"transistor run: {len(ref_times)} reference edges where {cycles} were driven")
+    errors = phase_errors(ref_times, ring_times, slice(0, LOCKED_CYCLES))
+    start, stop = ref_times[0], ref_times[LOCKED_CYCLES]
+    divided = measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
+    figures = {
+        "lock_error_rad": measure.lock_error(errors[:LOCKED_CYCLES], LOCKED_CYCLES),
+        "power_mw": 1e3 * measure.mean_power(data["time"], data["i(vdd)"], vdd, start, stop),
+        "ref_spur_dbc": measure.spur_dbc(data["time"], data["v(clk_out)"], F_OUT, F_REF, start, stop),
+    }
+    counts = ring_edges_per_period(divided, ring_times, ref_times[LOCKED_CYCLES])
+    return figures, errors, counts
+
+
+# RING START FOR THE TRANSISTOR RUN
+def model_phase(state, fit):
+    """Share of a period since the model ring's last rising crossing of p1, at time 0 of the next run."""
+    return (1e-3 * state[MODEL_PREFIX + "psi"]) % 1.0
+
+
+def matching_time(rises, share, after):
+    """Time after `after` at which a ring with these rising crossings is `share` of a period past one."""
+    rises = np.asarray(rises, dtype=float)
+    later = np.flatnonzero(rises >= after)
+    if later.size < 2:
+        raise LoopError("the ring alone has too few edges to place its start")
+    first = later[0]
+    period = rises[first + 1] - rises[first]
+    return float(rises[first] + share * period)
+
+
+RING_START_AFTER = 25e-9
+
+
+def ring_start(env, folder, setup, state):
+    """Node voltages of the transistor ring alone, at the phase that the model ring had at the lock state."""
+    vdd = float(env["SIGNOFF_VDD"])
+    ring = transistor_ring(setup["band"], setup["range"])
+    hold = state["hold2"]
+    deck = folder / "ring_start_edges.sp"
+    deck.write_text(ring_deck(env, ring, state["vint"], hold, control="wrdata ring_start_edges.dat v(p1)"))
+    ngspice(deck, folder, 5)
+    data = measure.read_wrdata(folder / "ring_start_edges.dat", ["v(p1)"])
+    rises = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
+    stop = matching_time(rises, model_phase(state, setup["fit"]), RING_START_AFTER)
+
+    deck = folder / "ring_start.sp"
+    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=stop, control="wrnodev ring_start.ic"))
+    ngspice(deck, folder, 5)
+    alone = read_state(folder / "ring_start.ic", required=("p1", "p2", "p3"))
+    ring_nodes = {node: value for node, value in alone.items()
+                  if node.startswith("xvco.") or node in ("p1", "p2", "p3")}
+    carried = {node: value for node, value in state.items() if not node.startswith(MODEL_PREFIX)}
+    return {**carried, **ring_nodes}
+
+
+# PLOT
+def plot(settling, transistor, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    cycles = np.arange(len(errors)) - CYCLES_BEFORE
-    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
-    top.plot(cycles, errors, "o-")
-    top.axhspan(-0.05, 0.05, color="0.9")
+    errors, codes, predicted = settling
+    cycles = np.arange(len(errors)) - HOLD_CYCLES
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 7.5))
+    top.plot(cycles, errors, "o-", label="settling run")
+    top.plot(np.arange(len(predicted)), predicted, "x--", label="model")
+    top.axhspan(-SETTLE_TOLERANCE, SETTLE_TOLERANCE, color="0.9")
     top.set_ylabel("phase error (rad)")
-    middle.step(cycles, codes[:len(cycles)], where="post")
+    top.set_xlabel("reference cycles after the pi/4 step")
+    top.legend()
+    top.set_title(f"panhold closed loop at 1.0 GHz, {corner}, schematic")
+    middle.step(cycles, codes, where="post")
     middle.set_ylabel("gain code")
-    first_edge = measure.crossings(data["time"], data["v(ref)"], float(np.max(data["v(ref)"])) / 2, "rise")[0]
-    hold_time = (data["time"] - first_edge) / T_REF - CYCLES_BEFORE
-    bottom.plot(hold_time, data["v(vfine)"], lw=0.8)
-    bottom.set_ylabel("vfine (V)")
-    bottom.set_xlabel("reference cycles after the pi/4 step")
-    top.set_title(f"panhold closed loop, transistors, {corner}, 1.0 GHz")
+    middle.set_xlabel("settling run, reference cycles after the step")
+    if transistor is not None:
+        bottom.plot(np.arange(len(transistor)) - LOCKED_CYCLES, transistor, "o-")
+    bottom.axhspan(-SETTLE_TOLERANCE, SETTLE_TOLERANCE, color="0.9")
+    bottom.set_ylabel("phase error (rad)")
+    bottom.set_xlabel("transistor run, reference cycles after the pi/8 step")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--plot", help="also write the lock transient to this PNG")
-    arguments = parser.parse_args()
+# TIMING
+class Clock:
+    """Wall and child CPU minutes since the last reading."""
 
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    corner = env["SIGNOFF_CORNER"]
+    def __init__(self):
+        self.wall, self.cpu = time.monotonic(), self._children()
 
-    band = search_band(lambda trial: ring_frequency(env, folder, trial, VINT_BOTTOM))
-    vint, ring_gain = preset_vint(env, folder, band)
-    try:
-        params = model.load(corner)
-    except model.ModelError as error:
-        raise LoopError(str(error)) from None
+    @staticmethod
+    def _children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self):
+        wall, cpu = time.monotonic(), self._children()
+        minutes = ((wall - self.wall) / 60, (cpu - self.cpu) / 60)
+        self.wall, self.cpu = wall, cpu
+        return minutes
+
+
+def report(part, minutes):
+    print(f"{part}_minutes = {minutes[0]:.2f}")
+    print(f"{part}_cpu_minutes = {minutes[1]:.2f}")
+# HOLD PROBES FOR THE FINE GAIN
+HOLD_PROBE = 0.15
+CHECK_HOLD = 0.08
+CHECK_VINT = 0.02
+
+
+def fit_and_check(env, folder, setup, lock_point, coarse_point, vdd):
+    """Fits the ring model to transistor ring points at this corner and checks it at three other points."""
+    band, range_code = setup["band"], setup["range"]
+    vint0 = lock_point[0]
+    ring = transistor_ring(band, range_code)
+    fine = [ring_point(env, folder, f"ring_fine_{index}", ring, vint0, vdd / 2 + offset)
+            for index, offset in enumerate((-HOLD_PROBE, HOLD_PROBE))]
+    fit = fit_ring(lock_point, coarse_point, fine, lock_point[1])
+
+    checks = [(vint0, vdd / 2 - CHECK_HOLD), (vint0, vdd / 2 + CHECK_HOLD), (vint0 + CHECK_VINT, vdd / 2)]
+    transistor = [ring_point(env, folder, f"ring_check_{index}", ring, vint, hold)
+                  for index, (vint, hold) in enumerate(checks)]
+    behavioural = [ring_point(env, folder, f"model_check_{index}", model_line(fit), vint, hold)
+                   for index, (vint, hold) in enumerate(checks)]
+    reasons = compare_rings(transistor, behavioural)
+    for index, (real, fitted) in enumerate(zip(transistor, behavioural)):
+        print(f"ring_check_{index}_mhz = {real['frequency'] / 1e6:.3f}")
+        print(f"model_check_{index}_mhz = {fitted['frequency'] / 1e6:.3f}")
+    if reasons:
+        raise LoopError("the ring model does not fit the transistor ring: " + "; ".join(reasons))
+    fine_gain = (fine[1]["frequency"] - fine[0]["frequency"]) / (2 * HOLD_PROBE)
+    return fit, fine_gain
+
+
+def lock_state(env, folder, params, corner, vdd):
+    """Band, presets and the node voltages of the settled loop on the model ring, with its setup."""
+    band = search_band(lambda trial: ring_frequency(env, folder, trial, fine_range(params, trial), VINT_BOTTOM))
+    range_code = fine_range(params, band)
+    ring = transistor_ring(band, range_code)
+    lock_point, coarse_point = preset_vint(
+        lambda vint: ring_point(env, folder, f"ring_b{band}_{vint:.4f}", ring, vint))
+    vint, at_lock = lock_point
+    ring_gain = (at_lock["frequency"] - coarse_point[1]["frequency"]) / (vint - coarse_point[0])
     acquisition, tracking, alpha, poles = table_codes(params, band)
     print(f"band_preset = {band}")
     print(f"vint_preset = {vint:.4f}")
@@ -692,10 +1047,18 @@ def main():
     print(f"tracking_code = {tracking}")
     print(f"tracking_pole = {poles[tracking]:.4f}")
 
-    bias = bias_point(env, folder)
-    print(f"bias_nbias = {bias['nbias']:.4f}")
-    print(f"bias_pbias = {bias['pbias']:.4f}")
-    lock = find_lock(env, folder, vdd, band, vint, tracking, bias)
+    setup = {"band": band, "range": range_code, "vint": vint, "bias": bias_point(env, folder),
+             "divider_delay": measure_divider(env, folder)}
+    setup["fit"], fine_gain = fit_and_check(env, folder, setup, lock_point, coarse_point, vdd)
+    fit = setup["fit"]
+    print(f"divider_delay_ps = {1e12 * setup['divider_delay']:.1f}")
+    print(f"model_k_coarse_mhz_v = {fit['kc'] / 1e6:.3f}")
+    print(f"model_k_fine_mhz_v = {fit['kf'] / 1e6:.3f}")
+    print(f"model_rise_ps = {1e12 * at_lock['rise']:.1f}")
+    print(f"model_fall_ps = {1e12 * at_lock['fall']:.1f}")
+    print(f"model_duty = {at_lock['duty']:.4f}")
+
+    lock = find_lock(env, folder, vdd, setup, tracking)
     print(f"v1_preset = {lock['v1']:.4f}")
     print(f"base_trim_code = {lock['trim']}")
     print(f"base_trim_step_ps = {lock['trim_step_ps']:.2f}")
@@ -704,15 +1067,11 @@ def main():
     print(f"lock_search_runs = {lock['passes']}")
 
     # LOCKED CYCLES
-    # The acquisition code pulls the loop in from the search's presets. The ring runs a little
-    # faster or slower in the loop than alone, so the drift from the second to the third edge, less
-    # the fine path's share at the second sample, gives the offset that vint must cancel for the hold
-    # node to sit at vmid. The first cycle still carries the ring's start. vavg moves only over
-    # about 100 cycles, so it is moved onto the first sample that the loop will hold with vavg on it,
-    # once with vint and once more after two cycles at the tracking code. The second close at
-    # v1 = vavg moves with the gain code, so the last cycles run at the tracking code.
-    fine_gain = (ring_frequency(env, folder, band, vint, vdd / 2 + FINE_PROBE / 2)
-                 - ring_frequency(env, folder, band, vint, vdd / 2 - FINE_PROBE / 2)) / FINE_PROBE
+    # The acquisition code pulls the loop in from the search's presets. The drift from the second
+    # to the third edge, less the fine path's share at the second sample, gives the offset that vint
+    # must cancel for the hold node to sit at vmid. vavg moves only over about 100 cycles, so it is
+    # moved onto the first sample that the loop will hold with vavg on it, once with vint and once
+    # more after two cycles at the tracking code.
     state, rows, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
                                  None, "settle_acquisition")
     offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
@@ -734,21 +1093,117 @@ def main():
         print(f"settle_v1_{index} = {row['v(hold1)']:.4f}")
         print(f"settle_v2_{index} = {row['v(hold2)']:.4f}")
     print(f"vavg_preset = {state['vavg']:.4f}")
+    lock["held"] = (rows[-1]["v(hold1)"], rows[-1]["v(hold2)"])
+    return lock, state, acquisition, tracking
 
-    cycles_locked = PI2_CYCLES if corner == "tt" else 0
-    steps = {CYCLES_BEFORE: STEP_PI4}
-    if cycles_locked:
-        steps[CYCLES_BEFORE + CYCLES_AFTER] = STEP_PI2
-    edges = reference_edges(T_REF - SPLIT, CYCLES_BEFORE + CYCLES_AFTER + cycles_locked, steps)
+
+def settling_run(env, folder, params, lock, state, acquisition, tracking, step, vdd):
+    cycles = HOLD_CYCLES + AFTER_CYCLES
+    edges = reference_edges(T_REF - SPLIT, cycles, {HOLD_CYCLES: step})
     build_logic(folder, acquisition, tracking)
-    deck = folder / "loop.sp"
-    deck.write_text(loop_deck(env, lock, edges, edges[-1] + T_REF + RECORD_MARGIN, state=state, control=LOOP_CONTROL))
-    ngspice(deck, folder, 50)
-    data = measure.read_wrdata(folder / "loop.dat", NAMES)
-    figures, errors, codes = analyse(data, vdd, folder, cycles_locked)
+    data = run_loop(env, folder, "settle", "loop_settle",
+                    loop_presets(env, "settle", lock, edges, edges[-1] + 6e-9, state=state), 10 * cycles)
+    errors, codes, changes = analyse_settle(data, vdd, HOLD_CYCLES, cycles)
+    step_rad = 2 * math.pi * F_OUT * step
+    compared = codes[HOLD_CYCLES:HOLD_CYCLES + COMPARED_CYCLES]
+    try:
+        predicted = model.step_response(params, step_rad, COMPARED_CYCLES, acquisition, tracking, n=N_DIV,
+                                        band=lock["band"], trim=lock["trim"], held=lock["held"], codes=compared)
+    except model.ModelError as error:
+        raise LoopError(f"the model could not run the step: {error}") from None
+    with open(folder / "settle_cycles.csv", "w") as table:
+        table.write("cycle,error_rad,gain_code,model_error_rad\n")
+        for index, (error, code) in enumerate(zip(errors, codes)):
+            cycle = index - HOLD_CYCLES
+            model_error = f"{predicted[cycle]:.5f}" if 0 <= cycle < len(predicted) else ""
+            table.write(f"{cycle},{error:.5f},{code},{model_error}\n")
+    settled = settled_after(errors, HOLD_CYCLES)
+    if settled is None:
+        print(f"loop: the settling run has not settled within {AFTER_CYCLES} cycles", file=sys.stderr)
+        settled = AFTER_CYCLES + 1
+    figures = {
+        "settle_cycles": settled,
+        "prestep_error_rad": float(np.max(np.abs(errors[:HOLD_CYCLES]))),
+        "schedule_changes": changes,
+        "model_step_error_pct": step_error_pct(errors[HOLD_CYCLES:HOLD_CYCLES + COMPARED_CYCLES], predicted, step_rad),
+    }
+    return figures, (errors, codes, predicted)
+
+
+def transistor_run(env, folder, params, lock, state, tracking, vdd):
+    start = ring_start(env, folder, lock, state)
+    cycles = LOCKED_CYCLES + 1 + CHECKED_SAMPLES
+    edges = reference_edges(T_REF - SPLIT, cycles, {LOCKED_CYCLES: STEP_PI8})
+    data = run_loop(env, folder, "transistor", "loop_transistor",
+                    loop_presets(env, "transistor", lock, edges, edges[-1] + 6e-9, code=tracking, state=start),
+                    15 * cycles)
+    figures, errors, counts = analyse_transistor(data, vdd)
+    step_rad = 2 * math.pi * F_OUT * STEP_PI8
+    try:
+        predicted = model.step_response(params, step_rad, 1 + CHECKED_SAMPLES, tracking, tracking, n=N_DIV,
+                                        band=lock["band"], trim=lock["trim"], held=lock["held"],
+                                        codes=[tracking] * (1 + CHECKED_SAMPLES))
+    except model.ModelError as error:
+        raise LoopError(f"the model could not run the step: {error}") from None
+    measured = errors[LOCKED_CYCLES:]
+    faults = [f"divided period {index} holds {count} ring edges, not {N_DIV}"
+              for index, count in enumerate(counts) if count != N_DIV]
+    faults += correction_faults(measured, predicted)
+    with open(folder / "transistor_cycles.csv", "w") as table:
+        table.write("cycle,error_rad,model_error_rad\n")
+        for index, error in enumerate(errors):
+            cycle = index - LOCKED_CYCLES
+            model_error = f"{predicted[cycle]:.5f}" if cycle >= 0 else ""
+            table.write(f"{cycle},{error:.5f},{model_error}\n")
+    for index, (value, expected) in enumerate(zip(measured, predicted)):
+        print(f"transistor_step_sample_{index}_rad = {value:.5f}")
+        print(f"model_step_sample_{index}_rad = {expected:.5f}")
+    print(f"transistor_divided_periods = {len(counts)}")
+    return figures, errors, faults
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="also write the lock transient to this PNG")
+    arguments = parser.parse_args()
+
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = env["SIGNOFF_CORNER"]
+    stretch = os.environ.get("LOOP_STEP", "pi4")
+    if stretch not in ("pi4", "pi2"):
+        raise LoopError(f"LOOP_STEP must be pi4 or pi2, not {stretch}")
+    try:
+        params = model.load(corner)
+    except model.ModelError as error:
+        raise LoopError(str(error)) from None
+    clock = Clock()
+
+    lock, state, acquisition, tracking = lock_state(env, folder, params, corner, vdd)
+    search_minutes = clock.lap()
+    report("lock_search", search_minutes)
+
+    # SETTLING RUN
+    step = STEP_PI2 if stretch == "pi2" else STEP_PI4
+    figures, settling = settling_run(env, folder, params, lock, state, acquisition, tracking, step, vdd)
+    print("# settling run: model ring and counter divider, every other block on transistors, schedule logic acting")
+    print(f"settle_cycles_{stretch} = {figures.pop('settle_cycles')}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    plot(data, errors, codes, arguments.plot or folder / "lock_transient.png", corner)
+    report("settle_run", clock.lap())
+    if stretch == "pi2":
+        return
+
+    # TRANSISTOR RUN
+    figures, errors, faults = transistor_run(env, folder, params, lock, state, tracking, vdd)
+    print("# transistor run: every block on transistors, gain code held at the tracking code")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    report("transistor_run", clock.lap())
+    plot(settling, errors, arguments.plot or folder / "lock_transient.png", corner)
+    if faults:
+        raise LoopError("transistor run: " + "; ".join(faults))
 
 
 if __name__ == "__main__":

@@ -643,17 +643,20 @@ def solve_vint(params, band, frequency, temperature_shift=0.0):
 
 # PHASE-STEP RESPONSE
 def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=20, band=None,
-                  jitter_ps=0.0, seed=1, window_v=None, trim=None, delay_code=8, held=None):
+                  jitter_ps=0.0, seed=1, window_v=None, trim=None, delay_code=8, held=None, codes=None):
     """Phase error per reference cycle after the reference steps late by step_rad, from lock.
 
     Entry 0 is the first sample after the step. The schedule applies the acquisition code while
     |v1 - vavg| exceeds the window and ramps back to the tracking code over three cycles, one cycle
-    after the sample that decides it.
+    after the sample that decides it. codes, when given, sets the gain code of each cycle in its
+    place, as a transistor run recorded it.
     """
     if cycles < 1:
         raise ModelError("cycles must be at least 1")
     if not (0 <= acquisition_code < CODES and 0 <= tracking_code < CODES):
         raise ModelError("gain codes must lie in 0 to 31")
+    if codes is not None and (len(codes) < cycles or not all(0 <= code < CODES for code in codes)):
+        raise ModelError(f"codes must give one gain code in 0 to 31 for each of the {cycles} cycles")
     loop = Loop(params, seed=seed, jitter_ps=jitter_ps)
     window = params["schedule_window_v"] if window_v is None else window_v
     controls = loop.preset_lock(n, band, tracking_code, trim, delay_code, held)
@@ -664,8 +667,8 @@ def step_response(params, step_rad, cycles, acquisition_code, tracking_code, n=2
     state, code = "settled", tracking_code
     third = int((tracking_code - acquisition_code) / 3)
     two_thirds = int(2 * (tracking_code - acquisition_code) / 3)
-    for _ in range(cycles):
-        controls["gain_code"] = code
+    for index in range(cycles):
+        controls["gain_code"] = code if codes is None else int(codes[index])
         sense = loop.reference_edge(controls)
         errors.append(_wrap(sense["error_rad"] - settled))
 

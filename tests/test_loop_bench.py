@@ -340,3 +340,248 @@ def test_bias_point_fails_for_a_bias_that_has_not_started(tmp_path):
     log.write_text(BIAS_LOG.replace("1.847034672773655e+00", "2.1e-02"))
     with pytest.raises(loop.LoopError, match="did not start"):
         loop.read_bias_point(log, 1.89)
+
+
+# RING AND DELAY-LINE INSTANCES
+def test_ring_line_without_a_fine_range_keeps_todays_ports():
+    assert loop.ring_line("Xvco", 5, None) == "Xvco vint vfine vdd 0 vdd 0 p1 p2 p3 vdd 0 ring_vco"
+
+
+def test_ring_line_puts_the_range_after_vfine():
+    assert loop.ring_line("Xvco", 5, 2) == "Xvco vint vfine 0 vdd vdd 0 vdd 0 p1 p2 p3 vdd 0 ring_vco"
+
+
+def test_delay_line_line_puts_the_range_after_vfine():
+    words = loop.delay_line_line(3, 1, 6).split()
+    assert words[words.index("vfine") + 1:words.index("vfine") + 3] == ["vdd", "0"]
+    assert len(words) == len(loop.delay_line_line(3, None, 6).split()) + 2
+    assert words[-1] == "delay_line" and words[4:8] == loop.bits(loop.DELAY_CODE, 4)
+
+
+def test_fine_range_from_the_table():
+    assert loop.fine_range({}, 3) is None
+    assert loop.fine_range({"fine_range": [0, 1, 2, 3]}, 2) == 2
+    with pytest.raises(loop.LoopError, match="2-bit"):
+        loop.fine_range({"fine_range": [0, 4]}, 1)
+
+
+# RING FIGURES AND MODEL FIT
+def trapezoid(frequency, rise, fall, duty, cycles=14, step=2e-12, vdd=1.8):
+    """Rail-to-rail trapezoid with ramps of rise and fall seconds and the falling crossing at duty."""
+    time = np.arange(0, cycles / frequency, step)
+    phase = (time * frequency + 0.3) % 1.0 - 0.3
+    value = np.clip(np.minimum(0.5 + phase / (rise * frequency),
+                               0.5 - (phase - duty) / (fall * frequency)), 0, 1)
+    return time, vdd * value
+
+
+def test_ring_figures_of_a_known_trapezoid():
+    time, node = trapezoid(1e9, 300e-12, 450e-12, 0.52)
+    figures = loop.ring_figures(time, node, np.full(time.size, 0.41), 1.8, after=1e-9, periods=10)
+    assert figures["frequency"] == pytest.approx(1e9, rel=1e-4)
+    assert figures["rise"] == pytest.approx(0.6 * 300e-12, rel=0.02)
+    assert figures["fall"] == pytest.approx(0.6 * 450e-12, rel=0.02)
+    assert figures["duty"] == pytest.approx(0.52, abs=0.003)
+    assert figures["vfine"] == pytest.approx(0.41)
+
+
+def test_ring_figures_fail_on_a_short_record():
+    time, node = trapezoid(1e9, 300e-12, 450e-12, 0.52, cycles=5)
+    with pytest.raises(loop.LoopError, match="ring edges"):
+        loop.ring_figures(time, node, np.zeros(time.size), 1.8, after=1e-9, periods=10)
+
+
+def point(frequency, vfine, rise=190e-12, fall=260e-12, duty=0.52):
+    return {"frequency": frequency, "vfine": vfine, "rise": rise, "fall": fall, "duty": duty}
+
+
+def law(vint, vfine):
+    return 1e9 + 600e6 * (vint - 0.8) - 25e6 * (vfine - 0.41) + 8e6 * (vfine - 0.41) ** 2
+
+
+def fitted(**edges):
+    lock = (0.8, point(law(0.8, 0.41), 0.41, **edges))
+    coarse = (0.82, point(law(0.82, 0.41), 0.41))
+    fine = [point(law(0.8, vfine), vfine) for vfine in (0.28, 0.54)]
+    return loop.fit_ring(lock, coarse, fine, lock[1])
+
+
+def test_fit_recovers_the_ring_law():
+    fit = fitted()
+    assert fit["kc"] == pytest.approx(600e6)
+    assert fit["kf"] == pytest.approx(-25e6)
+    assert fit["kf2"] == pytest.approx(8e6)
+    for vint, vfine in ((0.79, 0.3), (0.81, 0.5)):
+        assert loop.model_frequency(fit, vint, vfine) == pytest.approx(law(vint, vfine), abs=1)
+
+
+def test_fit_turns_edge_times_into_ramps_with_the_wrap_in_the_low_part():
+    fit = fitted(rise=180e-12, fall=270e-12)
+    assert fit["rise"] == pytest.approx(0.3) and fit["fall"] == pytest.approx(0.45)
+    # Both ramps are clipped at the wrap, one period apart
+    assert 0.5 + fit["wrap"] / fit["rise"] <= 0
+    assert 0.5 - (fit["wrap"] + 1 - fit["duty"]) / fit["fall"] <= 0
+
+
+def test_fit_fails_for_edges_too_slow_for_the_duty_cycle():
+    with pytest.raises(loop.LoopError, match="do not fit"):
+        fitted(rise=400e-12, fall=400e-12, duty=0.6)
+
+
+def test_fit_fails_when_the_hold_probes_do_not_move_vfine():
+    lock = (0.8, point(1e9, 0.41))
+    with pytest.raises(loop.LoopError, match="vfine"):
+        loop.fit_ring(lock, (0.82, point(1.01e9, 0.41)), [point(1e9, 0.41), point(1e9, 0.4105)], lock[1])
+
+
+def check_points(shift_hz=0.0, gain=1.0, rise=1.0, fall=1.0):
+    points = [point(1.002e9, 0.34), point(0.998e9, 0.48), point(1.013e9, 0.41)]
+    changed = [dict(entry) for entry in points]
+    changed[1]["frequency"] = changed[0]["frequency"] + gain * (points[1]["frequency"] - points[0]["frequency"])
+    for entry in changed:
+        entry["frequency"] += shift_hz
+    changed[0]["rise"] *= rise
+    changed[0]["fall"] *= fall
+    return points, changed
+
+
+def test_ring_check_passes_a_close_model():
+    assert loop.compare_rings(*check_points(shift_hz=0.3e6, gain=1.05, rise=1.1, fall=0.9)) == []
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"shift_hz": 1.5e6}, "MHz on transistors"),
+    ({"shift_hz": -1.5e6}, "MHz on transistors"),
+    ({"gain": 2.0}, "fine gain"),
+    ({"gain": 0.5}, "fine gain"),
+    ({"rise": 1.3}, "rise time"),
+    ({"fall": 0.7}, "fall time"),
+])
+def test_ring_check_names_what_misses(change, reason):
+    reasons = loop.compare_rings(*check_points(**change))
+    assert len(reasons) >= 1 and any(reason in text for text in reasons)
+
+
+# DIVIDER DELAY
+def test_divider_delay_of_a_known_divider():
+    time = np.arange(0, 60e-9, 5e-12)
+    clock = 1.8 * (((time - 0.2e-9) % 1e-9) < 0.5e-9)
+    edges = 0.2e-9 + 7e-9 + np.arange(3) * 20e-9 + 340e-12
+    divided = 1.8 * np.any([(time >= edge) & (time < edge + 10e-9) for edge in edges], axis=0)
+    assert loop.divider_delay(time, clock, divided, 1.8) == pytest.approx(340e-12, abs=6e-12)
+
+
+def test_divider_delay_fails_on_a_wrong_ratio():
+    time = np.arange(0, 60e-9, 5e-12)
+    clock = 1.8 * ((time % 1e-9) < 0.5e-9)
+    divided = 1.8 * ((time % 19e-9) < 9e-9)
+    with pytest.raises(loop.LoopError, match="divide by 20"):
+        loop.divider_delay(time, clock, divided, 1.8)
+
+
+# STATE HANDED BETWEEN RUNS
+def test_model_phase_is_carried_over_the_stop():
+    state = {"xring.psi": 12.5, "vint": 0.8}
+    carried = loop.carry_phase(state, 15.3e-9)
+    assert carried["xring.psi"] == pytest.approx(12.5 + 300.0)
+    assert loop.carry_phase({"vint": 0.8}, 15.3e-9) == {"vint": 0.8}
+    assert loop.model_phase(carried, {}) == pytest.approx(0.3125)
+
+
+def test_ring_start_time_matches_the_phase():
+    rises = 1e-9 + np.arange(40) * 0.99e-9
+    assert loop.matching_time(rises, 0.25, 25e-9) == pytest.approx(rises[25] + 0.25 * 0.99e-9)
+    with pytest.raises(loop.LoopError, match="too few"):
+        loop.matching_time(rises[:3], 0.25, 25e-9)
+
+
+def test_presets_of_the_two_runs(tmp_path):
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8"}
+    presets = {"band": 2, "range": None, "trim": 3, "vint": 0.8, "v1": 0.9, "v2": 0.9, "divider_delay": 3.4e-10,
+               "bias": {"nbias": 0.78}, "fit": fitted()}
+    settle = loop.loop_presets(env, "settle", presets, [3e-9], 10e-9)
+    assert "Xring vint vfine p1 p2 p3 vdd 0 ring_model" in settle and "d_fdiv div_factor=20" in settle
+    assert "Xlogic" in settle and "v(xring.psi)=0" in settle and "Xvco" not in settle
+    transistor = loop.loop_presets(env, "transistor", presets, [3e-9], 10e-9, code=5, state={"p1": 1.7})
+    assert "Xvco vint vfine 0 vdd 0 0 p1" in transistor and "Xlogic" not in transistor
+    assert "Rg0 g0 vdd 1k" in transistor and "Rg1 g1 0 1k" in transistor and ".ic v(p1)=1.7" in transistor
+
+
+@pytest.mark.parametrize("name", ["loop_settle", "loop_transistor"])
+def test_decks_include_their_presets(name):
+    text = (loop.ROOT / "benches" / f"{name}.sp").read_text()
+    assert text.splitlines()[0].startswith("panhold closed loop")
+    assert f".include {name}.presets.sp" in text and "set num_threads=1" in text
+    assert f"wrdata {name}.dat" in text and f"wrnodev {name}.ic" in text
+
+
+# SETTLING RUN FIGURES
+def test_phase_errors_are_taken_from_the_reference_cycles():
+    ring = np.arange(0, 100e-9, 1e-9) + 30e-12
+    ref = np.array([10e-9, 30e-9, 50e-9, 70e-9]) + np.array([0, 0, 125e-12, 125e-12])
+    errors = loop.phase_errors(ref, ring, slice(0, 2))
+    np.testing.assert_allclose(errors, [0, 0, -2 * np.pi * 0.125, -2 * np.pi * 0.125], atol=1e-9)
+
+
+def test_settled_after_needs_two_cycles_inside():
+    errors = [0.01, -0.01, 0.0, -0.8, -0.3, 0.2, 0.04, 0.02, -0.01]
+    assert loop.settled_after(errors, 3) == 3
+    assert loop.settled_after(errors[:8], 3) == 3
+    assert loop.settled_after(errors[:7], 3) is None
+    assert loop.settled_after([0.0, 0.01, 0.02], 1) == 0
+
+
+def test_settled_after_fails_on_garbled_errors():
+    with pytest.raises(loop.LoopError):
+        loop.settled_after([0.0, float("nan"), 0.0], 1)
+    with pytest.raises(loop.LoopError):
+        loop.settled_after([0.0, 0.1], 5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_error_takes_the_largest_difference(order):
+    measured = np.array([-0.78, -0.30, 0.02, 0.01])[::order]
+    predicted = np.array([-0.78, -0.40, 0.00, 0.01])[::order]
+    assert loop.step_error_pct(measured, predicted, np.pi / 4) == pytest.approx(100 * 0.1 / (np.pi / 4))
+
+
+def test_step_error_fails_on_garbled_responses():
+    with pytest.raises(loop.LoopError):
+        loop.step_error_pct([0.1, 0.2], [0.1], 0.78)
+    with pytest.raises(loop.LoopError):
+        loop.step_error_pct([0.1, float("nan")], [0.1, 0.2], 0.78)
+
+
+# TRANSISTOR RUN CHECKS
+def test_ring_edges_per_divided_period():
+    ring = np.arange(0, 200e-9, 1e-9) + 0.1e-9
+    divided = np.arange(5e-9, 200e-9, 20e-9)
+    assert loop.ring_edges_per_period(divided, ring, 60e-9) == [20] * 6
+    assert loop.ring_edges_per_period(divided, np.delete(ring, 100), 60e-9) == [20, 19, 20, 20, 20, 20]
+    with pytest.raises(loop.LoopError, match="divided edges"):
+        loop.ring_edges_per_period(divided[:3], ring, 60e-9)
+
+
+PREDICTED = [-0.3927, -0.2224, -0.1251, -0.0670]
+
+
+def test_correction_like_the_model_passes():
+    assert loop.correction_faults([-0.40, -0.25, -0.15, -0.08], PREDICTED) == []
+
+
+@pytest.mark.parametrize("measured, reason", [
+    ([0.40, 0.25, 0.15, 0.08], "first sample"),
+    ([-0.40, -0.45, -0.30, -0.20], "corrects by"),
+    ([-0.40, -0.10, -0.03, -0.01], "of the first"),
+    ([-0.40, -0.36, -0.25, -0.15], "of the first"),
+])
+def test_correction_faults_name_the_sample(measured, reason):
+    faults = loop.correction_faults(measured, PREDICTED)
+    assert faults and any(reason in fault for fault in faults)
+
+
+def test_correction_fails_on_garbled_samples():
+    with pytest.raises(loop.LoopError):
+        loop.correction_faults([-0.4], [-0.4])
+    with pytest.raises(loop.LoopError):
+        loop.correction_faults([-0.4, float("nan")], [-0.4, -0.2])

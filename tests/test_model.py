@@ -162,6 +162,19 @@ def test_step_response_schedule_acquires_then_tracks():
     assert abs(fast[2]) < abs(slow[2])
 
 
+def test_step_response_follows_a_recorded_code_sequence():
+    params = table(0.05)
+    held = model.step_response(params, math.pi / 4, 10, 0, 14, window_v=0.03, codes=[14] * 10)
+    slow = model.step_response(params, math.pi / 4, 10, 14, 14, window_v=0.03)
+    np.testing.assert_allclose(held, slow)
+    recorded = model.step_response(params, math.pi / 4, 10, 14, 14, window_v=0.03, codes=[0, 0] + [14] * 8)
+    assert abs(recorded[2]) < abs(slow[2])
+    with pytest.raises(model.ModelError, match="codes"):
+        model.step_response(params, math.pi / 4, 10, 0, 14, codes=[14] * 9)
+    with pytest.raises(model.ModelError, match="codes"):
+        model.step_response(params, math.pi / 4, 10, 0, 14, codes=[14] * 9 + [32])
+
+
 def test_jitter_is_seeded():
     params = table()
     runs = []

@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 LOOP_RUN := build/signoff/panhold.sim.loop/spec/loop/tt
 
-.PHONY: setup rtl test loop loop-behavioural params signoff crossings clean
+.PHONY: setup rtl test loop loop-pi2 loop-behavioural params signoff crossings clean
 
 # SET-UP
 $(VENV)/.done: requirements.txt
@@ -82,6 +82,14 @@ loop: setup rtl
 	-$(RUN) signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient_tt.png
+
+# STRETCH STEP AT TT
+# The pi/2 step gates nothing, so it runs here and not in the sign-off, and only its settling run.
+# signoff sim exits 1 for the rows that this run leaves unmeasured, so the printed figure decides.
+LOOP_PI2_RUN := build/loop_pi2
+loop-pi2: setup rtl
+	-LOOP_STEP=pi2 $(RUN) signoff sim $(CONFIG) loop --corner tt --out $(LOOP_PI2_RUN)
+	grep "^settle_cycles_pi2 = " $(LOOP_PI2_RUN)/spec/loop/tt/command.log
 
 # MODEL PARAMETER TABLES
 # The model bench measures the blocks at each corner and leaves its table in its run folder. With

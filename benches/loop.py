@@ -25,7 +25,6 @@ F_OUT = N_DIV * F_REF
 T_OUT = 1 / F_OUT
 REF_EDGE_S = 100e-12
 REF_START_FALL = 0.5e-9
-REF_SOURCE_OHM = 50
 
 # SETTLING RUN
 HOLD_CYCLES = 3
@@ -46,7 +45,6 @@ SIZE_FACTOR = 1.5
 DELAY_CODE = 8
 VINT_BOTTOM = 0.5
 VINT_TOP = 1.3
-BANDS = 16
 
 # LOCK SEARCH
 # The ring is released from a forced state, so it runs from the first nanosecond. The first
@@ -231,7 +229,7 @@ def table_codes(params, band):
 # taken over 10 periods from 15 ns on.
 RING_SETTLE = 15e-9
 RING_PERIODS = 10
-RING_STOP = 45e-9
+RING_STOP = 45e-9  # 12 periods of the slowest band at the bottom of vint
 def ring_deck(env, ring, vint, hold=None, stop=RING_STOP, control=""):
     """One ring, transistor or model, at its loop loads, with the hold buffer on vmid or on `hold` volts."""
     follower = "Xhb vmid 0 vfine nbias vdd 0 hold_buffer"
@@ -290,15 +288,15 @@ def ring_figures(time, node, vfine, vdd, after=RING_SETTLE, periods=RING_PERIODS
             "fall": float(np.mean(fall_times)), "duty": float(np.mean(high_times)) / period}
 
 
-def ring_point(env, folder, name, ring, vint, hold=None):
+def ring_point(env, folder, name, ring, vint, hold=None, periods=RING_PERIODS):
     """Frequency, mean vfine, 20-80 rise and fall times and duty cycle of ring node p1."""
     deck = folder / f"{name}.sp"
     deck.write_text(ring_deck(env, ring, vint, hold, control=f"wrdata {name}.dat v(p1) v(vfine)"))
     ngspice(deck, folder, 5)
     data = measure.read_wrdata(folder / f"{name}.dat", ["v(p1)", "v(vfine)"])
     try:
-        return ring_figures(data["time"], data["v(p1)"], data["v(vfine)"], float(env["SIGNOFF_VDD"]))
-    except (IndexError, measure.MeasureError) as error:
+        return ring_figures(data["time"], data["v(p1)"], data["v(vfine)"], float(env["SIGNOFF_VDD"]), periods=periods)
+    except (IndexError, LoopError, measure.MeasureError) as error:
         raise LoopError(f"{name}: no clean ring cycle in the record ({error})") from None
 
 
@@ -306,9 +304,14 @@ def transistor_ring(band, range_code):
     return ring_line("Xvco", band, range_code)
 
 
-def ring_frequency(env, folder, band, range_code, vint, hold=None):
-    name = f"ring_b{band}_{vint:.4f}{'' if hold is None else f'_h{hold:.3f}'}"
-    return ring_point(env, folder, name, transistor_ring(band, range_code), vint, hold)["frequency"]
+# The band search only compares a band's bottom with the target, and the slowest bands at ss run
+# near 0.3 GHz there, so it times 4 periods.
+SEARCH_PERIODS = 4
+
+
+def ring_frequency(env, folder, band, range_code, vint):
+    name = f"ring_b{band}_{vint:.4f}"
+    return ring_point(env, folder, name, transistor_ring(band, range_code), vint, periods=SEARCH_PERIODS)["frequency"]
 
 
 def fit_ring(lock, coarse, fine, edges):
@@ -1005,11 +1008,15 @@ CHECK_HOLD = 0.08
 CHECK_VINT = 0.02
 
 
-def fit_and_check(env, folder, setup, lock_point, coarse_point, vdd):
-    """Fits the ring model to transistor ring points at this corner and checks it at three other points."""
+def fit_and_check(env, folder, setup, lock_point, vdd):
+    """Fits the ring model to transistor ring points at this corner and checks it at three other points.
+
+    The coarse gain comes from a point 20 mV below the lock vint and is checked 20 mV above it.
+    """
     band, range_code = setup["band"], setup["range"]
     vint0 = lock_point[0]
     ring = transistor_ring(band, range_code)
+    coarse_point = (vint0 - CHECK_VINT, ring_point(env, folder, "ring_coarse", ring, vint0 - CHECK_VINT))
     fine = [ring_point(env, folder, f"ring_fine_{index}", ring, vint0, vdd / 2 + offset)
             for index, offset in enumerate((-HOLD_PROBE, HOLD_PROBE))]
     fit = fit_ring(lock_point, coarse_point, fine, lock_point[1])
@@ -1034,10 +1041,9 @@ def lock_state(env, folder, params, corner, vdd):
     band = search_band(lambda trial: ring_frequency(env, folder, trial, fine_range(params, trial), VINT_BOTTOM))
     range_code = fine_range(params, band)
     ring = transistor_ring(band, range_code)
-    lock_point, coarse_point = preset_vint(
+    lock_point, _ = preset_vint(
         lambda vint: ring_point(env, folder, f"ring_b{band}_{vint:.4f}", ring, vint))
     vint, at_lock = lock_point
-    ring_gain = (at_lock["frequency"] - coarse_point[1]["frequency"]) / (vint - coarse_point[0])
     acquisition, tracking, alpha, poles = table_codes(params, band)
     print(f"band_preset = {band}")
     print(f"vint_preset = {vint:.4f}")
@@ -1049,7 +1055,7 @@ def lock_state(env, folder, params, corner, vdd):
 
     setup = {"band": band, "range": range_code, "vint": vint, "bias": bias_point(env, folder),
              "divider_delay": measure_divider(env, folder)}
-    setup["fit"], fine_gain = fit_and_check(env, folder, setup, lock_point, coarse_point, vdd)
+    setup["fit"], fine_gain = fit_and_check(env, folder, setup, lock_point, vdd)
     fit = setup["fit"]
     print(f"divider_delay_ps = {1e12 * setup['divider_delay']:.1f}")
     print(f"model_k_coarse_mhz_v = {fit['kc'] / 1e6:.3f}")
@@ -1075,7 +1081,7 @@ def lock_state(env, folder, params, corner, vdd):
     state, rows, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
                                  None, "settle_acquisition")
     offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
-    lock["vint"] -= offset / ring_gain
+    lock["vint"] -= offset / fit["kc"]
     last = rows[-1]
     v1 = lock_vavg(rows[1:], model.gamma(params, acquisition), vdd / 2)
     state = with_vint(with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"]), lock["vint"])
@@ -1105,12 +1111,14 @@ def settling_run(env, folder, params, lock, state, acquisition, tracking, step, 
                     loop_presets(env, "settle", lock, edges, edges[-1] + 6e-9, state=state), 10 * cycles)
     errors, codes, changes = analyse_settle(data, vdd, HOLD_CYCLES, cycles)
     step_rad = 2 * math.pi * F_OUT * step
-    compared = codes[HOLD_CYCLES:HOLD_CYCLES + COMPARED_CYCLES]
+    # The model's errors are taken against their own mean over the last cycles, as the run's are.
     try:
-        predicted = model.step_response(params, step_rad, COMPARED_CYCLES, acquisition, tracking, n=N_DIV,
-                                        band=lock["band"], trim=lock["trim"], held=lock["held"], codes=compared)
+        predicted = model.step_response(params, step_rad, AFTER_CYCLES, acquisition, tracking, n=N_DIV,
+                                        band=lock["band"], trim=lock["trim"], held=lock["held"],
+                                        codes=codes[HOLD_CYCLES:])
     except model.ModelError as error:
         raise LoopError(f"the model could not run the step: {error}") from None
+    predicted = (predicted - predicted[-SETTLED_CYCLES:].mean())[:COMPARED_CYCLES]
     with open(folder / "settle_cycles.csv", "w") as table:
         table.write("cycle,error_rad,gain_code,model_error_rad\n")
         for index, (error, code) in enumerate(zip(errors, codes)):

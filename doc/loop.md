@@ -1,0 +1,105 @@
+# Closed-loop bench
+
+The loop bench (`signoff sim signoff/panhold.toml loop --corner CORNER`) runs the closed loop at
+1.0 GHz (N = 20, band from its own search) in the two runs that the specification accepts in place
+of one settling run on transistors. The whole transistor loop took 56 to 60 minutes a corner on one
+thread for about 37 reference cycles, against the 30 minutes allowed. Both runs start from one lock
+state that the bench finds at the corner, and every figure is printed under the name of its run.
+
+| Run | Ring and divider | Other blocks | Gain code | Cycles | Figures |
+|---|---|---|---|---|---|
+| settling | ring model fitted at the corner, counter with the divider's delay | transistors | schedule logic in d_cosim | 3 held, π/4 step, 12 after | settle_cycles_pi4, prestep_error_rad, schedule_changes, model_step_error_pct |
+| transistor | transistors | transistors | held at the tracking code by resistors | 6 locked, π/8 step, 4 after | lock_error_rad, ref_spur_dbc, power_mw |
+
+Both runs are plain ngspice decks, `benches/loop_settle.sp` and `benches/loop_transistor.sp`. Each
+includes a presets file that the bench writes into the run folder (`loop_settle.presets.sp`,
+`loop_transistor.presets.sp`) with the corner's includes, the ring model's fit, the reference, the
+codes, the ring and delay-line instances and the starting node voltages. The bench copies each deck
+next to its presets, so a run can be repeated with `ngspice loop_settle.sp` in the run folder, where
+the bench also compiles `schedule_cosim.vvp`.
+
+## Ring model
+
+The ring model (`benches/loop_ring_model.sp`) is a phase integrator on B-sources. Its frequency is
+
+    f = f0 + K_coarse (vint - vint0) + K_fine (vfine - vfine0) + K_fine2 (vfine - vfine0)²
+
+and each node is a rail-to-rail trapezoid in the phase, p2 and p3 two and one thirds of a period
+behind p1. The ring's own fine bias and starving gates, sized as in ring_vco, load vint and vfine.
+The samplers, the output buffer and the delay line's six replica stages are the same transistors as
+in the transistor run.
+
+The bench fits the model at each corner from its own transistor ring runs, with the ring at its loop
+loads (both samplers and the output buffer) and timed over 10 periods from 15 ns on:
+
+- f0 and vfine0 at the lock vint with the hold node at vmid, K_coarse from a second run 20 mV lower.
+- K_fine and K_fine2 from a parabola through the hold node at vmid and vmid ± 0.15 V, in the vfine
+  that the hold buffer gives.
+- The 20% to 80% rise and fall times of p1 and its duty cycle at the lock point. A linear ramp
+  spends 0.6 of its rail-to-rail time between 20% and 80%.
+
+The model is then run alone at three other points, the hold node at vmid ± 0.08 V and vint 20 mV
+above the lock, against the transistor ring at the same points. The bench stops with the reason when
+any of these misses:
+
+| Check | Limit |
+|---|---|
+| Frequency at each point | within 1 MHz (0.13 rad of drift a reference cycle) |
+| Fine gain between the two hold points | within 10% |
+| Rise and fall time of p1 at the first point | within 20% each |
+
+At tt the fit holds frequency within 25 kHz at the hold points and the edge times within 1%
+(development runs on the lock point of band 2).
+
+The divider in the settling run is an XSPICE counter (d_fdiv) with the delay that the bench measures
+on the transistor divider alone at a 1 GHz clock, and 10 fF on clk_div for the first TSPC input. The
+helper pump is disabled in both runs, so the divided clock only loads the PFD.
+
+## Lock state
+
+- The band search and the vint secant run on the transistor ring alone. The acquisition and tracking
+  codes come from the corner's parameter table (panhold/params, written by `make params`), as trim
+  picks them.
+- The bias block's operating point is found alone and held by `.ic` in every run that starts from
+  the presets.
+- The lock search (reference shift, base trim, hold presets) and the seven locked cycles before the
+  runs (3 at the acquisition code, then 2 and 2 at the tracking code, with vint and vavg moved in
+  between) run on the settling deck with the gain code held by resistors.
+- Each run carries on from the node voltages of the last (`wrnodev`), with the model ring's phase
+  carried over the restart of simulated time.
+
+## Settling run
+
+The run holds 3 cycles at the lock state, steps the reference late by π/4 (125 ps) and runs 12
+cycles after the step with the schedule logic acting from reset. The phase error is the timing of
+the p1 edge nearest each reference edge, against its mean over the last 2 cycles. The loop has
+settled when the error stays within ±0.05 rad from that cycle to the end, at least 2 cycles. A
+record that ends outside prints 13 cycles, which fails the row.
+
+prestep_error_rad is the largest error over the 3 held cycles. model_step_error_pct is the largest
+difference over the 10 cycles after the step between the run and `step_response` of the loop model,
+run from the same band, base trim and held values with the gain codes that the run recorded, as a
+share of the step. The model's errors are taken against their own mean over the last 2 of 12 cycles.
+The model takes its parameters from the corner's committed table, not from block runs of the same
+bench.
+
+## Transistor run
+
+The ring's node voltages come from the transistor ring alone at the lock vint and hold, stopped at
+the phase that the model ring had at the lock state. Every other node comes from the lock state.
+The gain code is held at the tracking code, as trim holds it (at the acquisition code the residual
+after one cycle is a few milliradians and changes sign with a 5% error of alpha).
+
+The first 6 cycles give lock_error_rad (largest error from its mean over those cycles), power_mw and
+ref_spur_dbc (over the same 120 ns). The reference then steps late by π/8, and the bench fails with
+the reason unless:
+
+- every whole divided period after the step holds exactly 20 rising edges of p1, and
+- each of the next three samples, as a share of the first after the step, has the model's sign and
+  lies within a factor of 1.5 of the model's share, with each correction in the model's direction.
+
+## Stretch step
+
+`make loop-pi2` runs the settling run at tt with a π/2 step in place of π/4 and prints
+settle_cycles_pi2 without the transistor run. Its figure is recorded by hand, because the stretch
+row gates nothing.

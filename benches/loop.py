@@ -1044,9 +1044,9 @@ def lock_state(env, folder, params, corner, vdd):
     lock_point, _ = preset_vint(
         lambda vint: ring_point(env, folder, f"ring_b{band}_{vint:.4f}", ring, vint))
     vint, at_lock = lock_point
-    acquisition, tracking, alpha, poles = table_codes(params, band)
     print(f"band_preset = {band}")
     print(f"vint_preset = {vint:.4f}")
+    acquisition, tracking, alpha, poles = table_codes(params, band)
     print(f"alpha_table = {alpha:.4f}")
     print(f"acquisition_code = {acquisition}")
     print(f"acquisition_pole = {poles[acquisition]:.4f}")
@@ -1171,6 +1171,7 @@ def transistor_run(env, folder, params, lock, state, tracking, vdd):
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="also write the lock transient to this PNG")
     arguments = parser.parse_args()

@@ -437,3 +437,61 @@ beside the stopped tt run). The lock search took 11 runs and found band 4, base 
 
 The bench runs the π/2 step at tt only, so ff gives no settle_cycles_pi2. prestep_lock is missed at
 ff as at tt and ss, on the same slow settling of the lock point before the run.
+
+Two runs on a fitted ring model
+-------------------------------
+
+The whole transistor loop took 56 to 60 minutes a corner, so the bench now makes the two runs that
+the specification accepts in its place (see the closed-loop bench notes). Both start from one lock
+state, which the lock search and the seven locked cycles now find on the settling deck, with the ring
+model in place of the ring. All figures below are from the schematic, with
+``signoff sim signoff/panhold.toml loop --corner CORNER --out build/runs/loop_CORNER1``, on a machine
+loaded to about 9 on 8 cores.
+
+At tt the ring model matched the transistor ring at its three check points within 5 to 23 kHz
+(1001.745 against 1001.722 MHz, 998.129 against 998.142 MHz, 1006.645 against 1006.640 MHz), with
+K_coarse 678 MHz/V, K_fine −25.8 MHz/V, rise 195 ps, fall 265 ps and a duty cycle of 0.517 on p1.
+The counter takes the divider's measured 357 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ff
+   * - Cycles to settle from π/4 (settle_cycles_pi4)
+     - settling
+     - 2
+     - 13 (not settled)
+   * - Largest error before the step (prestep_error_rad)
+     - settling
+     - 0.0443 rad
+     - 0.111 rad
+   * - Gain code changes after the step (schedule_changes)
+     - settling
+     - 4
+     - 11
+   * - Model against the run over 10 cycles (model_step_error_pct)
+     - settling
+     - 6.8%
+     - 356%
+   * - CPU minutes: lock search and locked cycles, settling run
+     - settling
+     - 13.7, 14.6
+     - 17.9, 17.3
+
+At tt the error went −0.812, −0.350 and −0.033 rad after the step, with the schedule at codes 13,
+13, 19, 25 and back to 31, and the model gave −0.814, −0.353 and −0.029 rad on the same codes. The
+largest difference (0.054 rad in cycle 3) comes from the ramp codes, which move the lock point by
+about 0.05 rad in the run and by less in the model.
+
+At ff the loop holds a two-cycle limit cycle of ±0.27 rad, before and after the step, while the
+schedule alternates between codes 0 and 1. The ff table puts alpha at 1.10 and the tracking code at
+3, but its sample gain comes from the block run whose operating point failed (the pending list's
+reset_table), and the model itself runs away on the same codes. The ff figures therefore wait for a
+new ff table.
+
+At ss the bench stops after the band search, because the committed table gives alpha 3.17 on band 0
+and no code reaches the tracking range (largest sampled gamma 0.65), so the acquisition code is
+already the top code. The ss table is being remade with the fine range.

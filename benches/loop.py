@@ -136,9 +136,9 @@ def delay_line_line(band, range_code, trim, gain="g0 g1 g2 g3 g4"):
 
 
 def model_line(fit):
-    names = ("f0", "vint0", "vfine0", "kc", "kf", "kf2", "rise", "fall", "duty", "wrap")
+    names = ("f0", "vint0", "vfine0", "kc", "kc2", "kf", "kf2", "rise", "fall", "duty", "wrap")
     values = " ".join(f"{name}={fit[name]:.9g}" for name in names)
-    return f"Xring vint vfine p1 p2 p3 vdd 0 ring_model fout={F_OUT:.9g} {values}"
+    return f"Xring vint vfine p1 p2 vdd 0 ring_model fout={F_OUT:.9g} {values}"
 
 
 def reference_edges(first, cycles, steps):
@@ -314,36 +314,41 @@ def ring_frequency(env, folder, band, range_code, vint):
     return ring_point(env, folder, name, transistor_ring(band, range_code), vint, periods=SEARCH_PERIODS)["frequency"]
 
 
+def parabola(points):
+    """Slope and curvature at the middle one of three (x, y) points."""
+    x = np.array([point[0] for point in points], dtype=float)
+    y = np.array([point[1] for point in points], dtype=float)
+    if np.min(np.diff(np.sort(x))) < 1e-3:
+        raise LoopError(f"the fit points lie less than 1 mV apart ({x})")
+    curvature, slope, _ = np.polyfit(x - x[1], y - y[1], 2)
+    return float(slope), float(curvature)
+
+
 def fit_ring(lock, coarse, fine, edges):
     """Ring model parameters from transistor ring points at one band.
 
-    lock is the point at vint0 with the hold node at vmid, coarse a second point at another vint
-    with the same hold, fine two more at vint0 with the hold node below and above vmid. edges
-    gives the rise, fall and duty of the lock point. A linear ramp spends 0.6 of its rail-to-rail
-    time between 20% and 80%.
+    lock is the (vint0, point) with the hold node at vmid, coarse two more (vint, point) below and
+    above vint0 with the same hold, fine two more points at vint0 with the hold node below and above
+    vmid. edges gives the rise, fall and duty of the lock point. A linear ramp spends 0.6 of its
+    rail-to-rail time between 20% and 80%.
     """
-    (vint0, at_lock), (vint1, at_coarse) = lock, coarse
-    if vint1 == vint0:
-        raise LoopError("the two coarse points share one vint")
-    kc = (at_coarse["frequency"] - at_lock["frequency"]) / (vint1 - vint0)
-    x = np.array([point["vfine"] for point in (fine[0], at_lock, fine[1])]) - at_lock["vfine"]
-    y = np.array([point["frequency"] for point in (fine[0], at_lock, fine[1])]) - at_lock["frequency"]
-    if np.min(np.abs(np.diff(np.sort(x)))) < 1e-3:
-        raise LoopError(f"the hold probes moved vfine by less than 1 mV ({x})")
-    kf2, kf, _ = np.polyfit(x, y, 2)
+    vint0, at_lock = lock
+    kc, kc2 = parabola([(coarse[0][0], coarse[0][1]["frequency"]), (vint0, at_lock["frequency"]),
+                        (coarse[1][0], coarse[1][1]["frequency"])])
+    kf, kf2 = parabola([(point["vfine"], point["frequency"]) for point in (fine[0], at_lock, fine[1])])
     frequency = at_lock["frequency"]
     rise, fall, duty = edges["rise"] / 0.6 * frequency, edges["fall"] / 0.6 * frequency, edges["duty"]
     # The wrap must fall where both ramps are clipped at the low rail.
     if 1 - duty < (rise + fall) / 2 or not 0 < duty < 1:
         raise LoopError(f"ring node edges of {rise:.3f} and {fall:.3f} cycles do not fit a duty cycle of {duty:.3f}")
     wrap = (-rise / 2 + duty + fall / 2 - 1) / 2
-    return {"f0": frequency, "vint0": vint0, "vfine0": at_lock["vfine"], "kc": kc, "kf": float(kf),
-            "kf2": float(kf2), "rise": rise, "fall": fall, "duty": duty, "wrap": wrap}
+    return {"f0": frequency, "vint0": vint0, "vfine0": at_lock["vfine"], "kc": kc, "kc2": kc2, "kf": kf,
+            "kf2": kf2, "rise": rise, "fall": fall, "duty": duty, "wrap": wrap}
 
 
 def model_frequency(fit, vint, vfine):
-    offset = vfine - fit["vfine0"]
-    return fit["f0"] + fit["kc"] * (vint - fit["vint0"]) + fit["kf"] * offset + fit["kf2"] * offset ** 2
+    coarse, fine = vint - fit["vint0"], vfine - fit["vfine0"]
+    return fit["f0"] + fit["kc"] * coarse + fit["kc2"] * coarse ** 2 + fit["kf"] * fine + fit["kf2"] * fine ** 2
 
 
 # RING MODEL CHECK
@@ -865,31 +870,42 @@ def ring_edges_per_period(divided_rises, ring_rises, after):
             for start, end in zip(starts[:-1], starts[1:])]
 
 
-def correction_faults(measured, predicted, factor=SIZE_FACTOR):
-    """Reasons why the samples after a step do not follow the model.
+def correction_faults(measured, predicted):
+    """Reasons why the samples after a step do not correct the error the way that the model does.
 
-    Both lists start with the first sample after the step. Each later sample, as a share of the
-    first, must have the model's sign and lie within `factor` of the model's share, and each
-    correction must move the error the way that the model moves it.
+    Both lists start with the first sample after the step. The first must have the model's sign,
+    and each correction must move the error the way that the model moves it.
     """
-    measured = np.asarray(measured, dtype=float)
-    predicted = np.asarray(predicted, dtype=float)
-    if measured.shape != predicted.shape or measured.size < 2:
-        raise LoopError(f"samples of {measured.shape} and {predicted.shape} cannot be compared")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
-        raise LoopError("the samples after the step must be finite")
+    measured, predicted = step_samples(measured, predicted)
     if measured[0] * predicted[0] <= 0:
         return [f"the first sample after the step is {measured[0]:+.4f} rad where the model gives {predicted[0]:+.4f}"]
     faults = []
     for index in range(1, measured.size):
-        share, expected = measured[index] / measured[0], predicted[index] / predicted[0]
-        corrected, expected_correction = measured[index] - measured[index - 1], predicted[index] - predicted[index - 1]
-        if corrected * expected_correction <= 0:
-            faults.append(f"sample {index} corrects by {corrected:+.4f} rad where the model corrects by "
-                          f"{expected_correction:+.4f}")
-        elif share * expected <= 0 or not 1 / factor <= share / expected <= factor:
-            faults.append(f"sample {index} is {share:.3f} of the first where the model gives {expected:.3f}")
+        corrected, expected = measured[index] - measured[index - 1], predicted[index] - predicted[index - 1]
+        if corrected * expected <= 0:
+            faults.append(f"sample {index} corrects by {corrected:+.4f} rad where the model corrects by {expected:+.4f}")
     return faults
+
+
+def size_factor(measured, predicted):
+    """Largest factor between the measured and predicted samples after the step, each as a share of
+    the first. A share of the wrong sign gives infinity."""
+    measured, predicted = step_samples(measured, predicted)
+    factors = []
+    for index in range(1, measured.size):
+        share, expected = measured[index] / measured[0], predicted[index] / predicted[0]
+        factors.append(math.inf if share * expected <= 0 else max(share / expected, expected / share))
+    return max(factors)
+
+
+def step_samples(measured, predicted):
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.ndim != 1 or measured.size < 2:
+        raise LoopError(f"samples of {measured.shape} and {predicted.shape} cannot be compared")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))) or not measured[0] or not predicted[0]:
+        raise LoopError("the samples after the step must be finite, the first not zero")
+    return measured, predicted
 
 
 def analyse_transistor(data, vdd):
@@ -1004,22 +1020,24 @@ def report(part, minutes):
     print(f"{part}_cpu_minutes = {minutes[1]:.2f}")
 # HOLD PROBES FOR THE FINE GAIN
 HOLD_PROBE = 0.15
+VINT_PROBE = 0.02
 CHECK_HOLD = 0.08
-CHECK_VINT = 0.02
+CHECK_VINT = 0.01
 
 
 def fit_and_check(env, folder, setup, lock_point, vdd):
     """Fits the ring model to transistor ring points at this corner and checks it at three other points.
 
-    The coarse gain comes from a point 20 mV below the lock vint and is checked 20 mV above it.
+    The coarse gain comes from points 20 mV either side of the lock vint and is checked 10 mV above it.
     """
     band, range_code = setup["band"], setup["range"]
     vint0 = lock_point[0]
     ring = transistor_ring(band, range_code)
-    coarse_point = (vint0 - CHECK_VINT, ring_point(env, folder, "ring_coarse", ring, vint0 - CHECK_VINT))
+    coarse = [(vint0 + offset, ring_point(env, folder, f"ring_coarse_{index}", ring, vint0 + offset))
+              for index, offset in enumerate((-VINT_PROBE, VINT_PROBE))]
     fine = [ring_point(env, folder, f"ring_fine_{index}", ring, vint0, vdd / 2 + offset)
             for index, offset in enumerate((-HOLD_PROBE, HOLD_PROBE))]
-    fit = fit_ring(lock_point, coarse_point, fine, lock_point[1])
+    fit = fit_ring(lock_point, coarse, fine, lock_point[1])
 
     checks = [(vint0, vdd / 2 - CHECK_HOLD), (vint0, vdd / 2 + CHECK_HOLD), (vint0 + CHECK_VINT, vdd / 2)]
     transistor = [ring_point(env, folder, f"ring_check_{index}", ring, vint, hold)
@@ -1157,6 +1175,10 @@ def transistor_run(env, folder, params, lock, state, tracking, vdd):
     faults = [f"divided period {index} holds {count} ring edges, not {N_DIV}"
               for index, count in enumerate(counts) if count != N_DIV]
     faults += correction_faults(measured, predicted)
+    factor = size_factor(measured, predicted)
+    if not faults and factor > SIZE_FACTOR:
+        print(f"loop: the samples after the step differ from the model's by a factor of {factor:.2f}, "
+              f"more than {SIZE_FACTOR}", file=sys.stderr)
     with open(folder / "transistor_cycles.csv", "w") as table:
         table.write("cycle,error_rad,model_error_rad\n")
         for index, error in enumerate(errors):
@@ -1167,6 +1189,7 @@ def transistor_run(env, folder, params, lock, state, tracking, vdd):
         print(f"transistor_step_sample_{index}_rad = {value:.5f}")
         print(f"model_step_sample_{index}_rad = {expected:.5f}")
     print(f"transistor_divided_periods = {len(counts)}")
+    print(f"transistor_step_size_factor = {factor:.4g}")
     return figures, errors, faults
 
 

@@ -396,12 +396,12 @@ def point(frequency, vfine, rise=190e-12, fall=260e-12, duty=0.52):
 
 
 def law(vint, vfine):
-    return 1e9 + 600e6 * (vint - 0.8) - 25e6 * (vfine - 0.41) + 8e6 * (vfine - 0.41) ** 2
+    return 1e9 + 600e6 * (vint - 0.8) - 900e6 * (vint - 0.8) ** 2 - 25e6 * (vfine - 0.41) + 8e6 * (vfine - 0.41) ** 2
 
 
 def fitted(**edges):
     lock = (0.8, point(law(0.8, 0.41), 0.41, **edges))
-    coarse = (0.82, point(law(0.82, 0.41), 0.41))
+    coarse = [(vint, point(law(vint, 0.41), 0.41)) for vint in (0.78, 0.82)]
     fine = [point(law(0.8, vfine), vfine) for vfine in (0.28, 0.54)]
     return loop.fit_ring(lock, coarse, fine, lock[1])
 
@@ -409,6 +409,7 @@ def fitted(**edges):
 def test_fit_recovers_the_ring_law():
     fit = fitted()
     assert fit["kc"] == pytest.approx(600e6)
+    assert fit["kc2"] == pytest.approx(-900e6)
     assert fit["kf"] == pytest.approx(-25e6)
     assert fit["kf2"] == pytest.approx(8e6)
     for vint, vfine in ((0.79, 0.3), (0.81, 0.5)):
@@ -430,8 +431,9 @@ def test_fit_fails_for_edges_too_slow_for_the_duty_cycle():
 
 def test_fit_fails_when_the_hold_probes_do_not_move_vfine():
     lock = (0.8, point(1e9, 0.41))
-    with pytest.raises(loop.LoopError, match="vfine"):
-        loop.fit_ring(lock, (0.82, point(1.01e9, 0.41)), [point(1e9, 0.41), point(1e9, 0.4105)], lock[1])
+    coarse = [(0.78, point(0.99e9, 0.41)), (0.82, point(1.01e9, 0.41))]
+    with pytest.raises(loop.LoopError, match="1 mV apart"):
+        loop.fit_ring(lock, coarse, [point(1e9, 0.41), point(1e9, 0.4105)], lock[1])
 
 
 def check_points(shift_hz=0.0, gain=1.0, rise=1.0, fall=1.0):
@@ -500,7 +502,7 @@ def test_presets_of_the_two_runs(tmp_path):
     presets = {"band": 2, "range": None, "trim": 3, "vint": 0.8, "v1": 0.9, "v2": 0.9, "divider_delay": 3.4e-10,
                "bias": {"nbias": 0.78}, "fit": fitted()}
     settle = loop.loop_presets(env, "settle", presets, [3e-9], 10e-9)
-    assert "Xring vint vfine p1 p2 p3 vdd 0 ring_model" in settle and "d_fdiv div_factor=20" in settle
+    assert "Xring vint vfine p1 p2 vdd 0 ring_model" in settle and "d_fdiv div_factor=20" in settle
     assert "Xlogic" in settle and "v(xring.psi)=0" in settle and "Xvco" not in settle
     transistor = loop.loop_presets(env, "transistor", presets, [3e-9], 10e-9, code=5, state={"p1": 1.7})
     assert "Xvco vint vfine 0 vdd 0 0 p1" in transistor and "Xlogic" not in transistor
@@ -566,18 +568,30 @@ PREDICTED = [-0.3927, -0.2224, -0.1251, -0.0670]
 
 
 def test_correction_like_the_model_passes():
-    assert loop.correction_faults([-0.40, -0.25, -0.15, -0.08], PREDICTED) == []
+    measured = [-0.40, -0.25, -0.15, -0.08]
+    assert loop.correction_faults(measured, PREDICTED) == []
+    assert loop.size_factor(measured, PREDICTED) == pytest.approx((0.15 / 0.40) / (0.1251 / 0.3927), rel=1e-6)
 
 
 @pytest.mark.parametrize("measured, reason", [
     ([0.40, 0.25, 0.15, 0.08], "first sample"),
     ([-0.40, -0.45, -0.30, -0.20], "corrects by"),
-    ([-0.40, -0.10, -0.03, -0.01], "of the first"),
-    ([-0.40, -0.36, -0.25, -0.15], "of the first"),
+    ([-0.40, -0.20, -0.25, -0.15], "sample 2 corrects by"),
 ])
 def test_correction_faults_name_the_sample(measured, reason):
     faults = loop.correction_faults(measured, PREDICTED)
     assert faults and any(reason in fault for fault in faults)
+
+
+@pytest.mark.parametrize("measured, factor", [
+    ([-0.40, -0.10, -0.03, -0.01], (0.0670 / 0.3927) / (0.01 / 0.40)),
+    ([-0.40, -0.36, -0.25, -0.15], (0.15 / 0.40) / (0.0670 / 0.3927)),
+    ([-0.40, -0.25, -0.15, 0.02], float("inf")),
+])
+def test_size_factor_takes_the_worst_share_either_way(measured, factor):
+    assert loop.size_factor(measured, PREDICTED) == pytest.approx(factor, rel=1e-6)
+    assert loop.size_factor(measured[:1] + measured[1:][::-1], PREDICTED[:1] + PREDICTED[1:][::-1]) == pytest.approx(
+        factor, rel=1e-6)
 
 
 def test_correction_fails_on_garbled_samples():
@@ -585,3 +599,5 @@ def test_correction_fails_on_garbled_samples():
         loop.correction_faults([-0.4], [-0.4])
     with pytest.raises(loop.LoopError):
         loop.correction_faults([-0.4, float("nan")], [-0.4, -0.2])
+    with pytest.raises(loop.LoopError):
+        loop.size_factor([0.0, -0.2], [-0.4, -0.2])

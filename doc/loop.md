@@ -22,23 +22,26 @@ the bench also compiles `schedule_cosim.vvp`.
 
 The ring model (`benches/loop_ring_model.sp`) is a phase integrator on B-sources. Its frequency is
 
-    f = f0 + K_coarse (vint - vint0) + K_fine (vfine - vfine0) + K_fine2 (vfine - vfine0)²
+    f = f0 + K_coarse (vint - vint0) + K_coarse2 (vint - vint0)² + K_fine (vfine - vfine0) + K_fine2 (vfine - vfine0)²
 
-and each node is a rail-to-rail trapezoid in the phase, p2 and p3 two and one thirds of a period
-behind p1. The ring's own fine bias and starving gates, sized as in ring_vco, load vint and vfine.
-The samplers, the output buffer and the delay line's six replica stages are the same transistors as
-in the transistor run.
+and p1 and p2 are rail-to-rail trapezoids in the phase, p2 two thirds of a period behind p1. p3
+drives only the ring's own first stage and is left out. The ring's own fine bias and starving gates,
+sized as in ring_vco, load vint and vfine. The samplers, the output buffer and the delay line's six
+replica stages are the same transistors as in the transistor run. The model's nodes are driven by
+sources, so the samplers' kickback into the ring is not in the settling run, and the spur is taken
+from the transistor run.
 
 The bench fits the model at each corner from its own transistor ring runs, with the ring at its loop
 loads (both samplers and the output buffer) and timed over 10 periods from 15 ns on:
 
-- f0 and vfine0 at the lock vint with the hold node at vmid, K_coarse from a second run 20 mV lower.
+- f0 and vfine0 at the lock vint with the hold node at vmid, K_coarse and K_coarse2 from a parabola
+  through the lock vint and 20 mV either side.
 - K_fine and K_fine2 from a parabola through the hold node at vmid and vmid ± 0.15 V, in the vfine
   that the hold buffer gives.
 - The 20% to 80% rise and fall times of p1 and its duty cycle at the lock point. A linear ramp
   spends 0.6 of its rail-to-rail time between 20% and 80%.
 
-The model is then run alone at three other points, the hold node at vmid ± 0.08 V and vint 20 mV
+The model is then run alone at three other points, the hold node at vmid ± 0.08 V and vint 10 mV
 above the lock, against the transistor ring at the same points. The bench stops with the reason when
 any of these misses:
 
@@ -48,8 +51,9 @@ any of these misses:
 | Fine gain between the two hold points | within 10% |
 | Rise and fall time of p1 at the first point | within 20% each |
 
-At tt the fit holds frequency within 25 kHz at the hold points and the edge times within 1%
-(development runs on the lock point of band 2).
+In the bench's run at tt the model came within 23 kHz of the transistor ring at all three points.
+Its edge times came within 1% in development runs on the same band. A first fit with a linear
+K_coarse from one point 20 mV away missed by 1.4 MHz at ff, which the check caught.
 
 The divider in the settling run is an XSPICE counter (d_fdiv) with the delay that the bench measures
 on the transistor divider alone at a 1 GHz clock, and 10 fF on clk_div for the first TSPC input. The

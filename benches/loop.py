@@ -1189,7 +1189,10 @@ def transistor_run(env, folder, params, lock, state, tracking, vdd):
         print(f"transistor_step_sample_{index}_rad = {value:.5f}")
         print(f"model_step_sample_{index}_rad = {expected:.5f}")
     print(f"transistor_divided_periods = {len(counts)}")
-    print(f"transistor_step_size_factor = {factor:.4g}")
+    if math.isfinite(factor):
+        print(f"transistor_step_size_factor = {factor:.4g}")
+    else:
+        print("# transistor run: a sample after the step lies on the other side of zero from the model's")
     return figures, errors, faults
 
 

@@ -47,9 +47,8 @@ VINT_BOTTOM = 0.5
 VINT_TOP = 1.3
 
 # LOCK SEARCH
-# The ring is released from a forced state, so it runs from the first nanosecond. The first
-# reference edge comes after the ring has settled into its cycle, and the hold read-out comes
-# after both closes.
+# The search runs on the ring model, which runs from time 0. The first reference edge comes after
+# the delay line has set its windows up, and the hold read-out comes after both closes.
 FIRST_EDGE = 3e-9
 READ_AFTER = 5e-9
 SCAN_POINTS = 4
@@ -61,7 +60,7 @@ TRIM_CODES = range(8)
 TRIM_START = 4
 TRIM_PROBE = 0
 
-# SCHEDULE CODES
+# TRIM TARGETS
 TRACKING_POLE = 0.62
 TRACKING_RANGE = (0.55, 0.70)
 

@@ -527,3 +527,8 @@ short runs and the seven locked cycles take about a third of it.
 At ss the bench stops after the band search, because the committed table gives alpha 3.17 on band 0
 and no code reaches the tracking range (largest sampled gamma 0.65), so the acquisition code is
 already the top code. The ss table is being remade with the fine range.
+
+The π/2 step of the stretch row (``make loop-pi2``, settling run at tt, schematic) settled in 5 cycles
+against 3, with −1.600, −0.531, +0.103 and +0.111 rad after the step. The first sample saturates the
+sampler, and the run takes out 1.07 rad in the first cycle where the model takes out 1.69 rad, so
+model_step_error_pct is 41% for this step.

@@ -112,6 +112,12 @@ miss, but does not stop on it, so that the lock, spur and power figures of the s
 settle_cycles_pi2 without the transistor run. Its figure is recorded by hand, because the stretch
 row gates nothing.
 
+At tt (`make loop-pi2`, schematic) the settling run settled from π/2 in 5 cycles against the stretch
+row's 3, with the error at −1.600, −0.531, +0.103, +0.111 and +0.061 rad after the step and 0.046 rad
+before it. The first sample lies beyond the sampler's linear range (±0.9 rad), and the model, which
+corrects it to +0.113 rad in one cycle, differs from the run by 41% of the step there. The lock
+search and the settling run took 11.4 and 13.6 CPU minutes on a machine loaded to about 4.
+
 ## Results at tt
 
 From `signoff sim signoff/panhold.toml loop --corner tt --out build/runs/loop_tt1` on the schematic,

@@ -884,9 +884,18 @@ nothing holds ``gs1``. The tail is steered away, every DAC switch is off and ``X
 follower with no load, and with the low-Vt switches the node runs away in the simulation. A
 physical node cannot reach 22 V here, so the model of the switches at a floating source is the
 suspect, but the circuit must not rely on it either way. The reduced runs had only one code below 16
-and did not show it. The next step is a defined level on ``gs1`` while clk1 is high (the equalizing
-switch to ``gs2`` above, sized for it), then the whole bench at the three corners. Neither the
-low-Vt switches nor the loads add a bias current.
+and did not show it. Neither the low-Vt switches nor the loads add a bias current.
+
+With the equalizing switch from ``gs1`` to ``gs2`` (native, W = 8 um, on while clk1 is high) added
+to the low-Vt switches and 1.7 um loads, the same 13 cycles kept ``gs1`` between 0.95 and 0.99 V in
+the window, and ``th - th0`` before the window followed the sign of ``v1 - vavg`` (up to 5 mV at
+code 4). A reduced run at tt (codes 0, 8, 16, 28 and 31, sampled at 0, 28 and 31) then gave a
+sampled gamma of 0.881 at code 28 and 0.914 at code 31. Its DC gamma was 0.267 at code 0 and fell
+from 1.030 at code 28 to 0.957 at code 31, so the switch's release still moves the second close at
+code 0, as it did on the native switches. This variant has not been run on the whole bench or at
+ss and ff, and it is not committed. The next step is that switch sized so that its release charge
+is common to both sides (a dummy on ``gs2`` driven by the opposite phase), then the whole
+``sample_gain`` and ``base_delay`` benches at the three corners.
 
 The committed cut at tt with the new figures (``signoff sim signoff/panhold.toml sample_gain --corner
 tt``, schematic) gives the following. Its sampled gamma stays at or below 0.81 at every code, so the

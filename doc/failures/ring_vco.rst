@@ -149,6 +149,12 @@ in the band that the band search picks, interpolated over the four measured band
 takes it. alpha at x1 at tt is above the 1.6 of the plan because the committed sampled slope is 3.66
 V/ns against about 3 V/ns planned.
 
+The delay line's copy of the bias drives its replica stages at the ring's range. On the final sizing
+the base_delay bench (schematic, base trim chosen by the bench, range x1) gave a worst second-close
+error of 2.9 ps at tt (trim code 4), 23.2 ps at ss (code 4) and 8.4 ps at ff (code 3), and averager
+time constants of 101 and 7.54 cycles at tt, 96.0 and 7.34 at ss and 106 and 7.66 at ff. At ss the
+bench's ring ran more than 2% from the target at two of its three channels.
+
 Settling of the fine bias
 -------------------------
 

@@ -33,7 +33,7 @@ FINE_RANGES = 4
 # Cases are (vint, hold-node sign, fine range), and each step moves one of them
 RING_CASES = [(0.9, -1, 0), (0.9, 1, 0), (0.9, 1, 1), (0.9, -1, 1), (0.9, -1, 2), (0.9, 1, 2), (0.9, 1, 3),
               (0.9, -1, 3), (0.9, 0, 3), (0.7, 0, 3), (0.5, 0, 3), (1.1, 0, 3), (1.3, 0, 3)]
-RING_START = 4e-9        # start-up from the kick on p1
+RING_START = 10e-9       # start-up from the kick on p1 and the bias released from its hold
 VINT_SETTLE = 1e-9
 V2_SETTLE = 5e-9         # hold node through 1 kOhm, the follower and the fine bias
 RANGE_SETTLE = 6e-9      # a switched segment's gate recharging through the fine diode

@@ -28,7 +28,8 @@ T_REF = model.T_REF
 # over a window that grows with the band, because the bands slow down as their capacitance grows.
 VINT_GRID = [0.5, 0.7, 0.9, 1.1, 1.3]
 VINT_FINE = 0.9          # K_fine is taken at this vint in every band
-DV2 = 0.1                # hold-node step for K_fine, each way
+DV2 = 0.2                # hold-node step for K_fine, each way; at 0.1 V the x0.35 step at ss is
+                         # 2.5 MHz, near the resolution of a three-cycle window
 FINE_RANGES = 4
 # Cases are (vint, hold-node sign, fine range), and each step moves one of them
 RING_CASES = [(0.9, -1, 0), (0.9, 1, 0), (0.9, 1, 1), (0.9, -1, 1), (0.9, -1, 2), (0.9, 1, 2), (0.9, 1, 3),

@@ -28,7 +28,7 @@ XRP1 rep1 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as
 XRN1 rep1 p1 rsn1 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRC1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XRK1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRF1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF1 rsn1 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLP1 repb1 rep1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XLN1 repb1 rep1 0 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CREP1 rep1 0 2f
@@ -37,7 +37,7 @@ XRP2 rep2 p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as
 XRN2 rep2 p1 rsn2 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRC2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XRK2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRF2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF2 rsn2 vdd_load 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLP2 repb2 rep2 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XLN2 repb2 rep2 0 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CREP2 rep2 0 2f

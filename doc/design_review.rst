@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had only the requirements and the
+The plan was reviewed three times by reviewers who had only the requirements and the
 plan. Each finding below has its failing case, its severity, the fix that is now in the design, and
 the run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``.
 No requirement was eased for any of them.
@@ -204,3 +204,69 @@ stages were worked by hand and found sound. The four findings below are fixed in
        steps near the tracking code are at most 0.02.
      - ``model`` bandwidth rows with trim under injected jitter over three fixed seeds;
        ``sample_gain`` gamma table
+
+Review of the alpha range and the two-run loop bench
+----------------------------------------------------
+
+The third review read the sign-off run of the first corners, the ring and delay-line netlists, the
+lock transient at tt and the parameter tables. alpha came out at 1.65 to 2.01 at tt, 2.27 to 3.53
+at ss and 1.04 to 1.11 at ff, because the ring's fine current did not follow its own starving
+current. The fine path is now a pair whose tail is a replica of a starved stage on ``vint``, split
+into four ranges (x1, x0.71, x0.5, x0.35) that cold start chooses per band. The range ladder's steps
+fit the 0.85 to 1.4 window, the replica stages of the delay line follow a range switch, and a
+temperature drift after cold start leaves ``K_fine / f`` in place. The findings below are fixed in
+the plan, and the table says where each fix stands in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The range measurement took alpha from the ratio of two post-step samples at gain code 0.
+       With ``gamma = 0`` the split update adds a second pole of similar size, so the ratio is
+       unbounded near ``alpha = N / (N - 1)``. At ss, N = 20, alpha = 1.10 at x0.35 reads -0.18,
+       and cold start keeps x1 with every reset entry beyond the unit circle.
+     - breaks the schedule's stability, ``settle_pi4`` and both bandwidth rows
+     - Cold start takes ``alpha = (1 - r1) + (r1^2 - r2)`` from the first three samples after a
+       one-code step at gain code 0, each normalised to the first, which is exact under the split
+       update (``rtl/trim.sv``).
+     - ``logic`` cases ``range_near_split_pole`` and ``range_choice`` on the corner tables;
+       ``model.alpha_min`` and ``model.alpha_max`` over N = 10 to 20
+   * - U2
+     - gamma does not depend on the fine range, and the DAC stopped at 0.65 at ss. At alpha = 1.35
+       the top code gives z = 0.53, below trim's 0.55, so trim fails a healthy band.
+     - breaks ``tracking_bw_high`` at ss
+     - The DAC must reach gamma of at least 0.85 at every corner. A band whose tracking trim ends
+       at the top code below z = 0.55 steps its range down once and is trimmed again.
+     - ``sample_gain.gamma_top`` (row ``gamma_reach``, not met yet, see ``signoff/pending``);
+       ``logic`` case ``short_top_code``
+   * - U3
+     - A pi/8 step in the ten-cycle transistor run falls outside the schedule window, so the
+       acquisition code acts. Its residual after one cycle is a few milliradians and changes sign
+       with a 5% error of alpha.
+     - the sign check passes or fails by chance
+     - The transistor run freezes the schedule at the band's tracking code, where the next samples
+       are about 0.64, 0.39 and 0.24 of the step, and allows a factor of 1.5 in size.
+     - ``loop`` transistor run at every corner
+   * - U4
+     - At 1.5 minutes a reference cycle, the ten-cycle transistor run takes 15 minutes, and a long
+       settling run on the same blocks 16 more. The budget lines left out the flow, the layout
+       checks and the build.
+     - CI over its time on a machine of 2 cores
+     - The settling run holds 3 cycles before and at most 12 after the pi/4 step on a behavioural
+       ring and divider, the pi/2 stretch step runs from ``make loop-pi2``, and every line of the
+       sign-off is counted against 200 CPU-minutes.
+     - bench minutes from the sign-off report; benches over budget stand in ``signoff/pending``
+   * - U5
+     - A cold start with trim of every band takes 1.35 to 3.4 million reference cycles at
+       majorities of 256, several minutes a seed, and several seeds are needed.
+     - the model bench over its time, or too few seeds
+     - The majority count is a register field (TRIM, 64 to 512). The model bench trims at 64 with
+       the injected noise scaled by the square root of 64 over the product count, and the logic
+       bench trims one band a corner at the product count.
+     - ``model`` trim runs over three seeds; ``logic`` case ``cold_start`` at 256 votes

@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from panhold import measure  # noqa: E402
+from panhold import measure, model  # noqa: E402
 
 
 def pwl_waveform(text):
@@ -343,8 +344,8 @@ def test_bias_point_fails_for_a_bias_that_has_not_started(tmp_path):
 
 
 # RING AND DELAY-LINE INSTANCES
-def test_ring_line_without_a_fine_range_keeps_todays_ports():
-    assert loop.ring_line("Xvco", 5, None) == "Xvco vint vfine vdd 0 vdd 0 p1 p2 p3 vdd 0 ring_vco"
+def test_ring_line_at_the_smallest_range():
+    assert loop.ring_line("Xvco", 5, 0) == "Xvco vint vfine 0 0 vdd 0 vdd 0 p1 p2 p3 vdd 0 ring_vco"
 
 
 def test_ring_line_puts_the_range_after_vfine():
@@ -354,12 +355,15 @@ def test_ring_line_puts_the_range_after_vfine():
 def test_delay_line_line_puts_the_range_after_vfine():
     words = loop.delay_line_line(3, 1, 6).split()
     assert words[words.index("vfine") + 1:words.index("vfine") + 3] == ["vdd", "0"]
-    assert len(words) == len(loop.delay_line_line(3, None, 6).split()) + 2
+    ports = (ROOT / "spice" / "delay_line.spice").read_text().split(".subckt delay_line ")[1].split("\n")[0].split()
+    assert len(words) == len(ports) + 2
     assert words[-1] == "delay_line" and words[4:8] == loop.bits(loop.DELAY_CODE, 4)
 
 
 def test_fine_range_from_the_table():
-    assert loop.fine_range({}, 3) is None
+    params = model.load("tt")
+    band, chosen = model.channel_ranges(params)[20]
+    assert loop.fine_range(params, band) == chosen
     assert loop.fine_range({"fine_range": [0, 1, 2, 3]}, 2) == 2
     with pytest.raises(loop.LoopError, match="2-bit"):
         loop.fine_range({"fine_range": [0, 4]}, 1)
@@ -499,13 +503,13 @@ def test_ring_start_time_matches_the_phase():
 
 def test_presets_of_the_two_runs(tmp_path):
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8"}
-    presets = {"band": 2, "range": None, "trim": 3, "vint": 0.8, "v1": 0.9, "v2": 0.9, "divider_delay": 3.4e-10,
+    presets = {"band": 2, "range": 0, "trim": 3, "vint": 0.8, "v1": 0.9, "v2": 0.9, "divider_delay": 3.4e-10,
                "bias": {"nbias": 0.78}, "fit": fitted()}
     settle = loop.loop_presets(env, "settle", presets, [3e-9], 10e-9)
     assert "Xring vint vfine p1 p2 vdd 0 ring_model" in settle and "d_fdiv div_factor=20" in settle
     assert "Xlogic" in settle and "v(xring.psi)=0" in settle and "Xvco" not in settle
     transistor = loop.loop_presets(env, "transistor", presets, [3e-9], 10e-9, code=5, state={"p1": 1.7})
-    assert "Xvco vint vfine 0 vdd 0 0 p1" in transistor and "Xlogic" not in transistor
+    assert "Xvco vint vfine 0 0 0 vdd 0 0 p1" in transistor and "Xlogic" not in transistor
     assert "Rg0 g0 vdd 1k" in transistor and "Rg1 g1 0 1k" in transistor and ".ic v(p1)=1.7" in transistor
 
 

@@ -204,7 +204,10 @@ def test_schedule(tmp_path):
 # RESET TABLE AGAINST THE MODEL TABLES
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_reset_table_poles(corner):
-    """Every code of the reset schedule keeps |z| below 0.9 for alpha from 0.5 to 3.3 at the corner's table."""
+    """Every code of the reset schedule keeps |z| below 0.9 for alpha from 0.5 to 1.6 at the corner's table.
+
+    Cold start measures alpha at the x0.35 fine range, where the ring keeps it at or below 1.6.
+    """
     import re
     import sys
 
@@ -222,14 +225,14 @@ def test_reset_table_poles(corner):
     # The largest |z| is not always at an end of the alpha range once the late shares add a pole.
     params = model.load(corner)
     worst = 0.0
-    for alpha in np.linspace(0.5, 3.3, 57):
+    for alpha in np.linspace(0.5, 1.6, 23):
         for n in model.N_RANGE:
             shares = model.late_shares(params, n * model.F_REF)
             for code in codes:
                 worst = max(worst, model.pole_magnitude(alpha, model.gamma(params, code), *shares))
     channels = model.schedule_max_abs_z(params, {band: codes for band in range(16)})
     gammas = ", ".join(f"{model.gamma(params, code):.2f}" for code in codes)
-    print(f"{corner}: gamma {gammas} at codes {codes}; largest |z| {worst:.2f} for alpha 0.5 to 3.3, "
+    print(f"{corner}: gamma {gammas} at codes {codes}; largest |z| {worst:.2f} for alpha 0.5 to 1.6, "
           f"{channels:.2f} over the bands and channels")
     assert worst < 0.9, f"{corner}: reset codes {codes} reach |z| = {worst:.2f}"
     assert channels < 0.9, f"{corner}: reset codes {codes} reach |z| = {channels:.2f} over the bands"

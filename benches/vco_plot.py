@@ -19,25 +19,30 @@ class TableError(Exception):
     pass
 
 
-def read_table(path):
-    """Band code to a list of (vint, frequency) pairs, sorted by vint."""
+def read_rows(path, header, kinds):
+    """Numbered rows of a whitespace table under its header line, each converted by kinds."""
     lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].split() != HEADER:
-        raise TableError(f"{path}: no '{' '.join(HEADER)}' header")
-
-    bands = {}
+    if not lines or lines[0].split() != header:
+        raise TableError(f"{path}: no '{' '.join(header)}' header")
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if not fields:
             continue
         try:
-            if len(fields) != 3:
+            if len(fields) != len(kinds):
                 raise ValueError
-            band, vint, freq = int(fields[0]), float(fields[1]), float(fields[2])
-            if not 0 <= band < BANDS:
-                raise ValueError
+            values = [kind(field) for kind, field in zip(kinds, fields)]
         except ValueError:
             raise TableError(f"{path}:{number}: cannot read '{line}'") from None
+        yield number, values
+
+
+def read_table(path):
+    """Band code to a list of (vint, frequency) pairs, sorted by vint."""
+    bands = {}
+    for number, (band, vint, freq) in read_rows(path, HEADER, (int, float, float)):
+        if not 0 <= band < BANDS:
+            raise TableError(f"{path}:{number}: band {band} is not 0 to {BANDS - 1}")
         if freq <= 0:
             raise TableError(f"{path}:{number}: band {band} at {vint} V has no frequency")
         bands.setdefault(band, []).append((vint, freq))
@@ -49,23 +54,10 @@ def read_table(path):
 
 def read_fine(path):
     """Fine range to a list of (band, K_fine/f) pairs, sorted by band, with the same bands at every range."""
-    lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].split() != FINE_HEADER:
-        raise TableError(f"{path}: no '{' '.join(FINE_HEADER)}' header")
-
     ranges = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            if len(fields) != 3:
-                raise ValueError
-            code, band, gain = int(fields[0]), int(fields[1]), float(fields[2])
-            if not 0 <= code < RANGES or not 0 <= band < BANDS:
-                raise ValueError
-        except ValueError:
-            raise TableError(f"{path}:{number}: cannot read '{line}'") from None
+    for number, (code, band, gain) in read_rows(path, FINE_HEADER, (int, int, float)):
+        if not 0 <= code < RANGES or not 0 <= band < BANDS:
+            raise TableError(f"{path}:{number}: range {code} or band {band} is out of range")
         if not gain > 0:
             raise TableError(f"{path}:{number}: range {code} in band {band} has no fine gain")
         ranges.setdefault(code, []).append((band, gain))

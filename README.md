@@ -15,7 +15,7 @@ REF_IN --[ref buffer]--[coarse delay, 4-bit delay code]-- t0 --+----------------
    |                                                          ^ v1, vavg (buffered)
 ring p1 --[replica]--[sampler 1]--v1--+--[averager vavg, fast mode]                 [sampler 2]--v2--[hold buffer]--vfine--+
    ^                                  +--[buffered copies v1b, vavgb]--[schedule comparators]--> logic                      |
-   +--[3-stage starved ring, 16 MIM bands] <-- vint --[dead-zone charge pump]<--[PFD]<--[divider /N] <--------------------+
+   +--[3-stage starved ring, 16 MIM bands, 2-bit fine range] <-- vint --[dead-zone pump]<--[PFD]<--[divider /N] <-----------+
    +--[output buffer] --> CLK_OUT
 ```
 
@@ -28,6 +28,11 @@ error obeys `θ[k+1] = z·θ[k]` with `z = 1 − α(1 − γ) = 1 − α/(1 + β
 the gain code on the phase error, searches the band, hands over from the frequency-locked helper,
 trims the gain table per band and watches the lock. doc/design_review.rst explains the two-sample
 sampling path.
+
+The fine input drives a differential pair whose tail is a replica of a starved ring stage on vint, so
+K_fine follows the ring's own current and K_fine/f holds within about ±14% over bands and corners.
+Its segments give four fine ranges (×1, ×0.71, ×0.5, ×0.35), and cold start measures α per band at
+the smallest range and keeps the largest range with α at or below 1.4.
 
 ## Results
 
@@ -77,7 +82,8 @@ its Icarus bridge (`ivlng`), Icarus Verilog 13, GNU make, Python 3 with venv, an
 `$PDK_ROOT`. The make targets install the Python packages (numpy, scipy, matplotlib, pytest, cocotb)
 into `build/venv`.
 
-Run the closed loop at the typical corner, which writes `doc/plots/lock_transient_tt.png`:
+Run the closed loop at the typical corner (the loop bench's settling run and transistor run), which
+writes `doc/plots/lock_transient_tt.png`:
 
     make loop
 
@@ -91,12 +97,14 @@ each miss on `signoff/pending`. `.ci/run` does all of the above from a fresh clo
 
 | Target | What it does |
 |---|---|
-| `make loop` | transistor loop at tt through `signoff sim` |
+| `make loop` | the loop bench at tt through `signoff sim`: lock search, settling run, transistor run |
+| `make loop-pi2` | the settling run from a π/2 step at tt, for the stretch row |
 | `make test` | measurement, model and logic tests (pytest, cocotb on Icarus) |
 | `make logic-synth` | Yosys (read_slang) synthesis of the logic, failing on any latch |
 | `make logic-reset` | the Icarus reset test of the logic |
 | `make logic-bench` | the logic bench around the model tables in panhold/params |
 | `make params` | regenerates the model's parameter tables from the block benches |
+| `make model-speed` | reference cycles a second of the model with the RTL, as a benchmark |
 | `make loop-behavioural` | the behavioural development deck at three gains against the loop law |
 | `make crossings` | every block bench at the crossings of the specification's ranges (doc/crossings.md), outside CI |
 | `make signoff` | the whole sign-off |

@@ -468,3 +468,22 @@ well over the 5-minute budget. The sampling path runs 32 paced cycles of about 3
 and 15 are run again case by case. The bench now prints ``block_measure_cpu_s``, which grows much
 less with the load than the wall time does. It was 403 s at ff (``signoff sim signoff/panhold.toml
 model --corner ff``, schematic), so the block measurements alone take 6.7 minutes of one thread.
+
+K_fine at each fine range
+-------------------------
+
+The first ``make params`` on the ring with fine ranges stopped at tt and ss on the bench's own check
+that K_fine grows with the range in every band. In bands 0 to 3 the x0.35 range read more than the
+x0.5 range (36.1 against 21.0 MHz/V in band 0 at tt). The x0.35 case is the run's first window, at
+4 ns, and its frequency there was about 4 MHz above the later windows at the same controls, because
+the ring and the bias released from their hold had not settled. With the windows starting at 10 ns
+tt passed and ss still failed. At ss the x0.35 step of the hold node by 0.1 V each way moves the
+ring by about 2.5 MHz, near the resolution of a window of three to four periods, so the ranges read
+out of order. The step is now 0.2 V each way, which keeps ``vfine`` within 0.17 V of its lock value,
+inside the pair's linear range.
+
+With both changes the three tables were written (``make params``, schematic). The oscillator bench
+gives range ratios of 0.342 to 0.353 at x0.35. The model bench gives 0.33 to 0.37 at tt and ff, but
+0.37 to 0.48 at ss, where the x0.35 step is still the smallest. At ss the model keeps x0.71, so
+the x0.35 entries are used only in the reset-table and range-choice checks. Next step: windows sized
+by cycles rather than by time for the fine steps.

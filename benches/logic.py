@@ -452,11 +452,20 @@ async def relock_at(dut, corner):
 GAP_LAST_LOW = RESET_TRACKING + 1
 
 
+def kept_range(params, band, n):
+    """Fine range that cold start keeps for the band at channel n, which it measures at gain code 0."""
+    return model.range_for(params, band, [n * F_REF])
+
+
 def failing_dac(params, n, bands):
-    """Sample gain with a gap: the pole is near 0.3 up to GAP_LAST_LOW and near 0.85 above it, so no code lands in range."""
+    """Sample gain with a gap: the pole is near 0.3 up to GAP_LAST_LOW and near 0.85 above it, so no code lands in range.
+
+    The gap is placed at the fine range that cold start keeps, because gain code 0 and so the range
+    choice are left as they are.
+    """
     broken = copy.deepcopy(params)
     gain0 = params["sample_gain_v_rad"][0]
-    alpha = sum(model.alpha(params, band, n * F_REF) for band in bands) / len(bands)
+    alpha = sum(model.alpha(params, band, n * F_REF, kept_range(params, band, n)) for band in bands) / len(bands)
     broken["sample_gain_v_rad"] = [gain0] + [gain0 * (0.70 if code <= GAP_LAST_LOW else 0.15) / alpha
                                              for code in range(1, 32)]
     return broken
@@ -470,8 +479,9 @@ async def calibration_cannot_succeed(dut):
     bands = [band, band + 1] if band < 15 else [band]
     broken = failing_dac(params, n, bands)
     for trial in bands:
-        low = model.pole_magnitude(*model.coefficients(broken, trial, n, GAP_LAST_LOW))
-        high = model.pole_magnitude(*model.coefficients(broken, trial, n, GAP_LAST_LOW + 1))
+        fine_range = kept_range(params, trial, n)
+        low = model.pole_magnitude(*model.coefficients(broken, trial, n, GAP_LAST_LOW, fine_range))
+        high = model.pole_magnitude(*model.coefficients(broken, trial, n, GAP_LAST_LOW + 1, fine_range))
         assert low < 0.45 and high > 0.80, f"case set-up: band {trial} poles {low:.2f} and {high:.2f}"
 
     loop = model.Loop(broken, seed=2, jitter_ps=JITTER_PS)

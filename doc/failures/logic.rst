@@ -187,3 +187,14 @@ at α = 1.79). Next steps:
   changed neither the check nor the range, and the trim writes code 30 where the check gives 0.51.
 - Step v1 by less than 157 mV in trim, so that the up and down steps stay on one slope of the sampler
   and read alike.
+
+Calibration that cannot succeed, with fine ranges
+-------------------------------------------------
+
+In the first sign-off run with fine ranges the case ``calibration_cannot_succeed`` failed at tt with
+no trim failure in STATUS. The case builds a gain DAC with a gap from alpha at x1, so that no code
+puts the pole within 0.55 to 0.70. Cold start now keeps x0.71 or x0.5 for the bands at N = 20, where
+the same gap leaves codes below it at a pole near 0.5 to 0.65, so trim found a code. The gap is now
+placed at the range that cold start keeps, which it chooses at gain code 0 where the broken DAC
+changes nothing. The case alone then passed (``LOGIC_BENCH_ONLY=calibration_cannot_succeed signoff
+sim signoff/panhold.toml logic``): bands 2 and 3 flagged, reset entries kept, no lock claimed.

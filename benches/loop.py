@@ -214,9 +214,10 @@ def pick_codes(alpha, gammas):
 
 def table_codes(params, band):
     """Codes of the band from the corner's parameter table (panhold/params, which make params writes
-    from the block benches): alpha at 1.0 GHz on the band and gamma from the sample gain per code."""
+    from the block benches): alpha at 1.0 GHz on the band at its fine range, and gamma from the sample
+    gain per code."""
     try:
-        alpha = model.alpha(params, band, F_OUT)
+        alpha = model.alpha(params, band, F_OUT, fine_range(params, band))
         gammas = {code: model.gamma(params, code) for code in range(model.CODES)
                   if params["sample_gain_v_rad"][code] is not None}
     except (KeyError, IndexError, TypeError, model.ModelError) as error:

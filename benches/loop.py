@@ -1135,7 +1135,7 @@ def settling_run(env, folder, params, lock, state, acquisition, tracking, step, 
     try:
         predicted = model.step_response(params, step_rad, AFTER_CYCLES, acquisition, tracking, n=N_DIV,
                                         band=lock["band"], trim=lock["trim"], held=lock["held"],
-                                        codes=codes[HOLD_CYCLES:])
+                                        codes=codes[HOLD_CYCLES:], fine_range=lock["range"])
     except model.ModelError as error:
         raise LoopError(f"the model could not run the step: {error}") from None
     predicted = (predicted - predicted[-SETTLED_CYCLES:].mean())[:COMPARED_CYCLES]
@@ -1170,7 +1170,7 @@ def transistor_run(env, folder, params, lock, state, tracking, vdd):
     try:
         predicted = model.step_response(params, step_rad, 1 + CHECKED_SAMPLES, tracking, tracking, n=N_DIV,
                                         band=lock["band"], trim=lock["trim"], held=lock["held"],
-                                        codes=[tracking] * (1 + CHECKED_SAMPLES))
+                                        codes=[tracking] * (1 + CHECKED_SAMPLES), fine_range=lock["range"])
     except model.ModelError as error:
         raise LoopError(f"the model could not run the step: {error}") from None
     measured = errors[LOCKED_CYCLES:]

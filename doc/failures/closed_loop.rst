@@ -532,3 +532,22 @@ The π/2 step of the stretch row (``make loop-pi2``, settling run at tt, schemat
 against 3, with −1.600, −0.531, +0.103 and +0.111 rad after the step. The first sample saturates the
 sampler, and the run takes out 1.07 rad in the first cycle where the model takes out 1.69 rad, so
 model_step_error_pct is 41% for this step.
+
+Codes and model at the band's fine range
+----------------------------------------
+
+The first sign-off run with fine ranges (clean clone of commit 546aa0a) stopped the loop bench at tt
+with "no code above 15 puts the pole within 0.55 to 0.7 at alpha 1.927" and at ss likewise at alpha
+1.324. The bench took alpha for its code choice at the x1 range, while the ring ran at the range
+that cold start keeps for the band (x0.5 at tt, where alpha is 0.976). The code choice now takes
+alpha at the band's range, which gives codes 0 and 25 at tt and 0 and 14 at ff.
+
+The next run (``signoff sim signoff/panhold.toml loop --corner tt,ss,ff``, commit acb1e65) then
+reached both runs at tt and ff. Its model still ran at x1 in the step comparison, so the model's
+samples after the transistor run's pi/8 step fell by 0.26 a cycle against the transistors' 0.71, a
+factor of 33, and the settling run's comparison read 34.9% at tt and 97.8% at ff. The model now runs
+at the band's range as well, where it predicts 0.63, 0.38 and 0.23 of the first sample at tt.
+
+At ss the lock search of that run ended with the ring 50 MHz off its target (``loop_frequency_offset_mhz
+= 50.3``), v1 at 0.04 V and vavg preset to 1.47 V, so the settling run never left gain code 0 and the
+bench stopped. The search has not been probed at ss on the ring with fine ranges.

@@ -37,37 +37,42 @@ the smallest range and keeps the largest range with α at or below 1.4.
 ## Results
 
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
-loads, nothing drawn yet), or from the model where the row says so. Each names its bench, and all
-come from the sign-off run of this release (`.ci/run` on a clean clone, `signoff run
-signoff/panhold.toml`), as does the lock transient below.
+loads, nothing drawn yet), or from the model where the row says so. The block and model figures come
+from the clean-clone sign-off run of commit 546aa0a (`.ci/run`, `signoff run signoff/panhold.toml`).
+That run stopped the loop bench at tt and ss on codes chosen at the x1 range, so the loop figures
+come from one run of the loop bench at tt, ss and ff after that fix (`signoff sim
+signoff/panhold.toml loop`, commit acb1e65), each naming its run (settling or transistor).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.0137 rad | no tracking code (pending) | 0.0104 rad | `loop` |
-| settle_pi4 | at most 8 cycles | 8 | no tracking code (pending) | 2 | `loop` |
-| settle_pi2 (stretch) | at most 3 cycles | 7 | | | `loop` |
-| prestep_lock | at most 0.05 rad | 0.189 rad (pending) | not run (pending) | 0.0246 rad | `loop` |
-| power | at most 14 mW | 9.11 mW | | 9.79 mW | `loop`, locked, pump off |
-| ref_spur | at most −35 dBc | −54.9 dBc | no tracking code (pending) | −56.9 dBc | `loop` |
+| lock_typical, lock_corners | at most 0.05 rad | 0.0270 rad, transistor run | bench stops (pending) | @FF_LOCK@ | `loop` |
+| settle_pi4 | at most 8 cycles | 4, settling run | bench stops (pending) | 4, settling run | `loop` |
+| prestep_lock | at most 0.05 rad | 0.0578 rad (pending) | bench stops (pending) | 0.0420 rad | `loop`, settling run |
+| power | at most 14 mW | 9.26 mW, transistor run | | | `loop`, locked, pump off |
+| ref_spur | at most −35 dBc | −60.2 dBc, transistor run | bench stops (pending) | @FF_SPUR@ | `loop` |
+| model_agreement | at most 20% | 34.9% (pending) | bench stops (pending) | 97.8% (pending) | `loop`, settling run against the model |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
-| band_overlap | at least 3% | 9.0% | 7.2% | 9.3% | `vco` |
+| band_overlap | at least 3% | 9.5% | 7.7% | 9.7% | `vco` |
 | monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |
 | logic_reset | 0 outputs | 0 | | | `logic`, Icarus |
-| logic_bench | 0 cases | 0 | | | `logic`, RTL around the model |
-| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | trim fails band 2 (pending) | trim fails (pending) | 0.135, 1.05 MHz (pending) | `model` |
-| channel_change | at most 10 µs | 8.72 µs | 8.68 µs | 9.34 µs | `model` |
-| schedule_stability | at most 0.9 | 0.718 | 0.678 | 0.987 (pending) | `model` |
+| logic_bench | 0 cases | 1 in the sign-off run; the case passed alone after its set-up was corrected | | | `logic`, RTL around the model |
+| alpha_min, alpha_max (own rows) | 0.85 to 1.4 | 0.976 to 1.140 | 0.696 to 1.166 (pending) | 0.954 to 1.520 (pending) | `model` |
+| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | 2.60, 4.18 MHz | 2.57, 4.62 MHz | 2.46 MHz (pending), 3.97 MHz | `model` |
+| channel_change | at most 10 µs | 8.84 µs | 4 channels of seed 1 do not lock (pending) | 8.80 µs | `model` |
+| schedule_stability | at most 0.9 | 0.755 | 0.791 | 0.779 | `model` |
 | relock_count | at most 1 cycle | 0 | 0 | 0 | `model` |
-| averager_normal, averager_fast | 80 to 125, 6 to 10 cycles | 101, 7.53 | 96.0, 7.33 | 106, 7.67 | `base_delay` |
-| model_agreement, jitter, flow | | not built | | | |
+| averager_normal, averager_fast | 80 to 125, 6 to 10 cycles | 101, 7.54 | 96.0, 7.34 | 106, 7.66 | `base_delay` |
+| gamma_reach (own row) | at least 0.85 | 0.674 (pending) | 0.642 (pending) | 0.959 | `sample_gain` |
+| jitter, flow | | not built | | | |
 
-On the current delay line the largest sampled gamma in the tables that `make params` gives is 0.75
-and 0.65 at tt and ss. At ss a tracking pole of 0.62 needs about 0.88 at the ring's alpha of 3.2, so
-the loop bench finds no tracking code there and trim cannot calibrate the high-alpha bands. Pair B
-settles to only about 70% of its step before the second close (doc/failures/sampling_path.rst), which
-is also why the sampled gain misses the DC law. The ff table comes from a block-bench run whose
-operating point failed (doc/failures/model.rst), which is why the ff model figures are off.
-`signoff/pending` gives every open row with its reason.
+The ring's fine ranges bring alpha into 0.85 to 1.4 at every corner under the model's own range
+rule, and the tracking bandwidth after trim lies within 2.5 to 5 MHz at tt and ss. Three things hold
+the corners back. Cold start at ss keeps one range too small, because the ss table reads K_fine at
+x0.35 high, which breaks alpha_min and the channel change there. The gain DAC still reaches a
+sampled gamma of only 0.67 at tt and 0.64 at ss, because pair B settles to about 70% of its step
+before the second close (doc/failures/sampling_path.rst). The loop bench's lock search at ss leaves
+the ring 50 MHz off its target, so that bench stops there. `signoff/pending` gives every open row
+with its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 

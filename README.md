@@ -39,18 +39,19 @@ the smallest range and keeps the largest range with α at or below 1.4.
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
 loads, nothing drawn yet), or from the model where the row says so. The block and model figures come
 from the clean-clone sign-off run of commit 546aa0a (`.ci/run`, `signoff run signoff/panhold.toml`).
-That run stopped the loop bench at tt and ss on codes chosen at the x1 range, so the loop figures
-come from one run of the loop bench at tt, ss and ff after that fix (`signoff sim
-signoff/panhold.toml loop`, commit acb1e65), each naming its run (settling or transistor).
+That run stopped the loop bench at tt and ss on codes chosen at the x1 range. The loop figures come
+from the loop bench after that fix (`signoff sim signoff/panhold.toml loop`): the transistor run and
+ss from commit acb1e65, and the settling run with the model at the band's fine range from the final
+commit. Each names its run (settling or transistor).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.0270 rad, transistor run | bench stops (pending) | @FF_LOCK@ | `loop` |
+| lock_typical, lock_corners | at most 0.05 rad | 0.0270 rad, transistor run | bench stops (pending) | 0.0211 rad, transistor run | `loop` |
 | settle_pi4 | at most 8 cycles | 4, settling run | bench stops (pending) | 4, settling run | `loop` |
 | prestep_lock | at most 0.05 rad | 0.0578 rad (pending) | bench stops (pending) | 0.0420 rad | `loop`, settling run |
 | power | at most 14 mW | 9.26 mW, transistor run | | | `loop`, locked, pump off |
-| ref_spur | at most −35 dBc | −60.2 dBc, transistor run | bench stops (pending) | @FF_SPUR@ | `loop` |
-| model_agreement | at most 20% | 34.9% (pending) | bench stops (pending) | 97.8% (pending) | `loop`, settling run against the model |
+| ref_spur | at most −35 dBc | −60.2 dBc, transistor run | bench stops (pending) | −60.9 dBc, transistor run | `loop` |
+| model_agreement | at most 20% | 7.1% | bench stops (pending) | 8.5% | `loop`, settling run against the model on the committed table (pending) |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
 | band_overlap | at least 3% | 9.5% | 7.7% | 9.7% | `vco` |
 | monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |

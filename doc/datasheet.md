@@ -37,9 +37,11 @@ range.
   ring edges in each divided period and the sign and size of the next three corrections against the
   model.
 
-The figures below come from one run of the bench at tt, ss and ff (`signoff sim
-signoff/panhold.toml loop --corner tt,ss,ff`, schematic) on commit acb1e65, which corrected the code
-choice after the sign-off run (that run stopped at tt and ss on codes taken at the x1 range).
+The figures below come from runs of the bench (`signoff sim signoff/panhold.toml loop`, schematic)
+after the sign-off run, which stopped at tt and ss on codes taken at the x1 range. The transistor
+run and ss come from commit acb1e65, which corrected the code choice. That run still compared the
+model at x1, so the settling run's model figures and the transistor run's correction check come from
+a second run at tt and ff with the model at the band's range (the final commit).
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -47,9 +49,12 @@ choice after the sign-off run (that run stopped at tt and ss on codes taken at t
 | Largest error before the step | settling | 0.0578 rad | | 0.0420 rad | 0.05 rad (own row) |
 | Cycles after the π/4 step until the error stays within 0.05 rad | settling | 4 | | 4 | 8 |
 | Gain-code changes by the schedule after the step | settling | 4 | | 4 | at least 1 (own row) |
-| Model against the settling run, cycle by cycle | settling | 34.9% | | 97.8% | 20% |
-@TRANSISTOR_ROWS@
-| CPU minutes: search, settling run, transistor run | | @TT_CPU@ | 12.3, stopped | @FF_CPU@ | 28 in all |
+| Model against the settling run, cycle by cycle | settling | 7.1% | | 8.5% | 20% |
+| Largest phase error from its mean, six locked cycles | transistor | 0.0270 rad | | 0.0211 rad | 0.05 rad |
+| Supply power, locked, pump off | transistor | 9.26 mW | | 9.93 mW | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, locked cycles | transistor | −60.2 dBc | | −60.9 dBc | −35 dBc |
+| Corrections after the π/8 step, as shares of the first sample | transistor | 0.71, 0.45, 0.31 | | 0.54, 0.16, 0.06 | the model's within 1.5 |
+| CPU minutes: search, settling run, transistor run (commit acb1e65) | | 15.2, 9.6, 8.6 | 12.3, stopped | 18.1, 11.8, 8.0 | 28 in all |
 
 At ss the lock search leaves the ring about 50 MHz off its target with v1 near the rail, so the
 settling run never leaves gain code 0 and the bench stops. The π/2 step of the stretch row (`make

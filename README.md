@@ -75,6 +75,9 @@ before the second close (doc/failures/sampling_path.rst). The loop bench's lock 
 the ring 50 MHz off its target, so that bench stops there. `signoff/pending` gives every open row
 with its reason.
 
+The lock transient below is the loop bench's run at tt on the final commit: the settling run with the
+model beside it, the schedule's gain codes, and the transistor run's π/8 step.
+
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The rows of the project's own (block budgets, sampling-path law, base delay, averager) are in

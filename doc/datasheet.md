@@ -53,7 +53,7 @@ a second run at tt and ff with the model at the band's range (the final commit).
 | Largest phase error from its mean, six locked cycles | transistor | 0.0270 rad | | 0.0211 rad | 0.05 rad |
 | Supply power, locked, pump off | transistor | 9.26 mW | | 9.93 mW | 14 mW (tt) |
 | Spur at 50 MHz offset on CLK_OUT, locked cycles | transistor | −60.2 dBc | | −60.9 dBc | −35 dBc |
-| Corrections after the π/8 step, as shares of the first sample | transistor | 0.71, 0.45, 0.31 (model 0.62, 0.37, 0.22, factor 1.41) | | 0.54, 0.16, 0.06 | the model's within 1.5 |
+| Corrections after the π/8 step, as shares of the first sample | transistor | 0.71, 0.45, 0.31 (model 0.62, 0.37, 0.22, factor 1.41) | | 0.54, 0.16, 0.06 (model 0.58, 0.34, 0.20, factor 3.41) | the model's within 1.5 |
 | CPU minutes: search, settling run, transistor run (commit acb1e65) | | 15.2, 9.6, 8.6 | 12.3, stopped | 18.1, 11.8, 8.0 | 28 in all |
 
 At ss the lock search leaves the ring about 50 MHz off its target with v1 near the rail, so the

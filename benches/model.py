@@ -24,23 +24,20 @@ T_OUT = 1e-9
 T_REF = model.T_REF
 
 # RING SWEEP
-# Each band runs once with vint and the hold node stepped through the cases, and each case is read
-# over a window that grows with the band, because the bands slow down as their capacitance grows.
 VINT_GRID = [0.5, 0.7, 0.9, 1.1, 1.3]
 VINT_FINE = 0.9          # K_fine is taken at this vint in every band
-DV2 = 0.2                # hold-node step for K_fine, each way; at 0.1 V the x0.35 step at ss is
-                         # 2.5 MHz, near the resolution of a three-cycle window
+DV2 = 0.2                # hold-node step for K_fine, each way
 FINE_RANGES = 4
-# Cases are (vint, hold-node sign, fine range), and each step moves one of them
-RING_CASES = [(0.9, -1, 0), (0.9, 1, 0), (0.9, 1, 1), (0.9, -1, 1), (0.9, -1, 2), (0.9, 1, 2), (0.9, 1, 3),
-              (0.9, -1, 3), (0.9, 0, 3), (0.7, 0, 3), (0.5, 0, 3), (1.1, 0, 3), (1.3, 0, 3)]
-RING_START = 10e-9       # start-up from the kick on p1 and the bias released from its hold
-VINT_SETTLE = 1e-9
-V2_SETTLE = 5e-9         # hold node through 1 kOhm, the follower and the fine bias
-RANGE_SETTLE = 6e-9      # a switched segment's gate recharging through the fine diode
-RING_WINDOW = 3e-9       # band 0; a quarter more for every band above
-RING_LONG = 3            # windows of a band run again case by case are this much longer
-CONTROL_EDGE = 0.3e-9
+TOP_RANGE = 3            # the band curve runs at x1
+# Cycles (skipped, measured) of a band-curve case and of a K_fine case, counted at the guessed
+# frequency. The ring's period still drifts by about 0.3% over its first ten cycles at ss, which
+# both cases of a fine range share, so their difference needs far fewer cycles than the curve.
+CURVE_CYCLES = (2, 5)
+FINE_CYCLES = (1, 6)
+STEPS_PER_CYCLE = 50
+GUESS_MARGIN = 1.05
+FIRST_GUESS = 3e9        # above band 0 at full vint in every corner
+FIRST_CYCLES = (2, 14)   # band 0's first case, whose guess may lie 2.5 times above its frequency
 
 # SAMPLING PATH
 FIRST_EDGE = 12e-9       # leaves room for the reference to fall once before its first edge
@@ -236,139 +233,148 @@ def hold_figures(vin, vfine, time, out, clock, vdd):
 
 
 # RING
-def ring_schedule(band, vmid, stretch=1.0, vdd=1.8):
-    """Windows of one band's run as (vint, v2, start, stop), and the vint, v2 and fine-range bit waveforms."""
-    window = RING_WINDOW * (1 + band / 4) * stretch
-    windows, vint_points, v2_points, range_points = [], [], [], [[], []]
-    now, before = 0.0, None
-    for vint, sign, fine_range in RING_CASES:
-        v2 = vmid + sign * DV2
-        levels = bits(fine_range, 2, vdd)
-        if before is None:
-            settle = RING_START
-            vint_points.append((0.0, vint))
-            v2_points.append((0.0, v2))
-            for points, level in zip(range_points, levels):
-                points.append((0.0, level))
-        else:
-            if fine_range != before[2]:
-                settle = CONTROL_EDGE + RANGE_SETTLE
-            else:
-                settle = CONTROL_EDGE + (V2_SETTLE if v2 != before[1] else VINT_SETTLE)
-            steps = [(vint_points, before[0], vint), (v2_points, before[1], v2)]
-            steps += list(zip(range_points, bits(before[2], 2, vdd), levels))
-            for points, old, new in steps:
-                points += [(now, old), (now + CONTROL_EDGE, new)]
-        start = now + settle
-        now = start + window
-        windows.append((vint, v2, start, now))
-        before = (vint, v2, fine_range)
-    return windows, vint_points, v2_points, range_points
+def ring_cases():
+    """(vint, hold-node sign, fine range) of each case of a band, in run order.
+
+    The band curve runs from the top of vint down, so that every case's frequency lies below the one
+    before it, and the K_fine cases follow at VINT_FINE.
+    """
+    curve = [(vint, 0, TOP_RANGE) for vint in reversed(VINT_GRID)]
+    fine = [(VINT_FINE, sign, fine_range) for fine_range in range(FINE_RANGES) for sign in (-1, 1)]
+    return curve + fine
 
 
-def ring_runs(bands, vdd, stretch, name):
-    lines = []
-    for band in bands:
-        windows, vint_points, v2_points, range_points = ring_schedule(band, vdd / 2, stretch, vdd)
+def ring_runs(vdd, name):
+    """Control lines of the ring deck: one transient a case, every case from its own operating point.
+
+    Each transient's step and length follow a frequency guess that lies above the case's own. The
+    guess is the frequency measured in the case before it (5% higher), or the band above's at the
+    top of vint for a band's first case, and FIRST_GUESS for band 0. Both cases of a fine range
+    share one guess and so one window.
+    """
+    cases = ring_cases()
+    lines = [f"set guess = {FIRST_GUESS:.6e}", f"set top = {FIRST_GUESS:.6e}"]
+    for band in range(16):
         lines += [f"alter Vb{bit} dc = {level:g}" for bit, level in enumerate(bits(band, 4, vdd))]
-        for source, points in (("Vint", vint_points), ("Vv2", v2_points), ("Vfr0", range_points[0]),
-                               ("Vfr1", range_points[1])):
-            values = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-            lines.append(f"alter @{source}[pwl] = [ {values} ]")
-        lines += [f"tran 20p {windows[-1][3]:.4e} 0 20p", f"wrdata {name}_{band:02d}.dat v(p1) v(vfine)",
-                  "destroy all"]
+        lines.append("set guess = $top")
+        for index, (vint, sign, fine_range) in enumerate(cases):
+            curve = index < len(VINT_GRID)
+            skipped, measured = case_cycles(band, index)
+            if index == len(VINT_GRID):
+                lines.append("set guess = $fine")
+            lines += [f"alter Vint dc = {vint:g}", f"alter Vv2 dc = {vdd / 2 + sign * DV2:.6g}"]
+            lines += [f"alter Vfr{bit} dc = {level:g}" for bit, level in enumerate(bits(fine_range, 2, vdd))]
+            lines += ["let period = 1/$guess", f"let tstep = period/{STEPS_PER_CYCLE}",
+                      f"let tstop = {skipped + measured}*period", "tran $&tstep $&tstop 0 $&tstep",
+                      f"wrdata {name}_{band:02d}_{index:02d}.dat v(p1) v(vfine)"]
+            if curve:
+                lines += rough_frequency(vdd / 2, skipped)
+                if vint == VINT_GRID[-1]:
+                    lines.append("set top = $guess")
+                if vint == VINT_FINE:
+                    lines.append("set fine = $guess")
+            lines.append("destroy all")
     return "\n".join(lines)
 
 
-def window_frequency(time, wave, vdd, start, stop):
-    """Frequency from the rise-to-rise and fall-to-fall intervals inside a window, or None for fewer than 2."""
-    inside = (time >= start) & (time <= stop)
-    intervals = []
+def case_cycles(band, index):
+    """(skipped, measured) guessed cycles of a band's case."""
+    if band == 0 and index == 0:
+        return FIRST_CYCLES
+    return CURVE_CYCLES if index < len(VINT_GRID) else FINE_CYCLES
+
+
+def rough_frequency(level, skipped):
+    """Lines that set the guess to the frequency of the rising edges after the skipped cycles, 5% up.
+
+    A run with fewer than three edges keeps its guess, which still lies above its frequency, and the
+    bench refuses its record afterwards.
+    """
+    return [f"let x = v(p1) - {level:.6g}", "let n = length(x)", "let x0 = x[0,n-2]", "let x1 = x[1,n-1]",
+            "let tt = time", "let t0 = tt[0,n-2]", "let t1 = tt[1,n-1]",
+            "let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)",
+            f"let up = (x0 lt 0) and (x1 ge 0) and (t0 gt {skipped}*period)", "let edges = mean(up)*length(up)",
+            "if edges gt 2.5", "let first = vecmin(tc*up + (1-up))", "let last = vecmax(tc*up)",
+            f"let faster = {GUESS_MARGIN}*(edges-1)/(last-first)", 'set guess = "$&faster"', "end"]
+
+
+def case_edges(data, vdd):
+    """Rising and falling p1 edges of one case's record, counted from its start."""
+    found = []
     for edge in ("rise", "fall"):
         try:
-            found = measure.crossings(time[inside], wave[inside], vdd / 2, edge)
+            found.append(measure.crossings(data["time"], data["v(p1)"], vdd / 2, edge))
         except measure.MeasureError:
-            continue
-        intervals += list(np.diff(found))
-    if len(intervals) < 2:
+            found.append(np.array([]))
+    return found
+
+
+def cycle_frequency(edges, first, last):
+    """Frequency from edge first to edge last, for rising and falling edges alike, or None where a
+    record holds fewer edges.
+
+    Counting the same edges in every case keeps the ring's start-up drift out of a difference of two.
+    """
+    if last - first < 2 or any(len(times) <= last for times in edges):
         return None
-    return len(intervals) / float(np.sum(intervals))
+    return float(np.mean([(last - first) / (times[last] - times[first]) for times in edges]))
 
 
-def ring_case_runs(cases, vdd, name):
-    """One transient a case at fixed controls, for the bands whose stepped run failed."""
-    lines = []
-    for index, (band, vint, v2, fine_range, stop) in enumerate(cases):
-        lines += [f"alter Vb{bit} dc = {level:g}" for bit, level in enumerate(bits(band, 4, vdd))]
-        lines += [f"alter @Vint[pwl] = [ 0 {vint:g} 1 {vint:g} ]", f"alter @Vv2[pwl] = [ 0 {v2:g} 1 {v2:g} ]"]
-        lines += [f"alter @Vfr{bit}[pwl] = [ 0 {level:g} 1 {level:g} ]"
-                  for bit, level in enumerate(bits(fine_range, 2, vdd))]
-        lines += [f"tran 20p {stop:.4e} 0 20p", f"wrdata {name}_{index:03d}.dat v(p1) v(vfine)", "destroy all"]
-    return "\n".join(lines)
-
-
-def read_windows(data, windows, vdd):
-    """(frequency, mean vfine) of each window, or None where a run stopped short or a window holds too few edges."""
-    if data["time"][-1] < windows[-1][3] - 1e-12:
-        return None
+def read_cases(records, skipped, vdd):
+    """(frequency, mean vfine) of records taken over the same edges in each, from edge `skipped` to the
+    last edge that every record holds. A record with too few edges, or with a step coarser than
+    STEPS_PER_CYCLE a cycle in its measured span, is refused."""
+    edges = [case_edges(data, vdd) for data in records]
+    last = min(len(times) for pair in edges for times in pair) - 1
     found = []
-    for vint, v2, start, stop in windows:
-        frequency = window_frequency(data["time"], data["v(p1)"], vdd, start, stop)
+    for data, pair in zip(records, edges):
+        frequency = cycle_frequency(pair, skipped, last)
         if frequency is None:
-            return None
-        inside = (data["time"] >= start) & (data["time"] <= stop)
-        found.append((frequency, float(np.mean(data["v(vfine)"][inside]))))
+            raise BenchError(f"too few ring edges in a {data['time'][-1] * 1e9:.2f} ns run")
+        time = np.asarray(data["time"], dtype=float)
+        start, stop = min(times[skipped] for times in pair), max(times[last] for times in pair)
+        inside = (time >= start) & (time <= stop)
+        span = time[max(np.flatnonzero(inside)[0] - 1, 0):np.flatnonzero(inside)[-1] + 2]
+        coarsest = float(np.max(np.diff(span)))
+        if coarsest * frequency * STEPS_PER_CYCLE > 1 + 1e-6:
+            raise BenchError(f"a ring step of {coarsest * 1e12:.1f} ps is coarser than 1/{STEPS_PER_CYCLE} of the "
+                             f"{1e12 / frequency:.1f} ps cycle")
+        vfine = np.asarray(data["v(vfine)"], dtype=float)[inside]
+        level = float(np.trapezoid(vfine, time[inside]) / (time[inside][-1] - time[inside][0]))
+        found.append((frequency, level))
     return found
 
 
 def ring(env, folder, vdd):
-    """Band curves and K_fine, one stepped run a band.
-
-    A band whose stepped run stopped on its time step, or whose windows hold too few edges, is run
-    again one case a transient at fixed controls with longer windows.
-    """
-    vmid = vdd / 2
-    results = {}
-    ngspice(folder, "ring", fill("model_ring.sp", env, RUNS=ring_runs(range(16), vdd, 1.0, "ring")),
-            env["SIGNOFF_CORNER"], tolerate_aborts=True)
-    again = []
-    for band in range(16):
-        data = measure.read_wrdata(folder / f"ring_{band:02d}.dat", ["v(p1)", "v(vfine)"])
-        found = read_windows(data, ring_schedule(band, vmid, vdd=vdd)[0], vdd)
-        if found is None:
-            again.append(band)
-        else:
-            results[band] = found
-    if again:
-        cases = []
-        for band in again:
-            stop = RING_START + RING_LONG * RING_WINDOW * (1 + band / 4)
-            cases += [(band, vint, vmid + sign * DV2, fine_range, stop) for vint, sign, fine_range in RING_CASES]
-        ngspice(folder, "ring_case", fill("model_ring.sp", env, RUNS=ring_case_runs(cases, vdd, "ring_case")),
-                env["SIGNOFF_CORNER"])
-        for index, (band, vint, v2, fine_range, stop) in enumerate(cases):
-            data = measure.read_wrdata(folder / f"ring_case_{index:03d}.dat", ["v(p1)", "v(vfine)"])
-            found = read_windows(data, [(vint, v2, RING_START, stop)], vdd)
-            if found is None:
-                raise BenchError(f"band {band} at vint {vint} V and v2 {v2:.3f} V gave too few edges in "
-                                 f"{stop * 1e9:.0f} ns")
-            results.setdefault(band, []).extend(found)
-
+    """Band curves and K_fine per fine range, one transient a case and one ngspice run for all bands."""
+    ngspice(folder, "ring", fill("model_ring.sp", env, RUNS=ring_runs(vdd, "ring")), env["SIGNOFF_CORNER"])
+    cases = ring_cases()
     bands = np.zeros((16, len(VINT_GRID)))
     fine = np.zeros((FINE_RANGES, 16, 2))
     vfine = np.zeros((FINE_RANGES, 16, 2))
     reference = []
-    for band, found in results.items():
-        for (vint, sign, fine_range), (frequency, level) in zip(RING_CASES, found):
-            if sign == 0:
-                bands[band, VINT_GRID.index(vint)] = frequency
-                reference.append(level)
-            else:
-                column = int(sign > 0)
-                fine[fine_range, band, column], vfine[fine_range, band, column] = frequency, level
-    figures = ring_figures(bands, fine, vfine, float(np.mean(reference)))
-    figures["ring_case_bands"] = again
-    return figures
+    for band in range(16):
+        # Each band-curve case alone, then the two cases of each fine range together
+        groups = [[index] for index in range(len(VINT_GRID))]
+        groups += [list(range(index, index + 2)) for index in range(len(VINT_GRID), len(cases), 2)]
+        for group in groups:
+            records = [measure.read_wrdata(folder / f"ring_{band:02d}_{index:02d}.dat", ["v(p1)", "v(vfine)"])
+                       for index in group]
+            try:
+                found = read_cases(records, case_cycles(band, group[0])[0], vdd)
+            except BenchError as error:
+                vint, sign, fine_range = cases[group[0]]
+                raise BenchError(f"band {band}, vint {vint} V, fine range {fine_range}: {error}") from None
+            for index, (frequency, level) in zip(group, found):
+                vint, sign, fine_range = cases[index]
+                if sign == 0:
+                    bands[band, VINT_GRID.index(vint)] = frequency
+                    if vint == VINT_FINE:
+                        reference.append(level)
+                else:
+                    column = int(sign > 0)
+                    fine[fine_range, band, column], vfine[fine_range, band, column] = frequency, level
+    return ring_figures(bands, fine, vfine, float(np.mean(reference)))
 
 
 def ring_figures(bands, fine, vfine, vfine_ref):
@@ -737,6 +743,12 @@ def averager(data, edges, fast):
 
 
 # PARAMETER TABLE
+def process_cpu_seconds():
+    """CPU time of this process and of every child it has waited for, the logic's simulator included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + ngspice_cpu_seconds()
+
+
 def ngspice_cpu_seconds():
     """CPU time of the ngspice runs so far, which unlike the wall time does not grow with the machine's load."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -752,22 +764,26 @@ def measure_blocks(env, folder, codes=None):
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     started = time.monotonic()
-    cpu = ngspice_cpu_seconds()
+    marks = [ngspice_cpu_seconds()]
     hold, bias = hold_buffer(env, folder, vdd)
+    marks.append(ngspice_cpu_seconds())
     env = dict(env, bias_hold=bias_hold(bias))
     rings = ring(env, folder, vdd)
+    marks.append(ngspice_cpu_seconds())
     band, vint, reached = operating_point(rings)
     operating = (band, vint, rings["vfine_ref"])
     period = 1 / float(np.interp(vint, VINT_GRID, rings["band_hz"][band]))
     path = sampling_path(env, folder, vdd, operating, period, codes)
+    marks.append(ngspice_cpu_seconds())
     elapsed = time.monotonic() - started
-    cpu = ngspice_cpu_seconds() - cpu
+    cpu = marks[-1] - marks[0]
+    parts = {name: round(after - before, 1) for name, before, after in zip(("hold", "ring", "path"), marks, marks[1:])}
 
     params = {
         "generated": "by benches/model.py through 'make params' from the block benches at this corner; do not edit",
         "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": temp, "vmid": vdd / 2,
         "replica_band": band, "replica_vint": vint, "replica_at_1ghz": reached,
-        "measure_seconds": round(elapsed, 1), "measure_cpu_seconds": round(cpu, 1),
+        "measure_seconds": round(elapsed, 1), "measure_cpu_seconds": round(cpu, 1), "measure_cpu_parts_s": parts,
     }
     params.update(hold)
     params.update(rings)
@@ -800,7 +816,6 @@ def figures(params):
     values["delay_step_ps"] = params["delay_step_s"] * 1e12
     values["hold_tau_ps"] = params["hold_tau_s"] * 1e12
     values["missed_closes"] = params["missed_closes"]
-    values["ring_case_bands"] = len(params["ring_case_bands"])
     if model.reachable(params, 20):
         band = model.band_for(params, 1e9)
         values["band_1ghz"] = band
@@ -1224,7 +1239,9 @@ def main():
     arguments = parser.parse_args()
     if arguments.table:
         params = model.load(arguments.table)
+        before = process_cpu_seconds()
         logic_runs(params, Path(arguments.out).resolve() / params["corner"])
+        print(f"logic_cpu_min = {(process_cpu_seconds() - before) / 60:.2f}")
         return
 
     env = environment()
@@ -1236,12 +1253,19 @@ def main():
         Path(arguments.params).write_text(text + "\n")
     print(f"block_measure_s = {params['measure_seconds']:.1f}")
     print(f"block_measure_cpu_s = {params['measure_cpu_seconds']:.1f}")
+    for part, seconds in params["measure_cpu_parts_s"].items():
+        print(f"{part}_cpu_min = {seconds / 60:.2f}")
+    print(f"block_cpu_min = {params['measure_cpu_seconds'] / 60:.2f}")
     for name, value in figures(params).items():
         print(f"{name} = {value:.6g}")
     if os.environ.get("MODEL_BLOCKS_ONLY"):
         print("model: block measurements only, the logic was not run", file=sys.stderr)
         return
+    before = process_cpu_seconds()
     logic_runs(params, folder)
+    logic = process_cpu_seconds() - before
+    print(f"logic_cpu_min = {logic / 60:.2f}")
+    print(f"model_cpu_min = {(logic + params['measure_cpu_seconds']) / 60:.2f}")
 
 
 if __name__ == "__main__":

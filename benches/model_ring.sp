@@ -7,14 +7,14 @@ VDD VDD 0 {vdd}
 XBIAS nbias pbias vmid vwp vwn VDD 0 bias
 
 * CONTROLS
-* The second sample reaches the hold buffer from a 100 fF MIM hold node through 1 kOhm. Each run
-* replaces the vint, hold-node and fine-range waveforms with its own steps.
-Vint vint 0 pwl(0 0.9 1n 0.9)
-Vv2 v2s 0 pwl(0 0.9 1n 0.9)
+* The second sample reaches the hold buffer from a 100 fF MIM hold node through 1 kOhm. Each case
+* sets these levels and starts from its own operating point.
+Vint vint 0 0.9
+Vv2 v2s 0 0.9
 Rv2 v2s v2 1k
 XCH v2 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
-Vfr0 fr0 0 pwl(0 0 1n 0)
-Vfr1 fr1 0 pwl(0 0 1n 0)
+Vfr0 fr0 0 0
+Vfr1 fr1 0 0
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0

@@ -51,38 +51,93 @@ def clock_wave(frequency, stop=14e-9):
             "v(vfine)": np.full_like(time, 0.44)}
 
 
-def test_window_frequency_known_answer():
+STEPS = bench.STEPS_PER_CYCLE
+
+
+def ring_record(frequency, cycles=7, steps=STEPS, phase=0.3, vfine=0.44):
+    """A ring-like record with the step and length of a case run at a guess 3% above frequency."""
+    period = 1 / (1.03 * frequency)
+    time = np.arange(0, cycles * period + period / steps / 2, period / steps)
+    wave = VDD / 2 * (1 + np.tanh(3 * np.sin(2 * math.pi * frequency * time + phase)))
+    return {"time": time, "v(p1)": wave, "v(vfine)": np.full_like(time, vfine)}
+
+
+def test_cycle_frequency_known_answer():
     for frequency in (1e9, 0.5e9, 0.3e9):
         wave = clock_wave(frequency)
-        assert bench.window_frequency(wave["time"], wave["v(p1)"], VDD, 4e-9, 12e-9) == pytest.approx(frequency, rel=1e-3)
-    wave = clock_wave(1e9)
-    assert bench.window_frequency(wave["time"], wave["v(p1)"], VDD, 4e-9, 8e-9) == pytest.approx(1e9, rel=1e-3)
+        assert bench.cycle_frequency(wave["time"], wave["v(p1)"], VDD / 2, 4e-9) == pytest.approx(frequency, rel=1e-4)
 
 
-def test_window_frequency_reads_only_its_window():
+def test_cycle_frequency_reads_only_after_its_start():
     time = np.linspace(0, 14e-9, 14001)
-    frequency = np.where(time < 7e-9, 1e9, 0.5e9)
+    frequency = np.where(time < 7e-9, 0.5e9, 1e9)
     phase = np.cumsum(frequency) * (time[1] - time[0])
     wave = VDD / 2 * (1 + np.sin(2 * math.pi * phase))
-    assert bench.window_frequency(time, wave, VDD, 1e-9, 6.5e-9) == pytest.approx(1e9, rel=1e-2)
-    assert bench.window_frequency(time, wave, VDD, 7.5e-9, 14e-9) == pytest.approx(0.5e9, rel=1e-2)
+    assert bench.cycle_frequency(time, wave, VDD / 2, 7.2e-9) == pytest.approx(1e9, rel=1e-2)
+    assert bench.cycle_frequency(time, wave, VDD / 2, 0) < 0.8e9
 
 
-def test_window_frequency_too_few_edges():
+def test_cycle_frequency_too_few_edges():
     wave = clock_wave(0.15e9)
-    assert bench.window_frequency(wave["time"], wave["v(p1)"], VDD, 4e-9, 12e-9) is None
+    assert bench.cycle_frequency(wave["time"], wave["v(p1)"], VDD / 2, 4e-9) is None
     flat = np.full_like(wave["time"], 0.2)
-    assert bench.window_frequency(wave["time"], flat, VDD, 4e-9, 12e-9) is None
+    assert bench.cycle_frequency(wave["time"], flat, VDD / 2, 0) is None
 
 
-def test_read_windows_refuses_a_short_run_and_a_slow_window():
-    wave = clock_wave(1e9)
-    windows = [(0.9, 0.9, 4e-9, 8e-9), (0.9, 0.9, 9e-9, 13e-9)]
-    found = bench.read_windows(wave, windows, VDD)
-    assert [frequency for frequency, _ in found] == [pytest.approx(1e9, rel=1e-3)] * 2
-    assert found[0][1] == pytest.approx(0.44)
-    assert bench.read_windows(wave, windows + [(0.9, 0.9, 14e-9, 16e-9)], VDD) is None
-    assert bench.read_windows(clock_wave(0.15e9), windows, VDD) is None
+def test_read_case_resolves_the_smallest_fine_step():
+    # The x0.35 step at ss moves band 0 by about 0.3%; the difference must come back within 2%
+    for frequency, step in ((1.08e9, -3.4e6), (0.25e9, -0.8e6)):
+        for phases in ((0.3, 2.1), (2.1, 0.3)):
+            low = bench.read_case(ring_record(frequency, phase=phases[0]), *bench.FINE_CYCLES, VDD)
+            high = bench.read_case(ring_record(frequency + step, phase=phases[1], vfine=0.56), *bench.FINE_CYCLES,
+                                   VDD)
+            assert low[0] == pytest.approx(frequency, rel=1e-4)
+            assert high[1] == pytest.approx(0.56)
+            assert (high[0] - low[0]) / (high[1] - low[1]) == pytest.approx(step / 0.12, rel=0.02)
+
+
+def test_read_case_refuses_a_coarse_step_and_a_short_record():
+    with pytest.raises(bench.BenchError, match="coarser"):
+        bench.read_case(ring_record(1e9, steps=40), *bench.FINE_CYCLES, VDD)
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.read_case(ring_record(1e9, cycles=2.5), *bench.FINE_CYCLES, VDD)
+    # A frequency above its guess leaves fewer than 50 steps a cycle
+    fast = ring_record(1e9)
+    fast["v(p1)"] = VDD / 2 * (1 + np.tanh(3 * np.sin(2 * math.pi * 1.2e9 * fast["time"])))
+    with pytest.raises(bench.BenchError, match="coarser"):
+        bench.read_case(fast, *bench.FINE_CYCLES, VDD)
+
+
+def test_ring_cases_cover_the_curve_and_every_range_both_ways():
+    cases = bench.ring_cases()
+    curve = cases[:len(bench.VINT_GRID)]
+    assert [vint for vint, _, _ in curve] == sorted(bench.VINT_GRID, reverse=True)
+    assert all(sign == 0 and fine_range == bench.TOP_RANGE for _, sign, fine_range in curve)
+    fine = cases[len(bench.VINT_GRID):]
+    assert sorted((fine_range, sign) for _, sign, fine_range in fine) == [
+        (fine_range, sign) for fine_range in range(bench.FINE_RANGES) for sign in (-1, 1)]
+    assert all(vint == bench.VINT_FINE for vint, _, _ in fine)
+
+
+def test_ring_runs_chain_each_guess_from_a_faster_case():
+    lines = bench.ring_runs(1.8, "ring").splitlines()
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 16 * len(bench.ring_cases())
+    names = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert len(set(names)) == len(runs) and names[0] == "ring_00_00.dat" and names[-1] == "ring_15_12.dat"
+    assert lines.count("set guess = $top") == 16 and lines.count("set guess = $fine") == 16
+    assert lines.count("set top = $guess") == 16 and lines.count("set fine = $guess") == 16
+    # Every band-curve case updates the guess and no K_fine case does
+    assert sum(line.startswith("let faster = ") for line in lines) == 16 * len(bench.VINT_GRID)
+    fine = lines.index("set guess = $fine")
+    assert not any(line.startswith("let faster") for line in lines[fine:lines.index("set guess = $top", fine)])
+    # The hold node steps either way about vmid, with the range bits LSB on fr0
+    assert "alter Vv2 dc = 0.7" in lines and "alter Vv2 dc = 1.1" in lines
+    first = lines.index("set guess = $fine")
+    assert lines[first + 1:first + 5] == ["alter Vint dc = 0.9", "alter Vv2 dc = 0.7", "alter Vfr0 dc = 0",
+                                          "alter Vfr1 dc = 0"]
+    third = lines.index("alter Vfr0 dc = 1.8", first)
+    assert lines[third + 1] == "alter Vfr1 dc = 0"
 
 
 def test_ngspice_stop_on_its_time_step_is_not_a_pass(tmp_path):
@@ -160,41 +215,6 @@ def test_bias_point_reads_every_node_and_refuses_a_dead_or_garbled_bias():
         bench.bias_point(BIAS_LOG.replace("3.381830000000000e-01", "3.38#1"), 1.89)
     with pytest.raises(bench.BenchError, match="did not start"):
         bench.bias_point(BIAS_LOG.replace("1.847030000000000e+00", "2.0e-01"), 1.89)
-
-
-def test_ring_schedule_windows_follow_the_steps():
-    windows, vint, v2, fine_range = bench.ring_schedule(15, 0.9, vdd=1.8)
-    assert len(windows) == len(bench.RING_CASES)
-    assert [case[0] for case in windows] == [vint for vint, _, _ in bench.RING_CASES]
-    steps = [round(case[1] - 0.9, 3) for case in windows]
-    assert steps.count(-bench.DV2) == steps.count(bench.DV2) == bench.FINE_RANGES
-    assert steps.count(0.0) == len(bench.VINT_GRID)
-    # Every range is stepped both ways
-    for code in range(bench.FINE_RANGES):
-        assert sorted(sign for _, sign, case in bench.RING_CASES if case == code and sign) == [-1, 1]
-    # One control moves at each step
-    for before, after in zip(bench.RING_CASES, bench.RING_CASES[1:]):
-        assert sum(old != new for old, new in zip(before, after)) == 1
-    assert windows[0][2] == pytest.approx(bench.RING_START)
-    # Each window opens after its steps have settled and is longer for a slower band
-    for (case, (_, _, start, _), (_, _, _, stop)) in zip(bench.RING_CASES[1:], windows[1:], windows):
-        assert start - stop >= bench.VINT_SETTLE - 1e-15
-    assert windows[0][3] - windows[0][2] == pytest.approx(bench.RING_WINDOW * (1 + 15 / 4))
-    for points in (vint, v2, *fine_range):
-        times = [time for time, _ in points]
-        assert times == sorted(times)
-        for time, _ in points[1:]:
-            assert not any(start <= time < stop for _, _, start, stop in windows)
-    # The range bits read back as the case's range inside each window, LSB on fr0
-    for (_, _, code), (_, _, start, stop) in zip(bench.RING_CASES, windows):
-        middle = 0.5 * (start + stop)
-        levels = [np.interp(middle, *zip(*points)) for points in fine_range]
-        assert levels == [1.8 * (code & 1), 1.8 * (code >> 1)]
-    # A range step waits for the segment gates
-    for before, after, (_, _, start, _), (_, _, _, stop) in zip(bench.RING_CASES, bench.RING_CASES[1:],
-                                                              windows[1:], windows):
-        if before[2] != after[2]:
-            assert start - stop >= bench.RANGE_SETTLE
 
 
 def test_ring_figures_signs():

@@ -30,10 +30,12 @@ DV2 = 0.2                # hold-node step for K_fine, each way
 FINE_RANGES = 4
 TOP_RANGE = 3            # the band curve runs at x1
 # Cycles (skipped, measured) of a band-curve case and of a K_fine case, counted at the guessed
-# frequency. The ring's period still drifts by about 0.3% over its first ten cycles at ss, which
-# both cases of a fine range share, so their difference needs far fewer cycles than the curve.
+# frequency. From its operating point the ring's period still grows by 3% over the first 8 ns
+# (band 0 at ss), so a band-curve case skips that time as well. Both cases of a fine range
+# share the drift edge for edge, and their difference needs no such wait.
 CURVE_CYCLES = (2, 5)
-FINE_CYCLES = (1, 6)
+FINE_CYCLES = (1, 4)
+RING_SETTLE = 8e-9
 STEPS_PER_CYCLE = 50
 GUESS_MARGIN = 1.05
 FIRST_GUESS = 3e9        # above band 0 at full vint in every corner
@@ -264,11 +266,13 @@ def ring_runs(vdd, name):
                 lines.append("set guess = $fine")
             lines += [f"alter Vint dc = {vint:g}", f"alter Vv2 dc = {vdd / 2 + sign * DV2:.6g}"]
             lines += [f"alter Vfr{bit} dc = {level:g}" for bit, level in enumerate(bits(fine_range, 2, vdd))]
-            lines += ["let period = 1/$guess", f"let tstep = period/{STEPS_PER_CYCLE}",
-                      f"let tstop = {skipped + measured}*period", "tran $&tstep $&tstop 0 $&tstep",
+            lines += ["let period = 1/$guess", f"let tstep = period/{STEPS_PER_CYCLE}", f"let settle = {skipped}*period"]
+            if curve:
+                lines += [f"if settle lt {RING_SETTLE:g}", f"let settle = {RING_SETTLE:g}", "end"]
+            lines += [f"let tstop = settle + {measured}*period", "tran $&tstep $&tstop 0 $&tstep",
                       f"wrdata {name}_{band:02d}_{index:02d}.dat v(p1) v(vfine)"]
             if curve:
-                lines += rough_frequency(vdd / 2, skipped)
+                lines += rough_frequency(vdd / 2)
                 if vint == VINT_GRID[-1]:
                     lines.append("set top = $guess")
                 if vint == VINT_FINE:
@@ -284,8 +288,8 @@ def case_cycles(band, index):
     return CURVE_CYCLES if index < len(VINT_GRID) else FINE_CYCLES
 
 
-def rough_frequency(level, skipped):
-    """Lines that set the guess to the frequency of the rising edges after the skipped cycles, 5% up.
+def rough_frequency(level):
+    """Lines that set the guess to the frequency of the rising edges after the settling time, 5% up.
 
     A run with fewer than three edges keeps its guess, which still lies above its frequency, and the
     bench refuses its record afterwards.
@@ -293,7 +297,7 @@ def rough_frequency(level, skipped):
     return [f"let x = v(p1) - {level:.6g}", "let n = length(x)", "let x0 = x[0,n-2]", "let x1 = x[1,n-1]",
             "let tt = time", "let t0 = tt[0,n-2]", "let t1 = tt[1,n-1]",
             "let tc = t0 - x0*(t1-t0)/(abs(x1-x0)+1e-15)",
-            f"let up = (x0 lt 0) and (x1 ge 0) and (t0 gt {skipped}*period)", "let edges = mean(up)*length(up)",
+            "let up = (x0 lt 0) and (x1 ge 0) and (t0 gt settle)", "let edges = mean(up)*length(up)",
             "if edges gt 2.5", "let first = vecmin(tc*up + (1-up))", "let last = vecmax(tc*up)",
             f"let faster = {GUESS_MARGIN}*(edges-1)/(last-first)", 'set guess = "$&faster"', "end"]
 
@@ -320,12 +324,13 @@ def cycle_frequency(edges, first, last):
     return float(np.mean([(last - first) / (times[last] - times[first]) for times in edges]))
 
 
-def read_cases(records, skipped, vdd):
-    """(frequency, mean vfine) of records taken over the same edges in each, from edge `skipped` to the
-    last edge that every record holds. A record with too few edges, or with a step coarser than
-    STEPS_PER_CYCLE a cycle in its measured span, is refused."""
+def read_cases(records, skipped, vdd, settle=0.0):
+    """(frequency, mean vfine) of records taken over the same edges in each, from edge `skipped` or the
+    first after `settle`, whichever is later, to the last edge that every record holds. A record with
+    too few edges, or with a step coarser than STEPS_PER_CYCLE a cycle in its measured span, is refused."""
     edges = [case_edges(data, vdd) for data in records]
     last = min(len(times) for pair in edges for times in pair) - 1
+    skipped = max([skipped] + [int(np.sum(times < settle)) for pair in edges for times in pair])
     found = []
     for data, pair in zip(records, edges):
         frequency = cycle_frequency(pair, skipped, last)
@@ -360,8 +365,9 @@ def ring(env, folder, vdd):
         for group in groups:
             records = [measure.read_wrdata(folder / f"ring_{band:02d}_{index:02d}.dat", ["v(p1)", "v(vfine)"])
                        for index in group]
+            settle = RING_SETTLE if group[0] < len(VINT_GRID) else 0.0
             try:
-                found = read_cases(records, case_cycles(band, group[0])[0], vdd)
+                found = read_cases(records, case_cycles(band, group[0])[0], vdd, settle)
             except BenchError as error:
                 vint, sign, fine_range = cases[group[0]]
                 raise BenchError(f"band {band}, vint {vint} V, fine range {fine_range}: {error}") from None

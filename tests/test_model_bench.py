@@ -54,58 +54,80 @@ def clock_wave(frequency, stop=14e-9):
 STEPS = bench.STEPS_PER_CYCLE
 
 
-def ring_record(frequency, cycles=7, steps=STEPS, phase=0.3, vfine=0.44):
-    """A ring-like record with the step and length of a case run at a guess 3% above frequency."""
-    period = 1 / (1.03 * frequency)
-    time = np.arange(0, cycles * period + period / steps / 2, period / steps)
-    wave = VDD / 2 * (1 + np.tanh(3 * np.sin(2 * math.pi * frequency * time + phase)))
-    return {"time": time, "v(p1)": wave, "v(vfine)": np.full_like(time, vfine)}
-
-
 def test_cycle_frequency_known_answer():
     for frequency in (1e9, 0.5e9, 0.3e9):
-        wave = clock_wave(frequency)
-        assert bench.cycle_frequency(wave["time"], wave["v(p1)"], VDD / 2, 4e-9) == pytest.approx(frequency, rel=1e-4)
+        edges = bench.case_edges(clock_wave(frequency), VDD)
+        assert bench.cycle_frequency(edges, 1, 3) == pytest.approx(frequency, rel=1e-4)
 
 
-def test_cycle_frequency_reads_only_after_its_start():
+def test_cycle_frequency_counts_only_its_edges():
     time = np.linspace(0, 14e-9, 14001)
     frequency = np.where(time < 7e-9, 0.5e9, 1e9)
     phase = np.cumsum(frequency) * (time[1] - time[0])
-    wave = VDD / 2 * (1 + np.sin(2 * math.pi * phase))
-    assert bench.cycle_frequency(time, wave, VDD / 2, 7.2e-9) == pytest.approx(1e9, rel=1e-2)
-    assert bench.cycle_frequency(time, wave, VDD / 2, 0) < 0.8e9
+    edges = bench.case_edges({"time": time, "v(p1)": VDD / 2 * (1 + np.sin(2 * math.pi * phase))}, VDD)
+    assert bench.cycle_frequency(edges, 4, 9) == pytest.approx(1e9, rel=1e-2)
+    assert bench.cycle_frequency(edges, 0, 2) == pytest.approx(0.5e9, rel=1e-2)
 
 
 def test_cycle_frequency_too_few_edges():
-    wave = clock_wave(0.15e9)
-    assert bench.cycle_frequency(wave["time"], wave["v(p1)"], VDD / 2, 4e-9) is None
-    flat = np.full_like(wave["time"], 0.2)
-    assert bench.cycle_frequency(wave["time"], flat, VDD / 2, 0) is None
+    edges = bench.case_edges(clock_wave(0.15e9), VDD)
+    assert bench.cycle_frequency(edges, 0, 1) is None
+    assert bench.cycle_frequency(edges, 0, 5) is None
+    flat = clock_wave(1e9)
+    flat["v(p1)"] = np.full_like(flat["time"], 0.2)
+    assert bench.cycle_frequency(bench.case_edges(flat, VDD), 0, 3) is None
 
 
-def test_read_case_resolves_the_smallest_fine_step():
-    # The x0.35 step at ss moves band 0 by about 0.3%; the difference must come back within 2%
+def drifting_record(frequency, drift, cycles=7, steps=STEPS, phase=0.3, vfine=0.44):
+    """A ring-like record whose period settles by `drift` over its first cycles, stepped as a case run
+    at a guess 5% above frequency."""
+    period = 1 / (1.05 * frequency)
+    time = np.arange(0, cycles * period + period / steps / 2, period / steps)
+    rate = frequency * (1 + drift * np.exp(-time * frequency / 3))
+    angle = 2 * math.pi * np.concatenate([[0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))]) + phase
+    wave = VDD / 2 * (1 + np.tanh(3 * np.sin(angle)))
+    return {"time": time, "v(p1)": wave, "v(vfine)": np.full_like(time, vfine)}
+
+
+def test_read_cases_resolve_the_smallest_fine_step_under_start_up_drift():
+    # The x0.35 step at ss moves band 0 by about 0.3% while the period still settles by 3%. Both
+    # cases start from the same state, so only a settled pair is read at two phases.
     for frequency, step in ((1.08e9, -3.4e6), (0.25e9, -0.8e6)):
-        for phases in ((0.3, 2.1), (2.1, 0.3)):
-            low = bench.read_case(ring_record(frequency, phase=phases[0]), *bench.FINE_CYCLES, VDD)
-            high = bench.read_case(ring_record(frequency + step, phase=phases[1], vfine=0.56), *bench.FINE_CYCLES,
-                                   VDD)
-            assert low[0] == pytest.approx(frequency, rel=1e-4)
+        for drift, phases in ((0.03, (0.3, 0.3)), (0, (0.3, 1.1)), (0, (1.1, 0.3))):
+            low, high = bench.read_cases([drifting_record(frequency, drift, phase=phases[0]),
+                                          drifting_record(frequency + step, drift, phase=phases[1], vfine=0.56)],
+                                         bench.FINE_CYCLES[0], VDD)
+            assert low[0] == pytest.approx(frequency, rel=0.03)
             assert high[1] == pytest.approx(0.56)
             assert (high[0] - low[0]) / (high[1] - low[1]) == pytest.approx(step / 0.12, rel=0.02)
 
 
-def test_read_case_refuses_a_coarse_step_and_a_short_record():
+def test_read_cases_refuse_a_coarse_step_and_a_short_record():
     with pytest.raises(bench.BenchError, match="coarser"):
-        bench.read_case(ring_record(1e9, steps=40), *bench.FINE_CYCLES, VDD)
+        bench.read_cases([drifting_record(1e9, 0, steps=40)], 1, VDD)
     with pytest.raises(bench.BenchError, match="too few"):
-        bench.read_case(ring_record(1e9, cycles=2.5), *bench.FINE_CYCLES, VDD)
+        bench.read_cases([drifting_record(1e9, 0, cycles=2.5)], 1, VDD)
     # A frequency above its guess leaves fewer than 50 steps a cycle
-    fast = ring_record(1e9)
+    fast = drifting_record(1e9, 0)
     fast["v(p1)"] = VDD / 2 * (1 + np.tanh(3 * np.sin(2 * math.pi * 1.2e9 * fast["time"])))
     with pytest.raises(bench.BenchError, match="coarser"):
-        bench.read_case(fast, *bench.FINE_CYCLES, VDD)
+        bench.read_cases([fast], 1, VDD)
+    # A short record shortens the count of its partner, and one without edges fails both
+    pair = bench.read_cases([drifting_record(1e9, 0, cycles=12), drifting_record(1e9, 0)], 1, VDD)
+    assert pair[0][0] == pytest.approx(1e9, rel=1e-4)
+    flat = drifting_record(1e9, 0)
+    flat["v(p1)"] = np.full_like(flat["time"], 0.2)
+    with pytest.raises(bench.BenchError):
+        bench.read_cases([drifting_record(1e9, 0), flat], 1, VDD)
+
+
+def test_read_cases_wait_for_the_ring_to_settle():
+    record = drifting_record(1e9, 0.03, cycles=16)
+    settled = bench.read_cases([record], 2, VDD, bench.RING_SETTLE)[0][0]
+    assert settled == pytest.approx(1e9, rel=2e-3)
+    assert bench.read_cases([record], 2, VDD)[0][0] > 1.0025e9
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.read_cases([drifting_record(1e9, 0.03, cycles=9)], 2, VDD, bench.RING_SETTLE)
 
 
 def test_ring_cases_cover_the_curve_and_every_range_both_ways():

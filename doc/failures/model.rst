@@ -487,3 +487,26 @@ gives range ratios of 0.342 to 0.353 at x0.35. The model bench gives 0.33 to 0.3
 0.37 to 0.48 at ss, where the x0.35 step is still the smallest. At ss the model keeps x0.71, so
 the x0.35 entries are used only in the reset-table and range-choice checks. Next step: windows sized
 by cycles rather than by time for the fine steps.
+
+K_fine from whole cycles at fixed controls
+------------------------------------------
+
+The stepped run's x0.35 ratios at ss came from its short windows after a control step. In the sign-off
+run of the ring with fine ranges (``signoff sim signoff/panhold.toml model --corner ss``, schematic),
+the ten stepped bands read 0.36 to 0.48, and the six bands run again case by case at fixed controls
+read 0.352, as the oscillator bench does (0.353, ``signoff sim signoff/panhold.toml vco --corner
+ss``). The ring deck now runs every case as its own transient from its own operating point, at a
+time step of a fiftieth of a guessed period, with the guess taken from a faster case run before it.
+
+The first trial of that deck (ring deck alone at ss, on the sign-off run's header and netlist) read
+the frequency over all edges inside a fixed share of each run. Band 0's first case, at a guess of
+3 GHz, held only two cycles, so every later guess stayed at 3 GHz. With that fixed, bands 0 to 4 and
+8 to 15 read 0.348 to 0.355 at x0.35, but bands 5, 6 and 7 read 0.366, 0.339 and 0.342. From its
+operating point the ring's period grows by about 3% over its first ten cycles (895 to 925 ps in band
+0 at ss), and a window of fixed time held five cycles in one case of a pair and six in the other, so
+the two averaged different shares of that drift. Both cases of a pair are now read over the same
+edges counted from the start, which gives 0.348 to 0.355 in every band on the same records.
+
+The same drift put band 0's curve 2% above the stepped run's, which started reading at 10 ns. A
+band-curve case now waits 8 ns, or two guessed cycles where that is longer, and band 0 then lies
+within 0.3% of the stepped run. The K_fine pairs need no such wait.

@@ -507,6 +507,32 @@ operating point the ring's period grows by about 3% over its first ten cycles (8
 the two averaged different shares of that drift. Both cases of a pair are now read over the same
 edges counted from the start, which gives 0.348 to 0.355 in every band on the same records.
 
-The same drift put band 0's curve 2% above the stepped run's, which started reading at 10 ns. A
-band-curve case now waits 8 ns, or two guessed cycles where that is longer, and band 0 then lies
-within 0.3% of the stepped run. The K_fine pairs need no such wait.
+The drift comes from the bottom plates of the band capacitors whose switches are off. They sit at
+0 V in the operating point and climb over the first cycles as the swing through the MIM capacitor
+pulls them below ground (stage 2's plate in band 0 at ss from -0.29 V in the first nanosecond to
+0.38 V at 12 ns, with every bias node still within 1 mV of its operating point). In a running loop
+the plates have long settled, so the curve must be read late. The drift had put band 0's curve 2%
+above the stepped run's, which started reading at 10 ns. A band-curve case now waits 8 ns, or two
+guessed cycles where that is longer, and band 0 then lies within 0.3% of the stepped run. The
+K_fine pairs need no such wait.
+
+The tables from ``make params`` (schematic) give these ratios of K_fine to the x1 range over the 16
+bands, against the oscillator bench's mean of four bands at the same corner
+(``signoff sim signoff/panhold.toml vco``, run at ss for this change and taken from the sign-off run
+of the same circuits at tt and ff):
+
+======  ===================  ===================  ===================  ======================
+Corner  x0.35                x0.5                 x0.71                Oscillator bench
+======  ===================  ===================  ===================  ======================
+tt      0.342 to 0.349       0.500 to 0.505       0.706 to 0.717       0.347, 0.502, 0.713
+ss      0.349 to 0.356       0.496 to 0.501       0.704 to 0.712       0.353, 0.498, 0.708
+ff      0.336 to 0.344       0.499 to 0.505       0.715 to 0.719       0.342, 0.503, 0.715
+======  ===================  ===================  ===================  ======================
+
+The ring now takes 3.5, 3.1 and 4.0 CPU-minutes at tt, ss and ff in ``make params`` (two corners
+at a time on the shared machine), against 5 to 9 minutes for the stepped run with its re-runs. It
+runs 208 transients of about 390 time points each at 2 to 3 ms a point, and the band-curve cases of
+the fast bands, which wait 8 ns, take over half of them. The sampling path is unchanged at 6.8, 6.6
+and 6.5 CPU-minutes, so the block measurements stay at 10.4, 9.7 and 10.5 minutes, twice the
+budget, before the logic runs (1.4, 1.1 and 1.8 CPU-minutes on the committed tables with
+``python3 benches/model.py --table``).

@@ -31,8 +31,9 @@ FINE_RANGES = 4
 TOP_RANGE = 3            # the band curve runs at x1
 # Cycles (skipped, measured) of a band-curve case and of a K_fine case, counted at the guessed
 # frequency. From its operating point the ring's period still grows by 3% over the first 8 ns
-# (band 0 at ss), so a band-curve case skips that time as well. Both cases of a fine range
-# share the drift edge for edge, and their difference needs no such wait.
+# (band 0 at ss) while the plates of the switched-off band capacitors charge, so a band-curve case
+# skips that time as well. Both cases of a fine range share the drift edge for edge, and their
+# difference needs no such wait.
 CURVE_CYCLES = (2, 5)
 FINE_CYCLES = (1, 4)
 RING_SETTLE = 8e-9

@@ -531,8 +531,8 @@ ff      0.336 to 0.344       0.499 to 0.505       0.715 to 0.719       0.342, 0.
 
 The ring now takes 3.5, 3.1 and 4.0 CPU-minutes at tt, ss and ff in ``make params`` (two corners
 at a time on the shared machine), against 5 to 9 minutes for the stepped run with its re-runs. It
-runs 208 transients of about 390 time points each at 2 to 3 ms a point, and the band-curve cases of
-the fast bands, which wait 8 ns, take over half of them. The sampling path is unchanged at 6.8, 6.6
+runs 208 transients of about 390 time points each at 2 to 3 ms a point, and the band-curve cases,
+which wait 8 ns in the fast bands, take over half of them. The sampling path is unchanged at 6.8, 6.6
 and 6.5 CPU-minutes, so the block measurements stay at 10.4, 9.7 and 10.5 minutes, twice the
 budget, before the logic runs (1.4, 1.1 and 1.8 CPU-minutes on the committed tables with
 ``python3 benches/model.py --table``).

@@ -60,7 +60,7 @@ let vsup = v(vdd_ring)
 destroy
 let nvint = 5
 let vstep = 0.2
-let ftab = vector(16*nvint)
+let ftab = 0*vector(16*nvint)
 let fails = 0
 echo "band vint_v f_ghz" > tuning.txt
 
@@ -70,7 +70,13 @@ echo "band vint_v f_ghz" > tuning.txt
 * then follows the last result, 5% up for the next vint and 15% down for the next band, because
 * frequency rises with vint and falls with the band. A guess normally stays within 0.83 to 1.25 times
 * the frequency, so 60 steps a guessed period give at least 50 a real one.
+* Bands 0, 5, 10 and 15 are swept at every vint for the fine runs. Other bands are run at 0.5 and
+* 1.3 V only, which give their edges, and at every vint when they hold 1.0 GHz. The guess at 1.3 V
+* takes the rise from 0.5 to 1.1 V of the last full band, so that it stays within a few percent
+* of the full sweep's guess.
 let fguess = 3
+let ratio = 1
+let target = 1.0
 let code = 0
 while code < 16
   let weight = 1
@@ -92,8 +98,27 @@ while code < 16
     let weight = 2*weight
     let bit = bit + 1
   end
-  let j = 0
-  while j < nvint
+  let full = 0
+  if (code = 0) or (code = 5) or (code = 10) or (code = 15)
+    let full = 1
+  end
+  let order = vector(5)
+  if full = 0
+    let order[1] = 4
+    let order[2] = 1
+    let order[3] = 2
+    let order[4] = 3
+  end
+  let last = 5
+  let step = 0
+  while step < last
+    let j = order[step]
+    if (full = 0) and (step = 1)
+      let fguess = 1.05*ratio*ftab[code*nvint]
+    end
+    if (full = 0) and (step = 2)
+      let fguess = 1.05*ftab[code*nvint]
+    end
     let vi = 0.5 + vstep*j
     alter VCOARSE dc = $&vi
     let freq = 0
@@ -136,7 +161,20 @@ while code < 16
     end
     let ftab[code*nvint+j] = freq
     echo "$&code $&vi $&freq" >> tuning.txt
-    let j = j + 1
+    if (full = 0) and (step = 1)
+      let fa = ftab[code*nvint]
+      if (fa gt target) or (freq le target)
+        let last = 2
+      end
+    end
+    let step = step + 1
+  end
+  if last = 5
+    let fa = ftab[code*nvint]
+    let fb = ftab[code*nvint+3]
+    if (fa gt 0) and (fb gt 0)
+      let ratio = fb/fa
+    end
   end
   let fguess = fnext
   let code = code + 1
@@ -148,7 +186,7 @@ let fhigh = vector(16)
 let code = 0
 while code < 16
   let row = ftab[code*nvint,code*nvint+nvint-1]
-  let flow[code] = vecmin(row)
+  let flow[code] = vecmin(row + 100*(row le 0))
   let fhigh[code] = vecmax(row)
   let code = code + 1
 end
@@ -188,7 +226,6 @@ end
 
 * BAND FOR 1.0 GHZ
 * The band whose interpolated vint for 1.0 GHz lies nearest 0.9 V is taken.
-let target = 1.0
 let best = -1
 let vbest = 0
 let slope_best = 0
@@ -241,8 +278,8 @@ while bit < 4
 end
 
 * VINT SEARCH, THEN GAINS
-* Runs 0 to 4 step vint towards 1.0 GHz by Newton's rule. Runs 5 to 8 shift
-* vint by 25 mV and vfine by 100 mV either way around the result.
+* Runs 0 to 4 step vint towards 1.0 GHz by Newton's rule, and the search stops once a run is within
+* 20 kHz. Runs 5 to 8 shift vint by 25 mV and vfine by 100 mV either way around the result.
 let vsol = vbest
 let dvint = 0.025
 let dvfine = 0.1
@@ -294,6 +331,9 @@ while run < 9
       end
       if vsol lt 0.5
         let vsol = 0.5
+      end
+      if abs(target - freq) lt 2e-5
+        let run = 4
       end
     end
   else

@@ -230,3 +230,86 @@ def test_fall_for_slope_either_order():
 def test_fall_for_slope_bad_input(falls, slopes, target):
     with pytest.raises(sample_gain.BenchError):
         sample_gain.fall_for_slope(falls, slopes, target)
+
+
+# BASE RUNS
+
+def square(time, period, delay=0.0, vdd=1.8):
+    return np.where(((time - delay) % period) < period / 2, vdd, 0.0)
+
+
+def test_ring_periods_known_answer_in_either_order():
+    time = np.arange(0, 30e-9, 5e-12)
+    data = {"time": time, "p0": square(time, 1e-9), "p1": square(time, 2e-9, 0.3e-9)}
+    assert sample_gain.ring_periods(data, 2, 1.8) == pytest.approx([1e-9, 2e-9], rel=1e-4)
+    swapped = {"time": time, "p0": data["p1"], "p1": data["p0"]}
+    assert sample_gain.ring_periods(swapped, 2, 1.8) == pytest.approx([2e-9, 1e-9], rel=1e-4)
+
+
+def test_ring_periods_too_few_edges():
+    time = np.arange(0, 30e-9, 5e-12)
+    data = {"time": time, "p0": np.where(time > 28e-9, 1.8, 0.0)}
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.ring_periods(data, 1, 1.8)
+
+
+def close_clocks(edges, t1, t2, step=5e-12):
+    """clk1 and clk2 high from each edge until t1 and t2 after it."""
+    time = np.arange(0, edges[-1] + 8e-9, step)
+    clk1, clk2 = np.zeros_like(time), np.zeros_like(time)
+    for edge in edges:
+        clk1[(time > edge + 0.2e-9) & (time < edge + t1)] = 1.8
+        clk2[(time > edge + t1 - 0.3e-9) & (time < edge + t2)] = 1.8
+    return {"time": time, "clk1": clk1, "clk2": clk2}
+
+
+def test_base_errors_known_answer():
+    edges = [1e-9, 13e-9]
+    data = close_clocks(edges, 1.6e-9, 2.65e-9)
+    errors = sample_gain.base_errors(data, edges, 1.8, 1.0e-9)
+    assert errors == pytest.approx([50e-12, 50e-12], abs=2e-12)
+    assert sample_gain.base_errors(data, edges, 1.8, 1.1e-9) == pytest.approx([-50e-12] * 2, abs=2e-12)
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-9, np.nan])
+def test_base_errors_bad_period(period):
+    edges = [1e-9, 13e-9]
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.base_errors(close_clocks(edges, 1.6e-9, 2.65e-9), edges, 1.8, period)
+
+
+def test_base_errors_second_close_missing():
+    edges = [1e-9, 13e-9]
+    data = close_clocks(edges, 1.6e-9, 2.65e-9)
+    data["clk2"] = np.zeros_like(data["time"])
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.base_errors(data, edges, 1.8, 1e-9)
+
+
+# CPU TABLE
+
+def test_cpu_minutes_known_answer(tmp_path):
+    table = tmp_path / "cpu.txt"
+    table.write_text("search 54.5\nprobe 65.5\n")
+    assert sample_gain.cpu_minutes(table) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("text", [None, "", "probe\n", "probe 1.0 2.0\n", "probe many\n"])
+def test_cpu_minutes_missing_or_garbled(tmp_path, text):
+    table = tmp_path / "cpu.txt"
+    if text is not None:
+        table.write_text(text)
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.cpu_minutes(table)
+
+
+def test_run_cpu_counts_the_child(tmp_path):
+    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass\n"
+    code, out, err, seconds = sample_gain.run_cpu([sys.executable, "-c", busy + "print('done')"], tmp_path)
+    assert code == 0 and out.strip() == "done"
+    assert 0.25 < seconds < 0.6
+
+
+def test_run_cpu_exit_code(tmp_path):
+    code, _, _, _ = sample_gain.run_cpu([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path)
+    assert code == 3

@@ -463,14 +463,13 @@ def reference_edges(phase, offsets, period=T_REF):
 
 
 # BASE DELAY
-# The chain's controls are the ring's, and each cycle has its own trim. The ring shares only ideal
-# sources with the delay line, so it runs in a deck of its own, at the samplers' and the output
-# buffer's input loads as in the band search.
-# The delay line is held at a 20 ps step throughout. With the step free between the closes and
-# paced near 20 ps only around them, t2 - t1 moved by up to 13 ps at tt.
-BASE_VECTORS = ["clk1", "clk2"]
-BASE_RING_START = 10e-9
-BASE_RING_STOP = 30e-9
+# The ring runs at its own loads, and the chain's controls are the ring's. Each cycle has its own trim.
+# The samplers' and the output buffer's inputs load p1 and p2 as in the loop, as in the band search.
+RING_LOADS = """XLA p1 la VDD 0 delay_line_load
+XLB p1 lb VDD 0 delay_line_load
+XLC p2 lc VDD 0 delay_line_load
+"""
+BASE_VECTORS = ["p1", "clk1", "clk2"]
 
 
 def band_lines(band, vdd):
@@ -538,43 +537,10 @@ def ring_settings(periods, bands, vints, targets):
     return settings
 
 
-def base_ring_deck(env, settings):
-    """One ring for each channel's band and vint, at the ring's own loads."""
-    lines, tags = [], []
-    for index, (band, vint) in enumerate(settings):
-        bits = " ".join("VDD" if band >> bit & 1 else "0" for bit in range(4))
-        tags.append(f"{index}")
-        lines += [f"Vi{index} vi{index} 0 {vint:.5f}",
-                  f"XR{index} vi{index} vfine VDD VDD {bits} p{index} q{index} r{index} VDD 0 ring_vco",
-                  f"XLA{index} p{index} la{index} VDD 0 delay_line_load",
-                  f"XLB{index} p{index} lb{index} VDD 0 delay_line_load",
-                  f"XLC{index} q{index} lc{index} VDD 0 delay_line_load"]
-    saved = " ".join(f"v(p{tag})" for tag in tags)
-    ics = " ".join(f"v(p{tag})=0 v(q{tag})={{vdd}}" for tag in tags)
-    return f"""rings at the base runs' bands and controls
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-VDD VDD 0 {{vdd}}
-Vfine vfine 0 {VFINE}
-{chr(10).join(lines)}
-.ic {ics}
-.options method=trap klu
-.tran 20p {BASE_RING_STOP:.3e} 0 20p
-.control
-set num_threads=1
-set numdgt=15
-save {saved}
-run
-wrdata rings.dat {saved}
-.endc
-.end
-"""
-
-
 def base_deck(env, name, band, vint, edges, trims):
     vdd = float(env["SIGNOFF_VDD"])
     codes = [0] * len(edges)
-    return f"""second close at the ring's controls
+    return f"""second close against one output period
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 
@@ -585,6 +551,9 @@ Vint vint 0 {vint:.5f}
 Vfine vfine 0 {VFINE}
 {band_lines(band, vdd)}
 
+* RING
+XR vint vfine VDD VDD b0 b1 b2 b3 p1 p2 p3 VDD 0 ring_vco
+{RING_LOADS}
 * REFERENCE, CODES AND LEVELS
 * v1 and vavg sit at vmid, so the second close is at its base delay.
 Vref refs 0 {reference_source(edges, vdd, BASE_REF)}
@@ -596,6 +565,7 @@ Vavg vavg 0 {{vdd/2}}
 CWB1 v1b 0 100f
 CWB2 vavgb 0 100f
 {CLOCK_LOADS}
+.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
 .options method=trap klu
 .tran 20p {edges[-1] + 6e-9:.6e} 0 20p
 .control
@@ -609,23 +579,16 @@ wrdata {name}.dat {" ".join(f"v({vector})" for vector in BASE_VECTORS)}
 """
 
 
-def ring_periods(data, count, vdd, start=BASE_RING_START):
-    """Mean period of each ring's p1 after start, in s."""
-    periods = []
-    for index in range(count):
-        rises = measure.crossings(data["time"], data[f"p{index}"], vdd / 2, "rise")
-        rises = rises[rises > start]
-        if len(rises) < 3:
-            raise BenchError(f"ring {index} gave {len(rises)} rising edges after {start * 1e9:.0f} ns")
-        periods.append(float(np.mean(np.diff(rises))))
-    return periods
-
-
-def base_errors(data, edges, vdd, period):
-    """t2 - t1 less the ring period, one a cycle."""
-    if not np.isfinite(period) or period <= 0:
-        raise BenchError(f"ring period {period} is not a positive number")
-    return [row["t2"] - row["t1"] - period for row in closes(data, edges, vdd)]
+def base_errors(data, edges, vdd):
+    """t2 - t1 less the mean ring period over each window, one a cycle."""
+    rises = measure.crossings(data["time"], data["p1"], vdd / 2, "rise")
+    errors = []
+    for row in closes(data, edges, vdd):
+        inside = rises[(rises > row["edge"] - 2e-9) & (rises < row["t2"] + 2e-9)]
+        if len(inside) < 3:
+            raise BenchError("too few ring edges around a base-delay window")
+        errors.append(row["t2"] - row["t1"] - float(np.mean(np.diff(inside))))
+    return errors, float(np.mean(np.diff(rises[len(rises) // 2:])))
 
 
 def last_of_each_code(values, hold=TRIM_HOLD):
@@ -832,7 +795,7 @@ def run_search(env, folder, vdd, targets):
 
 BASE_CHANNELS = (10, 15, 20)
 BASE_WARM_UP = 4
-BASE_REF = 12e-9        # shorter reference period, which the trim's hold and hazard allow
+BASE_REF = 12e-9        # shorter reference period: the base runs hold the step at 20 ps for the ring
 RING_TOLERANCE = 0.02
 SEARCH_BANDS = (0, 7, 15)
 SEARCH_VINTS = (0.6, 0.95, 1.3)
@@ -840,18 +803,15 @@ SEARCH_START = 5e-9
 SEARCH_STOP = 25e-9
 
 
-def run_base(env, folder, vdd, channel, band, vint, period):
+def run_base(env, folder, vdd, channel, band, vint):
     trims = [TRIM_CODE] * BASE_WARM_UP + [code for code in TRIM_CODES for _ in range(TRIM_HOLD)]
+    period = T_REF / channel
     edges = reference_edges(0.0, [0.0] * len(trims), BASE_REF)
     name = f"base{channel}"
     data = ngspice(folder, name, base_deck(env, name, band, vint, edges, trims), BASE_VECTORS)
-    errors = last_of_each_code(base_errors(data, edges[BASE_WARM_UP:], vdd, period))
-    return errors, period, abs(period * channel / T_REF - 1) > RING_TOLERANCE
-
-
-def run_base_rings(env, folder, vdd, settings):
-    data = ngspice(folder, "rings", base_ring_deck(env, settings), [f"p{index}" for index in range(len(settings))])
-    return ring_periods(data, len(settings), vdd)
+    errors, ring_period = base_errors(data, edges[BASE_WARM_UP:], vdd)
+    errors = last_of_each_code(errors)
+    return errors, ring_period, abs(ring_period / period - 1) > RING_TOLERANCE
 
 
 def run_average(env, folder, vdd):
@@ -1069,9 +1029,8 @@ def base_bench(env, folder, vdd):
         search = pool.submit(run_search, env, folder, vdd, [channel / T_REF for channel in BASE_CHANNELS])
         average = pool.submit(run_average, env, folder, vdd)
         settings = search.result()
-        periods = run_base_rings(env, folder, vdd, settings)
-        bases = [pool.submit(run_base, env, folder, vdd, channel, band, vint, period)
-                 for channel, (band, vint), period in zip(BASE_CHANNELS, settings, periods)]
+        bases = [pool.submit(run_base, env, folder, vdd, channel, band, vint)
+                 for channel, (band, vint) in zip(BASE_CHANNELS, settings)]
         base = [future.result() for future in bases]
         tau_normal, tau_fast = average.result()
 

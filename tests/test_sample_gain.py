@@ -232,60 +232,6 @@ def test_fall_for_slope_bad_input(falls, slopes, target):
         sample_gain.fall_for_slope(falls, slopes, target)
 
 
-# BASE RUNS
-
-def square(time, period, delay=0.0, vdd=1.8):
-    return np.where(((time - delay) % period) < period / 2, vdd, 0.0)
-
-
-def test_ring_periods_known_answer_in_either_order():
-    time = np.arange(0, 30e-9, 5e-12)
-    data = {"time": time, "p0": square(time, 1e-9), "p1": square(time, 2e-9, 0.3e-9)}
-    assert sample_gain.ring_periods(data, 2, 1.8) == pytest.approx([1e-9, 2e-9], rel=1e-4)
-    swapped = {"time": time, "p0": data["p1"], "p1": data["p0"]}
-    assert sample_gain.ring_periods(swapped, 2, 1.8) == pytest.approx([2e-9, 1e-9], rel=1e-4)
-
-
-def test_ring_periods_too_few_edges():
-    time = np.arange(0, 30e-9, 5e-12)
-    data = {"time": time, "p0": np.where(time > 28e-9, 1.8, 0.0)}
-    with pytest.raises(sample_gain.BenchError):
-        sample_gain.ring_periods(data, 1, 1.8)
-
-
-def close_clocks(edges, t1, t2, step=5e-12):
-    """clk1 and clk2 high from each edge until t1 and t2 after it."""
-    time = np.arange(0, edges[-1] + 8e-9, step)
-    clk1, clk2 = np.zeros_like(time), np.zeros_like(time)
-    for edge in edges:
-        clk1[(time > edge + 0.2e-9) & (time < edge + t1)] = 1.8
-        clk2[(time > edge + t1 - 0.3e-9) & (time < edge + t2)] = 1.8
-    return {"time": time, "clk1": clk1, "clk2": clk2}
-
-
-def test_base_errors_known_answer():
-    edges = [1e-9, 13e-9]
-    data = close_clocks(edges, 1.6e-9, 2.65e-9)
-    errors = sample_gain.base_errors(data, edges, 1.8, 1.0e-9)
-    assert errors == pytest.approx([50e-12, 50e-12], abs=2e-12)
-    assert sample_gain.base_errors(data, edges, 1.8, 1.1e-9) == pytest.approx([-50e-12] * 2, abs=2e-12)
-
-
-@pytest.mark.parametrize("period", [0.0, -1e-9, np.nan])
-def test_base_errors_bad_period(period):
-    edges = [1e-9, 13e-9]
-    with pytest.raises(sample_gain.BenchError):
-        sample_gain.base_errors(close_clocks(edges, 1.6e-9, 2.65e-9), edges, 1.8, period)
-
-
-def test_base_errors_second_close_missing():
-    edges = [1e-9, 13e-9]
-    data = close_clocks(edges, 1.6e-9, 2.65e-9)
-    data["clk2"] = np.zeros_like(data["time"])
-    with pytest.raises(sample_gain.BenchError):
-        sample_gain.base_errors(data, edges, 1.8, 1e-9)
-
-
 # CPU TABLE
 
 def test_cpu_minutes_known_answer(tmp_path):

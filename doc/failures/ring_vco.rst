@@ -208,3 +208,83 @@ model caused more than half of the excess. Both are now transistors, which leave
 on the final sizing, on a shared machine with a load of 5 to 10, which misses the 2 minutes we aim
 for. Next we will time it on a quiet machine and, if it stays long, measure the middle ranges in one
 band only.
+
+Bench time with the fine ranges
+-------------------------------
+
+We timed the phases of the committed deck at tt with ``rusage`` between them, on a copy run by hand
+on the shared machine. The band and vint sweep took 109 s (80 runs), the vint search and the gains
+at 1 GHz 37 s (9 runs), the fine runs 63 s (32 runs), and the range shift and the power run 17 s, so
+226 s in all. A run costs about 3 ms a time point on the ring and its loads, and every run keeps at
+least 50 points a period.
+
+Only the band edges feed ``band_coverage`` and ``band_overlap``, and the middle vints matter only
+where a band holds 1.0 GHz, where the vint for 1.0 GHz is interpolated. Bands 0, 5, 10 and 15, whose
+0.9 V frequency sets the length of the fine runs, are still swept at all five vints. Every other band
+is now run at 0.5 and 1.3 V, and at all five vints only if it holds 1.0 GHz. The guess at 1.3 V is
+the 0.5 V result times the rise from 0.5 to 1.1 V of the last fully swept band, so that its step
+stays within a few percent of the full sweep's, and every other run keeps exactly the guess it had.
+The Newton search for vint stops once a run lands within 20 kHz of 1.0 GHz. The sweep takes 50, 44
+and 51 runs at tt, ss and ff instead of 80.
+
+The first version left the index ramp of ngspice's ``vector()`` in the slots it did not run, which
+gave a band overlap of 12.6% and a top frequency of 73 GHz at tt. The table is now cleared first.
+
+Two further cuts moved the figures and were dropped. Counting the vint-search and gain runs over 3
+to 12 ns instead of 3 to 24 ns put the power run at 0.99896 GHz, 1 MHz off, because the frequency
+counted over the shorter span is 1e-3 higher. Fine runs of one period and 5 more instead of 8 cut
+the deck to 158 s at tt but moved K_fine/f by up to 1.1% (band 0) and its spread over the bands from
+10.6% to 11.4% at x0.35.
+
+The committed change gives the following (``signoff sim signoff/panhold.toml vco``, schematic,
+against the sign-off run of 546aa0a). Every K_fine/f, spread and ratio is unchanged to six digits at
+every corner. ``kfine_mhz_v`` moved by 2e-4 at ff, and the range shift by 1.5 kHz at ff and 2.3 kHz
+at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``band_coverage``, channels out of reach
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``band_overlap`` (%)
+     - 9.503
+     - 9.500
+     - 7.711
+     - 7.706
+     - 9.740
+     - 9.739
+   * - ``kfine_mhz_v`` at 1 GHz
+     - 36.901
+     - 36.901
+     - 34.467
+     - 34.467
+     - 25.635
+     - 25.640
+   * - CPU minutes, whole deck, shared machine
+     - 3.6 to 3.7
+     - 3.70
+     - 3.6 to 3.7
+     - 3.34
+     - 3.6 to 3.7
+     - 3.94
+
+The CPU time moves with the machine's load by more than the cut, so both decks were also run by hand
+side by side at tt at a load of about 5. The committed deck took 4.34 CPU-minutes and the new one
+3.17, 27% less, which would be about 2.7 minutes at the load of the sign-off run. That still misses
+the 2 minutes we aim for. What is left is fixed by the figures: the fine runs need their eight
+counted periods, the sweep keeps 50 points a period, and the range shift of under 1 MHz needs its
+16 ns runs. The next step would be to size the fine runs from the band's 0.5 and 1.3 V results, so
+that bands 0, 5, 10 and 15 need not be swept at the middle vints (12 runs, about 16 s), which moves
+every fine run's step and has to be checked against the K_fine figures at the three corners.

@@ -1062,3 +1062,89 @@ committed cut at tt took 6.0 minutes of wall time and 9.8 CPU-minutes, with a ba
 7.2 ps and averager time constants of 101 and 7.5 cycles. With 16 fine codes above a sampled
 gamma of about 0.5, the DAC cannot give steps of 0.02 from 0.45 to 0.81 (at least 18 steps) and
 keep its coarse half for acquisition, so the split between the halves has to move as well.
+
+Bench time of the gain benches
+------------------------------
+
+The bench now writes the CPU seconds of every ngspice run to ``cpu.txt`` in its run folder and to
+the end of the run's log, and prints their sum as ``ngspice_cpu_minutes``. The committed gain runs
+at tt (``signoff sim signoff/panhold.toml sample_gain --corner tt``, schematic, on the shared machine
+at a load of 6 to 8) gave every figure of the sign-off run of 546aa0a to all printed digits and the
+same number of time points in every run, so the bench repeats exactly. Its CPU time follows the
+machine's load, and the same runs took 38.8 minutes here against 23.7 in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - measured cycles
+     - time points
+     - CPU s
+   * - band search
+     -
+     - 1,258
+     - 53
+   * - ring and two edge fits
+     -
+     - 2,761
+     - 16
+   * - phase probe
+     - 13
+     - 5,532
+     - 168
+   * - gain, even and odd codes
+     - 2 x 32
+     - 2 x 12,050
+     - 383 + 386
+   * - slope (reltol 3e-4)
+     - 64
+     - 25,939
+     - 646
+   * - W0 and delay code step
+     - 66
+     - 13,043
+     - 343
+   * - vavg off v1
+     - 28
+     - 10,692
+     - 332
+
+Most of the time goes into the 3 to 3.5 ns after each reference edge, where the replica edge, both
+closes and the read-out fall and the step is held near 20 ps (about 220 points a cycle, 290 in the
+slope run). The reset after the reference's fall adds about 60 points a cycle (100 in the slope
+run). The probe run, timed alone, made 4 Newton iterations a time point (28,116 for 6,954 points, of
+which 1,421 were rejected) at 3.6 ms an iteration for about 560 devices, and the device load took
+78% of it. The 235 measured cycles at 50 points a nanosecond over only 3 ns would still need about
+8.5 CPU-minutes at that rate, so the gain bench alone cannot fit 8 minutes for both benches with
+these runs and codes. ``.options bypass=1`` left the probe at the same 28,104 iterations.
+
+Fewer warm-up cycles would move the figures. The closes still drift when the four warm-up cycles
+end: in the slope run at tt, t1 moves by 1.6, 0.9 and 1.0 ps from warm-up cycle 2 to the first measured
+cycle and by about 5 ps more over the first ten measured cycles, while ``xdl.th0`` falls from 1.411 to 1.398 V over the
+whole run. A pair at gamma 0.5 differs by about 14 ps in t2, so a change of about 1 ps in that drift
+moves gamma by several hundredths, against 2% of the 0.02 ``gamma_tracking_step`` limit (0.0004).
+The committed figures carry this drift. An ``.ic`` from a first run would remove it, and would move
+the figures as well, which we have not tried. No change to the gain runs is committed.
+
+The ``base_delay`` bench was cut in two ways, and neither is committed.
+
+- The ring was moved to a deck of its own (three rings, 30 ns) and the delay line was paced near
+  20 ps from 0.5 to 5.5 ns after each edge with the step free between. The bench took 9.0
+  CPU-minutes at tt, but ``base_delay`` went from 2.92 to 12.70 ps (``eps_n15`` from -2.74 to
+  +10.42 ps), because the paced step in the window came out near 28 ps and the second close moves
+  with the step.
+- The delay line alone at 20 ps throughout, with the ring in its own 30 ns deck, took 159 to 205 s a
+  channel at tt against 221 s for the committed N = 15 deck run beside it. ``base_delay``
+  moved from 2.92 to 3.33 ps, because the ring's period still falls by 0.47 ps at tt and 0.9 ps at
+  ss (N = 20) over the 245 ns of a base run and each cycle takes the period around its own closes.
+  Running the ring over the whole span keeps that measurement but would cost about 80 s (from the
+  30 ns deck's 10 s), which leaves about 45 s of 13 minutes saved at tt. It was not run.
+
+The base error also still moves by 1 to 2 ps between warm-up cycles 2 and 4 (-18.0, -19.9 and
+-20.7 ps at ss, N = 20), so the four warm-up cycles stay. The averager run took 71 to 89 s and the
+band search 42 to 55 s at tt, and their figures were not touched.
+
+What remains is a choice for the plan rather than the bench. The sign-off run gave 23.7 CPU-minutes
+for the gain bench and 9.8 for ``base_delay`` at tt, against 8 for both, and a cut that
+keeps every figure within 2% of its limit has to drop measured cycles (codes or pairs) rather than
+time points.

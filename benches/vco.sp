@@ -113,11 +113,12 @@ while code < 16
   let step = 0
   while step < last
     let j = order[step]
-    if (full = 0) and (step = 1)
-      let fguess = 1.05*ratio*ftab[code*nvint]
+    let fa = ftab[code*nvint]
+    if (full = 0) and (step = 1) and (fa gt 0)
+      let fguess = 1.05*ratio*fa
     end
-    if (full = 0) and (step = 2)
-      let fguess = 1.05*ftab[code*nvint]
+    if (full = 0) and (step = 2) and (fa gt 0)
+      let fguess = 1.05*fa
     end
     let vi = 0.5 + vstep*j
     alter VCOARSE dc = $&vi
@@ -162,7 +163,6 @@ while code < 16
     let ftab[code*nvint+j] = freq
     echo "$&code $&vi $&freq" >> tuning.txt
     if (full = 0) and (step = 1)
-      let fa = ftab[code*nvint]
       if (fa gt target) or (freq le target)
         let last = 2
       end
@@ -181,6 +181,7 @@ while code < 16
 end
 
 * BAND EDGES, COVERAGE AND OVERLAP
+* Slots that were not run hold 0 and are left out of a band's low edge.
 let flow = vector(16)
 let fhigh = vector(16)
 let code = 0

@@ -1141,8 +1141,10 @@ The ``base_delay`` bench was cut in two ways, and neither is committed.
   30 ns deck's 10 s), which leaves about 45 s of 13 minutes saved at tt. It was not run.
 
 The base error also still moves by 1 to 2 ps between warm-up cycles 2 and 4 (-18.0, -19.9 and
--20.7 ps at ss, N = 20), so the four warm-up cycles stay. The averager run took 71 to 89 s and the
-band search 42 to 55 s at tt, and their figures were not touched.
+-20.7 ps at ss, N = 20), so the four warm-up cycles stay. The committed ``base_delay`` bench with the
+CPU table gave the sign-off figures exactly at tt (2.923 ps, 101.3 and 7.54 cycles) and took 15.6
+CPU-minutes at a load of about 4.5: 58 s for the band search, 98 s for the averager run, and 262,
+261 and 256 s for N = 10, 15 and 20.
 
 What remains is a choice for the plan rather than the bench. The sign-off run gave 23.7 CPU-minutes
 for the gain bench and 9.8 for ``base_delay`` at tt, against 8 for both, and a cut that

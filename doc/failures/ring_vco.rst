@@ -225,7 +225,8 @@ is now run at 0.5 and 1.3 V, and at all five vints only if it holds 1.0 GHz. The
 the 0.5 V result times the rise from 0.5 to 1.1 V of the last fully swept band, so that its step
 stays within a few percent of the full sweep's, and every other run keeps exactly the guess it had.
 The Newton search for vint stops once a run lands within 20 kHz of 1.0 GHz. The sweep takes 50, 44
-and 50 points at tt, ss and ff instead of 80.
+and 50 points at tt, ss and ff instead of 80, and the tuning plot shows only the two edge points
+for most bands.
 
 The first version left the index ramp of ngspice's ``vector()`` in the slots it did not run, which
 gave a band overlap of 12.6% and a top frequency of 73 GHz at tt. The table is now cleared first.

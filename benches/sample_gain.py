@@ -3,6 +3,8 @@ import csv
 import os
 import subprocess
 import sys
+import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -96,17 +98,46 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+CPU_FILE = "cpu.txt"
+CPU_LOCK = threading.Lock()
+
+
+def run_cpu(command, folder):
+    """Runs command and returns its exit code, output and CPU seconds (user and system)."""
+    with tempfile.TemporaryFile(mode="w+") as out, tempfile.TemporaryFile(mode="w+") as err:
+        child = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return child.returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime
+
+
+def cpu_minutes(path):
+    """Sum of the CPU seconds column of the run table, in minutes."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        seconds = [float(row[1]) for row in rows if len(row) == 2]
+    except (OSError, ValueError) as error:
+        raise BenchError(f"CPU table {path} cannot be read: {error}") from None
+    if not rows or len(seconds) != len(rows):
+        raise BenchError(f"CPU table {path} is empty or garbled")
+    return sum(seconds) / 60
+
+
 def ngspice(folder, name, text, vectors):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    code, stdout, stderr, seconds = run_cpu(["ngspice", "-b", deck.name], folder)
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in done.stdout.splitlines()
+    log.write_text(stdout + stderr + f"\nCPU seconds = {seconds:.1f}\n")
+    with CPU_LOCK, open(folder / CPU_FILE, "a") as table:
+        table.write(f"{name} {seconds:.1f}\n")
+    bad = [line for line in stdout.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
+    if code != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {code}): {bad[:3]}; see {log}")
     return measure.read_wrdata(folder / f"{name}.dat", vectors)
 
 
@@ -1030,7 +1061,10 @@ def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "gain"
     if mode not in modes:
         raise BenchError(f"unknown mode {mode!r}, expected one of {', '.join(modes)}")
-    for name, value in modes[mode](env, folder, vdd).items():
+    (folder / CPU_FILE).unlink(missing_ok=True)
+    values = modes[mode](env, folder, vdd)
+    values["ngspice_cpu_minutes"] = cpu_minutes(folder / CPU_FILE)
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -230,3 +230,32 @@ def test_fall_for_slope_either_order():
 def test_fall_for_slope_bad_input(falls, slopes, target):
     with pytest.raises(sample_gain.BenchError):
         sample_gain.fall_for_slope(falls, slopes, target)
+
+
+# CPU TABLE
+
+def test_cpu_minutes_known_answer(tmp_path):
+    table = tmp_path / "cpu.txt"
+    table.write_text("search 54.5\nprobe 65.5\n")
+    assert sample_gain.cpu_minutes(table) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("text", [None, "", "probe\n", "probe 1.0 2.0\n", "probe many\n"])
+def test_cpu_minutes_missing_or_garbled(tmp_path, text):
+    table = tmp_path / "cpu.txt"
+    if text is not None:
+        table.write_text(text)
+    with pytest.raises(sample_gain.BenchError):
+        sample_gain.cpu_minutes(table)
+
+
+def test_run_cpu_counts_the_child(tmp_path):
+    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass\n"
+    code, out, err, seconds = sample_gain.run_cpu([sys.executable, "-c", busy + "print('done')"], tmp_path)
+    assert code == 0 and out.strip() == "done"
+    assert 0.25 < seconds < 0.6
+
+
+def test_run_cpu_exit_code(tmp_path):
+    code, _, _, _ = sample_gain.run_cpu([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path)
+    assert code == 3

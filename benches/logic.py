@@ -48,8 +48,9 @@ MAJORITY_PRODUCT, MAJORITY_QUICK = 4, 1      # TRIM field, 64 votes a unit
 QUICK_JITTER_PS = JITTER_PS * math.sqrt(MAJORITY_QUICK / MAJORITY_PRODUCT)
 RESET_RANGE = 0
 
-# The range measurement read alpha at x0.35 within about 6% of the model's own in noise-free runs,
-# and the threshold codes of the three samples and the in-loop noise add about 4%, so a range is
+# The range measurement, once its limits take the first close's reading into account, read alpha
+# within 3% of the model's own at ss and ff and up to 10% high at tt above 1.4 in noise-free runs.
+# The threshold codes of the three samples and the in-loop noise add about 4%, so a range is
 # accepted within 10% of a limit.
 ALPHA_TOLERANCE = 0.10
 
@@ -564,7 +565,7 @@ async def calibrate(dut, params, n, majority, seed=3, jitter_ps=JITTER_PS, first
     loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps)
     harness = Harness(dut, loop)
     result = {"harness": harness, "loop": loop, "averages": [], "trims": [], "readings": [], "base_trims": [],
-              "choices": []}
+              "choices": [], "passes": []}
     harness.observers.append(lambda cycle, controls, sense: result["averages"].append(loop.vavg - loop.vmid))
     trim = dut.core.table_trim
     samples = [None]
@@ -581,11 +582,16 @@ async def calibrate(dut, params, n, majority, seed=3, jitter_ps=JITTER_PS, first
             readings.append(f"band {controls['band']} x{model.RANGE_RATIOS[controls['fine_range']]} code "
                             f"{controls['gain_code']}: {second}/{third} = {ratio}"
                             + (" unstable" if int(trim.unstable.value) else ""))
-        # The samples are read while the choice runs, and the range once it is taken
+        # The samples and the measured range are read while the choice runs, and the kept range once
+        # the walk over the ranges ends
         if state == TRIM_RANGE_CHOICE:
-            samples[0] = [getattr(trim, name).value.to_signed() for name in ("range_first", "range_second", "range_third")]
+            samples[0] = (int(trim.fine_range.value),
+                          [getattr(trim, name).value.to_signed() for name in ("range_first", "range_second", "range_third")])
         elif samples[0] is not None:
-            result["choices"].append((controls["band"], int(trim.fine_range.value), samples[0]))
+            measured, found = samples[0]
+            result["passes"].append((controls["band"], measured, found))
+            if not int(trim.ranging.value):
+                result["choices"].append((controls["band"], int(trim.fine_range.value), found))
             samples[0] = None
         if not base_trims or base_trims[-1][1] != controls["base_trim"]:
             base_trims.append((cycle, controls["base_trim"], round((loop.vavg - loop.vmid) * 1e3)))
@@ -625,9 +631,11 @@ async def calibrate(dut, params, n, majority, seed=3, jitter_ps=JITTER_PS, first
 
 def history(result):
     steps = ", ".join(f"({cycle}, {code}, {offset:+d})" for cycle, code, offset in result["base_trims"])
-    choices = ", ".join(f"band {band} x{model.RANGE_RATIOS[fine_range]} from {samples}"
-                        for band, fine_range, samples in result["choices"])
-    return (f"range choices (first three samples in threshold codes) {choices}; base trim (cycle, code, "
+    passes = ", ".join(f"band {band} x{model.RANGE_RATIOS[fine_range]} {samples}"
+                       for band, fine_range, samples in result["passes"])
+    choices = ", ".join(f"band {band} x{model.RANGE_RATIOS[fine_range]}" for band, fine_range, _ in result["choices"])
+    return (f"range measurements (first three samples in threshold codes) {passes}, chosen {choices}; "
+            f"base trim (cycle, code, "
             f"vavg - vmid in mV) {steps}; trim readings (samples in threshold codes) {'; '.join(result['readings'])}")
 
 
@@ -779,6 +787,41 @@ async def range_near_split_pole(dut):
         assert not result["flags"] >> band & 1 and result["status"] & LOCK, (
             f"band {band} flagged or no lock (status {result['status']:#04x}): {text}; {history(result)}")
         assert not problems, f"{'; '.join(problems)}; {history(result)}"
+    finally:
+        result["harness"].stop()
+    return f"{text}; majority 64 at {QUICK_JITTER_PS:.1f} ps"
+
+
+def spread_band(params):
+    """A band over several channels whose top channel allows a larger range than its lowest, as
+    (band, lowest, top), or None."""
+    served = {}
+    for n in reachable(params, range(10, 21)):
+        served.setdefault(model.band_for(params, n * F_REF), []).append(n)
+    for band, channels in sorted(served.items(), key=lambda item: -len(item[1])):
+        lowest, top = min(channels), max(channels)
+        if max(range_ruling(params, band, top)[1]) > max(range_ruling(params, band, lowest)[1]):
+            return band, lowest, top
+    return None
+
+
+@case("ss")
+async def range_at_lowest_channel(dut):
+    """A band serving several channels, calibrated over all of them, keeps the range that fits its lowest."""
+    params = load_params("ss")
+    found = spread_band(params)
+    assert found, "case set-up: no band at ss allows a larger range at its top channel than at its lowest"
+    band, lowest, top = found
+
+    result = await calibrate(dut, params, top, MAJORITY_QUICK, jitter_ps=QUICK_JITTER_PS, first=lowest)
+    try:
+        lines, problems = check_ranges(params, lowest, result, [band])
+        measured = [(n, [round(alpha_at(params, band, n, fine_range), 2) for fine_range in range(4)])
+                    for n in (lowest, top)]
+        text = f"band {band} over N = {lowest} to {top}, alpha x0.35 to x1 {measured}: {'; '.join(lines)}"
+        assert result["state"] == STATE_LOCKED and not result["flags"] >> band & 1, (
+            f"state {result['state']}, flags {result['flags']:#06x}: {text}; {history(result)}")
+        assert not problems, f"{'; '.join(problems)}: {text}; {history(result)}"
     finally:
         result["harness"].stop()
     return f"{text}; majority 64 at {QUICK_JITTER_PS:.1f} ps"

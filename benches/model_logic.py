@@ -292,8 +292,9 @@ async def model_runs(dut):
 
 @cocotb.test()
 async def model_trims(dut):
-    """Trim-only runs, each a cold start from reset that calibrates one channel, which trims its band
-    and the neighbour. Each run starts from the given entries, which spares the walk from reset."""
+    """Trim-only runs, each a cold start from reset that calibrates a channel's band from its lowest
+    channel, which trims the band and its neighbour. Each run starts from the given entries, which
+    spares the walk from reset."""
     params = model.load(os.environ["MODEL_PARAMS"])
     jitter_ps = float(os.environ["MODEL_JITTER_PS"])
     start_table = json.loads(os.environ.get("MODEL_START_TABLE") or "{}")
@@ -309,7 +310,8 @@ async def model_trims(dut):
             for tracking, code in enumerate(codes):
                 await harness.write(INDEX, int(band) | tracking << 4)
                 await harness.write(TABLE, int(code))
-        await harness.write(CAL_FIRST, n)
+        # The calibration starts at the lowest channel of n's band, where a cold start sets its range
+        await harness.write(CAL_FIRST, lowest_channel(params, n))
         await harness.write(CAL_LAST, n)
         await harness.write(N, n)
         await harness.write(CONTROL, CALIBRATE)
@@ -331,11 +333,26 @@ async def model_trims(dut):
     write(results)
 
 
+def lowest_channel(params, n):
+    """Lowest reachable channel that the band search puts on the same band as n."""
+    band = model.band_for(params, n * model.F_REF)
+    return min(m for m in model.N_RANGE if model.reachable(params, m) and model.band_for(params, m * model.F_REF) == band)
+
+
 async def change_channel(harness, recorder, n):
     """Writes N and runs CHANGE_CYCLES; the settling counts from the write."""
     start = len(recorder.errors)
     await harness.write(N, n)
-    await harness.cycles(CHANGE_CYCLES)
+    if TRACE:
+        for _ in range(CHANGE_CYCLES // 25):
+            await harness.cycles(25)
+            controls, loop = harness.controls, harness.plant
+            harness.dut._log.info(f"N {controls['divide_n']} band {controls['band']} state {await harness.read(STATE)} "
+                                  f"code {controls['gain_code']} pump {controls['pump_en']} sample {controls['sample_en']} "
+                                  f"vint {loop.vint:.3f} v1-vavg {loop.v1 - loop.vavg:+.3f} vavg {loop.vavg:.3f} "
+                                  f"error {recorder.errors[-1]:+.3f}")
+    else:
+        await harness.cycles(CHANGE_CYCLES)
     cycles = settle_cycles(recorder.errors[start:])
     band = await harness.read(BAND)
     locked = await harness.read(STATE) == LOCKED

@@ -213,6 +213,7 @@ module panhold_logic (
         .enable            (trim_run),
         .start             (trim_start),
         .majority          (majority),
+        .divide_n          (divide_n),
         .mon_high          (mon_high),
         .mon_low           (mon_low),
         .reset_acquisition (acquisition_code),

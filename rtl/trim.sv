@@ -11,6 +11,7 @@ module trim #(
     input  logic       enable,            // low returns to idle at once
     input  logic       start,
     input  logic [3:0] majority,          // 1 to 8 units, up and down steps alike
+    input  logic [4:0] divide_n,          // channel under trim, for the range limits
     input  logic       mon_high,
     input  logic       mon_low,           // only to spot a code that runs the loop away
     input  logic [4:0] reset_acquisition, // entries of the band under trim
@@ -245,26 +246,58 @@ module trim #(
     assign nearer_target  = weighted_now < weighted_found;
 
     // RANGE CHOICE
-    // alpha at x0.35 is taken as (1 - r1) + (r1^2 - r2) with rk = ek / e0, which the late share of
-    // the split update leaves exact. Each limit is tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2, so
-    // the limits are alpha at x0.35 in steps of 1/128. They are rounded down, so that the kept range
-    // stays at or below 1.4. One adder forms the products bit by bit, about 80 cycles in all.
-    localparam logic [6:0] LIMIT_LOW  = 7'd38;   // 0.297, 0.85 at x1
-    localparam logic [6:0] LIMIT_X1   = 7'd62;   // 0.484, 1.38 at x1
-    localparam logic [6:0] LIMIT_X071 = 7'd88;   // 0.688, 1.39 at x0.71
-    localparam logic [6:0] LIMIT_X05  = 7'd125;  // 0.977, 1.40 at x0.5
+    // Each range is measured in turn from x0.35 up, at code 0, as (1 - r1) + (r1^2 - r2) with
+    // rk = ek / e0, tested as the sign of 128 (e0^2 - e0 (e1 + e2) + e1^2) - limit e0^2. The walk
+    // stops at the first range above 1.4, which falls back to the range below, or at a range whose
+    // alpha times sqrt 2 exceeds 1.5, which is kept. One adder forms the products bit by bit, about
+    // 80 cycles a range.
+    //
+    // The form is exact for the second close, but the monitor sees the first, which the late share
+    // s1 = 1/N reaches before the correction. On the first close it reads
+    // alpha - alpha^2 (1 - s) s1 + (1 + alpha (1 - s)) / 94 with s = s1 + 0.015, the last term from
+    // vavg following the steps, so each limit is that reading of its alpha at the channel's N, in
+    // steps of 1/128 and rounded down. Without it the reading is up to 11% low at N = 10.
+    localparam logic [2:0] FLOOR = 3'd0;   // 0.85, a band still below it at x1 is flagged
+    localparam logic [2:0] TRY   = 3'd1;   // 1.5 / sqrt 2, the next range may reach 1.5
+    localparam logic [2:0] KEEP  = 3'd2;   // 1.4
+
+    function automatic logic [8:0] limit(input logic [4:0] n, input logic [2:0] kind);
+        logic [8:0] floor_limit, try_limit, keep_limit;
+        case (n)
+            5'd10:   {floor_limit, try_limit, keep_limit} = {9'd103, 9'd125, 9'd160};
+            5'd11:   {floor_limit, try_limit, keep_limit} = {9'd103, 9'd126, 9'd161};
+            5'd12:   {floor_limit, try_limit, keep_limit} = {9'd104, 9'd127, 9'd163};
+            5'd13:   {floor_limit, try_limit, keep_limit} = {9'd104, 9'd128, 9'd164};
+            5'd14:   {floor_limit, try_limit, keep_limit} = {9'd105, 9'd129, 9'd165};
+            5'd15:   {floor_limit, try_limit, keep_limit} = {9'd105, 9'd129, 9'd166};
+            5'd16:   {floor_limit, try_limit, keep_limit} = {9'd105, 9'd130, 9'd167};
+            5'd17:   {floor_limit, try_limit, keep_limit} = {9'd106, 9'd130, 9'd168};
+            5'd18:   {floor_limit, try_limit, keep_limit} = {9'd106, 9'd131, 9'd169};
+            5'd19,
+            5'd20:   {floor_limit, try_limit, keep_limit} = {9'd106, 9'd131, 9'd170};
+            default: {floor_limit, try_limit, keep_limit} = {9'd103, 9'd125, 9'd160};  // N = 10, the lowest
+        endcase
+        case (kind)
+            FLOOR:   limit = floor_limit;
+            TRY:     limit = try_limit;
+            default: limit = keep_limit;
+        endcase
+    endfunction
+
     localparam logic signed [7:0] RANGE_MIN_STEP = 8'sd8;  // 16 mV
 
     logic signed [7:0]  range_first, range_second, range_third;
-    logic [2:0]         product_step;       // e0^2, e0 (e0 - e1 - e2), e1^2, then the four limits
+    logic [2:0]         product_step;       // e0^2, e0 (e0 - e1 - e2), e1^2, then the three limits
     logic [3:0]         product_bit;        // 10 loads the next product
     logic signed [25:0] accumulator, addend, load_addend, sum;
     logic [9:0]         multiplier_bits, load_bits;
     logic [13:0]        square;
-    logic [3:0]         below;              // alpha at or below each limit, lowest first
+    logic [2:0]         below;              // alpha at or below each limit, lowest first
     logic               negate;
     logic               range_valid;
-    logic [1:0]         range_chosen;
+    logic               range_fits;         // at or below 1.4
+    logic               range_climbs;       // the next range is measured
+    logic [1:0]         range_kept;
     logic               alpha_low;
     logic               stepped_down;       // the range has already stepped down once
 
@@ -288,19 +321,15 @@ module trim #(
             end
             3'd3: begin
                 load_addend = 26'(square);
-                load_bits   = 10'(LIMIT_LOW);
+                load_bits   = 10'(limit(divide_n, FLOOR));
             end
             3'd4: begin
                 load_addend = 26'(square);
-                load_bits   = 10'(LIMIT_X1 - LIMIT_LOW);
-            end
-            3'd5: begin
-                load_addend = 26'(square);
-                load_bits   = 10'(LIMIT_X071 - LIMIT_X1);
+                load_bits   = 10'(limit(divide_n, TRY)) - 10'(limit(divide_n, FLOOR));
             end
             default: begin
                 load_addend = 26'(square);
-                load_bits   = 10'(LIMIT_X05 - LIMIT_X071);
+                load_bits   = 10'(limit(divide_n, KEEP)) - 10'(limit(divide_n, TRY));
             end
         endcase
     end
@@ -309,23 +338,13 @@ module trim #(
     assign negate = (product_step >= 3'd3) != (product_bit == 4'd9);
     assign sum    = accumulator + ((addend ^ {26{negate}}) & {26{multiplier_bits[0]}}) + 26'(negate && multiplier_bits[0]);
 
-    // A first sample railed at the top of the threshold range would read alpha wrong, so the band
-    // then stays at x0.35, where every reset entry is stable.
-    assign range_valid = (range_first >= RANGE_MIN_STEP) && (first_result != 7'd127) && !unstable;
-    assign alpha_low   = range_valid && below[0];
-
-    always_comb begin
-        if (!range_valid)
-            range_chosen = 2'd0;
-        else if (below[1])
-            range_chosen = 2'd3;
-        else if (below[2])
-            range_chosen = 2'd2;
-        else if (below[3])
-            range_chosen = 2'd1;
-        else
-            range_chosen = 2'd0;
-    end
+    // A first sample railed at the top of the threshold range would read alpha wrong, so such a
+    // reading counts as above 1.4 and the band keeps the range below, or x0.35.
+    assign range_valid  = (range_first >= RANGE_MIN_STEP) && (first_result != 7'd127) && !unstable;
+    assign range_fits   = range_valid && below[KEEP];
+    assign range_climbs = range_fits && below[TRY] && (fine_range != 2'd3);
+    assign range_kept   = (range_fits || fine_range == 2'd0) ? fine_range : fine_range - 2'd1;
+    assign alpha_low    = range_fits && (fine_range == 2'd3) && below[FLOOR];
 
     // START CODES
     // A trim starts from the codes that the last successful trim found, since the next band of a
@@ -645,9 +664,9 @@ module trim #(
                         state            <= IDLE;
                     end
 
-                    // Products and limits in turn, then the range and a fresh offset for the trim
+                    // Products and limits in turn, then the next range or the trim, with a fresh offset
                     RANGE_CHOICE:
-                        if (range_valid && product_bit == 4'd10 && product_step != 3'd7) begin
+                        if (range_valid && product_bit == 4'd10 && product_step != 3'd6) begin
                             addend          <= load_addend;
                             multiplier_bits <= load_bits;
                             product_bit     <= '0;
@@ -664,17 +683,22 @@ module trim #(
                                     accumulator <= '0;
                                 end
                                 if (product_step >= 3'd3)
-                                    below[product_step - 3'd3] <= (sum <= 0);
+                                    below[2'(product_step - 3'd3)] <= (sum <= 0);
                             end
                         end else begin
-                            fine_range      <= range_chosen;
-                            low_alpha       <= alpha_low;
-                            ranging         <= 1'b0;
+                            if (range_climbs) begin
+                                fine_range <= fine_range + 2'd1;
+                            end else begin
+                                fine_range <= range_kept;
+                                low_alpha  <= alpha_low;
+                                ranging    <= 1'b0;
+                                code       <= hint_valid ? hint_tracking : reset_tracking;
+                            end
+                            below           <= '0;
                             unstable        <= 1'b0;
                             unsettled_count <= '0;
                             block_period    <= '0;
                             phase           <= '0;
-                            code            <= hint_valid ? hint_tracking : reset_tracking;
                             offset_result   <= '0;
                             bit_index       <= 3'd6;
                             step_count      <= '0;

@@ -18,9 +18,11 @@ TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "
          "stepped_across_range", "railed_second_sample", "offset_cancels", "unstable_code_abandoned",
          "nearer_neighbour_kept", "early_decisions", "start_from_last_success", "failure_keeps_start_codes",
          "top_code_tried", "top_code_steps_down_then_fails", "neighbours_crossed", "bottom_code_tried",
-         "range_choice", "low_alpha_keeps_x1", "railed_first_sample_keeps_x035", "step_down_then_found"]
+         "range_choice", "range_limits_follow_n", "low_alpha_keeps_x1", "railed_first_sample_keeps_x035",
+         "step_down_then_found"]
 STEPPING, EVALUATE, RANGE_CHOICE = 2, 3, 6
 FULL_BIT_CYCLES = STEPS // 2 * 16
+RANGE_RATIOS = (1.0, 0.5 / 0.35, 0.71 / 0.35, 1 / 0.35)   # K_fine of each range over x0.35
 
 
 def signed(value, width):
@@ -28,12 +30,14 @@ def signed(value, width):
 
 
 async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, tracking=16, limit=40000, reset=True,
-                   ranged=False):
+                   ranged=False, n=20):
     """First-order loop: a two-code delay step moves the sample by amplitude, which then decays by pole(code).
 
     With ranged True the pole is pole(code, fine_range). A first-order loop reads alpha = 1 - pole at
     code 0. The default offset of half a threshold code keeps every known answer away from a decision
     edge. With reset False the trim starts again without a reset, so it keeps what the last run left.
+    The first-order loop has no late share, so it reads alpha exactly where the logic's limits expect
+    the first close's reading at channel n.
     """
     if reset:
         cocotb.start_soon(Clock(dut.clk, 20, unit="ns").start())
@@ -46,6 +50,7 @@ async def run_trim(dut, pole, amplitude=0.2, offset=0.001, acquisition=10, track
         await Timer(50, unit="ns")
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
+    dut.divide_n.value = n
     dut.reset_acquisition.value = acquisition
     dut.reset_tracking.value = tracking
     dut.start.value = 1
@@ -206,10 +211,15 @@ async def top_code_tried(dut):
     assert run_trim.order[:2] == [30, 31], run_trim.order
 
 
+def ranged_alpha(alpha, other=None):
+    """Pole of a loop with alpha at x0.35 scaled by each range at code 0, and other(code) elsewhere."""
+    return lambda code, fine_range: 1 - alpha * RANGE_RATIOS[fine_range] if code == 0 else other(code)
+
+
 @cocotb.test()
 async def top_code_steps_down_then_fails(dut):
-    # alpha 0.55 at x0.35 keeps x0.71, and a top code short of the range steps it down once
-    fail, writes = await run_trim(dut, lambda code: 0.45, tracking=30)
+    # alpha 0.6 at x0.35 keeps x0.71, and a top code short of the range steps it down once
+    fail, writes = await run_trim(dut, ranged_alpha(0.6, lambda code: 0.45), tracking=30, ranged=True)
     assert fail == 1 and writes == {}, writes
     assert run_trim.order == [30, 31, 30, 31], run_trim.order
     assert run_trim.range == 1, f"range {run_trim.range} after the step down"
@@ -232,24 +242,32 @@ async def bottom_code_tried(dut):
 
 @cocotb.test()
 async def range_choice(dut):
-    # alpha at x0.35 against the limits 0.484, 0.688 and 0.977, in both orders. A threshold code is
-    # about 0.02 of alpha here and a sample can read up to two codes low, so each value lies 0.04 or
-    # more from a limit.
-    for alpha, expected in [(0.40, 3), (1.10, 0), (0.60, 2), (0.80, 1), (0.44, 3), (0.64, 2), (0.74, 1),
-                            (0.91, 1), (1.03, 0)]:
-        fail, writes = await run_trim(dut, lambda code: 1 - alpha if code == 0 else two_ends(code),
-                                      reset=alpha == 0.40)
+    # Readings at N = 20 against 0.828, 1.023 (next range tried) and 1.328 (kept), in both orders.
+    # A threshold code is about 0.02 of alpha here and a sample can read up to two codes low, so each
+    # reading lies 0.04 or more from a limit.
+    for alpha, expected in [(0.40, 3), (1.10, 0), (0.60, 2), (0.80, 1), (0.68, 1), (0.98, 0), (1.40, 0),
+                            (0.53, 2), (0.44, 3)]:
+        fail, writes = await run_trim(dut, ranged_alpha(alpha, two_ends), reset=alpha == 0.40, ranged=True)
         assert fail == 0 and writes[1] == 24, (alpha, writes)
         assert run_trim.range == expected and not run_trim.low_alpha, (
             f"alpha {alpha} at x0.35 kept range {run_trim.range}, expected {expected}")
 
 
 @cocotb.test()
+async def range_limits_follow_n(dut):
+    # alpha 1.24 at x1 reads 1.29 (threshold codes 49, -13 and 2), below 1.328 at N = 20 and above 1.25
+    # at N = 10, where the first close's late share is larger, in both orders
+    for index, (n, expected) in enumerate([(20, 3), (10, 2), (20, 3)]):
+        fail, writes = await run_trim(dut, ranged_alpha(0.435, two_ends), reset=index == 0, ranged=True, n=n)
+        assert fail == 0 and run_trim.range == expected, f"N = {n}: range {run_trim.range}, expected {expected}"
+
+
+@cocotb.test()
 async def low_alpha_keeps_x1(dut):
-    fail, writes = await run_trim(dut, lambda code: 0.8 if code == 0 else two_ends(code))
+    fail, writes = await run_trim(dut, ranged_alpha(0.25, two_ends), ranged=True)
     assert writes[1] == 24 and run_trim.range == 3 and run_trim.low_alpha == 1, (writes, run_trim.range)
-    fail, writes = await run_trim(dut, lambda code: 0.65 if code == 0 else two_ends(code), reset=False)
-    assert run_trim.range == 3 and run_trim.low_alpha == 0, "alpha 0.35 at x0.35 flagged"
+    fail, writes = await run_trim(dut, ranged_alpha(0.32, two_ends), reset=False, ranged=True)
+    assert run_trim.range == 3 and run_trim.low_alpha == 0, "alpha 0.91 at x1 flagged"
 
 
 @cocotb.test()
@@ -261,10 +279,11 @@ async def railed_first_sample_keeps_x035(dut):
 
 @cocotb.test()
 async def step_down_then_found(dut):
-    # At x0.71 the top code stays below the range, and at x0.5 code 27 gives 0.62
+    # alpha 0.6 at x0.35 keeps x0.71. There the top code stays below the range, and at x0.5 code 27
+    # gives 0.62.
     def pole(code, fine_range):
         if code == 0:
-            return 0.45
+            return 1 - 0.6 * RANGE_RATIOS[fine_range]
         return 0.45 if fine_range == 2 else 0.05 * code - 0.73
 
     fail, writes = await run_trim(dut, pole, tracking=25, ranged=True)

@@ -94,10 +94,27 @@ module sequencer #(
     logic        railed;
     logic [5:0]  avg_high_votes, avg_low_votes;
     logic        high_majority, low_majority;
+    logic        rail_retry;         // the last helper railed, and the search runs again
+    logic        rail_low;
+    logic [3:0]  rail_band;
+    logic [3:0]  found_band;
 
     assign railed        = vint_high || vint_low;
     assign high_majority = (avg_high_votes > 6'(BASE_WAIT / 8));
     assign low_majority  = (avg_low_votes > 6'(BASE_WAIT / 8)) && !high_majority;
+
+    // A channel within about 1% of a band's bottom leaves vint inside the rail window after the
+    // helper, and the search then returns the same band every time. A search that returns the band
+    // that just railed is therefore moved to its neighbour on the side of the rail.
+    always_comb begin
+        found_band = search_band;
+        if (rail_retry && search_band == rail_band) begin
+            if (rail_low && search_band != 4'd15)
+                found_band = search_band + 4'd1;
+            else if (!rail_low && search_band != 4'd0)
+                found_band = search_band - 4'd1;
+        end
+    end
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -114,6 +131,9 @@ module sequencer #(
             base_steps     <= '0;
             avg_high_votes <= '0;
             avg_low_votes  <= '0;
+            rail_retry     <= 1'b0;
+            rail_low       <= 1'b0;
+            rail_band      <= '0;
             stored_n       <= 5'd20;
             band           <= '0;
             divide_n       <= 5'd20;
@@ -171,8 +191,9 @@ module sequencer #(
 
                     SEARCH:
                         if (search_done) begin
-                            band         <= search_band;
-                            channel_band <= search_band;
+                            band         <= found_band;
+                            channel_band <= found_band;
+                            rail_retry   <= 1'b0;
                             stored_n    <= divide_n;
                             need_search <= 1'b0;
                             timer       <= 9'(HELPER_WAIT - 1);
@@ -185,6 +206,9 @@ module sequencer #(
                             if (railed && adjacent) begin
                                 state <= CALIBRATE_NEXT;
                             end else if (railed) begin
+                                rail_retry   <= 1'b1;
+                                rail_low     <= vint_low;
+                                rail_band    <= band;
                                 search_start <= 1'b1;
                                 state        <= SEARCH;
                             end else begin

@@ -154,6 +154,10 @@ async def enable_restart(dut):
     dut.en.value = 1
     await cycles(dut, 32 + 150 + 3)
     assert script.searches == 2
+
+    # railed again on the band the search returns: the faster neighbour, without a third search
+    await cycles(dut, 10 + 100)
+    assert script.searches == 2 and script.log[-1]["band"] == 4 and script.log[-1]["pump_en"], script.log[-1]
     dut.vint_high.value = 0
 
     # new N: search

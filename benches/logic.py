@@ -340,11 +340,12 @@ async def enable_gap_with_temperature(dut):
     await harness.set_enable(1)
     taken = await harness.wait_for(lambda controls: controls["lock"], 3000)
     assert taken is not None, f"no lock after the EN gap with {shift:+.0f} K"
+    # The railed helper moves to the slower neighbour at once, and searches only if that rails too
     searched = any(controls["vint_preset"] for _, controls, _ in trace.since(began + 40))
-    assert searched, f"no search after the stored band lost the channel: {trace.phases(began)}"
     now = await harness.read(BAND)
-    assert now == band + 1, f"band {now} after the gap, expected {band + 1}"
-    return f"N = {n}: plain restart {plain} cycles; {shift:+.0f} K moved band {band} to {now}"
+    assert now == band + 1, f"band {now} after the gap, expected {band + 1}: {trace.phases(began)}"
+    return (f"N = {n}: plain restart {plain} cycles; {shift:+.0f} K moved band {band} to {now} in {taken} cycles, "
+            f"{'with' if searched else 'without'} a search")
 
 
 @case("tt")

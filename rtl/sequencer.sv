@@ -94,27 +94,19 @@ module sequencer #(
     logic        railed;
     logic [5:0]  avg_high_votes, avg_low_votes;
     logic        high_majority, low_majority;
-    logic        rail_retry;         // the last helper railed, and the search runs again
-    logic        rail_low;
+    logic        rail_retry;         // the helper runs on the neighbour of a band that railed
+    logic        rail_move;
     logic [3:0]  rail_band;
-    logic [3:0]  found_band;
 
     assign railed        = vint_high || vint_low;
     assign high_majority = (avg_high_votes > 6'(BASE_WAIT / 8));
     assign low_majority  = (avg_low_votes > 6'(BASE_WAIT / 8)) && !high_majority;
 
     // A channel within about 1% of a band's bottom leaves vint inside the rail window after the
-    // helper, and the search then returns the same band every time. A search that returns the band
-    // that just railed is therefore moved to its neighbour on the side of the rail.
-    always_comb begin
-        found_band = search_band;
-        if (rail_retry && search_band == rail_band) begin
-            if (rail_low && search_band != 4'd15)
-                found_band = search_band + 4'd1;
-            else if (!rail_low && search_band != 4'd0)
-                found_band = search_band - 4'd1;
-        end
-    end
+    // helper, and a search would return the same band every time. A railed helper therefore runs
+    // once more on the neighbour on the side of the rail, and searches only if that rails too.
+    assign rail_move = vint_low ? (band != 4'd15) : (band != 4'd0);
+    assign rail_band = vint_low ? band + 4'd1 : band - 4'd1;
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -132,8 +124,6 @@ module sequencer #(
             avg_high_votes <= '0;
             avg_low_votes  <= '0;
             rail_retry     <= 1'b0;
-            rail_low       <= 1'b0;
-            rail_band      <= '0;
             stored_n       <= 5'd20;
             band           <= '0;
             divide_n       <= 5'd20;
@@ -170,6 +160,7 @@ module sequencer #(
 
                     // EN high again: restart from the stored band unless N moved
                     PARKED: begin
+                        rail_retry  <= 1'b0;
                         divide_n    <= channel;
                         need_search <= !started || (channel != stored_n);
                         timer       <= 9'(BIAS_WAIT - 1);
@@ -191,9 +182,8 @@ module sequencer #(
 
                     SEARCH:
                         if (search_done) begin
-                            band         <= found_band;
-                            channel_band <= found_band;
-                            rail_retry   <= 1'b0;
+                            band         <= search_band;
+                            channel_band <= search_band;
                             stored_n    <= divide_n;
                             need_search <= 1'b0;
                             timer       <= 9'(HELPER_WAIT - 1);
@@ -205,13 +195,17 @@ module sequencer #(
                         if (timer == 0) begin
                             if (railed && adjacent) begin
                                 state <= CALIBRATE_NEXT;
-                            end else if (railed) begin
+                            end else if (railed && !rail_retry && rail_move) begin
                                 rail_retry   <= 1'b1;
-                                rail_low     <= vint_low;
-                                rail_band    <= band;
+                                band         <= rail_band;
+                                channel_band <= rail_band;
+                                timer        <= 9'(HELPER_WAIT - 1);
+                            end else if (railed) begin
+                                rail_retry   <= 1'b0;
                                 search_start <= 1'b1;
                                 state        <= SEARCH;
                             end else begin
+                                rail_retry <= 1'b0;
                                 timer <= 9'(HANDOVER_WAIT - 1);
                                 state <= HANDOVER;
                             end

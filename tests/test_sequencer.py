@@ -146,18 +146,16 @@ async def enable_restart(dut):
     await cycles(dut, 5)
     assert script.searches == 1 and script.log[-1]["lock_claim"] == 1
 
-    # same N, railed vint after the helper: search again
+    # same N, railed vint after the helper: the faster neighbour, then a search when that rails too
     dut.en.value = 0
     dut.locked.value = 0
     await cycles(dut, 5)
     dut.vint_high.value = 1
     dut.en.value = 1
     await cycles(dut, 32 + 150 + 3)
+    assert script.searches == 1 and script.log[-1]["band"] == 4 and script.log[-1]["pump_en"], script.log[-1]
+    await cycles(dut, 150)
     assert script.searches == 2
-
-    # railed again on the band the search returns: the faster neighbour, without a third search
-    await cycles(dut, 10 + 100)
-    assert script.searches == 2 and script.log[-1]["band"] == 4 and script.log[-1]["pump_en"], script.log[-1]
     dut.vint_high.value = 0
 
     # new N: search

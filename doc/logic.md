@@ -43,7 +43,7 @@ The control logic is synthesisable SystemVerilog under rtl/, one module a file, 
 
 A start powers the ring with vint and the hold nodes preset and waits 32 cycles for the bias. The band search then tries four bands. Each try waits 4 cycles and counts divided edges over 64 reference cycles with vint at the bottom of its range. A count below 64 means the band's bottom lies below the target, and the search keeps the fastest band that meets it. The helper runs for 150 cycles with the pump on, and the hand-over runs 30 cycles at the acquisition code with the sampler on, the pump off and the fast averager. The schedule then runs until the monitor sees 8 window samples inside. A channel change takes about 470 cycles (9.4 µs) in this way.
 
-The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
+The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. A channel within about 1% of a band's bottom leaves vint inside the rail window of vint_low after the helper, and the search then returns the same band each time. When the search after a railed helper returns the band that railed, the sequencer takes its neighbour on the side of the rail instead (the slower band for vint_low). At ss (model) N = 14 lies 0.1% above band 1's bottom, and before this change every channel change to it searched until the end of the record. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
 
 The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up when avg_high was set in more than a quarter of the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay. The hand-over then runs again and lock is found anew, because a lock carried across the steps let a transient of the last step through as loss of lock at ss.
 
@@ -63,25 +63,36 @@ The tracking end moves from its start code two codes at a time towards z = 0.62 
 
 ## Fine range
 
-Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above and repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The range is chosen from α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0, which is exact when the late share of the split update is the only second pole. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1). In noise-free runs of the model with a one-code step at x0.35, the form read within 6% of the model's own α at N = 10, 15 and 20 on every corner's table (+2 to +5% at tt, −3 to −6% at ss, +1 to +2% at ff).
+Each trim begins with the choice of the band's fine range. The band runs with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above, repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. It forms α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
+
+The measurement starts at x0.35 and walks up one range at a time:
+
+- A range whose α lies above 1.4 is left, and the band keeps the range below it, or x0.35 when the walk is still there.
+- A range at or below 1.4 whose α is also at or below 1.5/√2 (1.06) is kept for now, and the next range is measured, because it may still fit.
+- Any other range at or below 1.4 is kept, and so is x1.
+
+Every range is measured rather than scaled from x0.35, because the ranges' ratios in the model tables are not the nominal √2 steps. Over the bands, x0.5 gives 1.46 to 1.54 times x0.35 at ff and 1.11 to 1.41 times at ss, against 1.43. A band at α = 1.0 at x0.35 at ff therefore reaches 1.47 to 1.55 at x0.5, not 1.43. A walk costs one to four measurements a band, about 4 000 cycles each at a majority of 64.
+
+The form is exact for the second close's samples, but the monitor comparators see the first close. The late share s1 = 1/N of the split update reaches the second close before the correction, so the first-close samples read α − α²·(1 − s)·s1 with s = s1 + 0.015 (the hold buffer's settling). vavg also follows the steps, which adds (1 + α·(1 − s))/94. Each limit is therefore the reading of its α at the channel's own N. In noise-free runs of the model with the one-code step, the form read within 0.01 above this at ss, 0.02 to 0.03 above it at ff and 0.03 to 0.16 above it at tt, where the larger first sample meets the curvature of the first sampler. Each of these errors keeps a smaller range rather than a larger one. Without the correction the form reads up to 11% below the model's α at N = 10, which is how cold start kept x0.5 at ff in five bands with α 1.47 to 1.55 there.
 
 The logic never divides. It tests each limit as the sign of
 
     128·(e0² − e0·(e1 + e2) + e1²) − L·e0²
 
-with L an integer, so the limits are α at x0.35 in steps of 1/128 (0.022 of α at x1). One adder forms the three products and the four limit products bit by bit over about 80 cycles. This costs about 770 cells in the synthesis below, against about 1 900 for two combinational multipliers. One threshold code of a sample moves α by about 0.02 at x0.35 when e0 is near 50 codes, so the samples rather than the limits set the resolution.
+with L an integer, so the limits are readings in steps of 1/128. One adder forms the three products and the three limit products bit by bit over about 80 cycles. One threshold code of a sample moves the reading by about 0.02 when e0 is near 50 codes, so the samples rather than the limits set the resolution. Each L is rounded down.
 
-| L | α at x0.35 | Kept range when α is at or below L/128 |
-|---|---|---|
-| 38 | 0.297 | x1, and the band is flagged (α below 0.85 at x1) |
-| 62 | 0.484 | x1 (α at most 1.38) |
-| 88 | 0.688 | x0.71 (α at most 1.39) |
-| 125 | 0.977 | x0.5 (α at most 1.40) |
-| above 125 | | x0.35 |
+| N | L for 0.85 (flag at x1) | L for 1.06 (next range) | L for 1.4 (kept) |
+|---|---|---|---|
+| 10 | 103 | 125 | 160 |
+| 12 | 104 | 127 | 163 |
+| 14 | 105 | 129 | 165 |
+| 16 | 105 | 130 | 167 |
+| 18 | 106 | 131 | 169 |
+| 20 | 106 | 131 | 170 |
 
-The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then waits again and measures t0 at the kept range and the start code.
+Channels 11, 13, 15, 17 and 19 take their own values between these, and a modulus outside 10 to 20 takes the N = 10 row. A first sample below 8 codes, railed at the top of the threshold range, or from a loop abandoned as unsettled counts as above 1.4. A band at x1 whose reading is at or below the 0.85 limit keeps x1 and is flagged. After the walk the trim waits again and measures t0 at the kept range and the start code.
 
-The range is chosen at the channel where the band is trimmed, and α within a band grows as 1/N. A calibration from CAL_FIRST upward trims each band first at the lowest channel that picks it, where α is largest, so the kept range holds over the band's other channels. A calibration of a single channel above that one can keep a range whose α exceeds 1.4 lower in the band. On the tt table (model) band 2 keeps x0.71 at N = 20 (α 1.29), which gives 1.43 at N = 18, where a calibration from N = 10 would measure it and keep x0.5 (not run).
+The range is measured at the channel where the band is trimmed, and α within a band grows as 1/N. A calibration from CAL_FIRST upward trims each band first at the lowest channel that picks it, where α is largest, so the kept range holds over the band's other channels. A calibration that starts above a band's lowest channel can keep a range whose α exceeds 1.4 lower in the band. On the ss table (model) band 0 keeps x1 at N = 20 alone (α 1.32) but reaches 1.47 at N = 18. The model bench's trim-only runs therefore calibrate from the lowest channel of the band they trim.
 
 If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from the wait and t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
 
@@ -101,7 +112,7 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | register_access | tt | reset values, read-back, every refused write flagged and changing nothing, TRIM included |
 | channel_changes | ss | each change locks within 10 µs in an allowed band |
 | band_edge_counts | ff | a bottom 0.8 counts above the target picks the slower band, 1.6 counts below picks the band itself |
-| enable_gap_with_temperature | tt | a plain EN gap restarts without a search, a gap that moves the band's bottom above the target searches and locks one band slower |
+| enable_gap_with_temperature | tt | a plain EN gap restarts without a search, and a gap that moves the band's bottom above the target locks one band slower |
 | ratcheted_window | tt | with the excursion ratcheted above the window, every π/4 step still settles within 8 cycles |
 | jitter_and_slip | tt | 20 000 locked cycles at the 7 ps jitter budget without loss of lock, then loss of lock after a 3% frequency slip |
 | relock_count | tt, ss, ff | the relock count within one cycle of the count from the model's phase error |

@@ -117,3 +117,19 @@ def test_one_band_lowers_only_the_slower_neighbour():
     assert spans(params, band + 1, n) and not spans(changed, band + 1, n)
     assert model.band_for(changed, n * 50e6) == band
     assert changed["band_hz"][band] == params["band_hz"][band] and changed["band_hz"][band + 2] == params["band_hz"][band + 2]
+
+
+def test_spread_band_finds_a_band_whose_top_fits_a_larger_range():
+    from logic import spread_band
+    from panhold import model
+    from test_model import table
+
+    # band 0 serves N = 18 to 20, so alpha at N = 18 is 20/18 of that at N = 20
+    params = model.check(table())
+    scale = 1.45 / model.alpha(params, 0, 20 * model.F_REF, 3)
+    params["k_fine_hz_v"] = [value * scale for value in params["k_fine_hz_v"]]
+    assert spread_band(params) == (0, 18, 20)
+
+    # at alpha 1.0 at N = 20 both ends allow x1, so no band qualifies
+    params["k_fine_hz_v"] = [value / 1.45 for value in params["k_fine_hz_v"]]
+    assert spread_band(params) is None

@@ -560,3 +560,18 @@ def test_reset_table_counts_the_smallest_range_and_the_chosen_one():
     at_chosen = model.schedule_max_abs_z(params, table_codes, chosen)
     assert at_smallest != at_chosen
     assert bench.reset_table_max_abs_z(params, (8, 8)) == pytest.approx(max(at_smallest, at_chosen))
+
+
+def test_lowest_channel_of_a_band():
+    params = model.check(table())
+    # band 0 serves N = 18 to 20, and N = 17 and 16 have bands of their own
+    assert [model_logic.lowest_channel(params, n) for n in (20, 19, 18)] == [18, 18, 18]
+    assert [model_logic.lowest_channel(params, n) for n in (18, 20)] == [18, 18]
+    assert [model_logic.lowest_channel(params, n) for n in (17, 16)] == [17, 16]
+
+
+def test_lowest_channel_refuses_a_channel_out_of_reach():
+    params = model.check(table())
+    params["band_hz"] = [[value * 2 for value in row] for row in params["band_hz"]]
+    with pytest.raises(model.ModelError):
+        model_logic.lowest_channel(params, 10)

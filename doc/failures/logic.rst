@@ -198,3 +198,93 @@ the same gap leaves codes below it at a pole near 0.5 to 0.65, so trim found a c
 placed at the range that cold start keeps, which it chooses at gain code 0 where the broken DAC
 changes nothing. The case alone then passed (``LOGIC_BENCH_ONLY=calibration_cannot_succeed signoff
 sim signoff/panhold.toml logic``): bands 2 and 3 flagged, reset entries kept, no lock claimed.
+
+Fine range at ff and ss on the committed tables
+-----------------------------------------------
+
+In the sign-off run of commit 546aa0a the model bench gave alpha_max 1.520 at ff and alpha_min 0.696
+at ss at the ranges that cold start chose. Cold start kept x0.5 in bands 6, 7, 10, 12 and 14 at ff,
+where the model's own rule keeps x0.35, and x0.5 in bands 0, 2 and 3 at ss, where the rule keeps
+x0.71. We had suspected that cold start measures α at the trim channel and does not scale it to the
+band's other channels. The probes (noise-free runs of the model's loop with the one-code step at gain
+code 0) showed that this was not the cause. A calibration from CAL_FIRST upward trims every band at
+its lowest calibrated channel, and at ff the noise-free measurement at that channel would have kept
+x0.35 in every band. The causes were two:
+
+- The form (1 − r1) + (r1² − r2) is exact for the second close, but the monitor sees the first, where
+  it reads α − α²·(1 − s)·s1 with s1 = 1/N. At ff it read 0.97 to 1.01 for α of 0.99 to 1.05 at
+  x0.35, against a limit of 0.977 for x0.5. At x1 and N = 10 the reading is 11% low.
+- The ranges of the committed tables are not the nominal steps. x0.5 is 1.46 to 1.54 times x0.35 at
+  ff and 1.11 to 1.41 times at ss, against 1.43, so a choice scaled from x0.35 misses both ways.
+
+Cold start now measures each range from x0.35 upward at gain code 0 and compares the reading with
+limits that are the first close's reading of 0.85, 1.06 and 1.4 at the channel's own N (Control logic,
+section Fine range). On the committed tables (``python3 benches/model.py --table CORNER``, model with
+the RTL) the chosen ranges match the model's rule in every band at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha_min
+     - alpha_max
+     - tracking_bw_min_mhz
+     - tracking_bw_max_mhz
+     - channel_change_us
+   * - tt
+     - 0.976
+     - 1.140
+     - 2.90
+     - 5.07
+     - 8.84
+   * - ss
+     - 0.917
+     - 1.257
+     - 3.25
+     - 4.66
+     - 8.88 over the channels that locked, N = 14 not locked within 12 µs
+   * - ff
+     - 0.954
+     - 1.047
+     - 3.10
+     - 3.68
+     - 8.82
+
+tracking_bw_low at ff rose from 2.46 to 3.10 MHz, because the bands that had kept x0.5 now run at
+x0.35. The model bench's trim-only runs of seeds 2 and 3 calibrated only the channel they trim. At ss
+band 0 then kept x1 at N = 20 (α 1.32), which reaches 1.47 at N = 18, and its trim gave
+tracking_bw_max 5.06 MHz. Those runs now calibrate from the lowest channel of the band, as a cold
+start does, and give 4.66 MHz at ss.
+
+Two rows still miss on these runs:
+
+- tracking_bw_max at tt is 5.07 MHz. Band 7 at N = 10 (x0.5) was trimmed to code 21 by seeds 1 and
+  3, which trim read inside 0.55 to 0.70, while the linear law gives |z| = 0.538. Seed 2 took code 25
+  (|z| 0.597). This is the gap between the trim's reading and the linear law recorded above for band 2
+  at tt, here at the lower edge of the range. The range choice is the same as before (x0.5), and we
+  have not changed the trim's measure.
+- channel_change at ss is not met at N = 14, as recorded next.
+
+Channel change to a channel at a band's bottom
+----------------------------------------------
+
+With the ranges fixed, the model bench at ss still gave no lock within the 12 µs record after the
+changes to N = 14, 15, 16 and then 10 (``python3 benches/model.py --table ss``, model with the RTL).
+A trace (``MODEL_TRACE=1``) showed the cause. N = 14 (700 MHz) lies 0.1% above the bottom of band 1
+(699 MHz at ss). The search picks band 1, the helper leaves vint within 10 mV of the bottom of its
+range, where vint_low is set, and the sequencer searches again, which returns band 1 every time. The
+later changes started from that loop.
+
+The first repair moved a search that returns the band whose helper had just railed to the neighbour
+on the side of the rail. The sequence then needs two searches and two helpers, about 900 cycles, so
+N = 14 still did not lock within the record, and neither did 16, 15 and 10.
+
+The second repair, now in the sequencer, runs the helper once more on the neighbour as soon as a
+helper rails, and searches only if the neighbour rails too. At ss every change now locks except the
+one to N = 14 (band 2), which needs one search, two helpers, the hand-over and the acquisition, about
+650 cycles or 13 µs, against the 10 µs of the specification and the 12 µs record. The other changes
+give 8.88 µs at most. A search that prefers the slower band when the count lies within one count of
+the window would take about 470 cycles, but it would move the band edges that the band-edge cases and
+the model's own band rule assume, so we have not built it. Next we would end the helper early when
+vint is still inside the rail window at mid-helper, or take the neighbour in the search itself from
+its count, and rerun the band-edge cases at every corner.

@@ -43,7 +43,7 @@ The control logic is synthesisable SystemVerilog under rtl/, one module a file, 
 
 A start powers the ring with vint and the hold nodes preset and waits 32 cycles for the bias. The band search then tries four bands. Each try waits 4 cycles and counts divided edges over 64 reference cycles with vint at the bottom of its range. A count below 64 means the band's bottom lies below the target, and the search keeps the fastest band that meets it. The helper runs for 150 cycles with the pump on, and the hand-over runs 30 cycles at the acquisition code with the sampler on, the pump off and the fast averager. The schedule then runs until the monitor sees 8 window samples inside. A channel change takes about 470 cycles (9.4 µs) in this way.
 
-The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. A channel within about 1% of a band's bottom leaves vint inside the rail window of vint_low after the helper, and the search then returns the same band each time. When the search after a railed helper returns the band that railed, the sequencer takes its neighbour on the side of the rail instead (the slower band for vint_low). At ss (model) N = 14 lies 0.1% above band 1's bottom, and before this change every channel change to it searched until the end of the record. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
+The acquisition ends in a new search when lock has not come within 250 cycles or vint is railed. A channel within about 1% of a band's bottom leaves vint inside the rail window of vint_low after the helper, and a search then returns the same band each time. A railed helper therefore runs once more on the neighbour on the side of the rail (the slower band for vint_low), and only a second rail starts a search. At ss (model) N = 14 lies 0.1% above band 1's bottom, and a change to it takes about 650 cycles (13 µs) in this way. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
 
 The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up when avg_high was set in more than a quarter of the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay. The hand-over then runs again and lock is found anew, because a lock carried across the steps let a transient of the last step through as loss of lock at ss.
 
@@ -119,10 +119,11 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 at the product majority ends in lock, vavg within 50 mV of vmid, each band's range is the one its α calls for, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response at the band's range |
 | range_choice | ss, ff | the same checks on one band a corner at the product majority, at the highest channel that lies 2% or more above its band's bottom (N = 20 on the committed tables) |
+| range_at_lowest_channel | ss | at a majority of 64 and 3.5 ps of jitter, a band that serves several channels and would fit a larger range at its top channel, calibrated over all of them, keeps the range that its lowest channel calls for (band 1 over N = 14 to 17 on the committed table) |
 | range_near_split_pole | tt | at a majority of 64 and 3.5 ps of jitter, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
 | short_top_code | tt | at a majority of 64 and 3.5 ps of jitter, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
 
-The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 6% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
+The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement, with its limits for the first close, read α within 3% of the model's own at ss and ff and up to 10% high at tt above 1.4 in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 
 ## Results
 

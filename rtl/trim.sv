@@ -252,11 +252,11 @@ module trim #(
     // alpha times sqrt 2 exceeds 1.5, which is kept. One adder forms the products bit by bit, about
     // 80 cycles a range.
     //
-    // The form is exact for the second close, but the monitor sees the first, which the late share
-    // s1 = 1/N reaches before the correction. On the first close it reads
-    // alpha - alpha^2 (1 - s) s1 + (1 + alpha (1 - s)) / 94 with s = s1 + 0.015, the last term from
-    // vavg following the steps, so each limit is that reading of its alpha at the channel's N, in
-    // steps of 1/128 and rounded down. Without it the reading is up to 11% low at N = 10.
+    // The form is exact on the second close, but the monitor sees the first, where the late share
+    // s1 = 1/N of the split update makes it read alpha - alpha^2 (1 - s) s1 + (1 + alpha (1 - s)) / 94
+    // with s = s1 + 0.015. The last term is vavg following the steps. Each limit is therefore that
+    // reading of its alpha at the channel's N, in steps of 1/128 and rounded down. Without this
+    // the reading is up to 11% low at N = 10.
     localparam logic [2:0] FLOOR = 3'd0;   // 0.85, a band still below it at x1 is flagged
     localparam logic [2:0] TRY   = 3'd1;   // 1.5 / sqrt 2, the next range may reach 1.5
     localparam logic [2:0] KEEP  = 3'd2;   // 1.4

@@ -127,29 +127,26 @@ The bench loads the model tables from panhold/params and runs panhold_logic insi
 
 ## Results
 
-We ran `signoff sim signoff/panhold.toml logic` on the committed model tables once the fine range was in (commit b7bb10d with the model of branch h/model at 0f3e453, one core of a shared machine with a load average near 7). It took 172 s and gave 4 failures and 0 unknown outputs after reset, the same cases and figures as `make logic-bench` at commit 56e0768 (200 s). The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). On the synthetic corners (`make logic-bench-synthetic`, ideal blocks with α near 1.2 at x1 and a linear gain DAC) every case passed. Eleven passed in one run of 286 s, and range_choice passed in a rerun of 64 s after its channel was moved off the bottom edge of its band, where the lowered neighbour had left the search without a band at ss. There every band chose and kept x1, and short_top_code stepped down to x0.71 and trimmed to a step ratio of 0.58.
+We ran `make logic-bench` on the committed model tables with the range walk and the rail move in (commit 4cc5690, one core of a shared machine with a load average near 6). It took 289 s and gave 2 failures and 0 unknown outputs after reset. Every range choice matched the model's rule at its channel. Both failures are the gap between the trim's reading and the bench's step-ratio check, which is recorded in the failure notes.
 
 | Case | Result |
 |---|---|
 | register_access | pass, 13 refused writes flagged |
 | channel_changes | pass, 9.58 µs worst at ss |
-| band_edge_counts | fail, no lock within 1500 cycles of the change back to N = 15 at ff |
-| enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 |
-| ratcheted_window | pass, 4 cycles, excursion 46 against a window of 38 |
+| band_edge_counts | pass, N = 15 at ff, band 8 at −24.6 K and band 7 at +1.0 K |
+| enable_gap_with_temperature | pass, N = 12, −47 K moved band 5 to 6 in 376 cycles without a search |
+| ratcheted_window | pass, 3 or 4 cycles, excursion 47 against a window of 39 |
 | jitter_and_slip | pass, no re-centring pulse |
-| relock_count | fail at ff only, 2 against 2 at tt and ss, 6 against 9 at ff |
+| relock_count | pass, 2 against 2 at tt, 3 against 3 at ss, 2 against 2 at ff |
 | calibration_cannot_succeed | pass, bands 2 and 3 flagged |
-| cold_start | pass, 262 013 cycles at 256 votes, vavg +21 mV, bands 2 and 3 both at x0.71 (α 1.29 and 1.04), codes 8/28 and 4/28, step ratios 0.58 and 0.66 |
-| range_choice | fail, ss band 0 keeps x0.35 (α 1.11) as it should but its code 19 gives a step ratio of 0.53; ff band 4 keeps x0.35 where x1 (α 1.10) is due |
+| cold_start | pass, 322 013 cycles at 256 votes, vavg +21 mV, bands 2 and 3 both at x0.71 (α 1.36 and 1.20), codes 10/29 and 6/29, step ratios 0.59 and 0.64 |
+| range_choice | fail at ss, band 0 keeps x1 (α 1.32 at N = 20) as the rule calls for, but trim reads code 22 at 0.56 where the check gives 0.43 (linear law 0.48); ff band 4 keeps x0.35 (α 0.99) and passes with a step ratio of 0.64 |
+| range_at_lowest_channel | pass, ss band 1 over N = 14 to 17 keeps x0.71 (α 1.17 at N = 14), where x1 would fit N = 17 (1.38) |
 | range_near_split_pole | pass, band 2 at α 1.05 keeps x0.35, band 3 at α 0.70 keeps x1 and is flagged |
-| short_top_code | fail, x1 chosen, code 31 short at 0.47, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 |
+| short_top_code | fail, x1 chosen, code 31 short at 0.53, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 against the trim's 0.56 |
 
-The misses have three causes, none of them in the range choice itself:
+The logic synthesises to 8 370 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range and 8 254 with the choice from x0.35 alone. The range arithmetic takes about 770 cells, and the range and low-α storage most of the rest of the fine range's share.
 
-- The trim reads the pole of its own period of up and down steps at 7 ps, which in the model lies about 0.04 above the single up step of the bench's check. `benches/trim_steps.py` on the short_top_code table (model, x0.71) gives 0.519 for the up step, 0.552 for the down step and 0.567 for both steps at 7 ps at code 25. The ss band of range_choice gives 0.526 against 0.571 at code 19 in the same way. Trim therefore keeps a code the check reads as 0.53 or 0.54.
-- The one-code step is 55 ps at ff in the table, against 30 ps in the plan. The first sample after it reaches about 80 threshold codes, which rails at the top of the ±64-code range, so the band stays at x0.35 by design. A step of up to about 43 ps would fit at ff.
-- The ff table's gain DAC gives γ between 0.96 and 0.98 from code 6 to code 24, so the reset entries have a pole of 0.99 at x0.35 (0.98 at x1). A channel change at x0.35 then needs more than 1500 cycles, and the relock count follows a slow decay through the window edge, where the in-loop noise decides it. Both cases passed at x1.
-
-The logic synthesises to 8 254 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range. The range arithmetic takes about 770 of the added cells and the range and low-α storage most of the rest.
+The range walk adds one to three measurements a band. At a majority of 64 the model bench's cold start over the reachable channels took 161 136 cycles at ss (129 264 before) and 238 976 at ff (243 120 before, where fewer codes were walked at x0.35).
 
 Before the fine range, we ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model, 512 votes). It ended in lock after 952 013 cycles (635 s) with no failure flag. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reached 0.70 at N = 20 after its trim at N = 15, where the same code gave 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that.

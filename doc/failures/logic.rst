@@ -260,9 +260,13 @@ Two rows still miss on these runs:
 
 - tracking_bw_max at tt is 5.07 MHz. Band 7 at N = 10 (x0.5) was trimmed to code 21 by seeds 1 and
   3, which trim read inside 0.55 to 0.70, while the linear law gives |z| = 0.538. Seed 2 took code 25
-  (|z| 0.597). This is the gap between the trim's reading and the linear law recorded above for band 2
-  at tt, here at the lower edge of the range. The range choice is the same as before (x0.5), and we
-  have not changed the trim's measure.
+  (|z| 0.597). The same run on the logic of commit 9dedec8 kept the same ranges and took code 25 in
+  seed 1 (tracking_bw_max 4.18 MHz, tracking_bw_min 2.60). Seed 3 starts from seed 1's entry, so the
+  code that seed 1 finds carries over. Noise-free, the trim's period of steps reads code 21 at 0.52
+  and code 25 at 0.59 (model, x0.5), below the linear law, so the in-loop noise at 3.5 ps and the
+  threshold codes decide whether code 21 lands inside 0.55 to 0.70. This is the gap between the
+  trim's reading and the linear law recorded above for band 2 at tt, here at the lower edge of the
+  range, and we have not changed the trim's measure.
 - channel_change at ss is not met at N = 14, as recorded next.
 
 Channel change to a channel at a band's bottom

@@ -145,7 +145,7 @@ We ran `make logic-bench` on the committed model tables with the range walk and 
 | range_near_split_pole | pass, band 2 at α 1.05 keeps x0.35, band 3 at α 0.70 keeps x1 and is flagged |
 | short_top_code | fail, x1 chosen, code 31 short at 0.53, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 against the trim's 0.56 |
 
-The logic synthesises to 8 370 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range and 8 254 with the choice from x0.35 alone. The range arithmetic takes about 770 cells, and the range and low-α storage most of the rest of the fine range's share.
+The logic synthesises to 8 375 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range and 8 254 with the choice from x0.35 alone. The range arithmetic takes about 770 cells, and the range and low-α storage most of the rest of the fine range's share.
 
 The range walk adds one to three measurements a band. At a majority of 64 the model bench's cold start over the reachable channels took 161 136 cycles at ss (129 264 before) and 238 976 at ff (243 120 before, where fewer codes were walked at x0.35).
 

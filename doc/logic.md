@@ -127,7 +127,7 @@ The bench loads the model tables from panhold/params and runs panhold_logic insi
 
 ## Results
 
-We ran `make logic-bench` on the committed model tables with the range walk and the rail move in (commit 4cc5690, one core of a shared machine with a load average near 6). It took 289 s and gave 2 failures and 0 unknown outputs after reset. Every range choice matched the model's rule at its channel. Both failures are the gap between the trim's reading and the bench's step-ratio check, which is recorded in the failure notes.
+We ran `make logic-bench` on the committed model tables with the range walk and the rail move in (commit 4cc5690, one core of a shared machine with a load average near 6). It took 289 s and gave 2 failures and 0 unknown outputs after reset. Every range choice matched the model's rule at its channel. Both failures are the gap between the trim's reading and the bench's step-ratio check, which is recorded in the failure notes. `signoff sim signoff/panhold.toml logic --corner tt` at commit d448dc3 gave the same two failures in 259 s.
 
 | Case | Result |
 |---|---|

@@ -191,7 +191,7 @@ async def model_runs(dut):
 
     loop = model.Loop(params, seed=seed, jitter_ps=jitter_ps * NOISE_SCALE)
     guard = Guard(loop)
-    harness = Harness(dut, guard)
+    harness = Harness(dut, guard, search_edges_only=True)
     recorder = Recorder(loop)
     harness.observers.append(recorder)
     await harness.start()
@@ -302,7 +302,7 @@ async def model_trims(dut):
     for seed, n in json.loads(os.environ["MODEL_TRIMS"]):
         began = time.perf_counter()
         guard = Guard(model.Loop(params, seed=seed, jitter_ps=jitter_ps * NOISE_SCALE))
-        harness = Harness(dut, guard)
+        harness = Harness(dut, guard, search_edges_only=True)
         await harness.start()
         dut.en.value = 1
         await set_majority(harness, TRIM_MAJORITY)
@@ -369,7 +369,7 @@ async def model_speed(dut):
     loop = model.Loop(params, seed=1, jitter_ps=model.JITTER_BUDGET_PS)
     timed = Timed(Guard(loop))
 
-    harness = Harness(dut, timed)
+    harness = Harness(dut, timed, search_edges_only=True)
     await harness.start()
     dut.en.value = 1
     await harness.write(CAL_FIRST, n)

@@ -139,8 +139,12 @@ def divided_words(edges, toggle):
 class Harness:
     """Runs panhold_logic in the simulator around a plant with reference_edge(controls) -> sense."""
 
-    def __init__(self, dut, plant, logic_top=LOGIC_TOP):
+    def __init__(self, dut, plant, logic_top=LOGIC_TOP, search_edges_only=False):
         self.dut = dut
+        # Only the band counter runs on div_clk, and only the band search reads it, which runs with
+        # vint_preset high. With search_edges_only the packed top places divided edges only then,
+        # which spares the simulator about half its work on the model bench.
+        self.search_edges_only = search_edges_only
         self.plant = plant
         self.cycle = 0
         self.controls = {}
@@ -245,7 +249,7 @@ class Harness:
                     handle.value = level
                     self._written[name] = level
             edges = sorted(float(time) for time in sense["div_edges"])
-            if edges:
+            if edges and (not self.search_edges_only or controls["vint_preset"]):
                 cocotb.start_soon(self._divided_edges(edges))
 
     async def _packed_loop(self):
@@ -258,6 +262,7 @@ class Harness:
         control_low, control_high, sense_word = dut.control_low, dut.control_high, dut.sense_word
         div_word, div_edges = dut.div_word, [getattr(dut, f"div_edges{word}") for word in range(EXTRA_WORDS)]
         fields, plant, observers = self._fields, self.plant, self.observers
+        gated = self.search_edges_only
         senses = list(enumerate(SENSES))
         period = Timer(REFERENCE_PERIOD_PS, unit="ps")
         level, last_bits, controls = 0, None, None
@@ -295,7 +300,7 @@ class Harness:
             if word != level:
                 sense_word.set(Immediate(word))
                 level = word
-            if len(edges):
+            if len(edges) and (not gated or controls["vint_preset"]):
                 self._toggle ^= 1
                 first, later = divided_words(sorted(edges) if len(edges) > 1 else edges, self._toggle)
                 for handle, word in zip(div_edges, later):

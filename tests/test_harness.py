@@ -21,7 +21,8 @@ from panhold.harness import Harness  # noqa: E402
 from plant_stub import StubLoop  # noqa: E402
 
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "schedule.sv", "trim.sv", "monitor.sv", "panhold_logic.sv"]
-TESTS = ["cold_start_locks", "enable_parks_and_restarts", "garbled_sense_raises", "divided_edges_reach_the_logic"]
+TESTS = ["cold_start_locks", "enable_parks_and_restarts", "garbled_sense_raises", "divided_edges_reach_the_logic",
+         "search_edges_only"]
 START, STATUS, BAND = 0x1, 0x2, 0x6
 
 
@@ -106,6 +107,41 @@ async def divided_edges_reach_the_logic(dut):
     await FallingEdge(dut.ref_clk)
     expected = sum(index % 7 + 1 for index in range(cycle + 1, harness.plant.cycle + 1))
     assert harness.plant.cycle - cycle == 30
+    assert int(counter.value) - before == expected
+
+
+@cocotb.test()
+async def search_edges_only(dut):
+    """With search_edges_only the band counter sees the edges of the cycles with vint_preset high, and no others."""
+    class Edges(StubLoop):
+        def reference_edge(self, controls):
+            sense = super().reference_edge(controls)
+            sense["div_edges"] = [2e-9 + 0.8e-9 * index for index in range(self.cycle % 3 + 1)]
+            return sense
+
+    harness = Harness(dut, Edges(), search_edges_only=True)
+    harness.keep_history = True
+    await harness.start()
+    counter = dut.core.search.div_binary if harness.packed else dut.search.div_binary
+
+    # idle, so vint_preset stays low
+    await harness.cycles(5)
+    await FallingEdge(dut.ref_clk)
+    before = int(counter.value)
+    await harness.cycles(30)
+    await FallingEdge(dut.ref_clk)
+    assert int(counter.value) == before, "edges reached the counter with vint_preset low"
+
+    # the power-up wait and the search run with vint_preset high
+    dut.en.value = 1
+    await harness.write(START, 0x01)
+    await FallingEdge(dut.ref_clk)
+    before, first = int(counter.value), len(harness.history)
+    await harness.cycles(60)
+    await FallingEdge(dut.ref_clk)
+    window = harness.history[first:]
+    expected = sum(len(sense["div_edges"]) for controls, sense in window if controls["vint_preset"])
+    assert sum(controls["vint_preset"] for controls, _ in window) >= 50
     assert int(counter.value) - before == expected
 
 

@@ -149,4 +149,6 @@ The logic synthesises to 8 375 cells in `make logic-synth` (Yosys generic cells,
 
 The range walk adds one to three measurements a band. At a majority of 64 the model bench's cold start over the reachable channels took 161 136 cycles at ss (129 264 before) and 238 976 at ff (243 120 before, where fewer codes were walked at x0.35).
 
+The model bench and `make model-speed` run the harness with search_edges_only, which places divided edges only while vint_preset is high. Only the band counter runs on div_clk, and only the band search reads it, so the logic sees the same counts. The model bench at ff and ss then gave the same figures and cycle counts as with every edge placed, in 80 and 72 s against 122 and 125 s (`python3 benches/model.py --table ff` and `ss`, model). `make model-speed` gave medians of 6 228 reference cycles a CPU second (runs of 6 128 to 6 641) at a load average near 5, against 3 959 (3 748 to 4 535) at a load average near 6 with every edge placed. The logic bench still places every edge.
+
 Before the fine range, we ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model, 512 votes). It ended in lock after 952 013 cycles (635 s) with no failure flag. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reached 0.70 at N = 20 after its trim at N = 15, where the same code gave 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that.

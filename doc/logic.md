@@ -73,7 +73,7 @@ The measurement starts at x0.35 and walks up one range at a time:
 
 Each range that may fit is measured rather than scaled from x0.35, because the ranges' ratios in the model tables are not the nominal √2 steps. Over the bands, x0.5 gives 1.46 to 1.54 times x0.35 at ff and 1.11 to 1.41 times at ss, against 1.43. A band at α = 1.0 at x0.35 at ff therefore reaches 1.47 to 1.55 at x0.5, not 1.43. A walk costs one to four measurements a band, about 2 000 cycles each at a majority of 64 on the ss table (model).
 
-The form is exact for the second close's samples, but the monitor comparators see the first close. The late share s1 = 1/N of the split update reaches the second close before the correction, so the first-close samples read α − α²·(1 − s)·s1 with s = s1 + 0.015 (the hold buffer's settling). vavg also follows the steps, which adds (1 + α·(1 − s))/94. Each limit is therefore the reading of its α at the channel's own N. In noise-free runs of the model with the one-code step, the form read within 0.01 above this at ss, 0.02 to 0.03 above it at ff and 0.03 to 0.16 above it at tt, where the larger first sample meets the curvature of the first sampler. Each of these errors keeps a smaller range rather than a larger one. Without the correction the form reads up to 11% below the model's α at N = 10, which is how cold start kept x0.5 at ff in five bands with α 1.47 to 1.55 there.
+The form is exact for the second close's samples, but the monitor comparators see the first close. With the late share s1 = 1/N of the split update, the first-close samples read α − α²·(1 − s)·s1, with s = s1 + 0.015 for the hold buffer's settling. vavg also follows the steps, which adds (1 + α·(1 − s))/94. Each limit is therefore the reading of its α at the channel's own N. In noise-free runs of the model with the one-code step, the form read within 0.01 above this at ss, 0.02 to 0.03 above it at ff and 0.03 to 0.16 above it at tt, where the larger first sample meets the curvature of the first sampler. Each of these errors keeps a smaller range rather than a larger one. Without the correction the form reads up to 11% below the model's α at N = 10, which is how cold start kept x0.5 at ff in five bands with α 1.47 to 1.55 there.
 
 The logic never divides. It tests each limit as the sign of
 

@@ -204,9 +204,13 @@ Seed 1 runs every case in one simulator process:
 
 Seeds 2 and 3 repeat only the trim, under their own injected jitter, at the channels where seed 1
 left the lowest and the highest tracking bandwidth (and at the first channel whose band failed its
-trim). Each trim is a cold start from reset that calibrates its one channel, which chooses the range
-of its band and the slower neighbour and trims both, starting from seed 1's trimmed entries. All of
-these trims run one after the other in a second simulator process. The bandwidth, alpha and
+trim). Each trim is a cold start from reset that calibrates from the lowest channel that the band
+search puts on the same band up to the channel itself, starting from seed 1's trimmed entries. A
+cold start chooses a band's range at the first channel of the calibration that the band serves, so a
+run that began at a higher channel could keep a range that only fits there. At ss band 0 then kept
+x1 from N = 20, whose alpha reaches 1.47 at N = 18. Each calibrated channel chooses the range of its
+band and the slower neighbour and trims both. All of these trims run one after the other in a second
+simulator process. The bandwidth, alpha and
 trim-failure figures are the worst over all three seeds.
 
 A cold start may take at most 600 000 cycles to calibrate and lock, and a trim-only run 150 000.
@@ -294,6 +298,12 @@ harness then wakes once a cycle, 1 ps after the reference edge, reads two words,
 writes at most a few words without delay. The reference clock runs in the top, not in Python. The
 logic bench still runs `panhold_logic` itself with a clock and a write per port, and the harness
 serves both.
+
+Only the band counter runs on the divided clock, and only the band search reads it, which runs with
+`vint_preset` high. The model bench therefore builds its harness with `search_edges_only`, which
+places divided edges only in cycles with `vint_preset` high and drops them in every other cycle. The
+simulator is spared about half its work. The logic bench keeps every edge, so a change that makes
+other logic read the divided clock shows there first.
 
 `make model-speed` times a fixed stretch of 20 000 cycles of a cold start that calibrates N = 20 at
 tt, three times, and prints the rate in reference cycles a CPU second of the one simulator process

@@ -226,8 +226,11 @@ module trim #(
     assign nearer_now           = magnitude_now <= magnitude_previous;
 
     // NEAREST THE TARGET
-    // A code inside the range is compared with its neighbour on the side of z = 0.62, and the
-    // nearer of the two is kept. Distances are |100 s3 - 62 s2|, cross-multiplied by s2.
+    // From a code inside the range the trim steps one code at a time towards z = 0.62 while each
+    // code reads nearer and on the same side, and keeps the nearest. A reading lies 0.02 to 0.035
+    // below the linear law and spreads by about 0.025, so a code read just inside 0.55 can lie below
+    // it, and the climb keeps the code near the middle of the range. Distances are |100 s3 - 62 s2|,
+    // cross-multiplied by s2.
     logic       refining;
     logic [4:0] found_code;
     logic signed [7:0] found_first, found_second;
@@ -244,6 +247,22 @@ module trim #(
     assign weighted_now   = 28'(distance_now < 0 ? -distance_now : distance_now) * 28'(found_first);
     assign weighted_found = 28'(distance_found < 0 ? -distance_found : distance_found) * 28'(first_sample);
     assign nearer_target  = weighted_now < weighted_found;
+
+    // A neighbour read outside the range on the far side of the code found contradicts it, since
+    // |z| rises with the code. The code found was then a noisy reading near a bound, and the walk
+    // goes on from the neighbour, once a band.
+    logic climbing;
+    logic accepted;
+    logic climb_on;
+    logic contradicted;
+    logic resume;
+    logic resumed;
+
+    assign climbing     = code > found_code;
+    assign accepted     = valid && !unstable && class_now == INSIDE && nearer_target;
+    assign climb_on     = accepted && (below_target == climbing) && (climbing ? code != 5'd31 : code != 5'd0);
+    assign contradicted = climbing ? (valid && !unstable && class_now == LOW) : ((valid || unstable) && class_now == HIGH);
+    assign resume       = tracking_end && refining && contradicted && !resumed && !tried_middle;
 
     // RANGE CHOICE
     // Each range is measured in turn from x0.35 up, at code 0, as (1 - r1) + (r1^2 - r2) with
@@ -407,6 +426,7 @@ module trim #(
             previous_negative <= 1'b0;
             tracking_found <= '0;
             refining       <= 1'b0;
+            resumed        <= 1'b0;
             found_code     <= '0;
             found_first    <= '0;
             found_second   <= '0;
@@ -449,6 +469,7 @@ module trim #(
                             tried_middle  <= 1'b0;
                             have_previous <= 1'b0;
                             refining      <= 1'b0;
+                            resumed       <= 1'b0;
                             fail          <= 1'b0;
                             unstable      <= 1'b0;
                             offset_result <= '0;
@@ -561,16 +582,24 @@ module trim #(
                         block_period    <= '0;
                         unstable        <= 1'b0;
 
-                        if (tracking_end && refining) begin
-                            // The neighbour replaces the code found only if it is nearer 0.62
-                            tracking_found <= (valid && !unstable && class_now == INSIDE && nearer_target)
-                                              ? code : found_code;
+                        if (tracking_end && refining && climb_on) begin
+                            found_code   <= code;
+                            found_first  <= first_sample;
+                            found_second <= second_sample;
+                            code         <= climbing ? code + 5'd1 : code - 5'd1;
+                            state        <= STEPPING;
+                        end else if (tracking_end && refining && !resume) begin
+                            tracking_found <= accepted ? code : found_code;
                             refining       <= 1'b0;
                             tracking_end   <= 1'b0;
                             have_previous  <= 1'b0;
                             code           <= start_acquisition;
                             state          <= STEPPING;
                         end else if (tracking_end) begin
+                            if (resume) begin
+                                refining <= 1'b0;
+                                resumed  <= 1'b1;
+                            end
                             if (!valid && !unstable) begin
                                 fail  <= 1'b1;
                                 done  <= 1'b1;
@@ -588,7 +617,7 @@ module trim #(
                                 have_previous  <= 1'b0;
                                 code           <= start_acquisition;
                                 state          <= STEPPING;
-                            end else if (have_previous && previous_class != class_now) begin
+                            end else if (have_previous && previous_class != class_now && !resume) begin
                                 // Stepped across the range: try the code between once, if there is one
                                 if (tried_middle || neighbours) begin
                                     fail  <= 1'b1;

@@ -19,7 +19,7 @@ TESTS = ["tracking_found", "acquisition_from_above", "acquisition_from_below", "
          "nearer_neighbour_kept", "early_decisions", "start_from_last_success", "failure_keeps_start_codes",
          "top_code_tried", "top_code_steps_down_then_fails", "neighbours_crossed", "bottom_code_tried",
          "range_choice", "range_limits_follow_n", "low_alpha_keeps_x1", "railed_first_sample_keeps_x035",
-         "step_down_then_found"]
+         "step_down_then_found", "climb_to_target", "contradicted_reading_resumes"]
 STEPPING, EVALUATE, RANGE_CHOICE = 2, 3, 6
 FULL_BIT_CYCLES = STEPS // 2 * 16
 RANGE_RATIOS = (1.0, 0.5 / 0.35, 0.71 / 0.35, 1 / 0.35)   # K_fine of each range over x0.35
@@ -163,6 +163,28 @@ async def nearer_neighbour_kept(dut):
     # 22 lands inside at 0.57, and its neighbour 23 at 0.61 is nearer 0.62
     fail, writes = await run_trim(dut, pole)
     assert fail == 0 and writes == {1: 23, 0: 8}, writes
+
+
+@cocotb.test()
+async def climb_to_target(dut):
+    def pole(code):
+        return 0.03 * code - 0.095 if code > 12 else 0.2 * code - 1.7
+
+    # 22 lands inside at 0.565, and the climb passes 23 at 0.595 to 24 at 0.625
+    fail, writes = await run_trim(dut, pole)
+    assert fail == 0 and writes == {1: 24, 0: 8}, (writes, run_trim.order)
+
+
+@cocotb.test()
+async def contradicted_reading_resumes(dut):
+    def pole(code):
+        if code <= 12:
+            return 0.2 * code - 1.7
+        return {20: 0.57, 21: 0.50, 22: 0.52}.get(code, 0.03 * code - 0.095)
+
+    # 20 reads inside as a noisy reading would, and 21 above it reads low, so the walk goes on
+    fail, writes = await run_trim(dut, pole)
+    assert fail == 0 and writes == {1: 24, 0: 8}, (writes, run_trim.order)
 
 
 @cocotb.test()

@@ -226,8 +226,8 @@ module trim #(
     assign nearer_now           = magnitude_now <= magnitude_previous;
 
     // NEAREST THE TARGET
-    // From a code inside the range the trim steps one code at a time towards z = 0.62 while each
-    // code reads nearer and on the same side, and keeps the nearest. A reading lies 0.02 to 0.035
+    // From a code inside the range the trim steps one code at a time towards z = 0.62 until a code
+    // reads on the far side of it, and keeps the nearer of the last two. A reading lies 0.02 to 0.035
     // below the linear law and spreads by about 0.025, so a code read just inside 0.55 can lie below
     // it, and the climb keeps the code near the middle of the range. Distances are |100 s3 - 62 s2|,
     // cross-multiplied by s2.
@@ -252,6 +252,7 @@ module trim #(
     // |z| rises with the code. The code found was then a noisy reading near a bound, and the walk
     // goes on from the neighbour, once a band.
     logic climbing;
+    logic inside_now;
     logic accepted;
     logic climb_on;
     logic contradicted;
@@ -259,8 +260,9 @@ module trim #(
     logic resumed;
 
     assign climbing     = code > found_code;
-    assign accepted     = valid && !unstable && class_now == INSIDE && nearer_target;
-    assign climb_on     = accepted && (below_target == climbing) && (climbing ? code != 5'd31 : code != 5'd0);
+    assign inside_now   = valid && !unstable && class_now == INSIDE;
+    assign accepted     = inside_now && nearer_target;
+    assign climb_on     = inside_now && (below_target == climbing) && (climbing ? code != 5'd31 : code != 5'd0);
     assign contradicted = climbing ? (valid && !unstable && class_now == LOW) : ((valid || unstable) && class_now == HIGH);
     assign resume       = tracking_end && refining && contradicted && !resumed && !tried_middle;
 

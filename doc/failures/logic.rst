@@ -292,3 +292,134 @@ the window would take about 470 cycles, but it would move the band edges that th
 the model's own band rule assume, so we have not built it. Next we would end the helper early when
 vint is still inside the rail window at mid-helper, or take the neighbour in the search itself from
 its count, and rerun the band-edge cases at every corner.
+
+Trim reading near the bounds of the range
+-----------------------------------------
+
+On the earlier tables, band 7 at N = 10 at tt (x0.5) was trimmed to code 21 in two of three seeds,
+whose linear-law |z| is 0.542, and the logic bench cases range_choice (ss) and short_top_code kept
+codes whose step ratio lay below 0.55. On the tables that read K_fine over whole cycles the same logic
+kept code 25 there and met tracking_bw_max at tt (4.18 MHz), and we did not run the logic bench on it.
+We emulated the trim's measurement in
+Python on the model (settling, offset search, repeated steps at a majority of 64 and 3.5 ps, the
+mirrored down step and the integer samples of the logic), 30 seeds a code, at tt band 7, N = 10, x0.5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Linear law |z|
+     - Mean reading
+     - Spread (sd)
+     - Read inside 0.55 to 0.70
+   * - 19
+     - 0.527
+     - 0.504
+     - 0.024
+     - 1 of 30
+   * - 21
+     - 0.542
+     - 0.522
+     - 0.024
+     - 3 of 30
+   * - 23
+     - 0.563
+     - 0.528
+     - 0.027
+     - 8 of 30
+   * - 25
+     - 0.597
+     - 0.576
+     - 0.023
+     - 25 of 30
+   * - 27
+     - 0.642
+     - 0.634
+     - 0.017
+     - 30 of 30
+
+The reading's own bias is downward (0.01 to 0.035 below the linear law), so it does not explain a low
+code read inside. The cause is the spread. The third sample after the step is about 24 threshold codes
+there, and the noise left by 64 votes moves it by about one code, which is 0.024 in the ratio. The
+majority count is not at fault, since 64 votes at 3.5 ps give each decision the error probability of
+256 votes at 7 ps. The walk takes codes two at a time and stops at the first code read inside, so a
+band crosses several codes near 0.55 and one of them reads inside often enough. The old refinement then
+compared that code with one neighbour only.
+
+The trim now climbs from the first code read inside towards 0.62 one code at a time, until a code reads
+on the far side of 0.62, and keeps the nearer of the last two. A first form of the climb stopped as soon
+as a code read farther from 0.62 than the one before. In short_top_code it read code 25 at 0.57 and
+code 26 at 0.55, so it kept code 25, whose step ratio is 0.51 (linear law 0.56), and the case failed. A neighbour that reads below the range
+while the trim climbs (or above it while it descends) contradicts the code found, because |z| rises
+with the code, and the walk then goes on from the neighbour, once a band. The kept code reads near
+0.62, which is 0.65 on the linear law and about 0.60 as the logic bench's noise-free step ratio, in the
+middle of what both measures accept. The target stays at 0.62 for that reason.
+
+Figures on the committed tables (``python3 benches/model.py --table CORNER``, model with the RTL), with
+seeds 2 and 3 included. The rows marked before ran the trim of commit 9898a49 on the same tables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tracking_bw_min_mhz
+     - tracking_bw_max_mhz
+     - channel_change_us
+     - linear-law |z| of the kept codes, each at the channel it was trimmed at
+   * - tt, before
+     - 2.64
+     - 4.18
+     - 8.76
+     -
+   * - tt, now
+     - 2.64
+     - 3.56
+     - 8.76
+     - 0.627 to 0.693
+   * - ss, before
+     - 3.34
+     - 4.74
+     - 8.96 over the channels that locked, N = 14 not locked
+     -
+   * - ss, now
+     - 3.18
+     - 4.39
+     - 8.86 over the channels that locked, N = 14 not locked
+     - 0.583 to 0.666
+   * - ff, now
+     - 3.24
+     - 4.06
+     - 8.84
+     - 0.606 to 0.668
+
+On the logic bench (``make logic-bench``, model with the RTL, the product majority of 256 at 7 ps
+except where a case says otherwise) every case now passes. The kept codes give these noise-free step
+ratios:
+
+- cold_start (tt, N = 20): band 2 code 29 at 0.58 and band 3 code 28 at 0.59 (linear law 0.63).
+- range_choice: ss band 0 code 17 at 0.56 (0.60), ff band 4 code 15 at 0.60 (0.64).
+- short_top_code (tt, majority 64 at 3.5 ps): code 28 at x0.71 with 0.57.
+
+The ss margin of range_choice is small, because the step ratio lies about 0.04 below the linear law
+and the kept code at ss sits near the top of the gain DAC.
+
+Because the kept code lies near 0.65 on the linear law at the channel it is trimmed at, a band trimmed
+at its lowest channel reaches |z| above 0.70 at its top channels (band 3 at tt, trimmed at N = 15,
+gives 0.76 at N = 20). That spread over a band's channels is the schedule's and is covered by the
+bandwidth rows, not by the trim's range.
+
+Early end of a helper at the low rail
+-------------------------------------
+
+To bring the change to N = 14 at ss within 10 µs, we ended a helper after 16 cycles when vint_low was
+still set, since the rising vint overshoots its final value and a vint still at the rail by then stays
+there in every isolated helper of the model. The change to N = 14 then took 8.9 µs at ss (model bench,
+ss), and every other change 8.9 µs at most. The band-edge case at N = 14 failed, however. With band 1's
+bottom 3% below the channel, the search returned band 1 and the helper moved to band 2 after 16 cycles.
+A trace of the bench held vint at the rail for more than 15 cycles there, and eight emulated searches
+before the same helper held it for 4 to 33 cycles (model, ss). The phase left by the search can ask for
+down pulses for up to one beat period of the 3% frequency error.
+That period grows as 1/(frequency error), so any fixed early check moves the channels that lie within
+a few percent of a band's bottom to the slower band, which moves the band edges. We have reverted the
+change. An early end would need the sign of the pump's net charge over the first cycles rather than
+the rail comparator, and we have not built it. N = 14 at ss stays a listed miss (about 13 µs).

@@ -59,7 +59,7 @@ A trim starts from the codes that the last successful trim found, or from the ba
 
 A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
 
-The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. A step that would pass code 31 or 0 stops on that code, so a band fails only after its end code has been measured, and two neighbouring codes on either side of the range fail the band at once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
+The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. A step that would pass code 31 or 0 stops on that code, so a band fails only after its end code has been measured, and two neighbouring codes on either side of the range fail the band at once. From the first code inside, the trim climbs one code at a time towards z = 0.62 until a code reads on the far side of 0.62, and keeps the nearer of the last two, compared as |100·s3 − 62·s2| over s2. A reading spreads by about 0.025 at the product majority (model, tt), so a code near 0.55 can read inside once in ten, and the climb keeps the code near the middle of the range instead. A neighbour that reads below the range while the trim climbs, or above it while it descends, contradicts the code found, because |z| rises with the code, and the walk then goes on from the neighbour as if the code found had read outside. This happens at most once a band. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
 
 ## Fine range
 
@@ -145,7 +145,7 @@ We ran `make logic-bench` on the committed model tables with the range walk and 
 | range_near_split_pole | pass, band 2 at α 1.05 keeps x0.35, band 3 at α 0.70 keeps x1 and is flagged |
 | short_top_code | fail, x1 chosen, code 31 short at 0.53, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 against the trim's 0.56 |
 
-The logic synthesises to 8 375 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range and 8 254 with the choice from x0.35 alone. The range arithmetic takes about 770 cells, and the range and low-α storage most of the rest of the fine range's share.
+The logic synthesises to 8 425 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range, 8 254 with the choice from x0.35 alone and 8 375 before the trim's climb to 0.62. The range arithmetic takes about 770 cells, and the range and low-α storage most of the rest of the fine range's share.
 
 The range walk adds one to three measurements a band. At a majority of 64 the model bench's cold start over the reachable channels took 161 136 cycles at ss (129 264 before) and 238 976 at ff (243 120 before, where fewer codes were walked at x0.35).
 

@@ -242,6 +242,33 @@ and a seed-1 failure ends the runs.
 
 ### Results
 
+Logic part only, `python3 benches/model.py --table C` with the logic of commit 980e479 against the
+tables of `make params` that read K_fine over whole cycles at fixed controls (model from the
+schematic blocks), two corners at a time on a shared machine:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tracking_bw_min_mhz | at least 2.5 | 2.64 | 3.18 | 3.24 |
+| tracking_bw_max_mhz | at most 5 | 3.56 | 4.39 | 4.06 |
+| channel_change_us | at most 10 | 8.76 | not printed, 8.86 over the channels that locked, N = 14 not locked within the record | 8.84 |
+| schedule_max_abs_z | at most 0.9 | 0.758 | 0.810 | 0.749 |
+| relock_count_error_cycles | at most 1 | 0 | 0 | 0 |
+| alpha_min | at least 0.85 | 0.936 | 0.931 | 0.988 |
+| alpha_max | at most 1.4 | 1.113 | 1.260 | 1.087 |
+| alpha_rule_min, alpha_rule_max | | 0.936, 1.135 | 0.931, 1.260 | 0.988, 1.087 |
+| trim_failed_bands | | 0 | 0 | 0 |
+| band_edge_wrong_bands | | 0 | 0 | 0 |
+| en_restart_us | | 8.48 | 8.76 | 8.52 |
+
+| Corner | Cold start | Trims of seeds 2 and 3 | All logic runs | logic_run_s |
+|---|---|---|---|---|
+| tt | 222 544 cycles | 4 runs at N = 11 and 17, 202 872 cycles | 451 246 cycles | 92 s |
+| ss | 157 264 cycles | 4 runs at N = 10 and 20, 243 480 cycles | 426 574 cycles | 91 s |
+| ff | 223 024 cycles | 4 runs at N = 14 and 15, 175 064 cycles | 423 950 cycles | 72 s |
+
+The change to N = 14 at ss is recorded in the failure notes of the control logic. The earlier figures
+follow.
+
 Logic part only, `python3 benches/model.py --table C` at commit 71f153f against the committed tables of
 `make params` (model from the schematic blocks, K_fine of the x1 range scaled by the range ratios),
 two corners at a time on a shared machine:

@@ -300,9 +300,9 @@ On the earlier tables, band 7 at N = 10 at tt (x0.5) was trimmed to code 21 in t
 whose linear-law |z| is 0.542, and the logic bench cases range_choice (ss) and short_top_code kept
 codes whose step ratio lay below 0.55. On the tables that read K_fine over whole cycles the same logic
 kept code 25 there and met tracking_bw_max at tt (4.18 MHz), and we did not run the logic bench on it.
-We emulated the trim's measurement in
-Python on the model (settling, offset search, repeated steps at a majority of 64 and 3.5 ps, the
-mirrored down step and the integer samples of the logic), 30 seeds a code, at tt band 7, N = 10, x0.5:
+We emulated the trim's measurement in Python on the model (settling, offset search, repeated steps at a
+majority of 64 and 3.5 ps, the mirrored down step and the integer samples of the logic), 30 seeds a
+code, at tt band 7, N = 10, x0.5:
 
 .. list-table::
    :header-rows: 1
@@ -347,13 +347,14 @@ band crosses several codes near 0.55 and one of them reads inside often enough. 
 compared that code with one neighbour only.
 
 The trim now climbs from the first code read inside towards 0.62 one code at a time, until a code reads
-on the far side of 0.62, and keeps the nearer of the last two. A first form of the climb stopped as soon
-as a code read farther from 0.62 than the one before. In short_top_code it read code 25 at 0.57 and
-code 26 at 0.55, so it kept code 25, whose step ratio is 0.51 (linear law 0.56), and the case failed. A neighbour that reads below the range
-while the trim climbs (or above it while it descends) contradicts the code found, because |z| rises
-with the code, and the walk then goes on from the neighbour, once a band. The kept code reads near
-0.62, which is 0.65 on the linear law and about 0.60 as the logic bench's noise-free step ratio, in the
-middle of what both measures accept. The target stays at 0.62 for that reason.
+on the far side of 0.62, and keeps the nearer of the last two. A first form of the climb stopped as
+soon as a code read farther from 0.62 than the one before. In short_top_code it read code 25 at 0.57
+and code 26 at 0.55, so it kept code 25, whose step ratio is 0.51 (linear law 0.56), and the case
+failed. A neighbour that reads below the range while the trim climbs (or above it while it descends)
+contradicts the code found, because |z| rises with the code, and the walk then goes on from the
+neighbour, once a band. The kept code reads near 0.62, which is about 0.64 on the linear law and about
+0.60 as the logic bench's noise-free step ratio, in the middle of what both measures accept. The target
+stays at 0.62 for that reason.
 
 Figures on the committed tables (``python3 benches/model.py --table CORNER``, model with the RTL), with
 seeds 2 and 3 included. The rows marked before ran the trim of commit 9898a49 on the same tables:
@@ -400,13 +401,13 @@ ratios:
 - range_choice: ss band 0 code 17 at 0.56 (0.60), ff band 4 code 15 at 0.60 (0.64).
 - short_top_code (tt, majority 64 at 3.5 ps): code 28 at x0.71 with 0.57.
 
-The ss margin of range_choice is small, because the step ratio lies about 0.04 below the linear law
-and the kept code at ss sits near the top of the gain DAC.
+The ss margin of range_choice is small, because the step ratio lies about 0.04 below the linear law and
+the kept code at ss sits near the top of the gain DAC.
 
-Because the kept code lies near 0.65 on the linear law at the channel it is trimmed at, a band trimmed
-at its lowest channel reaches |z| above 0.70 at its top channels (band 3 at tt, trimmed at N = 15,
-gives 0.76 at N = 20). That spread over a band's channels is the schedule's and is covered by the
-bandwidth rows, not by the trim's range.
+Because the kept codes lie at 0.63 to 0.69 on the linear law at tt at the channel each is trimmed at, a
+band trimmed at its lowest channel reaches |z| above 0.70 at its top channels (band 3 at tt, trimmed at
+N = 15, gives 0.76 at N = 20). That spread over a band's channels is the schedule's and is covered by
+the bandwidth rows, not by the trim's range.
 
 Early end of a helper at the low rail
 -------------------------------------
@@ -418,8 +419,9 @@ ss), and every other change 8.9 µs at most. The band-edge case at N = 14 failed
 bottom 3% below the channel, the search returned band 1 and the helper moved to band 2 after 16 cycles.
 A trace of the bench held vint at the rail for more than 15 cycles there, and eight emulated searches
 before the same helper held it for 4 to 33 cycles (model, ss). The phase left by the search can ask for
-down pulses for up to one beat period of the 3% frequency error.
-That period grows as 1/(frequency error), so any fixed early check moves the channels that lie within
-a few percent of a band's bottom to the slower band, which moves the band edges. We have reverted the
-change. An early end would need the sign of the pump's net charge over the first cycles rather than
-the rail comparator, and we have not built it. N = 14 at ss stays a listed miss (about 13 µs).
+down pulses for up to one beat period of the 3% frequency error. That period grows as 1/(frequency
+error), so any fixed early check moves the channels that lie within a few percent of a band's bottom to
+the slower band, which moves the band edges. We have reverted the change. An early end would need the
+sign of the pump's net charge over the first cycles rather than the rail comparator, and we have not
+built it. N = 14 at ss stays a listed miss, not locked within the 12 µs record (about 13 µs by the
+count of cycles above).

@@ -421,7 +421,10 @@ A trace of the bench held vint at the rail for more than 15 cycles there, and ei
 before the same helper held it for 4 to 33 cycles (model, ss). The phase left by the search can ask for
 down pulses for up to one beat period of the 3% frequency error. That period grows as 1/(frequency
 error), so any fixed early check moves the channels that lie within a few percent of a band's bottom to
-the slower band, which moves the band edges. We have reverted the change. An early end would need the
+the slower band, which moves the band edges. We have reverted the change. A narrower trigger, the
+early end only when the search's last count lies one below its window of 64, would still reach the
+band-edge case, because a bottom 3% below the channel gives a count of 62.1 on average and the ring's
+phase moves the count by one, so by our estimate about one search in ten reads 63 there. An early end would need the
 sign of the pump's net charge over the first cycles rather than the rail comparator, and we have not
 built it. N = 14 at ss stays a listed miss, not locked within the 12 µs record (about 13 µs by the
 count of cycles above).

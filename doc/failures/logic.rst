@@ -198,3 +198,233 @@ the same gap leaves codes below it at a pole near 0.5 to 0.65, so trim found a c
 placed at the range that cold start keeps, which it chooses at gain code 0 where the broken DAC
 changes nothing. The case alone then passed (``LOGIC_BENCH_ONLY=calibration_cannot_succeed signoff
 sim signoff/panhold.toml logic``): bands 2 and 3 flagged, reset entries kept, no lock claimed.
+
+Fine range at ff and ss on the committed tables
+-----------------------------------------------
+
+In the sign-off run of commit 546aa0a the model bench gave alpha_max 1.520 at ff and alpha_min 0.696
+at ss at the ranges that cold start chose. Cold start kept x0.5 in bands 6, 7, 10, 12 and 14 at ff,
+where the model's own rule keeps x0.35, and x0.5 in bands 0, 2 and 3 at ss, where the rule keeps
+x0.71. We had suspected that cold start measures α at the trim channel and does not scale it to the
+band's other channels. The probes (noise-free runs of the model's loop with the one-code step at gain
+code 0) showed that this was not the cause. A calibration from CAL_FIRST upward trims every band at
+its lowest calibrated channel, and at ff the noise-free measurement at that channel would have kept
+x0.35 in every band. The causes were two:
+
+- The form (1 − r1) + (r1² − r2) is exact for the second close, but the monitor sees the first, where
+  it reads α − α²·(1 − s)·s1 with s1 = 1/N. At ff it read 0.97 to 1.01 for α of 0.99 to 1.05 at
+  x0.35, against a limit of 0.977 for x0.5. At x1 and N = 10 the reading is 11% low.
+- The ranges of the committed tables are not the nominal steps. x0.5 is 1.46 to 1.54 times x0.35 at
+  ff and 1.11 to 1.41 times at ss, against 1.43, so a choice scaled from x0.35 misses both ways.
+
+Cold start now measures each range from x0.35 upward at gain code 0 and compares the reading with
+limits that are the first close's reading of 0.85, 1.06 and 1.4 at the channel's own N (Control logic,
+section Fine range). On the committed tables (``python3 benches/model.py --table CORNER``, model with
+the RTL) the chosen ranges match the model's rule in every band at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha_min
+     - alpha_max
+     - tracking_bw_min_mhz
+     - tracking_bw_max_mhz
+     - channel_change_us
+   * - tt
+     - 0.976
+     - 1.140
+     - 2.90
+     - 5.07
+     - 8.84
+   * - ss
+     - 0.917
+     - 1.257
+     - 3.25
+     - 4.66
+     - 8.88 over the channels that locked, N = 14 not locked within 12 µs
+   * - ff
+     - 0.954
+     - 1.047
+     - 3.10
+     - 3.68
+     - 8.82
+
+tracking_bw_low at ff rose from 2.46 to 3.10 MHz, because the bands that had kept x0.5 now run at
+x0.35. The model bench's trim-only runs of seeds 2 and 3 calibrated only the channel they trim. At ss
+band 0 then kept x1 at N = 20 (α 1.32), which reaches 1.47 at N = 18, and its trim gave
+tracking_bw_max 5.06 MHz. Those runs now calibrate from the lowest channel of the band, as a cold
+start does, and give 4.66 MHz at ss.
+
+Two rows still miss on these runs:
+
+- tracking_bw_max at tt is 5.07 MHz. Band 7 at N = 10 (x0.5) was trimmed to code 21 by seeds 1 and
+  3, which trim read inside 0.55 to 0.70, while the linear law gives |z| = 0.538. Seed 2 took code 25
+  (|z| 0.597). The same run on the logic of commit 9dedec8 kept the same ranges and took code 25 in
+  seed 1 (tracking_bw_max 4.18 MHz, tracking_bw_min 2.60). Seed 3 starts from seed 1's entry, so the
+  code that seed 1 finds carries over. Noise-free, the trim's period of steps reads code 21 at 0.52
+  and code 25 at 0.59 (model, x0.5), below the linear law, so the in-loop noise at 3.5 ps and the
+  threshold codes decide whether code 21 lands inside 0.55 to 0.70. This is the gap between the
+  trim's reading and the linear law recorded above for band 2 at tt, here at the lower edge of the
+  range, and we have not changed the trim's measure.
+- channel_change at ss is not met at N = 14, as recorded next.
+
+Channel change to a channel at a band's bottom
+----------------------------------------------
+
+With the ranges fixed, the model bench at ss still gave no lock within the 12 µs record after the
+changes to N = 14, 15, 16 and then 10 (``python3 benches/model.py --table ss``, model with the RTL).
+A trace (``MODEL_TRACE=1``) showed the cause. N = 14 (700 MHz) lies 0.1% above the bottom of band 1
+(699 MHz at ss). The search picks band 1, the helper leaves vint within 10 mV of the bottom of its
+range, where vint_low is set, and the sequencer searches again, which returns band 1 every time. The
+later changes started from that loop.
+
+The first repair moved a search that returns the band whose helper had just railed to the neighbour
+on the side of the rail. The sequence then needs two searches and two helpers, about 900 cycles, so
+N = 14 still did not lock within the record, and neither did 16, 15 and 10.
+
+The second repair, now in the sequencer, runs the helper once more on the neighbour as soon as a
+helper rails, and searches only if the neighbour rails too. At ss every change now locks except the
+one to N = 14 (band 2), which needs one search, two helpers, the hand-over and the acquisition, about
+650 cycles or 13 µs, against the 10 µs of the specification and the 12 µs record. The other changes
+give 8.88 µs at most. A search that prefers the slower band when the count lies within one count of
+the window would take about 470 cycles, but it would move the band edges that the band-edge cases and
+the model's own band rule assume, so we have not built it. Next we would end the helper early when
+vint is still inside the rail window at mid-helper, or take the neighbour in the search itself from
+its count, and rerun the band-edge cases at every corner.
+
+Trim reading near the bounds of the range
+-----------------------------------------
+
+On the earlier tables, band 7 at N = 10 at tt (x0.5) was trimmed to code 21 in two of three seeds,
+whose linear-law |z| is 0.542, and the logic bench cases range_choice (ss) and short_top_code kept
+codes whose step ratio lay below 0.55. On the tables that read K_fine over whole cycles the same logic
+kept code 25 there and met tracking_bw_max at tt (4.18 MHz), and we did not run the logic bench on it.
+We emulated the trim's measurement in Python on the model (settling, offset search, repeated steps at a
+majority of 64 and 3.5 ps, the mirrored down step and the integer samples of the logic), 30 seeds a
+code, at tt band 7, N = 10, x0.5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Linear law |z|
+     - Mean reading
+     - Spread (sd)
+     - Read inside 0.55 to 0.70
+   * - 19
+     - 0.527
+     - 0.504
+     - 0.024
+     - 1 of 30
+   * - 21
+     - 0.542
+     - 0.522
+     - 0.024
+     - 3 of 30
+   * - 23
+     - 0.563
+     - 0.528
+     - 0.027
+     - 8 of 30
+   * - 25
+     - 0.597
+     - 0.576
+     - 0.023
+     - 25 of 30
+   * - 27
+     - 0.642
+     - 0.634
+     - 0.017
+     - 30 of 30
+
+The reading's own bias is downward (0.01 to 0.035 below the linear law), so it does not explain a low
+code read inside. The cause is the spread. The third sample after the step is about 24 threshold codes
+there, and the noise left by 64 votes moves it by about one code, which is 0.024 in the ratio. The
+majority count is not at fault, since 64 votes at 3.5 ps give each decision the error probability of
+256 votes at 7 ps. The walk takes codes two at a time and stops at the first code read inside, so a
+band crosses several codes near 0.55 and one of them reads inside often enough. The old refinement then
+compared that code with one neighbour only.
+
+The trim now climbs from the first code read inside towards 0.62 one code at a time, until a code reads
+on the far side of 0.62, and keeps the nearer of the last two. A first form of the climb stopped as
+soon as a code read farther from 0.62 than the one before. In short_top_code it read code 25 at 0.57
+and code 26 at 0.55, so it kept code 25, whose step ratio is 0.51 (linear law 0.56), and the case
+failed. A neighbour that reads below the range while the trim climbs (or above it while it descends)
+contradicts the code found, because |z| rises with the code, and the walk then goes on from the
+neighbour, once a band. The kept code reads near 0.62, which is about 0.64 on the linear law and about
+0.60 as the logic bench's noise-free step ratio, in the middle of what both measures accept. The target
+stays at 0.62 for that reason.
+
+Figures on the committed tables (``python3 benches/model.py --table CORNER``, model with the RTL), with
+seeds 2 and 3 included. The rows marked before ran the trim of commit 9898a49 on the same tables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tracking_bw_min_mhz
+     - tracking_bw_max_mhz
+     - channel_change_us
+     - linear-law |z| of the kept codes, each at the channel it was trimmed at
+   * - tt, before
+     - 2.64
+     - 4.18
+     - 8.76
+     -
+   * - tt, now
+     - 2.64
+     - 3.56
+     - 8.76
+     - 0.627 to 0.693
+   * - ss, before
+     - 3.34
+     - 4.74
+     - 8.96 over the channels that locked, N = 14 not locked
+     -
+   * - ss, now
+     - 3.18
+     - 4.39
+     - 8.86 over the channels that locked, N = 14 not locked
+     - 0.583 to 0.666
+   * - ff, now
+     - 3.24
+     - 4.06
+     - 8.84
+     - 0.606 to 0.668
+
+On the logic bench (``make logic-bench``, model with the RTL, the product majority of 256 at 7 ps
+except where a case says otherwise) every case now passes. The kept codes give these noise-free step
+ratios:
+
+- cold_start (tt, N = 20): band 2 code 29 at 0.58 and band 3 code 28 at 0.59 (linear law 0.63).
+- range_choice: ss band 0 code 17 at 0.56 (0.60), ff band 4 code 15 at 0.60 (0.64).
+- short_top_code (tt, majority 64 at 3.5 ps): code 28 at x0.71 with 0.57.
+
+The ss margin of range_choice is small, because the step ratio lies about 0.04 below the linear law and
+the kept code at ss sits near the top of the gain DAC.
+
+Because the kept codes lie at 0.63 to 0.69 on the linear law at tt at the channel each is trimmed at, a
+band trimmed at its lowest channel reaches |z| above 0.70 at its top channels (band 3 at tt, trimmed at
+N = 15, gives 0.76 at N = 20). That spread over a band's channels is the schedule's and is covered by
+the bandwidth rows, not by the trim's range.
+
+Early end of a helper at the low rail
+-------------------------------------
+
+To bring the change to N = 14 at ss within 10 µs, we ended a helper after 16 cycles when vint_low was
+still set, since the rising vint overshoots its final value and a vint still at the rail by then stays
+there in every isolated helper of the model. The change to N = 14 then took 8.9 µs at ss (model bench,
+ss), and every other change 8.9 µs at most. The band-edge case at N = 14 failed, however. With band 1's
+bottom 3% below the channel, the search returned band 1 and the helper moved to band 2 after 16 cycles.
+A trace of the bench held vint at the rail for more than 15 cycles there, and eight emulated searches
+before the same helper held it for 4 to 33 cycles (model, ss). The phase left by the search can ask for
+down pulses for up to one beat period of the 3% frequency error. That period grows as 1/(frequency
+error), so any fixed early check moves the channels that lie within a few percent of a band's bottom to
+the slower band, which moves the band edges. We have reverted the change. A narrower trigger, the
+early end only when the search's last count lies one below its window of 64, would still reach the
+band-edge case, because a bottom 3% below the channel gives a count of 62.1 on average and the ring's
+phase moves the count by one, so by our estimate about one search in ten reads 63 there. An early end would need the
+sign of the pump's net charge over the first cycles rather than the rail comparator, and we have not
+built it. N = 14 at ss stays a listed miss, not locked within the 12 µs record (about 13 µs by the
+count of cycles above).

@@ -43,7 +43,7 @@ The control logic is synthesisable SystemVerilog under rtl/, one module a file, 
 
 A start powers the ring with vint and the hold nodes preset and waits 32 cycles for the bias. The band search then tries four bands. Each try waits 4 cycles and counts divided edges over 64 reference cycles with vint at the bottom of its range. A count below 64 means the band's bottom lies below the target, and the search keeps the fastest band that meets it. The helper runs for 150 cycles with the pump on, and the hand-over runs 30 cycles at the acquisition code with the sampler on, the pump off and the fast averager. The schedule then runs until the monitor sees 8 window samples inside. A channel change takes about 470 cycles (9.4 µs) in this way.
 
-The helper ends in a new search when vint is railed, and so does the acquisition when lock has not come within 250 cycles. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
+The acquisition ends in a new search when lock has not come within 250 cycles or vint is railed. A channel within about 1% of a band's bottom leaves vint inside the rail window of vint_low after the helper, and a search then returns the same band each time. A railed helper therefore runs once more on the neighbour on the side of the rail (the slower band for vint_low), and only a second rail starts a search. At ss (model) N = 14 lies 0.1% above band 1's bottom, and a change to it takes about 650 cycles (13 µs) in this way. EN low parks every state. EN high restarts at the power-up and goes straight to the helper with the stored band unless N has changed.
 
 The base trim is stepped while locked, with the fast averager on. After every 64 cycles it moves one code up when avg_high was set in more than a quarter of the last 32 cycles, or down for avg_low, at most 7 steps. A high vavg means the second close comes early, so the trim adds delay. The hand-over then runs again and lock is found anew, because a lock carried across the steps let a transient of the last step through as loss of lock at ss.
 
@@ -59,29 +59,40 @@ A trim starts from the codes that the last successful trim found, or from the ba
 
 A code whose loop does not settle is abandoned early. The sample just before each step is compared with ±(|t0| + 48 mV) on both monitor comparators, and when more than half of the 64 checks in a block of 32 periods fail, the code counts as a pole too high. Noise at the jitter budget fails about 2% of the checks.
 
-The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. A step that would pass code 31 or 0 stops on that code, so a band fails only after its end code has been measured, and two neighbouring codes on either side of the range fail the band at once. The first code inside is then compared with its neighbour on the side of z = 0.62, and the nearer of the two is kept, compared as |100·s3 − 62·s2| over s2. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
+The tracking end moves from its start code two codes at a time towards z = 0.62 until z lies between 0.55 and 0.70, which is compared as 11·s2 ≤ 20·s3 ≤ 14·s2. If a step crosses the range, the code between is tried once. A step that would pass code 31 or 0 stops on that code, so a band fails only after its end code has been measured, and two neighbouring codes on either side of the range fail the band at once. From the first code inside, the trim climbs one code at a time towards z = 0.62 until a code reads on the far side of 0.62, and keeps the nearer of the last two, compared as |100·s3 − 62·s2| over s2. A reading spreads by about 0.025 at the product majority (model, tt), so a code near 0.55 can read inside once in ten, and the climb keeps the code near the middle of the range instead. A neighbour that reads below the range while the trim climbs, or above it while it descends, contradicts the code found, because |z| rises with the code, and the walk then goes on from the neighbour as if the code found had read outside. This happens at most once a band. The acquisition end then moves two codes at a time until the sign of z changes, and keeps the nearer of the last two codes. Both entries are written only when the tracking end succeeds.
 
 ## Fine range
 
-Each trim begins with the choice of the band's fine range. The band runs at x0.35 with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above and repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. The range is chosen from α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0, which is exact when the late share of the split update is the only second pole. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1). In noise-free runs of the model with a one-code step at x0.35, the form read within 6% of the model's own α at N = 10, 15 and 20 on every corner's table (+2 to +5% at tt, −3 to −6% at ss, +1 to +2% at ff).
+Each trim begins with the choice of the band's fine range. The band runs with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above, repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. It forms α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
+
+The measurement starts at x0.35 and walks up one range at a time:
+
+- A range whose α lies above 1.4 is left, and the band keeps the range below it, or x0.35 when the walk is still there.
+- A range at or below 1.4 whose α is also at or below 1.5/√2 (1.06) is kept for now, and the next range is measured, because it may still fit.
+- Any other range at or below 1.4 is kept, and so is x1.
+
+Each range that may fit is measured rather than scaled from x0.35, because the ranges' ratios in the model tables are not the nominal √2 steps. Over the bands, x0.5 gives 1.46 to 1.54 times x0.35 at ff and 1.11 to 1.41 times at ss, against 1.43. A band at α = 1.0 at x0.35 at ff therefore reaches 1.47 to 1.55 at x0.5, not 1.43. A walk costs one to four measurements a band, about 2 000 cycles each at a majority of 64 on the ss table (model).
+
+The form is exact for the second close's samples, but the monitor comparators see the first close. With the late share s1 = 1/N of the split update, the first-close samples read α − α²·(1 − s)·s1, with s = s1 + 0.015 for the hold buffer's settling. vavg also follows the steps, which adds (1 + α·(1 − s))/94. Each limit is therefore the reading of its α at the channel's own N. In noise-free runs of the model with the one-code step, the form read within 0.01 above this at ss, 0.02 to 0.03 above it at ff and 0.03 to 0.16 above it at tt, where the larger first sample meets the curvature of the first sampler. Each of these errors keeps a smaller range rather than a larger one. Without the correction the form reads up to 11% below the model's α at N = 10, which is how cold start kept x0.5 at ff in five bands with α 1.47 to 1.55 there.
 
 The logic never divides. It tests each limit as the sign of
 
     128·(e0² − e0·(e1 + e2) + e1²) − L·e0²
 
-with L an integer, so the limits are α at x0.35 in steps of 1/128 (0.022 of α at x1). One adder forms the three products and the four limit products bit by bit over about 80 cycles. This costs about 770 cells in the synthesis below, against about 1 900 for two combinational multipliers. One threshold code of a sample moves α by about 0.02 at x0.35 when e0 is near 50 codes, so the samples rather than the limits set the resolution.
+with L an integer, so the limits are readings in steps of 1/128. One adder forms the three products and the three limit products bit by bit over about 80 cycles. One threshold code of a sample moves the reading by about 0.02 when e0 is near 50 codes, so the samples rather than the limits set the resolution. Each L is rounded down.
 
-| L | α at x0.35 | Kept range when α is at or below L/128 |
-|---|---|---|
-| 38 | 0.297 | x1, and the band is flagged (α below 0.85 at x1) |
-| 62 | 0.484 | x1 (α at most 1.38) |
-| 88 | 0.688 | x0.71 (α at most 1.39) |
-| 125 | 0.977 | x0.5 (α at most 1.40) |
-| above 125 | | x0.35 |
+| N | L for 0.85 (flag at x1) | L for 1.06 (next range) | L for 1.4 (kept) |
+|---|---|---|---|
+| 10 | 103 | 125 | 160 |
+| 12 | 104 | 127 | 163 |
+| 14 | 105 | 129 | 165 |
+| 16 | 105 | 130 | 167 |
+| 18 | 106 | 131 | 169 |
+| 20 | 106 | 131 | 170 |
 
-The limits are rounded down from 1.4 × 0.35 over the range's ratio, so the kept range never exceeds 1.4 by the limits' own rounding. A first sample below 8 codes, or railed at the top of the threshold range, leaves the band at x0.35, where every reset entry is stable. The trim then waits again and measures t0 at the kept range and the start code.
+Channels 11, 13, 15, 17 and 19 take their own values between these, and a modulus outside 10 to 20 takes the N = 10 row. A first sample below 8 codes, railed at the top of the threshold range, or from a loop abandoned as unsettled counts as above 1.4. A band at x1 whose reading is at or below the 0.85 limit keeps x1 and is flagged. After the walk the trim waits again and measures t0 at the kept range and the start code.
 
-The range is chosen at the channel where the band is trimmed, and α within a band grows as 1/N. A calibration from CAL_FIRST upward trims each band first at the lowest channel that picks it, where α is largest, so the kept range holds over the band's other channels. A calibration of a single channel above that one can keep a range whose α exceeds 1.4 lower in the band. On the tt table (model) band 2 keeps x0.71 at N = 20 (α 1.29), which gives 1.43 at N = 18, where a calibration from N = 10 would measure it and keep x0.5 (not run).
+The range is measured at the channel where the band is trimmed, and α within a band grows as 1/N. A calibration from CAL_FIRST upward trims each band first at the lowest channel that picks it, where α is largest, so the kept range holds over the band's other channels. A calibration that starts above a band's lowest channel can keep a range whose α exceeds 1.4 lower in the band. On the ss table (model) band 0 keeps x1 at N = 20 alone (α 1.32) but reaches 1.47 at N = 18. The model bench's trim-only runs therefore calibrate from the lowest channel of the band they trim.
 
 If the tracking end then ends at code 31 with z below 0.55, the range steps down once and the tracking trim runs again from the wait and t0. A second shortfall fails the band as before. A band flagged for a low α is still trimmed, so its entries are usable, but it claims no lock.
 
@@ -101,43 +112,43 @@ The logic bench runs the reset test and then these cases in one Icarus run:
 | register_access | tt | reset values, read-back, every refused write flagged and changing nothing, TRIM included |
 | channel_changes | ss | each change locks within 10 µs in an allowed band |
 | band_edge_counts | ff | a bottom 0.8 counts above the target picks the slower band, 1.6 counts below picks the band itself |
-| enable_gap_with_temperature | tt | a plain EN gap restarts without a search, a gap that moves the band's bottom above the target searches and locks one band slower |
+| enable_gap_with_temperature | tt | a plain EN gap restarts without a search, and a gap that moves the band's bottom above the target locks one band slower |
 | ratcheted_window | tt | with the excursion ratcheted above the window, every π/4 step still settles within 8 cycles |
 | jitter_and_slip | tt | 20 000 locked cycles at the 7 ps jitter budget without loss of lock, then loss of lock after a 3% frequency slip |
 | relock_count | tt, ss, ff | the relock count within one cycle of the count from the model's phase error |
 | calibration_cannot_succeed | tt | with a gain DAC that skips over the range, both bands flagged, reset entries kept, no lock claimed |
 | cold_start | tt | calibration of N = 20 at the product majority ends in lock, vavg within 50 mV of vmid, each band's range is the one its α calls for, and each trimmed tracking code gives a ratio of the third to the second sample between 0.55 and 0.70 in the model's noise-free step response at the band's range |
 | range_choice | ss, ff | the same checks on one band a corner at the product majority, at the highest channel that lies 2% or more above its band's bottom (N = 20 on the committed tables) |
+| range_at_lowest_channel | ss | at a majority of 64 and 3.5 ps of jitter, a band that serves several channels and would fit a larger range at its top channel, calibrated over all of them, keeps the range that its lowest channel calls for (band 1 over N = 14 to 17 on the committed table) |
 | range_near_split_pole | tt | at a majority of 64 and 3.5 ps of jitter, a band with α = N/(N − 1) at x0.35 keeps x0.35 unflagged and locks, and its slower neighbour with α = 0.7 at x1 keeps x1 and is flagged in FAIL and TRIM |
 | short_top_code | tt | at a majority of 64 and 3.5 ps of jitter, with a gain DAC that reaches γ = 0.6 and α = 1.22 at x1, the band chooses x1, misses 0.55 at code 31, steps down to x0.71 and trims to a step ratio between 0.55 and 0.70 |
 
-The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement read α at x0.35 within about 6% of the model's own in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
+The bench loads the model tables from panhold/params and runs panhold_logic inside the harness's packed test top, which reads the controls as one word a cycle and runs about three times faster. The cold start calibrates one channel, N = 20, to keep the bench short. A range is accepted when α lies within 10% of a limit, because the measurement, with its limits for the first close, read α within 3% of the model's own at ss and ff and up to 10% high at tt above 1.4 in noise-free runs, and the threshold codes of the three samples and the in-loop noise add about 4%. The ss and ff cases of range_choice and short_top_code lower the top of the slower band's curve to 95% of the channel, so that the calibration trims one band. The other cases scale K_fine of one band, which leaves every other figure of the corner's table as it is. With LOGIC_CALIBRATE_FIRST set, the same case calibrates from that channel up to N = 20 and checks the step ratio of every band at every channel it serves. The failing gain DAC of calibration_cannot_succeed has its gap between codes 16 and 17, just above the reset tracking entry, so trim crosses it after codes 15, 17 and 16 in each band.
 
 ## Results
 
-We ran `signoff sim signoff/panhold.toml logic` on the committed model tables once the fine range was in (commit b7bb10d with the model of branch h/model at 0f3e453, one core of a shared machine with a load average near 7). It took 172 s and gave 4 failures and 0 unknown outputs after reset, the same cases and figures as `make logic-bench` at commit 56e0768 (200 s). The same cases on panhold_logic itself rather than the packed top took 558 s and gave the same results, except relock_count at ff (7 against 8, a pass). On the synthetic corners (`make logic-bench-synthetic`, ideal blocks with α near 1.2 at x1 and a linear gain DAC) every case passed. Eleven passed in one run of 286 s, and range_choice passed in a rerun of 64 s after its channel was moved off the bottom edge of its band, where the lowered neighbour had left the search without a band at ss. There every band chose and kept x1, and short_top_code stepped down to x0.71 and trimmed to a step ratio of 0.58.
+We ran `make logic-bench` on the committed model tables with the range walk and the rail move in (commit 4cc5690, one core of a shared machine with a load average near 6). It took 289 s and gave 2 failures and 0 unknown outputs after reset. Every range choice matched the model's rule at its channel. Both failures are the gap between the trim's reading and the bench's step-ratio check, which is recorded in the failure notes. `signoff sim signoff/panhold.toml logic --corner tt` at commit d448dc3 gave the same two failures in 259 s.
 
 | Case | Result |
 |---|---|
 | register_access | pass, 13 refused writes flagged |
 | channel_changes | pass, 9.58 µs worst at ss |
-| band_edge_counts | fail, no lock within 1500 cycles of the change back to N = 15 at ff |
-| enable_gap_with_temperature | pass, N = 12, −42 K moved band 5 to 6 |
-| ratcheted_window | pass, 4 cycles, excursion 46 against a window of 38 |
+| band_edge_counts | pass, N = 15 at ff, band 8 at −24.6 K and band 7 at +1.0 K |
+| enable_gap_with_temperature | pass, N = 12, −47 K moved band 5 to 6 in 376 cycles without a search |
+| ratcheted_window | pass, 3 or 4 cycles, excursion 47 against a window of 39 |
 | jitter_and_slip | pass, no re-centring pulse |
-| relock_count | fail at ff only, 2 against 2 at tt and ss, 6 against 9 at ff |
+| relock_count | pass, 2 against 2 at tt, 3 against 3 at ss, 2 against 2 at ff |
 | calibration_cannot_succeed | pass, bands 2 and 3 flagged |
-| cold_start | pass, 262 013 cycles at 256 votes, vavg +21 mV, bands 2 and 3 both at x0.71 (α 1.29 and 1.04), codes 8/28 and 4/28, step ratios 0.58 and 0.66 |
-| range_choice | fail, ss band 0 keeps x0.35 (α 1.11) as it should but its code 19 gives a step ratio of 0.53; ff band 4 keeps x0.35 where x1 (α 1.10) is due |
+| cold_start | pass, 322 013 cycles at 256 votes, vavg +21 mV, bands 2 and 3 both at x0.71 (α 1.36 and 1.20), codes 10/29 and 6/29, step ratios 0.59 and 0.64 |
+| range_choice | fail at ss, band 0 keeps x1 (α 1.32 at N = 20) as the rule calls for, but trim reads code 22 at 0.56 where the check gives 0.43 (linear law 0.48); ff band 4 keeps x0.35 (α 0.99) and passes with a step ratio of 0.64 |
+| range_at_lowest_channel | pass, ss band 1 over N = 14 to 17 keeps x0.71 (α 1.17 at N = 14), where x1 would fit N = 17 (1.38) |
 | range_near_split_pole | pass, band 2 at α 1.05 keeps x0.35, band 3 at α 0.70 keeps x1 and is flagged |
-| short_top_code | fail, x1 chosen, code 31 short at 0.47, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 |
+| short_top_code | fail, x1 chosen, code 31 short at 0.53, range stepped down to x0.71 as it should, but code 26 gives a step ratio of 0.54 against the trim's 0.56 |
 
-The misses have three causes, none of them in the range choice itself:
+The logic synthesises to 8 425 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range, 8 254 with the choice from x0.35 alone and 8 375 before the trim's climb to 0.62. The range arithmetic takes about 770 cells, and the range and low-α storage most of the rest of the fine range's share.
 
-- The trim reads the pole of its own period of up and down steps at 7 ps, which in the model lies about 0.04 above the single up step of the bench's check. `benches/trim_steps.py` on the short_top_code table (model, x0.71) gives 0.519 for the up step, 0.552 for the down step and 0.567 for both steps at 7 ps at code 25. The ss band of range_choice gives 0.526 against 0.571 at code 19 in the same way. Trim therefore keeps a code the check reads as 0.53 or 0.54.
-- The one-code step is 55 ps at ff in the table, against 30 ps in the plan. The first sample after it reaches about 80 threshold codes, which rails at the top of the ±64-code range, so the band stays at x0.35 by design. A step of up to about 43 ps would fit at ff.
-- The ff table's gain DAC gives γ between 0.96 and 0.98 from code 6 to code 24, so the reset entries have a pole of 0.99 at x0.35 (0.98 at x1). A channel change at x0.35 then needs more than 1500 cycles, and the relock count follows a slow decay through the window edge, where the in-loop noise decides it. Both cases passed at x1.
+The range walk adds one to three measurements a band. At a majority of 64 the model bench's cold start over the reachable channels took 161 136 cycles at ss (129 264 before) and 238 976 at ff (243 120 before, where fewer codes were walked at x0.35).
 
-The logic synthesises to 8 254 cells in `make logic-synth` (Yosys generic cells, no latch). It was 7 086 before the fine range. The range arithmetic takes about 770 of the added cells and the range and low-α storage most of the rest.
+The model bench and `make model-speed` run the harness with search_edges_only, which places divided edges only while vint_preset is high. Only the band counter runs on div_clk, and only the band search reads it, so the logic sees the same counts. The model bench at ff and ss then gave the same figures and cycle counts as with every edge placed, in 80 and 72 s against 122 and 125 s (`python3 benches/model.py --table ff` and `ss`, model). `make model-speed` gave medians of 6 228 reference cycles a CPU second (runs of 6 128 to 6 641) at a load average near 5, against 3 959 (3 748 to 4 535) at a load average near 6 with every edge placed. The logic bench still places every edge.
 
 Before the fine range, we ran the full calibration once outside the bench, as `LOGIC_CALIBRATE_FIRST=10 LOGIC_BENCH_ONLY=cold_start make logic-bench` on the tt table (model, 512 votes). It ended in lock after 952 013 cycles (635 s) with no failure flag. A band is trimmed at the first channel that uses it, and its ratio rises with N across the channels it serves, so band 3 reached 0.70 at N = 20 after its trim at N = 15, where the same code gave 0.61. Trimming each band at its middle channel would leave more margin, and we have not built that.

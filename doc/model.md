@@ -204,9 +204,13 @@ Seed 1 runs every case in one simulator process:
 
 Seeds 2 and 3 repeat only the trim, under their own injected jitter, at the channels where seed 1
 left the lowest and the highest tracking bandwidth (and at the first channel whose band failed its
-trim). Each trim is a cold start from reset that calibrates its one channel, which chooses the range
-of its band and the slower neighbour and trims both, starting from seed 1's trimmed entries. All of
-these trims run one after the other in a second simulator process. The bandwidth, alpha and
+trim). Each trim is a cold start from reset that calibrates from the lowest channel that the band
+search puts on the same band up to the channel itself, starting from seed 1's trimmed entries. A
+cold start chooses a band's range at the first channel of the calibration that the band serves, so a
+run that began at a higher channel could keep a range that only fits there. At ss band 0 then kept
+x1 from N = 20, whose alpha reaches 1.47 at N = 18. Each calibrated channel chooses the range of its
+band and the slower neighbour and trims both. All of these trims run one after the other in a second
+simulator process. The bandwidth, alpha and
 trim-failure figures are the worst over all three seeds.
 
 A cold start may take at most 600 000 cycles to calibrate and lock, and a trim-only run 150 000.
@@ -237,6 +241,33 @@ and a seed-1 failure ends the runs.
 | `block_measure_s`, `logic_run_s`, `logic_run_cycles` | run times of the block measurements and of the logic runs, and the reference cycles of the logic runs |
 
 ### Results
+
+Logic part only, `python3 benches/model.py --table C` with the logic of commit 980e479 against the
+tables of `make params` that read K_fine over whole cycles at fixed controls (model from the
+schematic blocks), two corners at a time on a shared machine:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tracking_bw_min_mhz | at least 2.5 | 2.64 | 3.18 | 3.24 |
+| tracking_bw_max_mhz | at most 5 | 3.56 | 4.39 | 4.06 |
+| channel_change_us | at most 10 | 8.76 | not printed, 8.86 over the channels that locked, N = 14 not locked within the record | 8.84 |
+| schedule_max_abs_z | at most 0.9 | 0.758 | 0.810 | 0.749 |
+| relock_count_error_cycles | at most 1 | 0 | 0 | 0 |
+| alpha_min | at least 0.85 | 0.936 | 0.931 | 0.988 |
+| alpha_max | at most 1.4 | 1.113 | 1.260 | 1.087 |
+| alpha_rule_min, alpha_rule_max | | 0.936, 1.135 | 0.931, 1.260 | 0.988, 1.087 |
+| trim_failed_bands | | 0 | 0 | 0 |
+| band_edge_wrong_bands | | 0 | 0 | 0 |
+| en_restart_us | | 8.48 | 8.76 | 8.52 |
+
+| Corner | Cold start | Trims of seeds 2 and 3 | All logic runs | logic_run_s |
+|---|---|---|---|---|
+| tt | 222 544 cycles | 4 runs at N = 11 and 17, 202 872 cycles | 451 246 cycles | 92 s |
+| ss | 157 264 cycles | 4 runs at N = 10 and 20, 243 480 cycles | 426 574 cycles | 91 s |
+| ff | 223 024 cycles | 4 runs at N = 14 and 15, 175 064 cycles | 423 950 cycles | 72 s |
+
+The change to N = 14 at ss is recorded in the failure notes of the control logic. The earlier figures
+follow.
 
 Logic part only, `python3 benches/model.py --table C` at commit 71f153f against the committed tables of
 `make params` (model from the schematic blocks, K_fine of the x1 range scaled by the range ratios),
@@ -294,6 +325,12 @@ harness then wakes once a cycle, 1 ps after the reference edge, reads two words,
 writes at most a few words without delay. The reference clock runs in the top, not in Python. The
 logic bench still runs `panhold_logic` itself with a clock and a write per port, and the harness
 serves both.
+
+Only the band counter runs on the divided clock, and only the band search reads it, which runs with
+`vint_preset` high. The model bench therefore builds its harness with `search_edges_only`, which
+places divided edges only in cycles with `vint_preset` high and drops them in every other cycle. The
+simulator is spared about half its work. The logic bench keeps every edge, so a change that makes
+other logic read the divided clock shows there first.
 
 `make model-speed` times a fixed stretch of 20 000 cycles of a cold start that calibrates N = 20 at
 tt, three times, and prints the rate in reference cycles a CPU second of the one simulator process

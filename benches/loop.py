@@ -653,8 +653,13 @@ def settle(env, folder, presets, first_edge, cycles, code, state, name):
 
 
 def frequency_offset(first, second):
-    """Ring frequency less 1.0 GHz from the phase errors at two reference edges in a row."""
-    return -(second - first) * F_REF / (2 * math.pi)
+    """Ring frequency less 1.0 GHz from the phase errors at two reference edges in a row.
+
+    The drift is taken within half an output cycle, because a loop that locks with its ring edge
+    near half a period from the reference edge (ss) has its nearest edge change from one cycle to
+    the next, and the raw difference then reads one reference frequency off.
+    """
+    return -math.remainder(second - first, 2 * math.pi) * F_REF / (2 * math.pi)
 
 
 def loop_offset(first, second, hold_offset, fine_gain):

@@ -269,6 +269,14 @@ def test_frequency_offset_of_a_slow_ring():
     assert loop.frequency_offset(0.3 + drift, 0.3) == pytest.approx(1e6)
 
 
+def test_frequency_offset_across_the_nearest_edge_flip():
+    # Errors of 3.05 and then -3.11 rad are a drift of +0.12 rad, not of -6.17 rad
+    drift = 0.12
+    assert loop.frequency_offset(3.05, 3.05 + drift - 2 * np.pi) == pytest.approx(-drift * loop.F_REF / (2 * np.pi))
+    assert loop.frequency_offset(-3.11, -3.11 - drift + 2 * np.pi) == pytest.approx(drift * loop.F_REF / (2 * np.pi))
+    assert loop.frequency_offset(3.05 + drift - 2 * np.pi, 3.05) == pytest.approx(drift * loop.F_REF / (2 * np.pi))
+
+
 def test_loop_offset_takes_out_the_fine_path():
     # The hold node 0.1 V high at -20 MHz/V slows the ring by 2 MHz of the 3 MHz seen
     drift = 2 * np.pi * 3e6 / loop.F_REF

@@ -28,7 +28,9 @@ REF_START_FALL = 0.5e-9
 
 # SETTLING RUN
 HOLD_CYCLES = 3
-AFTER_CYCLES = 12
+# Ten cycles after the step show any settling within the 8 that settle_pi4 allows, with the 2 that
+# must stay inside, and give the model comparison its 10 cycles.
+AFTER_CYCLES = 10
 SETTLED_CYCLES = 2
 SETTLE_TOLERANCE = 0.05
 COMPARED_CYCLES = 10
@@ -50,12 +52,17 @@ VINT_TOP = 1.3
 # The search runs on the ring model, which runs from time 0. The first reference edge comes after
 # the delay line has set its windows up, and the hold read-out comes after both closes.
 FIRST_EDGE = 3e-9
-READ_AFTER = 5e-9
-SCAN_POINTS = 4
+READ_AFTER = 4e-9  # second hold within 1 mV of its 5 ns value at ss
+# Three points a period bracket the rising branch while the ring node stays above and below its
+# mid-swing for more than a third of a period each (duty 0.52 to 0.54 at the three corners).
+SCAN_POINTS = 3
 SECANT_STEPS = 6
 LOCK_TOLERANCE_V = 5e-3  # 1.5 ps at 3.5 V/ns, about the repeatability of a close at 20 ps steps
 PRESET_TOLERANCE_V = 20e-3
 GUESS_SPAN = 60e-12
+SLOPE_SPAN = 5e-12
+SLOPE_REACH = 100e-12
+SLOPE_PROBE = 30e-12
 TRIM_CODES = range(8)
 TRIM_START = 4
 TRIM_PROBE = 0
@@ -232,6 +239,11 @@ def table_codes(params, band):
 RING_SETTLE = 15e-9
 RING_PERIODS = 10
 RING_STOP = 45e-9  # 12 periods of the slowest band at the bottom of vint
+# A point near 1.0 GHz ends 2 periods of 0.7 GHz past its measured ones. The next faster band runs
+# over 1.0 GHz at the bottom of vint, so the searched band stays above about 0.8 GHz there.
+SLOWEST_POINT_HZ = 0.7e9
+
+
 def ring_deck(env, ring, vint, hold=None, stop=RING_STOP, control=""):
     """One ring, transistor or model, at its loop loads, with the hold buffer on vmid or on `hold` volts."""
     follower = "Xhb vmid 0 vfine nbias vdd 0 hold_buffer"
@@ -290,10 +302,13 @@ def ring_figures(time, node, vfine, vdd, after=RING_SETTLE, periods=RING_PERIODS
             "fall": float(np.mean(fall_times)), "duty": float(np.mean(high_times)) / period}
 
 
-def ring_point(env, folder, name, ring, vint, hold=None, periods=RING_PERIODS):
+def ring_point(env, folder, name, ring, vint, hold=None, periods=RING_PERIODS, stop=None):
     """Frequency, mean vfine, 20-80 rise and fall times and duty cycle of ring node p1."""
+    if stop is None:
+        stop = RING_SETTLE + (periods + 2) / SLOWEST_POINT_HZ
     deck = folder / f"{name}.sp"
-    deck.write_text(ring_deck(env, ring, vint, hold, control=f"wrdata {name}.dat v(p1) v(vfine)"))
+    deck.write_text(ring_deck(env, ring, vint, hold, stop=stop,
+                              control=f"wrdata {name}.dat v(p1) v(vfine)"))
     ngspice(deck, folder, 5)
     data = measure.read_wrdata(folder / f"{name}.dat", ["v(p1)", "v(vfine)"])
     try:
@@ -313,7 +328,8 @@ SEARCH_PERIODS = 4
 
 def ring_frequency(env, folder, band, range_code, vint):
     name = f"ring_b{band}_{vint:.4f}"
-    return ring_point(env, folder, name, transistor_ring(band, range_code), vint, periods=SEARCH_PERIODS)["frequency"]
+    return ring_point(env, folder, name, transistor_ring(band, range_code), vint, periods=SEARCH_PERIODS,
+                      stop=RING_STOP)["frequency"]
 
 
 def parabola(points):
@@ -394,23 +410,31 @@ def search_band(frequency_at_bottom):
     Band 0 is the fastest. frequency_at_bottom(band) is the ring frequency with vint at the
     bottom of its range.
     """
+    measured = {}
+
+    def bottom(band):
+        if band not in measured:
+            measured[band] = frequency_at_bottom(band)
+        return measured[band]
+
     band = 0
     for weight in (8, 4, 2, 1):
         trial = band + weight
-        if frequency_at_bottom(trial - 1) > F_OUT:
+        if bottom(trial - 1) > F_OUT:
             band = trial
-    if frequency_at_bottom(band) > F_OUT:
+    if bottom(band) > F_OUT:
         raise LoopError(f"even band {band} runs above {F_OUT / 1e9:.2f} GHz at the bottom of vint")
     return band
 
 
-def preset_vint(measure_at):
-    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps.
+def preset_vint(measure_at, start=(0.8, 1.0)):
+    """vint that puts the ring at 1.0 GHz with the hold node at vmid, by secant steps from the two
+    vint values of `start`.
 
     measure_at(vint) gives the ring's point there. Returns the vint, its point and the secant's
     previous vint and point, which give the coarse gain.
     """
-    points = [(0.8, measure_at(0.8)), (1.0, measure_at(1.0))]
+    points = [(vint, measure_at(vint)) for vint in start]
     for _ in range(4):
         (v0, p0), (v1, p1) = points[-2:]
         f0, f1 = p0["frequency"], p1["frequency"]
@@ -732,14 +756,22 @@ def lock_crossing(sample, target, period, guess=None, points=SCAN_POINTS, steps=
         raise LoopError(f"no reference shift brackets the lock sample {target:.3f} V: {values}")
 
     # Illinois steps: the end that stays twice running has its distance to the target halved.
+    # The slope is taken to the nearest point sampled on the branch, because a bracket end can lie
+    # on the clipped foot or top of the ramp.
     kept = None
+    branch = list(bracket)
     for _ in range(steps):
         (left, v_left), (right, v_right) = bracket
         shift = left + (target - v_left) * (right - left) / (v_right - v_left)
         value = sample(shift % period)
         if abs(value - target) <= tolerance:
-            slope = (v_right - v_left) / (right - left)
-            return shift % period, value, slope
+            near, v_near = min((point for point in branch if abs(point[0] - shift) >= SLOPE_SPAN),
+                               key=lambda point: abs(point[0] - shift))
+            if abs(near - shift) > SLOPE_REACH:
+                near = shift - SLOPE_PROBE
+                v_near = sample(near % period)
+            return shift % period, value, (v_near - value) / (near - shift)
+        branch.append((shift, value))
         moved = 0 if value < target else 1
         bracket[moved] = (shift, value)
         if kept == 1 - moved:
@@ -959,7 +991,8 @@ def ring_start(env, folder, setup, state):
     ring = transistor_ring(setup["band"], setup["range"])
     hold = state["hold2"]
     deck = folder / "ring_start_edges.sp"
-    deck.write_text(ring_deck(env, ring, state["vint"], hold, control="wrdata ring_start_edges.dat v(p1)"))
+    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=RING_START_AFTER + 3 / SLOWEST_POINT_HZ,
+                              control="wrdata ring_start_edges.dat v(p1)"))
     ngspice(deck, folder, 5)
     data = measure.read_wrdata(folder / "ring_start_edges.dat", ["v(p1)"])
     rises = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
@@ -1061,13 +1094,28 @@ def fit_and_check(env, folder, setup, lock_point, vdd):
     return fit, fine_gain
 
 
+# The secant starts at the table's vint for 1.0 GHz and 30 mV above it.
+START_STEP = 0.03
+
+
+def preset_start(params, band):
+    """Two vint values to start the preset's secant from: around the table's 1.0 GHz point of the
+    band, or 0.8 and 1.0 V where the table's band curve does not reach it."""
+    try:
+        guess = model.solve_vint(params, band, F_OUT)
+    except (model.ModelError, KeyError, IndexError, TypeError, ValueError):
+        return 0.8, 1.0
+    guess = min(max(guess, VINT_BOTTOM), VINT_TOP - START_STEP)
+    return guess, guess + START_STEP
+
+
 def lock_state(env, folder, params, corner, vdd):
     """Band, presets and the node voltages of the settled loop on the model ring, with its setup."""
     band = search_band(lambda trial: ring_frequency(env, folder, trial, fine_range(params, trial), VINT_BOTTOM))
     range_code = fine_range(params, band)
     ring = transistor_ring(band, range_code)
     lock_point, _ = preset_vint(
-        lambda vint: ring_point(env, folder, f"ring_b{band}_{vint:.4f}", ring, vint))
+        lambda vint: ring_point(env, folder, f"ring_b{band}_{vint:.4f}", ring, vint), preset_start(params, band))
     vint, at_lock = lock_point
     print(f"band_preset = {band}")
     print(f"vint_preset = {vint:.4f}")

@@ -49,6 +49,58 @@ def test_band_search_takes_fastest_band_below_target(slowest_above):
     assert loop.search_band(ring_bottoms(slowest_above)) == slowest_above + 1
 
 
+def test_band_search_times_each_band_once():
+    calls = []
+    bottoms = ring_bottoms(3)
+
+    def counted(band):
+        calls.append(band)
+        return bottoms(band)
+
+    assert loop.search_band(counted) == 4
+    assert sorted(calls) == sorted(set(calls))
+
+
+def test_preset_start_brackets_the_table_point():
+    params = model.load("ss")
+    low, high = loop.preset_start(params, 0)
+    assert low == pytest.approx(model.solve_vint(params, 0, loop.F_OUT))
+    assert high - low == pytest.approx(loop.START_STEP)
+
+
+def test_preset_start_falls_back_outside_the_band():
+    params = model.load("ss")
+    # band 5 of ss tops out under 1.0 GHz
+    assert loop.preset_start(params, 5) == (0.8, 1.0)
+    assert loop.preset_start({}, 0) == (0.8, 1.0)
+
+
+def test_preset_vint_converges_from_its_start():
+    calls = []
+
+    def ring(vint):
+        calls.append(vint)
+        return {"frequency": 0.5e9 + 0.67e9 * vint - 0.1e9 * vint ** 2}
+
+    (vint, point), _ = loop.preset_vint(ring, (0.75, 0.78))
+    assert abs(point["frequency"] - loop.F_OUT) < 0.5e6
+    assert calls[:2] == [0.75, 0.78]
+    assert len(calls) <= 4
+
+
+@pytest.mark.parametrize("lock_shift, duty", [(30e-12, 0.36), (500e-12, 0.64), (990e-12, 0.5)])
+def test_three_points_bracket_a_clipped_node(lock_shift, duty):
+    # Ring node high for `duty` of a period with 100 ps ramps, sampled as it is
+    def node(shift):
+        phase = (shift - lock_shift) % loop.T_OUT / loop.T_OUT
+        wrapped = phase if phase < 0.5 + duty / 2 else phase - 1
+        return 1.8 * float(np.clip(min(0.5 + wrapped / 0.1, 0.5 - (wrapped - duty) / 0.1), 0, 1))
+
+    shift, value, slope = loop.lock_crossing(node, 0.9, loop.T_OUT)
+    assert abs((shift - lock_shift + loop.T_OUT / 2) % loop.T_OUT - loop.T_OUT / 2) < 2e-12
+    assert slope == pytest.approx(1.8 / 100e-12, rel=0.05)
+
+
 def test_band_search_fails_when_every_band_is_too_fast():
     with pytest.raises(loop.LoopError, match="above"):
         loop.search_band(lambda band: 2 * loop.F_OUT)

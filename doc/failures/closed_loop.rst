@@ -551,3 +551,101 @@ at the band's range as well, where it predicts 0.63, 0.38 and 0.23 of the first 
 At ss the lock search of that run ended with the ring 50 MHz off its target (``loop_frequency_offset_mhz
 = 50.3``), v1 at 0.04 V and vavg preset to 1.47 V, so the settling run never left gain code 0 and the
 bench stopped. The search has not been probed at ss on the ring with fine ranges.
+
+Lock search at ss
+-----------------
+
+The ss lock search of commit acb1e65 left the ring 50 MHz off because the loop at ss locks with its
+ring edge about half an output period from the reference edge. In the three acquisition cycles the
+nearest-edge errors were 3.034, 3.051 and −3.114 rad (``signoff sim signoff/panhold.toml loop
+--corner ss``, schematic, run by hand on one thread). The nearest ring edge changed between the
+second and third reference edges, so the raw difference read −6.165 rad, and the bench took it for
+a ring 49.1 MHz fast. With the fine path's share it printed ``loop_frequency_offset_mhz = 50.3``,
+moved vint by 75 mV to 0.6728 V and ran the ring at 947 MHz, where sampler 1 held −0.04 V. The bench
+now takes the drift between two edges within ±π, which at ss gives 0.317 MHz and vint 0.7473 V.
+
+The run with this change (``signoff sim signoff/panhold.toml loop --corner ss --out build/loop_ss1``,
+commit eeb829b, schematic) reached both runs at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - ss
+   * - Cycles to settle from π/4 (settle_cycles_pi4)
+     - settling
+     - 3
+   * - Largest error before the step (prestep_error_rad)
+     - settling
+     - 0.0119 rad
+   * - Gain code changes after the step (schedule_changes)
+     - settling
+     - 4
+   * - Model against the run over 10 cycles (model_step_error_pct)
+     - settling
+     - 64.3%
+   * - Largest error from its mean over 6 locked cycles (lock_error_rad)
+     - transistor
+     - 0.0911 rad
+   * - Reference spur (ref_spur_dbc)
+     - transistor
+     - −55.6 dBc
+   * - Power (power_mw)
+     - transistor
+     - 8.80 mW
+   * - Samples after the π/8 step, share of the first (model)
+     - transistor
+     - 0.591, 0.304, 0.272 (0.636, 0.386, 0.229), factor 1.27
+   * - CPU minutes: lock search and locked cycles, settling run, transistor run
+     - both
+     - 12.44, 12.48, 9.40
+
+model_agreement is missed at ss because the second close did not follow the first after the step.
+At the step edge the gain code was still the tracking code 21, sampler 1 held 1.189 V with ``v1a``
+0.30 V above ``vavg``, and sampler 2 held 1.176 V, so the second close took out 4% of the first
+sample where the table's gamma at code 21 is 0.58 (sample gain 0.216 against 0.520 V/rad at code
+0). The run then corrected 99% of the error in one cycle and the model, which limits pair B at 0.45
+V, corrected 37%. At tt the same step (``v1a`` 0.345 V above ``vavg``) gave an effective gamma of
+0.46 against 0.61, and the model agreed within 5.9%. The delay line's second close therefore
+saturates well inside the model's pair B range at ss. This is a circuit and table matter (the
+pending list's sample_gain_law and gamma_reach), and the loop bench keeps its check.
+
+The ss lock_error comes from the transistor ring's own start. A ring-alone run at the ss lock
+point (vint 0.74769 V, hold 0.85022 V, run by hand, schematic) ran at 999.85 MHz from 20 to 30 ns,
+1000.72 MHz at 140 ns and 1001.43 MHz at 380 ns, still 0.04 MHz faster every 20 ns. The transistor
+run took its ring nodes 25 ns into such a run, so over its locked cycles the error fell by about
+0.045 rad a cycle (0.046, 0.062, 0.038, −0.005, −0.049, −0.091 rad). At tt the same run drifted by
+−0.017 rad a cycle at its end. The bench now takes the ring's nodes 300 ns into its own run, carries
+on from them in a second short run to the model ring's phase, and moves vint by the ring's offset
+from the model over K_coarse (1.114 MHz and −1.7 mV at ss).
+
+Minutes of the loop bench
+-------------------------
+
+The bench's CPU time is close to proportional to the time that its closed-loop decks simulate,
+because every run sits near the floor of 50 steps an output cycle (70 to 90 accepted points a
+nanosecond). The settling deck cost 2.4 CPU-seconds a nanosecond on a machine loaded to about 1
+(ss, the first run above) and 3.3 at a load of 6 to 7 (tt below), so the same bench differs by
+about 40% with the machine's load. These changes were made to cut its minutes:
+
+- The settling run ends 10 cycles after the step instead of 12. Ten cycles still show any settling
+  within the 8 that settle_pi4 allows, with the 2 cycles that must stay inside, and give the model
+  comparison its 10 cycles.
+- The lock search scans the first sample at 3 shifts a period instead of 4. Three points bracket
+  the rising branch while the ring node stays above and below mid-swing for more than a third of a
+  period each. The slope is taken to the nearest sampled point on the branch, with one more run only
+  when that point lies more than 100 ps away.
+- The lock search reads the holds 4 ns after the reference edge instead of 5 (the second hold lies
+  within 1 mV of its 5 ns value at ss).
+- The vint secant starts at the table's 1.0 GHz point of the band and 30 mV above it where the
+  table reaches 1.0 GHz, the band search times each band once, and ring-alone points near 1.0 GHz
+  end 2 periods of 0.7 GHz after their measured ones instead of at 45 ns.
+
+With these changes the tt run (``signoff sim signoff/panhold.toml loop --corner tt --out
+build/loop_tt1``, commit 3858e31, schematic, load 6 to 7) took 15.55 CPU-minutes of lock search,
+13.85 of settling run and 11.18 of transistor run, 40.6 in all against 28. Its lock search spent
+2.7 minutes on the ring-alone points, 5.1 on 8 lock runs of about 7.6 ns each and 7.9 on the seven
+locked cycles. The 28 minutes are therefore not met. At the lighter load of the ss run the same
+simulated time comes to about 30 minutes, and the rest must come from fewer locked cycles (each
+costs about 0.8 CPU-minutes) or fewer lock runs.

@@ -244,15 +244,12 @@ RING_STOP = 45e-9  # 12 periods of the slowest band at the bottom of vint
 SLOWEST_POINT_HZ = 0.7e9
 
 
-def ring_deck(env, ring, vint, hold=None, stop=RING_STOP, control="", state=None):
-    """One ring, transistor or model, at its loop loads, with the hold buffer on vmid or on `hold` volts,
-    from a forced start or from the node voltages of an earlier ring run."""
+def ring_deck(env, ring, vint, hold=None, stop=RING_STOP, control=""):
+    """One ring, transistor or model, at its loop loads, with the hold buffer on vmid or on `hold` volts."""
     follower = "Xhb vmid 0 vfine nbias vdd 0 hold_buffer"
     if hold is not None:
         follower = f"Vhold vhold 0 {hold:.5f}\nXhb vhold 0 vfine nbias vdd 0 hold_buffer"
     start = ".ic v(p1)=0 v(p2)={vdd} v(p3)=0" if ring.startswith("Xvco") else f".ic v({MODEL_PREFIX}psi)=0"
-    if state is not None:
-        start = initial_conditions(None, {node: value for node, value in state.items() if node not in RING_SOURCES})
     return f"""* ring at its loop loads
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -974,64 +971,41 @@ def model_phase(state, fit):
     return (1e-3 * state[MODEL_PREFIX + "psi"]) % 1.0
 
 
-# The transistor ring alone still speeds up by about 0.15 MHz a reference cycle 25 ns after its
-# forced start at ss, and by 0.05 MHz at 300 ns, so its nodes are taken 300 ns into its run. A
-# second, short run carries on from there to the model ring's phase. The ring alone then runs
-# faster than the model at the same vint and hold, and vint is moved by that difference over
-# K_coarse, so the transistor run starts at 1.0 GHz.
-RING_START_AFTER = 300e-9
-RING_START_PERIODS = 10
-RING_SOURCES = ("vdd", "vint", "vhold")
+def matching_time(rises, share, after):
+    """Time after `after` at which a ring with these rising crossings is `share` of a period past one."""
+    rises = np.asarray(rises, dtype=float)
+    later = np.flatnonzero(rises >= after)
+    if later.size < 2:
+        raise LoopError("the ring alone has too few edges to place its start")
+    first = later[0]
+    period = rises[first + 1] - rises[first]
+    return float(rises[first] + share * period)
 
 
-def settled_ring(time, node, vfine, vdd, periods=RING_START_PERIODS):
-    """Frequency, mean vfine, last rising crossing and period of a ring node over its last periods."""
-    rises = measure.crossings(time, node, vdd / 2, "rise")
-    if rises.size < periods + 1:
-        raise LoopError(f"the ring alone gave {rises.size} rising edges, {periods + 1} are needed")
-    last = rises[-periods - 1:]
-    period = (last[-1] - last[0]) / periods
-    window = (time >= last[0]) & (time <= last[-1])
-    return {"frequency": 1 / period, "vfine": float(np.mean(vfine[window])), "rise": float(last[-1]),
-            "period": period}
-
-
-def continue_for(settled, share, stop, shortest=40e-12):
-    """Run time after `stop` to the first point `share` of a period past a rising crossing."""
-    target = settled["rise"] + share * settled["period"]
-    while target < stop + shortest:
-        target += settled["period"]
-    return target - stop
+RING_START_AFTER = 25e-9
 
 
 def ring_start(env, folder, setup, state):
-    """Node voltages of the settled transistor ring alone, at the phase that the model ring had at the
-    lock state, and the loop state with vint moved to match the ring to the model."""
+    """Node voltages of the transistor ring alone, at the phase that the model ring had at the lock state."""
     vdd = float(env["SIGNOFF_VDD"])
     ring = transistor_ring(setup["band"], setup["range"])
-    hold, vint = state["hold2"], state["vint"]
-    deck = folder / "ring_settle.sp"
-    deck.write_text(ring_deck(env, ring, vint, hold, stop=RING_START_AFTER,
-                              control="wrdata ring_settle.dat v(p1) v(vfine)\nwrnodev ring_settle.ic"))
-    ngspice(deck, folder, 10)
-    data = measure.read_wrdata(folder / "ring_settle.dat", ["v(p1)", "v(vfine)"])
-    settled = settled_ring(data["time"], data["v(p1)"], data["v(vfine)"], vdd)
-    fit = setup["fit"]
-    offset = settled["frequency"] - model_frequency(fit, vint, settled["vfine"])
-    moved = vint - offset / fit["kc"]
-    print(f"ring_settled_offset_mhz = {offset / 1e6:.4f}")
-    print(f"vint_transistor = {moved:.5f}")
+    hold = state["hold2"]
+    deck = folder / "ring_start_edges.sp"
+    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=RING_START_AFTER + 3 / SLOWEST_POINT_HZ,
+                              control="wrdata ring_start_edges.dat v(p1)"))
+    ngspice(deck, folder, 5)
+    data = measure.read_wrdata(folder / "ring_start_edges.dat", ["v(p1)"])
+    rises = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
+    stop = matching_time(rises, model_phase(state, setup["fit"]), RING_START_AFTER)
 
-    run_time = continue_for(settled, model_phase(state, fit), RING_START_AFTER)
     deck = folder / "ring_start.sp"
-    deck.write_text(ring_deck(env, ring, moved, hold, stop=run_time, control="wrnodev ring_start.ic",
-                              state=read_state(folder / "ring_settle.ic", required=("p1", "p2", "p3"))))
+    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=stop, control="wrnodev ring_start.ic"))
     ngspice(deck, folder, 5)
     alone = read_state(folder / "ring_start.ic", required=("p1", "p2", "p3"))
     ring_nodes = {node: value for node, value in alone.items()
                   if node.startswith("xvco.") or node in ("p1", "p2", "p3")}
     carried = {node: value for node, value in state.items() if not node.startswith(MODEL_PREFIX)}
-    return with_vint({**carried, **ring_nodes}, moved)
+    return {**carried, **ring_nodes}
 
 
 # PLOT

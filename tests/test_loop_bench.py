@@ -554,33 +554,11 @@ def test_model_phase_is_carried_over_the_stop():
     assert loop.model_phase(carried, {}) == pytest.approx(0.3125)
 
 
-def ring_wave(period, stop, first=0.3e-9, vdd=1.8):
-    time = np.arange(0, stop, 5e-12)
-    return time, vdd * (((time - first) % period) < period / 2)
-
-
-def test_settled_ring_takes_the_last_periods():
-    time, node = ring_wave(0.99e-9, 30e-9)
-    vfine = np.where(time < 15e-9, 0.2, 0.4)
-    settled = loop.settled_ring(time, node, vfine, 1.8)
-    assert settled["frequency"] == pytest.approx(1 / 0.99e-9, rel=1e-4)
-    assert settled["period"] == pytest.approx(0.99e-9, rel=1e-4)
-    assert settled["vfine"] == pytest.approx(0.4)
-    assert settled["rise"] == pytest.approx(0.3e-9 + 29 * 0.99e-9, abs=10e-12)
-    with pytest.raises(loop.LoopError, match="rising edges"):
-        loop.settled_ring(*ring_wave(0.99e-9, 5e-9), np.zeros(1000), 1.8)
-
-
-@pytest.mark.parametrize("share, expected", [(0.25, 0.15e-9), (0.95, 0.85e-9)])
-def test_ring_start_carries_on_to_the_phase(share, expected):
-    settled = {"rise": 9.9e-9, "period": 1e-9}
-    assert loop.continue_for(settled, share, 10e-9) == pytest.approx(expected)
-
-
-def test_ring_start_skips_a_phase_too_close():
-    # 0.11 of a period past the last rise lies 10 ps after the stop, under the shortest run
-    settled = {"rise": 9.9e-9, "period": 1e-9}
-    assert loop.continue_for(settled, 0.11, 10e-9) == pytest.approx(1.01e-9)
+def test_ring_start_time_matches_the_phase():
+    rises = 1e-9 + np.arange(40) * 0.99e-9
+    assert loop.matching_time(rises, 0.25, 25e-9) == pytest.approx(rises[25] + 0.25 * 0.99e-9)
+    with pytest.raises(loop.LoopError, match="too few"):
+        loop.matching_time(rises[:3], 0.25, 25e-9)
 
 
 def test_presets_of_the_two_runs(tmp_path):

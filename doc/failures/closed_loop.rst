@@ -616,9 +616,48 @@ point (vint 0.74769 V, hold 0.85022 V, run by hand, schematic) ran at 999.85 MHz
 1000.72 MHz at 140 ns and 1001.43 MHz at 380 ns, still 0.04 MHz faster every 20 ns. The transistor
 run took its ring nodes 25 ns into such a run, so over its locked cycles the error fell by about
 0.045 rad a cycle (0.046, 0.062, 0.038, −0.005, −0.049, −0.091 rad). At tt the same run drifted by
-−0.017 rad a cycle at its end. The bench now takes the ring's nodes 300 ns into its own run, carries
-on from them in a second short run to the model ring's phase, and moves vint by the ring's offset
-from the model over K_coarse (1.114 MHz and −1.7 mV at ss).
+−0.017 rad a cycle at its end.
+
+We tried taking the ring's nodes 300 ns into its own run, carrying on from them in a second short
+run to the model ring's phase, and moving vint by the ring's offset from the model over K_coarse.
+Each corner's transistor run was rerun alone from the lock state of its bench run (schematic, by
+hand through the bench's own functions, with the sign-off's ngspice settings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Ring alone at 300 ns against the model (MHz)
+     - +0.651
+     - +1.266
+     - +0.266
+   * - lock_error_rad, ring at 25 ns
+     - 0.0256
+     - 0.0911
+     - 0.0255
+   * - lock_error_rad, ring at 300 ns
+     - 0.0622
+     - 0.0488
+     - see below
+   * - transistor_step_size_factor, ring at 25 ns
+     - 1.55
+     - 1.27
+     - 3.07
+   * - transistor_step_size_factor, ring at 300 ns
+     - 1.08
+     - 1.63
+     - see below
+
+The later start halved the drift at ss (0.029, 0.036, 0.019, −0.006, −0.029, −0.049 rad) and brought
+the samples after the step at tt within 8% of the model's shares, but at tt the locked cycles then
+began 0.06 rad below their later values and rose by 0.035 rad a cycle for two cycles (−0.062,
+−0.027, 0.006, 0.019, 0.027, 0.037 rad), so lock_error was missed at tt. The cause of that start is
+not known yet. The bench keeps the start at 25 ns, so ss misses lock_corners. The next attempt is to
+find the tt start transient, for which the first candidates are the continuation run's restart from
+``.ic`` and the vint move, each tried alone.
 
 Minutes of the loop bench
 -------------------------
@@ -649,3 +688,62 @@ build/loop_tt1``, commit 3858e31, schematic, load 6 to 7) took 15.55 CPU-minutes
 locked cycles. The 28 minutes are therefore not met. At the lighter load of the ss run the same
 simulated time comes to about 30 minutes, and the rest must come from fewer locked cycles (each
 costs about 0.8 CPU-minutes) or fewer lock runs.
+
+Results with these changes at tt and ff
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ff
+   * - Cycles to settle from π/4 (settle_cycles_pi4)
+     - settling
+     - 3
+     - 2
+   * - Largest error before the step (prestep_error_rad)
+     - settling
+     - 0.0632 rad
+     - 0.0615 rad
+   * - Gain code changes after the step (schedule_changes)
+     - settling
+     - 4
+     - 4
+   * - Model against the run over 10 cycles (model_step_error_pct)
+     - settling
+     - 5.85%
+     - 7.21%
+   * - lock_error_rad
+     - transistor
+     - 0.0256 rad
+     - 0.0255 rad
+   * - ref_spur_dbc
+     - transistor
+     - −59.4 dBc
+     - −61.5 dBc
+   * - power_mw
+     - transistor
+     - 9.25 mW
+     - 9.93 mW
+   * - transistor_step_size_factor
+     - transistor
+     - 1.55
+     - 3.07
+   * - CPU minutes: lock search, settling run, transistor run
+     - both
+     - 15.55, 13.85, 11.18
+     - 17.48, 17.32, 10.93
+
+The tt figures come from ``signoff sim signoff/panhold.toml loop --corner tt --out build/loop_tt1``
+(commit 3858e31). The ff lock search and settling run come from ``signoff sim
+signoff/panhold.toml loop --corner ff --out build/loop_ff2`` (commit 97073d9, whose only difference
+from the kept code is the ring start), and the ff transistor figures from its transistor run rerun
+alone with the 25 ns start. Both ran on a machine loaded to 6 or 7. The ss lock search with three
+scan points and the table's start for vint has not been run. prestep_lock is missed at tt and now at
+ff as well. Both show the same pattern: over the three cycles before the step the error rises by
+0.01 to 0.015 rad a cycle and sits about 0.05 rad below the lock point that the loop finds after
+the step, where the fast averager has moved vavg. The sample sizes after the π/8 step at ff
+(0.592, 0.259, 0.065 of the first against the model's 0.577, 0.336, 0.198) still differ by a
+factor of 3.07.

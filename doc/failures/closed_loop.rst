@@ -641,7 +641,7 @@ hand through the bench's own functions, with the sign-off's ngspice settings):
    * - lock_error_rad, ring at 300 ns
      - 0.0622
      - 0.0488
-     - see below
+     - 0.0362
    * - transistor_step_size_factor, ring at 25 ns
      - 1.55
      - 1.27
@@ -649,7 +649,7 @@ hand through the bench's own functions, with the sign-off's ngspice settings):
    * - transistor_step_size_factor, ring at 300 ns
      - 1.08
      - 1.63
-     - see below
+     - 4.55
 
 The later start halved the drift at ss (0.029, 0.036, 0.019, −0.006, −0.029, −0.049 rad) and brought
 the samples after the step at tt within 8% of the model's shares, but at tt the locked cycles then

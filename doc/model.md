@@ -236,9 +236,9 @@ and a seed-1 failure ends the runs.
 | `base_trim_step_ps`, `base_trim_span_ps`, `base_trim_steps_down` | slope of the base delay over the trim codes, delay from code 0 to 7, codes that add no delay |
 | `vavg_tau_cycles`, `vavg_tau_fast_cycles` | measured averager time constants |
 | `reset_table_max_abs_z` | largest pole magnitude of the reset table, before any logic runs |
-| `ring_case_bands` | bands whose stepped ring run stopped or gave too few edges, run again one case a transient |
 | `channel_change_reached_us` | longest change over the reachable channels, printed where some are not reachable |
 | `block_measure_s`, `logic_run_s`, `logic_run_cycles` | run times of the block measurements and of the logic runs, and the reference cycles of the logic runs |
+| `hold_cpu_min`, `ring_cpu_min`, `path_cpu_min`, `block_cpu_min`, `logic_cpu_min`, `model_cpu_min` | CPU minutes of each part, of all block measurements, of the logic runs and of the whole bench |
 
 ### Results
 

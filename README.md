@@ -37,46 +37,46 @@ the smallest range and keeps the largest range with α at or below 1.4.
 ## Results
 
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
-loads, nothing drawn yet), or from the model where the row says so. The block and model figures come
-from the clean-clone sign-off run of commit 546aa0a (`.ci/run`, `signoff run signoff/panhold.toml`).
-That run stopped the loop bench at tt and ss on codes chosen at the x1 range. The loop figures come
-from the loop bench after that fix (`signoff sim signoff/panhold.toml loop`): the transistor run and
-ss from commit acb1e65, and the settling run with the model at the band's fine range from the final
-commit. Each names its run (settling or transistor).
+loads, nothing drawn yet), or from the model where the row says so. All come from the clean-clone
+sign-off run of commit 78f907b (`.ci/run`, `signoff run signoff/panhold.toml`), and each loop figure
+names its run (settling or transistor).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.0270 rad, transistor run | bench stops (pending) | 0.0211 rad, transistor run | `loop` |
-| settle_pi4 | at most 8 cycles | 4, settling run | bench stops (pending) | 4, settling run | `loop` |
-| prestep_lock | at most 0.05 rad | 0.0578 rad (pending) | bench stops (pending) | 0.0420 rad | `loop`, settling run |
-| power | at most 14 mW | 9.26 mW, transistor run | | | `loop`, locked, pump off |
-| ref_spur | at most −35 dBc | −60.2 dBc, transistor run | bench stops (pending) | −60.9 dBc, transistor run | `loop` |
-| model_agreement | at most 20% | 7.1% | bench stops (pending) | 8.5% | `loop`, settling run against the model on the committed table (pending) |
+| lock_typical, lock_corners | at most 0.05 rad | 0.0266 rad | 0.0921 rad (pending) | 0.0071 rad | `loop`, transistor run |
+| settle_pi4 | at most 8 cycles | 3 | 2 | 3 | `loop`, settling run |
+| prestep_lock | at most 0.05 rad | 0.0616 rad (pending) | 0.0042 rad | 0.0599 rad (pending) | `loop`, settling run |
+| power | at most 14 mW | 9.25 mW | | | `loop`, transistor run, locked, pump off |
+| ref_spur | at most −35 dBc | −58.7 dBc | −55.0 dBc | −61.4 dBc | `loop`, transistor run |
+| model_agreement | at most 20% | 5.8% | 57.3% (pending) | 7.6% | `loop`, settling run against the model |
+| schedule_active | at least 1 change | 4 | 4 | 4 | `loop`, settling run |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
 | band_overlap | at least 3% | 9.5% | 7.7% | 9.7% | `vco` |
 | monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |
 | logic_reset | 0 outputs | 0 | | | `logic`, Icarus |
-| logic_bench | 0 cases | 1 in the sign-off run; the case passed alone after its set-up was corrected | | | `logic`, RTL around the model |
-| alpha_min, alpha_max (own rows) | 0.85 to 1.4 | 0.976 to 1.140 | 0.696 to 1.166 (pending) | 0.954 to 1.520 (pending) | `model` |
-| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | 2.60, 4.18 MHz | 2.57, 4.62 MHz | 2.46 MHz (pending), 3.97 MHz | `model` |
-| channel_change | at most 10 µs | 8.84 µs | 4 channels of seed 1 do not lock (pending) | 8.80 µs | `model` |
-| schedule_stability | at most 0.9 | 0.755 | 0.791 | 0.779 | `model` |
+| logic_bench | 0 cases | 0 of 13 failed | | | `logic`, RTL around the model |
+| alpha_min, alpha_max (own rows) | 0.85 to 1.4 | 0.936 to 1.113 | 0.931 to 1.260 | 0.988 to 1.087 | `model` |
+| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | 2.64, 3.56 MHz | 3.18, 4.39 MHz | 3.24, 4.06 MHz | `model` |
+| channel_change | at most 10 µs | 8.76 µs | N = 14 does not lock within the record (pending) | 8.84 µs | `model` |
+| schedule_stability | at most 0.9 | 0.758 | 0.810 | 0.749 | `model` |
 | relock_count | at most 1 cycle | 0 | 0 | 0 | `model` |
 | averager_normal, averager_fast | 80 to 125, 6 to 10 cycles | 101, 7.54 | 96.0, 7.34 | 106, 7.66 | `base_delay` |
 | gamma_reach (own row) | at least 0.85 | 0.674 (pending) | 0.642 (pending) | 0.959 | `sample_gain` |
 | jitter, flow | | not built | | | |
 
-The ring's fine ranges bring alpha into 0.85 to 1.4 at every corner under the model's own range
-rule, and the tracking bandwidth after trim lies within 2.5 to 5 MHz at tt and ss. Three things hold
-the corners back. Cold start at ss keeps one range too small, because the ss table reads K_fine at
-x0.35 high, which breaks alpha_min and the channel change there. The gain DAC still reaches a
-sampled gamma of only 0.67 at tt and 0.64 at ss, because pair B settles to about 70% of its step
-before the second close (doc/failures/sampling_path.rst). The loop bench's lock search at ss leaves
-the ring 50 MHz off its target, so that bench stops there. `signoff/pending` gives every open row
-with its reason.
+The loop now locks, settles and is calibrated at every corner. Cold start walks the fine range of
+each band up from x0.35 at the band's lowest channel, and alpha lies within 0.85 to 1.4 at every
+channel and corner. What still holds the corners back lies in the sampling path. The gain DAC reaches
+a sampled gamma of only 0.67 at tt and 0.64 at ss, because pair B settles to about 70% of its step
+before the second close, and at ss the delay line saturates after the π/4 step, so the settling run
+takes out more of the error than the model (doc/failures/closed_loop.rst). The transistor ring at ss
+keeps speeding up after its forced start, which leaves the transistor run's locked cycles at 0.092
+rad. The sign-off takes 365 CPU-minutes against 200. `signoff/pending` gives every open row with
+its reason.
 
-The lock transient below is the loop bench's run at tt on the final commit: the settling run with the
-model beside it, the schedule's gain codes, and the transistor run's π/8 step.
+The lock transients below are the loop bench's runs in that sign-off run: the settling run with the
+model beside it, the schedule's gain codes, and the transistor run's π/8 step. The same plots at ss
+and ff are doc/plots/lock_transient_ss.png and lock_transient_ff.png.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 

@@ -37,29 +37,29 @@ range.
   ring edges in each divided period and the sign and size of the next three corrections against the
   model.
 
-The figures below come from runs of the bench (`signoff sim signoff/panhold.toml loop`, schematic)
-after the sign-off run, which stopped at tt and ss on codes taken at the x1 range. The transistor
-run and ss come from commit acb1e65, which corrected the code choice. That run still compared the
-model at x1, so the settling run's model figures and the transistor run's correction check come from
-a second run at tt and ff with the model at the band's range (the final commit).
+The figures below come from the clean-clone sign-off run of commit 78f907b (`loop` bench,
+schematic).
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Band, fine range, acquisition and tracking codes | search | 2, x0.5, 0 and 25 | 0 | 4, x0.35, 0 and 14 | |
-| Largest error before the step | settling | 0.0578 rad | | 0.0420 rad | 0.05 rad (own row) |
-| Cycles after the π/4 step until the error stays within 0.05 rad | settling | 4 | | 4 | 8 |
-| Gain-code changes by the schedule after the step | settling | 4 | | 4 | at least 1 (own row) |
-| Model against the settling run, cycle by cycle | settling | 7.1% | | 8.5% | 20% |
-| Largest phase error from its mean, six locked cycles | transistor | 0.0270 rad | | 0.0211 rad | 0.05 rad |
-| Supply power, locked, pump off | transistor | 9.26 mW | | 9.93 mW | 14 mW (tt) |
-| Spur at 50 MHz offset on CLK_OUT, locked cycles | transistor | −60.2 dBc | | −60.9 dBc | −35 dBc |
-| Corrections after the π/8 step, as shares of the first sample | transistor | 0.71, 0.45, 0.31 (model 0.62, 0.37, 0.22, factor 1.41) | | 0.54, 0.16, 0.06 (model 0.58, 0.34, 0.20, factor 3.41) | the model's within 1.5 |
-| CPU minutes: search, settling run, transistor run (commit acb1e65) | | 15.2, 9.6, 8.6 | 12.3, stopped | 18.1, 11.8, 8.0 | 28 in all |
+| Band, acquisition and tracking codes | search | 2, 0 and 25 | 0, 0 and 24 | 4, 1 and 15 | |
+| Largest error before the step | settling | 0.0616 rad | 0.0042 rad | 0.0599 rad | 0.05 rad (own row) |
+| Cycles after the π/4 step until the error stays within 0.05 rad | settling | 3 | 2 | 3 | 8 |
+| Gain-code changes by the schedule after the step | settling | 4 | 4 | 4 | at least 1 (own row) |
+| Model against the settling run, cycle by cycle | settling | 5.8% | 57.3% | 7.6% | 20% |
+| Largest phase error from its mean, six locked cycles | transistor | 0.0266 rad | 0.0921 rad | 0.0071 rad | 0.05 rad |
+| Supply power, locked, pump off | transistor | 9.25 mW | 8.77 mW | 9.93 mW | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, locked cycles | transistor | −58.7 dBc | −55.0 dBc | −61.4 dBc | −35 dBc |
+| Size of the corrections after the π/8 step against the model's | transistor | 1.59 | 1.72 | 2.18 | within 1.5 |
+| CPU minutes: search, settling run, transistor run | | 14.0, 13.5, 11.5 | 12.0, 10.1, 8.6 | 17.4, 15.4, 11.0 | 28 in all |
 
-At ss the lock search leaves the ring about 50 MHz off its target with v1 near the rail, so the
-settling run never leaves gain code 0 and the bench stops. The π/2 step of the stretch row (`make
-loop-pi2`) gave 5 cycles at tt before the fine ranges, against 3. doc/loop.md describes the bench,
-and doc/failures/closed_loop.rst has each attempt.
+Every divided period after the π/8 step held N ring edges, and every correction had the model's
+sign. At ss the delay line saturates after the step, so the second close takes out little of the
+first sample and the settling run corrects faster than the model. The transistor ring at ss keeps
+speeding up after its forced start, which shows in the transistor run's locked cycles. At tt and ff
+the error before the step still drifts by 0.01 to 0.015 rad a cycle. The π/2 step of the stretch row
+(`make loop-pi2`) gave 5 cycles at tt before the fine ranges, against 3, and has not been run since.
+doc/loop.md describes the bench, and doc/failures/closed_loop.rst has each attempt.
 
 ## Model
 
@@ -67,23 +67,22 @@ The edge-by-edge model (doc/model.md) takes its parameters from block benches at
 through the `model` bench, and then runs the RTL around it through cocotb. Cold start chooses the
 fine range of each band and trims the gain table at a majority of 64 with the injected jitter scaled
 to 3.5 ps, as the bench states in its output. The figures below come from the clean-clone sign-off
-run of commit 546aa0a (`model` bench, schematic blocks).
+run of commit 78f907b (`model` bench, schematic blocks).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| alpha over N = 10 to 20 at the ranges that cold start kept | 0.976 to 1.140 | 0.696 to 1.166 | 0.954 to 1.520 | 0.85 to 1.4 (own rows) |
-| alpha at the model's own range rule | 0.976 to 1.167 | 0.917 to 1.257 | 0.954 to 1.047 | |
-| Tracking bandwidth, lowest and highest | 2.60, 4.18 MHz | 2.57, 4.62 MHz | 2.46, 3.97 MHz | 2.5 to 5 MHz |
-| Worst channel change | 8.84 µs | no lock at 4 channels of seed 1 | 8.80 µs | 10 µs |
-| Largest table pole | 0.755 | 0.791 | 0.779 | 0.9 |
+| alpha over N = 10 to 20 at the ranges that cold start kept | 0.936 to 1.113 | 0.931 to 1.260 | 0.988 to 1.087 | 0.85 to 1.4 (own rows) |
+| Tracking bandwidth, lowest and highest | 2.64, 3.56 MHz | 3.18, 4.39 MHz | 3.24, 4.06 MHz | 2.5 to 5 MHz |
+| Worst channel change | 8.76 µs | N = 14 does not lock within 12 µs; 8.86 µs over the others | 8.84 µs | 10 µs |
+| Largest table pole | 0.758 | 0.810 | 0.749 | 0.9 |
 | Relock count, RTL against model | 0 cycles | 0 cycles | 0 cycles | 1 cycle |
-| EN restart | 8.16 µs | 8.70 µs | 8.48 µs | |
-| Block measurements (CPU), logic runs (wall) | 773 s, 132 s | 933 s, 132 s | 804 s, 204 s | 5 min in all |
+| CPU minutes: block measurements, logic runs | 9.2, 1.3 | 8.5, 1.2 | 10.8, 1.4 | 5 in all |
 
-At ss cold start kept one range below the model's own rule in bands 0, 2 and 3, which fits the ss
-table's K_fine at x0.35 reading high (doc/failures/model.rst), and at ff it kept x0.5 in five bands
-where the rule keeps x0.35. `make model-speed` gives 4,218 to 6,534 reference cycles a CPU second of
-the model with the RTL, depending on the machine's load.
+The tables read K_fine over whole cycles at fixed controls, and x0.35 now reads 0.34 to 0.36 of x1,
+as the oscillator bench does. At ss the channel N = 14 lies 0.1% above band 1's bottom, so vint
+rails after the helper and the move to band 2 takes about 13 µs. `make model-speed` gave a median of
+6,228 reference cycles a CPU second of the model with the RTL (6,128 to 6,641) at a load average
+near 5.
 
 ## Blocks
 
@@ -124,9 +123,9 @@ been rerun on the ring with fine ranges.
 
 | Figure | Value | Run |
 |---|---|---|
-| Synthesis (Yosys, read_slang) | 8254 cells, no latch | `make logic-synth` |
+| Synthesis (Yosys, read_slang) | 8425 cells, no latch | `make logic-synth` in the sign-off run of commit 78f907b |
 | Outputs unknown after reset | 0 | `make logic-reset`, Icarus |
-| Logic bench cases around the model | 12 of 13 passed in the sign-off run of commit 546aa0a; the failing case, a calibration that cannot succeed, had its gap placed at the x1 range and passed alone once placed at the range that cold start keeps | `logic` |
+| Logic bench cases around the model | 13 of 13 passed in the sign-off run of commit 78f907b | `logic` |
 
 The registers, with the fine range of each band and the trim's majority count in TRIM (0xF), are in
 doc/registers.md.
@@ -134,5 +133,7 @@ doc/registers.md.
 ## Not run or not met
 
 The jitter estimate, the OpenROAD flow and the layout do not exist yet, so their rows were not run.
-The loop bench's model comparison runs on the committed parameter table. `signoff/pending` gives
-every other row that is not met, with its best figure.
+The block figures above come from the sign-off run of commit 546aa0a, because no circuit has changed
+since. The sign-off run of commit 78f907b gave the same figures for every block row, apart from
+band_overlap, which moved by less than 0.01 points with the vco bench's thinner sweep.
+`signoff/pending` gives every other row that is not met, with its best figure.

@@ -32,7 +32,7 @@ sampling path.
 The fine input drives a differential pair whose tail is a replica of a starved ring stage on vint, so
 K_fine follows the ring's own current and K_fine/f holds within about ±14% over bands and corners.
 Its segments give four fine ranges (×1, ×0.71, ×0.5, ×0.35), and cold start measures α per band at
-the smallest range and keeps the largest range with α at or below 1.4.
+its lowest channel from ×0.35 upward and keeps the largest range with α at or below 1.4.
 
 ## Results
 

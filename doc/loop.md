@@ -74,16 +74,16 @@ helper pump is disabled in both runs, so the divided clock only loads the PFD.
 
 ## Settling run
 
-The run holds 3 cycles at the lock state, steps the reference late by π/4 (125 ps) and runs 12
+The run holds 3 cycles at the lock state, steps the reference late by π/4 (125 ps) and runs 10
 cycles after the step with the schedule logic acting from reset. The phase error is the timing of
 the p1 edge nearest each reference edge, against its mean over the last 2 cycles. The loop has
 settled when the error stays within ±0.05 rad from that cycle to the end, at least 2 cycles. A
-record that ends outside prints 13 cycles, which fails the row.
+record that ends outside prints 11 cycles, which the row's limit of 8 fails.
 
 prestep_error_rad is the largest error over the 3 held cycles. model_step_error_pct is the largest
 difference over the 10 cycles after the step between the run and `step_response` of the loop model,
 run from the same band, base trim and held values with the gain codes that the run recorded, as a
-share of the step. The model's errors are taken against their own mean over the last 2 of 12 cycles.
+share of the step. The model's errors are taken against their own mean over the last 2 of 10 cycles.
 The model takes its parameters from the corner's committed table, not from block runs of the same
 bench.
 

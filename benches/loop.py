@@ -989,29 +989,51 @@ def matching_time(rises, share, after):
 
 
 RING_START_AFTER = 25e-9
+# The ring-alone runs also carry the divider on clk_div, so that the transistor run starts with
+# every node given. Without the divider's nodes the loop's operating point took gmin stepping,
+# 2.3 CPU-minutes of the transistor run at tt.
+DIVIDER_LOAD = "Cload clk_out 0 200f"
+
+
+def with_divider(deck):
+    """A ring-alone deck with the transistor divider on clk_div, loaded by the PFD's flip-flop input."""
+    if deck.count(DIVIDER_LOAD) != 1:
+        raise LoopError("the ring-alone deck has no single output load to place the divider after")
+    return deck.replace(DIVIDER_LOAD, f"""{DIVIDER_LOAD}
+.include {ROOT}/spice/divider.spice
+Xdiv clk_div 0 0 vdd 0 vdd div vdd 0 divider
+Cdiv div 0 5f""")
 
 
 def ring_start(env, folder, setup, state):
-    """Node voltages of the transistor ring alone, at the phase that the model ring had at the lock state."""
+    """Node voltages of the transistor ring and divider alone, at the phase that the model ring had at
+    the lock state."""
     vdd = float(env["SIGNOFF_VDD"])
     ring = transistor_ring(setup["band"], setup["range"])
     hold = state["hold2"]
     deck = folder / "ring_start_edges.sp"
-    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=RING_START_AFTER + 3 / SLOWEST_POINT_HZ,
-                              control="wrdata ring_start_edges.dat v(p1)"))
+    deck.write_text(with_divider(ring_deck(env, ring, state["vint"], hold, stop=RING_START_AFTER + 3 / SLOWEST_POINT_HZ,
+                                           control="wrdata ring_start_edges.dat v(p1)")))
     ngspice(deck, folder, 5)
     data = measure.read_wrdata(folder / "ring_start_edges.dat", ["v(p1)"])
     rises = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
     stop = matching_time(rises, model_phase(state, setup["fit"]), RING_START_AFTER)
 
     deck = folder / "ring_start.sp"
-    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=stop, control="wrnodev ring_start.ic"))
+    deck.write_text(with_divider(ring_deck(env, ring, state["vint"], hold, stop=stop, control="wrnodev ring_start.ic")))
     ngspice(deck, folder, 5)
-    alone = read_state(folder / "ring_start.ic", required=("p1", "p2", "p3"))
-    ring_nodes = {node: value for node, value in alone.items()
-                  if node.startswith("xvco.") or node in ("p1", "p2", "p3")}
+    alone = read_state(folder / "ring_start.ic", required=("p1", "p2", "p3", "div"))
+    return start_state(state, alone)
+
+
+def start_state(state, alone):
+    """The lock state without the model ring, with the ring's and divider's nodes from the run alone."""
+    started = {node: value for node, value in alone.items()
+               if node.startswith(("xvco.", "xdiv.")) or node in ("p1", "p2", "p3", "div")}
+    if not any(node.startswith("xdiv.") for node in started):
+        raise LoopError("the ring-alone run left no divider nodes")
     carried = {node: value for node, value in state.items() if not node.startswith(MODEL_PREFIX)}
-    return {**carried, **ring_nodes}
+    return {**carried, **started}
 
 
 # PLOT

@@ -561,6 +561,26 @@ def test_ring_start_time_matches_the_phase():
         loop.matching_time(rises[:3], 0.25, 25e-9)
 
 
+def test_ring_start_deck_carries_the_divider():
+    deck = "Xob p2 clk_out clk_div vdd 0 out_buffer\nCload clk_out 0 200f\n.ic v(p1)=0\n"
+    text = loop.with_divider(deck)
+    assert text.count("Xdiv clk_div 0 0 vdd 0 vdd div vdd 0 divider") == 1
+    assert text.index("Cload") < text.index("Xdiv") < text.index(".ic")
+    with pytest.raises(loop.LoopError, match="output load"):
+        loop.with_divider(deck.replace("Cload clk_out 0 200f", ""))
+
+
+def test_ring_start_takes_ring_and_divider_from_the_run_alone():
+    state = {"xring.psi": 12.5, "p1": 0.1, "div": 0.0, "hold1": 0.9, "xob.n1": 1.0}
+    alone = {"p1": 1.7, "p2": 0.2, "p3": 0.9, "div": 1.8, "xdiv.f1": 1.8, "xvco.n1": 0.4, "xob.n1": 0.3,
+             "vint": 0.5}
+    started = loop.start_state(state, alone)
+    assert started == {"p1": 1.7, "p2": 0.2, "p3": 0.9, "div": 1.8, "xdiv.f1": 1.8, "xvco.n1": 0.4,
+                       "hold1": 0.9, "xob.n1": 1.0}
+    with pytest.raises(loop.LoopError, match="divider"):
+        loop.start_state(state, {node: value for node, value in alone.items() if not node.startswith("xdiv.")})
+
+
 def test_presets_of_the_two_runs(tmp_path):
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8"}
     presets = {"band": 2, "range": 0, "trim": 3, "vint": 0.8, "v1": 0.9, "v2": 0.9, "divider_delay": 3.4e-10,

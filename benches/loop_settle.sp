@@ -34,9 +34,6 @@ Adivout [div_count] [div] divider_output
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 in any deck with XSPICE devices, which holds the steps here well below
-* the 20 ps cap. The default of 7, as in the transistor deck, brings them back to the cap.
-set xtrtol=7
 set numdgt=15
 save v(ref) v(p1) i(vdd) v(hold1) v(hold2) v(vavg) v(xdl.v1a) v(vfine) v(vint) v(clk_out) v(div) v(g0) v(g1) v(g2) v(g3) v(g4)
 run

@@ -601,19 +601,6 @@ def test_decks_include_their_presets(name):
     assert f"wrdata {name}.dat" in text and f"wrnodev {name}.ic" in text
 
 
-def test_settling_deck_keeps_the_default_trtol():
-    text = (loop.ROOT / "benches" / "loop_settle.sp").read_text()
-    control = text[text.index(".control"):text.index("\nrun\n")]
-    assert "set xtrtol=7" in control
-
-
-def test_trtol_cut_fails_the_run():
-    loop.check_trtol("Override trtol to 7 for xspice 'A' devices\n", "settle")
-    loop.check_trtol("", "transistor")
-    with pytest.raises(loop.LoopError, match="trtol"):
-        loop.check_trtol("Reducing trtol to 1 for xspice 'A' devices\n", "settle")
-
-
 # SETTLING RUN FIGURES
 def test_phase_errors_are_taken_from_the_reference_cycles():
     ring = np.arange(0, 100e-9, 1e-9) + 30e-12

@@ -747,3 +747,72 @@ ff as well. Both show the same pattern: over the three cycles before the step th
 the step, where the fast averager has moved vavg. The sample sizes after the π/8 step at ff
 (0.592, 0.259, 0.065 of the first against the model's 0.577, 0.336, 0.198) still differ by a
 factor of 3.07.
+
+CPU of the settling and transistor runs
+---------------------------------------
+
+We looked for the time of the two runs with ``rusage all`` on copies of the decks of the sign-off
+run of commit a521a23, started from that run's own lock state and presets. Every figure below
+comes from the schematic. Unless noted, the copies ran with the start-up file that signoff writes
+(``ngbehavior=hsa``, no model check), and the unchanged settling deck reproduced the sign-off run's
+errors to 4 µrad at tt, so the copies stand in for the bench.
+
+.. list-table:: Where the time goes at tt (first 50 ns of each deck, before the start-up file was used)
+   :header-rows: 1
+
+   * - Deck
+     - Accepted points a ns
+     - Rejected points
+     - Newton iterations a point tried
+     - Operating point
+   * - settling
+     - 75.6
+     - 1272
+     - 3.65
+     - 34 iterations
+   * - settling without any XSPICE device
+     - 51.1
+     - 33
+     - 3.83
+     - 
+   * - transistor
+     - 51.2
+     - 26
+     - 4.26
+     - 1911 iterations, dynamic gmin stepping, 138 s of 221 s
+
+- The whole settling run at tt took 19212 accepted and 6535 rejected points, 93885 Newton iterations
+  and 10.96 CPU-minutes on a machine loaded to 6 to 9. Device evaluation is 77% of it.
+- ngspice drops trtol from 7 to 1 in any deck with an XSPICE device (the log says "Reducing trtol
+  to 1 for xspice 'A' devices"). The divider's bridges and the schedule logic's bridges each do it
+  alone, and a deck without either runs at the 20 ps cap like the transistor deck. The steps below
+  the cap come from this tolerance and not from the model ring's corners.
+- The transistor deck runs at the cap. A third of its first 50 ns went to the operating point,
+  because the divider's 113 nodes are not in the lock state and the direct Newton solution fails.
+  At ff the dynamic gmin stepping fails as well and true gmin stepping follows.
+
+Attempts on the settling run, none kept:
+
+- Corners of the ring model rounded by a parabola over 5% of the swing on each side: 3782 accepted
+  and 1283 rejected points in the first 50 ns at tt against 3779 and 1272. No gain, undone.
+- ``set xtrtol=7`` in the settling deck: 13031 accepted and 200 rejected points, 53382 iterations
+  and 6.04 CPU-minutes at tt, but prestep_error_rad 0.0826 against 0.0616 and
+  model_step_error_pct 4.09 against 5.78. The errors of the last cycles drift by 0.01 to 0.02 rad.
+  Undone.
+- ``xtrtol`` of 3 and of 2: prestep_error_rad 0.0684 and 0.0845, model_step_error_pct 5.27 and
+  3.56, 6.3 and 7.3 CPU-minutes. Undone. The settled errors move by 0.01 to 0.02 rad with trtol and
+  in no order, so the settling figures are not converged in the step control to the 0.003 rad
+  that the comparison asks. A run at trtol 0.5 would show how far trtol 1 is from converged. It
+  has not been run.
+- Stopping the run 2 cycles after it settles, as the plan allows: the sign-off run's own errors,
+  taken against their mean over the last 2 cycles of the shorter record, give prestep_error_rad
+  0.085 (tt), 0.009 (ss) and 0.094 (ff) against 0.062, 0.004 and 0.060, and leave
+  model_step_error_pct 4 or 5 cycles of its 10. The comparison needs all 10, because both the run's
+  errors and the model's are taken against their mean over the last 2 of them. Not done.
+- Fewer saved vectors: the run saves 16, and writing them is a few seconds of the run. Not done.
+
+Attempts on the transistor run:
+
+- ``uic`` with every node of the lock state: the operating point goes, but the divider's nodes
+  start at 0 V. lock_error_rad 0.0238 against 0.0266 and ref_spur_dbc −59.60 against −58.70 dBc at
+  tt (without the start-up file). Undone.

@@ -983,51 +983,93 @@ def matching_time(rises, share, after):
 
 
 RING_START_AFTER = 25e-9
-# The ring-alone runs also carry the divider on clk_div, so that the transistor run starts with
-# every node given. Without the divider's nodes the loop's operating point took gmin stepping,
-# 2.3 CPU-minutes of the transistor run at tt.
-DIVIDER_LOAD = "Cload clk_out 0 200f"
-
-
-def with_divider(deck):
-    """A ring-alone deck with the transistor divider on clk_div, loaded by the PFD's flip-flop input."""
-    if deck.count(DIVIDER_LOAD) != 1:
-        raise LoopError("the ring-alone deck has no single output load to place the divider after")
-    return deck.replace(DIVIDER_LOAD, f"""{DIVIDER_LOAD}
-.include {ROOT}/spice/divider.spice
-Xdiv clk_div 0 0 vdd 0 vdd div vdd 0 divider
-Cdiv div 0 5f""")
 
 
 def ring_start(env, folder, setup, state):
-    """Node voltages of the transistor ring and divider alone, at the phase that the model ring had at
-    the lock state."""
+    """Node voltages of the transistor ring alone, at the phase that the model ring had at the lock state."""
     vdd = float(env["SIGNOFF_VDD"])
     ring = transistor_ring(setup["band"], setup["range"])
     hold = state["hold2"]
     deck = folder / "ring_start_edges.sp"
-    deck.write_text(with_divider(ring_deck(env, ring, state["vint"], hold, stop=RING_START_AFTER + 3 / SLOWEST_POINT_HZ,
-                                           control="wrdata ring_start_edges.dat v(p1)")))
+    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=RING_START_AFTER + 3 / SLOWEST_POINT_HZ,
+                              control="wrdata ring_start_edges.dat v(p1)"))
     ngspice(deck, folder, 5)
     data = measure.read_wrdata(folder / "ring_start_edges.dat", ["v(p1)"])
     rises = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "rise")
     stop = matching_time(rises, model_phase(state, setup["fit"]), RING_START_AFTER)
 
     deck = folder / "ring_start.sp"
-    deck.write_text(with_divider(ring_deck(env, ring, state["vint"], hold, stop=stop, control="wrnodev ring_start.ic")))
+    deck.write_text(ring_deck(env, ring, state["vint"], hold, stop=stop, control="wrnodev ring_start.ic"))
     ngspice(deck, folder, 5)
-    alone = read_state(folder / "ring_start.ic", required=("p1", "p2", "p3", "div"))
-    return start_state(state, alone)
-
-
-def start_state(state, alone):
-    """The lock state without the model ring, with the ring's and divider's nodes from the run alone."""
-    started = {node: value for node, value in alone.items()
-               if node.startswith(("xvco.", "xdiv.")) or node in ("p1", "p2", "p3", "div")}
-    if not any(node.startswith("xdiv.") for node in started):
-        raise LoopError("the ring-alone run left no divider nodes")
+    alone = read_state(folder / "ring_start.ic", required=("p1", "p2", "p3"))
+    ring_nodes = {node: value for node, value in alone.items()
+                  if node.startswith("xvco.") or node in ("p1", "p2", "p3")}
     carried = {node: value for node, value in state.items() if not node.startswith(MODEL_PREFIX)}
-    return {**carried, **started}
+    return {**carried, **ring_nodes}
+
+
+# DIVIDER START FOR THE TRANSISTOR RUN
+# The divider's nodes are not in the lock state, and finding them inside the whole loop's operating
+# point took gmin stepping (2.3 CPU-minutes at tt). The divider alone, with clk_div and div held at
+# the lock state's values, reaches the same operating point to the printed digits at every corner
+# in a fraction of that.
+def divider_start_deck(env, state):
+    missing = [node for node in ("clk_div", "div") if node not in state]
+    if missing:
+        raise LoopError(f"the lock state lacks {', '.join(missing)}")
+    return f"""* divider alone at the lock state's clock and output
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/divider.spice
+Vdd vdd 0 {{vdd}}
+Xdiv clk_div 0 0 vdd 0 vdd div vdd 0 divider
+.ic v(clk_div)={state['clk_div']:.15g} v(div)={state['div']:.15g}
+.options method=trap klu
+.tran 20p 20p 0 20p
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+def initial_solution(text):
+    """Node voltages of the initial transient solution that ngspice prints, without branch currents."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise LoopError("no initial transient solution in the ngspice output") from None
+    values = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words or set(words[0]) == {"-"} or words[0] == "Node":
+            if values:
+                break
+            continue
+        if len(words) != 2:
+            break
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise LoopError(f"unreadable node voltage in the initial solution: {line.strip()}") from None
+        if "#" not in words[0]:
+            values[words[0]] = value
+    if not values:
+        raise LoopError("the initial transient solution holds no node voltages")
+    return values
+
+
+def divider_start(env, folder, state):
+    """Node voltages inside the transistor divider at the lock state."""
+    deck = folder / "divider_start.sp"
+    deck.write_text(divider_start_deck(env, state))
+    values = initial_solution(ngspice(deck, folder, 5))
+    inside = {node: value for node, value in values.items() if node.startswith("xdiv.")}
+    if not inside:
+        raise LoopError("the divider alone gave no node voltages inside the divider")
+    return inside
 
 
 # PLOT
@@ -1235,6 +1277,7 @@ def settling_run(env, folder, params, lock, state, acquisition, tracking, step, 
 
 def transistor_run(env, folder, params, lock, state, tracking, vdd):
     start = ring_start(env, folder, lock, state)
+    start = {**start, **divider_start(env, folder, start)}
     cycles = LOCKED_CYCLES + 1 + CHECKED_SAMPLES
     edges = reference_edges(T_REF - SPLIT, cycles, {LOCKED_CYCLES: STEP_PI8})
     data = run_loop(env, folder, "transistor", "loop_transistor",

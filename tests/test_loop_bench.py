@@ -561,24 +561,39 @@ def test_ring_start_time_matches_the_phase():
         loop.matching_time(rises[:3], 0.25, 25e-9)
 
 
-def test_ring_start_deck_carries_the_divider():
-    deck = "Xob p2 clk_out clk_div vdd 0 out_buffer\nCload clk_out 0 200f\n.ic v(p1)=0\n"
-    text = loop.with_divider(deck)
-    assert text.count("Xdiv clk_div 0 0 vdd 0 vdd div vdd 0 divider") == 1
-    assert text.index("Cload") < text.index("Xdiv") < text.index(".ic")
-    with pytest.raises(loop.LoopError, match="output load"):
-        loop.with_divider(deck.replace("Cload clk_out 0 200f", ""))
+def test_initial_solution_reads_the_node_table():
+    text = """Circuit: * divider alone
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+clk_div                            0.000331533
+xdiv.x0.a1                             1.10428
+vdd                                       1.89
+vdd#branch                         -0.00012
 
 
-def test_ring_start_takes_ring_and_divider_from_the_run_alone():
-    state = {"xring.psi": 12.5, "p1": 0.1, "div": 0.0, "hold1": 0.9, "xob.n1": 1.0}
-    alone = {"p1": 1.7, "p2": 0.2, "p3": 0.9, "div": 1.8, "xdiv.f1": 1.8, "xvco.n1": 0.4, "xob.n1": 0.3,
-             "vint": 0.5}
-    started = loop.start_state(state, alone)
-    assert started == {"p1": 1.7, "p2": 0.2, "p3": 0.9, "div": 1.8, "xdiv.f1": 1.8, "xvco.n1": 0.4,
-                       "hold1": 0.9, "xob.n1": 1.0}
-    with pytest.raises(loop.LoopError, match="divider"):
-        loop.start_state(state, {node: value for node, value in alone.items() if not node.startswith("xdiv.")})
+Reference value :  0.00000e+00
+"""
+    values = loop.initial_solution(text)
+    assert values == {"clk_div": 0.000331533, "xdiv.x0.a1": 1.10428, "vdd": 1.89}
+
+
+def test_initial_solution_fails_without_its_table():
+    with pytest.raises(loop.LoopError, match="no initial"):
+        loop.initial_solution("Circuit: * divider alone\nReference value :  0.00000e+00\n")
+    with pytest.raises(loop.LoopError, match="unreadable"):
+        loop.initial_solution("Initial Transient Solution\n---\n\nNode Voltage\n---- ----\nxdiv.a1 high\n")
+
+
+def test_divider_start_holds_the_lock_state_clock_and_output():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    deck = loop.divider_start_deck(env, {"clk_div": 1.7, "div": 0.0, "p1": 0.3})
+    assert "Xdiv clk_div 0 0 vdd 0 vdd div vdd 0 divider" in deck
+    assert ".ic v(clk_div)=1.7 v(div)=0" in deck and "p1" not in deck
+    with pytest.raises(loop.LoopError, match="clk_div"):
+        loop.divider_start_deck(env, {"div": 0.0})
 
 
 def test_presets_of_the_two_runs(tmp_path):

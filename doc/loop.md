@@ -90,10 +90,10 @@ bench.
 ## Transistor run
 
 The ring's node voltages come from the transistor ring alone at the lock vint and hold, stopped at
-the phase that the model ring had at the lock state. The transistor divider runs on clk_div in the
-same ring-alone runs, and its node voltages are carried as well, so that every node of the run has a
-starting value and its operating point needs no gmin stepping. Every other node comes from the lock
-state.
+the phase that the model ring had at the lock state. The divider's nodes come from the transistor
+divider alone with clk_div and div held at the lock state's values, which reaches the same operating
+point as the whole loop did, so that the run's own operating point needs no gmin stepping. Every other
+node comes from the lock state.
 The gain code is held at the tracking code, as trim holds it (at the acquisition code the residual
 after one cycle is a few milliradians and changes sign with a 5% error of alpha).
 

@@ -816,3 +816,43 @@ Attempts on the transistor run:
 - ``uic`` with every node of the lock state: the operating point goes, but the divider's nodes
   start at 0 V. lock_error_rad 0.0238 against 0.0266 and ref_spur_dbc −59.60 against −58.70 dBc at
   tt (without the start-up file). Undone.
+- The divider run on clk_div in the two ring-alone runs that place the ring, with its nodes
+  carried into the transistor run: the operating point took 32 iterations in place of 1911, and the
+  figures held at tt and ss (lock_error_rad 0.0267 and 0.0923 against 0.0266 and 0.0921,
+  ref_spur_dbc −58.60 and −55.09 against −58.70 and −55.01, step samples within 0.0003 rad). At ff
+  they moved: lock_error_rad 0.0127 against 0.0071, ref_spur_dbc −59.63 against −61.39, the size
+  factor 4.95 against 2.18. The divider then counts from another phase against the reference, which
+  at ff moves the figures by more than the comparison allows. Undone.
+
+Kept on the transistor run:
+
+- A deck of the transistor divider alone, with clk_div and div held by ``.ic`` at the lock state's
+  values, takes the same route through gmin stepping as the whole loop (dynamic at tt and ss, true
+  gmin stepping at ff) and ends at the same operating point. All 113 nodes agree with the sign-off
+  run's initial transient solution to its printed digits (largest difference 20 µV at ff). The
+  deck costs 2 to 2.5 CPU-seconds.
+- With these nodes in the starting state the transistor run's operating point converges directly.
+
+.. list-table:: Operating point of the transistor run, before and after (decks of the sign-off run, machine loaded to 6 to 7)
+   :header-rows: 1
+
+   * - Corner
+     - Newton iterations before
+     - after
+     - CPU-minutes of a run stopped at 0.1 ns, before
+     - after
+   * - tt
+     - 1986
+     - 32
+     - 5.17
+     - 0.21
+   * - ss
+     - 756
+     - 24
+     - 1.82
+     - 0.19
+   * - ff
+     - 1033
+     - 36
+     - 2.73
+     - 0.23

@@ -1009,10 +1009,9 @@ def ring_start(env, folder, setup, state):
 
 
 # DIVIDER START FOR THE TRANSISTOR RUN
-# The divider's nodes are not in the lock state, and finding them inside the whole loop's operating
-# point took gmin stepping (2.3 CPU-minutes at tt). The divider alone, with clk_div and div held at
-# the lock state's values, reaches the same operating point to the printed digits at every corner
-# in a fraction of that.
+# The divider's nodes are not in the lock state, and the whole loop found them by gmin stepping
+# (about 2000 Newton iterations at tt). The divider alone, with clk_div and div held at the lock
+# state's values, reaches the same operating point in a few CPU-seconds.
 def divider_start_deck(env, state):
     missing = [node for node in ("clk_div", "div") if node not in state]
     if missing:

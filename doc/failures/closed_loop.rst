@@ -856,3 +856,64 @@ Kept on the transistor run:
      - 36
      - 2.73
      - 0.23
+
+.. list-table:: Transistor-run figures before (sign-off run of a521a23) and after
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - lock_error_rad
+     - 0.02657
+     - 0.02657
+     - 0.09212
+     - 0.09212
+     - 0.00708
+     - 0.00708
+   * - ref_spur_dbc
+     - −58.70
+     - −58.70
+     - −55.01
+     - −55.01
+     - −61.39
+     - −61.39
+   * - power_mw
+     - 9.252
+     - 9.252
+     - 8.767
+     - 8.767
+     - 9.926
+     - 9.926
+   * - transistor_step_size_factor
+     - 1.591
+     - 1.591
+     - 1.722
+     - 1.722
+     - 2.182
+     - 2.171
+   * - CPU-minutes of the transistor run
+     - 12.87
+     - 8.52
+     - 9.89
+     - 7.49 (deck alone)
+     - 10.91
+     - 9.14 (deck alone)
+
+The tt figures after come from ``signoff sim signoff/panhold.toml loop --corner tt --out
+build/loop_tt`` (commit 6617551, load 5 to 7), which also reproduced the lock state and every
+settling figure of the sign-off run (prestep_error_rad 0.061644, model_step_error_pct 5.7776,
+settle_cycles_pi4 3) and took 14.93, 13.38 and 8.52 CPU-minutes for the lock search, the settling
+run and the transistor run, 36.8 against 28. The ss and ff figures after come from the sign-off
+run's transistor decks with the divider's nodes added, run alone with the signoff start-up file.
+Their step samples lie within 5 µrad (ss) and 0.2 mrad (ff) of the sign-off run's. The ss and ff
+benches have not been run whole.
+
+Still open: the settling run stays near 11 to 15 CPU-minutes and the transistor run near 7.5 to 9,
+against 7 each. The settling run's steps are set by trtol 1, which its figures need as shown
+above, and its 13 cycles are fixed by the figures that it gives. The next step is the convergence
+check at trtol 0.5, which tells whether the settling figures may be taken at a looser trtol with
+a known error, or whether the plan's 28 minutes must be revised with the measured minutes.

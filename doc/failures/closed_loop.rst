@@ -915,5 +915,5 @@ benches have not been run whole.
 Still open: the settling run stays near 11 to 15 CPU-minutes and the transistor run near 7.5 to 9,
 against 7 each. The settling run's steps are set by trtol 1, which its figures need as shown
 above, and its 13 cycles are fixed by the figures that it gives. The next step is the convergence
-check at trtol 0.5, which tells whether the settling figures may be taken at a looser trtol with
-a known error, or whether the plan's 28 minutes must be revised with the measured minutes.
+check at trtol 0.5, which tells whether the settling figures can be taken at a looser trtol with a
+known error.

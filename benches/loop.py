@@ -673,7 +673,55 @@ def settle(env, folder, presets, first_edge, cycles, code, state, name):
         rows.append({name: float(np.interp(read, data["time"], data[name]))
                      for name in ("v(hold1)", "v(hold2)", "v(vavg)", "v(xdl.v1a)")})
     state = carry_phase(read_state(folder / f"{name}.ic"), stop)
-    return state, rows, measure.nearest_edge_errors(ref_times, ring_times, F_OUT)
+    errors = measure.nearest_edge_errors(ref_times, ring_times, F_OUT)
+    if cycles < 2:
+        return state, rows, errors, None
+    frequency = model_frequency(presets["fit"], data["v(vint)"], data["v(vfine)"])
+    return state, rows, errors, cycle_offset(data["time"], frequency, ref_times, stop)
+
+
+# The late frequency of a cycle is read between the close's kick and the reference's fall.
+STEADY = (4e-9, 10e-9)
+
+
+def cycle_offset(time, frequency, edges, stop):
+    """Mean model ring frequency less 1.0 GHz over a whole cycle held at the last close.
+
+    The run stops part way into that cycle, so its rest is the previous cycle's tail, moved by the
+    change of the late frequency between the two cycles. Both cycles then carry the same kicks of
+    the closes and the reference's fall.
+    """
+    time = np.asarray(time, dtype=float)
+    excess = np.asarray(frequency, dtype=float) - F_OUT
+    if len(edges) < 2:
+        raise LoopError("a cycle's frequency needs two reference edges")
+    previous, last = edges[-2], edges[-1]
+    head = stop - last
+    if not STEADY[1] <= head < T_REF or last - previous < head or time[0] > previous or time[-1] < stop:
+        raise LoopError(f"no whole cycle before the edge at {last * 1e9:.2f} ns and a stop {head * 1e9:.2f} ns later")
+
+    def integral(start, end):
+        inside = (time > start) & (time < end)
+        points = np.concatenate(([start], time[inside], [end]))
+        return float(np.trapezoid(np.interp(points, time, excess), points))
+
+    def late(edge):
+        return integral(edge + STEADY[0], edge + STEADY[1]) / (STEADY[1] - STEADY[0])
+
+    tail = integral(previous + head, last) + (late(last) - late(previous)) * (last - previous - head)
+    return (integral(last, stop) + tail) / (last - previous)
+
+
+def at_equilibrium(state, offset, fit, since):
+    """State with vint moved to cancel `offset`, and the model ring's phase moved as if vint had sat
+    there for the time `since` from the last close, so the next close repeats the last one."""
+    node = MODEL_PREFIX + "psi"
+    if node not in state or "vint" not in state:
+        raise LoopError("the hand-over state lacks the model ring's phase or vint")
+    gain = fit["kc"] + 2 * fit["kc2"] * (state["vint"] - fit["vint0"])
+    moved = with_vint(state, state["vint"] - offset / gain)
+    moved[node] = state[node] - 1e3 * offset * since
+    return moved
 
 
 def frequency_offset(first, second):
@@ -1151,8 +1199,8 @@ def lock_state(env, folder, params, corner, vdd):
     # must cancel for the hold node to sit at vmid. vavg moves only over about 100 cycles, so it is
     # moved onto the first sample that the loop will hold with vavg on it, once with vint and once
     # more after two cycles at the tracking code.
-    state, rows, errors = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
-                                 None, "settle_acquisition")
+    state, rows, errors, _ = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
+                                    None, "settle_acquisition")
     offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
     lock["vint"] -= offset / fit["kc"]
     last = rows[-1]
@@ -1163,7 +1211,7 @@ def lock_state(env, folder, params, corner, vdd):
     print(f"vint_loop = {lock['vint']:.5f}")
 
     for name in ("settle_vint", "settle_tracking"):
-        state, rows, _ = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, name)
+        state, rows, _, offset = settle(env, folder, lock, T_REF - SPLIT, SETTLE_TRACKING, tracking, state, name)
         last = rows[-1]
         v1 = lock_vavg(rows, model.gamma(params, tracking), vdd / 2)
         if name == "settle_vint":
@@ -1172,6 +1220,14 @@ def lock_state(env, folder, params, corner, vdd):
         print(f"settle_v1_{index} = {row['v(hold1)']:.4f}")
         print(f"settle_v2_{index} = {row['v(hold2)']:.4f}")
     print(f"vavg_preset = {state['vavg']:.4f}")
+
+    # The hold node's lock value and vavg are left where the tracking cycles put them. Only vint
+    # moves, to stop the last drift, because a move of v2 or vavg would move the lock point by
+    # 1 / (1 - gamma) through a gamma that the table gives only roughly.
+    state = at_equilibrium(state, offset, fit, SPLIT)
+    lock["vint"] = state["vint"]
+    print(f"handover_offset_mhz = {offset / 1e6:.4f}")
+    print(f"vint_handover = {state['vint']:.5f}")
     lock["held"] = (rows[-1]["v(hold1)"], rows[-1]["v(hold2)"])
     return lock, state, acquisition, tracking
 

@@ -340,6 +340,64 @@ def test_state_moves_vint_with_its_capacitor():
     assert loop.with_vint({"vint": 0.73, "xpfd.vz": 0.73, "p1": 1.7}, 0.74) == {"vint": 0.74, "xpfd.vz": 0.74, "p1": 1.7}
 
 
+# HAND-OVER AT THE LOOP'S OWN EQUILIBRIUM
+def kicked_run(late_before, late_after, edges=(8e-9, 28e-9), stop=40e-9):
+    """Model ring frequency along a run: a kick after each close and at the reference's fall, and a
+    late frequency that steps at the last close."""
+    time = np.linspace(0.0, stop, 40001)
+    excess = np.where(time < edges[-1], late_before, late_after)
+    for edge in edges:
+        excess = excess + 2e6 * ((time > edge) & (time < edge + 2e-9))
+        excess = excess + 1e6 * ((time > edge + 10e-9) & (time < edge + 11e-9))
+    return time, loop.F_OUT + excess, list(edges), stop
+
+
+def test_cycle_offset_of_a_steady_ring():
+    time = np.linspace(0.0, 40e-9, 4001)
+    assert loop.cycle_offset(time, np.full_like(time, loop.F_OUT - 0.1e6), [8e-9, 28e-9], 40e-9) == \
+        pytest.approx(-0.1e6, rel=1e-6)
+
+
+def test_cycle_offset_takes_the_last_close_and_every_kick():
+    # Kicks of 2 MHz for 2 ns and 1 MHz for 1 ns add 0.25 MHz to each cycle's mean
+    assert loop.cycle_offset(*kicked_run(-0.4e6, -0.3e6)) == pytest.approx(-0.05e6, abs=2e3)
+    assert loop.cycle_offset(*kicked_run(-0.3e6, -0.4e6)) == pytest.approx(-0.15e6, abs=2e3)
+
+
+def test_cycle_offset_needs_a_whole_cycle():
+    time, frequency, edges, stop = kicked_run(-0.4e6, -0.3e6)
+    with pytest.raises(loop.LoopError):
+        loop.cycle_offset(time, frequency, edges[1:], stop)
+    with pytest.raises(loop.LoopError):
+        loop.cycle_offset(time, frequency, edges, edges[-1] + 6e-9)
+    with pytest.raises(loop.LoopError):
+        loop.cycle_offset(time[time < 35e-9], frequency[time < 35e-9], edges, stop)
+
+
+FIT = {"kc": 700e6, "kc2": 0.0, "vint0": 0.8}
+
+
+def test_equilibrium_speeds_up_a_slow_ring():
+    state = {"vint": 0.8, "xpfd.vz": 0.8, "xring.psi": 10.0, "hold2": 0.9}
+    moved = loop.at_equilibrium(state, -0.14e6, FIT, 12e-9)
+    assert moved["vint"] == pytest.approx(0.8 + 0.2e-3)
+    assert moved["xpfd.vz"] == moved["vint"]
+    # 0.14 MHz over 12 ns is 1.68 millicycles of phase
+    assert moved["xring.psi"] == pytest.approx(11.68)
+    assert moved["hold2"] == 0.9
+
+
+def test_equilibrium_slows_a_fast_ring():
+    moved = loop.at_equilibrium({"vint": 0.8, "xring.psi": 10.0}, 0.07e6, FIT, 12e-9)
+    assert moved["vint"] == pytest.approx(0.8 - 0.1e-3)
+    assert moved["xring.psi"] == pytest.approx(9.16)
+
+
+def test_equilibrium_needs_the_model_phase():
+    with pytest.raises(loop.LoopError, match="phase"):
+        loop.at_equilibrium({"vint": 0.8, "p1": 1.7}, -0.14e6, FIT, 12e-9)
+
+
 # BIAS POINT
 BIAS_LOG = """Circuit: * bias alone, operating point
 

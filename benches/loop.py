@@ -719,7 +719,7 @@ def at_equilibrium(state, offset, fit, since):
     if node not in state or "vint" not in state:
         raise LoopError("the hand-over state lacks the model ring's phase or vint")
     gain = fit["kc"] + 2 * fit["kc2"] * (state["vint"] - fit["vint0"])
-    moved = with_vint(state, state["vint"] - offset / gain)
+    moved = with_vint(state, -offset / gain)
     moved[node] = state[node] - 1e3 * offset * since
     return moved
 
@@ -749,9 +749,18 @@ def with_vavg(state, vavg):
     return moved
 
 
-def with_vint(state, vint):
-    """State with vint and the helper's integral capacitor moved to `vint`."""
-    return {**state, "vint": vint, "xpfd.vz": vint}
+# The pump's switches leak and kick vint, so vint sits a fraction of a millivolt from the integral
+# capacitor through the 20 k resistor. A move keeps that drop, because vint set onto the capacitor
+# falls back to it within about 40 ns (0.2 MHz at tt).
+VINT_NODES = ("vint", "xpfd.vz", "xpfd.xr.x0.rb")
+
+
+def with_vint(state, step):
+    """State with vint, the helper's integral capacitor and the resistor between them moved by `step`."""
+    missing = [node for node in VINT_NODES if node not in state]
+    if missing:
+        raise LoopError(f"the state lacks {', '.join(missing)} to move vint")
+    return {**state, **{node: state[node] + step for node in VINT_NODES}}
 
 
 def lock_vavg(rows, gamma, vmid):
@@ -1202,10 +1211,10 @@ def lock_state(env, folder, params, corner, vdd):
     state, rows, errors, _ = settle(env, folder, lock, FIRST_EDGE + lock["shift"], SETTLE_ACQUISITION, acquisition,
                                     None, "settle_acquisition")
     offset = loop_offset(errors[1], errors[2], rows[1]["v(hold2)"] - vdd / 2, fine_gain)
-    lock["vint"] -= offset / fit["kc"]
     last = rows[-1]
     v1 = lock_vavg(rows[1:], model.gamma(params, acquisition), vdd / 2)
-    state = with_vint(with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"]), lock["vint"])
+    state = with_vint(with_vavg(state, v1 + last["v(xdl.v1a)"] - last["v(hold1)"]), -offset / fit["kc"])
+    lock["vint"] = state["vint"]
     print(f"fine_gain_mhz_v = {fine_gain / 1e6:.3f}")
     print(f"loop_frequency_offset_mhz = {offset / 1e6:.4f}")
     print(f"vint_loop = {lock['vint']:.5f}")

@@ -337,7 +337,17 @@ def test_loop_offset_takes_out_the_fine_path():
 
 
 def test_state_moves_vint_with_its_capacitor():
-    assert loop.with_vint({"vint": 0.73, "xpfd.vz": 0.73, "p1": 1.7}, 0.74) == {"vint": 0.74, "xpfd.vz": 0.74, "p1": 1.7}
+    # vint 0.3 mV below the capacitor keeps that drop
+    state = {"vint": 0.7302, "xpfd.xr.x0.rb": 0.7303, "xpfd.vz": 0.7305, "p1": 1.7}
+    moved = loop.with_vint(state, 2e-3)
+    assert moved == pytest.approx({"vint": 0.7322, "xpfd.xr.x0.rb": 0.7323, "xpfd.vz": 0.7325, "p1": 1.7})
+    moved = loop.with_vint(state, -1e-3)
+    assert moved["vint"] == pytest.approx(0.7292) and moved["xpfd.vz"] == pytest.approx(0.7295)
+
+
+def test_state_move_of_vint_needs_the_capacitor():
+    with pytest.raises(loop.LoopError, match="xpfd.vz"):
+        loop.with_vint({"vint": 0.73, "xpfd.xr.x0.rb": 0.73, "p1": 1.7}, 1e-3)
 
 
 # HAND-OVER AT THE LOOP'S OWN EQUILIBRIUM
@@ -378,17 +388,17 @@ FIT = {"kc": 700e6, "kc2": 0.0, "vint0": 0.8}
 
 
 def test_equilibrium_speeds_up_a_slow_ring():
-    state = {"vint": 0.8, "xpfd.vz": 0.8, "xring.psi": 10.0, "hold2": 0.9}
+    state = {"vint": 0.8, "xpfd.vz": 0.8003, "xpfd.xr.x0.rb": 0.8, "xring.psi": 10.0, "hold2": 0.9}
     moved = loop.at_equilibrium(state, -0.14e6, FIT, 12e-9)
     assert moved["vint"] == pytest.approx(0.8 + 0.2e-3)
-    assert moved["xpfd.vz"] == moved["vint"]
+    assert moved["xpfd.vz"] == pytest.approx(0.8005)
     # 0.14 MHz over 12 ns is 1.68 millicycles of phase
     assert moved["xring.psi"] == pytest.approx(11.68)
     assert moved["hold2"] == 0.9
 
 
 def test_equilibrium_slows_a_fast_ring():
-    moved = loop.at_equilibrium({"vint": 0.8, "xring.psi": 10.0}, 0.07e6, FIT, 12e-9)
+    moved = loop.at_equilibrium({"vint": 0.8, "xpfd.vz": 0.8, "xpfd.xr.x0.rb": 0.8, "xring.psi": 10.0}, 0.07e6, FIT, 12e-9)
     assert moved["vint"] == pytest.approx(0.8 - 0.1e-3)
     assert moved["xring.psi"] == pytest.approx(9.16)
 

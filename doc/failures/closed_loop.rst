@@ -747,3 +747,52 @@ ff as well. Both show the same pattern: over the three cycles before the step th
 the step, where the fast averager has moved vavg. The sample sizes after the π/8 step at ff
 (0.592, 0.259, 0.065 of the first against the model's 0.577, 0.336, 0.198) still differ by a
 factor of 3.07.
+
+Lock state off the loop's own frequency
+---------------------------------------
+
+In the sign-off run of commit a521a23 (schematic) the three held cycles of the settling run drifted
+by +0.012, +0.008 and +0.006 rad a cycle at tt and by +0.011, +0.010 and +0.007 rad at ff. We took
+the model ring's frequency along each run from its vint and vfine, and over every cycle of the lock
+search and the settling run it gives the phase drift within 0.001 rad. The drift before the step is
+therefore a frequency offset of the handed-over state, −0.099, −0.063 and −0.050 MHz at tt, and
+not a slow sampler or averager. Two things left it there:
+
+- vint falls back after each move. The search set vint and the helper's integral capacitor to the
+  same value, but in the loop vint sits 0.29 mV (tt) and 0.34 mV (ff) below the capacitor through
+  the 20 kΩ resistor. The pump's switches leak into vint, and every cycle kicks it by about 3.5 mV
+  at the close and 2 mV at the reference's fall. At tt the move after the acquisition cycles set
+  both nodes to 0.79791 V, and vint was back at 0.79767 V 28 ns into the next run, 0.17 MHz slow at
+  707 MHz/V.
+- The offset estimate of the acquisition cycles takes the ring frequency at the hold node's value.
+  The kicks add about 0.1 MHz to a cycle's mean at tt (at the final lock the late part of each cycle
+  ran 0.093 MHz slow and the whole cycle 0.005 MHz fast).
+
+The loop therefore locked after the step with v2 at 0.8925 V, where the held cycles began at
+0.8996 V, and the held cycles were still on their way there. vavg moved by only 0.3 mV over the
+held cycles, so the lock state's vavg was not the cause of the drift.
+
+The bench now moves vint, the capacitor and the node inside the resistor by the same step, and
+after the last tracking cycles it takes the mean frequency of the last cycle from the model ring,
+moves vint to cancel it and moves the model ring's phase to match (closed-loop bench notes, lock
+state). A first form of this hand-over still set vint and the capacitor to one value, which lowered
+the capacitor by 0.09 mV at tt. Its check ran without the sign-off's ngspice settings
+(``ngbehavior=hsa``), so its figures are not counted.
+
+The hand-over alone, rerun by hand on the ff lock state of that sign-off run with the sign-off's
+ngspice settings, held the three cycles within 0.005 rad of each other (drift 0.002 to 0.004 rad a
+cycle, −0.015 to −0.033 MHz). The error before the step was 0.0558 rad against the lock point after
+it, and the settling took 4 cycles (0.054 rad in cycle 3). The rest of the prestep figure at ff
+comes from vavg:
+
+- The slow averager takes about 1% of v1 − vavg a cycle, and the two acquisition cycles after the
+  step (v1 0.48 and 0.26 V above vavg) raised vavg by 5.2 mV. With v2 held by the frequency, v1 fell
+  by 17 mV for it (an effective gamma of about 0.77 against the table's 0.64 at code 15), which moved
+  the lock point by 0.05 rad.
+- Before the step vavg sat 10 mV below v1a, because the search places vavg through the table's gamma.
+  The averager's own fixed point (vavg on v1a) lies between the two lock points, about 0.025 rad
+  from each.
+
+A vavg placed on the averager's fixed point would need the loop's own gamma, which a fit of the
+search's four tracking rows puts at 0.55 at ff, against 0.77 from the step, so we have not built it.
+The step's own move of vavg stays in any case.

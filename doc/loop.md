@@ -71,6 +71,15 @@ helper pump is disabled in both runs, so the divided clock only loads the PFD.
   between) run on the settling deck with the gain code held by resistors.
 - Each run carries on from the node voltages of the last (`wrnodev`), with the model ring's phase
   carried over the restart of simulated time.
+- A move of vint shifts vint, the helper's integral capacitor and the node inside the 20 kΩ resistor
+  between them by the same step. The pump's switches leak and kick vint, so in the loop vint sits
+  about 0.3 mV from the capacitor, and a vint set onto the capacitor falls back within about 40 ns.
+- The lock state is handed over at the loop's own equilibrium. The bench takes the mean frequency of
+  the model ring over the last locked cycle from its vint and vfine, with the rest of the cycle after
+  the stop taken from the cycle before. It moves vint to cancel that offset and moves the model ring's
+  phase as if vint had been there since the last close, so the next close repeats the last one. The
+  hold nodes and vavg stay where the tracking cycles put them, because a move of either would shift
+  the lock point through a gamma that the table gives only roughly.
 
 ## Settling run
 

@@ -749,9 +749,9 @@ def with_vavg(state, vavg):
     return moved
 
 
-# The pump's switches leak and kick vint, so vint sits a fraction of a millivolt from the integral
-# capacitor through the 20 k resistor. A move keeps that drop, because vint set onto the capacitor
-# falls back to it within about 40 ns (0.2 MHz at tt).
+# vint takes leakage and a kick at every close, so it sits about 0.3 mV from the integral capacitor
+# across the 20 k resistor. A move keeps that drop, because vint set onto the capacitor falls back
+# within about 40 ns (0.2 MHz at tt).
 VINT_NODES = ("vint", "xpfd.vz", "xpfd.xr.x0.rb")
 
 

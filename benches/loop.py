@@ -676,8 +676,9 @@ def settle(env, folder, presets, first_edge, cycles, code, state, name):
     errors = measure.nearest_edge_errors(ref_times, ring_times, F_OUT)
     if cycles < 2:
         return state, rows, errors, None
+    # The record can end a rounding step short of the stop.
     frequency = model_frequency(presets["fit"], data["v(vint)"], data["v(vfine)"])
-    return state, rows, errors, cycle_offset(data["time"], frequency, ref_times, stop)
+    return state, rows, errors, cycle_offset(data["time"], frequency, ref_times, min(stop, float(data["time"][-1])))
 
 
 # The late frequency of a cycle is read between the close's kick and the reference's fall.

@@ -796,3 +796,103 @@ comes from vavg:
 A vavg placed on the averager's fixed point would need the loop's own gamma, which a fit of the
 search's four tracking rows puts at 0.55 at ff, against 0.77 from the step, so we have not built it.
 The step's own move of vavg stays in any case.
+
+Bench runs with the hand-over at the loop's own frequency
+---------------------------------------------------------
+
+These figures come from ``signoff sim signoff/panhold.toml loop --corner CORNER --out
+build/loop_CORNER`` on the schematic, tt and ss on commit f3d9218 and ff on commit 3c51845 (whose
+only change is that the cycle's frequency is read up to the record's own end, after the first ff
+run stopped in the acquisition cycles on a record that ended a rounding step short of its stop).
+The machine was loaded to 6 or 7 on 8 cores. The a521a23 column is the clean-clone sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - a521a23 (tt, ss, ff)
+   * - Offset cancelled at the hand-over (MHz)
+     - −0.091
+     - −0.188
+     - −0.109
+     - none
+   * - prestep_error_rad (settling)
+     - 0.0345
+     - 0.0034
+     - 0.0437
+     - 0.0616, 0.0042, 0.0599
+   * - settle_cycles_pi4 (settling)
+     - 4
+     - 3
+     - 4
+     - 3, 2, 3
+   * - model_step_error_pct (settling)
+     - 8.68%
+     - 72.2%
+     - 8.17%
+     - 5.78%, 57.3%, 7.60%
+   * - lock_error_rad (transistor)
+     - 0.0440
+     - 0.0886
+     - 0.0209
+     - 0.0266, 0.0921, 0.0071
+   * - ref_spur_dbc (transistor)
+     - −58.7
+     - −55.3
+     - −62.0
+     - −58.7, −55.0, −61.4
+   * - power_mw (transistor)
+     - 9.26
+     - 8.78
+     - 9.93
+     - 9.25, 8.77, 9.93
+   * - transistor_step_size_factor
+     - 1.43
+     - 1.49
+     - 1.37
+     - 1.59, 1.72, 2.18
+   * - CPU minutes: lock search, settling run, transistor run
+     - 10.9, 11.3, 11.0
+     - 12.6, 10.8, 7.5
+     - 17.6, 16.5, 11.2
+     - 15.5, 14.8, 12.9; 13.6, 10.8, 9.9; 18.4, 17.8, 10.9
+
+The held cycles now stay within 0.001 rad (tt), 0.003 rad (ss) and 0.0004 rad (ff) of each other,
+where they rose by 0.01 to 0.015 rad a cycle before. prestep_lock is met at every corner. At tt and
+ff the lock point after the step lies 0.034 and 0.044 rad above the held cycles, because the step's
+two acquisition cycles raise vavg through the slow averager, as in the ff check above, so ff keeps
+only 0.006 rad of margin. The settling took one cycle more at every corner (0.063 rad in cycle 3 at
+tt, 0.089 rad in cycle 2 at ss, 0.053 rad in cycle 3 at ff), still within 8. The hand-over adds no simulated time. The lock search's CPU minutes fell at
+tt and ss on the same runs (8 and 9 lock runs and seven locked cycles), so the fall is the
+machine's load and not the change.
+
+At ss model_agreement is missed by more than before (72.2% against 57.3%). At the step edge vavg
+sat 4 mV above v1a, so vavg was on its own fixed point, and v1 and v2 both rose by 0.353 V: the
+second close took out nothing of the first sample, against the table's gamma of 0.59 at code 24,
+with v1a 0.335 V above vavg. In the a521a23 run, with vavg 24 mV above v1a, the same step gave an
+effective gamma of 0.12 at 0.317 V, and at tt the step gives 0.42 at 0.34 V and at ff 0.38 at
+0.43 V. The miss at ss is therefore the delay line's range at the ss lock level (v1 near 0.77 V,
+0.09 V below vmid), where the second close stops acting for v1a − vavg near 0.3 V. The state at the
+step is not the cause. This stays with sample_gain_law and gamma_reach.
+
+The transistor run starts from the same state, so vint now carries the model ring's frequency
+offset into it. lock_error rose from 0.0266 to 0.0440 rad at tt and from 0.0071 to 0.0209 rad at
+ff, both still met, because the transistor ring runs faster than the model (at tt the locked cycles
+fell by 0.027 rad in their last cycle, against 0.015 rad before). The ss figure stays missed on the ring's own speed-up (0.040, 0.060, 0.039,
+−0.002, −0.049, −0.089 rad). A ring-alone run at ss by hand, the bench's ring_start deck carried
+on to 380 ns with the sign-off's ngspice settings, ran at 1000.15 MHz over rising edges 20 to 30
+and at 1001.66 MHz over edges 360 to 370. Between 25 and 380 ns the ring's fine bias node and its
+segment gates fell by 5 to 7 mV, and the unclocked samplers' internal nodes moved by up to 0.28 V.
+Which of these speeds the ring up was not isolated.
+
+The step samples of the transistor run are errors against the mean of the six locked cycles, so
+the last locked cycle's offset from that mean enters every sample. Taken against the last locked
+cycle, the shares of the first sample become 0.654, 0.363 and 0.223 at tt in this run (model 0.611,
+0.358, 0.210, a factor of 1.07), and 0.652, 0.345 and 0.263 at ss in the a521a23 run (model 0.634,
+0.381, 0.228, a factor of 1.15). At ff the fourth sample taken that way is 0.09 (a521a23) and 0.10
+(this run) of the first against the model's 0.20, a factor of 2.25 and 1.97, which is not explained
+yet. Against the mean of the locked cycles, as the bench takes it, the ff factor of this run is
+1.37.

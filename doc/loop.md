@@ -127,36 +127,32 @@ before it. The first sample lies beyond the sampler's linear range (±0.9 rad), 
 corrects it to +0.113 rad in one cycle, differs from the run by 41% of the step there. The lock
 search and the settling run took 11.4 and 13.6 CPU minutes on a machine loaded to about 4.
 
-## Results at tt
+## Results
 
-From `signoff sim signoff/panhold.toml loop --corner tt --out build/runs/loop_tt1` on the schematic,
-with the bench as committed except that a size miss still stopped it, which it did after printing
-these figures. The ff and ss results are in the closed-loop failure notes.
+From `signoff sim signoff/panhold.toml loop --corner CORNER --out build/loop_CORNER` on the
+schematic, tt and ss on commit f3d9218 and ff on commit 3c51845, on a machine loaded to 6 or 7 on
+8 cores. The closed-loop failure notes compare them with the sign-off run of commit a521a23.
 
-| Figure | Run | tt |
-|---|---|---|
-| settle_cycles_pi4 | settling | 2 |
-| prestep_error_rad | settling | 0.0443 rad |
-| schedule_changes | settling | 4 |
-| model_step_error_pct | settling | 6.8% |
-| lock_error_rad | transistor | 0.0175 rad |
-| ref_spur_dbc | transistor | −58.4 dBc |
-| power_mw | transistor | 9.14 mW |
-| ring edges a divided period after the step | transistor | 20 and 20 (two whole periods) |
-| samples after the π/8 step, share of the first | transistor | 0.657, 0.406, 0.339 (model 0.546, 0.299, 0.154) |
-| transistor_step_size_factor | transistor | 2.2 |
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| settle_cycles_pi4 | settling | 4 | 3 | 4 |
+| prestep_error_rad | settling | 0.0345 rad | 0.0034 rad | 0.0437 rad |
+| schedule_changes | settling | 4 | 4 | 4 |
+| model_step_error_pct | settling | 8.68% | 72.2% | 8.17% |
+| lock_error_rad | transistor | 0.0440 rad | 0.0886 rad | 0.0209 rad |
+| ref_spur_dbc | transistor | −58.7 dBc | −55.3 dBc | −62.0 dBc |
+| power_mw | transistor | 9.26 mW | 8.78 mW | 9.93 mW |
+| transistor_step_size_factor | transistor | 1.43 | 1.49 | 1.37 |
 
-The third sample misses the factor of 1.5. The locked cycles before the step drift by about
-−0.01 rad a cycle at their end (−0.004 and −0.018 rad), and the same drift over the next three cycles
-accounts for most of the difference, so the transistor ring still settles from its start.
+lock_corners is missed at ss, where the transistor ring keeps speeding up from its start through
+the locked cycles, and model_agreement is missed at ss, where the delay line's second close stops
+acting for v1a − vavg near 0.3 V.
 
-| Part | Wall minutes | CPU minutes |
-|---|---|---|
-| Ring runs, fit and check, bias, divider, lock search, 7 locked cycles | 18.5 | 13.7 |
-| Settling run, 15 cycles | 20.2 | 14.6 |
-| Ring start and transistor run, 10 cycles | 10.6 | 10.1 |
-| Whole bench | 49.3 | 38.4 |
+| Part | tt | ss | ff |
+|---|---|---|---|
+| Lock search and locked cycles, CPU minutes | 10.9 | 12.6 | 17.6 |
+| Settling run, 13 cycles, CPU minutes | 11.3 | 10.8 | 16.5 |
+| Ring start and transistor run, 10 cycles, CPU minutes | 11.0 | 7.5 | 11.2 |
 
-These ran on one thread each with the machine loaded to about 9 on 8 cores, and the 28 minutes a
-corner of the plan are not met. On an idle machine one nanosecond of the settling deck took 1.65 s
-and of the transistor deck 2.1 s, which would put the two runs near 8 and 7 minutes.
+The 28 minutes a corner of the plan are not met. The bench's CPU time is close to proportional to
+the time that its closed-loop decks simulate, and it varies with the machine's load.

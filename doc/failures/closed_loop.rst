@@ -801,10 +801,11 @@ Bench runs with the hand-over at the loop's own frequency
 ---------------------------------------------------------
 
 These figures come from ``signoff sim signoff/panhold.toml loop --corner CORNER --out
-build/loop_CORNER`` on the schematic, tt and ss on commit f3d9218 and ff on commit 3c51845 (whose
-only change is that the cycle's frequency is read up to the record's own end, after the first ff
-run stopped in the acquisition cycles on a record that ended a rounding step short of its stop).
-The machine was loaded to 6 or 7 on 8 cores. The a521a23 column is the clean-clone sign-off run.
+build/loop_CORNER`` on the schematic, tt on commit f3d9218, ss on 6756c08 (the same code) and ff
+on 3c51845. The only change in 3c51845 is that the cycle's frequency is read up to the record's own
+end, because the first ff run stopped in the acquisition cycles on a record that ended a rounding
+step short of its stop. The machine was loaded to 6 or 7 on 8 cores. The a521a23 column is the
+clean-clone sign-off run.
 
 .. list-table::
    :header-rows: 1

@@ -130,8 +130,8 @@ search and the settling run took 11.4 and 13.6 CPU minutes on a machine loaded t
 ## Results
 
 From `signoff sim signoff/panhold.toml loop --corner CORNER --out build/loop_CORNER` on the
-schematic, tt and ss on commit f3d9218 and ff on commit 3c51845, on a machine loaded to 6 or 7 on
-8 cores. The closed-loop failure notes compare them with the sign-off run of commit a521a23.
+schematic, tt on commit f3d9218, ss on 6756c08 (the same code) and ff on 3c51845, on a machine
+loaded to 6 or 7 on 8 cores. The closed-loop failure notes compare them with the sign-off run of commit a521a23.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|

@@ -70,13 +70,13 @@ loop bench both call it, because benches share no results. `make params` writes 
 | curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay |
 | gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
 
-The ring runs each band once. vint and the hold node step in turn through the seven cases of the
-band within one transient, and each case is read over a window after its step has settled (1 ns
-after a vint step, 3 ns after a hold-node step, both after a 0.3 ns edge). The window is 3 ns for
-band 0 and a quarter longer for each band above, because the band capacitance slows the ring. A band
-whose run stops on its time step, or whose window holds fewer than two periods, is run again one
-case a transient at fixed controls with windows three times as long. At ss this happened to bands
-9, 13 and 15 (model bench at ss, schematic).
+The ring runs every case of every band as its own transient from its own operating point: five
+band-curve cases from vint = 1.3 V down, then both hold-node steps of each fine range at vint = 0.9 V.
+Each case runs at a fiftieth of a guessed period, taken 5% above the frequency of a faster case run
+before it. A band-curve case waits 8 ns before it counts, because the bottom plates of the switched-off
+band capacitors start at 0 V and the ring's period grows by up to 3% over its first ten cycles while
+they charge (band 0). Both cases of a fine range count the same edges from their start, so the drift
+drops out of their difference.
 
 The curve run sweeps the reference over one output period in 10 steps at code 0, where the second
 close does not depend on vavg, with delay code 8 and base trim 4 throughout. The gain run places pairs of
@@ -88,16 +88,17 @@ a measured code that missed its close stays without a gain, and the model refuse
 vavg runs nearly free in the gain run, held at v1's centre value only through 1 GOhm. Each share
 after a reference edge reads the copy v1a that the previous cycle left, so the time constant is
 taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares,
-and the code-0 pair with one more code-0 cycle at the end gives the fast-mode shares. The code-0 pair
+and the code-0 pair with the first three probes gives the fast-mode shares, each probe's share
+taken against its own v1. The code-0 pair
 also adds its samples to both curves either side of the centre, which sets the sampled slopes.
 
 Seven probe cycles at code 0 end the gain run. They take delay codes 6, 7, 9 and 10 with base trims
 0 to 3, and then delay code 8 with base trims 5, 6 and 7. Each probe's reference edge moves by the
 code's nominal 30 ps a code, so that its close stays on the ring edge and v1 stays near vmid. A
-code's delay is its first close against the mean of the code-0 cycles before the probes, all at
-delay code 8, and those cycles also give the base delay at trim 4. The probes sit there because
-the first close moves about 55 ps later after a cycle that left v1 near ground (curve run at tt,
-schematic), which a locked loop never does but the curve sweep does in half of its cycles.
+code's delay is its first close against the mean of the code-0 pair before the probes, at delay
+code 8, and that pair also gives the base delay at trim 4. The probes sit there because the first
+close moves about 55 ps later after a cycle that left v1 near ground (curve run at tt, schematic),
+which a locked loop never does but the curve sweep does in half of its cycles.
 
 The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
 at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches

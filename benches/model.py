@@ -70,7 +70,7 @@ WARM_UP = 2              # unpaced cycles after power-up; the replica edge still
 TRIM_CODES = list(range(8))
 TRIM_CODE = 4            # base trim of the gain run
 GAIN_CODES = [0, 7, 12, 16, 23, 31]
-FAST_CYCLES = 5          # the code-0 pair and the first three probes, read for the averager in fast mode
+FAST_CYCLES = 5          # code-0 cycles at the end of the gain run, with the averager in fast mode
 AVERAGE_MIN_V = 0.03     # a share whose v1 copy lies closer to vavg than this gives no time constant
 PACE_HZ = 7.31e9         # about 20 ps steps through each measured window
 PACE_SPAN = 3.5e-9       # curve run; the gain run ends its windows after the curve's latest second close
@@ -574,12 +574,13 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
 
     # Sample gain per code from pairs of shifts about the centre. vavg starts there and runs nearly free, so
     # the averager is measured on the same cycles: normal mode under the gain pairs, fast mode under the
-    # code-0 pair and the probes after it, all at code 0, where the second close does not depend on vavg.
+    # code-0 cycles at the end, whose second close does not depend on vavg.
     measured = sorted(set(GAIN_CODES if codes is None else codes) | {0})
     pair_codes = [code for code in measured if code != 0] + [0]
     shifts = [0.0] * WARM_UP + [shift for _ in pair_codes for shift in (SHIFT, -SHIFT)]
-    gain_codes = [0] * WARM_UP + [code for code in pair_codes for _ in (0, 1)]
-    fast = [0] * (len(shifts) - 2) + [1, 1]
+    shifts += [(SHIFT, -SHIFT)[index % 2] for index in range(FAST_CYCLES - 2)]
+    gain_codes = [0] * WARM_UP + [code for code in pair_codes for _ in (0, 1)] + [0] * (FAST_CYCLES - 2)
+    fast = [0] * (len(shifts) - FAST_CYCLES) + [1] * FAST_CYCLES
     main = len(shifts)
     delays = [DELAY_CODE] * main + [code for code, _ in PROBES]
     trims = [TRIM_CODE] * main + [trim for _, trim in PROBES]
@@ -618,9 +619,7 @@ def sampling_path(env, folder, vdd, operating, ring_period, codes=None):
         raise BenchError("code 0 gave no second close")
     gain = gain_table({code: float(np.mean([entry[0] for entry in entries])) for code, entries in found.items()},
                       measured, codes is None)
-    # Fast-mode shares run on into the first probes, each with its own v1 as the target
-    read = main + FAST_CYCLES - 2
-    average = averager(data, edges[:read] + [edges[read - 1] + T_REF], fast[:read] + [fast[read - 1]])
+    average = averager(data, edges[:main] + [edges[main - 1] + T_REF], fast[:main] + [fast[main - 1]])
 
     # Curves from the sweep and the mean of the code-0 pairs, which lie either side of the centre
     for side in (1, 2):

@@ -536,3 +536,81 @@ which wait 8 ns in the fast bands, take over half of them. The sampling path is 
 and 6.5 CPU-minutes, so the block measurements stay at 10.4, 9.7 and 10.5 minutes, twice the
 budget, before the logic runs (1.4, 1.1 and 1.8 CPU-minutes on the committed tables with
 ``python3 benches/model.py --table``).
+
+Where the block measurements spend their time
+---------------------------------------------
+
+We reran the sign-off decks of commit a521a23 at tt outside signoff, with ``rusage`` after each
+transient, on the run folder's header and netlist:
+
+=====  ===========  ========  ==========  ===========================================
+Deck   Time points  Rejected  Iterations  Notes
+=====  ===========  ========  ==========  ===========================================
+curve  4158         1074      21 451      106 s of analysis, 17 s to expand the netlist
+ring   82 938       1         327 430     208 transients, 3.9 iterations a point
+=====  ===========  ========  ==========  ===========================================
+
+A path cycle holds about 350 points: 180 in the paced window, 40 in the replica burst before the
+reference edge, 55 around the reference's fall and the code changes, and about 60 in between. The two
+unpaced warm-up cycles still take 250 to 300 points each, and the gain run's 24 cycles hold 8732
+points. In the ring the five band-curve cases of each band take 58% of the points, and their 8 ns
+wait beyond the two skipped cycles about 24%. The waits are set by the band capacitors' plates: the
+period of band 0 settles with a time constant of about 2.6 cycles (609 to 625 ps at tt, 855 to 880 ps
+at ss), band 8's within two cycles, and band 15 shows no drift.
+
+Run-to-run noise of the tables
+------------------------------
+
+The bench is deterministic, so we took as its noise the change that a pure change of time grid
+makes. With the pacer at 7.6 GHz in place of 7.31 GHz (curve and gain runs at tt, rest of the table
+unchanged), gamma moved by up to 0.086 (code 22), the sample gain by up to 18%, the first sampler's
+curve by 17 mV, the delay codes by 2.4 ps and the base trims by 3.2 ps, while alpha at 1 GHz moved
+by 0.4%. The logic on that table gave ``tracking_bw_min_mhz`` 2.81 against 2.64, which is 6.6% of
+its limit, with the other rows within 2% of their limits. In the ring deck, a guess margin of 8% in
+place of 5% (every step about 3% finer) moved the band curves by up to 0.015% and K_fine by up to
+2.3% (0.54% rms, largest at x0.35).
+
+Shorter block measurements
+--------------------------
+
+Attempts at tt, schematic, outside signoff on the sign-off run's header and netlist, each compared
+with the sign-off table of a521a23:
+
+1. The replica edge train as a B source, whose corners set no breakpoints. The curve run fell from
+   4158 to 3352 time points and the gain run by 31%. The edge's corners then fall between time
+   points and the replica edges move by up to about 1 ps, so the closes moved by 1 to 3 ps, the
+   second sampler's slope rose 2.8% and alpha with it. Trim then kept smaller fine ranges, and the
+   logic gave ``alpha_min`` 0.807 and ``tracking_bw_min_mhz`` 2.38, both past their limits. Undone.
+2. The code bits as B sources as well. Without its breakpoints the fast bit switched within one long
+   step, and clk2 stayed high through every later cycle, so the gain run lost its second closes.
+   Undone.
+3. The three fast-mode cycles after the code-0 pair carrying base trims 5, 6 and 7, tried together
+   with attempt 1. Base trim 0 then moved by 22 ps and trim 5 by 11 ps (47 and 31 ps at ss), because
+   the second close depends on the trim of the cycle before, and trim 0 now followed trim 7. With
+   the trims in their old order (the fast-mode cycles at trims 0, 1 and 2, without attempt 1) they
+   still moved by up to 6.7 ps, twice the noise above, because those cycles run at delay code 8 and
+   their v1 sits 0.1 V off centre. Undone.
+4. The three fast-mode cycles dropped, and the averager's fast shares read on into the first three
+   probes, each against its own v1. The gain run then holds 7636 time points instead of 8732, and
+   run side by side with the old deck at tt it took 39 432 Newton iterations and 133 CPU-seconds
+   against 45 119 and 151. The curves, the sample gain and alpha stayed the same to every digit at
+   all three corners, and the logic at tt and ss gave the sign-off rows within 1.3% of their limits
+   (``signoff sim signoff/panhold.toml model --corner C``, schematic). With only the code-0 pair as
+   their reference, and each probe after a cycle 30 ps early rather than late, the delay codes moved
+   by up to 3.2 ps at tt and 9.7 ps at ff (code 6, which the logic never applies) and the base trims
+   by up to 2.9 ps. At ff trims 3 and 4 lie within 0.1 ps of the same distance from the lock eps, so
+   the cold start's trim moved from 4 to 3 and eps from -17.5 to -26.8 ps. ``tracking_bw_min_mhz``
+   at ff then rose from 3.24 to 3.34 MHz, 3.7% of its limit, and ``channel_change_us`` from 8.84 to
+   8.96 us. Undone, although the finer pacer alone moved the same row by 6.6% of its limit at tt.
+5. Shorter ring waits, read offline from the sign-off run's ring records: a wait of 8 ns times the
+   share of switched-off band units moves the band curves by 0.08, 0.13 and 0.03% at tt, ss and ff,
+   against 0.015% of noise, and saves 7 to 20% of the band-curve points. Four counted cycles in place
+   of five leave too few edges in some cases, and three counted K_fine cycles in place of four move
+   K_fine by up to 2.1% for 8% of the ring's points. None was adopted.
+
+The block measurements therefore keep their decks, and their CPU time, as they were. Every change we
+found to the sampling path's cycles or time grid moves the tables by about their own noise, and at
+that noise a row can already move by more than 2% of its limit, so a shorter path run has to leave
+the time grid of every measured cycle as it is. One ngspice session for both path runs
+would save the second netlist expansion (17 s) and two warm-up cycles, but its sources would have to
+change between the runs without a breakpoint or an element that the separate decks do not have.

@@ -289,3 +289,25 @@ counted periods, the sweep keeps 50 points a period, and the range shift of unde
 16 ns runs. The next step would be to size the fine runs from the band's 0.5 and 1.3 V results, so
 that bands 0, 5, 10 and 15 need not be swept at the middle vints (12 runs, about 16 s), which moves
 every fine run's step and has to be checked against the K_fine figures at the three corners.
+
+Sweep at a looser tolerance
+---------------------------
+
+We reran the sign-off deck of commit a521a23 at tt by hand with ``rusage`` after each transient. Its
+95 transients took 113 992 time points and 427 772 Newton iterations: 46 318 points in the 50 sweep
+runs, about 18 300 in the vint search and the gains at 1 GHz, 38 800 in the 32 fine runs, 6900 in
+the range shift and 2600 in the power run. At the deck's reltol of 1e-4 the truncation error, not
+the 60 steps a guessed period, sets the step. A sweep run of 0.5 ns and 6.5 periods takes 500 to
+1300 points, where the bound alone gives about 420.
+
+1. The whole deck at reltol 1e-3 took 59 196 points and 224 984 iterations, but K_fine/f moved by
+   up to 1.7% (band 5 at x0.35), its spread at x0.35 from 10.60 to 10.16%, and the duty cycle from
+   50.40 to 49.46%. Undone.
+2. The sweep at 1e-3 and every later run at 3e-4 took 68 060 points, but K_fine/f moved by up to
+   1.1%, the range shift by 0.8% and the duty cycle by 0.7 points. Undone.
+3. The sweep at 1e-3 and every later run at 1e-4, as before. This is kept. The deck took 89 420
+   points and 337 432 iterations, 21% fewer. The band edges moved by 0.05% at most, and
+   ``band_overlap_min_pct`` from 9.500 to 9.543%. The fine runs change only in their step and length,
+   which follow the sweep's frequency at 0.9 V, and K_fine/f moved by up to 0.65% (band 5 at x0.35).
+   That is the fine runs' own grid noise: the same deck run by hand and in the sign-off run already
+   differed by up to 0.13% in K_fine/f.

@@ -88,17 +88,16 @@ a measured code that missed its close stays without a gain, and the model refuse
 vavg runs nearly free in the gain run, held at v1's centre value only through 1 GOhm. Each share
 after a reference edge reads the copy v1a that the previous cycle left, so the time constant is
 taken share by share with that cycle's v1a as the target. The gain pairs give the normal-mode shares,
-and the code-0 pair with the first three probes gives the fast-mode shares, each probe's share
-taken against its own v1. The code-0 pair
+and the code-0 pair with one more code-0 cycle at the end gives the fast-mode shares. The code-0 pair
 also adds its samples to both curves either side of the centre, which sets the sampled slopes.
 
 Seven probe cycles at code 0 end the gain run. They take delay codes 6, 7, 9 and 10 with base trims
 0 to 3, and then delay code 8 with base trims 5, 6 and 7. Each probe's reference edge moves by the
 code's nominal 30 ps a code, so that its close stays on the ring edge and v1 stays near vmid. A
-code's delay is its first close against the mean of the code-0 pair before the probes, at delay
-code 8, and that pair also gives the base delay at trim 4. The probes sit there because the first
-close moves about 55 ps later after a cycle that left v1 near ground (curve run at tt, schematic),
-which a locked loop never does but the curve sweep does in half of its cycles.
+code's delay is its first close against the mean of the code-0 cycles before the probes, all at
+delay code 8, and those cycles also give the base delay at trim 4. The probes sit there because
+the first close moves about 55 ps later after a cycle that left v1 near ground (curve run at tt,
+schematic), which a locked loop never does but the curve sweep does in half of its cycles.
 
 The sampling path runs on a 1 GHz replica edge from the delay line's copies of ring stages 1 and 2
 at the band and vint that give 1 GHz at that corner (band 0 at the top of vint where no band reaches

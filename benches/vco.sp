@@ -74,10 +74,6 @@ echo "band vint_v f_ghz" > tuning.txt
 * 1.3 V only, which give their edges, and at every vint when they hold 1.0 GHz. The guess at 1.3 V
 * takes the rise from 0.5 to 1.1 V of the last full band, so that it stays within a few percent
 * of the full sweep's guess.
-* The sweep runs at reltol 1e-3, where its step is bound by the 60 steps a guessed period, and the
-* runs after it go back to 1e-4. Those read K_fine from frequency differences of 0.2 to 0.8%, and
-* at 1e-3 K_fine/f moved by up to 1.7%, where the band edges moved by 0.05% at most.
-option reltol=1e-3
 let fguess = 3
 let ratio = 1
 let target = 1.0
@@ -183,8 +179,6 @@ while code < 16
   let fguess = fnext
   let code = code + 1
 end
-
-option reltol=1e-4
 
 * BAND EDGES, COVERAGE AND OVERLAP
 * Slots that were not run hold 0 and are left out of a band's low edge.

@@ -74,6 +74,8 @@ echo "band vint_v f_ghz" > tuning.txt
 * 1.3 V only, which give their edges, and at every vint when they hold 1.0 GHz. The guess at 1.3 V
 * takes the rise from 0.5 to 1.1 V of the last full band, so that it stays within a few percent
 * of the full sweep's guess.
+* The middle vints run at reltol 1e-3, where the 60 steps a guessed period bound the step. The band
+* edges and every later run keep 1e-4, because at 1e-3 the band edges moved by up to 0.16% at ff.
 let fguess = 3
 let ratio = 1
 let target = 1.0
@@ -122,6 +124,11 @@ while code < 16
     end
     let vi = 0.5 + vstep*j
     alter VCOARSE dc = $&vi
+    if (j = 0) or (j = 4)
+      option reltol=1e-4
+    else
+      option reltol=1e-3
+    end
     let freq = 0
     let tries = 0
     while tries < 3
@@ -179,6 +186,8 @@ while code < 16
   let fguess = fnext
   let code = code + 1
 end
+
+option reltol=1e-4
 
 * BAND EDGES, COVERAGE AND OVERLAP
 * Slots that were not run hold 0 and are left out of a band's low edge.

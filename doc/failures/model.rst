@@ -547,6 +547,7 @@ transient, on the run folder's header and netlist:
 Deck   Time points  Rejected  Iterations  Notes
 =====  ===========  ========  ==========  ===========================================
 curve  4158         1074      21 451      106 s of analysis, 17 s to expand the netlist
+gain   8732         2167      45 119      151 CPU-seconds at a load of about 6
 ring   82 938       1         327 430     208 transients, 3.9 iterations a point
 =====  ===========  ========  ==========  ===========================================
 
@@ -562,13 +563,30 @@ Run-to-run noise of the tables
 ------------------------------
 
 The bench is deterministic, so we took as its noise the change that a pure change of time grid
-makes. With the pacer at 7.6 GHz in place of 7.31 GHz (curve and gain runs at tt, rest of the table
-unchanged), gamma moved by up to 0.086 (code 22), the sample gain by up to 18%, the first sampler's
-curve by 17 mV, the delay codes by 2.4 ps and the base trims by 3.2 ps, while alpha at 1 GHz moved
-by 0.4%. The logic on that table gave ``tracking_bw_min_mhz`` 2.81 against 2.64, which is 6.6% of
-its limit, with the other rows within 2% of their limits. In the ring deck, a guess margin of 8% in
-place of 5% (every step about 3% finer) moved the band curves by up to 0.015% and K_fine by up to
-2.3% (0.54% rms, largest at x0.35).
+makes: the pacer at 7.6 GHz in place of 7.31 GHz (steps of about 19.2 ps in place of 20 ps) in the
+curve and gain runs, with the rest of the sign-off table of a521a23 kept, and the logic run on the
+result with ``python3 benches/model.py --table``:
+
+==============================  =====  ===================  ===================  ===================
+Figure                          Limit  tt                   ss                   ff
+==============================  =====  ===================  ===================  ===================
+largest change of gamma                0.086 (code 22)      0.046 (code 6)       0.098 (code 8)
+largest change of sample gain          18%                  11%                  28%
+delay codes, base trims                2.4 ps, 3.2 ps       1.4 ps, 2.7 ps       2.0 ps, 5.6 ps
+alpha at 1 GHz                         1.870 to 1.877       1.318 to 1.345       3.043 to 2.757
+base trim code                         3, unchanged         4, unchanged         4 to 3
+tracking_bw_min_mhz             2.5    2.64 to 2.81         3.18 to 3.40         3.24 to 2.81
+tracking_bw_max_mhz             5      3.56 to 3.65         4.39 to 4.50         4.06 to 3.74
+alpha_min                       0.85   0.936 to 0.940       0.931 to 0.951       0.988 to 0.895
+alpha_max                       1.4    1.113 to 1.117       1.260 to 1.286       1.087 to 1.367
+schedule_max_abs_z              0.9    0.758 to 0.769       0.810 to 0.795       0.749 to 0.757
+==============================  =====  ===================  ===================  ===================
+
+The sampled slopes move with the few picoseconds by which a close moves, and alpha follows the
+second sampler's slope, so a change of time grid alone moves ``alpha_max`` at ff by 20% of its limit
+and ``tracking_bw_min_mhz`` by 17%. In the ring deck, a guess margin of 8% in place of 5% (every
+step about 3% finer) moved the band curves by up to 0.015% and K_fine by up to 2.3% (0.54% rms,
+largest at x0.35).
 
 Shorter block measurements
 --------------------------
@@ -601,16 +619,18 @@ with the sign-off table of a521a23:
    by up to 2.9 ps. At ff trims 3 and 4 lie within 0.1 ps of the same distance from the lock eps, so
    the cold start's trim moved from 4 to 3 and eps from -17.5 to -26.8 ps. ``tracking_bw_min_mhz``
    at ff then rose from 3.24 to 3.34 MHz, 3.7% of its limit, and ``channel_change_us`` from 8.84 to
-   8.96 us. Undone, although the finer pacer alone moved the same row by 6.6% of its limit at tt.
+   8.96 us. Undone, although the finer pacer alone moved the same trim and the same row further.
 5. Shorter ring waits, read offline from the sign-off run's ring records: a wait of 8 ns times the
    share of switched-off band units moves the band curves by 0.08, 0.13 and 0.03% at tt, ss and ff,
    against 0.015% of noise, and saves 7 to 20% of the band-curve points. Four counted cycles in place
    of five leave too few edges in some cases, and three counted K_fine cycles in place of four move
    K_fine by up to 2.1% for 8% of the ring's points. None was adopted.
 
-The block measurements therefore keep their decks, and their CPU time, as they were. Every change we
-found to the sampling path's cycles or time grid moves the tables by about their own noise, and at
-that noise a row can already move by more than 2% of its limit, so a shorter path run has to leave
-the time grid of every measured cycle as it is. One ngspice session for both path runs
-would save the second netlist expansion (17 s) and two warm-up cycles, but its sources would have to
-change between the runs without a breakpoint or an element that the separate decks do not have.
+The block measurements therefore keep their decks, and their CPU time, as they were. Every change
+we found to the sampling path's cycles or time grid moves the tables by about their own noise, and
+that noise alone moves the rows by up to 20% of their limits, so no such change can meet a bound of
+2% of a limit. A shorter path run would have to leave the time grid of every measured cycle as it
+is. One ngspice session for both path runs would save the second netlist expansion (17 s) and two
+warm-up cycles, but its sources would have to change between the runs without a breakpoint or an
+element that the separate decks do not have. The noise itself comes from closes read at 20 ps
+steps, and a finer grid would cost more time, not less.

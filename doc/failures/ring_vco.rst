@@ -298,25 +298,34 @@ We reran the sign-off deck of commit a521a23 at tt by hand with ``rusage`` after
 runs, about 18 300 in the vint search and the gains at 1 GHz, 38 800 in the 32 fine runs, 6900 in
 the range shift and 2600 in the power run. At the deck's reltol of 1e-4 the truncation error, not
 the 60 steps a guessed period, sets the step. A sweep run of 0.5 ns and 6.5 periods takes 500 to
-1300 points, where the bound alone gives about 420. The same deck run by hand and in the sign-off run
-differed by up to 0.13% in K_fine/f.
+1300 points, where the bound alone gives about 420. The runs by hand lacked the ``hsa`` mode of the
+kit's init file, so each was compared only with a run of the old deck made the same way.
 
 1. The whole deck at reltol 1e-3 took 59 196 points and 224 984 iterations, but K_fine/f moved by
    up to 1.7% (band 5 at x0.35), its spread at x0.35 from 10.60 to 10.16%, and the duty cycle from
    50.40 to 49.46%. Undone.
 2. The sweep at 1e-3 and every later run at 3e-4 took 68 060 points, but K_fine/f moved by up to
    1.1%, the range shift by 0.8% and the duty cycle by 0.7 points. Undone.
-3. The sweep at 1e-3 and every later run at 1e-4, as before, took 89 420 points and 337 432
-   iterations, 21% fewer, and side by side with the old deck at tt 94 against 120 CPU-seconds. The
-   fine runs change only in their step and length, which follow the sweep's frequency at 0.9 V, and
-   K_fine/f moved by up to 0.66, 0.57 and 0.75% at tt, ss and ff (``signoff sim signoff/panhold.toml
-   vco --corner C``, schematic). ``band_overlap_min_pct`` moved from 9.500 to 9.543% at tt and from
-   7.706 to 7.705% at ss, but from 9.739 to 9.895% at ff, 5.2% of its limit. Undone.
-4. The sweep at 3e-4 moved the ff overlap to 9.865%, and only the middle vints at 1e-3, with both
-   band edges at 1e-4, still moved it to 9.790%, because every later run's guess, step and window
-   follow the runs before it. The lowest band edge at ff then moved by 0.15%, ``kcoarse_mhz_v`` by
-   0.8% and K_fine/f by up to 0.87%, for about 6% of the points. Undone.
+3. The sweep at 1e-3 and every later run at 1e-4 took 89 420 points and 337 432 iterations, 21%
+   fewer. ``band_overlap_min_pct`` moved from 9.500 to 9.543% at tt and from 7.706 to 7.705% at ss,
+   but from 9.739 to 9.895% at ff, 5.2% of its limit (``signoff sim signoff/panhold.toml vco
+   --corner C``, schematic). Undone.
+4. Only the middle vints (0.7, 0.9 and 1.1 V) at 1e-3, with both band edges and every later run at
+   1e-4. This is kept. The deck takes 105 811 points and 397 790 iterations, 7% fewer (tt, by hand).
+   The middle vints give only the vint for 1.0 GHz, where the Newton search at 1e-4 takes over, and
+   the lengths of the fine runs. The fine runs change only in their step and length, which follow
+   the band's frequency at 0.9 V.
 
-The deck is therefore unchanged. Its figures depend on the window of each run through the ring's
-start-up drift, so any change of one run's step moves every later run's figures, and at ff the
-band edges move by about 0.15% with it.
+========================================  =========  ========  =========  ========  =========  ========
+Figure (``signoff sim``, schematic)       tt before  tt after  ss before  ss after  ff before  ff after
+========================================  =========  ========  =========  ========  =========  ========
+``band_coverage``, channels out of reach  0          0         0          0         0          0
+``band_overlap`` (%)                      9.4999     9.5010    7.7063     7.7063    9.7388     9.7385
+``kfine_mhz_v`` at 1 GHz                  36.901     36.887    34.467     34.467    25.640     25.635
+largest change of K_fine/f                           0.66%                0.57%                0.50%
+========================================  =========  ========  =========  ========  =========  ========
+
+The K_fine/f changes are the fine runs' own grid noise, since nothing but their step and length
+moved. The deck keeps its other cost: the fine runs need their eight counted periods at 1e-4, and
+every later run's guess, step and window follow the runs before it, so a change of one run moves
+every later figure.

@@ -541,7 +541,8 @@ Where the block measurements spend their time
 ---------------------------------------------
 
 We reran the sign-off decks of commit a521a23 at tt outside signoff, with ``rusage`` after each
-transient, on the run folder's header and netlist:
+transient, on the run folder's header and netlist. At tt such path runs give the sign-off run's
+closes to every digit, although they lacked the ``hsa`` mode of the kit's init file:
 
 =====  ===========  ========  ==========  ===========================================
 Deck   Time points  Rejected  Iterations  Notes
@@ -567,32 +568,32 @@ makes: the pacer at 7.6 GHz in place of 7.31 GHz (steps of about 19.2 ps in plac
 curve and gain runs, with the rest of the sign-off table of a521a23 kept, and the logic run on the
 result with ``python3 benches/model.py --table``:
 
-==============================  =====  ===================  ===================  ===================
-Figure                          Limit  tt                   ss                   ff
-==============================  =====  ===================  ===================  ===================
-largest change of gamma                0.086 (code 22)      0.046 (code 6)       0.098 (code 8)
-largest change of sample gain          18%                  11%                  28%
-delay codes, base trims                2.4 ps, 3.2 ps       1.4 ps, 2.7 ps       2.0 ps, 5.6 ps
-alpha at 1 GHz                         1.870 to 1.877       1.318 to 1.345       3.043 to 2.757
-base trim code                         3, unchanged         4, unchanged         4 to 3
-tracking_bw_min_mhz             2.5    2.64 to 2.81         3.18 to 3.40         3.24 to 2.81
-tracking_bw_max_mhz             5      3.56 to 3.65         4.39 to 4.50         4.06 to 3.74
-alpha_min                       0.85   0.936 to 0.940       0.931 to 0.951       0.988 to 0.895
-alpha_max                       1.4    1.113 to 1.117       1.260 to 1.286       1.087 to 1.367
-schedule_max_abs_z              0.9    0.758 to 0.769       0.810 to 0.795       0.749 to 0.757
-==============================  =====  ===================  ===================  ===================
+=============================  =====  ===============  ===============  ===============
+Figure                         Limit  tt               ss               ff
+=============================  =====  ===============  ===============  ===============
+largest change of gamma               0.086 (code 22)  0.053 (code 15)  0.067 (code 22)
+largest change of sample gain         18%              18%              27%
+delay codes, base trims               2.4 ps, 3.2 ps   1.6 ps, 3.5 ps   1.9 ps, 2.7 ps
+alpha at 1 GHz                        1.870 to 1.877   1.318 to 1.348   3.043 to 2.786
+base trim code                        3, unchanged     4, unchanged     4 to 3
+tracking_bw_min_mhz            2.5    2.64 to 2.81     3.18 to 3.24     3.24 to 2.92
+tracking_bw_max_mhz            5      3.56 to 3.65     4.39 to 4.11     4.06 to 3.70
+alpha_min                      0.85   0.936 to 0.940   0.931 to 0.953   0.988 to 0.904
+alpha_max                      1.4    1.113 to 1.117   1.260 to 1.288   1.087 to 1.358
+schedule_max_abs_z             0.9    0.758 to 0.769   0.810 to 0.787   0.749 to 0.739
+=============================  =====  ===============  ===============  ===============
 
-The sampled slopes move with the few picoseconds by which a close moves, and alpha follows the
-second sampler's slope, so a change of time grid alone moves ``alpha_max`` at ff by 20% of its limit
-and ``tracking_bw_min_mhz`` by 17%. In the ring deck, a guess margin of 8% in place of 5% (every
-step about 3% finer) moved the band curves by up to 0.015% and K_fine by up to 2.3% (0.54% rms,
-largest at x0.35).
+The runs at ss and ff had the kit's init file with its ``hsa`` mode, as signoff gives it. The sampled
+slopes move with the few picoseconds by which a close moves, and alpha follows the second sampler's
+slope, so a change of time grid alone moves ``alpha_max`` at ff by 19% of its limit and
+``tracking_bw_min_mhz`` by 13%. In the ring deck at tt, a guess margin of 8% in place of 5% (every
+step about 3% finer) moved the band curves by up to 0.013% and K_fine by up to 1.4% (0.6% rms).
 
 Shorter block measurements
 --------------------------
 
-Attempts at tt, schematic, outside signoff on the sign-off run's header and netlist, each compared
-with the sign-off table of a521a23:
+Attempts on the schematic, each compared with the sign-off table of a521a23. Attempts 1 to 3 ran at
+tt outside signoff, on the sign-off run's header and netlist:
 
 1. The replica edge train as a B source, whose corners set no breakpoints. The curve run fell from
    4158 to 3352 time points and the gain run by 31%. The edge's corners then fall between time
@@ -603,11 +604,11 @@ with the sign-off table of a521a23:
    step, and clk2 stayed high through every later cycle, so the gain run lost its second closes.
    Undone.
 3. The three fast-mode cycles after the code-0 pair carrying base trims 5, 6 and 7, tried together
-   with attempt 1. Base trim 0 then moved by 22 ps and trim 5 by 11 ps (47 and 31 ps at ss), because
-   the second close depends on the trim of the cycle before, and trim 0 now followed trim 7. With
-   the trims in their old order (the fast-mode cycles at trims 0, 1 and 2, without attempt 1) they
-   still moved by up to 6.7 ps, twice the noise above, because those cycles run at delay code 8 and
-   their v1 sits 0.1 V off centre. Undone.
+   with attempt 1. Base trim 0 then moved by 22 ps and trim 5 by 11 ps, because the second close
+   depends on the trim of the cycle before, and trim 0 now followed trim 7. With the trims in their
+   old order (the fast-mode cycles at trims 0, 1 and 2, without attempt 1) they still moved by up to
+   6.7 ps, twice the noise above, probably because those cycles run at delay code 8 with v1 0.1 V
+   off centre. Undone.
 4. The three fast-mode cycles dropped, and the averager's fast shares read on into the first three
    probes, each against its own v1. The gain run then holds 7636 time points instead of 8732, and
    run side by side with the old deck at tt it took 39 432 Newton iterations and 133 CPU-seconds
@@ -622,13 +623,13 @@ with the sign-off table of a521a23:
    8.96 us. Undone, although the finer pacer alone moved the same trim and the same row further.
 5. Shorter ring waits, read offline from the sign-off run's ring records: a wait of 8 ns times the
    share of switched-off band units moves the band curves by 0.08, 0.13 and 0.03% at tt, ss and ff,
-   against 0.015% of noise, and saves 7 to 20% of the band-curve points. Four counted cycles in place
+   against 0.013% of noise, and saves 7 to 20% of the band-curve points. Four counted cycles in place
    of five leave too few edges in some cases, and three counted K_fine cycles in place of four move
    K_fine by up to 2.1% for 8% of the ring's points. None was adopted.
 
 The block measurements therefore keep their decks, and their CPU time, as they were. Every change
 we found to the sampling path's cycles or time grid moves the tables by about their own noise, and
-that noise alone moves the rows by up to 20% of their limits, so no such change can meet a bound of
+that noise alone moves the rows by up to 19% of their limits, so no such change can meet a bound of
 2% of a limit. A shorter path run would have to leave the time grid of every measured cycle as it
 is. One ngspice session for both path runs would save the second netlist expansion (17 s) and two
 warm-up cycles, but its sources would have to change between the runs without a breakpoint or an

@@ -311,7 +311,8 @@ kit's init file, so each was compared only with a run of the old deck made the s
    but from 9.739 to 9.895% at ff, 5.2% of its limit (``signoff sim signoff/panhold.toml vco
    --corner C``, schematic). Undone.
 4. Only the middle vints (0.7, 0.9 and 1.1 V) at 1e-3, with both band edges and every later run at
-   1e-4. This is kept. The deck takes 105 811 points and 397 790 iterations, 7% fewer (tt, by hand).
+   1e-4. This is kept. The deck takes 105 811 points and 397 790 iterations, 7% fewer (tt, by hand),
+   and side by side with the old deck at tt, with the kit's init file, 140 against 152 CPU-seconds.
    The middle vints give only the vint for 1.0 GHz, where the Newton search at 1e-4 takes over, and
    the lengths of the fine runs. The fine runs change only in their step and length, which follow
    the band's frequency at 0.9 V.

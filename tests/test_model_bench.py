@@ -300,6 +300,21 @@ def test_gain_span_follows_the_latest_second_close():
     assert bench.gain_span([{"edge": 0.0, "t2": 3.4e-9}]) == bench.PACE_SPAN
 
 
+def pacer_gate(text):
+    table = text.split("pwl(time, ")[1].split(")")[0]
+    values = [float(value) for value in table.split(", ")]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_pacer_covers_each_edge_from_before_it_to_the_span():
+    gate = pacer_gate(bench.pacer([20e-9, 40e-9], span=2e-9))
+    on = [time for (time, level), (_, before) in zip(gate[1:], gate) if level == 1 and before == 0]
+    off = [time for (time, level), (_, before) in zip(gate[1:], gate) if level == 1 and before == 1]
+    assert on == pytest.approx([19.9e-9, 39.9e-9])
+    assert off == pytest.approx([22e-9, 42e-9])
+    assert gate[-1][1] == 0
+
+
 def test_probed_delays_known_answer():
     references = [(1.70e-9, 1.00e-9), (1.70e-9, 1.01e-9)]
     steps = {6: -60e-12, 7: -30e-12, 9: 30e-12, 10: 60e-12}

@@ -635,3 +635,56 @@ is. One ngspice session for both path runs would save the second netlist expansi
 warm-up cycles, but its sources would have to change between the runs without a breakpoint or an
 element that the separate decks do not have. The noise itself comes from closes read at 20 ps
 steps, and a finer grid would cost more time, not less.
+
+Path runs paced at 10 ps
+------------------------
+
+The gain bench's noise was traced to ramp 2's start, taken at 20 ps steps while the steering switch
+turns on, and pacing its measuring cycles at about 10 ps converged it. We paced the model bench's
+curve and gain runs in the same way: the pacer at 14.62 GHz in place of 7.31 GHz, over the same
+windows (from 0.1 ns before each measured reference edge to past the last close and read-out), with
+the rest of the bench as committed. ``make params`` ran the bench at all three corners
+(schematic), and the logic ran on each table with ``python3 benches/model.py --table``. To test
+convergence the path runs were repeated at tt and ff with the pacer 0.1% faster (14.635 GHz), on
+the same ring tables. The ring tables of ``make params`` matched those of a521a23 bit for bit.
+
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+Run                    bw_min MHz  bw_max MHz  alpha_min   alpha_max  max |z|    change us   trim
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+limit                  2.5 min     5 max       0.85 min    1.4 max    0.9 max    10 max
+tt, 20 ps (a521a23)    2.64        3.56        0.936       1.113      0.758      8.76        3
+tt, 10 ps              2.26        3.68        0.797       1.129      0.767      8.78        3
+tt, 10 ps, 0.1% fast   2.38        3.58        0.802       1.137      0.755      8.78        3
+ss, 20 ps (a521a23)    3.18        4.39        0.931       1.260      0.810      8.86        4
+ss, 10 ps              3.18        4.19        0.953       1.289      0.806      8.84        4
+ff, 20 ps (a521a23)    3.24        4.06        0.988       1.087      0.749      8.84        4
+ff, 10 ps              3.17        4.09        0.954       1.412      0.745      8.84        3
+ff, 10 ps, 0.1% fast   3.23        3.81        0.953       1.473      0.735      8.82        3
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+
+The change column is ``channel_change_us`` (``channel_change_reached_us`` at ss), and trim is the
+cold start's base trim code. Between the two 10 ps pacers the largest change of gamma was 0.020 at
+tt (codes 15 and 16) and 0.015 at ff (code 7), against 0.086 and 0.067 at 20 ps. The sample gain
+moved by up to 5.2% and 3.7%, the delay codes and base trims by under 1 ps, and alpha at 1 GHz by
+0.7% and 0.1%. Against the 20 ps tables of a521a23 the 10 ps tables moved gamma by up to 0.086
+(tt, code 22), 0.026 (ss, code 26) and 0.063 (ff, code 11), and the ff trim from 4 to 3 (eps from
+-17.5 to -27.2 ps).
+
+The rows did not converge to 2% of their limits. ``tracking_bw_min_mhz`` moved by 4.9% of its
+limit at tt and 2.5% at ff, ``tracking_bw_max_mhz`` by 2.0% and 5.6%, and ``alpha_max`` at ff by
+4.3%. ``alpha_min`` (0.6% and 0.1%) and ``schedule_max_abs_z`` (1.3% and 1.2%) did. The gamma
+tables themselves converged to about 0.015 to 0.020, which is what the gain bench reached at 10 ps,
+and the rows amplify what is left through the fine range and the codes that trim keeps. The tables
+in the tree therefore stay those of the 20 ps bench, and the bench keeps its 20 ps pacer.
+
+Note that both 10 ps pacers put two rows past their limits at tt: ``alpha_min`` at 0.797 and 0.802
+(limit 0.85) and ``tracking_bw_min_mhz`` at 2.26 and 2.38 MHz (limit 2.5). At ff ``alpha_max``
+lies at 1.41 and 1.47 (limit 1.4). The 20 ps tables pass all three, so the sign-off margins of
+these rows rest on the coarser grid. The next step is a 5 ps run of the path at tt and ff against
+the 10 ps tables, to find which of them the rows follow.
+
+The path runs took 9.6 CPU-minutes at tt, 9.7 at ss and 8.3 at ff under ``make params`` (6.7, 6.5
+and 7.6 in the sign-off run of a521a23), and 8.6 and 9.0 for the faster pacer at tt and ff, all at
+a load of 4 to 6. The time points, which do not depend on load, rose from 4158 to 6059 in the curve
+run and from 8732 to 12 393 in the gain run at tt, from 4068 to 5996 and 8693 to 12 895 at ss, and
+from 4422 to 6208 and 8353 to 11 642 at ff.

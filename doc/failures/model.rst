@@ -674,7 +674,8 @@ The rows did not converge to 2% of their limits. ``tracking_bw_min_mhz`` moved b
 limit at tt and 2.5% at ff, ``tracking_bw_max_mhz`` by 2.0% and 5.6%, and ``alpha_max`` at ff by
 4.3%. ``alpha_min`` (0.6% and 0.1%) and ``schedule_max_abs_z`` (1.3% and 1.2%) did. The gamma
 tables themselves converged to about 0.015 to 0.020, which is what the gain bench reached at 10 ps,
-and the rows amplify what is left through the fine range and the codes that trim keeps. The tables
+and we suspect that the rows amplify what is left through the fine range and the codes that trim
+keeps, which we did not trace. The tables
 in the tree therefore stay those of the 20 ps bench, and the bench keeps its 20 ps pacer.
 
 Note that both 10 ps pacers put two rows past their limits at tt: ``alpha_min`` at 0.797 and 0.802

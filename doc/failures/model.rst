@@ -536,3 +536,156 @@ which wait 8 ns in the fast bands, take over half of them. The sampling path is 
 and 6.5 CPU-minutes, so the block measurements stay at 10.4, 9.7 and 10.5 minutes, twice the
 budget, before the logic runs (1.4, 1.1 and 1.8 CPU-minutes on the committed tables with
 ``python3 benches/model.py --table``).
+
+Where the block measurements spend their time
+---------------------------------------------
+
+We reran the sign-off decks of commit a521a23 at tt outside signoff, with ``rusage`` after each
+transient, on the run folder's header and netlist. At tt such path runs give the sign-off run's
+closes to every digit, although they lacked the ``hsa`` mode of the kit's init file:
+
+=====  ===========  ========  ==========  ===========================================
+Deck   Time points  Rejected  Iterations  Notes
+=====  ===========  ========  ==========  ===========================================
+curve  4158         1074      21 451      106 s of analysis, 17 s to expand the netlist
+gain   8732         2167      45 119      151 CPU-seconds at a load of about 6
+ring   82 938       1         327 430     208 transients, 3.9 iterations a point
+=====  ===========  ========  ==========  ===========================================
+
+A path cycle holds about 350 points: 180 in the paced window, 40 in the replica burst before the
+reference edge, 55 around the reference's fall and the code changes, and about 60 in between. The two
+unpaced warm-up cycles still take 250 to 300 points each, and the gain run's 24 cycles hold 8732
+points. In the ring the five band-curve cases of each band take 58% of the points, and their 8 ns
+wait beyond the two skipped cycles about 24%. The waits are set by the band capacitors' plates: the
+period of band 0 settles with a time constant of about 2.6 cycles (609 to 625 ps at tt, 855 to 880 ps
+at ss), band 8's within two cycles, and band 15 shows no drift.
+
+Run-to-run noise of the tables
+------------------------------
+
+The bench is deterministic, so we took as its noise the change that a pure change of time grid
+makes: the pacer at 7.6 GHz in place of 7.31 GHz (steps of about 19.2 ps in place of 20 ps) in the
+curve and gain runs, with the rest of the sign-off table of a521a23 kept, and the logic run on the
+result with ``python3 benches/model.py --table``:
+
+=============================  =====  ===============  ===============  ===============
+Figure                         Limit  tt               ss               ff
+=============================  =====  ===============  ===============  ===============
+largest change of gamma               0.086 (code 22)  0.053 (code 15)  0.067 (code 22)
+largest change of sample gain         18%              18%              27%
+delay codes, base trims               2.4 ps, 3.2 ps   1.6 ps, 3.5 ps   1.9 ps, 2.7 ps
+alpha at 1 GHz                        1.870 to 1.877   1.318 to 1.348   3.043 to 2.786
+base trim code                        3, unchanged     4, unchanged     4 to 3
+tracking_bw_min_mhz            2.5    2.64 to 2.81     3.18 to 3.24     3.24 to 2.92
+tracking_bw_max_mhz            5      3.56 to 3.65     4.39 to 4.11     4.06 to 3.70
+alpha_min                      0.85   0.936 to 0.940   0.931 to 0.953   0.988 to 0.904
+alpha_max                      1.4    1.113 to 1.117   1.260 to 1.288   1.087 to 1.358
+schedule_max_abs_z             0.9    0.758 to 0.769   0.810 to 0.787   0.749 to 0.739
+=============================  =====  ===============  ===============  ===============
+
+The runs at ss and ff had the kit's init file with its ``hsa`` mode, as signoff gives it. The sampled
+slopes move with the few picoseconds by which a close moves, and alpha follows the second sampler's
+slope, so a change of time grid alone moves ``alpha_max`` at ff by 19% of its limit and
+``tracking_bw_min_mhz`` by 13%. In the ring deck at tt, a guess margin of 8% in place of 5% (every
+step about 3% finer) moved the band curves by up to 0.013% and K_fine by up to 1.4% (0.6% rms).
+
+Shorter block measurements
+--------------------------
+
+Attempts on the schematic, each compared with the sign-off table of a521a23. Attempts 1 to 3 ran at
+tt outside signoff, on the sign-off run's header and netlist:
+
+1. The replica edge train as a B source, whose corners set no breakpoints. The curve run fell from
+   4158 to 3352 time points and the gain run by 31%. The edge's corners then fall between time
+   points and the replica edges move by up to about 1 ps, so the closes moved by 1 to 3 ps, the
+   second sampler's slope rose 2.8% and alpha with it. Trim then kept smaller fine ranges, and the
+   logic gave ``alpha_min`` 0.807 and ``tracking_bw_min_mhz`` 2.38, both past their limits. Undone.
+2. The code bits as B sources as well. Without its breakpoints the fast bit switched within one long
+   step, and clk2 stayed high through every later cycle, so the gain run lost its second closes.
+   Undone.
+3. The three fast-mode cycles after the code-0 pair carrying base trims 5, 6 and 7, tried together
+   with attempt 1. Base trim 0 then moved by 22 ps and trim 5 by 11 ps, because the second close
+   depends on the trim of the cycle before, and trim 0 now followed trim 7. With the trims in their
+   old order (the fast-mode cycles at trims 0, 1 and 2, without attempt 1) they still moved by up to
+   6.7 ps, twice the noise above, probably because those cycles run at delay code 8 with v1 0.1 V
+   off centre. Undone.
+4. The three fast-mode cycles dropped, and the averager's fast shares read on into the first three
+   probes, each against its own v1. The gain run then holds 7636 time points instead of 8732, and
+   run side by side with the old deck at tt it took 39 432 Newton iterations and 133 CPU-seconds
+   against 45 119 and 151. The curves, the sample gain and alpha stayed the same to every digit at
+   all three corners, and the logic at tt and ss gave the sign-off rows within 1.3% of their limits
+   (``signoff sim signoff/panhold.toml model --corner C``, schematic). With only the code-0 pair as
+   their reference, and each probe after a cycle 30 ps early rather than late, the delay codes moved
+   by up to 3.2 ps at tt and 9.7 ps at ff (code 6, which the logic never applies) and the base trims
+   by up to 2.9 ps. At ff trims 3 and 4 lie within 0.1 ps of the same distance from the lock eps, so
+   the cold start's trim moved from 4 to 3 and eps from -17.5 to -26.8 ps. ``tracking_bw_min_mhz``
+   at ff then rose from 3.24 to 3.34 MHz, 3.7% of its limit, and ``channel_change_us`` from 8.84 to
+   8.96 us. Undone, although the finer pacer alone moved the same trim and the same row further.
+5. Shorter ring waits, read offline from the sign-off run's ring records: a wait of 8 ns times the
+   share of switched-off band units moves the band curves by 0.08, 0.13 and 0.03% at tt, ss and ff,
+   against 0.013% of noise, and saves 7 to 20% of the band-curve points. Four counted cycles in place
+   of five leave too few edges in some cases, and three counted K_fine cycles in place of four move
+   K_fine by up to 2.1% for 8% of the ring's points. None was adopted.
+
+The block measurements therefore keep their decks, and their CPU time, as they were. Every change
+we found to the sampling path's cycles or time grid moves the tables by about their own noise, and
+that noise alone moves the rows by up to 19% of their limits, so no such change can meet a bound of
+2% of a limit. A shorter path run would have to leave the time grid of every measured cycle as it
+is. One ngspice session for both path runs would save the second netlist expansion (17 s) and two
+warm-up cycles, but its sources would have to change between the runs without a breakpoint or an
+element that the separate decks do not have. The noise itself comes from closes read at 20 ps
+steps, and a finer grid would cost more time, not less.
+
+Path runs paced at 10 ps
+------------------------
+
+The gain bench's noise was traced to ramp 2's start, taken at 20 ps steps while the steering switch
+turns on, and pacing its measuring cycles at about 10 ps converged it. We paced the model bench's
+curve and gain runs in the same way: the pacer at 14.62 GHz in place of 7.31 GHz, over the same
+windows (from 0.1 ns before each measured reference edge to past the last close and read-out), with
+the rest of the bench as committed. ``make params`` ran the bench at all three corners
+(schematic), and the logic ran on each table with ``python3 benches/model.py --table``. To test
+convergence the path runs were repeated at tt and ff with the pacer 0.1% faster (14.635 GHz), on
+the same ring tables. The ring tables of ``make params`` matched those of a521a23 bit for bit.
+
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+Run                    bw_min MHz  bw_max MHz  alpha_min   alpha_max  max |z|    change us   trim
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+limit                  2.5 min     5 max       0.85 min    1.4 max    0.9 max    10 max
+tt, 20 ps (a521a23)    2.64        3.56        0.936       1.113      0.758      8.76        3
+tt, 10 ps              2.26        3.68        0.797       1.129      0.767      8.78        3
+tt, 10 ps, 0.1% fast   2.38        3.58        0.802       1.137      0.755      8.78        3
+ss, 20 ps (a521a23)    3.18        4.39        0.931       1.260      0.810      8.86        4
+ss, 10 ps              3.18        4.19        0.953       1.289      0.806      8.84        4
+ff, 20 ps (a521a23)    3.24        4.06        0.988       1.087      0.749      8.84        4
+ff, 10 ps              3.17        4.09        0.954       1.412      0.745      8.84        3
+ff, 10 ps, 0.1% fast   3.23        3.81        0.953       1.473      0.735      8.82        3
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+
+The change column is ``channel_change_us`` (``channel_change_reached_us`` at ss), and trim is the
+cold start's base trim code. Between the two 10 ps pacers the largest change of gamma was 0.020 at
+tt (codes 15 and 16) and 0.015 at ff (code 7), against 0.086 and 0.067 at 20 ps. The sample gain
+moved by up to 5.2% and 3.7%, the delay codes and base trims by under 1 ps, and alpha at 1 GHz by
+0.7% and 0.1%. Against the 20 ps tables of a521a23 the 10 ps tables moved gamma by up to 0.086
+(tt, code 22), 0.026 (ss, code 26) and 0.063 (ff, code 11), and the ff trim from 4 to 3 (eps from
+-17.5 to -27.2 ps).
+
+The rows did not converge to 2% of their limits. ``tracking_bw_min_mhz`` moved by 4.9% of its
+limit at tt and 2.5% at ff, ``tracking_bw_max_mhz`` by 2.0% and 5.6%, and ``alpha_max`` at ff by
+4.3%. ``alpha_min`` (0.6% and 0.1%) and ``schedule_max_abs_z`` (1.3% and 1.2%) did. The gamma
+tables themselves converged to about 0.015 to 0.020, which is what the gain bench reached at 10 ps,
+and we suspect that the rows amplify what is left through the fine range and the codes that trim
+keeps, which we did not trace. The tables
+in the tree therefore stay those of the 20 ps bench, and the bench keeps its 20 ps pacer.
+
+Note that both 10 ps pacers put two rows past their limits at tt: ``alpha_min`` at 0.797 and 0.802
+(limit 0.85) and ``tracking_bw_min_mhz`` at 2.26 and 2.38 MHz (limit 2.5). At ff ``alpha_max``
+lies at 1.41 and 1.47 (limit 1.4). The 20 ps tables pass all three, so the sign-off margins of
+these rows rest on the coarser grid. The next step is a 5 ps run of the path at tt and ff against
+the 10 ps tables, to find which of them the rows follow.
+
+The path runs took 9.6 CPU-minutes at tt, 9.7 at ss and 8.3 at ff under ``make params`` (6.7, 6.5
+and 7.6 in the sign-off run of a521a23), and 8.6 and 9.0 for the faster pacer at tt and ff, all at
+a load of 4 to 6. The time points, which do not depend on load, rose from 4158 to 6059 in the curve
+run and from 8732 to 12 393 in the gain run at tt, from 4068 to 5996 and 8693 to 12 895 at ss, and
+from 4422 to 6208 and 8353 to 11 642 at ff.

@@ -70,13 +70,13 @@ loop bench both call it, because benches share no results. `make params` writes 
 | curve | `benches/model_path.sp` | both samplers' transfer curves over one output period at code 0, clk1 delay |
 | gain | `benches/model_path.sp` | sample gain dv2/dtheta at gain codes 0, 7, 12, 16, 23 and 31 on a replica ring edge at 1 GHz, vavg time constants in normal and fast mode, delay codes 6 to 10, base delay at each of the 8 base-trim codes |
 
-The ring runs each band once. vint and the hold node step in turn through the seven cases of the
-band within one transient, and each case is read over a window after its step has settled (1 ns
-after a vint step, 3 ns after a hold-node step, both after a 0.3 ns edge). The window is 3 ns for
-band 0 and a quarter longer for each band above, because the band capacitance slows the ring. A band
-whose run stops on its time step, or whose window holds fewer than two periods, is run again one
-case a transient at fixed controls with windows three times as long. At ss this happened to bands
-9, 13 and 15 (model bench at ss, schematic).
+The ring runs every case of every band as its own transient from its own operating point: five
+band-curve cases from vint = 1.3 V down, then both hold-node steps of each fine range at vint = 0.9 V.
+Each case runs at a fiftieth of a guessed period, taken 5% above the frequency of a faster case run
+before it. A band-curve case waits 8 ns before it counts, because the bottom plates of the switched-off
+band capacitors start at 0 V and the ring's period grows by up to 3% over its first ten cycles while
+they charge (band 0). Both cases of a fine range count the same edges from their start, so the drift
+drops out of their difference.
 
 The curve run sweeps the reference over one output period in 10 steps at code 0, where the second
 close does not depend on vavg, with delay code 8 and base trim 4 throughout. The gain run places pairs of

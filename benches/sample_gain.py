@@ -22,7 +22,9 @@ DELAY_CODE = 8
 DELAY_STEP_CODES = (6, 10)
 CODES = list(range(32))
 TRIM_CODE = 4           # base trim of the gain runs, which centre v1 and v2 by the phase probe
-TRIM_CODES = list(range(8))
+# The base runs stop at code 5 of the eight. Every code adds delay, so once each channel is late at
+# code 5, codes 6 and 7 can only be later. best_trim checks both.
+TRIM_CODES = list(range(6))
 # A trim capacitor whose switch has just opened still loads r3 in the next cycle, by up to 36 ps at
 # tt. Each code is held for TRIM_HOLD cycles and only the last is read, as the loop holds its trim.
 TRIM_HOLD = 2           # cycles a code in the base runs
@@ -606,13 +608,20 @@ def best_trim(errors):
         raise BenchError(f"base-delay errors must be channels by {len(TRIM_CODES)} trim codes")
     if not np.all(np.isfinite(errors)):
         raise BenchError("a base-delay error is not finite")
+    if np.any(np.diff(errors, axis=1) <= 0):
+        raise BenchError("a channel's base-delay error does not rise with the trim code")
+    if np.any(errors[:, -1] <= 0):
+        raise BenchError(f"a channel is still early at trim code {TRIM_CODES[-1]}, so a code above it could be better")
     worst = np.max(np.abs(errors), axis=0)
     code = int(np.argmin(worst))
     return code, float(worst[code])
 
 
 # AVERAGE
-AVERAGE_CYCLES = 12
+# Normal mode is read over four cycles, where its time constant changes by under 1%. Fast mode keeps
+# ten, because its time constant grows by 5% as vavg closes in.
+NORMAL_CYCLES = 6
+FAST_CYCLES = 12
 AVERAGE_STEP = 0.2      # v1 above vavg's starting value, V
 
 
@@ -815,14 +824,14 @@ def run_base(env, folder, vdd, channel, band, vint):
 
 
 def run_average(env, folder, vdd):
-    fast = [0] * AVERAGE_CYCLES + [1] * AVERAGE_CYCLES
+    fast = [0] * NORMAL_CYCLES + [1] * FAST_CYCLES
     edges = reference_edges(0.0, [0.0] * len(fast))
     data = ngspice(folder, "average", average_deck(env, edges, fast), ["vavg", "xdl.v1a"])
     before = [at(data, "vavg", edge - 1e-9) for edge in edges]
     target = at(data, "xdl.v1a", edges[-1] - 1e-9)
     # The first cycle of each mode is left out: fast switches while its sampling capacitor is reading.
-    normal = measure.time_constant(before[1:AVERAGE_CYCLES - 1], before[2:AVERAGE_CYCLES], target)
-    quick = measure.time_constant(before[AVERAGE_CYCLES + 1:-1], before[AVERAGE_CYCLES + 2:], target)
+    normal = measure.time_constant(before[1:NORMAL_CYCLES - 1], before[2:NORMAL_CYCLES], target)
+    quick = measure.time_constant(before[NORMAL_CYCLES + 1:-1], before[NORMAL_CYCLES + 2:], target)
     return normal, quick
 
 

@@ -64,9 +64,11 @@ def test_ring_settings_bad_curves(edit):
 
 
 # BASE TRIM
+CODES = len(sample_gain.TRIM_CODES)
+
 
 def test_best_trim_picks_smallest_worst_channel():
-    steps = np.arange(8) * 10e-12
+    steps = np.arange(CODES) * 10e-12
     errors = [steps - 35e-12, steps - 25e-12, steps - 42e-12]
     code, worst = sample_gain.best_trim(errors)
     assert code == 3
@@ -75,35 +77,49 @@ def test_best_trim_picks_smallest_worst_channel():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_best_trim_either_channel_order(order):
-    errors = [np.arange(8) * 10e-12 - 70e-12, np.arange(8) * 20e-12 - 45e-12][::order]
+    errors = [np.arange(CODES) * 10e-12 - 40e-12, np.arange(CODES) * 20e-12 - 45e-12][::order]
     code, worst = sample_gain.best_trim(errors)
-    assert code == 4
-    assert worst == pytest.approx(35e-12)
+    assert code == 3
+    assert worst == pytest.approx(15e-12)
 
 
-def test_best_trim_sign_matters():
-    code, _ = sample_gain.best_trim([np.arange(8) * -10e-12 + 60e-12])
-    assert code == 6
+def test_best_trim_top_code_when_all_late():
+    code, worst = sample_gain.best_trim([np.arange(CODES) * 10e-12 - 48e-12])
+    assert code == CODES - 1
+    assert worst == pytest.approx(2e-12)
 
 
-@pytest.mark.parametrize("errors", [[], [[0.0] * 7], [[0.0] * 7 + [np.nan]]])
+@pytest.mark.parametrize("shift", [-55e-12, -50e-12])
+def test_best_trim_early_at_top_code(shift):
+    with pytest.raises(sample_gain.BenchError, match="early"):
+        sample_gain.best_trim([np.arange(CODES) * 10e-12 - 20e-12, np.arange(CODES) * 10e-12 + shift])
+
+
+def test_best_trim_falling_error():
+    with pytest.raises(sample_gain.BenchError, match="rise"):
+        sample_gain.best_trim([np.arange(CODES) * -10e-12 + 60e-12])
+
+
+@pytest.mark.parametrize("errors", [[], [[0.0] * (CODES - 1)], [[0.0] * (CODES + 1)],
+                                    [list(np.arange(CODES - 1) * 1e-11) + [np.nan]]])
 def test_best_trim_bad_input(errors):
     with pytest.raises(sample_gain.BenchError):
         sample_gain.best_trim(errors)
 
 
 def test_last_of_each_code_reads_the_settled_cycle():
-    first = [100 + code for code in range(8)]
-    settled = [code for code in range(8)]
+    first = [100 + code for code in range(CODES)]
+    settled = [code for code in range(CODES)]
     cycles = [value for pair in zip(first, settled) for value in pair]
     assert sample_gain.last_of_each_code(cycles, 2) == settled
 
 
 def test_last_of_each_code_single_cycle():
-    assert sample_gain.last_of_each_code(range(8), 1) == list(range(8))
+    assert sample_gain.last_of_each_code(range(CODES), 1) == list(range(CODES))
 
 
-@pytest.mark.parametrize("cycles, hold", [(range(15), 2), (range(17), 2), (range(8), 0), ([], 2)])
+@pytest.mark.parametrize("cycles, hold", [(range(2 * CODES - 1), 2), (range(2 * CODES + 1), 2), (range(CODES), 0),
+                                          ([], 2)])
 def test_last_of_each_code_bad_count(cycles, hold):
     with pytest.raises(sample_gain.BenchError):
         sample_gain.last_of_each_code(cycles, hold)

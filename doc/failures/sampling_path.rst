@@ -1150,3 +1150,175 @@ What remains is a choice for the plan rather than the bench. The sign-off run ga
 for the gain bench and 9.8 for ``base_delay`` at tt, against 8 for both, and a cut that
 keeps every figure within 2% of its limit has to drop measured cycles (codes or pairs) rather than
 time points.
+
+Numerical noise of the gain bench
+---------------------------------
+
+We profiled the gain runs from the data files of the sign-off run of commit a521a23 at tt, and
+reran single runs of the bench against that run with ``rusage`` after the transient. A rerun
+rebuilds the run's deck from the sign-off run's band, edge fit and phase probe, under the same
+ngspice settings, and unchanged it gives the sign-off data file bit for bit. Each figure below
+names the run that made it, all from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (sign-off, tt)
+     - cycles, warm-up and measured
+     - time points
+     - points a cycle
+     - paced points a ns
+     - CPU s
+   * - phase probe
+     - 3 + 13
+     - 5,532
+     - 346
+     - 67
+     - 175
+   * - gain, even and odd codes
+     - 2 x (4 + 32)
+     - 2 x 12,050
+     - 335
+     - 67
+     - 397 + 400
+   * - slope (reltol 3e-4)
+     - 4 + 64
+     - 25,939
+     - 381
+     - 90
+     - 652
+   * - W0 and delay code step
+     - 4 + 66
+     - 13,043
+     - 186
+     - 32
+     - 352
+   * - vavg off v1
+     - 4 + 28
+     - 10,692
+     - 334
+     - 67
+     - 348
+
+- The paced windows hold about half of the points. In the runs on the replica edge the steps there
+  average 15 ps against the pacer's 20 ps, because each pulse of the edge train forces about five
+  steps under 5 ps. The slope run's reltol takes them to 11 ps.
+- The reference's fall adds about 55 unpaced points a cycle in the gain runs and 110 in the slope
+  run, while the samplers reset and the averager shares.
+- A fifth to a quarter of the points are rejected (9,520 of 35,450 in a slope run, 2,670 of 14,134
+  in a gain run), and an accepted point takes 5.1 to 5.3 Newton iterations at about 4 ms each.
+- Warm-up cycles hold 5 to 15% of the points.
+
+The figures of these runs carry a numerical noise far above 2% of their limits. A slope run with
+the pacer at 7.317 GHz instead of 7.31 GHz, and nothing else changed, made 25,930 time points
+against 25,939. Its second closes moved by up to 1 ps from one cycle to the next, and the DC gamma
+of the 32 codes by 0.070 rms and 0.155 at most (code 14). ``gamma_tracking_step`` went from 0.0970
+to 0.0821, ``gamma_monotonic`` from 8 to 9 codes, ``sample_gain_law`` from 183.3 to 195.4% and
+``sample_gain_offset`` from 183.4 to 134.9%. The spread of 0.015 on ``gamma_tracking_step`` is 37
+times the 0.0004 that is 2% of its limit. Any cut that moves the time points of the measured cycles
+therefore moves these rows by more than 2% of their limits, sound or not, and only cuts that leave
+those cycles bit for bit can be kept.
+
+The same 0.1% change of the pacer gives the noise of the other runs.
+
+- W0 run (pacer at 4.735 GHz, 12,888 points against 13,043): ``w0_across_codes`` 39.04 ps against
+  40.15 ps, eleven times the 0.1 ps that is 2% of its limit.
+- Odd-code gain run (12,037 points against 12,047): ``gamma_reach`` 0.7318 against 0.6738, the
+  sampled gamma 0.030 rms and 0.082 at most (code 23), codes whose sampled gamma falls 9 against 4,
+  and ``sample_gain_law`` 169.4% against 183.3%.
+
+So the ``gamma_reach`` figures of the pending list (0.674 at tt and 0.642 at ss) hold only to about
+0.06, and the DC gamma rows to about 0.07 a code.
+
+The two cuts of the paced window that we ran, both at tt against the sign-off run, were undone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - points, rejected
+     - CPU s
+     - figures moved (sign-off run in brackets)
+   * - slope run paced from 0.5 ns before the earliest first close instead of 1.0 ns
+     - 24,525, 8,987
+     - 534 (652)
+     - DC gamma 0.045 rms, 0.106 at most; ``gamma_tracking_step`` 0.1020 (0.0970),
+       ``gamma_monotonic`` 12 (8), ``sample_gain_law`` 267.2% (183.3%)
+   * - odd-code gain run paced from 0.5 ns before the first close to 0.25 ns after the latest
+       second close, instead of 1.0 and 0.45 ns
+     - 11,464, 2,670
+     - 314 (400)
+     - first sample's slope 3.41 (3.52) V/ns, sampled gamma 0.060 rms and 0.157 at most,
+       ``gamma_reach`` 0.6717 (0.6738), codes whose sampled gamma falls 14 (4),
+       ``sample_gain_law`` 249.7% (183.3%)
+
+CPU seconds follow the machine's load, which was lower for these reruns than for the sign-off run,
+so the time points are the figure to compare. The cuts below were not run, because the sign-off
+data already rule them out.
+
+- Reading W0 from the slope run's cycles. The slope run holds ``vavg`` at the probe's ``v1`` (0.885 V
+  at tt) and ``v1`` 50 mV above and below it, so none of its cycles has ``v1 = vavg`` at ``vmid - 50
+  mV`` or ``vmid + 50 mV``.
+- Both gain runs in one deck. This saves four warm-up cycles, about 1,200 points or 3% of the gain
+  runs, but the odd codes then follow code 30 and not the warm-up, which moves them by the noise
+  above.
+- A shorter phase probe. Its zero phase, ``vavg`` and pacing windows set every later run, and at
+  each corner a different offset gives the latest second close and the earliest first close.
+- A band search of 15 ns instead of 25 ns. On the sign-off search data it moves the ring's ``vint``
+  by 0.1 to 3.1 mV, which changes every later run.
+
+Base runs and averager
+----------------------
+
+Two cuts of the ``base_delay`` bench are kept.
+
+- The base runs stop at trim code 5. Every trim code adds delay (3, 6 and 12 units), so once every
+  channel is late at code 5, codes 6 and 7 are later still. The bench now fails if a channel is
+  still early at code 5 or if an error does not rise with the code. The cycles up to code 5 are
+  unchanged bit for bit, so the chosen trim and its error stay exactly. In the sign-off run the
+  smallest error at code 5 was 9.8 ps at tt (N = 20), 10.6 ps at ss and 14.2 ps at ff.
+- The averager run holds normal mode for 6 cycles instead of 12 and reads its time constant over
+  four cycles, where it changes by under 1%. Fast mode keeps its 12 cycles, and its time constant
+  falls slightly because fast mode now starts further from ``v1a``.
+
+We also looked at one cycle a code in place of two, since a closing switch leaves no memory at tt.
+At ff the two cycles of a code differ by up to 2.8 ps even there (code 1 at N = 15: -22.1 and
+-24.9 ps), which would take ``base_delay`` at ff from 8.39 to about 5.7 ps. It was not run.
+
+``signoff sim signoff/panhold.toml base_delay``, schematic, one run a corner, against the sign-off
+run of commit a521a23 (in brackets). Every other figure that the bench prints is unchanged, apart
+from ``base_trim_step_ps``, which now spans codes 0 to 5 (14.96, 34.73 and 9.56 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``base_delay`` (ps), trim code
+     - 2.923 (2.923), 4
+     - 23.21 (23.21), 4
+     - 8.392 (8.392), 3
+   * - ``averager_normal`` (cycles)
+     - 101.63 (101.28)
+     - 96.28 (96.00)
+     - 106.48 (105.99)
+   * - ``averager_fast`` (cycles)
+     - 7.499 (7.545)
+     - 7.321 (7.336)
+     - 7.644 (7.662)
+   * - time points of each base run
+     - 9,676 (12,160)
+     - 9,628 (12,100)
+     - 9,749 (12,251)
+   * - time points of the averager run
+     - 2,535 (3,357)
+     - 2,437 (3,255)
+     - 2,595 (3,427)
+   * - ngspice CPU-minutes
+     - 10.7 (16.0)
+     - 8.0 (15.3)
+     - 8.5 (16.7)
+
+At the sign-off run's CPU per time point the bench would take 12.9, 12.3 and 13.5 CPU-minutes.

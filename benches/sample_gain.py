@@ -23,7 +23,7 @@ DELAY_STEP_CODES = (6, 10)
 CODES = list(range(32))
 TRIM_CODE = 4           # base trim of the gain runs, which centre v1 and v2 by the phase probe
 # The base runs stop at code 5 of the eight. Every code adds delay, so once each channel is late at
-# code 5, codes 6 and 7 can only be later. best_trim checks both.
+# code 5, codes 6 and 7 can only be later. best_trim fails where that does not hold.
 TRIM_CODES = list(range(6))
 # A trim capacitor whose switch has just opened still loads r3 in the next cycle, by up to 36 ps at
 # tt. Each code is held for TRIM_HOLD cycles and only the last is read, as the loop holds its trim.
@@ -618,8 +618,8 @@ def best_trim(errors):
 
 
 # AVERAGE
-# Normal mode is read over four cycles, where its time constant changes by under 1%. Fast mode keeps
-# ten, because its time constant grows by 5% as vavg closes in.
+# Normal mode is read over four cycles, whose own time constants differ by under 1%. Fast mode keeps
+# ten, because its time constant grows by 5% over them as vavg closes in.
 NORMAL_CYCLES = 6
 FAST_CYCLES = 12
 AVERAGE_STEP = 0.2      # v1 above vavg's starting value, V

@@ -1151,8 +1151,8 @@ for the gain bench and 9.8 for ``base_delay`` at tt, against 8 for both, and a c
 keeps every figure within 2% of its limit has to drop measured cycles (codes or pairs) rather than
 time points.
 
-Numerical noise of the gain bench
----------------------------------
+Run time and numerical noise of the gain bench
+----------------------------------------------
 
 We profiled the gain runs from the data files of the sign-off run of commit a521a23 at tt, and
 reran single runs of the bench against that run with ``rusage`` after the transient. A rerun
@@ -1206,7 +1206,7 @@ names the run that made it, all from the schematic.
 - The reference's fall adds about 55 unpaced points a cycle in the gain runs and 110 in the slope
   run, while the samplers reset and the averager shares.
 - A fifth to a quarter of the points are rejected (9,520 of 35,450 in a slope run, 2,670 of 14,134
-  in a gain run), and an accepted point takes 5.1 to 5.3 Newton iterations at about 4 ms each.
+  in a gain run), and an accepted point takes 5.1 to 5.3 Newton iterations at 4 to 5 ms each.
 - Warm-up cycles hold 5 to 15% of the points.
 
 The figures of these runs carry a numerical noise far above 2% of their limits. A slope run with
@@ -1242,7 +1242,7 @@ The two cuts of the paced window that we ran, both at tt against the sign-off ru
    * - slope run paced from 0.5 ns before the earliest first close instead of 1.0 ns
      - 24,525, 8,987
      - 534 (652)
-     - DC gamma 0.045 rms, 0.106 at most; ``gamma_tracking_step`` 0.1020 (0.0970),
+     - DC gamma 0.045 rms and 0.106 at most, ``gamma_tracking_step`` 0.1020 (0.0970),
        ``gamma_monotonic`` 12 (8), ``sample_gain_law`` 267.2% (183.3%)
    * - odd-code gain run paced from 0.5 ns before the first close to 0.25 ns after the latest
        second close, instead of 1.0 and 0.45 ns
@@ -1286,8 +1286,10 @@ At ff the two cycles of a code differ by up to 2.8 ps even there (code 1 at N = 
 -24.9 ps), which would take ``base_delay`` at ff from 8.39 to about 5.7 ps. It was not run.
 
 ``signoff sim signoff/panhold.toml base_delay``, schematic, one run a corner, against the sign-off
-run of commit a521a23 (in brackets). Every other figure that the bench prints is unchanged, apart
-from ``base_trim_step_ps``, which now spans codes 0 to 5 (14.96, 34.73 and 9.56 ps).
+run of commit a521a23 (in brackets). The other figures that the bench prints are unchanged, apart
+from ``base_trim_step_ps``, which now spans codes 0 to 5 (14.96, 34.73 and 9.56 ps against 14.87,
+34.14 and 9.17 ps), and the ring frequency at ss and N = 20, which is read over the second half of
+the shorter run (1.0221 against 1.0222 GHz).
 
 .. list-table::
    :header-rows: 1

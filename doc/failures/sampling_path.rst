@@ -1323,4 +1323,8 @@ the shorter run (1.0221 against 1.0222 GHz).
      - 8.0 (15.3)
      - 8.5 (16.7)
 
-At the sign-off run's CPU per time point the bench would take 12.9, 12.3 and 13.5 CPU-minutes.
+At the sign-off run's CPU per time point the bench would take 12.9, 12.3 and 13.5 CPU-minutes. Run
+one after the other at tt on the shared machine, at a load of 6 to 7, the bench of commit a521a23
+took 11.7 CPU-minutes (search 35 s, averager 65 s, base runs 196, 209 and 197 s) and this one 8.7
+(42, 54, 143, 139 and 143 s). The gain bench is unchanged, so the two benches together still need
+about 50 CPU-minutes a corner against the plan's 8.

@@ -1157,7 +1157,8 @@ Run time and numerical noise of the gain bench
 We profiled the gain runs from the data files of the sign-off run of commit a521a23 at tt, and
 reran single runs of the bench against that run with ``rusage`` after the transient. A rerun
 rebuilds the run's deck from the sign-off run's band, edge fit and phase probe, under the same
-ngspice settings, and unchanged it gives the sign-off data file bit for bit. Each figure below
+ngspice settings. An unchanged edge-fit run and the shared part of a base run came out bit for bit
+as in the sign-off run. Each figure below
 names the run that made it, all from the schematic.
 
 .. list-table::
@@ -1326,5 +1327,5 @@ the shorter run (1.0221 against 1.0222 GHz).
 At the sign-off run's CPU per time point the bench would take 12.9, 12.3 and 13.5 CPU-minutes. Run
 one after the other at tt on the shared machine, at a load of 6 to 7, the bench of commit a521a23
 took 11.7 CPU-minutes (search 35 s, averager 65 s, base runs 196, 209 and 197 s) and this one 8.7
-(42, 54, 143, 139 and 143 s). The gain bench is unchanged, so the two benches together still need
-about 50 CPU-minutes a corner against the plan's 8.
+(42, 54, 143, 139 and 143 s). The gain bench is unchanged, so the two benches together still take
+45 to 55 CPU-minutes a corner against the plan's 8.

@@ -1329,3 +1329,88 @@ one after the other at tt on the shared machine, at a load of 6 to 7, the bench 
 took 11.7 CPU-minutes (search 35 s, averager 65 s, base runs 196, 209 and 197 s) and this one 8.7
 (42, 54, 143, 139 and 143 s). The gain bench is unchanged, so the two benches together still take
 45 to 55 CPU-minutes a corner against the plan's 8.
+
+Where the gain bench's noise arises
+-----------------------------------
+
+We cut the slope run down to its four warm-up cycles and eight measured ones (codes 0, 8, 16 and 24,
+each with ``v1`` 50 mV above and below ``vavg``), rebuilt from the band, edge fit and probe of the
+sign-off run of commit a521a23 at tt, and saved the nodes along the chain. Each change below was run
+at two pacer frequencies 0.1% apart, and a run with 2 ps steps over the whole paced window served as
+the reference. The steps named are the pacer's nominal ones, scaled from about 20 ps at 7.31 GHz.
+All figures are from the schematic at tt.
+
+- The reference edge, the coarse delay and the chain up to ``r6`` agreed within 0.1 to 0.3 ps
+  between the two 20 ps runs.
+- Ramp 2 carries most of the error. Measured from its start (``sy``), the ramp stood 1.4 mV and
+  3.8 mV below the reference 50 ps later in the two 20 ps runs, and kept that offset down to the
+  trip. Its meeting with ``th`` moved by up to 1.8 ps. Ramp 1 moved by up to 1 ps in the same way.
+  The error is made in the kick while the steering switch turns on.
+- ``th`` at the meeting agreed within 0.03 mV, and the trip comparator and the window gate added
+  under 0.1 ps, so neither the gain pair nor the comparator is the source.
+- Reading a crossing by linear interpolation differs from a cubic fit through six points by under
+  0.04 ps at 20 ps steps and 0.01 ps at 10 ps.
+- In a gain run cut down in the same way (codes 0, 16, 24 and 31) the held ``v1`` moved by up to
+  7 mV against the 2 ps reference. This follows the close, which moved by 2.2 ps, on p1's slope of
+  3.5 V/ns, so the sampler's hold adds nothing of its own that we could see. We did not separate
+  the rejected points at the edge train's pulses.
+
+With fine steps only over the ramp starts, the coarse delay's slow edge took over. Under the old
+pacing this edge fell inside the pacer's 50 ps turn-on at tt, and in the 10 ps runs the two frequencies still
+put it up to 0.25 ps apart in three of the eight cycles. Those three cycles follow a step of ``v1``
+or of the gain code, which the bench makes 12 ns after the previous edge while the step is free. We
+suspect that the bias nodes' recovery from that step, taken at large steps, carries the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pacing of the cut slope run
+     - time points, rejected
+     - CPU s
+     - DC gamma of codes 0, 8, 16, 24
+     - largest change with the pacer 0.1% faster
+   * - 20 ps from 1 ns before the first close (committed before)
+     - 5,801, 1,592
+     - 43
+     - 0.037, 0.354, 0.637, 0.839
+     - 0.062
+   * - 2 ps over the same window (reference)
+     - 25,102, 8,521
+     - 164
+     - 0.039, 0.408, 0.682, 0.813
+     -
+   * - as committed before, with 2 ps over 300 ps at each ramp's start
+     - 13,957, 4,001
+     - 131
+     - 0.043, 0.394, 0.681, 0.815
+     - 0.014
+   * - as committed before, with ``trtol=1``
+     - 13,121, 3,818
+     - 103
+     - 0.053, 0.390, 0.659, 0.805
+     - 0.038
+   * - 20 ps from 0.1 ns before the edge, 5 ps over the coarse delay and both ramp starts
+     - 10,749, 3,049
+     - 140
+     - 0.048, 0.412, 0.667, 0.792
+     - 0.034
+   * - 5 ps from 0.1 ns before the edge to the last close
+     - 14,041, 3,811
+     - 171
+     - 0.040, 0.410, 0.683, 0.813
+     - not run
+   * - 10 ps from 0.1 ns before the edge to the last close (committed)
+     - 8,720, 2,259
+     - 91
+     - 0.039, 0.410, 0.676, 0.815
+     - 0.015
+
+CPU seconds were taken on the shared machine at a load of 6 to 7. The 5 ps run agrees with the 2 ps
+reference within 0.002 on every code, and the 10 ps run within 0.007 of the 5 ps run. The windows
+at the ramp starts alone and the tighter truncation tolerance cost more than the uniform 10 ps
+step and converge less, because the 20 ps stretches between them keep their own error. The
+measuring runs (both gain runs, slope, W0 and offset) now use 10 ps from 0.1 ns before each
+measured edge to the last close or read-out. The W0 run moves from 30 ps to 10 ps with them. The
+probe and the edge fit keep 20 ps, so the phase, ``vavg`` and replica edge of the gain runs stay
+exactly those of the sign-off run. A 5 ps step would cost about 1.6 times the 10 ps step, which the
+bench's 40 minutes cannot hold.

@@ -1414,3 +1414,124 @@ measured edge to the last close or read-out. The W0 run moves from 30 ps to 10 p
 probe and the edge fit keep 20 ps, so the phase, ``vavg`` and replica edge of the gain runs stay
 exactly those of the sign-off run. A 5 ps step would cost about 1.6 times the 10 ps step, which the
 bench's 40 minutes cannot hold.
+
+Gain bench at 10 ps
+-------------------
+
+We ran the gain bench at tt twice with the 10 ps pacing, once at 14.6 GHz and once at 14.62 GHz.
+Both runs used the bench's own code, with the band search, ring, edge fits and probe read from the
+sign-off run of commit a521a23 at tt instead of run again. Those five decks are the same as the
+bench now writes apart from comments, and the probe of a ``signoff sim`` run at tt on this branch
+came out bit for bit as in the sign-off run. The measuring runs ran one at a time, beside each
+other, on the shared machine at a load of 6 to 8. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - a521a23, 20 ps
+     - 10 ps, 14.6 GHz
+     - 10 ps, 14.62 GHz
+     - change against 2% of the limit
+   * - ``sample_gain_law`` (20%)
+     - 183.3
+     - 194.4
+     - 173.3
+     - 53 times
+   * - ``w0_across_codes`` (5 ps)
+     - 40.15
+     - 4.81
+     - 5.37
+     - 5.6 times
+   * - ``sample_gain_offset`` (20%)
+     - 183.4
+     - 142.7
+     - 181.4
+     - 97 times
+   * - ``gamma_below_one`` (1)
+     - 0.953
+     - 0.920
+     - 0.907
+     - 0.66 times
+   * - ``gamma_monotonic`` (0 codes)
+     - 8
+     - 0
+     - 5
+     -
+   * - ``gamma_tracking_step`` (0.02)
+     - 0.097
+     - 0.040
+     - 0.045
+     - 11 times
+   * - ``gamma_reach`` (at least 0.85)
+     - 0.674
+     - 0.734
+     - 0.745
+     - 0.66 times
+   * - time points of the measuring runs
+     - 73,771
+     - 122,675
+     - 122,656
+     -
+   * - ngspice CPU-minutes
+     - 39.9
+     - 36.4
+     - 36.7
+     -
+
+Between the two 10 ps runs the DC gamma of a code moved by 0.015 rms and 0.042 at most (code 23),
+against 0.070 and 0.155 between two 20 ps slope runs, and the sampled gamma by 0.008 rms and 0.017
+at most (code 17). Part of the DC change is common to every code, because the first sample's slope
+that scales it moved from 3.511 to 3.468 V/ns. The CPU-minutes are not comparable with the sign-off
+run, which ran under a heavier load, so the time points are the figure to compare. The bench's
+wall time, 32 minutes at tt in that run, would grow to about 50 minutes under the same load if it
+follows the time points, past the bench's 40 minutes.
+
+Two figures moved far more than the noise. The W0 spread fell from 40 ps to about 5 ps, because at
+30 ps steps nearly all of the old spread was numerical, and the delay code step went from 15.3 to
+12.3 ps. The DC gamma now rises with the code almost
+smoothly, so the reach of the DC law itself is not in doubt. The bench is still not converged to 2%
+of every limit. ``gamma_below_one`` and ``gamma_reach`` are, ``w0_across_codes`` and
+``gamma_tracking_step`` are within a few tenths of a picosecond or a few thousandths, and the two
+law rows and ``gamma_monotonic`` are not. The law rows take the worst code's ratio to a prediction
+that is small at the top codes, so a change of 0.01 in gamma there moves them by tens of percent.
+
+The DC and sampled gamma of each code follow, from the sign-off run of a521a23 (1), the 14.6 GHz
+run (2) and the 14.62 GHz run (3), all at tt.
+
+====  ======  ======  ======  ===========  ===========  ===========
+code  DC 1    DC 2    DC 3    sampled 1    sampled 2    sampled 3
+====  ======  ======  ======  ===========  ===========  ===========
+0     0.037   0.039   0.043   0.000        0.000        0.000
+1     0.051   0.099   0.093   0.045        0.040        0.039
+2     0.105   0.140   0.148   0.070        0.039        0.044
+3     0.228   0.202   0.177   0.107        0.078        0.084
+4     0.314   0.247   0.253   0.161        0.108        0.120
+5     0.288   0.291   0.283   0.187        0.151        0.154
+6     0.245   0.342   0.331   0.200        0.188        0.199
+7     0.362   0.380   0.377   0.215        0.227        0.238
+8     0.450   0.427   0.404   0.252        0.272        0.267
+9     0.549   0.456   0.463   0.284        0.305        0.298
+10    0.450   0.498   0.493   0.297        0.343        0.333
+11    0.453   0.541   0.533   0.322        0.370        0.365
+12    0.569   0.572   0.572   0.401        0.402        0.396
+13    0.640   0.606   0.580   0.431        0.427        0.430
+14    0.718   0.637   0.642   0.505        0.466        0.452
+15    0.621   0.677   0.661   0.527        0.495        0.481
+16    0.635   0.693   0.685   0.608        0.556        0.564
+17    0.702   0.708   0.712   0.623        0.563        0.580
+18    0.761   0.728   0.702   0.541        0.583        0.575
+19    0.798   0.750   0.747   0.544        0.596        0.588
+20    0.705   0.758   0.745   0.546        0.617        0.611
+21    0.694   0.780   0.765   0.559        0.629        0.624
+22    0.838   0.794   0.788   0.607        0.636        0.638
+23    0.861   0.810   0.769   0.607        0.651        0.650
+24    0.870   0.821   0.820   0.677        0.660        0.656
+25    0.761   0.832   0.827   0.702        0.674        0.668
+26    0.794   0.843   0.839   0.759        0.684        0.685
+27    0.895   0.868   0.860   0.771        0.694        0.698
+28    0.938   0.876   0.846   0.680        0.706        0.696
+29    0.953   0.894   0.891   0.690        0.718        0.707
+30    0.841   0.908   0.887   0.674        0.728        0.740
+31    0.860   0.920   0.907   0.674        0.734        0.745
+====  ======  ======  ======  ===========  ===========  ===========

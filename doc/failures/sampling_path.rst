@@ -1535,3 +1535,35 @@ code  DC 1    DC 2    DC 3    sampled 1    sampled 2    sampled 3
 30    0.841   0.908   0.887   0.674        0.728        0.740
 31    0.860   0.920   0.907   0.674        0.734        0.745
 ====  ======  ======  ======  ===========  ===========  ===========
+
+Two more pacings of the cut slope run were tried at tt against the 10 ps runs, each at both pacer
+frequencies. Neither is in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pacing of the cut slope run
+     - time points
+     - DC gamma of codes 0, 8, 16, 24
+     - largest change with the pacer 0.1% faster
+   * - 10 ps (committed)
+     - 8,720
+     - 0.039, 0.410, 0.676, 0.815
+     - 0.015
+   * - 10 ps, and 10 ps from 0.1 ns before to 0.6 ns after each step of ``v1`` and the codes
+     - 10,219
+     - 0.039, 0.410, 0.679, 0.815
+     - 0.024
+   * - 10 ps, and 4 ps over the coarse delay (0.15 to 0.7 ns after the edge)
+     - 11,489
+     - 0.036, 0.412, 0.685, 0.814
+     - 0.010
+
+Pacing the steps of ``v1`` and the codes left the coarse delay's edge where it was, so the bias
+nodes' recovery is not the cause. The pacer's own phase at each reference edge decides which cycles
+move. The finer step over the coarse delay brought its edge within 0.11 ps between the two
+frequencies (0.25 ps before), but the second close still moved by up to 0.4 ps. At 10 ps over the
+rest of the cycle the bench stays near 0.01 a code. The next steps we see are a larger ``DV1``, so
+that the same error is a smaller share of the pair's difference, once its slope is shown to stay
+within pair B's linear range, and the 5 ps step with fewer measured cycles so that the bench keeps
+to its 40 minutes.

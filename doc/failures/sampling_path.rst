@@ -1567,3 +1567,83 @@ rest of the cycle the bench stays near 0.01 a code. The next steps we see are a 
 that the same error is a smaller share of the pair's difference, once its slope is shown to stay
 within pair B's linear range, and the 5 ps step with fewer measured cycles so that the bench keeps
 to its 40 minutes.
+
+The same bench at ss, at 14.6 GHz only and built the same way from the sign-off run of a521a23 at
+ss (schematic, measuring runs two at a time), gave the figures below. It carries the same noise as
+at tt. The ff corner was not run in the time we had.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - a521a23, 20 ps
+     - 10 ps, 14.6 GHz
+   * - ``sample_gain_law`` (20%)
+     - 96.2
+     - 66.0
+   * - ``w0_across_codes`` (5 ps)
+     - 50.33
+     - 22.27
+   * - ``sample_gain_offset`` (20%)
+     - 78.3
+     - 70.3
+   * - ``gamma_below_one`` (1)
+     - 0.819
+     - 0.780
+   * - ``gamma_monotonic`` (0 codes)
+     - 3
+     - 0
+   * - ``gamma_tracking_step`` (0.02)
+     - 0.049
+     - 0.017
+   * - ``gamma_reach`` (at least 0.85)
+     - 0.642
+     - 0.635
+   * - time points of the measuring runs
+     - 71,128
+     - 129,097
+   * - ngspice CPU-minutes
+     - 37.0
+     - 37.3
+
+At ss the W0 spread stays at 22 ps with the numerical part gone, so it is a property of the circuit
+there. The DC gamma of code 0 moved from 0.032 to 0.003 and the first sample's slope from 2.60 to
+2.49 V/ns. The DC and sampled gamma of each code at ss follow, from the sign-off run of a521a23 (1)
+and the 14.6 GHz run (2).
+
+====  ======  ======  ===========  ===========
+code  DC 1    DC 2    sampled 1    sampled 2
+====  ======  ======  ===========  ===========
+0     0.032   0.003   0.000        0.000
+1     0.059   0.054   0.043        0.037
+2     0.082   0.097   0.086        0.055
+3     0.126   0.140   0.124        0.090
+4     0.209   0.178   0.143        0.130
+5     0.256   0.222   0.174        0.163
+6     0.261   0.261   0.202        0.196
+7     0.283   0.297   0.234        0.223
+8     0.344   0.333   0.277        0.259
+9     0.399   0.372   0.304        0.287
+10    0.436   0.403   0.352        0.318
+11    0.449   0.435   0.371        0.339
+12    0.460   0.471   0.361        0.360
+13    0.515   0.499   0.380        0.375
+14    0.557   0.526   0.411        0.409
+15    0.592   0.560   0.436        0.428
+16    0.599   0.578   0.521        0.527
+17    0.606   0.594   0.530        0.531
+18    0.623   0.611   0.557        0.551
+19    0.672   0.627   0.566        0.556
+20    0.679   0.639   0.593        0.564
+21    0.667   0.656   0.598        0.573
+22    0.673   0.668   0.588        0.583
+23    0.698   0.682   0.593        0.589
+24    0.741   0.693   0.596        0.596
+25    0.749   0.709   0.603        0.602
+26    0.743   0.722   0.608        0.609
+27    0.746   0.730   0.620        0.615
+28    0.765   0.745   0.650        0.612
+29    0.803   0.758   0.651        0.621
+30    0.819   0.768   0.644        0.629
+31    0.792   0.780   0.642        0.635
+====  ======  ======  ===========  ===========

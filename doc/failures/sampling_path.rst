@@ -1336,7 +1336,7 @@ Where the gain bench's noise arises
 We cut the slope run down to its four warm-up cycles and eight measured ones (codes 0, 8, 16 and 24,
 each with ``v1`` 50 mV above and below ``vavg``), rebuilt from the band, edge fit and probe of the
 sign-off run of commit a521a23 at tt, and saved the nodes along the chain. Each change below was run
-at two pacer frequencies 0.1% apart, and a run with 2 ps steps over the whole paced window served as
+at two pacer frequencies 0.1% apart where the table gives a change, and a run with 2 ps steps over the whole paced window served as
 the reference. The steps named are the pacer's nominal ones, scaled from about 20 ps at 7.31 GHz.
 All figures are from the schematic at tt.
 

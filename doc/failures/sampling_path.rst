@@ -1150,3 +1150,500 @@ What remains is a choice for the plan rather than the bench. The sign-off run ga
 for the gain bench and 9.8 for ``base_delay`` at tt, against 8 for both, and a cut that
 keeps every figure within 2% of its limit has to drop measured cycles (codes or pairs) rather than
 time points.
+
+Run time and numerical noise of the gain bench
+----------------------------------------------
+
+We profiled the gain runs from the data files of the sign-off run of commit a521a23 at tt, and
+reran single runs of the bench against that run with ``rusage`` after the transient. A rerun
+rebuilds the run's deck from the sign-off run's band, edge fit and phase probe, under the same
+ngspice settings. An unchanged edge-fit run and the shared part of a base run came out bit for bit
+as in the sign-off run. Each figure below
+names the run that made it, all from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (sign-off, tt)
+     - cycles, warm-up and measured
+     - time points
+     - points a cycle
+     - paced points a ns
+     - CPU s
+   * - phase probe
+     - 3 + 13
+     - 5,532
+     - 346
+     - 67
+     - 175
+   * - gain, even and odd codes
+     - 2 x (4 + 32)
+     - 2 x 12,050
+     - 335
+     - 67
+     - 397 + 400
+   * - slope (reltol 3e-4)
+     - 4 + 64
+     - 25,939
+     - 381
+     - 90
+     - 652
+   * - W0 and delay code step
+     - 4 + 66
+     - 13,043
+     - 186
+     - 32
+     - 352
+   * - vavg off v1
+     - 4 + 28
+     - 10,692
+     - 334
+     - 67
+     - 348
+
+- The paced windows hold about half of the points. In the runs on the replica edge the steps there
+  average 15 ps against the pacer's 20 ps, because each pulse of the edge train forces about five
+  steps under 5 ps. The slope run's reltol takes them to 11 ps.
+- The reference's fall adds about 55 unpaced points a cycle in the gain runs and 110 in the slope
+  run, while the samplers reset and the averager shares.
+- A fifth to a quarter of the points are rejected (9,520 of 35,450 in a slope run, 2,670 of 14,134
+  in a gain run), and an accepted point takes 5.1 to 5.3 Newton iterations at 4 to 5 ms each.
+- Warm-up cycles hold 5 to 15% of the points.
+
+The figures of these runs carry a numerical noise far above 2% of their limits. A slope run with
+the pacer at 7.317 GHz instead of 7.31 GHz, and nothing else changed, made 25,930 time points
+against 25,939. Its second closes moved by up to 1 ps from one cycle to the next, and the DC gamma
+of the 32 codes by 0.070 rms and 0.155 at most (code 14). ``gamma_tracking_step`` went from 0.0970
+to 0.0821, ``gamma_monotonic`` from 8 to 9 codes, ``sample_gain_law`` from 183.3 to 195.4% and
+``sample_gain_offset`` from 183.4 to 134.9%. The spread of 0.015 on ``gamma_tracking_step`` is 37
+times the 0.0004 that is 2% of its limit. Any cut that moves the time points of the measured cycles
+therefore moves these rows by more than 2% of their limits, sound or not, and only cuts that leave
+those cycles bit for bit can be kept.
+
+The same 0.1% change of the pacer gives the noise of the other runs.
+
+- W0 run (pacer at 4.735 GHz, 12,888 points against 13,043): ``w0_across_codes`` 39.04 ps against
+  40.15 ps, eleven times the 0.1 ps that is 2% of its limit.
+- Odd-code gain run (12,037 points against 12,047): ``gamma_reach`` 0.7318 against 0.6738, the
+  sampled gamma 0.030 rms and 0.082 at most (code 23), codes whose sampled gamma falls 9 against 4,
+  and ``sample_gain_law`` 169.4% against 183.3%.
+
+So the ``gamma_reach`` figures of the pending list (0.674 at tt and 0.642 at ss) hold only to about
+0.06, and the DC gamma rows to about 0.07 a code.
+
+The two cuts of the paced window that we ran, both at tt against the sign-off run, were undone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - points, rejected
+     - CPU s
+     - figures moved (sign-off run in brackets)
+   * - slope run paced from 0.5 ns before the earliest first close instead of 1.0 ns
+     - 24,525, 8,987
+     - 534 (652)
+     - DC gamma 0.045 rms and 0.106 at most, ``gamma_tracking_step`` 0.1020 (0.0970),
+       ``gamma_monotonic`` 12 (8), ``sample_gain_law`` 267.2% (183.3%)
+   * - odd-code gain run paced from 0.5 ns before the first close to 0.25 ns after the latest
+       second close, instead of 1.0 and 0.45 ns
+     - 11,464, 2,670
+     - 314 (400)
+     - first sample's slope 3.41 (3.52) V/ns, sampled gamma 0.060 rms and 0.157 at most,
+       ``gamma_reach`` 0.6717 (0.6738), codes whose sampled gamma falls 14 (4),
+       ``sample_gain_law`` 249.7% (183.3%)
+
+CPU seconds follow the machine's load, which was lower for these reruns than for the sign-off run,
+so the time points are the figure to compare. The cuts below were not run, because the sign-off
+data already rule them out.
+
+- Reading W0 from the slope run's cycles. The slope run holds ``vavg`` at the probe's ``v1`` (0.885 V
+  at tt) and ``v1`` 50 mV above and below it, so none of its cycles has ``v1 = vavg`` at ``vmid - 50
+  mV`` or ``vmid + 50 mV``.
+- Both gain runs in one deck. This saves four warm-up cycles, about 1,200 points or 3% of the gain
+  runs, but the odd codes then follow code 30 and not the warm-up, which moves them by the noise
+  above.
+- A shorter phase probe. Its zero phase, ``vavg`` and pacing windows set every later run, and at
+  each corner a different offset gives the latest second close and the earliest first close.
+- A band search of 15 ns instead of 25 ns. On the sign-off search data it moves the ring's ``vint``
+  by 0.1 to 3.1 mV, which changes every later run.
+
+Base runs and averager
+----------------------
+
+Two cuts of the ``base_delay`` bench are kept.
+
+- The base runs stop at trim code 5. Every trim code adds delay (3, 6 and 12 units), so once every
+  channel is late at code 5, codes 6 and 7 are later still. The bench now fails if a channel is
+  still early at code 5 or if an error does not rise with the code. The cycles up to code 5 are
+  unchanged bit for bit, so the chosen trim and its error stay exactly. In the sign-off run the
+  smallest error at code 5 was 9.8 ps at tt (N = 20), 10.6 ps at ss and 14.2 ps at ff.
+- The averager run holds normal mode for 6 cycles instead of 12 and reads its time constant over
+  four cycles, where it changes by under 1%. Fast mode keeps its 12 cycles, and its time constant
+  falls slightly because fast mode now starts further from ``v1a``.
+
+We also looked at one cycle a code in place of two, since a closing switch leaves no memory at tt.
+At ff the two cycles of a code differ by up to 2.8 ps even there (code 1 at N = 15: -22.1 and
+-24.9 ps), which would take ``base_delay`` at ff from 8.39 to about 5.7 ps. It was not run.
+
+``signoff sim signoff/panhold.toml base_delay``, schematic, one run a corner, against the sign-off
+run of commit a521a23 (in brackets). The other figures that the bench prints are unchanged, apart
+from ``base_trim_step_ps``, which now spans codes 0 to 5 (14.96, 34.73 and 9.56 ps against 14.87,
+34.14 and 9.17 ps), and the ring frequency at ss and N = 20, which is read over the second half of
+the shorter run (1.0221 against 1.0222 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``base_delay`` (ps), trim code
+     - 2.923 (2.923), 4
+     - 23.21 (23.21), 4
+     - 8.392 (8.392), 3
+   * - ``averager_normal`` (cycles)
+     - 101.63 (101.28)
+     - 96.28 (96.00)
+     - 106.48 (105.99)
+   * - ``averager_fast`` (cycles)
+     - 7.499 (7.545)
+     - 7.321 (7.336)
+     - 7.644 (7.662)
+   * - time points of each base run
+     - 9,676 (12,160)
+     - 9,628 (12,100)
+     - 9,749 (12,251)
+   * - time points of the averager run
+     - 2,535 (3,357)
+     - 2,437 (3,255)
+     - 2,595 (3,427)
+   * - ngspice CPU-minutes
+     - 10.7 (16.0)
+     - 8.0 (15.3)
+     - 8.5 (16.7)
+
+At the sign-off run's CPU per time point the bench would take 12.9, 12.3 and 13.5 CPU-minutes. Run
+one after the other at tt on the shared machine, at a load of 6 to 7, the bench of commit a521a23
+took 11.7 CPU-minutes (search 35 s, averager 65 s, base runs 196, 209 and 197 s) and this one 8.7
+(42, 54, 143, 139 and 143 s). The gain bench is unchanged, so the two benches together still take
+45 to 55 CPU-minutes a corner against the plan's 8.
+
+Where the gain bench's noise arises
+-----------------------------------
+
+We cut the slope run down to its four warm-up cycles and eight measured ones (codes 0, 8, 16 and 24,
+each with ``v1`` 50 mV above and below ``vavg``), rebuilt from the band, edge fit and probe of the
+sign-off run of commit a521a23 at tt, and saved the nodes along the chain. Each change below was run
+at two pacer frequencies 0.1% apart where the table gives a change, and a run with 2 ps steps over the whole paced window served as
+the reference. The steps named are the pacer's nominal ones, scaled from about 20 ps at 7.31 GHz.
+All figures are from the schematic at tt.
+
+- The reference edge, the coarse delay and the chain up to ``r6`` agreed within 0.1 to 0.3 ps
+  between the two 20 ps runs.
+- Ramp 2 carries most of the error. Measured from its start (``sy``), the ramp stood 1.4 mV and
+  3.8 mV below the reference 50 ps later in the two 20 ps runs, and kept that offset down to the
+  trip. Its meeting with ``th`` moved by up to 1.8 ps. Ramp 1 moved by up to 1 ps in the same way.
+  The error is made in the kick while the steering switch turns on.
+- ``th`` at the meeting agreed within 0.03 mV, and the trip comparator and the window gate added
+  under 0.1 ps, so neither the gain pair nor the comparator is the source.
+- Reading a crossing by linear interpolation differs from a cubic fit through six points by under
+  0.04 ps at 20 ps steps and 0.01 ps at 10 ps.
+- In a gain run cut down in the same way (codes 0, 16, 24 and 31) the held ``v1`` moved by up to
+  7 mV against the 2 ps reference. This follows the close, which moved by 2.2 ps, on p1's slope of
+  3.5 V/ns, so the sampler's hold adds nothing of its own that we could see. We did not separate
+  the rejected points at the edge train's pulses.
+
+With fine steps only over the ramp starts, the coarse delay's slow edge took over. Under the old
+pacing this edge fell inside the pacer's 50 ps turn-on at tt, and in the 10 ps runs the two frequencies still
+put it up to 0.25 ps apart in three of the eight cycles. Those three cycles follow a step of ``v1``
+or of the gain code, which the bench makes 12 ns after the previous edge while the step is free. We
+suspect that the bias nodes' recovery from that step, taken at large steps, carries the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pacing of the cut slope run
+     - time points, rejected
+     - CPU s
+     - DC gamma of codes 0, 8, 16, 24
+     - largest change with the pacer 0.1% faster
+   * - 20 ps from 1 ns before the first close (committed before)
+     - 5,801, 1,592
+     - 43
+     - 0.037, 0.354, 0.637, 0.839
+     - 0.062
+   * - 2 ps over the same window (reference)
+     - 25,102, 8,521
+     - 164
+     - 0.039, 0.408, 0.682, 0.813
+     -
+   * - as committed before, with 2 ps over 300 ps at each ramp's start
+     - 13,957, 4,001
+     - 131
+     - 0.043, 0.394, 0.681, 0.815
+     - 0.014
+   * - as committed before, with ``trtol=1``
+     - 13,121, 3,818
+     - 103
+     - 0.053, 0.390, 0.659, 0.805
+     - 0.038
+   * - 20 ps from 0.1 ns before the edge, 5 ps over the coarse delay and both ramp starts
+     - 10,749, 3,049
+     - 140
+     - 0.048, 0.412, 0.667, 0.792
+     - 0.034
+   * - 5 ps from 0.1 ns before the edge to the last close
+     - 14,041, 3,811
+     - 171
+     - 0.040, 0.410, 0.683, 0.813
+     - not run
+   * - 10 ps from 0.1 ns before the edge to the last close (committed)
+     - 8,720, 2,259
+     - 91
+     - 0.039, 0.410, 0.676, 0.815
+     - 0.015
+
+CPU seconds were taken on the shared machine at a load of 6 to 7. The 5 ps run agrees with the 2 ps
+reference within 0.002 on every code, and the 10 ps run within 0.007 of the 5 ps run. The windows
+at the ramp starts alone and the tighter truncation tolerance cost more than the uniform 10 ps
+step and converge less, because the 20 ps stretches between them keep their own error. The
+measuring runs (both gain runs, slope, W0 and offset) now use 10 ps from 0.1 ns before each
+measured edge to the last close or read-out. The W0 run moves from 30 ps to 10 ps with them. The
+probe and the edge fit keep 20 ps, so the phase, ``vavg`` and replica edge of the gain runs stay
+exactly those of the sign-off run. A 5 ps step would cost about 1.6 times the 10 ps step, which the
+bench's 40 minutes cannot hold.
+
+Gain bench at 10 ps
+-------------------
+
+We ran the gain bench at tt twice with the 10 ps pacing, once at 14.6 GHz and once at 14.62 GHz.
+Both runs used the bench's own code, with the band search, ring, edge fits and probe read from the
+sign-off run of commit a521a23 at tt instead of run again. Those five decks are the same as the
+bench now writes apart from comments, and the probe of a ``signoff sim`` run at tt on this branch
+came out bit for bit as in the sign-off run. The measuring runs ran one at a time, beside each
+other, on the shared machine at a load of 6 to 8. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - a521a23, 20 ps
+     - 10 ps, 14.6 GHz
+     - 10 ps, 14.62 GHz
+     - change against 2% of the limit
+   * - ``sample_gain_law`` (20%)
+     - 183.3
+     - 194.4
+     - 173.3
+     - 53 times
+   * - ``w0_across_codes`` (5 ps)
+     - 40.15
+     - 4.81
+     - 5.37
+     - 5.6 times
+   * - ``sample_gain_offset`` (20%)
+     - 183.4
+     - 142.7
+     - 181.4
+     - 97 times
+   * - ``gamma_below_one`` (1)
+     - 0.953
+     - 0.920
+     - 0.907
+     - 0.66 times
+   * - ``gamma_monotonic`` (0 codes)
+     - 8
+     - 0
+     - 5
+     -
+   * - ``gamma_tracking_step`` (0.02)
+     - 0.097
+     - 0.040
+     - 0.045
+     - 11 times
+   * - ``gamma_reach`` (at least 0.85)
+     - 0.674
+     - 0.734
+     - 0.745
+     - 0.66 times
+   * - time points of the measuring runs
+     - 73,771
+     - 122,675
+     - 122,656
+     -
+   * - ngspice CPU-minutes
+     - 39.9
+     - 36.4
+     - 36.7
+     -
+
+Between the two 10 ps runs the DC gamma of a code moved by 0.015 rms and 0.042 at most (code 23),
+against 0.070 and 0.155 between two 20 ps slope runs, and the sampled gamma by 0.008 rms and 0.017
+at most (code 17). Part of the DC change is common to every code, because the first sample's slope
+that scales it moved from 3.511 to 3.468 V/ns. The CPU-minutes are not comparable with the sign-off
+run, which ran under a heavier load, so the time points are the figure to compare. The bench's
+wall time, 32 minutes at tt in that run, would grow to about 50 minutes under the same load if it
+follows the time points, past the bench's 40 minutes.
+
+Two figures moved far more than the noise. The W0 spread fell from 40 ps to about 5 ps, because at
+30 ps steps nearly all of the old spread was numerical, and the delay code step went from 15.3 to
+12.3 ps. The DC gamma now rises with the code almost
+smoothly, so the reach of the DC law itself is not in doubt. The bench is still not converged to 2%
+of every limit. ``gamma_below_one`` and ``gamma_reach`` are, ``w0_across_codes`` and
+``gamma_tracking_step`` are within a few tenths of a picosecond or a few thousandths, and the two
+law rows and ``gamma_monotonic`` are not. The law rows take the worst code's ratio to a prediction
+that is small at the top codes, so a change of 0.01 in gamma there moves them by tens of percent.
+
+The DC and sampled gamma of each code follow, from the sign-off run of a521a23 (1), the 14.6 GHz
+run (2) and the 14.62 GHz run (3), all at tt.
+
+====  ======  ======  ======  ===========  ===========  ===========
+code  DC 1    DC 2    DC 3    sampled 1    sampled 2    sampled 3
+====  ======  ======  ======  ===========  ===========  ===========
+0     0.037   0.039   0.043   0.000        0.000        0.000
+1     0.051   0.099   0.093   0.045        0.040        0.039
+2     0.105   0.140   0.148   0.070        0.039        0.044
+3     0.228   0.202   0.177   0.107        0.078        0.084
+4     0.314   0.247   0.253   0.161        0.108        0.120
+5     0.288   0.291   0.283   0.187        0.151        0.154
+6     0.245   0.342   0.331   0.200        0.188        0.199
+7     0.362   0.380   0.377   0.215        0.227        0.238
+8     0.450   0.427   0.404   0.252        0.272        0.267
+9     0.549   0.456   0.463   0.284        0.305        0.298
+10    0.450   0.498   0.493   0.297        0.343        0.333
+11    0.453   0.541   0.533   0.322        0.370        0.365
+12    0.569   0.572   0.572   0.401        0.402        0.396
+13    0.640   0.606   0.580   0.431        0.427        0.430
+14    0.718   0.637   0.642   0.505        0.466        0.452
+15    0.621   0.677   0.661   0.527        0.495        0.481
+16    0.635   0.693   0.685   0.608        0.556        0.564
+17    0.702   0.708   0.712   0.623        0.563        0.580
+18    0.761   0.728   0.702   0.541        0.583        0.575
+19    0.798   0.750   0.747   0.544        0.596        0.588
+20    0.705   0.758   0.745   0.546        0.617        0.611
+21    0.694   0.780   0.765   0.559        0.629        0.624
+22    0.838   0.794   0.788   0.607        0.636        0.638
+23    0.861   0.810   0.769   0.607        0.651        0.650
+24    0.870   0.821   0.820   0.677        0.660        0.656
+25    0.761   0.832   0.827   0.702        0.674        0.668
+26    0.794   0.843   0.839   0.759        0.684        0.685
+27    0.895   0.868   0.860   0.771        0.694        0.698
+28    0.938   0.876   0.846   0.680        0.706        0.696
+29    0.953   0.894   0.891   0.690        0.718        0.707
+30    0.841   0.908   0.887   0.674        0.728        0.740
+31    0.860   0.920   0.907   0.674        0.734        0.745
+====  ======  ======  ======  ===========  ===========  ===========
+
+Two more pacings of the cut slope run were tried at tt against the 10 ps runs, each at both pacer
+frequencies. Neither is in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pacing of the cut slope run
+     - time points
+     - DC gamma of codes 0, 8, 16, 24
+     - largest change with the pacer 0.1% faster
+   * - 10 ps (committed)
+     - 8,720
+     - 0.039, 0.410, 0.676, 0.815
+     - 0.015
+   * - 10 ps, and 10 ps from 0.1 ns before to 0.6 ns after each step of ``v1`` and the codes
+     - 10,219
+     - 0.039, 0.410, 0.679, 0.815
+     - 0.024
+   * - 10 ps, and 4 ps over the coarse delay (0.15 to 0.7 ns after the edge)
+     - 11,489
+     - 0.036, 0.412, 0.685, 0.814
+     - 0.010
+
+Pacing the steps of ``v1`` and the codes left the coarse delay's edge where it was, so the bias
+nodes' recovery is not the cause. The pacer's own phase at each reference edge decides which cycles
+move. The finer step over the coarse delay brought its edge within 0.11 ps between the two
+frequencies (0.25 ps before), but the second close still moved by up to 0.4 ps. At 10 ps over the
+rest of the cycle the bench stays near 0.01 a code. The next steps we see are a larger ``DV1``, so
+that the same error is a smaller share of the pair's difference, once its slope is shown to stay
+within pair B's linear range, and the 5 ps step with fewer measured cycles so that the bench keeps
+to its 40 minutes.
+
+The same bench at ss, at 14.6 GHz only and built the same way from the sign-off run of a521a23 at
+ss (schematic, measuring runs two at a time), gave the figures below. It carries the same noise as
+at tt. The ff corner was not run in the time we had.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - a521a23, 20 ps
+     - 10 ps, 14.6 GHz
+   * - ``sample_gain_law`` (20%)
+     - 96.2
+     - 66.0
+   * - ``w0_across_codes`` (5 ps)
+     - 50.33
+     - 22.27
+   * - ``sample_gain_offset`` (20%)
+     - 78.3
+     - 70.3
+   * - ``gamma_below_one`` (1)
+     - 0.819
+     - 0.780
+   * - ``gamma_monotonic`` (0 codes)
+     - 3
+     - 0
+   * - ``gamma_tracking_step`` (0.02)
+     - 0.049
+     - 0.017
+   * - ``gamma_reach`` (at least 0.85)
+     - 0.642
+     - 0.635
+   * - time points of the measuring runs
+     - 71,128
+     - 129,097
+   * - ngspice CPU-minutes
+     - 37.0
+     - 37.3
+
+At ss the W0 spread stays at 22 ps with the numerical part gone, so it is a property of the circuit
+there. The DC gamma of code 0 moved from 0.032 to 0.003 and the first sample's slope from 2.60 to
+2.49 V/ns. The DC and sampled gamma of each code at ss follow, from the sign-off run of a521a23 (1)
+and the 14.6 GHz run (2).
+
+====  ======  ======  ===========  ===========
+code  DC 1    DC 2    sampled 1    sampled 2
+====  ======  ======  ===========  ===========
+0     0.032   0.003   0.000        0.000
+1     0.059   0.054   0.043        0.037
+2     0.082   0.097   0.086        0.055
+3     0.126   0.140   0.124        0.090
+4     0.209   0.178   0.143        0.130
+5     0.256   0.222   0.174        0.163
+6     0.261   0.261   0.202        0.196
+7     0.283   0.297   0.234        0.223
+8     0.344   0.333   0.277        0.259
+9     0.399   0.372   0.304        0.287
+10    0.436   0.403   0.352        0.318
+11    0.449   0.435   0.371        0.339
+12    0.460   0.471   0.361        0.360
+13    0.515   0.499   0.380        0.375
+14    0.557   0.526   0.411        0.409
+15    0.592   0.560   0.436        0.428
+16    0.599   0.578   0.521        0.527
+17    0.606   0.594   0.530        0.531
+18    0.623   0.611   0.557        0.551
+19    0.672   0.627   0.566        0.556
+20    0.679   0.639   0.593        0.564
+21    0.667   0.656   0.598        0.573
+22    0.673   0.668   0.588        0.583
+23    0.698   0.682   0.593        0.589
+24    0.741   0.693   0.596        0.596
+25    0.749   0.709   0.603        0.602
+26    0.743   0.722   0.608        0.609
+27    0.746   0.730   0.620        0.615
+28    0.765   0.745   0.650        0.612
+29    0.803   0.758   0.651        0.621
+30    0.819   0.768   0.644        0.629
+31    0.792   0.780   0.642        0.635
+====  ======  ======  ===========  ===========

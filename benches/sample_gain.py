@@ -74,14 +74,12 @@ MIN_PREDICTION = 0.05
 SCHEDULE_GAMMA = (0.45, 0.81)  # tracking end of the schedule once alpha lies in 0.85 to 1.4
 
 # TIME STEP
-# Each measured reference cycle is paced from just before its edge to after the last read-out, and
-# the bias nodes settle through warm-up cycles that are not paced. The probe and the edge fit only
-# set the operating point and keep 20 ps. The measuring runs need about 10 ps over the whole cycle,
-# because at 20 ps the kick at each ramp's start and the coarse delay's slow edge land up to 2 ps
-# apart from one cycle to the next.
+# Each measured reference cycle is paced from just before its edge to after the last read-out.
+# The bias nodes settle through warm-up cycles that are not paced.
 FINE_HZ = 7.31e9        # about 20 ps steps
-PACE_HZ = 14.6e9        # about 10 ps steps
+COARSE_HZ = 4.73e9      # about 30 ps steps, for W0 only
 PACE_BEFORE = 0.1e-9
+PACE_LEAD = 1.0e-9      # pacing starts this long before the first close, after the coarse delay
 PROBE_SPAN = 3.5e-9
 READ_MARGIN = 0.45e-9   # after the probe's latest close in the gain run
 CLOSE_MARGIN = 0.15e-9  # the same in the delay line runs
@@ -217,8 +215,9 @@ def pacer(windows):
         table = ", ".join(f"{time:.6e}, {value}" for time, value in gate)
         terms.append(f"pwl(time, {table}) * sin({2 * np.pi * frequency:.6e} * time)")
     return f"""* TIME STEP
-* The truncation error of this dummy capacitor caps the step through each measured cycle. Between
-* these windows nothing is measured and the step may grow to MAX_STEP.
+* The truncation error of this dummy capacitor holds the step near 20 ps (30 ps for the W0 cycles)
+* through each measured cycle. Between these windows nothing switches and the step may grow to
+* MAX_STEP, so a run takes about a third of the steps of a 20 ps limit throughout.
 Bpace pace 0 V = {" + ".join(terms)}
 Cpace pace 0 1p
 """
@@ -715,10 +714,12 @@ def run_probe(env, folder, vdd):
     fraction = (vdd / 2 - centre[index]) / (centre[index + 1] - centre[index])
     offset = PROBE_OFFSETS[index] + fraction * (PROBE_OFFSETS[index + 1] - PROBE_OFFSETS[index])
     delay = max(row["t2"] - row["edge"] for row in rows)
-    return PHASE_GUESS + offset, v1[index] + fraction * (v1[index + 1] - v1[index]), delay
+    start = min(row["t1"] - row["edge"] for row in rows) - PACE_LEAD
+    return PHASE_GUESS + offset, v1[index] + fraction * (v1[index + 1] - v1[index]), (start, delay)
 
 
-def run_gain(env, folder, vdd, phase, vavg, delay, part):
+def run_gain(env, folder, vdd, phase, vavg, timing, part):
+    start, delay = timing
     chosen = CODES[part::2]
     name = f"gain{part}"
     offsets = [0.0] * WARM_UP + [shift for _ in chosen for shift in (SHIFT, -SHIFT)]
@@ -726,13 +727,14 @@ def run_gain(env, folder, vdd, phase, vavg, delay, part):
     edges = reference_edges(phase, offsets)
     measured = edges[WARM_UP:]
     data = ngspice(folder, name, path_deck(env, "sample gain on the replica edge", name, edges, codes, vavg,
-                                           windows(measured, delay + READ_MARGIN, PACE_HZ)), PATH_VECTORS)
+                                           windows(measured, delay + READ_MARGIN, FINE_HZ, start)), PATH_VECTORS)
     rows = samples(data, measured, vdd)
     replica = edge_figures(data["time"], data["p1"], vdd, [(edge - 1e-9, edge + 3e-9) for edge in measured])
     return rows, replica
 
 
-def run_offset(env, folder, vdd, phase, vavg, delay):
+def run_offset(env, folder, vdd, phase, vavg, timing):
+    start, delay = timing
     """The same pairs with vavg S_EPS below and above v1's zero value, at a few codes."""
     plan = [(code, sign) for code in OFFSET_CODES for sign in (-1, 1)]
     offsets = [0.0] * WARM_UP + [shift for _ in plan for shift in (SHIFT, -SHIFT)]
@@ -741,18 +743,19 @@ def run_offset(env, folder, vdd, phase, vavg, delay):
     edges = reference_edges(phase, offsets)
     measured = edges[WARM_UP:]
     data = ngspice(folder, "offset", path_deck(env, "sample gain with v1 off vavg", "offset", edges, codes, levels,
-                                               windows(measured, delay + READ_MARGIN, PACE_HZ)), PATH_VECTORS)
+                                               windows(measured, delay + READ_MARGIN, FINE_HZ, start)), PATH_VECTORS)
     return plan, samples(data, measured, vdd)
 
 
-def run_slope(env, folder, vdd, vavg, delay):
+def run_slope(env, folder, vdd, vavg, timing):
+    start, delay = timing
     """dt2/dv1 with v1 from a source at vavg + DV1 and vavg - DV1, two cycles a code."""
     levels = [(vavg, vavg)] * WARM_UP + [(vavg + sign * DV1, vavg) for _ in CODES for sign in (1, -1)]
     codes = [0] * WARM_UP + [code for code in CODES for _ in (0, 1)]
     edges = reference_edges(0.0, [0.0] * len(codes))
     measured = edges[WARM_UP:]
     data = ngspice(folder, "slope", delay_deck(env, "delay line gain against v1", "slope", edges, codes, levels,
-                                               windows(measured, delay + CLOSE_MARGIN, PACE_HZ), SLOPE_RELTOL),
+                                               windows(measured, delay + CLOSE_MARGIN, FINE_HZ, start), SLOPE_RELTOL),
                    DELAY_VECTORS)
     rows = closes(data, measured, vdd)
     edge = measured[0]
@@ -763,9 +766,10 @@ def run_slope(env, folder, vdd, vavg, delay):
     return rows, 0.2 / (bottom - top), rows[0]["t1"] - middle
 
 
-def run_w0(env, folder, vdd, delay):
+def run_w0(env, folder, vdd, timing):
     """t2 - t1 at v1 = vavg, with vavg at vmid - W0_STEP and vmid + W0_STEP, two cycles a code, then
     two cycles at other delay codes for the code step."""
+    start, delay = timing
     levels = ([(vdd / 2, vdd / 2)] * WARM_UP + [(vdd / 2 + sign * W0_STEP,) * 2 for _ in CODES for sign in (-1, 1)]
               + [(vdd / 2, vdd / 2)] * len(DELAY_STEP_CODES))
     codes = [0] * WARM_UP + [code for code in CODES for _ in (0, 1)] + [0] * len(DELAY_STEP_CODES)
@@ -773,7 +777,7 @@ def run_w0(env, folder, vdd, delay):
     edges = reference_edges(0.0, [0.0] * len(codes))
     measured = edges[WARM_UP:]
     data = ngspice(folder, "w0", delay_deck(env, "delay line base timing across codes", "w0", edges, codes, levels,
-                                            windows(measured, delay + CLOSE_MARGIN, PACE_HZ),
+                                            windows(measured, delay + CLOSE_MARGIN, COARSE_HZ, start),
                                             delay_codes=delay_codes), DELAY_VECTORS)
     rows = closes(data, measured, vdd)
     widths = clock_widths(data, measured, vdd)
@@ -1001,11 +1005,11 @@ def gain_bench(env, folder, vdd):
     fall = fit_edge(env, folder, vdd, ring[1])
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe = pool.submit(run_probe, env, folder, vdd)
-        phase, vavg, delay = probe.result()
-        gains = [pool.submit(run_gain, env, folder, vdd, phase, vavg, delay, part) for part in (0, 1)]
-        slope = pool.submit(run_slope, env, folder, vdd, vavg, delay)
-        w0 = pool.submit(run_w0, env, folder, vdd, delay)
-        offset = pool.submit(run_offset, env, folder, vdd, phase, vavg, delay)
+        phase, vavg, timing = probe.result()
+        gains = [pool.submit(run_gain, env, folder, vdd, phase, vavg, timing, part) for part in (0, 1)]
+        slope = pool.submit(run_slope, env, folder, vdd, vavg, timing)
+        w0 = pool.submit(run_w0, env, folder, vdd, timing)
+        offset = pool.submit(run_offset, env, folder, vdd, phase, vavg, timing)
         parts = [future.result() for future in gains]
         pairs = [None] * (2 * len(CODES))
         for part, (rows, _) in enumerate(parts):

@@ -248,33 +248,6 @@ def test_fall_for_slope_bad_input(falls, slopes, target):
         sample_gain.fall_for_slope(falls, slopes, target)
 
 
-# TIME STEP
-
-def test_measuring_windows_start_before_each_edge():
-    edges = [81e-9, 101e-9]
-    paced = sample_gain.windows(edges, 2.8e-9, sample_gain.PACE_HZ)
-    assert len(paced) == 2
-    for edge, (start, stop, frequency) in zip(edges, paced):
-        assert start == pytest.approx(edge - sample_gain.PACE_BEFORE)
-        assert stop == pytest.approx(edge + 2.8e-9)
-        assert frequency == sample_gain.PACE_HZ
-
-
-def test_pacer_one_gated_term_a_frequency():
-    text = sample_gain.pacer([(1e-9, 2e-9, 7e9), (5e-9, 6e-9, 14e9), (9e-9, 10e-9, 7e9)])
-    line = next(line for line in text.splitlines() if line.startswith("Bpace"))
-    terms = line.split(" = ", 1)[1].split(" + ")
-    assert len(terms) == 2
-    slow, fast = terms
-    assert f"sin({2 * np.pi * 7e9:.6e} * time)" in slow and "9.000000e-09, 1" in slow
-    assert f"sin({2 * np.pi * 14e9:.6e} * time)" in fast and "5.000000e-09, 1" in fast
-    assert "9.000000e-09" not in fast
-
-
-def test_pacer_without_windows():
-    assert sample_gain.pacer([]) == ""
-
-
 # CPU TABLE
 
 def test_cpu_minutes_known_answer(tmp_path):

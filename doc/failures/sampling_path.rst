@@ -1647,3 +1647,15 @@ code  DC 1    DC 2    sampled 1    sampled 2
 30    0.819   0.768   0.644        0.629
 31    0.792   0.780   0.642        0.635
 ====  ======  ======  ===========  ===========
+
+The 10 ps pacing taken back
+---------------------------
+
+We took the 10 ps pacing back out of the committed bench, which paces its measuring runs at 20 ps
+(W0 at 30 ps) from 1 ns before the first close as before. The measuring runs at 10 ps make 1.66
+times the time points, so under the sign-off run's load the bench would take about 50 minutes at
+tt against its 40-minute time-out, and its CPU would grow further past the plan's budget. The 10 ps
+figures above are not yet converged to 2% of every limit either. The rows of this bench therefore
+stay open with the 20 ps figures of the sign-off run, and the notes above hold what 10 ps gives.
+The next step is a wider ``DV1`` once its slope is shown to stay inside pair B's linear range, or
+5 ps pacing over fewer measured cycles, so that a converged bench fits its time-out.

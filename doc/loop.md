@@ -124,11 +124,12 @@ miss, but does not stop on it, so that the lock, spur and power figures of the s
 settle_cycles_pi2 without the transistor run. Its figure is recorded by hand, because the stretch
 row gates nothing.
 
-At tt (`make loop-pi2`, schematic) the settling run settled from π/2 in 5 cycles against the stretch
-row's 3, with the error at −1.600, −0.531, +0.103, +0.111 and +0.061 rad after the step and 0.046 rad
-before it. The first sample lies beyond the sampler's linear range (±0.9 rad), and the model, which
-corrects it to +0.113 rad in one cycle, differs from the run by 41% of the step there. The lock
-search and the settling run took 11.4 and 13.6 CPU minutes on a machine loaded to about 4.
+At tt (`make loop-pi2` on commit 061ee7f, schematic, with the fine ranges) the settling run settled
+from π/2 in 4 cycles against the stretch row's 3, with the error at −1.611, −0.660, +0.045, +0.095
+and +0.009 rad after the step and 0.066 rad before it. The first sample lies beyond the sampler's
+linear range (±0.9 rad), so the acquisition code removes only part of it in the first cycle, and the
+tracking codes then overshoot by 0.095 rad. The model differed from the run by 8.1% of the step. The
+lock search and the settling run took 13.6 and 13.2 CPU minutes on a machine loaded to about 6.
 
 ## Results
 

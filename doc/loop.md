@@ -133,20 +133,24 @@ lock search and the settling run took 13.6 and 13.2 CPU minutes on a machine loa
 
 ## Results
 
-From `signoff sim signoff/panhold.toml loop --corner CORNER --out build/loop_CORNER` on the
-schematic, tt on commit f3d9218, ss on 6756c08 (the same code) and ff on 3c51845, on a machine
-loaded to 6 or 7 on 8 cores. The closed-loop failure notes compare them with the sign-off run of commit a521a23.
+From the clean-clone sign-off run of commit 14dabe1 (`.ci/run`), on the schematic, on 8 cores
+loaded to about 11 while the benches ran side by side.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
 | settle_cycles_pi4 | settling | 4 | 3 | 4 |
 | prestep_error_rad | settling | 0.0345 rad | 0.0034 rad | 0.0437 rad |
-| schedule_changes | settling | 4 | 4 | 4 |
+| overshoot after acquisition | settling | +0.063 rad | +0.089 rad | +0.053 rad |
 | model_step_error_pct | settling | 8.68% | 72.2% | 8.17% |
 | lock_error_rad | transistor | 0.0440 rad | 0.0886 rad | 0.0209 rad |
 | ref_spur_dbc | transistor | −58.7 dBc | −55.3 dBc | −62.0 dBc |
 | power_mw | transistor | 9.26 mW | 8.78 mW | 9.93 mW |
-| transistor_step_size_factor | transistor | 1.43 | 1.49 | 1.37 |
+| transistor_step_size_factor | transistor | 1.43 | 1.49 | 1.17 |
+
+The overshoot is the largest error of the wrong sign after the π/4 step, taken against the mean of
+the last 2 cycles. It comes in the cycle after the acquisition code hands over (cycle 3 at tt and
+ff, cycle 2 at ss), and the model, which carries no W0 spread over the codes, shows none. At tt and
+ff it then falls by a factor of 0.5 to 0.7 a cycle at the tracking code.
 
 lock_corners is missed at ss, where the transistor ring keeps speeding up from its start through
 the locked cycles, and model_agreement is missed at ss, where the delay line's second close stops
@@ -154,9 +158,9 @@ acting for v1a − vavg near 0.3 V.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| Lock search and locked cycles, CPU minutes | 10.9 | 12.6 | 17.6 |
-| Settling run, 13 cycles, CPU minutes | 11.3 | 10.8 | 16.5 |
-| Ring start and transistor run, 10 cycles, CPU minutes | 11.0 | 7.5 | 11.2 |
+| Lock search and locked cycles, CPU minutes | 14.7 | 13.0 | 18.0 |
+| Settling run, 13 cycles, CPU minutes | 15.0 | 10.9 | 17.4 |
+| Ring and divider start and transistor run, 10 cycles, CPU minutes | 7.2 | 7.6 | 7.9 |
 
-The 28 minutes a corner of the plan are not met. The bench's CPU time is close to proportional to
-the time that its closed-loop decks simulate, and it varies with the machine's load.
+The 28 minutes a corner of the plan are not met. The settling run is held at trtol 1, which ngspice
+sets for any deck that holds XSPICE devices, and the bench's CPU time varies with the machine's load.

@@ -37,28 +37,32 @@ range.
   ring edges in each divided period and the sign and size of the next three corrections against the
   model.
 
-The figures below come from the clean-clone sign-off run of commit 78f907b (`loop` bench,
+The figures below come from the clean-clone sign-off run of commit 14dabe1 (`loop` bench,
 schematic).
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Band, acquisition and tracking codes | search | 2, 0 and 25 | 0, 0 and 24 | 4, 1 and 15 | |
-| Largest error before the step | settling | 0.0616 rad | 0.0042 rad | 0.0599 rad | 0.05 rad (own row) |
-| Cycles after the π/4 step until the error stays within 0.05 rad | settling | 3 | 2 | 3 | 8 |
+| Largest error before the step | settling | 0.0345 rad | 0.0034 rad | 0.0437 rad | 0.05 rad (own row) |
+| Cycles after the π/4 step until the error stays within 0.05 rad | settling | 4 | 3 | 4 | 8 |
+| Overshoot after acquisition | settling | +0.063 rad | +0.089 rad | +0.053 rad | |
 | Gain-code changes by the schedule after the step | settling | 4 | 4 | 4 | at least 1 (own row) |
-| Model against the settling run, cycle by cycle | settling | 5.8% | 57.3% | 7.6% | 20% |
-| Largest phase error from its mean, six locked cycles | transistor | 0.0266 rad | 0.0921 rad | 0.0071 rad | 0.05 rad |
-| Supply power, locked, pump off | transistor | 9.25 mW | 8.77 mW | 9.93 mW | 14 mW (tt) |
-| Spur at 50 MHz offset on CLK_OUT, locked cycles | transistor | −58.7 dBc | −55.0 dBc | −61.4 dBc | −35 dBc |
-| Size of the corrections after the π/8 step against the model's | transistor | 1.59 | 1.72 | 2.18 | within 1.5 |
-| CPU minutes: search, settling run, transistor run | | 14.0, 13.5, 11.5 | 12.0, 10.1, 8.6 | 17.4, 15.4, 11.0 | 28 in all |
+| Model against the settling run, cycle by cycle | settling | 8.7% | 72.2% | 8.2% | 20% |
+| Largest phase error from its mean, six locked cycles | transistor | 0.0440 rad | 0.0886 rad | 0.0209 rad | 0.05 rad |
+| Supply power, locked, pump off | transistor | 9.26 mW | 8.78 mW | 9.93 mW | 14 mW (tt) |
+| Spur at 50 MHz offset on CLK_OUT, locked cycles | transistor | −58.7 dBc | −55.3 dBc | −62.0 dBc | −35 dBc |
+| Size of the corrections after the π/8 step against the model's | transistor | 1.43 | 1.49 | 1.17 | within 1.5 |
+| CPU minutes: search, settling run, transistor run | | 14.7, 15.0, 7.2 | 13.0, 10.9, 7.6 | 18.0, 17.4, 7.9 | 28 in all |
 
 Every divided period after the π/8 step held N ring edges, and every correction had the model's
 sign. At ss the delay line saturates after the step, so the second close takes out little of the
 first sample and the settling run corrects faster than the model. The transistor ring at ss keeps
-speeding up after its forced start, which shows in the transistor run's locked cycles. At tt and ff
-the error before the step still drifts by 0.01 to 0.015 rad a cycle. The π/2 step of the stretch row
-(`make loop-pi2`) gave 5 cycles at tt before the fine ranges, against 3, and has not been run since.
+speeding up after its forced start, which shows in the transistor run's locked cycles. The lock
+state is handed over at the loop's own equilibrium, with vint moved to cancel the last locked
+cycle's drift, so the error before the step no longer drifts. It still sits 0.03 to 0.04 rad from
+the lock point after the step at tt and ff, because the two acquisition cycles move vavg by about
+5 mV. The π/2 step of the stretch row (`make loop-pi2` on commit 061ee7f) gave 4 cycles at tt,
+against 3.
 doc/loop.md describes the bench, and doc/failures/closed_loop.rst has each attempt.
 
 ## Model
@@ -67,7 +71,7 @@ The edge-by-edge model (doc/model.md) takes its parameters from block benches at
 through the `model` bench, and then runs the RTL around it through cocotb. Cold start chooses the
 fine range of each band and trims the gain table at a majority of 64 with the injected jitter scaled
 to 3.5 ps, as the bench states in its output. The figures below come from the clean-clone sign-off
-run of commit 78f907b (`model` bench, schematic blocks).
+run of commit 14dabe1 (`model` bench, schematic blocks).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -76,7 +80,7 @@ run of commit 78f907b (`model` bench, schematic blocks).
 | Worst channel change | 8.76 µs | N = 14 does not lock within 12 µs; 8.86 µs over the others | 8.84 µs | 10 µs |
 | Largest table pole | 0.758 | 0.810 | 0.749 | 0.9 |
 | Relock count, RTL against model | 0 cycles | 0 cycles | 0 cycles | 1 cycle |
-| CPU minutes: block measurements, logic runs | 9.2, 1.3 | 8.5, 1.2 | 10.8, 1.4 | 5 in all |
+| CPU minutes: block measurements, logic runs | 10.1, 1.4 | 9.1, 1.4 | 11.1, 1.4 | 5 in all |
 
 The tables read K_fine over whole cycles at fixed controls, and x0.35 now reads 0.34 to 0.36 of x1,
 as the oscillator bench does. At ss the channel N = 14 lies 0.1% above band 1's bottom, so vint
@@ -108,13 +112,18 @@ near 5.
 | sampler | tracking lag, K_SSPD | 29.9 ps, 0.549 V/rad | 47.1 ps, 0.511 V/rad | 24.6 ps, 0.710 V/rad | `sampler` |
 | | linear range around the lock point (smaller side) | 63.1 ps | 65.0 ps | 50.1 ps | `sampler` |
 | delay_line | base trim code, worst second-close error at N = 10, 15, 20 | 4, 2.9 ps | 4, 23.2 ps | 3, 8.4 ps | `base_delay` |
-| | base trim step | 14.9 ps | 34.1 ps | 9.2 ps | `base_delay` |
-| | averager time constants, normal and fast | 101, 7.54 cycles | 96.0, 7.34 cycles | 106, 7.66 cycles | `base_delay` |
+| | base trim step, codes 0 to 5 | 15.0 ps | 34.7 ps | 9.6 ps | `base_delay` |
+| | averager time constants, normal and fast | 102, 7.50 cycles | 96.3, 7.32 cycles | 106, 7.64 cycles | `base_delay` |
 | | sample gain law error, W0 spread | 183%, 40.2 ps | 96.2%, 50.3 ps | 433%, 15.2 ps | `sample_gain` |
 | | largest DC gamma, codes where gamma falls | 0.953, 8 | 0.819, 3 | 1.100, 4 | `sample_gain` |
 | | sampled gamma of the top code | 0.674 | 0.642 | 0.959 | `sample_gain` |
 
-Every block figure comes from the clean-clone sign-off run of commit 546aa0a on the schematic. Where
+Every block figure comes from the clean-clone sign-off run of commit 546aa0a on the schematic,
+apart from the base trim step and the averager's time constants, which come from the sign-off run of
+commit 14dabe1 after the base runs were cut to trim codes 0 to 5. The `sample_gain` figures carry
+numerical noise of 10 to 40 times 2% of their limits at the bench's 20 ps pacing. Paced at 10 ps
+(single runs outside the sign-off, doc/failures/sampling_path.rst), the W0 spread at tt is 4.8 to
+5.4 ps, the codes where gamma falls 0 to 5 and the top code's sampled gamma 0.73 to 0.75. Where
 a cell gives the worst of three corners, that run's summary gave only the worst. The divider, PFD, pump, bias and comparator did not change since the
 earlier runs that doc/crossings.md describes. The crossings of the specification's ranges have not
 been rerun on the ring with fine ranges.
@@ -123,9 +132,9 @@ been rerun on the ring with fine ranges.
 
 | Figure | Value | Run |
 |---|---|---|
-| Synthesis (Yosys, read_slang) | 8425 cells, no latch | `make logic-synth` in the sign-off run of commit 78f907b |
+| Synthesis (Yosys, read_slang) | 8425 cells, no latch | `make logic-synth` in the sign-off run of commit 14dabe1 |
 | Outputs unknown after reset | 0 | `make logic-reset`, Icarus |
-| Logic bench cases around the model | 13 of 13 passed in the sign-off run of commit 78f907b | `logic` |
+| Logic bench cases around the model | 13 of 13 passed in the sign-off run of commit 14dabe1 | `logic` |
 
 The registers, with the fine range of each band and the trim's majority count in TRIM (0xF), are in
 doc/registers.md.

@@ -689,3 +689,55 @@ and 7.6 in the sign-off run of a521a23), and 8.6 and 9.0 for the faster pacer at
 a load of 4 to 6. The time points, which do not depend on load, rose from 4158 to 6059 in the curve
 run and from 8732 to 12 393 in the gain run at tt, from 4068 to 5996 and 8693 to 12 895 at ss, and
 from 4422 to 6208 and 8353 to 11 642 at ff.
+
+Path runs paced at 5 ps
+-----------------------
+
+We repeated the curve and gain runs at tt and ff with the pacer at 29.24 GHz (about 5 ps), and again
+at 29.269 GHz (0.1% faster), over the same windows and with the rest of the bench as committed. The
+runs were made outside signoff on the header and netlist of the sign-off run of a521a23 (schematic),
+one corner per process and two processes at a time. The ring and hold tables are the committed ones,
+and only the path's figures were replaced. The logic ran on each table with
+``python3 benches/model.py --table``.
+
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+Run                    bw_min MHz  bw_max MHz  alpha_min   alpha_max  max |z|    change us   trim
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+limit                  2.5 min     5 max       0.85 min    1.4 max    0.9 max    10 max
+tt, 20 ps (a521a23)    2.64        3.56        0.936       1.113      0.758      8.76        3
+tt, 5 ps               2.64        3.61        0.956       1.137      0.761      8.78        3
+tt, 5 ps, 0.1% fast    2.57        3.43        0.958       1.139      0.760      8.78        3
+ff, 20 ps (a521a23)    3.24        4.06        0.988       1.087      0.749      8.84        4
+ff, 5 ps               3.29        3.75        0.958       1.055      0.737      8.82        3
+ff, 5 ps, 0.1% fast    3.23        4.29        0.957       1.053      0.742      8.86        3
+=====================  ==========  ==========  ==========  =========  =========  ==========  ====
+
+The tables converge at 5 ps. Between the two 5 ps pacers the largest change of gamma was 0.0046 at
+tt (code 6) and 0.0050 at ff (code 16), the sample gain moved by up to 1.0% and 2.3%, the delay
+codes and base trims by under 0.2 ps, and alpha at 1 GHz by 0.2%. The 5 ps tables lie within 0.011
+of gamma of the 10 ps table at tt (code 15) and within 0.031 at ff (code 6, below the measured code
+7, which gave 0.328 at 10 ps against 0.358 at 5 ps). Against the committed 20 ps tables gamma moved
+by up to 0.092 at tt (code 23) and 0.056 at ff (code 12), and the ff cold-start trim went from 4 to
+3 as it did at 10 ps.
+
+Every row is met at tt and ff on both 5 ps tables. The failures of the 10 ps tables do not come
+back. ``alpha_min`` at tt is 0.956 and 0.958 against 0.797 and 0.802 at 10 ps, and equals the
+model's own range rule (``alpha_rule_min``). ``alpha_max`` at ff is 1.055 and 1.053 against 1.41 and
+1.47. The 10 ps trim at tt had set acquisition code 2 in bands 6 and 8, where both 5 ps runs set
+code 4 or 6 in every trimmed band (2 to 8). ``alpha_min``, ``alpha_max`` and ``schedule_max_abs_z``
+agree between the two 5 ps runs within 0.5% of their limits. The fine ranges did not move in any
+run.
+
+The bandwidth rows still move between two converged tables. The trimmed tracking codes differ by up
+to 3 codes in a band (tt band 8 went from 23 to 20, band 6 from 22 to 25), and at ff band 7's
+acquisition code went from 2 to 4. ``tracking_bw_min_mhz`` moved by 2.8% of its limit at tt and 2.6%
+at ff, and ``tracking_bw_max_mhz`` by 3.7% at tt and 10.8% at ff. We suspect that the logic's trim
+decides between neighbouring codes on votes that a change of 1% in the sample gain tips, which we
+did not trace. The closest margin is ``tracking_bw_min_mhz`` at tt, 2.57 MHz against 2.5.
+
+The path runs took 10.7 and 8.5 CPU-minutes at tt and 10.6 and 8.9 at ff (first the 29.24 GHz pacer,
+then the faster one) on a shared machine whose load was not held constant, against 6.7 and 7.6 in
+the sign-off run of a521a23. Each logic run took 1.1 to 1.3 CPU-minutes. The time points rose from
+4158 to 9978 in the curve run and from 8732 to 20 013 in the gain run at tt, and from 4422 to 10 116
+and 8353 to 18 894 at ff, so a bench paced at 5 ps would need about 2.3 times the path's time
+points. The bench keeps its 20 ps pacer and the tables stay as committed. No run was made at ss.

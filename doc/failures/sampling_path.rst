@@ -1659,3 +1659,184 @@ figures above are not yet converged to 2% of every limit either. The rows of thi
 stay open with the 20 ps figures of the sign-off run, and the notes above hold what 10 ps gives.
 The next step is a wider ``DV1`` once its slope is shown to stay inside pair B's linear range, or
 5 ps pacing over fewer measured cycles, so that a converged bench fits its time-out.
+
+Gain bench at 5 ps
+------------------
+
+We ran the measuring runs of the gain bench (both gain runs, slope, W0 and offset) at tt with the
+pacer at 29.2 GHz, about 5 ps, from 0.1 ns before each measured edge to the last close or
+read-out. The code was that of the 10 ps runs with only the pacer's frequency changed, and it was
+not committed. The band search, ring, edge fits and probe were read from the sign-off run of
+commit 14dabe1 at tt, whose gain bench figures are those of a521a23. Their decks, rebuilt from that
+run's data, differ from its own in comments only, so the phase, ``vavg`` (0.8847 V) and replica
+edge are exactly those of the 20 ps and 10 ps runs. The measuring runs ran two at a time on the
+shared machine at a load of about 4. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - a521a23, 20 ps
+     - 10 ps, 14.6 GHz
+     - 10 ps, 14.62 GHz
+     - 5 ps, 29.2 GHz
+     - met at 5 ps
+   * - ``sample_gain_law`` (20%)
+     - 183.3
+     - 194.4
+     - 173.3
+     - 173.2
+     - no
+   * - ``w0_across_codes`` (5 ps)
+     - 40.15
+     - 4.81
+     - 5.37
+     - 4.88
+     - by 0.12 ps
+   * - ``sample_gain_offset`` (20%)
+     - 183.4
+     - 142.7
+     - 181.4
+     - 177.2
+     - no
+   * - ``gamma_below_one`` (1)
+     - 0.953
+     - 0.920
+     - 0.907
+     - 0.904
+     - yes
+   * - ``gamma_monotonic`` (0 codes)
+     - 8
+     - 0
+     - 5
+     - 0
+     - yes
+   * - ``gamma_tracking_step`` (0.02)
+     - 0.097
+     - 0.040
+     - 0.045
+     - 0.033
+     - no
+   * - ``gamma_reach`` (at least 0.85)
+     - 0.674
+     - 0.734
+     - 0.745
+     - 0.737
+     - no
+   * - time points of the measuring runs
+     - 73,771
+     - 122,675
+     - 122,656
+     - 203,915
+     -
+
+The 5 ps DC gamma differs from the mean of the two 10 ps runs by 0.009 rms and 0.018 at most, and
+the sampled gamma by 0.004 rms and 0.009 at most. Both lie inside the spread between the two 10 ps
+runs (0.015 rms and 0.041 at most for the DC gamma, 0.008 and 0.017 sampled), so halving the step
+again moves the gamma of a code by less than the 10 ps noise. The first sample's slope was
+3.455 V/ns (3.511 and 3.468 at 10 ps) and the delay code step 12.23 ps.
+
+- ``gamma_reach`` and ``gamma_below_one`` agree within 0.011 and 0.016 across the three finer runs.
+  The sampled gamma of code 31 is 0.737, so the reach falls short of 0.85 in the circuit and not in
+  the numerics.
+- The two law rows stay near 175%. They are set by the top codes, where the prediction
+  ``K_SSPD*(1 - gamma)`` is small, and no change of the step has brought them near 20%.
+- ``gamma_tracking_step`` is the step from code 14 to 15 (0.631 to 0.664). It fell from 0.040 and
+  0.045 to 0.033. Every finer run is above 0.02, but only by 0.013 to 0.025, which is near the
+  noise of about 0.015 on one step at 10 ps.
+- The DC gamma now rises at every code, with a smallest step of 0.012 (code 29 to 30). That is near
+  the per-code noise of 10 ps, so ``gamma_monotonic`` is met with little margin.
+- ``w0_across_codes`` is met by 0.12 ps, against a spread of 0.56 ps between the two 10 ps runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run at tt
+     - time points, 20 ps (sign-off run of 14dabe1)
+     - time points, rejected, 5 ps
+     - Newton iterations, 5 ps
+     - CPU s, 20 ps
+     - CPU s, 5 ps
+   * - gain, even codes
+     - 12,050
+     - 28,916, 10,398
+     - 135,867
+     - 394
+     - 610
+   * - gain, odd codes
+     - 12,047
+     - 28,926, 10,409
+     - 135,901
+     - 391
+     - 516
+   * - slope (reltol 3e-4)
+     - 25,939
+     - 72,393, 26,046
+     - 326,428
+     - 624
+     - 936
+   * - W0 and delay code step (30 ps before)
+     - 13,043
+     - 48,194, 20,145
+     - 226,819
+     - 362
+     - 540
+   * - vavg off v1
+     - 10,692
+     - 25,486, 9,152
+     - 119,776
+     - 295
+     - 391
+   * - total
+     - 73,771
+     - 203,915, 76,150
+     - 944,791
+     - 2,066
+     - 2,992
+
+The 5 ps runs make 1.66 times the time points of the 10 ps runs and 2.76 times those of the
+sign-off run. The W0 run grows most (3.7 times), because it was paced at 30 ps before. The CPU
+seconds of the sign-off run were taken under a heavier load, so the time points are the figure to
+compare. The measuring runs took 25 minutes of wall time at two at a time. Following the time
+points, the bench would take about 80 minutes at tt under the sign-off run's load, twice its
+40-minute time-out, so a converged bench still needs fewer measured cycles or a wider ``DV1``.
+
+The DC and sampled gamma of each code follow, from the sign-off run of a521a23 at 20 ps (1), the
+10 ps runs at 14.6 GHz (2) and 14.62 GHz (3), and the 5 ps run (4), all at tt.
+
+====  ======  ======  ======  ======  ===========  ===========  ===========  ===========
+code  DC 1    DC 2    DC 3    DC 4    sampled 1    sampled 2    sampled 3    sampled 4
+====  ======  ======  ======  ======  ===========  ===========  ===========  ===========
+0     0.037   0.039   0.043   0.039   0.000        0.000        0.000        0.000
+1     0.051   0.099   0.093   0.095   0.045        0.040        0.039        0.041
+2     0.105   0.140   0.148   0.147   0.070        0.039        0.044        0.037
+3     0.228   0.202   0.177   0.195   0.107        0.078        0.084        0.075
+4     0.314   0.247   0.253   0.243   0.161        0.108        0.120        0.114
+5     0.288   0.291   0.283   0.288   0.187        0.151        0.154        0.153
+6     0.245   0.342   0.331   0.329   0.200        0.188        0.199        0.189
+7     0.362   0.380   0.377   0.371   0.215        0.227        0.238        0.226
+8     0.450   0.427   0.404   0.414   0.252        0.272        0.267        0.263
+9     0.549   0.456   0.463   0.453   0.284        0.305        0.298        0.298
+10    0.450   0.498   0.493   0.490   0.297        0.343        0.333        0.333
+11    0.453   0.541   0.533   0.526   0.322        0.370        0.365        0.367
+12    0.569   0.572   0.572   0.563   0.401        0.402        0.396        0.397
+13    0.640   0.606   0.580   0.599   0.431        0.427        0.430        0.426
+14    0.718   0.637   0.642   0.631   0.505        0.466        0.452        0.461
+15    0.621   0.677   0.661   0.664   0.527        0.495        0.481        0.488
+16    0.635   0.693   0.685   0.681   0.608        0.556        0.564        0.551
+17    0.702   0.708   0.712   0.699   0.623        0.563        0.580        0.565
+18    0.761   0.728   0.702   0.715   0.541        0.583        0.575        0.582
+19    0.798   0.750   0.747   0.730   0.544        0.596        0.588        0.595
+20    0.705   0.758   0.745   0.747   0.546        0.617        0.611        0.608
+21    0.694   0.780   0.765   0.762   0.559        0.629        0.624        0.621
+22    0.838   0.794   0.788   0.776   0.607        0.636        0.638        0.636
+23    0.861   0.810   0.769   0.791   0.607        0.651        0.650        0.648
+24    0.870   0.821   0.820   0.806   0.677        0.660        0.656        0.657
+25    0.761   0.832   0.827   0.821   0.702        0.674        0.668        0.670
+26    0.794   0.843   0.839   0.835   0.759        0.684        0.685        0.683
+27    0.895   0.868   0.860   0.850   0.771        0.694        0.698        0.694
+28    0.938   0.876   0.846   0.864   0.680        0.706        0.696        0.701
+29    0.953   0.894   0.891   0.878   0.690        0.718        0.707        0.713
+30    0.841   0.908   0.887   0.890   0.674        0.728        0.740        0.730
+31    0.860   0.920   0.907   0.904   0.674        0.734        0.745        0.737
+====  ======  ======  ======  ======  ===========  ===========  ===========  ===========

@@ -1746,7 +1746,11 @@ again moves the gamma of a code by less than the 10 ps noise. The first sample's
   noise of about 0.015 on one step at 10 ps.
 - The DC gamma now rises at every code, with a smallest step of 0.012 (code 29 to 30). That is near
   the per-code noise of 10 ps, so ``gamma_monotonic`` is met with little margin.
-- ``w0_across_codes`` is met by 0.12 ps, against a spread of 0.56 ps between the two 10 ps runs.
+- ``w0_across_codes`` is met by 0.12 ps. The W0 run repeated with the pacer at 29.229 GHz, 0.1%
+  faster, gave 4.78 ps (48,212 time points against 48,194). The change of 0.10 ps is one times 2%
+  of the limit, against 0.56 ps between the two 10 ps runs. The second close less the first moved by
+  0.041 ps rms and 0.127 ps at most over the 66 cycles, and the delay code step went from 12.23 to
+  12.24 ps. At 5 ps the W0 row is therefore converged, and met by about the width of its noise.
 
 .. list-table::
    :header-rows: 1

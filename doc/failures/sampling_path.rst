@@ -1665,8 +1665,8 @@ Gain bench at 5 ps
 
 We ran the measuring runs of the gain bench (both gain runs, slope, W0 and offset) at tt with the
 pacer at 29.2 GHz, about 5 ps, from 0.1 ns before each measured edge to the last close or
-read-out. The code was that of the 10 ps runs with only the pacer's frequency changed, and it was
-not committed. The band search, ring, edge fits and probe were read from the sign-off run of
+read-out. They ran from an uncommitted copy of the 10 ps bench with only the pacer's frequency
+changed. The band search, ring, edge fits and probe were read from the sign-off run of
 commit 14dabe1 at tt, whose gain bench figures are those of a521a23. Their decks, rebuilt from that
 run's data, differ from its own in comments only, so the phase, ``vavg`` (0.8847 V) and replica
 edge are exactly those of the 20 ps and 10 ps runs. The measuring runs ran two at a time on the
@@ -1744,10 +1744,10 @@ again moves the gamma of a code by less than the 10 ps noise. The first sample's
 - ``gamma_tracking_step`` is the step from code 14 to 15 (0.631 to 0.664). It fell from 0.040 and
   0.045 to 0.033. Every finer run is above 0.02, but only by 0.013 to 0.025, which is near the
   noise of about 0.015 on one step at 10 ps.
-- The DC gamma now rises at every code, with a smallest step of 0.012 (code 29 to 30). That is near
+- At 5 ps the DC gamma rises at every code, with a smallest step of 0.012 (code 29 to 30). That is near
   the per-code noise of 10 ps, so ``gamma_monotonic`` is met with little margin.
 - ``w0_across_codes`` is met by 0.12 ps. The W0 run repeated with the pacer at 29.229 GHz, 0.1%
-  faster, gave 4.78 ps (48,212 time points against 48,194). The change of 0.10 ps is one times 2%
+  faster, gave 4.78 ps (48,212 time points against 48,194, 452 CPU s). The change of 0.10 ps is one times 2%
   of the limit, against 0.56 ps between the two 10 ps runs. The second close less the first moved by
   0.041 ps rms and 0.127 ps at most over the 66 cycles, and the delay code step went from 12.23 to
   12.24 ps. At 5 ps the W0 row is therefore converged, and met by about the width of its noise.

@@ -73,7 +73,10 @@ about 0.3 V above vavg after the π/4 step, so the settling run takes out more o
 model. The transistor ring keeps speeding up after its forced start, which leaves the transistor
 run's locked cycles at 0.089 rad. The gain bench's figures carry numerical noise far
 above their rows' limits at its 20 ps pacing, and the model's sampling-path tables carry the same
-noise, as the sampling-path and model failure notes show. The sign-off takes 375
+noise, as the sampling-path and model failure notes show. Paced at 5 ps (single runs outside the
+sign-off) every model row is still met at tt and ff, and at tt the W0 spread is 4.9 ps and gamma
+rises with every code, while gamma_reach (0.74) and the sample gain law stay far off. The sign-off
+takes 375
 CPU-minutes against 200. `signoff/pending` gives every open row with its reason.
 
 The lock transients below are the loop bench's runs in that sign-off run: the settling run with the

@@ -123,7 +123,8 @@ apart from the base trim step and the averager's time constants, which come from
 commit 14dabe1 after the base runs were cut to trim codes 0 to 5. The `sample_gain` figures carry
 numerical noise of 10 to 40 times 2% of their limits at the bench's 20 ps pacing. Paced at 10 ps
 (single runs outside the sign-off, doc/failures/sampling_path.rst), the W0 spread at tt is 4.8 to
-5.4 ps, the codes where gamma falls 0 to 5 and the top code's sampled gamma 0.73 to 0.75. Where
+5.4 ps, the codes where gamma falls 0 to 5 and the top code's sampled gamma 0.73 to 0.75. Paced at
+5 ps at tt they are 4.88 ps, 0 codes and 0.737, with the sample gain law error at 173%. Where
 a cell gives the worst of three corners, that run's summary gave only the worst. The divider, PFD, pump, bias and comparator did not change since the
 earlier runs that doc/crossings.md describes. The crossings of the specification's ranges have not
 been rerun on the ring with fine ranges.

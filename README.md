@@ -65,18 +65,18 @@ names its run (settling or transistor).
 | jitter, flow | | not built | | | |
 
 The loop locks, settles and is calibrated at every corner, and the lock state that the loop bench
-hands to its runs is now the loop's own equilibrium, so the error before the step stays within
-0.05 rad at every corner. Cold start walks the fine range of each band up from x0.35 at the band's
-lowest channel, and on the committed tables alpha lies within 0.85 to 1.4 at every channel and
-corner. Two rows are still missed at ss. The delay line's second close stops acting when v1a sits
-about 0.3 V above vavg after the π/4 step, so the settling run takes out more of the error than the
-model. The transistor ring keeps speeding up after its forced start, which leaves the transistor
-run's locked cycles at 0.089 rad. The gain bench's figures carry numerical noise far above their
-rows' limits at its 20 ps pacing, and the model's sampling-path tables carry the same
-noise, as the sampling-path and model failure notes show. Paced at 5 ps (single runs outside the
-sign-off) every model row is still met at tt and ff, and at tt the W0 spread is 4.9 ps and gamma
-rises with every code, while gamma_reach (0.74) and the sample gain law stay far off. The sign-off
-takes 375 CPU-minutes against 200. `signoff/pending` gives every open row with its reason.
+hands to its runs is now the loop's own equilibrium, so the error before the step stays within 0.05
+rad at every corner. Cold start walks the fine range of each band up from x0.35 at the band's lowest
+channel, and on the committed tables alpha lies within 0.85 to 1.4 at every channel and corner. Two
+rows are still missed at ss. The delay line's second close stops acting when v1a sits about 0.3 V
+above vavg after the π/4 step, so the settling run takes out more of the error than the model. The
+transistor ring keeps speeding up after its forced start, which leaves the transistor run's locked
+cycles at 0.089 rad. The gain bench's figures carry numerical noise far above their rows' limits at
+its 20 ps pacing, and the model's sampling-path tables carry the same noise, as the sampling-path
+and model failure notes show. Paced at 5 ps (single schematic runs outside the sign-off, on commit
+14dabe1's blocks) every model row is still met at tt and ff, and at tt the W0 spread is 4.9 ps and
+gamma rises with every code, while gamma_reach (0.74) and the sample gain law stay far off. The
+sign-off takes 375 CPU-minutes against 200. `signoff/pending` gives every open row with its reason.
 
 The lock transients below are the loop bench's runs in that sign-off run: the settling run with the
 model beside it, the schedule's gain codes, and the transistor run's π/8 step. The same plots at ss

@@ -122,7 +122,7 @@ Every block figure comes from the clean-clone sign-off run of commit 546aa0a on 
 apart from the base trim step and the averager's time constants, which come from the sign-off run of
 commit 14dabe1 after the base runs were cut to trim codes 0 to 5. The `sample_gain` figures carry
 numerical noise of 10 to 40 times 2% of their limits at the bench's 20 ps pacing. Paced at 10 ps
-(single runs outside the sign-off, doc/failures/sampling_path.rst), the W0 spread at tt is 4.8 to
+(single schematic runs outside the sign-off, sampling-path failure notes), the W0 spread at tt is 4.8 to
 5.4 ps, the codes where gamma falls 0 to 5 and the top code's sampled gamma 0.73 to 0.75. Paced at
 5 ps at tt they are 4.88 ps, 0 codes and 0.737, with the sample gain law error at 173%. Where
 a cell gives the worst of three corners, that run's summary gave only the worst. The divider, PFD, pump, bias and comparator did not change since the

@@ -128,8 +128,8 @@ signoff: setup rtl
 	$(RUN) signoff run $(CONFIG)
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
-# Each block's shortest bench once at each crossing, outside CI. The target fails while any run
-# misses a row or gives no figure.
+# Each block's shortest bench and the closed loop's late and early steps once at each crossing,
+# outside CI. The target fails while any run misses a row or gives no figure.
 crossings: setup
 	$(RUN) $(PYTHON) -m pytest -q crossings/test_crossings.py crossings/test_divider_states.py
 	$(RUN) crossings/run.sh

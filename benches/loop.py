@@ -36,6 +36,8 @@ SETTLE_TOLERANCE = 0.05
 COMPARED_CYCLES = 10
 STEP_PI4 = T_OUT / 8
 STEP_PI2 = T_OUT / 4
+# Reference steps of the settling run by name: late steps are positive, early ones negative.
+STEPS = {"pi4": STEP_PI4, "pi2": STEP_PI2, "pi4_early": -STEP_PI4}
 
 # TRANSISTOR RUN
 LOCKED_CYCLES = 6
@@ -112,6 +114,24 @@ def ngspice(deck, folder, minutes):
 
 def bits(value, count):
     return ["vdd" if value >> index & 1 else "0" for index in range(count)]
+
+
+# PARAMETER TABLE
+def corner_table(corner, process, folder=None):
+    """Parameter table of the corner and whether it is borrowed.
+
+    The table comes from the folder in PANHOLD_PARAMS when that is set, else from panhold/params. A
+    corner with no table of its own, such as a crossing of the specification's ranges, borrows its
+    process corner's table, and the bench then measures alpha on the corner's own ring.
+    """
+    folder = Path(folder) if folder else model.PARAMS
+    own = folder / f"{corner}.json"
+    try:
+        if own.exists() or corner == process:
+            return model.load(own), False
+        return model.load(folder / f"{process}.json"), True
+    except model.ModelError as error:
+        raise LoopError(str(error)) from None
 
 
 # INSTANCES OF THE RING AND DELAY LINE
@@ -225,12 +245,18 @@ def table_codes(params, band):
     gain per code."""
     try:
         alpha = model.alpha(params, band, F_OUT, fine_range(params, band))
-        gammas = {code: model.gamma(params, code) for code in range(model.CODES)
-                  if params["sample_gain_v_rad"][code] is not None}
     except (KeyError, IndexError, TypeError, model.ModelError) as error:
-        raise LoopError(f"no sample gain per code for band {band}: {error}") from None
-    acquisition, tracking, poles = pick_codes(alpha, gammas)
+        raise LoopError(f"no alpha for band {band}: {error}") from None
+    acquisition, tracking, poles = pick_codes(alpha, table_gammas(params))
     return acquisition, tracking, alpha, poles
+
+
+def table_gammas(params):
+    try:
+        return {code: model.gamma(params, code) for code in range(model.CODES)
+                if params["sample_gain_v_rad"][code] is not None}
+    except (KeyError, IndexError, TypeError, model.ModelError) as error:
+        raise LoopError(f"no sample gain per code: {error}") from None
 
 
 # RING ALONE
@@ -801,15 +827,24 @@ def lock_crossing(sample, target, period, guess=None, points=SCAN_POINTS, steps=
         values = [sample(shift % period) for shift in shifts]
         if values[0] < target <= values[1]:
             bracket = [(shifts[0], values[0]), (shifts[1], values[1])]
-    if bracket is None:
-        shifts = [period * index / points for index in range(points)]
-        values = [sample(shift) for shift in shifts]
-        for index in range(points):
-            low, high = index, (index + 1) % points
+    # A scan that misses the branch is halved twice, because a branch that folds soon after the
+    # lock (ss, -40 C) can lie between two points a third of a period apart.
+    scanned = {}
+    count = points
+    while bracket is None and count <= 4 * points:
+        shifts = [period * index / count for index in range(count)]
+        values = []
+        for shift in shifts:
+            if shift not in scanned:
+                scanned[shift] = sample(shift)
+            values.append(scanned[shift])
+        for index in range(count):
+            low, high = index, (index + 1) % count
             if values[low] < target <= values[high]:
                 upper = shifts[high] + (period if high == 0 else 0.0)
                 bracket = [(shifts[low], values[low]), (upper, values[high])]
                 break
+        count *= 2
     if bracket is None:
         raise LoopError(f"no reference shift brackets the lock sample {target:.3f} V: {values}")
 
@@ -955,6 +990,17 @@ def analyse_settle(data, vdd, step_index, cycles):
     return errors, codes, changes
 
 
+def first_sample_move(data, vdd, step_index, step):
+    """Move of the first sample at the step from its mean over the cycles before, positive when it
+    moves the way that the step's sign needs (up for a late reference)."""
+    ref_times = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    if not 0 < step_index < len(ref_times) or not step:
+        raise LoopError(f"no first sample at edge {step_index} of {len(ref_times)}, or no step")
+    # Read just before the reference falls, after the close and before the next reset.
+    held = [float(np.interp(edge + T_REF / 2 - 1e-9, data["time"], data["v(hold1)"])) for edge in ref_times]
+    return math.copysign(1.0, step) * (held[step_index] - float(np.mean(held[:step_index])))
+
+
 # ANALYSIS OF THE TRANSISTOR RUN
 def ring_edges_per_period(divided_rises, ring_rises, after):
     """Ring rising edges within each whole divided period that starts at or after `after`."""
@@ -982,6 +1028,18 @@ def correction_faults(measured, predicted):
         if corrected * expected <= 0:
             faults.append(f"sample {index} corrects by {corrected:+.4f} rad where the model corrects by {expected:+.4f}")
     return faults
+
+
+def shrink_faults(measured, step_rad):
+    """Reasons why the samples after a step do not shrink from the step's sign. A late reference
+    (a positive step) leaves the ring edge early, which reads as a negative error."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or not np.all(np.isfinite(measured)) or not step_rad:
+        raise LoopError("the samples after the step must be finite and at least two, and the step not zero")
+    if measured[0] * step_rad >= 0:
+        return [f"the first sample after the step is {measured[0]:+.4f} rad for a step of {step_rad:+.4f} rad"]
+    return [f"sample {index} is {measured[index]:+.4f} rad after {measured[index - 1]:+.4f}"
+            for index in range(1, measured.size) if not abs(measured[index]) < abs(measured[index - 1])]
 
 
 def size_factor(measured, predicted):
@@ -1230,35 +1288,127 @@ def preset_start(params, band):
     return guess, guess + START_STEP
 
 
-def lock_state(env, folder, params, corner, vdd):
-    """Band, presets and the node voltages of the settled loop on the model ring, with its setup."""
-    band = search_band(lambda trial: ring_frequency(env, folder, trial, fine_range(params, trial), VINT_BOTTOM))
-    range_code = fine_range(params, band)
+def fine_gain_at(env, folder, band, range_code, vint, vdd):
+    """Fine gain of the transistor ring at this corner, in Hz a volt of the hold node."""
+    ring = transistor_ring(band, range_code)
+    points = [ring_point(env, folder, f"alpha_r{range_code}_{index}", ring, vint, vdd / 2 + offset)
+              for index, offset in enumerate((-HOLD_PROBE, HOLD_PROBE))]
+    return abs(points[1]["frequency"] - points[0]["frequency"]) / (2 * HOLD_PROBE)
+
+
+def alpha_from(slope, fine_gain):
+    """alpha at 1.0 GHz, 2 pi K_SSPD A_SF K_fine T_ref with K_SSPD = S / (2 pi f), from the sampled
+    slope S and the fine gain through the hold buffer."""
+    return slope * fine_gain * T_REF / F_OUT
+
+
+def measured_range(alpha_at):
+    """Largest fine range whose alpha stays at or below the limit, as cold start keeps it, and its
+    alpha. alpha_at(code) measures alpha at a range code."""
+    alpha = None
+    for code in range(model.TOP_RANGE, -1, -1):
+        alpha = alpha_at(code)
+        if alpha <= model.ALPHA_LIMIT:
+            return code, alpha
+    return 0, alpha
+
+
+def ring_preset(env, folder, params, band, range_code):
     ring = transistor_ring(band, range_code)
     lock_point, _ = preset_vint(
-        lambda vint: ring_point(env, folder, f"ring_b{band}_{vint:.4f}", ring, vint), preset_start(params, band))
+        lambda vint: ring_point(env, folder, f"ring_b{band}_r{range_code}_{vint:.4f}", ring, vint),
+        preset_start(params, band))
+    return lock_point
+
+
+def search_lock(env, folder, params, band, range_code, lock_point, tracking, vdd):
+    """Ring model fit and lock search at one fine range and tracking code, with the second
+    sample's slope at gain code 0 about the lock."""
+    setup = {"band": band, "range": range_code, "vint": lock_point[0], "bias": bias_point(env, folder),
+             "divider_delay": measure_divider(env, folder)}
+    setup["fit"], fine_gain = fit_and_check(env, folder, setup, lock_point, vdd)
+    lock = find_lock(env, folder, vdd, setup, tracking)
+    lock["second_slope"] = second_slope(env, folder, lock)
+    return setup, fine_gain, lock
+
+
+def second_slope(env, folder, lock):
+    """dv2/dshift at gain code 0, where the second close does not move with v1: the sampled slope S
+    that alpha takes."""
+    presets = {**lock, "tracking_code": 0}
+    values = [hold_values(env, folder, presets, FIRST_EDGE + (lock["shift"] + offset) % T_OUT, f"slope_{index}")[1]
+              for index, offset in enumerate((-SLOPE_PROBE, SLOPE_PROBE))]
+    slope = (values[1] - values[0]) / (2 * SLOPE_PROBE)
+    if not slope > 0:
+        raise LoopError(f"the second sample does not rise with a later reference at code 0 ({values})")
+    return slope
+
+
+def lock_state(env, folder, params, corner, vdd, borrowed=False):
+    """Band, presets and the node voltages of the settled loop on the model ring, with its setup.
+
+    The fine range and alpha come from this corner's circuits, as cold start measures them: the
+    transistor ring's fine gain at each range, with the table's sampled slope and then with the second
+    sample's slope that the lock search measures. The codes follow from that alpha and the table's
+    gamma per code, and the lock search runs again if they or the range change. The table's alpha
+    takes K_fine at vint = 0.9 V, which reads low at ss, where the ring locks near vint = 0.76 V.
+    """
+    band = search_band(lambda trial: ring_frequency(env, folder, trial, fine_range(params, trial), VINT_BOTTOM))
+    range_code = fine_range(params, band)
+    lock_point = ring_preset(env, folder, params, band, range_code)
+    gains = {}
+
+    def choice(slope):
+        def alpha_at(code):
+            if code not in gains:
+                gains[code] = fine_gain_at(env, folder, band, code, lock_point[0], vdd)
+            return alpha_from(slope, gains[code])
+        # Where no code reaches the tracking pole, cold start steps the range down.
+        chosen, alpha = measured_range(alpha_at)
+        for code in range(chosen, -1, -1):
+            alpha = alpha_at(code)
+            try:
+                return (code, *pick_codes(alpha, table_gammas(params))[:2], alpha)
+            except LoopError as error:
+                print(f"# fine range {code}: {error}")
+        raise LoopError(f"no fine range below {chosen} gives a tracking code")
+
+    # The first pass takes the table's slope, later ones the slope that the lock search measured.
+    slope = model.slope(params)
+    for _ in range(3):
+        chosen, acquisition, tracking, alpha = choice(slope)
+        if chosen != range_code:
+            range_code = chosen
+            lock_point = ring_preset(env, folder, params, band, range_code)
+        setup, fine_gain, lock = search_lock(env, folder, params, band, range_code, lock_point, tracking, vdd)
+        slope = lock["second_slope"]
+        if choice(slope)[:3] == (range_code, acquisition, tracking):
+            break
+    else:
+        raise LoopError("the fine range and codes kept changing with the measured slope")
+    alpha = alpha_from(slope, gains[range_code])
+    poles = pick_codes(alpha, table_gammas(params))[2]
+    for code, gain in sorted(gains.items()):
+        print(f"alpha_range_{code} = {alpha_from(slope, gain):.4f}")
+    if not borrowed:
+        print(f"alpha_table = {model.alpha(params, band, F_OUT, range_code):.4f}")
+    print(f"second_slope_v_ns = {1e-9 * slope:.4f}")
     vint, at_lock = lock_point
+    fit = setup["fit"]
     print(f"band_preset = {band}")
+    print(f"fine_range = {range_code}")
     print(f"vint_preset = {vint:.4f}")
-    acquisition, tracking, alpha, poles = table_codes(params, band)
-    print(f"alpha_table = {alpha:.4f}")
+    print(f"alpha_measured = {alpha:.4f}")
     print(f"acquisition_code = {acquisition}")
     print(f"acquisition_pole = {poles[acquisition]:.4f}")
     print(f"tracking_code = {tracking}")
     print(f"tracking_pole = {poles[tracking]:.4f}")
-
-    setup = {"band": band, "range": range_code, "vint": vint, "bias": bias_point(env, folder),
-             "divider_delay": measure_divider(env, folder)}
-    setup["fit"], fine_gain = fit_and_check(env, folder, setup, lock_point, vdd)
-    fit = setup["fit"]
     print(f"divider_delay_ps = {1e12 * setup['divider_delay']:.1f}")
     print(f"model_k_coarse_mhz_v = {fit['kc'] / 1e6:.3f}")
     print(f"model_k_fine_mhz_v = {fit['kf'] / 1e6:.3f}")
     print(f"model_rise_ps = {1e12 * at_lock['rise']:.1f}")
     print(f"model_fall_ps = {1e12 * at_lock['fall']:.1f}")
     print(f"model_duty = {at_lock['duty']:.4f}")
-
-    lock = find_lock(env, folder, vdd, setup, tracking)
     print(f"v1_preset = {lock['v1']:.4f}")
     print(f"base_trim_code = {lock['trim']}")
     print(f"base_trim_step_ps = {lock['trim_step_ps']:.2f}")
@@ -1305,27 +1455,32 @@ def lock_state(env, folder, params, corner, vdd):
     return lock, state, acquisition, tracking
 
 
-def settling_run(env, folder, params, lock, state, acquisition, tracking, step, vdd):
+def settling_run(env, folder, params, lock, state, acquisition, tracking, step, vdd, borrowed=False):
     cycles = HOLD_CYCLES + AFTER_CYCLES
     edges = reference_edges(T_REF - SPLIT, cycles, {HOLD_CYCLES: step})
     build_logic(folder, acquisition, tracking)
     data = run_loop(env, folder, "settle", "loop_settle",
                     loop_presets(env, "settle", lock, edges, edges[-1] + 6e-9, state=state), 10 * cycles)
     errors, codes, changes = analyse_settle(data, vdd, HOLD_CYCLES, cycles)
+    first_sample = first_sample_move(data, vdd, HOLD_CYCLES, step)
     step_rad = 2 * math.pi * F_OUT * step
     # The model's errors are taken against their own mean over the last cycles, as the run's are.
-    try:
-        predicted = model.step_response(params, step_rad, AFTER_CYCLES, acquisition, tracking, n=N_DIV,
-                                        band=lock["band"], trim=lock["trim"], held=lock["held"],
-                                        codes=codes[HOLD_CYCLES:], fine_range=lock["range"])
-    except model.ModelError as error:
-        raise LoopError(f"the model could not run the step: {error}") from None
-    predicted = (predicted - predicted[-SETTLED_CYCLES:].mean())[:COMPARED_CYCLES]
+    # A borrowed table holds another corner's band curves, so the model is not run on it.
+    if borrowed:
+        predicted = np.full(COMPARED_CYCLES, np.nan)
+    else:
+        try:
+            predicted = model.step_response(params, step_rad, AFTER_CYCLES, acquisition, tracking, n=N_DIV,
+                                            band=lock["band"], trim=lock["trim"], held=lock["held"],
+                                            codes=codes[HOLD_CYCLES:], fine_range=lock["range"])
+        except model.ModelError as error:
+            raise LoopError(f"the model could not run the step: {error}") from None
+        predicted = (predicted - predicted[-SETTLED_CYCLES:].mean())[:COMPARED_CYCLES]
     with open(folder / "settle_cycles.csv", "w") as table:
         table.write("cycle,error_rad,gain_code,model_error_rad\n")
         for index, (error, code) in enumerate(zip(errors, codes)):
             cycle = index - HOLD_CYCLES
-            model_error = f"{predicted[cycle]:.5f}" if 0 <= cycle < len(predicted) else ""
+            model_error = f"{predicted[cycle]:.5f}" if 0 <= cycle < len(predicted) and not borrowed else ""
             table.write(f"{cycle},{error:.5f},{code},{model_error}\n")
     settled = settled_after(errors, HOLD_CYCLES)
     if settled is None:
@@ -1335,12 +1490,15 @@ def settling_run(env, folder, params, lock, state, acquisition, tracking, step, 
         "settle_cycles": settled,
         "prestep_error_rad": float(np.max(np.abs(errors[:HOLD_CYCLES]))),
         "schedule_changes": changes,
-        "model_step_error_pct": step_error_pct(errors[HOLD_CYCLES:HOLD_CYCLES + COMPARED_CYCLES], predicted, step_rad),
+        "first_sample_mv": 1e3 * first_sample,
     }
+    if not borrowed:
+        figures["model_step_error_pct"] = step_error_pct(errors[HOLD_CYCLES:HOLD_CYCLES + COMPARED_CYCLES],
+                                                         predicted, step_rad)
     return figures, (errors, codes, predicted)
 
 
-def transistor_run(env, folder, params, lock, state, tracking, vdd):
+def transistor_run(env, folder, params, lock, state, tracking, vdd, borrowed=False):
     start = ring_start(env, folder, lock, state)
     start = {**start, **divider_start(env, folder, start)}
     cycles = LOCKED_CYCLES + 1 + CHECKED_SAMPLES
@@ -1350,31 +1508,39 @@ def transistor_run(env, folder, params, lock, state, tracking, vdd):
                     15 * cycles)
     figures, errors, counts = analyse_transistor(data, vdd)
     step_rad = 2 * math.pi * F_OUT * STEP_PI8
-    try:
-        predicted = model.step_response(params, step_rad, 1 + CHECKED_SAMPLES, tracking, tracking, n=N_DIV,
-                                        band=lock["band"], trim=lock["trim"], held=lock["held"],
-                                        codes=[tracking] * (1 + CHECKED_SAMPLES), fine_range=lock["range"])
-    except model.ModelError as error:
-        raise LoopError(f"the model could not run the step: {error}") from None
     measured = errors[LOCKED_CYCLES:]
     faults = [f"divided period {index} holds {count} ring edges, not {N_DIV}"
               for index, count in enumerate(counts) if count != N_DIV]
-    faults += correction_faults(measured, predicted)
-    factor = size_factor(measured, predicted)
-    if not faults and factor > SIZE_FACTOR:
-        print(f"loop: the samples after the step differ from the model's by a factor of {factor:.2f}, "
-              f"more than {SIZE_FACTOR}", file=sys.stderr)
+    if borrowed:
+        # No model on another corner's band curves: the samples must still shrink from the step.
+        faults += shrink_faults(measured, step_rad)
+        predicted = np.full(measured.size, np.nan)
+    else:
+        try:
+            predicted = model.step_response(params, step_rad, 1 + CHECKED_SAMPLES, tracking, tracking, n=N_DIV,
+                                            band=lock["band"], trim=lock["trim"], held=lock["held"],
+                                            codes=[tracking] * (1 + CHECKED_SAMPLES), fine_range=lock["range"])
+        except model.ModelError as error:
+            raise LoopError(f"the model could not run the step: {error}") from None
+        faults += correction_faults(measured, predicted)
+        factor = size_factor(measured, predicted)
+        if not faults and factor > SIZE_FACTOR:
+            print(f"loop: the samples after the step differ from the model's by a factor of {factor:.2f}, "
+                  f"more than {SIZE_FACTOR}", file=sys.stderr)
     with open(folder / "transistor_cycles.csv", "w") as table:
         table.write("cycle,error_rad,model_error_rad\n")
         for index, error in enumerate(errors):
             cycle = index - LOCKED_CYCLES
-            model_error = f"{predicted[cycle]:.5f}" if cycle >= 0 else ""
+            model_error = f"{predicted[cycle]:.5f}" if cycle >= 0 and not borrowed else ""
             table.write(f"{cycle},{error:.5f},{model_error}\n")
     for index, (value, expected) in enumerate(zip(measured, predicted)):
         print(f"transistor_step_sample_{index}_rad = {value:.5f}")
-        print(f"model_step_sample_{index}_rad = {expected:.5f}")
+        if not borrowed:
+            print(f"model_step_sample_{index}_rad = {expected:.5f}")
     print(f"transistor_divided_periods = {len(counts)}")
-    if math.isfinite(factor):
+    if borrowed:
+        print("# transistor run: no model comparison on a borrowed table")
+    elif math.isfinite(factor):
         print(f"transistor_step_size_factor = {factor:.4g}")
     else:
         print("# transistor run: a sample after the step lies on the other side of zero from the model's")
@@ -1385,38 +1551,41 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="also write the lock transient to this PNG")
+    parser.add_argument("--step", choices=sorted(STEPS), help="reference step of the settling run "
+                        "(default LOOP_STEP, else pi4); only pi4 goes on to the transistor run")
     arguments = parser.parse_args()
 
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"]
-    stretch = os.environ.get("LOOP_STEP", "pi4")
-    if stretch not in ("pi4", "pi2"):
-        raise LoopError(f"LOOP_STEP must be pi4 or pi2, not {stretch}")
-    try:
-        params = model.load(corner)
-    except model.ModelError as error:
-        raise LoopError(str(error)) from None
+    stretch = arguments.step or os.environ.get("LOOP_STEP", "pi4")
+    if stretch not in STEPS:
+        raise LoopError(f"the step must be one of {', '.join(STEPS)}, not {stretch}")
+    process = os.environ.get("SIGNOFF_PROCESS", corner)
+    params, borrowed = corner_table(corner, process, os.environ.get("PANHOLD_PARAMS"))
+    if borrowed:
+        print(f"# no parameter table of {corner}: gamma per code, the sampled slope and the model from the "
+              f"{process} table, the fine range and alpha from the ring at {corner}")
     clock = Clock()
 
-    lock, state, acquisition, tracking = lock_state(env, folder, params, corner, vdd)
+    lock, state, acquisition, tracking = lock_state(env, folder, params, corner, vdd, borrowed)
     search_minutes = clock.lap()
     report("lock_search", search_minutes)
 
     # SETTLING RUN
-    step = STEP_PI2 if stretch == "pi2" else STEP_PI4
-    figures, settling = settling_run(env, folder, params, lock, state, acquisition, tracking, step, vdd)
+    figures, settling = settling_run(env, folder, params, lock, state, acquisition, tracking, STEPS[stretch], vdd,
+                                     borrowed)
     print("# settling run: model ring and counter divider, every other block on transistors, schedule logic acting")
     print(f"settle_cycles_{stretch} = {figures.pop('settle_cycles')}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     report("settle_run", clock.lap())
-    if stretch == "pi2":
+    if stretch != "pi4":
         return
 
     # TRANSISTOR RUN
-    figures, errors, faults = transistor_run(env, folder, params, lock, state, tracking, vdd)
+    figures, errors, faults = transistor_run(env, folder, params, lock, state, tracking, vdd, borrowed)
     print("# transistor run: every block on transistors, gain code held at the tracking code")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,6 +1,6 @@
 sampler: K_SSPD, linear range, tracking time constant, linearity and memory on a replica ring edge at 1 GHz
 
-.param da=2.585n ta=5.08n db=0 tb=10n vb=0 pw=480p
+.param da=2.585n ta=5.08n db=0 tb=10n vb=0 pw=520p
 VDD VDD 0 {vdd}
 RH1 VDD half 100k
 RH2 half 0 100k
@@ -47,7 +47,7 @@ XLP p2x p2 VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps
 XLN p2x p2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRACK WINDOWS
-* Two pulse trains through kit gates give 600 ps windows 5 ns apart. Train a alone steps the close
+* Two pulse trains through kit gates give 640 ps windows 5 ns apart, as clk2 gives at tt. Train a alone steps the close
 * by a fixed phase each window. With train b added the two walk towards each other, so every
 * sample follows one taken on the far side of the centre.
 Vca ca 0 pulse(0 {vdd} {da} 60p 60p {pw} {ta})
@@ -131,19 +131,21 @@ if centre < 0
 end
 
 * TRACKING
-* Three 1.1 ns windows close 1 ns after the ring edge, when the ramp has passed vmid + 0.42 V even at ss.
+* Three 1.4 ns windows close 1 ns after the ring edge, when the ramp has passed vmid + 0.42 V even at ss.
+* They open 0.4 ns before the edge, because the ramp starts only on a replica rise that the window
+* has armed.
 * The hold node's lag behind the ramp at each level is the tracking time constant there. vmid is
 * half the supply, read from the divider in the bench.
 let move = centre - ph0[0]
-let dat = 2.585e-9 + 1000e-12 - ph0[0] - 300e-12
+let dat = 2.585e-9 + 1000e-12 - ph0[0] - 560e-12
 alterparam da = $&dat
 alterparam ta = 5e-9
-alterparam pw = 1020p
+alterparam pw = 1320p
 reset
 tran 10p 17n
 let tc = -1
 meas tran tc when v(clk)=0.9 fall=3
-let tstart = tc - 1.1e-9
+let tstart = tc - 1.4e-9
 let vm = v(half)[0]
 let levels = vector(3)
 let levels[0] = vm - 0.42
@@ -174,7 +176,7 @@ let da3 = 2.585e-9 + move - 18*19e-12
 let ta1 = 5e-9 + 19e-12
 alterparam da = $&da3
 alterparam ta = $&ta1
-alterparam pw = 480p
+alterparam pw = 520p
 reset
 tran 10p 180n
 let half_supply = v(half)[0]

@@ -6,6 +6,7 @@ OUT=${CROSSINGS_OUT:-build/crossings}
 CORNERS=${CROSSINGS-"ss_cold ff_hot_low ss_rc_low ff_rc_high"}
 BENCHES=${CROSSING_BENCHES-"vco divider pfd_cp bias comparator hold_buffer sampler"}
 LONG_BENCHES=${CROSSING_LONG_BENCHES-"base_delay"}
+LOOP_BENCHES=${CROSSING_LOOP_BENCHES-"loop loop_early"}
 JOBS=2
 
 run_one() {
@@ -18,18 +19,23 @@ run_one() {
 	echo "$status" > "$OUT/logs/$bench.$corner.rc"
 }
 
+run_paired() {
+	local bench corner
+	for bench in "$@"; do
+		for corner in $CORNERS; do
+			while [ "$(jobs -rp | wc -l)" -ge $JOBS ]; do
+				wait -n
+			done
+			run_one "$bench" "$corner" &
+		done
+	done
+	wait
+}
+
 mkdir -p "$OUT/logs"
 
 # SHORT BENCHES, TWO AT A TIME
-for bench in $BENCHES; do
-	for corner in $CORNERS; do
-		while [ "$(jobs -rp | wc -l)" -ge $JOBS ]; do
-			wait -n
-		done
-		run_one "$bench" "$corner" &
-	done
-done
-wait
+run_paired $BENCHES
 
 # DELAY-LINE BENCH ALONE
 # Its script keeps two ngspice runs going at once, so it takes both cores by itself.
@@ -38,6 +44,11 @@ for bench in $LONG_BENCHES; do
 		run_one "$bench" "$corner"
 	done
 done
+
+# CLOSED LOOP, TWO AT A TIME
+# Each run takes 30 to 60 CPU-minutes: the lock search, a late (loop) or early (loop_early) pi/4
+# step, and for loop the transistor run.
+run_paired $LOOP_BENCHES
 
 # NODE LISTINGS AND SWEEPS
 failed=0
@@ -73,7 +84,7 @@ if [[ " $BENCHES " == *" sampler "* ]]; then
 fi
 
 # SUMMARY
-for bench in $BENCHES $LONG_BENCHES; do
+for bench in $BENCHES $LONG_BENCHES $LOOP_BENCHES; do
 	for corner in $CORNERS; do
 		log=$OUT/logs/$bench.$corner.log
 		status=$(cat "$OUT/logs/$bench.$corner.rc" 2>/dev/null || echo missing)

@@ -270,3 +270,22 @@ the plan, and the table says where each fix stands in the design.
        the injected noise scaled by the square root of 64 over the product count, and the logic
        bench trims one band a corner at the product count.
      - ``model`` trim runs over three seeds; ``logic`` case ``cold_start`` at 256 votes
+
+Faults found at the crossings
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss, 1.71 V, −40 °C a late π/4 step folds the first sample to 0 V, the schedule
+       comparators never trip low, and vavg hardly moves.
+     - breaks ``settle_pi4`` at that crossing
+     - Latched ramp start, low-Vt comparator pairs, faster share phase with low-Vt switches.
+     - ``loop`` and ``loop_early`` at ``ss_cold`` (crossings)

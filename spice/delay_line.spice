@@ -319,13 +319,15 @@ XK2 r6 w2 th clk2 VDD VSS nbias pbias delay_line_ramp
 
 * SWITCHED-CAPACITOR AVERAGE
 * ph1 reads v1a while the reference is low. ph2 shares onto vavg from a starved delay after the chain
-* has fired, about 3 ns after the second close, until the reference falls.
+* has fired, 1.0 to 1.2 ns after the second close (2.2 ns at ss, -40 C), until the reference falls.
+* The share switches are low Vt, because a standard pair near 0.75 V at ss, -40 C and 1.71 V hardly
+* conducts, and the shares there did not settle within ph2.
 * The start is not taken from clk1 or clk2, because gates there slowed their rising edges by 10 to 20 ps.
 XP0 rr VSS VSS VDD VDD rd1 sky130_fd_sc_hd__inv_1
 XP0B rd1 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__inv_1
 XP1 rd2 t0 VSS VSS VDD VDD ph1 sky130_fd_sc_hd__nor2_1
 XPW l5 VSS VSS VDD VDD lw sky130_fd_sc_hd__inv_1 $ l5 is the unused output of the load on r5
-XPS lw sd nbias VDD VSS delay_line_starve w=2 c=3.5 $ 10 uA into about 30 fF
+XPS lw sd nbias VDD VSS delay_line_starve w=4 c=3.5 $ 20 uA into about 30 fF: ph2 still lasts 4.8 ns at ss, -40 C
 XPS1 sd VSS VSS VDD VDD sd1 sky130_fd_sc_hd__inv_1
 XPS2 sd1 VSS VSS VDD VDD sd2 sky130_fd_sc_hd__inv_1
 XP2 rn sd2 VSS VSS VDD VDD ph2 sky130_fd_sc_hd__nor2_1
@@ -336,15 +338,15 @@ XP1F ph1b fastb VSS VSS VDD VDD ph1f sky130_fd_sc_hd__nor2_1
 XP2F ph2b fastb VSS VSS VDD VDD ph2f sky130_fd_sc_hd__nor2_1
 XP1FB ph1f VSS VSS VDD VDD ph1fb sky130_fd_sc_hd__inv_1
 XP2FB ph2f VSS VSS VDD VDD ph2fb sky130_fd_sc_hd__inv_1
-XS1N v1a ph1 cs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: injection sets the vavg offset
-XS1P v1a ph1b cs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XS2N cs ph2 vavg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XS1N v1a ph1 cs VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: injection sets the vavg offset
+XS1P v1a ph1b cs VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shortest low-Vt PMOS
+XS2N cs ph2 vavg VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XS2P cs ph2b vavg VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shortest low-Vt PMOS
 XCS cs VSS sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 $ with the switch junctions and wire about 9 fF: time constant about 100 reference cycles
-XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 125 fF within a few ns
-XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
-XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts 3 to 5 ns
-XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the NMOS
+XF1N v1a ph1f cf VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 125 fF within a few ns
+XF1P v1a ph1fb cf VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest low-Vt PMOS, same width as the NMOS
+XF2N cf ph2f vavg VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles within ph2, which lasts 4.8 to 6.6 ns
+XF2P cf ph2fb vavg VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest low-Vt PMOS, same width as the NMOS
 XCF cf VSS sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 $ 125 fF more in fast mode: about 8 cycles
 XCV vavg VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF
 CW10 cs VSS 1f $ wire estimate

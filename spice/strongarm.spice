@@ -11,10 +11,10 @@ XMT0 nt nt VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=
 * The tails stay on through reset, so the tail nodes hold still at the strobe and the input gates see no source step.
 XMSA ta nt VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 20 uA at low overdrive for headroom, long for output resistance
 XMSB tb nt VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 20 uA at low overdrive for headroom, long for output resistance
-XM1 xa inp ta VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
-XM4 xb refp ta VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
-XM3 xa refn tb VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
-XM2 xb inn tb VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one 32 um2 device, 0.6 mV sigma of VT
+XM1 xa inp ta VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt: the tail keeps its headroom with the inputs near 0.6 V at ss, -40 C
+XM4 xb refp ta VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt: the tail keeps its headroom with the inputs near 0.6 V at ss, -40 C
+XM3 xa refn tb VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt: the tail keeps its headroom with the inputs near 0.6 V at ss, -40 C
+XM2 xb inn tb VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt: the tail keeps its headroom with the inputs near 0.6 V at ss, -40 C
 
 * CASCODES
 XMCA da VDD xa VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the input drains below VDD - VT

@@ -122,6 +122,17 @@ def test_lock_crossing_finds_the_rising_branch(lock_shift):
     assert slope == pytest.approx(3e9, rel=0.05)
 
 
+def test_lock_crossing_finds_a_branch_between_scan_points():
+    # Rises 150 ps from its foot at 350 ps and folds 30 ps past the lock, between 333 and 667 ps
+    def narrow(shift):
+        rising = shift - 350e-12
+        return 0.0 if not 0 <= rising < 180e-12 else 0.9 + 6e9 * (rising - 150e-12)
+
+    shift, value, slope = loop.lock_crossing(narrow, 0.9, loop.T_OUT)
+    assert abs(shift - 500e-12) < 1e-12
+    assert slope == pytest.approx(6e9, rel=0.05)
+
+
 def test_lock_crossing_fails_without_a_bracket():
     with pytest.raises(loop.LoopError, match="brackets"):
         loop.lock_crossing(lambda shift: 0.2, 0.9, loop.T_OUT)
@@ -768,3 +779,88 @@ def test_correction_fails_on_garbled_samples():
         loop.correction_faults([-0.4, float("nan")], [-0.4, -0.2])
     with pytest.raises(loop.LoopError):
         loop.size_factor([0.0, -0.2], [-0.4, -0.2])
+
+
+# CROSSINGS AND STEPS OF EITHER SIGN
+def test_shrink_faults_pass_a_settling_step():
+    assert loop.shrink_faults([-0.39, -0.25, -0.15, -0.09], 0.39) == []
+    assert loop.shrink_faults([0.39, 0.25, 0.15, 0.09], -0.39) == []
+
+
+@pytest.mark.parametrize("measured, step, reason", [
+    ([0.39, 0.25, 0.15], 0.39, "first sample"),
+    ([-0.39, -0.25, -0.15], -0.39, "first sample"),
+    ([-0.39, -0.45, -0.15], 0.39, "sample 1"),
+    ([0.39, 0.25, 0.30], -0.39, "sample 2"),
+])
+def test_shrink_faults_name_the_sample(measured, step, reason):
+    faults = loop.shrink_faults(measured, step)
+    assert len(faults) == 1 and reason in faults[0]
+
+
+def test_shrink_faults_refuse_short_or_garbled_input():
+    for measured in ([0.39], [0.39, float("nan")]):
+        with pytest.raises(loop.LoopError):
+            loop.shrink_faults(measured, 0.39)
+
+
+def held_record(levels, edges, vdd=1.8):
+    """A reference rising at each edge and a first hold that steps to each level 2 ns after it."""
+    time = np.linspace(0, edges[-1] + 15e-9, 200001)
+    ref = np.zeros_like(time)
+    hold = np.full_like(time, levels[0])
+    for edge, level in zip(edges, levels):
+        ref[(time >= edge) & (time < edge + loop.T_REF / 2)] = vdd
+        hold[time >= edge + 2e-9] = level
+    return {"time": time, "v(ref)": ref, "v(hold1)": hold}
+
+
+@pytest.mark.parametrize("step, level, expected", [
+    (loop.STEP_PI4, 1.20, 0.30), (loop.STEP_PI4, 0.10, -0.80),
+    (-loop.STEP_PI4, 0.10, 0.80), (-loop.STEP_PI4, 1.20, -0.30)])
+def test_first_sample_move_is_signed_by_the_step(step, level, expected):
+    edges = [2e-9 + index * loop.T_REF for index in range(5)]
+    data = held_record([0.92, 0.88, 0.90, level, 0.9], edges)
+    assert loop.first_sample_move(data, 1.8, 3, step) == pytest.approx(expected, abs=1e-6)
+
+
+def test_first_sample_move_needs_the_step_edge():
+    edges = [2e-9 + index * loop.T_REF for index in range(3)]
+    with pytest.raises(loop.LoopError):
+        loop.first_sample_move(held_record([0.9, 0.9, 0.9], edges), 1.8, 3, loop.STEP_PI4)
+
+
+def test_steps_by_name_have_their_sign():
+    assert loop.STEPS["pi4"] == -loop.STEPS["pi4_early"] == pytest.approx(125e-12)
+    assert loop.STEPS["pi2"] == pytest.approx(250e-12)
+
+
+def test_corner_table_prefers_the_corner_own(tmp_path):
+    for name in ("ss", "ss_cold"):
+        (tmp_path / f"{name}.json").write_text((model.PARAMS / "ss.json").read_text())
+    params, borrowed = loop.corner_table("ss_cold", "ss", tmp_path)
+    assert not borrowed
+    (tmp_path / "ss_cold.json").unlink()
+    params, borrowed = loop.corner_table("ss_cold", "ss", tmp_path)
+    assert borrowed and params["corner"] == model.load("ss")["corner"]
+
+
+def test_corner_table_fails_on_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.corner_table("ss_cold", "ss", tmp_path)
+    (tmp_path / "ss.json").write_text("{not json")
+    with pytest.raises(loop.LoopError):
+        loop.corner_table("ss", "ss", tmp_path)
+
+
+def test_measured_range_keeps_the_largest_range_within_the_limit():
+    alphas = {3: 2.09, 2: 1.46, 1: 1.03, 0: 0.72}
+    assert loop.measured_range(alphas.__getitem__) == (1, 1.03)
+    assert loop.measured_range({3: 1.2, 2: 0.9, 1: 0.6, 0: 0.4}.__getitem__) == (3, 1.2)
+    assert loop.measured_range({3: 4.0, 2: 3.0, 1: 2.0, 0: 1.5}.__getitem__) == (0, 1.5)
+
+
+def test_alpha_from_slope_and_fine_gain():
+    # 3.2 V/ns and 16.3 MHz/V at 1 GHz from 50 MHz: 2 pi (0.509 V/rad) (16.3 MHz/V) (20 ns)
+    assert loop.alpha_from(3.2e9, 16.3e6) == pytest.approx(1.0432, rel=1e-3)
+    assert loop.alpha_from(1.6e9, 16.3e6) == pytest.approx(loop.alpha_from(3.2e9, 16.3e6) / 2)

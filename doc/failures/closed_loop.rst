@@ -1067,3 +1067,68 @@ cycle, the shares of the first sample become 0.654, 0.363 and 0.223 at tt in thi
 (this run) of the first against the model's 0.20, a factor of 2.25 and 1.97, which is not explained
 yet. Against the mean of the locked cycles, as the bench takes it, the ff factor of this run is
 1.37.
+
+π/4 step at ss, 1.71 V, −40 °C
+------------------------------
+
+The loop bench now runs at a crossing of the specification's ranges as a case of
+crossings/panhold_crossings.toml: ``loop`` steps the reference late by π/4 and ``loop_early`` steps
+it early. A crossing has no parameter table of its own, so the bench takes gamma per code from the
+table of its process corner and alpha from its own ring and sampler (see the closed-loop bench note).
+On the circuits before this change (``signoff sim crossings/panhold_crossings.toml loop --corner
+ss_cold``, schematic, fine range ×0.5, codes 1 and 30):
+
+- Late step: the first sample fell by 503 mV where it must rise, the schedule made no code change,
+  the loop slipped a whole output cycle and had not settled 10 cycles after the step.
+- Early step (``loop_early``): the first sample kept its sign (225 mV), but the schedule again made
+  no code change, and the loop took 7 cycles at the tracking code alone.
+
+Three faults were found, each with its own cause.
+
+- Sampler. The ramp ran only while the replica of p1 was high, and at ss, −40 °C its slope is about
+  1.9 V/ns, so vmid was reached near the end of that phase and a close 125 ps late found the ramp
+  reset. The ramp now starts on the first rise of the replica that the window has armed and runs
+  until the window ends. The held value rises without a fold over 450 to 600 ps past the lock point
+  at tt, ss, ff and the four crossings (sweeps of the close against p1 on the transistor ring, one
+  run a point), and the sampler bench's sweep is monotonic over its whole ±304 ps.
+- Schedule comparators. At ss, −40 °C the followers put v1b and vavgb about 0.11 V below vmid, and
+  the input pairs' tail ran out of headroom when v1b fell: the low comparator never tripped for
+  v1b up to 0.4 V below vavgb. Low-Vt input pairs trip at 0.10 to 0.14 V either way at tt, ss, ff
+  and every crossing, with a worst offset of 7.35 mV in 30 mismatch samples at tt.
+- Averager. ph2 started from a starved delay on the bias current, which at ss, −40 °C left it
+  1.4 ns, and its standard switches hardly conduct near 0.75 V there. The fast time constant was 26
+  cycles and the normal one 464 in a run with v1 held. The starved delay now has twice the current
+  and the share switches are low Vt: 7.3 and 94.9 cycles at ss, −40 °C, and 92.6 to 102 cycles
+  normally at tt, ss and ff.
+
+With all three (same commands on the new circuits, fine range ×0.71, codes 0 and 25), the first
+sample moved the right way for either sign (206 and 230 mV), the schedule made 4 code changes
+after each step, and the loop settled in 7 cycles (late) and 4 cycles (early). Two figures still
+miss at this crossing. The held cycles before the late step lie 0.156 rad from the lock point that
+the loop reaches 10 cycles after it, and the transistor run's π/8 step gave −0.415, −0.029, +0.212
+and +0.166 rad, a swing that the bench stops on. The transistor run at ss also departs from the
+table's codes (next section).
+
+Tables and codes at ss
+----------------------
+
+The new sampler moved the tables. At ss the model bench's second-sample slope fell from 3.15 to
+2.88 V/ns (5 ps pacing gives 2.88 too), and the model's range rule then kept ×1 for band 0 with
+alpha 1.20 and the top gain code 31. On that code the transistor run barely corrected (−0.53,
+−0.45, −0.41, −0.42 rad) and failed its sign check, and the held cycles drifted by 0.12 rad. The
+loop bench's own ring gave a fine gain of 28.8 MHz/V at ×1 where the table's alpha implies
+20.8 MHz/V, because the table takes K_fine at vint = 0.9 V and the ring locks near 0.76 V. The loop
+bench therefore takes alpha as cold start measures it: the ring's fine gain at each range and the
+second sample's slope at gain code 0 from its own lock search. At ss that gives 1.95 at ×1 and 1.38
+at ×0.71, where no code reaches z = 0.55, so the range steps down to ×0.5 (alpha 0.97, codes 0
+and 26).
+
+With these codes the loop bench at ss settled in 3 cycles and met model_agreement (15.5%), but the
+held cycles lie 0.058 rad from the lock point 10 cycles after the step (prestep_lock, 0.0034 rad
+before this change). In that run vavg rose 5 mV over the acquisition cycles and v1 then sat 24 mV
+lower at lock, which needs gamma near 0.83 at code 26 against the table's 0.61, and the transistor
+run hardly corrected (−0.58, −0.57, −0.55, −0.55 rad). The model bench on the new tables put
+alpha_min at 0.848 at ss against 0.85 (0.931 before), because its cold start kept ×0.71 for a band
+whose lowest channel read above 1.4 at ×1. Both stay on the pending list. The model bench's curve
+of the second sample merges the curve run with the code-0 pairs of the gain run, and at ss the
+pairs sit about 0.09 V below the curve run at the same offset, which sets the table's slope.

@@ -29,6 +29,7 @@ of the sign-off corner and swap only the passives.
 | hold_buffer | `hold_buffer` (with the bias block) |
 | sampler | `sampler` |
 | delay_line | `base_delay` (with the bias, ring and sampler blocks) |
+| every block, closed loop at 1.0 GHz | `loop` (late π/4 step), `loop_early` (early π/4 step) |
 
 ## Running them
 
@@ -42,10 +43,12 @@ signoff sim crossings/panhold_crossings.toml BENCH --corner CROSSING -j 1 --out 
 The short benches run two at a time. `base_delay` runs alone, because its script keeps two ngspice
 runs going at once. The script then lists the bias nodes and the sampler's swings, lengthens the
 divider's window (see below), and prints every row line with each run's exit code. The target fails
-while any run misses a row or gives no figure, so it fails today. The variables `CROSSINGS`,
-`CROSSING_BENCHES` and `CROSSING_LONG_BENCHES` narrow the set, and the three listing scripts have
-their own tests in crossings/test_crossings.py, which the target runs first. The cases took 58
-minutes on two cores, about 28 of them in the comparator's mismatch samples. A second run of every
+while any run misses a row or gives no figure, so it fails today. The closed loop's two cases
+(`loop`, `loop_early`) run last, two at a time, at 30 to 60 CPU-minutes each. The variables
+`CROSSINGS`, `CROSSING_BENCHES`, `CROSSING_LONG_BENCHES` and `CROSSING_LOOP_BENCHES` narrow the set,
+and the three listing scripts have their own tests in crossings/test_crossings.py, which the target
+runs first. Without the closed loop the cases took 58 minutes on two cores, about 28 of them in
+the comparator's mismatch samples. A second run of every
 bench but the comparator printed the same row lines and divider listings.
 
 ## Results
@@ -219,10 +222,39 @@ and 2 µm wide (the PMOS at its shortest length, 0.35 µm), and the follower is 
 disturbance on `vfine` in the bench's spur copy rises, to 8.85 mV at tt and 16.5 mV at `ff_hot_low`
 (7.53 and 6.45 mV before). No row holds that figure, and the loop's reference spur was not rerun.
 
+### Closed loop at ss, −40 °C
+
+The loop bench runs at a crossing as `loop` (late π/4 step) and `loop_early` (early π/4 step) in
+crossings/panhold_crossings.toml, from `make crossings` or `signoff sim
+crossings/panhold_crossings.toml loop --corner ss_cold -j 1`. A crossing has no parameter table, so
+the bench borrows gamma per code from the ss table and measures alpha on its own ring and sampler
+(doc/loop.md). At `ss_cold` it chose band 1, fine range ×0.71 and codes 0 and 25, on the schematic.
+
+| Figure | Limit | late step | early step |
+|---|---|---|---|
+| Cycles until the error stays within 0.05 rad | at most 8 | 7 | 4 |
+| Move of the first sample, the step's way | | +206 mV | +230 mV |
+| Gain-code changes by the schedule | at least 1 | 4 | 4 |
+| Largest error before the step, against the lock 10 cycles after it | at most 0.05 rad | **0.156 rad** | 0.020 rad |
+
+Before the sampler, comparator and averager changes below, the late step folded the first sample
+(−503 mV), the schedule made no code change and the loop slipped a whole output cycle, and the early
+step took 7 cycles with no code change. The transistor run after the late case still stops: its π/8
+step gave −0.415, −0.029, +0.212 and +0.166 rad, which swing past zero instead of shrinking. Its
+locked cycles gave 0.031 rad, 6.72 mW and −66.2 dBc. The closed-loop failure note gives the causes.
+
+- The sampler's ramp ran only while the replica of p1 was high, and at `ss_cold` the lock point sat
+  at the top of that phase, so a late close found the ramp reset. The ramp now starts on a replica
+  rise that the window has armed and runs until the window ends.
+- The schedule comparators' input pairs ran out of tail headroom with v1b 0.11 V below vmid, so the
+  low comparator never tripped. They are now low Vt.
+- The averager's share phase was 1.4 ns long and its switches barely conducted near 0.75 V, so
+  vavg hardly moved. The share delay has twice the current and the switches are low Vt.
+
 ## Not run
 
-- The longer benches of each block (`sample_gain`), the model, the closed loop and the logic were not
-  run at the crossings.
+- The longer benches of each block (`sample_gain`), the model and the logic were not run at the
+  crossings.
 - Each case is one run at seed 1. Only the comparator has mismatch samples, because its row asks for
   them.
 - The sf and fs process corners and the typical process at the ends of the range were not run.
@@ -232,4 +264,5 @@ disturbance on `vfine` in the bench's spur copy rises, to 8.85 mV at tt and 16.5
   (`base_delay`) was not, and `make crossings` was not run as a whole.
 - The divider bench sees one power-up state at each corner and crossing. The claim for every
   power-up state comes from the logic-level count, not from transistors.
-- The model, helper and closed loop were not rerun with the new divider cell or the lvt switch.
+- The model and helper were not rerun with the new divider cell or the lvt switch. The closed loop
+  ran only at `ss_cold`.

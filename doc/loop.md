@@ -61,9 +61,15 @@ helper pump is disabled in both runs, so the divided clock only loads the PFD.
 
 ## Lock state
 
-- The band search and the vint secant run on the transistor ring alone. The acquisition and tracking
-  codes come from the corner's parameter table (panhold/params, written by `make params`), as trim
-  picks them.
+- The band search and the vint secant run on the transistor ring alone.
+- The fine range and alpha come from the corner's own circuits, as cold start measures them: the
+  transistor ring's fine gain at each range through the hold buffer, and the second sample's slope
+  at gain code 0 about the lock point, from two short runs after the lock search. The bench keeps
+  the largest range with alpha at or below 1.4, and steps it down where no code reaches a pole of
+  0.55. The acquisition and tracking codes follow from that alpha and the gamma per code of the
+  corner's parameter table (panhold/params, written by `make params`), as trim picks them. Where the
+  range or codes differ from those that the lock search ran with, the search runs again. The table's
+  own alpha, printed as alpha_table, takes K_fine at vint = 0.9 V and reads low at ss.
 - The bias block's operating point is found alone and held by `.ic` in every run that starts from
   the presets.
 - The lock search (reference shift, base trim, hold presets) and the seven locked cycles before the
@@ -117,6 +123,19 @@ the reason unless:
 Each of the next three samples, as a share of the first, must also lie within a factor of 1.5 of
 the model's share. The bench prints the largest factor as transistor_step_size_factor and notes a
 miss, but does not stop on it, so that the lock, spur and power figures of the same run still count.
+
+## Steps of either sign and crossings
+
+`--step pi4_early` (or LOOP_STEP=pi4_early) steps the reference early by π/4 instead, and stops after
+the settling run. Every settling run prints first_sample_mv, the move of the first sample at the
+step from its mean over the held cycles, signed so that a positive figure moves the way the step
+needs.
+
+crossings/panhold_crossings.toml runs the bench at the crossings of the specification's ranges as
+`loop` (late step) and `loop_early` (early step, own row settle_pi4_early). A crossing has no
+parameter table, so the bench takes gamma per code from its process corner's table and skips the
+model comparison, and the transistor run checks only that the three samples after the step shrink
+from the step's sign. `make crossings` runs both at every crossing.
 
 ## Stretch step
 

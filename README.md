@@ -38,45 +38,47 @@ its lowest channel from ×0.35 upward and keeps the largest range with α at or 
 
 Every figure is from a simulation of the schematic on transistors (junction areas and estimated wire
 loads, nothing drawn yet), or from the model where the row says so. All come from the clean-clone
-sign-off run of commit 14dabe1 (`.ci/run`, `signoff run signoff/panhold.toml`), and each loop figure
+sign-off run of commit c500c0e (`.ci/run`, `signoff run signoff/panhold.toml`), and each loop figure
 names its run (settling or transistor).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 0.05 rad | 0.0440 rad | 0.0886 rad (pending) | 0.0209 rad | `loop`, transistor run |
+| lock_typical, lock_corners | at most 0.05 rad | 0.0316 rad | 0.117 rad (pending) | 0.0391 rad | `loop`, transistor run |
 | settle_pi4 | at most 8 cycles | 4 | 3 | 4 | `loop`, settling run |
-| prestep_lock | at most 0.05 rad | 0.0345 rad | 0.0034 rad | 0.0437 rad | `loop`, settling run |
-| power | at most 14 mW | 9.26 mW | | | `loop`, transistor run, locked, pump off |
-| ref_spur | at most −35 dBc | −58.7 dBc | −55.3 dBc | −62.0 dBc | `loop`, transistor run |
-| model_agreement | at most 20% | 8.7% | 72.2% (pending) | 8.2% | `loop`, settling run against the model |
+| prestep_lock | at most 0.05 rad | 0.0265 rad | 0.0578 rad (pending) | 0.0398 rad | `loop`, settling run |
+| power | at most 14 mW | 9.16 mW | | | `loop`, transistor run, locked, pump off |
+| ref_spur | at most −35 dBc | −57.1 dBc | −57.3 dBc | −62.6 dBc | `loop`, transistor run |
+| model_agreement | at most 20% | 10.6% | 15.5% | 10.8% | `loop`, settling run against the model |
 | schedule_active | at least 1 change | 4 | 4 | 4 | `loop`, settling run |
 | band_coverage | 0 channels | 0 | 0 | 0 | `vco` |
 | band_overlap | at least 3% | 9.5% | 7.7% | 9.7% | `vco` |
-| monitor_offset | at most 10 mV | 5.39 mV, worst of 30 samples | | | `comparator` |
+| monitor_offset | at most 10 mV | 7.35 mV, worst of 30 samples | | | `comparator` |
 | logic_reset | 0 outputs | 0 | | | `logic`, Icarus |
 | logic_bench | 0 cases | 0 of 13 failed | | | `logic`, RTL around the model |
-| alpha_min, alpha_max (own rows) | 0.85 to 1.4 | 0.936 to 1.113 | 0.931 to 1.260 | 0.988 to 1.087 | `model` |
-| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | 2.64, 3.56 MHz | 3.18, 4.39 MHz | 3.24, 4.06 MHz | `model` |
+| alpha_min, alpha_max (own rows) | 0.85 to 1.4 | 0.904 to 1.313 | 0.848 (pending) to 1.147 | 1.000 to 1.101 | `model` |
+| tracking_bw_low, tracking_bw_high | 2.5 to 5 MHz | 2.98, 3.72 MHz | 2.85, 3.84 MHz | 3.36, 4.40 MHz | `model` |
 | channel_change | at most 10 µs | 8.76 µs | N = 14 does not lock within the record (pending) | 8.84 µs | `model` |
-| schedule_stability | at most 0.9 | 0.758 | 0.810 | 0.749 | `model` |
+| schedule_stability | at most 0.9 | 0.792 | 0.810 | 0.747 | `model` |
 | relock_count | at most 1 cycle | 0 | 0 | 0 | `model` |
-| averager_normal, averager_fast | 80 to 125, 6 to 10 cycles | 102, 7.50 | 96.3, 7.32 | 106, 7.64 | `base_delay` |
-| gamma_reach (own row) | at least 0.85 | 0.674 (pending) | 0.642 (pending) | 0.959 | `sample_gain` |
+| averager_normal, averager_fast | 80 to 125, 6 to 10 cycles | 98.4, 7.33 | 93.6, 7.11 | 104, 7.38 | `base_delay` |
+| gamma_reach (own row) | at least 0.85 | 0.777 (pending) | 0.639 (pending) | 0.973 | `sample_gain` |
 | jitter, flow | | not built | | | |
 
-The loop locks, settles and is calibrated at every corner, and the lock state that the loop bench
-hands to its runs is now the loop's own equilibrium, so the error before the step stays within 0.05
-rad at every corner. Cold start walks the fine range of each band up from x0.35 at the band's lowest
-channel, and on the committed tables alpha lies within 0.85 to 1.4 at every channel and corner. Two
-rows are still missed at ss. The delay line's second close stops acting when v1a sits about 0.3 V
-above vavg after the π/4 step, so the settling run takes out more of the error than the model. The
-transistor ring keeps speeding up after its forced start, which leaves the transistor run's locked
-cycles at 0.089 rad. The gain bench's figures carry numerical noise far above their rows' limits at
-its 20 ps pacing, and the model's sampling-path tables carry the same noise, as the sampling-path
-and model failure notes show. Paced at 5 ps (single schematic runs outside the sign-off, on commit
-14dabe1's blocks) every model row is still met at tt and ff, and at tt the W0 spread is 4.9 ps and
-gamma rises with every code, while gamma_reach (0.74) and the sample gain law stay far off. The
-sign-off takes 375 CPU-minutes against 200. `signoff/pending` gives every open row with its reason.
+The loop locks and settles from a late π/4 step at every corner, and the loop bench now takes alpha,
+the fine range and the codes as cold start measures them on the corner's own ring and sampler. The
+sampler's ramp starts on a replica rise that its window has armed and runs until the window ends, so
+the first sample keeps its sign for a π/4 step of either sign, at the sign-off corners and at the
+crossing of ss, 1.71 V and −40 °C. At that crossing (crossings configuration, doc/crossings.md) the
+loop settles from a late and an early π/4 step in 7 and 4 cycles, but it fails two of its checks
+there: the held cycles lie 0.156 rad from the lock point that it reaches after the late step, and
+the transistor run's π/8 step swings past zero (−0.415, −0.029, +0.212 rad). At ss three rows are
+missed. The transistor loop at the tracking code hardly corrects, which leaves its locked cycles at
+0.117 rad, the lock point 10 cycles after the step still lies 0.058 rad from the held cycles, and the
+logic's cold start on the new tables leaves one channel at alpha 0.848. The last two were met before
+the sampler change. The gain bench's figures and the model's sampling-path tables carry numerical
+noise far above their rows' limits at their 20 ps pacing, as the sampling-path and model failure
+notes show. The sign-off took 150 CPU-minutes and 29.5 minutes on an 8-core AMD EPYC host.
+`signoff/pending` gives every open row with its reason.
 
 The lock transients below are the loop bench's runs in that sign-off run: the settling run with the
 model beside it, the schedule's gain codes, and the transistor run's π/8 step. The same plots at ss
@@ -119,7 +121,7 @@ each miss on `signoff/pending`. `.ci/run` does all of the above from a fresh clo
 | `make params` | regenerates the model's parameter tables from the block benches |
 | `make model-speed` | reference cycles a second of the model with the RTL, as a benchmark |
 | `make loop-behavioural` | the behavioural development deck at three gains against the loop law |
-| `make crossings` | every block bench at the crossings of the specification's ranges (doc/crossings.md), outside CI |
+| `make crossings` | every block bench and the closed loop's late and early steps at the crossings of the specification's ranges (doc/crossings.md), outside CI |
 | `make signoff` | the whole sign-off |
 
 ## Logic

@@ -69,15 +69,20 @@ A figure in bold misses its row. "Not measured" means the bench stopped and gave
 | `comparator` | monitor_offset (mV), worst of 30 | at most 10 | 5.04 | 6.67 | 6.30 | 4.83 |
 | `hold_buffer` | hold_buffer_settling (ns) | at most 3 | 1.52 | 1.04 | 1.01 | 1.59 |
 | | hold_buffer_gain | 0.75 to 0.92 | 0.859 | 0.878 | 0.856 | 0.877 |
-| `sampler` | sampler_tracking (ps) | at most 25 | not measured | 24.4 | **39.0** | not measured |
-| `base_delay` | base_delay (ps) | at most 30 | 13.2 | 24.7 | not measured | 7.47 |
-| | averager_fast (cycles) | 6 to 10 | **315** | **85.8** | not measured | **25.2** |
-| | averager_normal (cycles) | 80 to 125 | **812** | **277** | not measured | 87.0 |
+| `sampler` | sampler_tracking (ps) | at most 25 | **75.4** | 23.5 | **38.4** | **27.3** |
+| | sampler_linear_range (ps) | at least 143 | **50.3** | **50.2** | **58.4** | **67.8** |
+| `base_delay` | base_delay (ps) | at most 30 | not measured | 9.84 | 12.7 | 10.4 |
+| | averager_fast (cycles) | 6 to 10 | not measured | 7.24 | 7.30 | 7.16 |
+| | averager_normal (cycles) | 80 to 125 | not measured | 103 | 101 | 95.0 |
 
 The `divider`, `pfd_cp`, `bias` and `hold_buffer` rows come from the current circuits and benches,
 with the bias start-up, the 90 ns divider window, the ninth dead-zone cell, the self-clearing divider
-cell and the lvt isolation switch described below. The other rows were made before those changes.
-The `base_delay` rows at `ss_cold` were made with the bias stuck and were not rerun.
+cell and the lvt isolation switch described below. The `sampler` and `base_delay` rows come from the
+latched sampler and the faster averager share (`signoff sim crossings/panhold_crossings.toml BENCH
+--corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`). At `ss_cold` the `base_delay` bench stops
+with "a channel is still early at trim code 5", because its base runs end at trim code 5, so that
+crossing has no base-delay or averager figure from the bench. The `comparator` row was made before
+its input pairs became low Vt and was not rerun at the crossings.
 
 The ring, the comparator, the PFD's reset, the bias start-up, the divider and the hold buffer work
 at every crossing. The met rows closest to their limits are the sampler's lag at `ff_hot_low`
@@ -161,28 +166,24 @@ tt dead zone then came within 0.24 ns of the bench's first fit point, which read
 current at tt. The bench now fits its line through the charges at 4 and 4.5 ns of phase error, and
 pump_current is 21.0 to 22.3 µA everywhere.
 
-### Averager at ss with low passives
+### Averager at the crossings
 
-At `ss_rc_low` the `base_delay` bench stops with "vavg does not relax towards v1 in every cycle".
-Its own data show `vavg` held at 0.855 V for all 24 cycles while `v1` is at 1.039 V, so the
-averager moves no charge at all there. The bench measures the base delay in the same run, so that
-row is lost too. At the other crossings the averager is far slower than its rows, as it is at the
-sign-off corners.
+With standard share switches the `base_delay` bench stopped at `ss_rc_low` with `vavg` held at
+0.855 V for all 24 cycles while `v1` was at 1.039 V, and at the other crossings the averager was far
+slower than its rows. With the low-Vt share switches and the faster share delay both rows are met at
+`ff_hot_low`, `ss_rc_low` and `ff_rc_high` (table above), and the closed loop at `ss_cold` moves
+`vavg` as the schedule needs.
 
 ### Sampler tracking
 
 At `ss_rc_low` the track switch lags 39.0 ps at vmid, against 25 ps.
 
-At `ss_cold` the bench stops with "the coarse sweep does not hold vmid". In its eight windows the
-hold node reaches at most 0.66 V at the close, and 0.89 V over the whole sweep, while the replica
-edge `p1` swings fully from −0.04 to 1.65 V. So the sampler does not carry the hold node through
-mid-supply there, and the block stops working. The likely cause is that neither device of the
-transmission gate conducts well near 0.9 V at ss, −40 °C and 1.71 V. We did not probe the gate
-overdrives to confirm it.
-
-At `ff_rc_high` it stops with "the ramp does not carry the hold node through 1.365 V before the
-close". The edge swings from −0.06 to 1.97 V and the hold node reaches 1.51 V over the sweep, but
-not 1.365 V within the bench's window. We did not find whether the switch or the window is short.
+Before the latched start, the bench stopped at `ss_cold` with "the coarse sweep does not hold
+vmid" and at `ff_rc_high` with "the ramp does not carry the hold node through 1.365 V before the
+close". The ramp ran only while the replica was high, and at `ss_cold` its slope (about 1.9 V/ns)
+brought it to only 0.89 V before the replica fell. With the latched start the ramp runs until the
+window ends, and the bench measures at every crossing. At `ss_cold` the lag is 75.4 ps at vmid and
+K_SSPD 0.223 V/rad, against 0.451 at ss, so the sampler is slow there though it no longer folds.
 
 The swings come from crossings/sampler_swing.sh, which reruns the run's own deck with three more
 measures over the coarse sweep.

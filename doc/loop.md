@@ -137,6 +137,11 @@ parameter table, so the bench takes gamma per code from its process corner's tab
 model comparison, and the transistor run checks only that the three samples after the step shrink
 from the step's sign. `make crossings` runs both at every crossing.
 
+On commit c500c0e (`signoff sim crossings/panhold_crossings.toml loop_early --corner tt,ss,ff`,
+schematic) the early step settled in 2, 3 and 3 cycles at tt, ss and ff, with first samples of +439,
++396 and +555 mV and 4 code changes each. Its held cycles lay 0.006, 0.061 and 0.006 rad from the
+later lock point.
+
 ## Stretch step
 
 `make loop-pi2` runs the settling run at tt with a π/2 step in place of π/4 and prints
@@ -152,34 +157,41 @@ lock search and the settling run took 13.6 and 13.2 CPU minutes on a machine loa
 
 ## Results
 
-From the clean-clone sign-off run of commit 14dabe1 (`.ci/run`), on the schematic, on 8 cores
-loaded to about 11 while the benches ran side by side.
+From the clean-clone sign-off run of commit c500c0e (`.ci/run`), on the schematic, on an 8-core
+AMD EPYC host.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
+| fine range, acquisition and tracking codes | search | ×0.5, 2, 17 | ×0.5, 0, 26 | ×0.35, 2, 15 |
+| alpha_measured | search | 1.209 | 0.971 | 1.135 |
 | settle_cycles_pi4 | settling | 4 | 3 | 4 |
-| prestep_error_rad | settling | 0.0345 rad | 0.0034 rad | 0.0437 rad |
-| overshoot after acquisition | settling | +0.063 rad | +0.089 rad | +0.053 rad |
-| model_step_error_pct | settling | 8.68% | 72.2% | 8.17% |
-| lock_error_rad | transistor | 0.0440 rad | 0.0886 rad | 0.0209 rad |
-| ref_spur_dbc | transistor | −58.7 dBc | −55.3 dBc | −62.0 dBc |
-| power_mw | transistor | 9.26 mW | 8.78 mW | 9.93 mW |
-| transistor_step_size_factor | transistor | 1.43 | 1.49 | 1.17 |
+| prestep_error_rad | settling | 0.0265 rad | 0.0578 rad | 0.0398 rad |
+| overshoot after acquisition | settling | +0.061 rad | +0.028 rad | +0.072 rad |
+| first_sample_mv | settling | +391 mV | +374 mV | +462 mV |
+| model_step_error_pct | settling | 10.6% | 15.5% | 10.8% |
+| lock_error_rad | transistor | 0.0316 rad | 0.117 rad | 0.0391 rad |
+| ref_spur_dbc | transistor | −57.1 dBc | −57.3 dBc | −62.6 dBc |
+| power_mw | transistor | 9.16 mW | 8.65 mW | 9.85 mW |
+| transistor_step_size_factor | transistor | 1.40 | 1.96 | third sample past zero |
 
 The overshoot is the largest error of the wrong sign after the π/4 step, taken against the mean of
-the last 2 cycles. It comes in the cycle after the acquisition code hands over (cycle 3 at tt and
-ff, cycle 2 at ss), and the model, which carries no W0 spread over the codes, shows none. At tt and
-ff it then falls by a factor of 0.5 to 0.7 a cycle at the tracking code.
+the last 2 cycles. It comes in the cycles after the acquisition code hands over, and the model,
+which carries no W0 spread over the codes, shows none.
 
-lock_corners is missed at ss, where the transistor ring keeps speeding up from its start through
-the locked cycles, and model_agreement is missed at ss, where the delay line's second close stops
-acting for v1a − vavg near 0.3 V.
+At ss the loop settles in 3 cycles, but 10 cycles after the step it is still returning to the held
+cycles' lock point (+0.028 to −0.004 rad over cycles 5 to 9), so prestep_lock is missed there. vavg
+rose 5 mV over the acquisition cycles and v1 sat 24 mV lower at lock, which needs a gamma near 0.83
+at code 26 against the table's 0.61. The transistor run at ss hardly corrects after the π/8 step
+(−0.58, −0.57, −0.55, −0.55 rad), and its locked cycles reach 0.117 rad, with the ring's own speed-up
+after its forced start on top. At ff the third sample after the π/8 step crossed zero (+0.006 rad
+against the model's −0.064 rad), because the transistor loop corrects faster than the model there.
 
-| Part | tt | ss | ff |
+| Part, CPU minutes (AMD EPYC) | tt | ss | ff |
 |---|---|---|---|
-| Lock search and locked cycles, CPU minutes | 14.7 | 13.0 | 18.0 |
-| Settling run, 13 cycles, CPU minutes | 15.0 | 10.9 | 17.4 |
-| Ring and divider start and transistor run, 10 cycles, CPU minutes | 7.2 | 7.6 | 7.9 |
+| Lock search, alpha and locked cycles | 12.5 | 8.2 | 12.6 |
+| Settling run, 13 cycles | 5.4 | 4.0 | 6.8 |
+| Ring and divider start and transistor run, 10 cycles | 3.0 | 3.2 | 3.1 |
 
-The 28 minutes a corner of the plan are not met. The settling run is held at trtol 1, which ngspice
-sets for any deck that holds XSPICE devices, and the bench's CPU time varies with the machine's load.
+These minutes are not comparable with the plan's 28 a corner, which are minutes of the slower host
+on which the whole sign-off took 375 CPU-minutes against 150 here. The settling run is held at
+trtol 1, which ngspice sets for any deck that holds XSPICE devices.

@@ -122,7 +122,7 @@ def corner_table(corner, process, folder=None):
 
     The table comes from the folder in PANHOLD_PARAMS when that is set, else from panhold/params. A
     corner with no table of its own, such as a crossing of the specification's ranges, borrows its
-    process corner's table, and the bench then measures alpha on the corner's own ring.
+    process corner's table for the gamma per code, and the bench then runs no model comparison.
     """
     folder = Path(folder) if folder else model.PARAMS
     own = folder / f"{corner}.json"
@@ -237,18 +237,6 @@ def pick_codes(alpha, gammas):
         raise LoopError(f"no code above {acquisition} puts the pole within {low} to {high} at alpha {alpha:.3f}")
     tracking = min(candidates, key=lambda code: (abs(poles[code] - TRACKING_POLE), code))
     return acquisition, tracking, poles
-
-
-def table_codes(params, band):
-    """Codes of the band from the corner's parameter table (panhold/params, which make params writes
-    from the block benches): alpha at 1.0 GHz on the band at its fine range, and gamma from the sample
-    gain per code."""
-    try:
-        alpha = model.alpha(params, band, F_OUT, fine_range(params, band))
-    except (KeyError, IndexError, TypeError, model.ModelError) as error:
-        raise LoopError(f"no alpha for band {band}: {error}") from None
-    acquisition, tracking, poles = pick_codes(alpha, table_gammas(params))
-    return acquisition, tracking, alpha, poles
 
 
 def table_gammas(params):
@@ -1302,15 +1290,23 @@ def alpha_from(slope, fine_gain):
     return slope * fine_gain * T_REF / F_OUT
 
 
-def measured_range(alpha_at):
-    """Largest fine range whose alpha stays at or below the limit, as cold start keeps it, and its
-    alpha. alpha_at(code) measures alpha at a range code."""
-    alpha = None
+def range_and_codes(alpha_at, gammas):
+    """Fine range, acquisition and tracking codes and alpha, as cold start keeps them: the largest
+    range whose alpha stays at or below the limit, stepped down while no code reaches the tracking
+    pole. alpha_at(code) measures alpha at a range code. The smallest range is kept even above the
+    limit."""
+    failures = []
     for code in range(model.TOP_RANGE, -1, -1):
         alpha = alpha_at(code)
-        if alpha <= model.ALPHA_LIMIT:
-            return code, alpha
-    return 0, alpha
+        if alpha > model.ALPHA_LIMIT and code > 0:
+            continue
+        try:
+            acquisition, tracking, _ = pick_codes(alpha, gammas)
+        except LoopError as error:
+            failures.append(f"range {code}: {error}")
+            continue
+        return code, acquisition, tracking, alpha
+    raise LoopError("no fine range gives a tracking code: " + "; ".join(failures))
 
 
 def ring_preset(env, folder, params, band, range_code):
@@ -1363,15 +1359,7 @@ def lock_state(env, folder, params, corner, vdd, borrowed=False):
             if code not in gains:
                 gains[code] = fine_gain_at(env, folder, band, code, lock_point[0], vdd)
             return alpha_from(slope, gains[code])
-        # Where no code reaches the tracking pole, cold start steps the range down.
-        chosen, alpha = measured_range(alpha_at)
-        for code in range(chosen, -1, -1):
-            alpha = alpha_at(code)
-            try:
-                return (code, *pick_codes(alpha, table_gammas(params))[:2], alpha)
-            except LoopError as error:
-                print(f"# fine range {code}: {error}")
-        raise LoopError(f"no fine range below {chosen} gives a tracking code")
+        return range_and_codes(alpha_at, table_gammas(params))
 
     # The first pass takes the table's slope, later ones the slope that the lock search measured.
     slope = model.slope(params)

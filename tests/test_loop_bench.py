@@ -853,14 +853,27 @@ def test_corner_table_fails_on_a_missing_or_garbled_table(tmp_path):
         loop.corner_table("ss", "ss", tmp_path)
 
 
-def test_measured_range_keeps_the_largest_range_within_the_limit():
-    alphas = {3: 2.09, 2: 1.46, 1: 1.03, 0: 0.72}
-    assert loop.measured_range(alphas.__getitem__) == (1, 1.03)
-    assert loop.measured_range({3: 1.2, 2: 0.9, 1: 0.6, 0: 0.4}.__getitem__) == (3, 1.2)
-    assert loop.measured_range({3: 4.0, 2: 3.0, 1: 2.0, 0: 1.5}.__getitem__) == (0, 1.5)
+# Gamma of 0 to 0.646 over the 32 codes, as the DAC reaches at ss
+SHORT_DAC = {code: code / 48 for code in range(32)}
 
 
-def test_alpha_from_slope_and_fine_gain():
-    # 3.2 V/ns and 16.3 MHz/V at 1 GHz from 50 MHz: 2 pi (0.509 V/rad) (16.3 MHz/V) (20 ns)
-    assert loop.alpha_from(3.2e9, 16.3e6) == pytest.approx(1.0432, rel=1e-3)
-    assert loop.alpha_from(1.6e9, 16.3e6) == pytest.approx(loop.alpha_from(3.2e9, 16.3e6) / 2)
+def test_range_and_codes_keeps_the_largest_range_within_the_limit():
+    code, acquisition, tracking, alpha = loop.range_and_codes({3: 2.09, 2: 1.46, 1: 1.03, 0: 0.72}.__getitem__,
+                                                              SHORT_DAC)
+    assert (code, alpha) == (1, 1.03)
+    assert 0.55 <= 1 - alpha * (1 - SHORT_DAC[tracking]) <= 0.70 and acquisition < tracking
+    assert loop.range_and_codes({3: 1.2, 2: 0.9, 1: 0.6, 0: 0.4}.__getitem__, SHORT_DAC)[0] == 3
+
+
+def test_range_and_codes_steps_down_where_no_code_reaches_the_pole():
+    # At 1.38 the top code gives z = 0.51, so the range steps down to 0.97
+    code, _, tracking, alpha = loop.range_and_codes({3: 1.95, 2: 1.38, 1: 0.97, 0: 0.68}.__getitem__, SHORT_DAC)
+    assert (code, alpha) == (1, 0.97)
+    assert 0.55 <= 1 - alpha * (1 - SHORT_DAC[tracking]) <= 0.70
+
+
+def test_range_and_codes_keeps_the_smallest_range_above_the_limit():
+    alphas = {3: 4.0, 2: 3.0, 1: 2.0, 0: 1.5}
+    assert loop.range_and_codes(alphas.__getitem__, {code: code / 34 for code in range(32)})[0] == 0
+    with pytest.raises(loop.LoopError, match="no fine range"):
+        loop.range_and_codes(alphas.__getitem__, SHORT_DAC)

@@ -1075,7 +1075,7 @@ The loop bench now runs at a crossing of the specification's ranges as a case of
 crossings/panhold_crossings.toml: ``loop`` steps the reference late by π/4 and ``loop_early`` steps
 it early. A crossing has no parameter table of its own, so the bench takes gamma per code from the
 table of its process corner and alpha from its own ring and sampler (see the closed-loop bench note).
-On the circuits before this change (``signoff sim crossings/panhold_crossings.toml loop --corner
+On the circuits of commit 9e18fbb (``signoff sim crossings/panhold_crossings.toml loop --corner
 ss_cold``, schematic, fine range ×0.5, codes 1 and 30):
 
 - Late step: the first sample fell by 503 mV where it must rise, the schedule made no code change,
@@ -1132,3 +1132,17 @@ alpha_min at 0.848 at ss against 0.85 (0.931 before), because its cold start kep
 whose lowest channel read above 1.4 at ×1. Both stay on the pending list. The model bench's curve
 of the second sample merges the curve run with the code-0 pairs of the gain run, and at ss the
 pairs sit about 0.09 V below the curve run at the same offset, which sets the table's slope.
+
+Bench faults met on the way
+---------------------------
+
+- At ``ss_cold`` the lock search's three scan points a period (0.458, 0.524 and −0.036 V) missed the
+  rising branch, which folded within 150 ps of the lock. The scan now halves its spacing twice
+  before it gives up.
+- The model bench gives no table at ``ss_cold``: its gain run closes clk2 after the paced window at
+  codes 17 to 21, on the circuits before and after this change. A crossing therefore borrows its
+  process corner's table, and the model comparison, which needs the corner's band curves, is not
+  run there. The first run on a borrowed table stopped at the model's band check (band 1 of the ss
+  table does not reach 1.0 GHz).
+- The transistor run's first check on a borrowed table took a late step's first sample as positive;
+  a late reference reads as a negative error, and the check now expects that sign.

@@ -1844,3 +1844,16 @@ code  DC 1    DC 2    DC 3    DC 4    sampled 1    sampled 2    sampled 3    sam
 30    0.841   0.908   0.887   0.890   0.674        0.728        0.740        0.730
 31    0.860   0.920   0.907   0.904   0.674        0.734        0.745        0.737
 ====  ======  ======  ======  ======  ===========  ===========  ===========  ===========
+
+Sampler bench on the latched start
+----------------------------------
+
+With the latched ramp start the ``sampler`` bench stopped at tt, ss and ff with "the ramp does not
+carry the hold node through 0.48 V before the close". Its lag windows opened about 0.1 ns before
+the ring edge, before the arm latch was set, so the ramp waited for the next replica rise and the
+close found the hold node reset. In the loop the windows open 0.3 to 0.5 ns before the edge. The lag
+windows now open 0.4 ns before the edge, and the sweep windows are 640 ps long, as clk2's at tt, so
+that the late side of the sweep is not cut by a window shorter than the loop's. On commit c500c0e
+(``signoff sim signoff/panhold.toml sampler``, schematic) the sweep's held value rises over the whole
+±304 ps at tt, ss and ff, the lag is 31.0, 46.4 and 24.4 ps and the linear range 51.4, 60.1 and
+64.5 ps.

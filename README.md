@@ -67,9 +67,11 @@ names its run (settling or transistor).
 The loop locks and settles from a late π/4 step at every corner, and the loop bench now takes alpha,
 the fine range and the codes as cold start measures them on the corner's own ring and sampler. The
 sampler's ramp starts on a replica rise that its window has armed and runs until the window ends, so
-the first sample keeps its sign for a π/4 step of either sign, at the sign-off corners and at the
-crossing of ss, 1.71 V and −40 °C. At that crossing (crossings configuration, doc/crossings.md) the
-loop settles from a late and an early π/4 step in 7 and 4 cycles, but it fails two of its checks
+the first sample keeps its sign for a π/4 step of either sign (early steps by `loop_early` at tt, ss
+and ff on the same commit), at the sign-off corners and at the
+crossing of ss, 1.71 V and −40 °C. At that crossing (`signoff sim crossings/panhold_crossings.toml`
+with `loop` and `loop_early` at `ss_cold`, on commit c500c0e, schematic, doc/crossings.md) the loop
+settles from a late and an early π/4 step in 7 and 4 cycles, but it fails two of its checks
 there: the held cycles lie 0.156 rad from the lock point that it reaches after the late step, and
 the transistor run's π/8 step swings past zero (−0.415, −0.029, +0.212 rad). At ss three rows are
 missed. The transistor loop at the tracking code hardly corrects, which leaves its locked cycles at

@@ -79,7 +79,7 @@ The `divider`, `pfd_cp`, `bias` and `hold_buffer` rows come from the current cir
 with the bias start-up, the 90 ns divider window, the ninth dead-zone cell, the self-clearing divider
 cell and the lvt isolation switch described below. The `sampler` and `base_delay` rows come from the
 latched sampler and the faster averager share (`signoff sim crossings/panhold_crossings.toml BENCH
---corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`). At `ss_cold` the `base_delay` bench stops
+--corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4` on the circuits of commit c500c0e, schematic). At `ss_cold` the `base_delay` bench stops
 with "a channel is still early at trim code 5", because its base runs end at trim code 5, so that
 crossing has no base-delay or averager figure from the bench. The `comparator` row was made before
 its input pairs became low Vt and was not rerun at the crossings.
@@ -227,9 +227,10 @@ disturbance on `vfine` in the bench's spur copy rises, to 8.85 mV at tt and 16.5
 
 The loop bench runs at a crossing as `loop` (late π/4 step) and `loop_early` (early π/4 step) in
 crossings/panhold_crossings.toml, from `make crossings` or `signoff sim
-crossings/panhold_crossings.toml loop --corner ss_cold -j 1`. A crossing has no parameter table, so
-the bench borrows gamma per code from the ss table and measures alpha on its own ring and sampler
-(doc/loop.md). At `ss_cold` it chose band 1, fine range ×0.71 and codes 0 and 25, on the schematic.
+crossings/panhold_crossings.toml loop --corner ss_cold -j 1`. The figures below come from those runs
+on commit c500c0e, on the schematic. A crossing has no parameter table, so the bench borrows gamma
+per code from the ss table and measures alpha on its own ring and sampler (doc/loop.md). At
+`ss_cold` it chose band 1, fine range ×0.71 and codes 0 and 25.
 
 | Figure | Limit | late step | early step |
 |---|---|---|---|
@@ -238,7 +239,8 @@ the bench borrows gamma per code from the ss table and measures alpha on its own
 | Gain-code changes by the schedule | at least 1 | 4 | 4 |
 | Largest error before the step, against the lock 10 cycles after it | at most 0.05 rad | **0.156 rad** | 0.020 rad |
 
-Before the sampler, comparator and averager changes below, the late step folded the first sample
+On the circuits of commit 9e18fbb, before the sampler, comparator and averager changes below (the
+same commands), the late step folded the first sample
 (−503 mV), the schedule made no code change and the loop slipped a whole output cycle, and the early
 step took 7 cycles with no code change. The transistor run after the late case still stops: its π/8
 step gave −0.415, −0.029, +0.212 and +0.166 rad, which swing past zero instead of shrinking. Its

@@ -64,9 +64,10 @@ sample after the π/8 step crossed zero (+0.006 rad against the model's −0.064
 (`signoff sim crossings/panhold_crossings.toml loop_early --corner tt,ss,ff` on commit c500c0e)
 settled in 2, 3 and 3 cycles with the first sample moving the step's way (+439, +396 and +555 mV). The π/2 step of the
 stretch row (`make loop-pi2` on commit 061ee7f) gave 4 cycles at tt, against 3. At ss, 1.71 V and
-−40 °C the loop settles from a late and an early π/4 step in 7 and 4 cycles, but its held cycles lie
-0.156 rad from the later lock point and its transistor run's π/8 step swings past zero, so the loop
-fails there (doc/crossings.md).
+−40 °C (`loop` and `loop_early` in the crossings configuration, commit c500c0e, schematic) the loop
+settles from a late and an early π/4 step in 7 and 4 cycles, but its held cycles lie 0.156 rad from
+the later lock point and its transistor run's π/8 step swings past zero, so the loop fails there
+(doc/crossings.md).
 doc/loop.md describes the bench, and doc/failures/closed_loop.rst has each attempt.
 
 ## Model

@@ -200,8 +200,8 @@ stages were worked by hand and found sound. The four findings below are fixed in
      - Majorities of 64 leave ``sigma_z`` near 0.034 at 20 mV of noise on ``v1``, so a bandwidth
        row passes or fails by seed.
      - makes a bandwidth row depend on the seed
-     - Trim steps two codes (60 ps), decides by majorities of at least 256, and the DAC's gamma
-       steps near the tracking code are at most 0.02.
+     - Trim steps two codes (39 to 47 ps over the corners), decides by majorities of at least
+       256, and the DAC's gamma steps near the tracking code are at most 0.02.
      - ``model`` bandwidth rows with trim under injected jitter over three fixed seeds;
        ``sample_gain`` gamma table
 

@@ -53,7 +53,7 @@ Trim measures the pole of the band in use with the schedule frozen at the code u
 
 Each threshold decision is the majority of a number of votes that the TRIM register sets, 64 to 512 in steps of 64. The product value is 256, and the model bench trims at 64. An up step and a down step each give one vote, so 256 votes take 128 periods. A decision ends as soon as one side holds that majority, because the remaining votes could not change it, so the result is the one the full count gives. Bits far from the sample then take about half the votes, while the last three or four bits sit within the in-loop noise and take nearly all of them.
 
-The majority was 512 while the two-code step measured 34 ps at tt and left the third sample near 19 threshold codes, where 256 votes scattered the ratio by about 0.04 at the jitter budget. The current tables give a two-code step of 77 ps at tt and 50 ps at ss, which puts the third sample near 40 codes at the tracking code.
+The majority was 512 while the two-code step measured 34 ps at tt and left the third sample near 19 threshold codes, where 256 votes scattered the ratio by about 0.04 at the jitter budget. The current parameter tables give a two-code step of 46.5 ps at tt, 47.0 ps at ss and 39.0 ps at ff. In the model's noise-free step response at each channel's band and range, at the code whose z lies nearest 0.62, the third sample then sits at 30 to 32 threshold codes at tt, 20 to 24 at ss and 35 to 37 at ff.
 
 A trim starts from the codes that the last successful trim found, or from the band's own entries when no trim has succeeded since reset. The next band of a calibration is adjacent to the last one and has a similar α, so it usually needs two or three codes rather than a walk from the reset entry.
 
@@ -63,7 +63,7 @@ The tracking end moves from its start code two codes at a time towards z = 0.62 
 
 ## Fine range
 
-Each trim begins with the choice of the band's fine range. The band runs with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above, repeats the period of 16 cycles with a step of one code (30 ps) and decides the first three samples after the step, e0, e1 and e2, less t0. It forms α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
+Each trim begins with the choice of the band's fine range. The band runs with the schedule frozen at gain code 0, where pair B carries no gain and γ is zero at every corner. Trim first waits 512 cycles, because vavg is still settling when lock is declared and follows any move of the lock point with a time constant of about 100 cycles. Without the wait, t0 read −82 mV at ss in the logic bench (model). Trim then finds t0 as above, repeats the period of 16 cycles with a step of one code (21 ps at ff, 26 ps at tt and 33 ps at ss in the parameter tables) and decides the first three samples after the step, e0, e1 and e2, less t0. It forms α = (1 − r1) + (r1² − r2), with r1 = e1/e0 and r2 = e2/e0. The ratio of two samples would not do, because at γ = 0 the late share gives a second pole of similar size and the ratio is unbounded near α = N/(N − 1).
 
 The measurement starts at x0.35 and walks up one range at a time:
 

@@ -38,7 +38,7 @@ A write to TRIM ignores its read-only bits 6 to 4, so a read-modify-write of the
 
 - Start runs power-up, the bias wait, the band search at N, the helper, the hand-over and the schedule until lock. The first start after reset also sets the base trim.
 - Calibrate is the cold start. It sets the base trim, then locks at each channel from CAL_FIRST to CAL_LAST in turn and sets the fine range of the band each one uses and trims it, together with the next slower band, which a search one count off or a temperature drift can pick. A band is trimmed once a calibration, at the lowest channel of the calibration that uses it, where its α is largest. A calibration whose CAL_FIRST lies above a band's lowest channel therefore sets that band's range for the calibrated channels only. A slower band that does not lock at the channel is left untrimmed, since the search cannot pick it there. The sequencer then returns to N and locks.
-- Relock test is taken only while locked. It raises the delay code by two codes (60 ps), counts the reference cycles until the sample is back inside the window, holds 32 cycles, returns the code and waits 32 more.
+- Relock test is taken only while locked. It raises the delay code by two codes (39 ps at ff, 46.5 ps at tt and 47.0 ps at ss in the model's parameter tables), counts the reference cycles until the sample is back inside the window, holds 32 cycles, returns the code and waits 32 more.
 
 EN low parks the sequencer with the ring, helper, output and monitor off. EN high restarts from the stored band and table. The band search runs again if N has changed, if the helper ends with vint railed, or if lock does not come within 250 cycles of the hand-over.
 

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +45,17 @@ LOCKED_CYCLES = 6
 STEP_PI8 = T_OUT / 16
 CHECKED_SAMPLES = 3
 SIZE_FACTOR = 1.5
+
+# WHOLE RUN
+# The whole transistor loop with the schedule acting, run twice from one start: with the late pi/4
+# step and without it. The error is the difference of the two, so the start's own drift cancels.
+# The averager runs fast over the first held cycles, as after a hand-over, so that vavg reaches
+# its own offset from v1 before the step. It returns to normal just after a reference edge, while
+# neither share switch conducts.
+WHOLE_HELD = 14
+WHOLE_FAST = 10
+WHOLE_AFTER = 12
+FAST_RETURN = 0.5e-9
 
 # PRESETS
 DELAY_CODE = 8
@@ -157,8 +169,8 @@ def ring_line(name, band, range_code, vint="vint", vfine="vfine"):
     return f"{name} {' '.join(pins)} ring_vco"
 
 
-def delay_line_line(band, range_code, trim, gain="g0 g1 g2 g3 g4"):
-    pins = ["ref", "hold1", "vavg", *bits(DELAY_CODE, 4), gain, *bits(trim, 3), "0", "vint", "vfine",
+def delay_line_line(band, range_code, trim, gain="g0 g1 g2 g3 g4", fast="0"):
+    pins = ["ref", "hold1", "vavg", *bits(DELAY_CODE, 4), gain, *bits(trim, 3), fast, "vint", "vfine",
             *range_pins(range_code), *bits(band, 4), "v1b", "vavgb", "clk1", "clk2", "nbias", "pbias", "vdd", "0"]
     return f"Xdl {' '.join(pins)} delay_line"
 
@@ -579,10 +591,11 @@ def initial_conditions(presets, state=None, behavioural=False):
     return "\n".join(f".ic v({node})={value:.15g}" for node, value in state.items())
 
 
-def loop_presets(env, kind, presets, edges, stop, code=None, state=None):
+def loop_presets(env, kind, presets, edges, stop, code=None, state=None, fast_until=None):
     """Presets of one closed-loop run. With a code the gain code is held there by resistors in place
     of the schedule logic, and with a state the run carries on from the node voltages that an
-    earlier run left."""
+    earlier run left. With fast_until the averager runs fast from the start until that time, as the
+    logic runs it after a hand-over."""
     vdd = float(env["SIGNOFF_VDD"])
     behavioural = kind == "settle"
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT / "spice" / "divider.spice"]
@@ -599,6 +612,10 @@ def loop_presets(env, kind, presets, edges, stop, code=None, state=None):
     else:
         ring = ring_line("Xvco", presets["band"], presets["range"])
     lines = "\n".join(f".include {path}" for path in includes)
+    fast = "0"
+    if fast_until is not None:
+        fast = "fast"
+        codes += f"\nVfast fastsrc 0 PWL(0 {vdd} {fast_until:.6e} {vdd} {fast_until + 100e-12:.6e} 0)\nRfast fastsrc fast 1k"
     return f"""* CORNER AND CELLS
 {lines}
 .param tstop={stop:.6e}
@@ -609,7 +626,7 @@ Vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 
 * RING, DELAY LINE AND GAIN CODE
 {ring}
-{delay_line_line(presets['band'], presets['range'], presets['trim'])}
+{delay_line_line(presets['band'], presets['range'], presets['trim'], fast=fast)}
 {codes}
 
 * STARTING STATE
@@ -1535,12 +1552,82 @@ def transistor_run(env, folder, params, lock, state, tracking, vdd, borrowed=Fal
     return figures, errors, faults
 
 
+def step_difference(stepped, still, held):
+    """Phase error of the stepped run less that of the run without the step, edge by edge, each
+    against the mean lock offset of the cycles before the step."""
+    reference = slice(0, held)
+    errors = [phase_errors(ref_times, ring_times, reference) for ref_times, ring_times in (stepped, still)]
+    if errors[0].shape != errors[1].shape:
+        raise LoopError(f"{errors[0].size} and {errors[1].size} reference edges cannot be compared")
+    return errors[0] - errors[1]
+
+
+def held_offset(data, edge):
+    """v1 less vavg just before the reference falls after `edge`, once both closes are over."""
+    read = edge + T_REF / 2 - 1e-9
+    return float(np.interp(read, data["time"], data["v(hold1)"]) - np.interp(read, data["time"], data["v(vavg)"]))
+
+
+def whole_run(env, folder, lock, state, acquisition, tracking, step, vdd):
+    """Every block on transistors, the ring included, with the schedule acting from reset."""
+    start = ring_start(env, folder, lock, state)
+    start = {**start, **divider_start(env, folder, start)}
+    build_logic(folder, acquisition, tracking)
+    cycles = WHOLE_HELD + WHOLE_AFTER
+    plans = {"loop_whole": {WHOLE_HELD: step}, "loop_whole_still": {}}
+
+    def one(name):
+        edges = reference_edges(T_REF - SPLIT, cycles, plans[name])
+        presets = loop_presets(env, "transistor", lock, edges, edges[-1] + 6e-9, state=start,
+                               fast_until=edges[WHOLE_FAST] + FAST_RETURN)
+        return run_loop(env, folder, "transistor", name, presets, 15 * cycles)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        data = dict(zip(plans, pool.map(one, plans)))
+    edges = {}
+    for name, run in data.items():
+        ref_times = measure.crossings(run["time"], run["v(ref)"], vdd / 2, "rise")
+        if len(ref_times) != cycles:
+            raise LoopError(f"{name}: {len(ref_times)} reference edges where {cycles} were driven")
+        edges[name] = (ref_times, measure.crossings(run["time"], run["v(p1)"], vdd / 2, "rise"))
+    errors = step_difference(edges["loop_whole"], edges["loop_whole_still"], WHOLE_HELD)
+    codes = gain_codes(data["loop_whole"], edges["loop_whole"][0], vdd)
+    if not any(codes):
+        raise LoopError("the gain code stayed 0: the schedule logic did not run")
+    still = phase_errors(*edges["loop_whole_still"], slice(0, WHOLE_HELD))
+    divided = measure.crossings(data["loop_whole"]["time"], data["loop_whole"]["v(div)"], vdd / 2, "rise")
+    counts = ring_edges_per_period(divided, edges["loop_whole"][1], edges["loop_whole"][0][WHOLE_HELD])
+    with open(folder / "whole_cycles.csv", "w") as table:
+        table.write("cycle,error_rad,gain_code,error_without_step_rad\n")
+        for index, (error, code, alone) in enumerate(zip(errors, codes, still)):
+            table.write(f"{index - WHOLE_HELD},{error:.5f},{code},{alone:.5f}\n")
+    settled = settled_after(errors, WHOLE_HELD)
+    if settled is None:
+        print(f"loop: the whole run has not settled within {WHOLE_AFTER} cycles", file=sys.stderr)
+        settled = WHOLE_AFTER + 1
+    figures = {
+        "settle_cycles": settled,
+        "whole_prestep_codes_min": min(codes[WHOLE_FAST:WHOLE_HELD]),
+        "whole_schedule_changes": sum(1 for before, after in zip(codes[WHOLE_HELD:], codes[WHOLE_HELD + 1:])
+                                      if before != after),
+        "whole_first_sample_mv": 1e3 * first_sample_move(data["loop_whole"], vdd, WHOLE_HELD, step),
+        "whole_lock_error_rad": measure.lock_error(still[WHOLE_FAST:WHOLE_HELD], WHOLE_HELD - WHOLE_FAST),
+        "whole_v1_minus_vavg_mv": 1e3 * held_offset(data["loop_whole_still"], edges["loop_whole_still"][0][WHOLE_HELD - 1]),
+    }
+    faults = [f"divided period {index} holds {count} ring edges, not {N_DIV}"
+              for index, count in enumerate(counts) if count != N_DIV]
+    return figures, errors, codes, faults
+
+
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="also write the lock transient to this PNG")
     parser.add_argument("--step", choices=sorted(STEPS), help="reference step of the settling run "
                         "(default LOOP_STEP, else pi4); only pi4 goes on to the transistor run")
+    parser.add_argument("--whole", action="store_true", help="after the lock search, run the whole "
+                        "transistor loop with the schedule acting from a late pi/4 step, in place of the "
+                        "settling and transistor runs")
     arguments = parser.parse_args()
 
     env = environment()
@@ -1560,6 +1647,21 @@ def main():
     lock, state, acquisition, tracking = lock_state(env, folder, params, corner, vdd, borrowed)
     search_minutes = clock.lap()
     report("lock_search", search_minutes)
+
+    if arguments.whole:
+        figures, errors, codes, faults = whole_run(env, folder, lock, state, acquisition, tracking, STEP_PI4, vdd)
+        print("# whole run: every block on transistors, the ring included, schedule logic acting; error "
+              "taken against the same run without the step")
+        print(f"settle_cycles_pi4_whole = {figures.pop('settle_cycles')}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        for index in range(WHOLE_HELD, len(errors)):
+            print(f"whole_error_{index - WHOLE_HELD}_rad = {errors[index]:.5f}")
+            print(f"whole_code_{index - WHOLE_HELD} = {codes[index]}")
+        report("whole_run", clock.lap())
+        if faults:
+            raise LoopError("whole run: " + "; ".join(faults))
+        return
 
     # SETTLING RUN
     figures, settling = settling_run(env, folder, params, lock, state, acquisition, tracking, STEPS[stretch], vdd,

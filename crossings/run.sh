@@ -6,7 +6,7 @@ OUT=${CROSSINGS_OUT:-build/crossings}
 CORNERS=${CROSSINGS-"ss_cold ff_hot_low ss_rc_low ff_rc_high"}
 BENCHES=${CROSSING_BENCHES-"vco divider pfd_cp bias comparator hold_buffer sampler"}
 LONG_BENCHES=${CROSSING_LONG_BENCHES-"base_delay"}
-LOOP_BENCHES=${CROSSING_LOOP_BENCHES-"loop loop_early"}
+LOOP_BENCHES=${CROSSING_LOOP_BENCHES-"loop loop_early loop_whole"}
 JOBS=2
 
 run_one() {
@@ -46,8 +46,9 @@ for bench in $LONG_BENCHES; do
 done
 
 # CLOSED LOOP, TWO AT A TIME
-# Each run takes 30 to 60 CPU-minutes: the lock search, a late (loop) or early (loop_early) pi/4
-# step, and for loop the transistor run.
+# Each run takes 30 to 70 CPU-minutes: the lock search, then a late (loop) or early (loop_early)
+# pi/4 step with the transistor run for loop, or the whole transistor loop with and without the late
+# step (loop_whole).
 run_paired $LOOP_BENCHES
 
 # NODE LISTINGS AND SWEEPS

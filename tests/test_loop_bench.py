@@ -703,6 +703,52 @@ def test_phase_errors_are_taken_from_the_reference_cycles():
     np.testing.assert_allclose(errors, [0, 0, -2 * np.pi * 0.125, -2 * np.pi * 0.125], atol=1e-9)
 
 
+def test_step_difference_takes_out_the_drift_of_the_start():
+    edges = np.array([10e-9, 30e-9, 50e-9, 70e-9, 90e-9])
+    drift = np.array([0, 5, 10, 15, 20]) * 1e-12
+    still = np.arange(0, 110e-9, 1e-9) + 30e-12
+    # Both runs drift alike; the stepped one lags its late reference by 100 ps, then 40 ps.
+    still_ring = still + np.interp(still, edges, drift)
+    stepped_ref = edges + np.array([0, 0, 125e-12, 125e-12, 125e-12])
+    stepped_ring = still_ring + np.interp(still, edges, [0, 0, 25e-12, 85e-12, 125e-12])
+    errors = loop.step_difference((stepped_ref, stepped_ring), (edges, still_ring), 2)
+    np.testing.assert_allclose(errors, 2 * np.pi * 1e9 * np.array([0, 0, -100e-12, -40e-12, 0]), atol=1e-3)
+    # The other order reads the same move with the other sign.
+    swapped = loop.step_difference((edges, still_ring), (stepped_ref, stepped_ring), 2)
+    np.testing.assert_allclose(swapped, -errors, atol=1e-3)
+
+
+def test_step_difference_needs_runs_of_one_length():
+    ring = np.arange(0, 110e-9, 1e-9) + 30e-12
+    edges = np.array([10e-9, 30e-9, 50e-9, 70e-9])
+    with pytest.raises(loop.LoopError):
+        loop.step_difference((edges, ring), (edges[:3], ring), 2)
+    with pytest.raises(measure.MeasureError):
+        loop.step_difference((edges, ring), (edges, ring[:0]), 2)
+
+
+def test_held_offset_reads_after_both_closes():
+    time = np.linspace(0, 30e-9, 30001)
+    hold = np.where(time < 3e-9, 0.2, 0.9)
+    data = {"time": time, "v(hold1)": hold, "v(vavg)": np.full_like(time, 0.88)}
+    assert loop.held_offset(data, 1e-9) == pytest.approx(0.02, abs=1e-9)
+    data["v(vavg)"] = np.full_like(time, 0.92)
+    assert loop.held_offset(data, 1e-9) == pytest.approx(-0.02, abs=1e-9)
+
+
+def test_fast_averager_source_in_the_presets(tmp_path):
+    log = tmp_path / "bias_point.log"
+    log.write_text(BIAS_LOG)
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    presets = {"vint": 0.8, "v1": 0.9, "v2": 0.9, "bias": loop.read_bias_point(log, 1.8), "band": 2, "range": 3,
+               "trim": 4}
+    text = loop.loop_presets(env, "transistor", presets, [10e-9, 30e-9], 40e-9, fast_until=30.5e-9)
+    assert "Vfast fastsrc 0 PWL(0 1.8 3.050000e-08 1.8 3.060000e-08 0)" in text
+    assert loop.delay_line_line(2, 3, 4, fast="fast").split()[16] == "fast"
+    plain = loop.loop_presets(env, "transistor", presets, [10e-9, 30e-9], 40e-9)
+    assert "Vfast" not in plain and loop.delay_line_line(2, 3, 4).split()[16] == "0"
+
+
 def test_settled_after_needs_two_cycles_inside():
     errors = [0.01, -0.01, 0.0, -0.8, -0.3, 0.2, 0.04, 0.02, -0.01]
     assert loop.settled_after(errors, 3) == 3

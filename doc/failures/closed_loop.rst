@@ -1133,6 +1133,63 @@ whose lowest channel read above 1.4 at ×1. Both stay on the pending list. The m
 of the second sample merges the curve run with the code-0 pairs of the gain run, and at ss the
 pairs sit about 0.09 V below the curve run at the same offset, which sets the table's slope.
 
+Overshoot after the acquisition code at ss, 1.71 V, −40 °C
+----------------------------------------------------------
+
+The ``loop_whole`` case of crossings/panhold_crossings.toml runs the whole transistor loop, the ring
+included, with the schedule acting, once with a late π/4 step and once without, and takes the
+error as their difference (closed-loop bench note). On the circuits of commit cbb4096 at ``ss_cold``
+(×0.71, codes 0 and 25), schematic:
+
+- With 6 held cycles and the averager normal, v1 − vavg was 44 mV at lock. Errors after the step
+  −0.785, −0.502, +0.019, +0.461, +0.406, +0.219, +0.078 rad; settled in 7 cycles.
+- With the averager fast over 10 of 14 held cycles (the committed case), v1 − vavg was 20 mV.
+  Errors −0.785, −0.492, +0.017, +0.399, +0.323, +0.156, +0.043 rad; settled in 6 cycles, so the
+  row settle_pi4_whole (at most 8) is met there. The 9 cycles of a run with a resistor and two
+  inverters on the reference and 26 fast cycles were not reproduced; the overshoot of about 0.4 rad
+  in the cycle after the acquisition code is.
+
+Why the second sample reads a large error where the first reads almost none, in the cycle at code 0
+(the whole run repeated with the delay line's nodes saved, and runs of the sampling path alone at
+``ss_cold`` with the reference stepped cycle by cycle):
+
+- The second close moves with the gain code. At the tracking code th sits above th0 by the pair's
+  gain times v1g − vavgg, and at lock the loop holds v1 a static offset above vavg. In the cycle at
+  code 0, th − th0 at the trip fell from +22 mV to −3.6 mV and the second close came 27 ps later
+  against the ring than at lock, with v1 − vavg 44 mV. With v1 at vavg the tracking code's second
+  close still sat about 8 ps earlier than code 0's, because pair B's v1-side tail returns about
+  0.4 ns after the first close (clk1b from an inv_1 rises in 0.3 ns) and gs1, following v1g without
+  current, lifts th through the DAC in proportion to the code. The averager's own offset from v1 is
+  13 mV at ``ss_cold``, 9.5 mV at tt and 6 mV at ss.
+- The hold buffer keeps part of the last sample. Its switch closed on clk2 itself and joined the
+  follower's gate, still at the last v2, to the hold node while sampler 2 still drove it. With the
+  buffer attached, a cycle 70 ps late raised the sample by 0.30 V (0.13 V with the switch held open,
+  as the block benches hold it) and the next sample kept 0.095 V of that, about 0.3; in the loop
+  the cycle after the acquisition cycle carried about 0.1 V of the last v2. The loop's measured
+  second-sample slope at code 0 (2.04 V/ns) exceeds the sampling-path bench's (1.41 V/ns) for the
+  same reason.
+
+Attempts, each on the circuits of commit cbb4096 with only its own change:
+
+1. The v1-side tail of pair B steered from its own inv_2 pair on clk1, so that it returns within
+   about 60 ps. The code-0 against tracking-code spread of the second close with v1 at vavg fell
+   from 8 to 3 ps, but the first sample at the same phase rose 105 mV, the bench then chose ×1 and
+   codes 3 and 31 (second-sample slope 1.78 V/ns), and ``loop_whole`` at ``ss_cold`` settled in 8
+   cycles with 0.465 rad of overshoot. ``sample_gain`` at tt, ss and ff put gamma_reach at ss at
+   0.530 (0.639 before) and sample_gain_law at ff at 549% (413%), so the change worsens two listed
+   misses by over a tenth and is left out.
+2. The hold buffer's switch closed two inverter delays after clk2 falls. In the path runs the late
+   cycle's sample rose 0.125 V, as with the switch held open, and the next kept 0.11 of it, the
+   gate's charge share. ``loop_whole`` at ``ss_cold`` (second-sample slope 1.49 V/ns, ×1, codes 0
+   and 27, v1 − vavg 0.9 mV) gave −0.785, −0.247, +0.209, +0.194, +0.122, +0.081, +0.058, +0.042 rad:
+   half the overshoot, but a slower tail, settled in 7 cycles. On parameter tables from ``make
+   params`` (hold_tau 367 ps at tt, 282 before) the loop bench at ss put prestep_lock at 0.0774 rad
+   (0.0578 before) and at tt stopped in its lock search (the second sample did not rise with a
+   later reference at code 0). Left out.
+
+Both stay open: the code dependence of the second close and the hold buffer's memory are not in the
+model, whose block benches hold the hold buffer's switch open.
+
 Bench faults met on the way
 ---------------------------
 

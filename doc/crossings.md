@@ -43,8 +43,8 @@ signoff sim crossings/panhold_crossings.toml BENCH --corner CROSSING -j 1 --out 
 The short benches run two at a time. `base_delay` runs alone, because its script keeps two ngspice
 runs going at once. The script then lists the bias nodes and the sampler's swings, lengthens the
 divider's window (see below), and prints every row line with each run's exit code. The target fails
-while any run misses a row or gives no figure, so it fails today. The closed loop's two cases
-(`loop`, `loop_early`) run last, two at a time, at 30 to 60 CPU-minutes each. The variables
+while any run misses a row or gives no figure, so it fails today. The closed loop's three cases
+(`loop`, `loop_early`, `loop_whole`) run last, two at a time, at 30 to 90 CPU-minutes each. The variables
 `CROSSINGS`, `CROSSING_BENCHES`, `CROSSING_LONG_BENCHES` and `CROSSING_LOOP_BENCHES` narrow the set,
 and the three listing scripts have their own tests in crossings/test_crossings.py, which the target
 runs first. Without the closed loop the cases took 58 minutes on two cores, about 28 of them in
@@ -253,6 +253,14 @@ locked cycles gave 0.031 rad, 6.72 mW and −66.2 dBc. The closed-loop failure n
   low comparator never tripped. They are now low Vt.
 - The averager's share phase was 1.4 ns long and its switches barely conducted near 0.75 V, so
   vavg hardly moved. The share delay has twice the current and the switches are low Vt.
+
+The whole transistor loop (`loop_whole`, row settle_pi4_whole, at most 8 cycles), on commit cbb4096
+with this bench, at `ss_cold`: ×0.71, codes 0 and 25, v1 − vavg 20 mV after 10 fast averager cycles,
+settled in 6 cycles from the late π/4 step (errors −0.785, −0.492, +0.017, +0.399, +0.323, +0.156,
++0.043 rad, then within 0.02 rad), with 4 code changes and a first sample of +214 mV. The overshoot
+of 0.40 rad in the cycle after the acquisition code comes from a second close that moves with the
+gain code and from the hold buffer's memory of the last sample; two attempts at them worsened other
+rows (closed-loop failure note). `loop_whole` was not run at the other crossings.
 
 ## Not run
 

@@ -142,6 +142,19 @@ schematic) the early step settled in 2, 3 and 3 cycles at tt, ss and ff, with fi
 +396 and +555 mV and 4 code changes each. Its held cycles lay 0.006, 0.061 and 0.006 rad from the
 later lock point.
 
+## Whole run
+
+`--whole` (the `loop_whole` case of crossings/panhold_crossings.toml, row settle_pi4_whole, at most
+8 cycles) runs every block on transistors, the ring included, with the schedule logic acting in
+d_cosim, after the same lock search. The ring and divider start as in the transistor run. The run
+holds 14 cycles, steps the reference late by π/4 and runs 12 more. The averager runs fast over the
+first 10 held cycles, as the logic runs it after a hand-over, so that vavg reaches its own offset
+from v1 before the step. The same run without the step starts from the same state, and the error is
+the difference of the two edge by edge, so the start's own drift cancels. The bench prints the
+error and the gain code at each cycle after the step, first_sample_mv and v1 − vavg at the last
+held cycle, and stops if a divided period after the step holds other than N ring edges. The two
+runs take about 60 CPU-minutes at `ss_cold`, so the case runs only in `make crossings`.
+
 ## Stretch step
 
 `make loop-pi2` runs the settling run at tt with a π/2 step in place of π/4 and prints

@@ -254,8 +254,8 @@ locked cycles gave 0.031 rad, 6.72 mW and −66.2 dBc. The closed-loop failure n
 - The averager's share phase was 1.4 ns long and its switches barely conducted near 0.75 V, so
   vavg hardly moved. The share delay has twice the current and the switches are low Vt.
 
-The whole transistor loop (`loop_whole`, row settle_pi4_whole, at most 8 cycles), on commit cbb4096
-with this bench, at `ss_cold`: ×0.71, codes 0 and 25, v1 − vavg 20 mV after 10 fast averager cycles,
+The whole transistor loop (`loop_whole`, row settle_pi4_whole, at most 8 cycles), on commit f7058fd
+(the circuits of cbb4096), at `ss_cold`, schematic: ×0.71, codes 0 and 25, v1 − vavg 20 mV after 10 fast averager cycles,
 settled in 6 cycles from the late π/4 step (errors −0.785, −0.492, +0.017, +0.399, +0.323, +0.156,
 +0.043 rad, then within 0.02 rad), with 4 code changes and a first sample of +214 mV. The overshoot
 of 0.40 rad in the cycle after the acquisition code comes from a second close that moves with the

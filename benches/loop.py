@@ -52,9 +52,9 @@ SIZE_FACTOR = 1.5
 # The averager runs fast over the first held cycles, as after a hand-over, so that vavg reaches
 # its own offset from v1 before the step. It returns to normal just after a reference edge, while
 # neither share switch conducts.
-WHOLE_HELD = 14
-WHOLE_FAST = 10
-WHOLE_AFTER = 12
+WHOLE_HELD = 30
+WHOLE_FAST = 26
+WHOLE_AFTER = 14
 FAST_RETURN = 0.5e-9
 
 # PRESETS

@@ -289,3 +289,9 @@ Faults found at the crossings
      - breaks ``settle_pi4`` at that crossing
      - Latched ramp start, low-Vt comparator pairs, faster share phase with low-Vt switches.
      - ``loop`` and ``loop_early`` at ``ss_cold`` (crossings)
+   * - X2
+     - At ss, 1.71 V, −40 °C the whole loop overshoots 0.42 rad after the acquisition code.
+     - ``settle_pi4_whole`` one cycle inside
+     - Open: the second close moves with the gain code, and the hold buffer keeps part of the last
+       sample.
+     - ``loop_whole`` at ``ss_cold`` (crossings)

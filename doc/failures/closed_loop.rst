@@ -1143,11 +1143,15 @@ error as their difference (closed-loop bench note). On the circuits of commit cb
 
 - With 6 held cycles and the averager normal, v1 − vavg was 44 mV at lock. Errors after the step
   −0.785, −0.502, +0.019, +0.461, +0.406, +0.219, +0.078 rad; settled in 7 cycles.
-- With the averager fast over 10 of 14 held cycles (the committed case), v1 − vavg was 20 mV.
-  Errors −0.785, −0.492, +0.017, +0.399, +0.323, +0.156, +0.043 rad; settled in 6 cycles, so the
-  row settle_pi4_whole (at most 8) is met there. The 9 cycles of a run with a resistor and two
-  inverters on the reference and 26 fast cycles were not reproduced; the overshoot of about 0.4 rad
-  in the cycle after the acquisition code is.
+- With the averager fast over 10 of 14 held cycles, v1 − vavg was 20 mV. Errors −0.785, −0.492,
+  +0.017, +0.399, +0.323, +0.156, +0.043 rad; settled in 6 cycles.
+- With the averager fast over 26 of 30 held cycles (the committed case, commit 14761de), the held cycles lay within
+  0.001 rad of their lock point and v1 − vavg was 17.5 mV. Errors −0.785, −0.508, −0.020, +0.416,
+  +0.365, +0.178, +0.052, −0.022 rad at codes 25, 0, 0, 8, 16, 25; settled in 7 cycles, so the row
+  settle_pi4_whole (at most 8) is met there by one cycle. A run with the same reference path and 26
+  fast cycles gave 9 cycles, with 0.49 rad of overshoot and codes 0, 0, 16 and 25 after the step;
+  that figure was not reproduced, the overshoot of about 0.4 rad in the cycle after the acquisition
+  code is.
 
 Why the second sample reads a large error where the first reads almost none, in the cycle at code 0
 (the whole run repeated with the delay line's nodes saved, and runs of the sampling path alone at
@@ -1186,9 +1190,25 @@ Attempts, each on the circuits of commit cbb4096 with only its own change:
    params`` (hold_tau 367 ps at tt, 282 before) the loop bench at ss put prestep_lock at 0.0774 rad
    (0.0578 before) and at tt stopped in its lock search (the second sample did not rise with a
    later reference at code 0). Left out.
+3. The averager's follower with a low-Vt mirror of W 8 µm and L 1 µm (standard Vt, 4 by 0.3 µm
+   before) and the same input pair, so that its two sides see about one drain voltage near v1. In
+   DC sweeps over v1 = 0.8 to 1.05 V at tt, ss, ff and ``ss_cold``, v1 − v1a went from +1.8 to
+   +17.2 mV to −7.2 to +5.4 mV, and the averager's equilibrium offset at ``ss_cold`` from 20.3 to
+   8.2 mV at v1 = 1.055 V (tt 9.5 to 0.1 mV, ff 9.5 to −1.5 mV). A first version with a long input
+   pair loaded v1 and moved the sampler's tables by up to 70 mV, so it was dropped. On tables from
+   the model bench's block runs (codes 0 and 24), ``loop_whole`` at ``ss_cold`` on the bench of
+   commit 14761de gave v1 − vavg 6.6 mV and errors −0.785, −0.486, +0.020, +0.350, +0.255, +0.110,
+   +0.032 rad: settled in 6 cycles with 0.35 rad of overshoot, against 7 cycles and 0.42 rad. The
+   loop bench at ss kept its figures (lock_corners 0.116, prestep_lock 0.0561 rad), and at tt
+   prestep_lock rose from 0.026 to 0.039 rad, still met; ``base_delay`` at tt, ss and ff and the
+   model bench at ss met or kept their rows (alpha_min 0.848 at ss). ``sample_gain`` at ff put
+   sample_gain_law at 656% and gamma_monotonic at 10 codes, against 413% and 6 in a run of the
+   committed circuits on the same machine, so the change worsens a listed miss by over a tenth.
+   Left out.
 
-Both stay open: the code dependence of the second close and the hold buffer's memory are not in the
-model, whose block benches hold the hold buffer's switch open.
+Both causes stay open: the code dependence of the second close and the hold buffer's memory are
+not in the model, whose block benches hold the hold buffer's switch open. The whole loop at
+``ss_cold`` settles one cycle inside its limit, and the case stays on the pending list.
 
 Bench faults met on the way
 ---------------------------

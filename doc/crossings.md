@@ -44,7 +44,7 @@ The short benches run two at a time. `base_delay` runs alone, because its script
 runs going at once. The script then lists the bias nodes and the sampler's swings, lengthens the
 divider's window (see below), and prints every row line with each run's exit code. The target fails
 while any run misses a row or gives no figure, so it fails today. The closed loop's three cases
-(`loop`, `loop_early`, `loop_whole`) run last, two at a time, at 30 to 90 CPU-minutes each. The variables
+(`loop`, `loop_early`, `loop_whole`) run last, two at a time, at 30 to 140 CPU-minutes each. The variables
 `CROSSINGS`, `CROSSING_BENCHES`, `CROSSING_LONG_BENCHES` and `CROSSING_LOOP_BENCHES` narrow the set,
 and the three listing scripts have their own tests in crossings/test_crossings.py, which the target
 runs first. Without the closed loop the cases took 58 minutes on two cores, about 28 of them in
@@ -254,13 +254,15 @@ locked cycles gave 0.031 rad, 6.72 mW and −66.2 dBc. The closed-loop failure n
 - The averager's share phase was 1.4 ns long and its switches barely conducted near 0.75 V, so
   vavg hardly moved. The share delay has twice the current and the switches are low Vt.
 
-The whole transistor loop (`loop_whole`, row settle_pi4_whole, at most 8 cycles), on commit f7058fd
-(the circuits of cbb4096), at `ss_cold`, schematic: ×0.71, codes 0 and 25, v1 − vavg 20 mV after 10 fast averager cycles,
-settled in 6 cycles from the late π/4 step (errors −0.785, −0.492, +0.017, +0.399, +0.323, +0.156,
-+0.043 rad, then within 0.02 rad), with 4 code changes and a first sample of +214 mV. The overshoot
-of 0.40 rad in the cycle after the acquisition code comes from a second close that moves with the
-gain code and from the hold buffer's memory of the last sample; two attempts at them worsened other
-rows (closed-loop failure note). `loop_whole` was not run at the other crossings.
+The whole transistor loop (`loop_whole`, row settle_pi4_whole, at most 8 cycles), on commit 14761de
+(the circuits of cbb4096), at `ss_cold`, schematic: ×0.71, codes 0 and 25, held cycles within
+0.001 rad of their lock point and v1 − vavg 17.5 mV after 26 fast averager cycles, settled in 7
+cycles from the late π/4 step (errors −0.785, −0.508, −0.020, +0.416, +0.365, +0.178, +0.052 rad,
+then within 0.025 rad), with 4 code changes and a first sample of +214 mV. It meets the row by one
+cycle. The overshoot of 0.42 rad in the cycle after the acquisition code comes from a second close
+that moves with the gain code and from the hold buffer's memory of the last sample; three attempts
+at them worsened listed misses and are left out (closed-loop failure note). `loop_whole` was not run
+at the other crossings.
 
 ## Not run
 

@@ -67,9 +67,9 @@ stretch row (`make loop-pi2` on commit 061ee7f) gave 4 cycles at tt, against 3. 
 −40 °C (`loop` and `loop_early` in the crossings configuration, commit c500c0e, schematic) the loop
 settles from a late and an early π/4 step in 7 and 4 cycles, but its held cycles lie 0.156 rad from
 the later lock point and its transistor run's π/8 step swings past zero, so the loop fails there
-(doc/crossings.md). The whole transistor loop with the schedule acting (`loop_whole` at `ss_cold` on commit f7058fd, whose
-circuits are those of cbb4096, schematic)
-settles there in 6 cycles, with an overshoot of 0.40 rad after the acquisition code.
+(doc/crossings.md). The whole transistor loop with the schedule acting (`loop_whole` at `ss_cold` on commit 14761de,
+whose circuits are those of cbb4096, schematic) settles there in 7 cycles against 8, with an
+overshoot of 0.42 rad after the acquisition code that three attempts at the circuit did not remove.
 doc/loop.md describes the bench, and doc/failures/closed_loop.rst has each attempt.
 
 ## Model

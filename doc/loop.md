@@ -147,13 +147,13 @@ later lock point.
 `--whole` (the `loop_whole` case of crossings/panhold_crossings.toml, row settle_pi4_whole, at most
 8 cycles) runs every block on transistors, the ring included, with the schedule logic acting in
 d_cosim, after the same lock search. The ring and divider start as in the transistor run. The run
-holds 14 cycles, steps the reference late by π/4 and runs 12 more. The averager runs fast over the
-first 10 held cycles, as the logic runs it after a hand-over, so that vavg reaches its own offset
+holds 30 cycles, steps the reference late by π/4 and runs 14 more. The averager runs fast over the
+first 26 held cycles, as the logic runs it after a hand-over, so that vavg reaches its own offset
 from v1 before the step. The same run without the step starts from the same state, and the error is
 the difference of the two edge by edge, so the start's own drift cancels. The bench prints the
 error and the gain code at each cycle after the step, first_sample_mv and v1 − vavg at the last
 held cycle, and stops if a divided period after the step holds other than N ring edges. The two
-runs take about 60 CPU-minutes at `ss_cold`, so the case runs only in `make crossings`.
+runs take about 110 CPU-minutes at `ss_cold`, so the case runs only in `make crossings`.
 
 ## Stretch step
 

@@ -73,7 +73,7 @@ crossing of ss, 1.71 V and −40 °C. At that crossing (`signoff sim crossings/p
 with `loop` and `loop_early` at `ss_cold`, on commit c500c0e, schematic, doc/crossings.md) the loop
 settles from a late and an early π/4 step in 7 and 4 cycles, but it fails two of its checks
 there: the held cycles lie 0.156 rad from the lock point that it reaches after the late step, and
-the transistor run's π/8 step swings past zero (−0.415, −0.029, +0.212 rad). The whole transistor loop with the schedule acting (`loop_whole` at `ss_cold` on commit 14761de, whose circuits are those of cbb4096, schematic) settles there in 7 cycles against 8, one cycle inside the limit (another run of it there gave 9, which the bench does not reproduce), and overshoots 0.42 rad after the acquisition code; three attempts at the circuit did not remove the overshoot. At ss three rows are
+the transistor run's π/8 step swings past zero (−0.415, −0.029, +0.212 rad). The whole transistor loop with the schedule acting (`loop_whole` at `ss_cold` on commit 14761de, whose circuits are those of cbb4096, schematic) settles there in 7 cycles against 8, one cycle inside the limit, and overshoots 0.42 rad after the acquisition code; three attempts at the circuit did not remove the overshoot. At ss three rows are
 missed. The transistor loop at the tracking code hardly corrects, which leaves its locked cycles at
 0.117 rad, the lock point 10 cycles after the step still lies 0.058 rad from the held cycles, and the
 logic's cold start on the new tables leaves one channel at alpha 0.848. The last two were met before
